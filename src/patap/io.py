@@ -1,0 +1,31 @@
+"""Files between steps: JSON written to a temporary file and renamed, so a failed step leaves the last good result."""
+import json
+import os
+import tempfile
+from pathlib import Path
+
+BUILD = Path("build")
+
+
+def build_dir(dac: str) -> Path:
+    """build/<dac>/ under the current folder: one design's results, one run folder per step below it."""
+    return BUILD / dac
+
+
+def write_text_atomic(path: Path, text: str) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    with os.fdopen(fd, "w") as handle:
+        handle.write(text)
+    os.replace(tmp, path)
+    return path
+
+
+def write_json(path: Path, data: dict) -> Path:
+    return write_text_atomic(path, json.dumps(data, indent=2, sort_keys=False) + "\n")
+
+
+def read_json(path: Path) -> dict:
+    with open(path) as handle:
+        return json.load(handle)

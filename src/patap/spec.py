@@ -1,0 +1,69 @@
+"""The one specification table (spec/spec.toml) and the one list of binding rows not yet met (spec/unmet.toml)."""
+import tomllib
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from .errors import PatapError
+
+SPEC_DIR = Path(__file__).resolve().parents[2] / "spec"
+SPEC_FILE = SPEC_DIR / "spec.toml"
+UNMET_FILE = SPEC_DIR / "unmet.toml"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    rc_style: str
+
+
+@lru_cache(maxsize=None)
+def table() -> dict:
+    with open(SPEC_FILE, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def corners() -> list[Corner]:
+    return [Corner(**c) for c in table()["conditions"]["corners"]]
+
+
+def corner(name: str) -> Corner:
+    """A corner of the table; any other name is a kit/corner patap does not have (`nokit`)."""
+    for c in corners():
+        if c.name == name:
+            return c
+    known = ", ".join(c.name for c in corners())
+    raise PatapError(f"nokit: corner {name!r} is not in the spec table (known: {known})")
+
+
+def temperatures() -> list[float]:
+    return list(table()["conditions"]["temperatures_c"])
+
+
+def monte_carlo() -> dict:
+    return dict(table()["monte_carlo"])
+
+
+def bench() -> dict:
+    return dict(table()["bench"])
+
+
+def rows(kind: str | None = None) -> list[dict]:
+    return [r for r in table()["row"] if kind is None or r["kind"] == kind]
+
+
+def row(row_id: str) -> dict:
+    for r in rows():
+        if r["id"] == row_id:
+            return r
+    raise PatapError(f"no row {row_id!r} in {SPEC_FILE.name}")
+
+
+def unmet() -> dict[str, str]:
+    """Binding rows known not to be met yet, with why: the only things CI lets miss."""
+    if not UNMET_FILE.exists():
+        return {}
+    with open(UNMET_FILE, "rb") as handle:
+        return {r["id"]: r["why"] for r in tomllib.load(handle).get("unmet", [])}
