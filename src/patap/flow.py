@@ -11,6 +11,7 @@ from . import spec
 from .errors import PatapError
 from .io import build_dir, read_json, write_json, write_text_atomic
 from .netlist import render
+from .simulate import cs as cs_sim
 from .sizing import cs as cs_sizing
 
 DEFAULT_BITS = 2          # the default design of the spine (issue 2); the rivals are 5-bit
@@ -55,6 +56,36 @@ def ensure_schematic(dac: str, sizing: dict) -> Path:
     return path
 
 
+def netlist(dac: str, corner: str, bits: int | None = None, ifs: float | None = None) -> dict:
+    """The schematic netlist and every bench deck of one corner, in build/<dac>/netlist_<corner>/."""
+    sizing = ensure_sizing(dac, bits, ifs)
+    ensure_schematic(dac, sizing)
+    written = cs_sim.netlist_decks(sizing, corner, build_dir(dac) / f"netlist_{corner}")
+    for name, path in written.items():
+        print(f"{name:14} {path}")
+    return written
+
+
+def dnl(dac: str, count: int | None = None, seed: int | None = None, bits: int | None = None,
+        ifs: float | None = None) -> int:
+    """Monte Carlo INL/DNL of the schematic over all codes -> build/<dac>/mc.json; 1 when a limit is missed."""
+    sizing = ensure_sizing(dac, bits, ifs)
+    dac_path = ensure_schematic(dac, sizing)
+    mc = cs_sim.mc_figures(sizing, dac_path, sizing["cell"], count=count, seed=seed,
+                           out_dir=build_dir(dac) / "mc")
+    summary = {k: v for k, v in mc.items() if k not in ("samples",)}
+    write_json(build_dir(dac) / "mc.json", mc)
+    rows = [spec_check.judge(spec.row(r), [(mc[k], f"{mc['count']} samples, seed {mc['seed']}")])
+            for r, k in (("dnl_abs_max", "dnl_abs_max"), ("inl_abs_max", "inl_abs_max"),
+                         ("monotonic", "monotonic"))]
+    print(f"Monte Carlo {summary['corner']} {summary['count']} samples seed {summary['seed']}: "
+          f"|INL| max {mc['inl_abs_max']:.3f} LSB, |DNL| max {mc['dnl_abs_max']:.3f} LSB, "
+          f"monotonic {mc['monotonic']} -> {build_dir(dac) / 'mc.json'}")
+    for r in rows:
+        print(f"  {r.id:14} {r.status}")
+    return 0 if all(r.status == spec_check.PASS for r in rows) else 1
+
+
 def check() -> int:
     """Print every figure of build/*/signoff.json against the table, and the unmet list; 1 on a CI problem."""
     unmet = spec.unmet()
@@ -95,5 +126,3 @@ class StepTimer:
         return _Step()
 
 
-def _unused(*_):  # placeholder so linters keep PatapError imported for the steps below
-    raise PatapError("unused")
