@@ -3,12 +3,17 @@
 Each step reads the JSON or files of the step before from build/<dac>/ and rebuilds them when they are missing
 or were made for another design, so any step can be rerun alone.
 """
+import os
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import check as spec_check
+from . import layout as draw
 from . import spec
-from .errors import PatapError
+from .area import drawn_area_um2, klayout_area_um2
+from .layout import checks as layout_checks
+from .signoff.flow import signoff as tool_signoff
 from .io import build_dir, read_json, write_json, write_text_atomic
 from .netlist import render
 from .simulate import cs as cs_sim
@@ -126,3 +131,149 @@ class StepTimer:
         return _Step()
 
 
+
+
+def layout(dac: str, plant: str | None = None, bits: int | None = None, ifs: float | None = None) -> Path:
+    """Draw the DAC (make merges one GDS per cell) -> build/<dac>/layout/<cell>.gds, or a planted copy."""
+    sizing = ensure_sizing(dac, bits, ifs)
+    gds = draw.build(dac, sizing_path(dac), _root(dac, plant) / "layout", plant=plant)
+    print(f"layout {sizing['cell']}{' with planted fault ' + plant if plant else ''} -> {gds}")
+    return gds
+
+
+def _root(dac: str, plant: str | None) -> Path:
+    """A planted fault gets its own folder, so it never overwrites the clean design's results."""
+    return build_dir(dac) / f"plant_{plant}" if plant else build_dir(dac)
+
+
+def _figure_view(fig: dict) -> dict:
+    """The figures signoff.json keeps per point (the full per-code vectors stay in the run folders' JSON)."""
+    keep = ("full_scale_current", "supply_current", "zero_code_current", "v_iref", "lsb", "inl", "dnl",
+            "inl_abs_max", "dnl_abs_max", "monotonic", "dnl_carries", "check")
+    return {k: fig[k] for k in keep if k in fig}
+
+
+def signoff(dac: str, plant: str | None = None, bits: int | None = None, ifs: float | None = None) -> int:
+    """Build what is missing, sign the layout off and rerun the benches on its extracted R-C netlists.
+
+    Writes <root>/signoff.json and returns 1 when any step misses: a DRC error on either deck, an LVS that is
+    not a clean unique match, an open guard ring, a drawn area KLayout disagrees with, or a binding spec row
+    missed that is not on the unmet list.
+    """
+    timer = StepTimer()
+    root = _root(dac, plant)
+    with timer("sizing"):
+        sizing = ensure_sizing(dac, bits, ifs)
+        schematic = ensure_schematic(dac, sizing)
+    cell = sizing["cell"]
+    corners = spec.corners()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # the schematic benches need no layout: they run while the layout is drawn and signed off
+        schematic_job = pool.submit(_schematic_benches, sizing, schematic, root / "sim", timer)
+        with timer("layout"):
+            gds = draw.build(dac, sizing_path(dac), root / "layout", plant=plant)
+        with timer("layout_checks"):
+            ring_ok, ring_msg = layout_checks.guard_ring_closed(gds, cell)
+            area = drawn_area_um2(gds, cell)
+            area_klayout = klayout_area_um2(gds, cell)
+        with timer("drc_lvs_rcx"):
+            tools = tool_signoff(gds, cell, schematic, root / "signoff", rc_styles=[c.rc_style for c in corners])
+        with timer("extracted_benches"):
+            extracted = _extracted_benches(sizing, tools, corners, root / "sim")
+        schematic_figs, mc = schematic_job.result()
+
+    figures = {c.name: {"schematic": {t: _figure_view(f) for t, f in schematic_figs[c.name].items()}}
+               for c in corners}
+    for name, temps in extracted.items():
+        figures[name]["extracted"] = {t: _figure_view(f) for t, f in temps.items()}
+    result = {
+        "dac": dac, "cell": cell, "bits": sizing["bits"], "plant": plant, "gds": str(gds),
+        "drc": {"klayout": tools["drc_klayout"]["errors"], "magic": tools["drc_magic"]["errors"],
+                "klayout_rules": tools["drc_klayout"]["rules"], "magic_rules": tools["drc_magic"]["rules"]},
+        # lvs.match is the sign-off verdict: a unique match AND no property, pin or empty-cell error
+        "lvs": {**{k: v for k, v in tools["lvs"].items() if k not in ("passed", "match")},
+                "unique_match": tools["lvs"]["match"], "match": bool(tools["lvs"]["passed"])},
+        "layout_checks": {"guard_ring": {"ok": ring_ok, "message": ring_msg}},
+        "area_um2": area["area_um2"], "area": {**area, "klayout_area_um2": area_klayout},
+        "rc_style": {c.name: c.rc_style for c in corners},
+        "rc": tools["rc"],
+        "figures": figures,
+        "mc": {k: v for k, v in mc.items() if k != "samples"},
+        "seconds": {**timer.times, **{f"tool_{k}": v for k, v in tools["seconds"].items()}},
+    }
+    misses = signoff_misses(result)
+    result["misses"] = misses
+    result["passed"] = not misses
+    write_json(root / "signoff.json", result)
+    _print_signoff(result, root / "signoff.json")
+    return 0 if result["passed"] else 1
+
+
+def _schematic_benches(sizing: dict, schematic: Path, out: Path, timer: StepTimer):
+    with timer("schematic_benches"):
+        figs = cs_sim.figures(sizing, schematic, sizing["cell"], out_dir=out, rc_tag="schematic",
+                              workers=_workers())
+        mc = cs_sim.mc_figures(sizing, schematic, sizing["cell"], out_dir=out)
+    return figs, mc
+
+
+def _extracted_benches(sizing: dict, tools: dict, corners, out: Path) -> dict:
+    """Each corner runs on the R-C netlist of the extraction style the spec table pairs with it."""
+    runnable = [c for c in corners if tools["rc"][c.rc_style]["netlist"]]  # a failed extraction is a miss
+    with ThreadPoolExecutor(max_workers=max(1, len(runnable))) as pool:
+        jobs = {c.name: pool.submit(cs_sim.figures, sizing, Path(tools["rc"][c.rc_style]["netlist"]), sizing["cell"],
+                                    corners=[c.name], out_dir=out, rc_tag=f"extracted_{c.name}",
+                                    workers=_workers())
+                for c in runnable}
+        return {name: job.result()[name] for name, job in jobs.items()}
+
+
+def _workers() -> int:
+    return max(1, os.cpu_count() or 1)
+
+
+AREA_AGREEMENT = 1e-6  # gdstk and KLayout read the same polygons: their boxes agree to rounding
+
+
+def signoff_misses(result: dict) -> list[str]:
+    misses = []
+    if result["drc"]["klayout"]:
+        misses.append(f"KLayout DRC: {result['drc']['klayout']} errors {result['drc']['klayout_rules']}")
+    if result["drc"]["magic"]:
+        misses.append(f"Magic DRC: {result['drc']['magic']} errors {result['drc']['magic_rules']}")
+    if not result["lvs"]["match"]:
+        misses.append(f"LVS: {result['lvs'].get('summary', 'no clean unique match')}")
+    for style, rc in result.get("rc", {}).items():
+        if not rc.get("netlist"):
+            misses.append(f"R-C extraction {style}: {rc.get('error', 'no netlist')}")
+    for corner, views in result.get("figures", {}).items():
+        if "extracted" not in views:
+            misses.append(f"{corner}: no benches on the extracted netlist")
+    if not result["layout_checks"]["guard_ring"]["ok"]:
+        misses.append(f"guard ring: {result['layout_checks']['guard_ring']['message']}")
+    a, k = result["area"]["area_um2"], result["area"]["klayout_area_um2"]
+    if abs(a - k) > AREA_AGREEMENT * max(a, k):
+        misses.append(f"drawn area {a:.3f} um2 (gdstk) but {k:.3f} um2 (KLayout)")
+    unmet = spec.unmet()
+    for r in spec_check.evaluate(result):
+        if r.row["kind"] == "binding" and r.status != spec_check.PASS and r.id not in unmet:
+            misses.append(f"spec row {r.id}: {r.status}, {spec_check._fmt(r.worst)} at {r.where}")
+    return misses
+
+
+def _print_signoff(result: dict, path: Path) -> None:
+    print(f"signoff {result['cell']}{' (planted: ' + result['plant'] + ')' if result['plant'] else ''}: "
+          f"DRC KLayout {result['drc']['klayout']}, Magic {result['drc']['magic']}; LVS "
+          f"{'match' if result['lvs']['match'] else 'MISMATCH'}; guard ring "
+          f"{'closed' if result['layout_checks']['guard_ring']['ok'] else 'OPEN'}; "
+          f"area {result['area_um2']:.1f} um2")
+    for corner, views in result["figures"].items():
+        for view, temps in views.items():
+            fs = [f["full_scale_current"] * 1e6 for f in temps.values()]
+            print(f"  {corner} {view:10} full scale {min(fs):.3f}..{max(fs):.3f} uA, |INL| "
+                  f"{max(f['inl_abs_max'] for f in temps.values()):.3f}, |DNL| "
+                  f"{max(f['dnl_abs_max'] for f in temps.values()):.3f} LSB")
+    print("  step times: " + ", ".join(f"{k} {v:.1f} s" for k, v in result["seconds"].items()))
+    for miss in result["misses"]:
+        print(f"  MISS: {miss}")
+    print(f"{'PASSED' if result['passed'] else 'FAILED'} -> {path}")

@@ -1,0 +1,1 @@
+"""Cell generators, one folder per DAC, one cell per file."""

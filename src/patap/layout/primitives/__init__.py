@@ -1,0 +1,1 @@
+"""Device and connection primitives: each one typed function returning a geom.Primitive."""

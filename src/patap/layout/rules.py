@@ -1,0 +1,104 @@
+"""Every SKY130 rule and drawing dimension the generators use, by name, in um.
+
+Rule names in the comments are the kit's (KLayout deck sky130A_mr.drc / Magic sky130A.tech). Where patap draws
+more than the minimum, the value is the one that passed both decks (shared/FLOW-NOTES.md) and the comment says
+why. Generators import these names; no dimension is typed anywhere else.
+"""
+
+GRID = 0.005                     # x.1b: every vertex on the 5 nm grid
+GDS_UNIT_M = 1e-6                # GDS user unit: coordinates are in um
+GDS_PRECISION_M = 1e-9           # GDS database unit: 1 nm
+
+# --- diffusion / implant ------------------------------------------------------------------------------------
+DIFF_SPACE = 0.27                # diff/tap.3
+DIFF_OVERHANG_GATE = 0.25        # poly.7: diffusion beyond a gate (Magic checks it between stacked gates too)
+NSDM_ENC_DIFF = 0.125            # nsd.? enclosure of diff by nsdm (FLOW-NOTES: 0.125 passed)
+NSDM_SPACE = 0.38                # nsd.2
+PSDM_ENC_TAP = 0.125             # psd enclosure of tap (FLOW-NOTES: 0.125 passed)
+
+# --- nfet_01v8 -------------------------------------------------------------------------------------------
+NFET_W_MIN = 0.42                # diff/tap.2 (transistor width)
+NFET_L_MIN = 0.15                # poly.1a (gate length)
+
+# --- poly ---------------------------------------------------------------------------------------------------
+POLY_WIDTH = 0.15                # poly.1a
+POLY_SPACE = 0.21                # poly.2
+POLY_DIFF_SPACE = 0.075          # poly.4
+GATE_ENDCAP = 0.15               # poly.8 is 0.13; 0.15 passed both decks
+
+# --- contacts (licon) ---------------------------------------------------------------------------------------
+LICON = 0.17                     # licon.1: square cut
+LICON_SPACE = 0.17               # licon.2 (0.34 pitch)
+LICON_DIFF_ENC = 0.04            # licon.5a
+LICON_DIFF_ENC_END = 0.06        # licon.5c: in one direction
+LICON_GATE_SPACE = 0.095         # licon.11 is 0.055; 0.095 gives the 0.36 S/D stripe that passed
+SD_STRIPE = LICON + 2 * LICON_GATE_SPACE   # 0.36: contacted source/drain length along the channel
+TAP_LICON_ENC_END = 0.12         # licon.7: tap enclosure of licon in one direction
+POLY_LICON_ENC = 0.08            # licon.8a (0.05 all round, 0.08 in one direction: 0.08 all round here)
+POLY_LICON_DIFF_SPACE = 0.34     # licon.14 is 0.19; 0.34 passed both decks
+NPC_ENC_POLY_LICON = 0.10        # npc over poly licon (FLOW-NOTES: 0.10 passed)
+NPC_WIDTH = 0.27                 # npc.1
+NPC_SPACE = 0.27                 # npc.2
+
+# --- local interconnect -------------------------------------------------------------------------------------
+LI_WIDTH = 0.17                  # li.1
+LI_SPACE = 0.17                  # li.3
+LI_LICON_ENC_END = 0.08          # li.5: li over licon in one direction
+LI_MIN_AREA = 0.0561             # li.6
+
+# --- mcon / met1 --------------------------------------------------------------------------------------------
+MCON = 0.17                      # ct.1
+MCON_SPACE = 0.19                # ct.2 (0.36 pitch on a strap)
+MCON_PITCH = 0.36
+MET1_MCON_ENC = 0.03             # m1.4
+MET1_MCON_ENC_END = 0.06         # m1.5: in one direction
+MET1_WIDTH = 0.14                # m1.1
+MET1_SPACE = 0.14                # m1.2
+MET1_MIN_AREA = 0.083            # m1.6
+
+# --- via / met2 ---------------------------------------------------------------------------------------------
+VIA = 0.15                       # via.1a
+VIA_SPACE = 0.17                 # via.2
+MET1_VIA_ENC = 0.055             # via.4a
+MET1_VIA_ENC_END = 0.085         # via.5a: in one direction
+MET2_VIA_ENC = 0.055             # m2.4
+MET2_VIA_ENC_END = 0.085         # m2.5: in one direction
+MET2_WIDTH = 0.14                # m2.1
+MET2_SPACE = 0.14                # m2.2
+MET2_MIN_AREA = 0.0676           # m2.6
+
+# --- tap ring -----------------------------------------------------------------------------------------------
+TAP_RING_WIDTH = 0.34            # one licon with 0.085 of tap each side (passed both decks)
+TAP_RING_LICON_PITCH = 0.34
+RING_TO_DIFF = 0.6               # ring 0.6 from the devices (passed); also keeps nsdm and psdm apart
+
+# --- patap drawing choices (not kit minima) -----------------------------------------------------------------
+TRACK_WIDTH = VIA + 2 * MET1_VIA_ENC          # 0.26: a met1 track takes a via without widening
+TRACK_SPACE = MET1_SPACE                      # 0.14
+TRACK_PITCH = TRACK_WIDTH + TRACK_SPACE       # 0.40
+BUS_WIDTH = 0.30                              # met2 bus: above via + 2 * m2.4 (0.26)
+BUS_SPACE = 0.20                              # above m2.2 (0.14)
+BUS_PITCH = BUS_WIDTH + BUS_SPACE
+ROUTE_CLEARANCE = 0.30                        # field around the array before the ring: above every spacing
+                                              # rule of li/met1/poly between the array and the ring
+STACK_MID_DIFF = 0.35                         # uncontacted diffusion between stacked gates: poly.7 (0.25) on
+                                              # both sides of a width step, so a half-width lower device (the
+                                              # "missize" fault) can share the strip: 0.10 step + 0.25
+STACK_WIDTH_STEP_GAP = 0.10                   # a width step sits this far from the gate it follows (> poly.4)
+STRIP_SPACE = 0.30                            # between the cascode strip and the switch strip (> diff/tap.3)
+FAULT_SPACE = 0.07                            # the planted "spacing" fault: half of m1.2
+FAULT_SHAPE = 0.35                            # height of the fault's floating met1 piece (area > m1.6)
+
+
+def snap(value: float) -> float:
+    """The nearest grid point: every coordinate passes here before it is drawn."""
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rules() -> dict[str, float]:
+    """Every rule value by name (for tests and reports)."""
+    return {name: value for name, value in globals().items()
+            if name.isupper() and isinstance(value, float)}
+
+PIN_LENGTH = 0.50                             # length of a pin shape along its bus or ring side
+FAULT_OPEN_GAP = 0.50                         # the planted "open" fault: a gap cut into one met1 track

@@ -1,0 +1,38 @@
+# Magic extraction of the R-C view in one extract style (a corner): ngspice() nominal, ngspice(hrhc), ngspice(lrlc)...
+# Inputs (environment): PATAP_GDS (absolute path), PATAP_TOP (cell name), PATAP_STYLE (extract style).
+# Magic runs with a fresh run folder as its working directory; the netlist is <top>_rc.spice there.
+set gds $::env(PATAP_GDS)
+set top $::env(PATAP_TOP)
+set style $::env(PATAP_STYLE)
+
+gds read $gds
+if {[lsearch -exact [cellname list allcells] $top] < 0} {
+    puts stderr "PATAP-ERROR: top cell $top is not in $gds"
+    quit -noprompt
+}
+load $top
+# extresist only resists the nets of the cell it is given, not those inside subcells: flatten first. Only the top
+# cell's labels are kept (-dotoplabels), so that nets of different instances never merge through a shared name.
+select top cell
+flatten -dotoplabels ${top}__flat
+load ${top}__flat
+cellname delete $top
+cellname rename ${top}__flat $top
+load $top
+# without a selected top cell extresist finds nothing and ext2spice silently reuses a stale .res.ext
+select top cell
+extract style $style
+# a style name Magic does not know leaves the previous one in force: the driver looks for Magic's
+# 'Extraction style is now "<style>"' line in the log
+extract do local
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o ${top}_rc.spice
+quit -noprompt

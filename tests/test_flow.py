@@ -1,0 +1,182 @@
+"""The main job end to end: `patap signoff cs --bits 2` on the default design, through the real tools, and
+every figure it reports against an independent simulation or reading."""
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from patap import check, flow, spec
+from conftest import ROOT
+
+PATAP = [sys.executable, "-m", "patap.cli"]
+
+
+def run_patap(args, cwd):
+    return subprocess.run(PATAP + args, cwd=cwd, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="session")
+def signed_off():
+    """What `make main` runs, in the checkout's build/ (so that `patap check` reads it afterwards)."""
+    subprocess.run(["rm", "-rf", str(ROOT / "build" / "cs")], check=True)
+    run = run_patap(["signoff", "cs", "--bits", "2", "--ifs", "40u"], ROOT)
+    print(run.stdout[-3000:])
+    data = json.loads((ROOT / "build/cs/signoff.json").read_text())
+    return run, data
+
+
+def test_signoff_exits_zero_and_writes_the_keys(signed_off):
+    run, s = signed_off
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0
+    assert s["lvs"]["match"] is True and s["lvs"]["property_errors"] is False and s["lvs"]["pins_ok"] is True
+    assert s["layout_checks"]["guard_ring"]["ok"] is True
+    assert 0 < s["area_um2"] <= spec.row("area_um2")["max"]
+    assert set(s["figures"]) == {c.name for c in spec.corners()}
+    for corner, views in s["figures"].items():
+        assert set(views) == {"schematic", "extracted"}
+        for view in views.values():
+            assert set(view) == {f"{t:g}" for t in spec.temperatures()}
+    assert s["misses"] == [] and s["passed"] is True
+
+
+def test_area_against_klayout(signed_off):
+    _, s = signed_off
+    assert s["area"]["klayout_area_um2"] == pytest.approx(s["area_um2"], rel=1e-6)
+    assert s["area"]["width_um"] * s["area"]["height_um"] == pytest.approx(s["area_um2"])
+
+
+def test_each_corner_runs_on_its_rc_style(signed_off):
+    _, s = signed_off
+    assert s["rc_style"] == {c.name: c.rc_style for c in spec.corners()}
+    rc = s["rc"]
+    for style in s["rc_style"].values():
+        assert rc[style]["resistors"] > 0 and rc[style]["capacitors"] > 0 and rc[style]["devices"] == 24
+    # high R-C above nominal above low R-C: the styles really switch
+    assert rc["ngspice(hrhc)"]["r_total_ohm"] > rc["ngspice()"]["r_total_ohm"] > rc["ngspice(lrlc)"]["r_total_ohm"]
+    assert rc["ngspice(hrhc)"]["c_total_f"] > rc["ngspice()"]["c_total_f"] > rc["ngspice(lrlc)"]["c_total_f"]
+
+
+def test_extracted_figures_follow_the_schematic(signed_off):
+    _, s = signed_off
+    for corner, views in s["figures"].items():
+        for t, sch in views["schematic"].items():
+            ext = views["extracted"][t]
+            # the wires carry microamps: the extracted full scale moves by well under 1 %, and not by nothing
+            assert ext["full_scale_current"] == pytest.approx(sch["full_scale_current"], rel=0.01)
+            assert ext["supply_current"] == pytest.approx(sch["supply_current"], rel=0.01)
+
+
+def test_full_scale_against_the_op_bench_and_hand_sizing(signed_off):
+    _, s = signed_off
+    sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
+    for corner, views in s["figures"].items():
+        for view in views.values():
+            for t, f in view.items():
+                op = f["check"]
+                assert op["full_scale_agrees"], (corner, t, op)
+                # the .op bench meters the outputs with other ammeters, and by KCL at vss
+                assert f["full_scale_current"] == pytest.approx(op["full_scale_current_op_meter"], rel=0.005)
+                assert f["full_scale_current"] == pytest.approx(op["full_scale_current_op_kcl"], rel=0.005)
+                assert f["supply_current"] == pytest.approx(op["supply_current_op"], rel=0.005)
+                # the hand design: n_units unit currents; the mirror holds it within 5 % over PVT
+                assert f["full_scale_current"] == pytest.approx(sizing["full_scale_current"], rel=0.05)
+                # supply = reference + everything steered: hand value within 5 %
+                assert f["supply_current"] == pytest.approx(sizing["predicted"]["supply_current"], rel=0.05)
+
+
+def test_inl_dnl_against_the_numpy_model(signed_off):
+    _, s = signed_off
+    for views in s["figures"].values():
+        for view in views.values():
+            for f in view.values():
+                model = f["check"]["model_from_bits"]
+                assert model["inl_max_diff_lsb"] <= 0.1 and model["dnl_max_diff_lsb"] <= 0.1
+    mc = s["mc"]
+    assert mc["check"]["model_from_units_inl_max_diff_lsb"] <= 0.1
+    assert mc["check"]["model_from_units_dnl_max_diff_lsb"] <= 0.1
+
+
+def test_monte_carlo_sigma_against_the_hand_prediction(signed_off):
+    _, s = signed_off
+    mc = s["mc"]
+    assert mc["count"] == spec.monte_carlo()["count_short"] and mc["seed"] == spec.monte_carlo()["seed"]
+    ratio = mc["sigma_dnl_major_carry_lsb"] / mc["predicted_sigma_dnl_lsb"]
+    assert 0.5 < ratio < 2.0, ratio
+
+
+def test_unmet_list_is_true(signed_off):
+    _, s = signed_off
+    assert check.problems(check.evaluate(s), spec.unmet()) == []
+
+
+def test_check_command_prints_table_and_unmet_list(signed_off):
+    run = run_patap(["check"], ROOT)
+    assert run.returncode == 0, run.stdout
+    assert "Binding rows not yet met" in run.stdout and "resolution_bits" in run.stdout
+    assert "full_scale_current" in run.stdout and "pass" in run.stdout
+
+
+# ---- planted faults: real edits of the drawn layout, through the real tools; each must fail sign-off ----
+PLANTS = {
+    "spacing": lambda s: s["drc"]["klayout"] > 0 or s["drc"]["magic"] > 0,
+    "short": lambda s: not s["lvs"]["match"],
+    "open": lambda s: not s["lvs"]["match"],
+    "missize": lambda s: s["lvs"]["property_errors"] and not s["lvs"]["match"] and any(
+        "dnl_abs_max" in m for m in s["misses"]),
+    "no-ring": lambda s: not s["layout_checks"]["guard_ring"]["ok"],
+}
+
+
+@pytest.fixture(scope="session")
+def planted(tmp_path_factory):
+    """All five faults signed off side by side, each in its own folder."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(name):
+        where = tmp_path_factory.mktemp(f"plant_{name}")
+        run = run_patap(["signoff", "cs", "--bits", "2", "--plant", name], where)
+        path = where / "build" / "cs" / f"plant_{name}" / "signoff.json"
+        return name, run, (json.loads(path.read_text()) if path.exists() else None)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(PLANTS), (os.cpu_count() or 2) // 2))) as pool:
+        return {name: (run, data) for name, run, data in pool.map(one, PLANTS)}
+
+
+@pytest.mark.parametrize("name", list(PLANTS))
+def test_planted_fault_fails_signoff(planted, name):
+    run, data = planted[name]
+    assert run.returncode != 0, f"--plant {name} signed off clean:\n{run.stdout[-2000:]}"
+    assert data is not None, f"--plant {name} wrote no signoff.json: {run.stderr[-1000:]}"
+    assert data["plant"] == name and data["passed"] is False
+    assert PLANTS[name](data), data["misses"]
+
+
+# ---- every sign-off gate just past its limit, on synthetic results ----
+def _clean_result():
+    s = json.loads(json.dumps({
+        "bits": 5, "drc": {"klayout": 0, "magic": 0, "klayout_rules": {}, "magic_rules": {}},
+        "lvs": {"match": True, "summary": "Circuits match uniquely."},
+        "layout_checks": {"guard_ring": {"ok": True, "message": "closed"}},
+        "area_um2": 1000.0, "area": {"area_um2": 1000.0, "klayout_area_um2": 1000.0},
+        "figures": {}, "mc": {}}))
+    return s
+
+
+@pytest.mark.parametrize("edit, word", [
+    (lambda s: s["drc"].update(klayout=1), "KLayout DRC"),
+    (lambda s: s["drc"].update(magic=1), "Magic DRC"),
+    (lambda s: s["lvs"].update(match=False), "LVS"),
+    (lambda s: s["layout_checks"]["guard_ring"].update(ok=False), "guard ring"),
+    (lambda s: s["area"].update(klayout_area_um2=1000.0 * (1 + 2 * flow.AREA_AGREEMENT)), "drawn area"),
+    (lambda s: s["area"].update(klayout_area_um2=1000.0 * (1 - 2 * flow.AREA_AGREEMENT)), "drawn area"),
+    (lambda s: s.update(area_um2=3000.0 * 1.001), "area_um2"),
+])
+def test_signoff_gates_just_past_the_limit(edit, word):
+    clean = _clean_result()
+    assert not [m for m in flow.signoff_misses(clean) if not m.startswith("spec row")]
+    edit(clean)
+    assert any(word in m for m in flow.signoff_misses(clean))

@@ -1,0 +1,251 @@
+"""Sign-off drivers on a small drawn cell (tests/cases/signoff_nfet_cell.py): clean on both DRC decks, a planted
+spacing fault caught, LVS clean and a mis-sized reference failing, a missing top cell refused, R-C corners that
+really switch, and the parsers on captured tool outputs (tests/fixtures/signoff_*)."""
+import importlib.util
+import json
+import os
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from patap.errors import PatapError
+from patap.signoff import _run, drc, extract
+from patap.signoff.lvs import parse_netgen
+from patap.signoff import extract_lvs, extract_rc, klayout_drc, lvs, magic_drc, new_run_dir, rc_summary, signoff
+
+from conftest import CASES, FIXTURES
+
+_spec = importlib.util.spec_from_file_location("signoff_nfet_cell", CASES / "signoff_nfet_cell.py")
+cell = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cell)
+TOP = cell.TOP
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    return tmp_path_factory.mktemp("signoff")
+
+
+@pytest.fixture(scope="module")
+def clean_gds(work):
+    return cell.write(work / "clean.gds")
+
+
+@pytest.fixture(scope="module")
+def spaced_gds(work):
+    return cell.write(work / "met1_space.gds", fault="met1_space")
+
+
+@pytest.fixture(scope="module")
+def layout_netlist(work, clean_gds):
+    return extract_lvs(clean_gds, TOP, new_run_dir(work, "ext_lvs"))
+
+
+# --- DRC -------------------------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def flow(work, clean_gds):
+    """The whole sign-off of the clean cell, nominal R-C only; the DRC verdicts are read from it."""
+    out = work / "flow"
+    return out, signoff(clean_gds, TOP, cell.REFERENCE, out, rc_styles=("ngspice()",))
+
+
+def test_clean_cell_has_zero_errors_on_both_decks(flow):
+    _, result = flow
+    assert result["drc_klayout"] == {"errors": 0, "rules": {}}
+    assert result["drc_magic"] == {"errors": 0, "count_total": 0, "boxes": 0, "rules": {}}
+
+
+def test_met1_spacing_fault_is_caught_by_both_decks(work, spaced_gds):
+    # the fault is a real edit of the GDS: one extra met1 bar 0.10 um from the drain strap
+    k = klayout_drc(spaced_gds, TOP, new_run_dir(work, "drc_k_bad"))
+    m = magic_drc(spaced_gds, TOP, new_run_dir(work, "drc_m_bad"))
+    assert k["errors"] > 0 and set(k["rules"]) == {"m1.2"}
+    assert m["errors"] > 0 and m["boxes"] > 0 and set(m["rules"]) == {"met1.2"}
+
+
+@pytest.mark.parametrize("run", [klayout_drc, magic_drc])
+def test_missing_top_cell_raises(work, clean_gds, run):
+    with pytest.raises(PatapError, match="not in"):
+        run(clean_gds, "cs_dac_b2", new_run_dir(work, "drc_missing"))
+
+
+def test_empty_top_cell_raises(work):
+    lib = gdstk.Library()
+    lib.new_cell(TOP).add(gdstk.Label("vss", (0, 0), layer=68, texttype=5))
+    gds = work / "empty.gds"
+    lib.write_gds(str(gds))
+    with pytest.raises(PatapError, match="empty"):
+        magic_drc(gds, TOP, new_run_dir(work, "drc_empty"))
+
+
+def test_missing_gds_raises(work):
+    with pytest.raises(PatapError, match="no GDS"):
+        klayout_drc(work / "nowhere.gds", TOP, new_run_dir(work, "drc_nogds"))
+
+
+def test_a_used_run_folder_is_refused(work, clean_gds):
+    used = new_run_dir(work, "used")
+    (used / "old.spice").write_text("* a previous run\n")
+    with pytest.raises(PatapError, match="not empty"):
+        extract_lvs(clean_gds, TOP, used)
+
+
+# --- extraction and LVS ----------------------------------------------------------------------------------------
+
+def test_extracted_netlist_holds_the_device(layout_netlist):
+    body = extract.subckt_body(layout_netlist.read_text(), TOP)
+    devices = [line for line in body if line.startswith("X")]
+    assert len(devices) == 1 and "sky130_fd_pr__nfet_01v8" in devices[0] and "w=1 l=0.15" in devices[0]
+
+
+def test_lvs_matches_the_reference(work, layout_netlist):
+    result = lvs(layout_netlist, cell.REFERENCE, TOP, new_run_dir(work, "lvs"))
+    assert result["passed"] and result["match"] and result["pins_ok"]
+    assert not result["property_errors"] and not result["empty_cells"] and result["black_boxes"] == []
+
+
+def test_mis_sized_w_in_the_reference_is_a_property_error(work, layout_netlist):
+    reference = work / "w_mis_sized.spice"
+    text = cell.REFERENCE.read_text()
+    assert f"w={cell.W_UM:g} " in text
+    reference.write_text(text.replace(f"w={cell.W_UM:g} ", "w=1.2 "))
+    result = lvs(layout_netlist, reference, TOP, new_run_dir(work, "lvs_w"))
+    assert result["property_errors"] and not result["passed"]
+
+
+def test_lvs_refuses_a_missing_netlist(work, layout_netlist):
+    with pytest.raises(PatapError, match="no schematic netlist"):
+        lvs(layout_netlist, work / "nowhere.spice", TOP, new_run_dir(work, "lvs_none"))
+
+
+def test_rc_corners_switch_style_and_order_r_and_c(work, clean_gds):
+    summary = {}
+    for style in ("ngspice()", "ngspice(hrhc)", "ngspice(lrlc)"):
+        netlist = extract_rc(clean_gds, TOP, style, new_run_dir(work, "ext_rc"))
+        summary[style] = rc_summary(netlist, TOP)
+        assert summary[style]["devices"] == 1 and summary[style]["resistors"] > 0
+    nom, hi, lo = summary["ngspice()"], summary["ngspice(hrhc)"], summary["ngspice(lrlc)"]
+    assert lo["r_total_ohm"] < nom["r_total_ohm"] < hi["r_total_ohm"]
+    assert lo["c_total_f"] < nom["c_total_f"] < hi["c_total_f"]
+
+
+def test_rc_extraction_flattens_so_subcell_nets_get_resistors(work):
+    # extresist only resists the nets of the cell it is given: the script flattens first, keeping top labels only
+    gds = cell.write(work / "pair.gds", pair=True)
+    netlist = extract_rc(gds, cell.TOP_PAIR, "ngspice()", new_run_dir(work, "ext_rc_pair"))
+    cells = extract.subckts(netlist.read_text())
+    assert list(cells) == [cell.TOP_PAIR]
+    devices = [line.split() for line in cells[cell.TOP_PAIR] if line.startswith("X")]
+    assert len(devices) == 2
+    # the pin on the left gate got its resistor to the device's gate terminal; the subcells' equal labels did
+    # not merge the two devices' drains into one net
+    assert any(words[2] == "gl.t0" for words in devices)
+    assert any(line.split()[1:3] == ["gl", "gl.t0"] for line in cells[cell.TOP_PAIR] if line.startswith("R"))
+    assert devices[0][1].split(".")[0] != devices[1][1].split(".")[0]
+
+
+def test_extresist_crash_is_an_error_not_a_netlist(work):
+    # two labelled ports on one net make Magic's extresist segfault (exit 139 / signal 11) with no R-C netlist
+    gds = cell.write(work / "two_ports.gds", fault="two_ports_one_net")
+    with pytest.raises(PatapError, match="crash"):
+        extract_rc(gds, TOP, "ngspice()", new_run_dir(work, "ext_rc_crash"))
+
+
+def test_unknown_extract_style_is_refused(work, clean_gds):
+    with pytest.raises(PatapError, match="unknown extract style"):
+        extract_rc(clean_gds, TOP, "ngspice(typ)", new_run_dir(work, "ext_bad_style"))
+
+
+def test_netlist_check_rejects_a_stale_or_deviceless_netlist(work):
+    folder = new_run_dir(work, "check")
+    path = folder / f"{TOP}_lvs.spice"
+    path.write_text(f".subckt {TOP} a b\nC0 a b 1f\n.ends\n")
+    with pytest.raises(PatapError, match="no devices"):
+        extract.check_netlist(path, TOP, 0.0, "test", folder)
+    os.utime(path, (1.0e9, 1.0e9))
+    with pytest.raises(PatapError, match="stale"):
+        extract.check_netlist(path, TOP, 2.0e9, "test", folder)
+    with pytest.raises(PatapError, match="no `.subckt other`"):
+        extract.check_netlist(path, "other", 0.0, "test", folder)
+
+
+# --- parsers on captured outputs -------------------------------------------------------------------------------
+
+def _netgen(case):
+    return parse_netgen((FIXTURES / f"signoff_netgen_{case}.out").read_text(),
+                                (FIXTURES / f"signoff_netgen_{case}.stdout.txt").read_text())
+
+
+def test_netgen_parser_on_captured_reports():
+    assert _netgen("match")["passed"]
+    prop = _netgen("property")
+    assert prop["match"] and prop["property_errors"] and not prop["passed"]
+    pin = _netgen("pin")
+    assert not pin["pins_ok"] and not pin["passed"]
+    empty = _netgen("empty")
+    assert empty["empty_cells"] and not empty["passed"]
+    nomatch = _netgen("nomatch")
+    assert not nomatch["match"] and not nomatch["passed"] and "do not match" in nomatch["summary"]
+
+
+def test_netgen_parser_property_error_without_the_closing_line():
+    # netgen can print this line without a later "Property errors were found." (FLOW-NOTES)
+    report = "Netlists match uniquely with property errors.\n\nFinal result: Circuits match uniquely.\n"
+    result = parse_netgen(report)
+    assert result["match"] and result["property_errors"] and not result["passed"]
+
+
+def test_netgen_parser_uses_the_top_cells_final_result():
+    # a subcell that matched earlier must not pass a top cell that did not
+    report = "Circuits match uniquely.\n\nFinal result: Netlists do not match.\n"
+    assert not parse_netgen(report)["match"]
+    own_box = "Circuit 1 cell unit_cell and Circuit 2 cell unit_cell are black boxes.\n" \
+              "Final result: Circuits match uniquely.\n"
+    assert parse_netgen(own_box)["black_boxes"] == ["unit_cell"]
+    assert not parse_netgen(own_box)["passed"]
+
+
+def test_klayout_report_parser_on_captured_report():
+    assert drc.parse_klayout_report(FIXTURES / "signoff_klayout_m1_2.lyrdb") == {"errors": 1, "rules": {"m1.2": 1}}
+
+
+def test_magic_drc_parser_on_captured_output():
+    result = drc.parse_magic_drc((FIXTURES / "signoff_magic_met1_2_why.txt").read_text(),
+                                 (FIXTURES / "signoff_magic_met1_2_count.txt").read_text())
+    assert result["boxes"] == 14 and result["count_total"] == 2 and result["errors"] == 14
+    assert result["rules"] == {"met1.2": 14}
+    # either count alone gates
+    assert drc.parse_magic_drc("", "3\n")["errors"] == 3
+    assert drc.rule_name("Metal1 spacing < 0.14um (met1.2)") == "met1.2"
+    assert drc.rule_name("No rule here") == "No rule here"
+
+
+def test_spice_numbers_in_rc_summary(work):
+    path = work / "rc_numbers.spice"
+    path.write_text(f".subckt {TOP} a b\nX0 a b a b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                    "R0 a a.t0 1.5k\nR1 b b.t0 250\nC0 a b 0.5f\nC1 a 0 2e-15\n.ends\n")
+    summary = rc_summary(path, TOP)
+    assert summary["r_total_ohm"] == pytest.approx(1750.0)
+    assert summary["c_total_f"] == pytest.approx(2.5e-15)
+    # a hierarchy counts each subcell once per instance
+    path.write_text(".subckt leaf a b\nX0 a b a b sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR0 a b 100\n.ends\n"
+                    f".subckt {TOP} x y\nX1 x y leaf\nX2 y x leaf\nC0 x y 1f\n.ends\n")
+    assert rc_summary(path, TOP) == {"devices": 2, "resistors": 2, "r_total_ohm": 200.0, "capacitors": 1,
+                                     "c_total_f": pytest.approx(1e-15)}
+
+
+def test_tools_see_the_kit_root_not_the_home(monkeypatch, tmp_path):
+    monkeypatch.setenv("HOME", str(tmp_path))
+    env = _run.tool_env(PATAP_TOP=TOP)
+    assert Path(env["PDK_ROOT"], "sky130A", "libs.tech").is_dir() and env["PATAP_TOP"] == TOP
+    assert "-rcfile" in _run.magic_cmd("magic_drc.tcl")
+
+
+def test_whole_flow_writes_one_verdict(flow):
+    out, result = flow
+    assert result["passed"] and result["rc"]["ngspice()"]["resistors"] > 0
+    assert json.loads((out / "signoff.json").read_text())["passed"] is True
+    # one run folder a step, none shared
+    assert len([p for p in out.iterdir() if p.is_dir()]) == len(result["seconds"]) == 5
