@@ -1,7 +1,6 @@
 """The main job end to end: `patap signoff cs --bits 2` on the default design, through the real tools, and
 every figure it reports against an independent simulation or reading."""
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from patap import check, flow, spec
+from patap.io import cores
 from conftest import ROOT
 
 PATAP = [sys.executable, "-m", "patap.cli"]
@@ -104,8 +104,9 @@ def test_monte_carlo_sigma_against_the_hand_prediction(signed_off):
     _, s = signed_off
     mc = s["mc"]
     assert mc["count"] == spec.monte_carlo()["count_short"] and mc["seed"] == spec.monte_carlo()["seed"]
+    # 8 samples estimate a sigma to about +/-27 %: a band of 0.6..1.6 still catches a factor of 2 either way
     ratio = mc["sigma_dnl_major_carry_lsb"] / mc["predicted_sigma_dnl_lsb"]
-    assert 0.5 < ratio < 2.0, ratio
+    assert 0.6 < ratio < 1.6, ratio
 
 
 def test_unmet_list_is_true(signed_off):
@@ -136,13 +137,16 @@ def planted(tmp_path_factory):
     """All five faults signed off side by side, each in its own folder."""
     from concurrent.futures import ThreadPoolExecutor
 
+    # folders made here, before the threads start: tmp_path_factory is not thread-safe on its first call
+    folders = {name: tmp_path_factory.mktemp(f"plant_{name}") for name in PLANTS}
+
     def one(name):
-        where = tmp_path_factory.mktemp(f"plant_{name}")
+        where = folders[name]
         run = run_patap(["signoff", "cs", "--bits", "2", "--plant", name], where)
         path = where / "build" / "cs" / f"plant_{name}" / "signoff.json"
         return name, run, (json.loads(path.read_text()) if path.exists() else None)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(len(PLANTS), (os.cpu_count() or 2) // 2))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(PLANTS), cores() // 2))) as pool:
         return {name: (run, data) for name, run, data in pool.map(one, PLANTS)}
 
 

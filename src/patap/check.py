@@ -114,10 +114,10 @@ def _fmt(value) -> str:
 
 
 def report(results: list[Result], unmet: dict[str, str]) -> str:
-    lines = [f"{'row':26} {'kind':8} {'limit':22} {'brief':44} {'worst':>11} {'margin':>8}  {'status':12} where"]
+    lines = [f"{'row':26} {'kind':8} {'limit':26} {'brief':44} {'worst':>11} {'margin':>8}  {'status':12} where"]
     for r in results:
         margin = f"{100 * r.margin:+.1f}%" if r.margin is not None else "-"
-        lines.append(f"{r.id:26} {r.row['kind']:8} {_limit_text(r.row):22} {r.row['brief'][:44]:44} "
+        lines.append(f"{r.id:26} {r.row['kind']:8} {_limit_text(r.row):26} {r.row['brief'][:44]:44} "
                      f"{_fmt(r.worst):>11} {margin:>8}  {r.status:12} {r.where}")
     lines.append("")
     lines.append("Binding rows not yet met (spec/unmet.toml):" if unmet else "Binding rows not yet met: none")

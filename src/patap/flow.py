@@ -3,7 +3,6 @@
 Each step reads the JSON or files of the step before from build/<dac>/ and rebuilds them when they are missing
 or were made for another design, so any step can be rerun alone.
 """
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +13,7 @@ from . import spec
 from .area import drawn_area_um2, klayout_area_um2
 from .layout import checks as layout_checks
 from .signoff.flow import signoff as tool_signoff
-from .io import build_dir, read_json, write_json, write_text_atomic
+from .io import build_dir, cores, read_json, write_json, write_text_atomic
 from .netlist import render
 from .simulate import cs as cs_sim
 from .sizing import cs as cs_sizing
@@ -229,7 +228,7 @@ def _extracted_benches(sizing: dict, tools: dict, corners, out: Path) -> dict:
 
 
 def _workers() -> int:
-    return max(1, os.cpu_count() or 1)
+    return cores()
 
 
 AREA_AGREEMENT = 1e-6  # gdstk and KLayout read the same polygons: their boxes agree to rounding

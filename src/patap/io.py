@@ -29,3 +29,11 @@ def write_json(path: Path, data: dict) -> Path:
 def read_json(path: Path) -> dict:
     with open(path) as handle:
         return json.load(handle)
+
+
+def cores() -> int:
+    """Cores this process may run on (its affinity, which CI or taskset may narrow), at least one."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:  # not on Linux
+        return max(1, os.cpu_count() or 1)

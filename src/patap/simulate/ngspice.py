@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import PatapError
+from ..io import cores
 from ..netlist import render
 
 NGSPICE = "ngspice"
@@ -93,7 +94,7 @@ def run_one(run: Run) -> Done:
 def run_many(runs: list[Run], workers: int | None = None) -> dict[str, Done]:
     """Run decks in parallel, one ngspice process per worker (each ngspice is single-threaded here).
 
-    workers defaults to min(len(runs), os.cpu_count()). Every run is waited for; the first failure is raised.
+    workers defaults to min(len(runs), cores()). Every run is waited for; the first failure is raised.
     """
     if not runs:
         return {}
@@ -101,7 +102,7 @@ def run_many(runs: list[Run], workers: int | None = None) -> dict[str, Done]:
     names = [r.name for r in runs]
     if len(set(folders)) != len(folders) or len(set(names)) != len(names):
         raise PatapError("two runs share a name or a run folder: every run needs its own folder")
-    workers = max(1, min(len(runs), os.cpu_count() or 1) if workers is None else min(workers, len(runs)))
+    workers = max(1, min(len(runs), cores()) if workers is None else min(workers, len(runs)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_one, r) for r in runs]
         errors = []

@@ -82,3 +82,25 @@ end-point line, DNL[k] = (I[k+1] - I[k]) / LSB - 1.
 Python 3.11, numpy, scipy, jinja2, gdstk and pytest, pinned in `requirements.txt` (the same pins stand in
 `pyproject.toml`); `wheel` is pinned as the build backend of the editable install. Every package the brief
 names is served, so none is replaced.
+
+## What the default design measures (2-bit cs DAC, `make main`, 2026-12-16)
+
+| figure | tt 1.8 V | ss 1.62 V | ff 1.98 V | limit (brief) |
+|---|---|---|---|---|
+| full scale, -40..125 C, schematic (uA) | 39.85..39.99 | 39.14..39.58 | 40.32..40.38 | 36..44 (40 +/-10 %) |
+| full scale, extracted R-C (uA) | 39.84..39.98 | 39.14..39.57 | 40.31..40.36 | 36..44 |
+| supply current at full scale, max (uA) | 53.3 | 52.9 | 53.7 | <= 60 |
+| INL, DNL without mismatch (LSB) | 0.000 | 0.000 | 0.000 | 1, 0.5 |
+
+- Monte Carlo, tt_mm at 27 C, 8 samples (the short form), seed 11: |INL| 0.037 LSB, |DNL| 0.075 LSB, all monotonic;
+  sigma of the major-carry DNL 0.043 LSB against 0.042 predicted by hand; full-scale sigma 1.57 uA (3.9 %).
+- Drawn area 23.12 x 9.08 um = 209.9 um2 (KLayout reads the same box); DRC 0 (KLayout) and 0 (Magic); LVS a
+  unique match with no property errors.
+- R-C extraction per corner: tt with `ngspice()`, ss with `ngspice(hrhc)`, ff with `ngspice(lrlc)`; total R
+  255 / 352 / 165 kOhm, total C 56.5 / 72.9 / 54.8 fF.
+- Step times on 8 cores: layout 1.8 s, layout checks 3.2 s, DRC + LVS + R-C extraction 7.2 s (KLayout DRC 3.8 s,
+  Magic DRC 1.2 s, extraction 0.6 s a view, netgen 0.03 s), schematic benches with Monte Carlo 16.1 s (in
+  parallel with the layout), benches on the extracted netlists 7.0 s: about 23 s for the whole sign-off.
+- Each planted fault makes `patap signoff` exit non-zero: `spacing` (KLayout m1.2, Magic met1.2), `short` and
+  `open` (LVS mismatch), `missize` (the MSB drawn at half width: LVS property error and |DNL| 0.85 LSB on the
+  extracted netlist), `no-ring` (patap's guard-ring check; Magic LU.2 and LVS too).
