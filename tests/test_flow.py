@@ -166,7 +166,8 @@ def _clean_result():
         "lvs": {"match": True, "summary": "Circuits match uniquely."},
         "layout_checks": {"guard_ring": {"ok": True, "message": "closed"}},
         "area_um2": 1000.0, "area": {"area_um2": 1000.0, "klayout_area_um2": 1000.0},
-        "figures": {}, "mc": {}}))
+        "rc": {"ngspice()": {"netlist": "a.spice"}, "ngspice(hrhc)": {"netlist": "b.spice"}},
+        "figures": {"ss": {"schematic": {}, "extracted": {}}}, "mc": {}}))
     return s
 
 
@@ -178,6 +179,8 @@ def _clean_result():
     (lambda s: s["area"].update(klayout_area_um2=1000.0 * (1 + 2 * flow.AREA_AGREEMENT)), "drawn area"),
     (lambda s: s["area"].update(klayout_area_um2=1000.0 * (1 - 2 * flow.AREA_AGREEMENT)), "drawn area"),
     (lambda s: s.update(area_um2=3000.0 * 1.001), "area_um2"),
+    (lambda s: s["rc"]["ngspice(hrhc)"].update(netlist=None, error="Magic exited with status -11"), "R-C extraction"),
+    (lambda s: s["figures"]["ss"].pop("extracted"), "no benches on the extracted netlist"),
 ])
 def test_signoff_gates_just_past_the_limit(edit, word):
     clean = _clean_result()

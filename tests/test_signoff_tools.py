@@ -246,6 +246,6 @@ def test_tools_see_the_kit_root_not_the_home(monkeypatch, tmp_path):
 def test_whole_flow_writes_one_verdict(flow):
     out, result = flow
     assert result["passed"] and result["rc"]["ngspice()"]["resistors"] > 0
-    assert json.loads((out / "signoff.json").read_text())["passed"] is True
+    assert json.loads((out / "tools.json").read_text())["passed"] is True
     # one run folder a step, none shared
     assert len([p for p in out.iterdir() if p.is_dir()]) == len(result["seconds"]) == 5

@@ -1,5 +1,6 @@
 """The whole sign-off of one cell in order: both DRC decks, LVS extraction and netgen, R-C extraction per corner.
-One new run folder per step below `out_dir`; the verdict goes to out_dir/signoff.json."""
+One new run folder per step below `out_dir`; the tools' verdict goes to out_dir/tools.json (the whole chain's
+verdict is build/<dac>/signoff.json)."""
 import time
 from pathlib import Path
 
@@ -48,6 +49,6 @@ def signoff(gds: Path, top: str, schematic: Path, out_dir: Path, rc_styles=NOMIN
     result["passed"] = (result["drc_klayout"]["errors"] == 0 and result["drc_magic"]["errors"] == 0
                         and result["lvs"]["passed"] and all(rc["netlist"] for rc in result["rc"].values()))
     result["seconds"] = seconds
-    write_json(out_dir / "signoff.json", {"gds": str(Path(gds).resolve()), "top": top,
+    write_json(out_dir / "tools.json", {"gds": str(Path(gds).resolve()), "top": top,
                                           "schematic": str(Path(schematic).resolve()), **result})
     return result

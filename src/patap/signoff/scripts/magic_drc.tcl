@@ -2,17 +2,9 @@
 # Inputs (environment): PATAP_GDS (absolute path), PATAP_TOP (cell name), PATAP_OUT (folder for the results).
 # Writes into PATAP_OUT: drc_why.txt (one box a line: rule <tab> llx lly urx ury in um), drc_count.txt (the
 # `drc list count total` number), drc_done.txt (written last: its presence proves the script ran to the end).
-set gds $::env(PATAP_GDS)
-set top $::env(PATAP_TOP)
 set out $::env(PATAP_OUT)
 
-gds read $gds
-# `load` of a name that is not in the GDS makes an empty cell and DRC then reports 0: refuse instead.
-if {[lsearch -exact [cellname list allcells] $top] < 0} {
-    puts stderr "PATAP-ERROR: top cell $top is not in $gds"
-    quit -noprompt
-}
-load $top
+source [file join [file dirname [info script]] load_top.tcl]
 select top cell
 drc style drc(full)
 drc euclidean on

@@ -1,16 +1,9 @@
 # Magic extraction of the R-C view in one extract style (a corner): ngspice() nominal, ngspice(hrhc), ngspice(lrlc)...
 # Inputs (environment): PATAP_GDS (absolute path), PATAP_TOP (cell name), PATAP_STYLE (extract style).
 # Magic runs with a fresh run folder as its working directory; the netlist is <top>_rc.spice there.
-set gds $::env(PATAP_GDS)
-set top $::env(PATAP_TOP)
 set style $::env(PATAP_STYLE)
 
-gds read $gds
-if {[lsearch -exact [cellname list allcells] $top] < 0} {
-    puts stderr "PATAP-ERROR: top cell $top is not in $gds"
-    quit -noprompt
-}
-load $top
+source [file join [file dirname [info script]] load_top.tcl]
 # extresist only resists the nets of the cell it is given, not those inside subcells: flatten first. Only the top
 # cell's labels are kept (-dotoplabels), so that nets of different instances never merge through a shared name.
 select top cell
