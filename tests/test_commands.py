@@ -1,0 +1,44 @@
+"""The step commands a user types, each alone in a fresh folder: netlist per corner and Monte Carlo."""
+import json
+import re
+
+import pytest
+
+from patap import cli, kit, spec
+
+
+@pytest.mark.parametrize("corner", [c.name for c in spec.corners()])
+def test_netlist_command_one_lib_load_per_corner(in_tmp, corner):
+    assert cli.main(["netlist", "cs", "--corner", corner]) == 0
+    c = spec.corner(corner)
+    folder = in_tmp / "build" / "cs" / f"netlist_{corner}"
+    sweep = (folder / f"cs_{corner}_sweep.cir").read_text()
+    libs = re.findall(r"^\.lib\s+(\S+)\s+(\S+)", sweep, flags=re.M)
+    assert libs == [(str(kit.model_lib()), c.process)]  # ONE load of the combined library, the corner's section
+    assert re.search(rf"^Vdd vdd 0 {c.vdd}\b", sweep, flags=re.M)
+    for t in spec.temperatures():  # every temperature in the same process
+        assert re.search(rf"foreach t .*{t:g}", sweep)
+    assert (folder / "cs_dac_b2.spice").read_text().startswith("* cs_dac_b2")
+    mc = (folder / f"cs_{corner}_mc.cir").read_text()
+    assert re.findall(r"^\.lib\s+\S+\s+(\S+)", mc, flags=re.M) == [f"{c.process}_mm"]
+
+
+def test_dnl_command_same_seed_same_numbers(in_tmp, capsys):
+    first = second = None
+    for _ in range(2):
+        assert cli.main(["dnl", "cs", "--mc", "3", "--seed", "11"]) == 0
+        data = json.loads((in_tmp / "build/cs/mc.json").read_text())
+        first, second = second, data
+    assert first["count"] == 3 and first["seed"] == 11
+    assert first["samples"] == second["samples"]
+    assert cli.main(["dnl", "cs", "--mc", "3", "--seed", "12"]) == 0
+    other = json.loads((in_tmp / "build/cs/mc.json").read_text())
+    assert other["samples"] != second["samples"]
+    assert "Monte Carlo tt 3 samples seed 12" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("argv, message", [(["dnl", "cs", "--mc", "x"], "--mc takes a whole number"),
+                                           (["dnl", "cs", "--mc", "0"], "at least one sample")])
+def test_dnl_bad_input(in_tmp, capsys, argv, message):
+    assert cli.main(argv) == 2
+    assert message in capsys.readouterr().err
