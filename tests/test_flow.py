@@ -53,8 +53,10 @@ def test_each_corner_runs_on_its_rc_style(signed_off):
     _, s = signed_off
     assert s["rc_style"] == {c.name: c.rc_style for c in spec.corners()}
     rc = s["rc"]
+    sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
+    drawn = 4 * (sizing["n_units"] + 1 + sizing["n_dummy"])  # four devices a slot: units, reference, dummies
     for style in s["rc_style"].values():
-        assert rc[style]["resistors"] > 0 and rc[style]["capacitors"] > 0 and rc[style]["devices"] == 24
+        assert rc[style]["resistors"] > 0 and rc[style]["capacitors"] > 0 and rc[style]["devices"] == drawn
     # high R-C above nominal above low R-C: the styles really switch
     assert rc["ngspice(hrhc)"]["r_total_ohm"] > rc["ngspice()"]["r_total_ohm"] > rc["ngspice(lrlc)"]["r_total_ohm"]
     assert rc["ngspice(hrhc)"]["c_total_f"] > rc["ngspice()"]["c_total_f"] > rc["ngspice(lrlc)"]["c_total_f"]
@@ -62,12 +64,15 @@ def test_each_corner_runs_on_its_rc_style(signed_off):
 
 def test_extracted_figures_follow_the_schematic(signed_off):
     _, s = signed_off
+    moved = []
     for corner, views in s["figures"].items():
         for t, sch in views["schematic"].items():
             ext = views["extracted"][t]
             # the wires carry microamps: the extracted full scale moves by well under 1 %, and not by nothing
             assert ext["full_scale_current"] == pytest.approx(sch["full_scale_current"], rel=0.01)
             assert ext["supply_current"] == pytest.approx(sch["supply_current"], rel=0.01)
+            moved.append(ext["full_scale_current"] != sch["full_scale_current"])
+    assert all(moved), "an 'extracted' figure equals the schematic one to the last digit: was the R-C netlist run?"
 
 
 def test_full_scale_against_the_op_bench_and_hand_sizing(signed_off):

@@ -9,6 +9,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from patap import spice
 from patap.errors import PatapError
 from patap.signoff import _run, drc, extract
 from patap.signoff.lvs import parse_netgen
@@ -135,7 +136,7 @@ def test_rc_extraction_flattens_so_subcell_nets_get_resistors(work):
     # extresist only resists the nets of the cell it is given: the script flattens first, keeping top labels only
     gds = cell.write(work / "pair.gds", pair=True)
     netlist = extract_rc(gds, cell.TOP_PAIR, "ngspice()", new_run_dir(work, "ext_rc_pair"))
-    cells = extract.subckts(netlist.read_text())
+    cells = {n: sub.body for n, sub in spice.subckts(netlist.read_text()).items()}
     assert list(cells) == [cell.TOP_PAIR]
     devices = [line.split() for line in cells[cell.TOP_PAIR] if line.startswith("X")]
     assert len(devices) == 2

@@ -179,7 +179,7 @@ def test_bench_nodes_by_name_and_clear_failures():
 
 def test_netlist_decks_for_one_corner(sizing, tmp_path):
     files = cs.netlist_decks(sizing, "ss", tmp_path)
-    for name in ("sweep", "op", "units", "mc"):
+    for name in ("sweep", "op", "mc"):
         deck = files[name].read_text()
         libs = [line for line in deck.splitlines() if line.lower().startswith(".lib")]
         assert len(libs) == 1 and libs[0].endswith(" ss_mm" if name == "mc" else " ss"), (name, libs)
@@ -188,7 +188,9 @@ def test_netlist_decks_for_one_corner(sizing, tmp_path):
         script = files[f"{name}_script"].read_text()
         assert script.index("\nset ngbehavior=hsa") < script.index("\nsetseed ") < script.index("\nsource ")
     sweep = files["sweep"].read_text()
-    assert sweep.count("\nop\n") == 2 ** BITS and "foreach t -40 27 125" in sweep
+    # every code, then one more op at full scale for the unit currents, all inside the temperature loop
+    assert sweep.count("\nop\n") == 2 ** BITS + 1 and "foreach t -40 27 125" in sweep
+    assert "iu_b0u0" in sweep
     assert files["spiceinit"].read_text().count("ngbehavior=hsa") == 1
 
 

@@ -98,14 +98,14 @@ def problems(results: list[Result], unmet: dict[str, str]) -> list[str]:
             out.append(f"unmet list names {rid!r}, which is no binding row of the spec table")
     for r in binding.values():
         if r.status != PASS and r.id not in unmet:
-            out.append(f"binding row {r.id} is {r.status} ({_fmt(r.worst)} at {r.where or '-'}) and not on "
+            out.append(f"binding row {r.id} is {r.status} ({fmt(r.worst)} at {r.where or '-'}) and not on "
                        f"spec/unmet.toml")
         if r.status == PASS and r.id in unmet:
             out.append(f"binding row {r.id} now passes: take it off spec/unmet.toml")
     return out
 
 
-def _fmt(value) -> str:
+def fmt(value) -> str:
     if isinstance(value, bool) or value is None:
         return str(value)
     if isinstance(value, (int, float)):
@@ -118,7 +118,7 @@ def report(results: list[Result], unmet: dict[str, str]) -> str:
     for r in results:
         margin = f"{100 * r.margin:+.1f}%" if r.margin is not None else "-"
         lines.append(f"{r.id:26} {r.row['kind']:8} {_limit_text(r.row):26} {r.row['brief'][:44]:44} "
-                     f"{_fmt(r.worst):>11} {margin:>8}  {r.status:12} {r.where}")
+                     f"{fmt(r.worst):>11} {margin:>8}  {r.status:12} {r.where}")
     lines.append("")
     lines.append("Binding rows not yet met (spec/unmet.toml):" if unmet else "Binding rows not yet met: none")
     for rid, why in unmet.items():

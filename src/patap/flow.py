@@ -4,6 +4,7 @@ Each step reads the JSON or files of the step before from build/<dac>/ and rebui
 or were made for another design, so any step can be rerun alone.
 """
 import time
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -61,9 +62,8 @@ def ensure_schematic(dac: str, sizing: dict) -> Path:
 
 
 def netlist(dac: str, corner: str, bits: int | None = None, ifs: float | None = None) -> dict:
-    """The schematic netlist and every bench deck of one corner, in build/<dac>/netlist_<corner>/."""
+    """The schematic netlist and every bench deck of one corner, self-contained in build/<dac>/netlist_<corner>/."""
     sizing = ensure_sizing(dac, bits, ifs)
-    ensure_schematic(dac, sizing)
     written = cs_sim.netlist_decks(sizing, corner, build_dir(dac) / f"netlist_{corner}")
     for name, path in written.items():
         print(f"{name:14} {path}")
@@ -77,12 +77,11 @@ def dnl(dac: str, count: int | None = None, seed: int | None = None, bits: int |
     dac_path = ensure_schematic(dac, sizing)
     mc = cs_sim.mc_figures(sizing, dac_path, sizing["cell"], count=count, seed=seed,
                            out_dir=build_dir(dac) / "mc")
-    summary = {k: v for k, v in mc.items() if k not in ("samples",)}
     write_json(build_dir(dac) / "mc.json", mc)
     rows = [spec_check.judge(spec.row(r), [(mc[k], f"{mc['count']} samples, seed {mc['seed']}")])
             for r, k in (("dnl_abs_max", "dnl_abs_max"), ("inl_abs_max", "inl_abs_max"),
                          ("monotonic", "monotonic"))]
-    print(f"Monte Carlo {summary['corner']} {summary['count']} samples seed {summary['seed']}: "
+    print(f"Monte Carlo {mc['corner']} {mc['count']} samples seed {mc['seed']}: "
           f"|INL| max {mc['inl_abs_max']:.3f} LSB, |DNL| max {mc['dnl_abs_max']:.3f} LSB, "
           f"monotonic {mc['monotonic']} -> {build_dir(dac) / 'mc.json'}")
     for r in rows:
@@ -115,21 +114,13 @@ class StepTimer:
     def __init__(self):
         self.times: dict[str, float] = {}
 
+    @contextmanager
     def __call__(self, name: str):
-        timer = self
-
-        class _Step:
-            def __enter__(self):
-                self.start = time.monotonic()
-                print(f"[{name}] ...", flush=True)
-
-            def __exit__(self, *exc):
-                timer.times[name] = round(time.monotonic() - self.start, 2)
-                print(f"[{name}] {timer.times[name]:.1f} s", flush=True)
-
-        return _Step()
-
-
+        start = time.monotonic()
+        print(f"[{name}] ...", flush=True)
+        yield
+        self.times[name] = round(time.monotonic() - start, 2)
+        print(f"[{name}] {self.times[name]:.1f} s", flush=True)
 
 
 def layout(dac: str, plant: str | None = None, bits: int | None = None, ifs: float | None = None) -> Path:
@@ -211,7 +202,7 @@ def signoff(dac: str, plant: str | None = None, bits: int | None = None, ifs: fl
 def _schematic_benches(sizing: dict, schematic: Path, out: Path, timer: StepTimer):
     with timer("schematic_benches"):
         figs = cs_sim.figures(sizing, schematic, sizing["cell"], out_dir=out, rc_tag="schematic",
-                              workers=_workers())
+                              workers=cores())
         mc = cs_sim.mc_figures(sizing, schematic, sizing["cell"], out_dir=out)
     return figs, mc
 
@@ -222,13 +213,9 @@ def _extracted_benches(sizing: dict, tools: dict, corners, out: Path) -> dict:
     with ThreadPoolExecutor(max_workers=max(1, len(runnable))) as pool:
         jobs = {c.name: pool.submit(cs_sim.figures, sizing, Path(tools["rc"][c.rc_style]["netlist"]), sizing["cell"],
                                     corners=[c.name], out_dir=out, rc_tag=f"extracted_{c.name}",
-                                    workers=_workers())
+                                    workers=cores())
                 for c in runnable}
         return {name: job.result()[name] for name, job in jobs.items()}
-
-
-def _workers() -> int:
-    return cores()
 
 
 AREA_AGREEMENT = 1e-6  # gdstk and KLayout read the same polygons: their boxes agree to rounding
@@ -256,7 +243,7 @@ def signoff_misses(result: dict) -> list[str]:
     unmet = spec.unmet()
     for r in spec_check.evaluate(result):
         if r.row["kind"] == "binding" and r.status != spec_check.PASS and r.id not in unmet:
-            misses.append(f"spec row {r.id}: {r.status}, {spec_check._fmt(r.worst)} at {r.where}")
+            misses.append(f"spec row {r.id}: {r.status}, {spec_check.fmt(r.worst)} at {r.where}")
     return misses
 
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import jinja2
 
+from .. import spice
 from ..errors import PatapError
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -38,35 +39,18 @@ UNIT_RESULTS = "units.txt"
 
 
 def subckt_pins(path: Path, cell: str) -> list[str]:
-    """Pin names of `.subckt <cell>` in a netlist file, in file order (the line may continue on '+' lines)."""
+    """Pin names of `.subckt <cell>` (any case) in a netlist file, in file order."""
     path = Path(path)
     try:
-        lines = path.read_text(errors="replace").splitlines()
+        text = path.read_text(errors="replace")
     except OSError as err:
         raise PatapError(f"cannot read the DAC netlist {path}: {err.strerror}") from err
-    tokens: list[str] | None = None
-    for line in lines:
-        stripped = line.strip()
-        if tokens is not None:
-            if stripped.startswith("+"):
-                tokens += stripped[1:].split()
-                continue
-            if stripped.startswith("*") or not stripped:
-                continue   # comments and blank lines may sit between continuation lines
-            break
-        words = stripped.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            tokens = words[2:]
-    if tokens is None:
+    found = {name.lower(): sub for name, sub in spice.subckts(text).items()}
+    if cell.lower() not in found:
         raise PatapError(f"no `.subckt {cell}` in {path}: give the cell name the netlist defines")
-    pins = []
-    for tok in tokens:
-        if "=" in tok or tok.lower() == "params:":
-            break   # parameters follow the pins
-        pins.append(tok)
-    if not pins:
+    if not found[cell.lower()].pins:
         raise PatapError(f"`.subckt {cell}` in {path} has no pins")
-    return pins
+    return found[cell.lower()].pins
 
 
 def bench_nodes(pins: list[str], bits: int) -> list[str]:
@@ -87,11 +71,6 @@ def bench_nodes(pins: list[str], bits: int) -> list[str]:
     return [p if p in wanted else "vss" for p in lower]
 
 
-def unit_bench_codes(bits: int) -> list[int]:
-    """Codes of the unit bench: zero, each bit alone, full scale."""
-    return [0] + [1 << i for i in range(bits)] + [(1 << bits) - 1]
-
-
 def bench_context(sizing: dict, dac_path: Path, cell: str, section: str, vdd: float, vout_fraction: float,
                   rc_tag: str, corner: str, temps: list[float] | None = None, unit_devices: list[dict] | None = None,
                   count: int = 0, temp: float = 27.0, model_lib: Path | None = None) -> dict:
@@ -107,24 +86,19 @@ def bench_context(sizing: dict, dac_path: Path, cell: str, section: str, vdd: fl
         "model_lib": str(model_lib or kit.model_lib()),
         "pins": pins, "nodes": bench_nodes(pins, sizing["bits"]),
         "temps": [f"{t:g}" for t in (temps or [])], "temp": f"{temp:g}", "count": count,
-        "codes": unit_bench_codes(sizing["bits"]), "unit_devices": unit_devices or [],
+        "unit_devices": unit_devices or [],
         "results": RESULTS, "unit_results": UNIT_RESULTS,
     }
 
 
 def cs_sweep_bench(b: dict) -> str:
-    """All 2^N codes at each temperature: op per point, numbers to results.txt."""
+    """All 2^N codes at each temperature: op per point, numbers to results.txt; unit currents to units.txt."""
     return render("cs_sweep.cir.j2", b=b)
 
 
 def cs_op_bench(b: dict) -> str:
     """Full-scale code only, other ammeters: cross-checks the sweep bench's full-scale current."""
     return render("cs_op.cir.j2", b=b)
-
-
-def cs_unit_bench(b: dict) -> str:
-    """Code 0, each bit alone and full scale, plus each unit's device current: inputs of the numpy model."""
-    return render("cs_units.cir.j2", b=b)
 
 
 def cs_mc_bench(b: dict) -> str:

@@ -1,43 +1,22 @@
 """Magic extraction: the LVS view (devices, connectivity) and the R-C view in one extract style (a corner).
 Magic exits 0 when it writes nothing useful and extresist can segfault (exit 139), so each run is checked
 for its exit status and for a netlist written by this run that holds the top subcircuit with devices."""
-import re
 import time
 from pathlib import Path
 
+from .. import spice
 from ..errors import PatapError
+from ..units import parse_eng
 from ._run import check_no_script_error, check_top_cell, fresh_run_dir, is_fresh, magic_cmd, run_tool, tool_env
 
 # The extract styles of the kit's Magic tech: nominal and the four R-C corners (plus orig/si, not used here).
 RC_STYLES = ("ngspice()", "ngspice(hrhc)", "ngspice(lrlc)", "ngspice(hrlc)", "ngspice(lrhc)")
 
 
-def subckts(netlist_text: str) -> dict[str, list[str]]:
-    """Every `.subckt name ...` of a netlist: its element lines up to `.ends`, continuation lines joined."""
-    lines: list[str] = []
-    for raw in netlist_text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    found: dict[str, list[str]] = {}
-    current = None
-    for line in lines:
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            current = found.setdefault(words[1], [])
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current.append(line)
-    return found
-
-
 def subckt_body(netlist_text: str, top: str) -> list[str] | None:
     """The element lines of `.subckt top`; None if the netlist has no such subcircuit."""
-    return subckts(netlist_text).get(top)
+    found = spice.subckts(netlist_text).get(top)
+    return None if found is None else found.body
 
 
 def check_netlist(path: Path, top: str, started: float, what: str, run_dir: Path) -> Path:
@@ -101,7 +80,7 @@ def _instance_of(line: str, known: dict) -> str | None:
 def rc_summary(netlist: Path, top: str) -> dict:
     """Counts and totals over the whole hierarchy below `top`, each subcell counted once per instance:
     {"devices", "resistors", "r_total_ohm", "capacitors", "c_total_f"}. Used to compare R-C corners."""
-    cells = subckts(Path(netlist).read_text(errors="replace"))
+    cells = {name: sub.body for name, sub in spice.subckts(Path(netlist).read_text(errors="replace")).items()}
     if top not in cells:
         raise PatapError(f"{netlist} has no `.subckt {top}`")
 
@@ -119,21 +98,10 @@ def rc_summary(netlist: Path, top: str) -> dict:
                 total["devices"] += 1
             elif kind == "R" and len(words) >= 4:
                 total["resistors"] += 1
-                total["r_total_ohm"] += _spice_number(words[3])
+                total["r_total_ohm"] += parse_eng(words[3])
             elif kind == "C" and len(words) >= 4:
                 total["capacitors"] += 1
-                total["c_total_f"] += _spice_number(words[3])
+                total["c_total_f"] += parse_eng(words[3])
         return total
 
     return walk(top)
-
-
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-           "a": 1e-18}
-
-
-def _spice_number(text: str) -> float:
-    found = re.match(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.lower())
-    if not found:
-        raise PatapError(f"not a SPICE number: {text!r}")
-    return float(found.group(1)) * _SUFFIX.get(found.group(2) or "", 1.0)

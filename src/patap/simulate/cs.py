@@ -64,11 +64,13 @@ def _unit_devices(sizing: dict, rc_tag: str, unit_devices) -> list[dict]:
 
 
 # ---- runs ----------------------------------------------------------------------------------------------------
-def sweep_run(sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic") -> ngspice.Run:
+def sweep_run(sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic", unit_devices=None) -> ngspice.Run:
     c = spec.corner(corner_name)
-    b = _context(sizing, dac_path, cell, c, rc_tag, temps=spec.temperatures())
+    devices = _unit_devices(sizing, rc_tag, unit_devices)
+    b = _context(sizing, dac_path, cell, c, rc_tag, temps=spec.temperatures(), unit_devices=devices)
+    results = (b["results"], b["unit_results"]) if devices else (b["results"],)
     return ngspice.Run(f"{rc_tag}_{c.name}_sweep", Path(out_dir) / f"{rc_tag}_{c.name}_sweep",
-                       render.cs_sweep_bench(b), (b["results"],))
+                       render.cs_sweep_bench(b), results)
 
 
 def op_run(sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic") -> ngspice.Run:
@@ -76,15 +78,6 @@ def op_run(sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic") -> 
     b = _context(sizing, dac_path, cell, c, rc_tag, temps=spec.temperatures())
     return ngspice.Run(f"{rc_tag}_{c.name}_op", Path(out_dir) / f"{rc_tag}_{c.name}_op",
                        render.cs_op_bench(b), (b["results"],))
-
-
-def unit_run(sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic", unit_devices=None) -> ngspice.Run:
-    c = spec.corner(corner_name)
-    devices = _unit_devices(sizing, rc_tag, unit_devices)
-    b = _context(sizing, dac_path, cell, c, rc_tag, temps=spec.temperatures(), unit_devices=devices)
-    results = (b["results"], b["unit_results"]) if devices else (b["results"],)
-    return ngspice.Run(f"{rc_tag}_{c.name}_units", Path(out_dir) / f"{rc_tag}_{c.name}_units",
-                       render.cs_unit_bench(b), results)
 
 
 def mc_run(sizing, dac_path, cell, count, seed, out_dir, rc_tag="schematic", unit_devices=None,
@@ -129,15 +122,15 @@ def parse_op(path: Path, temps) -> dict[str, dict[str, float]]:
     return {k: {q: v for q, v in rows[k].items() if q != "temp_c"} for k in want}
 
 
-def parse_units(files: dict, bits: int, temps, devices: list[dict]) -> dict[str, dict]:
-    """{temp: {offset, bit_currents, full_scale, unit_currents?}}: the numpy model's inputs."""
-    codes = render.unit_bench_codes(bits)
-    per = _by_temp(ngspice.read_wrdata(files[render.RESULTS]), temps, set(codes), files[render.RESULTS])
+def parse_units(sweep: dict, files: dict, temps, devices: list[dict]) -> dict[str, dict]:
+    """{temp: {offset, bit_currents, full_scale, unit_currents?}}: the numpy model's inputs, taken from the sweep
+    at code 0, each bit alone and full scale, plus each unit's device current where the netlist names them."""
     out = {}
-    for k, rows in per.items():
-        i0 = rows[0]["iout_p"]
-        out[k] = {"offset": i0, "bit_currents": [rows[1 << i]["iout_p"] - i0 for i in range(bits)],
-                  "full_scale": rows[(1 << bits) - 1]["iout_p"]}
+    for k, arrays in sweep.items():
+        i = arrays["iout_p"]
+        bits = (len(i) - 1).bit_length()
+        out[k] = {"offset": float(i[0]), "bit_currents": [float(i[1 << b] - i[0]) for b in range(bits)],
+                  "full_scale": float(i[-1])}
     if devices:
         path = files[render.UNIT_RESULTS]
         for r in ngspice.read_wrdata(path):
@@ -225,7 +218,8 @@ def figures(sizing: dict, dac_netlist_path, cell: str, corners=None, out_dir=Non
     """{corner: {temp: figures}} of the DAC netlist at each corner (default: every corner of the spec).
 
     One sweep process per corner, in parallel; with `checks` also the .op bench (full scale measured with other
-    ammeters) and the unit bench (numpy model inputs), whose comparisons land under each point's "check".
+    ammeters); the sweep's single-bit codes and unit currents feed the numpy model. Comparisons land under each
+    point's "check".
     Writes <out_dir>/<rc_tag>_figures.json with the figures and every run's wall time.
     """
     out = _default_out(out_dir)
@@ -235,18 +229,18 @@ def figures(sizing: dict, dac_netlist_path, cell: str, corners=None, out_dir=Non
     devices = _unit_devices(sizing, rc_tag, unit_devices)
     runs = []
     for name in names:
-        runs.append(sweep_run(sizing, dac_netlist_path, cell, name, out, rc_tag))
+        runs.append(sweep_run(sizing, dac_netlist_path, cell, name, out, rc_tag, devices))
         if checks:
             runs.append(op_run(sizing, dac_netlist_path, cell, name, out, rc_tag))
-            runs.append(unit_run(sizing, dac_netlist_path, cell, name, out, rc_tag, devices))
     done = ngspice.run_many(runs, workers)
     result = {}
     for name in names:
-        sweep = parse_sweep(done[f"{rc_tag}_{name}_sweep"].files[render.RESULTS], bits, temps)
+        sweep_files = done[f"{rc_tag}_{name}_sweep"].files
+        sweep = parse_sweep(sweep_files[render.RESULTS], bits, temps)
         op = units = None
         if checks:
             op = parse_op(done[f"{rc_tag}_{name}_op"].files[render.RESULTS], temps)
-            units = parse_units(done[f"{rc_tag}_{name}_units"].files, bits, temps, devices)
+            units = parse_units(sweep, sweep_files, temps, devices)
         result[name] = {}
         for t in temps:
             k = temp_key(t)
@@ -309,9 +303,8 @@ def netlist_decks(sizing: dict, corner: str, out_dir) -> dict[str, Path]:
     mc = spec.monte_carlo()
     written = {"dac": dac}
     benches = {
-        "sweep": (render.cs_sweep_bench, {"temps": spec.temperatures()}, None),
+        "sweep": (render.cs_sweep_bench, {"temps": spec.temperatures(), "unit_devices": devices}, None),
         "op": (render.cs_op_bench, {"temps": spec.temperatures()}, None),
-        "units": (render.cs_unit_bench, {"temps": spec.temperatures(), "unit_devices": devices}, None),
         "mc": (render.cs_mc_bench, {"count": int(mc["count_short"]), "unit_devices": devices},
                _section(f"{c.process}_mm")),
     }

@@ -8,7 +8,9 @@ Von ioutn 0 {{ b.vout }}
 {{ m.instance(b) }}
 
 .control
-* one line per operating point in {{ b.results }}: temp_c code iout_p iout_n i_supply v_iref (A, V)
+* one line per operating point in {{ b.results }}: temp_c code iout_p iout_n i_supply v_iref (A, V);
+* with unit devices, {{ b.unit_results }}: temp_c sample iu_<unit> (each unit's current source, at full scale).
+* Code 0, each bit alone and full scale are the numpy model's inputs: the model needs no bench of its own.
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -17,6 +19,7 @@ set temp = $t
 {% for code in range(2 ** b.bits) %}
 {{ m.measure_code(b, code, b.results, "$t") }}
 {% endfor %}
+{{ m.measure_units(b, b.unit_results, "$t", "0") }}
 end
 .endc
 .end

@@ -1,0 +1,44 @@
+"""Reading SPICE netlists, one parser for every step: the benches read the pins of a DAC netlist with it, the
+sign-off reads the devices, resistors and capacitors of an extracted one."""
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Subckt:
+    pins: list[str]
+    body: list[str] = field(default_factory=list)  # element lines, continuations joined
+
+
+def logical_lines(text: str) -> list[str]:
+    """Lines as SPICE reads them: '+' continuations joined, comments and blank lines dropped (a comment may stand
+    between a line and its continuation)."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckts(text: str) -> dict[str, Subckt]:
+    """Every `.subckt name pins... [params]` of a netlist, with its element lines up to `.ends`."""
+    found: dict[str, Subckt] = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            pins = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break  # parameters follow the pins
+                pins.append(word)
+            current = found.setdefault(words[1], Subckt(pins=pins))
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current.body.append(line)
+    return found

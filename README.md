@@ -98,9 +98,11 @@ names is served, so none is replaced.
   unique match with no property errors.
 - R-C extraction per corner: tt with `ngspice()`, ss with `ngspice(hrhc)`, ff with `ngspice(lrlc)`; total R
   255 / 352 / 165 kOhm, total C 56.5 / 72.9 / 54.8 fF.
-- Step times on 8 cores: layout 1.8 s, layout checks 3.2 s, DRC + LVS + R-C extraction 7.2 s (KLayout DRC 3.8 s,
-  Magic DRC 1.2 s, extraction 0.6 s a view, netgen 0.03 s), schematic benches with Monte Carlo 16.1 s (in
-  parallel with the layout), benches on the extracted netlists 7.0 s: about 23 s for the whole sign-off.
+- Step times on 8 cores: layout 1.6 s, layout checks 2.9 s, DRC + LVS + R-C extraction 8.7 s (KLayout DRC 4.8 s,
+  Magic DRC 1.5 s, extraction 0.6 s a view, netgen 0.03 s), schematic benches with Monte Carlo 12.2 s (in
+  parallel with the layout), benches on the extracted netlists 6.0 s: about 20 s for the whole sign-off. Each
+  corner is two ngspice processes (the code sweep, which also gives the numpy model its inputs, and the
+  independent .op bench); Monte Carlo is one.
 - Each planted fault makes `patap signoff` exit non-zero: `spacing` (KLayout m1.2, Magic met1.2), `short` and
   `open` (LVS mismatch), `missize` (the MSB drawn at half width: LVS property error and |DNL| 0.85 LSB on the
   extracted netlist), `no-ring` (patap's guard-ring check; Magic LU.2 and LVS too).
