@@ -18,7 +18,7 @@ def test_netlist_command_one_lib_load_per_corner(in_tmp, corner):
     assert re.search(rf"^Vdd vdd 0 {c.vdd}\b", sweep, flags=re.M)
     for t in spec.temperatures():  # every temperature in the same process
         assert re.search(rf"foreach t .*{t:g}", sweep)
-    assert (folder / "cs_dac_b2.spice").read_text().startswith("* cs_dac_b2")
+    assert (folder / "cs_dac_b5.spice").read_text().startswith("* cs_dac_b5")   # 5 bits unless --bits
     mc = (folder / f"cs_{corner}_mc.cir").read_text()
     assert re.findall(r"^\.lib\s+\S+\s+(\S+)", mc, flags=re.M) == [f"{c.process}_mm"]
 
@@ -26,12 +26,12 @@ def test_netlist_command_one_lib_load_per_corner(in_tmp, corner):
 def test_dnl_command_same_seed_same_numbers(in_tmp, capsys):
     first = second = None
     for _ in range(2):
-        assert cli.main(["dnl", "cs", "--mc", "3", "--seed", "11"]) == 0
+        assert cli.main(["dnl", "cs", "--bits", "2", "--mc", "3", "--seed", "11"]) == 0
         data = json.loads((in_tmp / "build/cs/mc.json").read_text())
         first, second = second, data
     assert first["count"] == 3 and first["seed"] == 11
     assert first["samples"] == second["samples"]
-    assert cli.main(["dnl", "cs", "--mc", "3", "--seed", "12"]) == 0
+    assert cli.main(["dnl", "cs", "--bits", "2", "--mc", "3", "--seed", "12"]) == 0
     other = json.loads((in_tmp / "build/cs/mc.json").read_text())
     assert other["samples"] != second["samples"]
     assert "Monte Carlo tt 3 samples seed 12" in capsys.readouterr().out

@@ -110,19 +110,19 @@ def test_monte_carlo_sigma_against_the_hand_prediction(signed_off):
     mc = s["mc"]
     assert mc["count"] == spec.monte_carlo()["count_short"] and mc["seed"] == spec.monte_carlo()["seed"]
     # 8 samples estimate a sigma to about +/-27 %: a band of 0.6..1.6 still catches a factor of 2 either way
-    ratio = mc["sigma_dnl_major_carry_lsb"] / mc["predicted_sigma_dnl_lsb"]
+    ratio = mc["sigma_dnl_major_carry_lsb"] / mc["predicted_sigma_dnl_lsb"][mc["major_carry"]]
     assert 0.6 < ratio < 1.6, ratio
 
 
 def test_unmet_list_is_true(signed_off):
     _, s = signed_off
-    assert check.problems(check.evaluate(s), spec.unmet()) == []
+    assert check.problems(check.evaluate(s), spec.unmet("cs")) == []
 
 
 def test_check_command_prints_table_and_unmet_list(signed_off):
     run = run_patap(["check"], ROOT)
     assert run.returncode == 0, run.stdout
-    assert "Binding rows not yet met" in run.stdout and "resolution_bits" in run.stdout
+    assert "Binding and derived rows not yet met" in run.stdout and "resolution_bits" in run.stdout
     assert "full_scale_current" in run.stdout and "pass" in run.stdout
 
 
@@ -167,7 +167,7 @@ def test_planted_fault_fails_signoff(planted, name):
 # ---- every sign-off gate just past its limit, on synthetic results ----
 def _clean_result():
     s = json.loads(json.dumps({
-        "bits": 5, "drc": {"klayout": 0, "magic": 0, "klayout_rules": {}, "magic_rules": {}},
+        "block": "cs", "bits": 5, "drc": {"klayout": 0, "magic": 0, "klayout_rules": {}, "magic_rules": {}},
         "lvs": {"match": True, "summary": "Circuits match uniquely."},
         "layout_checks": {"guard_ring": {"ok": True, "message": "closed"}},
         "area_um2": 1000.0, "area": {"area_um2": 1000.0, "klayout_area_um2": 1000.0},
@@ -192,3 +192,66 @@ def test_signoff_gates_just_past_the_limit(edit, word):
     assert not [m for m in flow.signoff_misses(clean) if not m.startswith("spec row")]
     edit(clean)
     assert any(word in m for m in flow.signoff_misses(clean))
+
+
+# ---- a layout the user supplies: signed off as it is, never written --------------------------------------------
+@pytest.fixture(scope="session")
+def user_layouts(signed_off, planted, tmp_path_factory):
+    """The drawn default layout and the planted short, each copied to a folder of the user's and signed off
+    from there with --gds; the files are hashed before and after."""
+    import hashlib
+    from concurrent.futures import ThreadPoolExecutor
+    folder = tmp_path_factory.mktemp("user_gds")
+    sources = {"clean": Path(signed_off[1]["gds"]), "short": Path(planted["short"][1]["gds"])}
+    copies = {}
+    for name, src in sources.items():
+        copies[name] = folder / name / "my_edit.gds"
+        copies[name].parent.mkdir()
+        copies[name].write_bytes(src.read_bytes())
+    before = {name: hashlib.sha256(path.read_bytes()).hexdigest() for name, path in copies.items()}
+
+    def one(name):
+        where = folder / name
+        run = run_patap(["signoff", "cs", "--bits", "2", "--gds", str(copies[name])], where)
+        path = where / "build" / "cs" / "user_my_edit" / "signoff.json"
+        return name, run, (json.loads(path.read_text()) if path.exists() else None)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        done = {name: (run, data) for name, run, data in pool.map(one, copies)}
+    after = {name: hashlib.sha256(path.read_bytes()).hexdigest() for name, path in copies.items()}
+    return done, before, after, copies
+
+
+def test_user_gds_is_signed_off_as_it_is(user_layouts, signed_off):
+    done, before, after, copies = user_layouts
+    run, data = done["clean"]
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-1000:]
+    assert data["gds_source"] == "user" and Path(data["gds"]) == copies["clean"].resolve()
+    assert data["drc"] == signed_off[1]["drc"] and data["lvs"]["match"] is True
+    assert data["area_um2"] == pytest.approx(signed_off[1]["area_um2"])
+    assert not (copies["clean"].parent / "build" / "cs" / "layout").exists()   # nothing was drawn
+    assert before == after                                                       # and nothing written over
+
+
+def test_user_gds_with_a_fault_fails(user_layouts):
+    done, _, _, _ = user_layouts
+    run, data = done["short"]
+    assert run.returncode != 0 and data is not None and not data["lvs"]["match"]
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--gds", "nokit.gds"], "no such file"),
+    (["--gds", "{notgds}"], "not a readable GDS"),
+    (["--gds", "{othertop}"], "no top cell 'cs_dac_b2'"),
+    (["--gds", "{othertop}", "--plant", "short"], "do not go together"),
+])
+def test_user_gds_bad_input(in_tmp, argv, message):
+    import gdstk
+    (in_tmp / "notgds.gds").write_text("not a GDS file\n")
+    lib = gdstk.Library()
+    lib.add(gdstk.Cell("someone_elses_cell"))
+    lib.write_gds(str(in_tmp / "othertop.gds"))
+    argv = [a.format(notgds=in_tmp / "notgds.gds", othertop=in_tmp / "othertop.gds") for a in argv]
+    run = run_patap(["signoff", "cs", "--bits", "2"] + argv, in_tmp)
+    assert run.returncode == 2, run.stdout + run.stderr
+    assert message in run.stderr and run.stderr.count("\n") == 1

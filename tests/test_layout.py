@@ -9,16 +9,22 @@ import gdstk
 import numpy as np
 import pytest
 
+from patap import blocks
+from patap.blocks.cs import sizing as cs_sizing
+from patap.blocks.cs.cells import array as cs_array, top as cs_top, unit as cs_unit
 from patap.io import write_json
 from patap.layout import build, checks, layers as L, rules as R
-from patap.layout.cells.cs import array as cs_array, top as cs_top, unit as cs_unit
 from patap.layout.geom import Primitive, cut_row, rect
 from patap.layout.primitives import contact, nfet as nfet_mod, pin as pin_mod, tap_ring as ring_mod
 from patap.layout.primitives import via_stack
-from patap.netlist.render import cs_dac
-from patap.sizing import cs as cs_sizing
 
-LAYOUT = Path(__file__).resolve().parents[1] / "src" / "patap" / "layout"
+CS = blocks.get("cs")
+cs_dac = CS.schematic
+SRC = Path(__file__).resolve().parents[1] / "src" / "patap"
+LAYOUT = SRC / "layout"
+# every file that draws: the shared layout package and every block's cells/
+DRAWING_FILES = sorted([p for p in LAYOUT.rglob("*.py") if p.name not in ("rules.py", "checks.py")]
+                       + list((SRC / "blocks").glob("*/cells/*.py")))
 ALLOWED_FLOATS = {0.0, 0.5, 1.5, 2.5, 1e-9}     # origins, halves and multiples of a named dimension, tolerances
 
 
@@ -66,9 +72,7 @@ def _float_literals(path: Path):
             yield node.lineno, node.value
 
 
-@pytest.mark.parametrize("path", sorted(p for p in LAYOUT.rglob("*.py")
-                                        if p.name not in ("rules.py", "checks.py")),
-                         ids=lambda p: str(p.relative_to(LAYOUT)))
+@pytest.mark.parametrize("path", DRAWING_FILES, ids=lambda p: str(p.relative_to(SRC)))
 def test_no_dimension_outside_rules(path):
     """Generators take every dimension from rules.py by name: no float literal other than 0, halves and
     multiples of a named stripe, or a tolerance."""
@@ -111,9 +115,9 @@ def test_nfet_geometry_and_ports():
 
 
 def test_nfet_spice_line():
-    nets = nfet_mod.Nets("ioutp", "d1", "b1u0_x", "vss")
+    nets = nfet_mod.Nets("iout", "d1", "b1u0_x", "vss")
     dev = nfet_mod.nfet(2.14, 0.15, name="b1u0_swp", nets=nets)
-    assert dev.spice == ["Xb1u0_swp ioutp d1 b1u0_x vss sky130_fd_pr__nfet_01v8 w=2.14 l=0.15"]
+    assert dev.spice == ["Xb1u0_swp iout d1 b1u0_x vss sky130_fd_pr__nfet_01v8 w=2.14 l=0.15"]
     assert nfet_mod.spice_line("a", nfet_mod.Nets("1", "2", "3", "4"), 1.0, 0.5).endswith("w=1 l=0.5")
 
 
@@ -255,7 +259,7 @@ def test_cs_missize_draws_the_msb_at_half_width(sizing2):
 def test_cs_unit_ports_and_grid(sizing2, variant):
     u = cs_unit.unit(sizing2["devices"], variant, "u", 1)
     roles = {k.split(".")[1] for k in u.ports if k.startswith(("up.", "down."))}
-    expected = {"active": {"vss", "iref", "ioutp", "ioutn", "d", "db"}, "half": {"vss", "iref", "ioutp", "ioutn",
+    expected = {"active": {"vss", "iref", "iout", "ioutn", "d", "db"}, "half": {"vss", "iref", "iout", "ioutn",
                 "d", "db"}, "ref": {"vss", "iref"}, "dummy": {"vss"}}[variant]
     assert roles == expected
     for p in u.polygons:
@@ -275,7 +279,7 @@ def test_cs_slot_pitch_keeps_spacings(sizing2):
 def built(tmp_path_factory, sizing2):
     out = tmp_path_factory.mktemp("cs_layout")
     sizing_path = write_json(out / "sizing.json", sizing2)
-    return {plant: build("cs", sizing_path, out / (plant or "clean"), plant=plant)
+    return {plant: build(CS, sizing_path, out / (plant or "clean"), plant=plant)
             for plant in (None, "no-ring")}, sizing2
 
 
@@ -292,10 +296,14 @@ def test_cs_build_writes_one_top_with_pins(built):
     cells, labels = _labels(gds, sizing["cell"])
     assert [c.name for c in gdstk.read_gds(str(gds)).top_level()] == [sizing["cell"]]
     names = [t for t, _ in labels]
-    pins = ["vss", "iref", "ioutp", "ioutn", "d0", "d1", "db0", "db1"]
-    assert sorted(names) == sorted(pins)                      # each pin once, exactly one vss
+    assert sorted(names) == sorted(CS.pins(sizing))          # the common interface; each pin once, one vss
     assert dict(labels)["vss"] == L.MET1_LABEL
     assert all(layer == L.MET2_LABEL for t, layer in labels if t != "vss")
+    # vdd (unused by cs) is an island inside the drawn box: the interface costs the cs DAC no area
+    (x0, y0), (x1, y1) = cells[sizing["cell"]].bounding_box()
+    vdd_pins = [p for p in cells[sizing["cell"]].polygons if (p.layer, p.datatype) == L.MET2_PIN
+                and _box(p)[1] < y0 + R.TAP_RING_WIDTH + 1e-6]
+    assert len(vdd_pins) == 1 and x0 <= _box(vdd_pins[0])[0] and _box(vdd_pins[0])[3] <= y1
     for name, cell in cells.items():                           # labels only on the top: no same-name merges
         if name != sizing["cell"]:
             assert not cell.labels, name
@@ -314,9 +322,23 @@ def test_cs_build_ring_closed_and_no_ring_fault_caught(built):
     assert [t for t, _ in labels].count("vss") == 1
 
 
-def test_build_refuses_unknown_plant_and_dac(tmp_path, sizing2):
+def test_build_refuses_unknown_plant_and_undrawn_block(tmp_path, sizing2):
     from patap.errors import PatapError
-    with pytest.raises(PatapError, match="plant"):
-        build("cs", tmp_path / "s.json", tmp_path, plant="melt")
-    with pytest.raises(PatapError, match="generator"):
-        build("r2r", tmp_path / "s.json", tmp_path)
+    with pytest.raises(PatapError, match="unknown fault 'melt'"):
+        build(CS, tmp_path / "s.json", tmp_path, plant="melt")
+    with pytest.raises(PatapError, match="not one cs carries"):
+        build(CS, tmp_path / "s.json", tmp_path, plant="leg-at-r")
+    undrawn = [b for b in map(blocks.get, blocks.BLOCKS) if b.cells is None]
+    for block in undrawn:
+        with pytest.raises(PatapError, match="no layout generator"):
+            build(block, tmp_path / "s.json", tmp_path)
+
+
+@pytest.mark.parametrize("bits", [2, 5])
+def test_cs_hand_area_model_against_the_drawn_row(tmp_path, bits):
+    """The sizing's area model of the row against the bounding box the generator draws (gdstk reads it)."""
+    from patap.area import drawn_area_um2
+    sizing = cs_sizing.size(bits, 40e-6)
+    gds = build(CS, write_json(tmp_path / "sizing.json", sizing), tmp_path / "layout")
+    drawn = drawn_area_um2(gds, sizing["cell"])["area_um2"]
+    assert sizing["predicted"]["area_um2"] == pytest.approx(drawn, rel=0.02)

@@ -1,12 +1,17 @@
-"""Hand equations and the cs sizing: pure functions, bad input, and the numbers the sizing promises."""
+"""Hand equations and the cs sizing: pure functions (against a numpy Monte Carlo of the same array), bad input,
+and the numbers the sizing promises."""
 import json
 import math
 
 import pytest
 
-from patap import cli
+import numpy as np
+
+from patap import blocks, cli, spec
+from patap.blocks.cs import sizing as cs
 from patap.errors import PatapError
-from patap.sizing import cs, equations as eq
+from patap.figures.linearity import linearity
+from patap.sizing import equations as eq
 from patap.units import parse_current, parse_eng
 
 
@@ -17,15 +22,48 @@ def test_unit_current_is_full_scale_over_all_ones_code():
 
 def test_major_carry_sigma_and_budget_are_inverse():
     for bits in (2, 5, 6):
-        budget = eq.sigma_unit_budget(0.5, bits, 3.0)
-        assert 3.0 * eq.sigma_dnl_lsb(budget, bits) == pytest.approx(0.5)
-    assert eq.sigma_dnl_lsb(0.01, 5) == pytest.approx(0.01 * math.sqrt(31))
+        budget = eq.sigma_unit_for_carry_dnl(0.125, bits)
+        assert eq.carry_dnl_sigma_lsb(budget, bits, bits - 1) == pytest.approx(0.125)
+    # 16 units against 15, less the end-point LSB's share: close to sqrt(31)
+    assert eq.carry_dnl_sigma_lsb(0.01, 5, 4) == pytest.approx(0.01 * math.sqrt(31 - 1 / 31))
+    assert eq.carry_dnl_sigma_lsb(0.01, 5, 3) == pytest.approx(0.01 * math.sqrt(15 - 1 / 31))
 
 
-def test_pelgrom_area_gives_back_the_sigma():
-    area = eq.pelgrom_area_um2(6.3, 0.02, 0.25)
-    w = l = math.sqrt(area)
-    assert eq.gm_over_id(0.25) * eq.sigma_vth(6.3, w, l) == pytest.approx(0.02)
+def test_array_sigmas_against_a_numpy_monte_carlo():
+    """The closed forms for DNL, INL and full-scale sigma against 20000 draws of a 5-bit unit array fed to the
+    end-point INL/DNL of patap.figures (fixed seed): a missing sqrt, a factor of 2 or a wrong code would show."""
+    bits, sigma, n = 5, 0.02, 20000
+    rng = np.random.default_rng(7)
+    units = 1 + sigma * rng.standard_normal((n, 2 ** bits - 1))
+    reference = 1 + sigma * rng.standard_normal(n)
+    bit_of = np.repeat(np.arange(bits), 2 ** np.arange(bits))          # 1 unit of bit 0, 2 of bit 1, ...
+    codes = np.arange(2 ** bits)
+    on = ((codes[:, None] >> bit_of[None, :]) & 1).astype(float)       # (codes, units)
+    currents = units @ on.T
+    lin = [linearity(c) for c in currents[:2000]]
+    dnl = np.array([x["dnl"] for x in lin])
+    inl = np.array([x["inl"] for x in lin])
+    for carry_bit in (3, 4):
+        step = (1 << carry_bit) - 1
+        assert np.std(dnl[:, step]) == pytest.approx(eq.carry_dnl_sigma_lsb(sigma, bits, carry_bit), rel=0.06)
+    predicted_inl = eq.inl_sigma_by_code(sigma, bits)
+    for code in (7, 8, 15, 16):
+        assert np.std(inl[:, code]) == pytest.approx(predicted_inl[str(code)], rel=0.06)
+    full_scale = currents[:, -1] / reference
+    assert np.std(full_scale) / np.mean(full_scale) == pytest.approx(
+        eq.full_scale_sigma_rel(sigma, 2 ** bits - 1, 1), rel=0.03)
+
+
+def test_smallest_meeting_finds_the_edge_and_steps_over_gaps():
+    sigma = lambda x: 0.1 / math.sqrt(x)    # noqa: E731  (a Pelgrom-like fall with size)
+    x = eq.smallest_meeting(sigma, 0.02, 1.0, 100.0)
+    assert sigma(x) <= 0.02 and sigma(x - 0.01) > 0.02
+    assert eq.smallest_meeting(sigma, 0.5, 1.0, 100.0) == 1.0      # the floor already meets it
+    with pytest.raises(ValueError):
+        eq.smallest_meeting(sigma, 1e-6, 1.0, 100.0)
+    # a size that may not be used (None) is stepped over, even where it would meet the budget
+    gap = lambda x: None if 20 <= x < 30 else sigma(x)    # noqa: E731
+    assert eq.smallest_meeting(gap, 0.02, 1.0, 100.0) == 30.0
 
 
 def test_aspect_ratio_square_law():
@@ -37,15 +75,18 @@ def test_snap_never_shrinks():
     assert eq.snap_um(2.131) == 2.14 and eq.snap_um(2.14) == 2.14 and eq.snap_um(0.75) == 0.75
 
 
-@pytest.mark.parametrize("bits", [2, 3, 5, 6])
+@pytest.mark.parametrize("bits", [2, 3, 4, 5])
 def test_sizing_meets_its_own_budget(bits):
     s = cs.size(bits, 40e-6)
     d = s["devices"]
+    major = f"{2 ** (bits - 1) - 1}->{2 ** (bits - 1)}"
     assert s["unit_current"] * s["n_units"] == pytest.approx(40e-6)
-    assert s["n_sigma"] * s["predicted"]["sigma_dnl_lsb"] <= 0.5  # the DNL budget holds by hand
+    # the sigma rule of the spec table holds by hand, at the unit mismatch measured at the unit's own geometry
+    assert s["predicted"]["sigma_dnl_lsb"][major] <= spec.row("dnl_sigma_major_carry")["max"] * (1 + 1e-6)
     assert d["cs"]["w"] == d["cas"]["w"] >= 0.42
     assert d["cas"]["l"] * 3 <= d["cs"]["l"] + 1e-9  # cascode 3x stronger: lower device in triode
-    assert s["unit_area_um2"] >= s["pelgrom_area_min_um2"]
+    assert s["predicted"]["supply_current"] == pytest.approx(40e-6 + s["reference_current"])
+    assert 0 < s["predicted"]["area_um2"] < 3000
     slots = cs.row_order(bits)
     assert len(slots) == 2 ** bits and slots.count("ref") == 1
     for b in range(bits):  # each bit has 2^b units, centred on the row's centre (common centroid)
@@ -55,7 +96,7 @@ def test_sizing_meets_its_own_budget(bits):
             assert sum(where) / len(where) == pytest.approx((len(slots) - 1) / 2)
 
 
-@pytest.mark.parametrize("bits", [1, 7, 0, -3])
+@pytest.mark.parametrize("bits", [1, 6, 0, -3])
 def test_unsupported_bits(bits):
     with pytest.raises(PatapError, match="not supported"):
         cs.size(bits, 40e-6)
@@ -84,6 +125,8 @@ def test_size_command_writes_sizing(in_tmp, capsys):
     sizing = json.loads((in_tmp / "build/cs/sizing.json").read_text())
     assert sizing["bits"] == 2 and sizing["unit_current"] == pytest.approx(40e-6 / 3)
     assert "sized cs_dac_b2" in capsys.readouterr().out
+    assert cli.main(["size", "cs"]) == 0          # 5 bits unless --bits says otherwise
+    assert json.loads((in_tmp / "build/cs/sizing.json").read_text())["bits"] == 5
 
 
 @pytest.mark.parametrize("argv, message", [
@@ -91,9 +134,11 @@ def test_size_command_writes_sizing(in_tmp, capsys):
     (["size", "cs", "--ifs=-40u"], "must be positive"),
     (["size", "cs", "--bits", "9"], "9 bits is not supported"),
     (["size", "cs", "--bits", "five"], "whole number"),
-    (["size", "foo"], "unknown DAC 'foo'"),
-    (["size", "r2r"], "not built yet"),
-    (["netlist", "cs", "--corner", "sf"], "nokit"),
+    (["size", "foo"], "unknown block 'foo'"),
+    (["netlist", "vtoi"], "unknown DAC 'vtoi'"),
+    (["netlist", "cs", "--corner", "nokit"], "nokit"),
+    (["layout", "cs", "--plant", "leg-at-r"], "cs does not plant 'leg-at-r'"),
+    (["layout", "cs", "--plant", "frobnicate"], "unknown fault 'frobnicate'"),
     (["frobnicate"], "invalid choice"),
 ])
 def test_bad_input_one_line_nonzero_and_earlier_results_intact(in_tmp, capsys, argv, message):

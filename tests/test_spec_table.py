@@ -3,7 +3,11 @@ import re
 
 import pytest
 
-from patap import kit, spec
+import subprocess
+import sys
+
+from patap import blocks, kit, spec
+from patap.errors import PatapError
 from conftest import FIXTURES, ROOT
 
 BRIEF = (FIXTURES / "BRIEF.md").read_text()
@@ -32,6 +36,9 @@ def test_every_brief_row_is_a_row_of_the_table():
     for text in binding[1:]:
         assert rows[text]["kind"] == "binding", text
     assert len(spec.rows("binding")) == 7 and len(spec.rows("stretch")) == 4
+    # the brief's rows are about each rival DAC
+    for row in spec.rows("binding") + spec.rows("stretch"):
+        assert tuple(row.get("applies_to", spec.DEFAULT_APPLIES_TO)) == blocks.DACS
 
 
 def _number(text: str) -> float:
@@ -59,7 +66,7 @@ def test_brief_figures(row_id, side, figure, scale):
 
 
 def test_limits_equal_brief_unless_revised_once_within_2x():
-    for row in spec.rows():
+    for row in spec.rows("binding") + spec.rows("stretch"):
         for side in ("min", "max"):
             if side not in row:
                 continue
@@ -67,7 +74,48 @@ def test_limits_equal_brief_unless_revised_once_within_2x():
             if limit != brief:
                 assert row.get("revised_because"), f"{row['id']}: limit differs from the brief without a reason"
                 assert 0.5 <= limit / brief <= 2.0, f"{row['id']}: revised by more than 2x"
+            else:
+                assert "revised_because" not in row, f"{row['id']}: a reason for a revision that did not happen"
 
+
+def test_derived_rows_say_why_and_where():
+    derived = spec.rows("derived")
+    assert derived
+    for row in derived:
+        assert len(row.get("derived_because", "")) > 80, row["id"]
+        assert row["applies_to"] and set(row["applies_to"]) <= set(blocks.BLOCKS), row["id"]
+        assert not any(k.startswith("brief_") for k in row), row["id"]   # no brief figure to print beside it
+        assert ("min" in row) != ("max" in row), row["id"]
+
+
+# The table as milestone 1 fixed it (docs/milestone-1.md). After the milestone no limit moves: a change here or
+# in spec/spec.toml fails this test.
+MILESTONE_1 = {
+    "resolution_bits": {"min": 5},
+    "monotonic": {"equals": True},
+    "dnl_abs_max": {"max": 0.5},
+    "inl_abs_max": {"max": 1.0},
+    "full_scale_current": {"min": 36e-6, "max": 44e-6},
+    "supply_current": {"max": 60e-6},
+    "area_um2": {"max": 3000.0},
+    "dnl_sigma_major_carry": {"max": 0.125},
+    "full_scale_sigma_rel": {"max": 0.025},
+    "output_compliance_v": {"max": 0.6},
+    "phase_margin_deg": {"min": 60.0},
+    "offset_sigma_lsb": {"max": 0.125},
+    "vtoi_inl_lsb": {"max": 0.1},
+    "envelope_fwhm_ns": {"max": 1.2},
+    "gaussian_correlation": {"min": 0.9},
+    "average_psd_dbm_per_mhz": {"max": -41.3},
+    "diff_vpp": {"min": 0.4},
+}
+
+
+def test_table_is_fixed_at_milestone_1():
+    table = {r["id"]: {k: r[k] for k in ("min", "max", "equals") if k in r} for r in spec.rows()}
+    assert table == MILESTONE_1
+    # milestone 1 confirmed every row of the brief (docs/milestone-1.md says why) and revised none
+    assert [r["id"] for r in spec.rows() if "revised_because" in r] == []
 
 def test_corners_supplies_temperatures():
     by_name = {c.name: c for c in spec.corners()}
@@ -95,11 +143,31 @@ def test_monte_carlo_count_and_seed():
 
 
 def test_unknown_corner_says_nokit():
-    with pytest.raises(Exception, match="nokit"):
-        spec.corner("sf")
+    with pytest.raises(PatapError, match="nokit"):
+        spec.corner("nokit")
 
 
 def test_missing_kit_says_nokit(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
-    with pytest.raises(Exception, match="nokit"):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(PatapError, match="nokit"):
         kit.model_lib()
+
+
+def test_kit_name_from_pdk(monkeypatch):
+    monkeypatch.delenv("PDK", raising=False)
+    assert kit.name() == "sky130A" and kit.model_lib().is_file()
+    monkeypatch.setenv("PDK", "sky130A")
+    assert kit.pdk_root().name == "sky130A"
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(PatapError, match="^nokit: .*PDK=nokit"):
+        kit.pdk_root()
+
+
+def test_pdk_nokit_on_the_command_line(tmp_path):
+    """A command that needs the kit, run with PDK=nokit: one line naming nokit, exit 2."""
+    import os
+    env = {**os.environ, "PDK": "nokit"}
+    run = subprocess.run([sys.executable, "-m", "patap.cli", "netlist", "cs", "--bits", "2"], cwd=tmp_path,
+                         env=env, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert run.stderr.startswith("patap: error: nokit") and run.stderr.count("\n") == 1

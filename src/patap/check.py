@@ -1,14 +1,15 @@
 """Hold every measured figure against the spec table, and the misses against the one unmet list.
 
-A binding row passes only when its worst value over every corner, temperature, view (schematic and extracted)
-and Monte Carlo sample is inside its limit. A binding row that fails or was not measured is a miss; CI fails
-when a miss is not on spec/unmet.toml, or when a row on that list now passes. Stretch rows are printed only.
+A gating row (binding, or derived by milestone 1) passes only when its worst value over every corner,
+temperature, view (schematic and extracted) and Monte Carlo sample is inside its limit. A gating row that fails
+or was not measured is a miss; CI fails when a miss is not on spec/unmet.toml, or when a row on that list now
+passes. Stretch rows are printed only. A row that does not apply to the block (spec `applies_to`) is n/a.
 """
 from dataclasses import dataclass, field
 
 from . import spec
 
-PASS, FAIL, NOT_MEASURED = "pass", "FAIL", "not measured"
+PASS, FAIL, NOT_MEASURED, NOT_APPLICABLE = "pass", "FAIL", "not measured", "n/a"
 
 
 @dataclass
@@ -24,8 +25,12 @@ class Result:
     def id(self) -> str:
         return self.row["id"]
 
+    @property
+    def gates(self) -> bool:
+        return spec.gates(self.row) and self.status != NOT_APPLICABLE
 
-def _limit_text(row: dict) -> str:
+
+def limit_text(row: dict) -> str:
     parts = []
     if "min" in row:
         parts.append(f">= {row['min']:g}")
@@ -33,7 +38,8 @@ def _limit_text(row: dict) -> str:
         parts.append(f"<= {row['max']:g}")
     if "equals" in row:
         parts.append(f"== {row['equals']}")
-    return " and ".join(parts) + f" {row['unit']}"
+    unit = "" if row["unit"] in ("1", "bool") else f" {row['unit']}"
+    return " and ".join(parts) + unit
 
 
 def judge(row: dict, values: list[tuple[object, str]]) -> Result:
@@ -59,6 +65,22 @@ def judge(row: dict, values: list[tuple[object, str]]) -> Result:
     return result
 
 
+def _mc_values(out: dict, mc: dict) -> None:
+    """A Monte Carlo run's figures: each sample's worst INL/DNL, full scale and supply, and the sigmas."""
+    where = f"{mc['corner']}/{mc.get('temp', '27')}C MC {mc['count']} samples seed {mc['seed']}"
+    out["inl_abs_max"].append((mc["inl_abs_max"], where))
+    out["dnl_abs_max"].append((mc["dnl_abs_max"], where))
+    out["monotonic"].append((bool(mc["monotonic"]), where))
+    for k, value in enumerate(mc.get("full_scale_current", [])):
+        out["full_scale_current"].append((value, f"{where}, sample {k}"))
+    for k, value in enumerate(mc.get("supply_current", [])):
+        out["supply_current"].append((value, f"{where}, sample {k}"))
+    if mc.get("sigma_dnl_major_carry_lsb") is not None:
+        out["dnl_sigma_major_carry"].append((mc["sigma_dnl_major_carry_lsb"], where))
+    if mc.get("full_scale_sigma_rel") is not None:
+        out["full_scale_sigma_rel"].append((mc["full_scale_sigma_rel"], where))
+
+
 def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
     """Every figure of a signoff.json, filed under the spec row it speaks to, with where it was measured."""
     out: dict[str, list] = {r["id"]: [] for r in spec.rows()}
@@ -75,33 +97,42 @@ def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
                 out["monotonic"].append((bool(fig["monotonic"]), where))
                 out["inl_abs_max"].append((fig["inl_abs_max"], where))
                 out["dnl_abs_max"].append((fig["dnl_abs_max"], where))
+                if fig.get("output_compliance_v") is not None:
+                    out["output_compliance_v"].append((fig["output_compliance_v"], where))
     mc = signoff.get("mc")
     if mc:
-        where = f"{mc['corner']} MC {mc['count']} samples seed {mc['seed']}"
-        out["inl_abs_max"].append((mc["inl_abs_max"], where))
-        out["dnl_abs_max"].append((mc["dnl_abs_max"], where))
-        out["monotonic"].append((bool(mc["monotonic"]), where))
+        _mc_values(out, mc)
     return out
 
 
 def evaluate(signoff: dict) -> list[Result]:
+    """Every row judged for the block the sign-off is of (signoff["block"]; rows of other blocks are n/a)."""
     values = measured_values(signoff)
-    return [judge(row, values.get(row["id"], [])) for row in spec.rows()]
+    block = signoff.get("block")
+    results = []
+    for row in spec.rows():
+        if not spec.applies(row, block):
+            results.append(Result(row=row, status=NOT_APPLICABLE))
+        else:
+            results.append(judge(row, values.get(row["id"], [])))
+    return results
 
 
 def problems(results: list[Result], unmet: dict[str, str]) -> list[str]:
-    """What makes CI fail: binding misses not on the unmet list, and listed rows that now pass."""
+    """What makes CI fail: gating misses not on the unmet list, and listed rows that now pass."""
     out = []
-    binding = {r.id: r for r in results if r.row["kind"] == "binding"}
+    gating = {r.id: r for r in results if spec.gates(r.row)}
     for rid in unmet:
-        if rid not in binding:
-            out.append(f"unmet list names {rid!r}, which is no binding row of the spec table")
-    for r in binding.values():
+        if rid not in gating:
+            out.append(f"unmet list names {rid!r}, which is no binding or derived row of the spec table")
+    for r in gating.values():
+        if r.status == NOT_APPLICABLE:
+            continue
         if r.status != PASS and r.id not in unmet:
-            out.append(f"binding row {r.id} is {r.status} ({fmt(r.worst)} at {r.where or '-'}) and not on "
-                       f"spec/unmet.toml")
+            out.append(f"{r.row['kind']} row {r.id} is {r.status} ({fmt(r.worst)} at {r.where or '-'}) and not "
+                       f"on spec/unmet.toml")
         if r.status == PASS and r.id in unmet:
-            out.append(f"binding row {r.id} now passes: take it off spec/unmet.toml")
+            out.append(f"{r.row['kind']} row {r.id} now passes: take it off spec/unmet.toml")
     return out
 
 
@@ -114,13 +145,14 @@ def fmt(value) -> str:
 
 
 def report(results: list[Result], unmet: dict[str, str]) -> str:
-    lines = [f"{'row':26} {'kind':8} {'limit':26} {'brief':44} {'worst':>11} {'margin':>8}  {'status':12} where"]
+    lines = [f"{'row':24} {'kind':8} {'limit':26} {'brief':44} {'worst':>11} {'margin':>8}  {'status':12} where"]
     for r in results:
         margin = f"{100 * r.margin:+.1f}%" if r.margin is not None else "-"
-        lines.append(f"{r.id:26} {r.row['kind']:8} {_limit_text(r.row):26} {r.row['brief'][:44]:44} "
+        lines.append(f"{r.id:24} {r.row['kind']:8} {limit_text(r.row):26} {r.row['brief'][:44]:44} "
                      f"{fmt(r.worst):>11} {margin:>8}  {r.status:12} {r.where}")
     lines.append("")
-    lines.append("Binding rows not yet met (spec/unmet.toml):" if unmet else "Binding rows not yet met: none")
+    lines.append("Binding and derived rows not yet met (spec/unmet.toml):" if unmet
+                 else "Binding and derived rows not yet met: none")
     for rid, why in unmet.items():
         lines.append(f"  - {rid}: {why}")
     return "\n".join(lines)

@@ -1,35 +1,25 @@
 """patap's command line: one sub-command per step of the chain, each rerunnable alone.
 
-  patap size cs --bits 2 --ifs 40u      hand sizing -> build/cs/sizing.json
-  patap netlist cs --corner ss          ngspice decks for one corner -> build/cs/netlist/
+  patap size cs --bits 5 --ifs 40u      hand sizing -> build/cs/sizing.json (also r2r, string, vtoi)
+  patap netlist r2r --corner ss         ngspice decks for one corner -> build/r2r/netlist_ss/
   patap layout cs                       gdstk layout, merged by make -> build/cs/layout/<cell>.gds
-  patap signoff cs --bits 2             DRC (KLayout, Magic), LVS, R-C extraction, benches -> build/cs/signoff.json
+  patap signoff cs [--gds FILE]         DRC (KLayout, Magic), LVS, R-C extraction, benches -> build/cs/signoff.json
   patap dnl cs --mc 40 --seed 11        Monte Carlo INL/DNL -> build/cs/mc.json
   patap check                           every figure against the spec table, and the unmet list
+  patap milestone                       docs/milestone-1.md: hand prediction, limit and verdict of every row
 """
 import argparse
 import sys
+from pathlib import Path
 
-from . import flow, spec
+from . import blocks, flow, spec
 from .errors import PatapError
 from .units import parse_current
-
-DACS = ("cs", "r2r", "string")
-BUILT = ("cs",)
-PLANTS = ("spacing", "short", "open", "missize", "no-ring")
 
 
 class _Parser(argparse.ArgumentParser):
     def error(self, message):  # one line, not the usage block: the message says what is wrong
         raise PatapError(message)
-
-
-def _dac(name: str) -> str:
-    if name not in DACS:
-        raise PatapError(f"unknown DAC {name!r}: choose one of {', '.join(DACS)}")
-    if name not in BUILT:
-        raise PatapError(f"DAC {name!r} is not built yet: patap builds {', '.join(BUILT)} so far")
-    return name
 
 
 def _whole(text: str, flag: str) -> int:
@@ -43,33 +33,49 @@ def _parser() -> argparse.ArgumentParser:
     p = _Parser(prog="patap", description="weight-DAC sizing, layout and sign-off on SKY130")
     sub = p.add_subparsers(dest="command", required=True, parser_class=_Parser)
 
-    def design(sp):
-        sp.add_argument("dac", help="cs | r2r | string")
-        sp.add_argument("--bits", default=None, help="resolution (default: the sized design, else 2)")
+    def design(sp, names: str):
+        sp.add_argument("block", help=names)
+        sp.add_argument("--bits", default=None, help="resolution (default: the sized design, else 5)")
         sp.add_argument("--ifs", default=None, help="full-scale current, e.g. 40u (default 40u)")
 
-    design(sub.add_parser("size", help="hand sizing -> build/<dac>/sizing.json"))
+    dacs = " | ".join(blocks.DACS)
+    design(sub.add_parser("size", help="hand sizing -> build/<block>/sizing.json"), " | ".join(blocks.BLOCKS))
     sp = sub.add_parser("netlist", help="ngspice decks for one corner")
-    design(sp)
-    sp.add_argument("--corner", default="tt", help="tt | ss | ff")
-    sp = sub.add_parser("layout", help="draw the DAC -> build/<dac>/layout/")
-    design(sp)
-    sp.add_argument("--plant", default=None, choices=PLANTS, help="draw one planted fault")
+    design(sp, dacs)
+    sp.add_argument("--corner", default="tt", help=" | ".join(c.name for c in spec.corners()))
+    sp = sub.add_parser("layout", help="draw the block -> build/<block>/layout/")
+    design(sp, " | ".join(blocks.BLOCKS))
+    sp.add_argument("--plant", default=None, help="draw one planted fault: " + ", ".join(blocks.FAULTS))
     sp = sub.add_parser("signoff", help="DRC, LVS, R-C extraction, benches on the extracted netlist")
-    design(sp)
-    sp.add_argument("--plant", default=None, choices=PLANTS, help="sign off a layout with one planted fault")
+    design(sp, dacs)
+    sp.add_argument("--plant", default=None, help="sign off a layout with one planted fault")
+    sp.add_argument("--gds", default=None, help="sign off this GDS (top cell: the sizing's) instead of drawing one")
     sp = sub.add_parser("dnl", help="Monte Carlo INL/DNL over all codes")
-    design(sp)
+    design(sp, dacs)
     sp.add_argument("--mc", default=None, help="number of samples (default: the spec table's count)")
     sp.add_argument("--seed", default=None, help="seed (default: the spec table's)")
     sub.add_parser("check", help="figures of build/*/signoff.json against the spec table; the unmet list")
+    sp = sub.add_parser("milestone", help="write docs/milestone-1.md from the hand sizings and the spec table")
+    sp.add_argument("--out", default=None, help="where to write it (default docs/milestone-1.md)")
     return p
 
 
 def _design_args(args) -> dict:
-    return {"dac": _dac(args.dac),
+    blocks.get(args.block)   # an unknown name fails here, before anything is read or written
+    return {"name": args.block,
             "bits": _whole(args.bits, "--bits") if args.bits is not None else None,
             "ifs": parse_current(args.ifs) if args.ifs is not None else None}
+
+
+def _plant(args) -> str | None:
+    if args.plant is None:
+        return None
+    block = blocks.get(args.block)
+    if args.plant not in blocks.FAULTS:
+        raise PatapError(f"unknown fault {args.plant!r}: choose one of {', '.join(blocks.FAULTS)}")
+    if args.plant not in block.faults:
+        raise PatapError(f"{args.block} does not plant {args.plant!r}; it plants {', '.join(block.faults) or 'none'}")
+    return args.plant
 
 
 def main(argv=None) -> int:
@@ -77,15 +83,19 @@ def main(argv=None) -> int:
         args = _parser().parse_args(argv)
         if args.command == "check":
             return flow.check()
+        if args.command == "milestone":
+            from .report import milestone
+            milestone.write(Path(args.out) if args.out else None)
+            return 0
         design = _design_args(args)
         if args.command == "size":
             flow.size(**design)
         elif args.command == "netlist":
-            flow.netlist(corner=spec.corner(args.corner).name, **design)
+            flow.netlist(corner=args.corner, **design)
         elif args.command == "layout":
-            flow.layout(plant=args.plant, **design)
+            flow.layout(plant=_plant(args), **design)
         elif args.command == "signoff":
-            return flow.signoff(plant=args.plant, **design)
+            return flow.signoff(plant=_plant(args), gds=Path(args.gds) if args.gds else None, **design)
         elif args.command == "dnl":
             count = _whole(args.mc, "--mc") if args.mc is not None else None
             seed = _whole(args.seed, "--seed") if args.seed is not None else None

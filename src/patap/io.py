@@ -1,6 +1,8 @@
 """Files between steps: JSON written to a temporary file and renamed, so a failed step leaves the last good result."""
+import contextlib
 import json
 import os
+import sys
 import tempfile
 from pathlib import Path
 
@@ -37,3 +39,18 @@ def cores() -> int:
         return max(1, len(os.sched_getaffinity(0)))
     except AttributeError:  # not on Linux
         return max(1, os.cpu_count() or 1)
+
+
+@contextlib.contextmanager
+def quiet_c_stderr():
+    """Mute what C code (gdstk) prints on the process's stderr while reading a file: patap checks the outcome
+    itself and reports it in one line."""
+    sys.stderr.flush()
+    saved = os.dup(2)
+    try:
+        with open(os.devnull, "w") as null:
+            os.dup2(null.fileno(), 2)
+            yield
+    finally:
+        os.dup2(saved, 2)
+        os.close(saved)

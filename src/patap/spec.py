@@ -50,8 +50,21 @@ def bench() -> dict:
     return dict(table()["bench"])
 
 
+GATING_KINDS = ("binding", "derived")   # a stretch row is measured and printed, and gates nothing
+DEFAULT_APPLIES_TO = ("cs", "r2r", "string")   # the brief's rows are about each rival DAC
+
+
 def rows(kind: str | None = None) -> list[dict]:
     return [r for r in table()["row"] if kind is None or r["kind"] == kind]
+
+
+def gates(row: dict) -> bool:
+    return row["kind"] in GATING_KINDS
+
+
+def applies(row: dict, block: str | None) -> bool:
+    """Whether a row is measured on `block` (None: on every block)."""
+    return block is None or block in row.get("applies_to", DEFAULT_APPLIES_TO)
 
 
 def row(row_id: str) -> dict:
@@ -61,9 +74,11 @@ def row(row_id: str) -> dict:
     raise PatapError(f"no row {row_id!r} in {SPEC_FILE.name}")
 
 
-def unmet() -> dict[str, str]:
-    """Binding rows known not to be met yet, with why: the only things CI lets miss."""
+def unmet(block: str | None = None) -> dict[str, str]:
+    """Gating rows known not to be met yet, with why: the only things CI lets miss. An entry may name the blocks
+    it holds for (`blocks`); without, it holds for every block the row applies to."""
     if not UNMET_FILE.exists():
         return {}
     with open(UNMET_FILE, "rb") as handle:
-        return {r["id"]: r["why"] for r in tomllib.load(handle).get("unmet", [])}
+        entries = tomllib.load(handle).get("unmet", [])
+    return {r["id"]: r["why"] for r in entries if block is None or block in r.get("blocks", [block])}

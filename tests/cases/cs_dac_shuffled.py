@@ -10,7 +10,7 @@ from pathlib import Path
 
 HERE = Path(__file__).parent
 SEED = 5
-UPPER = ("vss", "ioutp", "d3")
+UPPER = ("vss", "iout", "d3", "vdd")
 
 
 def shuffled(netlist: str, cell: str) -> str:
@@ -32,11 +32,11 @@ def shuffled(netlist: str, cell: str) -> str:
 
 
 def write(bits: int = 5, folder: Path = HERE) -> Path:
-    from patap.netlist import render
-    from patap.sizing import cs
+    from patap import blocks
+    cs = blocks.get("cs")
     sizing = cs.size(bits, 40e-6)
     path = Path(folder) / f"{sizing['cell']}_shuffled.spice"
-    text = shuffled(render.cs_dac(sizing), sizing["cell"])
+    text = shuffled(cs.schematic(sizing), sizing["cell"])
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path

@@ -1,40 +1,45 @@
-"""Layout: gdstk generators with patap's own device primitives, one cell per file, merged by make."""
+"""Layout: gdstk generators with patap's own device primitives, one cell per file, merged by make.
+
+The device primitives (primitives/), rules (rules.py), layers (layers.py) and the merge are shared; each block's
+cells live in its own folder (src/patap/blocks/<name>/cells/, with a Makefile) and are found through the block
+registry.
+"""
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+from ..blocks import FAULTS, Block
 from ..errors import PatapError
 from ..io import read_json
 
-CELLS = Path(__file__).parent / "cells"
-DACS = ("cs",)
-PLANTS = ("spacing", "short", "open", "missize", "no-ring")
 
+def build(block: Block, sizing_path, out_dir, plant: str | None = None) -> Path:
+    """Draw every cell of `block` from its sizing.json into out_dir/cells/ and merge to out_dir/<cell>.gds.
 
-def build(dac: str, sizing_path, out_dir, plant: str | None = None) -> Path:
-    """Draw every cell of `dac` from its sizing.json into out_dir/cells/ and merge to out_dir/<cell>.gds.
-
-    `plant` draws one planted fault (spacing, short, open, missize, no-ring). make runs with -B: the cells are
-    cheap to draw and a change of plant must never reuse a stale cell.
+    `plant` draws one planted fault the block carries. make runs with -B: the cells are cheap to draw and a
+    change of plant must never reuse a stale cell.
     """
-    if dac not in DACS:
-        raise PatapError(f"layout: no generator for {dac!r}; drawn DACs are {DACS}")
-    if plant is not None and plant not in PLANTS:
-        raise PatapError(f"layout: unknown plant {plant!r}; use one of {PLANTS} or none")
+    if block.cells is None:
+        raise PatapError(f"layout: {block.name} has no layout generator yet; drawn blocks have a cells/ folder")
+    if plant is not None and plant not in block.faults:
+        known = ", ".join(block.faults) or "none"
+        what = "unknown fault" if plant not in FAULTS else f"fault {plant!r} is not one {block.name} carries"
+        raise PatapError(f"layout: {what} {plant!r}; {block.name} plants: {known}")
     sizing_path, out_dir = Path(sizing_path).resolve(), Path(out_dir).resolve()
     if not sizing_path.is_file():
-        raise PatapError(f"layout: no sizing at {sizing_path}; run `patap size {dac}` first")
+        raise PatapError(f"layout: no sizing at {sizing_path}; run `patap size {block.name}` first")
     cell = read_json(sizing_path)["cell"]
     src = str(Path(__file__).resolve().parents[2])
     env = dict(os.environ)
     env["PYTHONPATH"] = src + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
-    cmd = ["make", "-B", "-s", "-f", str(CELLS / dac / "Makefile"), f"OUT={out_dir}", f"SIZING={sizing_path}",
+    cmd = ["make", "-B", "-s", "-f", str(block.cells / "Makefile"), f"OUT={out_dir}", f"SIZING={sizing_path}",
            f"PYTHON={sys.executable}", f"PLANT={plant or 'none'}"]
     run = subprocess.run(cmd, env=env, capture_output=True, text=True)
     if run.returncode != 0:
-        raise PatapError(f"layout {dac}: make failed ({run.returncode}): {run.stderr.strip() or run.stdout.strip()}")
+        raise PatapError(f"layout {block.name}: make failed ({run.returncode}): "
+                         f"{run.stderr.strip() or run.stdout.strip()}")
     gds = out_dir / f"{cell}.gds"
     if not gds.is_file():
-        raise PatapError(f"layout {dac}: make ran but wrote no {gds}")
+        raise PatapError(f"layout {block.name}: make ran but wrote no {gds}")
     return gds

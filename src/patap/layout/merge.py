@@ -3,36 +3,20 @@
     python -m patap.layout.merge --top cs_dac_b2 --out build/cs/layout/cs_dac_b2.gds cells/*.gds
 """
 import argparse
-import contextlib
-import os
 import sys
 import warnings
 from pathlib import Path
 
 import gdstk
 
+from ..io import quiet_c_stderr
 from . import rules as R
-
-
-@contextlib.contextmanager
-def _quiet_stderr():
-    """gdstk's C code prints "Missing referenced cell" for every reference to a cell of another input file:
-    expected here, so its stderr is muted while one file is read (merge checks every reference itself)."""
-    sys.stderr.flush()
-    saved = os.dup(2)
-    try:
-        with open(os.devnull, "w") as null:
-            os.dup2(null.fileno(), 2)
-            yield
-    finally:
-        os.dup2(saved, 2)
-        os.close(saved)
 
 
 def _cells(path: Path) -> list[gdstk.Cell]:
     if not Path(path).is_file():
         raise ValueError(f"merge: no input file {path}")
-    with warnings.catch_warnings(), _quiet_stderr():
+    with warnings.catch_warnings(), quiet_c_stderr():
         warnings.simplefilter("ignore")        # each file references cells of the others
         return list(gdstk.read_gds(str(path)).cells)
 

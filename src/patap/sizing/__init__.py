@@ -1,1 +1,4 @@
-"""Step 1 of the chain: hand equations turn the spec into device sizes (build/<dac>/sizing.json)."""
+"""Step 1 of the chain: hand equations turn the spec into device sizes (build/<block>/sizing.json).
+
+Shared equations live here (equations.py: DAC statistics and the square law; mos.py and resistor.py: device
+equations); each block's own sizing is in its folder, src/patap/blocks/<name>/sizing.py."""

@@ -1,0 +1,112 @@
+"""The one registry of patap's blocks: the three rival DACs and the cells they share.
+
+Every block lives in its own folder, src/patap/blocks/<name>/, whose __init__.py defines BLOCK, a Block that
+fills the same hooks: size (hand equations -> sizing.json), pins, schematic (also the LVS reference), layout
+cells (a folder with a Makefile), probes (what its numpy model is fed), models (the numpy model itself) and
+the planted faults it carries. Shared steps find a block through get(name) and never import one by name.
+
+    DACS    the rivals the user chooses between, one interface, one set of benches
+    CELLS   blocks shared by rivals (the V-to-I of r2r and string), signed off on their own
+    FAULTS  every planted fault patap knows, with what must catch it
+"""
+from __future__ import annotations
+
+import importlib
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from ..errors import PatapError
+
+DACS = ("cs", "r2r", "string")
+CELLS = ("vtoi",)
+BLOCKS = DACS + CELLS
+
+# Pins every DAC has, in this order; `ioutn` only where a DAC steers the unused current away (cs).
+DAC_PINS = ("vdd", "vss", "iref", "iout", "ioutn")
+
+
+@dataclass(frozen=True)
+class Fault:
+    """A planted fault: a real edit of the drawn layout (or of the netlist), and what must catch it."""
+    name: str
+    what: str
+    caught_by: str
+
+
+# The one list of planted faults. A block names the ones its generator can draw (Block.faults).
+FAULTS = {f.name: f for f in (
+    Fault("spacing", "a met1 shape drawn at half the m1.2 spacing", "DRC (KLayout m1.2, Magic met1.2)"),
+    Fault("short", "two output nets joined by a met1 bar", "LVS"),
+    Fault("open", "a gap cut into one gate track", "LVS"),
+    Fault("no-ring", "the guard ring's tap, contacts and implant removed", "patap's guard-ring check"),
+    Fault("missize", "the MSB drawn at half width", "LVS property error and DNL"),
+    Fault("leg-at-r", "one 2R leg of the ladder drawn at R", "LVS property error and DNL"),
+    Fault("res-cut-spacing", "a cut spacing at a res_high_po head", "DRC (KLayout licon)"),
+    Fault("switch-half", "a ladder switch drawn at half width", "LVS property error"),
+    Fault("taps-shorted", "two string taps shorted in layout", "LVS"),
+    Fault("tg-no-pfet", "one transmission gate drawn without its pfet", "LVS and the code it serves"),
+)}
+
+
+@dataclass(frozen=True)
+class Probe:
+    """One quantity a bench measures for the numpy model: a name and the ngspice vector that gives it, with
+    `{dac}` where the bench's instance of the block goes, e.g. "@m.{dac}.xu0_cs.msky130_fd_pr__nfet_01v8[id]"
+    or "v({dac}.tap3)"."""
+    name: str
+    vector: str
+
+
+@dataclass(frozen=True)
+class Block:
+    """The hooks every block fills. sizing dicts are plain JSON; every hook takes the sizing it returned.
+
+    size(bits, full_scale) -> sizing: hand equations. Keys every block writes: block, bits, cell,
+        full_scale_current, reference_current (the iref it wants), predicted {area_um2, supply_current,
+        full_scale {...}, sigma_dnl_lsb {"7->8", "15->16"}, sigma_inl_lsb {...}}.
+    pins(sizing) -> pin names of the top subcircuit, in order (benches still connect by name).
+    schematic(sizing) -> the whole netlist text (every own subcell), top cell sizing["cell"]; the LVS reference.
+    cells: folder holding the block's layout Makefile and cell files, or None while the block is not drawn.
+    probes(sizing, view) -> Probes the sweep measures at full scale for the numpy model ("schematic": device
+        names are known; an extracted view may give none).
+    models(sizing, measured) -> {model name: code -> current array}: the numpy model(s) fed what the sweep
+        measured (measured: {"iout": array over codes, "probes": {name: value}}).
+    faults: names (keys of FAULTS) the layout generator can plant.
+    """
+    name: str
+    kind: str                                   # "dac" or "cell"
+    what: str
+    default_bits: int
+    size: Callable[..., dict]
+    pins: Callable[[dict], list]
+    schematic: Callable[[dict], str]
+    cells: Path | None = None
+    probes: Callable[[dict, str], list] = lambda sizing, view: []
+    models: Callable[[dict, dict], dict] = lambda sizing, measured: {}
+    faults: tuple = ()
+    bits_range: range = field(default=range(2, 7))
+
+
+def get(name: str) -> Block:
+    """The block called `name`; an unknown name is a one-line error listing the known ones."""
+    if name not in BLOCKS:
+        raise PatapError(f"unknown block {name!r}: choose one of {', '.join(BLOCKS)}")
+    block = importlib.import_module(f"{__name__}.{name}").BLOCK
+    unknown = [f for f in block.faults if f not in FAULTS]
+    if unknown:
+        raise PatapError(f"block {name} names faults {unknown} that are not in patap.blocks.FAULTS")
+    return block
+
+
+def dac(name: str) -> Block:
+    """A rival DAC; a cell or an unknown name is refused."""
+    if name not in DACS:
+        raise PatapError(f"unknown DAC {name!r}: choose one of {', '.join(DACS)}")
+    return get(name)
+
+
+def dac_pins(bits: int, steers: bool) -> list[str]:
+    """The common DAC interface: vdd vss iref iout [ioutn] d0..d<N-1> db0..db<N-1>."""
+    pins = [p for p in DAC_PINS if steers or p != "ioutn"]
+    return pins + [f"d{i}" for i in range(bits)] + [f"db{i}" for i in range(bits)]

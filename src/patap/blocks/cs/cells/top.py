@@ -1,0 +1,68 @@
+"""The cs DAC top cell (named sizing["cell"]): the array, the p+ tap guard ring and the pins.
+
+Pins: one met2 pin at the left end of every bus, ONE vss pin on the ring's met1, and the vdd pin of the common
+DAC interface, which the cs DAC does not use: a met2 island over the ring's bottom side, inside the drawn box so
+that it costs no area. The planted fault "no-ring" keeps only the ring's met1 (the vss routing and its pin) and
+removes tap, contacts and implant.
+"""
+import gdstk
+
+from patap.layout import layers as L
+from patap.layout import rules as R
+from patap.layout.geom import Primitive, rect
+from patap.layout.primitives.pin import pin
+from patap.layout.primitives.tap_ring import tap_ring
+from patap.layout.cell_cli import run
+from .array import array, cell_name as array_cell_name
+from .floorplan import Floorplan
+
+
+def pins_of(fp: Floorplan, ring: Primitive) -> Primitive:
+    out = Primitive()
+    x0 = fp.bus_x[0]
+    for name, y in fp.bus_y.items():
+        out.add(pin(name, x0, y - R.BUS_WIDTH / 2, x0 + R.PIN_LENGTH, y + R.BUS_WIDTH / 2, "met2"))
+    p = ring.ports["ring"]
+    t = R.TAP_RING_WIDTH
+    out.add(pin("vss", p.x - R.PIN_LENGTH / 2, p.y - t / 2, p.x + R.PIN_LENGTH / 2, p.y + t / 2, "met1"))
+    # vdd: an unconnected met2 island at the left end of the ring's bottom side, the ring's width tall
+    x0 = fp.ring[0]
+    out.polygons.append(rect(x0, p.y - t / 2, x0 + R.PIN_LENGTH, p.y + t / 2, L.MET2))
+    out.add(pin("vdd", x0, p.y - t / 2, x0 + R.PIN_LENGTH, p.y + t / 2, "met2"))
+    return out
+
+
+def top(sizing: dict, plant: str | None = None) -> tuple[Primitive, Floorplan]:
+    """Ring and pins of the top cell (the array is placed as a reference) and the floorplan."""
+    _, _, fp = array(sizing, plant)
+    ring = tap_ring(*fp.ring)
+    out = Primitive()
+    if plant == "no-ring":
+        out.polygons += ring.on(L.MET1)
+    else:
+        out.polygons += ring.polygons
+    out.add(pins_of(fp, ring))
+    return out, fp
+
+
+def expected_netlist(sizing: dict, plant: str | None = None) -> str:
+    """The subcircuit the drawn layout should extract to, from the primitives' own device lines."""
+    shapes, _, fp = array(sizing, plant)
+    pins = ["vdd", "vss"] + list(fp.bus_y)
+    lines = [f".subckt {sizing['cell']} {' '.join(pins)}"] + shapes.spice + [f".ends {sizing['cell']}"]
+    return "\n".join(lines) + "\n"
+
+
+def draw(sizing: dict, plant: str | None = None) -> gdstk.Cell:
+    shapes, _ = top(sizing, plant)
+    cell = shapes.to_cell(sizing["cell"])
+    cell.add(gdstk.Reference(array_cell_name(sizing), (0.0, 0.0)))
+    return cell
+
+
+def main(argv: list[str] | None = None) -> int:
+    return run("Draw the cs DAC top cell: array, guard ring and pins.", draw, None, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

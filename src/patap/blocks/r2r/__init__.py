@@ -1,0 +1,117 @@
+"""r2r: the R-2R rival, a voltage-mode ladder of res_high_po_0p35 switched by nfets between a buffered reference
+rail and vss, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy ladder model (model.py), the
+schematic (schematic.spice.j2: the ladder subcircuit, the V-to-I's subcircuits and the top; also the LVS
+reference), the values its numpy model is fed from a sweep, and the faults it plants. Not drawn yet (cells=None).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from patap.blocks import Block, Probe, dac_pins, get
+from patap.netlist.render import render
+
+from . import model as _model
+from . import sizing as _sizing
+
+RES_SUBCKT_BODY = "x0.rbody"           # inside the kit's res_high_po_0p35: x0 (res_high_po) holds rhead + rbody
+NFET_INSIDE = "msky130_fd_pr__nfet_01v8"
+
+
+def ladder_cell(sizing: dict) -> str:
+    return f"r2r_ladder_b{sizing['bits']}"
+
+
+def pins(sizing: dict) -> list[str]:
+    return dac_pins(sizing["bits"], steers=False)
+
+
+def ladder_netlist(sizing: dict, lengths: dict | None = None) -> str:
+    """The ladder subcircuit alone (rail vss vin d<i> db<i>), for the ladder bench; lengths overrides units."""
+    return render("r2r/schematic.spice.j2", s=sizing, len=lengths or {}, with_top=False,
+                  ladder_cell=ladder_cell(sizing), pins=pins(sizing), vtoi_netlist="")
+
+
+def schematic(sizing: dict, lengths: dict | None = None) -> str:
+    """The whole DAC: the V-to-I's subcircuits, the ladder and the top cell sizing["cell"]."""
+    vtoi_netlist = get("vtoi").schematic(sizing["vtoi"])
+    return render("r2r/schematic.spice.j2", s=sizing, len=lengths or {}, with_top=True,
+                  ladder_cell=ladder_cell(sizing), pins=pins(sizing), vtoi_netlist=vtoi_netlist.rstrip())
+
+
+def ladder_bench(sizing: dict, corner: str, section: str, vdd: float, temps: list[float], model_lib: str,
+                 lengths: dict | None = None) -> str:
+    """ngspice deck of the ladder alone with an ideal rail at v_ref: ladder.txt and devices.txt."""
+    d = sizing["devices"]
+    return render("r2r/ladder_bench.cir.j2", corner=corner, section=section, vdd=vdd,
+                  temps=[f"{t:g}" for t in temps], model_lib=model_lib, bits=sizing["bits"],
+                  v_ref=f"{sizing['v_ref']:.6f}", ladder_netlist=ladder_netlist(sizing, lengths),
+                  ladder_cell=ladder_cell(sizing), res=d["unit"]["model"], unit_l=d["unit"]["l"],
+                  sw_ref=d["sw_ref"], sw_gnd=d["sw_gnd"], bleed=d["bleed"])
+
+
+# ---- the numpy model fed from ngspice ------------------------------------------------------------------------
+def resistors(sizing: dict) -> list[tuple[str, str, str]]:
+    """(instance, node r0, node r1) of every ladder resistor, as the schematic draws them."""
+    bits = sizing["bits"]
+    node = [f"n{i}" for i in range(bits - 1)] + ["vin"]
+    out = []
+    for i in range(bits):
+        out += [(f"leg{i}a", node[i], f"m{i}"), (f"leg{i}b", f"m{i}", f"s{i}")]
+    out += [(f"ser{i}", node[i], node[i + 1]) for i in range(bits - 1)]
+    out += [("terma", "n0", "t0"), ("termb", "t0", "vss")]
+    return out
+
+
+def probes(sizing: dict, view: str) -> list[Probe]:
+    """At full scale (every leg on the rail): each ladder resistor's value (voltage across over the current in its
+    body), each rail switch's on-resistance, and the rail and vin voltages (schematic device names only)."""
+    if view != "schematic":
+        return []
+    lad = "{dac}.xlad"
+    ports = {"vss": "0", "vin": "v({dac}.vin)", "rail": "v({dac}.rail)"}   # the ladder's pins: the top's nets
+
+    def v(node: str) -> str:
+        return ports.get(node, f"v({lad}.{node})")
+
+    out = []
+    for name, a, b in resistors(sizing):
+        out.append(Probe(f"r_{name}", f"({v(a)} - {v(b)}) / @r.{lad}.x{name}.{RES_SUBCKT_BODY}[i]"))
+    for i in range(sizing["bits"]):
+        out.append(Probe(f"ron_ref{i}", f"(v({{dac}}.rail) - v({lad}.s{i})) / @m.{lad}.xswr{i}.{NFET_INSIDE}[id]"))
+    out += [Probe("v_rail", "v({dac}.rail)"), Probe("v_in", "v({dac}.vin)")]
+    return out
+
+
+def params_from_probes(sizing: dict, values: dict) -> dict:
+    """Model parameters from full-scale probe values. The vss switches are off at full scale: their on-resistance
+    is the hand value at tt/27 C, scaled by what the rail switches measured against their own hand value."""
+    bits = sizing["bits"]
+    r = {name: float(values[f"r_{name}"]) for name, _, _ in resistors(sizing)}
+    ron_ref = np.array([float(values[f"ron_ref{i}"]) for i in range(bits)])
+    d = sizing["devices"]
+    scale = float(np.mean(ron_ref)) / _sizing.switch_ron_ohm(d["sw_ref"]["w"], sizing["v_ref"])
+    ron_gnd = scale * _sizing.switch_ron_ohm(d["sw_gnd"]["w"], 0.0)
+    return {"r_leg": np.array([[r[f"leg{i}a"], r[f"leg{i}b"]] for i in range(bits)]),
+            "r_series": np.array([r[f"ser{i}"] for i in range(bits - 1)]),
+            "r_term": np.array([r["terma"], r["termb"]]), "ron_ref": ron_ref, "ron_gnd": ron_gnd,
+            "ron_term": 0.0, "v_ref": float(values["v_rail"]), "r_rail": 0.0}
+
+
+def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
+    """The ladder model fed each resistor and switch ngspice measured at full scale, through the V-to-I's transfer
+    fitted to the sweep (R_vi and offset, by least squares over codes 1..2^N-1; code 0 clipped at 0 as the V-to-I
+    does)."""
+    values = measured.get("probes") or {}
+    if not values:
+        return {}
+    p = params_from_probes(sizing, values)
+    vin = _model.ladder_voltages(p)
+    r_vi, v_os = _model.fit_vtoi(vin, measured["iout"])
+    return {"ladder_from_devices": _model.vtoi_transfer(vin, {"r_vi": r_vi, "v_os": v_os, "clip_at_zero": True})}
+
+
+BLOCK = Block(
+    name="r2r", kind="dac", what="voltage-mode R-2R ladder of res_high_po_0p35 into the shared V-to-I",
+    default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=None,
+    probes=probes, models=models, faults=("leg-at-r", "switch-half", "res-cut-spacing", "spacing", "short"),
+    bits_range=_sizing.SUPPORTED_BITS)

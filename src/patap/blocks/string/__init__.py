@@ -1,0 +1,96 @@
+"""string: the resistor-string rival, 2^N res_high_po_0p35 segments fed by a pfet copy of the V-to-I's bias, a
+binary tree of transmission gates, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy string
+model (model.py), the schematic (schematic.spice.j2: the string-and-tree subcircuit, the V-to-I's subcircuits
+and the top; also the LVS reference), the values its numpy model is fed from a sweep, and the faults it plants.
+Not drawn yet (cells=None).
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from patap.blocks import Block, Probe, dac_pins, get
+from patap.netlist.render import render
+
+from . import model as _model
+from . import sizing as _sizing
+
+RES_SUBCKT_BODY = "x0.rbody"           # inside the kit's res_high_po_0p35: x0 (res_high_po) holds rhead + rbody
+
+
+def core_cell(sizing: dict) -> str:
+    return f"string_core_b{sizing['bits']}"
+
+
+def pins(sizing: dict) -> list[str]:
+    return dac_pins(sizing["bits"], steers=False)
+
+
+def core_netlist(sizing: dict, lengths: dict | None = None) -> str:
+    """The string-and-tree subcircuit alone (vdd vss top vin d<i> db<i>); lengths overrides segment lengths."""
+    return render("string/schematic.spice.j2", s=sizing, len=lengths or {}, with_top=False,
+                  core_cell=core_cell(sizing), pins=pins(sizing), vtoi_netlist="")
+
+
+def schematic(sizing: dict, lengths: dict | None = None) -> str:
+    """The whole DAC: the V-to-I's subcircuits, the string and tree, and the top cell sizing["cell"]."""
+    vtoi_netlist = get("vtoi").schematic(sizing["vtoi"])
+    return render("string/schematic.spice.j2", s=sizing, len=lengths or {}, with_top=True,
+                  core_cell=core_cell(sizing), pins=pins(sizing), vtoi_netlist=vtoi_netlist.rstrip())
+
+
+def string_bench(sizing: dict, corner: str, section: str, vdd: float, temps: list[float], model_lib: str,
+                 lengths: dict | None = None) -> str:
+    """ngspice deck of the string and tree alone, an ideal current into the top: string.txt and devices.txt."""
+    d = sizing["devices"]
+    v_fs = float(sizing["vtoi"]["v_fs"])
+    return render("string/string_bench.cir.j2", corner=corner, section=section, vdd=vdd,
+                  temps=[f"{t:g}" for t in temps], model_lib=model_lib, bits=sizing["bits"],
+                  i_string=f"{sizing['i_string']:.9e}", core_netlist=core_netlist(sizing, lengths),
+                  core_cell=core_cell(sizing), res=d["segment"]["model"], seg_l=d["segment"]["l"],
+                  tg_n=d["tg_n"], tg_p=d["tg_p"], v_signal=f"{v_fs:.6f}")
+
+
+def segments(sizing: dict) -> list[tuple[str, str, str]]:
+    """(instance, node r0, node r1) of every segment, as the schematic draws them."""
+    taps = sizing["n_segments"]
+    node = ["vss"] + [f"t{k}" for k in range(1, taps)] + ["top"]
+    return [(f"seg{k}", node[k + 1], node[k]) for k in range(taps)]
+
+
+def probes(sizing: dict, view: str) -> list[Probe]:
+    """At full scale: each segment's value (voltage across over the current in its body), the string current and
+    vin (schematic device names only)."""
+    if view != "schematic":
+        return []
+    core = "{dac}.xcore"
+    ports = {"vss": "0", "top": "v({dac}.top)"}   # the core's pins: the top's nets
+
+    def v(node: str) -> str:
+        return ports.get(node, f"v({core}.{node})")
+
+    out = []
+    for name, a, b in segments(sizing):
+        out.append(Probe(f"r_{name}", f"({v(a)} - {v(b)}) / @r.{core}.x{name}.{RES_SUBCKT_BODY}[i]"))
+    out.append(Probe("i_string", f"@r.{core}.xseg{sizing['n_segments'] - 1}.{RES_SUBCKT_BODY}[i]"))
+    out.append(Probe("v_in", "v({dac}.vin)"))
+    return out
+
+
+def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
+    """The string model fed each segment and the string current ngspice measured at full scale, through the
+    V-to-I's transfer fitted to the sweep (least squares over codes above 0; code 0 clipped at 0 as the V-to-I
+    does)."""
+    values = measured.get("probes") or {}
+    if not values:
+        return {}
+    r_seg = np.array([float(values[f"r_{name}"]) for name, _, _ in segments(sizing)])
+    vin = _model.vin({"r_seg": r_seg, "i_string": float(values["i_string"])})
+    r_vi, v_os = _model.fit_vtoi(vin, measured["iout"])
+    return {"string_from_devices": _model.vtoi_transfer(vin, {"r_vi": r_vi, "v_os": v_os, "clip_at_zero": True})}
+
+
+BLOCK = Block(
+    name="string", kind="dac", what="32-tap res_high_po_0p35 string and transmission-gate tree into the shared V-to-I",
+    default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=None,
+    probes=probes, models=models, faults=("taps-shorted", "tg-no-pfet", "res-cut-spacing", "spacing"),
+    bits_range=_sizing.SUPPORTED_BITS)

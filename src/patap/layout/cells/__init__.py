@@ -1,1 +1,0 @@
-"""Cell generators, one folder per DAC, one cell per file."""

@@ -1,29 +1,0 @@
-{% import "_cs_bench.j2" as m %}
-{{ m.header(b, b.count ~ " Monte Carlo mismatch samples, all " ~ (2 ** b.bits) ~ " codes each, at " ~ b.temp ~ " C") }}
-{{ m.supplies(b) }}
-Vop ioutp 0 {{ b.vout }}
-Von ioutn 0 {{ b.vout }}
-{{ m.data_sources(b, 0) }}
-{{ m.instance(b) }}
-
-.control
-* The seed is set by the ng_script (setseed before this deck is sourced): .option seed would re-seed at every
-* redraw and give identical samples. mc_source redraws every instance's mismatch (AGAUSS) between samples.
-* {{ b.results }}: temp_c sample code iout_p iout_n i_supply v_iref; {{ b.unit_results }}: unit currents
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-set temp = {{ b.temp }}
-let sample_index = 0
-while const.sample_index < {{ b.count }}
-{% for code in range(2 ** b.bits) %}
-{{ m.measure_code(b, code, b.results, b.temp, "const.sample_index") }}
-{% endfor %}
-{{ m.measure_units(b, b.unit_results, b.temp, "const.sample_index") }}
-let const.sample_index = const.sample_index + 1
-if const.sample_index < {{ b.count }}
-mc_source
-end
-end
-.endc
-.end

@@ -1,0 +1,304 @@
+"""r2r: the res_high_po_0p35 and switch hand equations, the ladder model and the hand sizing, each against ngspice.
+
+One module fixture runs every ngspice process (at most 3 at once): the ladder alone with an ideal rail at tt/27 C
+and at ss/1.62 V (-40 and 125 C), with its devices alone beside it; and the whole DAC's
+schematic on the common benches at tt (-40, 27, 125 C). The ladder's units are drawn at deliberately unequal lengths (3 %, fixed seed), so that its
+INL is a few tenths of an LSB and the model has something to predict.
+"""
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from patap import blocks, kit
+from patap.blocks import r2r
+from patap.blocks.r2r import model, sizing
+from patap.errors import PatapError
+from patap.figures import linearity as lin
+from patap.simulate import dac as benches
+from patap.simulate.ngspice import Run, read_wrdata, run_many
+from patap.sizing import resistor
+
+BITS = 5
+# The V-to-I's interface as r2r and string read it, for the tests of the ladder and string alone (they must not
+# move when the V-to-I's sizing does): the V-to-I's milestone-1 numbers, 0.40 V in for 40 uA out, a 2 uA bias unit.
+STANDIN_VTOI = {"block": "vtoi", "cell": "vtoi_b5", "ota_cell": "vtoi_ota_b5", "v_fs": 0.40, "r_vi_ohm": 10000.0,
+                "resistor": {"model": "sky130_fd_pr__res_high_po_0p35", "units": 2, "l": 19.13},
+                "reference_current": 2e-6,
+                "bias": {"unit_current": 2e-6, "device": {"model": "sky130_fd_pr__pfet_01v8", "w": 12.3, "l": 6.0}},
+                "predicted": {"area_um2": 1557.0, "supply_current_own": 6e-6, "ota_current": 2e-6, "ota_gm": 18.6e-6,
+                              "ota_gain": 229.0, "offset_sigma_v": 0.97e-3, "bias_copy_sigma_rel": 0.0148,
+                              "r_vi_sigma_rel": 0.0062, "input_capacitance": 455e-15, "phase_margin_deg": 64.0,
+                              "offset_sigma_lsb": 0.087, "output_compliance_v": 0.41}}
+
+
+LENGTH_SPREAD = 0.03
+LENGTH_SEED = 3
+LADDER_POINTS = [("tt", "tt", 1.8, [27.0]), ("ss", "ss", 1.62, [-40.0, 125.0])]
+WORKERS = 3
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return sizing.size(BITS, 40e-6, STANDIN_VTOI)
+
+
+@pytest.fixture(scope="module")
+def lengths(sized):
+    rng = np.random.default_rng(LENGTH_SEED)
+    unit = sized["devices"]["unit"]["l"]
+    return {name: round(unit * (1 + LENGTH_SPREAD * rng.standard_normal()), 2) for name, _, _ in r2r.resistors(sized)}
+
+
+@pytest.fixture(scope="module")
+def spice(sized, lengths, tmp_path_factory):
+    """Every ngspice run of this module, in parallel: {"ladder": {(process, temp): rows}, "dac": {...} or None}."""
+    root = tmp_path_factory.mktemp("r2r")
+    lib = str(kit.model_lib())
+    runs = [Run(f"ladder_{name}", root / f"ladder_{name}",
+                r2r.ladder_bench(sized, name, section, vdd, temps, lib, lengths), ("ladder.txt", "devices.txt"))
+            for name, section, vdd, temps in LADDER_POINTS]
+    whole = sizing.size(BITS, 40e-6)
+    netlist = root / f"{whole['cell']}.spice"
+    netlist.write_text(r2r.schematic(whole))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # the whole DAC on the one bench every rival runs: every code at tt over temperature, the op bench, the
+        # probes at full scale and the numpy models fed them
+        dac_job = pool.submit(benches.figures, blocks.get("r2r"), whole, netlist, whole["cell"], corners=["tt"],
+                              out_dir=root / "dac", workers=2)
+        done = run_many(runs, WORKERS - 1)
+        figures = dac_job.result()["tt"]
+    ladder = {}
+    for name, section, _, temps in LADDER_POINTS:
+        rows = read_wrdata(done[f"ladder_{name}"].files["ladder.txt"])
+        devices = read_wrdata(done[f"ladder_{name}"].files["devices.txt"])
+        for t in temps:
+            ladder[(section, t)] = {"vin": np.array([r["vin"] for r in rows if r["temp_c"] == t]),
+                                    "i_rail": np.array([r["i_rail"] for r in rows if r["temp_c"] == t]),
+                                    "devices": next(r for r in devices if r["temp_c"] == t)}
+    dac = {"sizing": whole, "figures": figures}
+    return {"ladder": ladder, "dac": dac}
+
+
+# ---- res_high_po_0p35 ----------------------------------------------------------------------------------------
+def test_resistance_equation_reproduces_flow_notes():
+    for l_um, ohm in ((5, 5.94e3), (10, 10.9e3), (20, 20.9e3)):
+        assert resistor.r_ohm(l_um) == pytest.approx(ohm, rel=0.005)
+    assert resistor.l_um_for(resistor.r_ohm(12.34)) == pytest.approx(12.34, abs=0.005)
+
+
+def test_measured_mismatch_against_flow_notes_and_falls_with_length():
+    """patap's own resistor Monte Carlo (patap.characterise) against the FLOW-NOTES pair figures, an independent
+    measurement: pair sigma = sqrt2 x one resistor's."""
+    for l_um, pair in resistor.PAIR_SIGMA_REL_MEASURED.items():
+        assert math.sqrt(2) * resistor.sigma_rel(l_um) == pytest.approx(pair, rel=0.1), l_um
+        assert resistor.sigma_rel_pair_fit(l_um) == pytest.approx(pair, rel=0.05)
+    lengths = [2.5, 5, 10, 20, 40]
+    sigmas = [resistor.sigma_rel(l) for l in lengths]
+    assert all(a > b for a, b in zip(sigmas, sigmas[1:]))
+    target = resistor.sigma_rel(30.0)
+    assert resistor.l_um_for_sigma(target) == pytest.approx(30.0, abs=0.02)
+    with pytest.raises(PatapError, match="longer than patap has measured"):
+        resistor.l_um_for_sigma(resistor.sigma_rel(40.0) / 2)
+
+
+def test_temperature_moves_the_body_only():
+    # a short resistor (more head) drifts less than a long one; both rise with temperature
+    assert 1.0 < resistor.temperature_factor(5, 125) < resistor.temperature_factor(40, 125) < 1.07
+    assert resistor.temperature_factor(40, -40) < resistor.temperature_factor(5, -40) < 1.0
+
+
+def test_resistor_equation_errors():
+    with pytest.raises(PatapError, match="process 'nokit'"):
+        resistor.r_ohm(10, process="nokit")
+    with pytest.raises(PatapError, match="positive"):
+        resistor.r_ohm(0)
+    with pytest.raises(PatapError, match="below"):
+        resistor.l_um_for(1000.0)
+
+
+@pytest.mark.parametrize("point", [("tt", 27.0), ("ss", -40.0), ("ss", 125.0)])
+def test_resistor_against_ngspice(spice, sized, point):
+    d = spice["ladder"][point]["devices"]
+    process, temp = point
+    assert d["r_unit"] == pytest.approx(resistor.r_ohm(sized["devices"]["unit"]["l"], temp, process), rel=0.005)
+    assert d["r_5um"] == pytest.approx(resistor.r_ohm(5.0, temp, process), rel=0.005)
+
+
+# ---- switches ---------------------------------------------------------------------------------------------------
+def test_switch_equation_is_monotonic_and_inverts():
+    assert sizing.switch_ron_ohm(4, 0.0) > sizing.switch_ron_ohm(8, 0.0)
+    assert sizing.switch_ron_ohm(4, 0.4) > sizing.switch_ron_ohm(4, 0.0)
+    assert sizing.switch_ron_ohm(4, 0.465, "ss", 125) > sizing.switch_ron_ohm(4, 0.465, "ss", -40)
+    w = sizing.switch_w_for_ron_um(200.0, 0.465, "ss", 125)
+    assert sizing.switch_ron_ohm(w, 0.465, "ss", 125) == pytest.approx(200.0, rel=0.005)
+    with pytest.raises(PatapError, match="no fit for W"):
+        sizing.switch_ron_ohm(1.0, 0.0)
+    with pytest.raises(PatapError, match="no fit for nokit"):
+        sizing.switch_ron_ohm(4, 0.0, "nokit", 27)
+    with pytest.raises(PatapError, match="off"):
+        sizing.switch_ron_ohm(4, 1.0, "ss", 27)
+
+
+@pytest.mark.parametrize("point", [("tt", 27.0), ("ss", -40.0), ("ss", 125.0)])
+def test_switch_on_resistance_against_ngspice(spice, sized, point):
+    """Both switches at their own source voltage: the rail switch at v_ref, the vss switch at 0 V."""
+    d = spice["ladder"][point]["devices"]
+    dev = sized["devices"]
+    assert d["ron_ref"] == pytest.approx(sizing.switch_ron_ohm(dev["sw_ref"]["w"], sized["v_ref"], *point), rel=0.08)
+    assert d["ron_gnd"] == pytest.approx(sizing.switch_ron_ohm(dev["sw_gnd"]["w"], 0.0, *point), rel=0.08)
+    # the sizing's promise at its worst point, measured: Ron / 2R within the budget (and 10 % of slack)
+    if point == ("ss", 125.0):
+        two_r = 2 * d["r_unit"]
+        assert max(d["ron_ref"], d["ron_gnd"]) / two_r <= 1.1 * sizing.RON_FRACTION_MAX
+
+
+@pytest.mark.parametrize("point", [("tt", 27.0), ("ss", 125.0), ("ss", -40.0)])
+def test_bleed_current_against_ngspice(spice, sized, point):
+    """The bleed sinks about its hand current at tt/27 C and never less than the low factor the phase margin
+    rests on (ss/125 C is the weakest point)."""
+    i = spice["ladder"][point]["devices"]["i_bleed"]
+    if point == ("tt", 27.0):
+        assert i == pytest.approx(sizing.BLEED_CURRENT_A, rel=0.3)
+    assert i >= sizing.BLEED_LOW_FACTOR * sizing.BLEED_CURRENT_A
+
+
+def test_buffer_compensation_meets_its_phase_margin(sized):
+    pm = sized["design"]["phase_margin_deg"]
+    assert min(pm.values()) >= sizing.PHASE_MARGIN_TARGET_DEG - 0.5
+    c = sizing.compensation_cap_f(20e-6, 10e-6, 1e-6, 50e-15, 60.0)
+    assert sizing.phase_margin_deg(20e-6, c, 10e-6, 1e-6, 50e-15) == pytest.approx(60.0)
+
+
+# ---- the ladder model ----------------------------------------------------------------------------------------
+def hand_params(sized, lengths, process, temp, with_switches=True):
+    """Ladder model parameters from the hand equations at one PVT point, each unit at its drawn length."""
+    r = lambda name: resistor.r_ohm(lengths[name], temp, process)  # noqa: E731
+    dev = sized["devices"]
+    return {"r_leg": np.array([[r(f"leg{i}a"), r(f"leg{i}b")] for i in range(BITS)]),
+            "r_series": np.array([r(f"ser{i}") for i in range(BITS - 1)]),
+            "r_term": np.array([r("terma"), r("termb")]),
+            "ron_ref": sizing.switch_ron_ohm(dev["sw_ref"]["w"], sized["v_ref"], process, temp) if with_switches else 0,
+            "ron_gnd": sizing.switch_ron_ohm(dev["sw_gnd"]["w"], 0.0, process, temp) if with_switches else 0,
+            "ron_term": 0.0, "v_ref": sized["v_ref"], "r_rail": 0.0}
+
+
+def test_ideal_ladder_is_exactly_binary():
+    p = sizing.ideal_params(BITS, 30e3, 0.5, 10e3)
+    assert np.allclose(model.ladder_voltages(p), 0.5 * np.arange(32) / 32, atol=1e-12)
+    rail = model.rail_currents(p)
+    assert rail[0] == pytest.approx(0, abs=1e-15)
+    assert rail[-1] == pytest.approx(sizing.ladder_current_all_ones(0.5, 30e3, BITS), rel=1e-9)
+    assert rail[16] == pytest.approx(0.5 / (4 * 30e3), rel=1e-9)   # the MSB leg alone: 2R into 2R
+
+
+def test_where_a_dummy_switch_compensates():
+    """Equal Ron in every leg: a dummy in the termination alone does not help; Ron/2 in each series R cancels."""
+    r, ron = 30e3, 300.0
+
+    def carry(ron_term, series_extra):
+        p = dict(sizing.ideal_params(BITS, r, 0.5, 10e3), ron_ref=ron, ron_gnd=ron, ron_term=ron_term,
+                 r_series=np.full(BITS - 1, r + series_extra))
+        return lin.dnl(model.currents(p))[15]
+
+    bare = carry(0.0, 0.0)
+    assert bare == pytest.approx(-8.7 * ron / (2 * r), rel=0.05)   # the coefficient RON_FRACTION_MAX rests on
+    assert abs(carry(ron, 0.0)) > abs(bare)
+    assert abs(carry(ron, ron / 2)) < 1e-9
+
+
+def test_msb_leg_drawn_at_r_is_a_dnl_failure(sized):
+    """The planted fault "leg-at-r": one unit of the MSB's 2R missing. The model puts the major carry far outside
+    the DNL row (the MSB weighs 2/3 instead of 1/2 of the rail), so the fault cannot pass unseen."""
+    p = sizing.ideal_params(BITS, sized["r_unit_ohm"], sized["v_ref"], STANDIN_VTOI["r_vi_ohm"])
+    p["r_leg"] = p["r_leg"].copy()
+    p["r_leg"][BITS - 1, 1] = 1e-3
+    d = lin.dnl(model.currents(p))
+    assert d[15] > 5.0
+
+
+@pytest.mark.parametrize("point", [("tt", 27.0), ("ss", -40.0), ("ss", 125.0)])
+def test_ladder_model_against_ngspice(spice, sized, lengths, point):
+    """INL of the ladder alone, model (hand values at the drawn lengths) against ngspice: the brief's 0.1 LSB,
+    and 0.005 LSB, which the model's switch term is needed for at ss/125 C."""
+    sim = spice["ladder"][point]["vin"]
+    with_sw = lin.inl(model.ladder_voltages(hand_params(sized, lengths, *point)))
+    assert np.max(np.abs(lin.inl(sim))) > 0.2                    # the perturbed ladder has INL to predict
+    assert np.max(np.abs(with_sw - lin.inl(sim))) <= 0.1
+    assert np.max(np.abs(with_sw - lin.inl(sim))) <= 0.005
+    assert np.max(np.abs(lin.dnl(model.ladder_voltages(hand_params(sized, lengths, *point))) - lin.dnl(sim))) <= 0.005
+    # full scale of the ladder: v_ref * 31/32 through the drawn lengths, to 0.1 %
+    assert sim[-1] == pytest.approx(model.ladder_voltages(hand_params(sized, lengths, *point))[-1], rel=1e-3)
+
+
+def test_ladder_current_against_ngspice(spice, sized, lengths):
+    sim = spice["ladder"][("tt", 27.0)]["i_rail"]
+    hand = model.rail_currents(hand_params(sized, lengths, "tt", 27.0))
+    assert np.allclose(sim, hand, rtol=0.01, atol=1e-9)
+    assert sim[-1] == pytest.approx(sizing.ladder_current_all_ones(sized["v_ref"], sized["r_unit_ohm"], BITS),
+                                    rel=0.05)
+
+
+# ---- the sizing ----------------------------------------------------------------------------------------------
+def test_sizing_meets_its_own_budgets(sized):
+    p = sized["predicted"]
+    d = sized["design"]
+    assert d["dnl_sigma_per_unit_sigma"] == pytest.approx(14.0, rel=0.05)
+    assert p["sigma_unit"] <= d["sigma_unit_budget"] * 1.001
+    assert p["sigma_dnl_lsb"]["15->16"] <= sizing.RESISTOR_SHARE_OF_SIGMA * d["sigma_rule_lsb"] * 1.001
+    assert p["sigma_dnl_lsb"]["7->8"] < p["sigma_dnl_lsb"]["15->16"]
+    assert p["sigma_inl_lsb"]["max"] < p["sigma_dnl_lsb"]["15->16"]
+    # full scale exact by construction: i_copy * n_ref * R_unit * 31/32 / R_vi
+    assert sized["i_copy"] * sized["n_ref_units"] * sized["r_unit_ohm"] * 31 / 32 / STANDIN_VTOI["r_vi_ohm"] == \
+        pytest.approx(40e-6, rel=1e-3)
+    assert p["full_scale"]["nominal"] == pytest.approx(40e-6, rel=0.005)
+    assert 1 <= sized["n_ref_units"] <= sizing.REF_UNITS_MAX
+    assert max(p["switch_ron_ohm"]["ref_worst"], p["switch_ron_ohm"]["gnd_worst"]) <= \
+        sizing.RON_FRACTION_MAX * 2 * sized["r_unit_ohm"] * 1.001
+    for point in p["systematic_by_pvt"].values():
+        assert abs(point["dnl_major_carry"]) < 0.03 and point["inl_abs_max"] < 0.05
+    split = p["supply_split"]
+    assert p["supply_current"] == pytest.approx(sum(split.values()))
+    assert split["ladder"] == pytest.approx(sizing.ladder_current_all_ones(sized["v_ref"], sized["r_unit_ohm"], BITS),
+                                            rel=0.01)
+    assert p["area_um2"] == pytest.approx(sum(v for k, v in p["area_split"].items() if k not in ("total", "n_units")))
+
+
+@pytest.mark.parametrize("bits", [1, 7])
+def test_unsupported_bits(bits):
+    with pytest.raises(PatapError, match="not supported"):
+        sizing.size(bits, 40e-6, STANDIN_VTOI)
+
+
+def test_schematic_ladder_has_the_units_and_switches(sized):
+    text = r2r.ladder_netlist(sized)
+    lines = [ln for ln in text.splitlines() if ln.startswith("X")]
+    units = [ln for ln in lines if "res_high_po_0p35" in ln]
+    assert len(units) == sized["ladder_units"] + sized["n_dummy_units"]
+    assert sum("nfet_01v8" in ln for ln in lines) == 2 * BITS
+    planted = r2r.ladder_netlist(sized, {"leg4b": 1.0})
+    assert "Xleg4b m4 s4 vss sky130_fd_pr__res_high_po_0p35 l=1.0" in planted
+
+
+# ---- the whole DAC on the common benches (patap.simulate.dac) ------------------------------------------------------------------------
+def test_whole_dac_full_scale_and_supply_against_hand(spice):
+    dac = spice["dac"]
+    p = dac["sizing"]["predicted"]
+    f = dac["figures"]["27"]
+    assert f["full_scale_current"] == pytest.approx(p["full_scale"]["nominal"], rel=0.02)
+    assert f["supply_current"] == pytest.approx(p["supply_current"], rel=0.03)
+    assert f["monotonic"] and f["check"]["full_scale_agrees"]
+    # the V-to-I's output compliance, as the common bench measures it, against the hand figure
+    assert f["compliance_check"]["found"]
+    assert f["output_compliance_v"] == pytest.approx(p["output_compliance_v"], abs=0.05)
+
+
+def test_whole_dac_inl_against_the_model(spice):
+    dac = spice["dac"]
+    for t, f in dac["figures"].items():
+        # the model fed the probes at full scale, as the common bench runs it
+        assert f["check"]["ladder_from_devices"]["inl_max_diff_lsb"] <= 0.1, t
+    f = dac["figures"]["27"]
+    hand = model.currents(sizing.corner_params(dac["sizing"], "tt", 27.0))
+    assert np.max(np.abs(lin.inl(hand) - np.array(f["inl"]))) <= 0.1
