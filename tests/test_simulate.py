@@ -1,6 +1,7 @@
 """The DAC benches (one set for every rival) in ngspice, on the cs DAC: figures at tt over temperature, the
 cross-check benches, the output compliance sweep, connection by pin name, Monte Carlo reproducibility. All
 ngspice runs happen once, in parallel (3 processes at a time), in one fixture."""
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -154,6 +155,20 @@ def test_monte_carlo_figures(sims, sizing):
     assert a["check"]["model_from_units_inl_max_diff_lsb"] < 0.1
     assert a["check"]["model_from_units_dnl_max_diff_lsb"] < 0.1
     assert a["inl_abs_max"] > 0.01   # mismatch is really there, so the comparison above means something
+
+
+def test_monte_carlo_unit_spread_against_the_characterised_unit(sims, sizing):
+    """The 31 units of each sample, each against that sample's mean (the reference's draw cancels), pooled over
+    the samples (248 values, about 5 % standard error): the unit mismatch the sizing took from patap.characterise
+    at tt/27 C, within 20 %. A unit drawn at another geometry, or mismatch not redrawn per unit, fails."""
+    from patap import characterise
+    units = np.array([[v for k, v in sorted(p.items())] for p in sims["mc_a"]["probes"]])
+    rel = units / units.mean(axis=1, keepdims=True) - 1.0
+    n = units.shape[1]
+    pooled = math.sqrt(np.sum(rel ** 2) / (units.shape[0] * (n - 1)))
+    d = sizing["devices"]
+    predicted = characterise.cs_unit_sigma_rel(d["cs"]["w"], d["cs"]["l"] + d["cas"]["l"], "tt/27")
+    assert pooled == pytest.approx(predicted, rel=0.2)
 
 
 def test_run_without_results_fails_with_log_tail(tmp_path):

@@ -150,3 +150,14 @@ def test_bad_input_one_line_nonzero_and_earlier_results_intact(in_tmp, capsys, a
     assert message in err and err.count("\n") == 1 and err.startswith("patap: error:")
     assert (in_tmp / "build/cs/sizing.json").read_bytes() == before
     assert not list((in_tmp / "build/cs").glob(".*.tmp"))
+
+
+def test_framed_area_hand_case():
+    """100 um2 of devices, all routed: 25 um2 of wiring, a square of 125 um2, a 1 um frame round its side."""
+    from patap.sizing.area import framed_area_um2
+    f = framed_area_um2(100.0, ring_frame_um=1.0)
+    assert f["wiring"] == pytest.approx(25.0)
+    assert f["total"] == pytest.approx((math.sqrt(125.0) + 2.0) ** 2)
+    assert f["ring"] == pytest.approx(f["total"] - 125.0)
+    # a subcell that states its own wiring is not routed again
+    assert framed_area_um2(100.0, 40.0, 1.0)["wiring"] == pytest.approx(10.0)

@@ -15,17 +15,26 @@ def build_dir(dac: str) -> Path:
 
 
 def write_text_atomic(path: Path, text: str) -> Path:
+    """A temporary file in the target's folder, then a rename: a reader never sees half a file, and a failure
+    leaves the last good one."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    with os.fdopen(fd, "w") as handle:
-        handle.write(text)
-    os.replace(tmp, path)
+    try:
+        with os.fdopen(fd, "w") as handle:
+            handle.write(text)
+        umask = os.umask(0)
+        os.umask(umask)
+        os.chmod(tmp, 0o666 & ~umask)   # mkstemp makes the file 0600; a result is readable like any other file
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
     return path
 
 
-def write_json(path: Path, data: dict) -> Path:
-    return write_text_atomic(path, json.dumps(data, indent=2, sort_keys=False) + "\n")
+def write_json(path: Path, data: dict, indent: int = 2) -> Path:
+    return write_text_atomic(path, json.dumps(data, indent=indent, sort_keys=False) + "\n")
 
 
 def read_json(path: Path) -> dict:

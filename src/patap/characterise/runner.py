@@ -5,14 +5,12 @@ good result in place.
 """
 from __future__ import annotations
 
-import json
-import os
-import tempfile
 import time
 from pathlib import Path
 
 from .. import kit, spec
 from ..errors import PatapError
+from ..io import write_json
 from ..simulate import ngspice
 from . import benches, fits
 
@@ -235,19 +233,5 @@ def characterise(short: bool = False, run_root: Path = Path("build/characterise"
 
 
 def write_json_atomic(path: Path, data: dict) -> Path:
-    """Temp file in the target's folder, then rename: a reader never sees half a file."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as handle:
-            json.dump(data, handle, indent=1)
-            handle.write("\n")
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(tmp, 0o666 & ~umask)   # mkstemp makes the file 0600; a committed result is readable by all
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return path
+    """measured.json as the committed file is written: indent 1, atomically (patap.io)."""
+    return write_json(path, data, indent=1)

@@ -293,6 +293,7 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
                 diffs.setdefault(name, []).append(model_check(sim, currents))
         result["check"] = {f"{name}_{k}": max(d[k] for d in ds) for name, ds in diffs.items()
                            for k in ("inl_max_diff_lsb", "dnl_max_diff_lsb")}
+        result["probes"] = data["probes"]     # each sample's probes: the element spreads the models were fed
     io.write_json(out / f"{run.name}.json", result)
     return result
 

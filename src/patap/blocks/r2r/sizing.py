@@ -33,7 +33,9 @@ from patap.blocks import get
 from patap.errors import PatapError
 from patap.figures import linearity, sensitivity
 from patap.sizing import mos, resistor
+from patap.sizing.area import framed_area_um2
 
+from ..vtoi import host
 from . import model
 
 SUPPORTED_BITS = range(2, 7)
@@ -97,11 +99,7 @@ COPY_PVT_ERROR_REL = 0.025
 
 # ---- area model (um, um2): FLOW-NOTES' drawn values, to be calibrated on the drawn block -----------------------
 # (the resistor row: patap.sizing.resistor.row_area_um2)
-RING_FRAME_UM = 1.34              # ring 1.0 outside the devices plus the 0.34 tap
 SWITCH_UM2_PER_UM_W = 1.6         # folded fingers: gate 0.15 + a 0.36 stripe per finger, contacts, spacing
-WIRING_FRACTION = 0.25            # met1/met2 routing and the gaps between device groups, of the device area
-OTA_AREA_FRACTION_FALLBACK = 0.6  # the buffer's OTA against the whole V-to-I where it states no parts (its OTA is
-                                  # 0.6 of it at milestone 1: a large pair for a small offset)
 
 
 # ---- hand equations --------------------------------------------------------------------------------------------
@@ -200,43 +198,6 @@ def vtoi_sizing(bits: int, full_scale: float) -> dict:
     return get("vtoi").size(bits, full_scale)
 
 
-def vtoi_numbers(vtoi: dict) -> dict:
-    """What this DAC takes from the V-to-I's sizing, in one place, under the keys patap.blocks.vtoi writes."""
-    try:
-        p = vtoi["predicted"]
-        return {
-            "cell": vtoi["cell"], "ota_cell": vtoi["ota_cell"], "v_fs": float(vtoi["v_fs"]),
-            "r_vi": float(vtoi["r_vi_ohm"]), "r_vi_unit_l_um": float(vtoi["resistor"]["l"]),
-            "reference_current": float(vtoi["reference_current"]),
-            "bias_unit_current": float(vtoi["bias"]["unit_current"]), "bias_device": dict(vtoi["bias"]["device"]),
-            "supply_own": float(p["supply_current_own"]), "ota_current": float(p["ota_current"]),
-            "ota_gm": float(p["ota_gm"]), "ota_gain": float(p["ota_gain"]),
-            "offset_sigma_v": float(p["offset_sigma_v"]),
-            "bias_copy_sigma_rel": float(p["bias_copy_sigma_rel"]),   # one host copy of vbp against iref
-            "r_vi_sigma_rel": float(p["r_vi_sigma_rel"]), "area_um2": float(p["area_um2"]),
-            "ota_area_um2": _ota_area_um2(p),
-        }
-    except KeyError as err:
-        raise PatapError(f"the V-to-I's sizing lacks {err}: r2r reads its v_fs, R_vi, bias, OTA and area") from err
-
-
-def _ota_area_um2(predicted: dict) -> float:
-    """The V-to-I's OTA alone (pair, load, tail) with the V-to-I's own wiring share, where it states its parts."""
-    area = predicted.get("area", {})
-    parts = area.get("devices_um2")
-    if not parts or not area.get("devices_total_um2"):
-        return OTA_AREA_FRACTION_FALLBACK * float(predicted["area_um2"])
-    ota = sum(v for k, v in parts.items() if k.startswith("ota_"))
-    return ota * (1.0 + area["wiring_um2"] / area["devices_total_um2"])
-
-
-def r_vi_at(vi: dict, process: str, temp_c: float) -> float:
-    """R_vi at a PVT point: its own units' drift (heads do not drift, so a unit of another length tracks the
-    DAC's resistors only to first order)."""
-    l_vi = vi["r_vi_unit_l_um"]
-    return vi["r_vi"] * resistor.r_ohm(l_vi, temp_c, process) / resistor.r_ohm(l_vi)
-
-
 def gate_headroom(vtoi: dict, w_follower: float, current: float, v_rail: float) -> dict:
     """At every PVT point: how far the follower's gate (at its largest current) sits under the highest voltage the
     V-to-I's OTA can give with its input at the rail (the V-to-I's own ceiling equation); {} where the V-to-I's
@@ -263,7 +224,7 @@ def size(bits: int = 5, full_scale: float = 40e-6, vtoi: dict | None = None) -> 
     if not full_scale > 0:
         raise PatapError(f"r2r: full-scale current must be positive, got {full_scale}")
     vtoi = vtoi_sizing(bits, full_scale) if vtoi is None else vtoi
-    vi = vtoi_numbers(vtoi)
+    vi = host.numbers(vtoi)
     codes = 1 << bits
     v_ref = vi["v_fs"] * codes / (codes - 1)
 
@@ -403,7 +364,7 @@ def corner_params(sizing: dict, process: str, temp_c: float) -> dict:
     their triode fit, the rail by its closed-loop output resistance; the V-to-I's R_vi tracks the units."""
     bits = sizing["bits"]
     dev = sizing["devices"]
-    vi = vtoi_numbers(sizing["vtoi"])
+    vi = host.numbers(sizing["vtoi"])
     r = resistor.r_ohm(dev["unit"]["l"], temp_c, process)
     v_ref = sizing["v_ref"]
     return {"r_leg": np.full((bits, 2), r), "r_series": np.full(bits - 1, r), "r_term": np.full(2, r),
@@ -411,12 +372,12 @@ def corner_params(sizing: dict, process: str, temp_c: float) -> dict:
             "ron_gnd": switch_ron_ohm(dev["sw_gnd"]["w"], 0.0, process, temp_c), "ron_term": 0.0,
             "i_copy": sizing["i_copy"], "r_ref": np.full(sizing["n_ref_units"], r), "v_os_buf": 0.0,
             "r_rail": sizing["design"]["rail_output_ohm"],
-            "r_vi": r_vi_at(vi, process, temp_c), "v_os": 0.0}
+            "r_vi": host.r_vi_at(vi, process, temp_c), "v_os": 0.0}
 
 
 def predict(sizing: dict) -> dict:
     bits = sizing["bits"]
-    vi = vtoi_numbers(sizing["vtoi"])
+    vi = host.numbers(sizing["vtoi"])
     dev = sizing["devices"]
     fs = sizing["full_scale_current"]
     nominal = corner_params(sizing, "tt", 27.0)
@@ -507,10 +468,8 @@ def area_estimate(sizing: dict, vi: dict) -> dict:
     small = sum((dev[k]["w"] + 1.0) * (dev[k]["l"] + 1.0) * dev[k].get("series", 1)
                 for k in ("follower", "bleed", "comp_cap"))
     buffer = vi["ota_area_um2"] + small + copy
-    devices = resistors + switches + buffer + vi["area_um2"]
-    wiring = WIRING_FRACTION * (resistors + switches + buffer)
-    side = math.sqrt(devices + wiring)
-    ring = 4 * (side + RING_FRAME_UM) * RING_FRAME_UM
-    return {"total": devices + wiring + ring, "resistors": resistors, "switches": switches,
-            "rail_buffer_and_copy": buffer, "vtoi": vi["area_um2"], "wiring": wiring, "ring": ring,
+    # the V-to-I states its own wiring and ring: only this block's devices are routed here
+    frame = framed_area_um2(resistors + switches + buffer + vi["area_um2"], resistors + switches + buffer)
+    return {"total": frame["total"], "resistors": resistors, "switches": switches,
+            "rail_buffer_and_copy": buffer, "vtoi": vi["area_um2"], "wiring": frame["wiring"], "ring": frame["ring"],
             "n_units": n_units}

@@ -28,7 +28,9 @@ from patap.blocks import get
 from patap.errors import PatapError
 from patap.figures import sensitivity
 from patap.sizing import resistor
+from patap.sizing.area import framed_area_um2
 
+from ..vtoi import host
 from . import model
 
 SUPPORTED_BITS = range(2, 7)
@@ -67,10 +69,8 @@ NARROW_W_UM = (0.42, 0.7)
 COPY_PVT_ERROR_REL = 0.02
 
 # ---- area model (um, um2): the segment row is patap.sizing.resistor.row_area_um2 ----------------------------
-RING_FRAME_UM = 1.34              # ring 1.0 outside the devices plus the 0.34 tap
 TG_UM2 = 6.0                      # nfet + pfet at minimum size with their gate contacts, nwell share included
 TAP_WIRING_UM2_PER_TAP = 8.0      # one met1 track per tap from the string to the tree's first level
-WIRING_FRACTION = 0.25
 
 
 def tg_ron_ohm(w_um: float, v_signal: float, process: str = "tt", temp_c: float = 27.0) -> float:
@@ -89,31 +89,6 @@ def tg_ron_ohm(w_um: float, v_signal: float, process: str = "tt", temp_c: float 
         raise PatapError(f"gate with its signal at {v_signal} V is off at {process}/{temp_c} C "
                          f"(its nfet conducts below {v_cut} V)")
     return TG_L_UM / (w_um * g0 * (1.0 - v_signal / v_cut))
-
-
-def vtoi_numbers(vtoi: dict) -> dict:
-    """What this DAC takes from the V-to-I's sizing, in one place, under the keys patap.blocks.vtoi writes."""
-    try:
-        p = vtoi["predicted"]
-        return {
-            "cell": vtoi["cell"], "v_fs": float(vtoi["v_fs"]), "r_vi": float(vtoi["r_vi_ohm"]),
-            "r_vi_unit_l_um": float(vtoi["resistor"]["l"]), "reference_current": float(vtoi["reference_current"]),
-            "bias_unit_current": float(vtoi["bias"]["unit_current"]), "bias_device": dict(vtoi["bias"]["device"]),
-            "supply_own": float(p["supply_current_own"]), "offset_sigma_v": float(p["offset_sigma_v"]),
-            "bias_copy_sigma_rel": float(p["bias_copy_sigma_rel"]),   # one host copy of vbp against iref
-            "r_vi_sigma_rel": float(p["r_vi_sigma_rel"]), "area_um2": float(p["area_um2"]),
-            "input_cap_f": float(p["input_capacitance"]),
-        }
-    except KeyError as err:
-        raise PatapError(f"the V-to-I's sizing lacks {err}: string reads its v_fs, R_vi, bias, input and area") \
-            from err
-
-
-def r_vi_at(vi: dict, process: str, temp_c: float) -> float:
-    """R_vi at a PVT point: its own units' drift (heads do not drift, so units of another length than the
-    segments track them only to first order)."""
-    l_vi = vi["r_vi_unit_l_um"]
-    return vi["r_vi"] * resistor.r_ohm(l_vi, temp_c, process) / resistor.r_ohm(l_vi)
 
 
 def string_thevenin_ohm(r_seg: float, k: int) -> float:
@@ -148,7 +123,7 @@ def size(bits: int = 5, full_scale: float = 40e-6, vtoi: dict | None = None) -> 
     if not full_scale > 0:
         raise PatapError(f"string: full-scale current must be positive, got {full_scale}")
     vtoi = get("vtoi").size(bits, full_scale) if vtoi is None else vtoi
-    vi = vtoi_numbers(vtoi)
+    vi = host.numbers(vtoi)
     taps = 1 << bits
 
     table = NFET_TRIODE_NARROW
@@ -227,15 +202,15 @@ def summary(sizing: dict) -> str:
 
 def corner_params(sizing: dict, process: str, temp_c: float) -> dict:
     """Model parameters at one PVT point from the hand equations."""
-    vi = vtoi_numbers(sizing["vtoi"])
+    vi = host.numbers(sizing["vtoi"])
     r = resistor.r_ohm(sizing["devices"]["segment"]["l"], temp_c, process)
     return {"r_seg": np.full(sizing["n_segments"], r), "i_string": sizing["i_string"],
-            "r_vi": r_vi_at(vi, process, temp_c), "v_os": 0.0}
+            "r_vi": host.r_vi_at(vi, process, temp_c), "v_os": 0.0}
 
 
 def predict(sizing: dict) -> dict:
     bits = sizing["bits"]
-    vi = vtoi_numbers(sizing["vtoi"])
+    vi = host.numbers(sizing["vtoi"])
     dev = sizing["devices"]
     fs = sizing["full_scale_current"]
     nominal = corner_params(sizing, "tt", 27.0)
@@ -286,9 +261,7 @@ def area_estimate(sizing: dict, vi: dict) -> dict:
     resistors = resistor.row_area_um2(sizing["n_segments"] + sizing["n_dummy_units"], dev["segment"]["l"])
     tree = sizing["n_tgs"] * TG_UM2 + sizing["n_segments"] * TAP_WIRING_UM2_PER_TAP
     copy = sizing["n_copy"] * (dev["bias_copy"]["w"] + 1.0) * (dev["bias_copy"]["l"] + 1.0)
-    devices = resistors + tree + copy + vi["area_um2"]
-    wiring = WIRING_FRACTION * (resistors + tree + copy)
-    side = math.sqrt(devices + wiring)
-    ring = 4 * (side + RING_FRAME_UM) * RING_FRAME_UM
-    return {"total": devices + wiring + ring, "resistors": resistors, "tree": tree, "copy": copy,
-            "vtoi": vi["area_um2"], "wiring": wiring, "ring": ring}
+    # the V-to-I states its own wiring and ring: only this block's devices are routed here
+    frame = framed_area_um2(resistors + tree + copy + vi["area_um2"], resistors + tree + copy)
+    return {"total": frame["total"], "resistors": resistors, "tree": tree, "copy": copy,
+            "vtoi": vi["area_um2"], "wiring": frame["wiring"], "ring": frame["ring"]}

@@ -35,6 +35,7 @@ import math
 from patap import kit, spec
 from patap.errors import PatapError
 from patap.sizing import mos, resistor
+from patap.sizing.area import RING_FRAME_TRANSISTORS_UM, WIRING_FRACTION, framed_area_um2
 from patap.sizing.equations import sigma_design_target
 
 from . import equations as eq
@@ -78,8 +79,7 @@ NFET_HALO_UM = 0.3            # half the gap to a neighbour
 PFET_HALO_UM = 0.7            # half the gap plus the nwell's enclosure and spacing to n-diffusion
 RES_PITCH_UM = 1.0            # 0.35 body and the space to the next
 RES_HEAD_UM = 2.16            # contact region beyond the body, each end
-WIRING_FRACTION = 0.25        # met1/met2 routing and the gaps between device groups
-RING_UM = 0.94                # p+ tap ring: 0.34 tap 0.6 from the devices
+RING_UM = RING_FRAME_TRANSISTORS_UM   # p+ tap ring: 0.34 tap 0.6 from the devices
 
 
 def _pvt_points() -> list[dict]:
@@ -217,12 +217,10 @@ def area_um2(devices: dict) -> dict:
         row = (m * l + (m + 1) * SD_STRIPE_UM + 2.0 * halo) * (w + 2.0 * GATE_END_UM + 2.0 * halo)
         parts[name] = count * row
     devices_total = sum(parts.values())
-    placed = devices_total * (1.0 + WIRING_FRACTION)
-    side = math.sqrt(placed)
-    ring = (side + 2.0 * RING_UM) ** 2 - placed
+    frame = framed_area_um2(devices_total, ring_frame_um=RING_UM)
     return {"devices_um2": {k: round(v, 1) for k, v in parts.items()}, "devices_total_um2": round(devices_total, 1),
-            "wiring_um2": round(placed - devices_total, 1), "ring_um2": round(ring, 1),
-            "total_um2": round(placed + ring, 1),
+            "wiring_um2": round(frame["wiring"], 1), "ring_um2": round(frame["ring"], 1),
+            "total_um2": round(frame["total"], 1),
             "how": f"rows of fingers (gate L + {SD_STRIPE_UM} um stripes) x (W + gate ends {2 * GATE_END_UM} um), "
                    f"halo {NFET_HALO_UM}/{PFET_HALO_UM} um nfet/pfet, resistors at {RES_PITCH_UM} um pitch with "
                    f"{RES_HEAD_UM} um heads, +{WIRING_FRACTION:.0%} wiring, a {RING_UM} um tap ring around"}
