@@ -42,3 +42,17 @@ def test_dnl_command_same_seed_same_numbers(in_tmp, capsys):
 def test_dnl_bad_input(in_tmp, capsys, argv, message):
     assert cli.main(argv) == 2
     assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("dac, corner", [("r2r", "ss"), ("string", "ff")])
+def test_netlist_command_for_the_voltage_rivals(in_tmp, dac, corner):
+    """`patap netlist r2r --corner ss` (the brief's command): the same benches as cs, on the rival's own pins."""
+    assert cli.main(["netlist", dac, "--corner", corner]) == 0
+    folder = in_tmp / "build" / dac / f"netlist_{corner}"
+    sweep = (folder / f"{dac}_{corner}_sweep.cir").read_text()
+    assert re.findall(r"^\.lib\s+\S+\s+(\S+)", sweep, flags=re.M) == [corner]
+    xdac = [line for line in sweep.splitlines() if line.startswith("Xdac ")]
+    assert xdac == [f"Xdac vdd_dac vss iref iout {' '.join(f'd{i}' for i in range(5))} "
+                    f"{' '.join(f'db{i}' for i in range(5))} {dac}_dac_b5"]
+    assert "Von ioutn" not in sweep          # a DAC that steers nothing away has no ioutn
+    assert (folder / f"{dac}_dac_b5.spice").read_text().count(".subckt") >= 3   # its own cells and the V-to-I's

@@ -76,7 +76,7 @@ def test_sweep_bench_figures_at_tt(sims, sizing):
         assert np.all(np.diff(f["iout"]) > 0)
 
 
-def test_compliance_sweep(sims):
+def test_compliance_sweep(sims, sizing):
     """The compliance sweeps end where the sweep bench holds the output, and a unit array loses its current at
     0 V: the compliance point (found: the 5-bit units are current sources) lies between, and the current at the
     bench voltage is the full scale."""
@@ -86,6 +86,10 @@ def test_compliance_sweep(sims):
         assert c["iout_at_bench_voltage"] == pytest.approx(f["full_scale_current"], rel=1e-6), t
         assert c["iout_at_zero_volt"] < 0.5 * f["full_scale_current"], t
         assert c["found"] and 0.0 < f["output_compliance_v"] < vout - spec.bench()["compliance_window_v"], t
+        # the hand equation: the composite unit's saturation voltage plus its switch's drop
+        assert f["output_compliance_v"] == pytest.approx(sizing["predicted"]["output_compliance_v"], abs=0.06), t
+    lines = (sims["root"] / "tt" / "schematic_tt_sweep" / render.COMPLIANCE).read_text().splitlines()
+    assert len(lines) == 2 * len(spec.temperatures())       # a header and one line per temperature
 
 
 def test_op_bench_agrees_with_sweep_full_scale(sims):

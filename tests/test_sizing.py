@@ -120,6 +120,18 @@ def test_non_positive_current(text):
         parse_current(text)
 
 
+@pytest.mark.parametrize("name", ["r2r", "string", "vtoi"])
+def test_size_command_for_every_block(in_tmp, capsys, name):
+    assert cli.main(["size", name]) == 0
+    sizing = json.loads((in_tmp / f"build/{name}/sizing.json").read_text())
+    p = sizing["predicted"]
+    assert sizing["bits"] == 5 and p["area_um2"] > 0 and p["supply_current"] > 0
+    if name in blocks.DACS:
+        assert {"7->8", "15->16"} <= set(p["sigma_dnl_lsb"]) and "max" in p["sigma_inl_lsb"]
+        assert p["supply_current"] > 40e-6 and p["full_scale"]["sigma_rel"] > 0
+    assert f"sized {sizing['cell']}" in capsys.readouterr().out
+
+
 def test_size_command_writes_sizing(in_tmp, capsys):
     assert cli.main(["size", "cs", "--bits", "2", "--ifs", "40u"]) == 0
     sizing = json.loads((in_tmp / "build/cs/sizing.json").read_text())

@@ -89,14 +89,17 @@ dc vop {{ b.compliance.window }} {{ b.vout }} {{ b.compliance.step }}
 let i_high = -i(vop)
 set high_plot = $curplot
 dc vop 0 {{ "%.6g" % (b.vout - b.compliance.window) }} {{ b.compliance.step }}
-let temp_c = {{ temp_expr }}
 let i_low = -i(vop)
 let ratio = i_low / {$high_plot}.i_high
 let v_at_ratio = -1
 meas dc v_at_ratio when ratio={{ 1 - b.compliance.tolerance }} cross=last
-let v_compliance = v_at_ratio
+set low_plot = $curplot
+* one line per temperature: the numbers go to a plot of their own (a dc plot would repeat them per sweep point)
+setplot new
+let temp_c = {{ temp_expr }}
+let v_compliance = {$low_plot}.v_at_ratio
 let i_at_bench = {$high_plot}.i_high[length({$high_plot}.i_high) - 1]
-let i_at_zero = i_low[0]
+let i_at_zero = {$low_plot}.i_low[0]
 wrdata {{ results }} temp_c v_compliance i_at_bench i_at_zero
 destroy all
 {% endif %}
