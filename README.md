@@ -24,7 +24,8 @@ Run the tests (this is what CI runs, `.ci/run`, with an empty HOME):
 
     make test
 
-Both end by printing every figure against the spec table and the one list of rows not yet met.
+Both end by printing every figure against the spec table and the one list of rows not yet met. `make test`
+takes about 8 minutes on 2 cores (the venv install included), 5 on 8.
 
 ## The commands
 
