@@ -13,3 +13,23 @@ def in_tmp(tmp_path, monkeypatch):
     """Run a command in a fresh folder, so that its build/ is its own."""
     monkeypatch.chdir(tmp_path)
     return tmp_path
+
+
+def whole_dac_beside(name: str, runs: list, root: Path, workers: int) -> tuple[dict, dict]:
+    """The 5-bit rival `name` sized as patap sizes it, run on the common DAC benches at tt (every temperature)
+    while `runs` (a module's own benches of the rival's parts) run beside it; returns ({"sizing", "figures"
+    at tt}, the parts' finished runs)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from patap import blocks
+    from patap.simulate import dac as benches
+    from patap.simulate.ngspice import run_many
+    block = blocks.get(name)
+    whole = block.size(5, 40e-6)
+    netlist = root / f"{whole['cell']}.spice"
+    netlist.write_text(block.schematic(whole))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        job = pool.submit(benches.figures, block, whole, netlist, whole["cell"], corners=["tt"],
+                          out_dir=root / "dac", workers=2)
+        done = run_many(runs, max(1, workers - 1))
+        return {"sizing": whole, "figures": job.result()["tt"]}, done

@@ -6,19 +6,19 @@ schematic on the common benches at tt (-40, 27, 125 C). The ladder's units are d
 INL is a few tenths of an LSB and the model has something to predict.
 """
 import math
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
-from patap import blocks, kit
+from patap import kit
 from patap.blocks import r2r
 from patap.blocks.r2r import model, sizing
 from patap.errors import PatapError
 from patap.figures import linearity as lin
-from patap.simulate import dac as benches
-from patap.simulate.ngspice import Run, read_wrdata, run_many
+from patap.simulate.ngspice import Run, read_wrdata
 from patap.sizing import resistor
+
+from conftest import whole_dac_beside
 
 BITS = 5
 # The V-to-I's interface as r2r and string read it, for the tests of the ladder and string alone (they must not
@@ -59,16 +59,7 @@ def spice(sized, lengths, tmp_path_factory):
     runs = [Run(f"ladder_{name}", root / f"ladder_{name}",
                 r2r.ladder_bench(sized, name, section, vdd, temps, lib, lengths), ("ladder.txt", "devices.txt"))
             for name, section, vdd, temps in LADDER_POINTS]
-    whole = sizing.size(BITS, 40e-6)
-    netlist = root / f"{whole['cell']}.spice"
-    netlist.write_text(r2r.schematic(whole))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        # the whole DAC on the one bench every rival runs: every code at tt over temperature, the op bench, the
-        # probes at full scale and the numpy models fed them
-        dac_job = pool.submit(benches.figures, blocks.get("r2r"), whole, netlist, whole["cell"], corners=["tt"],
-                              out_dir=root / "dac", workers=2)
-        done = run_many(runs, WORKERS - 1)
-        figures = dac_job.result()["tt"]
+    dac, done = whole_dac_beside("r2r", runs, root, WORKERS)
     ladder = {}
     for name, section, _, temps in LADDER_POINTS:
         rows = read_wrdata(done[f"ladder_{name}"].files["ladder.txt"])
@@ -77,7 +68,6 @@ def spice(sized, lengths, tmp_path_factory):
             ladder[(section, t)] = {"vin": np.array([r["vin"] for r in rows if r["temp_c"] == t]),
                                     "i_rail": np.array([r["i_rail"] for r in rows if r["temp_c"] == t]),
                                     "devices": next(r for r in devices if r["temp_c"] == t)}
-    dac = {"sizing": whole, "figures": figures}
     return {"ladder": ladder, "dac": dac}
 
 

@@ -6,19 +6,18 @@ the top, at tt/27 C, ss/1.62 V/125 C (slowest gates) and ff/1.98 V/125 C (most l
 alone beside them; and the whole DAC's schematic on the common benches at tt (-40, 27, 125 C). The segments are drawn at
 deliberately unequal lengths (5 %, fixed seed), so that the string's INL is large enough to predict.
 """
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 import pytest
 
-from patap import blocks, kit
+from patap import kit
 from patap.blocks import string as st
 from patap.blocks.string import model, sizing
 from patap.errors import PatapError
 from patap.figures import linearity as lin
-from patap.simulate import dac as benches
-from patap.simulate.ngspice import Run, read_wrdata, run_many
+from patap.simulate.ngspice import Run, read_wrdata
 from patap.sizing import resistor
+
+from conftest import whole_dac_beside
 
 from test_r2r import STANDIN_VTOI
 
@@ -48,14 +47,7 @@ def spice(sized, lengths, tmp_path_factory):
     runs = [Run(f"string_{name}", root / f"string_{name}",
                 st.string_bench(sized, name, section, vdd, temps, lib, lengths), ("string.txt", "devices.txt"))
             for name, section, vdd, temps in POINTS]
-    whole = sizing.size(BITS, 40e-6)
-    netlist = root / f"{whole['cell']}.spice"
-    netlist.write_text(st.schematic(whole))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        dac_job = pool.submit(benches.figures, blocks.get("string"), whole, netlist, whole["cell"], corners=["tt"],
-                              out_dir=root / "dac", workers=2)
-        done = run_many(runs, WORKERS - 1)
-        figures = dac_job.result()["tt"]
+    dac, done = whole_dac_beside("string", runs, root, WORKERS)
     out = {}
     for name, section, _, temps in POINTS:
         rows = read_wrdata(done[f"string_{name}"].files["string.txt"])
@@ -64,7 +56,6 @@ def spice(sized, lengths, tmp_path_factory):
             out[(section, t)] = {"vin": np.array([r["vin"] for r in rows if r["temp_c"] == t]),
                                  "v_tap": np.array([r["v_tap"] for r in rows if r["temp_c"] == t]),
                                  "devices": next(r for r in devices if r["temp_c"] == t)}
-    dac = {"sizing": whole, "figures": figures}
     return {"string": out, "dac": dac}
 
 

@@ -234,7 +234,7 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
     for corner_name, temps in extracted.items():
         figures[corner_name]["extracted"] = {t: _figure_view(f) for t, f in temps.items()}
     result = {
-        "block": name, "dac": name, "cell": cell, "bits": sizing["bits"], "plant": plant, "gds": str(layout_gds),
+        "block": name, "cell": cell, "bits": sizing["bits"], "plant": plant, "gds": str(layout_gds),
         "gds_source": "user" if user_gds else "drawn", "gds_sha256": user_hash or _sha256(layout_gds),
         "drc": {"klayout": tools["drc_klayout"]["errors"], "magic": tools["drc_magic"]["errors"],
                 "klayout_rules": tools["drc_klayout"]["rules"], "magic_rules": tools["drc_magic"]["rules"]},

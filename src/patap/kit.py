@@ -19,9 +19,6 @@ def name() -> str:
     return os.environ.get("PDK", "").strip() or SUPPORTED_KIT
 
 
-# Compatibility name: the kit patap draws for.
-KIT = SUPPORTED_KIT
-
 # Mismatch numbers (pair A_VT, the cs unit's current mismatch, res_high_po's sigma) are not constants here: patap
 # measures them on the kit's own models (patap.characterise, measured.json) and the hand equations read them there.
 

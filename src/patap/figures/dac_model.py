@@ -6,7 +6,6 @@ Fed the unit currents ngspice (or an extraction) gives, it predicts INL/DNL with
 import numpy as np
 
 from ..errors import PatapError
-from .linearity import linearity
 
 
 def code_bits(bits: int) -> np.ndarray:
@@ -36,8 +35,3 @@ def bit_currents_from_units(unit_currents, unit_bits, bits: int) -> np.ndarray:
 
 def currents_from_units(unit_currents, unit_bits, bits: int, offset: float = 0.0) -> np.ndarray:
     return currents_from_bits(bit_currents_from_units(unit_currents, unit_bits, bits), offset)
-
-
-def model_linearity(bit_currents, offset: float = 0.0) -> dict:
-    """INL/DNL the model predicts from per-bit currents."""
-    return linearity(currents_from_bits(bit_currents, offset))

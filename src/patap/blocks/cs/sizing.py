@@ -90,7 +90,6 @@ def size(bits: int = 5, full_scale: float = 40e-6) -> dict:
     fs_sigma = eq.full_scale_sigma_rel(sigma_unit, n_units, REFERENCE_UNITS)
     sizing = {
         "block": "cs",
-        "dac": "cs",
         "bits": bits,
         "cell": f"cs_dac_b{bits}",
         "full_scale_current": full_scale,

@@ -301,7 +301,6 @@ def size(bits: int = 5, full_scale: float = 40e-6, vtoi: dict | None = None) -> 
     }
     sizing = {
         "block": "r2r",
-        "dac": "r2r",
         "bits": bits,
         "cell": f"r2r_dac_b{bits}",
         "full_scale_current": full_scale,

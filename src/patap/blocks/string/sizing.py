@@ -156,7 +156,6 @@ def size(bits: int = 5, full_scale: float = 40e-6, vtoi: dict | None = None) -> 
     }
     sizing = {
         "block": "string",
-        "dac": "string",
         "bits": bits,
         "cell": f"string_dac_b{bits}",
         "full_scale_current": full_scale,
