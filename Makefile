@@ -1,5 +1,5 @@
 # patap: the two things a fresh machine needs, as the README gives them.
-#   make main   install into .venv and sign off the default design (2-bit cs DAC): size, netlist, layout,
+#   make main   install into .venv and sign off the default design (5-bit cs DAC): size, netlist, layout,
 #               DRC, LVS, R-C extraction, benches on schematic and extracted netlists, spec check
 #   make test   install into .venv and run the tests (what CI runs), then print the unmet list
 PYTHON3 ?= python3
@@ -16,7 +16,7 @@ $(STAMP): requirements.txt pyproject.toml
 	touch $@
 
 main: setup
-	$(VENV)/bin/patap signoff cs --bits 2 --ifs 40u
+	$(VENV)/bin/patap signoff cs --bits 5 --ifs 40u
 	$(VENV)/bin/patap check
 
 # The tests sign off the default design in build/ (as `make main` does), so `patap check` then prints its

@@ -40,13 +40,27 @@ def test_not_measured_is_a_miss():
     assert check.judge(spec.row("area_um2"), []).status == check.NOT_MEASURED
 
 
+def _mc_point(**over):
+    s = {"count": 8, "inl_abs_max": 0.1, "dnl_abs_max": 0.1, "monotonic": True, "monotonic_count": 8,
+         "sigma_dnl_major_carry_lsb": 0.05, "full_scale_sigma_rel": 0.01,
+         "full_scale_current": [39e-6, 41e-6], "supply_current": [41e-6, 43e-6]}
+    s.update(over)
+    return s
+
+
+def _mc_run(count=8, loads=("vdd2", "tap"), **over):
+    """A Monte Carlo result as benches.mc_figures writes it: every load at one PVT point, sigmas pooled."""
+    point = {load: _mc_point(count=count, **over) for load in loads}
+    pooled = {load: {"samples": count, "sigma_dnl_major_carry_lsb": point[load]["sigma_dnl_major_carry_lsb"],
+                     "full_scale_sigma_rel": point[load]["full_scale_sigma_rel"]} for load in loads}
+    return {"count": count, "seed": 11, "loads": list(loads), "points": {"tt/27": point}, "pooled": pooled}
+
+
 def _passing_signoff(**over):
     fig = {"full_scale_current": 40e-6, "supply_current": 53e-6, "monotonic": True,
            "inl_abs_max": 0.01, "dnl_abs_max": 0.01, "output_compliance_v": 0.4}
     s = {"block": "cs", "bits": 5, "area_um2": 1000.0, "figures": {"tt": {"schematic": {"27": fig}}},
-         "mc": {"corner": "tt", "temp": "27", "count": 8, "seed": 11, "inl_abs_max": 0.1, "dnl_abs_max": 0.1,
-                "monotonic": True, "sigma_dnl_major_carry_lsb": 0.05, "full_scale_sigma_rel": 0.01,
-                "full_scale_current": [39e-6, 41e-6], "supply_current": [41e-6, 43e-6]}}
+         "mc": {"schematic": _mc_run(), "extracted_tt": _mc_run(loads=("vdd2",))}}
     s.update(over)
     return s
 
@@ -68,16 +82,33 @@ def test_unmet_list_held_both_ways():
                for p in check.problems(results, {"area_um2": "x", "diff_vpp": "x"}))
 
 
-def test_monte_carlo_samples_and_sigmas_are_judged():
-    """A full scale outside the row in one Monte Carlo sample fails, as does a sigma past the derived rows."""
-    mc = _passing_signoff()["mc"]
-    for edit, row in ((dict(full_scale_current=[39e-6, 44.1e-6]), "full_scale_current"),
-                      (dict(supply_current=[41e-6, 60.1e-6]), "supply_current"),
-                      (dict(sigma_dnl_major_carry_lsb=0.126), "dnl_sigma_major_carry"),
-                      (dict(full_scale_sigma_rel=0.0251), "full_scale_sigma_rel")):
-        results = {r.id: r for r in check.evaluate(_passing_signoff(mc={**mc, **edit}))}
-        assert results[row].status == check.FAIL, row
-        assert "MC" in results[row].where
+@pytest.mark.parametrize("load", ["vdd2", "tap"])
+def test_monte_carlo_samples_and_sigmas_are_judged(load):
+    """A full scale or supply outside its row in one Monte Carlo sample fails, on either load, as does a sigma
+    past the derived rows: pooled over the points in the short form, per point at the full count."""
+    edits = ((dict(full_scale_current=[39e-6, 44.1e-6]), "full_scale_current"),
+             (dict(full_scale_current=[35.9e-6, 41e-6]), "full_scale_current"),
+             (dict(supply_current=[41e-6, 60.1e-6]), "supply_current"),
+             (dict(dnl_abs_max=0.501), "dnl_abs_max"), (dict(inl_abs_max=1.001), "inl_abs_max"),
+             (dict(monotonic=False), "monotonic"),
+             (dict(sigma_dnl_major_carry_lsb=0.126), "dnl_sigma_major_carry"),
+             (dict(full_scale_sigma_rel=0.0251), "full_scale_sigma_rel"))
+    full = spec.monte_carlo()["sigma_per_point_min_count"]
+    for count in (8, full):
+        assert all(r.status == check.PASS for r in check.evaluate(_passing_signoff(
+            mc={"schematic": _mc_run(count=count)})) if r.gates)
+        for edit, row in edits:
+            run = _mc_run(count=count)
+            run["points"]["tt/27"][load].update(edit)
+            if count < full and row in ("dnl_sigma_major_carry", "full_scale_sigma_rel"):
+                # the short form gates the pooled sigma: one point's sigma alone does not decide
+                assert {r.id: r for r in check.evaluate(_passing_signoff(mc={"schematic": run}))}[row].status \
+                    == check.PASS
+                key = "sigma_dnl_major_carry_lsb" if row == "dnl_sigma_major_carry" else "full_scale_sigma_rel"
+                run["pooled"][load][key] = edit[key]
+            results = {r.id: r for r in check.evaluate(_passing_signoff(mc={"schematic": run}))}
+            assert results[row].status == check.FAIL, (count, row)
+            assert "MC" in results[row].where and ("_tap" in results[row].where) == (load == "tap")
 
 
 def test_rows_apply_to_their_blocks():

@@ -26,15 +26,18 @@ def test_netlist_command_one_lib_load_per_corner(in_tmp, corner):
 def test_dnl_command_same_seed_same_numbers(in_tmp, capsys):
     first = second = None
     for _ in range(2):
-        assert cli.main(["dnl", "cs", "--bits", "2", "--mc", "3", "--seed", "11"]) == 0
+        assert cli.main(["dnl", "cs", "--mc", "3", "--seed", "11"]) == 0
         data = json.loads((in_tmp / "build/cs/mc.json").read_text())
         first, second = second, data
-    assert first["count"] == 3 and first["seed"] == 11
-    assert first["samples"] == second["samples"]
-    assert cli.main(["dnl", "cs", "--bits", "2", "--mc", "3", "--seed", "12"]) == 0
+    assert first["count"] == 3 and first["seed"] == 11 and first["loads"] == ["vdd2"]
+    assert len(first["points"]) == len(spec.corners()) * len(spec.temperatures())
+    assert first["points"] == second["points"]
+    assert first["corner_seeds"] == {"tt": 11, "ss": 1011, "ff": 2011}   # each corner draws its own samples
+    assert cli.main(["dnl", "cs", "--mc", "3", "--seed", "12"]) == 0
     other = json.loads((in_tmp / "build/cs/mc.json").read_text())
-    assert other["samples"] != second["samples"]
-    assert "Monte Carlo tt 3 samples seed 12" in capsys.readouterr().out
+    assert other["points"] != second["points"]
+    out = capsys.readouterr().out
+    assert "Monte Carlo 3 samples seed 12 at 9 PVT points" in out and "ss/-40" in out
 
 
 @pytest.mark.parametrize("argv, message", [(["dnl", "cs", "--mc", "x"], "--mc takes a whole number"),

@@ -1,10 +1,12 @@
-"""The main job end to end: `patap signoff cs --bits 2` on the default design, through the real tools, and
-every figure it reports against an independent simulation or reading."""
+"""The main job end to end: `patap signoff cs --bits 5` on the default design, through the real tools, and
+every figure it reports against an independent simulation or reading; the brief's faults planted at 5 bits."""
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from patap import check, flow, spec
@@ -22,7 +24,7 @@ def run_patap(args, cwd):
 def signed_off():
     """What `make main` runs, in the checkout's build/ (so that `patap check` reads it afterwards)."""
     subprocess.run(["rm", "-rf", str(ROOT / "build" / "cs")], check=True)
-    run = run_patap(["signoff", "cs", "--bits", "2", "--ifs", "40u"], ROOT)
+    run = run_patap(["signoff", "cs", "--bits", "5", "--ifs", "40u"], ROOT)
     print(run.stdout[-3000:])
     data = json.loads((ROOT / "build/cs/signoff.json").read_text())
     return run, data
@@ -37,9 +39,14 @@ def test_signoff_exits_zero_and_writes_the_keys(signed_off):
     assert 0 < s["area_um2"] <= spec.row("area_um2")["max"]
     assert set(s["figures"]) == {c.name for c in spec.corners()}
     for corner, views in s["figures"].items():
-        assert set(views) == {"schematic", "extracted"}
+        assert set(views) == {"schematic", "schematic_tap", "extracted", "extracted_tap"}
         for view in views.values():
             assert set(view) == {f"{t:g}" for t in spec.temperatures()}
+    # the short Monte Carlo: the schematic at all 9 points on both loads, each corner's R-C netlist at its 3
+    assert set(s["mc"]) == {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()}
+    assert len(s["mc"]["schematic"]["points"]) == 9 and s["mc"]["schematic"]["loads"] == ["vdd2", "tap"]
+    for c in spec.corners():
+        assert sorted(s["mc"][f"extracted_{c.name}"]["points"]) == sorted(f"{c.name}/{t:g}" for t in spec.temperatures())
     assert s["misses"] == [] and s["passed"] is True
 
 
@@ -68,6 +75,9 @@ def test_extracted_figures_follow_the_schematic(signed_off):
     for corner, views in s["figures"].items():
         for t, sch in views["schematic"].items():
             ext = views["extracted"][t]
+            tap, ext_tap = views["schematic_tap"][t], views["extracted_tap"][t]
+            assert ext_tap["tap_input_v"] == pytest.approx(tap["tap_input_v"], abs=0.005)
+            assert ext_tap["tap_margin_v"] > 0 and ext_tap["monotonic"]
             # the wires carry microamps: the extracted full scale moves by well under 1 %, and not by nothing
             assert ext["full_scale_current"] == pytest.approx(sch["full_scale_current"], rel=0.01)
             assert ext["supply_current"] == pytest.approx(sch["supply_current"], rel=0.01)
@@ -79,8 +89,8 @@ def test_full_scale_against_the_op_bench_and_hand_sizing(signed_off):
     _, s = signed_off
     sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
     for corner, views in s["figures"].items():
-        for view in views.values():
-            for t, f in view.items():
+        for name in ("schematic", "extracted"):          # the op bench holds the outputs at VDD/2
+            for t, f in views[name].items():
                 op = f["check"]
                 assert op["full_scale_agrees"], (corner, t, op)
                 # the .op bench meters the outputs with other ammeters, and by KCL at vss
@@ -91,6 +101,9 @@ def test_full_scale_against_the_op_bench_and_hand_sizing(signed_off):
                 assert f["full_scale_current"] == pytest.approx(sizing["full_scale_current"], rel=0.05)
                 # supply = reference + everything steered: hand value within 5 %
                 assert f["supply_current"] == pytest.approx(sizing["predicted"]["supply_current"], rel=0.05)
+                # the tap load moves the output by a few hundred mV: a current source keeps its full scale
+                tap = views[f"{name}_tap"][t]
+                assert tap["full_scale_current"] == pytest.approx(f["full_scale_current"], rel=0.01)
 
 
 def test_inl_dnl_against_the_numpy_model(signed_off):
@@ -100,18 +113,31 @@ def test_inl_dnl_against_the_numpy_model(signed_off):
             for f in view.values():
                 model = f["check"]["model_from_bits"]
                 assert model["inl_max_diff_lsb"] <= 0.1 and model["dnl_max_diff_lsb"] <= 0.1
-    mc = s["mc"]
+    mc = s["mc"]["schematic"]
     assert mc["check"]["model_from_units_inl_max_diff_lsb"] <= 0.1
     assert mc["check"]["model_from_units_dnl_max_diff_lsb"] <= 0.1
 
 
 def test_monte_carlo_sigma_against_the_hand_prediction(signed_off):
+    """The short form's carry sigmas, pooled over the points, against the hand equations pooled the same way. The
+    points of a corner share their draws, so the schematic's pool holds 3 x 8 independent samples (about +/-14 %)
+    and a corner's R-C netlist 8 (+/-27 %): bands of 0.6..1.5 and 0.55..1.8, which still catch a factor of 2
+    either way. The unit's own spread (31 units x 8 samples a point, +/-5 %) against the characterised unit at
+    every point, within 20 %."""
     _, s = signed_off
-    mc = s["mc"]
-    assert mc["count"] == spec.monte_carlo()["count_short"] and mc["seed"] == spec.monte_carlo()["seed"]
-    # 8 samples estimate a sigma to about +/-27 %: a band of 0.6..1.6 still catches a factor of 2 either way
-    ratio = mc["sigma_dnl_major_carry_lsb"] / mc["predicted_sigma_dnl_lsb"][mc["major_carry"]]
-    assert 0.6 < ratio < 1.6, ratio
+    sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
+    hand = sizing["predicted"]["per_point"]
+    for view, mc in s["mc"].items():
+        assert mc["count"] == spec.monte_carlo()["count_short"] and mc["seed"] == spec.monte_carlo()["seed"]
+        for load in mc["loads"]:
+            pooled = mc["pooled"][load]
+            for carry in ("7->8", "15->16"):
+                predicted = math.sqrt(np.mean([hand[p]["sigma_dnl_lsb"][carry] ** 2 for p in mc["points"]]))
+                ratio = pooled["sigma_dnl_carries_lsb"][carry] / predicted
+                low, high = (0.6, 1.5) if view == "schematic" else (0.55, 1.8)
+                assert low < ratio < high, (view, load, carry, ratio)
+    for point, p in s["mc"]["schematic"]["points"].items():
+        assert p["sigma_unit_rel"] == pytest.approx(hand[point]["sigma_unit"], rel=0.2), point
 
 
 def test_unmet_list_is_true(signed_off):
@@ -131,8 +157,12 @@ PLANTS = {
     "spacing": lambda s: s["drc"]["klayout"] > 0 or s["drc"]["magic"] > 0,
     "short": lambda s: not s["lvs"]["match"],
     "open": lambda s: not s["lvs"]["match"],
+    # the MSB (every unit of it) drawn with its cs devices at half width: LVS sees the width, and the extracted
+    # netlist's DNL misses at every point
     "missize": lambda s: s["lvs"]["property_errors"] and not s["lvs"]["match"] and any(
-        "dnl_abs_max" in m for m in s["misses"]),
+        "dnl_abs_max" in m for m in s["misses"]) and all(
+        f["dnl_abs_max"] > spec.row("dnl_abs_max")["max"] for v in s["figures"].values()
+        for f in v["extracted"].values()),
     "no-ring": lambda s: not s["layout_checks"]["guard_ring"]["ok"],
 }
 
@@ -147,7 +177,7 @@ def planted(tmp_path_factory):
 
     def one(name):
         where = folders[name]
-        run = run_patap(["signoff", "cs", "--bits", "2", "--plant", name], where)
+        run = run_patap(["signoff", "cs", "--bits", "5", "--plant", name], where)
         path = where / "build" / "cs" / f"plant_{name}" / "signoff.json"
         return name, run, (json.loads(path.read_text()) if path.exists() else None)
 
@@ -160,8 +190,9 @@ def test_planted_fault_fails_signoff(planted, name):
     run, data = planted[name]
     assert run.returncode != 0, f"--plant {name} signed off clean:\n{run.stdout[-2000:]}"
     assert data is not None, f"--plant {name} wrote no signoff.json: {run.stderr[-1000:]}"
-    assert data["plant"] == name and data["passed"] is False
+    assert data["plant"] == name and data["passed"] is False and data["bits"] == 5
     assert PLANTS[name](data), data["misses"]
+    assert "Monte Carlo skipped (planted fault " + name + ")" in data["misses"]
 
 
 # ---- every sign-off gate just past its limit, on synthetic results ----
@@ -172,7 +203,11 @@ def _clean_result():
         "layout_checks": {"guard_ring": {"ok": True, "message": "closed"}},
         "area_um2": 1000.0, "area": {"area_um2": 1000.0, "klayout_area_um2": 1000.0},
         "rc": {"ngspice()": {"netlist": "a.spice"}, "ngspice(hrhc)": {"netlist": "b.spice"}},
-        "figures": {"ss": {"schematic": {}, "extracted": {}}}, "mc": {}}))
+        "figures": {"ss": {"schematic": {}, "extracted": {},
+                           "extracted_tap": {"27": {"full_scale_current": 40e-6, "supply_current": 41e-6,
+                                                    "monotonic": True, "inl_abs_max": 0.01, "dnl_abs_max": 0.01,
+                                                    "tap_input_v": 0.9, "tap_margin_v": 0.001}}}},
+        "mc": {"schematic": {}, "extracted_ss": {}}, "mc_skipped": None}))
     return s
 
 
@@ -186,6 +221,11 @@ def _clean_result():
     (lambda s: s.update(area_um2=3000.0 * 1.001), "area_um2"),
     (lambda s: s["rc"]["ngspice(hrhc)"].update(netlist=None, error="Magic exited with status -11"), "R-C extraction"),
     (lambda s: s["figures"]["ss"].pop("extracted"), "no benches on the extracted netlist"),
+    (lambda s: s["figures"]["ss"]["extracted_tap"]["27"].update(tap_margin_v=-0.001), "tap margin"),
+    (lambda s: s["figures"]["ss"]["extracted_tap"]["27"].update(tap_margin_v=0.0), "tap margin"),
+    (lambda s: s["mc"].pop("extracted_ss"), "no Monte Carlo on the extracted netlist"),
+    (lambda s: s["mc"].pop("schematic"), "no Monte Carlo on the schematic"),
+    (lambda s: s.update(mc={}, mc_skipped="planted fault open"), "Monte Carlo skipped"),
 ])
 def test_signoff_gates_just_past_the_limit(edit, word):
     clean = _clean_result()
@@ -212,7 +252,7 @@ def user_layouts(signed_off, planted, tmp_path_factory):
 
     def one(name):
         where = folder / name
-        run = run_patap(["signoff", "cs", "--bits", "2", "--gds", str(copies[name])], where)
+        run = run_patap(["signoff", "cs", "--bits", "5", "--gds", str(copies[name])], where)
         path = where / "build" / "cs" / "user_my_edit" / "signoff.json"
         return name, run, (json.loads(path.read_text()) if path.exists() else None)
 
@@ -242,7 +282,7 @@ def test_user_gds_with_a_fault_fails(user_layouts):
 @pytest.mark.parametrize("argv, message", [
     (["--gds", "nokit.gds"], "no such file"),
     (["--gds", "{notgds}"], "not a readable GDS"),
-    (["--gds", "{othertop}"], "no top cell 'cs_dac_b2'"),
+    (["--gds", "{othertop}"], "no top cell 'cs_dac_b5'"),
     (["--gds", "{othertop}", "--plant", "short"], "do not go together"),
 ])
 def test_user_gds_bad_input(in_tmp, argv, message):
@@ -252,6 +292,6 @@ def test_user_gds_bad_input(in_tmp, argv, message):
     lib.add(gdstk.Cell("someone_elses_cell"))
     lib.write_gds(str(in_tmp / "othertop.gds"))
     argv = [a.format(notgds=in_tmp / "notgds.gds", othertop=in_tmp / "othertop.gds") for a in argv]
-    run = run_patap(["signoff", "cs", "--bits", "2"] + argv, in_tmp)
+    run = run_patap(["signoff", "cs", "--bits", "5"] + argv, in_tmp)
     assert run.returncode == 2, run.stdout + run.stderr
     assert message in run.stderr and run.stderr.count("\n") == 1

@@ -29,10 +29,22 @@ def sizing():
     return CS.size(BITS, 40e-6)
 
 
+def _mc_deck_set_once(sizing, schematic, out: Path) -> ngspice.Run:
+    """A planted bench fault: the Monte Carlo deck with its temperature set once, before the sample loop, instead
+    of before every sweep: the first sample runs all its sweeps at -40 C, and every redraw (mc_source) puts the
+    temperature back to 27 C for the samples after it."""
+    run = benches.mc_run(CS, sizing, schematic, sizing["cell"], 3, 11, out, corner_name="tt", loads=("vdd2",))
+    deck = run.deck.replace("set temp = $t\n", "").replace("let sample_index = 0\n",
+                                                             "let sample_index = 0\nset temp = -40\n")
+    assert deck != run.deck and "set temp" in deck
+    return ngspice.Run(run.name, run.run_dir, deck, run.results, seed=run.seed)
+
+
 @pytest.fixture(scope="module")
 def sims(sizing, tmp_path_factory):
-    """Every ngspice run of this module: tt figures with both cross-check benches, the shuffled-pin copy,
-    and three short Monte Carlo runs (seed 11 twice, seed 12 once)."""
+    """Every ngspice run of this module: tt figures on both loads with both cross-check benches, the
+    shuffled-pin copy, three short Monte Carlo runs at tt (seed 11 twice, seed 12 once), a Monte Carlo deck with a
+    planted temperature fault, and an independent operating point at the compliance voltage the sweep found."""
     root = tmp_path_factory.mktemp("sim")
     cell = sizing["cell"]
     schematic = root / f"{cell}.spice"
@@ -40,21 +52,35 @@ def sims(sizing, tmp_path_factory):
     shuffled = cs_dac_shuffled.write(BITS)
     mc = spec.monte_carlo()
     n = mc["count_short"]
+    one = ["tt"]
     jobs = {
-        "tt": lambda: benches.figures(CS, sizing, schematic, cell, corners=["tt"], out_dir=root / "tt", workers=1),
-        "shuffled": lambda: benches.figures(CS, sizing, shuffled, cell, corners=["tt"], out_dir=root / "shuffled",
+        "tt": lambda: benches.figures(CS, sizing, schematic, cell, corners=one, out_dir=root / "tt", workers=1),
+        "shuffled": lambda: benches.figures(CS, sizing, shuffled, cell, corners=one, out_dir=root / "shuffled",
                                             rc_tag="shuffled", checks=False, workers=1),
         "mc_a": lambda: benches.mc_figures(CS, sizing, schematic, cell, count=n, seed=mc["seed"],
-                                           out_dir=root / "mc_a"),
+                                           out_dir=root / "mc_a", corners=one),
         "mc_b": lambda: benches.mc_figures(CS, sizing, schematic, cell, count=n, seed=mc["seed"],
-                                           out_dir=root / "mc_b"),
+                                           out_dir=root / "mc_b", corners=one),
         "mc_c": lambda: benches.mc_figures(CS, sizing, schematic, cell, count=n, seed=mc["seed"] + 1,
-                                           out_dir=root / "mc_c"),
+                                           out_dir=root / "mc_c", corners=one, loads=("vdd2",)),
+        "temp_fault": lambda: ngspice.run_many([_mc_deck_set_once(sizing, schematic, root / "temp_fault")]),
     }
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {k: pool.submit(f) for k, f in jobs.items()}
-        return {k: f.result() for k, f in futures.items()} | {"root": root, "schematic": schematic,
-                                                               "shuffled_path": shuffled}
+        done = {k: f.result() for k, f in futures.items()}
+    done["compliance_op"] = _op_at_compliance(sizing, schematic, done["tt"]["tt"], root / "compliance_op")
+    return done | {"root": root, "schematic": schematic, "shuffled_path": shuffled}
+
+
+def _op_at_compliance(sizing, schematic, figs: dict, out: Path) -> dict:
+    """The op bench (other ammeters) with the outputs held at the compliance_1pct voltage the sweep found at 27 C
+    instead of VDD/2: full scale there must be 1 % below its value at VDD/2."""
+    c = spec.corner("tt")
+    v = figs["27"]["compliance_1pct_v"]
+    b = render.bench_context(sizing, CS.pins(sizing), schematic, sizing["cell"], "tt", c.vdd, v / c.vdd,
+                             "schematic", "tt", temps=[27.0], tap=dict(spec.bench()["tap_input"]))
+    done = ngspice.run_many([ngspice.Run("op_at_compliance", out, render.op_bench(b), (b["results"],))])
+    return benches.parse_op(done["op_at_compliance"].files[render.RESULTS], [27.0])["27"]
 
 
 # ---- ngspice -------------------------------------------------------------------------------------------------
@@ -123,7 +149,8 @@ def test_bench_connects_by_pin_name(sims, sizing):
     for t in a:
         for key in ("full_scale_current", "supply_current", "v_iref", "inl_abs_max", "dnl_abs_max"):
             assert b[t][key] == pytest.approx(a[t][key], rel=1e-6, abs=1e-9), (t, key)
-        assert np.array(b[t]["iout"]) == pytest.approx(np.array(a[t]["iout"]), rel=1e-6, abs=1e-15)
+        # code 0 carries only leakage (28 pA): there the two solves agree to ngspice's current tolerance, 1 pA
+        assert np.array(b[t]["iout"]) == pytest.approx(np.array(a[t]["iout"]), rel=1e-6, abs=1e-12)
     deck = (sims["root"] / "shuffled" / "shuffled_tt_sweep" / "bench.cir").read_text()
     xdac = [line for line in deck.splitlines() if line.startswith("Xdac ")]
     pins = render.subckt_pins(sims["shuffled_path"], "cs_dac_b5")
@@ -132,47 +159,122 @@ def test_bench_connects_by_pin_name(sims, sizing):
     assert pins != CS.pins(sizing) and "VSUBS" in pins
 
 
+def test_tap_bench_at_tt(sims, sizing):
+    """The DAC sinking its current from the tap mirror's diode-connected input: the output voltage falls as the
+    code rises (more current through the diode), the input at full scale is the one patap.characterise measured
+    for 40 uA with an ideal source (another bench), and full scale and linearity barely move (a current source)."""
+    from patap import characterise
+    for t, f in sims["tt"]["tt"].items():
+        tap = f["tap"]
+        v = np.array(tap["v_out"])
+        assert np.all(np.diff(v[1:]) < 0), t          # code 1 on: more current, lower node (code 0 carries ~0)
+        assert tap["tap_input_v"] == v[-1]
+        assert tap["tap_input_v"] == pytest.approx(characterise.tap_input_v(f"tt/{t}"), abs=0.003), t
+        assert tap["full_scale_current"] == pytest.approx(f["full_scale_current"], rel=0.01), t
+        assert tap["full_scale_current"] != f["full_scale_current"]        # really another load
+        assert tap["monotonic"] and tap["dnl_abs_max"] < 0.02 and tap["inl_abs_max"] < 0.02, t
+        assert tap["tap_margin_v"] == pytest.approx(tap["tap_input_v"] - f["compliance_1pct_v"]), t
+        assert tap["tap_margin_v"] > 0.3, t
+        # the tap bench feeds the numpy model too: its bit currents predict its own INL/DNL
+        assert tap["check"]["model_from_bits"]["inl_max_diff_lsb"] < 0.1
+
+
+def test_compliance_1pct_against_an_operating_point(sims):
+    """Held at the compliance_1pct voltage by the op bench (other ammeters), the full scale is 1 % below its value
+    at VDD/2 (to 0.05 %, the 5 mV sweep step's interpolation); above the window criterion's compliance."""
+    f = sims["tt"]["tt"]["27"]
+    op = sims["compliance_op"]
+    tolerance = spec.bench()["compliance_tolerance"]
+    assert op["iout_meter"] == pytest.approx((1 - tolerance) * f["full_scale_current"], rel=5e-4)
+    assert f["output_compliance_v"] < f["compliance_1pct_v"] < spec.corner("tt").vdd / 2
+
+
 def test_monte_carlo_same_seed_same_numbers(sims):
     a, b = sims["mc_a"], sims["mc_b"]
     assert a["count"] == spec.monte_carlo()["count_short"] and a["seed"] == spec.monte_carlo()["seed"]
-    assert a["full_scale_current"] == b["full_scale_current"]
-    assert [s["dnl"] for s in a["samples"]] == [s["dnl"] for s in b["samples"]]
+    for point in a["points"]:
+        for load in ("vdd2", "tap"):
+            assert a["points"][point][load] == b["points"][point][load]
 
 
 def test_monte_carlo_samples_differ_and_seeds_differ(sims):
     a, c = sims["mc_a"], sims["mc_c"]
-    fs = np.array(a["full_scale_current"])
+    fs = np.array(a["points"]["tt/27"]["vdd2"]["full_scale_current"])
     assert len(set(fs.tolist())) == len(fs), "mismatch was not redrawn between samples"
     assert np.std(fs) > 1e-3 * np.mean(fs)
-    assert not np.allclose(fs, c["full_scale_current"])
+    assert not np.allclose(fs, c["points"]["tt/27"]["vdd2"]["full_scale_current"])
+    assert c["loads"] == ["vdd2"] and "tap" not in c["points"]["tt/27"]
+
+
+def test_monte_carlo_one_draw_serves_every_temperature(sims):
+    """A sample keeps its mismatch over temperature (one draw, three temperatures): the full scales of a sample
+    at -40 and 125 C correlate almost perfectly, and differ (the temperature really changed)."""
+    points = sims["mc_a"]["points"]
+    cold = np.array(points["tt/-40"]["vdd2"]["full_scale_current"])
+    hot = np.array(points["tt/125"]["vdd2"]["full_scale_current"])
+    assert np.corrcoef(cold, hot)[0, 1] > 0.9
+    assert not np.allclose(cold, hot, rtol=1e-4)
 
 
 def test_monte_carlo_figures(sims, sizing):
     a = sims["mc_a"]
-    assert len(a["samples"]) == a["count"]
-    assert a["dnl_abs_max"] == max(s["dnl_abs_max"] for s in a["samples"])
-    assert a["inl_abs_max"] == max(s["inl_abs_max"] for s in a["samples"])
-    assert a["major_carry"] == "15->16" and a["sigma_dnl_major_carry_lsb"] > 0
-    assert a["predicted_sigma_dnl_lsb"] == sizing["predicted"]["sigma_dnl_lsb"]
-    assert a["temp"] == "27" and a["corner"] == "tt"
+    assert sorted(a["points"]) == sorted(f"tt/{benches.temp_key(t)}" for t in spec.temperatures())
+    assert a["loads"] == ["vdd2", "tap"]
+    for name, point in a["points"].items():
+        for load in ("vdd2", "tap"):
+            s = point[load]
+            assert s["count"] == a["count"] and s["monotonic_count"] == a["count"]
+            assert s["dnl_abs_max"] == max(s["sample_dnl_abs_max"])
+            assert s["inl_abs_max"] == max(s["sample_inl_abs_max"])
+            assert s["major_carry"] == "15->16" and s["sigma_dnl_major_carry_lsb"] > 0
+            fs = np.array(s["full_scale_current"])
+            assert s["full_scale_min"] == fs.min() and s["full_scale_max"] == fs.max()
+            assert s["full_scale_sigma_rel"] == pytest.approx(np.std(fs, ddof=1) / np.mean(fs))
+            assert s["inl_abs_max"] > 0.01   # mismatch is really there
+        assert point["predicted"] == sizing["predicted"]["per_point"][name]
+    pooled = a["pooled"]["vdd2"]
+    sigmas = [p["vdd2"]["sigma_dnl_major_carry_lsb"] for p in a["points"].values()]
+    assert pooled["sigma_dnl_major_carry_lsb"] == pytest.approx(math.sqrt(np.mean(np.square(sigmas))))
+    assert pooled["samples"] == a["count"] * len(a["points"])
     # the numpy model fed each sample's unit currents predicts that sample's ngspice INL/DNL
     assert a["check"]["model_from_units_inl_max_diff_lsb"] < 0.1
     assert a["check"]["model_from_units_dnl_max_diff_lsb"] < 0.1
-    assert a["inl_abs_max"] > 0.01   # mismatch is really there, so the comparison above means something
 
 
 def test_monte_carlo_unit_spread_against_the_characterised_unit(sims, sizing):
     """The 31 units of each sample, each against that sample's mean (the reference's draw cancels), pooled over
     the samples (248 values, about 5 % standard error): the unit mismatch the sizing took from patap.characterise
-    at tt/27 C, within 20 %. A unit drawn at another geometry, or mismatch not redrawn per unit, fails."""
+    at each point, within 20 %. A unit drawn at another geometry, or mismatch not redrawn per unit, fails."""
     from patap import characterise
-    units = np.array([[v for k, v in sorted(p.items())] for p in sims["mc_a"]["probes"]])
-    rel = units / units.mean(axis=1, keepdims=True) - 1.0
-    n = units.shape[1]
-    pooled = math.sqrt(np.sum(rel ** 2) / (units.shape[0] * (n - 1)))
     d = sizing["devices"]
-    predicted = characterise.cs_unit_sigma_rel(d["cs"]["w"], d["cs"]["l"] + d["cas"]["l"], "tt/27")
-    assert pooled == pytest.approx(predicted, rel=0.2)
+    for name, point in sims["mc_a"]["points"].items():
+        predicted = characterise.cs_unit_sigma_rel(d["cs"]["w"], d["cs"]["l"] + d["cas"]["l"], name)
+        assert point["sigma_unit_rel"] == pytest.approx(predicted, rel=0.2), name
+        assert point["predicted"]["sigma_unit"] == pytest.approx(predicted)
+
+
+def test_monte_carlo_temperature_is_checked(sims):
+    """Planted: the deck sets its temperature once, before the samples, so every redraw puts it back to 27 C.
+    The circuit's own temperature written beside each result, and the log's analysis temperatures, both catch it."""
+    done = sims["temp_fault"]
+    (run,) = done.values()
+    with pytest.raises(PatapError, match=r"asked for -?\d+ C ran at (-40|27) C"):
+        benches.parse_mc(run.files, BITS, 3, spec.temperatures(), [], ("vdd2",))
+    with pytest.raises(PatapError, match="analyses ran at"):
+        benches.check_log_temperatures(run.run_dir / ngspice.LOG, spec.temperatures() * 3)
+    # the good decks pass the same log check
+    good = sims["root"] / "mc_a" / "mc_schematic_tt_seed11_n8" / ngspice.LOG
+    assert benches.check_log_temperatures(good, spec.temperatures() * 8) == spec.temperatures() * 8
+
+
+def test_log_temperature_check(tmp_path):
+    log = tmp_path / "ngspice.log"
+    line = "Doing analysis at TEMP = {} and TNOM = 27.000000\n"
+    log.write_text("".join(line.format(t) for t in ("-40.000000", "-40.000000", "125.000000", "-40.0", "125.0")))
+    assert benches.check_log_temperatures(log, [-40, 125, -40, 125]) == [-40, 125, -40, 125]
+    for wrong in ([-40, 125], [-40, 125, 27, 125], [125, -40, 125, -40], [-40, 125, -40, 125, -40]):
+        with pytest.raises(PatapError, match="analyses ran at"):
+            benches.check_log_temperatures(log, wrong)
 
 
 def test_run_without_results_fails_with_log_tail(tmp_path):
@@ -240,13 +342,20 @@ def test_netlist_decks_for_one_corner(sizing, tmp_path):
         script = files[f"{name}_script"].read_text()
         assert script.index("\nset ngbehavior=hsa") < script.index("\nsetseed ") < script.index("\nsource ")
     sweep = files["sweep"].read_text()
-    # every code, then one more op at full scale for the unit currents, all inside the temperature loop
-    assert sweep.count("\nop\n") == 2 ** BITS + 1 and "foreach t -40 27 125" in sweep
+    # every code in one DC sweep on each load, one op at full scale for the unit currents, all inside the
+    # temperature loop; the bits come from one swept source
+    assert sweep.count("\ndc vcode 0 31 1\n") == 2 and sweep.count("\nop\n") == 1
+    assert "foreach t -40 27 125" in sweep and "Bd4 d4 0 V = 1.62 *" in sweep
     assert "iu_b0u0" in sweep and "meas dc v_at_ratio when ratio=0.99" in sweep
+    assert "Xtap otap otap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.5 m=4" in sweep
     # the Monte Carlo deck sets the temperature again after every redraw (mc_source resets it to 27 C)
     mc_deck = files["mc"].read_text()
-    assert mc_deck.index("set temp = 27") > mc_deck.index("while const.sample_index")
+    loop = mc_deck.index("while const.sample_index")
+    assert loop < mc_deck.index("foreach t -40 27 125") < mc_deck.index("set temp = $t") < mc_deck.index("\nmc_source\n")
+    assert "temp_circuit" in mc_deck and "Btemp tmon 0 V = temper" in mc_deck
     assert files["spiceinit"].read_text().count("ngbehavior=hsa") == 1
+    # KLU only for extracted netlists
+    assert ".option klu" not in sweep and benches.solver("extracted_tt") == "klu"
 
 
 def test_unknown_corner_and_missing_kit_say_nokit(sizing, tmp_path, monkeypatch):

@@ -66,6 +66,21 @@ def test_smallest_meeting_finds_the_edge_and_steps_over_gaps():
     assert eq.smallest_meeting(gap, 0.02, 1.0, 100.0) == 30.0
 
 
+def test_worst_case_sigma_against_a_numpy_monte_carlo():
+    """sigma_for_worst_case: at that sigma, the worst |x| of `draws` normal samples passes the limit in 1 % of
+    the trials (numpy, 20000 trials: 1 % +/- 0.07 %); at 1.2x the sigma much more often, so the equation is no
+    factor off; a wrong quantile (one-sided, or per draw) would miss the 1 % by far."""
+    rng = np.random.default_rng(7)
+    limit, draws = 0.35, 120
+    sigma = eq.sigma_for_worst_case(limit, draws, 0.99)
+    assert sigma == pytest.approx(limit / 3.93, rel=0.01)
+    worst = np.abs(rng.standard_normal((20000, draws))).max(axis=1)
+    assert np.mean(worst * sigma > limit) == pytest.approx(0.01, abs=0.003)
+    assert np.mean(worst * 1.2 * sigma > limit) > 0.05
+    with pytest.raises(ValueError):
+        eq.sigma_for_worst_case(limit, 0, 0.99)
+
+
 def test_aspect_ratio_square_law():
     ratio = eq.aspect_ratio(10e-6, 200e-6, 0.25)
     assert 0.5 * 200e-6 * ratio * 0.25 ** 2 == pytest.approx(10e-6)
@@ -83,7 +98,13 @@ def test_sizing_meets_its_own_budget(bits):
     assert s["unit_current"] * s["n_units"] == pytest.approx(40e-6)
     # the sigma rule of the spec table holds by hand, at the unit mismatch measured at the unit's own geometry
     assert s["predicted"]["sigma_dnl_lsb"][major] <= spec.row("dnl_sigma_major_carry")["max"] * (1 + 1e-6)
+    # and the worst-case rule for the |DNL| design target: the major carry's sigma at most the target over z
+    assert s["predicted"]["sigma_dnl_lsb"][major] <= s["sigma_dnl_design_lsb"] * (1 + 1e-6)
+    assert s["sigma_dnl_design_lsb"] == min(0.8 * spec.row("dnl_sigma_major_carry")["max"],
+                                            eq.sigma_for_worst_case(cs.DNL_DESIGN_TARGET_LSB, 120, 0.99))
     assert d["cs"]["w"] == d["cas"]["w"] >= 0.42
+    # the brief's fault "the MSB unit drawn at half width" must be drawable: half the width is still a device
+    assert d["cs"]["w"] / 2 >= 0.42
     assert d["cas"]["l"] * 3 <= d["cs"]["l"] + 1e-9  # cascode 3x stronger: lower device in triode
     assert s["predicted"]["supply_current"] == pytest.approx(40e-6 + s["reference_current"])
     assert 0 < s["predicted"]["area_um2"] < 3000

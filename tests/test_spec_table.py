@@ -139,7 +139,22 @@ def test_monte_carlo_count_and_seed():
     mc = spec.monte_carlo()
     assert mc["count"] == 40 and "40 Monte Carlo samples" in BRIEF
     assert mc["seed"] == 11 and "--mc 40 --seed 11" in BRIEF
-    assert mc["count_short"] <= mc["count"] and mc["corner"] == "tt"
+    assert 2 <= mc["count_short"] <= mc["count"]
+    # a point's own sigma gates at the brief's count; the short form gates the sigma pooled over the points
+    assert mc["sigma_per_point_min_count"] == mc["count"]
+    # the Monte Carlo runs at every PVT point: no corner or temperature of its own
+    assert "corner" not in mc and "temp_c" not in mc
+
+
+def test_tap_load_is_the_characterised_tap_input():
+    """The tap bench's load is the device milestone 1 chose and patap.characterise measured (its node voltage
+    is the tap's input voltage the compliance row is derived from)."""
+    from patap.characterise import benches as kit_benches
+    tap = spec.bench()["tap_input"]
+    measured = {f"sky130_fd_pr__{m}": (w, l, n) for m, w, l, n in kit_benches.TAP_DIODES}
+    assert tap["model"] == "sky130_fd_pr__pfet_01v8_lvt"
+    assert (tap["w"], tap["l"], tap["m"]) == measured[tap["model"]]
+    assert "pfet_01v8_lvt, 4 x 5/0.5 um at 40 uA" in spec.row("output_compliance_v")["derived_because"]
 
 
 def test_unknown_corner_says_nokit():

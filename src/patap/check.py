@@ -65,20 +65,35 @@ def judge(row: dict, values: list[tuple[object, str]]) -> Result:
     return result
 
 
-def _mc_values(out: dict, mc: dict) -> None:
-    """A Monte Carlo run's figures: each sample's worst INL/DNL, full scale and supply, and the sigmas."""
-    where = f"{mc['corner']}/{mc.get('temp', '27')}C MC {mc['count']} samples seed {mc['seed']}"
-    out["inl_abs_max"].append((mc["inl_abs_max"], where))
-    out["dnl_abs_max"].append((mc["dnl_abs_max"], where))
-    out["monotonic"].append((bool(mc["monotonic"]), where))
-    for k, value in enumerate(mc.get("full_scale_current", [])):
-        out["full_scale_current"].append((value, f"{where}, sample {k}"))
-    for k, value in enumerate(mc.get("supply_current", [])):
-        out["supply_current"].append((value, f"{where}, sample {k}"))
-    if mc.get("sigma_dnl_major_carry_lsb") is not None:
-        out["dnl_sigma_major_carry"].append((mc["sigma_dnl_major_carry_lsb"], where))
-    if mc.get("full_scale_sigma_rel") is not None:
-        out["full_scale_sigma_rel"].append((mc["full_scale_sigma_rel"], where))
+def _mc_values(out: dict, mc: dict, view: str) -> None:
+    """A Monte Carlo run's figures at each PVT point and on each load: each sample's worst INL/DNL, full scale
+    and supply; the sigma rows per point when a point has the spec's full count of samples, else pooled over the
+    points (spec [monte_carlo] sigma_per_point_min_count)."""
+    per_point = mc["count"] >= spec.monte_carlo()["sigma_per_point_min_count"]
+    run = f"MC {mc['count']} samples seed {mc['seed']}"
+    for point, p in mc["points"].items():
+        for load in mc.get("loads", ["vdd2"]):
+            s = p[load]
+            where = f"{point}/{view}{'' if load == 'vdd2' else '_' + load} {run}"
+            out["inl_abs_max"].append((s["inl_abs_max"], where))
+            out["dnl_abs_max"].append((s["dnl_abs_max"], where))
+            out["monotonic"].append((bool(s["monotonic"]), where))
+            for k, value in enumerate(s.get("full_scale_current", [])):
+                out["full_scale_current"].append((value, f"{where}, sample {k}"))
+            for k, value in enumerate(s.get("supply_current", [])):
+                out["supply_current"].append((value, f"{where}, sample {k}"))
+            if per_point:
+                if s.get("sigma_dnl_major_carry_lsb") is not None:
+                    out["dnl_sigma_major_carry"].append((s["sigma_dnl_major_carry_lsb"], where))
+                if s.get("full_scale_sigma_rel") is not None:
+                    out["full_scale_sigma_rel"].append((s["full_scale_sigma_rel"], where))
+    if not per_point:
+        for load, pooled in mc.get("pooled", {}).items():
+            where = f"{view}{'' if load == 'vdd2' else '_' + load} {run}, pooled over {len(mc['points'])} points"
+            if pooled.get("sigma_dnl_major_carry_lsb") is not None:
+                out["dnl_sigma_major_carry"].append((pooled["sigma_dnl_major_carry_lsb"], where))
+            if pooled.get("full_scale_sigma_rel") is not None:
+                out["full_scale_sigma_rel"].append((pooled["full_scale_sigma_rel"], where))
 
 
 def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
@@ -99,9 +114,9 @@ def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
                 out["dnl_abs_max"].append((fig["dnl_abs_max"], where))
                 if fig.get("output_compliance_v") is not None:
                     out["output_compliance_v"].append((fig["output_compliance_v"], where))
-    mc = signoff.get("mc")
-    if mc:
-        _mc_values(out, mc)
+    for view, mc in (signoff.get("mc") or {}).items():
+        if mc.get("points"):
+            _mc_values(out, mc, view)
     return out
 
 

@@ -5,6 +5,7 @@ missing or were made for another design, so any step can be rerun alone. Every b
 through the block registry (patap.blocks): nothing here names a rival.
 """
 import hashlib
+import json
 import time
 from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
@@ -54,13 +55,18 @@ def size(name: str, bits: int | None = None, ifs: float | None = None) -> dict:
 
 
 def ensure_sizing(name: str, bits: int | None = None, ifs: float | None = None) -> dict:
-    """The current sizing, redone when asked for other bits or another full scale than the one on disk."""
+    """The current sizing: sized again (a fraction of a second) for the bits and full scale asked for, else those
+    on disk, and written only when it differs from the file, so that a step never runs on a stale sizing."""
     path = sizing_path(name)
-    if path.exists():
-        sizing = read_json(path)
-        if (bits is None or bits == sizing["bits"]) and (ifs is None or ifs == sizing["full_scale_current"]):
-            return sizing
-    return size(name, bits, ifs)
+    on_disk = read_json(path) if path.exists() else None
+    if on_disk is not None:
+        bits = on_disk.get("bits") if bits is None else bits
+        ifs = on_disk.get("full_scale_current") if ifs is None else ifs
+    block = blocks.get(name)
+    fresh = json.loads(json.dumps(block.size(_bits(block, bits), ifs or DEFAULT_IFS)))
+    if fresh != on_disk:
+        return size(name, bits, ifs)
+    return fresh
 
 
 def schematic_path(name: str, sizing: dict) -> Path:
@@ -89,23 +95,46 @@ def netlist(name: str, corner: str, bits: int | None = None, ifs: float | None =
 
 def dnl(name: str, count: int | None = None, seed: int | None = None, bits: int | None = None,
         ifs: float | None = None) -> int:
-    """Monte Carlo INL/DNL of the schematic over all codes -> build/<dac>/mc.json; 1 when a limit is missed."""
+    """Monte Carlo INL/DNL of the schematic at every PVT point -> build/<dac>/mc.json; 1 when a limit is missed."""
     block = blocks.dac(name)
     sizing = ensure_sizing(name, bits, ifs)
     dac_path = ensure_schematic(block, sizing)
+    count = spec.monte_carlo()["count"] if count is None else count
+    # the brief's DNL bench (outputs at VDD/2); the tap load runs in the sign-off's short form
     mc = benches.mc_figures(block, sizing, dac_path, sizing["cell"], count=count, seed=seed,
-                            out_dir=build_dir(name) / "mc")
+                            out_dir=build_dir(name) / "mc", loads=("vdd2",))
     write_json(build_dir(name) / "mc.json", mc)
-    values = spec_check.measured_values({"block": name, "mc": mc})
-    ids = ("dnl_abs_max", "inl_abs_max", "monotonic", "dnl_sigma_major_carry", "full_scale_sigma_rel")
+    values = spec_check.measured_values({"block": name, "mc": {"schematic": mc}})
+    ids = ("dnl_abs_max", "inl_abs_max", "monotonic", "dnl_sigma_major_carry", "full_scale_sigma_rel",
+           "full_scale_current")
     rows = [spec_check.judge(spec.row(r), values[r]) for r in ids]
-    print(f"Monte Carlo {mc['corner']} {mc['count']} samples seed {mc['seed']}: "
-          f"|INL| max {mc['inl_abs_max']:.3f} LSB, |DNL| max {mc['dnl_abs_max']:.3f} LSB, "
-          f"monotonic {mc['monotonic']} -> {build_dir(name) / 'mc.json'}")
+    print(f"Monte Carlo {mc['count']} samples seed {mc['seed']} at {len(mc['points'])} PVT points "
+          f"-> {build_dir(name) / 'mc.json'}")
+    print(mc_table(mc))
     unmet = spec.unmet(name)
     for r in rows:
-        print(f"  {r.id:24} {spec_check.fmt(r.worst):>10}  {r.status}{'  (on the unmet list)' if r.id in unmet else ''}")
+        print(f"  {r.id:24} {spec_check.fmt(r.worst):>10}  {r.status}{'  (on the unmet list)' if r.id in unmet else ''}"
+              f"  {r.where}")
     return 0 if all(r.status == spec_check.PASS or r.id in unmet for r in rows) else 1
+
+
+def mc_table(mc: dict, load: str = "vdd2") -> str:
+    """One line per PVT point: worst INL/DNL, carry sigmas (and the hand prediction), monotonic, full scale."""
+    lines = [f"  {'point':8} {'|INL|':>6} {'|DNL|':>6} {'s(7->8)':>8} {'s(15->16)':>9} {'hand':>6} "
+             f"{'mono':>5} {'FS mean':>8} {'sigma':>6} {'min':>7} {'max':>7}  (LSB, uA, %)"]
+    for point, p in mc["points"].items():
+        s = p[load]
+        carries = s["sigma_dnl_carries_lsb"]
+        keys = list(carries)
+        hand = (p.get("predicted") or {}).get("sigma_dnl_lsb", {}).get(s["major_carry"])
+        lines.append(f"  {point:8} {s['inl_abs_max']:6.3f} {s['dnl_abs_max']:6.3f} "
+                     f"{carries.get(keys[-2], float('nan')) if len(keys) > 1 else float('nan'):8.3f} "
+                     f"{s['sigma_dnl_major_carry_lsb'] or float('nan'):9.3f} "
+                     f"{hand if hand is not None else float('nan'):6.3f} "
+                     f"{s['monotonic_count']:>2}/{s['count']:<2} {1e6 * s['full_scale_mean']:8.3f} "
+                     f"{100 * (s['full_scale_sigma_rel'] or float('nan')):6.2f} {1e6 * s['full_scale_min']:7.3f} "
+                     f"{1e6 * s['full_scale_max']:7.3f}")
+    return "\n".join(lines)
 
 
 def check() -> int:
@@ -163,8 +192,15 @@ def _figure_view(fig: dict) -> dict:
     """The figures signoff.json keeps per point (the full per-code vectors stay in the run folders' JSON)."""
     keep = ("full_scale_current", "supply_current", "vdd_current", "zero_code_current", "v_iref", "lsb", "inl",
             "dnl", "inl_abs_max", "dnl_abs_max", "monotonic", "dnl_carries", "output_compliance_v",
-            "compliance_check", "check")
+            "compliance_1pct_v", "compliance_check", "tap_input_v", "tap_margin_v", "v_out", "check")
     return {k: fig[k] for k in keep if k in fig}
+
+
+def _views(view: str, temps: dict) -> dict:
+    """One bench's figures per temperature -> the views signoff.json keeps: `view` (outputs at VDD/2) and
+    `view`_tap (the tap mirror's input as the load)."""
+    return {view: {t: _figure_view(f) for t, f in temps.items()},
+            f"{view}_tap": {t: _figure_view(f["tap"]) for t, f in temps.items()}}
 
 
 def _sha256(path: Path) -> str:
@@ -211,9 +247,12 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
     user_hash = _sha256(user_gds) if user_gds else None
     root = _root(name, plant, user_gds)
     corners = spec.corners()
+    # A planted fault is caught by DRC, LVS, the layout checks or the deterministic benches; its sign-off skips the
+    # Monte Carlo (about 2/3 of a clean sign-off's CPU time) and can never pass (the skip is itself a miss).
+    monte_carlo = plant is None
     with ThreadPoolExecutor(max_workers=2) as pool:
         # the schematic benches need no layout: they run while the layout is drawn and signed off
-        schematic_job = pool.submit(_schematic_benches, block, sizing, schematic, root / "sim", timer)
+        schematic_job = pool.submit(_schematic_benches, block, sizing, schematic, root / "sim", timer, monte_carlo)
         with timer("layout"):
             layout_gds = user_gds or draw.build(block, sizing_path(name), root / "layout", plant=plant)
         with timer("layout_checks"):
@@ -224,15 +263,15 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
             tools = tool_signoff(layout_gds, cell, schematic, root / "signoff",
                                  rc_styles=[c.rc_style for c in corners])
         with timer("extracted_benches"):
-            extracted = _extracted_benches(block, sizing, tools, corners, root / "sim")
-        schematic_figs, mc = schematic_job.result()
+            extracted = _extracted_benches(block, sizing, tools, corners, root / "sim", monte_carlo)
+        schematic_figs, schematic_mc = schematic_job.result()
     if user_gds is not None and _sha256(user_gds) != user_hash:
         raise PatapError(f"--gds {user_gds} changed during the sign-off; its verdict would be about another file")
 
-    figures = {c.name: {"schematic": {t: _figure_view(f) for t, f in schematic_figs[c.name].items()}}
-               for c in corners}
-    for corner_name, temps in extracted.items():
-        figures[corner_name]["extracted"] = {t: _figure_view(f) for t, f in temps.items()}
+    figures = {c.name: _views("schematic", schematic_figs[c.name]) for c in corners}
+    for corner_name, temps in extracted["figures"].items():
+        figures[corner_name].update(_views("extracted", temps))
+    mc = {"schematic": schematic_mc, **extracted["mc"]} if monte_carlo else {}
     result = {
         "block": name, "cell": cell, "bits": sizing["bits"], "plant": plant, "gds": str(layout_gds),
         "gds_source": "user" if user_gds else "drawn", "gds_sha256": user_hash or _sha256(layout_gds),
@@ -246,7 +285,7 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
         "rc_style": {c.name: c.rc_style for c in corners},
         "rc": tools["rc"],
         "figures": figures,
-        "mc": {k: v for k, v in mc.items() if k != "samples"},
+        "mc": mc, "mc_skipped": None if monte_carlo else f"planted fault {plant}",
         "predicted": sizing.get("predicted", {}),
         "seconds": {**timer.times, **{f"tool_{k}": v for k, v in tools["seconds"].items()}},
     }
@@ -258,23 +297,37 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
     return 0 if result["passed"] else 1
 
 
-def _schematic_benches(block, sizing: dict, schematic: Path, out: Path, timer: StepTimer):
+def _schematic_benches(block, sizing: dict, schematic: Path, out: Path, timer: StepTimer, monte_carlo: bool):
     with timer("schematic_benches"):
         figs = benches.figures(block, sizing, schematic, sizing["cell"], out_dir=out, rc_tag="schematic",
                                workers=cores())
-        mc = benches.mc_figures(block, sizing, schematic, sizing["cell"], out_dir=out)
+    if not monte_carlo:
+        return figs, None
+    with timer("schematic_monte_carlo"):
+        mc = benches.mc_figures(block, sizing, schematic, sizing["cell"], out_dir=out, workers=cores())
     return figs, mc
 
 
-def _extracted_benches(block, sizing: dict, tools: dict, corners, out: Path) -> dict:
-    """Each corner runs on the R-C netlist of the extraction style the spec table pairs with it."""
+def _extracted_benches(block, sizing: dict, tools: dict, corners, out: Path, monte_carlo: bool = True) -> dict:
+    """Each corner runs on the R-C netlist of the extraction style the spec table pairs with it: the figures at
+    its temperatures on both loads, and the short Monte Carlo (its own _mm section) at the same points.
+
+    The extracted Monte Carlo runs on the vdd2 load only. On the tap load every code of a sweep needs gmin
+    stepping (measured: the free output node; 6 s a sweep of the R-C netlist against 1 s on vdd2), which would
+    make it 90 % of the sign-off's time; the tap load's effect (the output voltage moving with the code) is
+    measured on the extracted netlist at every PVT point, and its interplay with mismatch in the schematic's
+    short Monte Carlo, which runs on both loads."""
     runnable = [c for c in corners if tools["rc"][c.rc_style]["netlist"]]  # a failed extraction is a miss
-    with ThreadPoolExecutor(max_workers=max(1, len(runnable))) as pool:
-        jobs = {c.name: pool.submit(benches.figures, block, sizing, Path(tools["rc"][c.rc_style]["netlist"]),
-                                    sizing["cell"], corners=[c.name], out_dir=out, rc_tag=f"extracted_{c.name}",
-                                    workers=cores())
-                for c in runnable}
-        return {name: job.result()[name] for name, job in jobs.items()}
+    with ThreadPoolExecutor(max_workers=max(1, 2 * len(runnable))) as pool:
+        netlists = {c.name: Path(tools["rc"][c.rc_style]["netlist"]) for c in runnable}
+        figs = {name: pool.submit(benches.figures, block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
+                                  rc_tag=f"extracted_{name}", workers=cores())
+                for name, path in netlists.items()}
+        mcs = {name: pool.submit(benches.mc_figures, block, sizing, path, sizing["cell"], corners=[name],
+                                 out_dir=out, rc_tag=f"extracted_{name}", workers=cores(), loads=("vdd2",))
+               for name, path in netlists.items()} if monte_carlo else {}
+        return {"figures": {name: job.result()[name] for name, job in figs.items()},
+                "mc": {f"extracted_{name}": job.result() for name, job in mcs.items()}}
 
 
 AREA_AGREEMENT = 1e-6  # gdstk and KLayout read the same polygons: their boxes agree to rounding
@@ -294,6 +347,20 @@ def signoff_misses(result: dict) -> list[str]:
     for corner, views in result.get("figures", {}).items():
         if "extracted" not in views:
             misses.append(f"{corner}: no benches on the extracted netlist")
+        for view, temps in views.items():
+            for temp, fig in temps.items():
+                if fig.get("tap_margin_v") is not None and fig["tap_margin_v"] <= 0:
+                    misses.append(f"tap margin at {corner}/{temp}C/{view}: the tap's input sits at "
+                                  f"{fig['tap_input_v']:.3f} V, below the output compliance (full scale 1 % low "
+                                  f"at {fig['tap_input_v'] - fig['tap_margin_v']:.3f} V)")
+    if result.get("mc_skipped"):
+        misses.append(f"Monte Carlo skipped ({result['mc_skipped']})")
+    else:
+        if "schematic" not in (result.get("mc") or {}):
+            misses.append("no Monte Carlo on the schematic")
+        for corner in result.get("figures", {}):
+            if f"extracted_{corner}" not in (result.get("mc") or {}):
+                misses.append(f"{corner}: no Monte Carlo on the extracted netlist")
     if not result["layout_checks"]["guard_ring"]["ok"]:
         misses.append(f"guard ring: {result['layout_checks']['guard_ring']['message']}")
     a, k = result["area"]["area_um2"], result["area"]["klayout_area_um2"]
@@ -315,11 +382,25 @@ def _print_signoff(result: dict, path: Path) -> None:
           f"area {result['area_um2']:.1f} um2")
     for corner, views in result["figures"].items():
         for view, temps in views.items():
-            fs = [f["full_scale_current"] * 1e6 for f in temps.values()]
-            print(f"  {corner} {view:10} full scale {min(fs):.3f}..{max(fs):.3f} uA, |INL| "
-                  f"{max(f['inl_abs_max'] for f in temps.values()):.3f}, |DNL| "
-                  f"{max(f['dnl_abs_max'] for f in temps.values()):.3f} LSB, compliance "
-                  f"{max(f['output_compliance_v'] for f in temps.values()):.3f} V")
+            figs = list(temps.values())
+            fs = [f["full_scale_current"] * 1e6 for f in figs]
+            if "output_compliance_v" in figs[0]:
+                tail = f"compliance {max(f['output_compliance_v'] for f in figs):.3f} V"
+            else:
+                tail = (f"tap input >= {min(f['tap_input_v'] for f in figs):.3f} V, margin >= "
+                        f"{min(f.get('tap_margin_v', float('nan')) for f in figs):.3f} V")
+            print(f"  {corner} {view:14} full scale {min(fs):.3f}..{max(fs):.3f} uA, |INL| "
+                  f"{max(f['inl_abs_max'] for f in figs):.3f}, |DNL| {max(f['dnl_abs_max'] for f in figs):.3f} LSB, "
+                  f"{tail}")
+    for view, mc in (result.get("mc") or {}).items():
+        for load in mc["loads"]:
+            stats = [p[load] for p in mc["points"].values()]
+            pooled = mc["pooled"][load]
+            print(f"  MC {view}{'' if load == 'vdd2' else '_' + load} ({mc['count']} x {len(stats)} points): |INL| "
+                  f"{max(s['inl_abs_max'] for s in stats):.3f}, |DNL| {max(s['dnl_abs_max'] for s in stats):.3f} "
+                  f"LSB, sigma(major carry) {pooled['sigma_dnl_major_carry_lsb']:.3f} LSB, full scale "
+                  f"{1e6 * min(s['full_scale_min'] for s in stats):.2f}..{1e6 * max(s['full_scale_max'] for s in stats):.2f}"
+                  f" uA (sigma {100 * pooled['full_scale_sigma_rel']:.2f} %), pooled")
     print("  step times: " + ", ".join(f"{k} {v:.1f} s" for k, v in result["seconds"].items()))
     for miss in result["misses"]:
         print(f"  MISS: {miss}")

@@ -32,6 +32,12 @@ SUBSTRATE_ALIASES = ("vsubs", "vsub", "sub", "substrate", "vnb", "body", "bulk")
 # is measured on its own (it is part of the supply current either way).
 BENCH_NODE = {"vdd": "vdd_dac"}
 
+# The two output loads of every DAC bench (see _dac_bench.j2): their ids in the results files, and the bench
+# resistors that connect (R_ON) or open (R_OFF) a load. 1 ohm drops 40 uV at full scale; 1 Tohm leaks < 2 pA.
+BENCH_IDS = {"vdd2": 0, "tap": 1}
+R_ON_OHM = 1.0
+R_OFF_OHM = 1e12
+
 RESULTS = "results.txt"
 PROBES = "probes.txt"
 COMPLIANCE = "compliance.txt"
@@ -75,7 +81,8 @@ def bench_nodes(pins: list[str], wanted: list[str]) -> list[str]:
 def bench_context(sizing: dict, wanted_pins: list[str], dac_path: Path, cell: str, section: str, vdd: float,
                   vout_fraction: float, rc_tag: str, corner: str, temps: list[float] | None = None,
                   probes: list | None = None, count: int = 0, temp: float = 27.0,
-                  compliance: dict | None = None, model_lib: Path | None = None) -> dict:
+                  compliance: dict | None = None, model_lib: Path | None = None, tap: dict | None = None,
+                  solver: str | None = None, benches: tuple = tuple(BENCH_IDS)) -> dict:
     """Everything a bench template needs; the DAC is connected by the pin names read from its file."""
     from .. import kit   # here, so that rendering a schematic alone never needs a kit
     dac_path = Path(dac_path).resolve()
@@ -90,6 +97,9 @@ def bench_context(sizing: dict, wanted_pins: list[str], dac_path: Path, cell: st
         "temps": [f"{t:g}" for t in (temps or [])], "temp": f"{temp:g}", "count": count,
         "probes": [{"name": p.name, "vector": p.vector.format(dac="xdac").lower()} for p in (probes or [])],
         "compliance": compliance,
+        "tap": tap,
+        "bench_ids": BENCH_IDS, "r_on": f"{R_ON_OHM:g}", "r_off": f"{R_OFF_OHM:g}", "solver": solver,
+        "benches": list(benches),
         "results": RESULTS, "probe_results": PROBES, "compliance_results": COMPLIANCE,
     }
 
@@ -109,6 +119,9 @@ def mc_bench(b: dict) -> str:
     """`count` mismatch samples at one temperature, all codes each, mismatch redrawn between samples."""
     if not b["count"] >= 1:
         raise PatapError(f"Monte Carlo needs at least one sample, got {b['count']}")
+    unknown = [x for x in b["benches"] if x not in BENCH_IDS]
+    if not b["benches"] or unknown:
+        raise PatapError(f"Monte Carlo loads {b['benches']}: choose from {', '.join(BENCH_IDS)}")
     return render("dac_mc.cir.j2", b=b)
 
 

@@ -1,8 +1,10 @@
 """The one set of DAC benches every rival runs: figures per corner and temperature, Monte Carlo, cross-checks.
 
 Every bench connects the DAC by pin name (the block's pins), so a schematic and an extracted netlist run through
-the same code. One ngspice process per corner holds all temperatures and codes; the corners run in parallel;
-Monte Carlo runs all its samples in one process. Python only parses the numbers the decks write; what a block
+the same code, on two loads: "vdd2" (the outputs held at VDD/2) and "tap" (the tap mirror's diode-connected input,
+so that the output voltage moves with the code). One ngspice process per corner holds all temperatures, both
+loads and every code (one DC sweep of the code); the corners run in parallel. Monte Carlo runs at every PVT point:
+one process per corner draws its samples one after another and runs each at every temperature. Python only parses the numbers the decks write; what a block
 adds (the probes its numpy model is fed, the model itself) comes through its hooks (patap.blocks).
 """
 import re
@@ -20,12 +22,30 @@ from ..netlist import render
 from . import ngspice
 
 FULL_SCALE_CHECK_REL = 0.005
-SWEEP_QUANTITIES = ("iout", "ioutn", "i_supply", "i_vdd", "v_iref")
+SWEEP_QUANTITIES = ("iout", "ioutn", "i_supply", "i_vdd", "v_iref", "v_out")
+BENCHES = tuple(render.BENCH_IDS)                 # ("vdd2", "tap")
+TEMP_CHECK_C = 1e-6                                # the circuit's temperature must be the one asked for
+ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 
 
 def temp_key(t: float) -> str:
     """Temperatures key the figure dicts as JSON would: '-40', '27', '125'."""
     return f"{float(t):g}"
+
+
+CORNER_SEED_STRIDE = 1000
+
+
+def corner_seed(seed: int, corner_name: str) -> int:
+    """The seed of one corner's Monte Carlo process: each corner draws its own dies (seed, seed + 1000, ...), so
+    that the 9 points hold 3 independent sets of samples; the temperatures of a corner share its draws."""
+    names = [c.name for c in spec.corners()]
+    return int(seed) + CORNER_SEED_STRIDE * names.index(spec.corner(corner_name).name)
+
+
+def point_name(corner: str, temp: float) -> str:
+    """A PVT point as patap.characterise names it: 'tt/27', 'ss/-40'."""
+    return f"{corner}/{temp_key(temp)}"
 
 
 @lru_cache(maxsize=None)
@@ -46,11 +66,17 @@ def _compliance() -> dict:
     return {"tolerance": b["compliance_tolerance"], "window": b["compliance_window_v"], "step": b["compliance_step_v"]}
 
 
+def solver(rc_tag: str) -> str | None:
+    """KLU for an extracted R-C netlist (measured: a 32-code sweep 0.8 s against 3.0 s with the default solver,
+    same currents); the default for the schematic, where KLU needed gmin stepping at every code (measured)."""
+    return None if rc_tag == "schematic" else "klu"
+
+
 def _context(block: Block, sizing, dac_path, cell, corner: spec.Corner, rc_tag, section_name=None, probes=None,
              **kw) -> dict:
     return render.bench_context(sizing, block.pins(sizing), dac_path, cell, section_name or section(corner.process),
                                 corner.vdd, spec.bench()["output_voltage_fraction_of_vdd"], rc_tag, corner.name,
-                                probes=probes, **kw)
+                                probes=probes, tap=dict(spec.bench()["tap_input"]), solver=solver(rc_tag), **kw)
 
 
 def _bench_voltage(corner_name: str) -> float:
@@ -80,38 +106,66 @@ def op_run(block, sizing, dac_path, cell, corner_name, out_dir, rc_tag="schemati
                        render.op_bench(b), (b["results"],))
 
 
-def mc_run(block, sizing, dac_path, cell, count, seed, out_dir, rc_tag="schematic", corner_name=None,
-           temp=None) -> ngspice.Run:
-    mc = spec.monte_carlo()
-    c = spec.corner(corner_name or mc["corner"])
-    temp = float(mc["temp_c"] if temp is None else temp)
+def mc_run(block, sizing, dac_path, cell, count, seed, out_dir, rc_tag="schematic", corner_name="tt",
+           loads=BENCHES) -> ngspice.Run:
+    """`count` mismatch samples of one corner (its _mm section, at its supply), each at every temperature, on
+    each of `loads`."""
+    c = spec.corner(corner_name)
     probes = _probes(block, sizing, rc_tag)
     b = _context(block, sizing, dac_path, cell, c, rc_tag, section_name=section(f"{c.process}_mm"), probes=probes,
-                 count=int(count), temp=temp)
-    name = f"mc_{rc_tag}_{c.name}_{temp_key(temp)}C_seed{int(seed)}_n{int(count)}"
+                 count=int(count), temps=spec.temperatures(), benches=tuple(loads))
+    name = f"mc_{rc_tag}_{c.name}_seed{int(seed)}_n{int(count)}"
     results = (b["results"],) + ((b["probe_results"],) if probes else ())
     return ngspice.Run(name, Path(out_dir) / name, render.mc_bench(b), results, seed=int(seed))
 
 
 # ---- parsing -------------------------------------------------------------------------------------------------
-def _by_temp(rows, temps, codes, where) -> dict[str, dict[int, dict]]:
-    out = {temp_key(t): {} for t in temps}
+def _check_temperature(rows, where) -> None:
+    """Every result line carries the temperature asked for and the circuit's own (`temper`): they must agree."""
     for r in rows:
-        k = temp_key(r["temp_c"])
-        if k not in out:
-            raise PatapError(f"{where}: temperature {k} C was not asked for")
-        out[k][int(round(r["code"]))] = r
-    for k, per in out.items():
-        if sorted(per) != sorted(codes):
-            raise PatapError(f"{where}: at {k} C codes {sorted(per)} came back, {sorted(codes)} expected")
+        if abs(r["temp_circuit"] - r["temp_c"]) > TEMP_CHECK_C:
+            raise PatapError(f"{where}: a sweep asked for {r['temp_c']:g} C ran at {r['temp_circuit']:g} C "
+                             f"(a redraw puts the temperature back to 27 C: set it again after every redraw)")
+
+
+def check_log_temperatures(log: Path, expected: list[float]) -> list[float]:
+    """The temperatures of the log's `Doing analysis at TEMP` lines, runs of one value taken once, must be
+    `expected` (with its own runs taken once); returns them."""
+    seen = [float(v) for v in ANALYSIS_TEMP.findall(Path(log).read_text(errors="replace"))]
+
+    def runs(values):
+        return [v for k, v in enumerate(values) if k == 0 or abs(v - values[k - 1]) > TEMP_CHECK_C]
+    got, want = runs(seen), runs([float(t) for t in expected])
+    if len(got) != len(want) or any(abs(a - b) > TEMP_CHECK_C for a, b in zip(got, want)):
+        raise PatapError(f"{log}: analyses ran at {got[:12]}{' ...' if len(got) > 12 else ''} C, "
+                         f"{want[:12]}{' ...' if len(want) > 12 else ''} C expected")
+    return got
+
+
+def _sorted_codes(rows, n: int, where) -> list[dict]:
+    by_code = {int(round(r["code"])): r for r in rows}
+    if sorted(by_code) != list(range(n)) or len(rows) != n:
+        raise PatapError(f"{where}: codes {sorted(by_code)} came back ({len(rows)} lines), 0..{n - 1} expected")
+    return [by_code[c] for c in range(n)]
+
+
+def parse_sweep(path: Path, bits: int, temps) -> dict[str, dict[str, dict[str, np.ndarray]]]:
+    """{temp: {bench: {iout, ioutn, i_supply, i_vdd, v_iref, v_out: arrays over all codes}}} of a sweep bench."""
+    rows = ngspice.read_wrdata(path)
+    _check_temperature(rows, path)
+    n = 1 << bits
+    groups: dict[tuple[str, str], list] = {}
+    names = {v: k for k, v in render.BENCH_IDS.items()}
+    for r in rows:
+        groups.setdefault((temp_key(r["temp_c"]), names[int(round(r["bench"]))]), []).append(r)
+    want = {(temp_key(t), b) for t in temps for b in BENCHES}
+    if set(groups) != want:
+        raise PatapError(f"{path}: (temperature, bench) {sorted(groups)} came back, {sorted(want)} expected")
+    out: dict = {}
+    for (k, bench), group in groups.items():
+        ordered = _sorted_codes(group, n, f"{path} at {k} C on {bench}")
+        out.setdefault(k, {})[bench] = {q: np.array([r[q] for r in ordered]) for q in SWEEP_QUANTITIES}
     return out
-
-
-def parse_sweep(path: Path, bits: int, temps) -> dict[str, dict[str, np.ndarray]]:
-    """{temp: {iout, ioutn, i_supply, i_vdd, v_iref: arrays over all codes}} from a sweep bench's results."""
-    codes = list(range(1 << bits))
-    per = _by_temp(ngspice.read_wrdata(path), temps, codes, path)
-    return {k: {q: np.array([rows[c][q] for c in codes]) for q in SWEEP_QUANTITIES} for k, rows in per.items()}
 
 
 def _per_temp(path: Path, temps, what: str) -> dict[str, dict[str, float]]:
@@ -139,25 +193,40 @@ def parse_probes(path: Path, temps, probes: list) -> dict[str, dict[str, float]]
     return {k: {p.name: rows[k][p.name.lower()] for p in probes} for k in want}
 
 
-def parse_mc(files: dict, bits: int, count: int, probes: list) -> dict:
-    """(samples, codes) arrays of iout and i_supply, and {probe: (samples,)} if measured."""
+def parse_mc(files: dict, bits: int, count: int, temps, probes: list, loads=BENCHES) -> dict:
+    """{temp: {bench: {"iout", "i_supply": (samples, codes) arrays}, "probes": [per sample {probe: value}]}}."""
     n = 1 << bits
-    iout = np.full((count, n), np.nan)
-    isup = np.full((count, n), np.nan)
     path = files[render.RESULTS]
-    for r in ngspice.read_wrdata(path):
-        s, c = int(round(r["sample"])), int(round(r["code"]))
-        if not (0 <= s < count and 0 <= c < n):
-            raise PatapError(f"{path}: sample {s} code {c} is outside {count} samples x {n} codes")
-        iout[s, c], isup[s, c] = r["iout"], r["i_supply"]
-    if np.isnan(iout).any():
-        raise PatapError(f"{path}: {int(np.isnan(iout).sum())} of {count * n} sample-code points are missing")
-    out = {"iout": iout, "i_supply": isup, "probes": []}
+    rows = ngspice.read_wrdata(path)
+    _check_temperature(rows, path)
+    names = {v: k for k, v in render.BENCH_IDS.items()}
+    keys = [temp_key(t) for t in temps]
+    out = {k: {b: {"iout": np.full((count, n), np.nan), "i_supply": np.full((count, n), np.nan)} for b in loads}
+           for k in keys}
+    for r in rows:
+        k, s, c = temp_key(r["temp_c"]), int(round(r["sample"])), int(round(r["code"]))
+        load = names.get(int(round(r["bench"])))
+        if k not in out or load not in out[k] or not (0 <= s < count and 0 <= c < n):
+            raise PatapError(f"{path}: {k} C {load} sample {s} code {c} is outside {keys} C x {list(loads)} x "
+                             f"{count} samples x {n} codes")
+        bench = out[k][load]
+        bench["iout"][s, c], bench["i_supply"][s, c] = r["iout"], r["i_supply"]
+    for k in keys:
+        for b in loads:
+            missing = int(np.isnan(out[k][b]["iout"]).sum())
+            if missing:
+                raise PatapError(f"{path}: {missing} of {count * n} sample-code points missing at {k} C on {b}")
+        out[k]["probes"] = []
     if probes:
-        rows = {int(round(r["sample"])): r for r in ngspice.read_wrdata(files[render.PROBES])}
-        if sorted(rows) != list(range(count)):
-            raise PatapError(f"{files[render.PROBES]}: probes of samples {sorted(rows)}, 0..{count - 1} expected")
-        out["probes"] = [{p.name: rows[s][p.name.lower()] for p in probes} for s in range(count)]
+        per = {}
+        for r in ngspice.read_wrdata(files[render.PROBES]):
+            per[(temp_key(r["temp_c"]), int(round(r["sample"])))] = r
+        want = {(k, s) for k in keys for s in range(count)}
+        if set(per) != want:
+            raise PatapError(f"{files[render.PROBES]}: probes of {len(per)} (temperature, sample) pairs, "
+                             f"{len(want)} expected")
+        for k in keys:
+            out[k]["probes"] = [{p.name: per[(k, s)][p.name.lower()] for p in probes} for s in range(count)]
     return out
 
 
@@ -171,7 +240,7 @@ def model_check(sim_lin: dict, model_currents) -> dict:
 
 
 def point_figures(sweep: dict, compliance: dict | None = None, vout: float | None = None) -> dict:
-    """The figures of one corner and temperature from its sweep arrays (and its compliance sweep)."""
+    """The figures of one corner and temperature on one load from its sweep arrays (and its compliance sweep)."""
     lin = linearity(sweep["iout"])
     fig = {
         "full_scale_current": float(sweep["iout"][-1]),
@@ -186,8 +255,29 @@ def point_figures(sweep: dict, compliance: dict | None = None, vout: float | Non
         found = compliance["v_compliance"] >= 0
         # never a current source below the bench voltage: its compliance is at least the bench voltage
         fig["output_compliance_v"] = compliance["v_compliance"] if found else vout
+        fig["compliance_1pct_v"] = compliance_drop_v(compliance, vout)
         fig["compliance_check"] = {"found": found, "iout_at_bench_voltage": compliance["i_at_bench"],
                                    "iout_at_zero_volt": compliance["i_at_zero"]}
+    return fig
+
+
+def compliance_drop_v(compliance: dict, vout: float) -> float:
+    """The output voltage at which full scale falls the tolerance below its value at the bench voltage: the
+    crossing in the upper sweep if there is one, else in the lower; 0 V if it never falls that far."""
+    for key in ("v_drop_high", "v_drop_low"):
+        if compliance[key] >= 0:
+            return float(compliance[key])
+    return 0.0
+
+
+def tap_figures(sweep: dict, drop_v: float | None) -> dict:
+    """The tap bench at one point: linearity and full scale with the output where the tap's input puts it; the
+    tap's input voltage at full scale and its margin over the output compliance (compliance_1pct_v)."""
+    fig = point_figures(sweep)
+    fig["v_out"] = sweep["v_out"].tolist()
+    fig["tap_input_v"] = float(sweep["v_out"][-1])
+    if drop_v is not None:
+        fig["tap_margin_v"] = fig["tap_input_v"] - drop_v
     return fig
 
 
@@ -217,9 +307,10 @@ def figures(block: Block, sizing: dict, dac_netlist_path, cell: str, corners=Non
             rc_tag: str = "schematic", checks: bool = True, workers: int | None = None) -> dict:
     """{corner: {temp: figures}} of the DAC netlist at each corner (default: every corner of the spec).
 
-    One sweep process per corner, in parallel; with `checks` also the .op bench (full scale measured with other
-    ammeters) and the block's numpy models fed by the sweep (and its probes). Comparisons land under each
-    point's "check". Writes <out_dir>/<rc_tag>_figures.json with the figures and every run's wall time.
+    The figures of a point are those of the vdd2 bench; the tap bench's are under "tap". One sweep process per
+    corner, in parallel; with `checks` also the .op bench (full scale measured with other ammeters) and the
+    block's numpy models fed by the sweep (and its probes). Comparisons land under each point's "check". Writes
+    <out_dir>/<rc_tag>_figures.json with the figures and every run's wall time.
     """
     out = _default_out(block, out_dir)
     names = [c.name for c in spec.corners()] if corners is None else list(corners)
@@ -234,17 +325,21 @@ def figures(block: Block, sizing: dict, dac_netlist_path, cell: str, corners=Non
     done = ngspice.run_many(runs, workers)
     result = {}
     for name in names:
-        sweep_files = done[f"{rc_tag}_{name}_sweep"].files
-        sweep = parse_sweep(sweep_files[render.RESULTS], bits, temps)
-        compliance = parse_compliance(sweep_files[render.COMPLIANCE], temps)
-        measured_probes = parse_probes(sweep_files[render.PROBES], temps, probes) if probes else {}
+        run = done[f"{rc_tag}_{name}_sweep"]
+        check_log_temperatures(run.run_dir / ngspice.LOG, temps)
+        sweep = parse_sweep(run.files[render.RESULTS], bits, temps)
+        compliance = parse_compliance(run.files[render.COMPLIANCE], temps)
+        measured_probes = parse_probes(run.files[render.PROBES], temps, probes) if probes else {}
         op = parse_op(done[f"{rc_tag}_{name}_op"].files[render.RESULTS], temps) if checks else None
         result[name] = {}
         for t in temps:
             k = temp_key(t)
-            fig = point_figures(sweep[k], compliance[k], _bench_voltage(name))
+            fig = point_figures(sweep[k]["vdd2"], compliance[k], _bench_voltage(name))
             if checks:
-                _add_checks(block, sizing, fig, op[k], measured_probes.get(k), sweep[k])
+                _add_checks(block, sizing, fig, op[k], measured_probes.get(k), sweep[k]["vdd2"])
+            fig["tap"] = tap_figures(sweep[k]["tap"], fig["compliance_1pct_v"])
+            if checks:
+                _add_checks(block, sizing, fig["tap"], None, None, sweep[k]["tap"])
             result[name][k] = fig
     io.write_json(out / f"{rc_tag}_figures.json",
                   {"cell": cell, "netlist": str(Path(dac_netlist_path).resolve()), "rc_tag": rc_tag,
@@ -252,14 +347,65 @@ def figures(block: Block, sizing: dict, dac_netlist_path, cell: str, corners=Non
     return result
 
 
-def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: int | None = None,
-               seed: int | None = None, out_dir=None, rc_tag: str = "schematic", corner_name: str | None = None,
-               temp: float | None = None) -> dict:
-    """Mismatch Monte Carlo at one corner and temperature (default: the spec's): per-sample INL/DNL, worst case,
-    carry-DNL sigma, full-scale spread.
+def mc_point_statistics(iout: np.ndarray, i_supply: np.ndarray) -> dict:
+    """One PVT point's Monte Carlo on one load: worst INL/DNL, monotonic count, carry sigmas, full-scale spread,
+    and each sample's full scale and supply current (for the rows that hold per sample)."""
+    stats = mc_statistics(iout)
+    fs = iout[:, -1]
+    n = iout.shape[0]
+    return {
+        "count": n,
+        "inl_abs_max": stats["inl_abs_max"], "dnl_abs_max": stats["dnl_abs_max"],
+        "monotonic": stats["monotonic"],
+        "monotonic_count": sum(1 for s in stats["samples"] if s["monotonic"]),
+        "major_carry": stats["major_carry"],
+        "sigma_dnl_major_carry_lsb": stats["sigma_dnl_major_carry_lsb"],
+        "sigma_dnl_carries_lsb": stats["sigma_dnl_carries_lsb"],
+        "full_scale_mean": float(np.mean(fs)),
+        "full_scale_sigma_rel": float(np.std(fs, ddof=1) / np.mean(fs)) if n >= 2 else None,
+        "full_scale_min": float(np.min(fs)), "full_scale_max": float(np.max(fs)),
+        "full_scale_current": fs.tolist(),
+        "supply_current": i_supply[:, -1].tolist(),
+        "sample_inl_abs_max": [s["inl_abs_max"] for s in stats["samples"]],
+        "sample_dnl_abs_max": [s["dnl_abs_max"] for s in stats["samples"]],
+    }
 
-    count defaults to the spec's count_short, seed to its seed. All samples run in one ngspice process. With the
-    schematic, each sample's probes also feed the block's numpy models (check: model vs ngspice).
+
+def unit_sigma_rel(probe_samples: list[dict]) -> float | None:
+    """Relative sigma of the unit currents a block's probes read, unit to unit within each sample (all share the
+    sample's reference, as the units of one die do), pooled over the samples."""
+    if not probe_samples:
+        return None
+    values = np.array([list(s.values()) for s in probe_samples], dtype=float)
+    if values.shape[1] < 2:
+        return None
+    rel = values / values.mean(axis=1, keepdims=True) - 1.0
+    return float(np.sqrt(np.mean(np.var(rel, axis=1, ddof=1))))
+
+
+def pooled_sigmas(points: dict, bench: str) -> dict:
+    """The sigmas of every point on one load pooled over the points (rms: equal sample counts)."""
+    def rms(values):
+        values = [v for v in values if v is not None]
+        return float(np.sqrt(np.mean(np.square(values)))) if values else None
+    stats = [p[bench] for p in points.values()]
+    carries = stats[0]["sigma_dnl_carries_lsb"].keys() if stats else []
+    return {"samples": sum(s["count"] for s in stats),
+            "sigma_dnl_major_carry_lsb": rms([s["sigma_dnl_major_carry_lsb"] for s in stats]),
+            "sigma_dnl_carries_lsb": {k: rms([s["sigma_dnl_carries_lsb"].get(k) for s in stats]) for k in carries},
+            "full_scale_sigma_rel": rms([s["full_scale_sigma_rel"] for s in stats])}
+
+
+def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: int | None = None,
+               seed: int | None = None, out_dir=None, rc_tag: str = "schematic", corners=None,
+               workers: int | None = None, loads=BENCHES) -> dict:
+    """Mismatch Monte Carlo at every PVT point (corners x temperatures) on both loads: per point the worst INL and
+    DNL, monotonic count, carry-DNL sigmas and the full-scale spread; the sigmas pooled over the points (each
+    corner draws its own samples, corner_seed; the temperatures of a corner share them).
+
+    count defaults to the spec's count_short, seed to its seed. One process per corner (its samples one after
+    another, each at every temperature); the corners run in parallel. With the schematic, each sample's probes
+    also feed the block's numpy models (check: model vs ngspice) and give the unit-to-unit sigma.
     """
     mc = spec.monte_carlo()
     count = int(mc["count_short"] if count is None else count)
@@ -268,33 +414,45 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
         raise PatapError(f"Monte Carlo needs at least one sample, got {count}")
     out = _default_out(block, out_dir)
     bits = sizing["bits"]
-    corner = spec.corner(corner_name or mc["corner"])
-    temp = float(mc["temp_c"] if temp is None else temp)
+    temps = spec.temperatures()
+    names = [c.name for c in spec.corners()] if corners is None else list(corners)
     probes = _probes(block, sizing, rc_tag)
-    run = mc_run(block, sizing, dac_netlist_path, cell, count, seed, out, rc_tag, corner.name, temp)
-    done = ngspice.run_many([run], 1)[run.name]
-    data = parse_mc(done.files, bits, count, probes)
-    stats = mc_statistics(data["iout"])
-    fs = data["iout"][:, -1]
+    loads = tuple(loads)
+    seeds = {name: corner_seed(seed, name) for name in names}
+    runs = [mc_run(block, sizing, dac_netlist_path, cell, count, seeds[name], out, rc_tag, name, loads)
+            for name in names]
+    done = ngspice.run_many(runs, workers)
     predicted = sizing.get("predicted", {})
-    result = {"corner": corner.name, "temp": temp_key(temp), "count": count, "seed": seed, "rc_tag": rc_tag,
-              **stats,
-              "full_scale_current": fs.tolist(),
-              "full_scale_sigma_rel": float(np.std(fs, ddof=1) / np.mean(fs)) if count >= 2 else None,
-              "supply_current": data["i_supply"][:, -1].tolist(),
+    per_point_predicted = predicted.get("per_point", {})
+    points = {}
+    model_diffs: dict[str, list] = {}
+    for name, run in zip(names, runs):
+        d = done[run.name]
+        check_log_temperatures(d.run_dir / ngspice.LOG, [t for _ in range(count) for t in temps])
+        data = parse_mc(d.files, bits, count, temps, probes, loads)
+        for t in temps:
+            k = temp_key(t)
+            point = {"corner": name, "temp": k}
+            for bench in loads:
+                point[bench] = mc_point_statistics(data[k][bench]["iout"], data[k][bench]["i_supply"])
+            point["sigma_unit_rel"] = unit_sigma_rel(data[k]["probes"])
+            point["predicted"] = per_point_predicted.get(point_name(name, t))
+            for s, probe_values in enumerate(data[k]["probes"]):
+                currents = data[k]["vdd2"]["iout"][s]
+                measured = {"iout": currents, "probes": probe_values}
+                for model, model_currents in block.models(sizing, measured).items():
+                    model_diffs.setdefault(model, []).append(model_check(linearity(currents), model_currents))
+            points[point_name(name, t)] = point
+    result = {"block": block.name, "count": count, "seed": seed, "corner_seeds": seeds, "rc_tag": rc_tag,
+              "loads": list(loads),
+              "points": points, "pooled": {b: pooled_sigmas(points, b) for b in loads},
               "predicted_sigma_dnl_lsb": predicted.get("sigma_dnl_lsb"),
               "predicted_full_scale_sigma_rel": predicted.get("full_scale", {}).get("sigma_rel"),
-              "wall_s": round(done.wall_s, 3)}
-    if data["probes"]:
-        diffs = {}
-        for s, (sim, probe_values) in enumerate(zip(stats["samples"], data["probes"])):
-            measured = {"iout": data["iout"][s], "probes": probe_values}
-            for name, currents in block.models(sizing, measured).items():
-                diffs.setdefault(name, []).append(model_check(sim, currents))
-        result["check"] = {f"{name}_{k}": max(d[k] for d in ds) for name, ds in diffs.items()
+              "runs": {n: round(x.wall_s, 3) for n, x in done.items()}}
+    if model_diffs:
+        result["check"] = {f"{name}_{k}": max(x[k] for x in ds) for name, ds in model_diffs.items()
                            for k in ("inl_max_diff_lsb", "dnl_max_diff_lsb")}
-        result["probes"] = data["probes"]     # each sample's probes: the element spreads the models were fed
-    io.write_json(out / f"{run.name}.json", result)
+    io.write_json(out / f"mc_{rc_tag}_seed{seed}_n{count}.json", result)
     return result
 
 
@@ -312,7 +470,7 @@ def netlist_decks(block: Block, sizing: dict, corner: str, out_dir) -> dict[str,
         "sweep": (render.sweep_bench, {"temps": spec.temperatures(), "probes": probes,
                                        "compliance": _compliance()}, None),
         "op": (render.op_bench, {"temps": spec.temperatures()}, None),
-        "mc": (render.mc_bench, {"count": int(mc["count_short"]), "probes": probes, "temp": float(mc["temp_c"])},
+        "mc": (render.mc_bench, {"count": int(mc["count_short"]), "probes": probes, "temps": spec.temperatures()},
                section(f"{c.process}_mm")),
     }
     for name, (fn, kw, section_name) in benches.items():

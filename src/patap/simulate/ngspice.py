@@ -6,6 +6,7 @@ results files exist; the parsers in this module then check that every expected l
 import os
 import shutil
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -20,6 +21,9 @@ TIMEOUT_S = 1800
 LOG = "ngspice.log"
 SCRIPT = "run.sp"
 LOG_TAIL_LINES = 25
+# One ngspice process a core, however many steps of one patap run ask for runs at once (the sign-off runs the
+# schematic and the extracted benches side by side).
+_SLOTS = threading.BoundedSemaphore(cores())
 
 
 @dataclass(frozen=True)
@@ -72,14 +76,14 @@ def run_one(run: Run) -> Done:
     log = run_dir / LOG
     env = dict(os.environ)
     env["HOME"] = str(run_dir)   # no ~/.spiceinit of the user's may change a sign-off run
-    start = time.perf_counter()
-    with open(log, "w") as handle:
+    with _SLOTS, open(log, "w") as handle:
+        start = time.perf_counter()    # from the process's start: the wait for a free core is not its cost
         try:
             proc = subprocess.run([NGSPICE, "-b", SCRIPT], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT,
                                   env=env, timeout=TIMEOUT_S, check=False)
         except subprocess.TimeoutExpired as err:
             raise PatapError(f"ngspice run {run.name} took over {TIMEOUT_S} s; log {log}:\n{_tail(log)}") from err
-    wall = time.perf_counter() - start
+        wall = time.perf_counter() - start
     if proc.returncode != 0:
         raise PatapError(f"ngspice run {run.name} exited {proc.returncode}; log {log}:\n{_tail(log)}")
     files = {}

@@ -14,6 +14,17 @@ def sigma_design_target(row_limit: float) -> float:
     return DESIGN_SIGMA_FRACTION * row_limit
 
 
+def sigma_for_worst_case(limit: float, draws: int, confidence: float = 0.99) -> float:
+    """Largest sigma of a zero-mean normal figure whose |value| stays within `limit` in every one of `draws`
+    independent draws with probability `confidence`: limit / z, z the two-sided normal quantile of
+    1 - confidence^(1/draws). (120 draws at 99 %: z = 3.93.)"""
+    from scipy.stats import norm
+    if not (limit > 0 and draws >= 1 and 0 < confidence < 1):
+        raise ValueError(f"worst case of {draws} draws within {limit} at confidence {confidence}: out of range")
+    p = 1.0 - confidence ** (1.0 / draws)
+    return limit / norm.isf(p / 2.0)
+
+
 def unit_current(full_scale: float, bits: int) -> float:
     """Full scale is the all-ones code, 2^N - 1 units."""
     return full_scale / (2 ** bits - 1)

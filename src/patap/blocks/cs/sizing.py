@@ -9,8 +9,10 @@ node and about 0.4 V of compliance.
 
 Matching: the unit's current mismatch is taken from a Monte Carlo of the unit itself at its own geometry
 (patap.characterise, measured.json: vth0 AND voff vary), at the worst PVT point, not from A_VT of a 1/1 pair,
-which under-predicts it (FLOW-NOTES). The unit is sized so that the major-carry DNL sigma sits at 0.8 of the spec
-table's sigma rule (sizing.equations.DESIGN_SIGMA_FRACTION).
+which under-predicts it (FLOW-NOTES). The unit is sized for the smaller of two major-carry DNL sigmas: 0.8 of the
+spec table's sigma row (sizing.equations.DESIGN_SIGMA_FRACTION), and the sigma at which the worst |DNL| of a
+Monte Carlo at the worst temperature (3 corners x 40 independent samples) stays within DNL_DESIGN_TARGET_LSB
+with 99 % confidence, so that the |DNL| row holds on margin for seeds nobody has run.
 """
 import math
 
@@ -26,6 +28,12 @@ CASCODE_L_FRACTION = 0.25     # cascode takes 1/4 of the length: 3x stronger tha
                               # the lower device sits in triode and the cascode in saturation
 N_DUMMY = 2                   # one dummy unit at each end of the row
 REFERENCE_UNITS = 1           # the reference is one unit: a larger one would cost supply current (iref)
+# Design targets inside the |DNL| and |INL| rows (0.5, 1 LSB), from issue "cs 5-bit": the worst of a point's 40
+# samples at most 0.35 and 0.7 LSB. The INL target binds nothing (the largest INL sigma is half the major
+# carry's, against twice the limit).
+DNL_DESIGN_TARGET_LSB = 0.35
+INL_DESIGN_TARGET_LSB = 0.7
+DESIGN_CONFIDENCE = 0.99      # of the worst-case rule: one seed in a hundred may touch the target, none the row
 # Full-scale error over PVT from the mirror's systematic error (channel-length modulation between the diode
 # reference at Vgs and the outputs at VDD/2 through the switch, which the self-cascode holds down): the spine's
 # drawn 2-bit DAC measured 39.14..40.38 uA over the 9 PVT points (-2.2 %..+0.9 %); budgeted at 2.5 %.
@@ -55,7 +63,8 @@ def size(bits: int = 5, full_scale: float = 40e-6) -> dict:
     from patap import characterise   # the measured unit mismatch (a small committed view)
     unit = eq.unit_current(full_scale, bits)
     sigma_rule = spec.row("dnl_sigma_major_carry")["max"]
-    sigma_budget = eq.sigma_unit_for_carry_dnl(eq.sigma_design_target(sigma_rule), bits)
+    sigma_dnl_target = design_sigma_dnl_lsb(sigma_rule)
+    sigma_budget = eq.sigma_unit_for_carry_dnl(sigma_dnl_target, bits)
     ratio = eq.aspect_ratio(unit, kit.NFET_KP_A_PER_V2, OVERDRIVE_V)
 
     def sigma_at(l_eq: float) -> float | None:
@@ -104,6 +113,7 @@ def size(bits: int = 5, full_scale: float = 40e-6) -> dict:
         "gm_over_id": eq.gm_over_id(OVERDRIVE_V),
         "kp_a_per_v2": kit.NFET_KP_A_PER_V2,
         "sigma_rule_lsb": sigma_rule,
+        "sigma_dnl_design_lsb": sigma_dnl_target,
         "sigma_unit_budget": sigma_budget,
         "mismatch_source": "patap.characterise: Monte Carlo of the unit itself, worst PVT point",
         "unit_area_um2": w * l_total,
@@ -127,10 +137,36 @@ def size(bits: int = 5, full_scale: float = 40e-6) -> dict:
             "area_um2": width * height,
             "area_split": {"units": n_slots * w * l_total, "width_um": width, "height_um": height},
             "output_compliance_v": output_compliance_v(unit, w, kit.NFET_L_MIN_UM),
+            "per_point": per_point_prediction(w, l_total, bits, n_units),
         },
     }
     sizing["design_summary"] = summary(sizing)
     return sizing
+
+
+def worst_case_draws() -> int:
+    """Independent Monte Carlo samples at one temperature: every corner draws its own `count` dies."""
+    return spec.monte_carlo()["count"] * len(spec.corners())
+
+
+def design_sigma_dnl_lsb(sigma_rule: float) -> float:
+    """The major-carry DNL sigma the unit is sized for: the sigma row's design fraction, or the worst-case rule
+    for DNL_DESIGN_TARGET_LSB over a temperature's independent samples, whichever is smaller."""
+    return min(eq.sigma_design_target(sigma_rule),
+               eq.sigma_for_worst_case(DNL_DESIGN_TARGET_LSB, worst_case_draws(), DESIGN_CONFIDENCE))
+
+
+def per_point_prediction(w_um: float, l_total_um: float, bits: int, n_units: int) -> dict:
+    """The hand equations at each PVT point, fed the unit's mismatch measured at that point: what the Monte Carlo
+    of that point must agree with (sigma of each carry DNL, of the full scale, of a unit)."""
+    from patap import characterise
+    out = {}
+    for point in characterise.pvt_points():
+        sigma_unit = characterise.cs_unit_sigma_rel(w_um, l_total_um, point)
+        out[point] = {"sigma_unit": sigma_unit,
+                      "sigma_dnl_lsb": {k: eq.carry_dnl_sigma_lsb(sigma_unit, bits, b) for k, b in _carries(bits).items()},
+                      "full_scale_sigma_rel": eq.full_scale_sigma_rel(sigma_unit, n_units, REFERENCE_UNITS)}
+    return out
 
 
 def summary(sizing: dict) -> str:

@@ -1,0 +1,93 @@
+"""Monte Carlo speed, patap's way against one ngspice process per (PVT point, sample), on the same cores.
+
+The work: the full characterisation of the 5-bit cs DAC on its schematic, 9 PVT points x 40 samples x 32 codes
+(the brief's `patap dnl cs --mc 40`, outputs at VDD/2).
+
+  patap  one ngspice process per corner: models loaded once, then per sample one mismatch redraw (mc_source) and
+         one DC sweep of the code (all 32 codes, warm-started) at each of the corner's 3 temperatures.
+  cace   the way CACE runs a Monte Carlo: one ngspice process per (point, sample), each loading the models,
+         drawing its mismatch once (its own seed) and sweeping the 32 codes at its one temperature.
+
+Run by hand (not a test: it times things), from the checkout:
+    .venv/bin/python benchmarks/mc_speed.py [--cores N] [--count 40] [--out build/benchmarks]
+It prints the wall time of each way, the CPU seconds its ngspice processes took, the ratio, and what bounds
+patap's way (model loading, redraws, sweeps), and writes the numbers to <out>/mc_speed.json.
+"""
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from patap import blocks, spec
+from patap.simulate import dac as benches
+from patap.simulate import ngspice
+
+
+def cace_runs(block, sizing, netlist: Path, count: int, seed: int, out: Path) -> list[ngspice.Run]:
+    """One deck per (corner, temperature, sample): the same bench, one sample at one temperature, its own seed."""
+    runs = []
+    for corner in spec.corners():
+        for temp in spec.temperatures():
+            for sample in range(count):
+                name = f"cace_{corner.name}_{benches.temp_key(temp)}C_s{sample}"
+                c = benches._context(block, sizing, netlist, sizing["cell"], corner, "schematic",
+                                     section_name=benches.section(f"{corner.process}_mm"), probes=[], count=1,
+                                     temps=[temp], benches=("vdd2",))
+                runs.append(ngspice.Run(name, out / name, benches.render.mc_bench(c), (c["results"],),
+                                        seed=seed + 1000 * sample + 1))
+    return runs
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--count", type=int, default=spec.monte_carlo()["count"])
+    parser.add_argument("--out", type=Path, default=Path("build/benchmarks"))
+    args = parser.parse_args(argv)
+    out = args.out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    block = blocks.get("cs")
+    sizing = block.size(5, 40e-6)
+    netlist = out / f"{sizing['cell']}.spice"
+    netlist.write_text(block.schematic(sizing))
+    seed = spec.monte_carlo()["seed"]
+    points = len(spec.corners()) * len(spec.temperatures())
+
+    start = time.perf_counter()
+    mc = benches.mc_figures(block, sizing, netlist, sizing["cell"], count=args.count, seed=seed,
+                            out_dir=out / "patap", workers=args.cores, loads=("vdd2",))
+    patap_wall = time.perf_counter() - start
+    patap_cpu = sum(mc["runs"].values())
+
+    runs = cace_runs(block, sizing, netlist, args.count, seed, out / "cace")
+    start = time.perf_counter()
+    done = ngspice.run_many(runs, args.cores)
+    cace_wall = time.perf_counter() - start
+    cace_cpu = sum(d.wall_s for d in done.values())
+
+    # what bounds patap's way: one process's model load (a 1-sample run's time minus its redraw-free sweeps is
+    # mostly the load) against the per-sample part
+    one = min(d.wall_s for d in done.values())
+    per_sample_patap = (patap_cpu - len(spec.corners()) * one) / (args.count * points)
+    result = {
+        "work": f"{points} PVT points x {args.count} samples x {1 << sizing['bits']} codes, cs {sizing['bits']}-bit "
+                f"schematic ({4 * (sizing['n_units'] + 1 + sizing['n_dummy'])} devices)",
+        "cores": args.cores,
+        "patap": {"processes": len(mc["runs"]), "wall_s": round(patap_wall, 2), "cpu_s": round(patap_cpu, 2)},
+        "cace": {"processes": len(done), "wall_s": round(cace_wall, 2), "cpu_s": round(cace_cpu, 2),
+                 "fastest_process_s": round(one, 3)},
+        "ratio_wall": round(cace_wall / patap_wall, 2),
+        "ratio_cpu": round(cace_cpu / patap_cpu, 2),
+        "patap_per_point_sample_s": round(per_sample_patap, 4),
+        "bound": "patap's way: the per-(point, sample) cost (a third of a redraw plus one 32-code sweep) times "
+                 "360, plus one model load per corner process; with 3 corner processes at most 3 cores are busy",
+    }
+    (out / "mc_speed.json").write_text(json.dumps(result, indent=2) + "\n")
+    print(json.dumps(result, indent=2))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

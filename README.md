@@ -5,10 +5,10 @@ area**. It sizes each rival with hand equations, writes ngspice decks per corner
 gdstk device primitives, signs it off (KLayout and Magic DRC, Magic R-C extraction, netgen LVS, benches rerun
 on the extracted netlist), and holds every figure against one spec table taken from the user's brief.
 
-Where it stands (issue 5, milestone 1): the three 5-bit rivals are sized on paper to one specification and
-share one interface and one set of benches; `docs/milestone-1.md` holds every row's hand prediction for every
-rival and fixes the table. The signed-off default design is still the spine's **2-bit cs DAC**; the 5-bit
-rivals sign off in their own issues.
+Where it stands (issue 6, cs 5-bit): the three 5-bit rivals are sized on paper to one specification and share
+one interface and one set of benches (`docs/milestone-1.md` fixed the table). The default design, the **5-bit cs
+DAC**, is signed off at all nine PVT points, on the schematic and on each corner's R-C netlist, on two loads,
+and over mismatch at every point. r2r and string have no layout yet: their rows stand on the unmet list.
 
 ## On a fresh machine
 
@@ -16,7 +16,7 @@ Both commands install what they use into `.venv/` inside the checkout (pinned ve
 and need the machine's ngspice, Magic, netgen, KLayout and the sky130A kit in `$PDK_ROOT` (`$PDK`, default
 sky130A, names it; any other name is refused in one line).
 
-Run the main job on the default design (2-bit cs DAC: size, netlist, layout, sign-off, figures):
+Run the main job on the default design (5-bit cs DAC: size, netlist, layout, sign-off, figures, Monte Carlo):
 
     make main
 
@@ -32,10 +32,10 @@ takes about 8 minutes on 2 cores (the venv install included), 5 on 8.
     patap size cs|r2r|string|vtoi        hand sizing (5 bits unless --bits) -> build/<block>/sizing.json
     patap netlist r2r --corner ss        schematic and bench decks for one corner -> build/r2r/netlist_ss/
     patap layout cs                      gdstk cells, merged by make -> build/cs/layout/cs_dac_b5.gds
-    patap signoff cs --bits 2            DRC, LVS, R-C extraction, benches -> build/cs/signoff.json
+    patap signoff cs                     DRC, LVS, R-C extraction, benches, short Monte Carlo -> build/cs/signoff.json
     patap signoff cs --gds FILE          the same on a layout you supply (top cell: the sizing's; only read)
     patap signoff cs --plant NAME        the same on a layout with a planted fault: must exit non-zero
-    patap dnl cs --mc 40 --seed 11       Monte Carlo INL/DNL over all codes -> build/cs/mc.json
+    patap dnl cs --mc 40 --seed 11       Monte Carlo INL/DNL, all codes, all 9 PVT points -> build/cs/mc.json
     patap check                          figures against the spec table; the unmet list
     patap milestone                      docs/milestone-1.md from the sizings and the table
     python -m patap.characterise         re-measure the kit's mismatch -> src/patap/characterise/measured.json
@@ -84,10 +84,26 @@ pfet_01v8_lvt input (4 x 5/0.5 um at 40 uA) it sits at 0.84 V at ss/1.62 V/-40 C
 ff/1.98 V/125 C (patap.characterise); a pfet_01v8 input would sit at 0.38 V, under every rival's compliance.
 Hence the derived row `output_compliance_v` <= 0.6 V.
 
-Bench conditions (spec table `[bench]`): outputs held at VDD/2; bits rail to rail; VDD 1.8 / 1.62 / 1.98 V at
-tt / ss / ff; -40, 27 and 125 C in one ngspice process; the output compliance found by two DC sweeps of the
-output (the lowest voltage at which full scale is within 1 % of its value 0.2 V higher). Monte Carlo sets the
-temperature again after every redraw (`mc_source` resets it to 27 C).
+Bench conditions (spec table `[bench]`): bits rail to rail, all 2^N codes in one DC sweep of one code source;
+VDD 1.8 / 1.62 / 1.98 V at tt / ss / ff; -40, 27 and 125 C in one ngspice process per corner. Every bench runs
+on **two loads**, switched by bench resistors (1 ohm / 1 Tohm) and metered by a 0 V source at the pin:
+
+- `vdd2`: the outputs held at VDD/2 (the brief's DNL bench; also the output compliance: the lowest voltage at
+  which full scale is within 1 % of its value 0.2 V higher, the spec row; and `compliance_1pct_v`, where full
+  scale falls 1 % below its value at VDD/2);
+- `tap`: the DAC sinks its current from the tap mirror's diode-connected input (pfet_01v8_lvt, 4 x 5/0.5 um to
+  vdd; a twin on ioutn), so the output voltage moves with the code as in the pulse former. Its full-scale node
+  voltage is the tap's input voltage; `tap_margin_v` (input minus `compliance_1pct_v`) must be positive at every
+  point, or the sign-off misses.
+
+**Monte Carlo** runs at every PVT point: one process per corner (its `_mm` section at its supply) draws a sample
+(`mc_source`), then sets the temperature again and sweeps every code at each temperature (one die's mismatch
+serves its three temperatures). Each corner has its own seed (seed, seed + 1000, seed + 2000: 3 independent sets
+of dies). Every result line carries the circuit's own temperature (a `temper` B-source) beside the one asked
+for, and the log's `Doing analysis at TEMP` lines are checked against the expected sequence: a redraw that put
+the temperature back to 27 C fails the run. `patap dnl --mc 40` runs the vdd2 load and gates each point's own
+sigma; the sign-off's short form (8 samples) runs the schematic on both loads and each corner's R-C netlist on
+vdd2, and gates the sigma pooled over the points (8 samples of one point scatter +/-27 %).
 
 **LSB**: the **end-point LSB**, (I(full scale) - I(0)) / (2^N - 1); INL is the distance from the end-point
 line, DNL[k] = (I[k+1] - I[k]) / LSB - 1.
