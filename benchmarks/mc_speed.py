@@ -3,8 +3,9 @@
 The work: the full characterisation of the 5-bit cs DAC on its schematic, 9 PVT points x 40 samples x 32 codes
 (the brief's `patap dnl cs --mc 40`, outputs at VDD/2).
 
-  patap  one ngspice process per corner: models loaded once, then per sample one mismatch redraw (mc_source) and
-         one DC sweep of the code (all 32 codes, warm-started) at each of the corner's 3 temperatures.
+  patap  ngspice processes of 10 samples (4 a corner): models loaded once a process, then per sample one mismatch
+         redraw (mc_source) and, at each of the corner's 3 temperatures, one DC sweep of the code (all 32 codes,
+         warm-started) and one operating point for the unit currents.
   cace   the way CACE runs a Monte Carlo: one ngspice process per (point, sample), each loading the models,
          drawing its mismatch once (its own seed) and sweeping the 32 codes at its one temperature.
 
@@ -67,10 +68,11 @@ def main(argv=None) -> int:
     cace_wall = time.perf_counter() - start
     cace_cpu = sum(d.wall_s for d in done.values())
 
-    # what bounds patap's way: one process's model load (a 1-sample run's time minus its redraw-free sweeps is
-    # mostly the load) against the per-sample part
+    # what bounds patap's way: its processes' model loads (about one CACE process each: a load and one sweep)
+    # against the per-(point, sample) part
     one = min(d.wall_s for d in done.values())
-    per_sample_patap = (patap_cpu - len(spec.corners()) * one) / (args.count * points)
+    loads = len(mc["runs"]) * one
+    per_sample_patap = (patap_cpu - loads) / (args.count * points)
     result = {
         "work": f"{points} PVT points x {args.count} samples x {1 << sizing['bits']} codes, cs {sizing['bits']}-bit "
                 f"schematic ({4 * (sizing['n_units'] + 1 + sizing['n_dummy'])} devices)",
@@ -81,8 +83,12 @@ def main(argv=None) -> int:
         "ratio_wall": round(cace_wall / patap_wall, 2),
         "ratio_cpu": round(cace_cpu / patap_cpu, 2),
         "patap_per_point_sample_s": round(per_sample_patap, 4),
-        "bound": "patap's way: the per-(point, sample) cost (a third of a redraw plus one 32-code sweep) times "
-                 "360, plus one model load per corner process; with 3 corner processes at most 3 cores are busy",
+        "patap_model_loads_s": round(loads, 2),
+        "bound": f"patap's way: {100 * (1 - loads / patap_cpu):.0f} % of its CPU is the per-(point, sample) work "
+                 f"(a third of a redraw, one 32-code sweep, one operating point for the unit currents), "
+                 f"{100 * loads / patap_cpu:.0f} % the model loads it keeps (one a process of 10 samples). "
+                 f"CACE's way pays a model load per (point, sample): "
+                 f"{100 * (one - per_sample_patap) * len(done) / cace_cpu:.0f} % of its CPU.",
     }
     (out / "mc_speed.json").write_text(json.dumps(result, indent=2) + "\n")
     print(json.dumps(result, indent=2))

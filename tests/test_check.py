@@ -100,15 +100,35 @@ def test_monte_carlo_samples_and_sigmas_are_judged(load):
         for edit, row in edits:
             run = _mc_run(count=count)
             run["points"]["tt/27"][load].update(edit)
-            if count < full and row in ("dnl_sigma_major_carry", "full_scale_sigma_rel"):
-                # the short form gates the pooled sigma: one point's sigma alone does not decide
-                assert {r.id: r for r in check.evaluate(_passing_signoff(mc={"schematic": run}))}[row].status \
-                    == check.PASS
-                key = "sigma_dnl_major_carry_lsb" if row == "dnl_sigma_major_carry" else "full_scale_sigma_rel"
-                run["pooled"][load][key] = edit[key]
             results = {r.id: r for r in check.evaluate(_passing_signoff(mc={"schematic": run}))}
             assert results[row].status == check.FAIL, (count, row)
             assert "MC" in results[row].where and ("_tap" in results[row].where) == (load == "tap")
+
+
+@pytest.mark.parametrize("row, key, high, low", [("dnl_sigma_major_carry", "sigma_dnl_major_carry_lsb", 0.15, 0.05),
+                                                 ("full_scale_sigma_rel", "full_scale_sigma_rel", 0.03, 0.01)])
+def test_short_monte_carlo_sigmas_are_pooled_over_the_points(row, key, high, low):
+    """A short run's sigma rows are judged on the rms over every point of a view, the three corners' R-C netlists
+    together: one point past the row among good ones passes (rms under the limit); all points just past fail.
+    At the full count each point's own sigma is judged."""
+    def runs(count, values):
+        out = {}
+        for corner, value in zip(("tt", "ss", "ff"), values):
+            r = _mc_run(count=count, loads=("vdd2",))
+            r["points"] = {f"{corner}/27": r["points"]["tt/27"]}
+            r["points"][f"{corner}/27"]["vdd2"][key] = value
+            out[f"extracted_{corner}"] = r
+        return out
+    limit = spec.row(row)["max"]
+
+    def status(count, values):
+        return {r.id: r for r in check.evaluate(_passing_signoff(mc=runs(count, values)))}[row]
+    full = spec.monte_carlo()["sigma_per_point_min_count"]
+    assert status(8, (high, low, low)).status == check.PASS
+    assert "pooled over 3 points" in status(8, (high, low, low)).where
+    assert status(8, [limit * 1.001] * 3).status == check.FAIL
+    assert status(8, [limit * 0.999] * 3).status == check.PASS
+    assert status(full, (high, low, low)).status == check.FAIL
 
 
 def test_rows_apply_to_their_blocks():
@@ -143,3 +163,15 @@ def test_stretch_rows_gate_nothing():
 def test_report_prints_brief_figure_and_unmet_list():
     text = check.report(check.evaluate(_passing_signoff()), {"resolution_bits": "spine"})
     assert "drawn area <= 3000 um2" in text and "resolution_bits: spine" in text
+
+
+def test_unmet_entries_name_gating_rows_of_their_blocks():
+    """Each entry of the committed list is a binding or derived row, and applies to every block it names: a typo
+    or a block the row is n/a on would hold nothing."""
+    from patap import blocks
+    for entry in spec.unmet_entries():
+        row = spec.row(entry["id"])
+        assert spec.gates(row), entry
+        for block in entry.get("blocks", []):
+            assert block in blocks.BLOCKS and spec.applies(row, block), entry
+        assert entry["why"].strip()

@@ -32,7 +32,7 @@ def test_dnl_command_same_seed_same_numbers(in_tmp, capsys):
     assert first["count"] == 3 and first["seed"] == 11 and first["loads"] == ["vdd2"]
     assert len(first["points"]) == len(spec.corners()) * len(spec.temperatures())
     assert first["points"] == second["points"]
-    assert first["corner_seeds"] == {"tt": 11, "ss": 1011, "ff": 2011}   # each corner draws its own samples
+    assert first["run_seeds"] == {"tt": [110000], "ss": [111000], "ff": [112000]}   # each corner its own dies
     assert cli.main(["dnl", "cs", "--mc", "3", "--seed", "12"]) == 0
     other = json.loads((in_tmp / "build/cs/mc.json").read_text())
     assert other["points"] != second["points"]

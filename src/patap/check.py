@@ -5,6 +5,7 @@ temperature, view (schematic and extracted) and Monte Carlo sample is inside its
 or was not measured is a miss; CI fails when a miss is not on spec/unmet.toml, or when a row on that list now
 passes. Stretch rows are printed only. A row that does not apply to the block (spec `applies_to`) is n/a.
 """
+import math
 from dataclasses import dataclass, field
 
 from . import spec
@@ -67,8 +68,8 @@ def judge(row: dict, values: list[tuple[object, str]]) -> Result:
 
 def _mc_values(out: dict, mc: dict, view: str) -> None:
     """A Monte Carlo run's figures at each PVT point and on each load: each sample's worst INL/DNL, full scale
-    and supply; the sigma rows per point when a point has the spec's full count of samples, else pooled over the
-    points (spec [monte_carlo] sigma_per_point_min_count)."""
+    and supply; each point's sigmas when it has the spec's full count of samples (spec [monte_carlo]
+    sigma_per_point_min_count; shorter runs are pooled by _pooled_mc_values)."""
     per_point = mc["count"] >= spec.monte_carlo()["sigma_per_point_min_count"]
     run = f"MC {mc['count']} samples seed {mc['seed']}"
     for point, p in mc["points"].items():
@@ -87,13 +88,28 @@ def _mc_values(out: dict, mc: dict, view: str) -> None:
                     out["dnl_sigma_major_carry"].append((s["sigma_dnl_major_carry_lsb"], where))
                 if s.get("full_scale_sigma_rel") is not None:
                     out["full_scale_sigma_rel"].append((s["full_scale_sigma_rel"], where))
-    if not per_point:
-        for load, pooled in mc.get("pooled", {}).items():
-            where = f"{view}{'' if load == 'vdd2' else '_' + load} {run}, pooled over {len(mc['points'])} points"
-            if pooled.get("sigma_dnl_major_carry_lsb") is not None:
-                out["dnl_sigma_major_carry"].append((pooled["sigma_dnl_major_carry_lsb"], where))
-            if pooled.get("full_scale_sigma_rel") is not None:
-                out["full_scale_sigma_rel"].append((pooled["full_scale_sigma_rel"], where))
+
+
+def _pooled_mc_values(out: dict, runs: dict) -> None:
+    """The sigma rows of the short runs, pooled (rms) over every point of a view: the schematic's 9 points, and
+    the extracted view's 9 points over the three corners' R-C netlists (extracted_tt, _ss, _ff): 3 corners x the
+    short count of independent samples each, where one point's own sigma would scatter +/-27 %."""
+    groups: dict[tuple[str, str], list] = {}
+    for view, mc in runs.items():
+        if mc["count"] >= spec.monte_carlo()["sigma_per_point_min_count"]:
+            continue
+        group = "extracted" if view.startswith("extracted") else view
+        for p in mc["points"].values():
+            for load in mc.get("loads", ["vdd2"]):
+                groups.setdefault((group, load), []).append((p[load], mc))
+    for (group, load), stats in groups.items():
+        runs_text = ", ".join(sorted({f"seed {mc['seed']} x{mc['count']}" for _, mc in stats}))
+        where = f"{group}{'' if load == 'vdd2' else '_' + load} MC {runs_text}, pooled over {len(stats)} points"
+        for row, key in (("dnl_sigma_major_carry", "sigma_dnl_major_carry_lsb"),
+                         ("full_scale_sigma_rel", "full_scale_sigma_rel")):
+            values = [s[key] for s, _ in stats if s.get(key) is not None]
+            if values:
+                out[row].append((math.sqrt(sum(v * v for v in values) / len(values)), where))
 
 
 def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
@@ -114,9 +130,10 @@ def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
                 out["dnl_abs_max"].append((fig["dnl_abs_max"], where))
                 if fig.get("output_compliance_v") is not None:
                     out["output_compliance_v"].append((fig["output_compliance_v"], where))
-    for view, mc in (signoff.get("mc") or {}).items():
-        if mc.get("points"):
-            _mc_values(out, mc, view)
+    runs = {view: mc for view, mc in (signoff.get("mc") or {}).items() if mc.get("points")}
+    for view, mc in runs.items():
+        _mc_values(out, mc, view)
+    _pooled_mc_values(out, runs)
     return out
 
 
@@ -159,15 +176,16 @@ def fmt(value) -> str:
     return str(value)
 
 
-def report(results: list[Result], unmet: dict[str, str]) -> str:
+def report(results: list[Result], unmet: dict[str, str], block: str | None = None) -> str:
     lines = [f"{'row':24} {'kind':8} {'limit':26} {'brief':44} {'worst':>11} {'margin':>8}  {'status':12} where"]
     for r in results:
         margin = f"{100 * r.margin:+.1f}%" if r.margin is not None else "-"
         lines.append(f"{r.id:24} {r.row['kind']:8} {limit_text(r.row):26} {r.row['brief'][:44]:44} "
                      f"{fmt(r.worst):>11} {margin:>8}  {r.status:12} {r.where}")
     lines.append("")
-    lines.append("Binding and derived rows not yet met (spec/unmet.toml):" if unmet
-                 else "Binding and derived rows not yet met: none")
+    of = f" of {block}" if block else ""
+    lines.append(f"Binding and derived rows{of} not yet met (spec/unmet.toml):" if unmet
+                 else f"Binding and derived rows{of} not yet met: none")
     for rid, why in unmet.items():
         lines.append(f"  - {rid}: {why}")
     return "\n".join(lines)

@@ -138,23 +138,33 @@ def mc_table(mc: dict, load: str = "vdd2") -> str:
 
 
 def check() -> int:
-    """Print every figure of build/*/signoff.json against the table, and the unmet list; 1 on a CI problem."""
+    """Print every figure of build/*/signoff.json against the table, then the whole unmet list; 1 on a CI problem."""
     found = sorted(Path("build").glob("*/signoff.json"))
     if not found:
         print("no build/*/signoff.json yet: run `patap signoff cs` first")
-        print(spec_check.report([], spec.unmet()))
-        return 0
     status = 0
     for path in found:
         data = read_json(path)
         results = spec_check.evaluate(data)
         unmet = spec.unmet(data.get("block"))
         print(f"== {path}")
-        print(spec_check.report(results, unmet))
+        print(spec_check.report(results, unmet, data.get("block")))
         for problem in spec_check.problems(results, unmet):
             print(f"CI problem: {problem}")
             status = 1
+    print(unmet_list_text())
     return status
+
+
+def unmet_list_text() -> str:
+    """The one list of binding and derived rows not yet met, every block's entries (spec/unmet.toml)."""
+    entries = spec.unmet_entries()
+    if not entries:
+        return "The unmet list (spec/unmet.toml): empty"
+    lines = [f"The unmet list (spec/unmet.toml): {len(entries)} rows; no release while it holds one"]
+    for e in entries:
+        lines.append(f"  - {e['id']} [{', '.join(e.get('blocks', ['every block']))}]: {e['why']}")
+    return "\n".join(lines)
 
 
 class StepTimer:
@@ -288,6 +298,8 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
         "mc": mc, "mc_skipped": None if monte_carlo else f"planted fault {plant}",
         "predicted": sizing.get("predicted", {}),
         "seconds": {**timer.times, **{f"tool_{k}": v for k, v in tools["seconds"].items()}},
+        # a step's wall time includes its wait for a free core (the steps share them): what each costs is here
+        "ngspice_seconds": ngspice_seconds(root / "sim"),
     }
     misses = signoff_misses(result)
     result["misses"] = misses
@@ -328,6 +340,19 @@ def _extracted_benches(block, sizing: dict, tools: dict, corners, out: Path, mon
                for name, path in netlists.items()} if monte_carlo else {}
         return {"figures": {name: job.result()[name] for name, job in figs.items()},
                 "mc": {f"extracted_{name}": job.result() for name, job in mcs.items()}}
+
+
+def ngspice_seconds(sim: Path) -> dict:
+    """Seconds of ngspice processes per kind of bench of one sign-off, summed from the run records the benches
+    write (<view>_figures.json, mc_<view>_*.json)."""
+    out: dict[str, float] = {}
+    for path in sorted(Path(sim).glob("*.json")):
+        runs = read_json(path).get("runs", {})
+        kind = "monte_carlo" if path.name.startswith("mc_") else "sweeps"
+        view = "schematic" if "schematic" in path.name else "extracted"
+        key = f"{view}_{kind}"
+        out[key] = round(out.get(key, 0.0) + sum(runs.values()), 2)
+    return out
 
 
 AREA_AGREEMENT = 1e-6  # gdstk and KLayout read the same polygons: their boxes agree to rounding
@@ -402,6 +427,7 @@ def _print_signoff(result: dict, path: Path) -> None:
                   f"{1e6 * min(s['full_scale_min'] for s in stats):.2f}..{1e6 * max(s['full_scale_max'] for s in stats):.2f}"
                   f" uA (sigma {100 * pooled['full_scale_sigma_rel']:.2f} %), pooled")
     print("  step times: " + ", ".join(f"{k} {v:.1f} s" for k, v in result["seconds"].items()))
+    print("  ngspice time by bench: " + ", ".join(f"{k} {v:.1f} s" for k, v in result["ngspice_seconds"].items()))
     for miss in result["misses"]:
         print(f"  MISS: {miss}")
     print(f"{'PASSED' if result['passed'] else 'FAILED'} -> {path}")

@@ -74,6 +74,14 @@ def row(row_id: str) -> dict:
     raise PatapError(f"no row {row_id!r} in {SPEC_FILE.name}")
 
 
+def unmet_entries() -> list[dict]:
+    """The unmet list as written: id, why and (where given) the blocks each entry holds for."""
+    if not UNMET_FILE.exists():
+        return []
+    with open(UNMET_FILE, "rb") as handle:
+        return list(tomllib.load(handle).get("unmet", []))
+
+
 def unmet(block: str | None = None) -> dict[str, str]:
     """Gating rows known not to be met yet, with why: the only things CI lets miss. An entry may name the blocks
     it holds for (`blocks`); without, it holds for every block the row applies to."""

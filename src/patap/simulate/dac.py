@@ -33,14 +33,36 @@ def temp_key(t: float) -> str:
     return f"{float(t):g}"
 
 
-CORNER_SEED_STRIDE = 1000
+# Monte Carlo samples per ngspice process: fixed, never taken from the core count, so that a seed gives the same
+# samples on every machine; small enough that a 40-sample run spreads over 12 processes (4 a corner) and keeps
+# 8 cores busy, large enough that the model load (about 3.5 s a process) stays a small part of a process.
+MC_SAMPLES_PER_PROCESS = 10
 
 
-def corner_seed(seed: int, corner_name: str) -> int:
-    """The seed of one corner's Monte Carlo process: each corner draws its own dies (seed, seed + 1000, ...), so
-    that the 9 points hold 3 independent sets of samples; the temperatures of a corner share its draws."""
+def run_seed(seed: int, corner_name: str, part: int) -> int:
+    """The ngspice seed of part `part` (0, 1, ...) of one corner's samples: seed * 10000 + corner * 1000 + part,
+    distinct for every (seed, corner, part), so that each corner and each part draws its own dies (the
+    temperatures of a corner share them)."""
     names = [c.name for c in spec.corners()]
-    return int(seed) + CORNER_SEED_STRIDE * names.index(spec.corner(corner_name).name)
+    if not 0 <= part < 1000:
+        raise PatapError(f"Monte Carlo part {part}: at most 1000 parts of {MC_SAMPLES_PER_PROCESS} samples")
+    return int(seed) * 10000 + 1000 * names.index(spec.corner(corner_name).name) + int(part)
+
+
+def sample_parts(count: int) -> list[int]:
+    """How many samples each process of a corner draws: MC_SAMPLES_PER_PROCESS each, the rest in the last."""
+    full, rest = divmod(int(count), MC_SAMPLES_PER_PROCESS)
+    return [MC_SAMPLES_PER_PROCESS] * full + ([rest] if rest else [])
+
+
+def _merge_parts(parts: list[dict]) -> dict:
+    """parse_mc results of one corner's processes, their samples one after another."""
+    out = {}
+    for k in parts[0]:
+        out[k] = {"probes": [p for part in parts for p in part[k]["probes"]]}
+        for load in (x for x in parts[0][k] if x != "probes"):
+            out[k][load] = {q: np.vstack([part[k][load][q] for part in parts]) for q in ("iout", "i_supply")}
+    return out
 
 
 def point_name(corner: str, temp: float) -> str:
@@ -400,12 +422,12 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
                seed: int | None = None, out_dir=None, rc_tag: str = "schematic", corners=None,
                workers: int | None = None, loads=BENCHES) -> dict:
     """Mismatch Monte Carlo at every PVT point (corners x temperatures) on both loads: per point the worst INL and
-    DNL, monotonic count, carry-DNL sigmas and the full-scale spread; the sigmas pooled over the points (each
-    corner draws its own samples, corner_seed; the temperatures of a corner share them).
+    DNL, monotonic count, carry-DNL sigmas and the full-scale spread; the sigmas pooled over the points.
 
-    count defaults to the spec's count_short, seed to its seed. One process per corner (its samples one after
-    another, each at every temperature); the corners run in parallel. With the schematic, each sample's probes
-    also feed the block's numpy models (check: model vs ngspice) and give the unit-to-unit sigma.
+    count defaults to the spec's count_short, seed to its seed. Each corner's samples run in processes of
+    MC_SAMPLES_PER_PROCESS (one after another in a process, each at every temperature; each process its own
+    run_seed, so every corner draws its own dies); all processes run in parallel. With the schematic, each
+    sample's probes also feed the block's numpy models (check: model vs ngspice) and give the unit-to-unit sigma.
     """
     mc = spec.monte_carlo()
     count = int(mc["count_short"] if count is None else count)
@@ -418,18 +440,21 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
     names = [c.name for c in spec.corners()] if corners is None else list(corners)
     probes = _probes(block, sizing, rc_tag)
     loads = tuple(loads)
-    seeds = {name: corner_seed(seed, name) for name in names}
-    runs = [mc_run(block, sizing, dac_netlist_path, cell, count, seeds[name], out, rc_tag, name, loads)
-            for name in names]
-    done = ngspice.run_many(runs, workers)
+    parts = {name: [(n, run_seed(seed, name, k)) for k, n in enumerate(sample_parts(count))] for name in names}
+    runs = {name: [mc_run(block, sizing, dac_netlist_path, cell, n, s, out, rc_tag, name, loads) for n, s in part]
+            for name, part in parts.items()}
+    done = ngspice.run_many([r for rs in runs.values() for r in rs], workers)
     predicted = sizing.get("predicted", {})
     per_point_predicted = predicted.get("per_point", {})
     points = {}
     model_diffs: dict[str, list] = {}
-    for name, run in zip(names, runs):
-        d = done[run.name]
-        check_log_temperatures(d.run_dir / ngspice.LOG, [t for _ in range(count) for t in temps])
-        data = parse_mc(d.files, bits, count, temps, probes, loads)
+    for name in names:
+        data_parts = []
+        for run, (n, _) in zip(runs[name], parts[name]):
+            d = done[run.name]
+            check_log_temperatures(d.run_dir / ngspice.LOG, [t for _ in range(n) for t in temps])
+            data_parts.append(parse_mc(d.files, bits, n, temps, probes, loads))
+        data = _merge_parts(data_parts)
         for t in temps:
             k = temp_key(t)
             point = {"corner": name, "temp": k}
@@ -443,7 +468,8 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
                 for model, model_currents in block.models(sizing, measured).items():
                     model_diffs.setdefault(model, []).append(model_check(linearity(currents), model_currents))
             points[point_name(name, t)] = point
-    result = {"block": block.name, "count": count, "seed": seed, "corner_seeds": seeds, "rc_tag": rc_tag,
+    result = {"block": block.name, "count": count, "seed": seed,
+              "run_seeds": {name: [s for _, s in part] for name, part in parts.items()}, "rc_tag": rc_tag,
               "loads": list(loads),
               "points": points, "pooled": {b: pooled_sigmas(points, b) for b in loads},
               "predicted_sigma_dnl_lsb": predicted.get("sigma_dnl_lsb"),

@@ -88,7 +88,7 @@ def unit(devices: dict, variant: str, name: str = "u", bit: int | None = None) -
         lo, hi = s.x_span
         if x + R.MCON / 2 > hi:
             out.polygons.append(rect(hi - R.LI_WIDTH, s.y - R.LICON / 2, x + R.MCON / 2, s.y + R.LICON / 2, L.LI))
-        if x - R.MCON / 2 < lo:
+        if x - R.MCON / 2 < lo - 1e-9:     # both on the grid: what is left is float rounding
             raise ValueError(f"unit: column {column} at x={x} lies left of strap {strap} (li from {lo})")
         out.add(mcon(x, s.y))
         return Port(strap, x, s.y, L.MET1)

@@ -24,8 +24,9 @@ Run the tests (this is what CI runs, `.ci/run`, with an empty HOME):
 
     make test
 
-Both end by printing every figure against the spec table and the one list of rows not yet met. `make test`
-takes about 8 minutes on 2 cores (the venv install included), 5 on 8.
+Both end by printing every figure against the spec table and the one list of rows not yet met. `make main`
+takes about 5 minutes on 2 cores; `make test` about 33 minutes on 2 cores (the venv install included): it signs
+off the 5-bit DAC 8 times (the design, 5 planted faults, 2 user layouts) and runs a 40-sample Monte Carlo.
 
 ## The commands
 
@@ -98,12 +99,15 @@ on **two loads**, switched by bench resistors (1 ohm / 1 Tohm) and metered by a 
 
 **Monte Carlo** runs at every PVT point: one process per corner (its `_mm` section at its supply) draws a sample
 (`mc_source`), then sets the temperature again and sweeps every code at each temperature (one die's mismatch
-serves its three temperatures). Each corner has its own seed (seed, seed + 1000, seed + 2000: 3 independent sets
-of dies). Every result line carries the circuit's own temperature (a `temper` B-source) beside the one asked
+serves its three temperatures). Samples run 10 to a process, each process with its own seed derived from the
+user's seed, the corner and the part (3 independent sets of dies, one a corner; the same on every machine). Every result line carries the circuit's own temperature (a `temper` B-source) beside the one asked
 for, and the log's `Doing analysis at TEMP` lines are checked against the expected sequence: a redraw that put
 the temperature back to 27 C fails the run. `patap dnl --mc 40` runs the vdd2 load and gates each point's own
 sigma; the sign-off's short form (8 samples) runs the schematic on both loads and each corner's R-C netlist on
-vdd2, and gates the sigma pooled over the points (8 samples of one point scatter +/-27 %).
+vdd2, and gates the sigma pooled over the 9 points of a view (8 samples of one point scatter +/-27 %; a view's 9
+points hold 3 x 8 independent samples, +/-14 %). The tap load is left out of the R-C netlists' Monte Carlo: on it
+every code of a sweep needs gmin stepping (measured: 6 s a sweep of the R-C netlist against 1 s on vdd2), which
+would make it 90 % of the sign-off; the R-C netlists run the tap load at every PVT point without mismatch.
 
 **LSB**: the **end-point LSB**, (I(full scale) - I(0)) / (2^N - 1); INL is the distance from the end-point
 line, DNL[k] = (I[k+1] - I[k]) / LSB - 1.
@@ -113,10 +117,12 @@ line, DNL[k] = (I[k+1] - I[k]) / LSB - 1.
 | | cs | r2r | string |
 |---|---|---|---|
 | circuit | 31 nfet_01v8 self-cascode units, common-centroid row, guard ring | voltage-mode R-2R of res_high_po_0p35, reference rail from iref through a buffer, into the V-to-I | 32 res_high_po_0p35 segments from iref, 62 transmission gates, into the V-to-I |
-| predicted area | 1595 um2 | 4218 um2 (misses 3000) | 3026 um2 (misses 3000 by 1 %) |
+| predicted area | 1723 um2 (drawn: the same) | 4218 um2 (misses 3000) | 3026 um2 (misses 3000 by 1 %) |
 | predicted supply at full scale | 41.3 uA | 55.0 uA | 48.0 uA |
-| full-scale sigma over mismatch | 1.82 % | 1.67 % | 1.66 % |
-| major-carry DNL sigma | 0.100 LSB | 0.088 LSB | 0.018 LSB |
+| full-scale sigma over mismatch | 1.61 % | 1.67 % | 1.66 % |
+| major-carry DNL sigma | 0.088 LSB | 0.088 LSB | 0.018 LSB |
+
+(cs was resized in issue 6, from 1595 um2 and 0.100 LSB: see below.)
 
 The V-to-I (`vtoi`, shared by r2r and string): a one-stage pfet-input OTA holding R_vi (10 kOhm of
 res_high_po_0p35) at v(in) through an output nfet; full-scale input 0.4 V, phase margin 64 degrees or more over
@@ -127,15 +133,25 @@ numbers are patap's own Monte Carlo of the kit (`python -m patap.characterise`, 
 unit at its own geometry (vth0 and voff vary; one Pelgrom constant misses by up to 35 %, so a three-term fit with
 narrow-width and short-length terms is used), res_high_po_0p35 against length, pair A_VT, and the tap's input.
 
-## The default design's circuit (2-bit cs DAC)
+## The default design's circuit (5-bit cs DAC)
 
-Each unit is a self-cascode of nfet_01v8: a long lower device (`cs`) under a cascode (`cas`, same W, a quarter
+31 units of 1.29 uA. Each unit is a self-cascode of nfet_01v8: a long lower device (`cs`) under a cascode (`cas`, same W, a quarter
 of the length, so 3x stronger) with both gates on the reference node, then an nfet switch pair steering the unit
 to `iout` or `ioutn`. The reference is one more unit, diode-connected, fed with one unit current at `iref`.
 A classic stacked-diode cascode mirror needs about 1.7 V at ss/-40 C (Vgs of 0.83 V per diode, measured) and
 does not fit 1.62 V; the self-cascode keeps the cascode action with one bias node. Units sit in a 1-D
 common-centroid row (bit 0 and the reference in the centre pair, each bit spread symmetrically), with a dummy
-unit at each end and a p+ guard ring around the array.
+unit at each end and a p+ guard ring around the array. At 5 bits: cs 1.35/4.89 um under cas 1.35/1.63 um
+(Vov 0.25 V), switches 1.35/0.15 um; 34 slots in one row, 97.9 x 17.6 um.
+
+Why this size: the unit is sized for the smaller of two major-carry DNL sigmas (`blocks/cs/sizing.py`): 0.8 of
+the derived row (0.125 LSB), and the sigma at which the worst |DNL| of a Monte Carlo at one temperature (3
+corners x 40 independent samples) stays within issue 6's design target of 0.35 LSB with 99 % confidence
+(0.35 / 3.93 = 0.089 LSB). The second binds: at 0.100 LSB (the milestone-1 size, 1595 um2) 7 seeds of
+`patap dnl cs --mc 40` gave a worst |DNL| of 0.19 to 0.36 LSB, one over the target. The unit's mismatch at
+each geometry comes from patap's Monte Carlo of the unit (`characterise`), at the worst PVT point. The units
+take 17 % of the area; the rest is the switch strip, 13 met2 buses and the ring: the area is set by the row's
+wiring, not by matching.
 
 ## Packages
 
@@ -143,34 +159,59 @@ Python 3.11, numpy, scipy, jinja2, gdstk and pytest (and pytest-xdist), pinned i
 pins stand in `pyproject.toml`); `wheel` is pinned as the build backend of the editable install. Every package
 the brief names is served, so none is replaced.
 
-## What the default design measures (2-bit cs DAC, `make main`, 2026-12-16)
-
-The interface change of milestone 1 (a `vdd` pin, `ioutp` renamed `iout`) moved none of these figures: every
-schematic and extracted figure equals the spine's to 1e-11 (relative); the extracted capacitance grows by
-0.1 to 0.2 fF (the vdd pin's met2 island over the ring).
+## What the default design measures (5-bit cs DAC, `make main`, 2026-12-16)
 
 | figure | tt 1.8 V | ss 1.62 V | ff 1.98 V | limit (brief) |
 |---|---|---|---|---|
-| full scale, -40..125 C, schematic (uA) | 39.85..39.99 | 39.14..39.58 | 40.32..40.38 | 36..44 (40 +/-10 %) |
-| full scale, extracted R-C (uA) | 39.84..39.98 | 39.14..39.57 | 40.31..40.36 | 36..44 |
-| supply current at full scale, max (uA) | 53.3 | 52.9 | 53.7 | <= 60 |
-| INL, DNL without mismatch (LSB) | 0.000 | 0.000 | 0.000 | 1, 0.5 |
-| output compliance (V) | 0.90 (no current source) | 0.58..0.81 | 0.99 (no current source) | <= 0.6 (derived) |
+| full scale, -40..125 C, schematic (uA) | 40.08..40.10 | 39.87..39.98 | 40.19..40.22 | 36..44 (40 +/-10 %) |
+| full scale, extracted R-C (uA) | 40.04..40.07 | 39.83..39.95 | 40.17..40.19 | 36..44 |
+| full scale on the tap load, extracted (uA) | 40.11..40.20 | 39.83..40.01 | 40.38..40.39 | 36..44 |
+| supply current at full scale, max (uA) | 41.5 | 41.3 | 41.7 | <= 60 |
+| INL, DNL without mismatch, worst of both loads and views (LSB) | 0.003, 0.002 | 0.003, 0.002 | 0.003, 0.001 | 1, 0.5 |
+| output compliance, extracted (V) | 0.30..0.35 | 0.30..0.36 | 0.30..0.35 | <= 0.6 (derived) |
+| full scale 1 % below its VDD/2 value at (V) | 0.49..0.57 | 0.44 | 0.55..0.65 | - |
+| tap input at full scale, -40 / 27 / 125 C (V) | 1.11 / 1.21 / 1.36 | 0.84 / 0.95 / 1.10 | 1.38 / 1.48 / 1.62 | - |
+| tap margin over the 1 % point, least (V) | 0.55 | 0.40 | 0.73 | > 0 |
 
-- Monte Carlo, tt_mm at 27 C, 8 samples (the short form), seed 11: |INL| 0.037 LSB, |DNL| 0.075 LSB, all
-  monotonic; sigma of the major-carry DNL 0.043 LSB; full-scale sigma 3.9 %.
-- Three rows stay on the unmet list for this 2-bit default: `resolution_bits`, `full_scale_sigma_rel` (one
-  reference unit) and `output_compliance_v` (its 0.25-um cascode is no current source); the 5-bit cs answers the
-  last two by hand (1.82 %, 0.36 V).
-- Drawn area 23.12 x 9.08 um = 209.9 um2 (KLayout reads the same box); DRC 0 (KLayout) and 0 (Magic); LVS a
-  unique match with no property errors (the unused vdd pin included).
-- R-C extraction per corner: tt with `ngspice()`, ss with `ngspice(hrhc)`, ff with `ngspice(lrlc)`; total R
-  255 / 352 / 165 kOhm, total C 56.6 / 73.1 / 54.9 fF.
-- Step times on 8 cores: layout 2.1 s, layout checks 2.7 s, DRC + LVS + R-C extraction 8.1 s (KLayout DRC 4.3 s,
-  Magic DRC 1.3 s, extraction 0.6 s a view, netgen 0.03 s), schematic benches with Monte Carlo 11.5 s (in
-  parallel with the layout), benches on the extracted netlists 11.7 s: about 25 s for the whole sign-off. Each
-  corner is two ngspice processes (the code sweep with its compliance sweeps and probes, and the independent
-  .op bench); Monte Carlo is one.
-- Each planted fault makes `patap signoff` exit non-zero: `spacing` (KLayout m1.2, Magic met1.2), `short` and
-  `open` (LVS mismatch), `missize` (the MSB drawn at half width: LVS property error and DNL), `no-ring`
-  (patap's guard-ring check; Magic LU.2 and LVS too). A planted GDS signed off through `--gds` fails the same way.
+- Drawn area 97.90 x 17.60 um = **1723.0 um2** (the hand model's figure; KLayout reads the same box); DRC 0
+  (KLayout) and 0 (Magic); LVS a unique match with no property errors. R-C extraction: tt with `ngspice()`, ss
+  with `ngspice(hrhc)`, ff with `ngspice(lrlc)`; total R 0.98 / 1.36 / 0.63 MOhm, total C 617 / 815 / 593 fF.
+- `patap dnl cs --mc 40 --seed 11` (vdd2 load, 9 points x 40 samples): worst |DNL| 0.18 LSB, |INL| 0.12 LSB,
+  all 360 samples monotonic, major-carry sigma 0.049..0.083 LSB (hand 0.061..0.088), full scale 38.4..42.2 uA
+  with sigma 0.96..1.75 %. Seeds 11 to 20 of the same command: worst |DNL| 0.20..0.32 LSB, worst point's
+  major-carry sigma 0.081..0.104 LSB, full-scale sigma at most 1.81 %; every row passes at every seed.
+- The sign-off's short form (8 samples, seed 11): schematic at 9 points on both loads, |DNL| 0.14, |INL| 0.10 LSB,
+  major-carry sigma pooled 0.060 LSB; R-C netlists at their corners' 3 points, |DNL| 0.29, |INL| 0.16 LSB,
+  pooled 0.092 LSB; full scale 38.96..42.42 uA over every sample.
+- Hand against Monte Carlo (40 samples a point): the unit's sigma (31 units x 40 samples) is 0.93..0.96 of the
+  hand value at every point (the three-term fit of `characterise` runs 4 to 7 % high here, as its residuals at
+  the neighbouring measured units 1/8 and 2/4 um do); each carry and full-scale sigma pooled over the three
+  corners at a temperature is 0.83..0.97 of it (7->8 0.83, 15->16 0.87, full scale 0.96; 120 samples each,
+  +/-6.5 %).
+- Step times on 2 cores (one sign-off, everything in `build/cs`): layout 4 s, layout checks 10 s, DRC + LVS +
+  R-C extraction 29 s, then the benches: ngspice time 94 s schematic sweeps, 103 s schematic Monte Carlo, 290 s
+  extracted sweeps (both loads, compliance), 132 s extracted Monte Carlo: 5.3 min wall for the whole sign-off
+  (2.9 min on 8 cores). A planted-fault sign-off skips the Monte Carlo.
+- Each planted fault makes `patap signoff` exit non-zero, at 5 bits: `spacing` (KLayout m1.2, Magic met1.2),
+  `short` and `open` (LVS mismatch), `missize` (every unit of the MSB with its cs device at half width, 0.675 um:
+  LVS property error, and the extracted netlist's DNL 8.6 to 9.8 LSB, non-monotonic, full scale 30 uA),
+  `no-ring` (patap's guard-ring check; Magic LU.2 and LVS too). A planted GDS signed off through `--gds` fails
+  the same way.
+
+## Monte Carlo speed (`benchmarks/mc_speed.py`, run by hand)
+
+The full characterisation of the cs DAC on its schematic, 9 PVT points x 40 samples x 32 codes, patap's way
+against the way CACE runs a Monte Carlo (one ngspice process per point and sample), on the same cores:
+
+| cores | patap (12 processes) wall, CPU | CACE (360 processes) wall, CPU | ratio wall, CPU |
+|---|---|---|---|
+| 4 (of 8, the rest busy) | 40 s, 155 s | 626 s, 2488 s | 15.6x, 16.0x |
+| 8 | 28 s, 166 s | 250 s, 1984 s | 9.0x, 12.0x |
+
+What bounds it (one 10-sample process on a quiet machine, 10.2 s): the model load 2.4 s, a mismatch redraw
+(`mc_source`, 140 devices) 0.18 s a sample, and per point and sample 0.20 s (the 32-code DC sweep 0.11 s, the
+operating point for the 31 unit currents 0.04 s, the vectors written). A CACE process pays the load and a draw
+for every point and sample (4.1 s at best). patap's per-(point, sample) work is 70 % of its CPU; the rest is the
+loads of its 12 processes, which are kept because 10 samples a process lets 8 cores share a 40-sample run
+(3 processes, one a corner, took 33 s on 4 cores). On 8 hyper-threaded cores the wall ratio falls under 10x:
+8 processes at once run about 1.4x slower each, and 12 processes fill 8 cores in two waves.
