@@ -1,6 +1,7 @@
 # patap: the two things a fresh machine needs, as the README gives them.
 #   make main   install into .venv and sign off the default design (5-bit cs DAC): size, netlist, layout,
-#               DRC, LVS, R-C extraction, benches on schematic and extracted netlists, spec check
+#               DRC, LVS, R-C extraction, benches on schematic and extracted netlists (outputs at VDD/2 and
+#               on the tap's input), short Monte Carlo at all 9 PVT points, spec check
 #   make test   install into .venv and run the tests (what CI runs), then print the unmet list
 PYTHON3 ?= python3
 VENV    := .venv

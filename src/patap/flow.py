@@ -119,17 +119,18 @@ def dnl(name: str, count: int | None = None, seed: int | None = None, bits: int 
 
 
 def mc_table(mc: dict, load: str = "vdd2") -> str:
-    """One line per PVT point: worst INL/DNL, carry sigmas (and the hand prediction), monotonic, full scale."""
-    lines = [f"  {'point':8} {'|INL|':>6} {'|DNL|':>6} {'s(7->8)':>8} {'s(15->16)':>9} {'hand':>6} "
-             f"{'mono':>5} {'FS mean':>8} {'sigma':>6} {'min':>7} {'max':>7}  (LSB, uA, %)"]
+    """One line per PVT point: worst INL/DNL, the two highest carries' sigmas (and the hand prediction of the
+    major one), monotonic samples, full scale."""
+    first = next(iter(mc["points"].values()))[load]
+    carries = list(first["sigma_dnl_carries_lsb"])[-2:]
+    head = "".join(f"{'s(' + c + ')':>10}" for c in carries)
+    lines = [f"  {'point':8} {'|INL|':>6} {'|DNL|':>6}{head} {'hand':>6} {'mono':>5} {'FS mean':>8} {'sigma':>6} "
+             f"{'min':>7} {'max':>7}  (LSB, uA, %)"]
     for point, p in mc["points"].items():
         s = p[load]
-        carries = s["sigma_dnl_carries_lsb"]
-        keys = list(carries)
         hand = (p.get("predicted") or {}).get("sigma_dnl_lsb", {}).get(s["major_carry"])
-        lines.append(f"  {point:8} {s['inl_abs_max']:6.3f} {s['dnl_abs_max']:6.3f} "
-                     f"{carries.get(keys[-2], float('nan')) if len(keys) > 1 else float('nan'):8.3f} "
-                     f"{s['sigma_dnl_major_carry_lsb'] or float('nan'):9.3f} "
+        sigmas = "".join(f"{s['sigma_dnl_carries_lsb'][c] or float('nan'):10.3f}" for c in carries)
+        lines.append(f"  {point:8} {s['inl_abs_max']:6.3f} {s['dnl_abs_max']:6.3f}{sigmas} "
                      f"{hand if hand is not None else float('nan'):6.3f} "
                      f"{s['monotonic_count']:>2}/{s['count']:<2} {1e6 * s['full_scale_mean']:8.3f} "
                      f"{100 * (s['full_scale_sigma_rel'] or float('nan')):6.2f} {1e6 * s['full_scale_min']:7.3f} "
@@ -235,12 +236,14 @@ def user_layout(gds, cell: str) -> Path:
 
 def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: float | None = None,
             gds: Path | None = None) -> int:
-    """Build what is missing, sign the layout off and rerun the benches on its extracted R-C netlists.
+    """Build what is missing, sign the layout off and rerun the benches on its extracted R-C netlists: both loads
+    at every PVT point, and the short Monte Carlo on the schematic and on each corner's R-C netlist.
 
     With `gds`, the layout is the user's file (its top cell is the sizing's cell): it is read, never drawn or
     written. Writes <root>/signoff.json and returns 1 when any step misses: a DRC error on either deck, an LVS
-    that is not a clean unique match, an open guard ring, a drawn area KLayout disagrees with, or a gating spec
-    row missed that is not on the unmet list.
+    that is not a clean unique match, an open guard ring, a drawn area KLayout disagrees with, a tap input under
+    the output compliance, a missing or skipped Monte Carlo, or a gating spec row missed that is not on the unmet
+    list.
     """
     block = blocks.dac(name)
     if gds is not None and plant is not None:

@@ -178,8 +178,9 @@ the brief names is served, so none is replaced.
   with `ngspice(hrhc)`, ff with `ngspice(lrlc)`; total R 0.98 / 1.36 / 0.63 MOhm, total C 617 / 815 / 593 fF.
 - `patap dnl cs --mc 40 --seed 11` (vdd2 load, 9 points x 40 samples): worst |DNL| 0.18 LSB, |INL| 0.12 LSB,
   all 360 samples monotonic, major-carry sigma 0.049..0.083 LSB (hand 0.061..0.088), full scale 38.4..42.2 uA
-  with sigma 0.96..1.75 %. Seeds 11 to 20 of the same command: worst |DNL| 0.20..0.32 LSB, worst point's
-  major-carry sigma 0.081..0.104 LSB, full-scale sigma at most 1.81 %; every row passes at every seed.
+  with sigma 0.96..1.75 %. Seeds 11 to 20 of the same command: worst |DNL| 0.18..0.27 LSB, |INL| at most
+  0.14 LSB, worst point's major-carry sigma 0.079..0.101 LSB, full-scale sigma at most 1.89 %, full scale within
+  38.1..42.3 uA; every row and issue 6's targets (0.35, 0.7 LSB) pass at every seed.
 - The sign-off's short form (8 samples, seed 11): schematic at 9 points on both loads, |DNL| 0.14, |INL| 0.10 LSB,
   major-carry sigma pooled 0.060 LSB; R-C netlists at their corners' 3 points, |DNL| 0.29, |INL| 0.16 LSB,
   pooled 0.092 LSB; full scale 38.96..42.42 uA over every sample.
