@@ -3,7 +3,7 @@
 The work: the full characterisation of the 5-bit cs DAC on its schematic, 9 PVT points x 40 samples x 32 codes
 (the brief's `patap dnl cs --mc 40`, outputs at VDD/2).
 
-  patap  ngspice processes of 10 samples (4 a corner): models loaded once a process, then per sample one mismatch
+  patap  ngspice processes of 20 samples (2 a corner): models loaded once a process, then per sample one mismatch
          redraw (mc_source) and, at each of the corner's 3 temperatures, one DC sweep of the code (all 32 codes,
          warm-started) and one operating point for the unit currents.
   cace   the way CACE runs a Monte Carlo: one ngspice process per (point, sample), each loading the models,
@@ -32,12 +32,10 @@ def cace_runs(block, sizing, netlist: Path, count: int, seed: int, out: Path) ->
     for corner in spec.corners():
         for temp in spec.temperatures():
             for sample in range(count):
-                name = f"cace_{corner.name}_{benches.temp_key(temp)}C_s{sample}"
-                c = benches._context(block, sizing, netlist, sizing["cell"], corner, "schematic",
-                                     section_name=benches.section(f"{corner.process}_mm"), probes=[], count=1,
-                                     temps=[temp], benches=("vdd2",))
-                runs.append(ngspice.Run(name, out / name, benches.render.mc_bench(c), (c["results"],),
-                                        seed=seed + 1000 * sample + 1))
+                # the same deck as patap's, one sample at one temperature, its own seed
+                runs.append(benches.mc_run(block, sizing, netlist, sizing["cell"], 1,
+                                           benches.run_seed(seed, corner.name, sample), out, "schematic",
+                                           corner.name, loads=("vdd2",), temps=[temp]))
     return runs
 
 
@@ -86,7 +84,7 @@ def main(argv=None) -> int:
         "patap_model_loads_s": round(loads, 2),
         "bound": f"patap's way: {100 * (1 - loads / patap_cpu):.0f} % of its CPU is the per-(point, sample) work "
                  f"(a third of a redraw, one 32-code sweep, one operating point for the unit currents), "
-                 f"{100 * loads / patap_cpu:.0f} % the model loads it keeps (one a process of 10 samples). "
+                 f"{100 * loads / patap_cpu:.0f} % the model loads it keeps (one a process of 20 samples). "
                  f"CACE's way pays a model load per (point, sample): "
                  f"{100 * (one - per_sample_patap) * len(done) / cace_cpu:.0f} % of its CPU.",
     }

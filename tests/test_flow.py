@@ -119,23 +119,27 @@ def test_inl_dnl_against_the_numpy_model(signed_off):
 
 
 def test_monte_carlo_sigma_against_the_hand_prediction(signed_off):
-    """The short form's carry sigmas, pooled over the points, against the hand equations pooled the same way. The
-    points of a corner share their draws, so the schematic's pool holds 3 x 8 independent samples (about +/-14 %)
-    and a corner's R-C netlist 8 (+/-27 %): bands of 0.6..1.5 and 0.55..1.8, which still catch a factor of 2
-    either way. The unit's own spread (31 units x 8 samples a point, +/-5 %) against the characterised unit at
-    every point, within 20 %."""
+    """The short form's carry sigmas, pooled (rms) over the 9 points of a view, against the hand equations pooled
+    the same way: the schematic's 9 points and the extracted view's 9 points over the three corners' R-C netlists,
+    each 3 corners x 8 independent samples (about +/-14 %; one corner's 8 alone scatter +/-27 %). A band of
+    0.6..1.5 still catches a factor of 2 either way. The unit's own spread (31 units x 8 samples a point, +/-5 %)
+    against the characterised unit at every point, within 20 %."""
     _, s = signed_off
     sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
     hand = sizing["predicted"]["per_point"]
+    views: dict[tuple, list] = {}
     for view, mc in s["mc"].items():
         assert mc["count"] == spec.monte_carlo()["count_short"] and mc["seed"] == spec.monte_carlo()["seed"]
+        group = "extracted" if view.startswith("extracted") else view
         for load in mc["loads"]:
-            pooled = mc["pooled"][load]
-            for carry in ("7->8", "15->16"):
-                predicted = math.sqrt(np.mean([hand[p]["sigma_dnl_lsb"][carry] ** 2 for p in mc["points"]]))
-                ratio = pooled["sigma_dnl_carries_lsb"][carry] / predicted
-                low, high = (0.6, 1.5) if view == "schematic" else (0.55, 1.8)
-                assert low < ratio < high, (view, load, carry, ratio)
+            views.setdefault((group, load), []).extend(mc["points"].items())
+    assert sorted(views) == [("extracted", "vdd2"), ("schematic", "tap"), ("schematic", "vdd2")]
+    for (group, load), points in views.items():
+        assert len(points) == 9, group
+        for carry in ("7->8", "15->16"):
+            measured = math.sqrt(np.mean([p[load]["sigma_dnl_carries_lsb"][carry] ** 2 for _, p in points]))
+            predicted = math.sqrt(np.mean([hand[name]["sigma_dnl_lsb"][carry] ** 2 for name, _ in points]))
+            assert 0.6 < measured / predicted < 1.5, (group, load, carry, measured / predicted)
     for point, p in s["mc"]["schematic"]["points"].items():
         assert p["sigma_unit_rel"] == pytest.approx(hand[point]["sigma_unit"], rel=0.2), point
 

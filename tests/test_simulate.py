@@ -268,10 +268,11 @@ def test_monte_carlo_temperature_is_checked(sims):
 
 
 def test_monte_carlo_processes_and_their_seeds():
-    """Samples go 10 to a process whatever the machine, each process with its own seed, distinct over seeds,
+    """Samples go 20 to a process whatever the machine, each process with its own seed, distinct over seeds,
     corners and parts; the parts' results are stacked in order."""
-    assert benches.sample_parts(40) == [10, 10, 10, 10] and benches.sample_parts(8) == [8]
-    assert benches.sample_parts(25) == [10, 10, 5] and sum(benches.sample_parts(1234)) == 1234
+    assert benches.MC_SAMPLES_PER_PROCESS == 20
+    assert benches.sample_parts(40) == [20, 20] and benches.sample_parts(8) == [8]
+    assert benches.sample_parts(45) == [20, 20, 5] and sum(benches.sample_parts(1234)) == 1234
     seeds = {benches.run_seed(s, c.name, k) for s in (11, 12, 21) for c in spec.corners() for k in range(200)}
     assert len(seeds) == 3 * 3 * 200
     assert benches.run_seed(11, "ss", 2) == 111002

@@ -1,11 +1,11 @@
 """The one set of DAC benches every rival runs: figures per corner and temperature, Monte Carlo, cross-checks.
 
 Every bench connects the DAC by pin name (the block's pins), so a schematic and an extracted netlist run through
-the same code, on two loads: "vdd2" (the outputs held at VDD/2) and "tap" (the tap mirror's diode-connected input,
-so that the output voltage moves with the code). One ngspice process per corner holds all temperatures, both
-loads and every code (one DC sweep of the code); the corners run in parallel. Monte Carlo runs at every PVT point:
-one process per corner draws its samples one after another and runs each at every temperature. Python only parses the numbers the decks write; what a block
-adds (the probes its numpy model is fed, the model itself) comes through its hooks (patap.blocks).
+the same code, on two loads: "vdd2" (the outputs held at VDD/2) and "tap" (the tap mirror's diode-connected
+input, so that the output voltage moves with the code). One ngspice process per corner holds all temperatures,
+both loads and every code (one DC sweep of the code); the corners run in parallel. Monte Carlo runs at every PVT
+point: processes of 20 samples, each drawing its samples one after another and running each at every
+temperature of its corner. Python only parses the numbers the decks write; what a block adds (the probes its numpy model is fed, the model itself) comes through its hooks (patap.blocks).
 """
 import re
 from functools import lru_cache
@@ -34,9 +34,9 @@ def temp_key(t: float) -> str:
 
 
 # Monte Carlo samples per ngspice process: fixed, never taken from the core count, so that a seed gives the same
-# samples on every machine; small enough that a 40-sample run spreads over 12 processes (4 a corner) and keeps
-# 8 cores busy, large enough that the model load (about 3.5 s a process) stays a small part of a process.
-MC_SAMPLES_PER_PROCESS = 10
+# samples on every machine. Measured on 6 cores, 9 points x 40 samples: 10 a process (12 processes) 29.7 s wall,
+# 174 CPU-s; 14 (9 processes, two waves) 36.1 s; 20 (6 processes, one wave) 24.6 s, 135 CPU-s.
+MC_SAMPLES_PER_PROCESS = 20
 
 
 def run_seed(seed: int, corner_name: str, part: int) -> int:
@@ -129,14 +129,16 @@ def op_run(block, sizing, dac_path, cell, corner_name, out_dir, rc_tag="schemati
 
 
 def mc_run(block, sizing, dac_path, cell, count, seed, out_dir, rc_tag="schematic", corner_name="tt",
-           loads=BENCHES) -> ngspice.Run:
-    """`count` mismatch samples of one corner (its _mm section, at its supply), each at every temperature, on
-    each of `loads`."""
+           loads=BENCHES, temps=None) -> ngspice.Run:
+    """`count` mismatch samples of one corner (its _mm section, at its supply), each at every temperature (the
+    spec's unless `temps`), on each of `loads`."""
     c = spec.corner(corner_name)
     probes = _probes(block, sizing, rc_tag)
     b = _context(block, sizing, dac_path, cell, c, rc_tag, section_name=section(f"{c.process}_mm"), probes=probes,
-                 count=int(count), temps=spec.temperatures(), benches=tuple(loads))
+                 count=int(count), temps=list(temps or spec.temperatures()), benches=tuple(loads))
     name = f"mc_{rc_tag}_{c.name}_seed{int(seed)}_n{int(count)}"
+    if temps is not None:
+        name += "_" + "_".join(f"{temp_key(t)}C" for t in temps)
     results = (b["results"],) + ((b["probe_results"],) if probes else ())
     return ngspice.Run(name, Path(out_dir) / name, render.mc_bench(b), results, seed=int(seed))
 

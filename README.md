@@ -99,7 +99,7 @@ on **two loads**, switched by bench resistors (1 ohm / 1 Tohm) and metered by a 
 
 **Monte Carlo** runs at every PVT point: one process per corner (its `_mm` section at its supply) draws a sample
 (`mc_source`), then sets the temperature again and sweeps every code at each temperature (one die's mismatch
-serves its three temperatures). Samples run 10 to a process, each process with its own seed derived from the
+serves its three temperatures). Samples run 20 to a process, each process with its own seed derived from the
 user's seed, the corner and the part (3 independent sets of dies, one a corner; the same on every machine). Every result line carries the circuit's own temperature (a `temper` B-source) beside the one asked
 for, and the log's `Doing analysis at TEMP` lines are checked against the expected sequence: a redraw that put
 the temperature back to 27 C fails the run. `patap dnl --mc 40` runs the vdd2 load and gates each point's own
@@ -176,19 +176,19 @@ the brief names is served, so none is replaced.
 - Drawn area 97.90 x 17.60 um = **1723.0 um2** (the hand model's figure; KLayout reads the same box); DRC 0
   (KLayout) and 0 (Magic); LVS a unique match with no property errors. R-C extraction: tt with `ngspice()`, ss
   with `ngspice(hrhc)`, ff with `ngspice(lrlc)`; total R 0.98 / 1.36 / 0.63 MOhm, total C 617 / 815 / 593 fF.
-- `patap dnl cs --mc 40 --seed 11` (vdd2 load, 9 points x 40 samples): worst |DNL| 0.18 LSB, |INL| 0.12 LSB,
-  all 360 samples monotonic, major-carry sigma 0.049..0.083 LSB (hand 0.061..0.088), full scale 38.4..42.2 uA
-  with sigma 0.96..1.75 %. Seeds 11 to 20 of the same command: worst |DNL| 0.18..0.27 LSB, |INL| at most
-  0.14 LSB, worst point's major-carry sigma 0.079..0.101 LSB, full-scale sigma at most 1.89 %, full scale within
-  38.1..42.3 uA; every row and issue 6's targets (0.35, 0.7 LSB) pass at every seed.
+- `patap dnl cs --mc 40 --seed 11` (vdd2 load, 9 points x 40 samples): worst |DNL| 0.23 LSB, |INL| 0.13 LSB,
+  all 360 samples monotonic, major-carry sigma 0.049..0.088 LSB (hand 0.061..0.088), full scale 38.8..42.2 uA
+  with sigma 0.98..1.56 %. Seeds 11 to 20 of the same command: worst |DNL| 0.19..0.25 LSB, |INL| at most
+  0.16 LSB, worst point's major-carry sigma 0.080..0.107 LSB, full-scale sigma at most 1.82 %, full scale within
+  38.1..42.2 uA; every row and issue 6's targets (0.35, 0.7 LSB) pass at every seed.
 - The sign-off's short form (8 samples, seed 11): schematic at 9 points on both loads, |DNL| 0.14, |INL| 0.10 LSB,
   major-carry sigma pooled 0.060 LSB; R-C netlists at their corners' 3 points, |DNL| 0.29, |INL| 0.16 LSB,
   pooled 0.092 LSB; full scale 38.96..42.42 uA over every sample.
-- Hand against Monte Carlo (40 samples a point): the unit's sigma (31 units x 40 samples) is 0.93..0.96 of the
+- Hand against Monte Carlo (40 samples a point): the unit's sigma (31 units x 40 samples) is 0.93..0.95 of the
   hand value at every point (the three-term fit of `characterise` runs 4 to 7 % high here, as its residuals at
   the neighbouring measured units 1/8 and 2/4 um do); each carry and full-scale sigma pooled over the three
-  corners at a temperature is 0.83..0.97 of it (7->8 0.83, 15->16 0.87, full scale 0.96; 120 samples each,
-  +/-6.5 %).
+  corners at a temperature is 0.89..0.97 of it (7->8 0.96..0.97, 15->16 0.89..0.90, full scale 0.92..0.93;
+  120 samples each, +/-6.5 %).
 - Step times on 2 cores (one sign-off, everything in `build/cs`): layout 4 s, layout checks 10 s, DRC + LVS +
   R-C extraction 29 s, then the benches: ngspice time 94 s schematic sweeps, 103 s schematic Monte Carlo, 290 s
   extracted sweeps (both loads, compliance), 132 s extracted Monte Carlo: 5.3 min wall for the whole sign-off
@@ -204,15 +204,14 @@ the brief names is served, so none is replaced.
 The full characterisation of the cs DAC on its schematic, 9 PVT points x 40 samples x 32 codes, patap's way
 against the way CACE runs a Monte Carlo (one ngspice process per point and sample), on the same cores:
 
-| cores | patap (12 processes) wall, CPU | CACE (360 processes) wall, CPU | ratio wall, CPU |
+| cores | patap (6 processes) wall, CPU | CACE (360 processes) wall, CPU | ratio wall, CPU |
 |---|---|---|---|
-| 4 (of 8, the rest busy) | 40 s, 155 s | 626 s, 2488 s | 15.6x, 16.0x |
-| 8 | 28 s, 166 s | 250 s, 1984 s | 9.0x, 12.0x |
+| 8 | 15.8 s, 91 s | 250 s, 1982 s | 15.9x, 21.8x |
 
-What bounds it (one 10-sample process on a quiet machine, 10.2 s): the model load 2.4 s, a mismatch redraw
-(`mc_source`, 140 devices) 0.18 s a sample, and per point and sample 0.20 s (the 32-code DC sweep 0.11 s, the
-operating point for the 31 unit currents 0.04 s, the vectors written). A CACE process pays the load and a draw
-for every point and sample (4.1 s at best). patap's per-(point, sample) work is 70 % of its CPU; the rest is the
-loads of its 12 processes, which are kept because 10 samples a process lets 8 cores share a 40-sample run
-(3 processes, one a corner, took 33 s on 4 cores). On 8 hyper-threaded cores the wall ratio falls under 10x:
-8 processes at once run about 1.4x slower each, and 12 processes fill 8 cores in two waves.
+What bounds it: patap's per-(point, sample) work, 0.18 s on 8 busy cores (10 samples in one process on a quiet
+machine: a mismatch redraw, `mc_source` of 140 devices, 0.18 s a sample; per point and sample the 32-code DC
+sweep 0.11 s, the operating point for the 31 unit currents 0.04 s, the vectors written), is 71 % of its CPU; the
+model loads of its 6 processes (2.4 s each, one per 20 samples) are the rest. A CACE process pays the load and
+a draw for every point and sample (4.4 s at best): 76 % of its CPU is that fixed cost. Samples per process are
+fixed (20), never taken from the core count, so a seed gives the same samples on any machine; measured on 6
+cores, 10 a process (12 processes) took 29.7 s, 14 (9) 36.1 s, 20 (6) 24.6 s.
