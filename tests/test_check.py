@@ -42,7 +42,7 @@ def test_not_measured_is_a_miss():
 
 def _mc_point(**over):
     s = {"count": 8, "inl_abs_max": 0.1, "dnl_abs_max": 0.1, "monotonic": True, "monotonic_count": 8,
-         "sigma_dnl_major_carry_lsb": 0.05, "full_scale_sigma_rel": 0.01,
+         "sigma_dnl_major_carry_lsb": 0.05, "sigma_dnl_carries_lsb": {"15->16": 0.05}, "full_scale_sigma_rel": 0.01,
          "full_scale_current": [39e-6, 41e-6], "supply_current": [41e-6, 43e-6]}
     s.update(over)
     return s

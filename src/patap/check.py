@@ -5,10 +5,10 @@ temperature, view (schematic and extracted) and Monte Carlo sample is inside its
 or was not measured is a miss; CI fails when a miss is not on spec/unmet.toml, or when a row on that list now
 passes. Stretch rows are printed only. A row that does not apply to the block (spec `applies_to`) is n/a.
 """
-import math
 from dataclasses import dataclass, field
 
 from . import spec
+from .figures.monte_carlo import pooled_sigmas
 
 PASS, FAIL, NOT_MEASURED, NOT_APPLICABLE = "pass", "FAIL", "not measured", "n/a"
 
@@ -105,11 +105,11 @@ def _pooled_mc_values(out: dict, runs: dict) -> None:
     for (group, load), stats in groups.items():
         runs_text = ", ".join(sorted({f"seed {mc['seed']} x{mc['count']}" for _, mc in stats}))
         where = f"{group}{'' if load == 'vdd2' else '_' + load} MC {runs_text}, pooled over {len(stats)} points"
+        pooled = pooled_sigmas([s for s, _ in stats])
         for row, key in (("dnl_sigma_major_carry", "sigma_dnl_major_carry_lsb"),
                          ("full_scale_sigma_rel", "full_scale_sigma_rel")):
-            values = [s[key] for s, _ in stats if s.get(key) is not None]
-            if values:
-                out[row].append((math.sqrt(sum(v * v for v in values) / len(values)), where))
+            if pooled[key] is not None:
+                out[row].append((pooled[key], where))
 
 
 def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:

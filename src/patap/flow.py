@@ -42,7 +42,10 @@ def _bits(block: blocks.Block, bits: int | None) -> int:
 def size(name: str, bits: int | None = None, ifs: float | None = None) -> dict:
     """Hand sizing; writes build/<block>/sizing.json only when the sizing succeeded."""
     block = blocks.get(name)
-    sizing = block.size(_bits(block, bits), ifs or DEFAULT_IFS)
+    return _write_sizing(name, block.size(_bits(block, bits), ifs or DEFAULT_IFS))
+
+
+def _write_sizing(name: str, sizing: dict) -> dict:
     write_json(sizing_path(name), sizing)
     p = sizing["predicted"]
     carries = p.get("sigma_dnl_lsb") or {}
@@ -64,9 +67,7 @@ def ensure_sizing(name: str, bits: int | None = None, ifs: float | None = None) 
         ifs = on_disk.get("full_scale_current") if ifs is None else ifs
     block = blocks.get(name)
     fresh = json.loads(json.dumps(block.size(_bits(block, bits), ifs or DEFAULT_IFS)))
-    if fresh != on_disk:
-        return size(name, bits, ifs)
-    return fresh
+    return _write_sizing(name, fresh) if fresh != on_disk else fresh
 
 
 def schematic_path(name: str, sizing: dict) -> Path:

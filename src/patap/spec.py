@@ -85,8 +85,4 @@ def unmet_entries() -> list[dict]:
 def unmet(block: str | None = None) -> dict[str, str]:
     """Gating rows known not to be met yet, with why: the only things CI lets miss. An entry may name the blocks
     it holds for (`blocks`); without, it holds for every block the row applies to."""
-    if not UNMET_FILE.exists():
-        return {}
-    with open(UNMET_FILE, "rb") as handle:
-        entries = tomllib.load(handle).get("unmet", [])
-    return {r["id"]: r["why"] for r in entries if block is None or block in r.get("blocks", [block])}
+    return {r["id"]: r["why"] for r in unmet_entries() if block is None or block in r.get("blocks", [block])}

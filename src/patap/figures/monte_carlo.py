@@ -31,3 +31,16 @@ def mc_statistics(sample_currents) -> dict:
         "full_scale_current_mean": float(np.mean(s[:, -1])),
         "full_scale_current_sigma": float(np.std(s[:, -1], ddof=1)) if s.shape[0] >= 2 else None,
     }
+
+
+def pooled_sigmas(stats: list[dict]) -> dict:
+    """Sigmas of several PVT points (mc_point statistics, equal sample counts) pooled as the rms of the points'
+    sigmas: the major carry, every carry, the full scale; and how many samples the points hold."""
+    def rms(values):
+        values = [v for v in values if v is not None]
+        return float(np.sqrt(np.mean(np.square(values)))) if values else None
+    carries = stats[0]["sigma_dnl_carries_lsb"].keys() if stats else []
+    return {"samples": sum(s["count"] for s in stats),
+            "sigma_dnl_major_carry_lsb": rms([s["sigma_dnl_major_carry_lsb"] for s in stats]),
+            "sigma_dnl_carries_lsb": {k: rms([s["sigma_dnl_carries_lsb"].get(k) for s in stats]) for k in carries},
+            "full_scale_sigma_rel": rms([s["full_scale_sigma_rel"] for s in stats])}

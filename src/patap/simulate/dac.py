@@ -17,7 +17,7 @@ from .. import io, kit, spec
 from ..blocks import Block
 from ..errors import PatapError
 from ..figures.linearity import linearity
-from ..figures.monte_carlo import mc_statistics
+from ..figures.monte_carlo import mc_statistics, pooled_sigmas
 from ..netlist import render
 from . import ngspice
 
@@ -407,19 +407,6 @@ def unit_sigma_rel(probe_samples: list[dict]) -> float | None:
     return float(np.sqrt(np.mean(np.var(rel, axis=1, ddof=1))))
 
 
-def pooled_sigmas(points: dict, bench: str) -> dict:
-    """The sigmas of every point on one load pooled over the points (rms: equal sample counts)."""
-    def rms(values):
-        values = [v for v in values if v is not None]
-        return float(np.sqrt(np.mean(np.square(values)))) if values else None
-    stats = [p[bench] for p in points.values()]
-    carries = stats[0]["sigma_dnl_carries_lsb"].keys() if stats else []
-    return {"samples": sum(s["count"] for s in stats),
-            "sigma_dnl_major_carry_lsb": rms([s["sigma_dnl_major_carry_lsb"] for s in stats]),
-            "sigma_dnl_carries_lsb": {k: rms([s["sigma_dnl_carries_lsb"].get(k) for s in stats]) for k in carries},
-            "full_scale_sigma_rel": rms([s["full_scale_sigma_rel"] for s in stats])}
-
-
 def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: int | None = None,
                seed: int | None = None, out_dir=None, rc_tag: str = "schematic", corners=None,
                workers: int | None = None, loads=BENCHES) -> dict:
@@ -473,7 +460,7 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
     result = {"block": block.name, "count": count, "seed": seed,
               "run_seeds": {name: [s for _, s in part] for name, part in parts.items()}, "rc_tag": rc_tag,
               "loads": list(loads),
-              "points": points, "pooled": {b: pooled_sigmas(points, b) for b in loads},
+              "points": points, "pooled": {b: pooled_sigmas([p[b] for p in points.values()]) for b in loads},
               "predicted_sigma_dnl_lsb": predicted.get("sigma_dnl_lsb"),
               "predicted_full_scale_sigma_rel": predicted.get("full_scale", {}).get("sigma_rel"),
               "runs": {n: round(x.wall_s, 3) for n, x in done.items()}}
