@@ -1,4 +1,8 @@
-"""Shared test setup: the repo root, the fixtures and generated cases folders."""
+"""Shared test setup: the repo root, the fixtures and generated cases folders; patap's command line as a user
+runs it, and planted-fault sign-offs side by side."""
+import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -33,3 +37,29 @@ def whole_dac_beside(name: str, runs: list, root: Path, workers: int) -> tuple[d
                           out_dir=root / "dac", workers=2)
         done = run_many(runs, max(1, workers - 1))
         return {"sizing": whole, "figures": job.result()["tt"]}, done
+
+
+PATAP = [sys.executable, "-m", "patap.cli"]
+
+
+def run_patap(args, cwd):
+    return subprocess.run(PATAP + args, cwd=cwd, capture_output=True, text=True)
+
+
+def signoff_plants(block: str, names, tmp_path_factory, extra_args=()) -> dict:
+    """`patap signoff <block> --plant NAME` for each fault, side by side, each in a folder of its own:
+    {name: (the run, its signoff.json or None)}."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from patap.io import cores
+    # folders made here, before the threads start: tmp_path_factory is not thread-safe on its first call
+    folders = {name: tmp_path_factory.mktemp(f"plant_{block}_{name}") for name in names}
+
+    def one(name):
+        where = folders[name]
+        run = run_patap(["signoff", block, *extra_args, "--plant", name], where)
+        path = where / "build" / block / f"plant_{name}" / "signoff.json"
+        return name, run, (json.loads(path.read_text()) if path.exists() else None)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(names), cores() // 2))) as pool:
+        return {name: (run, data) for name, run, data in pool.map(one, names)}

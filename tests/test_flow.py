@@ -3,21 +3,14 @@ every figure it reports against an independent simulation or reading; the brief'
 import json
 import math
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from patap import check, flow, spec
-from patap.io import cores
-from conftest import ROOT
+from conftest import ROOT, run_patap, signoff_plants
 
-PATAP = [sys.executable, "-m", "patap.cli"]
-
-
-def run_patap(args, cwd):
-    return subprocess.run(PATAP + args, cwd=cwd, capture_output=True, text=True)
 
 
 @pytest.fixture(scope="session")
@@ -176,19 +169,7 @@ PLANTS = {
 @pytest.fixture(scope="session")
 def planted(tmp_path_factory):
     """All five faults signed off side by side, each in its own folder."""
-    from concurrent.futures import ThreadPoolExecutor
-
-    # folders made here, before the threads start: tmp_path_factory is not thread-safe on its first call
-    folders = {name: tmp_path_factory.mktemp(f"plant_{name}") for name in PLANTS}
-
-    def one(name):
-        where = folders[name]
-        run = run_patap(["signoff", "cs", "--bits", "5", "--plant", name], where)
-        path = where / "build" / "cs" / f"plant_{name}" / "signoff.json"
-        return name, run, (json.loads(path.read_text()) if path.exists() else None)
-
-    with ThreadPoolExecutor(max_workers=max(1, min(len(PLANTS), cores() // 2))) as pool:
-        return {name: (run, data) for name, run, data in pool.map(one, PLANTS)}
+    return signoff_plants("cs", list(PLANTS), tmp_path_factory, ("--bits", "5"))
 
 
 @pytest.mark.parametrize("name", list(PLANTS))

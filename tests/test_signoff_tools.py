@@ -250,3 +250,10 @@ def test_whole_flow_writes_one_verdict(flow):
     assert json.loads((out / "tools.json").read_text())["passed"] is True
     # one run folder a step, none shared
     assert len([p for p in out.iterdir() if p.is_dir()]) == len(result["seconds"]) == 5
+
+
+@pytest.mark.parametrize("bad", [("vss vdd",), ("",), ("vss;quit",), ("{vss}",)])
+def test_lumped_net_names_must_be_plain_words(work, clean_gds, bad):
+    """The nets an R-C extraction lumps reach Magic's Tcl: anything but a plain word is refused before it runs."""
+    with pytest.raises(PatapError, match="plain words"):
+        extract_rc(clean_gds, TOP, "ngspice()", new_run_dir(work, "rc_bad_lumped"), bad)

@@ -1,12 +1,14 @@
 """The V-to-I (patap.blocks.vtoi): its interface, its schematic, and every hand equation held against ngspice.
 
-All ngspice runs happen once, in one module fixture, three processes at a time: tt/27 C (every code, the
-full-scale compliance sweep, the loop gain at code 1 and full scale), ss/1.62 V/-40 C (the same: the worst
-headroom) and a short Monte Carlo (tt_mm, 30 samples in one process, mc_source between samples). Tolerances are
-chosen to catch a factor of 2 (or a wrong sign) in any equation, not to restate the simulation.
+All ngspice runs happen once, in one module fixture, side by side: bench.figures on the schematic at tt and at ss
+(one process per corner, each at -40, 27 and 125 C: every code, the full-scale compliance sweep, the loop gain and
+a small step at code 1 and at full scale) and bench.monte_carlo at tt (tt_mm, 40 samples in two processes of 20,
+each sample at the three temperatures). Tolerances are chosen to catch a factor of 2 (or a wrong sign, or min for
+max) in any equation, not to restate the simulation.
 """
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -22,10 +24,15 @@ from patap.sizing.equations import sigma_design_target
 from patap.spice import subckts
 
 BITS = 5
+FULL = 2 ** BITS - 1
 FULL_SCALE = 40e-6
-WORKERS = 3
-MC_COUNT = 30
+WORKERS = 2                      # per bench; the figures and the Monte Carlo run side by side
+CORNERS = ("tt", "ss")
+MC_COUNT = 40
+MC_SEED = 11
 WITHIN_2X = (0.55, 1.8)          # sim/hand window: a hand figure off by 2x (either way) falls outside
+TEMPS = [f"{t:g}" for t in spec.temperatures()]
+ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = ([-0-9.]+)")
 
 
 @pytest.fixture(scope="module")
@@ -36,23 +43,32 @@ def sizing():
 @pytest.fixture(scope="module")
 def sims(sizing, tmp_path_factory):
     root = tmp_path_factory.mktemp("vtoi")
-    seed = spec.monte_carlo()["seed"]
-    runs = [bench.pvt_run(sizing, root / "tt", "tt", 27.0), bench.pvt_run(sizing, root / "ss", "ss", -40.0),
-            bench.mc_run(sizing, root / "mc", MC_COUNT, seed)]
-    done = ngspice.run_many(runs, WORKERS)
-    return {"tt": bench.pvt_figures(sizing, root / "tt"), "ss": bench.pvt_figures(sizing, root / "ss"),
-            "mc": bench.mc_figures(sizing, root / "mc", MC_COUNT),
-            "mc_log": (done["vtoi_mc_tt_27"].run_dir / ngspice.LOG).read_text()}
+    netlist = root / f"{sizing['cell']}.spice"
+    netlist.write_text(schematic(sizing))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        figs = pool.submit(bench.figures, sizing, netlist, root / "pvt", "schematic", list(CORNERS), WORKERS)
+        mc = pool.submit(bench.monte_carlo, sizing, netlist, root / "mc", "schematic", MC_COUNT, MC_SEED, ["tt"],
+                         WORKERS)
+        figs, mc = figs.result(), mc.result()
+    return {"fig": figs, "mc": mc,
+            "corner_logs": {c: (root / "pvt" / f"vtoi_schematic_{c}" / ngspice.LOG).read_text() for c in CORNERS},
+            "mc_logs": {name: (root / "mc" / name / ngspice.LOG).read_text() for name in mc["runs"]}}
 
 
 def within(ratio: float, window=WITHIN_2X) -> bool:
     return window[0] <= ratio <= window[1]
 
 
+def points(sims):
+    """(corner, temp, figures) of every PVT point the fixture ran."""
+    return [(c, t, f) for c, temps in sims["fig"].items() for t, f in temps.items()]
+
+
 # ---- interface and schematic (no ngspice) -------------------------------------------------------------------
 def test_block_is_registered_as_a_cell(sizing):
     block = get("vtoi")
-    assert block.kind == "cell" and block.default_bits == BITS and block.cells is None
+    assert block.kind == "cell" and block.default_bits == BITS
+    assert block.signoff == "patap.blocks.vtoi.signoff"
     assert block.pins(sizing) == list(PINS)
     cells = subckts(block.schematic(sizing))
     assert cells[sizing["cell"]].pins == list(PINS)
@@ -180,91 +196,387 @@ def test_loop_model_limits():
     assert codes["code0_current_a_positive"] == pytest.approx(5e-3 / 1e4)
 
 
+def test_phase_margin_from_overshoot_against_second_order_values():
+    """The second-order loop (unity feedback) of textbook tables: zeta 1 -> 76.3 deg, zeta 0.707 (4.3 %
+    overshoot) -> 65.5 deg, zeta 0.6 (9.5 %) -> 59.2 deg, zeta 0.5 (16.3 %) -> 51.8 deg."""
+    assert eq.phase_margin_from_damping_deg(1.0) == pytest.approx(76.35, abs=0.05)
+    assert eq.phase_margin_from_overshoot_deg(0.0) == pytest.approx(76.35, abs=0.05)
+    assert eq.damping_from_overshoot(0.043) == pytest.approx(0.707, abs=0.005)
+    assert eq.phase_margin_from_overshoot_deg(0.043) == pytest.approx(65.5, abs=0.5)
+    assert eq.damping_from_overshoot(0.095) == pytest.approx(0.600, abs=0.005)
+    assert eq.phase_margin_from_overshoot_deg(0.095) == pytest.approx(59.2, abs=0.5)
+    assert eq.phase_margin_from_overshoot_deg(0.163) == pytest.approx(51.8, abs=0.5)
+    # the overshoot of a second-order step, exp(-pi zeta / sqrt(1 - zeta^2)), back to its zeta
+    for zeta in (0.1, 0.3, 0.5, 0.7, 0.9):
+        overshoot = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+        assert eq.damping_from_overshoot(overshoot) == pytest.approx(zeta, rel=1e-9)
+    # limits: no overshoot (or a negative reading) is zeta 1, a lower bound on the margin; 100 % or more is zeta 0
+    assert eq.damping_from_overshoot(-0.01) == 1.0 and eq.phase_margin_from_overshoot_deg(-0.01) == pytest.approx(
+        eq.phase_margin_from_damping_deg(1.0))
+    assert eq.damping_from_overshoot(1.0) == 0.0 and eq.damping_from_overshoot(1.5) == 0.0
+    assert eq.phase_margin_from_overshoot_deg(1.0) == pytest.approx(0.0, abs=1e-9)
+    # more overshoot, less margin, everywhere between
+    pms = [eq.phase_margin_from_overshoot_deg(o) for o in np.linspace(0.001, 0.99, 60)]
+    assert all(a > b for a, b in zip(pms, pms[1:]))
+    # the bench's no-overshoot limit is the zeta = 1 margin
+    assert bench.PM_NO_OVERSHOOT_DEG == pytest.approx(eq.phase_margin_from_damping_deg(1.0), abs=0.1)
+
+
+NO_OS, AGREE = bench.PM_NO_OVERSHOOT_DEG, bench.PM_AGREEMENT_DEG
+EPS = 0.01
+
+
+@pytest.mark.parametrize("pm_ac, pm_step, agrees", [
+    # a loop above the zeta = 1 margin: its step may tell any margin down to NO_OS - AGREE, no lower
+    (NO_OS, NO_OS - AGREE + EPS, True), (NO_OS, NO_OS - AGREE - EPS, False),
+    (NO_OS + 10, NO_OS - AGREE + EPS, True), (NO_OS + 10, NO_OS - AGREE - EPS, False),
+    (NO_OS + 10, NO_OS, True),
+    # below it: the step's margin within AGREE of the loop's, on either side
+    (65.0, 65.0, True),
+    (65.0, 65.0 + AGREE - EPS, True), (65.0, 65.0 + AGREE + EPS, False),
+    (65.0, 65.0 - AGREE + EPS, True), (65.0, 65.0 - AGREE - EPS, False),
+    (NO_OS - EPS, NO_OS - EPS - AGREE - EPS, False),
+    # a 45 degree loop whose step does not ring (76.3 deg) disagrees: one of the two benches is wrong
+    (45.0, NO_OS, False),
+])
+def test_step_agrees_just_past_each_limit(pm_ac, pm_step, agrees):
+    assert bench.step_agrees(pm_ac, {"pm_from_overshoot_deg": pm_step}) is agrees
+
+
+def test_inl_and_first_step_of_known_transfers():
+    """bench.inl_lsb and bench.dnl_0_to_1_lsb on transfers whose answers are known, with their signs."""
+    ideal = np.arange(32, dtype=float) * 1.25e-6
+    assert bench.inl_lsb(ideal) == pytest.approx(0.0, abs=1e-12)
+    assert bench.dnl_0_to_1_lsb(ideal) == pytest.approx(0.0, abs=1e-12)
+    bowed = ideal.copy()
+    bowed[16] += 0.25 * 1.25e-6
+    assert bench.inl_lsb(bowed) == pytest.approx(0.25, rel=0.02)
+    # a gain error alone is no INL (the line goes through codes 1 and 31); code 0 is not in the INL
+    assert bench.inl_lsb(ideal * 0.9) == pytest.approx(0.0, abs=1e-12)
+    lifted = ideal.copy()
+    lifted[0] = 0.3 * 1.25e-6                       # a zero-code current: the first step is 0.7 LSB
+    assert bench.inl_lsb(lifted) == pytest.approx(0.0, abs=1e-12)
+    assert bench.dnl_0_to_1_lsb(lifted) == pytest.approx(-0.3, rel=1e-9)
+    sunk = ideal.copy()
+    sunk[1:] += 0.4 * 1.25e-6                        # codes 1.. lifted: the first step is 1.4 LSB
+    assert bench.dnl_0_to_1_lsb(sunk) == pytest.approx(0.4, rel=1e-9)
+
+
+# ---- split_gate_copy on a small extracted netlist in Magic's R-C form (no ngspice) ----------------------------
+def _extracted(sizing, fingers=None, units="", gate_label=True):
+    """A V-to-I cell as Magic's R-C extraction writes it (made up here, a few lines of each kind): the output
+    nfet's fingers on their own gate nodes gate.t<k>, joined to the labelled node `gate` through R lines; the MOS
+    capacitor's gate on that net too; a device of the same model and w with another l, and one with the same l and
+    another w; R and C lines between the nets."""
+    d = sizing["devices"]
+    out, cc, load, pair = d["out"], d["comp_cap"], d["ota_load"], d["ota_in"]
+    m = out["m"] if fingers is None else fingers
+    top = "gate" if gate_label else "gate.n0"
+    lines = [f"* NGSPICE file created from {sizing['cell']}.ext - technology: sky130A", "",
+             f".subckt {sizing['cell']} vdd iref vin iout vbp vss"]
+    for k in range(m):
+        lines.append(f"X{k} iout.t{k} gate.t{k} x.t{k} vss.t0 {out['model']} ad=1.7046 pd=9.83 as=1.7046 ps=9.83 "
+                     f"w={out['w']}{units} l={out['l']}{units}")
+    lines += [
+        f"X{m} vss.t3 gate.t{m} vss.t2 vss.t1 {cc['model']} ad=2.664 pd=15.52 as=0 ps=0 w={cc['w']} l={cc['l']}",
+        f"X{m + 1} d1.t1 d1.t0 vss.t5 vss.t4 {load['model']} ad=1.296 pd=7.92 as=0.648 ps=3.96 w={load['w']} "
+        f"l={load['l']}",
+        f"X{m + 2} gate.t{m + 1} d1.t2 vss.t6 vss.t4 {load['model']} w={load['w']} l={load['l']}",
+        f"X{m + 3} gate.t{m + 2} x.t{m} tail.t0 vdd.t0 {pair['model']} w={pair['w']} l={pair['l']}",
+        f"X{m + 4} iout.t{m} gate.t{m + 3} x.t{m + 1} vss.t0 {out['model']} w={out['w']} l={2 * out['l']}",
+        f"X{m + 5} iout.t{m + 1} gate.t{m + 4} x.t{m + 2} vss.t0 {out['model']} w={out['w'] / 2} l={out['l']}",
+        f"X{m + 6} x.t{m + 3} vss.t7 vss.t8 {vtoi_sizing.RES_MODEL} l={d['r_vi']['l']}",
+        f"R0 {top} gate.n1 0.55675", "R1 gate.n1 gate.n2 4.47",
+    ]
+    lines += [f"R{k + 2} gate.n2 gate.t{k} 122.4" for k in range(m + 5)]
+    lines += ["R100 x x.n1 5.63", "R101 x.n1 x.t0 4.7", f"C0 {top} iout 3.33f", f"C1 x {top} 8.24f",
+              "C2 gate.n1 vss 0.31f", f".ends {sizing['cell']}", ""]
+    return "\n".join(lines)
+
+
+def test_split_gate_copy_moves_only_the_output_fingers(sizing, tmp_path):
+    cell, out = sizing["cell"], sizing["devices"]["out"]
+    text = _extracted(sizing)
+    original = subckts(text)[cell]
+    copy = subckts(bench.split_gate_copy(text, cell, out))[cell + "_loop"]
+    # the pins: the originals, then the gate net's driver side (the labelled node) and the fingers' new pin
+    assert copy.pins[:len(original.pins)] == original.pins and len(copy.pins) == len(original.pins) + 2
+    drive, split = copy.pins[-2:]
+    assert drive == "gate" and split not in {w for line in original.body for w in line.split()}
+    moved, kept = [], []
+    for before, after in zip(original.body, copy.body):
+        b, a = before.split(), after.split()
+        if a != b:
+            moved.append(b[0])
+            assert a[:2] + a[3:] == b[:2] + b[3:] and a[2] == split, (before, after)
+            assert b[5] == out["model"] and f"w={out['w']}" in before and f"l={out['l']}" in before, before
+        else:
+            kept.append(b[0])
+    assert moved == [f"X{k}" for k in range(out["m"])]
+    assert len(copy.body) == len(original.body)
+    # the MOS capacitor, the same model at another w or l, the R-C network: all where they were
+    assert {f"X{out['m'] + k}" for k in range(7)} <= set(kept) and "R0" in kept and "C1" in kept
+    # through loop_copy, as the extracted bench reads it: the driver side is the bench's gate_drive
+    path = tmp_path / "rc.spice"
+    path.write_text(text)
+    loop_text, extra = bench.loop_copy(sizing, "extracted_tt", path)
+    assert extra == {drive: "gate_drive", split: "gate"}
+    nodes = bench.bench_nodes(subckts(loop_text)[cell + "_loop"].pins, "_l", extra)
+    assert nodes[-2:] == ["gate_drive", "gate"] and nodes[:len(PINS)] == [
+        {"vdd": "vdd_cell_l", "iref": "iref_l", "vin": "vin", "iout": "iout_l", "vbp": "vbp_l", "vss": "vss"}[p]
+        for p in original.pins]
+
+
+def test_split_gate_copy_reads_unit_suffixes_and_an_unlabelled_gate(sizing):
+    cell, out = sizing["cell"], sizing["devices"]["out"]
+    copy = subckts(bench.split_gate_copy(_extracted(sizing, units="u"), cell, out))[cell + "_loop"]
+    assert sum(line.split()[2] == copy.pins[-1] for line in copy.body) == out["m"]
+    # no node called gate: the first finger's own gate node becomes the driver's pin
+    copy = subckts(bench.split_gate_copy(_extracted(sizing, gate_label=False), cell, out))[cell + "_loop"]
+    assert copy.pins[-2] == "gate.t0"
+
+
+@pytest.mark.parametrize("fingers", [-1, +1])
+def test_split_gate_copy_refuses_the_wrong_finger_count(sizing, fingers):
+    out = sizing["devices"]["out"]
+    with pytest.raises(PatapError, match="fingers"):
+        bench.split_gate_copy(_extracted(sizing, out["m"] + fingers), sizing["cell"], out)
+    with pytest.raises(PatapError, match="no `.subckt"):
+        bench.split_gate_copy(_extracted(sizing), "nokit_cell", out)
+
+
+def test_bench_nodes_and_labels_of_an_extracted_cell(sizing, tmp_path):
+    assert bench.bench_nodes(list(PINS) + ["VSUBS"], "")[-1] == "vss"
+    with pytest.raises(PatapError, match="does not know"):
+        bench.bench_nodes(list(PINS) + ["nokit"], "")
+    with pytest.raises(PatapError, match="lacks"):
+        bench.bench_nodes([p for p in PINS if p != "vbp"], "")
+    path = tmp_path / "rc.spice"
+    path.write_text(_extracted(sizing))
+    assert bench.internal_nodes("extracted_tt", path, sizing["cell"]) == bench.NODES["extracted"]
+    path.write_text(_extracted(sizing, gate_label=False))
+    with pytest.raises(PatapError, match="gate"):
+        bench.internal_nodes("extracted_tt", path, sizing["cell"])
+
+
+# ---- the benches themselves ---------------------------------------------------------------------------------
+def test_every_point_ran_at_its_temperature(sims):
+    assert set(sims["fig"]) == set(CORNERS)
+    for c in CORNERS:
+        assert list(sims["fig"][c]) == TEMPS
+        seen = [float(t) for t in ANALYSIS_TEMP.findall(sims["corner_logs"][c])]
+        runs = [t for k, t in enumerate(seen) if k == 0 or t != seen[k - 1]]
+        assert runs == [float(t) for t in TEMPS], (c, runs)
+    for c, t, f in points(sims):
+        assert f["internal"]["temp_circuit"] == pytest.approx(float(t)), (c, t)
+        assert len(f["v_in"]) == len(f["iout"]) == len(f["v_x"]) == 2 ** BITS
+
+
 # ---- hand equations against ngspice, tt/27 C ---------------------------------------------------------------
 def test_bias_currents_and_vbp(sims, sizing):
-    tt, p = sims["tt"], sizing["predicted"]
+    tt, p = sims["fig"]["tt"]["27"], sizing["predicted"]
     unit = sizing["bias"]["unit_current"]
-    assert tt["i_pfet_diode"] == pytest.approx(sizing["reference_current"], rel=0.03)   # 1:1 nfet mirror
-    assert tt["i_tail"] == pytest.approx(unit * vtoi_sizing.TAIL_UNITS, rel=0.05)
+    assert tt["internal"]["i_pdio"] == pytest.approx(sizing["reference_current"], rel=0.03)   # 1:1 nfet mirror
+    assert tt["internal"]["i_tail"] == pytest.approx(unit * vtoi_sizing.TAIL_UNITS, rel=0.05)
     assert tt["vbp_v"] == pytest.approx(p["vbp_v"], abs=0.04)
     assert tt["v_iref_v"] == pytest.approx(p["v_iref_v"], abs=0.04)
     assert tt["supply_current_own"] == pytest.approx(p["supply_current_own"], rel=0.1)
+    assert tt["supply_current"] == pytest.approx(tt["supply_current_own"] + tt["full_scale_current"], rel=1e-9)
 
 
 def test_transconductances_and_gate_capacitances(sims, sizing):
     """The EKV gm and the gate-capacitance fits, device by device, at full scale."""
-    p, dev = sizing["predicted"], sims["tt"]["full_scale_devices"]
+    p, dev = sizing["predicted"], sims["fig"]["tt"]["27"]["internal"]
     gm = p["gm"]["full_scale"]
     for name, hand in (("in", gm["in"]), ("load", gm["load"]), ("out", gm["out"])):
-        assert within(dev[name]["gm"] / hand), (name, dev[name]["gm"], hand)
+        assert within(dev[f"gm_{name}"] / hand), (name, dev[f"gm_{name}"], hand)
     for name, hand in p["gate_capacitance_f"].items():
-        assert within(dev[name]["cgg"] / hand), (name, dev[name]["cgg"], hand)
+        assert within(dev[f"cgg_{name}"] / hand), (name, dev[f"cgg_{name}"], hand)
 
 
 def test_output_current_is_v_over_r(sims, sizing):
-    tt, p = sims["tt"], sizing["predicted"]
-    assert tt["r_vi_ohm"] == pytest.approx(sizing["r_vi_ohm"], rel=0.01)
-    codes = tt["codes"]
-    for code in (1, 8, 16, 2 ** BITS - 1):
-        assert codes["iout"][code] == pytest.approx(codes["v_in"][code] / sizing["r_vi_ohm"], rel=0.06), code
-        assert codes["iout"][code] == pytest.approx(p["iout_at_codes"][str(code)], rel=0.03), code
+    tt, p = sims["fig"]["tt"]["27"], sizing["predicted"]
+    v_in, iout, v_x = (np.array(tt[k]) for k in ("v_in", "iout", "v_x"))
+    r_vi = v_x[FULL] / iout[FULL]
+    assert r_vi == pytest.approx(sizing["r_vi_ohm"], rel=0.01)
+    for code in (1, 8, 16, FULL):
+        assert v_in[code] == pytest.approx(code * sizing["lsb_v"], rel=1e-6)
+        assert iout[code] == pytest.approx(v_in[code] / sizing["r_vi_ohm"], rel=0.06), code
+        assert iout[code] == pytest.approx(p["iout_at_codes"][str(code)], rel=0.03), code
     # the OTA's systematic error v(x) - v(in): positive at code 1, negative at full scale, hand within 2x
-    for code in (1, 2 ** BITS - 1):
-        sim = codes["v_x"][code] - codes["v_in"][code]
+    for code in (1, FULL):
+        sim = v_x[code] - v_in[code]
+        assert tt["vx_error_v"][str(code)] == pytest.approx(sim, rel=1e-6, abs=1e-12)
         assert within(sim / p["vx_error_v"][str(code)]), (code, sim)
     assert within(tt["zero_code_current"] / p["zero_code_current"])
+    assert tt["zero_code_current"] == pytest.approx(iout[0])
     assert tt["dnl_0_to_1_lsb"] == pytest.approx(p["dnl_0_to_1_lsb_systematic"], abs=0.03)
-    assert abs(tt["gain_error"][2 ** BITS - 1]) < 0.01
-    assert tt["inl_lsb"] <= spec.row("vtoi_inl_lsb")["max"]
-    assert within(tt["inl_lsb"] / p["inl_lsb"])
+    assert tt["full_scale_current"] == pytest.approx(iout[FULL])
+    assert abs(tt["gain_error"]) < 0.01
+    # INL of codes 1..31 against their end-point line, computed here from the transfer
+    i = iout[1:]
+    line = np.linspace(i[0], i[-1], len(i))
+    assert tt["vtoi_inl_lsb"] == pytest.approx(np.max(np.abs(i - line)) / ((i[-1] - i[0]) / (len(i) - 1)), rel=1e-6)
+    assert tt["vtoi_inl_lsb"] <= spec.row("vtoi_inl_lsb")["max"]
+    assert within(tt["vtoi_inl_lsb"] / p["inl_lsb"])
+
+
+def test_transconductance_is_one_over_r_vi_at_every_point(sims, sizing):
+    """The slope of iout against v(in) against 1/R_vi by the kit's resistor equations at that PVT point (the
+    loop's own error is under 1 %; 1.5 % catches a resistor off by a few percent, and a factor of 2 by far), and
+    v(x)/iout at full scale is that resistor. The loop's gain error is negative (a finite loop gain only loses
+    current) and within 2x of the hand's at that point."""
+    r = sizing["devices"]["r_vi"]
+    for c, t, f in points(sims):
+        where = f"{c}/{t}C"
+        process = spec.corner(c).process
+        assert f["r_vi_design_ohm"] == pytest.approx(resistor.r_ohm(r["l"], float(t), process) / r["m"], rel=1e-9)
+        v_in, iout, v_x = (np.array(f[k]) for k in ("v_in", "iout", "v_x"))
+        g = np.polyfit(v_in[1:], iout[1:], 1)[0]
+        assert f["transconductance_s"] == pytest.approx(g, rel=1e-6), where
+        assert f["check"]["gain_vs_design_r"] == pytest.approx(g * f["r_vi_design_ohm"] - 1.0, abs=1e-9), where
+        assert abs(f["check"]["gain_vs_design_r"]) <= 0.015, (where, f["check"]["gain_vs_design_r"])
+        assert v_x[FULL] / iout[FULL] == pytest.approx(f["r_vi_design_ohm"], rel=0.01), where
+        assert f["gain_error"] == pytest.approx(iout[FULL] * f["r_vi_design_ohm"] / sizing["v_fs"] - 1, rel=1e-9)
+        assert -0.01 < f["gain_error"] < 0.0, (where, f["gain_error"])
+        assert within(f["gain_error"] / sizing["predicted"]["pvt"][where]["gain_error_full_scale"]), where
 
 
 def test_dc_loop_gain(sims, sizing):
+    tt = sims["fig"]["tt"]["27"]
     for code in vtoi_sizing.CODES_CHECKED:
-        sim = sims["tt"]["loop"][code]["loop_gain"]
+        sim = tt["loop"][code]["loop_gain"]
         assert within(sim / sizing["predicted"]["loop_gain"][code]), (code, sim)
-    assert sims["tt"]["loop"]["full_scale"]["loop_gain"] > sims["tt"]["loop"]["code_1"]["loop_gain"]
+    assert tt["loop"]["full_scale"]["loop_gain"] > tt["loop"]["code_1"]["loop_gain"]
 
 
 def test_unity_gain_and_phase_margin(sims, sizing):
     p = sizing["predicted"]
+    tt = sims["fig"]["tt"]["27"]
     for code in vtoi_sizing.CODES_CHECKED:
-        sim = sims["tt"]["loop"][code]
+        sim = tt["loop"][code]
         assert within(sim["unity_gain_hz"] / p["unity_gain_hz"][code]), (code, sim)
         assert sim["phase_margin_deg"] == pytest.approx(p["phase_margin_deg_by_code"][code], abs=10.0), code
         assert sim["phase_margin_deg"] >= spec.row("phase_margin_deg")["min"], code
 
 
+def test_loop_against_the_hand_model_at_every_point(sims, sizing):
+    """Loop gain and crossover within 2x, margin within 10 degrees of the hand model at each PVT point run; the
+    point's phase_margin_deg (the spec row) is the worse code's."""
+    for c, t, f in points(sims):
+        hand = sizing["predicted"]["pvt"][f"{c}/{t}C"]
+        for code in vtoi_sizing.CODES_CHECKED:
+            loop = f["loop"][code]
+            assert within(loop["loop_gain"] / hand["loop_gain"][code]), (c, t, code)
+            assert within(loop["unity_gain_hz"] / hand["unity_gain_hz"][code]), (c, t, code)
+            assert loop["phase_margin_deg"] == pytest.approx(hand["phase_margin_deg"][code], abs=10.0), (c, t, code)
+            assert loop["phase_margin_deg"] >= spec.row("phase_margin_deg")["min"], (c, t, code)
+        assert f["phase_margin_deg"] == min(f["loop"][k]["phase_margin_deg"] for k in f["loop"])
+        # full scale has the most loop gain and the least margin
+        assert f["phase_margin_deg"] == f["loop"]["full_scale"]["phase_margin_deg"] < f["loop"]["code_1"][
+            "phase_margin_deg"], (c, t)
+
+
+def test_step_agrees_with_the_loop_gain_at_every_point(sims):
+    """The small step's overshoot tells the AC bench's margin (bench.step_agrees), at each code and PVT point; the
+    step is the transconductance times the 1 mV input step; full scale, with less margin, overshoots more."""
+    dv = bench.STEP["dv"]
+    for c, t, f in points(sims):
+        for code in vtoi_sizing.CODES_CHECKED:
+            step, loop = f["step"][code], f["loop"][code]
+            assert step["pm_from_overshoot_deg"] == pytest.approx(
+                eq.phase_margin_from_overshoot_deg(step["overshoot"]), abs=1e-9)
+            assert bench.step_agrees(loop["phase_margin_deg"], step), (c, t, code, loop, step)
+            assert f["check"]["step_agrees_with_loop"][code] is True
+            rise = step["i_final"] - step["i_initial"]
+            assert rise == pytest.approx(dv * f["transconductance_s"], rel=0.05), (c, t, code)
+            assert 0.0 < step["t_settle_s"] < bench.STEP["tstop"] - bench.STEP["t0"], (c, t, code)
+        assert f["step"]["full_scale"]["overshoot"] > f["step"]["code_1"]["overshoot"], (c, t)
+        assert f["step"]["full_scale"]["i_final"] == pytest.approx(f["full_scale_current"] + dv *
+                                                                    f["transconductance_s"], rel=1e-3)
+
+
 def test_output_compliance(sims, sizing):
-    sim = sims["tt"]["compliance_v"]
+    """The spec row's window definition (the lowest output voltage where full scale is within 1 % of its value
+    0.2 V higher) against the hand's v_fs + vds_min (x at v_fs, the output nfet in triode with the gate at the
+    OTA's ceiling). The hand figure is a point on a smooth knee and the bench's is where that knee has lost 1 %, and
+    the hand's few-mV triode term moves with temperature: 0.03 V, a few times the triode term and far under v_fs,
+    catches a wrong v_fs (a factor 2 is 0.2 V) or a compliance read from the wrong end of the sweep."""
+    tt = sims["fig"]["tt"]["27"]
+    sim = tt["output_compliance_v"]
     assert sim == pytest.approx(sizing["predicted"]["output_compliance_v"], abs=0.03)
-    assert sim < spec.row("output_compliance_v")["max"]
-    sweep = sims["tt"]["compliance_sweep"]
-    at = np.interp(spec.row("output_compliance_v")["max"], sweep["v_out"][::-1], sweep["iout"][::-1])
-    assert at == pytest.approx(sweep["iout"][0], rel=float(spec.bench()["compliance_tolerance"]))
+    step = float(spec.bench()["compliance_step_v"])
+    for c, t, f in points(sims):
+        v = f["output_compliance_v"]
+        assert v < spec.row("output_compliance_v")["max"], (c, t)
+        assert f["compliance_check"]["found"] is True
+        # no nfet sinks with its drain below its source: the knee sits at or just above x
+        assert f["v_x"][FULL] - step <= v <= f["v_x"][FULL] + 0.03, (c, t, v)
+        # the same knee read the other way (1 % under the bench voltage's value), and the sweep's own full scale
+        assert f["compliance_1pct_v"] == pytest.approx(v, abs=0.01), (c, t)
+        assert f["check"]["full_scale_vs_compliance_sweep_rel"] == pytest.approx(0.0, abs=1e-3)
+        # at 0 V the output sinks nothing
+        assert abs(f["compliance_check"]["iout_at_zero_volt"]) < 0.01 * f["full_scale_current"]
+
+
+# ---- the offset Monte Carlo at tt: 40 samples, each at -40, 27 and 125 C ------------------------------------------
+def test_monte_carlo_ran_each_sample_at_every_temperature(sims):
+    mc = sims["mc"]
+    assert mc["count"] == MC_COUNT and mc["seed"] == MC_SEED and mc["view"] == "schematic"
+    assert set(mc["points"]) == {f"tt/{t}" for t in TEMPS}
+    assert sum(int(name.rsplit("_n", 1)[1]) for name in mc["runs"]) == MC_COUNT
+    for name, log in sims["mc_logs"].items():
+        n = int(name.rsplit("_n", 1)[1])
+        seen = [float(t) for t in ANALYSIS_TEMP.findall(log)]
+        # every operating point after a redraw ran at the bench's temperature (mc_source resets it to 27 C)
+        assert seen == [float(t) for _ in range(n) for t in TEMPS for _ in bench.MC_CODES], name
+    # one die serves its three temperatures: the offsets of a sample follow it from -40 to 125 C
+    off = {t: np.array(sims["mc"]["points"][f"tt/{t}"]["offsets_lsb"]) for t in TEMPS}
+    for t in TEMPS:
+        assert len(off[t]) == MC_COUNT and len(set(np.round(off[t], 9))) == MC_COUNT
+    assert np.corrcoef(off["-40"], off["125"])[0, 1] > 0.9
 
 
 def test_offset_sigma_from_monte_carlo(sims, sizing):
-    mc, p = sims["mc"], sizing["predicted"]
-    assert len(mc["offsets_v"]) == MC_COUNT and len(set(np.round(mc["offsets_v"], 9))) == MC_COUNT
-    # 30 samples give sigma to about +-13 %; the window still catches a factor of 2 either way
-    assert within(mc["offset_sigma_v"] / p["offset_sigma_v"], (0.6, 1.6))
-    assert abs(mc["offset_mean_v"]) < 3 * p["offset_sigma_v"] / math.sqrt(MC_COUNT) + 1e-3
-    assert mc["offset_sigma_lsb"] <= spec.row("offset_sigma_lsb")["max"]
-    # every operating point after a redraw ran at the bench's temperature (mc_source resets it)
-    temps = re.findall(r"Doing analysis at TEMP = ([-0-9.]+)", sims["mc_log"])
-    assert len(temps) == MC_COUNT * len(bench.MC_CODES) and {float(t) for t in temps} == {27.0}
+    """Per point: 40 samples give sigma to about +-11 %; a window of 0.6..1.6 of the hand's sigma allows that and
+    the hand's own ~10 % and still catches a factor of 2 either way. The mean offset is the OTA's systematic one at
+    the two inputs' line (hand, at that temperature) within 3 standard errors of a 40-sample mean."""
+    p = sizing["predicted"]
+    lsb = sizing["lsb_v"]
+    lo, hi = (k * lsb for k in bench.MC_CODES)
+    for name, point in sims["mc"]["points"].items():
+        temp = float(point["temp"])
+        assert point["count"] == MC_COUNT
+        assert within(point["offset_sigma_v"] / p["offset_sigma_v"], (0.6, 1.6)), (name, point["offset_sigma_v"])
+        assert point["offset_sigma_lsb"] == pytest.approx(point["offset_sigma_v"] / lsb, rel=1e-9)
+        assert point["offset_sigma_lsb"] <= spec.row("offset_sigma_lsb")["max"], name
+        offsets = np.array(point["offsets_lsb"])
+        assert np.std(offsets, ddof=1) == pytest.approx(point["offset_sigma_lsb"], rel=1e-6)
+        # the same OTA read at the output current and at x: the two sigmas differ by the follower's gain only
+        assert point["offset_vx_sigma_v"] == pytest.approx(point["offset_sigma_v"], rel=0.02), name
+        e_lo = vtoi_sizing.operating_point(sizing["devices"], lo, "tt", 1.8, temp)["vx_error_v"]
+        e_hi = vtoi_sizing.operating_point(sizing["devices"], hi, "tt", 1.8, temp)["vx_error_v"]
+        systematic = e_lo - (e_hi - e_lo) / (hi - lo) * lo          # the line's value at v(in) = 0
+        assert abs(point["offset_mean_v"] - systematic) < 3 * p["offset_sigma_v"] / math.sqrt(MC_COUNT), name
+        # the first codes: no sample loses code 1 (hand: a missing code is 12 sigma away)
+        assert p["offset_at_codes"]["missing_code_at_sigma"] > 4
+        assert point["missing_code_samples"] == 0 and point["offset_min_lsb"] == pytest.approx(offsets.min())
+        assert point["first_step_min_lsb"] == pytest.approx(1.0 + min(offsets.min(), 0.0))
+        # the gain's spread is R_vi's own mismatch (the loop adds none): the hand's sigma within 0.6..1.6
+        assert within(point["gain_sigma_rel"] / p["r_vi_sigma_rel"], (0.6, 1.6)), (name, point["gain_sigma_rel"])
+    assert sims["mc"]["predicted_offset_sigma_v"] == p["offset_sigma_v"]
 
 
 # ---- the worst headroom: ss/1.62 V/-40 C -----------------------------------------------------------------
 def test_full_scale_headroom_at_ss_cold(sims, sizing):
-    ss, hand = sims["ss"], sizing["predicted"]["pvt"]["ss/-40C"]
+    ss, hand = sims["fig"]["ss"]["-40"], sizing["predicted"]["pvt"]["ss/-40C"]
     # full scale still v(in)/R: the tail has left saturation a little, the pair's gain carries the loop
-    assert abs(ss["gain_error"][2 ** BITS - 1]) < 0.01
-    assert ss["full_scale_current"] == pytest.approx(sizing["v_fs"] / ss["r_vi_ohm"], rel=0.01)
-    assert ss["v_tail_full_scale"] == pytest.approx(1.62 - hand["tail_vsd_at_full_scale_v"], abs=0.03)
-    assert ss["i_tail"] > 0.75 * sizing["bias"]["unit_current"]
-    assert ss["compliance_v"] < spec.row("output_compliance_v")["max"]
+    assert abs(ss["gain_error"]) < 0.01
+    r_vi = ss["v_x"][FULL] / ss["iout"][FULL]
+    assert ss["full_scale_current"] == pytest.approx(sizing["v_fs"] / r_vi, rel=0.01)
+    assert ss["internal"]["v_tail"] == pytest.approx(1.62 - hand["tail_vsd_at_full_scale_v"], abs=0.03)
+    assert ss["internal"]["i_tail"] > 0.75 * sizing["bias"]["unit_current"]
+    assert ss["output_compliance_v"] < spec.row("output_compliance_v")["max"]
     for code in vtoi_sizing.CODES_CHECKED:
         loop = ss["loop"][code]
         assert within(loop["loop_gain"] / hand["loop_gain"][code]), code

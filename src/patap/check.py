@@ -112,8 +112,31 @@ def _pooled_mc_values(out: dict, runs: dict) -> None:
                 out[row].append((pooled[key], where))
 
 
+def _per_point_mc_values(out: dict, mc: dict, view: str) -> None:
+    """A cell's Monte Carlo (no loads): each point's figures keyed by the rows they speak to. A sigma row is
+    judged per point at the spec's full count, else on the rms over the view's points."""
+    run = f"MC {mc['count']} samples seed {mc['seed']}"
+    per_point = mc["count"] >= spec.monte_carlo()["sigma_per_point_min_count"]
+    pooled: dict[str, list] = {}
+    for point, p in mc["points"].items():
+        for rid in out:
+            if rid in p:
+                if per_point or not rid.endswith(SIGMA_SUFFIXES):
+                    out[rid].append((p[rid], f"{point}/{view} {run}"))
+                else:
+                    pooled.setdefault(rid, []).append(p[rid])
+    for rid, values in pooled.items():
+        rms = (sum(v * v for v in values) / len(values)) ** 0.5
+        out[rid].append((rms, f"{view} {run}, pooled over {len(values)} points"))
+
+
+SIGMA_SUFFIXES = ("_sigma_lsb", "_sigma_rel")
+
+
 def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
-    """Every figure of a signoff.json, filed under the spec row it speaks to, with where it was measured."""
+    """Every figure of a signoff.json, filed under the spec row it speaks to, with where it was measured. A
+    point's figures carry the rows they measure under the rows' own ids (full_scale_current, phase_margin_deg,
+    ...); a DAC's Monte Carlo (per load) is read by _mc_values, a cell's by _per_point_mc_values."""
     out: dict[str, list] = {r["id"]: [] for r in spec.rows()}
     if "bits" in signoff:
         out["resolution_bits"].append((signoff["bits"], "design"))
@@ -123,17 +146,18 @@ def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
         for view, temps in views.items():
             for temp, fig in temps.items():
                 where = f"{corner}/{temp}C/{view}"
-                out["full_scale_current"].append((fig["full_scale_current"], where))
-                out["supply_current"].append((fig["supply_current"], where))
-                out["monotonic"].append((bool(fig["monotonic"]), where))
-                out["inl_abs_max"].append((fig["inl_abs_max"], where))
-                out["dnl_abs_max"].append((fig["dnl_abs_max"], where))
-                if fig.get("output_compliance_v") is not None:
-                    out["output_compliance_v"].append((fig["output_compliance_v"], where))
+                for rid in out:
+                    if rid in fig and fig[rid] is not None:
+                        value = bool(fig[rid]) if rid == "monotonic" else fig[rid]
+                        out[rid].append((value, where))
     runs = {view: mc for view, mc in (signoff.get("mc") or {}).items() if mc.get("points")}
-    for view, mc in runs.items():
+    dac_runs = {view: mc for view, mc in runs.items() if "loads" in mc}
+    for view, mc in dac_runs.items():
         _mc_values(out, mc, view)
-    _pooled_mc_values(out, runs)
+    _pooled_mc_values(out, dac_runs)
+    for view, mc in runs.items():
+        if view not in dac_runs:
+            _per_point_mc_values(out, mc, view)
     return out
 
 

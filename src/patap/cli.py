@@ -4,6 +4,7 @@
   patap netlist r2r --corner ss         ngspice decks for one corner -> build/r2r/netlist_ss/
   patap layout cs                       gdstk layout, merged by make -> build/cs/layout/<cell>.gds
   patap signoff cs [--gds FILE]         DRC (KLayout, Magic), LVS, R-C extraction, benches -> build/cs/signoff.json
+  patap signoff vtoi                    the same for the V-to-I cell (its own benches) -> build/vtoi/signoff.json
   patap dnl cs --mc 40 --seed 11        Monte Carlo INL/DNL -> build/cs/mc.json
   patap check                           every figure against the spec table, and the unmet list
   patap milestone                       docs/milestone-1.md: hand prediction, limit and verdict of every row
@@ -47,7 +48,7 @@ def _parser() -> argparse.ArgumentParser:
     design(sp, " | ".join(blocks.BLOCKS))
     sp.add_argument("--plant", default=None, help="draw one planted fault: " + ", ".join(blocks.FAULTS))
     sp = sub.add_parser("signoff", help="DRC, LVS, R-C extraction, benches on the extracted netlist")
-    design(sp, dacs)
+    design(sp, " | ".join(blocks.BLOCKS))
     sp.add_argument("--plant", default=None, help="sign off a layout with one planted fault")
     sp.add_argument("--gds", default=None, help="sign off this GDS (top cell: the sizing's) instead of drawing one")
     sp = sub.add_parser("dnl", help="Monte Carlo INL/DNL over all codes")

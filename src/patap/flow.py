@@ -22,7 +22,7 @@ from .errors import PatapError
 from .io import build_dir, cores, quiet_c_stderr, read_json, write_json, write_text_atomic
 from .layout import checks as layout_checks
 from .signoff.flow import signoff as tool_signoff
-from .simulate import dac as benches
+from .simulate import dac as dac_benches
 
 DEFAULT_IFS = 40e-6       # the brief's full-scale reference
 
@@ -88,7 +88,7 @@ def netlist(name: str, corner: str, bits: int | None = None, ifs: float | None =
     block = blocks.dac(name)
     corner = spec.corner(corner).name
     sizing = ensure_sizing(name, bits, ifs)
-    written = benches.netlist_decks(block, sizing, corner, build_dir(name) / f"netlist_{corner}")
+    written = dac_benches.netlist_decks(block, sizing, corner, build_dir(name) / f"netlist_{corner}")
     for key, path in written.items():
         print(f"{key:14} {path}")
     return written
@@ -102,7 +102,7 @@ def dnl(name: str, count: int | None = None, seed: int | None = None, bits: int 
     dac_path = ensure_schematic(block, sizing)
     count = spec.monte_carlo()["count"] if count is None else count
     # the brief's DNL bench (outputs at VDD/2); the tap load runs in the sign-off's short form
-    mc = benches.mc_figures(block, sizing, dac_path, sizing["cell"], count=count, seed=seed,
+    mc = dac_benches.mc_figures(block, sizing, dac_path, sizing["cell"], count=count, seed=seed,
                             out_dir=build_dir(name) / "mc", loads=("vdd2",))
     write_json(build_dir(name) / "mc.json", mc)
     values = spec_check.measured_values({"block": name, "mc": {"schematic": mc}})
@@ -200,21 +200,6 @@ def _root(name: str, plant: str | None, user_gds: Path | None = None) -> Path:
     return build_dir(name) / f"plant_{plant}" if plant else build_dir(name)
 
 
-def _figure_view(fig: dict) -> dict:
-    """The figures signoff.json keeps per point (the full per-code vectors stay in the run folders' JSON)."""
-    keep = ("full_scale_current", "supply_current", "vdd_current", "zero_code_current", "v_iref", "lsb", "inl",
-            "dnl", "inl_abs_max", "dnl_abs_max", "monotonic", "dnl_carries", "output_compliance_v",
-            "compliance_1pct_v", "compliance_check", "tap_input_v", "tap_margin_v", "v_out", "check")
-    return {k: fig[k] for k in keep if k in fig}
-
-
-def _views(view: str, temps: dict) -> dict:
-    """One bench's figures per temperature -> the views signoff.json keeps: `view` (outputs at VDD/2) and
-    `view`_tap (the tap mirror's input as the load)."""
-    return {view: {t: _figure_view(f) for t, f in temps.items()},
-            f"{view}_tap": {t: _figure_view(f["tap"]) for t, f in temps.items()}}
-
-
 def _sha256(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
@@ -237,16 +222,17 @@ def user_layout(gds, cell: str) -> Path:
 
 def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: float | None = None,
             gds: Path | None = None) -> int:
-    """Build what is missing, sign the layout off and rerun the benches on its extracted R-C netlists: both loads
-    at every PVT point, and the short Monte Carlo on the schematic and on each corner's R-C netlist.
+    """Build what is missing, sign the layout off and rerun the block's benches on its extracted R-C netlists.
 
-    With `gds`, the layout is the user's file (its top cell is the sizing's cell): it is read, never drawn or
-    written. Writes <root>/signoff.json and returns 1 when any step misses: a DRC error on either deck, an LVS
-    that is not a clean unique match, an open guard ring, a drawn area KLayout disagrees with, a tap input under
-    the output compliance, a missing or skipped Monte Carlo, or a gating spec row missed that is not on the unmet
-    list.
+    Any drawn block signs off the same way (a rival DAC or a cell such as the V-to-I): DRC on both decks, LVS,
+    the layout checks and R-C extraction in each corner's style; what its benches are (the DAC benches on both
+    loads and their short Monte Carlo, or a cell's own) comes from the block's sign-off module
+    (Block.signoff_benches). With `gds`, the layout is the user's file (its top cell is the sizing's cell): it is
+    read, never drawn or written. Writes <root>/signoff.json and returns 1 when any step misses: a DRC error on
+    either deck, an LVS that is not a clean unique match, an open guard ring, a drawn area KLayout disagrees with,
+    a miss of the block's benches, or a gating spec row missed that is not on the unmet list.
     """
-    block = blocks.dac(name)
+    block = blocks.get(name)
     if gds is not None and plant is not None:
         raise PatapError("--gds and --plant do not go together: a planted fault is drawn by patap")
     timer = StepTimer()
@@ -261,31 +247,35 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
     user_hash = _sha256(user_gds) if user_gds else None
     root = _root(name, plant, user_gds)
     corners = spec.corners()
+    benches = block.signoff_benches()
     # A planted fault is caught by DRC, LVS, the layout checks or the deterministic benches; its sign-off skips the
-    # Monte Carlo (about 2/3 of a clean sign-off's CPU time) and can never pass (the skip is itself a miss).
+    # Monte Carlo (most of a clean sign-off's CPU time) and can never pass (the skip is itself a miss).
     monte_carlo = plant is None
     with ThreadPoolExecutor(max_workers=2) as pool:
         # the schematic benches need no layout: they run while the layout is drawn and signed off
-        schematic_job = pool.submit(_schematic_benches, block, sizing, schematic, root / "sim", timer, monte_carlo)
+        schematic_job = pool.submit(benches.schematic, block, sizing, schematic, root / "sim", timer, monte_carlo)
         with timer("layout"):
             layout_gds = user_gds or draw.build(block, sizing_path(name), root / "layout", plant=plant)
         with timer("layout_checks"):
-            ring_ok, ring_msg = layout_checks.guard_ring_closed(layout_gds, cell)
+            checks = layout_checks.run_all(layout_gds, cell)
             area = drawn_area_um2(layout_gds, cell)
             area_klayout = klayout_area_um2(layout_gds, cell)
         with timer("drc_lvs_rcx"):
             tools = tool_signoff(layout_gds, cell, schematic, root / "signoff",
-                                 rc_styles=[c.rc_style for c in corners])
+                                 rc_styles=[c.rc_style for c in corners], rc_lumped=block.rc_lumped)
         with timer("extracted_benches"):
-            extracted = _extracted_benches(block, sizing, tools, corners, root / "sim", monte_carlo)
+            # a failed extraction has no netlist: it is a miss of its own, and its corner runs no benches
+            netlists = {c.name: Path(tools["rc"][c.rc_style]["netlist"]) for c in corners
+                        if tools["rc"][c.rc_style]["netlist"]}
+            extracted_figs, extracted_mc = benches.extracted(block, sizing, netlists, root / "sim", monte_carlo)
         schematic_figs, schematic_mc = schematic_job.result()
     if user_gds is not None and _sha256(user_gds) != user_hash:
         raise PatapError(f"--gds {user_gds} changed during the sign-off; its verdict would be about another file")
 
-    figures = {c.name: _views("schematic", schematic_figs[c.name]) for c in corners}
-    for corner_name, temps in extracted["figures"].items():
-        figures[corner_name].update(_views("extracted", temps))
-    mc = {"schematic": schematic_mc, **extracted["mc"]} if monte_carlo else {}
+    figures = {c.name: dict(schematic_figs.get(c.name, {})) for c in corners}
+    for corner_name, views in extracted_figs.items():
+        figures[corner_name].update(views)
+    mc = {**schematic_mc, **extracted_mc} if monte_carlo else {}
     result = {
         "block": name, "cell": cell, "bits": sizing["bits"], "plant": plant, "gds": str(layout_gds),
         "gds_source": "user" if user_gds else "drawn", "gds_sha256": user_hash or _sha256(layout_gds),
@@ -294,10 +284,10 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
         # lvs.match is the sign-off verdict: a unique match AND no property, pin or empty-cell error
         "lvs": {**{k: v for k, v in tools["lvs"].items() if k not in ("passed", "match")},
                 "unique_match": tools["lvs"]["match"], "match": bool(tools["lvs"]["passed"])},
-        "layout_checks": {"guard_ring": {"ok": ring_ok, "message": ring_msg}},
+        "layout_checks": checks,
         "area_um2": area["area_um2"], "area": {**area, "klayout_area_um2": area_klayout},
         "rc_style": {c.name: c.rc_style for c in corners},
-        "rc": tools["rc"],
+        "rc": tools["rc"], "rc_lumped": list(block.rc_lumped),
         "figures": figures,
         "mc": mc, "mc_skipped": None if monte_carlo else f"planted fault {plant}",
         "predicted": sizing.get("predicted", {}),
@@ -311,39 +301,6 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
     write_json(root / "signoff.json", result)
     _print_signoff(result, root / "signoff.json")
     return 0 if result["passed"] else 1
-
-
-def _schematic_benches(block, sizing: dict, schematic: Path, out: Path, timer: StepTimer, monte_carlo: bool):
-    with timer("schematic_benches"):
-        figs = benches.figures(block, sizing, schematic, sizing["cell"], out_dir=out, rc_tag="schematic",
-                               workers=cores())
-    if not monte_carlo:
-        return figs, None
-    with timer("schematic_monte_carlo"):
-        mc = benches.mc_figures(block, sizing, schematic, sizing["cell"], out_dir=out, workers=cores())
-    return figs, mc
-
-
-def _extracted_benches(block, sizing: dict, tools: dict, corners, out: Path, monte_carlo: bool = True) -> dict:
-    """Each corner runs on the R-C netlist of the extraction style the spec table pairs with it: the figures at
-    its temperatures on both loads, and the short Monte Carlo (its own _mm section) at the same points.
-
-    The extracted Monte Carlo runs on the vdd2 load only. On the tap load every code of a sweep needs gmin
-    stepping (measured: the free output node; 6 s a sweep of the R-C netlist against 1 s on vdd2), which would
-    make it 90 % of the sign-off's time; the tap load's effect (the output voltage moving with the code) is
-    measured on the extracted netlist at every PVT point, and its interplay with mismatch in the schematic's
-    short Monte Carlo, which runs on both loads."""
-    runnable = [c for c in corners if tools["rc"][c.rc_style]["netlist"]]  # a failed extraction is a miss
-    with ThreadPoolExecutor(max_workers=max(1, 2 * len(runnable))) as pool:
-        netlists = {c.name: Path(tools["rc"][c.rc_style]["netlist"]) for c in runnable}
-        figs = {name: pool.submit(benches.figures, block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
-                                  rc_tag=f"extracted_{name}", workers=cores())
-                for name, path in netlists.items()}
-        mcs = {name: pool.submit(benches.mc_figures, block, sizing, path, sizing["cell"], corners=[name],
-                                 out_dir=out, rc_tag=f"extracted_{name}", workers=cores(), loads=("vdd2",))
-               for name, path in netlists.items()} if monte_carlo else {}
-        return {"figures": {name: job.result()[name] for name, job in figs.items()},
-                "mc": {f"extracted_{name}": job.result() for name, job in mcs.items()}}
 
 
 def ngspice_seconds(sim: Path) -> dict:
@@ -363,6 +320,8 @@ AREA_AGREEMENT = 1e-6  # gdstk and KLayout read the same polygons: their boxes a
 
 
 def signoff_misses(result: dict) -> list[str]:
+    """Everything that fails a sign-off: the tools' verdicts, the layout checks, the drawn area read twice, what the
+    block's benches found (its sign-off module's misses) and every gating spec row missed off the unmet list."""
     misses = []
     if result["drc"]["klayout"]:
         misses.append(f"KLayout DRC: {result['drc']['klayout']} errors {result['drc']['klayout_rules']}")
@@ -376,22 +335,10 @@ def signoff_misses(result: dict) -> list[str]:
     for corner, views in result.get("figures", {}).items():
         if "extracted" not in views:
             misses.append(f"{corner}: no benches on the extracted netlist")
-        for view, temps in views.items():
-            for temp, fig in temps.items():
-                if fig.get("tap_margin_v") is not None and fig["tap_margin_v"] <= 0:
-                    misses.append(f"tap margin at {corner}/{temp}C/{view}: the tap's input sits at "
-                                  f"{fig['tap_input_v']:.3f} V, below the output compliance (full scale 1 % low "
-                                  f"at {fig['tap_input_v'] - fig['tap_margin_v']:.3f} V)")
-    if result.get("mc_skipped"):
-        misses.append(f"Monte Carlo skipped ({result['mc_skipped']})")
-    else:
-        if "schematic" not in (result.get("mc") or {}):
-            misses.append("no Monte Carlo on the schematic")
-        for corner in result.get("figures", {}):
-            if f"extracted_{corner}" not in (result.get("mc") or {}):
-                misses.append(f"{corner}: no Monte Carlo on the extracted netlist")
-    if not result["layout_checks"]["guard_ring"]["ok"]:
-        misses.append(f"guard ring: {result['layout_checks']['guard_ring']['message']}")
+    misses += blocks.get(result["block"]).signoff_benches().misses(result)
+    for name, check in result["layout_checks"].items():
+        if not check["ok"]:
+            misses.append(f"{name.replace('_', ' ')}: {check['message']}")
     a, k = result["area"]["area_um2"], result["area"]["klayout_area_um2"]
     if abs(a - k) > AREA_AGREEMENT * max(a, k):
         misses.append(f"drawn area {a:.3f} um2 (gdstk) but {k:.3f} um2 (KLayout)")
@@ -403,33 +350,14 @@ def signoff_misses(result: dict) -> list[str]:
 
 
 def _print_signoff(result: dict, path: Path) -> None:
+    checks = ", ".join(f"{name.replace('_', ' ')} {'ok' if c['ok'] else 'FAILED'}"
+                       for name, c in result["layout_checks"].items())
     print(f"signoff {result['cell']}{' (planted: ' + result['plant'] + ')' if result['plant'] else ''}"
           f"{' (user layout ' + result['gds'] + ')' if result['gds_source'] == 'user' else ''}: "
           f"DRC KLayout {result['drc']['klayout']}, Magic {result['drc']['magic']}; LVS "
-          f"{'match' if result['lvs']['match'] else 'MISMATCH'}; guard ring "
-          f"{'closed' if result['layout_checks']['guard_ring']['ok'] else 'OPEN'}; "
-          f"area {result['area_um2']:.1f} um2")
-    for corner, views in result["figures"].items():
-        for view, temps in views.items():
-            figs = list(temps.values())
-            fs = [f["full_scale_current"] * 1e6 for f in figs]
-            if "output_compliance_v" in figs[0]:
-                tail = f"compliance {max(f['output_compliance_v'] for f in figs):.3f} V"
-            else:
-                tail = (f"tap input >= {min(f['tap_input_v'] for f in figs):.3f} V, margin >= "
-                        f"{min(f.get('tap_margin_v', float('nan')) for f in figs):.3f} V")
-            print(f"  {corner} {view:14} full scale {min(fs):.3f}..{max(fs):.3f} uA, |INL| "
-                  f"{max(f['inl_abs_max'] for f in figs):.3f}, |DNL| {max(f['dnl_abs_max'] for f in figs):.3f} LSB, "
-                  f"{tail}")
-    for view, mc in (result.get("mc") or {}).items():
-        for load in mc["loads"]:
-            stats = [p[load] for p in mc["points"].values()]
-            pooled = mc["pooled"][load]
-            print(f"  MC {view}{'' if load == 'vdd2' else '_' + load} ({mc['count']} x {len(stats)} points): |INL| "
-                  f"{max(s['inl_abs_max'] for s in stats):.3f}, |DNL| {max(s['dnl_abs_max'] for s in stats):.3f} "
-                  f"LSB, sigma(major carry) {pooled['sigma_dnl_major_carry_lsb']:.3f} LSB, full scale "
-                  f"{1e6 * min(s['full_scale_min'] for s in stats):.2f}..{1e6 * max(s['full_scale_max'] for s in stats):.2f}"
-                  f" uA (sigma {100 * pooled['full_scale_sigma_rel']:.2f} %), pooled")
+          f"{'match' if result['lvs']['match'] else 'MISMATCH'}; {checks}; area {result['area_um2']:.1f} um2")
+    for line in blocks.get(result["block"]).signoff_benches().summary(result):
+        print(line)
     print("  step times: " + ", ".join(f"{k} {v:.1f} s" for k, v in result["seconds"].items()))
     print("  ngspice time by bench: " + ", ".join(f"{k} {v:.1f} s" for k, v in result["ngspice_seconds"].items()))
     for miss in result["misses"]:

@@ -46,6 +46,9 @@ FAULTS = {f.name: f for f in (
     Fault("switch-half", "a ladder switch drawn at half width", "LVS property error"),
     Fault("taps-shorted", "two string taps shorted in layout", "LVS"),
     Fault("tg-no-pfet", "one transmission gate drawn without its pfet", "LVS and the code it serves"),
+    Fault("no-npc", "the npc removed over a res_high_po resistor", "LVS (the resistor vanishes from extraction)"),
+    Fault("res-half-length", "a res_high_po resistor drawn at half its length", "LVS property error and the gain"),
+    Fault("no-nring", "the n+ tap ring of the pfets' n-well removed", "patap's n-well ring check"),
 )}
 
 
@@ -73,6 +76,10 @@ class Block:
     models(sizing, measured) -> {model name: code -> current array}: the numpy model(s) fed what the sweep
         measured (measured: {"iout": array over codes, "probes": {name: value}}).
     faults: names (keys of FAULTS) the layout generator can plant.
+    signoff: the module of the benches its sign-off runs on the schematic and the R-C netlists (the DACs share
+        patap.simulate.dac_signoff; a cell brings its own); see that module for the four functions it gives.
+    rc_lumped: nets its R-C extraction gives their capacitance but no resistance (supplies whose ring and rail
+        mesh carries microamps: thousands of resistors that move no figure, each a node the benches solve).
     """
     name: str
     kind: str                                   # "dac" or "cell"
@@ -86,6 +93,12 @@ class Block:
     models: Callable[[dict, dict], dict] = lambda sizing, measured: {}
     faults: tuple = ()
     bits_range: range = field(default=range(2, 7))
+    signoff: str = "patap.simulate.dac_signoff"
+    rc_lumped: tuple = ()
+
+    def signoff_benches(self):
+        """The module of this block's sign-off benches (imported on use: it imports the simulators)."""
+        return importlib.import_module(self.signoff)
 
 
 def get(name: str) -> Block:

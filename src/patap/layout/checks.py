@@ -1,9 +1,11 @@
 """patap's own layout checks: what no DRC deck checks (FLOW-NOTES: a gap in the guard ring passes KLayout,
 Magic and LVS).
 
-guard_ring_closed rasterises the tap layer of the flattened top cell on a grid finer than the drawing grid,
-floods the field from outside the bounding box, and fails if the flood reaches any diffusion. It never infers
-connectivity from polygon counts (gdstk's boolean can return touching pieces).
+guard_ring_closed rasterises the p+ tap (tap under psdm) of the flattened top cell on a grid finer than the
+drawing grid, floods the field from outside the bounding box, and fails if the flood reaches any diffusion.
+nwell_ring_closed does the same with the n+ tap (tap under nsdm) and the p+ diffusion (diff under psdm, the pfets
+in an n-well): every pfet sits inside a closed n+ ring, the well's body contact. Neither infers connectivity from
+polygon counts (gdstk's boolean can return touching pieces).
 """
 from __future__ import annotations
 
@@ -67,33 +69,88 @@ def rasterise(polygons: list[np.ndarray], x0: float, y0: float, nx: int, ny: int
     return mask
 
 
-def guard_ring_closed(gds_path, top_cell: str, step_um: float = RASTER_UM) -> tuple[bool, str]:
-    """(ok, message): the tap shapes of the flattened top cell form a closed ring round every diffusion."""
+def _masks(gds_path, top_cell: str, step_um: float, names: tuple) -> tuple[dict, tuple] | str:
+    """Raster masks of the named layers (layers.py names) of the flattened top cell, all on one grid, or an error
+    message when the layout cannot be read."""
     try:
         shapes = _flat_polygons(Path(gds_path), top_cell)
     except (KeyError, OSError, RuntimeError) as err:
-        return False, f"guard ring: cannot read the layout: {err}"
-    tap, diff = shapes.get(L.TAP, []), shapes.get(L.DIFF, [])
-    if not tap:
-        return False, f"guard ring: {top_cell} has no tap ({L.TAP[0]}/{L.TAP[1]}) at all"
-    if not diff:
-        return False, f"guard ring: {top_cell} has no diffusion ({L.DIFF[0]}/{L.DIFF[1]}) to enclose"
-    allpts = np.vstack(tap + diff)
+        return f"cannot read the layout: {err}"
+    layers = {name: shapes.get(getattr(L, name), []) for name in names}
+    found = [pts for polys in layers.values() for pts in polys]
+    if not found:
+        return "nothing drawn on " + ", ".join(names)
+    allpts = np.vstack(found)
     margin = 2 * step_um
     x0, y0 = allpts.min(axis=0) - margin
     x1, y1 = allpts.max(axis=0) + margin
     nx, ny = int(np.ceil((x1 - x0) / step_um)), int(np.ceil((y1 - y0) / step_um))
-    tap_mask = rasterise(tap, x0, y0, nx, ny, step_um)
-    diff_mask = rasterise(diff, x0, y0, nx, ny, step_um)
-    # the field outside the tap, 8-connected: a ring closed only through a corner point counts as open
-    labels, _ = ndimage.label(~tap_mask, structure=np.ones((3, 3), dtype=bool))
+    return {name: rasterise(polys, x0, y0, nx, ny, step_um) for name, polys in layers.items()}, (x0, y0)
+
+
+def _reachable_from_outside(ring: np.ndarray) -> np.ndarray:
+    """Pixels of the field outside `ring` connected (8-connected: a ring closed only through a corner point counts
+    as open) to the border of the picture."""
+    labels, _ = ndimage.label(~ring, structure=np.ones((3, 3), dtype=bool))
     border = np.unique(np.concatenate([labels[0], labels[-1], labels[:, 0], labels[:, -1]]))
     border = border[border > 0]
-    outside = np.isin(labels, border)
-    leak = outside & diff_mask
-    if leak.any():
-        iy, ix = np.argwhere(leak)[0]
-        x, y = x0 + (ix + 0.5) * step_um, y0 + (iy + 0.5) * step_um
-        return False, (f"guard ring: open; diffusion at ({x:.3f}, {y:.3f}) um is reachable from outside the tap "
-                       f"ring of {top_cell} (tap must close round every diff shape)")
-    return True, f"guard ring: closed round all {len(diff)} diffusion shapes of {top_cell}"
+    return np.isin(labels, border)
+
+
+def _leak(inside: np.ndarray, ring: np.ndarray, origin: tuple, step_um: float) -> tuple[float, float] | None:
+    leak = _reachable_from_outside(ring) & inside
+    if not leak.any():
+        return None
+    iy, ix = np.argwhere(leak)[0]
+    return origin[0] + (ix + 0.5) * step_um, origin[1] + (iy + 0.5) * step_um
+
+
+def guard_ring_closed(gds_path, top_cell: str, step_um: float = RASTER_UM) -> tuple[bool, str]:
+    """(ok, message): the p+ tap shapes (tap under psdm) of the flattened top cell form a closed ring round every
+    diffusion."""
+    got = _masks(gds_path, top_cell, step_um, ("TAP", "PSDM", "DIFF"))
+    if isinstance(got, str):
+        return False, f"guard ring: {got}"
+    m, origin = got
+    ring = m["TAP"] & m["PSDM"]
+    if not ring.any():
+        return False, f"guard ring: {top_cell} has no p+ tap ({L.TAP[0]}/{L.TAP[1]} under psdm) at all"
+    if not m["DIFF"].any():
+        return False, f"guard ring: {top_cell} has no diffusion ({L.DIFF[0]}/{L.DIFF[1]}) to enclose"
+    at = _leak(m["DIFF"], ring, origin, step_um)
+    if at is not None:
+        return False, (f"guard ring: open; diffusion at ({at[0]:.3f}, {at[1]:.3f}) um is reachable from outside the "
+                       f"p+ tap ring of {top_cell} (tap must close round every diff shape)")
+    return True, f"guard ring: closed round every diffusion of {top_cell}"
+
+
+def nwell_ring_closed(gds_path, top_cell: str, step_um: float = RASTER_UM) -> tuple[bool, str]:
+    """(ok, message): every p+ diffusion in an n-well (a pfet) sits inside a closed n+ tap ring (tap under nsdm)
+    that lies in the well. A layout without p+ diffusion in an n-well passes with a message saying so."""
+    got = _masks(gds_path, top_cell, step_um, ("TAP", "NSDM", "PSDM", "DIFF", "NWELL"))
+    if isinstance(got, str):
+        return False, f"n-well ring: {got}"
+    m, origin = got
+    pdiff = m["DIFF"] & m["PSDM"] & m["NWELL"]
+    if not pdiff.any():
+        return True, f"n-well ring: {top_cell} has no p+ diffusion in an n-well (no pfet)"
+    ring = m["TAP"] & m["NSDM"] & m["NWELL"]
+    if not ring.any():
+        return False, f"n-well ring: {top_cell} has pfets but no n+ tap (tap under nsdm) in its n-well"
+    at = _leak(pdiff, ring, origin, step_um)
+    if at is not None:
+        return False, (f"n-well ring: open; the p+ diffusion at ({at[0]:.3f}, {at[1]:.3f}) um is reachable from "
+                       f"outside every n+ tap ring of {top_cell} (each pfet needs a closed n+ ring in its well)")
+    return True, f"n-well ring: closed round every pfet of {top_cell}"
+
+
+CHECKS = {"guard_ring": guard_ring_closed, "nwell_ring": nwell_ring_closed}
+
+
+def run_all(gds_path, top_cell: str) -> dict[str, dict]:
+    """Every layout check of patap on one top cell: {name: {"ok", "message"}}."""
+    out = {}
+    for name, check in CHECKS.items():
+        ok, message = check(gds_path, top_cell)
+        out[name] = {"ok": bool(ok), "message": message}
+    return out

@@ -102,3 +102,52 @@ def rules() -> dict[str, float]:
 
 PIN_LENGTH = 0.50                             # length of a pin shape along its bus or ring side
 FAULT_OPEN_GAP = 0.50                         # the planted "open" fault: a gap cut into one met1 track
+
+# --- res_high_po_0p35 ---
+# Magic reads the body as rpm & 66/13 & poly & psdm & npc (no urpm) and each head as the poly in rpm outside 66/13,
+# grown 0.08 into the marker (its contact type xpc); extracted l = the marker's length (FLOW-NOTES, sky130A.tech).
+RES_HPO_W = 0.35                 # the 0p35 model's one width: Magic extracts any other as another device
+RES_HPO_L_MIN = 0.51             # Magic checks the body it reads (marker less 0.08 each end) against 0.35
+                                 # (P+ poly.1a): l=0.50, the kit generator's lmin, fails; 0.51 passed
+RES_HPO_SLOT_W = 0.19            # licon.1b: width of the poly-resistor contact slot
+RES_HPO_SLOT_L = 2.0             # licon.1c: length of the slot, along the body
+RES_HPO_SLOT_ENC = 0.08          # poly (licon.8a) and li (li.5) round the slot: 0.19 + 2 * 0.08 = RES_HPO_W
+RES_HPO_HEAD = RES_HPO_SLOT_L + RES_HPO_SLOT_ENC  # 2.08 poly beyond the marker: Magic's xpc (+0.08) = 2.16,
+                                                  # the "poly contact extends poly resistor" minimum
+RES_HPO_RPM_ENC = 0.20           # rpm beyond poly (the kit's rpm generation: grow 0.2)
+RES_HPO_RPM_WIDTH = 1.27         # rpm.1a
+RES_HPO_RPM_SPACE = 0.84         # rpm.2: between separate rpm shapes (a row draws one rpm instead)
+RES_HPO_PSDM_ENC = 0.11          # psdm over the whole resistor poly (the kit's psdm generation: grow 0.11)
+RES_HPO_NPC_ENC = 0.095          # npc over the whole resistor poly (the kit's npc generation: grow 0.095)
+RES_HPO_SPACE = 0.48             # body to body in a matched row: the kit generator's res_spacing (poly.9);
+                                 # Magic's own minimum between resistors is 0.21 (poly.2)
+RES_HPO_RING_SPACE = 1.0         # rpm to the inner edge of the tap ring (FLOW-NOTES: 1.0 passed)
+RES_HPO_FAULT_CUT_GAP = 0.10     # the planted "cut-spacing" fault: a head slot split with this gap (licon.2 0.17)
+
+# --- pfet_01v8, nwell, n+ tap, finger stacks ---
+PFET_W_MIN = 0.42                # diff/tap.2 (transistor width)
+PFET_L_MIN = 0.15                # poly.1a (gate length)
+PSDM_ENC_DIFF = 0.125            # psdm over p+ diff: the 0.125 that passed for nsdm over n+ diff (FLOW-NOTES)
+NSDM_ENC_TAP = 0.125             # nsdm over the n+ tap ring: as psdm over the p+ ring (FLOW-NOTES)
+NWELL_ENC_PDIFF = 0.18           # diff/tap.8: nwell over p+ diff
+NWELL_ENC_NTAP = 0.18            # diff/tap.10: nwell over n+ tap
+NWELL_WIDTH = 0.84               # nwell.1
+NWELL_SPACE = 1.27               # nwell.2a
+PTAP_NWELL_SPACE = 0.13          # diff/tap.11: p+ tap to nwell
+NDIFF_NWELL_SPACE = 0.34         # diff/tap.9: n+ diff to nwell
+POLY_LICON_PDIFF_SPACE = 0.235   # licon.9 + psdm.5a: poly contact to p+ diff (a gate bar's contact keeps more)
+GATE_BAR_WIDTH = LICON + 2 * POLY_LICON_ENC   # 0.33: a finger stack's vertical poly bar, as wide as its contact pad
+GATE_BAR_GAP = GATE_ENDCAP + POLY_SPACE       # 0.36: diffusion to a gate bar: the other gate net's end-caps keep
+                                              # poly.2 to it; its contact then sits 0.44 from the diffusion (licon.14)
+WELL_RING_CLEARANCE = ROUTE_CLEARANCE         # 0.30: a stack's drawn extent (implant, poly, npc, li) to the inner
+                                              # edge of its n+ tap ring: tap 0.425 from p+ diff (diff/tap.3), the
+                                              # ring's nsdm 0.175 clear of the psdm, li/poly spacings kept
+
+# --- cells built of finger stacks round one routing channel (the V-to-I) ---
+STACK_GAP = 0.40                 # drawn extent to drawn extent of neighbouring stacks: above psd.2/nsd.2 (0.38),
+                                 # npc.2 (0.27) and poly.2 (0.21) between their implants, contacts and bars
+RES_ROW_GAP = RES_HPO_RING_SPACE # a resistor row's rpm to anything else drawn beside it, as to its tap ring
+CHANNEL_SHIFT_STEP = 0.05        # the search for a column-collision-free offset of one row against the other
+CHANNEL_SHIFT_MAX = 6.0          # ... at most this far either way
+GUARD_STRIP_SPACE = RING_TO_DIFF # a p+ tap strip between a row of nfets and the channel: as far from their
+                                 # diffusion as the ring (0.6), its psdm clear of their nsdm

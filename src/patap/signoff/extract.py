@@ -54,14 +54,18 @@ def extract_lvs(gds: Path, top: str, run_dir: Path) -> Path:
     return check_netlist(run_dir / f"{top}_lvs.spice", top, started, "LVS extraction", run_dir)
 
 
-def extract_rc(gds: Path, top: str, style: str, run_dir: Path) -> Path:
+def extract_rc(gds: Path, top: str, style: str, run_dir: Path, lumped: tuple = ()) -> Path:
     """The R-C netlist run_dir/<top>_rc.spice in extract style `style` ("ngspice()" nominal, "ngspice(hrhc)",
-    "ngspice(lrlc)", ...). Magic keeps the previous style on an unknown name, so its log must confirm the switch."""
+    "ngspice(lrlc)", ...). Magic keeps the previous style on an unknown name, so its log must confirm the switch.
+    `lumped`: nets extracted with their capacitance but no resistance (a block's supplies, where it says so)."""
     if style not in RC_STYLES:
         raise PatapError(f"unknown extract style {style!r}; use one of {', '.join(RC_STYLES)}")
+    bad = [n for n in lumped if not n or any(ch.isspace() or ch in "{}[]$;\"" for ch in n)]
+    if bad:
+        raise PatapError(f"R-C extraction: lumped net names must be plain words, got {bad}")
     run_dir = Path(run_dir).resolve()
     output, started = _run_magic("magic_extract_rc.tcl", f"R-C extraction {style}", gds, top, run_dir,
-                                 PATAP_STYLE=style)
+                                 PATAP_STYLE=style, PATAP_RC_LUMPED=" ".join(lumped))
     if f'Extraction style is now "{style}"' not in output:
         raise PatapError(f"R-C extraction: Magic did not switch to extract style {style}; log in {run_dir}")
     netlist = check_netlist(run_dir / f"{top}_rc.spice", top, started, f"R-C extraction {style}", run_dir)

@@ -18,10 +18,11 @@ def _style_tag(style: str) -> str:
     return style.replace("ngspice(", "").rstrip(")") or "nom"
 
 
-def signoff(gds: Path, top: str, schematic: Path, out_dir: Path, rc_styles=NOMINAL_AND_CORNERS) -> dict:
+def signoff(gds: Path, top: str, schematic: Path, out_dir: Path, rc_styles=NOMINAL_AND_CORNERS,
+            rc_lumped: tuple = ()) -> dict:
     """Returns {"passed", "drc_klayout", "drc_magic", "lvs", "rc": {style: {"netlist", ...rc_summary}},
     "seconds": {step: s}}. passed needs zero errors on both decks and a clean LVS; the R-C netlists must exist
-    (extraction raises otherwise) and feed the benches."""
+    (extraction raises otherwise) and feed the benches. rc_lumped: nets the R-C view gives C but no R."""
     out_dir = Path(out_dir)
     seconds: dict[str, float] = {}
 
@@ -42,13 +43,14 @@ def signoff(gds: Path, top: str, schematic: Path, out_dir: Path, rc_styles=NOMIN
         # a failed R-C extraction (extresist crashes when a short joins two labelled ports) is a finding of the
         # sign-off, recorded beside the DRC and LVS verdicts, not a reason to lose them
         try:
-            netlist = timed(f"extract_rc_{_style_tag(style)}", lambda run: extract_rc(gds, top, style, run))
+            netlist = timed(f"extract_rc_{_style_tag(style)}", lambda run: extract_rc(gds, top, style, run, rc_lumped))
             result["rc"][style] = {"netlist": str(netlist), **rc_summary(netlist, top)}
         except PatapError as err:
             result["rc"][style] = {"netlist": None, "error": str(err)}
     result["passed"] = (result["drc_klayout"]["errors"] == 0 and result["drc_magic"]["errors"] == 0
                         and result["lvs"]["passed"] and all(rc["netlist"] for rc in result["rc"].values()))
     result["seconds"] = seconds
+    result["rc_lumped"] = list(rc_lumped)
     write_json(out_dir / "tools.json", {"gds": str(Path(gds).resolve()), "top": top,
                                           "schematic": str(Path(schematic).resolve()), **result})
     return result

@@ -1,105 +1,244 @@
-"""The V-to-I's ngspice benches (templates in netlist/templates/vtoi/) and the figures read from them.
+"""The V-to-I's ngspice benches (templates in netlist/templates/vtoi/) and the figures read from them, on the
+schematic and on an extracted R-C netlist alike (the cell is connected by pin name).
 
-    pvt deck  one PVT point: the operating point at every code, the full-scale output compliance, and the loop
-              gain (Middlebrook's method on the cell's loop copy) at code 1 and at full scale
-    mc deck   `count` mismatch samples (the *_mm section), v(x) at two input voltages each: offset and gain
-              per sample
+    corner deck  one process per corner, its three temperatures in turn: every code's transfer (one DC sweep of
+                 v(vin)), the operating point's internals (schematic), the full-scale output compliance (the
+                 spec's window definition, as the DAC benches), the loop gain (Middlebrook's method on the cell's
+                 loop copy) and a small step of v(vin), each at code 1 and at full scale
+    mc deck      mismatch samples of one corner (its *_mm section), each at every temperature: v(x) and iout at
+                 two input voltages, whose line gives the input-referred offset and the gain of the sample
+
+The loop copy is the cell with its output nfet's gate split from the OTA's output (two more pins): the
+schematic's comes from the template (vtoi.schematic(loop_break=True)); an extracted netlist's is made here by
+moving the gate terminal of every finger of the output nfet onto a new pin (split_gate_copy). Both are bench
+copies; the signed-off cell itself has no ideal element.
 
 Python only parses what the decks write (wrdata); the figures are computed from those numbers here.
 """
 from __future__ import annotations
 
+import math
+import re
 from pathlib import Path
 
 import numpy as np
 
-from patap import kit, spec
+from patap import io, kit, spec, spice
 from patap.errors import PatapError
-from patap.netlist.render import render
-from patap.simulate.ngspice import Run, read_wrdata
+from patap.netlist.render import SUBSTRATE_ALIASES, render, subckt_pins
+from patap.simulate import ngspice
+from patap.simulate.dac import check_log_temperatures, run_seed, sample_parts, section, temp_key
+from patap.sizing import resistor
 
-from . import schematic
+from . import LOOP_PINS, PINS, schematic
+from . import equations as eq
 from . import sizing as _sizing
 
-CODES_FILE = "codes.txt"
-COMPLIANCE_FILE = "compliance.txt"
-LOOP_FILE = "loop.txt"
-MC_FILE = "mc.txt"
-DEVICES_FILE = "devices.txt"
-# Devices whose gm and gate capacitance the pvt deck reads at full scale: (name, instance path in the cell, model)
+FILES = {"transfer": "transfer.txt", "internal": "internal.txt", "compliance": "compliance.txt",
+         "loop": "loop.txt", "step": "step.txt", "mc": "mc.txt"}
+# Devices whose gm and gate capacitance the schematic's corner deck reads at full scale: (name, path, model)
 PROBED = (("in", "xota.xinn", "pfet"), ("load", "xota.xlo", "nfet"), ("out", "xout", "nfet"), ("cc", "xcc", "nfet"))
-COMPLIANCE_LOW_V = 0.3          # the sweep's bottom: below v_fs the output nfet has no drain voltage left
+# Internal nets the benches read, by view: the schematic's hierarchy, and the labels the layout puts on them
+NODES = {"schematic": {"x": "xvi.x", "gate": "xvi.gate", "tail": "xvi.xota.tail"},
+         "extracted": {"x": "xvi.x", "gate": "xvi.gate"}}
 LOOP_POINTS_PER_DECADE = 20
 LOOP_F_HZ = (1.0, 1e9)
 MC_CODES = (4, 28)              # two inputs well inside the range: the line through them gives offset and gain
+# The step: small (a tenth of the 5-bit LSB), so that the loop answers as the small-signal loop that the AC bench
+# measures; a 1 ns edge, fast against the loop's 1-5 MHz crossover; 5 ns steps (40 a period at 5 MHz); 2.3 us
+# after the edge, three times the slowest 1 % settling measured (0.78 us, code 1 at 125 C).
+STEP = {"dv": 1e-3, "t0": 0.2e-6, "t1": 0.201e-6, "tstep": 5e-9, "tstop": 2.5e-6, "band": 0.01}
+TEMP_CHECK_C = 1e-6
+# The V-to-I must deliver 1/R_vi: full scale against v_fs / R_vi(PVT) (the sizing's resistor at that point, by the
+# kit's resistor equations) within this much. The loop's own error is under 1 % (gain_error_budget); 3 % leaves
+# room for the hand resistor model against the kit's and for wiring, and a resistor drawn at half or double its
+# length (100 % off) misses by far.
+GAIN_TOLERANCE = 0.03
+# The cross-check of a step against the loop gain: a loop whose phase margin is at least this much has no
+# overshoot to speak of in its second-order equivalent (zeta >= 1); below it, the margin read from the overshoot
+# must agree with the AC bench's within PM_AGREEMENT_DEG.
+PM_NO_OVERSHOOT_DEG = 76.3
+PM_AGREEMENT_DEG = 10.0
 
 
-def _pvt(corner: str, temp_c: float) -> tuple:
+def view_kind(view: str) -> str:
+    return "schematic" if view == "schematic" else "extracted"
+
+
+def solver(view: str) -> str | None:
+    return None if view == "schematic" else "klu"
+
+
+# ---- netlists ---------------------------------------------------------------------------------------------------
+def _params(words: list[str]) -> dict[str, str]:
+    return {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
+
+
+def split_gate_copy(netlist_text: str, cell: str, out_device: dict) -> str:
+    """The loop copy of an extracted cell: `.subckt <cell>_loop <pins> <driver> gate_split`, the same body, with
+    the gate terminal of every finger of the output nfet (its model, w and l; there must be exactly
+    out_device["m"]) moved onto the new pin `gate_split`, and the gate net's labelled node `gate` (or the first
+    finger's own gate node) made a pin as well: the driver's side. loop_copy maps the two onto the bench's
+    gate_drive and gate, which the probe joins."""
+    found = spice.subckts(netlist_text)
+    sub = found.get(cell)
+    if sub is None:
+        raise PatapError(f"no `.subckt {cell}` in the extracted netlist: cannot make its loop copy")
+    model = out_device["model"].lower()
+    fingers, drive = [], None
+    body = []
+    for line in sub.body:
+        words = line.split()
+        p = _params(words)
+        is_out = (words[0][0].upper() == "X" and len(words) > 5 and words[5].lower() == model
+                  and math.isclose(float(p.get("w", "nan").rstrip("u")), out_device["w"], abs_tol=1e-3)
+                  and math.isclose(float(p.get("l", "nan").rstrip("u")), out_device["l"], abs_tol=1e-3))
+        if is_out:
+            fingers.append(words[2])
+            words = words[:2] + ["gate_split"] + words[3:]
+        body.append(" ".join(words))
+    if len(fingers) != out_device["m"]:
+        raise PatapError(f"the extracted {cell} has {len(fingers)} fingers of the output nfet ({model} w="
+                         f"{out_device['w']} l={out_device['l']}), {out_device['m']} expected: cannot split its gate")
+    nodes = {w for line in sub.body for w in line.split()[1:5]}
+    drive = "gate" if "gate" in nodes else fingers[0]
+    if drive in ("gate_split",) or "gate_split" in nodes:
+        raise PatapError(f"the extracted {cell} already has a node gate_split")
+    pins = sub.pins + [drive, "gate_split"]
+    text = [f"* loop copy of {cell}: the output nfet's gate ({len(fingers)} fingers) on pin gate_split, its driver "
+            f"({drive}) on pin {drive}", f".subckt {cell}_loop {' '.join(pins)}"] + body + [f".ends {cell}_loop"]
+    return "\n".join(text) + "\n"
+
+
+def loop_copy(sizing: dict, view: str, netlist_path: Path) -> tuple[str, dict]:
+    """(loop copy text, {its extra pin: bench node}) for the view's netlist."""
+    if view_kind(view) == "schematic":
+        return schematic(sizing, loop_break=True), {"gate_drive": "gate_drive", "gate": "gate"}
+    text = Path(netlist_path).read_text(errors="replace")
+    copy = split_gate_copy(text, sizing["cell"], sizing["devices"]["out"])
+    pins = spice.subckts(copy)[sizing["cell"] + "_loop"].pins
+    return copy, {pins[-2]: "gate_drive", pins[-1]: "gate"}
+
+
+def bench_nodes(pins: list[str], suffix: str, extra: dict | None = None) -> list[str]:
+    """The bench node of each of the cell's pins, by name: a pin the bench does not know is an error (it would
+    float or be connected by guess); an extractor's substrate pin is vss (the p+ guard ring)."""
+    base = {"vdd": f"vdd_cell{suffix}", "vss": "vss", "iref": f"iref{suffix}", "vin": "vin",
+            "iout": f"iout{suffix}", "vbp": f"vbp{suffix}"}
+    base.update(extra or {})
+    out = []
+    for p in pins:
+        key = p.lower()
+        if key in base:
+            out.append(base[key])
+        elif key in SUBSTRATE_ALIASES:
+            out.append("vss")
+        else:
+            raise PatapError(f"the V-to-I netlist has a pin {p!r} the bench does not know (known: {', '.join(base)})")
+    missing = [p for p in PINS if p not in [q.lower() for q in pins]]
+    if missing:
+        raise PatapError(f"the V-to-I netlist lacks the pins {missing}")
+    return out
+
+
+def internal_nodes(view: str, netlist_path: Path, cell: str) -> dict:
+    """The internal nets the benches read; an extracted netlist must carry the layout's labels x and gate."""
+    nodes = NODES[view_kind(view)]
+    if view_kind(view) == "extracted":
+        sub = spice.subckts(Path(netlist_path).read_text(errors="replace")).get(cell)
+        names = {w for line in (sub.body if sub else []) for w in line.split()[1:]}
+        for net in ("x", "gate"):
+            if net not in names:
+                raise PatapError(f"{netlist_path}: no node {net!r} in `.subckt {cell}`; the layout must label the "
+                                 f"net {net} (text on met1) for the benches to read it")
+    return dict(nodes)
+
+
+# ---- decks ------------------------------------------------------------------------------------------------------
+def context(sizing: dict, corner: str, view: str, netlist_path: Path, section_name: str | None = None,
+            loop: bool = True) -> dict:
+    """What every V-to-I bench template needs for one corner and view."""
     c = spec.corner(corner)
-    return c, f"{corner}/{temp_c:g}C"
-
-
-def context(sizing: dict, corner: str = "tt", temp_c: float = 27.0, section: str | None = None,
-            model_lib: str | None = None) -> dict:
-    """What every V-to-I bench template needs at one PVT point."""
-    c, name = _pvt(corner, temp_c)
     bits, v_fs = sizing["bits"], sizing["v_fs"]
     lsb = v_fs / (2 ** bits - 1)
-    vin = [(code, f"{code * lsb:.9g}") for code in range(2 ** bits)]
-    fraction = float(spec.bench()["output_voltage_fraction_of_vdd"])
-    return {
-        "cell": sizing["cell"], "loop_cell": sizing["cell"] + "_loop", "pvt": name,
-        "section": section or c.process, "vdd": c.vdd, "temp": f"{temp_c:g}",
-        "model_lib": str(model_lib or kit.model_lib()),
-        "netlist": schematic(sizing).rstrip() + "\n" + schematic(sizing, loop_break=True).rstrip(),
-        "iref": f"{sizing['reference_current']:.9e}", "vout": round(c.vdd * fraction, 6),
-        "v_fs": f"{v_fs:.9g}", "codes": vin, "loop_codes": [vin[1], vin[-1]],
-        "pfet": _sizing.PFET,
+    netlist_path = Path(netlist_path).resolve()
+    pins = subckt_pins(netlist_path, sizing["cell"])
+    b = {
+        "cell": sizing["cell"], "view": view, "corner": c.name, "netlist_path": str(netlist_path),
+        "section": section_name or section(c.process), "vdd": c.vdd, "temps": [f"{t:g}" for t in spec.temperatures()],
+        "model_lib": str(kit.model_lib()), "solver": solver(view),
+        "iref": f"{sizing['reference_current']:.9e}",
+        "vout": round(c.vdd * float(spec.bench()["output_voltage_fraction_of_vdd"]), 6),
+        "v_fs": f"{v_fs:.9g}", "lsb": f"{lsb:.9g}", "sweep_stop": f"{v_fs + lsb / 2:.9g}",
+        "loop_codes": [(1, f"{lsb:.9g}"), (2 ** bits - 1, f"{v_fs:.9g}")],
+        "nodes": bench_nodes(pins, ""), "node": internal_nodes(view, netlist_path, sizing["cell"]),
+        "internal": view_kind(view) == "schematic", "pfet": _sizing.PFET,
         "devices": [(n, path, {"pfet": _sizing.PFET, "nfet": _sizing.NFET}[kind]) for n, path, kind in PROBED],
-        "devices_file": DEVICES_FILE,
-        "compliance_low": COMPLIANCE_LOW_V, "compliance_step": float(spec.bench()["compliance_step_v"]),
+        "compliance": {"tolerance": spec.bench()["compliance_tolerance"], "window": spec.bench()["compliance_window_v"],
+                       "step": spec.bench()["compliance_step_v"]},
         "points_per_decade": LOOP_POINTS_PER_DECADE, "f_start": LOOP_F_HZ[0], "f_stop": LOOP_F_HZ[1],
-        "codes_file": CODES_FILE, "compliance_file": COMPLIANCE_FILE, "loop_file": LOOP_FILE, "mc_file": MC_FILE,
-        "mc_inputs": [f"{k * lsb:.9g}" for k in MC_CODES], "count": 0,
+        "step": {k: f"{v:.9g}" for k, v in STEP.items()}, "files": FILES,
+        "mc_inputs": [f"{k * lsb:.9g}" for k in MC_CODES], "count": 0, "loop_netlist": "",
+        "loop_cell": sizing["cell"] + "_loop", "loop_nodes": [],
     }
+    b["vout_low"] = f"{b['vout'] - b['compliance']['window']:.6g}"
+    if loop:
+        text, extra = loop_copy(sizing, view, netlist_path)
+        b["loop_netlist"] = text.rstrip()
+        b["loop_nodes"] = bench_nodes(spice.subckts(text)[b["loop_cell"]].pins, "_l", extra)
+    return b
 
 
-def pvt_run(sizing: dict, run_dir: Path, corner: str = "tt", temp_c: float = 27.0, name: str | None = None) -> Run:
-    b = context(sizing, corner, temp_c)
-    return Run(name or f"vtoi_{corner}_{temp_c:g}", Path(run_dir), render("vtoi/pvt.cir.j2", b=b),
-               results=(CODES_FILE, COMPLIANCE_FILE, LOOP_FILE, DEVICES_FILE))
+def corner_runs(sizing: dict, netlist_path: Path, corner: str, out_dir: Path, view: str = "schematic") -> list:
+    """The two processes of one corner: the cell alone (transfer, compliance, step; internals on the schematic)
+    and its loop copy alone (loop gain)."""
+    b = context(sizing, corner, view, netlist_path, loop=False)
+    files = [FILES[k] for k in ("transfer", "compliance", "step")] + ([FILES["internal"]] if b["internal"] else [])
+    name = f"vtoi_{view}_{corner}"
+    loop = context(sizing, corner, view, netlist_path)
+    return [ngspice.Run(name, Path(out_dir) / name, render("vtoi/corner.cir.j2", b=b), tuple(files)),
+            ngspice.Run(f"{name}_loop", Path(out_dir) / f"{name}_loop", render("vtoi/loop.cir.j2", b=loop),
+                        (FILES["loop"],))]
 
 
-def mc_run(sizing: dict, run_dir: Path, count: int, seed: int, corner: str = "tt", temp_c: float = 27.0,
-           name: str | None = None) -> Run:
-    if count < 2:
-        raise PatapError(f"an offset sigma needs at least 2 Monte Carlo samples, got {count}")
-    c, _ = _pvt(corner, temp_c)
-    b = dict(context(sizing, corner, temp_c, section=f"{c.process}_mm"), count=int(count))
-    return Run(name or f"vtoi_mc_{corner}_{temp_c:g}", Path(run_dir), render("vtoi/mc.cir.j2", b=b),
-               results=(MC_FILE,), seed=seed)
+def mc_run(sizing: dict, netlist_path: Path, corner: str, count: int, seed: int, out_dir: Path,
+           view: str = "schematic", name: str | None = None) -> ngspice.Run:
+    if count < 1:
+        raise PatapError(f"a Monte Carlo needs at least one sample, got {count}")
+    c = spec.corner(corner)
+    b = dict(context(sizing, corner, view, netlist_path, section_name=section(f"{c.process}_mm"), loop=False),
+             count=int(count))
+    name = name or f"vtoi_mc_{view}_{corner}_seed{seed}_n{count}"
+    return ngspice.Run(name, Path(out_dir) / name, render("vtoi/mc.cir.j2", b=b), (FILES["mc"],), seed=int(seed))
 
 
-# ---- figures ---------------------------------------------------------------------------------------------------
-def _rows(path: Path, expected: int, what: str) -> list[dict]:
-    rows = read_wrdata(path)
-    if len(rows) != expected:
-        raise PatapError(f"{path}: {len(rows)} rows of {what}, expected {expected}; the bench stopped early")
-    return rows
+# ---- figures ------------------------------------------------------------------------------------------------------
+def _check_temperature(rows: list[dict], where) -> None:
+    for r in rows:
+        if "temp_circuit" in r and abs(r["temp_circuit"] - r["temp_c"]) > TEMP_CHECK_C:
+            raise PatapError(f"{where}: an analysis asked for {r['temp_c']:g} C ran at {r['temp_circuit']:g} C "
+                             f"(a redraw puts the temperature back to 27 C: set it again after every redraw)")
 
 
-def compliance_v(v_out: np.ndarray, iout: np.ndarray, tolerance: float) -> float:
-    """Lowest output voltage down to which iout stays within `tolerance` of its value at the first (highest)
-    point of a downward sweep."""
-    ref = iout[0]
-    ok = np.abs(iout / ref - 1.0) <= tolerance
-    bad = np.flatnonzero(~ok)
-    last = (bad[0] - 1) if bad.size else len(v_out) - 1
-    return float(v_out[max(last, 0)])
+def _by_temp(path: Path, temps, per_temp: int, what: str) -> dict[str, list[dict]]:
+    rows = ngspice.read_wrdata(path)
+    _check_temperature(rows, path)
+    out: dict[str, list[dict]] = {temp_key(t): [] for t in temps}
+    for r in rows:
+        k = temp_key(r["temp_c"])
+        if k not in out:
+            raise PatapError(f"{path}: a {what} line at {k} C, only {list(out)} C were asked for")
+        out[k].append(r)
+    for k, group in out.items():
+        if len(group) != per_temp:
+            raise PatapError(f"{path}: {len(group)} {what} lines at {k} C, {per_temp} expected; the bench stopped "
+                             f"early")
+    return out
 
 
 def inl_lsb(iout: np.ndarray) -> float:
-    """|INL| of codes 1 .. 2^N-1 against the line through their end points, in that line's LSB."""
+    """|INL| of codes 1 .. 2^N-1 against the line through their end points, in that line's LSB (code 0 sits on
+    the V-to-I's zero-code floor, which the first step's DNL reports)."""
     i = np.asarray(iout[1:], dtype=float)
     k = np.arange(len(i))
     line = i[0] + (i[-1] - i[0]) * k / (len(i) - 1)
@@ -112,54 +251,231 @@ def dnl_0_to_1_lsb(iout: np.ndarray) -> float:
     return float((i[1] - i[0]) / ((i[-1] - i[1]) / (len(i) - 2)) - 1.0)
 
 
-def pvt_figures(sizing: dict, run_dir: Path) -> dict:
-    """Figures of one pvt run."""
-    run_dir = Path(run_dir)
-    n_codes = 2 ** sizing["bits"]
-    codes = _rows(run_dir / CODES_FILE, n_codes, "codes")
-    col = {k: np.array([r[k] for r in codes]) for k in codes[0]}
-    sweep = read_wrdata(run_dir / COMPLIANCE_FILE)
-    v_out = np.array([r["v_out"] for r in sweep])
-    i_sweep = np.array([r["iout"] for r in sweep])
-    loop = _rows(run_dir / LOOP_FILE, 2, "loop gains")
-    devices = _rows(run_dir / DEVICES_FILE, 1, "device probes")[0]
-    full = n_codes - 1
-    r_sim = col["v_x"][full] / col["iout"][full]           # R_vi as the bench sees it: v(x) / iout
-    tol = float(spec.bench()["compliance_tolerance"])
-    return {
-        "codes": col,
-        "r_vi_ohm": float(r_sim),
+def slope_s(v_in: np.ndarray, iout: np.ndarray) -> float:
+    """Least-squares transconductance over codes 1 .. 2^N-1."""
+    return float(np.polyfit(np.asarray(v_in[1:]), np.asarray(iout[1:]), 1)[0])
+
+
+def r_vi_design_ohm(sizing: dict, corner: str, temp_c: float) -> float:
+    """R_vi as the sizing draws it, at a PVT point, by the kit's resistor equations (patap.sizing.resistor)."""
+    r = sizing["devices"]["r_vi"]
+    return resistor.r_ohm(r["l"], temp_c, spec.corner(corner).process) / r["m"]
+
+
+def extracted_resistors(netlist_path: Path, cell: str) -> list[float]:
+    """Lengths (um) of every res_high_po_0p35 an extracted cell holds, dummies included."""
+    sub = spice.subckts(Path(netlist_path).read_text(errors="replace")).get(cell)
+    if sub is None:
+        return []
+    out = []
+    for line in sub.body:
+        words = line.split()
+        if any(w.lower() == _sizing.RES_MODEL for w in words):
+            p = _params(words)
+            if "l" in p:
+                out.append(float(p["l"].rstrip("u")))
+    return out
+
+
+def r_vi_extracted_ohm(netlist_path: Path, sizing: dict, corner: str, temp_c: float) -> float | None:
+    """R_vi from the extracted resistors (the sizing's count of active units in parallel, at the extracted length,
+    by the kit's resistor equations); None when the lengths differ (a unit drawn at another length shows here
+    and in LVS)."""
+    lengths = extracted_resistors(netlist_path, sizing["cell"])
+    if not lengths or max(lengths) - min(lengths) > 1e-3:
+        return None
+    return resistor.r_ohm(lengths[0], temp_c, spec.corner(corner).process) / sizing["devices"]["r_vi"]["m"]
+
+
+def step_figures(row: dict) -> dict:
+    """Overshoot and settling of one step; the phase margin its overshoot implies in a second-order loop."""
+    rise = row["i_final"] - row["i_initial"]
+    overshoot = max((row["i_peak"] - row["i_final"]) / rise, 0.0) if rise != 0 else float("nan")
+    return {"i_initial": row["i_initial"], "i_final": row["i_final"], "overshoot": overshoot,
+            "undershoot": max((row["i_initial"] - row["i_trough"]) / rise, 0.0) if rise != 0 else float("nan"),
+            "t_settle_s": row["t_settle"],
+            "pm_from_overshoot_deg": eq.phase_margin_from_overshoot_deg(overshoot)}
+
+
+def step_agrees(pm_ac: float, step: dict) -> bool:
+    """The step response tells the same margin as the loop gain: no overshoot to speak of where the loop's margin
+    is above a second-order loop's zeta = 1 point, else the overshoot's margin within PM_AGREEMENT_DEG."""
+    if pm_ac >= PM_NO_OVERSHOOT_DEG:
+        return step["pm_from_overshoot_deg"] >= PM_NO_OVERSHOOT_DEG - PM_AGREEMENT_DEG
+    return abs(step["pm_from_overshoot_deg"] - pm_ac) <= PM_AGREEMENT_DEG
+
+
+def point_figures(sizing: dict, corner: str, temp: str, view: str, transfer: list[dict], compliance: dict,
+                  loop: list[dict], step: list[dict], internal: dict | None, r_extracted: float | None) -> dict:
+    """Every figure of the V-to-I at one PVT point, keyed by the spec rows where one applies."""
+    n = 2 ** sizing["bits"]
+    full = n - 1
+    col = {k: np.array([r[k] for r in sorted(transfer, key=lambda r: r["v_in"])]) for k in transfer[0]}
+    if len(col["v_in"]) != n:
+        raise PatapError(f"{view} {corner}/{temp}: {len(col['v_in'])} codes in the transfer sweep, {n} expected")
+    v_fs, lsb = sizing["v_fs"], sizing["v_fs"] / full
+    temp_c = float(temp)
+    r_design = r_vi_design_ohm(sizing, corner, temp_c)
+    c = spec.corner(corner)
+    vout = c.vdd * float(spec.bench()["output_voltage_fraction_of_vdd"])
+    found = compliance["v_compliance"] >= 0
+    loops = {("code_1" if int(r["code"]) == 1 else "full_scale"): {
+        "loop_gain": r["loop_gain_dc"], "unity_gain_hz": r["unity_gain_hz"],
+        # no unity-gain crossing in the bench's range: no margin can be claimed
+        "phase_margin_deg": r["phase_margin_deg"] if r["unity_gain_hz"] > 0 else 0.0} for r in loop}
+    steps = {("code_1" if int(r["code"]) == 1 else "full_scale"): step_figures(r) for r in step}
+    g = slope_s(col["v_in"], col["iout"])
+    fig = {
+        "v_in": col["v_in"].tolist(), "iout": col["iout"].tolist(), "v_x": col["v_x"].tolist(),
         "full_scale_current": float(col["iout"][full]),
-        "gain_error": {int(c): float(col["iout"][c] * r_sim / col["v_in"][c] - 1.0) for c in (1, n_codes // 2, full)},
         "zero_code_current": float(col["iout"][0]),
-        "supply_current_own": float(col["i_vdd"][full] + sizing["reference_current"]),
-        "vbp_v": float(col["v_vbp"][full]), "v_iref_v": float(col["v_iref"][full]),
-        "i_pfet_diode": float(col["i_pdio"][full]), "i_tail": float(col["i_tail"][full]),
-        "v_tail_full_scale": float(col["v_tail"][full]), "v_gate_full_scale": float(col["v_gate"][full]),
-        "inl_lsb": inl_lsb(col["iout"]),
+        "transconductance_s": g,
+        "r_vi_design_ohm": r_design,
+        "gain_error": float(col["iout"][full] * r_design / v_fs - 1.0),
+        "vx_error_v": {"1": float(col["v_x"][1] - col["v_in"][1]), str(full): float(col["v_x"][full] - v_fs)},
+        "vtoi_inl_lsb": inl_lsb(col["iout"]),
         "dnl_0_to_1_lsb": dnl_0_to_1_lsb(col["iout"]),
-        "compliance_v": compliance_v(v_out, i_sweep, tol),
-        "compliance_sweep": {"v_out": v_out, "iout": i_sweep},
-        "full_scale_devices": {n: {"gm": devices[f"gm_{n}"], "cgg": devices[f"cgg_{n}"]} for n, _, _ in PROBED},
-        "loop": {("code_1" if int(r["code"]) == 1 else "full_scale"): {
-            "loop_gain": r["loop_gain_dc"], "unity_gain_hz": r["unity_gain_hz"],
-            "phase_margin_deg": r["phase_margin_deg"]} for r in loop},
+        "supply_current_own": float(col["i_vdd"][full] + sizing["reference_current"]),
+        "supply_current": float(col["i_vdd"][full] + sizing["reference_current"] + col["iout"][full]),
+        "vbp_v": float(col["v_vbp"][full]), "v_iref_v": float(col["v_iref"][full]),
+        "v_gate_full_scale": float(col["v_gate"][full]),
+        # never a current source below the bench voltage: its compliance is then at least the bench voltage
+        "output_compliance_v": float(compliance["v_compliance"]) if found else vout,
+        # where full scale falls 1 % below its value at the bench voltage; None: it never does in the sweeps
+        "compliance_1pct_v": next((float(compliance[k]) for k in ("v_drop_high", "v_drop_low") if compliance[k] >= 0),
+                                  None),
+        "compliance_check": {"found": bool(found), "iout_at_bench_voltage": compliance["i_at_bench"],
+                             "iout_at_zero_volt": compliance["i_at_zero"]},
+        "loop": loops,
+        "phase_margin_deg": min(v["phase_margin_deg"] for v in loops.values()),
+        "step": steps,
+        "check": {
+            # the transfer's full scale against the compliance sweep's own reading at the bench voltage
+            "full_scale_vs_compliance_sweep_rel": float(compliance["i_at_bench"] / col["iout"][full] - 1.0),
+            # the gain against 1/R_vi: the design's, and (extracted view) the extracted resistors'
+            "gain_vs_design_r": g * r_design - 1.0,
+            "step_agrees_with_loop": {k: step_agrees(loops[k]["phase_margin_deg"], steps[k]) for k in steps},
+        },
+    }
+    if r_extracted is not None:
+        fig["r_vi_extracted_ohm"] = r_extracted
+        fig["check"]["gain_vs_extracted_r"] = g * r_extracted - 1.0
+    if internal is not None:
+        fig["internal"] = internal
+    return fig
+
+
+def corner_figures(sizing: dict, done: ngspice.Done, loop_done: ngspice.Done, corner: str, view: str,
+                   netlist_path: Path) -> dict:
+    """{temp: figures} of one corner's two runs."""
+    temps = spec.temperatures()
+    check_log_temperatures(done.run_dir / ngspice.LOG, temps)
+    check_log_temperatures(loop_done.run_dir / ngspice.LOG, temps)
+    n = 2 ** sizing["bits"]
+    transfer = _by_temp(done.files[FILES["transfer"]], temps, n, "transfer")
+    compliance = _by_temp(done.files[FILES["compliance"]], temps, 1, "compliance")
+    loop = _by_temp(loop_done.files[FILES["loop"]], temps, 2, "loop-gain")
+    step = _by_temp(done.files[FILES["step"]], temps, 2, "step")
+    internal = (_by_temp(done.files[FILES["internal"]], temps, 1, "internal") if FILES["internal"] in done.files
+                else None)
+    out = {}
+    for t in temps:
+        k = temp_key(t)
+        r_ext = (r_vi_extracted_ohm(netlist_path, sizing, corner, float(t)) if view_kind(view) == "extracted"
+                 else None)
+        out[k] = point_figures(sizing, corner, k, view, transfer[k], compliance[k][0], loop[k], step[k],
+                               internal[k][0] if internal else None, r_ext)
+    return out
+
+
+def figures(sizing: dict, netlist_path: Path, out_dir: Path, view: str = "schematic", corners=None,
+            workers: int | None = None) -> dict:
+    """{corner: {temp: figures}} of a netlist of the V-to-I (one process per corner, in parallel). Writes
+    <out_dir>/vtoi_<view>_figures.json with the figures and every run's wall time."""
+    names = [c.name for c in spec.corners()] if corners is None else list(corners)
+    runs = [r for name in names for r in corner_runs(sizing, netlist_path, name, out_dir, view)]
+    done = ngspice.run_many(runs, workers)
+    result = {name: corner_figures(sizing, done[f"vtoi_{view}_{name}"], done[f"vtoi_{view}_{name}_loop"], name,
+                                   view, netlist_path) for name in names}
+    io.write_json(Path(out_dir) / f"vtoi_{view}_figures.json",
+                  {"cell": sizing["cell"], "netlist": str(Path(netlist_path).resolve()), "view": view,
+                   "figures": result, "runs": {n: round(d.wall_s, 3) for n, d in done.items()}})
+    return result
+
+
+# ---- Monte Carlo --------------------------------------------------------------------------------------------------
+def sample_offsets(rows: list[dict], count: int, where) -> dict:
+    """Per sample: the input-referred offset and the gain, from iout (pins only) and from v(x) (the OTA alone),
+    each through the line of the sample's two input voltages."""
+    by_sample: dict[int, list] = {}
+    for r in rows:
+        by_sample.setdefault(int(round(r["sample"])), []).append(r)
+    if sorted(by_sample) != list(range(count)) or any(len(v) != len(MC_CODES) for v in by_sample.values()):
+        raise PatapError(f"{where}: samples {sorted(by_sample)} with {[len(v) for v in by_sample.values()]} points, "
+                         f"{count} samples of {len(MC_CODES)} expected")
+    out = {"offset_iout_v": [], "offset_vx_v": [], "gain_s": [], "gain_vx": []}
+    for s in range(count):
+        a, b = sorted(by_sample[s], key=lambda r: r["v_in"])
+        g = (b["iout"] - a["iout"]) / (b["v_in"] - a["v_in"])
+        gx = (b["v_x"] - a["v_x"]) / (b["v_in"] - a["v_in"])
+        out["offset_iout_v"].append(a["iout"] / g - a["v_in"])
+        out["offset_vx_v"].append(a["v_x"] - gx * a["v_in"])
+        out["gain_s"].append(g)
+        out["gain_vx"].append(gx)
+    return {k: np.array(v) for k, v in out.items()}
+
+
+def mc_point_figures(sizing: dict, data: dict) -> dict:
+    """One PVT point's offset statistics: the spec row (iout's offset sigma in LSB), what the offsets do to the
+    first codes (a negative offset of an LSB or more is a missing code: codes 0 and 1 both give no current) and
+    the v(x) reading beside it."""
+    lsb = sizing["v_fs"] / (2 ** sizing["bits"] - 1)
+    vos, vos_x, g = data["offset_iout_v"], data["offset_vx_v"], data["gain_s"]
+    return {
+        "count": int(len(vos)),
+        "offset_sigma_lsb": float(np.std(vos, ddof=1) / lsb),
+        "offset_sigma_v": float(np.std(vos, ddof=1)),
+        "offset_mean_v": float(np.mean(vos)),
+        "offset_min_lsb": float(np.min(vos) / lsb), "offset_max_lsb": float(np.max(vos) / lsb),
+        "offset_vx_sigma_v": float(np.std(vos_x, ddof=1)),
+        "missing_code_samples": int(np.sum(vos <= -lsb)),
+        "first_step_min_lsb": float(1.0 + min(float(np.min(vos)), 0.0) / lsb),
+        "gain_sigma_rel": float(np.std(g, ddof=1) / np.mean(g)),
+        "offsets_lsb": (vos / lsb).tolist(),
     }
 
 
-def mc_figures(sizing: dict, run_dir: Path, count: int) -> dict:
-    """Offset (the intercept of v(x) against v(in) through the two inputs) and gain of every sample."""
-    rows = _rows(Path(run_dir) / MC_FILE, count * len(MC_CODES), "Monte Carlo points")
-    by_sample: dict[int, list] = {}
-    for r in rows:
-        by_sample.setdefault(int(r["sample"]), []).append((r["v_in"], r["v_x"]))
-    offsets, gains = [], []
-    for s in sorted(by_sample):
-        (v1, x1), (v2, x2) = sorted(by_sample[s])
-        g = (x2 - x1) / (v2 - v1)
-        gains.append(g)
-        offsets.append(x1 - g * v1)
-    offsets = np.array(offsets)
-    lsb = sizing["v_fs"] / (2 ** sizing["bits"] - 1)
-    return {"offsets_v": offsets, "gains": np.array(gains), "offset_sigma_v": float(np.std(offsets, ddof=1)),
-            "offset_mean_v": float(np.mean(offsets)), "offset_sigma_lsb": float(np.std(offsets, ddof=1) / lsb)}
+def monte_carlo(sizing: dict, netlist_path: Path, out_dir: Path, view: str = "schematic", count: int | None = None,
+                seed: int | None = None, corners=None, workers: int | None = None) -> dict:
+    """Mismatch at every PVT point: each corner's samples in processes of simulate.dac's size, each process with
+    its own seed (run_seed), each sample at every temperature. Writes <out_dir>/mc_vtoi_<view>_seed<s>_n<n>.json."""
+    mc = spec.monte_carlo()
+    count = int(mc["count"] if count is None else count)
+    seed = int(mc["seed"] if seed is None else seed)
+    names = [c.name for c in spec.corners()] if corners is None else list(corners)
+    temps = spec.temperatures()
+    parts = {name: [(n, run_seed(seed, name, k)) for k, n in enumerate(sample_parts(count))] for name in names}
+    runs = {name: [mc_run(sizing, netlist_path, name, n, s, out_dir, view) for n, s in part]
+            for name, part in parts.items()}
+    done = ngspice.run_many([r for rs in runs.values() for r in rs], workers)
+    points = {}
+    for name in names:
+        merged: dict[str, dict] = {temp_key(t): {} for t in temps}
+        for run, (n, _) in zip(runs[name], parts[name]):
+            d = done[run.name]
+            check_log_temperatures(d.run_dir / ngspice.LOG, [t for _ in range(n) for t in temps])
+            per_temp = _by_temp(d.files[FILES["mc"]], temps, n * len(MC_CODES), "Monte Carlo")
+            for k, rows in per_temp.items():
+                offsets = sample_offsets(rows, n, d.files[FILES["mc"]])
+                for key, values in offsets.items():
+                    merged[k][key] = np.concatenate([merged[k].get(key, np.array([])), values])
+        for t in temps:
+            k = temp_key(t)
+            points[f"{name}/{k}"] = {"corner": name, "temp": k, **mc_point_figures(sizing, merged[k])}
+    result = {"block": "vtoi", "count": count, "seed": seed, "view": view,
+              "run_seeds": {name: [s for _, s in part] for name, part in parts.items()},
+              "points": points,
+              "predicted_offset_sigma_v": sizing["predicted"]["offset_sigma_v"],
+              "runs": {n: round(x.wall_s, 3) for n, x in done.items()}}
+    io.write_json(Path(out_dir) / f"mc_vtoi_{view}_seed{seed}_n{count}.json", result)
+    return result

@@ -38,5 +38,8 @@ Xota vdd vss vbp vin x {{ drive }} {{ s.ota_cell }}
 {% for name in d.r_vi.instances %}
 X{{ name }} x vss vss {{ d.r_vi.model }} l={{ d.r_vi.l }}
 {% endfor %}
+{% for name in d.r_vi_dummy.instances %}
+X{{ name }} vss vss vss {{ d.r_vi_dummy.model }} l={{ d.r_vi_dummy.l }}
+{% endfor %}
 {{ fet("cc", "vss", drive, "vss", "vss", d.comp_cap) }}
 .ends {{ cell }}

@@ -63,6 +63,7 @@ BIAS_P_L_UM = 6.0             # the vbp diode and every copy: moderate inversion
 BIAS_P_IC = 2.7               # tail fits under the pair at v_fs; gm/Id ~10 sets a host copy's mismatch
 OUT_L_UM = 1.0
 OUT_IC = 0.7                  # at full scale: Vgs low enough under the OTA's ceiling at ss/125 C
+R_VI_DUMMIES = 2              # one dummy unit at each end of R_vi's row (drawn, and in the schematic)
 R_VI_SIGMA_TARGET_REL = 0.01  # R_vi against the host's resistors enters full scale directly: 3 sigma = 3 % of
                               # the +-10 % row
 PM_TARGET_DEG = 60.0          # the spec row
@@ -283,6 +284,10 @@ def size(bits: int = 5, full_scale: float = 40e-6) -> dict:
         "out": _device(NFET, w_out, OUT_L_UM, m_out, ("out",)),
         "r_vi": {"model": RES_MODEL, "w": kit.RES_HIGH_PO_W_UM, "l": l_res, "m": n_res,
                  "instances": [f"rvi{i}" for i in range(n_res)]},
+        # a dummy unit at each end of R_vi's row, every terminal on vss: the active units see the same
+        # neighbours (etch, implant) as they would in the middle of a longer row
+        "r_vi_dummy": {"model": RES_MODEL, "w": kit.RES_HIGH_PO_W_UM, "l": l_res, "m": R_VI_DUMMIES,
+                       "instances": [f"rvidum{i}" for i in range(R_VI_DUMMIES)]},
     }
     side = _compensation_side_um(dict(devices, comp_cap=_device(NFET, 1.0, 1.0)), v_fs, bits)
     devices["comp_cap"] = _device(NFET, side, side, 1, ("cc",))

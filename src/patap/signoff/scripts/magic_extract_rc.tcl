@@ -1,5 +1,6 @@
 # Magic extraction of the R-C view in one extract style (a corner): ngspice() nominal, ngspice(hrhc), ngspice(lrlc)...
-# Inputs (environment): PATAP_GDS (absolute path), PATAP_TOP (cell name), PATAP_STYLE (extract style).
+# Inputs (environment): PATAP_GDS (absolute path), PATAP_TOP (cell name), PATAP_STYLE (extract style),
+# PATAP_RC_LUMPED (nets extracted with their capacitance but no resistance, space-separated; may be empty).
 # Magic runs with a fresh run folder as its working directory; the netlist is <top>_rc.spice there.
 set style $::env(PATAP_STYLE)
 
@@ -22,6 +23,10 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
+# supply nets the block lumps (its signoff says why): C to them stays, their R mesh (rings, rails) is left out
+foreach net [split [string trim $::env(PATAP_RC_LUMPED)]] {
+    if {$net ne ""} { extresist ignore $net }
+}
 extresist all
 ext2spice lvs
 ext2spice cthresh 0

@@ -1,0 +1,105 @@
+"""What the V-to-I's sign-off runs on its netlists (bench.py), what signoff.json keeps of it, the misses only this
+cell can have, and the lines it prints: the four functions every block's sign-off module gives (see
+patap.simulate.dac_signoff).
+
+Views: "schematic" at the nine PVT points, and each corner's R-C netlist ("extracted", in the extraction style
+the spec table pairs with the corner) at its three temperatures. The offset Monte Carlo runs the spec's full
+count at every point of both views: the cell is small (a 40-sample corner costs a few seconds), so each point's
+offset sigma is judged on its own, as `patap dnl --mc 40` judges a DAC's.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from patap import spec
+from patap.io import cores
+from patap.simulate.dac_signoff import mc_presence_misses
+
+from . import bench
+
+# what signoff.json keeps of a point (the per-code vectors stay in the run folders' JSON, but for iout and v(x))
+KEEP = ("v_in", "iout", "v_x", "full_scale_current", "zero_code_current", "transconductance_s", "r_vi_design_ohm",
+        "r_vi_extracted_ohm", "gain_error", "vx_error_v", "vtoi_inl_lsb", "dnl_0_to_1_lsb", "supply_current_own",
+        "supply_current", "vbp_v", "v_iref_v", "v_gate_full_scale", "output_compliance_v", "compliance_1pct_v",
+        "compliance_check", "loop", "phase_margin_deg", "step", "check", "internal")
+
+
+def _keep(temps: dict) -> dict:
+    return {t: {k: f[k] for k in KEEP if k in f} for t, f in temps.items()}
+
+
+def schematic(block, sizing: dict, netlist: Path, out: Path, timer, monte_carlo: bool):
+    with timer("schematic_benches"):
+        figs = bench.figures(sizing, netlist, out, "schematic", workers=cores())
+    mc = {}
+    if monte_carlo:
+        with timer("schematic_monte_carlo"):
+            mc["schematic"] = bench.monte_carlo(sizing, netlist, out, "schematic", workers=cores())
+    return {corner: {"schematic": _keep(temps)} for corner, temps in figs.items()}, mc
+
+
+def extracted(block, sizing: dict, netlists: dict, out: Path, monte_carlo: bool = True):
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=max(1, 2 * len(netlists))) as pool:
+        figs = {name: pool.submit(bench.figures, sizing, path, out, f"extracted_{name}", [name], cores())
+                for name, path in netlists.items()}
+        mcs = {name: pool.submit(bench.monte_carlo, sizing, path, out, f"extracted_{name}", None, None, [name],
+                                 cores()) for name, path in netlists.items()} if monte_carlo else {}
+        return ({name: {"extracted": _keep(job.result()[name])} for name, job in figs.items()},
+                {f"extracted_{name}": job.result() for name, job in mcs.items()})
+
+
+def _points(result: dict):
+    for corner, views in result.get("figures", {}).items():
+        for view, temps in views.items():
+            for temp, fig in temps.items():
+                yield f"{corner}/{temp}C/{view}", fig
+
+
+def misses(result: dict) -> list[str]:
+    """The gain against 1/R_vi beyond bench.GAIN_TOLERANCE, a loop without a unity-gain crossing, a Monte Carlo
+    sample whose offset makes a missing code, and a Monte Carlo missing on a view."""
+    out = []
+    for where, fig in _points(result):
+        if abs(fig["gain_error"]) > bench.GAIN_TOLERANCE:
+            out.append(f"gain at {where}: full scale {fig['full_scale_current'] * 1e6:.2f} uA is "
+                       f"{100 * fig['gain_error']:+.1f} % off v_fs / R_vi ({fig['r_vi_design_ohm']:.0f} ohm at that "
+                       f"point); the V-to-I must give 1/R_vi within {100 * bench.GAIN_TOLERANCE:.0f} %")
+        for code, loop in fig["loop"].items():
+            if loop["unity_gain_hz"] <= 0:
+                out.append(f"loop at {where}, {code}: no unity-gain crossing between {bench.LOOP_F_HZ[0]:g} and "
+                           f"{bench.LOOP_F_HZ[1]:g} Hz (loop gain {loop['loop_gain']:.3g} at DC)")
+    for view, mc in (result.get("mc") or {}).items():
+        for point, p in mc["points"].items():
+            if p["missing_code_samples"]:
+                out.append(f"missing code at {point}/{view}: {p['missing_code_samples']} of {p['count']} samples "
+                           f"have an offset below -1 LSB (worst {p['offset_min_lsb']:.2f} LSB): codes 0 and 1 give "
+                           f"the same current")
+    return out + mc_presence_misses(result)
+
+
+def summary(result: dict) -> list[str]:
+    lines = []
+    for corner, views in result["figures"].items():
+        for view, temps in views.items():
+            f = list(temps.values())
+            lines.append(
+                f"  {corner} {view:10} full scale {min(x['full_scale_current'] for x in f) * 1e6:.2f}.."
+                f"{max(x['full_scale_current'] for x in f) * 1e6:.2f} uA, gain error "
+                f"{min(x['gain_error'] for x in f) * 100:+.2f}..{max(x['gain_error'] for x in f) * 100:+.2f} %, "
+                f"|INL| {max(x['vtoi_inl_lsb'] for x in f):.3f} LSB, phase margin >= "
+                f"{min(x['phase_margin_deg'] for x in f):.1f} deg, compliance {max(x['output_compliance_v'] for x in f):.3f}"
+                f" V, own supply {max(x['supply_current_own'] for x in f) * 1e6:.2f} uA")
+    for view, mc in (result.get("mc") or {}).items():
+        pts = mc["points"].values()
+        lines.append(f"  MC {view} ({mc['count']} x {len(mc['points'])} points, seed {mc['seed']}): offset sigma "
+                     f"{min(p['offset_sigma_lsb'] for p in pts):.3f}..{max(p['offset_sigma_lsb'] for p in pts):.3f} LSB "
+                     f"(hand {mc['predicted_offset_sigma_v'] * 1e3:.2f} mV), worst offset "
+                     f"{min(p['offset_min_lsb'] for p in pts):+.2f} LSB, missing codes "
+                     f"{sum(p['missing_code_samples'] for p in pts)}")
+    return lines
+
+
+def spec_row_ids() -> list[str]:
+    """The spec rows this cell is measured on."""
+    return [r["id"] for r in spec.rows() if spec.applies(r, "vtoi")]

@@ -1,0 +1,121 @@
+"""What a DAC's sign-off runs on its netlists (the one set of DAC benches, patap.simulate.dac), what it keeps of
+them in signoff.json, the misses only a DAC can have, and the lines it prints.
+
+Every block names the module of its sign-off benches (Block.signoff); a module gives the same four functions:
+
+    schematic(block, sizing, netlist, out, timer, monte_carlo) -> (figures {corner: {view: {temp: fig}}}, mc {view})
+    extracted(block, sizing, netlists {corner: path}, out, monte_carlo) -> (figures, mc)
+    misses(result) -> [str]          what the benches found that fails the sign-off, beside the spec rows
+    summary(result) -> [str]         lines to print under the DRC/LVS verdict
+
+The schematic benches run while the layout is drawn and signed off; the extracted ones on each corner's R-C
+netlist (the extraction style the spec table pairs with the corner).
+"""
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..io import cores
+from . import dac as benches
+
+# what signoff.json keeps of a point (the full per-code vectors stay in the run folders' JSON)
+KEEP = ("full_scale_current", "supply_current", "vdd_current", "zero_code_current", "v_iref", "lsb", "inl",
+        "dnl", "inl_abs_max", "dnl_abs_max", "monotonic", "dnl_carries", "output_compliance_v",
+        "compliance_1pct_v", "compliance_check", "tap_input_v", "tap_margin_v", "v_out", "check")
+
+
+def _figure_view(fig: dict) -> dict:
+    return {k: fig[k] for k in KEEP if k in fig}
+
+
+def views(view: str, temps: dict) -> dict:
+    """One bench's figures per temperature -> the views signoff.json keeps: `view` (outputs at VDD/2) and
+    `view`_tap (the tap mirror's input as the load)."""
+    return {view: {t: _figure_view(f) for t, f in temps.items()},
+            f"{view}_tap": {t: _figure_view(f["tap"]) for t, f in temps.items()}}
+
+
+def schematic(block, sizing: dict, netlist: Path, out: Path, timer, monte_carlo: bool):
+    with timer("schematic_benches"):
+        figs = benches.figures(block, sizing, netlist, sizing["cell"], out_dir=out, rc_tag="schematic",
+                               workers=cores())
+    mc = {}
+    if monte_carlo:
+        with timer("schematic_monte_carlo"):
+            mc["schematic"] = benches.mc_figures(block, sizing, netlist, sizing["cell"], out_dir=out,
+                                                 workers=cores())
+    return {corner: views("schematic", temps) for corner, temps in figs.items()}, mc
+
+
+def extracted(block, sizing: dict, netlists: dict, out: Path, monte_carlo: bool = True):
+    """Each corner runs on the R-C netlist of the extraction style the spec table pairs with it: the figures at
+    its temperatures on both loads, and the short Monte Carlo (its own _mm section) at the same points.
+
+    The extracted Monte Carlo runs on the vdd2 load only. On the tap load every code of a sweep needs gmin
+    stepping (measured: the free output node; 6 s a sweep of the R-C netlist against 1 s on vdd2), which would
+    make it 90 % of the sign-off's time; the tap load's effect (the output voltage moving with the code) is
+    measured on the extracted netlist at every PVT point, and its interplay with mismatch in the schematic's
+    short Monte Carlo, which runs on both loads."""
+    with ThreadPoolExecutor(max_workers=max(1, 2 * len(netlists))) as pool:
+        figs = {name: pool.submit(benches.figures, block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
+                                  rc_tag=f"extracted_{name}", workers=cores())
+                for name, path in netlists.items()}
+        mcs = {name: pool.submit(benches.mc_figures, block, sizing, path, sizing["cell"], corners=[name],
+                                 out_dir=out, rc_tag=f"extracted_{name}", workers=cores(), loads=("vdd2",))
+               for name, path in netlists.items()} if monte_carlo else {}
+        return ({name: views("extracted", job.result()[name]) for name, job in figs.items()},
+                {f"extracted_{name}": job.result() for name, job in mcs.items()})
+
+
+def misses(result: dict) -> list[str]:
+    """A tap input under the output compliance at any point and view; a Monte Carlo missing on a view."""
+    out = []
+    for corner, views_ in result.get("figures", {}).items():
+        for view, temps in views_.items():
+            for temp, fig in temps.items():
+                if fig.get("tap_margin_v") is not None and fig["tap_margin_v"] <= 0:
+                    out.append(f"tap margin at {corner}/{temp}C/{view}: the tap's input sits at "
+                               f"{fig['tap_input_v']:.3f} V, below the output compliance (full scale 1 % low "
+                               f"at {fig['tap_input_v'] - fig['tap_margin_v']:.3f} V)")
+    out += mc_presence_misses(result)
+    return out
+
+
+def mc_presence_misses(result: dict) -> list[str]:
+    """A sign-off without its Monte Carlo (skipped for a planted fault, or a view left out) cannot pass."""
+    if result.get("mc_skipped"):
+        return [f"Monte Carlo skipped ({result['mc_skipped']})"]
+    out = []
+    if "schematic" not in (result.get("mc") or {}):
+        out.append("no Monte Carlo on the schematic")
+    for corner in result.get("figures", {}):
+        if f"extracted_{corner}" not in (result.get("mc") or {}):
+            out.append(f"{corner}: no Monte Carlo on the extracted netlist")
+    return out
+
+
+def summary(result: dict) -> list[str]:
+    lines = []
+    for corner, views_ in result["figures"].items():
+        for view, temps in views_.items():
+            figs = list(temps.values())
+            fs = [f["full_scale_current"] * 1e6 for f in figs]
+            if "output_compliance_v" in figs[0]:
+                tail = f"compliance {max(f['output_compliance_v'] for f in figs):.3f} V"
+            else:
+                tail = (f"tap input >= {min(f['tap_input_v'] for f in figs):.3f} V, margin >= "
+                        f"{min(f.get('tap_margin_v', float('nan')) for f in figs):.3f} V")
+            lines.append(f"  {corner} {view:14} full scale {min(fs):.3f}..{max(fs):.3f} uA, |INL| "
+                         f"{max(f['inl_abs_max'] for f in figs):.3f}, |DNL| "
+                         f"{max(f['dnl_abs_max'] for f in figs):.3f} LSB, {tail}")
+    for view, mc in (result.get("mc") or {}).items():
+        for load in mc["loads"]:
+            stats = [p[load] for p in mc["points"].values()]
+            pooled = mc["pooled"][load]
+            lines.append(
+                f"  MC {view}{'' if load == 'vdd2' else '_' + load} ({mc['count']} x {len(stats)} points): |INL| "
+                f"{max(s['inl_abs_max'] for s in stats):.3f}, |DNL| {max(s['dnl_abs_max'] for s in stats):.3f} "
+                f"LSB, sigma(major carry) {pooled['sigma_dnl_major_carry_lsb']:.3f} LSB, full scale "
+                f"{1e6 * min(s['full_scale_min'] for s in stats):.2f}.."
+                f"{1e6 * max(s['full_scale_max'] for s in stats):.2f} uA (sigma "
+                f"{100 * pooled['full_scale_sigma_rel']:.2f} %), pooled")
+    return lines

@@ -1,0 +1,229 @@
+"""The V-to-I's layout (gdstk and make only; the tools run in tests/test_vtoi_signoff.py): the drawn devices are
+the schematic's, the channel's columns keep apart, pins and labels, the guard strip, the planted faults' edits,
+and patap's two ring checks on the drawn cell and on each fault."""
+import collections
+import re
+
+import gdstk
+import numpy as np
+import pytest
+
+from patap import blocks
+from patap.io import write_json
+from patap.layout import build, checks, layers as L, rules as R
+from patap.blocks.vtoi.cells import floorplan as fp, top as vtoi_top
+from patap.spice import subckts
+
+VTOI = blocks.get("vtoi")
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return VTOI.size(5, 40e-6)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, sizing):
+    out = tmp_path_factory.mktemp("vtoi_layout")
+    path = write_json(out / "sizing.json", sizing)
+    return {plant: build(VTOI, path, out / (plant or "clean"), plant=plant) for plant in (None,) + VTOI.faults}
+
+
+def _key(words: list[str], nets: dict) -> tuple:
+    """A device as netgen compares it: name, model, w and l as numbers, its terminals with the two that netgen
+    may swap (a MOS's drain and source, a resistor's ends) in sorted order."""
+    params = dict(w.split("=") for w in words if "=" in w)
+    model = next(w for w in words[1:] if w.startswith("sky130_fd_pr__"))
+    terms = [nets.get(n, n) for n in words[1:words.index(model)]]
+    if model.endswith("fet_01v8"):
+        terms = [*sorted((terms[0], terms[2])), terms[1], terms[3]]
+    else:
+        terms = [*sorted(terms[:2]), *terms[2:]]
+    w = float(params["w"]) if "w" in params else None
+    return (words[0], model, w, float(params["l"]), tuple(terms)), int(params.get("m", 1))
+
+
+def _flat_schematic_devices(sizing) -> collections.Counter:
+    """(name, model, w, l, total m, (d, g, s, b) at the cell's level) of every device of the schematic: the OTA's
+    devices seen through its instance's pins."""
+    cells = subckts(VTOI.schematic(sizing))
+    top, ota = cells[sizing["cell"]], cells[sizing["ota_cell"]]
+    out = collections.Counter()
+
+    def add(line, nets):
+        key, m = _key(line.split(), nets)
+        out[key] += m
+
+    for line in top.body:
+        if line.split()[-1] == sizing["ota_cell"]:
+            pins = line.split()[1:-1]
+            inside = dict(zip(ota.pins, pins))
+            for ota_line in ota.body:
+                add(ota_line, inside)
+        else:
+            add(line, {})
+    return out
+
+
+def _drawn_devices(lines) -> collections.Counter:
+    out = collections.Counter()
+    for line in lines:
+        key, m = _key(line.split(), {})
+        out[key] += m
+    return out
+
+
+def test_drawn_devices_are_the_schematics(sizing):
+    """Every device the primitives draw, with its size, finger count and nets (the OTA's flattened), is a device
+    of the LVS reference, and nothing else is drawn."""
+    drawn = _drawn_devices(vtoi_top.expected_devices(sizing))
+    assert drawn == _flat_schematic_devices(sizing)
+
+
+def test_half_length_fault_draws_r_vi_at_half_length(sizing):
+    drawn = _drawn_devices(vtoi_top.expected_devices(sizing, "res-half-length"))
+    ref = _flat_schematic_devices(sizing)
+    diff = drawn - ref
+    assert {k[0] for k in diff} == {"Xrvi0", "Xrvi1", "Xrvidum0", "Xrvidum1"}
+    assert {k[3] for k in diff} == {R.snap(sizing["devices"]["r_vi"]["l"] / 2)}
+
+
+def test_pair_fingers_are_a_common_centroid():
+    for m in (4, 8, 12):
+        one, two = fp.pair_fingers(m)
+        assert one.count("inp") == two.count("inn") == m // 2 and len(one) == len(two) == m
+        positions = {d: [i for i, f in enumerate(one) if f == d] + [len(one) + i for i, f in enumerate(two) if f == d]
+                     for d in ("inp", "inn")}
+        # both devices balance round the same centre, along the stacks and between them
+        assert np.mean(positions["inp"]) == pytest.approx(np.mean(positions["inn"]))
+    with pytest.raises(ValueError, match="multiple of 4"):
+        fp.pair_fingers(6)
+
+
+def test_stripes_follow_the_fingers():
+    devs = {"a": fp.Device("a", "d1", "g", "tail", "b"), "b": fp.Device("b", "out", "g2", "tail", "b")}
+    assert fp.stripes_for(["a", "a", "b", "b"], devs, "tail") == ["tail", "d1", "tail", "out", "tail"]
+    with pytest.raises(ValueError, match="cannot follow"):
+        fp.stripes_for(["a", "b"], devs, "tail")
+
+
+def test_channel_columns_keep_apart(sizing):
+    plan = fp.plan(sizing)
+    assert fp.collisions(plan.columns, plan.bus_y) == []
+    # every bus holds one net; the pin nets and vss are buses, row P comes down to them and row N goes up
+    assert set(plan.bus_y) == set(fp.BUS_ORDER) and len(set(plan.bus_y.values())) == len(fp.BUS_ORDER)
+    assert {c.net for c in plan.columns} == set(fp.BUS_ORDER)
+    assert all(c.y_port == plan.y_top for c in plan.columns if c.row == "P")
+    assert all(c.y_port <= plan.y_bottom for c in plan.columns if c.row == "N")
+    # a column of another net placed one grid step too close to an existing one is found
+    c = plan.columns[0]
+    other = next(n for n in fp.BUS_ORDER if n != c.net)
+    near = fp.Column(other, c.x + R.TRACK_PITCH - R.GRID, c.y_port, c.row)
+    assert fp.collisions([c, near], plan.bus_y)
+    far = fp.Column(other, c.x + R.TRACK_PITCH, c.y_port, c.row)
+    assert not fp.collisions([c, far], plan.bus_y)
+
+
+def _cells(gds):
+    return {c.name: c for c in gdstk.read_gds(str(gds)).cells}
+
+
+def test_one_top_with_its_pins_and_labels(built, sizing):
+    cells = _cells(built[None])
+    top = cells[sizing["cell"]]
+    assert [c.name for c in gdstk.read_gds(str(built[None])).top_level()] == [sizing["cell"]]
+    pins = {(p.layer, p.datatype) for p in top.polygons} & {L.MET1_PIN, L.MET2_PIN}
+    assert pins == {L.MET1_PIN, L.MET2_PIN}
+    texts = collections.Counter(lab.text for lab in top.labels)
+    assert set(texts) == set(VTOI.pins(sizing)) | set(fp.LABELS) and max(texts.values()) == 1
+    # a pin is a pin shape with its label; the internal nets carry a label alone (no pin shape under it)
+    pin_shapes = [p for p in top.polygons if (p.layer, p.datatype) in (L.MET1_PIN, L.MET2_PIN)]
+    assert len(pin_shapes) == len(VTOI.pins(sizing))
+    for lab in top.labels:
+        under = [p for p in pin_shapes if p.contain(lab.origin)]
+        assert bool(under) == (lab.text in VTOI.pins(sizing)), lab.text
+    for name, cell in cells.items():                      # labels only on the top: no same-name merges
+        if name != sizing["cell"]:
+            assert not cell.labels, name
+
+
+def test_rings_closed_on_the_drawn_cell(built, sizing):
+    for check in (checks.guard_ring_closed, checks.nwell_ring_closed):
+        ok, msg = check(built[None], sizing["cell"])
+        assert ok, msg
+
+
+def test_no_nring_fault_is_caught_by_the_nwell_ring_check(built, sizing):
+    ok, msg = checks.nwell_ring_closed(built["no-nring"], sizing["cell"])
+    assert not ok and "n+ tap" in msg
+    assert checks.guard_ring_closed(built["no-nring"], sizing["cell"])[0]
+
+
+def test_nwell_ring_check_finds_a_gap(tmp_path, built, sizing):
+    """The drawn cell with one piece cut out of its n+ ring's tap (the gap one grid step wide) fails the check;
+    the same cut in the nsdm alone (the tap still there) leaves it closed only if the tap is still n+."""
+    lib = gdstk.read_gds(str(built[None]))
+    cells = {c.name: c for c in lib.cells}
+    pmos = cells[f"{sizing['cell']}_pmos"]
+    taps = [p for p in pmos.polygons if (p.layer, p.datatype) == L.TAP]
+    (x0, y0), (x1, y1) = taps[0].bounding_box()
+    pmos.remove(taps[0])
+    mid = R.snap((x0 + x1) / 2)
+    for a, b in ((x0, mid), (mid + R.GRID, x1)):
+        if b > a:
+            pmos.add(gdstk.rectangle((a, y0), (b, y1), layer=L.TAP[0], datatype=L.TAP[1]))
+    cut = tmp_path / "cut.gds"
+    lib.write_gds(str(cut))
+    ok, msg = checks.nwell_ring_closed(cut, sizing["cell"])
+    assert not ok and "open" in msg
+
+
+def test_planted_faults_edit_what_they_say(built, sizing):
+    def shapes(gds, layer):
+        lib = gdstk.read_gds(str(gds))
+        flat = {c.name: c for c in lib.cells}[sizing["cell"]].copy("flat").flatten()
+        return [p for p in flat.polygons if (p.layer, p.datatype) == layer]
+
+    def widths_along(polys):
+        return sorted(round(max(np.ptp(p.points[:, 0]), np.ptp(p.points[:, 1])), 3) for p in polys)
+
+    clean, l_r = built[None], sizing["devices"]["r_vi"]["l"]
+    assert widths_along(shapes(clean, L.POLY_RES_ID)) == [l_r] * 4
+    assert widths_along(shapes(built["res-half-length"], L.POLY_RES_ID)) == [R.snap(l_r / 2)] * 4
+    res_box = [p.bounding_box() for p in shapes(clean, L.RPM)]
+    npc_over = lambda gds: [p for p in shapes(gds, L.NPC)
+                            if any(p.bounding_box()[0][0] <= b[0][0] + R.RES_HPO_RPM_ENC and
+                                   p.bounding_box()[1][0] >= b[1][0] - R.RES_HPO_RPM_ENC for b in res_box)]
+    assert npc_over(clean) and not npc_over(built["no-npc"])
+    slots = lambda gds: [p for p in shapes(gds, L.LICON) if np.ptp(p.points[:, 1]) > R.LICON + R.GRID]
+    assert len(slots(built["res-cut-spacing"])) == len(slots(clean)) + 1
+    ntap = lambda gds: shapes(gds, L.TAP)
+    assert len(ntap(built["no-nring"])) < len(ntap(clean))
+
+
+def test_guard_strip_joins_the_ring(built, sizing):
+    """The p+ strip between row N and the channel is tap joined to the ring's (one tap shape after a merge)."""
+    plan = fp.plan(sizing)
+    y0, y1 = fp.strip_y()
+    tap = [p for p in plan.nmos.polygons if (p.layer, p.datatype) == L.TAP]
+    assert len(tap) == 1
+    (x0, sy0), (x1, sy1) = tap[0].bounding_box()
+    assert (sy0, sy1) == pytest.approx((y0, y1)) and x0 == pytest.approx(plan.ring[0])
+    # every nfet's diffusion is below the strip, at least RING_TO_DIFF from it
+    diffs = [p for p in plan.nmos.polygons if (p.layer, p.datatype) == L.DIFF]
+    assert max(p.bounding_box()[1][1] for p in diffs) <= y0 - R.GUARD_STRIP_SPACE + 1e-9
+
+
+def test_plan_refuses_an_unknown_plant(sizing):
+    with pytest.raises(ValueError, match="unknown plant"):
+        fp.plan(sizing, "nokit")
+
+
+def test_hand_area_model_against_the_drawn_cell(built, sizing):
+    """The sizing's area (milestone 1's frame: device rows, +25 % wiring, a ring) against the drawn bounding box:
+    it runs 11 % under (the channel's ten buses and the guard strip are more than a quarter of the devices); the
+    r2r and string predictions add it, so it must not drift further unseen."""
+    from patap.area import drawn_area_um2
+    drawn = drawn_area_um2(built[None], sizing["cell"])["area_um2"]
+    assert sizing["predicted"]["area_um2"] == pytest.approx(drawn, rel=0.15)
+    assert sizing["predicted"]["area_um2"] < drawn

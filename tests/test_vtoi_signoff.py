@@ -1,0 +1,178 @@
+"""`patap signoff vtoi` end to end through the real tools (the V-to-I cell that r2r and string end in), every
+figure it reports against a second bench or model, and its four planted faults, each a real edit of the drawn
+layout that must make the sign-off exit non-zero through the tool that catches it.
+
+Run in the checkout's build/ (as the cs sign-off of tests/test_flow.py), so that `patap check` prints its rows."""
+import json
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from patap import check, spec
+from patap.blocks.vtoi import bench
+from patap.sizing import resistor
+from conftest import ROOT, run_patap, signoff_plants
+
+VTOI_ROWS = ("output_compliance_v", "phase_margin_deg", "offset_sigma_lsb", "vtoi_inl_lsb")
+
+
+@pytest.fixture(scope="session")
+def signed_off():
+    subprocess.run(["rm", "-rf", str(ROOT / "build" / "vtoi")], check=True)
+    run = run_patap(["signoff", "vtoi"], ROOT)
+    print(run.stdout[-3000:])
+    data = json.loads((ROOT / "build/vtoi/signoff.json").read_text())
+    sizing = json.loads((ROOT / "build/vtoi/sizing.json").read_text())
+    return run, data, sizing
+
+
+def _points(s, view):
+    for corner, views in s["figures"].items():
+        for temp, fig in views[view].items():
+            yield corner, float(temp), fig
+
+
+def test_signoff_exits_zero_with_every_gate_met(signed_off):
+    run, s, _ = signed_off
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert s["block"] == "vtoi" and s["passed"] is True and s["misses"] == []
+    assert s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0
+    assert s["lvs"]["match"] and not s["lvs"]["property_errors"] and s["lvs"]["pins_ok"]
+    assert s["layout_checks"]["guard_ring"]["ok"] and s["layout_checks"]["nwell_ring"]["ok"]
+    assert s["area"]["klayout_area_um2"] == pytest.approx(s["area_um2"], rel=1e-6)
+    for corner, views in s["figures"].items():
+        assert set(views) == {"schematic", "extracted"}
+        for view in views.values():
+            assert set(view) == {f"{t:g}" for t in spec.temperatures()}
+    assert set(s["mc"]) == {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()}
+    assert len(s["mc"]["schematic"]["points"]) == 9
+    for mc in s["mc"].values():
+        assert mc["count"] == spec.monte_carlo()["count"] and mc["seed"] == spec.monte_carlo()["seed"]
+    results = {r.id: r for r in check.evaluate(s)}
+    for rid in VTOI_ROWS:
+        assert results[rid].status == check.PASS, (rid, results[rid].worst, results[rid].where)
+        # measured at every point of both views (18), the Monte Carlo at each of its 18 points
+        assert len(results[rid].values) == 18, rid
+    assert results["full_scale_current"].status == check.NOT_APPLICABLE
+
+
+def test_each_corner_runs_on_its_rc_style_with_the_supplies_lumped(signed_off):
+    _, s, _ = signed_off
+    assert s["rc_style"] == {c.name: c.rc_style for c in spec.corners()} and s["rc_lumped"] == ["vss", "vdd"]
+    rc = s["rc"]
+    assert rc["ngspice(hrhc)"]["r_total_ohm"] > rc["ngspice()"]["r_total_ohm"] > rc["ngspice(lrlc)"]["r_total_ohm"]
+    assert rc["ngspice(hrhc)"]["c_total_f"] > rc["ngspice()"]["c_total_f"] > rc["ngspice(lrlc)"]["c_total_f"]
+    for style, r in rc.items():
+        text = Path(r["netlist"]).read_text()
+        resistors = [line.split() for line in text.splitlines() if line.startswith("R")]
+        assert resistors, style                                   # the signal nets carry their R
+        assert not [w for w in resistors if w[1].split(".")[0] in ("vss", "vdd")
+                    and w[2].split(".")[0] in ("vss", "vdd")], style     # the lumped ones none
+
+
+def test_extracted_figures_follow_the_schematic(signed_off):
+    """The R-C netlist moves each figure a little and not by nothing (it ran)."""
+    _, s, _ = signed_off
+    moved = []
+    for corner, views in s["figures"].items():
+        for t, sch in views["schematic"].items():
+            ext = views["extracted"][t]
+            assert ext["full_scale_current"] == pytest.approx(sch["full_scale_current"], rel=0.01)
+            assert ext["phase_margin_deg"] == pytest.approx(sch["phase_margin_deg"], abs=5.0)
+            assert ext["output_compliance_v"] == pytest.approx(sch["output_compliance_v"], abs=0.02)
+            assert ext["supply_current_own"] == pytest.approx(sch["supply_current_own"], rel=0.02)
+            moved.append(ext["full_scale_current"] != sch["full_scale_current"])
+    assert all(moved)
+
+
+def test_gain_against_one_over_r(signed_off):
+    """Full scale against v_fs / R_vi at each point: R_vi by the kit's resistor equations at the drawn length, and
+    on the extracted netlist at the length Magic extracted (a second reading of what was drawn)."""
+    _, s, sizing = signed_off
+    r = sizing["devices"]["r_vi"]
+    for view in ("schematic", "extracted"):
+        for corner, temp, f in _points(s, view):
+            r_design = resistor.r_ohm(r["l"], temp, spec.corner(corner).process) / r["m"]
+            assert f["r_vi_design_ohm"] == pytest.approx(r_design)
+            assert f["full_scale_current"] * r_design / sizing["v_fs"] - 1 == pytest.approx(f["gain_error"])
+            assert -bench.GAIN_TOLERANCE < f["gain_error"] < 0        # a finite loop gain only loses current
+            assert abs(f["check"]["gain_vs_design_r"]) < 0.015
+            if view == "extracted":
+                assert f["r_vi_extracted_ohm"] == pytest.approx(r_design, rel=1e-3)
+                assert abs(f["check"]["gain_vs_extracted_r"]) < 0.015
+
+
+def test_phase_margin_against_the_step_response(signed_off):
+    """The AC loop gain's margin and the step's overshoot tell the same loop at every point, code and view; the
+    full-scale code (the higher crossover) rings more than code 1."""
+    _, s, _ = signed_off
+    for view in ("schematic", "extracted"):
+        for corner, temp, f in _points(s, view):
+            for code, step in f["step"].items():
+                pm = f["loop"][code]["phase_margin_deg"]
+                assert bench.step_agrees(pm, step), (view, corner, temp, code, pm, step)
+                assert 0 < step["t_settle_s"] < bench.STEP["tstop"] - bench.STEP["t0"]
+            assert f["step"]["full_scale"]["overshoot"] > f["step"]["code_1"]["overshoot"]
+            assert f["loop"]["full_scale"]["unity_gain_hz"] > f["loop"]["code_1"]["unity_gain_hz"]
+            assert f["phase_margin_deg"] == min(v["phase_margin_deg"] for v in f["loop"].values())
+
+
+def test_offset_against_the_hand_prediction(signed_off):
+    """Each point's 40-sample offset sigma against the hand value (sampling scatter +/-11 %: a 0.6..1.6 band
+    still refuses half or double), the view's pooled sigma tighter, and the v(x) reading beside iout's."""
+    _, s, sizing = signed_off
+    hand = sizing["predicted"]["offset_sigma_v"]
+    for view, mc in s["mc"].items():
+        sigmas = [p["offset_sigma_v"] for p in mc["points"].values()]
+        for point, p in mc["points"].items():
+            assert 0.6 < p["offset_sigma_v"] / hand < 1.6, (view, point)
+            assert p["offset_vx_sigma_v"] == pytest.approx(p["offset_sigma_v"], rel=0.02)
+            assert p["missing_code_samples"] == 0 and p["first_step_min_lsb"] > 0.5
+        assert 0.7 < math.sqrt(np.mean(np.square(sigmas))) / hand < 1.3, view
+
+
+def test_supply_current_against_the_hand_value(signed_off):
+    _, s, sizing = signed_off
+    own = sizing["predicted"]["supply_current_own"]
+    for view in ("schematic", "extracted"):
+        for corner, temp, f in _points(s, view):
+            assert f["supply_current_own"] == pytest.approx(own, rel=0.1)
+            assert f["supply_current"] == pytest.approx(f["supply_current_own"] + f["full_scale_current"])
+
+
+def test_check_prints_the_vtoi_rows(signed_off):
+    run = run_patap(["check"], ROOT)
+    assert run.returncode == 0, run.stdout[-3000:]
+    assert "== build/vtoi/signoff.json" in run.stdout
+    assert "Binding and derived rows of vtoi not yet met: none" in run.stdout
+
+
+# ---- planted faults: real edits of the drawn layout, through the real tools -------------------------------------
+PLANTS = {
+    # a licon of R_vi's head split under licon.2: the KLayout deck sees it, Magic regenerates its own cuts
+    "res-cut-spacing": lambda s: "licon.2" in s["drc"]["klayout_rules"] and s["drc"]["magic"] == 0,
+    # npc removed over R_vi: the resistors vanish from extraction; LVS fails and no current flows
+    "no-npc": lambda s: not s["lvs"]["unique_match"] and any(m.startswith("gain at") for m in s["misses"]),
+    # R_vi at half length: an LVS property error, and the extracted gain nearly doubles at every point
+    "res-half-length": lambda s: s["lvs"]["property_errors"] and all(
+        0.8 < f["gain_error"] < 1.0 for v in s["figures"].values() for f in v["extracted"].values()),
+    # the n-tap ring gone: patap's n-well ring check (Magic's nwell.4 and LVS too)
+    "no-nring": lambda s: not s["layout_checks"]["nwell_ring"]["ok"] and "nwell.4" in s["drc"]["magic_rules"],
+}
+
+
+@pytest.fixture(scope="session")
+def planted(tmp_path_factory):
+    return signoff_plants("vtoi", list(PLANTS), tmp_path_factory)
+
+
+@pytest.mark.parametrize("name", list(PLANTS))
+def test_planted_fault_fails_signoff(planted, name):
+    run, data = planted[name]
+    assert run.returncode == 1, f"--plant {name}:\n{run.stdout[-2000:]}{run.stderr[-1000:]}"
+    assert data is not None and data["plant"] == name and data["passed"] is False
+    assert PLANTS[name](data), data["misses"]
+    assert f"Monte Carlo skipped (planted fault {name})" in data["misses"]

@@ -5,10 +5,13 @@ area**. It sizes each rival with hand equations, writes ngspice decks per corner
 gdstk device primitives, signs it off (KLayout and Magic DRC, Magic R-C extraction, netgen LVS, benches rerun
 on the extracted netlist), and holds every figure against one spec table taken from the user's brief.
 
-Where it stands (issue 6, cs 5-bit): the three 5-bit rivals are sized on paper to one specification and share
+Where it stands (issue 7, V-to-I): the three 5-bit rivals are sized on paper to one specification and share
 one interface and one set of benches (`docs/milestone-1.md` fixed the table). The default design, the **5-bit cs
 DAC**, is signed off at all nine PVT points, on the schematic and on each corner's R-C netlist, on two loads,
-and over mismatch at every point. r2r and string have no layout yet: their rows stand on the unmet list.
+and over mismatch at every point. The **V-to-I** that r2r and string both end in is a signed-off cell of its own
+(`patap signoff vtoi`: both DRC decks 0, LVS match, every row that applies to it met at the nine points,
+schematic and extracted, 40 Monte Carlo samples a point). r2r and string have no layout yet: their rows stand
+on the unmet list.
 
 ## On a fresh machine
 
@@ -36,13 +39,14 @@ off the 5-bit DAC 8 times (the design, 5 planted faults, 2 user layouts) and run
     patap signoff cs                     DRC, LVS, R-C extraction, benches, short Monte Carlo -> build/cs/signoff.json
     patap signoff cs --gds FILE          the same on a layout you supply (top cell: the sizing's; only read)
     patap signoff cs --plant NAME        the same on a layout with a planted fault: must exit non-zero
+    patap signoff vtoi [--plant NAME]    the V-to-I cell: its own benches (below) -> build/vtoi/signoff.json
     patap dnl cs --mc 40 --seed 11       Monte Carlo INL/DNL, all codes, all 9 PVT points -> build/cs/mc.json
     patap check                          figures against the spec table; the unmet list
     patap milestone                      docs/milestone-1.md from the sizings and the table
     python -m patap.characterise         re-measure the kit's mismatch -> src/patap/characterise/measured.json
 
-`signoff` builds whatever is missing or stale and exits non-zero when any step misses. Only cs is drawn so far:
-`layout`/`signoff` of r2r or string say so, and `signoff <dac> --gds FILE` signs off a layout of your own. A bad
+`signoff` builds whatever is missing or stale and exits non-zero when any step misses. cs and the V-to-I cell are
+drawn so far: `layout`/`signoff` of r2r or string say so, and `signoff <dac> --gds FILE` signs off a layout of your own. A bad
 input (an unknown block, corner or fault, bits out of range, a current such as `40q`, a `--gds` that is no GDS
 or lacks the top cell) gets one line on stderr and exit status 2, and leaves earlier results as they were (every
 result is written to a temporary file and renamed). A kit or corner patap does not have is named in the error
@@ -56,10 +60,10 @@ result is written to a temporary file and renamed). A kit or corner patap does n
 | kit | `src/patap/kit.py`, `src/patap/characterise/` | where the kit lives; patap's own Monte Carlo of the kit (cs unit, res_high_po, pair A_VT, the tap's input) in `measured.json` |
 | blocks | `src/patap/blocks/` | the registry (`__init__.py`: DACS, CELLS, FAULTS, the hooks) and one folder per block: `cs/`, `r2r/`, `string/`, `vtoi/` |
 | sizing | `src/patap/blocks/<block>/sizing.py`, `src/patap/sizing/` | each block's hand sizing; shared equations (`equations.py`: DAC statistics, `mos.py`, `resistor.py`) |
-| netlist | `src/patap/blocks/<block>/schematic.spice.j2`, `src/patap/netlist/templates/` | each block's schematic (also the LVS reference); the one set of DAC benches (`dac_sweep`, `dac_op`, `dac_mc`) |
-| simulation | `src/patap/simulate/` | ngspice runner (one run folder per run, one thread per ngspice, runs spread over the cores) and the DAC benches |
-| layout | `src/patap/layout/`, `src/patap/blocks/<block>/cells/` | `rules.py`, `layers.py`, `primitives/` (one device per file), the make merge; each block's cells, one per file |
-| sign-off | `src/patap/signoff/` | Tcl for Magic and netgen in `scripts/`, the kit's KLayout deck; Python only runs them and parses |
+| netlist | `src/patap/blocks/<block>/schematic.spice.j2`, `src/patap/netlist/templates/` | each block's schematic (also the LVS reference); the one set of DAC benches (`dac_sweep`, `dac_op`, `dac_mc`); the V-to-I's (`vtoi/corner`, `vtoi/loop`, `vtoi/mc`) |
+| simulation | `src/patap/simulate/`, `src/patap/blocks/vtoi/bench.py` | ngspice runner (one run folder per run, one thread per ngspice, runs spread over the cores), the DAC benches, the V-to-I's benches |
+| layout | `src/patap/layout/`, `src/patap/blocks/<block>/cells/` | `rules.py`, `layers.py`, `primitives/` (one device per file: `nfet`, `mos_stack` (multi-finger nfet/pfet), `pfet` (in its n-well with an n+ ring), `res_high_po`, `resistor_row`, `tap_ring`, contacts, pins), the make merge, `checks.py` (the p+ guard ring and n-well ring checks); each block's cells, one per file |
+| sign-off | `src/patap/signoff/`, `src/patap/simulate/dac_signoff.py`, `src/patap/blocks/vtoi/signoff.py` | Tcl for Magic and netgen in `scripts/`, the kit's KLayout deck; Python only runs them and parses; what each block's sign-off runs on its netlists and what it misses (`Block.signoff`) |
 | figures | `src/patap/figures/`, `src/patap/blocks/<block>/model.py` | INL/DNL, Monte Carlo statistics, sensitivities; each block's numpy model |
 | check | `src/patap/check.py` | each figure against its row, with its margin; the unmet list held both ways |
 | reports | `src/patap/report/`, `src/patap/pulse/`, `docs/` | the milestone report; the pulse former's hand model (stretch rows) |
@@ -117,7 +121,7 @@ line, DNL[k] = (I[k+1] - I[k]) / LSB - 1.
 | | cs | r2r | string |
 |---|---|---|---|
 | circuit | 31 nfet_01v8 self-cascode units, common-centroid row, guard ring | voltage-mode R-2R of res_high_po_0p35, reference rail from iref through a buffer, into the V-to-I | 32 res_high_po_0p35 segments from iref, 62 transmission gates, into the V-to-I |
-| predicted area | 1723 um2 (drawn: the same) | 4218 um2 (misses 3000) | 3026 um2 (misses 3000 by 1 %) |
+| predicted area | 1723 um2 (drawn: the same) | 4283 um2 (misses 3000) | 3090 um2 (misses 3000 by 3 %) |
 | predicted supply at full scale | 41.3 uA | 55.0 uA | 48.0 uA |
 | full-scale sigma over mismatch | 1.61 % | 1.67 % | 1.66 % |
 | major-carry DNL sigma | 0.088 LSB | 0.088 LSB | 0.018 LSB |
@@ -126,7 +130,8 @@ line, DNL[k] = (I[k+1] - I[k]) / LSB - 1.
 
 The V-to-I (`vtoi`, shared by r2r and string): a one-stage pfet-input OTA holding R_vi (10 kOhm of
 res_high_po_0p35) at v(in) through an output nfet; full-scale input 0.4 V, phase margin 64 degrees or more over
-PVT by hand (70 simulated at tt), offset sigma 0.087 LSB, compliance 0.41 V, 6 uA, about 1400 um2 by hand.
+PVT by hand (70 simulated at tt), offset sigma 0.087 LSB, compliance 0.41 V, 6 uA, 1463 um2 by hand with its two
+dummy resistors (1643 um2 drawn, below). r2r's and string's predicted areas add the hand figure.
 
 Every hand equation is a small pure function with a test against ngspice or a numpy Monte Carlo; the mismatch
 numbers are patap's own Monte Carlo of the kit (`python -m patap.characterise`, 141 s on 3 workers): the cs
@@ -198,6 +203,76 @@ the brief names is served, so none is replaced.
   LVS property error, and the extracted netlist's DNL 8.6 to 9.8 LSB, non-monotonic, full scale 30 uA),
   `no-ring` (patap's guard-ring check; Magic LU.2 and LVS too). A planted GDS signed off through `--gds` fails
   the same way.
+
+## The V-to-I cell (`patap signoff vtoi`, 2026-12-17)
+
+The cell r2r and string both end in, `.subckt vtoi_b5 vdd vss iref vin iout vbp`: iout = v(vin) / R_vi. A
+one-stage OTA (pfet_01v8 input pair 2 x 8 x 7.9/1.6 um, nfet_01v8 mirror load 3.6/8, tail 12.3/6 at vbp) holds
+the top of R_vi (2 x res_high_po_0p35, L 19.13 um, in parallel: 10.0 kOhm, with a dummy unit at each end) at
+v(vin) through an 8 x 9.47/1.0 um output nfet, whose gate carries a 7.4 um square nfet MOS capacitor (the
+dominant pole). iref (2 uA) is mirrored 1:1 into the pfet diode whose gate is vbp, the bias of every pfet
+current source (the tail; the hosts' copies). Sizes come from milestone 1's hand equations (`blocks/vtoi/sizing.py`)
+and are typed once: the schematic, the layout and the benches read sizing.json.
+
+**Layout** (`blocks/vtoi/cells/`: `pmos`, `nmos`, `rvi` and `top`, one cell a file, merged by make): two rows of
+finger stacks (`primitives/mos_stack.py`) round one routing channel. Row P holds the pfets in one n-well with an
+n+ ring to vdd: the vbp mirror (pdio and the tail in one diffusion) and the input pair as two stacks, AABBBBAA
+beside BBAAAABB (each device's fingers balance round one centre in both directions). Row N holds the nfets;
+R_vi's row (bodies along x, a dummy above and below, each dummy's heads joined over its body) lies under the
+output nfet, whose x column runs down to the units' heads through a met2 jumper past the top dummy. Every other
+terminal has a met1 column to its net's met2 bus in the channel; a column-collision check picks row N's offset.
+A p+ tap strip runs between row N and the channel: without it the output nfet sat more than 15 um from any p+ tap
+(Magic LU.2, 8 boxes, on the first draw). The internal nets x, gate, tail and d1 carry text labels, so the
+extracted netlists name them and the benches read v(x) and v(gate) on every view. Drawn
+**37.16 x 44.23 um = 1643.4 um2**; the hand model (milestone 1's frame) says 1463 um2, 11 % under: the channel's
+ten buses and the guard strip are more than its 25 % of wiring (a test holds the two within 15 %). The first
+draw, R_vi's row upright beside the capacitor, was 1854.5 um2: the row's 24 um set the height.
+
+**Benches** (`blocks/vtoi/bench.py`, templates `netlist/templates/vtoi/`), on the DAC bench's conditions (VDD
+1.8/1.62/1.98 V at tt/ss/ff, the output held at VDD/2, iref from an ideal source), one process a corner for the
+cell (transfer over the 32 codes in one DC sweep, the spec's output compliance, a 1 mV step of v(vin) at code 1
+and at full scale) and one for its loop copy (the gate net split onto two pins, Middlebrook's loop gain through a
+0 V probe; on an extracted netlist the copy is made by moving the output nfet's fingers' gates onto a new pin),
+the three temperatures in each; the Monte Carlo draws 40 dies a corner (each at its three temperatures) and
+reads the offset from the line of iout through codes 4 and 28, and from v(x) beside it.
+
+| figure | schematic | extracted R-C | limit |
+|---|---|---|---|
+| phase margin, worst of code 1 and full scale (deg) | 67.6 (ff/-40 C, full scale) | 67.9 (ff/-40 C, full scale) | >= 60 (derived row) |
+| phase margin at code 1 (deg) | 82.5..86.3 | 82.3..86.1 | |
+| unity-gain frequency at full scale (MHz) | 2.8..4.2 | 2.5..3.9 | |
+| step overshoot, full scale / code 1 (%) | 1.6..3.0 / 0.1 | 1.9..3.3 / 0.1 | agrees with the margin (below) |
+| 1 % settling of the code-1 step (ns) | 417..807 | 414..864 | |
+| gain error: full scale against v_fs / R_vi(PVT) | -0.33..-0.55 % | -0.48..-1.02 % | within +/-3 % (sign-off gate) |
+| INL over codes 1..31 (LSB of the 5-bit DAC) | 0.026 | 0.026 | <= 0.1 (derived row) |
+| output compliance (V) | 0.398..0.416 | 0.399..0.419 | <= 0.6 (derived row) |
+| offset sigma, 40 samples a point (LSB) | 0.069..0.098 | 0.072..0.091 | <= 0.125 (derived row) |
+| worst offset of 360 samples (LSB); missing codes | -0.19; none | -0.19; none | a sample under -1 LSB is a miss |
+| supply from vdd, with iref (uA) | 5.95..6.00 | 5.95..6.00 | |
+| full scale at v(vin) = v_fs (uA) | 36.4..42.3 | 36.3..42.1 | (R_vi's own drift: it tracks the host's resistors) |
+
+- Every figure has a second reading: the phase margin against the step (a two-pole loop with that margin
+  overshoots as measured: 65-71 degrees from the overshoot at full scale; at code 1 the margin is above the
+  zeta = 1 point and the step barely overshoots); the gain against 1/R_vi by the kit's resistor equations, at the
+  drawn length and, extracted, at the length Magic extracted (within 1.3 %: the loop's own error and the x path's
+  wiring); the offset against the hand value
+  (1.12 mV = 0.086 LSB; each point 0.6..1.6 of it, the pooled view 0.7..1.3) and the v(x) reading against the iout
+  one (2 %); the supply against the hand 6.0 uA; the compliance against the hand 0.41 V (tests/test_vtoi.py).
+- Over seeds 11, 12 and 13 the schematic's offset sigma stays within 0.072..0.098 LSB at every point: 22 % under
+  the row, where a point's 40 samples scatter +/-11 %.
+- R-C extraction gives vss and vdd their capacitance but no resistance (`Block.rc_lumped`): their ring and rail
+  mesh was 5200 of the 5400 resistors of the full netlist and made each DC point of the benches 3x slower (the
+  extracted benches took 466 s wall on 8 cores, now 19 s), for a drop under 1 mV (the full netlist's gain error
+  was 0.07..0.2 % lower, on the first draw). The signal nets keep their R: 185 resistors, 17.8 / 22.6 / 14.0 kOhm
+  in all at nominal / hrhc / lrlc, 274 / 325 / 241 fF.
+- Planted faults, each a real edit through the real tools, each exiting 1: `res-cut-spacing` (a licon slot of
+  R_vi's head split 0.10 apart: KLayout licon.2; Magic regenerates its own cuts and passes it), `no-npc` (LVS:
+  the resistors vanish, and the extracted full scale is 0), `res-half-length` (LVS property error; the extracted
+  gain error +89 %), `no-nring` (patap's n-well ring check; Magic nwell.4 and LU.3; LVS: the n-well floats).
+- Step times on 8 cores: layout 1 s, layout checks 6 s, DRC + LVS + R-C extraction 6 s, schematic benches 5 s
+  and Monte Carlo 4 s (beside the layout), extracted benches and Monte Carlo 12 s: 26 s wall for the sign-off;
+  ngspice time 25 s schematic sweeps, 23 s schematic Monte Carlo, 42 s extracted sweeps, 31 s extracted Monte
+  Carlo (the loop copy runs in a process of its own, so the DC sweeps solve one cell, not two).
 
 ## Monte Carlo speed (`benchmarks/mc_speed.py`, run by hand)
 

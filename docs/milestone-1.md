@@ -39,7 +39,7 @@ would sit at 0.38 V at its lowest (ss/1.62 V/-40 C), which no rival can work und
 |---|---|---|---|
 | what | binary current-steering array of nfet_01v8 self-cascode units | voltage-mode R-2R ladder of res_high_po_0p35 into the shared V-to-I | 32-tap res_high_po_0p35 string and transmission-gate tree into the shared V-to-I | 
 | iref (chosen) | 1.29 uA | 2 uA | 2 uA | 
-| predicted drawn area | 1723 um2 | 4218 um2 | 3026 um2 | 
+| predicted drawn area | 1723 um2 | 4283 um2 | 3090 um2 | 
 | predicted supply current at full scale | 41.3 uA | 55.0 uA | 48.0 uA | 
 | full scale: PVT error budget | 2.5 % | 2.6 % | 2.5 % | 
 | full scale: mismatch sigma | 1.61 % | 1.67 % | 1.66 % | 
@@ -49,7 +49,7 @@ would sit at 0.38 V at its lowest (ss/1.62 V/-40 C), which no rival can work und
 - **cs**: 31 unit current sources of 1.29 uA, each a self-cascode of nfet_01v8 (1.35/4.89 under 1.35/1.63, Vov 0.25 V) and a switch pair 1.35/0.15, mirrored from 1 diode-connected unit fed with iref; a 1-D common-centroid row with a dummy at each end and a p+ guard ring. The unit's area is set by its own measured mismatch (1.59 % at the worst PVT point, patap.characterise) for a major-carry sigma of 0.088 LSB; no amplifier, no resistor, no vdd current: its area is the array and its buses.
 - **r2r**: R = 34.4 kOhm units of res_high_po_0p35 (L = 33.61 um, 2R as two units), long enough for the major-carry sigma (0.088 LSB) and to keep the ladder's current from the rail small; the rail (0.413 V) is a pfet copy of the V-to-I's bias through R_ref = 6 units, buffered by a second OTA and an nfet follower (W/L 18.41/1) because the ladder's input current changes with the code; a bleed keeps the follower on at code 0 and a MOS capacitor makes its gate the dominant pole. Switches 10.12/0.15 (to the rail) and 5.66/0.15 (to vss) keep Ron under 0.3 % of 2R at the worst PVT point; no dummy switch, since Ron_ref - Ron_gnd moves 1.4-2.7x over PVT. The second amplifier and the ladder's current are what r2r pays over string.
 - **string**: 32 segments of res_high_po_0p35 L = 5.52 um (6.46 kOhm) carry 2 uA from a pfet copy of the V-to-I's bias, so the top tap sits at the V-to-I's full-scale input 0.4 V; 62 transmission gates of 0.42/0.15 (nfet and pfet) select the tap. The tree carries no DC current: its on-resistance (7.8 kOhm worst) only sets settling (381 ns to half an LSB, against a 1 us budget) and turns off-gate leakage into 2.7e-04 LSB at 125 C. A string is monotonic by construction and matches easily; its area is the tree and the V-to-I.
-- **vtoi** (shared by r2r and string): one-stage OTA (pfet_01v8 pair 8 x 7.9/1.6 um, nfet load 3.6/8.0 um) holds R_vi (2 x res_high_po_0p35 L 19.13 um, 10.00 kohm) at v(in) through an nfet 8 x 9.47/1.0 um; v_fs 0.4 V; MOS capacitor 7.4 um square on the gate. Predicted: loop gain 63 to 166, phase margin >= 64 deg over PVT, offset sigma 1.12 mV (0.086 LSB), compliance 0.41 V, 6 uA from vdd, 1401 um2
+- **vtoi** (shared by r2r and string): one-stage OTA (pfet_01v8 pair 8 x 7.9/1.6 um, nfet load 3.6/8.0 um) holds R_vi (2 x res_high_po_0p35 L 19.13 um, 10.00 kohm) at v(in) through an nfet 8 x 9.47/1.0 um; v_fs 0.4 V; MOS capacitor 7.4 um square on the gate. Predicted: loop gain 63 to 166, phase margin >= 64 deg over PVT, offset sigma 1.12 mV (0.086 LSB), compliance 0.41 V, 6 uA from vdd, 1463 um2
 
 ## Every row, every rival
 
@@ -65,7 +65,7 @@ A worst-of-40-samples figure is predicted as 2.43 sigma, the expected largest |z
 | `inl_abs_max` | binding | <= 1 LSB (|INL| <= 1 LSB over the same samples) | confirmed | 0.107 | 0.107 | 0.122 | n/a | 
 | `full_scale_current` | binding | >= 3.6e-05 and <= 4.4e-05 A (full-scale reference 40 uA within +/-10%) | confirmed | 37.06..42.94 uA | 36.93..43.03 uA | 37.03..43.03 uA | n/a | 
 | `supply_current` | binding | <= 6e-05 A (supply current <= 60 uA at full scale) | confirmed | 44.2 uA | 58 uA | 51 uA | n/a | 
-| `area_um2` | binding | <= 3000 um2 (drawn area <= 3000 um2) | confirmed | 1723 | 4218 (misses) | 3026 (misses) | n/a | 
+| `area_um2` | binding | <= 3000 um2 (drawn area <= 3000 um2) | confirmed | 1723 | 4283 (misses) | 3090 (misses) | n/a | 
 | `dnl_sigma_major_carry` | derived | <= 0.125 LSB | derived | 0.0884 | 0.0877 | 0.0177 | n/a | 
 | `full_scale_sigma_rel` | derived | <= 0.025 | derived | 0.0161 | 0.0167 | 0.0166 | n/a | 
 | `output_compliance_v` | derived | <= 0.6 V | derived | 0.355 | 0.408 | 0.408 | 0.408 | 
@@ -127,9 +127,9 @@ node's capacitance decide them.
 
 - **cs**: predicted 1723 um2 and 41.3 uA;
 predicted to meet every binding and derived row.
-- **r2r**: predicted 4218 um2 and 55.0 uA;
+- **r2r**: predicted 4283 um2 and 55.0 uA;
 predicted to miss area_um2.
-- **string**: predicted 3026 um2 and 48.0 uA;
+- **string**: predicted 3090 um2 and 48.0 uA;
 predicted to miss area_um2.
 
 On paper the smallest rival that meets every gating row is **cs**;
