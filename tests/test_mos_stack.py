@@ -10,7 +10,8 @@ from patap.layout import layers as L, rules as R
 from patap.layout.geom import Port, Primitive, rect
 from patap.layout.primitives import pin as pin_mod, tap_ring as ring_mod, via_stack
 from patap.layout.primitives.mos_stack import Device, edge_line, mos_stack, spice_line
-from patap.layout.primitives.pfet import nwell_ring, pfet
+from patap.layout.primitives.pfet import pfet
+from patap.layout.primitives.tap_ring import nwell_ring
 from patap.signoff import extract_lvs, klayout_drc, lvs, magic_drc, new_run_dir
 
 NFET = "sky130_fd_pr__nfet_01v8"

@@ -68,7 +68,7 @@ def points(sims):
 def test_block_is_registered_as_a_cell(sizing):
     block = get("vtoi")
     assert block.kind == "cell" and block.default_bits == BITS
-    assert block.signoff == "patap.blocks.vtoi.signoff"
+    assert block.signoff_module == "patap.blocks.vtoi.signoff"
     assert block.pins(sizing) == list(PINS)
     cells = subckts(block.schematic(sizing))
     assert cells[sizing["cell"]].pins == list(PINS)
@@ -262,87 +262,95 @@ def test_inl_and_first_step_of_known_transfers():
     assert bench.dnl_0_to_1_lsb(sunk) == pytest.approx(0.4, rel=1e-9)
 
 
-# ---- split_gate_copy on a small extracted netlist in Magic's R-C form (no ngspice) ----------------------------
-def _extracted(sizing, fingers=None, units="", gate_label=True):
-    """A V-to-I cell as Magic's R-C extraction writes it (made up here, a few lines of each kind): the output
-    nfet's fingers on their own gate nodes gate.t<k>, joined to the labelled node `gate` through R lines; the MOS
-    capacitor's gate on that net too; a device of the same model and w with another l, and one with the same l and
-    another w; R and C lines between the nets."""
+# ---- split_drive_copy on a small extracted netlist in Magic's R-C form (no ngspice) ---------------------------
+def _extracted(sizing, drivers=None, units="", gate_label=True):
+    """A V-to-I cell as Magic's R-C extraction writes it (made up here, a few lines of each kind): the OTA's output
+    drains (every finger of inn, and lo) and the output nfet's fingers on their own nodes gate.t<k>, joined to the
+    labelled node `gate` through R lines; the MOS capacitor's gate on that net too; the pair's other device (inp)
+    and the load's diode (ld) on d1; R and C lines between the nets. `drivers`: how many inn fingers to write."""
     d = sizing["devices"]
     out, cc, load, pair = d["out"], d["comp_cap"], d["ota_load"], d["ota_in"]
-    m = out["m"] if fingers is None else fingers
+    n_inn = pair["m"] if drivers is None else drivers
     top = "gate" if gate_label else "gate.n0"
     lines = [f"* NGSPICE file created from {sizing['cell']}.ext - technology: sky130A", "",
              f".subckt {sizing['cell']} vdd iref vin iout vbp vss"]
-    for k in range(m):
+    k = 0
+    for _ in range(out["m"]):
         lines.append(f"X{k} iout.t{k} gate.t{k} x.t{k} vss.t0 {out['model']} ad=1.7046 pd=9.83 as=1.7046 ps=9.83 "
                      f"w={out['w']}{units} l={out['l']}{units}")
+        k += 1
+    for j in range(n_inn):                                 # inn: drain on the OTA's output, gate on x
+        lines.append(f"X{k} gate.t{k} x.t{100 + j} tail.t{j} vdd.t0 {pair['model']} w={pair['w']}{units} "
+                     f"l={pair['l']}{units}")
+        k += 1
+    for j in range(pair["m"]):                             # inp: drain on d1
+        lines.append(f"X{k} d1.t{j} vin.t{j} tail.t{50 + j} vdd.t0 {pair['model']} w={pair['w']} l={pair['l']}")
+        k += 1
     lines += [
-        f"X{m} vss.t3 gate.t{m} vss.t2 vss.t1 {cc['model']} ad=2.664 pd=15.52 as=0 ps=0 w={cc['w']} l={cc['l']}",
-        f"X{m + 1} d1.t1 d1.t0 vss.t5 vss.t4 {load['model']} ad=1.296 pd=7.92 as=0.648 ps=3.96 w={load['w']} "
+        f"X{k} vss.t3 gate.t{k} vss.t2 vss.t1 {cc['model']} ad=2.664 pd=15.52 as=0 ps=0 w={cc['w']} l={cc['l']}",
+        f"X{k + 1} d1.t90 d1.t91 vss.t5 vss.t4 {load['model']} ad=1.296 pd=7.92 as=0.648 ps=3.96 w={load['w']} "
         f"l={load['l']}",
-        f"X{m + 2} gate.t{m + 1} d1.t2 vss.t6 vss.t4 {load['model']} w={load['w']} l={load['l']}",
-        f"X{m + 3} gate.t{m + 2} x.t{m} tail.t0 vdd.t0 {pair['model']} w={pair['w']} l={pair['l']}",
-        f"X{m + 4} iout.t{m} gate.t{m + 3} x.t{m + 1} vss.t0 {out['model']} w={out['w']} l={2 * out['l']}",
-        f"X{m + 5} iout.t{m + 1} gate.t{m + 4} x.t{m + 2} vss.t0 {out['model']} w={out['w'] / 2} l={out['l']}",
-        f"X{m + 6} x.t{m + 3} vss.t7 vss.t8 {vtoi_sizing.RES_MODEL} l={d['r_vi']['l']}",
+        f"X{k + 2} vss.t6 d1.t92 gate.t{k + 2} vss.t4 {load['model']} w={load['w']} l={load['l']}",   # lo: source side
+        f"X{k + 3} x.t99 vss.t7 vss.t8 {vtoi_sizing.RES_MODEL} l={d['r_vi']['l']}",
         f"R0 {top} gate.n1 0.55675", "R1 gate.n1 gate.n2 4.47",
     ]
-    lines += [f"R{k + 2} gate.n2 gate.t{k} 122.4" for k in range(m + 5)]
+    lines += [f"R{j + 2} gate.n2 gate.t{j} 122.4" for j in range(k + 3)]
     lines += ["R100 x x.n1 5.63", "R101 x.n1 x.t0 4.7", f"C0 {top} iout 3.33f", f"C1 x {top} 8.24f",
               "C2 gate.n1 vss 0.31f", f".ends {sizing['cell']}", ""]
     return "\n".join(lines)
 
 
-def test_split_gate_copy_moves_only_the_output_fingers(sizing, tmp_path):
-    cell, out = sizing["cell"], sizing["devices"]["out"]
+def test_split_drive_copy_moves_only_the_otas_output_terminals(sizing, tmp_path):
+    cell, d = sizing["cell"], sizing["devices"]
     text = _extracted(sizing)
     original = subckts(text)[cell]
-    copy = subckts(bench.split_gate_copy(text, cell, out))[cell + "_loop"]
-    # the pins: the originals, then the gate net's driver side (the labelled node) and the fingers' new pin
+    expected = bench.drive_terminals(sizing)
+    assert expected == d["ota_in"]["m"] + d["ota_load"]["m"]
+    copy = subckts(bench.split_drive_copy(text, cell, expected))[cell + "_loop"]
+    # the pins: the originals, then the driver's new pin and the gate net's labelled node (the load's side)
     assert copy.pins[:len(original.pins)] == original.pins and len(copy.pins) == len(original.pins) + 2
-    drive, split = copy.pins[-2:]
-    assert drive == "gate" and split not in {w for line in original.body for w in line.split()}
-    moved, kept = [], []
+    drive, load = copy.pins[-2:]
+    assert load == "gate" and drive not in {w for line in original.body for w in line.split()}
+    moved = []
     for before, after in zip(original.body, copy.body):
         b, a = before.split(), after.split()
         if a != b:
-            moved.append(b[0])
-            assert a[:2] + a[3:] == b[:2] + b[3:] and a[2] == split, (before, after)
-            assert b[5] == out["model"] and f"w={out['w']}" in before and f"l={out['l']}" in before, before
+            changed = [i for i, (x, y) in enumerate(zip(b, a)) if x != y]
+            assert len(changed) == 1 and changed[0] in (1, 3) and a[changed[0]] == drive, (before, after)
+            assert b[changed[0]].split(".")[0] == "gate"
+            moved.append(b[5] + (" lo" if b[5] == d["ota_load"]["model"] else " inn"))
         else:
-            kept.append(b[0])
-    assert moved == [f"X{k}" for k in range(out["m"])]
+            # nothing else moves: the output nfet's and the capacitor's gates, inp, ld, R and C lines
+            assert b[0][0] in "RC" or not any(w.split(".")[0] == "gate" for w in (b[1], b[3]) if len(b) > 5), before
+    assert sorted(moved) == sorted([f"{d['ota_in']['model']} inn"] * d["ota_in"]["m"] + [f"{d['ota_load']['model']} lo"])
     assert len(copy.body) == len(original.body)
-    # the MOS capacitor, the same model at another w or l, the R-C network: all where they were
-    assert {f"X{out['m'] + k}" for k in range(7)} <= set(kept) and "R0" in kept and "C1" in kept
-    # through loop_copy, as the extracted bench reads it: the driver side is the bench's gate_drive
+    # through loop_copy, as the extracted bench reads it: the driver is the bench's gate_drive, the load its gate
     path = tmp_path / "rc.spice"
     path.write_text(text)
     loop_text, extra = bench.loop_copy(sizing, "extracted_tt", path)
-    assert extra == {drive: "gate_drive", split: "gate"}
+    assert extra == {drive: "gate_drive", load: "gate"}
     nodes = bench.bench_nodes(subckts(loop_text)[cell + "_loop"].pins, "_l", extra)
     assert nodes[-2:] == ["gate_drive", "gate"] and nodes[:len(PINS)] == [
         {"vdd": "vdd_cell_l", "iref": "iref_l", "vin": "vin", "iout": "iout_l", "vbp": "vbp_l", "vss": "vss"}[p]
         for p in original.pins]
 
 
-def test_split_gate_copy_reads_unit_suffixes_and_an_unlabelled_gate(sizing):
-    cell, out = sizing["cell"], sizing["devices"]["out"]
-    copy = subckts(bench.split_gate_copy(_extracted(sizing, units="u"), cell, out))[cell + "_loop"]
-    assert sum(line.split()[2] == copy.pins[-1] for line in copy.body) == out["m"]
-    # no node called gate: the first finger's own gate node becomes the driver's pin
-    copy = subckts(bench.split_gate_copy(_extracted(sizing, gate_label=False), cell, out))[cell + "_loop"]
-    assert copy.pins[-2] == "gate.t0"
+def test_split_drive_copy_reads_unit_suffixes_and_an_unlabelled_gate(sizing):
+    cell, expected = sizing["cell"], bench.drive_terminals(sizing)
+    copy = subckts(bench.split_drive_copy(_extracted(sizing, units="u"), cell, expected))[cell + "_loop"]
+    assert sum(copy.pins[-2] in line.split()[1:5] for line in copy.body) == expected
+    # no node called gate: the net's first remaining node is the load's pin
+    copy = subckts(bench.split_drive_copy(_extracted(sizing, gate_label=False), cell, expected))[cell + "_loop"]
+    assert copy.pins[-1] == "gate.n0"
 
 
-@pytest.mark.parametrize("fingers", [-1, +1])
-def test_split_gate_copy_refuses_the_wrong_finger_count(sizing, fingers):
-    out = sizing["devices"]["out"]
-    with pytest.raises(PatapError, match="fingers"):
-        bench.split_gate_copy(_extracted(sizing, out["m"] + fingers), sizing["cell"], out)
+@pytest.mark.parametrize("drivers", [-1, +1])
+def test_split_drive_copy_refuses_the_wrong_driver_count(sizing, drivers):
+    m = sizing["devices"]["ota_in"]["m"]
+    with pytest.raises(PatapError, match="terminals"):
+        bench.split_drive_copy(_extracted(sizing, m + drivers), sizing["cell"], bench.drive_terminals(sizing))
     with pytest.raises(PatapError, match="no `.subckt"):
-        bench.split_gate_copy(_extracted(sizing), "nokit_cell", out)
+        bench.split_drive_copy(_extracted(sizing), "nokit_cell", bench.drive_terminals(sizing))
 
 
 def test_bench_nodes_and_labels_of_an_extracted_cell(sizing, tmp_path):

@@ -100,9 +100,16 @@ def test_gain_against_one_over_r(signed_off):
             assert f["full_scale_current"] * r_design / sizing["v_fs"] - 1 == pytest.approx(f["gain_error"])
             assert -bench.GAIN_TOLERANCE < f["gain_error"] < 0        # a finite loop gain only loses current
             assert abs(f["check"]["gain_vs_design_r"]) < 0.015
-            if view == "extracted":
+            # R_vi as the bench sees it (v(x) / iout) against the equations at the drawn or extracted length:
+            # the kit's model through ngspice against patap's fit of it (0.1 % on the schematic), plus, extracted,
+            # the x path's wiring, which only adds
+            assert abs(f["check"]["r_vi_sim_vs_equations"]) < bench.R_VI_AGREEMENT
+            if view == "schematic":
+                assert abs(f["check"]["r_vi_sim_vs_equations"]) < 0.005
+            else:
                 assert f["r_vi_extracted_ohm"] == pytest.approx(r_design, rel=1e-3)
-                assert abs(f["check"]["gain_vs_extracted_r"]) < 0.015
+                sch = s["figures"][corner]["schematic"][f"{temp:g}"]
+                assert f["r_vi_sim_ohm"] > sch["r_vi_sim_ohm"]
 
 
 def test_phase_margin_against_the_step_response(signed_off):

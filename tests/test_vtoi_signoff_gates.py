@@ -20,9 +20,16 @@ def _fig(compliance: float) -> dict:
     return {"full_scale_current": 39.84e-6, "supply_current": 45.8e-6, "zero_code_current": 0.11e-6,
             "r_vi_design_ohm": 9998.7, "gain_error": -0.004, "vtoi_inl_lsb": 0.016, "dnl_0_to_1_lsb": -0.028,
             "output_compliance_v": compliance, "compliance_1pct_v": compliance,
-            "loop": {"code_1": {"loop_gain": 64.0, "unity_gain_hz": 1.11e6, "phase_margin_deg": 84.5},
-                     "full_scale": {"loop_gain": 165.0, "unity_gain_hz": 3.34e6, "phase_margin_deg": 69.9}},
-            "phase_margin_deg": 69.9}
+            "r_vi_sim_ohm": 10030.0,
+            "loop": {"code_1": {"loop_gain": 64.0, "unity_gain_hz": 1.11e6, "phase_margin_deg": 84.5,
+                                "phase_dc_deg": -0.01},
+                     "full_scale": {"loop_gain": 165.0, "unity_gain_hz": 3.34e6, "phase_margin_deg": 69.9,
+                                    "phase_dc_deg": -0.02}},
+            "phase_margin_deg": 69.9,
+            "step": {"code_1": {"overshoot": 0.0001, "pm_from_overshoot_deg": 74.5},
+                     "full_scale": {"overshoot": 0.02, "pm_from_overshoot_deg": 69.0}},
+            "check": {"step_agrees_with_loop": {"code_1": True, "full_scale": True},
+                      "full_scale_vs_compliance_sweep_rel": 1e-5, "r_vi_sim_vs_equations": 0.003}}
 
 
 def _mc(view: str, sigma_lsb: float) -> dict:
@@ -74,6 +81,19 @@ MC = {"sch": ("mc", "schematic", "points", "tt/27"), "ext": ("mc", "extracted_tt
     *[(_set(FIG[v] + ("loop", code, "unity_gain_hz"), -1.0), "no unity-gain crossing")
       for v in FIG for code in ("code_1", "full_scale")],
     (_set(FIG["ext"] + ("loop", "full_scale", "unity_gain_hz"), 0.0), "no unity-gain crossing"),
+    # a loop that is not negative feedback at DC: its phase at f_start past LOOP_DC_PHASE_MAX_DEG either way, or a
+    # margin over 180 degrees (a loop starting near +180 reads 270 and would pass a >= 60 row)
+    *[(_set(FIG[v] + ("loop", "code_1", "phase_dc_deg"), sign * (bench.LOOP_DC_PHASE_MAX_DEG + EPS)),
+       "not a negative-feedback loop") for v in FIG for sign in (1, -1)],
+    (_set(FIG["ext"] + ("loop", "full_scale", "phase_margin_deg"), 180.0 + EPS), "not a negative-feedback loop"),
+    # a second reading that disagrees: the step against the loop, the compliance sweep against the transfer, R_vi
+    # as simulated against the resistor equations, each just past its agreement on each side
+    *[(_set(FIG[v] + ("check", "step_agrees_with_loop", code), False), "benches disagree")
+      for v in FIG for code in ("code_1", "full_scale")],
+    *[(_set(FIG[v] + ("check", "full_scale_vs_compliance_sweep_rel"),
+            sign * (bench.COMPLIANCE_SWEEP_AGREEMENT + EPS)), "compliance sweep") for v in FIG for sign in (1, -1)],
+    *[(_set(FIG[v] + ("check", "r_vi_sim_vs_equations"), sign * (bench.R_VI_AGREEMENT + EPS)), "R_vi at")
+      for v in FIG for sign in (1, -1)],
     # one Monte Carlo sample with an offset below -1 LSB, on each view
     *[(_set(MC[v] + ("missing_code_samples",), 1), "missing code") for v in MC],
     # the Monte Carlo missing on a view, or skipped
@@ -103,6 +123,12 @@ def test_vtoi_gate_just_past_the_limit_misses(edit, word):
     _set(FIG["ext"] + ("loop", "code_1", "unity_gain_hz"), 1.0),      # any crossing at all
     *[_set(MC[v] + ("missing_code_samples",), 0) for v in MC],
     _set(MC["sch"] + ("offset_min_lsb",), -0.99),                     # deep, but no sample lost code 1
+    *[_set(FIG["ext"] + ("loop", "code_1", "phase_dc_deg"), sign * (bench.LOOP_DC_PHASE_MAX_DEG - EPS))
+      for sign in (1, -1)],
+    _set(FIG["ext"] + ("loop", "full_scale", "phase_margin_deg"), 180.0),
+    *[_set(FIG["sch"] + ("check", "full_scale_vs_compliance_sweep_rel"), sign * (bench.COMPLIANCE_SWEEP_AGREEMENT - EPS))
+      for sign in (1, -1)],
+    *[_set(FIG["sch"] + ("check", "r_vi_sim_vs_equations"), sign * (bench.R_VI_AGREEMENT - EPS)) for sign in (1, -1)],
 ])
 def test_vtoi_gate_just_inside_the_limit_passes(edit):
     result = _clean_result()
@@ -200,7 +226,8 @@ def test_measured_values_finds_each_vtoi_row_where_it_was_put():
 
 def test_a_short_monte_carlo_is_judged_on_the_pooled_sigma():
     """Below the spec's full count a point's sigma scatters too much to gate on: the offset row is judged on the
-    rms over the view's points (0.12 and 0.13 LSB pool to 0.1251, just past 0.125)."""
+    rms over the view's points (0.12 and 0.13 LSB pool to 0.1251, just past 0.125); the extracted view pools its
+    corners' R-C netlists together, as a DAC's does (a second corner's points join the extracted pool)."""
     result = _clean_result()
     short = spec.monte_carlo()["count_short"]
     for view, mc in result["mc"].items():
@@ -211,3 +238,10 @@ def test_a_short_monte_carlo_is_judged_on_the_pooled_sigma():
     r = _status(result, "offset_sigma_lsb")
     assert r.status == check.FAIL and r.worst == pytest.approx((0.12 ** 2 / 2 + 0.13 ** 2 / 2) ** 0.5)
     assert "pooled over 2 points" in r.where
+    ss = dict(result["mc"]["extracted_tt"], points={"ss/27": dict(result["mc"]["extracted_tt"]["points"]["tt/27"],
+                                                                  corner="ss", offset_sigma_lsb=0.05)})
+    result["mc"]["extracted_ss"] = ss
+    values = check.measured_values(result)["offset_sigma_lsb"]
+    extracted = [(v, w) for v, w in values if w.startswith("extracted")]
+    assert len(extracted) == 1 and "pooled over 3 points" in extracted[0][1]
+    assert extracted[0][0] == pytest.approx(((0.12 ** 2 + 0.13 ** 2 + 0.05 ** 2) / 3) ** 0.5)

@@ -98,7 +98,7 @@ def _pooled_mc_values(out: dict, runs: dict) -> None:
     for view, mc in runs.items():
         if mc["count"] >= spec.monte_carlo()["sigma_per_point_min_count"]:
             continue
-        group = "extracted" if view.startswith("extracted") else view
+        group = _view_group(view)
         for p in mc["points"].values():
             for load in mc.get("loads", ["vdd2"]):
                 groups.setdefault((group, load), []).append((p[load], mc))
@@ -112,31 +112,41 @@ def _pooled_mc_values(out: dict, runs: dict) -> None:
                 out[row].append((pooled[key], where))
 
 
-def _per_point_mc_values(out: dict, mc: dict, view: str) -> None:
-    """A cell's Monte Carlo (no loads): each point's figures keyed by the rows they speak to. A sigma row is
-    judged per point at the spec's full count, else on the rms over the view's points."""
-    run = f"MC {mc['count']} samples seed {mc['seed']}"
-    per_point = mc["count"] >= spec.monte_carlo()["sigma_per_point_min_count"]
-    pooled: dict[str, list] = {}
-    for point, p in mc["points"].items():
-        for rid in out:
-            if rid in p:
-                if per_point or not rid.endswith(SIGMA_SUFFIXES):
-                    out[rid].append((p[rid], f"{point}/{view} {run}"))
+# The spec's sigma rows: judged per PVT point at the spec's full count, else pooled over a view's points
+SIGMA_ROWS = ("dnl_sigma_major_carry", "full_scale_sigma_rel", "offset_sigma_lsb")
+
+
+def _view_group(view: str) -> str:
+    """The view a Monte Carlo run pools into: each corner's R-C netlist is one part of the extracted view."""
+    return "extracted" if view.startswith("extracted") else view
+
+
+def _cell_mc_values(out: dict, runs: dict) -> None:
+    """A cell's Monte Carlo runs (no loads): each point's figures under the rows they speak to. A sigma row is
+    judged per point when the run has the spec's full count, else on the rms over its view's points, the
+    extracted view pooling the three corners' R-C netlists (as _pooled_mc_values does for a DAC)."""
+    per_point_min = spec.monte_carlo()["sigma_per_point_min_count"]
+    pooled: dict[tuple[str, str], list] = {}
+    for view, mc in runs.items():
+        run = f"MC {mc['count']} samples seed {mc['seed']}"
+        for point, p in mc["points"].items():
+            for rid in out:
+                if rid not in p:
+                    continue
+                if rid in SIGMA_ROWS and mc["count"] < per_point_min:
+                    pooled.setdefault((_view_group(view), rid), []).append((p[rid], run))
                 else:
-                    pooled.setdefault(rid, []).append(p[rid])
-    for rid, values in pooled.items():
-        rms = (sum(v * v for v in values) / len(values)) ** 0.5
-        out[rid].append((rms, f"{view} {run}, pooled over {len(values)} points"))
-
-
-SIGMA_SUFFIXES = ("_sigma_lsb", "_sigma_rel")
+                    out[rid].append((p[rid], f"{point}/{view} {run}"))
+    for (group, rid), values in pooled.items():
+        rms = (sum(v * v for v, _ in values) / len(values)) ** 0.5
+        runs_text = ", ".join(sorted({r for _, r in values}))
+        out[rid].append((rms, f"{group} {runs_text}, pooled over {len(values)} points"))
 
 
 def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
     """Every figure of a signoff.json, filed under the spec row it speaks to, with where it was measured. A
     point's figures carry the rows they measure under the rows' own ids (full_scale_current, phase_margin_deg,
-    ...); a DAC's Monte Carlo (per load) is read by _mc_values, a cell's by _per_point_mc_values."""
+    ...); a DAC's Monte Carlo (per load) is read by _mc_values, a cell's by _cell_mc_values."""
     out: dict[str, list] = {r["id"]: [] for r in spec.rows()}
     if "bits" in signoff:
         out["resolution_bits"].append((signoff["bits"], "design"))
@@ -155,9 +165,7 @@ def measured_values(signoff: dict) -> dict[str, list[tuple[object, str]]]:
     for view, mc in dac_runs.items():
         _mc_values(out, mc, view)
     _pooled_mc_values(out, dac_runs)
-    for view, mc in runs.items():
-        if view not in dac_runs:
-            _per_point_mc_values(out, mc, view)
+    _cell_mc_values(out, {view: mc for view, mc in runs.items() if view not in dac_runs})
     return out
 
 

@@ -76,7 +76,7 @@ class Block:
     models(sizing, measured) -> {model name: code -> current array}: the numpy model(s) fed what the sweep
         measured (measured: {"iout": array over codes, "probes": {name: value}}).
     faults: names (keys of FAULTS) the layout generator can plant.
-    signoff: the module of the benches its sign-off runs on the schematic and the R-C netlists (the DACs share
+    signoff_module: the module of the benches its sign-off runs on the schematic and the R-C netlists (the DACs share
         patap.simulate.dac_signoff; a cell brings its own); see that module for the four functions it gives.
     rc_lumped: nets its R-C extraction gives their capacitance but no resistance (supplies whose ring and rail
         mesh carries microamps: thousands of resistors that move no figure, each a node the benches solve).
@@ -93,12 +93,12 @@ class Block:
     models: Callable[[dict, dict], dict] = lambda sizing, measured: {}
     faults: tuple = ()
     bits_range: range = field(default=range(2, 7))
-    signoff: str = "patap.simulate.dac_signoff"
+    signoff_module: str = "patap.simulate.dac_signoff"
     rc_lumped: tuple = ()
 
     def signoff_benches(self):
         """The module of this block's sign-off benches (imported on use: it imports the simulators)."""
-        return importlib.import_module(self.signoff)
+        return importlib.import_module(self.signoff_module)
 
 
 def get(name: str) -> Block:

@@ -1,7 +1,7 @@
 """What a DAC's sign-off runs on its netlists (the one set of DAC benches, patap.simulate.dac), what it keeps of
 them in signoff.json, the misses only a DAC can have, and the lines it prints.
 
-Every block names the module of its sign-off benches (Block.signoff); a module gives the same four functions:
+Every block names the module of its sign-off benches (Block.signoff_module); a module gives the same four functions:
 
     schematic(block, sizing, netlist, out, timer, monte_carlo) -> (figures {corner: {view: {temp: fig}}}, mc {view})
     extracted(block, sizing, netlists {corner: path}, out, monte_carlo) -> (figures, mc)

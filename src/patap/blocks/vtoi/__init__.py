@@ -37,7 +37,7 @@ BLOCK = Block(
     name="vtoi", kind="cell", what="V-to-I: pfet-input OTA, output nfet and res_high_po R_vi (iout = v(vin) / R_vi)",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=Path(__file__).parent / "cells",
     faults=("res-cut-spacing", "no-npc", "res-half-length", "no-nring"), bits_range=_sizing.SUPPORTED_BITS,
-    signoff="patap.blocks.vtoi.signoff",
+    signoff_module="patap.blocks.vtoi.signoff",
     # vss and vdd carry at most the 40 uA full scale and the 6 uA bias: their ring and rail mesh is 5200 of the
     # 5400 resistors of a full R-C netlist and made every DC point 3x slower (measured), for a drop of under
     # 1 mV (the full netlist's gain error was 0.07-0.2 % lower, of a 3 % gate); they keep their capacitance

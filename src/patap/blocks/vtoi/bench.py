@@ -8,10 +8,11 @@ schematic and on an extracted R-C netlist alike (the cell is connected by pin na
     mc deck      mismatch samples of one corner (its *_mm section), each at every temperature: v(x) and iout at
                  two input voltages, whose line gives the input-referred offset and the gain of the sample
 
-The loop copy is the cell with its output nfet's gate split from the OTA's output (two more pins): the
-schematic's comes from the template (vtoi.schematic(loop_break=True)); an extracted netlist's is made here by
-moving the gate terminal of every finger of the output nfet onto a new pin (split_gate_copy). Both are bench
-copies; the signed-off cell itself has no ideal element.
+The loop copy is the cell with the OTA's output split from the net it drives (two more pins: the OTA's side and
+the gate net with the output nfet's gates and the MOS capacitor): the schematic's comes from the template
+(vtoi.schematic(loop_break=True)); an extracted netlist's is made here by moving the OTA's output drains onto a
+new pin (split_drive_copy), so that the gate net's whole extracted interconnect stays inside the loop. Both are
+bench copies; the signed-off cell itself has no ideal element.
 
 Python only parses what the decks write (wrdata); the figures are computed from those numbers here.
 """
@@ -59,6 +60,13 @@ GAIN_TOLERANCE = 0.03
 # must agree with the AC bench's within PM_AGREEMENT_DEG.
 PM_NO_OVERSHOOT_DEG = 76.3
 PM_AGREEMENT_DEG = 10.0
+# The other second readings a sign-off holds: the compliance sweep's own full scale at the bench voltage against
+# the transfer's (two analyses of one operating point), R_vi as the bench sees it (v(x) / iout at full scale)
+# against the kit's resistor equations at the length drawn or extracted (wiring adds 0.1-0.6 %), and the loop's
+# phase at its lowest frequency (a negative-feedback loop starts at 0 degrees; a sign error starts near 180).
+COMPLIANCE_SWEEP_AGREEMENT = 0.005
+R_VI_AGREEMENT = 0.02
+LOOP_DC_PHASE_MAX_DEG = 10.0
 
 
 def view_kind(view: str) -> str:
@@ -74,40 +82,51 @@ def _params(words: list[str]) -> dict[str, str]:
     return {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
 
 
-def split_gate_copy(netlist_text: str, cell: str, out_device: dict) -> str:
-    """The loop copy of an extracted cell: `.subckt <cell>_loop <pins> <driver> gate_split`, the same body, with
-    the gate terminal of every finger of the output nfet (its model, w and l; there must be exactly
-    out_device["m"]) moved onto the new pin `gate_split`, and the gate net's labelled node `gate` (or the first
-    finger's own gate node) made a pin as well: the driver's side. loop_copy maps the two onto the bench's
-    gate_drive and gate, which the probe joins."""
+def split_drive_copy(netlist_text: str, cell: str, expected: int, net: str = "gate") -> str:
+    """The loop copy of an extracted cell, broken where the OTA drives its output net: `.subckt <cell>_loop <pins>
+    <net>_split <load>`, the same body, with every MOS drain or source terminal on `net` (a node `net` or
+    `net.<suffix>`: the OTA's output devices' drains, exactly `expected` of them) moved onto the new pin
+    `<net>_split` (the driver's side), and the net's labelled node `net` (else its first remaining node) made a pin
+    as well: the load's side, which keeps the net's whole interconnect, the output nfet's gates and the MOS
+    capacitor. loop_copy maps the two onto the bench's gate_drive and gate, which the probe joins. The schematic's
+    copy breaks the loop at the same place (vtoi.schematic(loop_break=True))."""
     found = spice.subckts(netlist_text)
     sub = found.get(cell)
     if sub is None:
         raise PatapError(f"no `.subckt {cell}` in the extracted netlist: cannot make its loop copy")
-    model = out_device["model"].lower()
-    fingers, drive = [], None
-    body = []
+    split = f"{net}_split"
+    on_net = lambda node: node.split(".")[0] == net                      # noqa: E731
+    nodes = {w for line in sub.body for w in line.split()[1:5]}
+    if split in nodes:
+        raise PatapError(f"the extracted {cell} already has a node {split}")
+    moved, body = 0, []
     for line in sub.body:
         words = line.split()
-        p = _params(words)
-        is_out = (words[0][0].upper() == "X" and len(words) > 5 and words[5].lower() == model
-                  and math.isclose(float(p.get("w", "nan").rstrip("u")), out_device["w"], abs_tol=1e-3)
-                  and math.isclose(float(p.get("l", "nan").rstrip("u")), out_device["l"], abs_tol=1e-3))
-        if is_out:
-            fingers.append(words[2])
-            words = words[:2] + ["gate_split"] + words[3:]
+        is_mos = words[0][0].upper() == "X" and len(words) > 5 and words[5].lower().endswith("fet_01v8")
+        if is_mos:
+            for k in (1, 3):                                              # drain and source
+                if on_net(words[k]):
+                    words[k] = split
+                    moved += 1
         body.append(" ".join(words))
-    if len(fingers) != out_device["m"]:
-        raise PatapError(f"the extracted {cell} has {len(fingers)} fingers of the output nfet ({model} w="
-                         f"{out_device['w']} l={out_device['l']}), {out_device['m']} expected: cannot split its gate")
-    nodes = {w for line in sub.body for w in line.split()[1:5]}
-    drive = "gate" if "gate" in nodes else fingers[0]
-    if drive in ("gate_split",) or "gate_split" in nodes:
-        raise PatapError(f"the extracted {cell} already has a node gate_split")
-    pins = sub.pins + [drive, "gate_split"]
-    text = [f"* loop copy of {cell}: the output nfet's gate ({len(fingers)} fingers) on pin gate_split, its driver "
-            f"({drive}) on pin {drive}", f".subckt {cell}_loop {' '.join(pins)}"] + body + [f".ends {cell}_loop"]
+    if moved != expected:
+        raise PatapError(f"the extracted {cell} has {moved} MOS drain/source terminals on {net}, {expected} expected "
+                         f"(the OTA's output devices): cannot break its loop there")
+    remaining = sorted(n for n in {w for line in body for w in line.split()[1:]} if on_net(n))
+    if not remaining:
+        raise PatapError(f"the extracted {cell} keeps no node of {net} beside its drivers: nothing to load the loop")
+    load = net if net in remaining else remaining[0]
+    pins = sub.pins + [split, load]
+    text = [f"* loop copy of {cell}: the OTA's output terminals ({moved}) on pin {split}, the rest of {net} on pin "
+            f"{load}", f".subckt {cell}_loop {' '.join(pins)}"] + body + [f".ends {cell}_loop"]
     return "\n".join(text) + "\n"
+
+
+def drive_terminals(sizing: dict) -> int:
+    """How many MOS drain terminals drive the OTA's output in an extracted netlist: every finger of its output
+    pfet (inn) and its mirror's output nfet (lo), one line a finger."""
+    d = sizing["devices"]
+    return d["ota_in"]["m"] + d["ota_load"]["m"]
 
 
 def loop_copy(sizing: dict, view: str, netlist_path: Path) -> tuple[str, dict]:
@@ -115,7 +134,7 @@ def loop_copy(sizing: dict, view: str, netlist_path: Path) -> tuple[str, dict]:
     if view_kind(view) == "schematic":
         return schematic(sizing, loop_break=True), {"gate_drive": "gate_drive", "gate": "gate"}
     text = Path(netlist_path).read_text(errors="replace")
-    copy = split_gate_copy(text, sizing["cell"], sizing["devices"]["out"])
+    copy = split_drive_copy(text, sizing["cell"], drive_terminals(sizing))
     pins = spice.subckts(copy)[sizing["cell"] + "_loop"].pins
     return copy, {pins[-2]: "gate_drive", pins[-1]: "gate"}
 
@@ -181,7 +200,6 @@ def context(sizing: dict, corner: str, view: str, netlist_path: Path, section_na
         "mc_inputs": [f"{k * lsb:.9g}" for k in MC_CODES], "count": 0, "loop_netlist": "",
         "loop_cell": sizing["cell"] + "_loop", "loop_nodes": [],
     }
-    b["vout_low"] = f"{b['vout'] - b['compliance']['window']:.6g}"
     if loop:
         text, extra = loop_copy(sizing, view, netlist_path)
         b["loop_netlist"] = text.rstrip()
@@ -320,11 +338,13 @@ def point_figures(sizing: dict, corner: str, temp: str, view: str, transfer: lis
     vout = c.vdd * float(spec.bench()["output_voltage_fraction_of_vdd"])
     found = compliance["v_compliance"] >= 0
     loops = {("code_1" if int(r["code"]) == 1 else "full_scale"): {
-        "loop_gain": r["loop_gain_dc"], "unity_gain_hz": r["unity_gain_hz"],
+        "loop_gain": r["loop_gain_dc"], "unity_gain_hz": r["unity_gain_hz"], "phase_dc_deg": r["phase_dc_deg"],
         # no unity-gain crossing in the bench's range: no margin can be claimed
         "phase_margin_deg": r["phase_margin_deg"] if r["unity_gain_hz"] > 0 else 0.0} for r in loop}
     steps = {("code_1" if int(r["code"]) == 1 else "full_scale"): step_figures(r) for r in step}
     g = slope_s(col["v_in"], col["iout"])
+    r_sim = float(col["v_x"][full] / col["iout"][full])
+    r_drawn = r_extracted if r_extracted is not None else r_design
     fig = {
         "v_in": col["v_in"].tolist(), "iout": col["iout"].tolist(), "v_x": col["v_x"].tolist(),
         "full_scale_current": float(col["iout"][full]),
@@ -352,14 +372,16 @@ def point_figures(sizing: dict, corner: str, temp: str, view: str, transfer: lis
         "check": {
             # the transfer's full scale against the compliance sweep's own reading at the bench voltage
             "full_scale_vs_compliance_sweep_rel": float(compliance["i_at_bench"] / col["iout"][full] - 1.0),
-            # the gain against 1/R_vi: the design's, and (extracted view) the extracted resistors'
+            # the transconductance against 1/R_vi by the kit's resistor equations at the drawn length
             "gain_vs_design_r": g * r_design - 1.0,
+            # R_vi as the bench sees it against those equations at the length drawn (schematic) or extracted
+            "r_vi_sim_vs_equations": r_sim / r_drawn - 1.0,
             "step_agrees_with_loop": {k: step_agrees(loops[k]["phase_margin_deg"], steps[k]) for k in steps},
         },
+        "r_vi_sim_ohm": r_sim,
     }
     if r_extracted is not None:
         fig["r_vi_extracted_ohm"] = r_extracted
-        fig["check"]["gain_vs_extracted_r"] = g * r_extracted - 1.0
     if internal is not None:
         fig["internal"] = internal
     return fig
@@ -419,7 +441,7 @@ def sample_offsets(rows: list[dict], count: int, where) -> dict:
         g = (b["iout"] - a["iout"]) / (b["v_in"] - a["v_in"])
         gx = (b["v_x"] - a["v_x"]) / (b["v_in"] - a["v_in"])
         out["offset_iout_v"].append(a["iout"] / g - a["v_in"])
-        out["offset_vx_v"].append(a["v_x"] - gx * a["v_in"])
+        out["offset_vx_v"].append(a["v_x"] / gx - a["v_in"])
         out["gain_s"].append(g)
         out["gain_vx"].append(gx)
     return {k: np.array(v) for k, v in out.items()}

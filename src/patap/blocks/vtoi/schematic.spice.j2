@@ -1,7 +1,7 @@
 {#- The V-to-I: its OTA subcircuit and the V-to-I cell (patap schematic, LVS reference).
     s: the sizing. loop_break: instead, the loop-gain bench's copy of the V-to-I cell alone, <cell>_loop, to be
-    appended to the schematic: the same devices, but the OTA's output net (`gate_drive`) and the output nfet's
-    gate (`gate`) are two more pins, which the bench joins through its probe. -#}
+    appended to the schematic: the same devices, but the OTA's output (`gate_drive`) and the net it drives (`gate`:
+    the output nfet's gate and the MOS capacitor) are two more pins, which the bench joins through its probe. -#}
 {% set d = s.devices %}
 {% macro fet(name, drain, gate, source, body, dev) -%}
 X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ dev.model }} w={{ dev.w }} l={{ dev.l }}
@@ -41,5 +41,5 @@ X{{ name }} x vss vss {{ d.r_vi.model }} l={{ d.r_vi.l }}
 {% for name in d.r_vi_dummy.instances %}
 X{{ name }} vss vss vss {{ d.r_vi_dummy.model }} l={{ d.r_vi_dummy.l }}
 {% endfor %}
-{{ fet("cc", "vss", drive, "vss", "vss", d.comp_cap) }}
+{{ fet("cc", "vss", "gate", "vss", "vss", d.comp_cap) }}
 .ends {{ cell }}

@@ -11,7 +11,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from patap import spec
 from patap.io import cores
 from patap.simulate.dac_signoff import mc_presence_misses
 
@@ -19,7 +18,7 @@ from . import bench
 
 # what signoff.json keeps of a point (the per-code vectors stay in the run folders' JSON, but for iout and v(x))
 KEEP = ("v_in", "iout", "v_x", "full_scale_current", "zero_code_current", "transconductance_s", "r_vi_design_ohm",
-        "r_vi_extracted_ohm", "gain_error", "vx_error_v", "vtoi_inl_lsb", "dnl_0_to_1_lsb", "supply_current_own",
+        "r_vi_extracted_ohm", "r_vi_sim_ohm", "gain_error", "vx_error_v", "vtoi_inl_lsb", "dnl_0_to_1_lsb", "supply_current_own",
         "supply_current", "vbp_v", "v_iref_v", "v_gate_full_scale", "output_compliance_v", "compliance_1pct_v",
         "compliance_check", "loop", "phase_margin_deg", "step", "check", "internal")
 
@@ -57,8 +56,10 @@ def _points(result: dict):
 
 
 def misses(result: dict) -> list[str]:
-    """The gain against 1/R_vi beyond bench.GAIN_TOLERANCE, a loop without a unity-gain crossing, a Monte Carlo
-    sample whose offset makes a missing code, and a Monte Carlo missing on a view."""
+    """The gain against 1/R_vi beyond bench.GAIN_TOLERANCE; a loop without a unity-gain crossing or that is not
+    negative feedback at DC; a figure its second reading disagrees with (the step against the loop's margin, the
+    compliance sweep's full scale against the transfer's, R_vi as simulated against the kit's equations); a Monte
+    Carlo sample whose offset makes a missing code; a Monte Carlo missing on a view."""
     out = []
     for where, fig in _points(result):
         if abs(fig["gain_error"]) > bench.GAIN_TOLERANCE:
@@ -69,6 +70,23 @@ def misses(result: dict) -> list[str]:
             if loop["unity_gain_hz"] <= 0:
                 out.append(f"loop at {where}, {code}: no unity-gain crossing between {bench.LOOP_F_HZ[0]:g} and "
                            f"{bench.LOOP_F_HZ[1]:g} Hz (loop gain {loop['loop_gain']:.3g} at DC)")
+            if abs(loop["phase_dc_deg"]) > bench.LOOP_DC_PHASE_MAX_DEG or loop["phase_margin_deg"] > 180.0:
+                out.append(f"loop at {where}, {code}: phase {loop['phase_dc_deg']:.1f} deg at "
+                           f"{bench.LOOP_F_HZ[0]:g} Hz, not a negative-feedback loop (0 expected; margin "
+                           f"{loop['phase_margin_deg']:.1f} deg)")
+        check = fig["check"]
+        for code, agrees in check["step_agrees_with_loop"].items():
+            if not agrees:
+                out.append(f"step at {where}, {code}: overshoot {100 * fig['step'][code]['overshoot']:.1f} % implies "
+                           f"{fig['step'][code]['pm_from_overshoot_deg']:.1f} deg, the loop gain "
+                           f"{fig['loop'][code]['phase_margin_deg']:.1f} deg: the two benches disagree")
+        if abs(check["full_scale_vs_compliance_sweep_rel"]) > bench.COMPLIANCE_SWEEP_AGREEMENT:
+            out.append(f"compliance sweep at {where}: its full scale at the bench voltage is "
+                       f"{100 * check['full_scale_vs_compliance_sweep_rel']:+.2f} % off the transfer's")
+        if abs(check["r_vi_sim_vs_equations"]) > bench.R_VI_AGREEMENT:
+            out.append(f"R_vi at {where}: {fig['r_vi_sim_ohm']:.0f} ohm as simulated is "
+                       f"{100 * check['r_vi_sim_vs_equations']:+.1f} % off the kit's resistor equations at the drawn "
+                       f"length")
     for view, mc in (result.get("mc") or {}).items():
         for point, p in mc["points"].items():
             if p["missing_code_samples"]:
@@ -98,8 +116,3 @@ def summary(result: dict) -> list[str]:
                      f"{min(p['offset_min_lsb'] for p in pts):+.2f} LSB, missing codes "
                      f"{sum(p['missing_code_samples'] for p in pts)}")
     return lines
-
-
-def spec_row_ids() -> list[str]:
-    """The spec rows this cell is measured on."""
-    return [r["id"] for r in spec.rows() if spec.applies(r, "vtoi")]

@@ -1,42 +1,13 @@
-"""pfet_01v8 in an nwell with an n+ tap ring to its body net.
-
-`nwell_ring` draws the pieces round any box (so a cell can put several pfet stacks in one well): an n+ tap ring
-(nsdm, li only, so met1 columns cross it) WELL_RING_CLEARANCE outside the box, and the nwell NWELL_ENC_NTAP
-outside the ring (the p+ diffusion inside is then enclosed by far more than NWELL_ENC_PDIFF). `pfet` is a
-mos_stack("pfet", ...) in its own well and ring, with the stack's columns run on across the ring, and a body
-column from a corner landing of the ring, all ending on one edge line WELL_RING_CLEARANCE beyond the nwell.
+"""pfet_01v8 in an nwell with an n+ tap ring to its body net: a mos_stack("pfet", ...) in its own well and ring
+(tap_ring.nwell_ring, which a cell also uses to put several pfet stacks in one well), with the stack's columns
+run on across the ring, and a body column from a corner landing of the ring, all ending on one edge line
+WELL_RING_CLEARANCE beyond the nwell.
 """
 from .. import layers as L
 from .. import rules as R
 from ..geom import Port, Primitive, rect
 from .mos_stack import Device, mos_stack
-from .tap_ring import corners, tap_ring
-
-
-def nwell_ring(x0_um: float, y0_um: float, x1_um: float, y1_um: float, *,
-               clearance_um: float = R.WELL_RING_CLEARANCE, landings: dict[str, tuple[float, float]] | None = None,
-               metal: bool = False, name: str = "nring") -> Primitive:
-    """An n+ tap ring `clearance_um` outside the box (x0, y0)-(x1, y1) and the nwell round it.
-
-    Ports: the tap ring's (`ring`, `<name>_bottom/top/left/right`, and with metal=False its met1 landings: by
-    default the corners `<name>_ll/lr/ul/ur`), `inner_ll` / `inner_ur` (the ring's inner box) and `ll` / `ur`
-    (the nwell).
-    """
-    if clearance_um < R.WELL_RING_CLEARANCE - 1e-9:
-        raise ValueError(f"nwell_ring: clearance {clearance_um} um is below WELL_RING_CLEARANCE "
-                         f"{R.WELL_RING_CLEARANCE} um (tap to p+ diff, nsdm clear of psdm)")
-    ix0, iy0 = R.snap(x0_um - clearance_um), R.snap(y0_um - clearance_um)
-    ix1, iy1 = R.snap(x1_um + clearance_um), R.snap(y1_um + clearance_um)
-    t = R.TAP_RING_WIDTH
-    out = tap_ring(ix0, iy0, ix1, iy1, t, name, implant="n", metal=metal, landings=landings)
-    e = t + R.NWELL_ENC_NTAP
-    nx0, ny0, nx1, ny1 = R.snap(ix0 - e), R.snap(iy0 - e), R.snap(ix1 + e), R.snap(iy1 + e)
-    out.polygons.append(rect(nx0, ny0, nx1, ny1, L.NWELL))
-    out.ports["inner_ll"] = Port("inner_ll", ix0, iy0, L.TAP)
-    out.ports["inner_ur"] = Port("inner_ur", ix1, iy1, L.TAP)
-    out.ports["ll"] = Port("ll", nx0, ny0, L.NWELL)
-    out.ports["ur"] = Port("ur", nx1, ny1, L.NWELL)
-    return out
+from .tap_ring import corners, nwell_ring
 
 
 def pfet(w_um: float, l_um: float, stripes: list[str], fingers: list[str], devices: dict[str, Device], *,

@@ -1,7 +1,8 @@
 """Tap guard ring: tap in its implant, licons under an li ring and, by default, mcons under a met1 ring.
 
 By default it is the p+ ring (psdm) of the substrate (vss) with met1 all round. `implant="n"` draws an n+ tap ring
-(nsdm) for the caller to put inside an nwell (see pfet.py); `metal=False` leaves met1 off the ring (tap, licon and
+(nsdm) for the caller to put inside an nwell (`nwell_ring` draws both round a box: the n-well of pfet.py and of a
+cell's group of pfets); `metal=False` leaves met1 off the ring (tap, licon and
 li only) so that met1 columns can cross it, and puts mcon + met1 landings only where the caller connects it.
 """
 from .. import layers as L
@@ -85,4 +86,30 @@ def tap_ring(x0_um: float, y0_um: float, x1_um: float, y1_um: float, width_um: f
                 raise ValueError(f"tap ring landing {port!r} at ({x}, {y}) is not on the ring (its mcon must lie "
                                  f"on the li ring)")
             out.add(mcon(x, y, name=port))
+    return out
+
+
+def nwell_ring(x0_um: float, y0_um: float, x1_um: float, y1_um: float, *,
+               clearance_um: float = R.WELL_RING_CLEARANCE, landings: dict[str, tuple[float, float]] | None = None,
+               metal: bool = False, name: str = "nring") -> Primitive:
+    """An n+ tap ring `clearance_um` outside the box (x0, y0)-(x1, y1) and the nwell round it.
+
+    Ports: the tap ring's (`ring`, `<name>_bottom/top/left/right`, and with metal=False its met1 landings: by
+    default the corners `<name>_ll/lr/ul/ur`), `inner_ll` / `inner_ur` (the ring's inner box) and `ll` / `ur`
+    (the nwell).
+    """
+    if clearance_um < R.WELL_RING_CLEARANCE - 1e-9:
+        raise ValueError(f"nwell_ring: clearance {clearance_um} um is below WELL_RING_CLEARANCE "
+                         f"{R.WELL_RING_CLEARANCE} um (tap to p+ diff, nsdm clear of psdm)")
+    ix0, iy0 = R.snap(x0_um - clearance_um), R.snap(y0_um - clearance_um)
+    ix1, iy1 = R.snap(x1_um + clearance_um), R.snap(y1_um + clearance_um)
+    t = R.TAP_RING_WIDTH
+    out = tap_ring(ix0, iy0, ix1, iy1, t, name, implant="n", metal=metal, landings=landings)
+    e = t + R.NWELL_ENC_NTAP
+    nx0, ny0, nx1, ny1 = R.snap(ix0 - e), R.snap(iy0 - e), R.snap(ix1 + e), R.snap(iy1 + e)
+    out.polygons.append(rect(nx0, ny0, nx1, ny1, L.NWELL))
+    out.ports["inner_ll"] = Port("inner_ll", ix0, iy0, L.TAP)
+    out.ports["inner_ur"] = Port("inner_ur", ix1, iy1, L.TAP)
+    out.ports["ll"] = Port("ll", nx0, ny0, L.NWELL)
+    out.ports["ur"] = Port("ur", nx1, ny1, L.NWELL)
     return out

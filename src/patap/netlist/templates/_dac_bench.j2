@@ -1,4 +1,5 @@
 {#- Shared parts of the DAC benches: one bench for every rival. `b` is the context of render.bench_context(). -#}
+{% import "_compliance.j2" as compliance %}
 {% macro header(b, what) %}
 * {{ b.title }}: {{ what }}
 * DAC {{ b.cell }} from {{ b.dac_path }} ({{ b.rc_tag }}), {{ b.bits }} bits; corner {{ b.corner }} = .lib section {{ b.section }}, vdd {{ b.vdd }} V
@@ -120,41 +121,13 @@ destroy all
 {% endif %}
 {% endmacro %}
 
-{#- Output compliance at full scale on the vdd2 bench: where the output stops being a current source. Two DC
-sweeps of the output's holding source, the second `window` volts below the first. v_compliance (the spec row) is
-the lowest voltage at which the current is within `tolerance` of the current one window higher; v_drop_high and
-v_drop_low are where the current falls `tolerance` below its value at the bench voltage, in the upper and the
-lower sweep. -1 where a crossing is not found (never a current source below the bench voltage; never fallen by
-`tolerance` in that sweep). -#}
+{#- Output compliance at full scale on the vdd2 bench: where the output stops being a current source (the one
+definition in _compliance.j2), the outputs' holding source swept. -#}
 {% macro measure_compliance(b, results, temp_expr) %}
 {% if b.compliance %}
 {{ use_bench(b, "vdd2") }}
 alter vcode dc = {{ 2 ** b.bits - 1 }}
-dc vop {{ b.compliance.window }} {{ b.vout }} {{ b.compliance.step }}
-let i_high = i(vmo)
-let i_drop = {{ 1 - b.compliance.tolerance }} * i_high[length(i_high) - 1]
-set i_drop_value = "$&i_drop"
-let v_drop_high = -1
-meas dc v_drop_high when i_high=$i_drop_value cross=last
-set high_plot = $curplot
-dc vop 0 {{ "%.6g" % (b.vout - b.compliance.window) }} {{ b.compliance.step }}
-let i_low = i(vmo)
-let ratio = i_low / {$high_plot}.i_high
-let v_at_ratio = -1
-meas dc v_at_ratio when ratio={{ 1 - b.compliance.tolerance }} cross=last
-let v_drop_low = -1
-meas dc v_drop_low when i_low=$i_drop_value cross=last
-set low_plot = $curplot
-* one line per temperature: the numbers go to a plot of their own (a dc plot would repeat them per sweep point)
-setplot new
-let temp_c = {{ temp_expr }}
-let v_compliance = {$low_plot}.v_at_ratio
-let v_drop_high = {$high_plot}.v_drop_high
-let v_drop_low = {$low_plot}.v_drop_low
-let i_at_bench = {$high_plot}.i_high[length({$high_plot}.i_high) - 1]
-let i_at_zero = {$low_plot}.i_low[0]
-wrdata {{ results }} temp_c v_compliance v_drop_high v_drop_low i_at_bench i_at_zero
-destroy all
+{{ compliance.sweeps("vop", "i(vmo)", b.vout, b.compliance, results, temp_expr) }}
 alter vcode dc = 0
 {% endif %}
 {% endmacro %}

@@ -25,14 +25,12 @@ from patap.layout import layers as L
 from patap.layout import rules as R
 from patap.layout.geom import Port, Primitive, bbox, centred, cut_row, rect
 from patap.layout.primitives.mos_stack import Device, mos_stack
-from patap.layout.primitives.pfet import nwell_ring
 from patap.layout.primitives.resistor_row import resistor_row, strap
-from patap.layout.primitives.tap_ring import corners
+from patap.layout.primitives.tap_ring import corners, nwell_ring
 from patap.layout.primitives.via_stack import via
 
 # channel buses, top to bottom: the nets of row P only first, those both rows use, then those of row N only
 BUS_ORDER = ("vdd", "vin", "tail", "vbp", "d1", "gate", "x", "iref", "iout", "vss")
-PINS = ("vdd", "vss", "iref", "vin", "iout", "vbp")          # the cell's interface (vtoi.PINS)
 LABELS = ("x", "gate", "tail", "d1")                           # internal nets named in the layout
 PLANTS = ("res-cut-spacing", "no-npc", "res-half-length", "no-nring")
 

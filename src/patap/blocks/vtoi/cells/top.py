@@ -7,6 +7,7 @@ v(x) and v(gate) on the extracted netlists).
 """
 import gdstk
 
+from patap.blocks.vtoi import PINS
 from patap.layout import layers as L
 from patap.layout import rules as R
 from patap.layout.geom import Primitive, rect
@@ -15,7 +16,7 @@ from patap.layout.primitives.tap_ring import tap_ring
 from patap.layout.primitives.via_stack import via
 from patap.layout.cell_cli import run
 from . import part
-from .floorplan import LABELS, PINS, Plan, plan
+from .floorplan import LABELS, Plan, plan
 
 VIA_HALF_ALONG = R.VIA / 2 + R.MET2_VIA_ENC_END        # a via's met2 beyond its centre along the bus
 

@@ -1,4 +1,5 @@
 {% import "vtoi/_common.j2" as c %}
+{% import "_compliance.j2" as compliance %}
 {{ c.header(b, "transfer over every code, output compliance and step response at each temperature") }}
 Vdd vdd 0 {{ b.vdd }}
 Vss vss 0 0
@@ -48,34 +49,9 @@ wrdata {{ b.files.internal }} temp_c temp_circuit v_tail i_pdio i_tail {% for na
 
 destroy all
 {% endif %}
-* output compliance at full scale, the spec's definition (as the DAC benches): two DC sweeps of the output, the
-* second one window lower; v_compliance is the lowest voltage at which iout is within the tolerance of its value
-* one window higher; v_drop_* where it falls the tolerance below its value at the bench voltage; -1: no crossing
+* output compliance at full scale: the spec's definition, the one text of every bench
 alter vin dc = {{ b.v_fs }}
-dc vout {{ b.compliance.window }} {{ b.vout }} {{ b.compliance.step }}
-let i_high = -i(vout)
-let i_drop = {{ 1 - b.compliance.tolerance }} * i_high[length(i_high) - 1]
-set i_drop_value = "$&i_drop"
-let v_drop_high = -1
-meas dc v_drop_high when i_high=$i_drop_value cross=last
-set high_plot = $curplot
-dc vout 0 {{ b.vout_low }} {{ b.compliance.step }}
-let i_low = -i(vout)
-let ratio = i_low / {$high_plot}.i_high
-let v_at_ratio = -1
-meas dc v_at_ratio when ratio={{ 1 - b.compliance.tolerance }} cross=last
-let v_drop_low = -1
-meas dc v_drop_low when i_low=$i_drop_value cross=last
-set low_plot = $curplot
-setplot new
-let temp_c = {{ t }}
-let v_compliance = {$low_plot}.v_at_ratio
-let v_drop_high = {$high_plot}.v_drop_high
-let v_drop_low = {$low_plot}.v_drop_low
-let i_at_bench = {$high_plot}.i_high[length({$high_plot}.i_high) - 1]
-let i_at_zero = {$low_plot}.i_low[0]
-wrdata {{ b.files.compliance }} temp_c v_compliance v_drop_high v_drop_low i_at_bench i_at_zero
-destroy all
+{{ compliance.sweeps("vout", "-i(vout)", b.vout, b.compliance, b.files.compliance, t) }}
 alter vout dc = {{ b.vout }}
 {% for code, vin in b.loop_codes %}
 * a small step of v(vin) at code {{ code }}: the closed loop's overshoot and settling (to {{ b.step.band }} of the step)

@@ -13,7 +13,8 @@ Vprobe gate gate_drive dc 0 ac 0
 Iprobe 0 gate_drive dc 0 ac 0
 
 .control
-* {{ b.files.loop }}: temp_c code loop_gain_dc unity_gain_hz phase_margin_deg (unity_gain_hz -1: no crossing)
+* {{ b.files.loop }}: temp_c code loop_gain_dc phase_dc_deg unity_gain_hz phase_margin_deg (unity_gain_hz -1: no
+* crossing; phase_dc_deg: the loop's phase at f_start, 0 for negative feedback)
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -43,9 +44,10 @@ setplot new
 let temp_c = {{ t }}
 let code = {{ code }}
 let loop_gain_dc = {$plot_i}.t_mag[0]
+let phase_dc_deg = {$plot_i}.t_deg[0]
 let unity_gain_hz = {$plot_i}.f_unity
 let phase_margin_deg = 180 + {$plot_i}.deg_unity
-wrdata {{ b.files.loop }} temp_c code loop_gain_dc unity_gain_hz phase_margin_deg
+wrdata {{ b.files.loop }} temp_c code loop_gain_dc phase_dc_deg unity_gain_hz phase_margin_deg
 destroy all
 alter vprobe acmag = 0
 alter iprobe acmag = 0

@@ -230,48 +230,65 @@ draw, R_vi's row upright beside the capacitor, was 1854.5 um2: the row's 24 um s
 
 **Benches** (`blocks/vtoi/bench.py`, templates `netlist/templates/vtoi/`), on the DAC bench's conditions (VDD
 1.8/1.62/1.98 V at tt/ss/ff, the output held at VDD/2, iref from an ideal source), one process a corner for the
-cell (transfer over the 32 codes in one DC sweep, the spec's output compliance, a 1 mV step of v(vin) at code 1
-and at full scale) and one for its loop copy (the gate net split onto two pins, Middlebrook's loop gain through a
-0 V probe; on an extracted netlist the copy is made by moving the output nfet's fingers' gates onto a new pin),
-the three temperatures in each; the Monte Carlo draws 40 dies a corner (each at its three temperatures) and
-reads the offset from the line of iout through codes 4 and 28, and from v(x) beside it.
+cell (transfer over the 32 codes in one DC sweep, the spec's output compliance from the one text every bench
+shares (`netlist/templates/_compliance.j2`), a 1 mV step of v(vin) at code 1 and at full scale) and one for its
+loop copy (Middlebrook's loop gain through a 0 V probe and a current probe where the OTA's output meets the net it
+drives: the output nfet's gate, the MOS capacitor and, extracted, that net's whole interconnect stay inside the
+loop; on an R-C netlist the copy is made by moving the OTA's output drains onto a new pin), the three
+temperatures in each; the Monte Carlo draws 40 dies a corner (each at its three temperatures) and reads the
+offset from the line of iout through codes 4 and 28 (and of v(x), the same OTA seen before R_vi).
 
 | figure | schematic | extracted R-C | limit |
 |---|---|---|---|
-| phase margin, worst of code 1 and full scale (deg) | 67.6 (ff/-40 C, full scale) | 67.9 (ff/-40 C, full scale) | >= 60 (derived row) |
-| phase margin at code 1 (deg) | 82.5..86.3 | 82.3..86.1 | |
+| phase margin, worst of code 1 and full scale (deg) | 67.6 (ff/-40 C, full scale) | 68.2 (ff/-40 C, full scale) | >= 60 (derived row) |
+| phase margin at code 1 (deg) | 82.5..86.3 | 82.7..86.5 | |
+| loop gain at DC, code 1 / full scale | 39..84 / 74..213 | 39..83 / 74..213 | |
 | unity-gain frequency at full scale (MHz) | 2.8..4.2 | 2.5..3.9 | |
-| step overshoot, full scale / code 1 (%) | 1.6..3.0 / 0.1 | 1.9..3.3 / 0.1 | agrees with the margin (below) |
-| 1 % settling of the code-1 step (ns) | 417..807 | 414..864 | |
+| step overshoot, full scale / code 1 (%) | 1.6..3.0 / under 0.03 | 1.9..3.3 / under 0.02 | agrees with the margin (below) |
+| 1 % settling of the code-1 step (ns) | 416..806 | 414..864 | |
 | gain error: full scale against v_fs / R_vi(PVT) | -0.33..-0.55 % | -0.48..-1.02 % | within +/-3 % (sign-off gate) |
 | INL over codes 1..31 (LSB of the 5-bit DAC) | 0.026 | 0.026 | <= 0.1 (derived row) |
 | output compliance (V) | 0.398..0.416 | 0.399..0.419 | <= 0.6 (derived row) |
 | offset sigma, 40 samples a point (LSB) | 0.069..0.098 | 0.072..0.091 | <= 0.125 (derived row) |
 | worst offset of 360 samples (LSB); missing codes | -0.19; none | -0.19; none | a sample under -1 LSB is a miss |
-| supply from vdd, with iref (uA) | 5.95..6.00 | 5.95..6.00 | |
+| supply from vdd, with iref (uA) | 5.69..6.00 (5.69 at ss/-40 C) | 5.69..6.00 | |
 | full scale at v(vin) = v_fs (uA) | 36.4..42.3 | 36.3..42.1 | (R_vi's own drift: it tracks the host's resistors) |
 
-- Every figure has a second reading: the phase margin against the step (a two-pole loop with that margin
-  overshoots as measured: 65-71 degrees from the overshoot at full scale; at code 1 the margin is above the
-  zeta = 1 point and the step barely overshoots); the gain against 1/R_vi by the kit's resistor equations, at the
-  drawn length and, extracted, at the length Magic extracted (within 1.3 %: the loop's own error and the x path's
-  wiring); the offset against the hand value
-  (1.12 mV = 0.086 LSB; each point 0.6..1.6 of it, the pooled view 0.7..1.3) and the v(x) reading against the iout
-  one (2 %); the supply against the hand 6.0 uA; the compliance against the hand 0.41 V (tests/test_vtoi.py).
-- Over seeds 11, 12 and 13 the schematic's offset sigma stays within 0.072..0.098 LSB at every point: 22 % under
+- Second readings that gate the sign-off (a disagreement is a miss, `blocks/vtoi/signoff.py`, each with its cases
+  just past the limit in `tests/test_vtoi_signoff_gates.py`): the step against the loop's margin (a two-pole loop
+  with the AC margin overshoots as measured: 67.0..69.7 degrees from the overshoot at full scale against 67.6..71.3
+  from the loop gain; at code 1 the margin is above the zeta = 1 point, 76 degrees, and the step barely
+  overshoots); the loop's phase at 1 Hz (0 for negative feedback, within 10 degrees; a sign error reads 180) and
+  a margin over 180 degrees; the compliance sweep's own full scale at the bench voltage against the transfer's
+  (0.5 %); R_vi as the bench sees it, v(x) / iout, against the kit's resistor equations at the length drawn
+  (schematic) or extracted (2 %: measured -0.07..+0.12 % schematic, +0.12..+0.51 % extracted, the x path's wires).
+- Held by the tests against an independent model: the gain error within 2x of the hand loop's, the offset sigma
+  against the hand value (1.12 mV = 0.086 LSB; each point 0.6..1.6 of it, the pooled view 0.7..1.3), the loop
+  gain, crossover and margin against the hand loop model, the supply against the hand 6.0 uA, the compliance
+  against the hand 0.41 V, the bias currents and the devices' gm and capacitances (tests/test_vtoi.py).
+- Over seeds 11, 12 and 13 the schematic's offset sigma stays within 0.069..0.098 LSB at every point: 22 % under
   the row, where a point's 40 samples scatter +/-11 %.
+- The V-to-I is benched with its output held at VDD/2, not on the tap mirror's input: its loop closes at the
+  output nfet's source, and its drain (iout) reaches the loop only through that nfet's drain conductance and
+  Cgd. The tap load is run where it belongs, on the whole r2r and string DACs (issues r2r, string), whose benches
+  run both loads with this cell inside.
 - R-C extraction gives vss and vdd their capacitance but no resistance (`Block.rc_lumped`): their ring and rail
   mesh was 5200 of the 5400 resistors of the full netlist and made each DC point of the benches 3x slower (the
-  extracted benches took 466 s wall on 8 cores, now 19 s), for a drop under 1 mV (the full netlist's gain error
-  was 0.07..0.2 % lower, on the first draw). The signal nets keep their R: 185 resistors, 17.8 / 22.6 / 14.0 kOhm
-  in all at nominal / hrhc / lrlc, 274 / 325 / 241 fF.
-- Planted faults, each a real edit through the real tools, each exiting 1: `res-cut-spacing` (a licon slot of
-  R_vi's head split 0.10 apart: KLayout licon.2; Magic regenerates its own cuts and passes it), `no-npc` (LVS:
-  the resistors vanish, and the extracted full scale is 0), `res-half-length` (LVS property error; the extracted
-  gain error +89 %), `no-nring` (patap's n-well ring check; Magic nwell.4 and LU.3; LVS: the n-well floats).
-- Step times on 8 cores: layout 1 s, layout checks 6 s, DRC + LVS + R-C extraction 6 s, schematic benches 5 s
-  and Monte Carlo 4 s (beside the layout), extracted benches and Monte Carlo 12 s: 26 s wall for the sign-off;
-  ngspice time 25 s schematic sweeps, 23 s schematic Monte Carlo, 42 s extracted sweeps, 31 s extracted Monte
+  extracted benches took 466 s wall on 8 cores, now 15 s), for a drop under 1 mV (the full netlist's gain error
+  was 0.07..0.2 % lower on the first draw, 0.15 % on this one at tt; every signal net's capacitance to vss and vdd
+  stays, only the vdd-vss decap moves). The
+  signal nets keep their R: 185 resistors, 17.8 / 22.6 / 14.0 kOhm in all at nominal / hrhc / lrlc, 274 / 325 /
+  241 fF.
+- Planted faults, each a real edit through the real tools, each failing where it should: `res-cut-spacing` (a
+  licon slot of R_vi's head split 0.10 apart: KLayout licon.2; Magic regenerates its own cuts and passes it),
+  `no-npc` (LVS: the resistors vanish, and the extracted full scale is 0), `res-half-length` (LVS property
+  error; the extracted gain error +89 %), `no-nring` (patap's n-well ring check; Magic nwell.4 and LU.3; LVS: the
+  n-well floats).
+- r2r's and string's predicted areas (milestone 1, the unmet list) still add the V-to-I's hand area, 180 um2
+  under the drawn cell: their own issues place the drawn cell and sign the whole DAC off.
+- Step times on 8 cores: layout 2 s, layout checks 7 s, DRC + LVS + R-C extraction 6 s, schematic benches 6 s
+  and Monte Carlo 6 s (beside the layout), extracted benches and Monte Carlo 15 s: 30 s wall for the sign-off;
+  ngspice time 32 s schematic sweeps, 30 s schematic Monte Carlo, 50 s extracted sweeps, 39 s extracted Monte
   Carlo (the loop copy runs in a process of its own, so the DC sweeps solve one cell, not two).
 
 ## Monte Carlo speed (`benchmarks/mc_speed.py`, run by hand)
