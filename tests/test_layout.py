@@ -342,3 +342,43 @@ def test_cs_hand_area_model_against_the_drawn_row(tmp_path, bits):
     gds = build(CS, write_json(tmp_path / "sizing.json", sizing), tmp_path / "layout")
     drawn = drawn_area_um2(gds, sizing["cell"])["area_um2"]
     assert sizing["predicted"]["area_um2"] == pytest.approx(drawn, rel=0.02)
+
+
+def test_guard_ring_must_be_p_plus(tmp_path):
+    """The guard ring is the p+ tap (tap under psdm): the same ring drawn n+ (nsdm) encloses nothing."""
+    shapes = Primitive()
+    shapes.add(ring_mod.tap_ring(0, 0, 5, 3, implant="n"))
+    shapes.polygons.append(rect(1, 1, 2, 2, L.DIFF))
+    ok, msg = checks.guard_ring_closed(_write(tmp_path, "nring", shapes), "t")
+    assert not ok and "no p+ tap" in msg
+
+
+def _pfet_case(ring: str | None, gap: float | None = None):
+    """A p+ diffusion in an n-well, with an n+ ring round it (ring="n"), a p+ one (ring="p") or none; `gap`
+    cuts the ring's right side."""
+    shapes = Primitive()
+    shapes.polygons += [rect(1, 1, 2, 2, L.DIFF), rect(0.8, 0.8, 2.2, 2.2, L.PSDM), rect(-1, -1, 6, 4, L.NWELL)]
+    if ring is not None:
+        r = ring_mod.tap_ring(0, 0, 5, 3, implant=ring, metal=False)
+        if gap is not None:
+            t = R.TAP_RING_WIDTH
+            r.polygons = [p for p in r.polygons if (p.layer, p.datatype) != L.TAP] + [
+                rect(-t, -t, 5 + t, 0, L.TAP), rect(-t, 3, 5 + t, 3 + t, L.TAP), rect(-t, 0, 0, 3, L.TAP),
+                rect(5, 0, 5 + t, 1.5, L.TAP), rect(5, 1.5 + gap, 5 + t, 3, L.TAP)]
+        shapes.add(r)
+    return shapes
+
+
+@pytest.mark.parametrize("ring, gap, closed", [
+    ("n", None, True), ("n", 0.0, True),          # closed, and closed of abutting pieces
+    ("n", R.GRID, False), ("n", 1.0, False),      # a gap one grid step wide, and a wide one
+    ("p", None, False), (None, None, False),      # a p+ ring is no n-well contact; no ring at all
+])
+def test_nwell_ring_check(tmp_path, ring, gap, closed):
+    ok, msg = checks.nwell_ring_closed(_write(tmp_path, "pfet", _pfet_case(ring, gap)), "t")
+    assert ok is closed, msg
+
+
+def test_nwell_ring_check_passes_a_layout_without_pfets(tmp_path):
+    ok, msg = checks.nwell_ring_closed(_write(tmp_path, "closed", _ring_case()), "t")
+    assert ok and "no pfet" in msg
