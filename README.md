@@ -28,8 +28,8 @@ Run the tests (this is what CI runs, `.ci/run`, with an empty HOME):
     make test
 
 Both end by printing every figure against the spec table and the one list of rows not yet met. `make main`
-takes about 5 minutes on 2 cores; `make test` 27 minutes on 2 cores (measured on a fresh clone, the venv install
-included; 556 tests): it signs off the 5-bit DAC 8 times (the design, 5 planted faults, 2 user layouts) and the
+takes about 5 minutes on 2 cores; `make test` 28 minutes on 2 cores (measured on a fresh clone, the venv install
+included; 564 tests): it signs off the 5-bit DAC 8 times (the design, 5 planted faults, 2 user layouts) and the
 V-to-I 5 times (the cell and its 4 planted faults), and runs a 40-sample Monte Carlo.
 
 ## The commands
