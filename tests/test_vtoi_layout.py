@@ -2,7 +2,6 @@
 the schematic's, the channel's columns keep apart, pins and labels, the guard strip, the planted faults' edits,
 and patap's two ring checks on the drawn cell and on each fault."""
 import collections
-import re
 
 import gdstk
 import numpy as np
@@ -160,8 +159,7 @@ def test_no_nring_fault_is_caught_by_the_nwell_ring_check(built, sizing):
 
 
 def test_nwell_ring_check_finds_a_gap(tmp_path, built, sizing):
-    """The drawn cell with one piece cut out of its n+ ring's tap (the gap one grid step wide) fails the check;
-    the same cut in the nsdm alone (the tap still there) leaves it closed only if the tap is still n+."""
+    """The drawn cell with one piece cut out of its n+ ring's tap (the gap one grid step wide) fails the check."""
     lib = gdstk.read_gds(str(built[None]))
     cells = {c.name: c for c in lib.cells}
     pmos = cells[f"{sizing['cell']}_pmos"]

@@ -19,7 +19,7 @@ from . import layout as draw
 from . import spec
 from .area import drawn_area_um2, klayout_area_um2
 from .errors import PatapError
-from .io import build_dir, cores, quiet_c_stderr, read_json, write_json, write_text_atomic
+from .io import build_dir, quiet_c_stderr, read_json, write_json, write_text_atomic
 from .layout import checks as layout_checks
 from .signoff.flow import signoff as tool_signoff
 from .simulate import dac as dac_benches

@@ -83,7 +83,8 @@ def section(name: str) -> str:
     return name
 
 
-def _compliance() -> dict:
+def compliance_settings() -> dict:
+    """The spec's output-compliance sweep: tolerance, window, step (every bench's, _compliance.j2)."""
     b = spec.bench()
     return {"tolerance": b["compliance_tolerance"], "window": b["compliance_window_v"], "step": b["compliance_step_v"]}
 
@@ -115,7 +116,7 @@ def sweep_run(block, sizing, dac_path, cell, corner_name, out_dir, rc_tag="schem
     c = spec.corner(corner_name)
     probes = _probes(block, sizing, rc_tag)
     b = _context(block, sizing, dac_path, cell, c, rc_tag, temps=spec.temperatures(), probes=probes,
-                 compliance=_compliance())
+                 compliance=compliance_settings())
     results = (b["results"], b["compliance_results"]) + ((b["probe_results"],) if probes else ())
     return ngspice.Run(f"{rc_tag}_{c.name}_sweep", Path(out_dir) / f"{rc_tag}_{c.name}_sweep",
                        render.sweep_bench(b), results)
@@ -144,7 +145,7 @@ def mc_run(block, sizing, dac_path, cell, count, seed, out_dir, rc_tag="schemati
 
 
 # ---- parsing -------------------------------------------------------------------------------------------------
-def _check_temperature(rows, where) -> None:
+def check_temperature(rows, where) -> None:
     """Every result line carries the temperature asked for and the circuit's own (`temper`): they must agree."""
     for r in rows:
         if abs(r["temp_circuit"] - r["temp_c"]) > TEMP_CHECK_C:
@@ -176,7 +177,7 @@ def _sorted_codes(rows, n: int, where) -> list[dict]:
 def parse_sweep(path: Path, bits: int, temps) -> dict[str, dict[str, dict[str, np.ndarray]]]:
     """{temp: {bench: {iout, ioutn, i_supply, i_vdd, v_iref, v_out: arrays over all codes}}} of a sweep bench."""
     rows = ngspice.read_wrdata(path)
-    _check_temperature(rows, path)
+    check_temperature(rows, path)
     n = 1 << bits
     groups: dict[tuple[str, str], list] = {}
     names = {v: k for k, v in render.BENCH_IDS.items()}
@@ -222,7 +223,7 @@ def parse_mc(files: dict, bits: int, count: int, temps, probes: list, loads=BENC
     n = 1 << bits
     path = files[render.RESULTS]
     rows = ngspice.read_wrdata(path)
-    _check_temperature(rows, path)
+    check_temperature(rows, path)
     names = {v: k for k, v in render.BENCH_IDS.items()}
     keys = [temp_key(t) for t in temps]
     out = {k: {b: {"iout": np.full((count, n), np.nan), "i_supply": np.full((count, n), np.nan)} for b in loads}
@@ -483,7 +484,7 @@ def netlist_decks(block: Block, sizing: dict, corner: str, out_dir) -> dict[str,
     written = {"dac": dac}
     benches = {
         "sweep": (render.sweep_bench, {"temps": spec.temperatures(), "probes": probes,
-                                       "compliance": _compliance()}, None),
+                                       "compliance": compliance_settings()}, None),
         "op": (render.op_bench, {"temps": spec.temperatures()}, None),
         "mc": (render.mc_bench, {"count": int(mc["count_short"]), "probes": probes, "temps": spec.temperatures()},
                section(f"{c.process}_mm")),

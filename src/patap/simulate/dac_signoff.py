@@ -55,14 +55,25 @@ def extracted(block, sizing: dict, netlists: dict, out: Path, monte_carlo: bool 
     make it 90 % of the sign-off's time; the tap load's effect (the output voltage moving with the code) is
     measured on the extracted netlist at every PVT point, and its interplay with mismatch in the schematic's
     short Monte Carlo, which runs on both loads."""
+    def figures(name, path):
+        return views("extracted", benches.figures(block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
+                                                  rc_tag=f"extracted_{name}", workers=cores())[name])
+
+    def monte(name, path):
+        return benches.mc_figures(block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
+                                  rc_tag=f"extracted_{name}", workers=cores(), loads=("vdd2",))
+    return per_corner(netlists, figures, monte if monte_carlo else None)
+
+
+def per_corner(netlists: dict, figures, monte_carlo=None) -> tuple[dict, dict]:
+    """Each corner's R-C netlist through a block's benches, all at once: figures(name, path) -> that corner's
+    views, monte_carlo(name, path) -> its Monte Carlo (None: none). Returns ({corner: views},
+    {"extracted_<corner>": Monte Carlo})."""
     with ThreadPoolExecutor(max_workers=max(1, 2 * len(netlists))) as pool:
-        figs = {name: pool.submit(benches.figures, block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
-                                  rc_tag=f"extracted_{name}", workers=cores())
-                for name, path in netlists.items()}
-        mcs = {name: pool.submit(benches.mc_figures, block, sizing, path, sizing["cell"], corners=[name],
-                                 out_dir=out, rc_tag=f"extracted_{name}", workers=cores(), loads=("vdd2",))
-               for name, path in netlists.items()} if monte_carlo else {}
-        return ({name: views("extracted", job.result()[name]) for name, job in figs.items()},
+        figs = {name: pool.submit(figures, name, path) for name, path in netlists.items()}
+        mcs = ({name: pool.submit(monte_carlo, name, path) for name, path in netlists.items()}
+               if monte_carlo else {})
+        return ({name: job.result() for name, job in figs.items()},
                 {f"extracted_{name}": job.result() for name, job in mcs.items()})
 
 

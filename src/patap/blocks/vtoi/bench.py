@@ -3,8 +3,10 @@ schematic and on an extracted R-C netlist alike (the cell is connected by pin na
 
     corner deck  one process per corner, its three temperatures in turn: every code's transfer (one DC sweep of
                  v(vin)), the operating point's internals (schematic), the full-scale output compliance (the
-                 spec's window definition, as the DAC benches), the loop gain (Middlebrook's method on the cell's
-                 loop copy) and a small step of v(vin), each at code 1 and at full scale
+                 spec's window definition, the DAC benches' text) and a small step of v(vin) at code 1 and at full
+                 scale
+    loop deck    beside it, the cell's loop copy alone: the loop gain (Middlebrook's method) at code 1 and at full
+                 scale, at each temperature
     mc deck      mismatch samples of one corner (its *_mm section), each at every temperature: v(x) and iout at
                  two input voltages, whose line gives the input-referred offset and the gain of the sample
 
@@ -18,8 +20,6 @@ Python only parses what the decks write (wrdata); the figures are computed from 
 """
 from __future__ import annotations
 
-import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -28,10 +28,11 @@ from patap import io, kit, spec, spice
 from patap.errors import PatapError
 from patap.netlist.render import SUBSTRATE_ALIASES, render, subckt_pins
 from patap.simulate import ngspice
-from patap.simulate.dac import check_log_temperatures, run_seed, sample_parts, section, temp_key
+from patap.simulate.dac import (check_log_temperatures, check_temperature, compliance_settings, run_seed,
+                                sample_parts, section, solver, temp_key)
 from patap.sizing import resistor
 
-from . import LOOP_PINS, PINS, schematic
+from . import PINS, schematic
 from . import equations as eq
 from . import sizing as _sizing
 
@@ -49,7 +50,6 @@ MC_CODES = (4, 28)              # two inputs well inside the range: the line thr
 # measures; a 1 ns edge, fast against the loop's 1-5 MHz crossover; 5 ns steps (40 a period at 5 MHz); 2.3 us
 # after the edge, three times the slowest 1 % settling measured (0.78 us, code 1 at 125 C).
 STEP = {"dv": 1e-3, "t0": 0.2e-6, "t1": 0.201e-6, "tstep": 5e-9, "tstop": 2.5e-6, "band": 0.01}
-TEMP_CHECK_C = 1e-6
 # The V-to-I must deliver 1/R_vi: full scale against v_fs / R_vi(PVT) (the sizing's resistor at that point, by the
 # kit's resistor equations) within this much. The loop's own error is under 1 % (gain_error_budget); 3 % leaves
 # room for the hand resistor model against the kit's and for wiring, and a resistor drawn at half or double its
@@ -58,7 +58,7 @@ GAIN_TOLERANCE = 0.03
 # The cross-check of a step against the loop gain: a loop whose phase margin is at least this much has no
 # overshoot to speak of in its second-order equivalent (zeta >= 1); below it, the margin read from the overshoot
 # must agree with the AC bench's within PM_AGREEMENT_DEG.
-PM_NO_OVERSHOOT_DEG = 76.3
+PM_NO_OVERSHOOT_DEG = eq.phase_margin_from_damping_deg(1.0)      # 76.3 degrees
 PM_AGREEMENT_DEG = 10.0
 # The other second readings a sign-off holds: the compliance sweep's own full scale at the bench voltage against
 # the transfer's (two analyses of one operating point), R_vi as the bench sees it (v(x) / iout at full scale)
@@ -71,10 +71,6 @@ LOOP_DC_PHASE_MAX_DEG = 10.0
 
 def view_kind(view: str) -> str:
     return "schematic" if view == "schematic" else "extracted"
-
-
-def solver(view: str) -> str | None:
-    return None if view == "schematic" else "klu"
 
 
 # ---- netlists ---------------------------------------------------------------------------------------------------
@@ -185,7 +181,7 @@ def context(sizing: dict, corner: str, view: str, netlist_path: Path, section_na
     b = {
         "cell": sizing["cell"], "view": view, "corner": c.name, "netlist_path": str(netlist_path),
         "section": section_name or section(c.process), "vdd": c.vdd, "temps": [f"{t:g}" for t in spec.temperatures()],
-        "model_lib": str(kit.model_lib()), "solver": solver(view),
+        "model_lib": str(kit.model_lib()), "solver": solver(view_kind(view)),
         "iref": f"{sizing['reference_current']:.9e}",
         "vout": round(c.vdd * float(spec.bench()["output_voltage_fraction_of_vdd"]), 6),
         "v_fs": f"{v_fs:.9g}", "lsb": f"{lsb:.9g}", "sweep_stop": f"{v_fs + lsb / 2:.9g}",
@@ -193,8 +189,7 @@ def context(sizing: dict, corner: str, view: str, netlist_path: Path, section_na
         "nodes": bench_nodes(pins, ""), "node": internal_nodes(view, netlist_path, sizing["cell"]),
         "internal": view_kind(view) == "schematic", "pfet": _sizing.PFET,
         "devices": [(n, path, {"pfet": _sizing.PFET, "nfet": _sizing.NFET}[kind]) for n, path, kind in PROBED],
-        "compliance": {"tolerance": spec.bench()["compliance_tolerance"], "window": spec.bench()["compliance_window_v"],
-                       "step": spec.bench()["compliance_step_v"]},
+        "compliance": compliance_settings(),
         "points_per_decade": LOOP_POINTS_PER_DECADE, "f_start": LOOP_F_HZ[0], "f_stop": LOOP_F_HZ[1],
         "step": {k: f"{v:.9g}" for k, v in STEP.items()}, "files": FILES,
         "mc_inputs": [f"{k * lsb:.9g}" for k in MC_CODES], "count": 0, "loop_netlist": "",
@@ -231,16 +226,11 @@ def mc_run(sizing: dict, netlist_path: Path, corner: str, count: int, seed: int,
 
 
 # ---- figures ------------------------------------------------------------------------------------------------------
-def _check_temperature(rows: list[dict], where) -> None:
-    for r in rows:
-        if "temp_circuit" in r and abs(r["temp_circuit"] - r["temp_c"]) > TEMP_CHECK_C:
-            raise PatapError(f"{where}: an analysis asked for {r['temp_c']:g} C ran at {r['temp_circuit']:g} C "
-                             f"(a redraw puts the temperature back to 27 C: set it again after every redraw)")
-
-
 def _by_temp(path: Path, temps, per_temp: int, what: str) -> dict[str, list[dict]]:
+    """A results file's lines by temperature, `per_temp` at each; lines that carry the circuit's own temperature
+    are held to the one asked for (the compliance and loop lines have none: the log's sequence checks them)."""
     rows = ngspice.read_wrdata(path)
-    _check_temperature(rows, path)
+    check_temperature([r for r in rows if "temp_circuit" in r], path)
     out: dict[str, list[dict]] = {temp_key(t): [] for t in temps}
     for r in rows:
         k = temp_key(r["temp_c"])

@@ -12,7 +12,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from patap.io import cores
-from patap.simulate.dac_signoff import mc_presence_misses
+from patap.simulate.dac_signoff import mc_presence_misses, per_corner
 
 from . import bench
 
@@ -38,14 +38,12 @@ def schematic(block, sizing: dict, netlist: Path, out: Path, timer, monte_carlo:
 
 
 def extracted(block, sizing: dict, netlists: dict, out: Path, monte_carlo: bool = True):
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=max(1, 2 * len(netlists))) as pool:
-        figs = {name: pool.submit(bench.figures, sizing, path, out, f"extracted_{name}", [name], cores())
-                for name, path in netlists.items()}
-        mcs = {name: pool.submit(bench.monte_carlo, sizing, path, out, f"extracted_{name}", None, None, [name],
-                                 cores()) for name, path in netlists.items()} if monte_carlo else {}
-        return ({name: {"extracted": _keep(job.result()[name])} for name, job in figs.items()},
-                {f"extracted_{name}": job.result() for name, job in mcs.items()})
+    def figures(name, path):
+        return {"extracted": _keep(bench.figures(sizing, path, out, f"extracted_{name}", [name], cores())[name])}
+
+    def monte(name, path):
+        return bench.monte_carlo(sizing, path, out, f"extracted_{name}", corners=[name], workers=cores())
+    return per_corner(netlists, figures, monte if monte_carlo else None)
 
 
 def _points(result: dict):

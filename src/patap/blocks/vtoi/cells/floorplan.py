@@ -105,8 +105,8 @@ def _check_same(a: dict, b: dict, what: str) -> None:
         raise ValueError(f"vtoi layout: {what} share one diffusion and must have one size, got {a} and {b}")
 
 
-def pmos_row(sizing: dict, plant: str | None = None) -> tuple[Primitive, float]:
-    """Row P at x from 0, its edge line at y = 0: (primitive, right end of its drawn extent)."""
+def pmos_row(sizing: dict, plant: str | None = None) -> Primitive:
+    """Row P at x from 0, its edge line at y = 0."""
     d = _devices(sizing)
     bias, tail, pair = d["bias_p_diode"], d["ota_tail"], d["ota_in"]
     _check_same(bias, tail, "the vbp diode and the OTA's tail")
@@ -156,13 +156,12 @@ def pmos_row(sizing: dict, plant: str | None = None) -> tuple[Primitive, float]:
         moved.polygons.append(p.copy().translate(0.0, -edge))
     moved.spice = out.spice
     moved.ports = {k: p.moved(0.0, -edge) for k, p in ports.items()}
-    x_right = max(bbox(moved.polygons)[2], x1)
-    return moved, x_right
+    return moved
 
 
-def nmos_row(sizing: dict, shift: float, plant: str | None = None) -> tuple[Primitive, Primitive, float, tuple]:
-    """Row N from x = shift, its columns ending on y = 0 (up): (the nfets, R_vi's row, where the guard strip ends,
-    the strip's y)."""
+def nmos_row(sizing: dict, shift: float, plant: str | None = None) -> tuple[Primitive, Primitive, float]:
+    """Row N from x = shift, its columns ending on y = 0 (up): (the nfets, R_vi's row, where the guard strip
+    ends)."""
     d = _devices(sizing)
     bn, bm, load, outd, cap = d["bias_n_diode"], d["bias_n_mirror"], d["ota_load"], d["out"], d["comp_cap"]
     _check_same(bn, bm, "the iref diode and its mirror")
@@ -181,12 +180,12 @@ def nmos_row(sizing: dict, shift: float, plant: str | None = None) -> tuple[Prim
     # the stacks' columns end on y = 0; their drawn extent stops GUARD_ROOM below it, where a p+ tap strip runs
     # between them and the channel (no nfet is then more than LU.2's 15 um from a p+ tap)
     room = guard_room()
-    drop = None
+    drop, left_of_out = None, shift
     for i, (dev, stripes, fingers, devices) in enumerate(groups):
         s = _stack("nfet", dev, stripes, fingers, devices, "up", x, R.WELL_RING_CLEARANCE - room)
         if devices is out_dev:
             # R_vi hangs under the output nfet: its top is x, reached from the bottom of the nfet's x column
-            drop = (s.ports["sd:x"].x, s.ports["stripe0"].y, s.ports["ll"].y, s.ports["ll"].x)
+            drop = (s.ports["sd:x"].x, s.ports["stripe0"].y, s.ports["ll"].y)
         ports = {f"{i}.{k}": p for k, p in s.ports.items() if k.startswith(("sd:", "g:"))}
         s.ports = {}
         nfets.add(s)
@@ -194,15 +193,15 @@ def nmos_row(sizing: dict, shift: float, plant: str | None = None) -> tuple[Prim
         half = R.TRACK_WIDTH / 2
         for p in ports.values():          # the columns run on across the strip to y = 0
             nfets.polygons.append(rect(p.x - half, p.y - R.GRID, p.x + half, 0.0, L.MET1))
+        if drop is None:
+            left_of_out = bbox(s.polygons)[2]
         x = _right(s)
     x_strip_end = x - R.STACK_GAP
-    y_strip = strip_y()
     rvi = rvi_row(sizing, drop, plant)
-    left_neighbour = max(bbox([p for p in nfets.polygons if bbox([p])[2] <= drop[3] + R.GRID])[2], shift)
-    if rvi.ports["rpm_ll"].x < left_neighbour + R.RES_ROW_GAP - 1e-9:
+    if rvi.ports["rpm_ll"].x < left_of_out + R.RES_ROW_GAP - 1e-9:
         raise ValueError(f"vtoi layout: R_vi's row under the output nfet reaches {rvi.ports['rpm_ll'].x:.2f} um, "
-                         f"within {R.RES_ROW_GAP} um of the stack left of it ({left_neighbour:.2f} um)")
-    return nfets, rvi, x_strip_end, y_strip
+                         f"within {R.RES_ROW_GAP} um of the stack left of it ({left_of_out:.2f} um)")
+    return nfets, rvi, x_strip_end
 
 
 def guard_room() -> float:
@@ -235,7 +234,7 @@ def rvi_row(sizing: dict, drop: tuple, plant: str | None = None) -> Primitive:
     """R_vi's row under the output nfet: bodies along x, the units stacked (a dummy at the bottom and at the top),
     the x heads on the left, every right head on vss (one strap, ports `bottom.0` down to the ring). The left
     heads of the active units sit under the output nfet's x column (drop: its x, the y of its lowest mcon, the
-    stack's bottom and left edge): the column runs on below the stack, and a met2 jumper takes it past the top
+    stack's bottom): the column runs on below the stack, and a met2 jumper takes it past the top
     dummy's head to the top unit's head (one via each end). A dummy's left head joins its right head over its own
     body in met1: every terminal of a dummy is vss."""
     r, dummy = _devices(sizing)["r_vi"], _devices(sizing)["r_vi_dummy"]
@@ -245,7 +244,7 @@ def rvi_row(sizing: dict, drop: tuple, plant: str | None = None) -> Primitive:
     units = [(name, "x", "vss") for name in r["instances"]]
     row_plant = {"res-cut-spacing": "cut-spacing", "no-npc": "no-npc"}.get(plant)
     n_end = dummy["m"] // 2
-    x_col, y_col, y_stack, _ = drop
+    x_col, y_col, y_stack = drop
     probe = resistor_row(r["l"], units, body="vss", prefix="rvi", n_dummy_each_end=n_end, vertical=False)
     names = [k[:-3] for k in probe.ports if k.endswith(".r1")]
     top_active = [n for n in names if n in r["instances"]][-1]
@@ -298,7 +297,7 @@ def plan(sizing: dict, plant: str | None = None) -> Plan:
     """The whole cell: both rows, the channel between them, the columns, the ring."""
     if plant is not None and plant not in PLANTS:
         raise ValueError(f"vtoi layout: unknown plant {plant!r}; it plants {', '.join(PLANTS)}")
-    pmos, _ = pmos_row(sizing, plant)
+    pmos = pmos_row(sizing, plant)
     n_bus = len(BUS_ORDER)
     height = n_bus * R.BUS_PITCH
     bus_y = {net: R.snap(height - R.BUS_PITCH / 2 - i * R.BUS_PITCH) for i, net in enumerate(BUS_ORDER)}
@@ -312,7 +311,7 @@ def plan(sizing: dict, plant: str | None = None) -> Plan:
     steps = int(round(R.CHANNEL_SHIFT_MAX / R.CHANNEL_SHIFT_STEP))
     for k in range(2 * steps + 1):
         shift = R.snap((k + 1) // 2 * R.CHANNEL_SHIFT_STEP * (1 if k % 2 else -1))
-        nfets, rvi, x_strip_end, _ = nmos_row(sizing, shift, plant)
+        nfets, rvi, x_strip_end = nmos_row(sizing, shift, plant)
         columns = p_cols + n_columns(nfets, rvi)
         if not collisions(columns, bus_y):
             break
