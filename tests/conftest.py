@@ -1,5 +1,5 @@
 """Shared test setup: the repo root, the fixtures and generated cases folders; patap's command line as a user
-runs it, and planted-fault sign-offs side by side."""
+runs it, and sign-offs of faulty copies side by side."""
 import json
 import subprocess
 import sys
@@ -46,20 +46,46 @@ def run_patap(args, cwd):
     return subprocess.run(PATAP + args, cwd=cwd, capture_output=True, text=True)
 
 
-def signoff_plants(block: str, names, tmp_path_factory, extra_args=()) -> dict:
-    """`patap signoff <block> --plant NAME` for each fault, side by side, each in a folder of its own:
-    {name: (the run, its signoff.json or None)}."""
+def signoff_copies(block: str, source_gds: Path, sizing: dict, faults: dict, caught: dict, tmp_path_factory,
+                   extra_args=()) -> dict:
+    """Each planted fault: its edit (faults: {name: (edit, step)}, tests/faults/<block>.py) writes a faulty COPY of
+    the signed-off layout, `edit(source_gds, copy, sizing)`, then the real sign-off runs on it as on any user's
+    layout, `patap signoff <block> --gds COPY`, with --stop-at-first-miss where caught[name][0] says so (a fault
+    that needs no figure), side by side, each in a folder of its own. Returns {name: (the run, its signoff.json or
+    None, what the edit did)}."""
     from concurrent.futures import ThreadPoolExecutor
 
     from patap.io import cores
+    assert set(faults) == set(caught), "every fault tests/faults/ plants has its catching step, and no other"
     # folders made here, before the threads start: tmp_path_factory is not thread-safe on its first call
-    folders = {name: tmp_path_factory.mktemp(f"plant_{block}_{name}") for name in names}
+    folders = {name: tmp_path_factory.mktemp(f"fault_{block}_{name}") for name in faults}
 
     def one(name):
         where = folders[name]
-        run = run_patap(["signoff", block, *extra_args, "--plant", name], where)
-        path = where / "build" / block / f"plant_{name}" / "signoff.json"
-        return name, run, (json.loads(path.read_text()) if path.exists() else None)
+        copy = where / f"{name}.gds"
+        what = faults[name][0](Path(source_gds), copy, sizing)
+        stop = ["--stop-at-first-miss"] if caught[name][0] else []
+        run = run_patap(["signoff", block, *extra_args, "--gds", str(copy), *stop], where)
+        path = where / "build" / block / f"user_{copy.stem}" / "signoff.json"
+        return name, run, (json.loads(path.read_text()) if path.exists() else None), what
 
-    with ThreadPoolExecutor(max_workers=max(1, min(len(names), cores() // 2))) as pool:
-        return {name: (run, data) for name, run, data in pool.map(one, names)}
+    with ThreadPoolExecutor(max_workers=max(1, min(len(faults), cores()))) as pool:
+        return {name: (run, data, what) for name, run, data, what in pool.map(one, faults)}
+
+
+def first_miss(signoff: dict) -> str:
+    return signoff["misses"][0] if signoff["misses"] else ""
+
+
+def assert_fault_caught(planted: dict, name: str, caught: dict) -> dict:
+    """A faulty copy's sign-off: exit 1 (a miss, never a crash), a signoff.json that does not pass, run the way
+    caught[name][0] asks, the catching step's reading caught[name][1], and one MISS line printed a miss."""
+    run, data, what = planted[name]
+    assert run.returncode == 1, f"{name} ({what}): exit {run.returncode}\n{run.stdout[-2000:]}{run.stderr[-1000:]}"
+    assert data is not None, f"{name} wrote no signoff.json: {run.stderr[-1000:]}"
+    assert data["passed"] is False and data["gds_source"] == "user"
+    assert data["stop_at_first_miss"] is caught[name][0]
+    assert caught[name][1](data), (what, data["misses"][:8])
+    printed = [line for line in run.stdout.splitlines() if line.startswith("  MISS: ")]
+    assert len(printed) == len(data["misses"]) > 0
+    return data

@@ -25,7 +25,6 @@ def test_registry_lists_each_block_once():
     for name in blocks.BLOCKS:
         block = blocks.get(name)
         assert block.name == name and block.kind == ("dac" if name in blocks.DACS else "cell")
-        assert set(block.faults) <= set(blocks.FAULTS)
         assert block.cells is None or (block.cells / "Makefile").is_file()
 
 

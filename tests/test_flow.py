@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from patap import check, flow, spec
-from conftest import ROOT, run_patap, signoff_plants
+from conftest import ROOT, assert_fault_caught, first_miss, run_patap, signoff_copies
 
 
 
@@ -151,35 +151,43 @@ def test_check_command_prints_table_and_unmet_list(signed_off):
     assert "full_scale_current" in run.stdout and "pass" in run.stdout
 
 
-# ---- planted faults: real edits of the drawn layout, through the real tools; each must fail sign-off ----
-PLANTS = {
-    "spacing": lambda s: s["drc"]["klayout"] > 0 or s["drc"]["magic"] > 0,
-    "short": lambda s: not s["lvs"]["match"],
-    "open": lambda s: not s["lvs"]["match"],
-    # the MSB (every unit of it) drawn with its cs devices at half width: LVS sees the width, and the extracted
-    # netlist's DNL misses at every point
-    "missize": lambda s: s["lvs"]["property_errors"] and not s["lvs"]["match"] and any(
-        "dnl_abs_max" in m for m in s["misses"]) and all(
-        f["dnl_abs_max"] > spec.row("dnl_abs_max")["max"] for v in s["figures"].values()
-        for f in v["extracted"].values()),
-    "no-ring": lambda s: not s["layout_checks"]["guard_ring"]["ok"],
+# ---- planted faults: each a test's edit of a COPY of the signed-off layout (tests/faults/cs.py), signed off through
+# `patap signoff cs --gds COPY` like any user's layout. A fault that needs no figure stops at its first miss (as a
+# designer iterating would); the MSB at half width must show in the extracted DNL, so it runs every step.
+CAUGHT = {
+    # (stop at the first miss, what the catching step must show)
+    "spacing": (True, lambda s: first_miss(s).startswith("KLayout DRC:") and "m1.2" in s["drc"]["klayout_rules"]
+                and s["drc"]["magic_error"].startswith("not run: stopped at the first miss")),
+    "short": (True, lambda s: first_miss(s).startswith("LVS:") and s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0
+              and not s["lvs"]["unique_match"]),
+    "open": (True, lambda s: first_miss(s).startswith("LVS:") and s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0
+             and not s["lvs"]["unique_match"]),
+    "no-ring": (True, lambda s: first_miss(s).startswith("guard ring:") and not s["layout_checks"]["guard_ring"]["ok"]
+                and s["drc"]["klayout_error"].startswith("not run: stopped at the first miss")),
+    # every unit of the MSB with its cs device at half width: LVS sees the width, and the extracted netlist's DNL
+    # misses at every point; every other step ran (the Monte Carlo included)
+    "missize": (False, lambda s: s["lvs"]["property_errors"] and not s["lvs"]["match"]
+                and s["drc"]["klayout"] is not None and s["drc"]["magic"] is not None
+                and any(m.startswith("spec row dnl_abs_max: FAIL") for m in s["misses"])
+                and all(f["dnl_abs_max"] > spec.row("dnl_abs_max")["max"]
+                        for v in s["figures"].values() for f in v["extracted"].values())
+                and set(s["mc"]) == {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()}
+                and not s["steps"]),
 }
 
 
 @pytest.fixture(scope="session")
-def planted(tmp_path_factory):
-    """All five faults signed off side by side, each in its own folder."""
-    return signoff_plants("cs", list(PLANTS), tmp_path_factory, ("--bits", "5"))
+def planted(signed_off, tmp_path_factory):
+    """Every fault of tests/faults/cs.py on a copy of the signed-off layout, signed off side by side."""
+    from faults import cs as cs_faults
+    sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
+    return signoff_copies("cs", Path(signed_off[1]["gds"]), sizing, cs_faults.FAULTS, CAUGHT, tmp_path_factory,
+                          ("--bits", "5"))
 
 
-@pytest.mark.parametrize("name", list(PLANTS))
-def test_planted_fault_fails_signoff(planted, name):
-    run, data = planted[name]
-    assert run.returncode != 0, f"--plant {name} signed off clean:\n{run.stdout[-2000:]}"
-    assert data is not None, f"--plant {name} wrote no signoff.json: {run.stderr[-1000:]}"
-    assert data["plant"] == name and data["passed"] is False and data["bits"] == 5
-    assert PLANTS[name](data), data["misses"]
-    assert "Monte Carlo skipped (planted fault " + name + ")" in data["misses"]
+@pytest.mark.parametrize("name", list(CAUGHT))
+def test_planted_fault_fails_in_its_step(planted, name):
+    assert assert_fault_caught(planted, name, CAUGHT)["bits"] == 5
 
 
 # ---- every sign-off gate just past its limit, on synthetic results ----
@@ -194,83 +202,86 @@ def _clean_result():
                            "extracted_tap": {"27": {"full_scale_current": 40e-6, "supply_current": 41e-6,
                                                     "monotonic": True, "inl_abs_max": 0.01, "dnl_abs_max": 0.01,
                                                     "tap_input_v": 0.9, "tap_margin_v": 0.001}}}},
-        "mc": {"schematic": {}, "extracted_ss": {}}, "mc_skipped": None}))
+        "mc": {"schematic": {}, "extracted_ss": {}}, "steps": {}}))
     return s
 
 
 @pytest.mark.parametrize("edit, word", [
     (lambda s: s["drc"].update(klayout=1), "KLayout DRC"),
     (lambda s: s["drc"].update(magic=1), "Magic DRC"),
+    (lambda s: s["drc"].update(klayout=None, klayout_error="failed: KLayout DRC failed (exit 1)"),
+     "KLayout DRC failed"),
+    (lambda s: s["drc"].update(magic=None, magic_error="not run: no layout"), "Magic DRC not run"),
     (lambda s: s["lvs"].update(match=False), "LVS"),
+    (lambda s: s["lvs"].update(match=False, error="not run: no layout netlist"), "LVS not run"),
     (lambda s: s["layout_checks"]["guard_ring"].update(ok=False), "guard ring"),
     (lambda s: s["area"].update(klayout_area_um2=1000.0 * (1 + 2 * flow.AREA_AGREEMENT)), "drawn area"),
     (lambda s: s["area"].update(klayout_area_um2=1000.0 * (1 - 2 * flow.AREA_AGREEMENT)), "drawn area"),
     (lambda s: s.update(area_um2=3000.0 * 1.001), "area_um2"),
-    (lambda s: s["rc"]["ngspice(hrhc)"].update(netlist=None, error="Magic exited with status -11"), "R-C extraction"),
+    (lambda s: s["rc"]["ngspice(hrhc)"].update(netlist=None, error="failed: Magic exited with status -11"),
+     "R-C extraction ngspice(hrhc) failed"),
     (lambda s: s["figures"]["ss"].pop("extracted"), "no benches on the extracted netlist"),
+    (lambda s: s["figures"]["ss"].pop("schematic"), "no benches on the schematic"),
     (lambda s: s["figures"]["ss"]["extracted_tap"]["27"].update(tap_margin_v=-0.001), "tap margin"),
     (lambda s: s["figures"]["ss"]["extracted_tap"]["27"].update(tap_margin_v=0.0), "tap margin"),
     (lambda s: s["mc"].pop("extracted_ss"), "no Monte Carlo on the extracted netlist"),
     (lambda s: s["mc"].pop("schematic"), "no Monte Carlo on the schematic"),
-    (lambda s: s.update(mc={}, mc_skipped="planted fault open"), "Monte Carlo skipped"),
+    (lambda s: s["steps"].update({"extracted benches at ss": "failed: ngspice run extracted_ss_sweep exited 1"}),
+     "extracted benches at ss failed"),
+    (lambda s: s["steps"].update({"layout": "not run: stopped at the first miss (x)"}), "layout not run"),
+    (lambda s: s.pop("drc"), "drc: no result"),
+    (lambda s: s.pop("lvs"), "lvs: no result"),
+    (lambda s: s.pop("layout_checks"), "layout checks: no result"),
 ])
 def test_signoff_gates_just_past_the_limit(edit, word):
     clean = _clean_result()
     assert not [m for m in flow.signoff_misses(clean) if not m.startswith("spec row")]
     edit(clean)
-    assert any(word in m for m in flow.signoff_misses(clean))
+    assert any(word in m for m in flow.signoff_misses(clean)), flow.signoff_misses(clean)
 
 
-# ---- a layout the user supplies: signed off as it is, never written --------------------------------------------
-@pytest.fixture(scope="session")
-def user_layouts(signed_off, planted, tmp_path_factory):
-    """The drawn default layout and the planted short, each copied to a folder of the user's and signed off
-    from there with --gds; the files are hashed before and after."""
-    import hashlib
-    from concurrent.futures import ThreadPoolExecutor
-    folder = tmp_path_factory.mktemp("user_gds")
-    sources = {"clean": Path(signed_off[1]["gds"]), "short": Path(planted["short"][1]["gds"])}
-    copies = {}
-    for name, src in sources.items():
-        copies[name] = folder / name / "my_edit.gds"
-        copies[name].parent.mkdir()
-        copies[name].write_bytes(src.read_bytes())
-    before = {name: hashlib.sha256(path.read_bytes()).hexdigest() for name, path in copies.items()}
+def test_steps_record_why_a_step_gave_nothing_and_go_on():
+    """A step that raises is a miss with its reason; the next step still runs; one that needs a missing result
+    says so; with stop_at_first_miss nothing runs after the first miss."""
+    from patap.errors import CannotRun, PatapError
+    steps = flow.Steps()
 
-    def one(name):
-        where = folder / name
-        run = run_patap(["signoff", "cs", "--bits", "5", "--gds", str(copies[name])], where)
-        path = where / "build" / "cs" / "user_my_edit" / "signoff.json"
-        return name, run, (json.loads(path.read_text()) if path.exists() else None)
+    def crash():
+        raise PatapError("Magic exited with status 139")
+    assert steps.run("LVS extraction", crash) is None
+    assert steps.run("layout checks", lambda: {"ok": 1}) == {"ok": 1}
+    assert steps.run("benches", lambda: 1, missing="no R-C netlist") is None
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        done = {name: (run, data) for name, run, data in pool.map(one, copies)}
-    after = {name: hashlib.sha256(path.read_bytes()).hexdigest() for name, path in copies.items()}
-    return done, before, after, copies
+    def no_net():
+        raise CannotRun("net x is missing from the layout")
+    assert steps.run("extracted benches", no_net) is None
 
-
-def test_user_gds_is_signed_off_as_it_is(user_layouts, signed_off):
-    done, before, after, copies = user_layouts
-    run, data = done["clean"]
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-1000:]
-    assert data["gds_source"] == "user" and Path(data["gds"]) == copies["clean"].resolve()
-    assert data["drc"] == signed_off[1]["drc"] and data["lvs"]["match"] is True
-    assert data["area_um2"] == pytest.approx(signed_off[1]["area_um2"])
-    assert not (copies["clean"].parent / "build" / "cs" / "layout").exists()   # nothing was drawn
-    assert before == after                                                       # and nothing written over
+    def bug():
+        raise KeyError("x")
+    assert steps.run("parser", bug) is None
+    assert steps.reasons == {"LVS extraction": "failed: Magic exited with status 139",
+                             "benches": "not run: no R-C netlist",
+                             "extracted benches": "not run: net x is missing from the layout",
+                             "parser": "failed: KeyError: 'x'"}
+    assert flow.step_misses(steps.reasons)[0] == "LVS extraction failed: Magic exited with status 139"
+    # without stop_at_first_miss a miss stops nothing
+    steps.missed(["KLayout DRC: 1 errors"])
+    assert steps.stopped() is None and steps.run("R-C", lambda: 2) == 2
+    first = flow.Steps(stop_at_first_miss=True)
+    first.missed([])
+    assert first.run("DRC", lambda: 3) == 3
+    first.missed(["KLayout DRC: 1 errors {'m1.2': 1}", "Magic DRC: 2 errors"])
+    first.missed(["LVS: mismatch"])
+    assert first.run("LVS", lambda: 4) is None
+    assert first.reasons["LVS"] == "not run: stopped at the first miss (KLayout DRC: 1 errors {'m1.2': 1})"
 
 
-def test_user_gds_with_a_fault_fails(user_layouts):
-    done, _, _, _ = user_layouts
-    run, data = done["short"]
-    assert run.returncode != 0 and data is not None and not data["lvs"]["match"]
-
-
+# ---- a layout the user supplies: bad input is refused in one line (a clean copy signed off through --gds is
+# tests/test_vtoi_signoff.py's, every planted fault above is one) ----------------------------------------------
 @pytest.mark.parametrize("argv, message", [
     (["--gds", "nokit.gds"], "no such file"),
     (["--gds", "{notgds}"], "not a readable GDS"),
     (["--gds", "{othertop}"], "no top cell 'cs_dac_b5'"),
-    (["--gds", "{othertop}", "--plant", "short"], "do not go together"),
 ])
 def test_user_gds_bad_input(in_tmp, argv, message):
     import gdstk

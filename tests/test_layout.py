@@ -1,8 +1,8 @@
 """Layout: primitives' geometry and SPICE, rules used by name, the guard-ring check, and the cs DAC build
-(gdstk and make only; the DRC/LVS tools run in the sign-off tests)."""
+(gdstk and make only; the DRC/LVS tools run in the sign-off tests), with a copy of the drawn DAC whose guard ring
+the test takes away."""
 import ast
 import collections
-import re
 from pathlib import Path
 
 import gdstk
@@ -11,12 +11,14 @@ import pytest
 
 from patap import blocks
 from patap.blocks.cs import sizing as cs_sizing
-from patap.blocks.cs.cells import array as cs_array, top as cs_top, unit as cs_unit
+from patap.blocks.cs.cells import array as cs_array, floorplan as cs_floorplan, top as cs_top, unit as cs_unit
 from patap.io import write_json
 from patap.layout import build, checks, layers as L, rules as R
 from patap.layout.geom import Primitive, cut_row, rect
 from patap.layout.primitives import contact, nfet as nfet_mod, pin as pin_mod, tap_ring as ring_mod
 from patap.layout.primitives import via_stack
+
+from faults import cs as cs_faults
 
 CS = blocks.get("cs")
 cs_dac = CS.schematic
@@ -58,11 +60,9 @@ def test_rules_are_on_grid_and_not_below_kit_minima():
         if not (name.endswith("_AREA") or name.startswith("GDS_")):
             assert _on_grid(value), name
     assert R.SD_STRIPE == pytest.approx(R.LICON + 2 * R.LICON_GATE_SPACE)
-    assert R.STACK_MID_DIFF >= R.DIFF_OVERHANG_GATE + R.STACK_WIDTH_STEP_GAP - 1e-9
-    assert R.STACK_WIDTH_STEP_GAP > R.POLY_DIFF_SPACE
+    assert R.STACK_MID_DIFF >= R.DIFF_OVERHANG_GATE - 1e-9            # poly.7 between stacked gates
     assert R.STACK_MID_DIFF >= R.LICON + 2 * 0.055 - 1e-9     # licon.11: a dummy's contact fits between gates
     assert R.TRACK_WIDTH >= R.VIA + 2 * R.MET1_VIA_ENC - 1e-9
-    assert R.FAULT_SPACE < R.MET1_SPACE
 
 
 def _float_literals(path: Path):
@@ -246,25 +246,38 @@ def test_cs_layout_netlist_equals_schematic(sizing2):
     assert _device_lines(cs_top.expected_netlist(sizing2)) == _device_lines(cs_dac(sizing2))
 
 
-def test_cs_missize_draws_the_msb_at_half_width(sizing2):
-    drawn = _device_lines(cs_top.expected_netlist(sizing2, "missize"))
-    schematic = _device_lines(cs_dac(sizing2))
-    diff = sorted(drawn - schematic)
-    assert len(diff) == 2  # both units of bit 1, the MSB of the 2-bit DAC
-    for name, line in zip(("b1u0", "b1u1"), diff):
-        assert re.match(rf"X{name}_cs .* w=1.07 l=0.75$", line)
-
-
 @pytest.mark.parametrize("variant", cs_unit.VARIANTS)
 def test_cs_unit_ports_and_grid(sizing2, variant):
     u = cs_unit.unit(sizing2["devices"], variant, "u", 1)
     roles = {k.split(".")[1] for k in u.ports if k.startswith(("up.", "down."))}
-    expected = {"active": {"vss", "iref", "iout", "ioutn", "d", "db"}, "half": {"vss", "iref", "iout", "ioutn",
-                "d", "db"}, "ref": {"vss", "iref"}, "dummy": {"vss"}}[variant]
+    expected = {"active": {"vss", "iref", "iout", "ioutn", "d", "db"}, "ref": {"vss", "iref"},
+                "dummy": {"vss"}}[variant]
     assert roles == expected
     for p in u.polygons:
         assert all(_on_grid(v) for v in np.asarray(p.points).ravel())
     assert len(u.spice) == 4
+
+
+def test_cs_slot_variants_share_one_geometry(sizing2):
+    """Active, ref and dummy slots differ in their wiring only: one drawing of strips, gates and implants, so every
+    slot of the row has the same devices at the same places."""
+    def drawing(variant):
+        u = cs_unit.unit(sizing2["devices"], variant)
+        return sorted(_box(p) for layer in (L.DIFF, L.POLY, L.NSDM, L.NPC) for p in u.on(layer))
+
+    assert drawing("active") == drawing("ref") == drawing("dummy")
+    # strip A is one diffusion of the full width: cs below, cas above, STACK_MID_DIFF of bare diffusion between
+    f = cs_floorplan.unit_frame(sizing2["devices"])
+    dummy = cs_unit.unit(sizing2["devices"], "dummy")
+    strip_a = sorted(_box(p) for p in dummy.on(L.DIFF) if _box(p)[3] <= f.y["a_top"] + 1e-9)
+    assert [b[0] for b in strip_a] == [0.0] * len(strip_a) and {b[2] for b in strip_a} == {f.w_a}
+    assert strip_a[0][1] == 0.0 and strip_a[-1][3] == f.y["a_top"]
+    assert all(a[3] == b[1] for a, b in zip(strip_a, strip_a[1:]))             # abutting: no gap, no step
+    assert f.y["g_cas0"] - f.y["g_cs1"] == pytest.approx(R.STACK_MID_DIFF)
+    # the dummy contacts that diffusion (its stack node is vss): its cuts keep LICON_GATE_SPACE to both gates
+    mid = [_box(c) for c in dummy.on(L.LICON) if f.y["g_cs1"] < _box(c)[1] and _box(c)[3] < f.y["g_cas0"]]
+    assert mid and all(c[1] - f.y["g_cs1"] == pytest.approx(R.LICON_GATE_SPACE) for c in mid)
+    assert all(f.y["g_cas0"] - c[3] == pytest.approx(R.LICON_GATE_SPACE) for c in mid)
 
 
 def test_cs_slot_pitch_keeps_spacings(sizing2):
@@ -279,8 +292,7 @@ def test_cs_slot_pitch_keeps_spacings(sizing2):
 def built(tmp_path_factory, sizing2):
     out = tmp_path_factory.mktemp("cs_layout")
     sizing_path = write_json(out / "sizing.json", sizing2)
-    return {plant: build(CS, sizing_path, out / (plant or "clean"), plant=plant)
-            for plant in (None, "no-ring")}, sizing2
+    return build(CS, sizing_path, out / "layout"), sizing2
 
 
 def _labels(gds, top):
@@ -290,8 +302,7 @@ def _labels(gds, top):
 
 
 def test_cs_build_writes_one_top_with_pins(built):
-    paths, sizing = built
-    gds = paths[None]
+    gds, sizing = built
     assert gds.name == f"{sizing['cell']}.gds"
     cells, labels = _labels(gds, sizing["cell"])
     assert [c.name for c in gdstk.read_gds(str(gds)).top_level()] == [sizing["cell"]]
@@ -312,22 +323,28 @@ def test_cs_build_writes_one_top_with_pins(built):
     assert (x1 - x0) * (y1 - y0) < 3000.0 / 4
 
 
-def test_cs_build_ring_closed_and_no_ring_fault_caught(built):
-    paths, sizing = built
-    ok, msg = checks.guard_ring_closed(paths[None], sizing["cell"])
+def test_cs_ring_closed_and_a_copy_without_it_caught(built, tmp_path):
+    gds, sizing = built
+    ok, msg = checks.guard_ring_closed(gds, sizing["cell"])
     assert ok, msg
-    ok, msg = checks.guard_ring_closed(paths["no-ring"], sizing["cell"])
+    # the planted fault "no-ring" (tests/faults/cs.py), here on the 2-bit row: the ring's tap, contacts, li and
+    # implant taken away, its met1 (the vss routing and its pin) left
+    bare = tmp_path / "no_ring.gds"
+    cs_faults.no_ring(gds, bare, sizing)
+    ok, msg = checks.guard_ring_closed(bare, sizing["cell"])
     assert not ok
-    _, labels = _labels(paths["no-ring"], sizing["cell"])
+    # the copy keeps the ring's met1 and its one vss pin: only the tap ring is gone
+    cells, labels = _labels(bare, sizing["cell"])
     assert [t for t, _ in labels].count("vss") == 1
+    drawn = {c.name: c for c in gdstk.read_gds(str(gds)).cells}[sizing["cell"]]
+    kept = cells[sizing["cell"]].polygons
+    assert not [p for p in kept if (p.layer, p.datatype) in (L.TAP, L.PSDM, L.LICON, L.LI, L.MCON)]
+    assert sorted(map(_box, [p for p in kept if (p.layer, p.datatype) == L.MET1])) == \
+        sorted(map(_box, [p for p in drawn.polygons if (p.layer, p.datatype) == L.MET1]))
 
 
-def test_build_refuses_unknown_plant_and_undrawn_block(tmp_path, sizing2):
+def test_build_refuses_an_undrawn_block(tmp_path):
     from patap.errors import PatapError
-    with pytest.raises(PatapError, match="unknown fault 'melt'"):
-        build(CS, tmp_path / "s.json", tmp_path, plant="melt")
-    with pytest.raises(PatapError, match="not one cs carries"):
-        build(CS, tmp_path / "s.json", tmp_path, plant="leg-at-r")
     undrawn = [b for b in map(blocks.get, blocks.BLOCKS) if b.cells is None]
     for block in undrawn:
         with pytest.raises(PatapError, match="no layout generator"):

@@ -1,6 +1,7 @@
 """Finger stacks (mos_stack), the pfet in its nwell and n+ ring (pfet), and the tap ring's options: geometry and
 SPICE, then sign-off of small lone cells through the real tools (KLayout DRC, Magic DRC, Magic extraction and
-netgen LVS against the primitives' own spice lines), and two planted faults (no n+ ring, a half-W device)."""
+netgen LVS against the primitives' own spice lines), and two faults the tests make on copies of drawn cells (the n+
+ring taken away, the diffusion cut back to half W)."""
 from concurrent.futures import ThreadPoolExecutor
 
 import gdstk
@@ -13,6 +14,8 @@ from patap.layout.primitives.mos_stack import Device, edge_line, mos_stack, spic
 from patap.layout.primitives.pfet import pfet
 from patap.layout.primitives.tap_ring import nwell_ring
 from patap.signoff import extract_lvs, klayout_drc, lvs, magic_drc, new_run_dir
+
+from faults import shapes
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -308,35 +311,46 @@ def cell_out8():
     return cell, ["iout", "x", "gate", "vss"], out.spice + cap.spice
 
 
-def cell_pair(ring: bool = True):
+def cell_pair():
     """(b) the interdigitated pfet pair (A A B B) in its nwell and n+ ring to vdd."""
     dev = pfet(1.9, 0.5, **PAIR, devices=_pair_devices())
     pins = [p for k, p in dev.ports.items() if k not in ("ll", "ur")]
     cell = _in_vss_ring(dev, pins)
-    if not ring:
-        cell = _without_n_ring(cell)
     return cell, ["d1", "tail", "out", "inp", "inn", "vdd", "vss"], dev.spice
 
 
-def cell_single(w_um: float = 12.3):
+def cell_single():
     """(c) one long pfet (l 6) in its well, its columns down."""
-    dev = pfet(w_um, 6.0, ["d", "s"], ["p"], {"p": Device("p", "d", "g", "s", "vdd")}, toward="down")
+    dev = pfet(12.3, 6.0, ["d", "s"], ["p"], {"p": Device("p", "d", "g", "s", "vdd")}, toward="down")
     pins = [p for k, p in dev.ports.items() if k not in ("ll", "ur")]
     cell = _in_vss_ring(dev, pins, "down")
     return cell, ["d", "g", "s", "vdd", "vss"], dev.spice
 
 
-def _without_n_ring(cell: Primitive) -> Primitive:
-    """The planted fault: the n+ tap ring taken out (tap, nsdm, licons, li and the landing's mcon), the nwell and
-    the body column with its vdd pin left in place."""
-    n_taps = [_box(p) for p in cell.on(L.TAP) if any(_inside(_box(p), _box(w)) for w in cell.on(L.NWELL))]
-    e = R.NSDM_ENC_TAP
-    bands = [(a - e, b - e, c + e, d + e) for a, b, c, d in n_taps]
-    drop = {L.TAP, L.NSDM, L.LICON, L.LI, L.MCON}
-    out = Primitive(labels=list(cell.labels), ports=dict(cell.ports), spice=list(cell.spice))
-    out.polygons = [p for p in cell.polygons
-                    if not ((p.layer, p.datatype) in drop and any(_inside(_box(p), b) for b in bands))]
-    assert len(out.polygons) < len(cell.polygons)
+def without_n_ring(cell: Primitive) -> Primitive:
+    """A copy of a drawn cell with its n+ tap ring taken out (tap, nsdm, licons, li and the landing's mcon: all
+    inside the ring's tap grown by its nsdm enclosure), the nwell and the body column with its vdd pin left in
+    place."""
+    n_taps = [p for p in cell.on(L.TAP) if any(_inside(_box(p), _box(w)) for w in cell.on(L.NWELL))]
+    bands = [shapes.grown(shapes.box(p), R.NSDM_ENC_TAP) for p in n_taps]
+    out = shapes.copy(cell)
+    out.polygons = shapes.without(cell.polygons, [L.TAP, L.NSDM, L.LICON, L.LI, L.MCON], within=bands)
+    assert n_taps and len(out.polygons) < len(cell.polygons)
+    return out
+
+
+def at_half_w(cell: Primitive) -> Primitive:
+    """A copy of a drawn one-device cell with its device's diffusion cut back to the left half of its width, and
+    the diffusion contacts that no longer sit on diffusion taken away: the gate now crosses half the W."""
+    (diff,) = cell.on(L.DIFF)
+    x0, y0, x1, y1 = shapes.box(diff)
+    keep = (x0, y0, R.snap((x0 + x1) / 2), y1)
+    out = shapes.copy(cell)
+    cuts_off = [c for c in cell.on(L.LICON)
+                if shapes.inside(shapes.box(c), shapes.box(diff)) and not shapes.inside(shapes.box(c), keep)]
+    out.polygons = [p.copy() for p in cell.polygons if p is not diff and not any(p is c for c in cuts_off)]
+    out.polygons.append(shapes.clipped(diff, keep))
+    assert cuts_off
     return out
 
 
@@ -348,12 +362,12 @@ def _write(folder, top, cell: Primitive):
     return path
 
 
-def _run_case(work, name, cell, pins, lines, reference_lines=None):
+def _run_case(work, name, cell, pins, lines):
     """DRC on both decks and extraction + LVS, as three jobs; returns {job: callable}."""
     top = f"mos_{name}"
     gds = _write(work, top, cell)
     ref = work / f"{top}_ref.spice"
-    ref.write_text(_reference(top, pins, reference_lines or lines))
+    ref.write_text(_reference(top, pins, lines))
 
     def do_lvs():
         netlist = extract_lvs(gds, top, new_run_dir(work, f"{name}_ext"))
@@ -376,10 +390,10 @@ def runs(tmp_path_factory):
     jobs.update(_run_case(work, "pair", *cell_pair()))
     jobs.update(_run_case(work, "single", *cell_single()))
     jobs.update(_run_case(work, "out8", *cell_out8()))
-    jobs.update(_run_case(work, "noring", *cell_pair(ring=False)))
-    full = cell_single()
-    half = cell_single(R.snap(12.3 / 2))
-    jobs["halfw/lvs"] = _run_case(work, "halfw", half[0], half[1], half[2], reference_lines=full[2])["halfw/lvs"]
+    pair, pins, lines = cell_pair()
+    jobs.update(_run_case(work, "noring", without_n_ring(pair), pins, lines))
+    single, pins, lines = cell_single()
+    jobs["halfw/lvs"] = _run_case(work, "halfw", at_half_w(single), pins, lines)["halfw/lvs"]
     with ThreadPoolExecutor(max_workers=8) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         return {name: f.result() for name, f in futures.items()}
@@ -415,3 +429,7 @@ def test_no_n_ring_fault(runs):
 def test_half_w_is_a_property_error(runs):
     v = runs["halfw/lvs"]
     assert v["property_errors"] and not v["passed"]
+    # the copy extracts to the half-W device against the drawn cell's own (full-W) line
+    widths = {word for line in v["netlist"].splitlines() if PFET in line for word in line.split()
+              if word.startswith("w=")}
+    assert widths == {f"w={R.snap(12.3 / 2):g}"}

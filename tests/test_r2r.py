@@ -2,8 +2,9 @@
 
 One module fixture runs every ngspice process (at most 3 at once): the ladder alone with an ideal rail at tt/27 C
 and at ss/1.62 V (-40 and 125 C), with its devices alone beside it; and the whole DAC's
-schematic on the common benches at tt (-40, 27, 125 C). The ladder's units are drawn at deliberately unequal lengths (3 %, fixed seed), so that its
-INL is a few tenths of an LSB and the model has something to predict.
+schematic on the common benches at tt (-40, 27, 125 C). The ladder bench's units are set to deliberately unequal
+lengths (3 %, fixed seed) by an edit of its netlist text, so that its INL is a few tenths of an LSB and the model has
+something to predict.
 """
 import math
 
@@ -19,6 +20,7 @@ from patap.simulate.ngspice import Run, read_wrdata
 from patap.sizing import resistor
 
 from conftest import whole_dac_beside
+from faults.netlist import with_lengths
 
 BITS = 5
 # The V-to-I's interface as r2r and string read it, for the tests of the ladder and string alone (they must not
@@ -57,7 +59,8 @@ def spice(sized, lengths, tmp_path_factory):
     root = tmp_path_factory.mktemp("r2r")
     lib = str(kit.model_lib())
     runs = [Run(f"ladder_{name}", root / f"ladder_{name}",
-                r2r.ladder_bench(sized, name, section, vdd, temps, lib, lengths), ("ladder.txt", "devices.txt"))
+                with_lengths(r2r.ladder_bench(sized, name, section, vdd, temps, lib), lengths),
+                ("ladder.txt", "devices.txt"))
             for name, section, vdd, temps in LADDER_POINTS]
     dac, done = whole_dac_beside("r2r", runs, root, WORKERS)
     ladder = {}
@@ -199,8 +202,8 @@ def test_where_a_dummy_switch_compensates():
 
 
 def test_msb_leg_drawn_at_r_is_a_dnl_failure(sized):
-    """The planted fault "leg-at-r": one unit of the MSB's 2R missing. The model puts the major carry far outside
-    the DNL row (the MSB weighs 2/3 instead of 1/2 of the rail), so the fault cannot pass unseen."""
+    """The fault "one 2R leg drawn at R": one unit of the MSB's 2R missing. The model puts the major carry far
+    outside the DNL row (the MSB weighs 2/3 instead of 1/2 of the rail), so the fault cannot pass unseen."""
     p = sizing.ideal_params(BITS, sized["r_unit_ohm"], sized["v_ref"], STANDIN_VTOI["r_vi_ohm"])
     p["r_leg"] = p["r_leg"].copy()
     p["r_leg"][BITS - 1, 1] = 1e-3
@@ -267,8 +270,13 @@ def test_schematic_ladder_has_the_units_and_switches(sized):
     units = [ln for ln in lines if "res_high_po_0p35" in ln]
     assert len(units) == sized["ladder_units"] + sized["n_dummy_units"]
     assert sum("nfet_01v8" in ln for ln in lines) == 2 * BITS
-    planted = r2r.ladder_netlist(sized, {"leg4b": 1.0})
-    assert "Xleg4b m4 s4 vss sky130_fd_pr__res_high_po_0p35 l=1.0" in planted
+    # every ladder resistor is one unit; a test that wants another length edits a copy of the text
+    unit = sized["devices"]["unit"]["l"]
+    assert all(ln.endswith(f" l={unit}") for ln in units)
+    edited = with_lengths(text, {"leg4b": 1.0})
+    assert "Xleg4b m4 s4 vss sky130_fd_pr__res_high_po_0p35 l=1.0" in edited
+    assert [ln for ln in edited.splitlines() if ln not in text.splitlines()] == \
+        ["Xleg4b m4 s4 vss sky130_fd_pr__res_high_po_0p35 l=1.0"]
 
 
 # ---- the whole DAC on the common benches (patap.simulate.dac) ------------------------------------------------------------------------

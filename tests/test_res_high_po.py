@@ -1,8 +1,8 @@
 """res_high_po_0p35 primitive and matched resistor row: geometry and SPICE, refused lengths, and sign-off through
 the real tools (KLayout and Magic DRC, Magic extraction, netgen LVS) of a lone resistor and of a row of 2 active
-units in parallel with a dummy at each end, each inside a closed p+ tap ring, plus planted faults:
-"cut-spacing" (KLayout licon.2, not Magic), "no-npc" (the device vanishes: LVS fails) and a reference of twice
-the drawn length (a property error)."""
+units in parallel with a dummy at each end, each inside a closed p+ tap ring, plus faults the tests make on copies
+of the drawn lone resistor: a head's slot cut in two (KLayout licon.2, not Magic), the npc taken away (the device
+vanishes: LVS fails), and a reference of twice the drawn length (a property error)."""
 from concurrent.futures import ThreadPoolExecutor
 
 import gdstk
@@ -17,8 +17,12 @@ from patap.layout.primitives.resistor_row import pitch, resistor_row, strap
 from patap.layout.primitives.tap_ring import tap_ring
 from patap.signoff import extract, extract_lvs, extract_rc, klayout_drc, lvs, magic_drc, new_run_dir
 
+from faults import shapes
+
 L_LONE = 19.13
 L_ROW = 5.0
+SLOT_CUT_GAP = 0.10      # a cut across a head's licon slot, below licon.2's 0.17 (FLOW-NOTES: KLayout flags it, Magic
+                         # regenerates its own cuts and does not)
 
 
 def _box(poly):
@@ -85,15 +89,36 @@ def test_vertical_resistor_turns_the_drawing():
     assert up.spice == flat.spice
 
 
-def test_planted_faults_change_only_their_shapes():
+def with_slot_cut(drawn: Primitive) -> Primitive:
+    """A copy of a drawing with the licon slot of its first resistor's r0 head (the leftmost slot) cut in two,
+    SLOT_CUT_GAP apart."""
+    out = shapes.copy(drawn)
+    slots = [p for p in out.on(L.LICON) if max(_size(p)) == pytest.approx(R.RES_HPO_SLOT_L)]
+    first = min(slots, key=lambda p: _box(p)[0])
+    out.polygons = shapes.replaced(out.polygons, first, shapes.split(first, SLOT_CUT_GAP))
+    return out
+
+
+def without_npc(drawn: Primitive) -> Primitive:
+    """A copy of a drawing with every npc shape taken away."""
+    out = shapes.copy(drawn)
+    out.polygons = shapes.without(out.polygons, [L.NPC])
+    return out
+
+
+def test_fault_copies_change_only_their_shapes():
     clean = res_high_po(L_LONE, name="R1", r0="a", r1="b", body="vss")
-    cut = res_high_po(L_LONE, name="R1", r0="a", r1="b", body="vss", plant="cut-spacing")
+    cut = with_slot_cut(clean)
     pieces = sorted(_box(p) for p in cut.on(L.LICON))
     assert len(pieces) == 3
-    assert pieces[1][0] - pieces[0][2] == pytest.approx(R.RES_HPO_FAULT_CUT_GAP)
-    assert R.RES_HPO_FAULT_CUT_GAP < R.LICON_SPACE
-    no_npc = res_high_po(L_LONE, name="R1", r0="a", r1="b", body="vss", plant="no-npc")
+    assert pieces[1][0] - pieces[0][2] == pytest.approx(SLOT_CUT_GAP) and SLOT_CUT_GAP < R.LICON_SPACE
+    slot_r0, slot_r1 = sorted(_box(p) for p in clean.on(L.LICON))
+    assert (pieces[0][0], pieces[1][2], pieces[2]) == (slot_r0[0], slot_r0[2], slot_r1)    # the r0 slot, cut
+    assert sorted(_box(p) for p in cut.polygons if (p.layer, p.datatype) != L.LICON) == \
+        sorted(_box(p) for p in clean.polygons if (p.layer, p.datatype) != L.LICON)
+    no_npc = without_npc(clean)
     assert no_npc.on(L.NPC) == [] and len(no_npc.polygons) == len(clean.polygons) - 1
+    assert len(clean.on(L.NPC)) == 1 and len(clean.on(L.LICON)) == 2          # the drawn one is left as drawn
     assert cut.spice == no_npc.spice == clean.spice
 
 
@@ -104,11 +129,6 @@ def test_length_below_minimum_or_off_grid_is_refused(l_um, message):
         res_high_po(l_um, name="R1", r0="a", r1="b", body="vss")
     with pytest.raises(ValueError, match=message):
         resistor_row(l_um, [("A", "a", "b")], body="vss")
-
-
-def test_unknown_plant_is_refused():
-    with pytest.raises(ValueError, match="unknown plant"):
-        res_high_po(5.0, name="R1", r0="a", r1="b", body="vss", plant="nokit")
 
 
 def test_row_geometry_ports_and_spice():
@@ -179,9 +199,9 @@ def _reference(path, cell: str, lines: list[str]):
     return path
 
 
-def draw_lone(l_um: float, plant: str | None = None) -> Primitive:
+def draw_lone(l_um: float) -> Primitive:
     top = Primitive()
-    dev = res_high_po(l_um, name="R1", r0="r0", r1="r1", body="vss", plant=plant)
+    dev = res_high_po(l_um, name="R1", r0="r0", r1="r1", body="vss")
     top.add(dev)
     _ringed(top, dev)
     top.add(_landing_pin("r0", dev.ports["r0"]))
@@ -242,8 +262,8 @@ def signed(tmp_path_factory):
     gds = {
         "lone": _write(lone, "rhp_lone", work / "lone.gds"),
         "row": _write(row, "rhp_row", work / "row.gds"),
-        "cut": _write(draw_lone(L_LONE, "cut-spacing"), "rhp_cut", work / "cut.gds"),
-        "nonpc": _write(draw_lone(L_LONE, "no-npc"), "rhp_nonpc", work / "nonpc.gds"),
+        "cut": _write(with_slot_cut(lone), "rhp_cut", work / "cut.gds"),
+        "nonpc": _write(without_npc(lone), "rhp_nonpc", work / "nonpc.gds"),
     }
     refs = {
         "lone": _reference(work / "lone.spice", "rhp_lone", lone.spice),

@@ -252,6 +252,38 @@ def test_whole_flow_writes_one_verdict(flow):
     assert len([p for p in out.iterdir() if p.is_dir()]) == len(result["seconds"]) == 5
 
 
+def test_stop_at_the_first_miss_runs_nothing_after_it(work, spaced_gds):
+    """stop(result so far) names a miss: the steps after it are recorded as not run, with that reason."""
+    out = work / "flow_stop"
+
+    def stop(partial):
+        k = partial.get("drc_klayout", {})
+        return f"KLayout DRC: {k['errors']} errors" if k.get("errors") else None
+    result = signoff(spaced_gds, TOP, cell.REFERENCE, out, rc_styles=("ngspice()",), stop=stop)
+    assert result["drc_klayout"]["errors"] > 0 and not result["passed"]
+    why = f"not run: stopped at the first miss (KLayout DRC: {result['drc_klayout']['errors']} errors)"
+    assert result["stopped"] == why[len("not run: "):]
+    assert result["drc_magic"] == {"errors": None, "rules": {}, "error": why}
+    assert result["lvs"]["error"] == why and result["lvs"]["passed"] is False
+    assert result["rc"]["ngspice()"] == {"netlist": None, "error": why}
+    assert list(result["seconds"]) == ["drc_klayout"]          # no other tool started
+
+
+def test_a_tool_that_fails_is_recorded_and_the_rest_go_on(work, clean_gds, monkeypatch):
+    """Magic's LVS extraction crashing leaves no layout netlist: LVS says it did not run and why, both DRC decks
+    and the R-C extraction keep their verdicts; nothing is raised."""
+    from patap.signoff import flow as tool_flow
+
+    def crash(gds, top, run_dir):
+        raise PatapError("LVS extraction: Magic exited with status 139 (a crash)")
+    monkeypatch.setattr(tool_flow, "extract_lvs", crash)
+    result = signoff(clean_gds, TOP, cell.REFERENCE, work / "flow_crash", rc_styles=("ngspice()",))
+    assert result["drc_klayout"]["errors"] == 0 and result["drc_magic"]["errors"] == 0
+    assert result["lvs"]["error"] == ("not run: no layout netlist (Magic's LVS extraction failed: LVS extraction: "
+                                      "Magic exited with status 139 (a crash))")
+    assert result["rc"]["ngspice()"]["netlist"] and not result["passed"]
+
+
 @pytest.mark.parametrize("bad", [("vss vdd",), ("",), ("vss;quit",), ("{vss}",)])
 def test_lumped_net_names_must_be_plain_words(work, clean_gds, bad):
     """The nets an R-C extraction lumps reach Magic's Tcl: anything but a plain word is refused before it runs."""

@@ -295,6 +295,44 @@ def test_log_temperature_check(tmp_path):
             benches.check_log_temperatures(log, wrong)
 
 
+def test_log_temperature_check_reads_through_an_interleaved_stderr_note(tmp_path):
+    """ngspice's stderr note can land inside a stdout line when both share one stream (measured on the V-to-I: the
+    TEMP = 125 line read as 1): the parser takes the note out, at the line's start and inside it."""
+    log = tmp_path / "ngspice.log"
+    log.write_text("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+                   "Note: Starting dynamic gmin stepping\n"
+                   "Doing analysis at TEMP = 1Note: Starting dynamic gmin stepping\n25.000000 and TNOM = 27.000000\n"
+                   "Warning: Dynamic gmin stepping failed\n"
+                   "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    assert benches.check_log_temperatures(log, [-40, 125, 27]) == [-40, 125, 27]
+    # the reading is still checked: without the note's removal the middle analysis would read 1 C
+    with pytest.raises(PatapError, match="analyses ran at"):
+        benches.check_log_temperatures(log, [-40, 1, 27])
+
+
+def test_ngspice_stdout_and_stderr_are_kept_apart(tmp_path):
+    """The run's log holds ngspice's stdout only; what it writes to stderr goes to a file of its own."""
+    deck = ("* writes to both streams\nV1 a 0 1\nR1 a 0 1k\n.control\nset temp = 125\nop\n"
+            "echo patap-stdout\nwrdata out.txt v(a)\n.endc\n.end\n")
+    done = ngspice.run_many([ngspice.Run("streams", tmp_path / "streams", deck, ("out.txt",))])["streams"]
+    log = (done.run_dir / ngspice.LOG).read_text()
+    assert "patap-stdout" in log and "Doing analysis at TEMP = 125.000000" in log
+    assert (done.run_dir / ngspice.ERR).is_file()
+    assert benches.check_log_temperatures(done.run_dir / ngspice.LOG, [125]) == [125]
+
+
+def test_a_node_without_a_dc_path_fails_the_run(tmp_path):
+    """A net joined to the circuit by capacitors only (floating metal in an R-C netlist) has no operating point:
+    ngspice warns of a singular matrix and falls back to a transient; the run is refused, naming the node."""
+    deck = ("* a floating node\nV1 a 0 1\nR1 a 0 1k\nC1 a float 1f\nC2 float 0 1f\n.control\nop\n"
+            "wrdata out.txt v(a)\n.endc\n.end\n")
+    with pytest.raises(PatapError, match="singular matrix at node float"):
+        ngspice.run_many([ngspice.Run("floating", tmp_path / "floating", deck, ("out.txt",))])
+    # the same deck with the node tied down runs
+    tied = deck.replace("C2 float 0 1f", "R2 float 0 1meg")
+    assert ngspice.run_many([ngspice.Run("tied", tmp_path / "tied", tied, ("out.txt",))])["tied"].files
+
+
 def test_run_without_results_fails_with_log_tail(tmp_path):
     deck = "* runs, writes nothing\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho patap-marker\n.endc\n.end\n"
     run = ngspice.Run("quiet", tmp_path / "quiet", deck, ("results.txt",))

@@ -38,7 +38,7 @@ def test_every_brief_row_is_a_row_of_the_table():
     assert len(spec.rows("binding")) == 7 and len(spec.rows("stretch")) == 4
     # the brief's rows are about each rival DAC
     for row in spec.rows("binding") + spec.rows("stretch"):
-        assert tuple(row.get("applies_to", spec.DEFAULT_APPLIES_TO)) == blocks.DACS
+        assert tuple(row.get("applies_to", spec.APPLIES_TO_DEFAULT)) == blocks.DACS
 
 
 def _number(text: str) -> float:

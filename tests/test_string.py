@@ -3,8 +3,9 @@ against ngspice.
 
 One module fixture runs every ngspice process (at most 3 at once): the string and tree alone, an ideal current into
 the top, at tt/27 C, ss/1.62 V/125 C (slowest gates) and ff/1.98 V/125 C (most leakage), with a segment and a gate
-alone beside them; and the whole DAC's schematic on the common benches at tt (-40, 27, 125 C). The segments are drawn at
-deliberately unequal lengths (5 %, fixed seed), so that the string's INL is large enough to predict.
+alone beside them; and the whole DAC's schematic on the common benches at tt (-40, 27, 125 C). The string bench's
+segments are set to deliberately unequal lengths (5 %, fixed seed) by an edit of its netlist text, so that the
+string's INL is large enough to predict.
 """
 import numpy as np
 import pytest
@@ -18,6 +19,7 @@ from patap.simulate.ngspice import Run, read_wrdata
 from patap.sizing import resistor
 
 from conftest import whole_dac_beside
+from faults.netlist import with_lengths
 
 from test_r2r import STANDIN_VTOI
 
@@ -45,7 +47,8 @@ def spice(sized, lengths, tmp_path_factory):
     root = tmp_path_factory.mktemp("string")
     lib = str(kit.model_lib())
     runs = [Run(f"string_{name}", root / f"string_{name}",
-                st.string_bench(sized, name, section, vdd, temps, lib, lengths), ("string.txt", "devices.txt"))
+                with_lengths(st.string_bench(sized, name, section, vdd, temps, lib), lengths),
+                ("string.txt", "devices.txt"))
             for name, section, vdd, temps in POINTS]
     dac, done = whole_dac_beside("string", runs, root, WORKERS)
     out = {}

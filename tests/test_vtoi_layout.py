@@ -1,6 +1,7 @@
 """The V-to-I's layout (gdstk and make only; the tools run in tests/test_vtoi_signoff.py): the drawn devices are
-the schematic's, the channel's columns keep apart, pins and labels, the guard strip, the planted faults' edits,
-and patap's two ring checks on the drawn cell and on each fault."""
+the schematic's, the channel's columns keep apart, pins and labels, the guard strip, and patap's two ring checks on
+the drawn cell and on copies of it that the tests edit (the n+ ring taken away, a gap cut in it), beside copies with
+R_vi at half length, without its npc and with a cut across a head's slot, each holding the edit it says."""
 import collections
 
 import gdstk
@@ -12,6 +13,10 @@ from patap.io import write_json
 from patap.layout import build, checks, layers as L, rules as R
 from patap.blocks.vtoi.cells import floorplan as fp, top as vtoi_top
 from patap.spice import subckts
+
+from faults import gds as G
+from faults import shapes as S
+from faults import vtoi as vtoi_faults
 
 VTOI = blocks.get("vtoi")
 
@@ -25,7 +30,32 @@ def sizing():
 def built(tmp_path_factory, sizing):
     out = tmp_path_factory.mktemp("vtoi_layout")
     path = write_json(out / "sizing.json", sizing)
-    return {plant: build(VTOI, path, out / (plant or "clean"), plant=plant) for plant in (None,) + VTOI.faults}
+    return build(VTOI, path, out / "layout")
+
+
+def _part(sizing, name: str) -> str:
+    return f"{sizing['cell']}_{name}"
+
+
+def r_vi_at_half_length(polygons: list) -> list:
+    """R_vi's cell with every resistor marker (66/13: the extracted l) half as long, its r0 end kept. Not the
+    planted fault res-half-length (a stretch of the whole row): only the marker, the length extraction reads."""
+    return [S.shortened(p, 0.5) if S.layer_of(p) == L.POLY_RES_ID else p.copy() for p in polygons]
+
+
+@pytest.fixture(scope="module")
+def edited(built, sizing, tmp_path_factory):
+    """Copies of the drawn GDS, each with one edit of one part cell: three of the planted faults of
+    tests/faults/vtoi.py (the n+ ring stripped, R_vi's npc taken away, a head's licon slot cut in two) and R_vi's
+    markers at half length."""
+    out = tmp_path_factory.mktemp("vtoi_edited")
+    copies = {"r-vi-half-length": G.edited_cell_copy(built, out / "r-vi-half-length.gds", _part(sizing, "rvi"),
+                                                     r_vi_at_half_length)}
+    for name, fault in (("no-nring", vtoi_faults.no_nring), ("no-npc", vtoi_faults.no_npc),
+                        ("slot-cut", vtoi_faults.res_cut_spacing)):
+        copies[name] = out / f"{name}.gds"
+        fault(built, copies[name], sizing)
+    return copies
 
 
 def _key(words: list[str], nets: dict) -> tuple:
@@ -79,14 +109,6 @@ def test_drawn_devices_are_the_schematics(sizing):
     assert drawn == _flat_schematic_devices(sizing)
 
 
-def test_half_length_fault_draws_r_vi_at_half_length(sizing):
-    drawn = _drawn_devices(vtoi_top.expected_devices(sizing, "res-half-length"))
-    ref = _flat_schematic_devices(sizing)
-    diff = drawn - ref
-    assert {k[0] for k in diff} == {"Xrvi0", "Xrvi1", "Xrvidum0", "Xrvidum1"}
-    assert {k[3] for k in diff} == {R.snap(sizing["devices"]["r_vi"]["l"] / 2)}
-
-
 def test_pair_fingers_are_a_common_centroid():
     for m in (4, 8, 12):
         one, two = fp.pair_fingers(m)
@@ -128,9 +150,9 @@ def _cells(gds):
 
 
 def test_one_top_with_its_pins_and_labels(built, sizing):
-    cells = _cells(built[None])
+    cells = _cells(built)
     top = cells[sizing["cell"]]
-    assert [c.name for c in gdstk.read_gds(str(built[None])).top_level()] == [sizing["cell"]]
+    assert [c.name for c in gdstk.read_gds(str(built)).top_level()] == [sizing["cell"]]
     pins = {(p.layer, p.datatype) for p in top.polygons} & {L.MET1_PIN, L.MET2_PIN}
     assert pins == {L.MET1_PIN, L.MET2_PIN}
     texts = collections.Counter(lab.text for lab in top.labels)
@@ -148,19 +170,19 @@ def test_one_top_with_its_pins_and_labels(built, sizing):
 
 def test_rings_closed_on_the_drawn_cell(built, sizing):
     for check in (checks.guard_ring_closed, checks.nwell_ring_closed):
-        ok, msg = check(built[None], sizing["cell"])
+        ok, msg = check(built, sizing["cell"])
         assert ok, msg
 
 
-def test_no_nring_fault_is_caught_by_the_nwell_ring_check(built, sizing):
-    ok, msg = checks.nwell_ring_closed(built["no-nring"], sizing["cell"])
+def test_a_copy_without_the_n_ring_is_caught_by_the_nwell_ring_check(edited, sizing):
+    ok, msg = checks.nwell_ring_closed(edited["no-nring"], sizing["cell"])
     assert not ok and "n+ tap" in msg
-    assert checks.guard_ring_closed(built["no-nring"], sizing["cell"])[0]
+    assert checks.guard_ring_closed(edited["no-nring"], sizing["cell"])[0]
 
 
 def test_nwell_ring_check_finds_a_gap(tmp_path, built, sizing):
     """The drawn cell with one piece cut out of its n+ ring's tap (the gap one grid step wide) fails the check."""
-    lib = gdstk.read_gds(str(built[None]))
+    lib = gdstk.read_gds(str(built))
     cells = {c.name: c for c in lib.cells}
     pmos = cells[f"{sizing['cell']}_pmos"]
     taps = [p for p in pmos.polygons if (p.layer, p.datatype) == L.TAP]
@@ -176,27 +198,57 @@ def test_nwell_ring_check_finds_a_gap(tmp_path, built, sizing):
     assert not ok and "open" in msg
 
 
-def test_planted_faults_edit_what_they_say(built, sizing):
-    def shapes(gds, layer):
+def _flat(gds, sizing, layer):
+    lib = gdstk.read_gds(str(gds))
+    flat = {c.name: c for c in lib.cells}[sizing["cell"]].copy("flat").flatten()
+    return [p for p in flat.polygons if (p.layer, p.datatype) == layer]
+
+
+def _lengths(polys):
+    return sorted(round(max(np.ptp(p.points[:, 0]), np.ptp(p.points[:, 1])), 3) for p in polys)
+
+
+def test_a_copy_with_r_vi_at_half_length_reads_half_the_schematic_length(built, edited, sizing):
+    """R_vi's markers (the l Magic extracts) are the schematic's length on the drawn cell: every unit and dummy of
+    the R_vi row, and nothing else drawn is a resistor; the copy's are half of it."""
+    schematic = {k[0]: k[3] for k in _flat_schematic_devices(sizing) if k[1].endswith("res_high_po_0p35")}
+    assert set(schematic) == {"Xrvi0", "Xrvi1", "Xrvidum0", "Xrvidum1"}
+    assert _lengths(_flat(built, sizing, L.POLY_RES_ID)) == sorted(schematic.values())
+    assert _lengths(_flat(edited["r-vi-half-length"], sizing, L.POLY_RES_ID)) == \
+        sorted(R.snap(v / 2) for v in schematic.values())
+
+
+def test_fault_copies_edit_what_they_say(built, edited, sizing):
+    """Each copy differs from the drawn cell in its one edit, on the layers it names and nowhere else."""
+    def shapes_by_layer(gds):
         lib = gdstk.read_gds(str(gds))
         flat = {c.name: c for c in lib.cells}[sizing["cell"]].copy("flat").flatten()
-        return [p for p in flat.polygons if (p.layer, p.datatype) == layer]
+        out = collections.defaultdict(collections.Counter)
+        for p in flat.polygons:
+            out[(p.layer, p.datatype)][S.box(p)] += 1
+        return out
 
-    def widths_along(polys):
-        return sorted(round(max(np.ptp(p.points[:, 0]), np.ptp(p.points[:, 1])), 3) for p in polys)
+    clean = shapes_by_layer(built)
+    changed = {}
+    for name, gds in edited.items():
+        copy = shapes_by_layer(gds)
+        changed[name] = {layer for layer in set(clean) | set(copy) if clean[layer] != copy[layer]}
+    assert changed == {"no-nring": {L.TAP, L.LICON, L.NSDM, L.MCON}, "r-vi-half-length": {L.POLY_RES_ID},
+                       "no-npc": {L.NPC}, "slot-cut": {L.LICON}}
+    res_box = [p.bounding_box() for p in _flat(built, sizing, L.RPM)]
 
-    clean, l_r = built[None], sizing["devices"]["r_vi"]["l"]
-    assert widths_along(shapes(clean, L.POLY_RES_ID)) == [l_r] * 4
-    assert widths_along(shapes(built["res-half-length"], L.POLY_RES_ID)) == [R.snap(l_r / 2)] * 4
-    res_box = [p.bounding_box() for p in shapes(clean, L.RPM)]
-    npc_over = lambda gds: [p for p in shapes(gds, L.NPC)
-                            if any(p.bounding_box()[0][0] <= b[0][0] + R.RES_HPO_RPM_ENC and
-                                   p.bounding_box()[1][0] >= b[1][0] - R.RES_HPO_RPM_ENC for b in res_box)]
-    assert npc_over(clean) and not npc_over(built["no-npc"])
-    slots = lambda gds: [p for p in shapes(gds, L.LICON) if np.ptp(p.points[:, 1]) > R.LICON + R.GRID]
-    assert len(slots(built["res-cut-spacing"])) == len(slots(clean)) + 1
-    ntap = lambda gds: shapes(gds, L.TAP)
-    assert len(ntap(built["no-nring"])) < len(ntap(clean))
+    def npc_over(gds):
+        return [p for p in _flat(gds, sizing, L.NPC)
+                if any(p.bounding_box()[0][0] <= b[0][0] + R.RES_HPO_RPM_ENC and
+                       p.bounding_box()[1][0] >= b[1][0] - R.RES_HPO_RPM_ENC for b in res_box)]
+    assert npc_over(built) and not npc_over(edited["no-npc"])
+
+    def slots(gds):
+        return [p for p in _flat(gds, sizing, L.LICON) if np.ptp(p.points[:, 1]) > R.LICON + R.GRID]
+    assert len(slots(edited["slot-cut"])) == len(slots(built)) + 1
+    # the n+ ring's tap is gone from row P; the p+ guard ring and strip stay
+    assert len(_flat(edited["no-nring"], sizing, L.TAP)) < len(_flat(built, sizing, L.TAP))
+    assert checks.guard_ring_closed(edited["no-nring"], sizing["cell"])[0]
 
 
 def test_guard_strip_joins_the_ring(built, sizing):
@@ -212,16 +264,11 @@ def test_guard_strip_joins_the_ring(built, sizing):
     assert max(p.bounding_box()[1][1] for p in diffs) <= y0 - R.GUARD_STRIP_SPACE + 1e-9
 
 
-def test_plan_refuses_an_unknown_plant(sizing):
-    with pytest.raises(ValueError, match="unknown plant"):
-        fp.plan(sizing, "nokit")
-
-
 def test_hand_area_model_against_the_drawn_cell(built, sizing):
     """The sizing's area (milestone 1's frame: device rows, +25 % wiring, a ring) against the drawn bounding box:
     it runs 11 % under (the channel's ten buses and the guard strip are more than a quarter of the devices); the
     r2r and string predictions add it, so it must not drift further unseen."""
     from patap.area import drawn_area_um2
-    drawn = drawn_area_um2(built[None], sizing["cell"])["area_um2"]
+    drawn = drawn_area_um2(built, sizing["cell"])["area_um2"]
     assert sizing["predicted"]["area_um2"] == pytest.approx(drawn, rel=0.15)
     assert sizing["predicted"]["area_um2"] < drawn

@@ -1,6 +1,7 @@
 """`patap signoff vtoi` end to end through the real tools (the V-to-I cell that r2r and string end in), every
-figure it reports against a second bench or model, and its four planted faults, each a real edit of the drawn
-layout that must make the sign-off exit non-zero through the tool that catches it.
+figure it reports against a second bench or model, a clean copy of its layout signed off through --gds, and its
+planted faults, each a test's edit of a copy of the signed-off layout (tests/faults/vtoi.py) that must make the
+sign-off exit 1 in the step that catches it, with its MISS lines and a signoff.json.
 
 Run in the checkout's build/ (as the cs sign-off of tests/test_flow.py), so that `patap check` prints its rows."""
 import json
@@ -14,7 +15,7 @@ import pytest
 from patap import check, spec
 from patap.blocks.vtoi import bench
 from patap.sizing import resistor
-from conftest import ROOT, run_patap, signoff_plants
+from conftest import ROOT, assert_fault_caught, first_miss, run_patap, signoff_copies
 
 VTOI_ROWS = ("output_compliance_v", "phase_margin_deg", "offset_sigma_lsb", "vtoi_inl_lsb")
 
@@ -157,29 +158,77 @@ def test_check_prints_the_vtoi_rows(signed_off):
     assert "Binding and derived rows of vtoi not yet met: none" in run.stdout
 
 
-# ---- planted faults: real edits of the drawn layout, through the real tools -------------------------------------
-PLANTS = {
-    # a licon of R_vi's head split under licon.2: the KLayout deck sees it, Magic regenerates its own cuts
-    "res-cut-spacing": lambda s: "licon.2" in s["drc"]["klayout_rules"] and s["drc"]["magic"] == 0,
-    # npc removed over R_vi: the resistors vanish from extraction; LVS fails and no current flows
-    "no-npc": lambda s: not s["lvs"]["unique_match"] and any(m.startswith("gain at") for m in s["misses"]),
+# ---- planted faults: each a test's edit of a COPY of the signed-off layout, through `patap signoff vtoi --gds` ----
+def _extracted(s):
+    return [f for v in s["figures"].values() for f in v.get("extracted", {}).values()]
+
+
+CAUGHT = {
+    # (stop at the first miss, what the catching step must show)
+    # a licon of R_vi's head split under licon.2: the KLayout deck sees it (Magic regenerates its own cuts)
+    "res-cut-spacing": (True, lambda s: first_miss(s).startswith("KLayout DRC:") and "licon.2" in s["drc"]["klayout_rules"]),
+    # npc removed over R_vi: the resistors vanish from extraction, LVS fails
+    "no-npc": (True, lambda s: first_miss(s).startswith("LVS:") and not s["lvs"]["unique_match"]
+               and s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0),
     # R_vi at half length: an LVS property error, and the extracted gain nearly doubles at every point
-    "res-half-length": lambda s: s["lvs"]["property_errors"] and all(
-        0.8 < f["gain_error"] < 1.0 for v in s["figures"].values() for f in v["extracted"].values()),
-    # the n-tap ring gone: patap's n-well ring check (Magic's nwell.4 and LVS too)
-    "no-nring": lambda s: not s["layout_checks"]["nwell_ring"]["ok"] and "nwell.4" in s["drc"]["magic_rules"],
+    "res-half-length": (False, lambda s: s["lvs"]["property_errors"] and len(_extracted(s)) == 9 and all(
+        0.8 < f["gain_error"] < 1.0 for f in _extracted(s))),
+    # the n-tap ring gone: patap's n-well ring check, before any tool runs
+    "no-nring": (True, lambda s: first_miss(s).startswith("nwell ring:") and not s["layout_checks"]["nwell_ring"]["ok"]),
+    # a gate's end-cap cut short: Magic's poly.8; every other step still runs and reports
+    "end-cap": (False, lambda s: "poly.8" in s["drc"]["magic_rules"] and s["drc"]["klayout"] is not None
+                and len(_extracted(s)) == 9),
+    # a poly short: DRC and LVS fail, the benches that need the lost net say why instead of crashing
+    "poly-short": (False, lambda s: (s["drc"]["klayout"] or s["drc"]["magic"]) and not s["lvs"]["match"]
+                   and s["drc"]["klayout"] is not None and s["drc"]["magic"] is not None),
 }
 
 
 @pytest.fixture(scope="session")
-def planted(tmp_path_factory):
-    return signoff_plants("vtoi", list(PLANTS), tmp_path_factory)
+def planted(signed_off, tmp_path_factory):
+    from faults import vtoi as vtoi_faults
+    _, data, sizing = signed_off
+    return signoff_copies("vtoi", Path(data["gds"]), sizing, vtoi_faults.FAULTS, CAUGHT, tmp_path_factory)
 
 
-@pytest.mark.parametrize("name", list(PLANTS))
-def test_planted_fault_fails_signoff(planted, name):
-    run, data = planted[name]
-    assert run.returncode == 1, f"--plant {name}:\n{run.stdout[-2000:]}{run.stderr[-1000:]}"
-    assert data is not None and data["plant"] == name and data["passed"] is False
-    assert PLANTS[name](data), data["misses"]
-    assert f"Monte Carlo skipped (planted fault {name})" in data["misses"]
+@pytest.mark.parametrize("name", list(CAUGHT))
+def test_planted_fault_fails_in_its_step(planted, name):
+    assert_fault_caught(planted, name, CAUGHT)
+
+
+def test_a_crashing_copy_reports_every_step_it_could_not_run(planted):
+    """The two copies that once ended in exit 2 with no signoff.json (an end-cap cut, a poly short): every step ran
+    that could, and a step that could not says why in a MISS line."""
+    for name in ("end-cap", "poly-short"):
+        run, data, _ = planted[name]
+        assert run.returncode == 1 and data is not None
+        assert "Traceback" not in run.stderr and "error:" not in run.stderr, run.stderr[-2000:]
+        for step, why in data["steps"].items():
+            assert why.startswith(("failed: ", "not run: ")), (step, why)
+            assert any(m.startswith(f"{step} {why}") for m in data["misses"])
+
+
+# ---- a clean copy of the layout, signed off through --gds as a user's file: read, never written ---------------
+@pytest.fixture(scope="session")
+def user_copy(signed_off, tmp_path_factory):
+    import hashlib
+    _, data, _ = signed_off
+    where = tmp_path_factory.mktemp("user_gds")
+    copy = where / "my_edit.gds"
+    copy.write_bytes(Path(data["gds"]).read_bytes())
+    before = hashlib.sha256(copy.read_bytes()).hexdigest()
+    run = run_patap(["signoff", "vtoi", "--gds", str(copy)], where)
+    path = where / "build" / "vtoi" / "user_my_edit" / "signoff.json"
+    result = json.loads(path.read_text()) if path.exists() else None
+    return run, result, before, hashlib.sha256(copy.read_bytes()).hexdigest(), copy
+
+
+def test_user_gds_is_signed_off_as_it_is(user_copy, signed_off):
+    run, data, before, after, copy = user_copy
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-1000:]
+    assert data["gds_source"] == "user" and Path(data["gds"]) == copy.resolve()
+    drawn = signed_off[1]
+    assert data["drc"] == drawn["drc"] and data["lvs"]["match"] is True
+    assert data["area_um2"] == pytest.approx(drawn["area_um2"]) and data["misses"] == []
+    assert not (copy.parent / "build" / "vtoi" / "layout").exists()    # nothing was drawn
+    assert before == after                                              # and nothing written over

@@ -53,7 +53,7 @@ def _clean_result() -> dict:
         "rc": {"ngspice()": {"netlist": "vtoi_b5_rc.spice"}},
         "figures": {"tt": {"schematic": {"27": _fig(0.402)}, "extracted": {"27": _fig(0.404)}}},
         "mc": {"schematic": _mc("schematic", 0.098), "extracted_tt": _mc("extracted_tt", 0.099)},
-        "mc_skipped": None}))
+        "steps": {}}))
 
 
 def test_the_clean_result_has_no_miss():
@@ -96,10 +96,11 @@ MC = {"sch": ("mc", "schematic", "points", "tt/27"), "ext": ("mc", "extracted_tt
       for v in FIG for sign in (1, -1)],
     # one Monte Carlo sample with an offset below -1 LSB, on each view
     *[(_set(MC[v] + ("missing_code_samples",), 1), "missing code") for v in MC],
-    # the Monte Carlo missing on a view, or skipped
+    # the Monte Carlo missing on a view, or a bench that gave no result
     (lambda s: s["mc"].pop("schematic"), "no Monte Carlo on the schematic"),
     (lambda s: s["mc"].pop("extracted_tt"), "no Monte Carlo on the extracted netlist"),
-    (lambda s: s.update(mc={}, mc_skipped="planted fault no-nring"), "Monte Carlo skipped"),
+    (lambda s: s["steps"].update({"extracted benches at tt": "not run: net x is missing from the layout"}),
+     "extracted benches at tt not run: net x is missing"),
     # the layout checks
     (_set(("layout_checks", "nwell_ring", "ok"), False), "nwell ring"),
     (_set(("layout_checks", "guard_ring", "ok"), False), "guard ring"),

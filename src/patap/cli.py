@@ -4,6 +4,7 @@
   patap netlist r2r --corner ss         ngspice decks for one corner -> build/r2r/netlist_ss/
   patap layout cs                       gdstk layout, merged by make -> build/cs/layout/<cell>.gds
   patap signoff cs [--gds FILE]         DRC (KLayout, Magic), LVS, R-C extraction, benches -> build/cs/signoff.json
+  patap signoff cs --stop-at-first-miss the same, one step after another, none after the first miss
   patap signoff vtoi                    the same for the V-to-I cell (its own benches) -> build/vtoi/signoff.json
   patap dnl cs --mc 40 --seed 11        Monte Carlo INL/DNL -> build/cs/mc.json
   patap check                           every figure against the spec table, and the unmet list
@@ -46,11 +47,11 @@ def _parser() -> argparse.ArgumentParser:
     sp.add_argument("--corner", default="tt", help=" | ".join(c.name for c in spec.corners()))
     sp = sub.add_parser("layout", help="draw the block -> build/<block>/layout/")
     design(sp, " | ".join(blocks.BLOCKS))
-    sp.add_argument("--plant", default=None, help="draw one planted fault: " + ", ".join(blocks.FAULTS))
     sp = sub.add_parser("signoff", help="DRC, LVS, R-C extraction, benches on the extracted netlist")
     design(sp, " | ".join(blocks.BLOCKS))
-    sp.add_argument("--plant", default=None, help="sign off a layout with one planted fault")
     sp.add_argument("--gds", default=None, help="sign off this GDS (top cell: the sizing's) instead of drawing one")
+    sp.add_argument("--stop-at-first-miss", action="store_true",
+                    help="run the steps one after another and none after the first miss (a designer iterating)")
     sp = sub.add_parser("dnl", help="Monte Carlo INL/DNL over all codes")
     design(sp, dacs)
     sp.add_argument("--mc", default=None, help="number of samples (default: the spec table's count)")
@@ -68,17 +69,6 @@ def _design_args(args) -> dict:
             "ifs": parse_current(args.ifs) if args.ifs is not None else None}
 
 
-def _plant(args) -> str | None:
-    if args.plant is None:
-        return None
-    block = blocks.get(args.block)
-    if args.plant not in blocks.FAULTS:
-        raise PatapError(f"unknown fault {args.plant!r}: choose one of {', '.join(blocks.FAULTS)}")
-    if args.plant not in block.faults:
-        raise PatapError(f"{args.block} does not plant {args.plant!r}; it plants {', '.join(block.faults) or 'none'}")
-    return args.plant
-
-
 def main(argv=None) -> int:
     try:
         args = _parser().parse_args(argv)
@@ -94,9 +84,10 @@ def main(argv=None) -> int:
         elif args.command == "netlist":
             flow.netlist(corner=args.corner, **design)
         elif args.command == "layout":
-            flow.layout(plant=_plant(args), **design)
+            flow.layout(**design)
         elif args.command == "signoff":
-            return flow.signoff(plant=_plant(args), gds=Path(args.gds) if args.gds else None, **design)
+            return flow.signoff(gds=Path(args.gds) if args.gds else None,
+                                stop_at_first_miss=args.stop_at_first_miss, **design)
         elif args.command == "dnl":
             count = _whole(args.mc, "--mc") if args.mc is not None else None
             seed = _whole(args.seed, "--seed") if args.seed is not None else None

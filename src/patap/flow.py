@@ -18,13 +18,13 @@ from . import check as spec_check
 from . import layout as draw
 from . import spec
 from .area import drawn_area_um2, klayout_area_um2
-from .errors import PatapError
+from .errors import PatapError, attempt
 from .io import build_dir, quiet_c_stderr, read_json, write_json, write_text_atomic
 from .layout import checks as layout_checks
 from .signoff.flow import signoff as tool_signoff
 from .simulate import dac as dac_benches
 
-DEFAULT_IFS = 40e-6       # the brief's full-scale reference
+IFS_DEFAULT = 40e-6       # the brief's full-scale reference
 
 
 def sizing_path(name: str) -> Path:
@@ -42,7 +42,7 @@ def _bits(block: blocks.Block, bits: int | None) -> int:
 def size(name: str, bits: int | None = None, ifs: float | None = None) -> dict:
     """Hand sizing; writes build/<block>/sizing.json only when the sizing succeeded."""
     block = blocks.get(name)
-    return _write_sizing(name, block.size(_bits(block, bits), ifs or DEFAULT_IFS))
+    return _write_sizing(name, block.size(_bits(block, bits), ifs or IFS_DEFAULT))
 
 
 def _write_sizing(name: str, sizing: dict) -> dict:
@@ -66,7 +66,7 @@ def ensure_sizing(name: str, bits: int | None = None, ifs: float | None = None) 
         bits = on_disk.get("bits") if bits is None else bits
         ifs = on_disk.get("full_scale_current") if ifs is None else ifs
     block = blocks.get(name)
-    fresh = json.loads(json.dumps(block.size(_bits(block, bits), ifs or DEFAULT_IFS)))
+    fresh = json.loads(json.dumps(block.size(_bits(block, bits), ifs or IFS_DEFAULT)))
     return _write_sizing(name, fresh) if fresh != on_disk else fresh
 
 
@@ -184,20 +184,18 @@ class StepTimer:
         print(f"[{name}] {self.times[name]:.1f} s", flush=True)
 
 
-def layout(name: str, plant: str | None = None, bits: int | None = None, ifs: float | None = None) -> Path:
-    """Draw the DAC (make merges one GDS per cell) -> build/<dac>/layout/<cell>.gds, or a planted copy."""
+def layout(name: str, bits: int | None = None, ifs: float | None = None) -> Path:
+    """Draw the block (make merges one GDS per cell) -> build/<block>/layout/<cell>.gds."""
     block = blocks.get(name)
     sizing = ensure_sizing(name, bits, ifs)
-    gds = draw.build(block, sizing_path(name), _root(name, plant) / "layout", plant=plant)
-    print(f"layout {sizing['cell']}{' with planted fault ' + plant if plant else ''} -> {gds}")
+    gds = draw.build(block, sizing_path(name), build_dir(name) / "layout")
+    print(f"layout {sizing['cell']} -> {gds}")
     return gds
 
 
-def _root(name: str, plant: str | None, user_gds: Path | None = None) -> Path:
-    """A planted fault or a user's layout gets its own folder: neither ever overwrites the drawn design's results."""
-    if user_gds is not None:
-        return build_dir(name) / f"user_{user_gds.stem}"
-    return build_dir(name) / f"plant_{plant}" if plant else build_dir(name)
+def _root(name: str, user_gds: Path | None = None) -> Path:
+    """A user's layout gets its own folder: it never overwrites the drawn design's results."""
+    return build_dir(name) / f"user_{user_gds.stem}" if user_gds is not None else build_dir(name)
 
 
 def _sha256(path: Path) -> str:
@@ -220,21 +218,53 @@ def user_layout(gds, cell: str) -> Path:
     return gds
 
 
-def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: float | None = None,
-            gds: Path | None = None) -> int:
+class Steps:
+    """The steps of one sign-off that did not give a result: each one's reason, "failed: ..." (the step raised:
+    a tool crashed, ngspice did not converge, a net the benches read is missing) or "not run: ..." (what it
+    needs failed, or the run stopped at its first miss). A failed step never stops the others; it is a miss."""
+
+    def __init__(self, stop_at_first_miss: bool = False):
+        self.stop_at_first_miss = stop_at_first_miss
+        self.first_miss: str | None = None
+        self.reasons: dict[str, str] = {}
+
+    def missed(self, misses: list[str]) -> None:
+        """Misses found so far: with stop_at_first_miss the first of them stops every later step."""
+        if self.stop_at_first_miss and misses and self.first_miss is None:
+            self.first_miss = misses[0]
+
+    def stopped(self) -> str | None:
+        return f"stopped at the first miss ({self.first_miss})" if self.first_miss else None
+
+    def run(self, name: str, call, missing: str | None = None):
+        """call()'s value, or None with the reason recorded under `name`."""
+        why = self.stopped() or missing
+        if why:
+            self.reasons[name] = f"not run: {why}"
+            return None
+        value, reason = attempt(call)
+        if reason:
+            self.reasons[name] = reason
+        return value
+
+
+def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: Path | None = None,
+            stop_at_first_miss: bool = False) -> int:
     """Build what is missing, sign the layout off and rerun the block's benches on its extracted R-C netlists.
 
-    Any drawn block signs off the same way (a rival DAC or a cell such as the V-to-I): DRC on both decks, LVS,
-    the layout checks and R-C extraction in each corner's style; what its benches are (the DAC benches on both
-    loads and their short Monte Carlo, or a cell's own) comes from the block's sign-off module
-    (Block.signoff_benches). With `gds`, the layout is the user's file (its top cell is the sizing's cell): it is
-    read, never drawn or written. Writes <root>/signoff.json and returns 1 when any step misses: a DRC error on
-    either deck, an LVS that is not a clean unique match, an open guard ring, a drawn area KLayout disagrees with,
-    a miss of the block's benches, or a gating spec row missed that is not on the unmet list.
+    Any drawn block signs off the same way (a rival DAC or a cell such as the V-to-I): the layout checks, DRC on
+    both decks, LVS and R-C extraction in each corner's style; what its benches are (the DAC benches on both loads
+    and their short Monte Carlo, or a cell's own) comes from the block's sign-off module (Block.signoff_benches).
+    With `gds`, the layout is the user's file (its top cell is the sizing's cell): it is read, never drawn or
+    written. Every step that can run runs after a miss; one that cannot says why. With `stop_at_first_miss`
+    (a designer iterating), the steps run one after another and none runs after the first miss.
+
+    Always writes <root>/signoff.json; returns 1 when anything misses: a DRC error on either deck, an LVS that is
+    not a clean unique match, an open guard ring, a drawn area KLayout disagrees with, a step that failed or did
+    not run, a miss of the block's benches, or a gating spec row missed that is not on the unmet list. Bad input
+    (an unknown block, a --gds that is no GDS) raises PatapError before anything is written.
     """
     block = blocks.get(name)
-    if gds is not None and plant is not None:
-        raise PatapError("--gds and --plant do not go together: a planted fault is drawn by patap")
     timer = StepTimer()
     with timer("sizing"):
         sizing = ensure_sizing(name, bits, ifs)
@@ -245,62 +275,108 @@ def signoff(name: str, plant: str | None = None, bits: int | None = None, ifs: f
         raise PatapError(f"{name} has no layout generator yet: sign off your own with "
                          f"`patap signoff {name} --gds FILE`")
     user_hash = _sha256(user_gds) if user_gds else None
-    root = _root(name, plant, user_gds)
+    root = _root(name, user_gds)
     corners = spec.corners()
     benches = block.signoff_benches()
-    # A planted fault is caught by DRC, LVS, the layout checks or the deterministic benches; its sign-off skips the
-    # Monte Carlo (most of a clean sign-off's CPU time) and can never pass (the skip is itself a miss).
-    monte_carlo = plant is None
+    steps = Steps(stop_at_first_miss)
+    result = {"block": name, "cell": cell, "bits": sizing["bits"], "gds": str(user_gds) if user_gds else None,
+              "gds_source": "user" if user_gds else "drawn", "stop_at_first_miss": stop_at_first_miss,
+              "rc_style": {c.name: c.rc_style for c in corners}, "rc_lumped": list(block.rc_lumped),
+              "predicted": sizing.get("predicted", {}), "figures": {c.name: {} for c in corners}, "mc": {}}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        # the schematic benches need no layout: they run while the layout is drawn and signed off
-        schematic_job = pool.submit(benches.schematic, block, sizing, schematic, root / "sim", timer, monte_carlo)
+        # the schematic benches need no layout: they run while the layout is drawn and signed off, unless the
+        # run stops at its first miss (then they wait for the layout's steps to pass)
+        schematic_job = None if stop_at_first_miss else pool.submit(
+            benches.schematic, block, sizing, schematic, root / "sim", timer)
         with timer("layout"):
-            layout_gds = user_gds or draw.build(block, sizing_path(name), root / "layout", plant=plant)
+            layout_gds = user_gds or steps.run(
+                "layout", lambda: draw.build(block, sizing_path(name), root / "layout"))
+        no_layout = None if layout_gds else "no layout (the layout step failed)"
+        result["gds"] = str(layout_gds) if layout_gds else None
+        result["gds_sha256"] = user_hash or (_sha256(layout_gds) if layout_gds else None)
         with timer("layout_checks"):
-            checks = layout_checks.run_all(layout_gds, cell)
-            area = drawn_area_um2(layout_gds, cell)
-            area_klayout = klayout_area_um2(layout_gds, cell)
+            result["layout_checks"] = steps.run(
+                "layout checks", lambda: layout_checks.run_all(layout_gds, cell), no_layout) or {}
+            area = steps.run("drawn area", lambda: {**drawn_area_um2(layout_gds, cell),
+                                                    "klayout_area_um2": klayout_area_um2(layout_gds, cell)},
+                             no_layout)
+            if area:
+                result["area_um2"], result["area"] = area["area_um2"], area
+        steps.missed(layout_misses(result) + step_misses(steps.reasons))
         with timer("drc_lvs_rcx"):
-            tools = tool_signoff(layout_gds, cell, schematic, root / "signoff",
-                                 rc_styles=[c.rc_style for c in corners], rc_lumped=block.rc_lumped)
+            tools = _tool_steps(steps, layout_gds, no_layout, cell, schematic, root / "signoff", corners, block)
+        result.update(_tool_view(tools))
+        steps.missed(tool_misses(result))
         with timer("extracted_benches"):
-            # a failed extraction has no netlist: it is a miss of its own, and its corner runs no benches
+            # a failed extraction has no netlist: its corner runs no benches (its R-C miss says why)
             netlists = {c.name: Path(tools["rc"][c.rc_style]["netlist"]) for c in corners
-                        if tools["rc"][c.rc_style]["netlist"]}
-            extracted_figs, extracted_mc = benches.extracted(block, sizing, netlists, root / "sim", monte_carlo)
-        schematic_figs, schematic_mc = schematic_job.result()
+                        if tools["rc"].get(c.rc_style, {}).get("netlist")}
+            if stop_at_first_miss and not steps.stopped():
+                schematic_job = pool.submit(benches.schematic, block, sizing, schematic, root / "sim", timer)
+            extracted = steps.run("extracted benches",
+                                  lambda: benches.extracted(block, sizing, netlists, root / "sim"),
+                                  None if netlists else "no R-C netlist (see the R-C extraction misses)")
+        schematic_part = (steps.run("schematic benches", schematic_job.result) if schematic_job
+                          else steps.run("schematic benches", lambda: None))
+    for part in (schematic_part, extracted):
+        if part is None:
+            continue
+        figures, mc, reasons = part
+        for corner_name, views in figures.items():
+            result["figures"].setdefault(corner_name, {}).update(views)
+        result["mc"].update(mc)
+        steps.reasons.update(reasons)
     if user_gds is not None and _sha256(user_gds) != user_hash:
         raise PatapError(f"--gds {user_gds} changed during the sign-off; its verdict would be about another file")
-
-    figures = {c.name: dict(schematic_figs.get(c.name, {})) for c in corners}
-    for corner_name, views in extracted_figs.items():
-        figures[corner_name].update(views)
-    mc = {**schematic_mc, **extracted_mc} if monte_carlo else {}
-    result = {
-        "block": name, "cell": cell, "bits": sizing["bits"], "plant": plant, "gds": str(layout_gds),
-        "gds_source": "user" if user_gds else "drawn", "gds_sha256": user_hash or _sha256(layout_gds),
-        "drc": {"klayout": tools["drc_klayout"]["errors"], "magic": tools["drc_magic"]["errors"],
-                "klayout_rules": tools["drc_klayout"]["rules"], "magic_rules": tools["drc_magic"]["rules"]},
-        # lvs.match is the sign-off verdict: a unique match AND no property, pin or empty-cell error
-        "lvs": {**{k: v for k, v in tools["lvs"].items() if k not in ("passed", "match")},
-                "unique_match": tools["lvs"]["match"], "match": bool(tools["lvs"]["passed"])},
-        "layout_checks": checks,
-        "area_um2": area["area_um2"], "area": {**area, "klayout_area_um2": area_klayout},
-        "rc_style": {c.name: c.rc_style for c in corners},
-        "rc": tools["rc"], "rc_lumped": list(block.rc_lumped),
-        "figures": figures,
-        "mc": mc, "mc_skipped": None if monte_carlo else f"planted fault {plant}",
-        "predicted": sizing.get("predicted", {}),
-        "seconds": {**timer.times, **{f"tool_{k}": v for k, v in tools["seconds"].items()}},
-        # a step's wall time includes its wait for a free core (the steps share them): what each costs is here
-        "ngspice_seconds": ngspice_seconds(root / "sim"),
-    }
+    result["steps"] = dict(steps.reasons)
+    result["seconds"] = {**timer.times, **{f"tool_{k}": v for k, v in tools.get("seconds", {}).items()}}
+    # a step's wall time includes its wait for a free core (the steps share them): what each costs is here
+    result["ngspice_seconds"] = ngspice_seconds(root / "sim")
     misses = signoff_misses(result)
     result["misses"] = misses
     result["passed"] = not misses
     write_json(root / "signoff.json", result)
     _print_signoff(result, root / "signoff.json")
     return 0 if result["passed"] else 1
+
+
+def _tool_steps(steps: Steps, gds, no_layout, cell, schematic, out_dir, corners, block) -> dict:
+    """The tools' part (patap.signoff.flow), stopping inside it at the first miss when the run does."""
+    def stop(partial: dict):
+        steps.missed(tool_misses(_tool_view(partial)))
+        return steps.first_miss
+
+    styles = [c.rc_style for c in corners]
+    why = steps.stopped() or no_layout
+    if why:
+        reason = f"not run: {why}"
+        return {"drc_klayout": {"errors": None, "rules": {}, "error": reason},
+                "drc_magic": {"errors": None, "rules": {}, "error": reason},
+                "lvs": {"passed": False, "match": False, "error": reason},
+                "rc": {style: {"netlist": None, "error": reason} for style in styles}, "seconds": {}}
+    return tool_signoff(gds, cell, schematic, out_dir, rc_styles=styles, rc_lumped=block.rc_lumped,
+                        stop=stop if steps.stop_at_first_miss else None)
+
+
+def _tool_view(tools: dict) -> dict:
+    """The tools' verdicts as signoff.json keeps them (drc, lvs, rc); a deck or step with no result keeps its
+    reason ("failed: ..." or "not run: ...") under "error"."""
+    out, drc = {}, {}
+    for deck in ("klayout", "magic"):          # only the decks that ran so far (the first miss is read on the way)
+        if f"drc_{deck}" in tools:
+            entry = tools[f"drc_{deck}"]
+            drc.update({deck: entry.get("errors"), f"{deck}_rules": entry.get("rules", {}),
+                        f"{deck}_error": entry.get("error")})
+    if drc:
+        out["drc"] = drc
+    if "lvs" in tools:
+        lvs_result = tools["lvs"]
+        # lvs.match is the sign-off verdict: a unique match AND no property, pin or empty-cell error
+        out["lvs"] = {**{k: v for k, v in lvs_result.items() if k not in ("passed", "match")},
+                      "unique_match": lvs_result.get("match", False), "match": bool(lvs_result.get("passed"))}
+    if "rc" in tools:
+        out["rc"] = tools["rc"]
+    return out
 
 
 def ngspice_seconds(sim: Path) -> dict:
@@ -316,32 +392,64 @@ def ngspice_seconds(sim: Path) -> dict:
     return out
 
 
+MISS_LINE_MAX = 400   # characters of a printed MISS line
 AREA_AGREEMENT = 1e-6  # gdstk and KLayout read the same polygons: their boxes agree to rounding
 
 
-def signoff_misses(result: dict) -> list[str]:
-    """Everything that fails a sign-off: the tools' verdicts, the layout checks, the drawn area read twice, what the
-    block's benches found (its sign-off module's misses) and every gating spec row missed off the unmet list."""
+def layout_misses(result: dict) -> list[str]:
+    """An open ring (or another layout check), the drawn area read twice and not agreeing."""
     misses = []
-    if result["drc"]["klayout"]:
-        misses.append(f"KLayout DRC: {result['drc']['klayout']} errors {result['drc']['klayout_rules']}")
-    if result["drc"]["magic"]:
-        misses.append(f"Magic DRC: {result['drc']['magic']} errors {result['drc']['magic_rules']}")
-    if not result["lvs"]["match"]:
-        misses.append(f"LVS: {result['lvs'].get('summary', 'no clean unique match')}")
-    for style, rc in result.get("rc", {}).items():
+    for name, check in (result.get("layout_checks") or {}).items():
+        if not check["ok"]:
+            misses.append(f"{name.replace('_', ' ')}: {check['message']}")
+    if "area" in result:
+        a, k = result["area"]["area_um2"], result["area"]["klayout_area_um2"]
+        if abs(a - k) > AREA_AGREEMENT * max(a, k):
+            misses.append(f"drawn area {a:.3f} um2 (gdstk) but {k:.3f} um2 (KLayout)")
+    return misses
+
+
+def tool_misses(result: dict) -> list[str]:
+    """A DRC error on either deck, an LVS that is not a clean unique match, an R-C corner without a netlist; a
+    deck or step that failed or did not run says why."""
+    misses = []
+    drc = result.get("drc") or {}
+    for key, deck in (("klayout", "KLayout DRC"), ("magic", "Magic DRC")):
+        if key not in drc:
+            continue
+        if drc[key] is None:
+            misses.append(f"{deck} {drc.get(key + '_error') or 'not run: no result'}")
+        elif drc[key]:
+            misses.append(f"{deck}: {drc[key]} errors {drc[key + '_rules']}")
+    lvs = result.get("lvs")
+    if lvs is not None and not lvs["match"]:
+        misses.append(f"LVS {lvs['error']}" if lvs.get("error") else
+                      f"LVS: {lvs.get('summary') or 'no clean unique match'}")
+    for style, rc in (result.get("rc") or {}).items():
         if not rc.get("netlist"):
-            misses.append(f"R-C extraction {style}: {rc.get('error', 'no netlist')}")
+            misses.append(f"R-C extraction {style} {rc.get('error') or 'failed: no netlist'}")
+    return misses
+
+
+def step_misses(reasons: dict) -> list[str]:
+    """Every other step that gave no result: "<step> failed: ..." or "<step> not run: ..."."""
+    return [f"{name} {why}" for name, why in reasons.items()]
+
+
+def signoff_misses(result: dict) -> list[str]:
+    """Everything that fails a sign-off: the layout checks and the drawn area read twice, the tools' verdicts,
+    every step that failed or did not run, a corner without its extracted benches, what the block's benches found
+    (its sign-off module's misses) and every gating spec row missed off the unmet list."""
+    misses = layout_misses(result) + tool_misses(result) + step_misses(result.get("steps") or {})
+    for key, step in (("drc", None), ("lvs", None), ("layout_checks", "layout checks"), ("area", "drawn area")):
+        if key not in result and step not in (result.get("steps") or {}):
+            misses.append(f"{key.replace('_', ' ')}: no result in this sign-off")
     for corner, views in result.get("figures", {}).items():
         if "extracted" not in views:
             misses.append(f"{corner}: no benches on the extracted netlist")
+        if "schematic" not in views:
+            misses.append(f"{corner}: no benches on the schematic")
     misses += blocks.get(result["block"]).signoff_benches().misses(result)
-    for name, check in result["layout_checks"].items():
-        if not check["ok"]:
-            misses.append(f"{name.replace('_', ' ')}: {check['message']}")
-    a, k = result["area"]["area_um2"], result["area"]["klayout_area_um2"]
-    if abs(a - k) > AREA_AGREEMENT * max(a, k):
-        misses.append(f"drawn area {a:.3f} um2 (gdstk) but {k:.3f} um2 (KLayout)")
     unmet = spec.unmet(result.get("block"))
     for r in spec_check.evaluate(result):
         if r.gates and r.status != spec_check.PASS and r.id not in unmet:
@@ -351,15 +459,23 @@ def signoff_misses(result: dict) -> list[str]:
 
 def _print_signoff(result: dict, path: Path) -> None:
     checks = ", ".join(f"{name.replace('_', ' ')} {'ok' if c['ok'] else 'FAILED'}"
-                       for name, c in result["layout_checks"].items())
-    print(f"signoff {result['cell']}{' (planted: ' + result['plant'] + ')' if result['plant'] else ''}"
+                       for name, c in (result.get("layout_checks") or {}).items()) or "layout checks not run"
+    drc, lvs = result.get("drc", {}), result.get("lvs", {})
+
+    def count(key):
+        return "not run" if drc.get(key) is None else drc[key]
+    area = f"{result['area_um2']:.1f} um2" if "area_um2" in result else "not read"
+    print(f"signoff {result['cell']}"
           f"{' (user layout ' + result['gds'] + ')' if result['gds_source'] == 'user' else ''}: "
-          f"DRC KLayout {result['drc']['klayout']}, Magic {result['drc']['magic']}; LVS "
-          f"{'match' if result['lvs']['match'] else 'MISMATCH'}; {checks}; area {result['area_um2']:.1f} um2")
+          f"DRC KLayout {count('klayout')}, Magic {count('magic')}; LVS "
+          f"{'match' if lvs.get('match') else (lvs.get('error') or 'MISMATCH').split(':')[0]}; {checks}; "
+          f"area {area}")
     for line in blocks.get(result["block"]).signoff_benches().summary(result):
         print(line)
     print("  step times: " + ", ".join(f"{k} {v:.1f} s" for k, v in result["seconds"].items()))
     print("  ngspice time by bench: " + ", ".join(f"{k} {v:.1f} s" for k, v in result["ngspice_seconds"].items()))
     for miss in result["misses"]:
-        print(f"  MISS: {miss}")
+        # one line a miss (a tool's log tail can span many): signoff.json keeps the whole text
+        line = " | ".join(part.strip() for part in miss.splitlines() if part.strip())
+        print(f"  MISS: {line[:MISS_LINE_MAX] + ' ...' if len(line) > MISS_LINE_MAX else line}")
     print(f"{'PASSED' if result['passed'] else 'FAILED'} -> {path}")

@@ -11,7 +11,7 @@ from pathlib import Path
 from .errors import PatapError
 
 SUPPORTED_KIT = "sky130A"
-DEFAULT_PDK_ROOT = "/opt/pdk"
+PDK_ROOT_DEFAULT = "/opt/pdk"
 
 
 def name() -> str:

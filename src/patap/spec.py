@@ -51,7 +51,7 @@ def bench() -> dict:
 
 
 GATING_KINDS = ("binding", "derived")   # a stretch row is measured and printed, and gates nothing
-DEFAULT_APPLIES_TO = ("cs", "r2r", "string")   # the brief's rows are about each rival DAC
+APPLIES_TO_DEFAULT = ("cs", "r2r", "string")   # the brief's rows are about each rival DAC
 
 
 def rows(kind: str | None = None) -> list[dict]:
@@ -64,7 +64,7 @@ def gates(row: dict) -> bool:
 
 def applies(row: dict, block: str | None) -> bool:
     """Whether a row is measured on `block` (None: on every block)."""
-    return block is None or block in row.get("applies_to", DEFAULT_APPLIES_TO)
+    return block is None or block in row.get("applies_to", APPLIES_TO_DEFAULT)
 
 
 def row(row_id: str) -> dict:

@@ -2,12 +2,11 @@
 
 Every block lives in its own folder, src/patap/blocks/<name>/, whose __init__.py defines BLOCK, a Block that
 fills the same hooks: size (hand equations -> sizing.json), pins, schematic (also the LVS reference), layout
-cells (a folder with a Makefile), probes (what its numpy model is fed), models (the numpy model itself) and
-the planted faults it carries. Shared steps find a block through get(name) and never import one by name.
+cells (a folder with a Makefile), probes (what its numpy model is fed) and models (the numpy model itself).
+Shared steps find a block through get(name) and never import one by name.
 
     DACS    the rivals the user chooses between, one interface, one set of benches
     CELLS   blocks shared by rivals (the V-to-I of r2r and string), signed off on their own
-    FAULTS  every planted fault patap knows, with what must catch it
 """
 from __future__ import annotations
 
@@ -24,32 +23,6 @@ BLOCKS = DACS + CELLS
 
 # Pins every DAC has, in this order; `ioutn` only where a DAC steers the unused current away (cs).
 DAC_PINS = ("vdd", "vss", "iref", "iout", "ioutn")
-
-
-@dataclass(frozen=True)
-class Fault:
-    """A planted fault: a real edit of the drawn layout (or of the netlist), and what must catch it."""
-    name: str
-    what: str
-    caught_by: str
-
-
-# The one list of planted faults. A block names the ones its generator can draw (Block.faults).
-FAULTS = {f.name: f for f in (
-    Fault("spacing", "a met1 shape drawn at half the m1.2 spacing", "DRC (KLayout m1.2, Magic met1.2)"),
-    Fault("short", "two output nets joined by a met1 bar", "LVS"),
-    Fault("open", "a gap cut into one gate track", "LVS"),
-    Fault("no-ring", "the guard ring's tap, contacts and implant removed", "patap's guard-ring check"),
-    Fault("missize", "the MSB drawn at half width", "LVS property error and DNL"),
-    Fault("leg-at-r", "one 2R leg of the ladder drawn at R", "LVS property error and DNL"),
-    Fault("res-cut-spacing", "a cut spacing at a res_high_po head", "DRC (KLayout licon)"),
-    Fault("switch-half", "a ladder switch drawn at half width", "LVS property error"),
-    Fault("taps-shorted", "two string taps shorted in layout", "LVS"),
-    Fault("tg-no-pfet", "one transmission gate drawn without its pfet", "LVS and the code it serves"),
-    Fault("no-npc", "the npc removed over a res_high_po resistor", "LVS (the resistor vanishes from extraction)"),
-    Fault("res-half-length", "a res_high_po resistor drawn at half its length", "LVS property error and the gain"),
-    Fault("no-nring", "the n+ tap ring of the pfets' n-well removed", "patap's n-well ring check"),
-)}
 
 
 @dataclass(frozen=True)
@@ -75,7 +48,6 @@ class Block:
         names are known; an extracted view may give none).
     models(sizing, measured) -> {model name: code -> current array}: the numpy model(s) fed what the sweep
         measured (measured: {"iout": array over codes, "probes": {name: value}}).
-    faults: names (keys of FAULTS) the layout generator can plant.
     signoff_module: the module of the benches its sign-off runs on the schematic and the R-C netlists (the DACs share
         patap.simulate.dac_signoff; a cell brings its own); see that module for the four functions it gives.
     rc_lumped: nets its R-C extraction gives their capacitance but no resistance (supplies whose ring and rail
@@ -91,7 +63,6 @@ class Block:
     cells: Path | None = None
     probes: Callable[[dict, str], list] = lambda sizing, view: []
     models: Callable[[dict, dict], dict] = lambda sizing, measured: {}
-    faults: tuple = ()
     bits_range: range = field(default=range(2, 7))
     signoff_module: str = "patap.simulate.dac_signoff"
     rc_lumped: tuple = ()
@@ -105,11 +76,7 @@ def get(name: str) -> Block:
     """The block called `name`; an unknown name is a one-line error listing the known ones."""
     if name not in BLOCKS:
         raise PatapError(f"unknown block {name!r}: choose one of {', '.join(BLOCKS)}")
-    block = importlib.import_module(f"{__name__}.{name}").BLOCK
-    unknown = [f for f in block.faults if f not in FAULTS]
-    if unknown:
-        raise PatapError(f"block {name} names faults {unknown} that are not in patap.blocks.FAULTS")
-    return block
+    return importlib.import_module(f"{__name__}.{name}").BLOCK
 
 
 def dac(name: str) -> Block:

@@ -13,14 +13,14 @@ from pathlib import Path
 from ..errors import PatapError
 from . import MEASURED, runner
 
-SHORT_DEFAULT_OUT = Path("build/characterise/measured.short.json")
+SHORT_OUT_PATH = Path("build/characterise/measured.short.json")
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m patap.characterise", description=__doc__.splitlines()[0])
     parser.add_argument("--short", action="store_true", help="fewer copies and points (CI's short form)")
     parser.add_argument("--out", type=Path, default=None,
-                        help=f"JSON to write (full: {MEASURED.name} beside the package; short: {SHORT_DEFAULT_OUT})")
+                        help=f"JSON to write (full: {MEASURED.name} beside the package; short: {SHORT_OUT_PATH})")
     parser.add_argument("--overwrite-committed", action="store_true",
                         help="let --short write over the committed measured.json")
     parser.add_argument("--run-dir", type=Path, default=Path("build/characterise"),
@@ -29,7 +29,7 @@ def main(argv: list[str] | None = None) -> int:
                         help=f"ngspice processes at once, 1..{runner.MAX_WORKERS}")
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed (setseed before the deck is parsed)")
     args = parser.parse_args(argv)
-    out = args.out or (SHORT_DEFAULT_OUT if args.short else MEASURED)
+    out = args.out or (SHORT_OUT_PATH if args.short else MEASURED)
     try:
         if args.short and out.resolve() == MEASURED.resolve() and not args.overwrite_committed:
             raise PatapError(f"--short would write over the committed {MEASURED}; give another --out, or "

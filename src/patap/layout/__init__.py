@@ -9,23 +9,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ..blocks import FAULTS, Block
+from ..blocks import Block
 from ..errors import PatapError
 from ..io import read_json
 
 
-def build(block: Block, sizing_path, out_dir, plant: str | None = None) -> Path:
+def build(block: Block, sizing_path, out_dir) -> Path:
     """Draw every cell of `block` from its sizing.json into out_dir/cells/ and merge to out_dir/<cell>.gds.
 
-    `plant` draws one planted fault the block carries. make runs with -B: the cells are cheap to draw and a
-    change of plant must never reuse a stale cell.
+    make runs with -B: a cell depends on the generators' code as well as on the sizing, and the cells are cheap
+    to draw.
     """
     if block.cells is None:
         raise PatapError(f"layout: {block.name} has no layout generator yet; drawn blocks have a cells/ folder")
-    if plant is not None and plant not in block.faults:
-        known = ", ".join(block.faults) or "none"
-        what = "unknown fault" if plant not in FAULTS else f"fault {plant!r} is not one {block.name} carries"
-        raise PatapError(f"layout: {what} {plant!r}; {block.name} plants: {known}")
     sizing_path, out_dir = Path(sizing_path).resolve(), Path(out_dir).resolve()
     if not sizing_path.is_file():
         raise PatapError(f"layout: no sizing at {sizing_path}; run `patap size {block.name}` first")
@@ -34,7 +30,7 @@ def build(block: Block, sizing_path, out_dir, plant: str | None = None) -> Path:
     env = dict(os.environ)
     env["PYTHONPATH"] = src + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
     cmd = ["make", "-B", "-s", "-f", str(block.cells / "Makefile"), f"OUT={out_dir}", f"SIZING={sizing_path}",
-           f"PYTHON={sys.executable}", f"PLANT={plant or 'none'}"]
+           f"PYTHON={sys.executable}"]
     run = subprocess.run(cmd, env=env, capture_output=True, text=True)
     if run.returncode != 0:
         raise PatapError(f"layout {block.name}: make failed ({run.returncode}): "

@@ -10,7 +10,6 @@ from typing import Callable
 
 import gdstk
 
-from ..blocks import FAULTS
 from ..io import read_json
 from . import rules as R
 
@@ -33,14 +32,11 @@ def run(description: str, draw: Callable[..., gdstk.Cell], variants: tuple[str, 
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--sizing", required=True, type=Path, help="sizing.json from `patap size`")
     parser.add_argument("--out", required=True, type=Path, help="GDS file to write (this one cell)")
-    parser.add_argument("--plant", default="none", choices=("none",) + tuple(FAULTS), help="planted fault")
     if variants:
         parser.add_argument("--variant", required=True, choices=variants)
     args = parser.parse_args(argv)
     sizing = read_json(args.sizing)
-    kwargs = {"plant": None if args.plant == "none" else args.plant}
-    if variants:
-        kwargs["variant"] = args.variant
+    kwargs = {"variant": args.variant} if variants else {}
     try:
         cell = draw(sizing, **kwargs)
     except ValueError as err:

@@ -81,13 +81,13 @@ BUS_SPACE = 0.20                              # above m2.2 (0.14)
 BUS_PITCH = BUS_WIDTH + BUS_SPACE
 ROUTE_CLEARANCE = 0.30                        # field around the array before the ring: above every spacing
                                               # rule of li/met1/poly between the array and the ring
-STACK_MID_DIFF = 0.35                         # uncontacted diffusion between stacked gates: poly.7 (0.25) on
-                                              # both sides of a width step, so a half-width lower device (the
-                                              # "missize" fault) can share the strip: 0.10 step + 0.25
-STACK_WIDTH_STEP_GAP = 0.10                   # a width step sits this far from the gate it follows (> poly.4)
+STACK_MID_DIFF = SD_STRIPE                    # 0.36: diffusion between two stacked gates on one strip. A dummy
+                                              # slot contacts it (its stack node is tied to vss), so it takes a
+                                              # licon with licon.11 to both gates: the S/D stripe that passed
+                                              # (LICON_GATE_SPACE 0.095 each side); above poly.7's 0.25 (Magic
+                                              # checks it between stacked gates) with or without the contact, so
+                                              # every slot variant keeps one geometry
 STRIP_SPACE = 0.30                            # between the cascode strip and the switch strip (> diff/tap.3)
-FAULT_SPACE = 0.07                            # the planted "spacing" fault: half of m1.2
-FAULT_SHAPE = 0.35                            # height of the fault's floating met1 piece (area > m1.6)
 
 
 def snap(value: float) -> float:
@@ -101,7 +101,6 @@ def rules() -> dict[str, float]:
             if name.isupper() and isinstance(value, float)}
 
 PIN_LENGTH = 0.50                             # length of a pin shape along its bus or ring side
-FAULT_OPEN_GAP = 0.50                         # the planted "open" fault: a gap cut into one met1 track
 
 # --- res_high_po_0p35 ---
 # Magic reads the body as rpm & 66/13 & poly & psdm & npc (no urpm) and each head as the poly in rpm outside 66/13,
@@ -122,7 +121,6 @@ RES_HPO_NPC_ENC = 0.095          # npc over the whole resistor poly (the kit's n
 RES_HPO_SPACE = 0.48             # body to body in a matched row: the kit generator's res_spacing (poly.9);
                                  # Magic's own minimum between resistors is 0.21 (poly.2)
 RES_HPO_RING_SPACE = 1.0         # rpm to the inner edge of the tap ring (FLOW-NOTES: 1.0 passed)
-RES_HPO_FAULT_CUT_GAP = 0.10     # the planted "cut-spacing" fault: a head slot split with this gap (licon.2 0.17)
 
 # --- pfet_01v8, nwell, n+ tap, finger stacks ---
 PFET_W_MIN = 0.42                # diff/tap.2 (transistor width)

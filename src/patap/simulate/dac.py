@@ -26,6 +26,9 @@ SWEEP_QUANTITIES = ("iout", "ioutn", "i_supply", "i_vdd", "v_iref", "v_out")
 BENCHES = tuple(render.BENCH_IDS)                 # ("vdd2", "tap")
 TEMP_CHECK_C = 1e-6                                # the circuit's temperature must be the one asked for
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+# ngspice's notes and warnings go to stderr; in a log where both streams were merged one can land inside a
+# stdout line ("Doing analysis at TEMP = 1" "Note: Starting dynamic gmin stepping\n" "25.000000 and TNOM ...")
+STDERR_NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
 
 
 def temp_key(t: float) -> str:
@@ -156,7 +159,8 @@ def check_temperature(rows, where) -> None:
 def check_log_temperatures(log: Path, expected: list[float]) -> list[float]:
     """The temperatures of the log's `Doing analysis at TEMP` lines, runs of one value taken once, must be
     `expected` (with its own runs taken once); returns them."""
-    seen = [float(v) for v in ANALYSIS_TEMP.findall(Path(log).read_text(errors="replace"))]
+    text = STDERR_NOTE.sub("", Path(log).read_text(errors="replace"))
+    seen = [float(v) for v in ANALYSIS_TEMP.findall(text)]
 
     def runs(values):
         return [v for k, v in enumerate(values) if k == 0 or abs(v - values[k - 1]) > TEMP_CHECK_C]

@@ -3,17 +3,20 @@ them in signoff.json, the misses only a DAC can have, and the lines it prints.
 
 Every block names the module of its sign-off benches (Block.signoff_module); a module gives the same four functions:
 
-    schematic(block, sizing, netlist, out, timer, monte_carlo) -> (figures {corner: {view: {temp: fig}}}, mc {view})
-    extracted(block, sizing, netlists {corner: path}, out, monte_carlo) -> (figures, mc)
+    schematic(block, sizing, netlist, out, timer) -> (figures {corner: {view: {temp: fig}}}, mc {view}, reasons)
+    extracted(block, sizing, netlists {corner: path}, out) -> (figures, mc, reasons)
     misses(result) -> [str]          what the benches found that fails the sign-off, beside the spec rows
     summary(result) -> [str]         lines to print under the DRC/LVS verdict
 
 The schematic benches run while the layout is drawn and signed off; the extracted ones on each corner's R-C
-netlist (the extraction style the spec table pairs with the corner).
+netlist (the extraction style the spec table pairs with the corner). A bench that fails (ngspice did not converge,
+a net it reads is missing) gives no figures: `reasons` holds why, {"extracted benches at ss": "failed: ..."}, and
+every other bench still runs.
 """
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ..errors import attempt
 from ..io import cores
 from . import dac as benches
 
@@ -34,19 +37,20 @@ def views(view: str, temps: dict) -> dict:
             f"{view}_tap": {t: _figure_view(f["tap"]) for t, f in temps.items()}}
 
 
-def schematic(block, sizing: dict, netlist: Path, out: Path, timer, monte_carlo: bool):
+def schematic(block, sizing: dict, netlist: Path, out: Path, timer):
+    """The figures at every PVT point on both loads, then the short Monte Carlo, on the schematic."""
+    reasons, mc = {}, {}
     with timer("schematic_benches"):
-        figs = benches.figures(block, sizing, netlist, sizing["cell"], out_dir=out, rc_tag="schematic",
-                               workers=cores())
-    mc = {}
-    if monte_carlo:
-        with timer("schematic_monte_carlo"):
-            mc["schematic"] = benches.mc_figures(block, sizing, netlist, sizing["cell"], out_dir=out,
-                                                 workers=cores())
-    return {corner: views("schematic", temps) for corner, temps in figs.items()}, mc
+        figs, reasons["schematic benches"] = attempt(lambda: benches.figures(
+            block, sizing, netlist, sizing["cell"], out_dir=out, rc_tag="schematic", workers=cores()))
+    with timer("schematic_monte_carlo"):
+        mc["schematic"], reasons["schematic Monte Carlo"] = attempt(lambda: benches.mc_figures(
+            block, sizing, netlist, sizing["cell"], out_dir=out, workers=cores()))
+    figures = {corner: views("schematic", temps) for corner, temps in (figs or {}).items()}
+    return figures, present(mc), present(reasons)
 
 
-def extracted(block, sizing: dict, netlists: dict, out: Path, monte_carlo: bool = True):
+def extracted(block, sizing: dict, netlists: dict, out: Path):
     """Each corner runs on the R-C netlist of the extraction style the spec table pairs with it: the figures at
     its temperatures on both loads, and the short Monte Carlo (its own _mm section) at the same points.
 
@@ -62,19 +66,28 @@ def extracted(block, sizing: dict, netlists: dict, out: Path, monte_carlo: bool 
     def monte(name, path):
         return benches.mc_figures(block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
                                   rc_tag=f"extracted_{name}", workers=cores(), loads=("vdd2",))
-    return per_corner(netlists, figures, monte if monte_carlo else None)
+    return per_corner(netlists, figures, monte)
 
 
-def per_corner(netlists: dict, figures, monte_carlo=None) -> tuple[dict, dict]:
+def present(parts: dict) -> dict:
+    """The entries that hold something (a bench that gave no result has None)."""
+    return {k: v for k, v in parts.items() if v is not None}
+
+
+def per_corner(netlists: dict, figures, monte_carlo) -> tuple[dict, dict, dict]:
     """Each corner's R-C netlist through a block's benches, all at once: figures(name, path) -> that corner's
-    views, monte_carlo(name, path) -> its Monte Carlo (None: none). Returns ({corner: views},
-    {"extracted_<corner>": Monte Carlo})."""
+    views, monte_carlo(name, path) -> its Monte Carlo. Returns ({corner: views}, {"extracted_<corner>": Monte
+    Carlo}, {bench: why it gave nothing}); one corner's failure leaves the others' results."""
     with ThreadPoolExecutor(max_workers=max(1, 2 * len(netlists))) as pool:
-        figs = {name: pool.submit(figures, name, path) for name, path in netlists.items()}
-        mcs = ({name: pool.submit(monte_carlo, name, path) for name, path in netlists.items()}
-               if monte_carlo else {})
-        return ({name: job.result() for name, job in figs.items()},
-                {f"extracted_{name}": job.result() for name, job in mcs.items()})
+        figs = {name: pool.submit(attempt, lambda n=name, p=path: figures(n, p)) for name, path in netlists.items()}
+        mcs = {name: pool.submit(attempt, lambda n=name, p=path: monte_carlo(n, p))
+               for name, path in netlists.items()}
+        reasons = {}
+        for name in netlists:
+            reasons[f"extracted benches at {name}"] = figs[name].result()[1]
+            reasons[f"extracted Monte Carlo at {name}"] = mcs[name].result()[1]
+        return (present({name: job.result()[0] for name, job in figs.items()}),
+                present({f"extracted_{name}": job.result()[0] for name, job in mcs.items()}), present(reasons))
 
 
 def misses(result: dict) -> list[str]:
@@ -92,9 +105,8 @@ def misses(result: dict) -> list[str]:
 
 
 def mc_presence_misses(result: dict) -> list[str]:
-    """A sign-off without its Monte Carlo (skipped for a planted fault, or a view left out) cannot pass."""
-    if result.get("mc_skipped"):
-        return [f"Monte Carlo skipped ({result['mc_skipped']})"]
+    """A sign-off without its Monte Carlo on a view (a bench failed or did not run, a view left out) cannot
+    pass."""
     out = []
     if "schematic" not in (result.get("mc") or {}):
         out.append("no Monte Carlo on the schematic")
@@ -109,6 +121,8 @@ def summary(result: dict) -> list[str]:
     for corner, views_ in result["figures"].items():
         for view, temps in views_.items():
             figs = list(temps.values())
+            if not figs:
+                continue
             fs = [f["full_scale_current"] * 1e6 for f in figs]
             if "output_compliance_v" in figs[0]:
                 tail = f"compliance {max(f['output_compliance_v'] for f in figs):.3f} V"

@@ -4,6 +4,7 @@ ngspice exits 0 after many failures (a missing model, a failed operating point),
 results files exist; the parsers in this module then check that every expected line is there.
 """
 import os
+import re
 import shutil
 import subprocess
 import threading
@@ -18,9 +19,15 @@ from ..netlist import render
 
 NGSPICE = "ngspice"
 TIMEOUT_S = 1800
-LOG = "ngspice.log"
+LOG = "ngspice.log"        # ngspice's stdout: the analyses' own lines ("Doing analysis at TEMP = ...")
+ERR = "ngspice.err"        # its stderr, kept apart: a note written there ("Starting dynamic gmin stepping") can
+                           # land inside a stdout line when both share one stream (measured: TEMP = 125 read as 1)
 SCRIPT = "run.sp"
 LOG_TAIL_LINES = 25
+# A node with no DC path (floating metal, an open in a layout): ngspice warns on stderr, fails gmin and source
+# stepping and falls back to a transient's end point, which is not an operating point (measured: a floating met1
+# piece in an R-C netlist gave DNL 1.35..2.3 LSB at -40 C on a DAC whose clean layout gives 0.002)
+SINGULAR = re.compile(r"singular matrix:\s+check node (\S+)")
 # One ngspice process a core, however many steps of one patap run ask for runs at once (the sign-off runs the
 # schematic and the extracted benches side by side).
 _SLOTS = threading.BoundedSemaphore(cores())
@@ -68,29 +75,38 @@ def _tail(path: Path, lines: int = LOG_TAIL_LINES) -> str:
     return "\n".join(text[-lines:])
 
 
+def _tails(run_dir: Path) -> str:
+    """The last lines of the run's stdout and of its stderr, for an error message."""
+    return f"stdout ({run_dir / LOG}):\n{_tail(run_dir / LOG)}\nstderr ({run_dir / ERR}):\n{_tail(run_dir / ERR)}"
+
+
 def run_one(run: Run) -> Done:
     """Run one deck in its own folder; PatapError with the log tail unless ngspice exits 0 and wrote its files."""
     if shutil.which(NGSPICE) is None:
         raise PatapError(f"{NGSPICE} is not on PATH: install ngspice (45 is what patap is measured with)")
     run_dir = prepare(run)
-    log = run_dir / LOG
     env = dict(os.environ)
     env["HOME"] = str(run_dir)   # no ~/.spiceinit of the user's may change a sign-off run
-    with _SLOTS, open(log, "w") as handle:
+    with _SLOTS, open(run_dir / LOG, "w") as out, open(run_dir / ERR, "w") as err_out:
         start = time.perf_counter()    # from the process's start: the wait for a free core is not its cost
         try:
-            proc = subprocess.run([NGSPICE, "-b", SCRIPT], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT,
+            proc = subprocess.run([NGSPICE, "-b", SCRIPT], cwd=run_dir, stdout=out, stderr=err_out,
                                   env=env, timeout=TIMEOUT_S, check=False)
         except subprocess.TimeoutExpired as err:
-            raise PatapError(f"ngspice run {run.name} took over {TIMEOUT_S} s; log {log}:\n{_tail(log)}") from err
+            raise PatapError(f"ngspice run {run.name} took over {TIMEOUT_S} s; {_tails(run_dir)}") from err
         wall = time.perf_counter() - start
     if proc.returncode != 0:
-        raise PatapError(f"ngspice run {run.name} exited {proc.returncode}; log {log}:\n{_tail(log)}")
+        raise PatapError(f"ngspice run {run.name} exited {proc.returncode}; {_tails(run_dir)}")
+    singular = sorted(set(SINGULAR.findall((run_dir / ERR).read_text(errors="replace"))))
+    if singular:
+        raise PatapError(f"ngspice run {run.name}: singular matrix at node {', '.join(singular[:4])}"
+                         f"{' ...' if len(singular) > 4 else ''}: a net with no DC path (floating metal, an open) has "
+                         f"no operating point, so no figure of this run is trusted (log {run_dir / ERR})")
     files = {}
     for name in run.results:
         path = run_dir / name
         if not path.is_file() or path.stat().st_size == 0:
-            raise PatapError(f"ngspice run {run.name} wrote no {name} in {run_dir}; log tail:\n{_tail(log)}")
+            raise PatapError(f"ngspice run {run.name} wrote no {name} in {run_dir}; {_tails(run_dir)}")
         files[name] = path
     return Done(run.name, run_dir, wall, files)
 

@@ -192,16 +192,16 @@ def vdsat_v(ic: float, temp_c: float = T_NOMINAL_C) -> float:
     return 2.0 * ut * math.sqrt(ic + 0.25) + 3.0 * ut
 
 
-VDS_DEFAULT_V = 0.5      # where the Early voltages were measured
+VDS_EARLY_V = 0.5      # where the Early voltages were measured
 
 
-def early_voltage_v(model: str, l_um: float, vds_v: float = VDS_DEFAULT_V) -> float:
+def early_voltage_v(model: str, l_um: float, vds_v: float = VDS_EARLY_V) -> float:
     p = params(model)
     per_um = p["early_v_per_um"] + p["early_v_per_um_per_v"] * abs(vds_v)
     return p["early_v"] + per_um * min(l_um, p["early_l_max_um"])
 
 
-def gds_s(id_a: float, model: str, l_um: float, vds_v: float = VDS_DEFAULT_V) -> float:
+def gds_s(id_a: float, model: str, l_um: float, vds_v: float = VDS_EARLY_V) -> float:
     return id_a / early_voltage_v(model, l_um, vds_v)
 
 

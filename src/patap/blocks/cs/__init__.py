@@ -1,6 +1,6 @@
 """cs: the binary current-steering rival, an array of nfet_01v8 self-cascode units, common-centroid with dummies
 and a guard ring. Its hooks: hand sizing (sizing.py), the schematic (schematic.spice.j2, also the LVS
-reference), the layout cells (cells/), the unit currents its numpy model is fed, and the faults it plants."""
+reference), the layout cells (cells/) and the unit currents its numpy model is fed."""
 from pathlib import Path
 
 import numpy as np
@@ -57,5 +57,4 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 BLOCK = Block(
     name="cs", kind="dac", what="binary current-steering array of nfet_01v8 self-cascode units",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=HERE / "cells",
-    probes=probes, models=models, faults=("spacing", "short", "open", "missize", "no-ring"),
-    bits_range=_sizing.SUPPORTED_BITS)
+    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS)

@@ -1,7 +1,7 @@
 """r2r: the R-2R rival, a voltage-mode ladder of res_high_po_0p35 switched by nfets between a buffered reference
 rail and vss, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy ladder model (model.py), the
 schematic (schematic.spice.j2: the ladder subcircuit, the V-to-I's subcircuits and the top; also the LVS
-reference), the values its numpy model is fed from a sweep, and the faults it plants. Not drawn yet (cells=None).
+reference) and the values its numpy model is fed from a sweep. Not drawn yet (cells=None).
 """
 from __future__ import annotations
 
@@ -25,26 +25,25 @@ def pins(sizing: dict) -> list[str]:
     return dac_pins(sizing["bits"], steers=False)
 
 
-def ladder_netlist(sizing: dict, lengths: dict | None = None) -> str:
-    """The ladder subcircuit alone (rail vss vin d<i> db<i>), for the ladder bench; lengths overrides units."""
-    return render("r2r/schematic.spice.j2", s=sizing, len=lengths or {}, with_top=False,
+def ladder_netlist(sizing: dict) -> str:
+    """The ladder subcircuit alone (rail vss vin d<i> db<i>), for the ladder bench."""
+    return render("r2r/schematic.spice.j2", s=sizing, with_top=False,
                   ladder_cell=ladder_cell(sizing), pins=pins(sizing), vtoi_netlist="")
 
 
-def schematic(sizing: dict, lengths: dict | None = None) -> str:
+def schematic(sizing: dict) -> str:
     """The whole DAC: the V-to-I's subcircuits, the ladder and the top cell sizing["cell"]."""
     vtoi_netlist = get("vtoi").schematic(sizing["vtoi"])
-    return render("r2r/schematic.spice.j2", s=sizing, len=lengths or {}, with_top=True,
+    return render("r2r/schematic.spice.j2", s=sizing, with_top=True,
                   ladder_cell=ladder_cell(sizing), pins=pins(sizing), vtoi_netlist=vtoi_netlist.rstrip())
 
 
-def ladder_bench(sizing: dict, corner: str, section: str, vdd: float, temps: list[float], model_lib: str,
-                 lengths: dict | None = None) -> str:
+def ladder_bench(sizing: dict, corner: str, section: str, vdd: float, temps: list[float], model_lib: str) -> str:
     """ngspice deck of the ladder alone with an ideal rail at v_ref: ladder.txt and devices.txt."""
     d = sizing["devices"]
     return render("r2r/ladder_bench.cir.j2", corner=corner, section=section, vdd=vdd,
                   temps=[f"{t:g}" for t in temps], model_lib=model_lib, bits=sizing["bits"],
-                  v_ref=f"{sizing['v_ref']:.6f}", ladder_netlist=ladder_netlist(sizing, lengths),
+                  v_ref=f"{sizing['v_ref']:.6f}", ladder_netlist=ladder_netlist(sizing),
                   ladder_cell=ladder_cell(sizing), res=d["unit"]["model"], unit_l=d["unit"]["l"],
                   sw_ref=d["sw_ref"], sw_gnd=d["sw_gnd"], bleed=d["bleed"])
 
@@ -113,5 +112,4 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 BLOCK = Block(
     name="r2r", kind="dac", what="voltage-mode R-2R ladder of res_high_po_0p35 into the shared V-to-I",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=None,
-    probes=probes, models=models, faults=("leg-at-r", "switch-half", "res-cut-spacing", "spacing", "short"),
-    bits_range=_sizing.SUPPORTED_BITS)
+    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS)

@@ -1,5 +1,5 @@
 {#- The r2r DAC: its ladder subcircuit, and (with_top) the V-to-I's subcircuits and the top cell.
-    s: the sizing; len: {element name: length in um} overrides for tests and planted faults (default: the unit). -#}
+    s: the sizing; every resistor is one unit (dev.unit.l). -#}
 {% set dev = s.devices %}
 {% set unit_l = dev.unit.l %}
 {% set res = dev.unit.model %}
@@ -13,16 +13,16 @@
 .subckt {{ ladder_cell }} rail vss vin {% for i in range(s.bits) %}d{{ i }} {% endfor %}{% for i in range(s.bits) %}db{{ i }} {% endfor %}
 
 {% for i in range(s.bits) %}
-Xleg{{ i }}a {{ node(i) }} m{{ i }} vss {{ res }} l={{ len.get("leg%da" % i, unit_l) }}
-Xleg{{ i }}b m{{ i }} s{{ i }} vss {{ res }} l={{ len.get("leg%db" % i, unit_l) }}
+Xleg{{ i }}a {{ node(i) }} m{{ i }} vss {{ res }} l={{ unit_l }}
+Xleg{{ i }}b m{{ i }} s{{ i }} vss {{ res }} l={{ unit_l }}
 Xswr{{ i }} s{{ i }} d{{ i }} rail vss {{ dev.sw_ref.model }} w={{ dev.sw_ref.w }} l={{ dev.sw_ref.l }}
 Xswg{{ i }} s{{ i }} db{{ i }} vss vss {{ dev.sw_gnd.model }} w={{ dev.sw_gnd.w }} l={{ dev.sw_gnd.l }}
 {% endfor %}
 {% for i in range(s.bits - 1) %}
-Xser{{ i }} {{ node(i) }} {{ node(i + 1) }} vss {{ res }} l={{ len.get("ser%d" % i, unit_l) }}
+Xser{{ i }} {{ node(i) }} {{ node(i + 1) }} vss {{ res }} l={{ unit_l }}
 {% endfor %}
-Xterma n0 t0 vss {{ res }} l={{ len.get("terma", unit_l) }}
-Xtermb t0 vss vss {{ res }} l={{ len.get("termb", unit_l) }}
+Xterma n0 t0 vss {{ res }} l={{ unit_l }}
+Xtermb t0 vss vss {{ res }} l={{ unit_l }}
 {% for j in range(s.n_dummy_units) %}
 Xdum{{ j }} vss vss vss {{ res }} l={{ unit_l }}
 {% endfor %}
@@ -40,7 +40,7 @@ Xvi vdd vss iref vin iout vbp {{ s.vtoi.cell }}
 Xcopy{{ j }} vr vbp vdd vdd {{ dev.bias_copy.model }} w={{ dev.bias_copy.w }} l={{ dev.bias_copy.l }}
 {% endfor %}
 {% for j in range(s.n_ref_units) %}
-Xref{{ j }} {{ "vr" if j == 0 else "rr%d" % j }} {{ "vss" if j == s.n_ref_units - 1 else "rr%d" % (j + 1) }} vss {{ res }} l={{ len.get("ref%d" % j, unit_l) }}
+Xref{{ j }} {{ "vr" if j == 0 else "rr%d" % j }} {{ "vss" if j == s.n_ref_units - 1 else "rr%d" % (j + 1) }} vss {{ res }} l={{ unit_l }}
 {% endfor %}
 * buffer: OTA (vdd vss vbp inp inn out) drives the follower's gate; its inverting input senses the rail.
 * The bleed (gate on vdd, triode) keeps the follower on at code 0; the MOS capacitor on the gate (inverted: the

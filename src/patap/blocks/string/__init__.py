@@ -1,8 +1,8 @@
 """string: the resistor-string rival, 2^N res_high_po_0p35 segments fed by a pfet copy of the V-to-I's bias, a
 binary tree of transmission gates, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy string
 model (model.py), the schematic (schematic.spice.j2: the string-and-tree subcircuit, the V-to-I's subcircuits
-and the top; also the LVS reference), the values its numpy model is fed from a sweep, and the faults it plants.
-Not drawn yet (cells=None).
+and the top; also the LVS reference) and the values its numpy model is fed from a sweep. Not drawn yet
+(cells=None).
 """
 from __future__ import annotations
 
@@ -25,27 +25,26 @@ def pins(sizing: dict) -> list[str]:
     return dac_pins(sizing["bits"], steers=False)
 
 
-def core_netlist(sizing: dict, lengths: dict | None = None) -> str:
-    """The string-and-tree subcircuit alone (vdd vss top vin d<i> db<i>); lengths overrides segment lengths."""
-    return render("string/schematic.spice.j2", s=sizing, len=lengths or {}, with_top=False,
+def core_netlist(sizing: dict) -> str:
+    """The string-and-tree subcircuit alone (vdd vss top vin d<i> db<i>), for the string bench."""
+    return render("string/schematic.spice.j2", s=sizing, with_top=False,
                   core_cell=core_cell(sizing), pins=pins(sizing), vtoi_netlist="")
 
 
-def schematic(sizing: dict, lengths: dict | None = None) -> str:
+def schematic(sizing: dict) -> str:
     """The whole DAC: the V-to-I's subcircuits, the string and tree, and the top cell sizing["cell"]."""
     vtoi_netlist = get("vtoi").schematic(sizing["vtoi"])
-    return render("string/schematic.spice.j2", s=sizing, len=lengths or {}, with_top=True,
+    return render("string/schematic.spice.j2", s=sizing, with_top=True,
                   core_cell=core_cell(sizing), pins=pins(sizing), vtoi_netlist=vtoi_netlist.rstrip())
 
 
-def string_bench(sizing: dict, corner: str, section: str, vdd: float, temps: list[float], model_lib: str,
-                 lengths: dict | None = None) -> str:
+def string_bench(sizing: dict, corner: str, section: str, vdd: float, temps: list[float], model_lib: str) -> str:
     """ngspice deck of the string and tree alone, an ideal current into the top: string.txt and devices.txt."""
     d = sizing["devices"]
     v_fs = float(sizing["vtoi"]["v_fs"])
     return render("string/string_bench.cir.j2", corner=corner, section=section, vdd=vdd,
                   temps=[f"{t:g}" for t in temps], model_lib=model_lib, bits=sizing["bits"],
-                  i_string=f"{sizing['i_string']:.9e}", core_netlist=core_netlist(sizing, lengths),
+                  i_string=f"{sizing['i_string']:.9e}", core_netlist=core_netlist(sizing),
                   core_cell=core_cell(sizing), res=d["segment"]["model"], seg_l=d["segment"]["l"],
                   tg_n=d["tg_n"], tg_p=d["tg_p"], v_signal=f"{v_fs:.6f}")
 
@@ -92,5 +91,4 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 BLOCK = Block(
     name="string", kind="dac", what="32-tap res_high_po_0p35 string and transmission-gate tree into the shared V-to-I",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=None,
-    probes=probes, models=models, faults=("taps-shorted", "tg-no-pfet", "res-cut-spacing", "spacing"),
-    bits_range=_sizing.SUPPORTED_BITS)
+    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS)

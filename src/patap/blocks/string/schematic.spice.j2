@@ -1,5 +1,5 @@
 {#- The string DAC: its core subcircuit (segments and tree), and (with_top) the V-to-I's subcircuits and the top.
-    s: the sizing; len: {segment name: length in um} overrides for tests and planted faults. -#}
+    s: the sizing; every segment is dev.segment.l long. -#}
 {% set dev = s.devices %}
 {% set seg_l = dev.segment.l %}
 {% set res = dev.segment.model %}
@@ -16,7 +16,7 @@
 .subckt {{ core_cell }} vdd vss top vin {% for i in range(s.bits) %}d{{ i }} {% endfor %}{% for i in range(s.bits) %}db{{ i }} {% endfor %}
 
 {% for k in range(taps) %}
-Xseg{{ k }} {{ "top" if k == taps - 1 else tap(k + 1) }} {{ tap(k) }} vss {{ res }} l={{ len.get("seg%d" % k, seg_l) }}
+Xseg{{ k }} {{ "top" if k == taps - 1 else tap(k + 1) }} {{ tap(k) }} vss {{ res }} l={{ seg_l }}
 {% endfor %}
 {% for j in range(s.n_dummy_units) %}
 Xdum{{ j }} vss vss vss {{ res }} l={{ seg_l }}

@@ -2,8 +2,8 @@
 the input voltage through an output nfet. Its hooks: hand sizing (sizing.py, equations in equations.py and
 patap.sizing.mos), the schematic (schematic.spice.j2: the OTA subcircuit and the V-to-I cell; also the LVS
 reference), the layout cells (cells/: two rows of finger stacks round one routing channel, R_vi's row, a p+
-ring), the benches of its sign-off (bench.py, templates in netlist/templates/vtoi/; signoff.py says what the
-sign-off keeps and misses) and the planted faults it carries.
+ring) and the benches of its sign-off (bench.py, templates in netlist/templates/vtoi/; signoff.py says what
+the sign-off keeps and misses).
 
     .subckt <ota_cell> vdd vss vbp inp inn out
     .subckt <cell> vdd vss iref vin iout vbp
@@ -36,8 +36,7 @@ def schematic(sizing: dict, loop_break: bool = False) -> str:
 BLOCK = Block(
     name="vtoi", kind="cell", what="V-to-I: pfet-input OTA, output nfet and res_high_po R_vi (iout = v(vin) / R_vi)",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=Path(__file__).parent / "cells",
-    faults=("res-cut-spacing", "no-npc", "res-half-length", "no-nring"), bits_range=_sizing.SUPPORTED_BITS,
-    signoff_module="patap.blocks.vtoi.signoff",
+    bits_range=_sizing.SUPPORTED_BITS, signoff_module="patap.blocks.vtoi.signoff",
     # vss and vdd carry at most the 40 uA full scale and the 6 uA bias: their ring and rail mesh is 5200 of the
     # 5400 resistors of a full R-C netlist and made every DC point 3x slower (measured), for a drop of under
     # 1 mV (the full netlist's gain error was 0.07-0.2 % lower, of a 3 % gate); they keep their capacitance

@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from patap import io, kit, spec, spice
-from patap.errors import PatapError
+from patap.errors import CannotRun, PatapError
 from patap.netlist.render import SUBSTRATE_ALIASES, render, subckt_pins
 from patap.simulate import ngspice
 from patap.simulate.dac import (check_log_temperatures, check_temperature, compliance_settings, run_seed,
@@ -164,8 +164,9 @@ def internal_nodes(view: str, netlist_path: Path, cell: str) -> dict:
         names = {w for line in (sub.body if sub else []) for w in line.split()[1:]}
         for net in ("x", "gate"):
             if net not in names:
-                raise PatapError(f"{netlist_path}: no node {net!r} in `.subckt {cell}`; the layout must label the "
-                                 f"net {net} (text on met1) for the benches to read it")
+                raise CannotRun(f"net {net} is missing from the layout ({netlist_path} has no node {net!r} in "
+                                f"`.subckt {cell}`): the layout must label the net {net} (text on met1) for the "
+                                f"benches to read it")
     return dict(nodes)
 
 

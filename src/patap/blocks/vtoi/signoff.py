@@ -11,8 +11,9 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from patap.errors import attempt
 from patap.io import cores
-from patap.simulate.dac_signoff import mc_presence_misses, per_corner
+from patap.simulate.dac_signoff import mc_presence_misses, per_corner, present
 
 from . import bench
 
@@ -27,23 +28,25 @@ def _keep(temps: dict) -> dict:
     return {t: {k: f[k] for k in KEEP if k in f} for t, f in temps.items()}
 
 
-def schematic(block, sizing: dict, netlist: Path, out: Path, timer, monte_carlo: bool):
+def schematic(block, sizing: dict, netlist: Path, out: Path, timer):
+    reasons, mc = {}, {}
     with timer("schematic_benches"):
-        figs = bench.figures(sizing, netlist, out, "schematic", workers=cores())
-    mc = {}
-    if monte_carlo:
-        with timer("schematic_monte_carlo"):
-            mc["schematic"] = bench.monte_carlo(sizing, netlist, out, "schematic", workers=cores())
-    return {corner: {"schematic": _keep(temps)} for corner, temps in figs.items()}, mc
+        figs, reasons["schematic benches"] = attempt(
+            lambda: bench.figures(sizing, netlist, out, "schematic", workers=cores()))
+    with timer("schematic_monte_carlo"):
+        mc["schematic"], reasons["schematic Monte Carlo"] = attempt(
+            lambda: bench.monte_carlo(sizing, netlist, out, "schematic", workers=cores()))
+    figures = {corner: {"schematic": _keep(temps)} for corner, temps in (figs or {}).items()}
+    return figures, present(mc), present(reasons)
 
 
-def extracted(block, sizing: dict, netlists: dict, out: Path, monte_carlo: bool = True):
+def extracted(block, sizing: dict, netlists: dict, out: Path):
     def figures(name, path):
         return {"extracted": _keep(bench.figures(sizing, path, out, f"extracted_{name}", [name], cores())[name])}
 
     def monte(name, path):
         return bench.monte_carlo(sizing, path, out, f"extracted_{name}", corners=[name], workers=cores())
-    return per_corner(netlists, figures, monte if monte_carlo else None)
+    return per_corner(netlists, figures, monte)
 
 
 def _points(result: dict):
@@ -99,6 +102,8 @@ def summary(result: dict) -> list[str]:
     for corner, views in result["figures"].items():
         for view, temps in views.items():
             f = list(temps.values())
+            if not f:
+                continue
             lines.append(
                 f"  {corner} {view:10} full scale {min(x['full_scale_current'] for x in f) * 1e6:.2f}.."
                 f"{max(x['full_scale_current'] for x in f) * 1e6:.2f} uA, gain error "

@@ -5,17 +5,12 @@ licon slot (RES_HPO_SLOT_W x RES_HPO_SLOT_L) starting at the marker's edge, li o
 met1 landing. Magic reads the body as rpm & 66/13 & poly & psdm & npc and extracts
 `X r0 r1 sub sky130_fd_pr__res_high_po_0p35 l=<marker length>`; the third terminal is the substrate, i.e. the
 net of the p+ tap ring round the device (FLOW-NOTES).
-
-Planted faults (`plant`): "cut-spacing" splits the slot of head 0 in two with a RES_HPO_FAULT_CUT_GAP gap (licon.2
-wants 0.17: the KLayout deck sees it, Magic regenerates its own cuts and does not); "no-npc" leaves npc out (the
-device vanishes from extraction, LVS fails).
 """
 from .. import layers as L
 from .. import rules as R
 from ..geom import Port, Primitive, cut_row, fmt_um, rect
 
 MODEL = "sky130_fd_pr__res_high_po_0p35"
-PLANTS = ("cut-spacing", "no-npc")
 
 
 def spice_line(name: str, r0: str, r1: str, body: str, l_um: float) -> str:
@@ -52,15 +47,13 @@ def rpm_outline(l_um: float, *, x_um: float = 0.0, y_um: float = 0.0,
     return R.snap(x_um + a0), R.snap(y_um + c0), R.snap(x_um + a1), R.snap(y_um + c1)
 
 
-def implant_rects(x0: float, y0: float, x1: float, y1: float, *, npc: bool = True) -> Primitive:
+def implant_rects(x0: float, y0: float, x1: float, y1: float) -> Primitive:
     """rpm, psdm and npc round resistor poly whose bounding box is (x0, y0)-(x1, y1); rpm at least
     RES_HPO_RPM_WIDTH both ways. A row draws these once over all its units."""
     out = Primitive()
     for enc, layer, minimum in ((R.RES_HPO_RPM_ENC, L.RPM, R.RES_HPO_RPM_WIDTH),
                                 (R.RES_HPO_PSDM_ENC, L.PSDM, 0.0),
                                 (R.RES_HPO_NPC_ENC, L.NPC, 0.0)):
-        if layer == L.NPC and not npc:
-            continue
         gx = max(enc, (minimum - (x1 - x0)) / 2)
         gy = max(enc, (minimum - (y1 - y0)) / 2)
         out.polygons.append(rect(x0 - gx, y0 - gy, x1 + gx, y1 + gy, layer))
@@ -68,7 +61,7 @@ def implant_rects(x0: float, y0: float, x1: float, y1: float, *, npc: bool = Tru
 
 
 def res_high_po(l_um: float, *, name: str, r0: str, r1: str, body: str, x_um: float = 0.0, y_um: float = 0.0,
-                vertical: bool = False, plant: str | None = None, implants: bool = True) -> Primitive:
+                vertical: bool = False, implants: bool = True) -> Primitive:
     """One res_high_po_0p35 of body length l_um, the lower-left corner of its poly at (x, y); the body runs
     along x (head r0 on the left), or along y when `vertical` (head r0 at the bottom).
 
@@ -77,8 +70,6 @@ def res_high_po(l_um: float, *, name: str, r0: str, r1: str, body: str, x_um: fl
     psdm and npc to the caller (a row draws them once over all units).
     """
     l_um = check_length(l_um, name)
-    if plant not in (None, *PLANTS):
-        raise ValueError(f"res_high_po {name}: unknown plant {plant!r}; known: {', '.join(PLANTS)}")
     w, head, enc = R.RES_HPO_W, R.RES_HPO_HEAD, R.RES_HPO_SLOT_ENC
     along = poly_length(l_um)
 
@@ -99,13 +90,7 @@ def res_high_po(l_um: float, *, name: str, r0: str, r1: str, body: str, x_um: fl
     # each head: (slot start, slot end) along the body, the slot abutting the marker
     slots = {"r0": (head - R.RES_HPO_SLOT_L, head), "r1": (head + l_um, head + l_um + R.RES_HPO_SLOT_L)}
     for port, (s0, s1) in slots.items():
-        if plant == "cut-spacing" and port == "r0":
-            half = (s1 - s0 - R.RES_HPO_FAULT_CUT_GAP) / 2
-            pieces = [(s0, s0 + half), (s1 - half, s1)]
-        else:
-            pieces = [(s0, s1)]
-        for p0, p1 in pieces:
-            out.polygons.append(box(p0, mid - R.RES_HPO_SLOT_W / 2, p1, mid + R.RES_HPO_SLOT_W / 2, L.LICON))
+        out.polygons.append(box(s0, mid - R.RES_HPO_SLOT_W / 2, s1, mid + R.RES_HPO_SLOT_W / 2, L.LICON))
         out.polygons.append(box(s0 - enc, 0.0, s1 + enc, w, L.LI))
         cuts = cut_row(s0, s1, R.MCON, R.MCON_SPACE, 0.0)
         for a in cuts:
@@ -117,7 +102,7 @@ def res_high_po(l_um: float, *, name: str, r0: str, r1: str, body: str, x_um: fl
     if implants:
         x0, y0 = point(0.0, 0.0)
         x1, y1 = point(along, w)
-        out.add(implant_rects(x0, y0, x1, y1, npc=plant != "no-npc"))
+        out.add(implant_rects(x0, y0, x1, y1))
     ox0, oy0, ox1, oy1 = rpm_outline(l_um, x_um=x_um, y_um=y_um, vertical=vertical)
     out.ports["rpm_ll"] = Port("rpm_ll", ox0, oy0, L.RPM)
     out.ports["rpm_ur"] = Port("rpm_ur", ox1, oy1, L.RPM)

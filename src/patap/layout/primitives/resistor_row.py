@@ -15,8 +15,7 @@ def pitch() -> float:
 
 
 def resistor_row(l_um: float, units: list[tuple[str, str, str]], *, body: str, prefix: str = "",
-                 n_dummy_each_end: int = 1, x_um: float = 0.0, y_um: float = 0.0, vertical: bool = True,
-                 plant: str | None = None) -> Primitive:
+                 n_dummy_each_end: int = 1, x_um: float = 0.0, y_um: float = 0.0, vertical: bool = True) -> Primitive:
     """Units of body length l_um side by side, the lower-left corner of the first (dummy) unit's poly at (x, y).
 
     `units`: the active units as (name, r0_net, r1_net), placed in that order between the dummies (their SPICE
@@ -24,7 +23,7 @@ def resistor_row(l_um: float, units: list[tuple[str, str, str]], *, body: str, p
     `vertical` (default) every body runs along y, heads r0 at the bottom, and the units step along x.
     Dummies are named f"{prefix}dum{i}" (i = 0.. from the row's start) with r0, r1 and body on `body`.
     Ports: "<name>.r0", "<name>.r1" for every unit (dummies too, to tie their heads), "rpm_ll", "rpm_ur" (the
-    row's rpm) and "<name>.body". `plant` goes to the first active unit ("no-npc" drops the row's one npc).
+    row's rpm) and "<name>.body".
     """
     l_um = check_length(l_um, prefix + "row")
     if not units:
@@ -43,9 +42,8 @@ def resistor_row(l_um: float, units: list[tuple[str, str, str]], *, body: str, p
     for i, (name, r0, r1) in enumerate(order):
         offset = i * step
         ux, uy = (x_um + offset, y_um) if vertical else (x_um, y_um + offset)
-        unit_plant = plant if i == n_dummy_each_end else None
         unit = res_high_po(l_um, name=name, r0=r0, r1=r1, body=body, x_um=ux, y_um=uy, vertical=vertical,
-                           plant=unit_plant, implants=False)
+                           implants=False)
         for port in ("r0", "r1", "body"):
             out.ports[f"{name}.{port}"] = unit.ports[port].moved(0, 0, f"{name}.{port}")
         unit.ports = {}
@@ -53,7 +51,7 @@ def resistor_row(l_um: float, units: list[tuple[str, str, str]], *, body: str, p
     span = R.snap((len(order) - 1) * step + R.RES_HPO_W)
     along = poly_length(l_um)
     x1, y1 = (x_um + span, y_um + along) if vertical else (x_um + along, y_um + span)
-    implants = implant_rects(x_um, y_um, x1, y1, npc=plant != "no-npc")
+    implants = implant_rects(x_um, y_um, x1, y1)
     out.add(implants)
     (rx0, ry0), (rx1, ry1) = implants.on(L.RPM)[0].bounding_box()
     out.ports["rpm_ll"] = Port("rpm_ll", R.snap(rx0), R.snap(ry0), L.RPM)

@@ -10,7 +10,7 @@ from .. import rules as R
 from ..geom import Port, Primitive, centred, cut_row, rect
 from .via_stack import mcon
 
-IMPLANTS = {"p": (L.PSDM, R.PSDM_ENC_TAP), "n": (L.NSDM, R.NSDM_ENC_TAP)}
+TAP_DOPINGS = {"p": (L.PSDM, R.PSDM_ENC_TAP), "n": (L.NSDM, R.NSDM_ENC_TAP)}
 
 
 def _sides(x0: float, y0: float, x1: float, y1: float, t: float) -> list[tuple[float, float, float, float]]:
@@ -41,7 +41,7 @@ def tap_ring(x0_um: float, y0_um: float, x1_um: float, y1_um: float, width_um: f
     if width_um < R.LICON + 2 * R.LICON_DIFF_ENC:
         raise ValueError(f"tap ring {width_um} um wide cannot hold a {R.LICON} um licon; use >= "
                          f"{R.LICON + 2 * R.LICON_DIFF_ENC}")
-    if implant not in IMPLANTS:
+    if implant not in TAP_DOPINGS:
         raise ValueError(f"tap ring implant {implant!r}: use 'p' (psdm, substrate) or 'n' (nsdm, in an nwell)")
     if metal and landings is not None:
         raise ValueError("tap ring: landings are for metal=False (a met1 ring connects anywhere)")
@@ -53,7 +53,7 @@ def tap_ring(x0_um: float, y0_um: float, x1_um: float, y1_um: float, width_um: f
         out.polygons.append(rect(a, b, c, d, L.LI))
         if metal:
             out.polygons.append(rect(a, b, c, d, L.MET1))
-    layer, e = IMPLANTS[implant]
+    layer, e = TAP_DOPINGS[implant]
     # the implant: the tap ring grown by its enclosure outwards and inwards
     for a, b, c, d in _sides(x0_um + e, y0_um + e, x1_um - e, y1_um - e, t + 2 * e):
         out.polygons.append(rect(a, b, c, d, layer))

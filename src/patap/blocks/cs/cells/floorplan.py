@@ -51,8 +51,7 @@ def unit_frame(devices: dict) -> UnitFrame:
     y["a0"] = R.SD_STRIPE / 2                                   # vss strap
     y["g_cs0"] = R.SD_STRIPE
     y["g_cs1"] = y["g_cs0"] + f.l_cs
-    y["step"] = y["g_cs1"] + R.STACK_WIDTH_STEP_GAP             # where a narrower cs (fault) widens again
-    y["g_cas0"] = y["g_cs1"] + R.STACK_MID_DIFF
+    y["g_cas0"] = y["g_cs1"] + R.STACK_MID_DIFF                 # the shared cs/cas diffusion between the gates
     y["g_cas1"] = y["g_cas0"] + f.l_cas
     y["a1"] = y["g_cas1"] + R.SD_STRIPE / 2                     # cascode drain strap (x)
     y["a_top"] = y["g_cas1"] + R.SD_STRIPE
@@ -70,9 +69,9 @@ def unit_frame(devices: dict) -> UnitFrame:
     col = f.col
     col["L1"] = R.snap(-gate_contact_offset())                  # gate pads of G_cs and G_swp
     col["L2"] = R.snap(col["L1"] - poly_contact_size() - R.POLY_SPACE)   # gate pad of G_swn, staggered
-    # R0: one track pitch right of the pad column, and on the li strap of the narrowest stripe (the half-width
-    # cs of the "missize" fault included) so that its mcon needs no li extension
-    li_x0 = max(diff_contact_li_span(0.0, w)[0] for w in (f.w_a, f.w_b, R.snap(f.w_a / 2)))
+    # R0: one track pitch right of the pad column, and on the li straps of both strips (each starts where its own
+    # centred cut row does) so that its mcons need no li extension
+    li_x0 = max(diff_contact_li_span(0.0, w)[0] for w in (f.w_a, f.w_b))
     col["R0"] = R.snap(max(col["L1"] + R.TRACK_PITCH, li_x0 + R.MCON / 2))
     col["R1"] = R.snap(col["R0"] + R.TRACK_PITCH)
     col["R2"] = R.snap(col["R1"] + R.TRACK_PITCH)

@@ -2,8 +2,7 @@
 
 Pins: one met2 pin at the left end of every bus, ONE vss pin on the ring's met1, and the vdd pin of the common
 DAC interface, which the cs DAC does not use: a met2 island over the ring's bottom side, inside the drawn box so
-that it costs no area. The planted fault "no-ring" keeps only the ring's met1 (the vss routing and its pin) and
-removes tap, contacts and implant.
+that it costs no area.
 """
 import gdstk
 
@@ -32,29 +31,26 @@ def pins_of(fp: Floorplan, ring: Primitive) -> Primitive:
     return out
 
 
-def top(sizing: dict, plant: str | None = None) -> tuple[Primitive, Floorplan]:
+def top(sizing: dict) -> tuple[Primitive, Floorplan]:
     """Ring and pins of the top cell (the array is placed as a reference) and the floorplan."""
-    _, _, fp = array(sizing, plant)
+    _, _, fp = array(sizing)
     ring = tap_ring(*fp.ring)
     out = Primitive()
-    if plant == "no-ring":
-        out.polygons += ring.on(L.MET1)
-    else:
-        out.polygons += ring.polygons
+    out.polygons += ring.polygons
     out.add(pins_of(fp, ring))
     return out, fp
 
 
-def expected_netlist(sizing: dict, plant: str | None = None) -> str:
+def expected_netlist(sizing: dict) -> str:
     """The subcircuit the drawn layout should extract to, from the primitives' own device lines."""
-    shapes, _, fp = array(sizing, plant)
+    shapes, _, fp = array(sizing)
     pins = ["vdd", "vss"] + list(fp.bus_y)
     lines = [f".subckt {sizing['cell']} {' '.join(pins)}"] + shapes.spice + [f".ends {sizing['cell']}"]
     return "\n".join(lines) + "\n"
 
 
-def draw(sizing: dict, plant: str | None = None) -> gdstk.Cell:
-    shapes, _ = top(sizing, plant)
+def draw(sizing: dict) -> gdstk.Cell:
+    shapes, _ = top(sizing)
     cell = shapes.to_cell(sizing["cell"])
     cell.add(gdstk.Reference(array_cell_name(sizing), (0.0, 0.0)))
     return cell

@@ -1,7 +1,7 @@
 """One slot of the cs DAC: the self-cascode strip and the switch strip with their local wiring.
 
-Variants: `active` (a unit of some bit), `ref` (diode-connected reference; switches held off on vss),
-`dummy` (every terminal on vss) and `half` (active with the cs device at half width: the "missize" fault).
+Variants: `active` (a unit of some bit), `ref` (diode-connected reference; switches held off on vss) and
+`dummy` (every terminal on vss), all on one geometry: they differ only in their wiring.
 The slot does not know its bit: it exports ports named `<up|down>.<role>.<tag>` (role: vss, iref, iout, ioutn,
 d, db) and the array runs a met1 track from each port to the bus of that role or to the ring.
 """
@@ -14,7 +14,7 @@ from patap.layout.primitives.via_stack import mcon
 from patap.layout.cell_cli import run
 from .floorplan import unit_frame
 
-VARIANTS = ("active", "ref", "dummy", "half")
+VARIANTS = ("active", "ref", "dummy")
 
 
 def cell_name(sizing: dict, variant: str) -> str:
@@ -42,20 +42,16 @@ def unit(devices: dict, variant: str, name: str = "u", bit: int | None = None) -
     f = unit_frame(devices)
     y, col = f.y, f.col
     nets = unit_nets(variant, name, bit)
-    w_cs = R.snap(f.w_a / 2) if variant == "half" else f.w_a
-    if w_cs < R.NFET_W_MIN - 1e-9:
-        raise ValueError(f"missize: half of the cs width {f.w_a} um is {w_cs} um, below the nfet_01v8 minimum "
-                         f"{R.NFET_W_MIN} um; this sizing cannot carry a half-width fault")
     pad = poly_contact_size()
     reach = gate_contact_offset() + pad / 2
     out = Primitive()
 
-    # strip A: cs (contacted source, bare drain up to the width step) under cas (bare source, contacted drain)
-    cs = nfet(w_cs, f.l_cs, name=f"{name}_cs", nets=nets["cs"], y_um=0.0, top_contact=False,
-              top_ext_um=R.STACK_WIDTH_STEP_GAP, gate_contact="left", implant=False)
-    cas = nfet(f.w_a, f.l_cas, name=f"{name}_cas", nets=nets["cas"], y_um=y["step"], bottom_contact=False,
-               bottom_ext_um=R.STACK_MID_DIFF - R.STACK_WIDTH_STEP_GAP, gate_contact=None,
-               gate_ext_left_um=reach, implant=False)
+    # strip A, one diffusion: cs (contacted source, bare drain: the STACK_MID_DIFF between the gates) under cas
+    # (its bare source abuts that diffusion; contacted drain)
+    cs = nfet(f.w_a, f.l_cs, name=f"{name}_cs", nets=nets["cs"], y_um=0.0, top_contact=False,
+              top_ext_um=R.STACK_MID_DIFF, gate_contact="left", implant=False)
+    cas = nfet(f.w_a, f.l_cas, name=f"{name}_cas", nets=nets["cas"], y_um=y["g_cas0"], bottom_contact=False,
+               gate_contact=None, gate_ext_left_um=reach, implant=False)
     out.add(cs, "cs.").add(cas, "cas.")
     # both gates on one pad: a poly bar in the pad column, clear of the diffusion
     out.polygons.append(rect(col["L1"] - pad / 2, y["g_cs"], col["L1"] + pad / 2, y["g_cas"], L.POLY))
@@ -106,7 +102,7 @@ def unit(devices: dict, variant: str, name: str = "u", bit: int | None = None) -
 
     ports: dict[str, Port] = {}
     ports["down.vss.a0"] = land("a0", "R0")
-    if variant in ("active", "half"):
+    if variant == "active":
         ports["down.iref.g"] = land_pad("g")
         link(land("a1", "R1"), land("b1", "R1"))
         ports["up.iout.b0"] = land("b0", "R0")
@@ -121,9 +117,9 @@ def unit(devices: dict, variant: str, name: str = "u", bit: int | None = None) -
             ports["down.vss.g"] = land_pad("g")
             link(land("a1", "R1"), land("b1", "R1"))
             # the schematic ties the dummy's stack node to vss too: contact the shared diffusion (STACK_MID_DIFF
-            # leaves more than licon.11 to both gates) and strap it to the source
+            # is a contacted S/D stripe: licon.11 to both gates) and strap it to the source
             mid_y = R.snap((y["g_cs1"] + y["g_cas0"]) / 2)
-            out.add(diff_contact_row(0.0, w_cs, mid_y, name="mid"), "cs.")
+            out.add(diff_contact_row(0.0, f.w_a, mid_y, name="mid"), "cs.")
             straps["mid"] = out.ports["cs.mid"]
             link(land("mid", "R0"), ports["down.vss.a0"])
         b0, b1, b2 = land("b0", "R0"), land("b1", "R0"), land("b2", "R0")
@@ -137,8 +133,8 @@ def unit(devices: dict, variant: str, name: str = "u", bit: int | None = None) -
     return out
 
 
-def draw(sizing: dict, variant: str, plant: str | None = None) -> "gdstk.Cell":
-    """The slot cell of one variant; the plant does not change a slot (the array picks the `half` slot)."""
+def draw(sizing: dict, variant: str) -> "gdstk.Cell":
+    """The slot cell of one variant."""
     return unit(sizing["devices"], variant).to_cell(cell_name(sizing, variant))
 
 

@@ -1,11 +1,10 @@
 # Build the V-to-I layout: one GDS per cell, then merge into $(OUT)/<cell>.gds.
 #   make -f src/patap/blocks/vtoi/cells/Makefile OUT=build/vtoi/layout SIZING=build/vtoi/sizing.json PYTHON=.venv/bin/python
-# PLANT=<fault> draws a planted fault (res-cut-spacing, no-npc, res-half-length, no-nring); patap.layout.build
-# runs make -B so that a change of PLANT always rebuilds.
+# patap.layout.build runs make -B: a cell depends on the generators' code as well as on $(SIZING), and is cheap
+# to draw.
 OUT ?= build/vtoi/layout
 SIZING ?= build/vtoi/sizing.json
 PYTHON ?= python3
-PLANT ?= none
 PKG := patap.blocks.vtoi.cells
 CELL := $(shell $(PYTHON) -c "import json,sys; print(json.load(open(sys.argv[1]))['cell'])" $(SIZING))
 CELLS := $(OUT)/cells/pmos.gds $(OUT)/cells/nmos.gds $(OUT)/cells/rvi.gds $(OUT)/cells/top.gds
@@ -15,7 +14,7 @@ all: $(OUT)/$(CELL).gds
 cells: $(CELLS)
 
 $(OUT)/cells/%.gds: $(SIZING)
-	$(PYTHON) -m $(PKG).$* --sizing $(SIZING) --plant $(PLANT) --out $@
+	$(PYTHON) -m $(PKG).$* --sizing $(SIZING) --out $@
 
 $(OUT)/$(CELL).gds: $(CELLS)
 	$(PYTHON) -m patap.layout.merge --top $(CELL) --out $@ $(CELLS)

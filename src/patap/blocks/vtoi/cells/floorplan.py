@@ -32,7 +32,6 @@ from patap.layout.primitives.via_stack import via
 # channel buses, top to bottom: the nets of row P only first, those both rows use, then those of row N only
 BUS_ORDER = ("vdd", "vin", "tail", "vbp", "d1", "gate", "x", "iref", "iout", "vss")
 LABELS = ("x", "gate", "tail", "d1")                           # internal nets named in the layout
-PLANTS = ("res-cut-spacing", "no-npc", "res-half-length", "no-nring")
 
 
 @dataclass
@@ -105,7 +104,7 @@ def _check_same(a: dict, b: dict, what: str) -> None:
         raise ValueError(f"vtoi layout: {what} share one diffusion and must have one size, got {a} and {b}")
 
 
-def pmos_row(sizing: dict, plant: str | None = None) -> Primitive:
+def pmos_row(sizing: dict) -> Primitive:
     """Row P at x from 0, its edge line at y = 0."""
     d = _devices(sizing)
     bias, tail, pair = d["bias_p_diode"], d["ota_tail"], d["ota_in"]
@@ -130,11 +129,6 @@ def pmos_row(sizing: dict, plant: str | None = None) -> Primitive:
     c, t = R.WELL_RING_CLEARANCE, R.TAP_RING_WIDTH
     body = corners(R.snap(x0 - c), R.snap(y0 - c), R.snap(x1 + c), R.snap(y1 + c), t, "nring")["nring_ll"]
     well = nwell_ring(x0, y0, x1, y1, landings={"body": body})
-    if plant == "no-nring":
-        # the ring's tap, cuts and implant removed: the li and the landing's met1 stay (the vdd column still ends
-        # there), so nothing ties the n-well to vdd
-        gone = (L.TAP, L.LICON, L.NSDM, L.MCON)
-        well.polygons = [p for p in well.polygons if (p.layer, p.datatype) not in gone]
     out = Primitive()
     for s in stacks:
         out.add(s)
@@ -159,7 +153,7 @@ def pmos_row(sizing: dict, plant: str | None = None) -> Primitive:
     return moved
 
 
-def nmos_row(sizing: dict, shift: float, plant: str | None = None) -> tuple[Primitive, Primitive, float]:
+def nmos_row(sizing: dict, shift: float) -> tuple[Primitive, Primitive, float]:
     """Row N from x = shift, its columns ending on y = 0 (up): (the nfets, R_vi's row, where the guard strip
     ends)."""
     d = _devices(sizing)
@@ -197,7 +191,7 @@ def nmos_row(sizing: dict, shift: float, plant: str | None = None) -> tuple[Prim
             left_of_out = bbox(s.polygons)[2]
         x = _right(s)
     x_strip_end = x - R.STACK_GAP
-    rvi = rvi_row(sizing, drop, plant)
+    rvi = rvi_row(sizing, drop)
     if rvi.ports["rpm_ll"].x < left_of_out + R.RES_ROW_GAP - 1e-9:
         raise ValueError(f"vtoi layout: R_vi's row under the output nfet reaches {rvi.ports['rpm_ll'].x:.2f} um, "
                          f"within {R.RES_ROW_GAP} um of the stack left of it ({left_of_out:.2f} um)")
@@ -230,7 +224,7 @@ def guard_strip(x0: float, x1: float) -> Primitive:
     return out
 
 
-def rvi_row(sizing: dict, drop: tuple, plant: str | None = None) -> Primitive:
+def rvi_row(sizing: dict, drop: tuple) -> Primitive:
     """R_vi's row under the output nfet: bodies along x, the units stacked (a dummy at the bottom and at the top),
     the x heads on the left, every right head on vss (one strap, ports `bottom.0` down to the ring). The left
     heads of the active units sit under the output nfet's x column (drop: its x, the y of its lowest mcon, the
@@ -240,19 +234,18 @@ def rvi_row(sizing: dict, drop: tuple, plant: str | None = None) -> Primitive:
     r, dummy = _devices(sizing)["r_vi"], _devices(sizing)["r_vi_dummy"]
     if dummy["m"] % 2 or dummy["l"] != r["l"]:
         raise ValueError("vtoi layout: R_vi's dummies come in pairs (one each end) at the units' length")
-    l_um = R.snap(r["l"] / 2) if plant == "res-half-length" else r["l"]
     units = [(name, "x", "vss") for name in r["instances"]]
-    row_plant = {"res-cut-spacing": "cut-spacing", "no-npc": "no-npc"}.get(plant)
     n_end = dummy["m"] // 2
     x_col, y_col, y_stack = drop
     probe = resistor_row(r["l"], units, body="vss", prefix="rvi", n_dummy_each_end=n_end, vertical=False)
     names = [k[:-3] for k in probe.ports if k.endswith(".r1")]
     top_active = [n for n in names if n in r["instances"]][-1]
-    # placed by the full-length drawing, so that a half-length fault keeps the x heads where they were
+    # the row drawn at the origin, then moved: the top active unit's x head under the x column, the rpm
+    # RES_ROW_GAP below the stack
     dx = x_col - probe.ports[f"{top_active}.r0"].x
     dy = y_stack - R.RES_ROW_GAP - probe.ports["rpm_ur"].y
-    row = resistor_row(l_um, units, body="vss", prefix="rvi", n_dummy_each_end=n_end, x_um=R.snap(dx),
-                       y_um=R.snap(dy), plant=row_plant, vertical=False)
+    row = resistor_row(r["l"], units, body="vss", prefix="rvi", n_dummy_each_end=n_end, x_um=R.snap(dx),
+                       y_um=R.snap(dy), vertical=False)
     out = Primitive(polygons=list(row.polygons), spice=list(row.spice))
     actives = [n for n in names if n in r["instances"]]
     out.add(strap(row.ports[f"{actives[0]}.r0"], row.ports[f"{actives[-1]}.r0"]))
@@ -293,11 +286,9 @@ def collisions(columns: list[Column], bus_y: dict) -> list[tuple[Column, Column]
     return out
 
 
-def plan(sizing: dict, plant: str | None = None) -> Plan:
+def plan(sizing: dict) -> Plan:
     """The whole cell: both rows, the channel between them, the columns, the ring."""
-    if plant is not None and plant not in PLANTS:
-        raise ValueError(f"vtoi layout: unknown plant {plant!r}; it plants {', '.join(PLANTS)}")
-    pmos = pmos_row(sizing, plant)
+    pmos = pmos_row(sizing)
     n_bus = len(BUS_ORDER)
     height = n_bus * R.BUS_PITCH
     bus_y = {net: R.snap(height - R.BUS_PITCH / 2 - i * R.BUS_PITCH) for i, net in enumerate(BUS_ORDER)}
@@ -311,7 +302,7 @@ def plan(sizing: dict, plant: str | None = None) -> Plan:
     steps = int(round(R.CHANNEL_SHIFT_MAX / R.CHANNEL_SHIFT_STEP))
     for k in range(2 * steps + 1):
         shift = R.snap((k + 1) // 2 * R.CHANNEL_SHIFT_STEP * (1 if k % 2 else -1))
-        nfets, rvi, x_strip_end = nmos_row(sizing, shift, plant)
+        nfets, rvi, x_strip_end = nmos_row(sizing, shift)
         columns = p_cols + n_columns(nfets, rvi)
         if not collisions(columns, bus_y):
             break

@@ -19,10 +19,10 @@ def cell_name(sizing: dict, part: str) -> str:
     return f"{sizing['cell']}_{part}"
 
 
-def draw(sizing: dict, part: str, plant: str | None = None) -> gdstk.Cell:
+def draw(sizing: dict, part: str) -> gdstk.Cell:
     if part not in PARTS:
         raise ValueError(f"vtoi layout: no part {part!r}; the parts are {', '.join(PARTS)}")
-    return getattr(plan(sizing, plant), part).to_cell(cell_name(sizing, part))
+    return getattr(plan(sizing), part).to_cell(cell_name(sizing, part))
 
 
 def main(part: str, argv: list[str] | None = None) -> int:

@@ -64,8 +64,8 @@ def channel(p: Plan) -> Primitive:
     return out
 
 
-def top(sizing: dict, plant: str | None = None) -> tuple[Primitive, Plan]:
-    p = plan(sizing, plant)
+def top(sizing: dict) -> tuple[Primitive, Plan]:
+    p = plan(sizing)
     out = channel(p)
     ring = tap_ring(*p.ring)
     out.polygons += ring.polygons
@@ -84,14 +84,14 @@ def top(sizing: dict, plant: str | None = None) -> tuple[Primitive, Plan]:
     return out, p
 
 
-def expected_devices(sizing: dict, plant: str | None = None) -> list[str]:
+def expected_devices(sizing: dict) -> list[str]:
     """The device lines the drawn cell must extract to, from the primitives' own SPICE (flat)."""
-    p = plan(sizing, plant)
+    p = plan(sizing)
     return p.pmos.spice + p.nmos.spice + p.rvi.spice
 
 
-def draw(sizing: dict, plant: str | None = None) -> gdstk.Cell:
-    shapes, _ = top(sizing, plant)
+def draw(sizing: dict) -> gdstk.Cell:
+    shapes, _ = top(sizing)
     cell = shapes.to_cell(sizing["cell"])
     for name in part.PARTS:
         cell.add(gdstk.Reference(part.cell_name(sizing, name), (0.0, 0.0)))

@@ -1,0 +1,337 @@
+"""The fault edits of tests/faults/ (cs.py, vtoi.py over gds.py and shapes.py), fast: no DRC, LVS or ngspice.
+
+Each block is drawn by the product as it is (5 bits, 40 uA) into a tmp folder; each fault writes its edited copy,
+and the copy must differ from the original exactly where the fault says (the layers it names, in the place it
+names, nothing else), while the original file stays byte for byte as it was. What the sign-off makes of each copy
+is the slow tests' business (tests/test_flow.py, tests/test_vtoi_signoff.py).
+"""
+import json
+
+import gdstk
+import pytest
+
+from faults import cs as cs_faults
+from faults import gds as G
+from faults import shapes as S
+from faults import vtoi as vtoi_faults
+from patap import blocks, layout
+from patap.blocks.cs.cells.floorplan import unit_frame, unit_names
+from patap.layout import checks
+from patap.layout import layers as L
+from patap.layout import rules as R
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """{block: (the drawn GDS, its sizing)} for cs and vtoi, drawn by the product at 5 bits."""
+    out = {}
+    for name in ("cs", "vtoi"):
+        folder = tmp_path_factory.mktemp(f"drawn_{name}")
+        block = blocks.get(name)
+        sizing = block.size(5, 40e-6)
+        sizing_path = folder / "sizing.json"
+        sizing_path.write_text(json.dumps(sizing))
+        out[name] = (layout.build(block, sizing_path, folder / "layout"), json.loads(sizing_path.read_text()))
+    return out
+
+
+@pytest.fixture(scope="module")
+def copies(drawn, tmp_path_factory):
+    """Every fault applied once: {(block, fault): (original top cell, copy top cell, description, sizing, copy
+    path)}; the original's bytes are checked unchanged after every edit."""
+    out = {}
+    for block, module in (("cs", cs_faults), ("vtoi", vtoi_faults)):
+        src, sizing = drawn[block]
+        before = src.read_bytes()
+        folder = tmp_path_factory.mktemp(f"faults_{block}")
+        for name, (edit, _) in module.FAULTS.items():
+            dst = folder / f"{name}.gds"
+            what = edit(src, dst, sizing)
+            assert src.read_bytes() == before, f"{block} {name}: the original GDS changed"
+            out[block, name] = (G.cell(G.read(src), sizing["cell"]), G.cell(G.read(dst), sizing["cell"]), what,
+                                sizing, dst)
+    return out
+
+
+def diff_of(copies, block, name):
+    original, copy, what, sizing, _ = copies[block, name]
+    return G.differences(original, copy), original, copy, sizing
+
+
+def area(polys) -> float:
+    return sum(p.area() for p in polys)
+
+
+# ---- the registries ------------------------------------------------------------------------------------------
+def test_registries_name_the_faults_and_their_steps():
+    assert list(cs_faults.FAULTS) == ["spacing", "short", "open", "no-ring", "missize"]
+    assert list(vtoi_faults.FAULTS) == ["res-cut-spacing", "no-npc", "res-half-length", "no-nring", "end-cap",
+                                        "poly-short"]
+    for module in (cs_faults, vtoi_faults):
+        for name, (edit, step) in module.FAULTS.items():
+            assert callable(edit) and isinstance(step, str) and step.strip(), name
+
+
+ALL = [("cs", n) for n in cs_faults.FAULTS] + [("vtoi", n) for n in vtoi_faults.FAULTS]
+
+
+@pytest.mark.parametrize("block, name", ALL)
+def test_each_fault_writes_a_changed_copy_and_says_what(copies, block, name):
+    original, copy, what, sizing, dst = copies[block, name]
+    assert isinstance(what, str) and what.strip() and "\n" not in what
+    assert G.differences(original, copy), f"{block} {name}: the copy draws what the original draws"
+    # the copy is a whole, readable layout holding every cell the original has
+    assert {c.name for c in G.children(original)} <= set(G.cells(G.read(dst)))
+
+
+def test_a_fault_is_never_written_over_its_source(drawn, tmp_path):
+    src, sizing = drawn["cs"]
+    copy = tmp_path / "src.gds"
+    copy.write_bytes(src.read_bytes())
+    with pytest.raises(ValueError, match="never over its source"):
+        cs_faults.spacing(copy, copy, sizing)
+    assert copy.read_bytes() == src.read_bytes()
+
+
+def test_the_copy_is_written_atomically(drawn, tmp_path):
+    src, sizing = drawn["cs"]
+    dst = tmp_path / "deep" / "short.gds"
+    cs_faults.short(src, dst, sizing)
+    assert dst.is_file() and not [p for p in dst.parent.iterdir() if p.name.endswith(".tmp")]
+
+
+def test_an_edit_that_fails_writes_nothing(drawn, tmp_path):
+    src, sizing = drawn["cs"]
+    dst = tmp_path / "bad.gds"
+
+    def broken(lib):
+        raise ValueError("no such shape")
+    with pytest.raises(ValueError, match="no such shape"):
+        G.edited_copy(src, dst, broken)
+    assert not dst.exists() and not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("block, name, ring_closed", [("cs", "no-ring", checks.guard_ring_closed),
+                                                       ("vtoi", "no-nring", checks.nwell_ring_closed)])
+def test_the_ring_check_passes_the_drawn_ring_and_fails_the_stripped_copy(drawn, copies, block, name, ring_closed):
+    src, sizing = drawn[block]
+    assert ring_closed(src, sizing["cell"])[0] is True
+    assert ring_closed(copies[block, name][4], sizing["cell"])[0] is False
+
+
+# ---- cs -------------------------------------------------------------------------------------------------------
+def _first_msb(sizing):
+    """(the index of the first MSB unit's slot in the row, the slot frame), from the product's floorplan."""
+    slots = unit_names(sizing)
+    index = next(i for i, s in enumerate(slots) if s["bit"] == sizing["bits"] - 1 and s["kind"] == "active")
+    return index, unit_frame(sizing["devices"])
+
+
+def _row_cell(top: gdstk.Cell) -> gdstk.Cell:
+    """The subcell of the top that places the slots (the one with the most references)."""
+    return max(G.children(top), key=lambda c: len(c.references))
+
+
+def _slot_x(top: gdstk.Cell, index: int) -> float:
+    return sorted(r.origin[0] for r in _row_cell(top).references)[index]
+
+
+def test_cs_spacing_adds_one_met1_piece_half_m1_2_from_the_iout_track(copies):
+    d, original, copy, sizing = diff_of(copies, "cs", "spacing")
+    assert set(d) == {L.MET1}
+    piece = S.one(d[L.MET1], "spacing's difference")
+    assert area([piece]) == pytest.approx(R.TRACK_WIDTH * cs_faults.SPACING_HEIGHT, abs=1e-6)
+    assert area([piece]) > R.MET1_MIN_AREA                   # no m1.6 error besides the spacing meant
+    index, f = _first_msb(sizing)
+    x_r0 = R.snap(_slot_x(original, index) + f.col["R0"])
+    track = max((S.box(p) for p in G.flat(original, L.MET1) if S.contains_point(S.box(p), x_r0, f.y["b_top"] + 0.1)),
+                key=lambda b: b[3] - b[1])
+    b = S.box(piece)
+    assert b[0] - track[2] == pytest.approx(R.MET1_SPACE / 2, abs=1e-6) and b[1] == pytest.approx(f.y["b_top"])
+    # nothing else of the original within m1.2 of it: the one spacing error is the one meant
+    near = [q for q in G.flat(original, L.MET1) if S.gap(S.box(q), b) < R.MET1_SPACE - 1e-6]
+    assert near and all(S.touches(S.box(q), track) for q in near)
+
+
+def test_cs_short_joins_iout_and_ioutn_tracks_of_one_msb_unit(copies):
+    d, original, copy, sizing = diff_of(copies, "cs", "short")
+    assert set(d) == {L.MET1}
+    index, f = _first_msb(sizing)
+    x0 = _slot_x(original, index)
+    y = f.y["b_top"] + R.TRACK_WIDTH / 2
+    bar = S.box(S.one(d[L.MET1], "short's difference"))
+    assert S.contains_point(bar, x0 + f.col["R1"], y)
+    assert bar[0] == pytest.approx(x0 + f.col["R0"] + R.TRACK_WIDTH / 2)
+    assert bar[2] == pytest.approx(x0 + f.col["R2"] - R.TRACK_WIDTH / 2)
+    for col in ("R0", "R2"):      # the bar's ends sit on the two tracks
+        assert any(S.contains_point(S.box(q), x0 + f.col[col], y) for q in G.flat(original, L.MET1))
+
+
+def test_cs_open_cuts_the_msb_gate_track(copies):
+    d, original, copy, sizing = diff_of(copies, "cs", "open")
+    assert set(d) == {L.MET1}
+    gap = S.box(S.one(d[L.MET1], "open's difference"))
+    index, f = _first_msb(sizing)
+    x = R.snap(_slot_x(original, index) + f.col["L1"])
+    assert (gap[2] - gap[0], gap[3] - gap[1]) == pytest.approx((R.TRACK_WIDTH, cs_faults.OPEN_GAP))
+    assert (gap[0] + gap[2]) / 2 == pytest.approx(x) and gap[1] > f.y["b_top"]
+    mid = ((gap[0] + gap[2]) / 2, (gap[1] + gap[3]) / 2)
+    assert any(S.contains_point(S.box(q), *mid) for q in G.flat(original, L.MET1))
+    assert not any(S.contains_point(S.box(q), *mid) for q in G.flat(copy, L.MET1))
+
+
+def test_cs_no_ring_keeps_only_the_rings_met1(copies):
+    d, original, copy, sizing = diff_of(copies, "cs", "no-ring")
+    assert set(d) == {L.TAP, L.LICON, L.PSDM, L.LI, L.MCON}
+    assert not G.flat(copy, L.TAP) and not G.flat(copy, L.PSDM)
+    assert L.MET1 not in d
+
+
+def test_cs_missize_halves_the_cs_device_of_every_msb_unit(copies):
+    d, original, copy, sizing = diff_of(copies, "cs", "missize")
+    assert set(d) == {L.DIFF, L.LICON}
+    f = unit_frame(sizing["devices"])
+    half = R.snap(f.w_a / 2)
+    names = unit_names(sizing)
+    msb = [i for i, s in enumerate(names) if s["bit"] == sizing["bits"] - 1]
+    assert len(msb) == 2 ** (sizing["bits"] - 1)
+    xs = sorted(r.origin[0] for r in _row_cell(original).references)
+    step = R.snap(f.y["g_cs1"] + cs_faults.HALF_STEP)
+    # the diffusion lost: right of half the width, from the cs source up to the step, in each MSB slot
+    assert area(d[L.DIFF]) == pytest.approx(len(msb) * (f.w_a - half) * step, abs=1e-4)
+    for p in d[L.DIFF] + d[L.LICON]:
+        b = S.box(p)
+        assert any(xs[i] + half - 0.2 <= b[0] and b[2] <= xs[i] + f.w_a + 1e-6 for i in msb), b
+        assert b[3] <= step + 1e-6
+    # every MSB slot (and only they) places the new cell; its cs gate crosses a diffusion half as wide
+    refs = sorted(_row_cell(copy).references, key=lambda r: r.origin[0])
+    original_refs = sorted(_row_cell(original).references, key=lambda r: r.origin[0])
+    new = {refs[i].cell.name for i in msb}
+    assert len(new) == 1 and new.isdisjoint({r.cell.name for r in original_refs})
+    assert all(refs[i].cell.name == original_refs[i].cell.name for i in range(len(refs)) if i not in msb)
+    unit = refs[msb[0]].cell
+    diff = S.on(unit.polygons, L.DIFF)
+    y_gate = (f.y["g_cs0"] + f.y["g_cs1"]) / 2
+    under_gate = gdstk.boolean(diff, gdstk.rectangle((-5, y_gate - 0.01), (5, y_gate + 0.01)), "and")
+    assert S.extent(under_gate)[2] - S.extent(under_gate)[0] == pytest.approx(half)
+    # the cascode above keeps its full width, and no licon is left off the diffusion
+    y_cas = (f.y["g_cas0"] + f.y["g_cas1"]) / 2
+    over_cas = gdstk.boolean(diff, gdstk.rectangle((-5, y_cas - 0.01), (5, y_cas + 0.01)), "and")
+    assert S.extent(over_cas)[2] - S.extent(over_cas)[0] == pytest.approx(f.w_a)
+    for c in S.on(unit.polygons, L.LICON, within=(0.0 - 1e-6, -1.0, f.w_a + 1e-6, f.y["g_cs0"])):
+        inner = S.box(c)
+        assert gdstk.inside([(inner[0] - R.LICON_DIFF_ENC, inner[1]), (inner[2] + R.LICON_DIFF_ENC, inner[3])],
+                            diff) == (True, True)
+
+
+# ---- vtoi -----------------------------------------------------------------------------------------------------
+def _markers(cell):
+    return sorted((S.box(p) for p in G.flat(cell, L.POLY_RES_ID)), key=lambda b: b[1])
+
+
+def test_vtoi_res_cut_spacing_splits_one_head_slot(copies):
+    d, original, copy, sizing = diff_of(copies, "vtoi", "res-cut-spacing")
+    assert set(d) == {L.LICON}
+    gap = S.box(S.one(d[L.LICON], "res-cut-spacing's difference"))
+    assert gap[2] - gap[0] == pytest.approx(vtoi_faults.CUT_GAP)
+    unit = _markers(original)[sizing["devices"]["r_vi_dummy"]["m"] // 2]       # the first active unit
+    assert unit[1] <= gap[1] and gap[3] <= unit[3] and gap[2] <= unit[0]         # in its left (x) head
+    pieces = [S.box(q) for q in G.flat(copy, L.LICON) if S.touches(S.box(q), gap)]
+    assert len(pieces) == 2 and all(p[2] - p[0] < R.RES_HPO_SLOT_L for p in pieces)
+
+
+def test_vtoi_no_npc_removes_only_the_resistors_npc(copies):
+    d, original, copy, sizing = diff_of(copies, "vtoi", "no-npc")
+    assert set(d) == {L.NPC}
+    markers = _markers(original)
+    assert all(any(S.inside(m, S.box(p)) for p in d[L.NPC]) for m in markers)
+    assert not any(S.overlaps(S.box(p), m) for p in G.flat(copy, L.NPC) for m in markers)
+    kept = [S.box(p) for p in G.flat(copy, L.NPC)]
+    assert kept and len(kept) == len(G.flat(original, L.NPC)) - len(d[L.NPC])   # the gate contacts' npc stays
+
+
+def test_vtoi_res_half_length_halves_every_body_and_keeps_the_x_heads(copies):
+    d, original, copy, sizing = diff_of(copies, "vtoi", "res-half-length")
+    length = sizing["devices"]["r_vi"]["l"]
+    half = R.snap(length / 2)
+    before, after = _markers(original), _markers(copy)
+    assert len(after) == len(before)
+    for b, a in zip(before, after):
+        assert a[0] == b[0] and (a[1], a[3]) == (b[1], b[3]) and a[2] - a[0] == pytest.approx(half)
+    assert set(d) <= {L.POLY, L.POLY_RES_ID, L.LICON, L.LI, L.MCON, L.MET1, L.RPM, L.PSDM, L.NPC}
+    xc = (before[0][0] + before[0][2]) / 2
+    # nothing changed left of the bodies' middle but what the moved vss heads bring (their li, 0.08 round the slot)
+    assert all(S.box(p)[0] >= xc - R.RES_HPO_SLOT_ENC - 1e-6 for v in d.values() for p in v)
+    # each body's poly still runs a head beyond its marker at both ends, and a slot abuts the marker at both
+    for a in after:
+        poly = [S.box(q) for q in G.flat(copy, L.POLY) if S.inside(a, S.box(q))]
+        assert len(poly) == 1
+        assert poly[0][2] - a[2] == pytest.approx(R.RES_HPO_HEAD) and a[0] - poly[0][0] == pytest.approx(R.RES_HPO_HEAD)
+        slots = [S.box(q) for q in G.flat(copy, L.LICON) if S.inside(S.box(q), poly[0])]
+        assert sorted(round(s[0], 4) for s in slots) == [round(a[0] - R.RES_HPO_SLOT_L, 4), round(a[2], 4)]
+    # the vss drop moved with the heads: it still lands on the ring's met1 (the ring itself unchanged)
+    rpm = S.box(S.one(G.flat(original, L.RPM), "R_vi's rpm"))
+    assert L.TAP not in d and all(S.inside(S.box(p), rpm) for p in d.get(L.PSDM, []))
+    low = after[0]
+    head = [S.box(q) for q in G.flat(copy, L.MET1) if S.overlaps(S.box(q), (low[2], low[1], low[2] + 0.5, low[3]))]
+    drops = [b for b in G.flat(copy, L.MET1) if any(S.touches(S.box(b), h) for h in head)
+             and S.box(b)[1] < low[1] - R.RES_HPO_RING_SPACE]
+    assert head and drops, "the lowest unit's vss head no longer reaches the ring"
+
+
+def test_vtoi_no_nring_removes_the_rings_tap_cuts_and_implant(copies):
+    d, original, copy, sizing = diff_of(copies, "vtoi", "no-nring")
+    assert set(d) == {L.TAP, L.LICON, L.NSDM, L.MCON}
+    well = S.box(S.one(G.flat(original, L.NWELL), "the n-well"))
+    assert all(S.inside(S.box(p), well) for v in d.values() for p in v)
+    assert not G.flat(copy, L.NSDM) or all(not S.overlaps(S.box(p), well) for p in G.flat(copy, L.NSDM))
+
+
+def test_vtoi_end_cap_cuts_one_gates_end_to_0p05(copies):
+    d, original, copy, sizing = diff_of(copies, "vtoi", "end-cap")
+    assert set(d) == {L.POLY}
+    cut = S.box(S.one(d[L.POLY], "end-cap's difference"))
+    assert cut[2] - cut[0] == pytest.approx(R.GATE_ENDCAP - vtoi_faults.END_CAP)
+    diff = [S.box(p) for p in G.flat(original, L.DIFF) if S.overlaps(S.box(p), (cut[0] - 0.1, cut[1], cut[0], cut[3]))]
+    assert len(diff) == 1 and cut[0] - diff[0][2] == pytest.approx(vtoi_faults.END_CAP)
+    gate = [S.box(p) for p in G.flat(copy, L.POLY) if S.box(p)[2] == pytest.approx(cut[0])]
+    assert len(gate) == 1 and gate[0][0] < diff[0][0]
+
+
+def _poly_groups(cell):
+    """Poly shapes of a cell grouped by touching (one group, one net)."""
+    boxes = [S.box(p) for p in G.flat(cell, L.POLY)]
+    parent = list(range(len(boxes)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i in range(len(boxes)):
+        for j in range(i + 1, len(boxes)):
+            if S.touches(boxes[i], boxes[j]):
+                parent[root(i)] = root(j)
+    return boxes, [root(i) for i in range(len(boxes))]
+
+
+def test_vtoi_poly_short_joins_the_gate_net_to_another_gate(copies, drawn):
+    d, original, copy, sizing = diff_of(copies, "vtoi", "poly-short")
+    assert set(d) == {L.POLY}
+    bridge = S.box(S.one(d[L.POLY], "poly-short's difference"))
+    assert bridge[3] - bridge[1] == pytest.approx(vtoi_faults.BRIDGE_WIDTH)
+    assert vtoi_faults.BRIDGE_WIDTH < R.POLY_WIDTH           # a sliver: poly.1a fails on both decks
+    from patap.blocks.vtoi.cells.floorplan import plan
+    bars = {}
+    for key, port in plan(sizing).nmos.ports.items():
+        if ".g:" in key:
+            bars.setdefault(port.name, port.x)
+    assert {"gate", "d1"} <= set(bars)
+
+    def joined(path):
+        boxes, groups = _poly_groups(vtoi_faults.parts(G.read(path), sizing).nmos)
+        def at(x):
+            return {groups[i] for i, b in enumerate(boxes) if b[0] - 1e-6 <= x <= b[2] + 1e-6}
+        return bool(at(bars["gate"]) & at(bars["d1"]))
+    assert not joined(drawn["vtoi"][0]) and joined(copies["vtoi", "poly-short"][4])
+    assert not any(S.gap(S.box(p), bridge) < R.POLY_DIFF_SPACE for p in G.flat(copy, L.DIFF))

@@ -39,19 +39,37 @@ V-to-I 5 times (the cell and its 4 planted faults), and runs a 40-sample Monte C
     patap layout cs                      gdstk cells, merged by make -> build/cs/layout/cs_dac_b5.gds
     patap signoff cs                     DRC, LVS, R-C extraction, benches, short Monte Carlo -> build/cs/signoff.json
     patap signoff cs --gds FILE          the same on a layout you supply (top cell: the sizing's; only read)
-    patap signoff cs --plant NAME        the same on a layout with a planted fault: must exit non-zero
-    patap signoff vtoi [--plant NAME]    the V-to-I cell: its own benches (below) -> build/vtoi/signoff.json
+    patap signoff cs --stop-at-first-miss   the same, one step after another, none after the first miss
+    patap signoff vtoi                   the V-to-I cell: its own benches (below) -> build/vtoi/signoff.json
     patap dnl cs --mc 40 --seed 11       Monte Carlo INL/DNL, all codes, all 9 PVT points -> build/cs/mc.json
     patap check                          figures against the spec table; the unmet list
     patap milestone                      docs/milestone-1.md from the sizings and the table
     python -m patap.characterise         re-measure the kit's mismatch -> src/patap/characterise/measured.json
 
-`signoff` builds whatever is missing or stale and exits non-zero when any step misses. cs and the V-to-I cell are
-drawn so far: `layout`/`signoff` of r2r or string say so, and `signoff <dac> --gds FILE` signs off a layout of your own. A bad
-input (an unknown block, corner or fault, bits out of range, a current such as `40q`, a `--gds` that is no GDS
-or lacks the top cell) gets one line on stderr and exit status 2, and leaves earlier results as they were (every
+`signoff` builds whatever is missing or stale. cs and the V-to-I cell are drawn so far: `layout`/`signoff` of r2r
+or string say so, and `signoff <block> --gds FILE` signs off a layout of your own (it is read, never written; its
+results go to build/<block>/user_<name>/). Exit status: 0 when every step passed; **1 when anything missed**; 2 for
+bad input only.
+
+**A sign-off reports, it never crashes.** After a miss every step that can still run runs: a DRC error does not
+stop LVS, an LVS mismatch does not stop R-C extraction, one corner's failed bench does not stop the others. A step
+that gives no result says why in a `MISS:` line, `failed: ...` (a tool crashed, ngspice did not converge, a parser
+met what a damaged layout gives) or `not run: ...` (what it needs failed: "extracted benches at tt not run: net x
+is missing from the layout"), and signoff.json is always written, with `passed: false` and every miss. With
+`--stop-at-first-miss` (a designer iterating on a layout) the steps run one after another, layout checks, KLayout
+DRC, Magic DRC, LVS, R-C extraction, then the benches, and none runs after the first miss; each one left out is a
+`not run: stopped at the first miss (...)` line. ngspice's stdout (`ngspice.log`, whose `Doing analysis at TEMP`
+lines are checked) and its stderr (`ngspice.err`) are kept apart: a stderr note can land inside a stdout line when
+they share one stream.
+
+A bad input (an unknown block or corner, bits out of range, a current such as `40q`, a `--gds` that is no GDS or
+lacks the top cell) gets one line on stderr and exit status 2, and leaves earlier results as they were (every
 result is written to a temporary file and renamed). A kit or corner patap does not have is named in the error
 (tests use the made-up name `nokit`).
+
+**Planted faults are tests, not features.** The product draws only the design. Each fault is a small edit that a
+test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like any user's layout,
+`patap signoff <block> --gds COPY`; the test asserts the step that catches it (below).
 
 ## Where each step lives (the signal chain)
 
@@ -59,7 +77,7 @@ result is written to a temporary file and renamed). A kit or corner patap does n
 |---|---|---|
 | spec | `spec/spec.toml`, `spec/unmet.toml` | every row of the brief and the derived rows, corners, temperatures, Monte Carlo count and seed, process-corner to RC-style pairs; the unmet list |
 | kit | `src/patap/kit.py`, `src/patap/characterise/` | where the kit lives; patap's own Monte Carlo of the kit (cs unit, res_high_po, pair A_VT, the tap's input) in `measured.json` |
-| blocks | `src/patap/blocks/` | the registry (`__init__.py`: DACS, CELLS, FAULTS, the hooks) and one folder per block: `cs/`, `r2r/`, `string/`, `vtoi/` |
+| blocks | `src/patap/blocks/` | the registry (`__init__.py`: DACS, CELLS, the hooks) and one folder per block: `cs/`, `r2r/`, `string/`, `vtoi/` |
 | sizing | `src/patap/blocks/<block>/sizing.py`, `src/patap/sizing/` | each block's hand sizing; shared equations (`equations.py`: DAC statistics, `mos.py`, `resistor.py`) |
 | netlist | `src/patap/blocks/<block>/schematic.spice.j2`, `src/patap/netlist/templates/` | each block's schematic (also the LVS reference); the one set of DAC benches (`dac_sweep`, `dac_op`, `dac_mc`); the V-to-I's (`vtoi/corner`, `vtoi/loop`, `vtoi/mc`) |
 | simulation | `src/patap/simulate/`, `src/patap/blocks/vtoi/bench.py` | ngspice runner (one run folder per run, one thread per ngspice, runs spread over the cores), the DAC benches, the V-to-I's benches |
@@ -122,7 +140,7 @@ line, DNL[k] = (I[k+1] - I[k]) / LSB - 1.
 | | cs | r2r | string |
 |---|---|---|---|
 | circuit | 31 nfet_01v8 self-cascode units, common-centroid row, guard ring | voltage-mode R-2R of res_high_po_0p35, reference rail from iref through a buffer, into the V-to-I | 32 res_high_po_0p35 segments from iref, 62 transmission gates, into the V-to-I |
-| predicted area | 1723 um2 (drawn: the same) | 4283 um2 (misses 3000) | 3090 um2 (misses 3000 by 3 %) |
+| predicted area | 1723 um2 (drawn: 1724.0) | 4283 um2 (misses 3000) | 3090 um2 (misses 3000 by 3 %) |
 | predicted supply at full scale | 41.3 uA | 55.0 uA | 48.0 uA |
 | full-scale sigma over mismatch | 1.61 % | 1.67 % | 1.66 % |
 | major-carry DNL sigma | 0.088 LSB | 0.088 LSB | 0.018 LSB |
@@ -148,7 +166,7 @@ A classic stacked-diode cascode mirror needs about 1.7 V at ss/-40 C (Vgs of 0.8
 does not fit 1.62 V; the self-cascode keeps the cascode action with one bias node. Units sit in a 1-D
 common-centroid row (bit 0 and the reference in the centre pair, each bit spread symmetrically), with a dummy
 unit at each end and a p+ guard ring around the array. At 5 bits: cs 1.35/4.89 um under cas 1.35/1.63 um
-(Vov 0.25 V), switches 1.35/0.15 um; 34 slots in one row, 97.9 x 17.6 um.
+(Vov 0.25 V), switches 1.35/0.15 um; 34 slots in one row, 97.90 x 17.61 um.
 
 Why this size: the unit is sized for the smaller of two major-carry DNL sigmas (`blocks/cs/sizing.py`): 0.8 of
 the derived row (0.125 LSB), and the sigma at which the worst |DNL| of a Monte Carlo at one temperature (3
@@ -179,7 +197,10 @@ the brief names is served, so none is replaced.
 | tap input at full scale, -40 / 27 / 125 C (V) | 1.11 / 1.21 / 1.36 | 0.84 / 0.95 / 1.10 | 1.38 / 1.48 / 1.62 | - |
 | tap margin over the 1 % point, least (V) | 0.55 | 0.40 | 0.73 | > 0 |
 
-- Drawn area 97.90 x 17.60 um = **1723.0 um2** (the hand model's figure; KLayout reads the same box); DRC 0
+- Drawn area 97.90 x 17.61 um = **1724.0 um2** (KLayout reads the same box; the hand model, 1723.0 um2, took its
+  frame height off the row drawn before issue 16: the shared diffusion between the stacked cs and cas gates was
+  0.35 um, chosen so that a half-width cs of the old in-product fault could share the strip; it is now the 0.36 um
+  the dummy's contact there needs, a contacted S/D stripe, and every figure below moved by under 0.01 uA); DRC 0
   (KLayout) and 0 (Magic); LVS a unique match with no property errors. R-C extraction: tt with `ngspice()`, ss
   with `ngspice(hrhc)`, ff with `ngspice(lrlc)`; total R 0.98 / 1.36 / 0.63 MOhm, total C 617 / 815 / 593 fF.
 - `patap dnl cs --mc 40 --seed 11` (vdd2 load, 9 points x 40 samples): worst |DNL| 0.23 LSB, |INL| 0.13 LSB,
@@ -198,12 +219,37 @@ the brief names is served, so none is replaced.
 - Step times on 2 cores (one sign-off, everything in `build/cs`): layout 4 s, layout checks 10 s, DRC + LVS +
   R-C extraction 29 s, then the benches: ngspice time 94 s schematic sweeps, 103 s schematic Monte Carlo, 290 s
   extracted sweeps (both loads, compliance), 132 s extracted Monte Carlo: 5.3 min wall for the whole sign-off
-  (2.9 min on 8 cores). A planted-fault sign-off skips the Monte Carlo.
-- Each planted fault makes `patap signoff` exit non-zero, at 5 bits: `spacing` (KLayout m1.2, Magic met1.2),
-  `short` and `open` (LVS mismatch), `missize` (every unit of the MSB with its cs device at half width, 0.675 um:
-  LVS property error, and the extracted netlist's DNL 8.6 to 9.8 LSB, non-monotonic, full scale 30 uA),
-  `no-ring` (patap's guard-ring check; Magic LU.2 and LVS too). A planted GDS signed off through `--gds` fails
-  the same way.
+  (2.9 min on 8 cores).
+
+## Planted faults (`tests/faults/`, each a test's edit of a copy of the signed-off layout)
+
+patap itself draws only the design: no fault switch, no fault geometry, no dimension chosen for a fault. A fault
+is a function in `tests/faults/<block>.py`, `edit(signed-off GDS, COPY, sizing)`, written with gdstk (shape
+helpers in `tests/faults/shapes.py`, file and cell work in `tests/faults/gds.py`); it finds its place from the
+product's own floorplan, checks that it lands there, and never touches the original (checked by hash). The test
+then runs the real sign-off on the copy, `patap signoff <block> --gds COPY`, and asserts the step that catches it:
+the first miss, for a fault that needs no figure (signed off with `--stop-at-first-miss`, as a designer iterating
+would); every step, for a fault the specification asks to see in a figure. Each exits 1 with a signoff.json.
+
+| block | fault | the edit | caught by (the first miss, or the figure) | run |
+|---|---|---|---|---|
+| cs | spacing | a met1 piece 0.07 um (half of m1.2) right of the first MSB unit's iout track | KLayout m1.2 (Magic met1.2 too when every step runs) | stop |
+| cs | short | a met1 bar joining the first MSB unit's iout and ioutn tracks | LVS: no unique match (DRC 0 on both decks) | stop |
+| cs | open | a 0.5 um gap cut into the first MSB unit's d4 gate track | LVS: no unique match (DRC 0 on both decks) | stop |
+| cs | no-ring | the guard ring's tap, licons, psdm, li and mcons removed; its met1 kept | patap's guard-ring check, before any tool runs | stop |
+| cs | missize | every unit of the MSB with its cs device at half width (0.675 um): a copy of the unit cell placed in the 16 MSB slots | LVS property error, AND the extracted netlist's DNL 8.4..9.8 LSB at all 9 points (limit 0.5) | every step |
+| vtoi | res-cut-spacing | a licon slot of R_vi's x head split 0.10 apart | KLayout licon.2 (Magic regenerates its own cuts) | stop |
+| vtoi | no-npc | the npc over R_vi's row removed | LVS: the resistors vanish (DRC 0) | stop |
+| vtoi | res-half-length | R_vi's row stretched to half its body length (19.13 -> 9.565 um) | LVS property error, AND the extracted gain error +88..+90 % at all 9 points | every step |
+| vtoi | no-nring | the n-well's n+ ring: tap, licons, nsdm and mcons removed | patap's n-well ring check | stop |
+| vtoi | end-cap | one gate's end-cap cut to 0.05 um beyond its diffusion | Magic poly.8; every other step still runs (all 9 extracted points) | every step |
+| vtoi | poly-short | a poly sliver from the load's d1 finger to the output nfet's gate bar | KLayout and Magic poly.1a, LVS pin matching; the extracted benches "not run: net gate is missing from the layout" | every step |
+
+The last two once ended the sign-off in exit 2 with no signoff.json (a stderr note of ngspice inside a stdout
+line read as TEMP = 1; a missing net raised). A net with no DC path (a floating metal piece, an opened track) makes
+ngspice warn of a singular matrix and fall back to a transient's end point, which gave DNL 1.35..2.3 LSB at -40 C
+on the spacing copy: such a run is now refused, naming the node, and its bench is a miss ("failed: ... singular
+matrix at node ...") instead of a figure.
 
 ## The V-to-I cell (`patap signoff vtoi`, 2026-12-17)
 
@@ -280,11 +326,7 @@ offset from the line of iout through codes 4 and 28 (and of v(x), the same OTA s
   stays, only the vdd-vss decap moves). The
   signal nets keep their R: 185 resistors, 17.8 / 22.6 / 14.0 kOhm in all at nominal / hrhc / lrlc, 274 / 325 /
   241 fF.
-- Planted faults, each a real edit through the real tools, each failing where it should: `res-cut-spacing` (a
-  licon slot of R_vi's head split 0.10 apart: KLayout licon.2; Magic regenerates its own cuts and passes it),
-  `no-npc` (LVS: the resistors vanish, and the extracted full scale is 0), `res-half-length` (LVS property
-  error; the extracted gain error +89 %), `no-nring` (patap's n-well ring check; Magic nwell.4 and LU.3; LVS: the
-  n-well floats).
+- Its planted faults: the table above.
 - r2r's and string's predicted areas (milestone 1, the unmet list) still add the V-to-I's hand area, 180 um2
   under the drawn cell: their own issues place the drawn cell and sign the whole DAC off.
 - Step times on 8 cores: layout 2 s, layout checks 7 s, DRC + LVS + R-C extraction 6 s, schematic benches 6 s
