@@ -4,14 +4,19 @@ The device primitives (primitives/), rules (rules.py), layers (layers.py) and th
 cells live in its own folder (src/patap/blocks/<name>/cells/, with a Makefile) and are found through the block
 registry.
 """
+from __future__ import annotations
+
 import os
 import subprocess
 import sys
 from pathlib import Path
+from typing import TYPE_CHECKING
 
-from ..blocks import Block
 from ..errors import PatapError
 from ..io import read_json
+
+if TYPE_CHECKING:          # a type hint only: this layer takes a Block, it never imports the registry
+    from ..blocks import Block
 
 
 def build(block: Block, sizing_path, out_dir) -> Path:

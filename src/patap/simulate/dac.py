@@ -7,19 +7,24 @@ both loads and every code (one DC sweep of the code); the corners run in paralle
 point: processes of 20 samples, each drawing its samples one after another and running each at every
 temperature of its corner. Python only parses the numbers the decks write; what a block adds (the probes its numpy model is fed, the model itself) comes through its hooks (patap.blocks).
 """
+from __future__ import annotations
+
 import re
 from functools import lru_cache
 from pathlib import Path
+from typing import TYPE_CHECKING
 
 import numpy as np
 
 from .. import io, kit, spec
-from ..blocks import Block
 from ..errors import PatapError
 from ..figures.linearity import linearity
 from ..figures.monte_carlo import mc_statistics, pooled_sigmas
 from ..netlist import render
 from . import ngspice
+
+if TYPE_CHECKING:          # a type hint only: this layer takes a Block, it never imports the registry
+    from ..blocks import Block
 
 FULL_SCALE_CHECK_REL = 0.005
 SWEEP_QUANTITIES = ("iout", "ioutn", "i_supply", "i_vdd", "v_iref", "v_out")

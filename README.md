@@ -28,9 +28,11 @@ Run the tests (this is what CI runs, `.ci/run`, with an empty HOME):
     make test
 
 Both end by printing every figure against the spec table and the one list of rows not yet met. `make main`
-takes about 5 minutes on 2 cores; `make test` 28 minutes on 2 cores (measured on a fresh clone, the venv install
-included; 564 tests): it signs off the 5-bit DAC 8 times (the design, 5 planted faults, 2 user layouts) and the
-V-to-I 5 times (the cell and its 4 planted faults), and runs a 40-sample Monte Carlo.
+takes about 5 minutes on 2 cores; `make test` 24 minutes on 2 cores (measured on a fresh clone with an empty HOME,
+`taskset -c 0,1 bash .ci/run`, the venv install included; 602 tests): it signs off the 5-bit DAC twice in full (the
+design, and the MSB drawn at half width, which must show in the extracted DNL) and four faulty copies to their
+first miss, and the V-to-I five times in full (the cell, a clean copy through `--gds`, three faulty copies) and
+three copies to their first miss, and runs a 40-sample Monte Carlo.
 
 ## The commands
 
