@@ -213,7 +213,7 @@ def test_msb_leg_drawn_at_r_is_a_dnl_failure(sized):
 
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", -40.0), ("ss", 125.0)])
 def test_ladder_model_against_ngspice(spice, sized, lengths, point):
-    """INL of the ladder alone, model (hand values at the drawn lengths) against ngspice: the brief's 0.1 LSB,
+    """INL of the ladder alone, model (hand values at the drawn lengths) against ngspice: the specification's 0.1 LSB,
     and 0.005 LSB, which the model's switch term is needed for at ss/125 C."""
     sim = spice["ladder"][point]["vin"]
     with_sw = lin.inl(model.ladder_voltages(hand_params(sized, lengths, *point)))

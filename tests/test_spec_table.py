@@ -36,7 +36,7 @@ def test_every_brief_row_is_a_row_of_the_table():
     for text in binding[1:]:
         assert rows[text]["kind"] == "binding", text
     assert len(spec.rows("binding")) == 7 and len(spec.rows("stretch")) == 4
-    # the brief's rows are about each rival DAC
+    # the specification's rows are about each rival DAC
     for row in spec.rows("binding") + spec.rows("stretch"):
         assert tuple(row.get("applies_to", spec.APPLIES_TO_DEFAULT)) == blocks.DACS
 
@@ -140,7 +140,7 @@ def test_monte_carlo_count_and_seed():
     assert mc["count"] == 40 and "40 Monte Carlo samples" in BRIEF
     assert mc["seed"] == 11 and "--mc 40 --seed 11" in BRIEF
     assert 2 <= mc["count_short"] <= mc["count"]
-    # a point's own sigma gates at the brief's count; the short form gates the sigma pooled over the points
+    # a point's own sigma gates at the specification's count; the short form gates the sigma pooled over the points
     assert mc["sigma_per_point_min_count"] == mc["count"]
     # the Monte Carlo runs at every PVT point: no corner or temperature of its own
     assert "corner" not in mc and "temp_c" not in mc

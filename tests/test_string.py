@@ -109,7 +109,7 @@ def test_string_model_against_ngspice(spice, sized, lengths, point):
     sim = spice["string"][point]["vin"]
     hand = model.vin(hand_params(sized, lengths, *point))
     assert np.max(np.abs(lin.inl(sim))) > 0.1                       # the perturbed string has INL to predict
-    assert np.max(np.abs(lin.inl(hand) - lin.inl(sim))) <= 0.1     # the brief's figure
+    assert np.max(np.abs(lin.inl(hand) - lin.inl(sim))) <= 0.1     # the specification's figure
     assert np.max(np.abs(lin.inl(hand) - lin.inl(sim))) <= 0.005
     assert sim[-1] == pytest.approx(hand[-1], rel=0.005)
 

@@ -24,7 +24,7 @@ from .layout import checks as layout_checks
 from .signoff.flow import signoff as tool_signoff
 from .simulate import dac as dac_benches
 
-IFS_DEFAULT = 40e-6       # the brief's full-scale reference
+IFS_DEFAULT = 40e-6       # the specification's full-scale reference
 
 
 def sizing_path(name: str) -> Path:
@@ -101,7 +101,7 @@ def dnl(name: str, count: int | None = None, seed: int | None = None, bits: int 
     sizing = ensure_sizing(name, bits, ifs)
     dac_path = ensure_schematic(block, sizing)
     count = spec.monte_carlo()["count"] if count is None else count
-    # the brief's DNL bench (outputs at VDD/2); the tap load runs in the sign-off's short form
+    # the specification's DNL bench (outputs at VDD/2); the tap load runs in the sign-off's short form
     mc = dac_benches.mc_figures(block, sizing, dac_path, sizing["cell"], count=count, seed=seed,
                             out_dir=build_dir(name) / "mc", loads=("vdd2",))
     write_json(build_dir(name) / "mc.json", mc)

@@ -51,7 +51,7 @@ def bench() -> dict:
 
 
 GATING_KINDS = ("binding", "derived")   # a stretch row is measured and printed, and gates nothing
-APPLIES_TO_DEFAULT = ("cs", "r2r", "string")   # the brief's rows are about each rival DAC
+APPLIES_TO_DEFAULT = ("cs", "r2r", "string")   # the specification's rows are about each rival DAC
 
 
 def rows(kind: str | None = None) -> list[dict]:

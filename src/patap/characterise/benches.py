@@ -67,7 +67,7 @@ PAIR_CORNER = "tt"
 PAIR_TEMP_C = 27
 
 # ---- tap mirror input -------------------------------------------------------------------------------------------
-# The DAC's full-scale current (the brief's 40 uA) sunk from the tap mirror's diode-connected PMOS input.
+# The DAC's full-scale current (the specification's 40 uA) sunk from the tap mirror's diode-connected PMOS input.
 TAP_CURRENT_A = 40e-6
 TAP_DIODES = (("pfet_01v8_lvt", 5.0, 0.5, 4), ("pfet_01v8", 5.0, 0.5, 4))   # model, W, L, m
 
@@ -97,7 +97,7 @@ def plan(short: bool = False, seed: int = 1) -> Plan:
         return Plan("short", n_cs=60, n_res=60, n_pair=60, seed=seed, cs_geometries=CS_GEOMETRIES_SHORT,
                     res_lengths_um=RES_LENGTHS_UM_SHORT, res_temps_c=temps, res_corners=("tt",),
                     cs_corners=corners, tap_corners=corners, temps_c=temps)
-    # 400 cs copies (the brief's count): 3.5 % standard error on each sigma. Resistors are cheap (no 180-bin model
+    # 400 cs copies (the specification's count): 3.5 % standard error on each sigma. Resistors are cheap (no 180-bin model
     # expansion), so 1000 copies (2.2 %): the R-2R and string DACs are sized from them. 800 pair copies (2.5 %).
     return Plan("full", n_cs=400, n_res=1000, n_pair=800, seed=seed, cs_geometries=CS_GEOMETRIES,
                 res_lengths_um=RES_LENGTHS_UM, res_temps_c=RES_TEMPS_C, res_corners=corners,

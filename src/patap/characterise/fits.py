@@ -12,7 +12,7 @@ from scipy.optimize import nnls
 
 from ..errors import PatapError
 
-# A model "holds" when no point sits further than this from it (the brief's ~10 %); with 400 copies the sampling
+# A model "holds" when no point sits further than this from it (the specification's ~10 %); with 400 copies the sampling
 # error of one sigma is 3.5 %, so 10 % is about 3 standard errors.
 HOLDS_MAX_RESIDUAL = 0.10
 

@@ -20,7 +20,7 @@ from . import figures, synthesis, weights
 
 N_TAPS = 4                          # the brief's pulse former
 DAC_BITS = 5                        # the brief's weight DAC
-DAC_FULL_SCALE_A = 40e-6            # the brief's full-scale reference
+DAC_FULL_SCALE_A = 40e-6            # the specification's full-scale reference
 R_LOAD_DIFF_OHM = 100.0             # the brief's differential load
 PRF_HZ = 0.5e6                      # the PSD row's pulse repetition frequency
 SPECTRUM_STOP_HZ = 20e9             # past 2 x 10.6 GHz: the pulse has nothing left there

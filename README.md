@@ -114,7 +114,7 @@ Bench conditions (spec table `[bench]`): bits rail to rail, all 2^N codes in one
 VDD 1.8 / 1.62 / 1.98 V at tt / ss / ff; -40, 27 and 125 C in one ngspice process per corner. Every bench runs
 on **two loads**, switched by bench resistors (1 ohm / 1 Tohm) and metered by a 0 V source at the pin:
 
-- `vdd2`: the outputs held at VDD/2 (the brief's DNL bench; also the output compliance: the lowest voltage at
+- `vdd2`: the outputs held at VDD/2 (the specification's DNL bench; also the output compliance: the lowest voltage at
   which full scale is within 1 % of its value 0.2 V higher, the spec row; and `compliance_1pct_v`, where full
   scale falls 1 % below its value at VDD/2);
 - `tap`: the DAC sinks its current from the tap mirror's diode-connected input (pfet_01v8_lvt, 4 x 5/0.5 um to

@@ -79,7 +79,7 @@ A worst-of-40-samples figure is predicted as 2.43 sigma, the expected largest |z
 
 ## Revised rows
 
-None. Every binding and stretch row is confirmed at the brief's figure: the hand analysis finds each one met by
+None. Every binding and stretch row is confirmed at the specification's figure: the hand analysis finds each one met by
 at least one rival, and where a rival needs margin for a statistic (|DNL|, |INL|, full scale over mismatch) the
 derived rows below give it, instead of a tighter limit that would cost every rival area.
 
@@ -87,12 +87,12 @@ derived rows below give it, instead of a tighter limit that would cost every riv
 
 Rows the brief does not have but the hand analysis shows a designer needs; they gate like binding rows:
 
-- `dnl_sigma_major_carry` (cs, r2r, string): **<= 0.125 LSB**. Statistics pass on margin, not on a seed: 4 sigma of the major-carry DNL inside the brief's 0.5 LSB, so that the |DNL| row holds for seeds a review has not seen (at 0.125 LSB the worst of 40 samples is expected at 2.43 sigma = 0.30 LSB, and a 9-point run of 360 samples crosses 0.5 LSB about once in 45 seeds). It is the figure the hand sizing of every rival is made to, and the one the hand models must predict within 20 %. With it the brief's |DNL| and |INL| rows are confirmed at their own figures: tightening them would buy no margin this row does not already give, and would cost area, the figure the user chooses on.
-- `full_scale_sigma_rel` (cs, r2r, string): **<= 0.025**. The brief's +/-10 % must hold over mismatch as well as PVT: 3 sigma (7.5 %) of mismatch plus a systematic PVT error of at most 2.5 % fits in 10 %. A single reference device sets the gain of every rival, so without this row full scale passes at the PVT points and misses in 1 or 2 samples of 40 (the spine's 5-bit cs: sigma 3.6 to 4.9 %).
+- `dnl_sigma_major_carry` (cs, r2r, string): **<= 0.125 LSB**. Statistics pass on margin, not on a seed: 4 sigma of the major-carry DNL inside the specification's 0.5 LSB, so that the |DNL| row holds for seeds a review has not seen (at 0.125 LSB the worst of 40 samples is expected at 2.43 sigma = 0.30 LSB, and a 9-point run of 360 samples crosses 0.5 LSB about once in 45 seeds). It is the figure the hand sizing of every rival is made to, and the one the hand models must predict within 20 %. With it the specification's |DNL| and |INL| rows are confirmed at their own figures: tightening them would buy no margin this row does not already give, and would cost area, the figure the user chooses on.
+- `full_scale_sigma_rel` (cs, r2r, string): **<= 0.025**. The specification's +/-10 % must hold over mismatch as well as PVT: 3 sigma (7.5 %) of mismatch plus a systematic PVT error of at most 2.5 % fits in 10 %. A single reference device sets the gain of every rival, so without this row full scale passes at the PVT points and misses in 1 or 2 samples of 40 (the spine's 5-bit cs: sigma 3.6 to 4.9 %).
 - `output_compliance_v` (cs, r2r, string, vtoi): **<= 0.6 V**. The DAC sets the reference of a tap's switched cascode mirror by sinking its current from the mirror's diode-connected pfet input. That input (pfet_01v8_lvt, 4 x 5/0.5 um at 40 uA) sits at 0.84 V at ss/1.62 V/-40 C and higher at every other PVT point (patap.characterise); a pfet_01v8 diode of the same size sits at 0.38 V there, which no rival here works under, so the tap uses the lvt input. The DAC must hold its full scale down to 0.6 V: 0.24 V below the tap's lowest input voltage, for the tap's own mismatch, the input's rise with the code and the mirror's IR drop.
 - `phase_margin_deg` (r2r, string, vtoi): **>= 60 deg**. The V-to-I is a feedback loop whose output device changes its transconductance 30-fold over the codes; below 60 degrees its step response overshoots by more than about 10 % and rings while the pulse former updates its weights. 60 degrees is the usual margin for a loop whose load (the tap mirror) is not under its own control.
 - `offset_sigma_lsb` (r2r, string, vtoi): **<= 0.125 LSB**. A negative offset of the V-to-I cuts off code 0 and shortens the first step; beyond one LSB codes 0 and 1 give the same current, a missing code. 4 sigma inside half an LSB keeps the first step inside the |DNL| row on margin.
-- `vtoi_inl_lsb` (vtoi): **<= 0.1 LSB**. The V-to-I is shared by every code of r2r and string: its nonlinearity adds to each rival's own INL, systematically, at every PVT point. 0.1 LSB is a tenth of the brief's 1-LSB INL row, leaving the rest to the ladder or string and their mismatch (about 0.12 LSB expected worst of 40 samples by hand).
+- `vtoi_inl_lsb` (vtoi): **<= 0.1 LSB**. The V-to-I is shared by every code of r2r and string: its nonlinearity adds to each rival's own INL, systematically, at every PVT point. 0.1 LSB is a tenth of the specification's 1-LSB INL row, leaving the rest to the ladder or string and their mismatch (about 0.12 LSB expected worst of 40 samples by hand).
 
 ## Stretch rows: the pulse former's hand design
 
