@@ -240,6 +240,26 @@ def test_signoff_gates_just_past_the_limit(edit, word):
     assert any(word in m for m in flow.signoff_misses(clean)), flow.signoff_misses(clean)
 
 
+@pytest.mark.parametrize("failing", ["tt", "ss", "ff"])
+def test_one_corner_failing_leaves_the_others(failing):
+    """per_corner runs every corner's benches; the one that raises gives a reason, the others their results."""
+    from patap.errors import PatapError
+    from patap.simulate.dac_signoff import per_corner
+
+    def figures(name, path):
+        if name == failing:
+            raise PatapError(f"ngspice run extracted_{name}_sweep exited 1")
+        return {"extracted": {"27": {"corner": name}}}
+
+    def monte(name, path):
+        return {"count": 8, "corner": name}
+    netlists = {c: Path(f"{c}.spice") for c in ("tt", "ss", "ff")}
+    figs, mcs, reasons = per_corner(netlists, figures, monte)
+    assert set(figs) == {"tt", "ss", "ff"} - {failing} and all(figs[c]["extracted"]["27"]["corner"] == c for c in figs)
+    assert set(mcs) == {"extracted_tt", "extracted_ss", "extracted_ff"}
+    assert reasons == {f"extracted benches at {failing}": f"failed: ngspice run extracted_{failing}_sweep exited 1"}
+
+
 def test_steps_record_why_a_step_gave_nothing_and_go_on():
     """A step that raises is a miss with its reason; the next step still runs; one that needs a missing result
     says so; with stop_at_first_miss nothing runs after the first miss."""

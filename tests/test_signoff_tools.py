@@ -269,6 +269,17 @@ def test_stop_at_the_first_miss_runs_nothing_after_it(work, spaced_gds):
     assert list(result["seconds"]) == ["drc_klayout"]          # no other tool started
 
 
+def test_nothing_runs_without_a_layout(work):
+    """No layout (its step failed): every deck, LVS and R-C corner says it did not run and why; no tool starts."""
+    result = signoff(None, TOP, cell.REFERENCE, work / "flow_no_layout", rc_styles=("ngspice()", "ngspice(hrhc)"),
+                     missing="no layout (the layout step failed)")
+    why = "not run: no layout (the layout step failed)"
+    assert result["drc_klayout"]["error"] == why and result["drc_klayout"]["errors"] is None
+    assert result["drc_magic"]["error"] == why and result["lvs"]["error"] == why
+    assert all(rc == {"netlist": None, "error": why} for rc in result["rc"].values()) and len(result["rc"]) == 2
+    assert result["seconds"] == {} and result["passed"] is False
+
+
 def test_a_tool_that_fails_is_recorded_and_the_rest_go_on(work, clean_gds, monkeypatch):
     """Magic's LVS extraction crashing leaves no layout netlist: LVS says it did not run and why, both DRC decks
     and the R-C extraction keep their verdicts; nothing is raised."""

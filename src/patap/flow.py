@@ -279,8 +279,7 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
     corners = spec.corners()
     benches = block.signoff_benches()
     steps = Steps(stop_at_first_miss)
-    result = {"block": name, "cell": cell, "bits": sizing["bits"], "gds": str(user_gds) if user_gds else None,
-              "gds_source": "user" if user_gds else "drawn", "stop_at_first_miss": stop_at_first_miss,
+    result = {"block": name, "cell": cell, "bits": sizing["bits"], "gds_source": "user" if user_gds else "drawn", "stop_at_first_miss": stop_at_first_miss,
               "rc_style": {c.name: c.rc_style for c in corners}, "rc_lumped": list(block.rc_lumped),
               "predicted": sizing.get("predicted", {}), "figures": {c.name: {} for c in corners}, "mc": {}}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -316,8 +315,8 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
             extracted = steps.run("extracted benches",
                                   lambda: benches.extracted(block, sizing, netlists, root / "sim"),
                                   None if netlists else "no R-C netlist (see the R-C extraction misses)")
-        schematic_part = (steps.run("schematic benches", schematic_job.result) if schematic_job
-                          else steps.run("schematic benches", lambda: None))
+        # no job: the run stopped at its first miss before the benches, and run() records that
+        schematic_part = steps.run("schematic benches", schematic_job.result if schematic_job else lambda: None)
     for part in (schematic_part, extracted):
         if part is None:
             continue
@@ -346,16 +345,9 @@ def _tool_steps(steps: Steps, gds, no_layout, cell, schematic, out_dir, corners,
         steps.missed(tool_misses(_tool_view(partial)))
         return steps.first_miss
 
-    styles = [c.rc_style for c in corners]
-    why = steps.stopped() or no_layout
-    if why:
-        reason = f"not run: {why}"
-        return {"drc_klayout": {"errors": None, "rules": {}, "error": reason},
-                "drc_magic": {"errors": None, "rules": {}, "error": reason},
-                "lvs": {"passed": False, "match": False, "error": reason},
-                "rc": {style: {"netlist": None, "error": reason} for style in styles}, "seconds": {}}
-    return tool_signoff(gds, cell, schematic, out_dir, rc_styles=styles, rc_lumped=block.rc_lumped,
-                        stop=stop if steps.stop_at_first_miss else None)
+    return tool_signoff(gds, cell, schematic, out_dir, rc_styles=[c.rc_style for c in corners],
+                        rc_lumped=block.rc_lumped, stop=stop if steps.stop_at_first_miss else None,
+                        missing=steps.stopped() or no_layout)
 
 
 def _tool_view(tools: dict) -> dict:

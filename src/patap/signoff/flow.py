@@ -10,7 +10,7 @@ layout the tools reject.
 import time
 from pathlib import Path
 
-from ..errors import PatapError
+from ..errors import PatapError, attempt
 from ..io import write_json
 from ._run import new_run_dir
 from .drc import klayout_drc, magic_drc
@@ -38,36 +38,36 @@ def _rc_entry(outcome: dict) -> dict:
     return outcome if "netlist" in outcome else {"netlist": None, **outcome}
 
 
-def signoff(gds: Path, top: str, schematic: Path, out_dir: Path, rc_styles=NOMINAL_AND_CORNERS,
-            rc_lumped: tuple = (), stop=None) -> dict:
+def signoff(gds: Path | None, top: str, schematic: Path, out_dir: Path, rc_styles=NOMINAL_AND_CORNERS,
+            rc_lumped: tuple = (), stop=None, missing: str | None = None) -> dict:
     """Returns {"passed", "drc_klayout", "drc_magic", "lvs", "rc": {style: {"netlist", ...rc_summary}},
     "seconds": {step: s}}. passed needs zero errors on both decks, a clean LVS and every R-C netlist.
     rc_lumped: nets the R-C view gives C but no R. stop(result so far) -> a reason to run no further step (the
-    first miss, for a designer who iterates), or None to go on."""
+    first miss, for a designer who iterates), or None to go on. missing: why no step can run at all (no layout,
+    or the run stopped before its tools); every entry then says so."""
     out_dir = Path(out_dir)
     seconds: dict[str, float] = {}
     result: dict = {}
-    stopped: list[str] = []
+    blocked: list[str] = [missing] if missing else []     # why every later step does not run
 
-    def step(key: str, call, missing: str | None = None) -> dict:
+    def step(key: str, call, needs: str | None = None) -> dict:
         """What call(run_dir) returned, as a dict ({"value": ...} for a path); {"error": "failed: ..."} when the
-        tool failed, {"error": "not run: ..."} when what it needs is `missing` or the run stopped."""
-        if stopped or missing:
-            return {"error": f"not run: {stopped[0] if stopped else missing}"}
+        tool failed, {"error": "not run: ..."} when what it needs is missing (`needs`) or the run stopped."""
+        why = blocked[0] if blocked else needs
+        if why:
+            return {"error": f"not run: {why}"}
         start = time.perf_counter()
-        try:
-            value = call(new_run_dir(out_dir, key))
-        except PatapError as err:
-            return {"error": f"failed: {err}"}
-        finally:
-            seconds[key] = round(time.perf_counter() - start, 2)
+        value, reason = attempt(lambda: call(new_run_dir(out_dir, key)))
+        seconds[key] = round(time.perf_counter() - start, 2)
+        if reason:
+            return {"error": reason}
         return value if isinstance(value, dict) else {"value": value}
 
     def check_stop() -> None:
-        if stop is not None and not stopped:
+        if stop is not None and not blocked:
             why = stop(result)
             if why:
-                stopped.append(f"stopped at the first miss ({why})")
+                blocked.append(f"stopped at the first miss ({why})")
 
     result["drc_klayout"] = _drc_entry(step("drc_klayout", lambda run: klayout_drc(gds, top, run)))
     check_stop()
@@ -75,8 +75,8 @@ def signoff(gds: Path, top: str, schematic: Path, out_dir: Path, rc_styles=NOMIN
     check_stop()
     extracted = step("extract_lvs", lambda run: extract_lvs(gds, top, run))
     layout_netlist = extracted.get("value")
-    missing = None if layout_netlist else f"no layout netlist (Magic's LVS extraction {extracted['error']})"
-    result["lvs"] = _lvs_entry(step("lvs", lambda run: lvs(layout_netlist, schematic, top, run), missing))
+    no_netlist = None if layout_netlist else f"no layout netlist (Magic's LVS extraction {extracted['error']})"
+    result["lvs"] = _lvs_entry(step("lvs", lambda run: lvs(layout_netlist, schematic, top, run), no_netlist))
     result["lvs"]["layout_netlist"] = str(layout_netlist) if layout_netlist else None
     check_stop()
     result["rc"] = {}
@@ -93,10 +93,10 @@ def signoff(gds: Path, top: str, schematic: Path, out_dir: Path, rc_styles=NOMIN
     check_stop()
     result["passed"] = (result["drc_klayout"]["errors"] == 0 and result["drc_magic"]["errors"] == 0
                         and result["lvs"]["passed"] and all(rc["netlist"] for rc in result["rc"].values()))
-    result["stopped"] = stopped[0] if stopped else None
+    result["stopped"] = blocked[0] if blocked else None
     result["seconds"] = seconds
     result["rc_lumped"] = list(rc_lumped)
-    write_json(out_dir / "tools.json", {"gds": str(Path(gds).resolve()), "top": top,
+    write_json(out_dir / "tools.json", {"gds": str(Path(gds).resolve()) if gds else None, "top": top,
                                         "schematic": str(Path(schematic).resolve()), **result})
     return result
 
