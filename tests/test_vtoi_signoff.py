@@ -206,6 +206,11 @@ def test_a_crashing_copy_reports_every_step_it_could_not_run(planted):
         for step, why in data["steps"].items():
             assert why.startswith(("failed: ", "not run: ")), (step, why)
             assert any(m.startswith(f"{step} {why}") for m in data["misses"])
+    # the end-cap copy lost no step; the poly short lost the net `gate`, and the benches that read it say so
+    assert planted["end-cap"][1]["steps"] == {}
+    reasons = planted["poly-short"][1]["steps"]
+    for corner in ("tt", "ss", "ff"):
+        assert reasons[f"extracted benches at {corner}"].startswith("not run: net gate is missing from the layout")
 
 
 # ---- a clean copy of the layout, signed off through --gds as a user's file: read, never written ---------------
