@@ -1,6 +1,7 @@
 """Shared test setup: the repo root, the fixtures and generated cases folders; patap's command line as a user
 runs it, and sign-offs of faulty copies side by side."""
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -51,8 +52,10 @@ def signoff_copies(block: str, source_gds: Path, sizing: dict, faults: dict, cau
     """Each planted fault: its edit (faults: {name: (edit, step)}, tests/faults/<block>.py) writes a faulty COPY of
     the signed-off layout, `edit(source_gds, copy, sizing)`, then the real sign-off runs on it as on any user's
     layout, `patap signoff <block> --gds COPY`, with --stop-at-first-miss where caught[name][0] says so (a fault
-    that needs no figure), side by side, each in a folder of its own. Returns {name: (the run, its signoff.json or
-    None, what the edit did)}."""
+    that needs no figure), side by side. The copies lie in folders of their own; the sign-offs run in the checkout
+    beside the signed-off design (build/<block>/user_<fault>/), as a designer signs off a variant, so that they
+    read its schematic part instead of simulating the same circuit again. Returns {name: (the run, its
+    signoff.json or None, what the edit did)}."""
     from concurrent.futures import ThreadPoolExecutor
 
     from patap.io import cores
@@ -65,8 +68,10 @@ def signoff_copies(block: str, source_gds: Path, sizing: dict, faults: dict, cau
         copy = where / f"{name}.gds"
         what = faults[name][0](Path(source_gds), copy, sizing)
         stop = ["--stop-at-first-miss"] if caught[name][0] else []
-        run = run_patap(["signoff", block, *extra_args, "--gds", str(copy), *stop], where)
-        path = where / "build" / block / f"user_{copy.stem}" / "signoff.json"
+        result_dir = ROOT / "build" / block / f"user_{copy.stem}"
+        shutil.rmtree(result_dir, ignore_errors=True)        # no earlier session's verdict is read back
+        run = run_patap(["signoff", block, *extra_args, "--gds", str(copy), *stop], ROOT)
+        path = result_dir / "signoff.json"
         return name, run, (json.loads(path.read_text()) if path.exists() else None), what
 
     with ThreadPoolExecutor(max_workers=max(1, min(len(faults), cores()))) as pool:
@@ -88,4 +93,6 @@ def assert_fault_caught(planted: dict, name: str, caught: dict) -> dict:
     assert caught[name][1](data), (what, data["misses"][:8])
     printed = [line for line in run.stdout.splitlines() if line.startswith("  MISS: ")]
     assert len(printed) == len(data["misses"]) > 0
+    # the schematic part is the signed-off design's: a copy of its layout is the same circuit on the schematic
+    assert data["schematic_reused_from"] == str(ROOT / "build" / data["block"] / "sim" / "schematic_part.json")
     return data

@@ -260,6 +260,41 @@ def test_one_corner_failing_leaves_the_others(failing):
     assert reasons == {f"extracted benches at {failing}": f"failed: ngspice run extracted_{failing}_sweep exited 1"}
 
 
+def test_schematic_key_follows_what_the_schematic_benches_depend_on(tmp_path):
+    """The same sizing and netlist give the same key; a changed device size or a changed netlist line another."""
+    from patap import blocks
+    sizing = blocks.get("vtoi").size(5, 40e-6)
+    netlist = tmp_path / "a.spice"
+    netlist.write_text(blocks.get("vtoi").schematic(sizing))
+    key = flow.schematic_key(sizing, netlist)
+    assert flow.schematic_key(json.loads(json.dumps(sizing)), netlist) == key
+    other = json.loads(json.dumps(sizing))
+    other["reference_current"] *= 1.01
+    assert flow.schematic_key(other, netlist) != key
+    netlist.write_text(netlist.read_text().replace(" l=", " l=1", 1))
+    assert flow.schematic_key(sizing, netlist) != key
+
+
+def test_a_schematic_part_is_reused_only_under_its_own_key(in_tmp):
+    """This run's folder first, then the drawn design's; a part of another key, or one that cannot be read, is not
+    reused."""
+    part = {"figures": {"tt": {"schematic": {}}}, "mc": {"schematic": {}}}
+    drawn = in_tmp / "build" / "cs" / "sim" / flow.SCHEMATIC_PART
+    own = in_tmp / "build" / "cs" / "user_x" / "sim" / flow.SCHEMATIC_PART
+    root = Path("build/cs/user_x")
+    assert flow.reused_schematic("cs", root, "k1") == (None, None)
+    drawn.parent.mkdir(parents=True)
+    drawn.write_text(json.dumps({"key": "k1", **part}))
+    where, found = flow.reused_schematic("cs", root, "k1")
+    assert where.resolve() == drawn.resolve() and found == (part["figures"], part["mc"], {})
+    assert flow.reused_schematic("cs", root, "k2") == (None, None)
+    own.parent.mkdir(parents=True)
+    own.write_text("{ not json")
+    assert flow.reused_schematic("cs", root, "k1")[0].resolve() == drawn.resolve()
+    own.write_text(json.dumps({"key": "k1", **part}))
+    assert flow.reused_schematic("cs", root, "k1")[0].resolve() == own.resolve()
+
+
 def test_steps_record_why_a_step_gave_nothing_and_go_on():
     """A step that raises is a miss with its reason; the next step still runs; one that needs a missing result
     says so; with stop_at_first_miss nothing runs after the first miss."""

@@ -216,14 +216,18 @@ def test_a_crashing_copy_reports_every_step_it_could_not_run(planted):
 # ---- a clean copy of the layout, signed off through --gds as a user's file: read, never written ---------------
 @pytest.fixture(scope="session")
 def user_copy(signed_off, tmp_path_factory):
+    """A clean copy in a folder of the user's, signed off from the checkout beside the drawn design."""
     import hashlib
+    import shutil
     _, data, _ = signed_off
     where = tmp_path_factory.mktemp("user_gds")
     copy = where / "my_edit.gds"
     copy.write_bytes(Path(data["gds"]).read_bytes())
     before = hashlib.sha256(copy.read_bytes()).hexdigest()
-    run = run_patap(["signoff", "vtoi", "--gds", str(copy)], where)
-    path = where / "build" / "vtoi" / "user_my_edit" / "signoff.json"
+    result_dir = ROOT / "build" / "vtoi" / "user_my_edit"
+    shutil.rmtree(result_dir, ignore_errors=True)
+    run = run_patap(["signoff", "vtoi", "--gds", str(copy)], ROOT)
+    path = result_dir / "signoff.json"
     result = json.loads(path.read_text()) if path.exists() else None
     return run, result, before, hashlib.sha256(copy.read_bytes()).hexdigest(), copy
 
@@ -235,5 +239,8 @@ def test_user_gds_is_signed_off_as_it_is(user_copy, signed_off):
     drawn = signed_off[1]
     assert data["drc"] == drawn["drc"] and data["lvs"]["match"] is True
     assert data["area_um2"] == pytest.approx(drawn["area_um2"]) and data["misses"] == []
-    assert not (copy.parent / "build" / "vtoi" / "layout").exists()    # nothing was drawn
-    assert before == after                                              # and nothing written over
+    # the extracted figures are this copy's own (its R-C netlists), the schematic's the drawn design's, read back
+    assert data["schematic_reused_from"] == str(ROOT / "build/vtoi/sim/schematic_part.json")
+    assert data["figures"]["tt"]["schematic"] == drawn["figures"]["tt"]["schematic"]
+    assert not (ROOT / "build" / "vtoi" / "user_my_edit" / "layout").exists()   # nothing was drawn
+    assert before == after                                                       # and nothing written over

@@ -6,6 +6,7 @@ through the block registry (patap.blocks): nothing here names a rival.
 """
 import hashlib
 import json
+import shutil
 import time
 from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import blocks
+from . import blocks, kit
 from . import check as spec_check
 from . import layout as draw
 from . import spec
@@ -285,7 +286,11 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
     with ThreadPoolExecutor(max_workers=2) as pool:
         # the schematic benches need no layout: they run while the layout is drawn and signed off, unless the
         # run stops at its first miss (then they wait for the layout's steps to pass)
-        schematic_job = None if stop_at_first_miss else pool.submit(
+        # A schematic part finished for the same circuit, code and spec (this layout's earlier run, or the drawn
+        # design's beside a user's layout) is read, not simulated again: it does not depend on the layout.
+        key = schematic_key(sizing, schematic)
+        reused_from, schematic_part = reused_schematic(name, root, key)
+        schematic_job = None if stop_at_first_miss or schematic_part else pool.submit(
             benches.schematic, block, sizing, schematic, root / "sim", timer)
         with timer("layout"):
             layout_gds = user_gds or steps.run(
@@ -310,13 +315,19 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
             # a failed extraction has no netlist: its corner runs no benches (its R-C miss says why)
             netlists = {c.name: Path(tools["rc"][c.rc_style]["netlist"]) for c in corners
                         if tools["rc"].get(c.rc_style, {}).get("netlist")}
-            if stop_at_first_miss and not steps.stopped():
+            if stop_at_first_miss and not steps.stopped() and not schematic_part:
                 schematic_job = pool.submit(benches.schematic, block, sizing, schematic, root / "sim", timer)
             extracted = steps.run("extracted benches",
                                   lambda: benches.extracted(block, sizing, netlists, root / "sim"),
                                   None if netlists else "no R-C netlist (see the R-C extraction misses)")
-        # no job: the run stopped at its first miss before the benches, and run() records that
-        schematic_part = steps.run("schematic benches", schematic_job.result if schematic_job else lambda: None)
+        if schematic_job:
+            schematic_part = steps.run("schematic benches", schematic_job.result)
+            if schematic_part and not schematic_part[2]:
+                write_json(root / "sim" / SCHEMATIC_PART, {"key": key, "figures": schematic_part[0],
+                                                          "mc": schematic_part[1]})
+        elif not schematic_part:
+            # no job and nothing reused: the run stopped at its first miss before the benches; run() records it
+            schematic_part = steps.run("schematic benches", lambda: None)
     for part in (schematic_part, extracted):
         if part is None:
             continue
@@ -331,12 +342,51 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
     result["seconds"] = {**timer.times, **{f"tool_{k}": v for k, v in tools.get("seconds", {}).items()}}
     # a step's wall time includes its wait for a free core (the steps share them): what each costs is here
     result["ngspice_seconds"] = ngspice_seconds(root / "sim")
+    result["schematic_reused_from"] = str(reused_from) if reused_from else None
+    if reused_from:   # the schematic's run records in the folder are an earlier run's, not this one's cost
+        for kind in ("schematic_sweeps", "schematic_monte_carlo"):
+            result["ngspice_seconds"].pop(kind, None)
     misses = signoff_misses(result)
     result["misses"] = misses
     result["passed"] = not misses
     write_json(root / "signoff.json", result)
     _print_signoff(result, root / "signoff.json")
     return 0 if result["passed"] else 1
+
+
+SCHEMATIC_PART = "schematic_part.json"     # a finished schematic part (figures, Monte Carlo) and its key
+
+
+def schematic_key(sizing: dict, schematic: Path) -> str:
+    """What the schematic benches' figures depend on, hashed: patap's own code and templates, the spec table, the
+    sizing, the schematic netlist, and the kit's model library and the simulator (by path, size and time). The
+    same key is the same simulation, on any layout."""
+    h = hashlib.sha256()
+    package = Path(__file__).resolve().parent
+    for path in sorted(package.rglob("*")):
+        if path.is_file() and "__pycache__" not in path.parts:
+            h.update(path.relative_to(package).as_posix().encode() + b"\0" + path.read_bytes())
+    h.update(spec.SPEC_FILE.read_bytes())
+    h.update(json.dumps(sizing, sort_keys=True).encode())
+    h.update(Path(schematic).read_bytes())
+    for tool in (kit.model_lib(), Path(shutil.which("ngspice") or "ngspice")):
+        st = tool.stat() if tool.exists() else None
+        h.update(f"{tool}:{st and st.st_size}:{st and st.st_mtime_ns}".encode())
+    return h.hexdigest()
+
+
+def reused_schematic(name: str, root: Path, key: str):
+    """(where, (figures, Monte Carlo, {})) of a finished schematic part with this key, in this run's folder or the
+    drawn design's; (None, None) when there is none (or it cannot be read)."""
+    for folder in dict.fromkeys((root / "sim", build_dir(name) / "sim")):
+        path = folder / SCHEMATIC_PART
+        try:
+            saved = read_json(path)
+        except (OSError, ValueError):
+            continue
+        if saved.get("key") == key:
+            return path.resolve(), (saved["figures"], saved["mc"], {})
+    return None, None
 
 
 def _tool_steps(steps: Steps, gds, no_layout, cell, schematic, out_dir, corners, block) -> dict:
@@ -462,6 +512,9 @@ def _print_signoff(result: dict, path: Path) -> None:
           f"DRC KLayout {count('klayout')}, Magic {count('magic')}; LVS "
           f"{'match' if lvs.get('match') else (lvs.get('error') or 'MISMATCH').split(':')[0]}; {checks}; "
           f"area {area}")
+    if result.get("schematic_reused_from"):
+        print(f"  schematic benches and Monte Carlo: reused from {result['schematic_reused_from']} (the same circuit, "
+              f"code and spec table; they do not depend on the layout)")
     for line in blocks.get(result["block"]).signoff_benches().summary(result):
         print(line)
     print("  step times: " + ", ".join(f"{k} {v:.1f} s" for k, v in result["seconds"].items()))

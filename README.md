@@ -32,7 +32,8 @@ takes about 5 minutes on 2 cores; `make test` about 25 minutes on 2 cores (23.9 
 `taskset -c 0,1 bash .ci/run`, the venv install included; 602 tests): it signs off the 5-bit DAC twice in full (the
 design, and the MSB drawn at half width, which must show in the extracted DNL) and four faulty copies to their
 first miss, and the V-to-I five times in full (the cell, a clean copy through `--gds`, three faulty copies) and
-three copies to their first miss, and runs a 40-sample Monte Carlo.
+three copies to their first miss, and runs a 40-sample Monte Carlo. The copies are signed off beside the design
+(build/<block>/user_<fault>/) and read its schematic part back.
 
 ## The commands
 
@@ -63,6 +64,12 @@ DRC, Magic DRC, LVS, R-C extraction, then the benches, and none runs after the f
 `not run: stopped at the first miss (...)` line. ngspice's stdout (`ngspice.log`, whose `Doing analysis at TEMP`
 lines are checked) and its stderr (`ngspice.err`) are kept apart: a stderr note can land inside a stdout line when
 they share one stream.
+
+The schematic benches and their Monte Carlo do not depend on the layout: a sign-off reads back a finished
+schematic part (`sim/schematic_part.json`) of its own folder or of the drawn design's (`build/<block>/sim/`) when
+its key matches, a hash of patap's code and templates, the spec table, the sizing, the schematic netlist, and the
+model library and ngspice (path, size, time); signoff.json names it (`schematic_reused_from`). A user's layout
+signed off beside the drawn design, or a layout edited and signed off again, simulates only its own R-C netlists.
 
 A bad input (an unknown block or corner, bits out of range, a current such as `40q`, a `--gds` that is no GDS or
 lacks the top cell) gets one line on stderr and exit status 2, and leaves earlier results as they were (every
