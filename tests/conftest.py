@@ -47,6 +47,32 @@ def run_patap(args, cwd):
     return subprocess.run(PATAP + args, cwd=cwd, capture_output=True, text=True)
 
 
+# How each drawn block's design is signed off in the checkout: the default design as `make main` signs it off,
+# every other block as a user asks for it (`patap signoff <block>`).
+SIGNOFF_ARGS = {"cs": ["--bits", "5", "--ifs", "40u"]}
+
+
+@pytest.fixture(scope="session")
+def design_signoff():
+    """design_signoff(block) -> (the run, its signoff.json, its sizing.json): the block's design signed off in the
+    checkout's build/<block>/ (wiped first, so that nothing of an earlier session is read back), at most once a
+    session however many test modules ask, so that `patap check` reads it afterwards and every test of the design
+    reads the same sign-off."""
+    done: dict[str, tuple] = {}
+
+    def signed_off(name: str) -> tuple:
+        if name not in done:
+            folder = ROOT / "build" / name
+            shutil.rmtree(folder, ignore_errors=True)
+            run = run_patap(["signoff", name, *SIGNOFF_ARGS.get(name, [])], ROOT)
+            print(run.stdout[-3000:])
+            data = json.loads((folder / "signoff.json").read_text())
+            sizing = json.loads((folder / "sizing.json").read_text())
+            done[name] = (run, data, sizing)
+        return done[name]
+    return signed_off
+
+
 def signoff_copies(block: str, source_gds: Path, sizing: dict, faults: dict, caught: dict, tmp_path_factory,
                    extra_args=()) -> dict:
     """Each planted fault: its edit (faults: {name: (edit, step)}, tests/faults/<block>.py) writes a faulty COPY of

@@ -59,8 +59,10 @@ def test_schematic_defines_the_cell_with_its_pins(sized):
     assert s["cell"] in subckts
     assert subckts[s["cell"]].pins == block.pins(s)
     if block.kind == "dac":
-        steers = "ioutn" in block.pins(s)
-        assert block.pins(s) == blocks.dac_pins(s["bits"], steers)
+        steers, supplied = "ioutn" in block.pins(s), "vdd" in block.pins(s)
+        assert block.pins(s) == blocks.dac_pins(s["bits"], steers, supplied)
+        # cs steers and takes nothing from vdd; r2r and string feed a V-to-I from vdd and do not steer
+        assert (steers, supplied) == ((True, False) if block.name == "cs" else (False, True))
     # no ideal element inside a block: only subcircuit instances (kit devices, own cells) and nothing else
     for name, sub in subckts.items():
         kinds = {line[0].upper() for line in sub.body}

@@ -64,7 +64,7 @@ def area(polys) -> float:
 
 # ---- the registries ------------------------------------------------------------------------------------------
 def test_registries_name_the_faults_and_their_steps():
-    assert list(cs_faults.FAULTS) == ["spacing", "short", "open", "no-ring", "missize"]
+    assert list(cs_faults.FAULTS) == ["spacing", "short", "open", "no-ring", "missize", "floating-met2"]
     assert list(vtoi_faults.FAULTS) == ["res-cut-spacing", "no-npc", "res-half-length", "no-nring", "end-cap",
                                         "poly-short"]
     for module in (cs_faults, vtoi_faults):
@@ -185,6 +185,18 @@ def test_cs_no_ring_keeps_only_the_rings_met1(copies):
     assert set(d) == {L.TAP, L.LICON, L.PSDM, L.LI, L.MCON}
     assert not G.flat(copy, L.TAP) and not G.flat(copy, L.PSDM)
     assert L.MET1 not in d
+
+
+def test_cs_floating_met2_adds_one_vdd_pin_island_and_nothing_under_it(copies):
+    d, original, copy, sizing = diff_of(copies, "cs", "floating-met2")
+    assert set(d) == {L.MET2, L.MET2_PIN}
+    island = S.box(S.one(d[L.MET2], "island"))
+    assert island[2] - island[0] == pytest.approx(R.PIN_LENGTH) and island[3] - island[1] == pytest.approx(
+        R.TAP_RING_WIDTH)
+    # no via touches it (floating), and it lies on the ring's bottom side, inside the drawn box
+    assert not [p for p in G.flat(copy, L.VIA) if S.touches(S.box(p), island)]
+    assert S.inside(island, S.extent(G.flat(original, L.TAP)))
+    assert [lab.text for lab in copy.labels if (lab.layer, lab.texttype) == L.MET2_LABEL].count("vdd") == 1
 
 
 def test_cs_missize_halves_the_cs_device_of_every_msb_unit(copies):

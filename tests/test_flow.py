@@ -2,7 +2,6 @@
 every figure it reports against an independent simulation or reading; the brief's faults planted at 5 bits."""
 import json
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -14,12 +13,9 @@ from conftest import ROOT, assert_fault_caught, first_miss, run_patap, signoff_c
 
 
 @pytest.fixture(scope="session")
-def signed_off():
+def signed_off(design_signoff):
     """What `make main` runs, in the checkout's build/ (so that `patap check` reads it afterwards)."""
-    subprocess.run(["rm", "-rf", str(ROOT / "build" / "cs")], check=True)
-    run = run_patap(["signoff", "cs", "--bits", "5", "--ifs", "40u"], ROOT)
-    print(run.stdout[-3000:])
-    data = json.loads((ROOT / "build/cs/signoff.json").read_text())
+    run, data, _ = design_signoff("cs")
     return run, data
 
 
@@ -164,6 +160,9 @@ CAUGHT = {
              and not s["lvs"]["unique_match"]),
     "no-ring": (True, lambda s: first_miss(s).startswith("guard ring:") and not s["layout_checks"]["guard_ring"]["ok"]
                 and s["drc"]["klayout_error"].startswith("not run: stopped at the first miss")),
+    # the vdd pin the cs DAC carried before: a met2 island that only the full deck's floating_met group sees
+    "floating-met2": (True, lambda s: first_miss(s).startswith("KLayout DRC:") and s["drc"]["klayout_rules"] == {"m2.x": 1}
+                      and s["drc"]["magic_error"].startswith("not run: stopped at the first miss")),
     # every unit of the MSB with its cs device at half width: LVS sees the width, and the extracted netlist's DNL
     # misses at every point; every other step ran (the Monte Carlo included)
     "missize": (False, lambda s: s["lvs"]["property_errors"] and not s["lvs"]["match"]

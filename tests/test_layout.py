@@ -310,11 +310,8 @@ def test_cs_build_writes_one_top_with_pins(built):
     assert sorted(names) == sorted(CS.pins(sizing))          # the common interface; each pin once, one vss
     assert dict(labels)["vss"] == L.MET1_LABEL
     assert all(layer == L.MET2_LABEL for t, layer in labels if t != "vss")
-    # vdd (unused by cs) is an island inside the drawn box: the interface costs the cs DAC no area
-    (x0, y0), (x1, y1) = cells[sizing["cell"]].bounding_box()
-    vdd_pins = [p for p in cells[sizing["cell"]].polygons if (p.layer, p.datatype) == L.MET2_PIN
-                and _box(p)[1] < y0 + R.TAP_RING_WIDTH + 1e-6]
-    assert len(vdd_pins) == 1 and x0 <= _box(vdd_pins[0])[0] and _box(vdd_pins[0])[3] <= y1
+    # no vdd: the cs array takes nothing from the supply, and a pin that reaches nothing is a floating island
+    assert "vdd" not in names
     for name, cell in cells.items():                           # labels only on the top: no same-name merges
         if name != sizing["cell"]:
             assert not cell.labels, name

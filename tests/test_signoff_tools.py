@@ -54,16 +54,51 @@ def flow(work, clean_gds):
 
 def test_clean_cell_has_zero_errors_on_both_decks(flow):
     _, result = flow
-    assert result["drc_klayout"] == {"errors": 0, "rules": {}}
+    k = result["drc_klayout"]
+    assert k["errors"] == 0 and k["rules"] == {}
+    assert k["decks"] == {deck.name: {"errors": 0, "rules": {}} for deck in drc.KIT_DECKS}
     assert result["drc_magic"] == {"errors": 0, "count_total": 0, "boxes": 0, "rules": {}}
 
 
+def test_the_kit_deck_runs_every_group_and_says_what_waits_for_a_tile(flow):
+    _, result = flow
+    k = result["drc_klayout"]
+    assert k["groups"] == ["feol", "beol", "offgrid", "seal", "floating_met"]
+    assert "density" in k["left_to_tile"] and "fill" in k["left_to_tile"] and "finished tile" in k["left_to_tile"]
+    # every group switched on in the command the main deck ran with, and every deck of the kit but density
+    main = [d for d in drc.KIT_DECKS if d.name == "main"][0]
+    assert {f"{g}=1" for g in k["groups"]} <= set(main.switches)
+    files = {d.file for d in drc.KIT_DECKS}
+    kit_files = {f.name for f in drc.kit_deck_dir().iterdir() if f.suffix == ".drc"}
+    assert files == kit_files and not any("density" in f for f in files)
+
+
 def test_met1_spacing_fault_is_caught_by_both_decks(work, spaced_gds):
-    # the fault is a real edit of the GDS: one extra met1 bar 0.10 um from the drain strap
+    # the fault is a real edit of the GDS: one extra met1 bar 0.10 um from the drain strap (floating, too)
     k = klayout_drc(spaced_gds, TOP, new_run_dir(work, "drc_k_bad"))
     m = magic_drc(spaced_gds, TOP, new_run_dir(work, "drc_m_bad"))
-    assert k["errors"] > 0 and set(k["rules"]) == {"m1.2"}
+    assert k["errors"] > 0 and set(k["rules"]) == {"m1.2", "m1.x"}
     assert m["errors"] > 0 and m["boxes"] > 0 and set(m["rules"]) == {"met1.2"}
+
+
+# Each of the kit's checks alone, on a copy of the clean cell with one shape added: the deck that owns it finds
+# exactly that rule once, the others nothing, and the KLayout verdict is not zero.
+ONE_DECK_FAULTS = {
+    "met1_island": ("main", "m1.x"),
+    "met2_island": ("main", "m2.x"),
+    "pin_without_drawing": ("pin_over_drawing", "68/16: met1, pin/label not-over drawing:68/20"),
+    "zero_area": ("zero_area", "zero_area_shape"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(ONE_DECK_FAULTS))
+def test_each_kit_deck_catches_its_own_fault_alone(work, fault):
+    gds = cell.write(work / f"{fault}.gds", fault=fault)
+    k = klayout_drc(gds, TOP, new_run_dir(work, f"drc_{fault}"))
+    deck, rule = ONE_DECK_FAULTS[fault]
+    assert k["errors"] == 1 and k["rules"] == {rule: 1}
+    assert {name: found["errors"] for name, found in k["decks"].items()} == \
+        {d.name: int(d.name == deck) for d in drc.KIT_DECKS}
 
 
 @pytest.mark.parametrize("run", [klayout_drc, magic_drc])

@@ -6,7 +6,6 @@ sign-off exit 1 in the step that catches it, with its MISS lines and a signoff.j
 Run in the checkout's build/ (as the cs sign-off of tests/test_flow.py), so that `patap check` prints its rows."""
 import json
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -21,13 +20,8 @@ VTOI_ROWS = ("output_compliance_v", "phase_margin_deg", "offset_sigma_lsb", "vto
 
 
 @pytest.fixture(scope="session")
-def signed_off():
-    subprocess.run(["rm", "-rf", str(ROOT / "build" / "vtoi")], check=True)
-    run = run_patap(["signoff", "vtoi"], ROOT)
-    print(run.stdout[-3000:])
-    data = json.loads((ROOT / "build/vtoi/signoff.json").read_text())
-    sizing = json.loads((ROOT / "build/vtoi/sizing.json").read_text())
-    return run, data, sizing
+def signed_off(design_signoff):
+    return design_signoff("vtoi")
 
 
 def _points(s, view):

@@ -308,7 +308,7 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
                 result["area_um2"], result["area"] = area["area_um2"], area
         steps.missed(layout_misses(result) + step_misses(steps.reasons))
         with timer("drc_lvs_rcx"):
-            tools = _tool_steps(steps, layout_gds, no_layout, cell, schematic, root / "signoff", corners, block)
+            tools = _tool_steps(steps, layout_gds, no_layout, sizing, schematic, root / "signoff", corners, block)
         result.update(_tool_view(tools))
         steps.missed(tool_misses(result))
         with timer("extracted_benches"):
@@ -389,15 +389,16 @@ def reused_schematic(name: str, root: Path, key: str):
     return None, None
 
 
-def _tool_steps(steps: Steps, gds, no_layout, cell, schematic, out_dir, corners, block) -> dict:
-    """The tools' part (patap.signoff.flow), stopping inside it at the first miss when the run does."""
+def _tool_steps(steps: Steps, gds, no_layout, sizing, schematic, out_dir, corners, block) -> dict:
+    """The tools' part (patap.signoff.flow), stopping inside it at the first miss when the run does. Its LVS holds
+    the pin order of every cell a parent instances by position (the block's interfaces) beside netgen."""
     def stop(partial: dict):
         steps.missed(tool_misses(_tool_view(partial)))
         return steps.first_miss
 
-    return tool_signoff(gds, cell, schematic, out_dir, rc_styles=[c.rc_style for c in corners],
+    return tool_signoff(gds, sizing["cell"], schematic, out_dir, rc_styles=[c.rc_style for c in corners],
                         rc_lumped=block.rc_lumped, stop=stop if steps.stop_at_first_miss else None,
-                        missing=steps.stopped() or no_layout)
+                        missing=steps.stopped() or no_layout, interfaces=block.interfaces(sizing))
 
 
 def _tool_view(tools: dict) -> dict:
@@ -409,6 +410,10 @@ def _tool_view(tools: dict) -> dict:
             entry = tools[f"drc_{deck}"]
             drc.update({deck: entry.get("errors"), f"{deck}_rules": entry.get("rules", {}),
                         f"{deck}_error": entry.get("error")})
+            if deck == "klayout" and "decks" in entry:
+                # which of the kit's decks and groups ran, and what waits for a finished tile
+                drc.update({"klayout_decks": {name: found["errors"] for name, found in entry["decks"].items()},
+                            "klayout_groups": entry["groups"], "left_to_tile": entry["left_to_tile"]})
     if drc:
         out["drc"] = drc
     if "lvs" in tools:
@@ -452,8 +457,8 @@ def layout_misses(result: dict) -> list[str]:
 
 
 def tool_misses(result: dict) -> list[str]:
-    """A DRC error on either deck, an LVS that is not a clean unique match, an R-C corner without a netlist; a
-    deck or step that failed or did not run says why."""
+    """A DRC error on either deck, an LVS that is not a clean unique match or whose pin order is wrong, an R-C
+    corner without a netlist; a deck or step that failed or did not run says why."""
     misses = []
     drc = result.get("drc") or {}
     for key, deck in (("klayout", "KLayout DRC"), ("magic", "Magic DRC")):
@@ -465,12 +470,33 @@ def tool_misses(result: dict) -> list[str]:
             misses.append(f"{deck}: {drc[key]} errors {drc[key + '_rules']}")
     lvs = result.get("lvs")
     if lvs is not None and not lvs["match"]:
-        misses.append(f"LVS {lvs['error']}" if lvs.get("error") else
-                      f"LVS: {lvs.get('summary') or 'no clean unique match'}")
+        misses.append(lvs_miss(lvs))
     for style, rc in (result.get("rc") or {}).items():
         if not rc.get("netlist"):
             misses.append(f"R-C extraction {style} {rc.get('error') or 'failed: no netlist'}")
     return misses
+
+
+def lvs_miss(lvs: dict) -> str:
+    """The LVS miss line: why it did not run, or netgen's summary (unless netgen passed) and each pin-order
+    problem by name (netgen matches pins by name, so a swapped `.subckt` line shows only here)."""
+    if lvs.get("error"):
+        return f"LVS {lvs['error']}"
+    pin_problems = (lvs.get("pin_order") or {}).get("problems") or []
+    terms = [] if lvs.get("netgen_passed") and pin_problems else [lvs.get("summary") or "no clean unique match"]
+    return "LVS: " + "; ".join(terms + [f"pin order: {problem}" for problem in pin_problems])
+
+
+def lvs_word(lvs: dict) -> str:
+    """LVS in the sign-off's one-line printout: match, MISMATCH (netgen), the pin-order problems, or why it did
+    not run."""
+    if lvs.get("match"):
+        return "match"
+    if lvs.get("error"):
+        return lvs["error"].split(":")[0]
+    pin_problems = (lvs.get("pin_order") or {}).get("problems") or []
+    netgen = "netgen match" if lvs.get("netgen_passed") else "MISMATCH"
+    return f"{netgen}, pin order {len(pin_problems)} problem(s)" if pin_problems else netgen
 
 
 def step_misses(reasons: dict) -> list[str]:
@@ -510,8 +536,12 @@ def _print_signoff(result: dict, path: Path) -> None:
     print(f"signoff {result['cell']}"
           f"{' (user layout ' + result['gds'] + ')' if result['gds_source'] == 'user' else ''}: "
           f"DRC KLayout {count('klayout')}, Magic {count('magic')}; LVS "
-          f"{'match' if lvs.get('match') else (lvs.get('error') or 'MISMATCH').split(':')[0]}; {checks}; "
+          f"{lvs_word(lvs)}; {checks}; "
           f"area {area}")
+    if drc.get("klayout_groups"):
+        print(f"  KLayout: the kit's full deck ({', '.join(drc['klayout_groups'])}; "
+              + ", ".join(f"{name} {n}" for name, n in drc["klayout_decks"].items())
+              + f"); not run: {drc['left_to_tile']}")
     if result.get("schematic_reused_from"):
         print(f"  schematic benches and Monte Carlo: reused from {result['schematic_reused_from']} (the same circuit, "
               f"code and spec table; they do not depend on the layout)")

@@ -1,12 +1,12 @@
 * cs_dac_b5: 5-bit binary current-steering DAC, self-cascode nfet_01v8 units (patap schematic, LVS reference)
 * unit current 1.29e-06 A; cs 1.35/4.89, cas 1.35/1.63, switch 1.35/0.15 um
-* pins: vdd (not used by the cs DAC: it is there so that all rivals share one interface), vss, iref (reference
-* current in; the reference unit is diode-connected), iout/ioutn (current out), d<i>/db<i> (bit i and its
-* complement, rail to rail). Body of every device is vss (the p+ guard ring).
-.subckt cs_dac_b5 iref IOUT ioutn db3 d4
-+ VSS d1 d2 VDD VSUBS
+* pins: vss, iref (reference current in; the reference unit is diode-connected), iout/ioutn (current out),
+* d<i>/db<i> (bit i and its complement, rail to rail). No vdd: the array takes no current from the supply (the
+* common interface has vdd only where a DAC draws from it). Body of every device is vss (the p+ guard ring).
+.subckt cs_dac_b5 IOUT ioutn db4 db3 VSUBS
++ iref d2 D3 VSS d4
 * pins continue after a comment, as some extractors write them
-+ db0 db4 db2 d0 db1 D3
++ db1 d1 db2 d0 db0
 * reference unit: gate and cascode drain tied to iref
 Xref_cs ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=4.89
 Xref_cas iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=1.35 l=1.63

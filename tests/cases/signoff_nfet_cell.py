@@ -2,6 +2,9 @@
 a closed p+ tap ring and four met1 pins (d, g, s, vss). Drawn with the values of shared/FLOW-NOTES.md that
 passed both decks. `fault="met1_space"` adds a met1 shape 0.10 um from the drain strap (m1.2 wants 0.14);
 `fault="two_ports_one_net"` adds a second pin `vss2` on the vss strap (Magic's extresist crashes on it).
+For the kit's full KLayout deck: `met1_island` and `met2_island` add a metal square that touches no contact or
+via, 1 um right of the ring (m1.x, m2.x: floating metal; nothing else); `pin_without_drawing` adds a met1 pin
+shape and label with no met1 under it (the kit's pin check); `zero_area` adds a met1 rectangle of no width.
 
 `draw_pair()` puts two of them under a parent cell, for the hierarchical R-C extraction.
 
@@ -18,6 +21,7 @@ L_UM = 0.15
 REFERENCE = Path(__file__).with_name("signoff_nfet_cell.spice")
 
 DIFF, TAP, POLY, LICON, LI, MCON, MET1 = (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20)
+MET2 = (69, 20)
 MET1_PIN, MET1_LABEL = (68, 16), (68, 5)
 NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
 
@@ -109,11 +113,22 @@ def draw(fault: str | None = None) -> gdstk.Library:
         x1 = mx1 + 0.06
         y0, y1 = (by0 + by1) / 2 - CUT / 2 - 0.03, (by0 + by1) / 2 + CUT / 2 + 0.03
         _pin(cell, "vss2", x1 - 0.3, y0, x1, y1)
+    elif fault in ("met1_island", "met2_island"):
+        # 1 um right of the ring, 0.5 um square: wide and far enough for every width and spacing rule
+        x = ix1 + t + 1.0
+        _rect(cell, MET1 if fault == "met1_island" else MET2, x, 0.0, x + 0.5, 0.5)
+    elif fault == "pin_without_drawing":
+        x = ix1 + t + 1.0
+        _pin(cell, "stray", x, 0.0, x + 0.5, 0.5)
+    elif fault == "zero_area":
+        x = ix1 + t + 1.0
+        _rect(cell, MET1, x, 0.0, x, 0.5)
     elif fault is not None:
-        raise ValueError(f"unknown fault {fault!r}; known: met1_space, two_ports_one_net")
+        raise ValueError(f"unknown fault {fault!r}; known: {', '.join(FAULTS)}")
     return lib
 
 
+FAULTS = ("met1_space", "two_ports_one_net", "met1_island", "met2_island", "pin_without_drawing", "zero_area")
 TOP_PAIR = "signoff_pair"
 
 

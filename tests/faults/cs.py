@@ -215,10 +215,32 @@ def missize(src_gds: Path, dst_gds: Path, sizing: dict) -> str:
     return G.edited_copy(src_gds, dst_gds, edit)
 
 
+def floating_met2(src_gds: Path, dst_gds: Path, sizing: dict) -> str:
+    """The vdd pin the cs DAC carried before it dropped vdd from its interface: a met2 island (drawing, pin shape
+    and label) over the left end of the guard ring's bottom side, touching no via. Only the full deck's
+    floating_met group sees it (m2.x)."""
+    def edit(lib):
+        top = G.cell(lib, sizing["cell"])
+        taps = [S.box(p) for p in S.on(top.polygons, L.TAP)]
+        if not taps:
+            raise ValueError(f"floating-met2: {top.name} draws no guard ring of its own")
+        bottom = min(taps, key=lambda b: (b[1], b[0]))
+        x0, y0, y1 = bottom[0], bottom[1], bottom[1] + R.TAP_RING_WIDTH
+        island = (x0, y0, R.snap(x0 + R.PIN_LENGTH), y1)
+        if any(S.overlaps(S.box(p), island) for p in G.flat(top, L.MET2)):
+            raise ValueError(f"floating-met2: met2 is already drawn at {island}")
+        top.add(rect(*island, L.MET2), rect(*island, L.MET2_PIN))
+        top.add(gdstk.Label("vdd", ((island[0] + island[2]) / 2, (y0 + y1) / 2), layer=L.MET2_LABEL[0],
+                            texttype=L.MET2_LABEL[1]))
+        return f"met2 island {island} with a vdd pin over the guard ring's bottom side, no via under it"
+    return G.edited_copy(src_gds, dst_gds, edit)
+
+
 FAULTS = {
     "spacing": (spacing, "DRC: KLayout m1.2 and Magic met1.2"),
     "short": (short, "LVS: iout and ioutn are one net"),
     "open": (open_, "LVS: the MSB unit's swp gate floats"),
     "no-ring": (no_ring, "patap's guard-ring layout check"),
     "missize": (missize, "LVS property error (cs w), and the extracted netlist's DNL misses at every point"),
+    "floating-met2": (floating_met2, "DRC: the kit's full deck, floating_met group (m2.x)"),
 }

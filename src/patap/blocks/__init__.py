@@ -21,7 +21,10 @@ DACS = ("cs", "r2r", "string")
 CELLS = ("vtoi",)
 BLOCKS = DACS + CELLS
 
-# Pins every DAC has, in this order; `ioutn` only where a DAC steers the unused current away (cs).
+# The pins of the common DAC interface, in this order. `vdd` only where a DAC draws current from the supply
+# (r2r and string: their V-to-I); `ioutn` only where a DAC steers the unused current away (cs). A DAC that needs no
+# supply carries no vdd pin: a pin that reaches nothing is a floating metal island on the kit's full deck (m2.x),
+# and a parent instances each DAC by its own pins(sizing), which the pin-order check holds to this order.
 DAC_PINS = ("vdd", "vss", "iref", "iout", "ioutn")
 
 
@@ -52,6 +55,8 @@ class Block:
         patap.simulate.dac_signoff; a cell brings its own); see that module for the four functions it gives.
     rc_lumped: nets its R-C extraction gives their capacitance but no resistance (supplies whose ring and rail
         mesh carries microamps: thousands of resistors that move no figure, each a node the benches solve).
+    subcell_pins(sizing) -> {cell: pins in order} of the own subcells a parent instances by position (the
+        schematic renders their `.subckt` lines from these lists); another block's cells come through get().
     """
     name: str
     kind: str                                   # "dac" or "cell"
@@ -66,6 +71,13 @@ class Block:
     bits_range: range = field(default=range(2, 7))
     signoff_module: str = "patap.simulate.dac_signoff"
     rc_lumped: tuple = ()
+    subcell_pins: Callable[[dict], dict] = lambda sizing: {}
+
+    def interfaces(self, sizing: dict) -> dict[str, list[str]]:
+        """Every cell of the schematic that a parent instances by position, with its pins in that order: the top
+        cell and the own subcells. The LVS step holds the reference netlist to it (patap.signoff.pins), because
+        netgen matches pins by name only."""
+        return {sizing["cell"]: list(self.pins(sizing)), **self.subcell_pins(sizing)}
 
     def signoff_benches(self):
         """The module of this block's sign-off benches (imported on use: it imports the simulators)."""
@@ -86,7 +98,8 @@ def dac(name: str) -> Block:
     return get(name)
 
 
-def dac_pins(bits: int, steers: bool) -> list[str]:
-    """The common DAC interface: vdd vss iref iout [ioutn] d0..d<N-1> db0..db<N-1>."""
-    pins = [p for p in DAC_PINS if steers or p != "ioutn"]
+def dac_pins(bits: int, steers: bool, supplied: bool = True) -> list[str]:
+    """The common DAC interface: [vdd] vss iref iout [ioutn] d0..d<N-1> db0..db<N-1> (vdd where `supplied`,
+    ioutn where it `steers`)."""
+    pins = [p for p in DAC_PINS if (steers or p != "ioutn") and (supplied or p != "vdd")]
     return pins + [f"d{i}" for i in range(bits)] + [f"db{i}" for i in range(bits)]

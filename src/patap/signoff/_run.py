@@ -1,7 +1,7 @@
 """What every sign-off driver shares: fresh run folders, the GDS top-cell check, and running one tool.
 
 Every tool here exits 0 on failure (FLOW-NOTES), so a run records its command, exit status and time in
-run.json and its output in <tool>.log, and the drivers decide from the files the tool wrote.
+<tool>.run.json and its output in <tool>.log, and the drivers decide from the files the tool wrote.
 """
 import os
 import subprocess
@@ -64,7 +64,7 @@ def tool_env(**extra: str) -> dict:
 
 def run_tool(name: str, cmd: list[str], run_dir: Path, env: dict) -> tuple[int, str, float]:
     """Run `cmd` in `run_dir` with no stdin (a Tcl error would otherwise leave Magic waiting at its prompt).
-    Writes <name>.log (stdout and stderr) and run.json; returns (exit status, output, seconds)."""
+    Writes <name>.log (stdout and stderr) and <name>.run.json (several tools may share one run folder); returns (exit status, output, seconds)."""
     start = time.perf_counter()
     try:
         proc = subprocess.run(cmd, cwd=run_dir, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
@@ -75,7 +75,7 @@ def run_tool(name: str, cmd: list[str], run_dir: Path, env: dict) -> tuple[int, 
         raise PatapError(f"{name} did not finish within {TOOL_TIMEOUT_S} s; see {run_dir}") from exc
     seconds = time.perf_counter() - start
     (run_dir / f"{name}.log").write_text(proc.stdout)
-    write_json(run_dir / "run.json", {"tool": name, "cmd": cmd, "returncode": proc.returncode,
+    write_json(run_dir / f"{name}.run.json", {"tool": name, "cmd": cmd, "returncode": proc.returncode,
                                       "seconds": round(seconds, 3)})
     return proc.returncode, proc.stdout, seconds
 

@@ -31,7 +31,7 @@ def _drc_entry(outcome: dict) -> dict:
 
 def _lvs_entry(outcome: dict) -> dict:
     return outcome if "passed" in outcome else {"passed": False, "match": False, "property_errors": None,
-                                                "pins_ok": None, "summary": "", **outcome}
+                                                "pins_ok": None, "pin_order": None, "summary": "", **outcome}
 
 
 def _rc_entry(outcome: dict) -> dict:
@@ -39,9 +39,12 @@ def _rc_entry(outcome: dict) -> dict:
 
 
 def signoff(gds: Path | None, top: str, schematic: Path, out_dir: Path, rc_styles=NOMINAL_AND_CORNERS,
-            rc_lumped: tuple = (), stop=None, missing: str | None = None) -> dict:
+            rc_lumped: tuple = (), stop=None, missing: str | None = None,
+            interfaces: dict | None = None) -> dict:
     """Returns {"passed", "drc_klayout", "drc_magic", "lvs", "rc": {style: {"netlist", ...rc_summary}},
     "seconds": {step: s}}. passed needs zero errors on both decks, a clean LVS and every R-C netlist.
+    interfaces: {cell: pins in order} that parents instance by position (Block.interfaces); LVS holds both
+    netlists' pin order to it beside netgen (None: netgen only).
     rc_lumped: nets the R-C view gives C but no R. stop(result so far) -> a reason to run no further step (the
     first miss, for a designer who iterates), or None to go on. missing: why no step can run at all (no layout,
     or the run stopped before its tools); every entry then says so."""
@@ -76,7 +79,8 @@ def signoff(gds: Path | None, top: str, schematic: Path, out_dir: Path, rc_style
     extracted = step("extract_lvs", lambda run: extract_lvs(gds, top, run))
     layout_netlist = extracted.get("value")
     no_netlist = None if layout_netlist else f"no layout netlist (Magic's LVS extraction {extracted['error']})"
-    result["lvs"] = _lvs_entry(step("lvs", lambda run: lvs(layout_netlist, schematic, top, run), no_netlist))
+    result["lvs"] = _lvs_entry(step("lvs", lambda run: lvs(layout_netlist, schematic, top, run, interfaces),
+                                  no_netlist))
     result["lvs"]["layout_netlist"] = str(layout_netlist) if layout_netlist else None
     check_stop()
     result["rc"] = {}

@@ -18,7 +18,8 @@ UNIT_PROBE = "@m.{{dac}}.x{name}_cs.m{model}[id]"
 
 
 def pins(sizing: dict) -> list[str]:
-    return dac_pins(sizing["bits"], steers=True)
+    # no vdd: the array sinks iout, ioutn and iref into vss and takes nothing from the supply
+    return dac_pins(sizing["bits"], steers=True, supplied=False)
 
 
 def schematic(sizing: dict) -> str:

@@ -1,8 +1,8 @@
 * {{ cell }}: {{ bits }}-bit binary current-steering DAC, self-cascode nfet_01v8 units (patap schematic, LVS reference)
 * unit current {{ "%.4g" % unit_current }} A; cs {{ dev.cs.w }}/{{ dev.cs.l }}, cas {{ dev.cas.w }}/{{ dev.cas.l }}, switch {{ dev.sw.w }}/{{ dev.sw.l }} um
-* pins: vdd (not used by the cs DAC: it is there so that all rivals share one interface), vss, iref (reference
-* current in; the reference unit is diode-connected), iout/ioutn (current out), d<i>/db<i> (bit i and its
-* complement, rail to rail). Body of every device is vss (the p+ guard ring).
+* pins: vss, iref (reference current in; the reference unit is diode-connected), iout/ioutn (current out),
+* d<i>/db<i> (bit i and its complement, rail to rail). No vdd: the array takes no current from the supply (the
+* common interface has vdd only where a DAC draws from it). Body of every device is vss (the p+ guard ring).
 .subckt {{ cell }} {{ pins | join(" ") }}
 * reference unit: gate and cascode drain tied to iref
 Xref_cs ref_mid iref vss vss {{ dev.cs.model }} w={{ dev.cs.w }} l={{ dev.cs.l }}

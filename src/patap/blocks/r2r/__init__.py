@@ -25,17 +25,28 @@ def pins(sizing: dict) -> list[str]:
     return dac_pins(sizing["bits"], steers=False)
 
 
+def ladder_pins(sizing: dict) -> list[str]:
+    """The ladder's pins in order: the reference rail, vss, the output node vin, bits and complements."""
+    bits = sizing["bits"]
+    return ["rail", "vss", "vin"] + [f"d{i}" for i in range(bits)] + [f"db{i}" for i in range(bits)]
+
+
+def subcell_pins(sizing: dict) -> dict[str, list[str]]:
+    """The ladder, and the V-to-I's cells (the top instances the V-to-I, the buffer its OTA), by position."""
+    return {ladder_cell(sizing): ladder_pins(sizing), **get("vtoi").interfaces(sizing["vtoi"])}
+
+
 def ladder_netlist(sizing: dict) -> str:
     """The ladder subcircuit alone (rail vss vin d<i> db<i>), for the ladder bench."""
-    return render("r2r/schematic.spice.j2", s=sizing, with_top=False,
-                  ladder_cell=ladder_cell(sizing), pins=pins(sizing), vtoi_netlist="")
+    return render("r2r/schematic.spice.j2", s=sizing, with_top=False, ladder_cell=ladder_cell(sizing),
+                  ladder_pins=ladder_pins(sizing), pins=pins(sizing), vtoi_netlist="")
 
 
 def schematic(sizing: dict) -> str:
     """The whole DAC: the V-to-I's subcircuits, the ladder and the top cell sizing["cell"]."""
     vtoi_netlist = get("vtoi").schematic(sizing["vtoi"])
-    return render("r2r/schematic.spice.j2", s=sizing, with_top=True,
-                  ladder_cell=ladder_cell(sizing), pins=pins(sizing), vtoi_netlist=vtoi_netlist.rstrip())
+    return render("r2r/schematic.spice.j2", s=sizing, with_top=True, ladder_cell=ladder_cell(sizing),
+                  ladder_pins=ladder_pins(sizing), pins=pins(sizing), vtoi_netlist=vtoi_netlist.rstrip())
 
 
 def ladder_bench(sizing: dict, corner: str, section: str, vdd: float, temps: list[float], model_lib: str) -> str:
@@ -112,4 +123,4 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 BLOCK = Block(
     name="r2r", kind="dac", what="voltage-mode R-2R ladder of res_high_po_0p35 into the shared V-to-I",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=None,
-    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS)
+    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins)

@@ -1,5 +1,6 @@
 {#- The r2r DAC: its ladder subcircuit, and (with_top) the V-to-I's subcircuits and the top cell.
-    s: the sizing; every resistor is one unit (dev.unit.l). -#}
+    s: the sizing; every resistor is one unit (dev.unit.l). ladder_pins, pins: the ladder's and the top's pins in
+    order, the lists parents instance them by (Block.interfaces). -#}
 {% set dev = s.devices %}
 {% set unit_l = dev.unit.l %}
 {% set res = dev.unit.model %}
@@ -10,8 +11,7 @@
 * Leg i: n<i> -> 2R -> s<i>; s<i> to the rail through sw_ref (gate d<i>, {{ dev.sw_ref.w }}/{{ dev.sw_ref.l }}) or to
 * vss through sw_gnd (gate db<i>, {{ dev.sw_gnd.w }}/{{ dev.sw_gnd.l }}). n<i> -> R -> n<i+1>; the MSB node is vin.
 * Termination: n0 -> 2R -> vss. Dummy units at both ends of the row, every terminal on vss.
-.subckt {{ ladder_cell }} rail vss vin {% for i in range(s.bits) %}d{{ i }} {% endfor %}{% for i in range(s.bits) %}db{{ i }} {% endfor %}
-
+.subckt {{ ladder_cell }} {{ ladder_pins | join(" ") }}
 {% for i in range(s.bits) %}
 Xleg{{ i }}a {{ node(i) }} m{{ i }} vss {{ res }} l={{ unit_l }}
 Xleg{{ i }}b m{{ i }} s{{ i }} vss {{ res }} l={{ unit_l }}

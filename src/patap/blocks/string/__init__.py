@@ -25,17 +25,29 @@ def pins(sizing: dict) -> list[str]:
     return dac_pins(sizing["bits"], steers=False)
 
 
+def core_pins(sizing: dict) -> list[str]:
+    """The core's pins in order: supplies (tree bodies), the string's top, the output node vin, bits and
+    complements."""
+    bits = sizing["bits"]
+    return ["vdd", "vss", "top", "vin"] + [f"d{i}" for i in range(bits)] + [f"db{i}" for i in range(bits)]
+
+
+def subcell_pins(sizing: dict) -> dict[str, list[str]]:
+    """The core, and the V-to-I's cells (the top instances the V-to-I), by position."""
+    return {core_cell(sizing): core_pins(sizing), **get("vtoi").interfaces(sizing["vtoi"])}
+
+
 def core_netlist(sizing: dict) -> str:
     """The string-and-tree subcircuit alone (vdd vss top vin d<i> db<i>), for the string bench."""
-    return render("string/schematic.spice.j2", s=sizing, with_top=False,
-                  core_cell=core_cell(sizing), pins=pins(sizing), vtoi_netlist="")
+    return render("string/schematic.spice.j2", s=sizing, with_top=False, core_cell=core_cell(sizing),
+                  core_pins=core_pins(sizing), pins=pins(sizing), vtoi_netlist="")
 
 
 def schematic(sizing: dict) -> str:
     """The whole DAC: the V-to-I's subcircuits, the string and tree, and the top cell sizing["cell"]."""
     vtoi_netlist = get("vtoi").schematic(sizing["vtoi"])
-    return render("string/schematic.spice.j2", s=sizing, with_top=True,
-                  core_cell=core_cell(sizing), pins=pins(sizing), vtoi_netlist=vtoi_netlist.rstrip())
+    return render("string/schematic.spice.j2", s=sizing, with_top=True, core_cell=core_cell(sizing),
+                  core_pins=core_pins(sizing), pins=pins(sizing), vtoi_netlist=vtoi_netlist.rstrip())
 
 
 def string_bench(sizing: dict, corner: str, section: str, vdd: float, temps: list[float], model_lib: str) -> str:
@@ -91,4 +103,4 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 BLOCK = Block(
     name="string", kind="dac", what="32-tap res_high_po_0p35 string and transmission-gate tree into the shared V-to-I",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=None,
-    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS)
+    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins)

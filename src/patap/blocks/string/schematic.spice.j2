@@ -1,5 +1,6 @@
 {#- The string DAC: its core subcircuit (segments and tree), and (with_top) the V-to-I's subcircuits and the top.
-    s: the sizing; every segment is dev.segment.l long. -#}
+    s: the sizing; every segment is dev.segment.l long. core_pins, pins: the core's and the top's pins in order,
+    the lists parents instance them by (Block.interfaces). -#}
 {% set dev = s.devices %}
 {% set seg_l = dev.segment.l %}
 {% set res = dev.segment.model %}
@@ -13,8 +14,7 @@
 * Level l of the tree (bit l) joins node pairs 2j (bit 0: nfet gate db<l>, pfet gate d<l>) and 2j+1 (bit 1: nfet
 * gate d<l>, pfet gate db<l>) into node j of the level above; the last level's node is vin. nfet bodies on vss,
 * pfet bodies on vdd. Dummy segments at both ends of the row, every terminal on vss.
-.subckt {{ core_cell }} vdd vss top vin {% for i in range(s.bits) %}d{{ i }} {% endfor %}{% for i in range(s.bits) %}db{{ i }} {% endfor %}
-
+.subckt {{ core_cell }} {{ core_pins | join(" ") }}
 {% for k in range(taps) %}
 Xseg{{ k }} {{ "top" if k == taps - 1 else tap(k + 1) }} {{ tap(k) }} vss {{ res }} l={{ seg_l }}
 {% endfor %}

@@ -1,7 +1,8 @@
 {#- The V-to-I: its OTA subcircuit and the V-to-I cell (patap schematic, LVS reference).
     s: the sizing. loop_break: instead, the loop-gain bench's copy of the V-to-I cell alone, <cell>_loop, to be
     appended to the schematic: the same devices, but the OTA's output (`gate_drive`) and the net it drives (`gate`:
-    the output nfet's gate and the MOS capacitor) are two more pins, which the bench joins through its probe. -#}
+    the output nfet's gate and the MOS capacitor) are two more pins, which the bench joins through its probe.
+    cell_pins, ota_pins: the two cells' pins in order, the lists parents instance them by (Block.interfaces). -#}
 {% set d = s.devices %}
 {% macro fet(name, drain, gate, source, body, dev) -%}
 X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ dev.model }} w={{ dev.w }} l={{ dev.l }}
@@ -11,9 +12,9 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ dev.model }} w={{ 
 {% set cell = s.cell ~ "_loop" if loop_break else s.cell %}
 {% if not loop_break %}
 * {{ s.ota_cell }}: one-stage OTA of the V-to-I: pfet_01v8 pair (bodies on vdd), nfet_01v8 mirror load, pfet tail
-* at vbp ({{ "%.3g" % (s.bias.unit_current * d.ota_tail.m) }} A). pins: vdd vss vbp inp inn out.
+* at vbp ({{ "%.3g" % (s.bias.unit_current * d.ota_tail.m) }} A). pins: {{ ota_pins | join(" ") }}.
 * m=N mult=N: N parallel fingers whose mismatch is drawn once for their total area.
-.subckt {{ s.ota_cell }} vdd vss vbp inp inn out
+.subckt {{ s.ota_cell }} {{ ota_pins | join(" ") }}
 {{ fet("tail", "tail", "vbp", "vdd", "vdd", d.ota_tail) }}
 {{ fet("inp", "d1", "inp", "tail", "vdd", d.ota_in) }}
 {{ fet("inn", "out", "inn", "tail", "vdd", d.ota_in) }}
@@ -28,8 +29,7 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ dev.model }} w={{ 
 * pins: vdd vss; iref (reference current into the pin, sunk by the nfet diode); vin (pfet gate); iout (the output
 * nfet's drain: the current sunk from the tap); vbp (the pfet diode's gate, for the host's pfet current sources).
 * The OTA drives the output nfet's gate (net gate, loaded by the MOS capacitor cc); x is its source and R_vi's top.
-.subckt {{ cell }} vdd vss iref vin iout vbp{% if loop_break %} {{ drive }} gate{% endif %}
-
+.subckt {{ cell }} {{ cell_pins | join(" ") }}
 {{ fet("nref", "iref", "iref", "vss", "vss", d.bias_n_diode) }}
 {{ fet("nmir", "vbp", "iref", "vss", "vss", d.bias_n_mirror) }}
 {{ fet("pdio", "vbp", "vbp", "vdd", "vdd", d.bias_p_diode) }}

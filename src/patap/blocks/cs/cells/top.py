@@ -1,14 +1,12 @@
 """The cs DAC top cell (named sizing["cell"]): the array, the p+ tap guard ring and the pins.
 
-Pins: one met2 pin at the left end of every bus, ONE vss pin on the ring's met1, and the vdd pin of the common
-DAC interface, which the cs DAC does not use: a met2 island over the ring's bottom side, inside the drawn box so
-that it costs no area.
+Pins: one met2 pin at the left end of every bus and ONE vss pin on the ring's met1. No vdd pin: the array takes
+nothing from the supply, and a pin that reaches no device is a floating metal island (m2.x on the kit's full deck).
 """
 import gdstk
 
-from patap.layout import layers as L
 from patap.layout import rules as R
-from patap.layout.geom import Primitive, rect
+from patap.layout.geom import Primitive
 from patap.layout.primitives.pin import pin
 from patap.layout.primitives.tap_ring import tap_ring
 from patap.layout.cell_cli import run
@@ -24,10 +22,6 @@ def pins_of(fp: Floorplan, ring: Primitive) -> Primitive:
     p = ring.ports["ring"]
     t = R.TAP_RING_WIDTH
     out.add(pin("vss", p.x - R.PIN_LENGTH / 2, p.y - t / 2, p.x + R.PIN_LENGTH / 2, p.y + t / 2, "met1"))
-    # vdd: an unconnected met2 island at the left end of the ring's bottom side, the ring's width tall
-    x0 = fp.ring[0]
-    out.polygons.append(rect(x0, p.y - t / 2, x0 + R.PIN_LENGTH, p.y + t / 2, L.MET2))
-    out.add(pin("vdd", x0, p.y - t / 2, x0 + R.PIN_LENGTH, p.y + t / 2, "met2"))
     return out
 
 
@@ -44,7 +38,7 @@ def top(sizing: dict) -> tuple[Primitive, Floorplan]:
 def expected_netlist(sizing: dict) -> str:
     """The subcircuit the drawn layout should extract to, from the primitives' own device lines."""
     shapes, _, fp = array(sizing)
-    pins = ["vdd", "vss"] + list(fp.bus_y)
+    pins = ["vss"] + list(fp.bus_y)
     lines = [f".subckt {sizing['cell']} {' '.join(pins)}"] + shapes.spice + [f".ends {sizing['cell']}"]
     return "\n".join(lines) + "\n"
 

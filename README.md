@@ -65,6 +65,30 @@ DRC, Magic DRC, LVS, R-C extraction, then the benches, and none runs after the f
 lines are checked) and its stderr (`ngspice.err`) are kept apart: a stderr note can land inside a stdout line when
 they share one stream.
 
+**DRC is the kit's full deck.** KLayout runs the kit's main deck (`sky130A_mr.drc`) with every rule group on
+(feol, beol, offgrid, seal, floating_met: m1.x..m5.x, a metal shape that touches no contact or via) and the kit's
+two other checks (a pin shape with no drawing under it; a zero-area shape); Magic runs `drc(full)`. Density and
+fill (`met_min_ca_density.lydrc`) wait for a finished tile, as the specification says; signoff.json
+(`drc.left_to_tile`) and the printout say so beside the count.
+
+**LVS holds the interface.** netgen matches a top cell's pins by name: a reference whose `.subckt` line swaps two
+ports still "matches uniquely", and the benches connect by name too, yet a parent that instances the cell by
+position is wired wrong. Beside netgen, a pin-order check (`patap.signoff.pins`): each block declares the pins a
+parent instances by position (`Block.interfaces`: its own `.subckt` and every own subcell's, the V-to-I's inside
+r2r and string through the registry); the reference netlist's `.subckt` lines must equal them in order; every
+instance of an own subcell gives one net per pin and puts no net named after one of its pins on another pin; and
+the extracted top carries every declared pin (in any order: Magic orders them by label) and nothing else but a
+substrate pin. Any problem is an LVS miss that names it. lvs.json records netgen's property tolerance for each
+kit device of the reference (1 % on MOS W and L and on res_high_po L), read from the kit's netgen setup.
+`tests/test_lvs_damage.py` damages a COPY of every drawn block's reference netlist (the registry's blocks with a
+layout: cs and vtoi today, r2r and string when drawn) and runs the sign-off's LVS step on it against the signed-off
+layout (both DRC decks 0, the layout checks passing): one MOS with its W and another with its L, and a
+res_high_po_0p35 with its L, at 1 +/- 1.1 x the tolerance read from the kit's setup, each a property error, and at
+1 + 0.9 x passing; two ports of the top `.subckt` line swapped, which netgen still calls a match and the pin-order
+check fails. The damage goes to a device netgen compares alone: it merges parallel devices (W adds) and, for
+resistors, series chains (L adds) before it compares, and a change to one member can pass diluted (measured: in a
+chain of three, 1.1 % on the second or third resistor passed); the kit's setup merges no MOS in series.
+
 The schematic benches and their Monte Carlo do not depend on the layout: a sign-off reads back a finished
 schematic part (`sim/schematic_part.json`) of its own folder or of the drawn design's (`build/<block>/sim/`) when
 its key matches, a hash of patap's code and templates, the spec table, the sizing, the schematic netlist, and the
@@ -99,10 +123,13 @@ test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like an
 
 ## One interface, one set of benches
 
-All three rivals are `.subckt <cell> vdd vss iref iout [ioutn] d0..d<N-1> db0..db<N-1>`:
+All three rivals are `.subckt <cell> [vdd] vss iref iout [ioutn] d0..d<N-1> db0..db<N-1>`, in this order (a
+parent instances them by position; the sign-off's pin-order check holds each block's `.subckt` line to it):
 
-- `vdd`, `vss`: supply and ground; `vss` is also the substrate (the p+ guard ring). The cs DAC does not use
-  `vdd` (its pin is a met2 island that costs no area); r2r and string bias their V-to-I from it.
+- `vdd`, `vss`: supply and ground; `vss` is also the substrate (the p+ guard ring). `vdd` only where a DAC draws
+  from the supply: r2r and string bias their V-to-I from it; the cs DAC takes nothing from it and carries no vdd
+  pin (until issue 17 it carried one, a met2 island over its ring that reached nothing: m2.x, floating metal, on
+  the kit's full deck; dropping it cost no area, 1724.0 um2 before and after).
 - `iref`: a reference **current** into the DAC from the bench's ideal source. Each design chooses its value
   (cs 1.29 uA, r2r and string 2 uA at 5 bits); it counts in the supply current. No rival has an ideal voltage
   reference: r2r and string make theirs from `iref`, so full scale is a ratio of like resistors.
@@ -247,6 +274,7 @@ would); every step, for a fault the specification asks to see in a figure. Each 
 | cs | open | a 0.5 um gap cut into the first MSB unit's d4 gate track | LVS: no unique match (DRC 0 on both decks) | stop |
 | cs | no-ring | the guard ring's tap, licons, psdm, li and mcons removed; its met1 kept | patap's guard-ring check, before any tool runs | stop |
 | cs | missize | every unit of the MSB with its cs device at half width (0.675 um): a copy of the unit cell placed in the 16 MSB slots | LVS property error, AND the extracted netlist's DNL 8.4..9.8 LSB at all 9 points (limit 0.5) | every step |
+| cs | floating-met2 | the vdd pin the cs DAC carried before issue 17: a met2 island with its pin over the ring, touching no via | KLayout m2.x (the full deck's floating_met group) | stop |
 | vtoi | res-cut-spacing | a licon slot of R_vi's x head split 0.10 apart | KLayout licon.2 (Magic regenerates its own cuts) | stop |
 | vtoi | no-npc | the npc over R_vi's row removed | LVS: the resistors vanish (DRC 0) | stop |
 | vtoi | res-half-length | R_vi's row stretched to half its body length (19.13 -> 9.565 um) | LVS property error, AND the extracted gain error +88..+90 % at all 9 points | every step |
