@@ -291,7 +291,7 @@ def _devices(netlist_text: str, cell: str) -> list[list[str]]:
 
 
 def test_lone_resistor_is_clean_on_both_decks(signed):
-    assert signed["lone_drc"]["klayout"] == {"errors": 0, "rules": {}}
+    assert signed["lone_drc"]["klayout"]["errors"] == 0 and signed["lone_drc"]["klayout"]["rules"] == {}
     assert signed["lone_drc"]["magic"]["errors"] == 0
 
 
@@ -309,7 +309,7 @@ def test_reference_at_twice_the_length_is_a_property_error(signed):
 
 
 def test_row_is_clean_and_passes_lvs(signed):
-    assert signed["row_drc"]["klayout"] == {"errors": 0, "rules": {}}
+    assert signed["row_drc"]["klayout"]["errors"] == 0 and signed["row_drc"]["klayout"]["rules"] == {}
     assert signed["row_drc"]["magic"]["errors"] == 0
     devices = _devices(signed["row_lvs"]["netlist"], "rhp_row")
     assert len(devices) == 4 and all(d[4:] == [MODEL, "l=5"] for d in devices)
