@@ -3,6 +3,8 @@
 #               DRC, LVS, R-C extraction, benches on schematic and extracted netlists (outputs at VDD/2 and
 #               on the tap's input), short Monte Carlo at all 9 PVT points, spec check
 #   make test   install into .venv and run the tests (what CI runs), then print the unmet list
+# PYTHON3: the interpreter the venv is made from, 3.11 to 3.13 (pyproject's requires-python); any of them works, the
+# machine's Debian python3 (3.13, with python3-venv) included: `make setup PYTHON3=/usr/bin/python3`.
 PYTHON3 ?= python3
 VENV    := .venv
 STAMP   := $(VENV)/.installed
@@ -10,9 +12,11 @@ STAMP   := $(VENV)/.installed
 .PHONY: setup main test
 setup: $(STAMP)
 
+# requirements.txt brings setuptools (a venv of 3.12 or later has none) before patap's editable install, which
+# builds without isolation; --only-binary: every pin installs from a wheel, nothing is compiled.
 $(STAMP): requirements.txt pyproject.toml
-	$(PYTHON3) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON3) -m venv $(VENV) || { echo "make: $(PYTHON3) -m venv failed (on Debian: apt-get install python3-venv)"; exit 1; }
+	$(VENV)/bin/pip install -q --disable-pip-version-check --only-binary :all: -r requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check --no-build-isolation --no-deps -e .
 	touch $@
 

@@ -29,8 +29,8 @@ def test_registry_lists_each_block_once():
 
 
 def test_unknown_names_are_one_line_errors():
-    with pytest.raises(PatapError, match="unknown block 'nokit'"):
-        blocks.get("nokit")
+    with pytest.raises(PatapError, match="unknown block 'xx'"):
+        blocks.get("xx")
     with pytest.raises(PatapError, match="unknown DAC 'vtoi'"):
         blocks.dac("vtoi")
 
@@ -70,13 +70,28 @@ def test_schematic_defines_the_cell_with_its_pins(sized):
 
 
 def test_probes_and_models(sized):
+    """Only the DAC benches (patap.simulate.dac) read a block's probes and feed its numpy models. A DAC's probes
+    name the bench's instance of it ({dac}), once each, and its schematic has some (the numpy model is fed the
+    unit values ngspice measures); each model gives one current per code. A cell runs its own benches: it has no
+    probes on any view and no model, whatever it is fed, and its sign-off module is not the DACs'."""
     block, s = sized
-    if block.kind != "dac":
-        return
-    for view in ("schematic", "extracted"):
-        for probe in block.probes(s, view):
-            assert isinstance(probe, blocks.Probe) and "{dac}" in probe.vector, probe
     ideal = np.arange(2 ** s["bits"]) * s["full_scale_current"] / (2 ** s["bits"] - 1)
+    dac_benches = blocks.Block.__dataclass_fields__["signoff_module"].default
+    if block.kind == "cell":
+        assert all(block.probes(s, view) == [] for view in ("schematic", "extracted"))
+        assert block.models(s, {"iout": ideal, "probes": {}}) == {}
+        assert block.models(s, {"iout": ideal, "probes": {"iu_u0": 1e-6}}) == {}
+        assert block.signoff_module != dac_benches
+        assert {"schematic", "extracted", "misses", "summary"} <= set(dir(block.signoff_benches()))
+        return
+    assert block.kind == "dac" and block.signoff_module == dac_benches
+    schematic_probes = block.probes(s, "schematic")
+    assert schematic_probes, block.name
+    for view in ("schematic", "extracted"):
+        found = block.probes(s, view)
+        assert len({p.name for p in found}) == len(found), view
+        for probe in found:
+            assert isinstance(probe, blocks.Probe) and "{dac}" in probe.vector, probe
     for name, currents in block.models(s, {"iout": ideal, "probes": {}}).items():
         assert np.shape(currents) == ideal.shape, name
 

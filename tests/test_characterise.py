@@ -138,8 +138,8 @@ def test_resistor_functions_on_hand_cases():
         ch.res_ohm(1.0, data=HAND)
     with pytest.raises(PatapError, match="outside the measured range"):
         ch.res_ohm(10.0, temp_c=150.0, data=HAND)
-    with pytest.raises(PatapError, match="corner 'nokit'"):
-        ch.res_ohm(10.0, corner="nokit", data=HAND)
+    with pytest.raises(PatapError, match="corner 'xx'"):
+        ch.res_ohm(10.0, corner="xx", data=HAND)
 
 
 def test_pair_and_tap_functions_on_hand_cases():
@@ -169,13 +169,21 @@ def test_cs_deck_draws_the_unit_as_specified():
     assert deck.count("g0x0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15") == 1        # switch, gate at vdd
     assert "Xg0c0_sw g0o0 vdd g0x0" in deck
     assert "reset" not in deck and "mc_source" not in deck     # both would redraw and put the temperature to 27 C
-    with pytest.raises(PatapError, match="nokit"):
-        benches.cs_deck("nokit", [g], 5, [27])
+    with pytest.raises(PatapError, match="^unknown corner 'xx': the spec table has tt, ss, ff$"):
+        benches.cs_deck("xx", [g], 5, [27])
 
 
 def test_short_run_refuses_to_overwrite_the_committed_file(capsys):
-    assert cli.main(["--short", "--out", str(ch.MEASURED)]) == 1
+    assert cli.main(["--short", "--out", str(ch.MEASURED)]) == 2
     assert "--overwrite-committed" in capsys.readouterr().err
+
+
+def test_another_kit_is_refused_before_anything_is_made(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK", "nokit")
+    assert cli.main(["--short", "--run-dir", str(tmp_path / "runs"), "--out", str(tmp_path / "m.json")]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("patap characterise: nokit: ") and err.count("\n") == 1
+    assert list(tmp_path.iterdir()) == []
 
 
 # ---- the committed measured.json -------------------------------------------------------------------------------

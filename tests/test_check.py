@@ -160,16 +160,60 @@ def test_stretch_rows_gate_nothing():
     assert check.problems(results, {}) == []
 
 
-def test_report_prints_brief_figure_and_unmet_list():
-    text = check.report(check.evaluate(_passing_signoff()), {"resolution_bits": "spine"})
-    assert "drawn area <= 3000 um2" in text and "resolution_bits: spine" in text
+def test_a_failing_stretch_row_gates_nothing():
+    """Every stretch row measured just past its limit (each on its own side): each is FAIL and printed so, and CI
+    still has no problem with the sign-off; the same values just inside pass."""
+    stretch = [r for r in spec.rows() if r["kind"] == "stretch"]
+    assert stretch and all(("min" in r) != ("max" in r) for r in stretch)
+
+    def measured(outward):
+        fig = {"full_scale_current": 40e-6, "supply_current": 53e-6, "monotonic": True, "inl_abs_max": 0.01,
+               "dnl_abs_max": 0.01, "output_compliance_v": 0.4}
+        for r in stretch:
+            side = "min" if "min" in r else "max"
+            fig[r["id"]] = r[side] + (-1 if side == "min" else 1) * outward * STEP * abs(r[side])
+        return {r.id: r for r in check.evaluate(_passing_signoff(figures={"tt": {"schematic": {"27": fig}}}))}
+    past, inside = measured(+1), measured(-1)
+    for r in stretch:
+        assert past[r["id"]].status == check.FAIL and not past[r["id"]].gates, r["id"]
+        assert inside[r["id"]].status == check.PASS, r["id"]
+    assert all(r.status == check.PASS for r in past.values() if r.gates)
+    assert check.problems(list(past.values()), {}) == []
+    printed = check.report(list(past.values()), {})
+    assert all(f"{r['id']:24} stretch" in printed for r in stretch) and check.FAIL in printed
+
+
+def test_a_gating_row_not_measured_is_a_ci_problem():
+    """A binding row the sign-off did not measure (no drawn area) and a derived one (no Monte Carlo: no sigma)
+    are problems for CI unless the unmet list holds them; a measured, passing row is none."""
+    signoff = _passing_signoff(mc={})
+    del signoff["area_um2"]
+    results = check.evaluate(signoff)
+    by_id = {r.id: r for r in results}
+    for rid in ("area_um2", "dnl_sigma_major_carry"):
+        assert by_id[rid].status == check.NOT_MEASURED and by_id[rid].gates, rid
+    found = check.problems(results, {})
+    for rid in ("area_um2", "dnl_sigma_major_carry"):
+        assert any(rid in p and check.NOT_MEASURED in p and "not on" in p for p in found), (rid, found)
+    held = {"area_um2": "not drawn yet", "dnl_sigma_major_carry": "no Monte Carlo yet",
+            "full_scale_sigma_rel": "no Monte Carlo yet"}
+    assert check.problems(results, held) == []
+
+
+def test_report_prints_the_users_figure_and_unmet_list():
+    text = check.report(check.evaluate(_passing_signoff()), {"resolution_bits": "not drawn yet"})
+    assert "drawn area <= 3000 um2" in text and "resolution_bits: not drawn yet" in text
 
 
 def test_unmet_entries_name_gating_rows_of_their_blocks():
     """Each entry of the committed list is a binding or derived row, and applies to every block it names: a typo
     or a block the row is n/a on would hold nothing."""
     from patap import blocks
+    items = {i["id"] for i in spec.items()}      # the items' half is held by tests/test_unmet_list.py
     for entry in spec.unmet_entries():
+        if entry["id"] in items:
+            assert "blocks" not in entry and entry["why"].strip(), entry
+            continue
         row = spec.row(entry["id"])
         assert spec.gates(row), entry
         for block in entry.get("blocks", []):

@@ -1,9 +1,13 @@
-"""The step commands a user types, each alone in a fresh folder: netlist per corner and Monte Carlo."""
+"""The step commands a user types, each alone in a fresh folder: netlist per corner and Monte Carlo; another kit
+refused by every command that reads the kit or its numbers; an unknown corner named."""
 import json
+import os
 import re
+import subprocess
 
 import pytest
 
+from conftest import PATAP
 from patap import cli, kit, spec
 
 
@@ -49,7 +53,8 @@ def test_dnl_bad_input(in_tmp, capsys, argv, message):
 
 @pytest.mark.parametrize("dac, corner", [("r2r", "ss"), ("string", "ff")])
 def test_netlist_command_for_the_voltage_rivals(in_tmp, dac, corner):
-    """`patap netlist r2r --corner ss` (the brief's command): the same benches as cs, on the rival's own pins."""
+    """`patap netlist r2r --corner ss` (the command as the user wrote it): the same benches as cs, on the rival's
+    own pins."""
     assert cli.main(["netlist", dac, "--corner", corner]) == 0
     folder = in_tmp / "build" / dac / f"netlist_{corner}"
     sweep = (folder / f"{dac}_{corner}_sweep.cir").read_text()
@@ -59,3 +64,54 @@ def test_netlist_command_for_the_voltage_rivals(in_tmp, dac, corner):
                     f"{' '.join(f'db{i}' for i in range(5))} {dac}_dac_b5"]
     assert "Von ioutn" not in sweep          # a DAC that steers nothing away has no ioutn
     assert (folder / f"{dac}_dac_b5.spice").read_text().count(".subckt") >= 3   # its own cells and the V-to-I's
+
+
+def _files(folder) -> dict:
+    """Every file under a folder with its bytes: what a refused command must leave as it was."""
+    return {p.relative_to(folder).as_posix(): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
+
+
+def _patap(argv, cwd, **env):
+    return subprocess.run(PATAP + argv, cwd=cwd, env={**os.environ, **env}, capture_output=True, text=True)
+
+
+# Every command that reads the kit or its numbers (cli.KIT_NEEDS), as a user types it; milestone writes into the
+# test's folder, so that a failure to refuse could not touch docs/.
+KIT_COMMANDS = {"size": ["size", "cs"], "netlist": ["netlist", "r2r", "--corner", "ss"], "layout": ["layout", "cs"],
+                "signoff": ["signoff", "cs"], "dnl": ["dnl", "cs", "--mc", "3"],
+                "milestone": ["milestone", "--out", "milestone-1.md"]}
+
+
+def test_every_command_that_reads_the_kit_is_listed():
+    assert set(KIT_COMMANDS) == {c for c, needs in cli.KIT_NEEDS.items() if needs}
+    assert cli.KIT_NEEDS["check"] is None
+
+
+@pytest.mark.parametrize("command", sorted(KIT_COMMANDS))
+def test_another_kit_is_refused_in_one_line_writing_nothing(in_tmp, command):
+    """PDK=nokit: one line on stderr naming nokit, exit 2, and the folder as it was (an earlier result kept)."""
+    assert cli.main(["size", "cs", "--bits", "3"]) == 0      # an earlier result, on the kit patap has
+    before = _files(in_tmp)
+    run = _patap(KIT_COMMANDS[command], in_tmp, PDK="nokit")
+    assert run.returncode == 2, run.stderr
+    assert run.stderr.startswith("patap: error: nokit: ") and run.stderr.count("\n") == 1, run.stderr
+    assert "PDK=nokit" in run.stderr and run.stdout == ""
+    assert _files(in_tmp) == before
+
+
+def test_check_reads_no_kit(in_tmp):
+    """`patap check` judges build/*/signoff.json against the spec table: neither the kit nor its numbers, so the
+    kit's name does not stop it."""
+    run = _patap(["check"], in_tmp, PDK="nokit")
+    assert run.returncode != 2 and run.stderr == ""
+    assert "no build/*/signoff.json yet" in run.stdout
+
+
+def test_unknown_corner_is_named_with_the_tables_corners(in_tmp):
+    """A corner is not a kit: `patap netlist r2r --corner xx` names the corner and the ones the table has."""
+    assert cli.main(["size", "r2r"]) == 0
+    before = _files(in_tmp)
+    run = _patap(["netlist", "r2r", "--corner", "xx"], in_tmp)
+    assert run.returncode == 2
+    assert run.stderr == "patap: error: unknown corner 'xx': the spec table has tt, ss, ff\n"
+    assert _files(in_tmp) == before

@@ -1,7 +1,7 @@
 """The 5-bit cs DAC over mismatch at every PVT point: `patap dnl cs --mc 40 --seed 11` as a user types it, its
 figures against the spec table and against the hand equations of milestone 1 at each point.
 
-The design targets of issue "cs 5-bit" sit inside the table's rows, so that the rows hold on margin for seeds
+The cs DAC's design targets at 5 bits sit inside the table's rows, so that the rows hold on margin for seeds
 nobody has run: worst |DNL| over a point's 40 samples 0.35 LSB (the row: 0.5) and worst |INL| 0.7 LSB (the row:
 1.0); the cs sizing holds them (blocks/cs/sizing.py). The hand equations (the unit's mismatch measured by
 patap.characterise at that point, propagated to each carry step and to full scale) must predict each Monte Carlo

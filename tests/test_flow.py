@@ -1,5 +1,5 @@
 """The main job end to end: `patap signoff cs --bits 5` on the default design, through the real tools, and
-every figure it reports against an independent simulation or reading; the brief's faults planted at 5 bits."""
+every figure it reports against an independent simulation or reading; the specification's faults planted at 5 bits."""
 import json
 import math
 from pathlib import Path

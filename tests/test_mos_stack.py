@@ -57,7 +57,7 @@ def test_finger_stripe_consistency_errors():
     with pytest.raises(ValueError, match="3 gate nets"):
         mos_stack("nfet", 2.0, 0.5, ["d", "s", "d", "s"], ["a", "b", "c"], three)
     with pytest.raises(ValueError, match="mos kind"):
-        mos_stack("nokit", 2.0, 0.5, ["d", "s"], ["m"], devs)
+        mos_stack("xx", 2.0, 0.5, ["d", "s"], ["m"], devs)
 
 
 def test_width_length_and_column_limits():

@@ -129,7 +129,7 @@ def test_an_instance_with_one_net_too_many_fails():
 
 
 def test_a_crossed_instance_fails():
-    """The issue's case: the parent connects vin and iout to each other's positions."""
+    """The case the pin-order check is for: the parent connects vin and iout to each other's positions."""
     result = pins.check(netlist(xvi="Xvi vdd vss iref iout vin vbp vi"), INTERFACES)
     assert result["problems"] == ["Xvi in dac crosses vi's pins: net iout on pin vin, net vin on pin iout "
                                   "(vdd vss iref iout vin vbp against vdd vss iref vin iout vbp)"]
@@ -239,7 +239,7 @@ def test_the_dacs_that_end_in_the_v_to_i_declare_its_cells_through_the_registry(
 
 
 def test_a_v_to_i_swapped_inside_r2r_is_caught_twice():
-    """The issue's case on the real r2r: the V-to-I's `.subckt` line with vin and iout swapped. netgen would match
+    """The same case on the real r2r: the V-to-I's `.subckt` line with vin and iout swapped. netgen would match
     the V-to-I alone by name; here its line and r2r's positional Xvi both fail."""
     r2r = blocks.get("r2r")
     s = r2r.size(r2r.default_bits, 40e-6)

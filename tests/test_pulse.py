@@ -1,4 +1,5 @@
-"""The pulse former's hand model on hand-worked cases (no simulator)."""
+"""The pulse former's hand model on hand-worked cases (no simulator). "The paper" is "High Voltage High Efficiency
+UWB Pulse Generator for Precision Localization Wireless Sensor Network" (M. A. H. Ansari and C. L. Law)."""
 import math
 from dataclasses import replace
 
@@ -131,9 +132,9 @@ def test_one_sided_esd_integrates_to_the_pulse_energy():
 
 
 def test_paper_pulse_psd_from_its_stated_numbers():
-    # A 12.2 Vpp Gaussian-enveloped 4.25 GHz pulse of 0.85 ns FWHM into 50 ohm at 0.5 MHz: its spectrum peaks at
-    # (A/2) sigma_env sqrt(2 pi) = 2.76e-9 V/Hz, i.e. -38.2 dBm/MHz (the paper's Fig. 7 shows it under -41.3,
-    # so its real pulse is less compact than these numbers say; printed, not asserted against the paper)
+    # A 12.2 Vpp Gaussian-enveloped 4.25 GHz pulse of 0.85 ns FWHM into 50 ohm at 0.5 MHz (the paper's Section III):
+    # its spectrum peaks at (A/2) sigma_env sqrt(2 pi) = 2.76e-9 V/Hz, i.e. -38.2 dBm/MHz (its Fig. 7 shows it under
+    # -41.3, so its real pulse is less compact than these numbers say; printed, not asserted against the paper)
     t = grid(-4e-9, 4e-9)
     pulse = 6.1 * figures.gaussian_target(t, 0.0, 0.85e-9, 4.25e9)
     f, spectrum = figures.spectrum_from_waveform_v_per_hz(t, pulse)
@@ -149,7 +150,7 @@ def test_fcc_indoor_mask_bands():
 
 
 def test_vpp_to_dbm_reproduces_the_paper():
-    # (Vpp/2)^2 / (2R): 12.2 Vpp into 50 ohm is 372 mW = 25.7 dBm (the paper's 25.68 dBm to 0.03 dB)
+    # (Vpp/2)^2 / (2R): 12.2 Vpp into 50 ohm is 372 mW = 25.7 dBm (the paper's 25.68 dBm, Section IV, to 0.03 dB)
     assert figures.vpp_to_dbm(12.2, 50.0) == pytest.approx(25.7, abs=0.01)
     assert figures.vpp_to_dbm(2.0, 50.0) == pytest.approx(10.0, abs=1e-9)     # 1 V peak sine: 10 mW
     with pytest.raises(PatapError):
@@ -239,7 +240,7 @@ def test_weights_from_codes_and_inl():
         weights.weights_from_codes([32])
 
 
-# ---- relation (1): the coupling-capacitor baseline ----
+# ---- the paper's relation (1) (Section II.B): the coupling-capacitor baseline ----
 
 def test_coupling_relation_hand_case():
     # Cc = Cpi gives a divider of 1/2, Cc = 3 Cpi gives 3/4: A2/A1 = (3/4)/(1/2) = 1.5 with alpha l = 0

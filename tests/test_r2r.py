@@ -103,8 +103,8 @@ def test_temperature_moves_the_body_only():
 
 
 def test_resistor_equation_errors():
-    with pytest.raises(PatapError, match="process 'nokit'"):
-        resistor.r_ohm(10, process="nokit")
+    with pytest.raises(PatapError, match="process 'xx'"):
+        resistor.r_ohm(10, process="xx")
     with pytest.raises(PatapError, match="positive"):
         resistor.r_ohm(0)
     with pytest.raises(PatapError, match="below"):
@@ -128,8 +128,8 @@ def test_switch_equation_is_monotonic_and_inverts():
     assert sizing.switch_ron_ohm(w, 0.465, "ss", 125) == pytest.approx(200.0, rel=0.005)
     with pytest.raises(PatapError, match="no fit for W"):
         sizing.switch_ron_ohm(1.0, 0.0)
-    with pytest.raises(PatapError, match="no fit for nokit"):
-        sizing.switch_ron_ohm(4, 0.0, "nokit", 27)
+    with pytest.raises(PatapError, match="no fit for xx"):
+        sizing.switch_ron_ohm(4, 0.0, "xx", 27)
     with pytest.raises(PatapError, match="off"):
         sizing.switch_ron_ohm(4, 1.0, "ss", 27)
 

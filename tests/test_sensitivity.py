@@ -86,7 +86,7 @@ def test_a_ladder_that_is_twice_as_mismatched_has_twice_the_sigma():
 
 def test_bad_spreads_are_one_line_errors():
     with pytest.raises(PatapError, match="do not have"):
-        sens.propagate(unit_array, UNITS, {"nokit": sens.Spread(0.01)})
+        sens.propagate(unit_array, UNITS, {"xx": sens.Spread(0.01)})
     with pytest.raises(PatapError, match="absolute"):
         sens.propagate(r2r_model.currents, ladder(), {"v_os": sens.Spread(0.01)})
     with pytest.raises(PatapError, match="at least 2"):

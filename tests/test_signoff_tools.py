@@ -1,6 +1,8 @@
 """Sign-off drivers on a small drawn cell (tests/cases/signoff_nfet_cell.py): clean on both DRC decks, a planted
-spacing fault caught, LVS clean and a mis-sized reference failing, a missing top cell refused, R-C corners that
-really switch, and the parsers on captured tool outputs (tests/fixtures/signoff_*)."""
+spacing fault caught (and a spacing one grid step under the rule caught, at the rule passing), LVS clean and a
+mis-sized reference failing, own subcells whose contents differ failing (tests/cases/lvs_subcell_netlists.py), a
+missing top cell refused, R-C corners that really switch, and the parsers on captured tool outputs
+(tests/fixtures/signoff_*)."""
 import importlib.util
 import json
 import os
@@ -9,7 +11,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from patap import spice
+from patap import kit, spice
 from patap.errors import PatapError
 from patap.signoff import _run, drc, extract
 from patap.signoff.lvs import parse_netgen
@@ -79,6 +81,21 @@ def test_met1_spacing_fault_is_caught_by_both_decks(work, spaced_gds):
     m = magic_drc(spaced_gds, TOP, new_run_dir(work, "drc_m_bad"))
     assert k["errors"] > 0 and set(k["rules"]) == {"m1.2", "m1.x"}
     assert m["errors"] > 0 and m["boxes"] > 0 and set(m["rules"]) == {"met1.2"}
+
+
+@pytest.mark.parametrize("fault, caught", [("met1_space_one_step", True), ("met1_space_at_rule", False)])
+def test_met1_spacing_one_grid_step_past_the_rule(work, fault, caught):
+    """A met1 bar held by its own mcon (no floating metal) 0.135 um from the drain strap, one 0.005 um grid step
+    under m1.2's 0.14: KLayout m1.2 and Magic met1.2 each catch it, and nothing else; at 0.14 both decks pass."""
+    gds = cell.write(work / f"{fault}.gds", fault=fault)
+    k = klayout_drc(gds, TOP, new_run_dir(work, f"drc_k_{fault}"))
+    m = magic_drc(gds, TOP, new_run_dir(work, f"drc_m_{fault}"))
+    if caught:
+        assert k["errors"] == 1 and k["rules"] == {"m1.2": 1}, k["rules"]
+        assert m["errors"] > 0 and set(m["rules"]) == {"met1.2"}, m["rules"]
+    else:
+        assert k["errors"] == 0 and k["rules"] == {}, k["rules"]
+        assert m["errors"] == 0 and m["rules"] == {}, m["rules"]
 
 
 # Each of the kit's checks alone, on a copy of the clean cell with one shape added: the deck that owns it finds
@@ -241,6 +258,84 @@ def test_netgen_parser_uses_the_top_cells_final_result():
               "Final result: Circuits match uniquely.\n"
     assert parse_netgen(own_box)["black_boxes"] == ["unit_cell"]
     assert not parse_netgen(own_box)["passed"]
+
+
+def test_netgen_parser_on_captured_subcell_reports():
+    """Two netgen 1.5 runs of tests/cases/lvs_subcell_netlists.py: an own subcell whose contents differ, kept whole
+    (-noflatten): "Subcell(s) failed matching." and the cell treated as a black box; an own subcell empty in the
+    reference: "Circuits match uniquely." in netgen's own words, "contains no devices" on its stdout only."""
+    subcell = _netgen("subcell")
+    assert "Subcell(s) failed matching." in subcell["summary"]
+    assert not subcell["match"] and subcell["black_boxes"] == ["unit"] and not subcell["passed"]
+    empty = _netgen("own_empty")
+    assert "Final result: Circuits match uniquely." in (FIXTURES / "signoff_netgen_own_empty.out").read_text()
+    assert empty["match"] and not empty["property_errors"] and empty["pins_ok"]
+    assert empty["black_boxes"] == ["unit"] and not empty["passed"] and "unit" in empty["summary"]
+
+
+CLEAN_FINAL = "Final result: Circuits match uniquely.\n.\n"
+
+
+@pytest.mark.parametrize("report, terms", [
+    # each of netgen's terms alone, after words that would otherwise pass: each must fail the verdict by itself
+    ("Final result: Circuits match uniquely.\nSubcell(s) failed matching.\n", {"match": False}),
+    ("Final result: Circuits match uniquely.\n\nThe following subcells failed to match:\n unit\n", {"match": False}),
+    ("Warning: Equate pins:  cell unit is a placeholder, treated as a black box.\n" + CLEAN_FINAL,
+     {"black_boxes": ["unit"]}),
+    ("Circuit 1 cell unit and Circuit 2 cell unit are black boxes.\n" + CLEAN_FINAL, {"black_boxes": ["unit"]}),
+    ("Circuit unit contains no devices.\n" + CLEAN_FINAL, {"black_boxes": ["unit"]}),
+    ("Cell unit (1) disconnected node: a\nCell unit has no elements and/or nodes.  Not checked.\n" + CLEAN_FINAL,
+     {"empty_cells": True}),
+])
+def test_netgen_parser_each_term_fails_alone(report, terms):
+    result = parse_netgen(report)
+    assert {k: result[k] for k in terms} == terms and not result["passed"]
+
+
+def test_netgen_parser_passes_the_kits_own_black_boxes():
+    """The kit's devices have no subcircuit in either netlist: netgen calls them black boxes, placeholders and
+    circuits with no devices on every clean run (the case just inside)."""
+    report = ("Circuit 1 cell sky130_fd_pr__nfet_01v8 and Circuit 2 cell sky130_fd_pr__nfet_01v8 are black boxes.\n"
+              "Warning: Equate pins:  cell sky130_fd_pr__nfet_01v8 is a placeholder, treated as a black box.\n"
+              + CLEAN_FINAL)
+    result = parse_netgen(report, "Circuit sky130_fd_pr__nfet_01v8 contains no devices.\n")
+    assert result["passed"] and result["black_boxes"] == []
+
+
+@pytest.fixture(scope="module")
+def subcell_netlists(work):
+    spec = importlib.util.spec_from_file_location("lvs_subcell_netlists", CASES / "lvs_subcell_netlists.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module, module.write(work / "subcells")
+
+
+@pytest.mark.parametrize("reference, passed", [("same", True), ("differs", False), ("empty", False)])
+def test_lvs_of_own_subcells_whose_contents_differ(work, subcell_netlists, reference, passed):
+    """Real netgen through the sign-off's LVS step: the same hierarchy passes (just inside); an own subcell that
+    holds another device, or none, fails, in either netlist."""
+    module, paths = subcell_netlists
+    result = lvs(paths["layout"], paths[reference], module.TOP, new_run_dir(work, f"lvs_sub_{reference}"))
+    assert result["passed"] is passed, result["summary"]
+    swapped = lvs(paths[reference], paths["layout"], module.TOP, new_run_dir(work, f"lvs_sub_{reference}_swap"))
+    assert swapped["passed"] is passed, swapped["summary"]
+    if reference == "empty":
+        assert result["black_boxes"] == swapped["black_boxes"] == [module.SUBCELL]
+
+
+def test_netgen_keeping_a_mismatched_subcell_says_subcells_failed(work, subcell_netlists):
+    """netgen run by hand with -noflatten (the sign-off's run lets netgen flatten it): the subcell that differs is
+    kept whole, the top ends in "Subcell(s) failed matching." and the cell is a black box; the parser fails it."""
+    module, paths = subcell_netlists
+    run_dir = new_run_dir(work, "netgen_noflatten")
+    report = run_dir / "lvs.out"
+    cmd = ["netgen", "-batch", "lvs", f"{{{paths['layout']}}} {module.TOP}", f"{{{paths['differs']}}} {module.TOP}",
+           str(kit.netgen_setup()), str(report), f"-noflatten={module.SUBCELL}"]
+    code, output, _ = _run.run_tool("netgen_lvs", cmd, run_dir, _run.tool_env())
+    assert code == 0
+    result = parse_netgen(report.read_text(), output)
+    assert "Subcell(s) failed matching." in result["summary"]
+    assert not result["match"] and result["black_boxes"] == [module.SUBCELL] and not result["passed"]
 
 
 def test_klayout_report_parser_on_captured_report():

@@ -414,9 +414,9 @@ def test_netlist_decks_for_one_corner(sizing, tmp_path):
     assert ".option klu" not in sweep and benches.solver("extracted_tt") == "klu"
 
 
-def test_unknown_corner_and_missing_kit_say_nokit(sizing, tmp_path, monkeypatch):
-    with pytest.raises(PatapError, match="nokit"):
-        benches.netlist_decks(CS, sizing, "nokit", tmp_path)
+def test_unknown_corner_and_missing_kit_are_named(sizing, tmp_path, monkeypatch):
+    with pytest.raises(PatapError, match="^unknown corner 'xx': the spec table has tt, ss, ff$"):
+        benches.netlist_decks(CS, sizing, "xx", tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(PatapError, match="nokit"):
+    with pytest.raises(PatapError, match="no sky130A kit under PDK_ROOT=.*nokit"):
         benches.netlist_decks(CS, sizing, "tt", tmp_path)

@@ -103,8 +103,8 @@ def test_sizing_meets_its_own_budget(bits):
     assert s["sigma_dnl_design_lsb"] == min(0.8 * spec.row("dnl_sigma_major_carry")["max"],
                                             eq.sigma_for_worst_case(cs.DNL_DESIGN_TARGET_LSB, 120, 0.99))
     assert d["cs"]["w"] == d["cas"]["w"] >= 0.42
-    # the brief's fault "the MSB unit drawn at half width", which the tests draw on a copy of the layout, must be
-    # drawable: half the width is still a device
+    # the specification's fault "the MSB unit drawn at half width", which the tests draw on a copy of the layout,
+    # must be drawable: half the width is still a device
     assert d["cs"]["w"] / 2 >= 0.42
     assert d["cas"]["l"] * 3 <= d["cs"]["l"] + 1e-9  # cascode 3x stronger: lower device in triode
     assert s["predicted"]["supply_current"] == pytest.approx(40e-6 + s["reference_current"])
@@ -170,7 +170,7 @@ def test_size_command_writes_sizing(in_tmp, capsys):
     (["size", "cs", "--bits", "five"], "whole number"),
     (["size", "foo"], "unknown block 'foo'"),
     (["netlist", "vtoi"], "unknown DAC 'vtoi'"),
-    (["netlist", "cs", "--corner", "nokit"], "nokit"),
+    (["netlist", "cs", "--corner", "xx"], "unknown corner 'xx': the spec table has tt, ss, ff"),
     (["frobnicate"], "invalid choice"),
 ])
 def test_bad_input_one_line_nonzero_and_earlier_results_intact(in_tmp, capsys, argv, message):

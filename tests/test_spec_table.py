@@ -1,10 +1,8 @@
-"""The spec table against the user's brief: every row, every figure, the corners and the RC pairs."""
+"""The spec table against the user's own words (tests/fixtures/BRIEF.md): every row, every figure, the corners and
+the RC pairs."""
 import re
 
 import pytest
-
-import subprocess
-import sys
 
 from patap import blocks, kit, spec
 from patap.errors import PatapError
@@ -14,9 +12,11 @@ BRIEF = (FIXTURES / "BRIEF.md").read_text()
 
 
 def test_fixture_is_the_brief_in_shared():
+    """The fixture is a true copy of the brief CI lays beside the checkout (../shared/BRIEF.md). Without that
+    brief nothing holds the fixture, and so the spec table, to the user's text: a missing brief fails."""
     shared = ROOT.parent / "shared" / "BRIEF.md"
-    if shared.exists():  # CI lays shared/ beside the clone; the fixture must be a true copy of it
-        assert shared.read_text() == BRIEF
+    assert shared.is_file(), f"no brief at {shared}: CI lays shared/ beside the checkout"
+    assert shared.read_text() == BRIEF
 
 
 def _bullets(heading: str) -> list[str]:
@@ -24,7 +24,7 @@ def _bullets(heading: str) -> list[str]:
     return [line[2:].rstrip(";.") for line in block.splitlines() if line.startswith("- ")]
 
 
-def test_every_brief_row_is_a_row_of_the_table():
+def test_every_row_the_user_wrote_is_a_row_of_the_table():
     binding = _bullets("The binding rows apply")
     stretch = _bullets("The stretch rows are:")
     assert len(binding) == 6 and len(stretch) == 4
@@ -45,7 +45,7 @@ def _number(text: str) -> float:
     return float(re.search(r"[-+]?\d+(?:\.\d+)?", text).group())
 
 
-# (row, side, the figure as the brief writes it, the unit it writes it in)
+# (row, side, the figure as the user wrote it, the unit it is written in)
 @pytest.mark.parametrize("row_id, side, figure, scale", [
     ("resolution_bits", "min", 5, 1), ("dnl_abs_max", "max", 0.5, 1), ("inl_abs_max", "max", 1.0, 1),
     ("full_scale_current", "min", 40 * 0.9, 1e-6), ("full_scale_current", "max", 40 * 1.1, 1e-6),
@@ -53,7 +53,7 @@ def _number(text: str) -> float:
     ("gaussian_correlation", "min", 0.9, 1), ("average_psd_dbm_per_mhz", "max", -41.3, 1),
     ("diff_vpp", "min", 0.4, 1),
 ])
-def test_brief_figures(row_id, side, figure, scale):
+def test_the_users_figures(row_id, side, figure, scale):
     row = spec.row(row_id)
     assert row[f"brief_{side}"] == pytest.approx(figure * scale, rel=1e-9)
     brief_text = row["brief"]
@@ -61,18 +61,18 @@ def test_brief_figures(row_id, side, figure, scale):
     if row_id == "full_scale_current":  # 40 uA within +/-10%
         nominal, tol = map(float, re.search(r"(\d+) uA within \+/-(\d+)%", brief_text).groups())
         assert figure == pytest.approx(nominal * (1 - tol / 100) if side == "min" else nominal * (1 + tol / 100))
-    else:  # the figure typed above is the one in the brief's own words
+    else:  # the figure typed above is the one in the user's own words
         assert _number(brief_text) == pytest.approx(figure)
 
 
-def test_limits_equal_brief_unless_revised_once_within_2x():
+def test_limits_equal_the_users_figures_unless_revised_once_within_2x():
     for row in spec.rows("binding") + spec.rows("stretch"):
         for side in ("min", "max"):
             if side not in row:
                 continue
             brief, limit = row[f"brief_{side}"], row[side]
             if limit != brief:
-                assert row.get("revised_because"), f"{row['id']}: limit differs from the brief without a reason"
+                assert row.get("revised_because"), f"{row['id']}: limit differs from the user's figure without a reason"
                 assert 0.5 <= limit / brief <= 2.0, f"{row['id']}: revised by more than 2x"
             else:
                 assert "revised_because" not in row, f"{row['id']}: a reason for a revision that did not happen"
@@ -84,7 +84,7 @@ def test_derived_rows_say_why_and_where():
     for row in derived:
         assert len(row.get("derived_because", "")) > 80, row["id"]
         assert row["applies_to"] and set(row["applies_to"]) <= set(blocks.BLOCKS), row["id"]
-        assert not any(k.startswith("brief_") for k in row), row["id"]   # no brief figure to print beside it
+        assert not any(k.startswith("brief_") for k in row), row["id"]   # no figure of the user's to print beside it
         assert ("min" in row) != ("max" in row), row["id"]
 
 
@@ -114,7 +114,7 @@ MILESTONE_1 = {
 def test_table_is_fixed_at_milestone_1():
     table = {r["id"]: {k: r[k] for k in ("min", "max", "equals") if k in r} for r in spec.rows()}
     assert table == MILESTONE_1
-    # milestone 1 confirmed every row of the brief (docs/milestone-1.md says why) and revised none
+    # milestone 1 confirmed every row the user wrote (docs/milestone-1.md says why) and revised none
     assert [r["id"] for r in spec.rows() if "revised_because" in r] == []
 
 def test_corners_supplies_temperatures():
@@ -157,9 +157,10 @@ def test_tap_load_is_the_characterised_tap_input():
     assert "pfet_01v8_lvt, 4 x 5/0.5 um at 40 uA" in spec.row("output_compliance_v")["derived_because"]
 
 
-def test_unknown_corner_says_nokit():
-    with pytest.raises(PatapError, match="nokit"):
-        spec.corner("nokit")
+def test_unknown_corner_names_the_corner_and_the_tables():
+    """A corner is not a kit: the error names the corner asked for and the corners the spec table has."""
+    with pytest.raises(PatapError, match=r"^unknown corner 'xx': the spec table has tt, ss, ff$"):
+        spec.corner("xx")
 
 
 def test_missing_kit_says_nokit(monkeypatch):
@@ -178,11 +179,15 @@ def test_kit_name_from_pdk(monkeypatch):
         kit.pdk_root()
 
 
-def test_pdk_nokit_on_the_command_line(tmp_path):
-    """A command that needs the kit, run with PDK=nokit: one line naming nokit, exit 2."""
-    import os
-    env = {**os.environ, "PDK": "nokit"}
-    run = subprocess.run([sys.executable, "-m", "patap.cli", "netlist", "cs", "--bits", "2"], cwd=tmp_path,
-                         env=env, capture_output=True, text=True)
-    assert run.returncode == 2
-    assert run.stderr.startswith("patap: error: nokit") and run.stderr.count("\n") == 1
+def test_require_refuses_another_kit_and_with_files_a_missing_folder(monkeypatch):
+    """kit.require: the one check every command that reads the kit or its numbers makes first (each command's
+    refusal: tests/test_commands.py)."""
+    monkeypatch.setenv("PDK", "nokit")
+    for files in (False, True):
+        with pytest.raises(PatapError, match="^nokit: .*PDK=nokit"):
+            kit.require(files=files)
+    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    assert kit.require() == "sky130A"            # the kit's numbers are patap's own: no folder needed
+    with pytest.raises(PatapError, match="no sky130A kit under PDK_ROOT='/nokit'"):
+        kit.require(files=True)

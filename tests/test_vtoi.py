@@ -18,6 +18,7 @@ from patap.blocks import get
 from patap.blocks.vtoi import LOOP_PINS, OTA_PINS, PINS, bench, equations as eq, schematic
 from patap.blocks.vtoi import sizing as vtoi_sizing
 from patap.errors import PatapError
+from patap.figures import linearity
 from patap.simulate import ngspice
 from patap.sizing import mos, resistor
 from patap.sizing.equations import sigma_design_target
@@ -50,7 +51,7 @@ def sims(sizing, tmp_path_factory):
         mc = pool.submit(bench.monte_carlo, sizing, netlist, root / "mc", "schematic", MC_COUNT, MC_SEED, ["tt"],
                          WORKERS)
         figs, mc = figs.result(), mc.result()
-    return {"fig": figs, "mc": mc,
+    return {"fig": figs, "mc": mc, "root": root,
             "corner_logs": {c: (root / "pvt" / f"vtoi_schematic_{c}" / ngspice.LOG).read_text() for c in CORNERS},
             "mc_logs": {name: (root / "mc" / name / ngspice.LOG).read_text() for name in mc["runs"]}}
 
@@ -176,8 +177,8 @@ def test_ekv_equations_meet_their_limits():
     assert mos.pelgrom_area_um2(9.0, mos.pelgrom_sigma_v(9.0, 10.0, 2.0, 8)) == pytest.approx(160.0)
     vds = mos.triode_vds_v(40e-6, 400e-6, 1.4, 75.0, 0.3)
     assert mos.triode_current_a(400e-6, 1.4, 75.0, 0.3, vds) == pytest.approx(40e-6)
-    with pytest.raises(PatapError, match="nokit|no hand MOS"):
-        mos.params("nokit_fet")
+    with pytest.raises(PatapError, match="no hand MOS"):
+        mos.params("xx_fet")
 
 
 def test_loop_model_limits():
@@ -250,16 +251,80 @@ def test_inl_and_first_step_of_known_transfers():
     assert bench.dnl_0_to_1_lsb(ideal) == pytest.approx(0.0, abs=1e-12)
     bowed = ideal.copy()
     bowed[16] += 0.25 * 1.25e-6
-    assert bench.inl_lsb(bowed) == pytest.approx(0.25, rel=0.02)
-    # a gain error alone is no INL (the line goes through codes 1 and 31); code 0 is not in the INL
+    assert bench.inl_lsb(bowed) == pytest.approx(0.25, rel=1e-9)
+    # a gain error alone is no INL: the end-point LSB scales with it (an ideal LSB would read 0.225 here)
     assert bench.inl_lsb(ideal * 0.9) == pytest.approx(0.0, abs=1e-12)
+    assert bench.inl_lsb(bowed * 0.9) == pytest.approx(0.25, rel=1e-9)
+    # a bow at the last code but one, the first code above 0: every code is in the INL
+    for code in (1, 30):
+        bent = ideal.copy()
+        bent[code] -= 0.2 * 1.25e-6
+        assert bench.inl_lsb(bent) == pytest.approx(0.2, rel=1e-9), code
     lifted = ideal.copy()
     lifted[0] = 0.3 * 1.25e-6                       # a zero-code current: the first step is 0.7 LSB
-    assert bench.inl_lsb(lifted) == pytest.approx(0.0, abs=1e-12)
+    # code 0 is in the INL: the end-point line starts at 0.3, the LSB is 30.7/31, code 1 sits 0.3 * 30/31 under
+    assert bench.inl_lsb(lifted) == pytest.approx(0.3 * 30 / 30.7, rel=1e-9)
+    assert bench.inl_lsb(lifted) == pytest.approx(np.max(np.abs(linearity.inl(lifted))), rel=1e-12)
     assert bench.dnl_0_to_1_lsb(lifted) == pytest.approx(-0.3, rel=1e-9)
+    with pytest.raises(PatapError):
+        bench.inl_lsb(lifted[1:])                   # 31 codes: not a DAC's transfer
     sunk = ideal.copy()
     sunk[1:] += 0.4 * 1.25e-6                        # codes 1.. lifted: the first step is 1.4 LSB
     assert bench.dnl_0_to_1_lsb(sunk) == pytest.approx(0.4, rel=1e-9)
+
+
+def lifted_code_0(inl: float, lsb: float = 1.25e-6) -> np.ndarray:
+    """An ideal 5-bit transfer but for code 0, lifted so that the INL over codes 0..31 is `inl` (end-point LSB):
+    lifting code 0 by d ideal LSBs puts code 1 d * 30/31 under the end-point line, whose LSB is (31 - d)/31, so
+    the INL is 30 d / (31 - d) and d = 31 inl / (30 + inl). Codes 1..31 alone lie on a line: their INL is 0."""
+    d = FULL * inl / (FULL - 1 + inl)
+    i = np.arange(FULL + 1, dtype=float) * lsb
+    i[0] = d * lsb
+    return i
+
+
+def inl_of_codes_1_up(iout: np.ndarray) -> float:
+    """The INL with code 0 left out (codes 1..31 against their own end points), to show what it would miss."""
+    i = np.asarray(iout[1:], dtype=float)
+    return float(np.max(np.abs(i - np.linspace(i[0], i[-1], len(i)))) / ((i[-1] - i[0]) / (len(i) - 1)))
+
+
+@pytest.mark.parametrize("past, over", [(1e-3, True), (-1e-3, False)])
+def test_inl_counts_code_0_just_past_and_just_inside_the_limit(past, over):
+    """A transfer whose only nonlinearity is code 0: its INL is the specification's limit +- 1e-3 LSB, on the
+    side of the limit it was put; with code 0 left out the same transfer reads 0."""
+    limit = spec.row("vtoi_inl_lsb")["max"]
+    i = lifted_code_0(limit + past)
+    assert bench.inl_lsb(i) == pytest.approx(limit + past, rel=1e-9)
+    assert (bench.inl_lsb(i) > limit) is over
+    assert inl_of_codes_1_up(i) == pytest.approx(0.0, abs=1e-12)
+
+
+def synthetic_point(sizing, iout: np.ndarray, corner: str, temp: str, view: str) -> dict:
+    """bench.point_figures on made-up rows (the files' keys) carrying the transfer `iout`."""
+    n, lsb = 2 ** sizing["bits"], sizing["lsb_v"]
+    transfer = [{"v_in": k * lsb, "iout": float(iout[k]), "v_x": k * lsb, "i_vdd": 4e-6, "v_vbp": 0.51,
+                 "v_iref": 0.8, "v_gate": 1.0} for k in range(n)][::-1]          # any order: it sorts by v_in
+    compliance = {"v_compliance": 0.4, "v_drop_high": -1.0, "v_drop_low": -1.0, "i_at_bench": float(iout[-1]),
+                  "i_at_zero": 0.0}
+    loop = [{"code": c, "loop_gain_dc": 60.0, "unity_gain_hz": 2e6, "phase_dc_deg": 0.0, "phase_margin_deg": 80.0}
+            for c in (1, n - 1)]
+    step = [{"code": c, "i_initial": 0.0, "i_final": 1e-7, "i_peak": 1e-7, "i_trough": 0.0, "t_settle": 5e-7}
+            for c in (1, n - 1)]
+    r_ext = None if bench.view_kind(view) == "schematic" else bench.r_vi_design_ohm(sizing, corner, float(temp))
+    return bench.point_figures(sizing, corner, temp, view, transfer, compliance, loop, step, None, r_ext)
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted_tt"])
+def test_point_figures_take_the_inl_over_every_code(sizing, view):
+    """Both views' figures carry the INL of the whole transfer, code 0 included: a transfer lifted at code 0 just
+    past the specification's limit reads past it (codes 1..31 alone would read 0)."""
+    limit = spec.row("vtoi_inl_lsb")["max"]
+    for past in (1e-3, -1e-3):
+        i = lifted_code_0(limit + past, sizing["v_fs"] / FULL / sizing["r_vi_ohm"])
+        fig = synthetic_point(sizing, i, "tt", "27", view)
+        assert fig["vtoi_inl_lsb"] == pytest.approx(limit + past, rel=1e-9), (view, past)
+        assert fig["iout"] == pytest.approx(i.tolist(), rel=1e-12)
 
 
 # ---- split_drive_copy on a small extracted netlist in Magic's R-C form (no ngspice) ---------------------------
@@ -350,13 +415,13 @@ def test_split_drive_copy_refuses_the_wrong_driver_count(sizing, drivers):
     with pytest.raises(PatapError, match="terminals"):
         bench.split_drive_copy(_extracted(sizing, m + drivers), sizing["cell"], bench.drive_terminals(sizing))
     with pytest.raises(PatapError, match="no `.subckt"):
-        bench.split_drive_copy(_extracted(sizing), "nokit_cell", bench.drive_terminals(sizing))
+        bench.split_drive_copy(_extracted(sizing), "xx_cell", bench.drive_terminals(sizing))
 
 
 def test_bench_nodes_and_labels_of_an_extracted_cell(sizing, tmp_path):
     assert bench.bench_nodes(list(PINS) + ["VSUBS"], "")[-1] == "vss"
     with pytest.raises(PatapError, match="does not know"):
-        bench.bench_nodes(list(PINS) + ["nokit"], "")
+        bench.bench_nodes(list(PINS) + ["xx"], "")
     with pytest.raises(PatapError, match="lacks"):
         bench.bench_nodes([p for p in PINS if p != "vbp"], "")
     path = tmp_path / "rc.spice"
@@ -421,12 +486,65 @@ def test_output_current_is_v_over_r(sims, sizing):
     assert tt["dnl_0_to_1_lsb"] == pytest.approx(p["dnl_0_to_1_lsb_systematic"], abs=0.03)
     assert tt["full_scale_current"] == pytest.approx(iout[FULL])
     assert abs(tt["gain_error"]) < 0.01
-    # INL of codes 1..31 against their end-point line, computed here from the transfer
-    i = iout[1:]
-    line = np.linspace(i[0], i[-1], len(i))
-    assert tt["vtoi_inl_lsb"] == pytest.approx(np.max(np.abs(i - line)) / ((i[-1] - i[0]) / (len(i) - 1)), rel=1e-6)
     assert tt["vtoi_inl_lsb"] <= spec.row("vtoi_inl_lsb")["max"]
-    assert within(tt["vtoi_inl_lsb"] / p["inl_lsb"])
+
+
+# The hand INL over codes 0..31 against ngspice's: the hand model (v(x) at code 0 by sizing.zero_code_vx, each
+# other code's v(x) by sizing.operating_point, at the point's process, VDD and temperature): at tt and ss ngspice
+# reads 1.27..1.33 of it at -40 and 27 C and 1.85..1.90 at 125 C (the hand error grows less with temperature). A
+# code left out (ngspice's codes 1..31: 0.48..0.69 of the hand's; the hand's codes 1..31: ngspice 3.9..5.8 of it)
+# or a factor of 2 at -40 or 27 C (0.64..0.67 or 2.5..2.7) falls outside.
+INL_HAND_WINDOW = (0.8, 2.2)
+
+
+def hand_inl_lsb(sizing, corner: str, temp: str) -> tuple[float, int]:
+    """(|INL| over codes 0..31, its code) of the hand model's v(x) (iout = v(x) / R_vi: one R_vi at every code)."""
+    c, d, lsb = spec.corner(corner), sizing["devices"], sizing["lsb_v"]
+    vx = [vtoi_sizing.zero_code_vx(d, c.process, c.vdd, float(temp))] + [
+        k * lsb + vtoi_sizing.operating_point(d, k * lsb, c.process, c.vdd, float(temp))["vx_error_v"]
+        for k in range(1, FULL + 1)]
+    n = np.abs(linearity.inl(vx))
+    return float(n.max()), int(n.argmax())
+
+
+def raw_transfers(sims, corner: str) -> dict[str, np.ndarray]:
+    """{temp: iout by code} read here from the corner deck's own results file (its header, written again before
+    each temperature's sweep, names the columns)."""
+    path = sims["root"] / "pvt" / f"vtoi_schematic_{corner}" / bench.FILES["transfer"]
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    header = lines[0]
+    data = np.array([[float(w) for w in line] for line in lines if line != header])
+    col = {name: data[:, k] for k, name in enumerate(header)}
+    out = {}
+    for t in TEMPS:
+        rows = np.isclose(col["temp_c"], float(t))
+        order = np.argsort(col["v_in"][rows])
+        out[t] = col["iout"][rows][order]
+    return out
+
+
+def test_inl_over_every_code_against_the_raw_transfer_and_the_hand_model(sims, sizing):
+    """At every point: the figure is the INL of codes 0..31 in the end-point LSB, recomputed here from the deck's
+    results file (tight: a code left out or a factor of 2 is far outside 1e-6), within the specification's limit,
+    at a low code (the zero-code floor bends the first codes), and against the hand model in INL_HAND_WINDOW."""
+    limit = spec.row("vtoi_inl_lsb")["max"]
+    for c in CORNERS:
+        raw = raw_transfers(sims, c)
+        for t in TEMPS:
+            where, f = f"{c}/{t}C", sims["fig"][c][t]
+            i = raw[t]
+            assert len(i) == FULL + 1, where
+            assert f["iout"] == pytest.approx(i.tolist(), rel=1e-6, abs=1e-15), where
+            lsb = (i[FULL] - i[0]) / FULL
+            dev = np.abs(i - (i[0] + lsb * np.arange(FULL + 1))) / lsb
+            assert f["vtoi_inl_lsb"] == pytest.approx(dev.max(), rel=1e-6), where
+            assert f["vtoi_inl_lsb"] > 1.5 * inl_of_codes_1_up(i), where       # code 0 counts here
+            assert f["vtoi_inl_lsb"] <= limit, where
+            assert 1 <= int(dev.argmax()) <= 8, (where, int(dev.argmax()))
+            hand, code = hand_inl_lsb(sizing, c, t)
+            assert 1 <= code <= 8, (where, code)
+            assert INL_HAND_WINDOW[0] <= f["vtoi_inl_lsb"] / hand <= INL_HAND_WINDOW[1], (where, f["vtoi_inl_lsb"],
+                                                                                           hand)
 
 
 def test_transconductance_is_one_over_r_vi_at_every_point(sims, sizing):

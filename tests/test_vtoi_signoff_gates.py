@@ -179,6 +179,30 @@ def test_vtoi_spec_row_just_past_and_just_inside(rid, past, status):
         assert r.margin >= 0
 
 
+def _code_0_lifted(inl: float) -> list[float]:
+    """A 5-bit transfer (uA steps) straight but for code 0, lifted so that its INL over codes 0..31 is `inl`:
+    a lift of d LSB gives 30 d / (31 - d) (code 1 under the end-point line); codes 1..31 alone read 0."""
+    d = 31 * inl / (30 + inl)
+    return [d * 1.25e-6] + [k * 1.25e-6 for k in range(1, 32)]
+
+
+@pytest.mark.parametrize("view", sorted(FIG))
+@pytest.mark.parametrize("past, status", [(EPS, check.FAIL), (-EPS, check.PASS)])
+def test_inl_row_sees_code_0(view, past, status):
+    """The INL row on a transfer whose only bend is code 0, just past and just inside the specification's limit,
+    on each view: bench.inl_lsb counts code 0, so the row is judged where the transfer puts it."""
+    limit = spec.row("vtoi_inl_lsb")["max"]
+    iout = _code_0_lifted(limit + past)
+    result = _clean_result()
+    _set(FIG[view] + ("iout",), iout)(result)
+    _set(FIG[view] + ("vtoi_inl_lsb",), bench.inl_lsb(iout))(result)
+    r = _status(result, "vtoi_inl_lsb")
+    assert r.status == status and r.worst == pytest.approx(limit + past, rel=1e-9), (r.worst, r.where)
+    assert r.where == "tt/27C/" + {"sch": "schematic", "ext": "extracted"}[view]
+    missed = any("spec row vtoi_inl_lsb" in m for m in flow.signoff_misses(result))
+    assert missed == (status == check.FAIL and "vtoi_inl_lsb" not in spec.unmet("vtoi"))
+
+
 def test_phase_margin_row_reads_the_worst_point_and_view():
     result = _clean_result()
     result["figures"]["tt"]["extracted"]["27"]["phase_margin_deg"] = 61.0

@@ -5,6 +5,7 @@ temperature, view (schematic and extracted) and Monte Carlo sample is inside its
 or was not measured is a miss; CI fails when a miss is not on spec/unmet.toml, or when a row on that list now
 passes. Stretch rows are printed only. A row that does not apply to the block (spec `applies_to`) is n/a.
 """
+import math
 from dataclasses import dataclass, field
 
 from . import spec
@@ -61,7 +62,9 @@ def judge(row: dict, values: list[tuple[object, str]]) -> Result:
         if "max" in row:
             m.append((row["max"] - value) / abs(row["max"]))
         margins.append((min(m), value, where))
-    result.margin, result.worst, result.where = min(margins, key=lambda t: t[0])
+    # a NaN margin (a figure that did not resolve) is the worst of all: NaN compares false both ways, and a plain
+    # min() would keep it only where it came first
+    result.margin, result.worst, result.where = min(margins, key=lambda t: (not math.isnan(t[0]), t[0]))
     result.status = PASS if result.margin >= 0 else FAIL
     return result
 
@@ -186,8 +189,9 @@ def problems(results: list[Result], unmet: dict[str, str]) -> list[str]:
     """What makes CI fail: gating misses not on the unmet list, and listed rows that now pass."""
     out = []
     gating = {r.id: r for r in results if spec.gates(r.row)}
+    item_ids = {i["id"] for i in spec.items()}
     for rid in unmet:
-        if rid not in gating:
+        if rid not in gating and rid not in item_ids:
             out.append(f"unmet list names {rid!r}, which is no binding or derived row of the spec table")
     for r in gating.values():
         if r.status == NOT_APPLICABLE:
@@ -200,6 +204,32 @@ def problems(results: list[Result], unmet: dict[str, str]) -> list[str]:
     return out
 
 
+def item_problems(items: list[dict], unmet_items: dict[str, str], built: dict[str, bool]) -> list[str]:
+    """The unmet list held both ways for the specification's items (spec [[item]]): an item not built must be on
+    it, one built must not; an item that does not apply must say why and stand off it. built: item id -> whether
+    it is built (tests/test_unmet_list.py decides, from each item's built_when)."""
+    out = []
+    known = {i["id"] for i in items}
+    for iid in unmet_items:
+        if iid not in known:
+            out.append(f"unmet list names item {iid!r}, which is no item of the spec table")
+    for i in items:
+        iid = i["id"]
+        if not i.get("applies", True):
+            if not i.get("why_not"):
+                out.append(f"item {iid} does not apply but says no why (why_not)")
+            if iid in unmet_items:
+                out.append(f"item {iid} does not apply: take it off spec/unmet.toml")
+            continue
+        if iid not in built:
+            out.append(f"item {iid}: nothing decides whether it is built (built_when {i.get('built_when')})")
+        elif built[iid] and iid in unmet_items:
+            out.append(f"{i['kind']} {iid} ({i['brief']}) is built: take it off spec/unmet.toml")
+        elif not built[iid] and iid not in unmet_items:
+            out.append(f"{i['kind']} {iid} ({i['brief']}) is not built and not on spec/unmet.toml")
+    return out
+
+
 def fmt(value) -> str:
     if isinstance(value, bool) or value is None:
         return str(value)
@@ -209,7 +239,7 @@ def fmt(value) -> str:
 
 
 def report(results: list[Result], unmet: dict[str, str], block: str | None = None) -> str:
-    lines = [f"{'row':24} {'kind':8} {'limit':26} {'brief':44} {'worst':>11} {'margin':>8}  {'status':12} where"]
+    lines = [f"{'row':24} {'kind':8} {'limit':26} {'as the user wrote it':44} {'worst':>11} {'margin':>8}  {'status':12} where"]
     for r in results:
         margin = f"{100 * r.margin:+.1f}%" if r.margin is not None else "-"
         lines.append(f"{r.id:24} {r.row['kind']:8} {limit_text(r.row):26} {r.row['brief'][:44]:44} "

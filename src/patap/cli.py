@@ -14,9 +14,16 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import blocks, flow, spec
+from . import blocks, flow, kit, spec
 from .errors import PatapError
 from .units import parse_current
+
+# What each command reads of the kit, checked before it reads or writes anything else (kit.require): its numbers
+# (the hand sizing's constants and patap's measured mismatch of it, so sizing and everything sized), or also its
+# files (the model library in every deck, the DRC and LVS decks). `check` reads neither: it judges the figures
+# of build/*/signoff.json against the spec table and prints the unmet list.
+KIT_NEEDS = {"size": "numbers", "layout": "numbers", "milestone": "numbers",
+             "netlist": "files", "dnl": "files", "signoff": "files", "check": None}
 
 
 class _Parser(argparse.ArgumentParser):
@@ -72,6 +79,8 @@ def _design_args(args) -> dict:
 def main(argv=None) -> int:
     try:
         args = _parser().parse_args(argv)
+        if KIT_NEEDS[args.command]:
+            kit.require(files=KIT_NEEDS[args.command] == "files")
         if args.command == "check":
             return flow.check()
         if args.command == "milestone":

@@ -160,13 +160,29 @@ def check() -> int:
 
 
 def unmet_list_text() -> str:
-    """The one list of binding and derived rows not yet met, every block's entries (spec/unmet.toml)."""
+    """The one list of what the specification asks for and is not yet met or built (spec/unmet.toml): rows per
+    block, then the items by kind (commands, faults, measurements, release); then the specification's checks that
+    do not apply to patap's blocks, each with why."""
     entries = spec.unmet_entries()
+    items = {i["id"]: i for i in spec.items()}
+    rows = [e for e in entries if e["id"] not in items]
+    unbuilt = [e for e in entries if e["id"] in items]
     if not entries:
-        return "The unmet list (spec/unmet.toml): empty"
-    lines = [f"The unmet list (spec/unmet.toml): {len(entries)} rows; no release while it holds one"]
-    for e in entries:
-        lines.append(f"  - {e['id']} [{', '.join(e.get('blocks', ['every block']))}]: {e['why']}")
+        lines = ["The unmet list (spec/unmet.toml): empty"]
+    else:
+        lines = [f"The unmet list (spec/unmet.toml): {len(rows)} rows not met, {len(unbuilt)} items not built; "
+                 f"no release while it holds a row"]
+        for e in rows:
+            lines.append(f"  - row {e['id']} [{', '.join(e.get('blocks', ['every block']))}]: {e['why']}")
+        for kind in spec.ITEM_KINDS:
+            for e in unbuilt:
+                if items[e["id"]]["kind"] == kind:
+                    lines.append(f"  - {kind} {e['id']} ({items[e['id']]['brief']}): {e['why']}")
+    not_applicable = [i for i in spec.items() if not spec.item_applies(i)]
+    if not_applicable:
+        lines.append("Does not apply to patap's blocks:")
+        for i in not_applicable:
+            lines.append(f"  - {i['id']} ({i['brief']}): {i['why_not']}")
     return "\n".join(lines)
 
 

@@ -43,17 +43,29 @@ RES_HIGH_PO_OHM_PER_UM = 995.0
 RES_HIGH_PO_TC1_PER_K = 474e-6
 
 
-def pdk_root() -> Path:
-    """The kit folder. A kit other than sky130A, or one not installed under $PDK_ROOT, is named in the error,
-    so that a missing or wrong kit is obvious in any log (tests use the made-up name `nokit`)."""
+def require(files: bool = False) -> str:
+    """The one check a command that reads the kit or its numbers makes before it reads or writes anything: the kit
+    asked for ($PDK) must be sky130A, whose numbers (the constants above, characterise/measured.json), rules and
+    decks patap holds; with `files`, the command also runs the kit's own files (models, DRC and LVS decks), so its
+    folder must be under $PDK_ROOT. Any other kit is a one-line error that names it (tests use the made-up name
+    `nokit`). Returns the kit's name."""
     kit = name()
-    root = os.environ.get("PDK_ROOT", "")
     if kit != SUPPORTED_KIT:
         raise PatapError(f"{kit}: patap has no rules, models or decks for kit {kit!r} (PDK={kit}); it draws "
                          f"for {SUPPORTED_KIT} only: unset PDK or set PDK={SUPPORTED_KIT}")
+    if files:
+        pdk_root()
+    return kit
+
+
+def pdk_root() -> Path:
+    """The kit folder. A kit other than sky130A, or one not installed under $PDK_ROOT, is named in the error,
+    so that a missing or wrong kit is obvious in any log."""
+    kit = require()
+    root = os.environ.get("PDK_ROOT", "")
     folder = Path(root) / kit if root else None
     if folder is None or not (folder / "libs.tech").is_dir():
-        raise PatapError(f"nokit: no {kit} kit under PDK_ROOT={root!r}; set PDK_ROOT to the folder holding {kit}/")
+        raise PatapError(f"no {kit} kit under PDK_ROOT={root!r}; set PDK_ROOT to the folder holding {kit}/")
     return folder
 
 

@@ -30,12 +30,12 @@ def corners() -> list[Corner]:
 
 
 def corner(name: str) -> Corner:
-    """A corner of the table; any other name is a kit/corner patap does not have (`nokit`)."""
+    """A corner of the table; any other name is a one-line error that names it and the corners the table has."""
     for c in corners():
         if c.name == name:
             return c
     known = ", ".join(c.name for c in corners())
-    raise PatapError(f"nokit: corner {name!r} is not in the spec table (known: {known})")
+    raise PatapError(f"unknown corner {name!r}: the spec table has {known}")
 
 
 def temperatures() -> list[float]:
@@ -74,8 +74,29 @@ def row(row_id: str) -> dict:
     raise PatapError(f"no row {row_id!r} in {SPEC_FILE.name}")
 
 
+ITEM_KINDS = ("command", "fault", "measurement", "release", "check")
+
+
+def items(kind: str | None = None) -> list[dict]:
+    """What the specification asks to be built besides its rows (commands, planted faults, measurements, release
+    items, and checks that do not apply to patap's blocks), in the user's words."""
+    return [i for i in table().get("item", []) if kind is None or i["kind"] == kind]
+
+
+def item(item_id: str) -> dict:
+    for i in items():
+        if i["id"] == item_id:
+            return i
+    raise PatapError(f"no item {item_id!r} in {SPEC_FILE.name}")
+
+
+def item_applies(entry: dict) -> bool:
+    return entry.get("applies", True)
+
+
 def unmet_entries() -> list[dict]:
-    """The unmet list as written: id, why and (where given) the blocks each entry holds for."""
+    """The unmet list as written: id (a row's or an item's), why and (where given) the blocks a row entry holds
+    for."""
     if not UNMET_FILE.exists():
         return []
     with open(UNMET_FILE, "rb") as handle:
@@ -83,6 +104,14 @@ def unmet_entries() -> list[dict]:
 
 
 def unmet(block: str | None = None) -> dict[str, str]:
-    """Gating rows known not to be met yet, with why: the only things CI lets miss. An entry may name the blocks
-    it holds for (`blocks`); without, it holds for every block the row applies to."""
-    return {r["id"]: r["why"] for r in unmet_entries() if block is None or block in r.get("blocks", [block])}
+    """Gating rows known not to be met yet, with why: the only rows CI lets miss. An entry may name the blocks
+    it holds for (`blocks`); without, it holds for every block the row applies to. Items are unmet_items()."""
+    item_ids = {i["id"] for i in items()}
+    return {r["id"]: r["why"] for r in unmet_entries()
+            if r["id"] not in item_ids and (block is None or block in r.get("blocks", [block]))}
+
+
+def unmet_items() -> dict[str, str]:
+    """Items of the specification not built yet, with why."""
+    item_ids = {i["id"] for i in items()}
+    return {r["id"]: r["why"] for r in unmet_entries() if r["id"] in item_ids}

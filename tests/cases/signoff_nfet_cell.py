@@ -6,9 +6,13 @@ For the kit's full KLayout deck: `met1_island` and `met2_island` add a metal squ
 via, 1 um right of the ring (m1.x, m2.x: floating metal; nothing else); `pin_without_drawing` adds a met1 pin
 shape and label with no met1 under it (the kit's pin check); `zero_area` adds a met1 rectangle of no width.
 
+`met1_space_one_step` and `met1_space_at_rule` put a met1 bar 0.135 um (one 0.005 grid step under m1.2's 0.14) and
+0.14 um from the drain strap; this bar sits on an mcon over its own li pad, so that it is no floating metal (m1.x)
+and the spacing is the only rule in question.
+
 `draw_pair()` puts two of them under a parent cell, for the hierarchical R-C extraction.
 
-Run as a script to write the GDS: python tests/cases/signoff_nfet_cell.py out.gds [met1_space|two_ports_one_net]
+Run as a script to write the GDS: python tests/cases/signoff_nfet_cell.py out.gds [FAULT] (one of FAULTS)
 """
 import sys
 from pathlib import Path
@@ -26,6 +30,8 @@ MET1_PIN, MET1_LABEL = (68, 16), (68, 5)
 NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
 
 CUT = 0.17  # licon and mcon size
+MET1_SPACE = 0.14  # m1.2 / met1.2
+GRID = 0.005
 SD_STRIPE = 0.36  # S/D stripe: licon 0.095 from gate and from the diff edge
 LICON_PITCH, MCON_PITCH = 0.34, 0.36
 
@@ -108,6 +114,9 @@ def draw(fault: str | None = None) -> gdstk.Library:
         # a floating met1 bar 0.10 right of the drain strap (minimum spacing 0.14)
         x = half_l + 0.095 + CUT + 0.03 + 0.10
         _rect(cell, MET1, x, 0.2, x + 0.3, 0.8)
+    elif fault in ("met1_space_one_step", "met1_space_at_rule"):
+        gap = MET1_SPACE - (GRID if fault == "met1_space_one_step" else 0.0)
+        _landed_met1_bar(cell, half_l + 0.095 + CUT + 0.03 + gap)
     elif fault == "two_ports_one_net":
         # a second pin (shape and label, another name) on the vss strap: Magic's extresist segfaults on it
         x1 = mx1 + 0.06
@@ -128,7 +137,18 @@ def draw(fault: str | None = None) -> gdstk.Library:
     return lib
 
 
-FAULTS = ("met1_space", "two_ports_one_net", "met1_island", "met2_island", "pin_without_drawing", "zero_area")
+def _landed_met1_bar(cell, x: float) -> None:
+    """A met1 bar 0.3 x 0.6 um from x rightwards beside the drain strap, held by an mcon on an li pad of its own:
+    met1 0.065 over the mcon at its sides (m1.4 0.03, m1.5 0.06), li 0.1 over its ends (li.5 0.08) and 0.17 wide,
+    0.0629 um2 (li.6 0.0561); the pad is 0.23 um from the drain's li strap (li.3 0.17)."""
+    _rect(cell, MET1, x, 0.2, x + 0.3, 0.8)
+    cx, cy = x + 0.15, 0.5
+    _rect(cell, MCON, cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
+    _rect(cell, LI, cx - CUT / 2, cy - CUT / 2 - 0.1, cx + CUT / 2, cy + CUT / 2 + 0.1)
+
+
+FAULTS = ("met1_space", "met1_space_one_step", "met1_space_at_rule", "two_ports_one_net", "met1_island",
+          "met2_island", "pin_without_drawing", "zero_area")
 TOP_PAIR = "signoff_pair"
 
 

@@ -10,6 +10,7 @@ import sys
 import time
 from pathlib import Path
 
+from .. import kit
 from ..errors import PatapError
 from . import MEASURED, runner
 
@@ -30,10 +31,15 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed (setseed before the deck is parsed)")
     args = parser.parse_args(argv)
     out = args.out or (SHORT_OUT_PATH if args.short else MEASURED)
-    try:
+    try:       # bad input: one line, exit 2, nothing made
+        kit.require(files=True)   # another kit's name: refused before a run folder is made
         if args.short and out.resolve() == MEASURED.resolve() and not args.overwrite_committed:
             raise PatapError(f"--short would write over the committed {MEASURED}; give another --out, or "
                              f"--overwrite-committed if that is meant")
+    except PatapError as err:
+        print(f"patap characterise: {err}", file=sys.stderr)
+        return 2
+    try:       # a run that fails (a tool, a bench): exit 1
         data = runner.characterise(short=args.short, run_root=args.run_dir, workers=args.workers, seed=args.seed)
         start = time.perf_counter()
         runner.write_json_atomic(out, data)

@@ -9,6 +9,9 @@ and the four codes. Tap n's peak current is (code_n + error_n) / 31 * I_FS * M.
 The Gaussian target of the correlation is figures.gaussian_target with the same taps: carrier 1/tau and the
 design's target envelope FWHM, counted in tap delays (target_fwhm_taps), so a corner that stretches every delay
 stretches the target with it; the FWHM row is what catches the stretch.
+
+The paper: "High Voltage High Efficiency UWB Pulse Generator for Precision Localization Wireless Sensor Network"
+(M. A. H. Ansari and C. L. Law), whose pulse former the specification takes.
 """
 import itertools
 from dataclasses import dataclass, replace
@@ -18,10 +21,10 @@ import numpy as np
 from ..errors import PatapError
 from . import figures, synthesis, weights
 
-N_TAPS = 4                          # the brief's pulse former
-DAC_BITS = 5                        # the brief's weight DAC
+N_TAPS = 4                          # the specification's pulse former
+DAC_BITS = 5                        # the specification's weight DAC
 DAC_FULL_SCALE_A = 40e-6            # the specification's full-scale reference
-R_LOAD_DIFF_OHM = 100.0             # the brief's differential load
+R_LOAD_DIFF_OHM = 100.0             # the specification's differential load
 PRF_HZ = 0.5e6                      # the PSD row's pulse repetition frequency
 SPECTRUM_STOP_HZ = 20e9             # past 2 x 10.6 GHz: the pulse has nothing left there
 SPECTRUM_STEP_HZ = 5e6              # the spectrum of a ~1 ns pulse changes over ~100 MHz; 5 MHz resolves its peak
@@ -53,7 +56,7 @@ class PulseDesign:
 # ---- the proposed hand design at 1.8 V in SKY130: each number with its reason ----
 PROPOSED_TAP_DELAY_S = 250e-12      # carrier 1/tau = 4.0 GHz, mid 3.1-10.6 GHz; 4 taps span ~3.8 tau = 0.94 ns
 PROPOSED_IMPULSE_FWHM_S = 100e-12   # glitch + switch current impulse; tau_p/tau = 0.4 keeps the carrier
-PROPOSED_TARGET_FWHM_S = 0.85e-9    # the paper's pulse FWHM as the Gaussian target
+PROPOSED_TARGET_FWHM_S = 0.85e-9    # the paper's pulse FWHM (Section III) as the Gaussian target
 PROPOSED_C_OUT_SIDE_F = 0.5e-12     # 4 switch drains (~60 fF each) + pad + ESD per output side
 PROPOSED_VPP_V = 0.5                # 1.25x the 0.4 V row: still 0.45 V at the -10 % full-scale limit
 
@@ -153,7 +156,7 @@ def design_from_target(tap_delay_s: float, impulse_fwhm_s: float, target_fwhm_ta
 
 
 def coupling_cap_baseline(design: PulseDesign, cc_f, cpi_f: float) -> dict:
-    """The paper's fixed-weight former (relation (1), alpha*l = 0): the weights the coupling capacitors give,
-    unquantised, driving the same taps at the same peak current."""
+    """The paper's fixed-weight former (Section II.B, relation (1), alpha*l = 0): the weights the coupling
+    capacitors give, unquantised, driving the same taps at the same peak current."""
     fraction = weights.weights_from_coupling_caps(cc_f, cpi_f)
     return pulse_figures(design, fraction * design.peak_tap_current_a)

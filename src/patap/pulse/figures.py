@@ -1,5 +1,7 @@
 """Figures of a pulse: envelope and its FWHM, correlation to the Gaussian target, average PSD at a PRF, peak to
-peak, the paper's Vpp -> dBm conversion and its efficiency formula (2). Pure numpy/scipy.
+peak, and the Vpp -> dBm conversion and efficiency formula (2) of the paper, "High Voltage High Efficiency UWB
+Pulse Generator for Precision Localization Wireless Sensor Network" (Section II.B, Pulse Former). Pure
+numpy/scipy.
 """
 import math
 
@@ -15,14 +17,15 @@ PSD_BAND_HZ = 1e6                       # the FCC average limit is stated per MH
 FCC_INDOOR_MASK = ((0.96e9, -41.3), (1.61e9, -75.3), (1.99e9, -53.3), (3.1e9, -51.3), (10.6e9, -41.3),
                    (math.inf, -51.3))
 
-# The paper's numbers (reference 001): output pulse, PRF, and Table II's supplies.
+# The paper's numbers: its Section III (Simulations and Results): the output pulse into 50 ohm, its peak power and
+# the PRF, the 0.9 mW total and the claimed 19.9 %; its Table II (total DC power consumption): the two supplies.
 PAPER_VPP_V = 12.2
 PAPER_LOAD_OHM = 50.0
 PAPER_PEAK_POWER_DBM = 25.7
 PAPER_FWHM_S = 0.85e-9
 PAPER_PRF_HZ = 0.5e6
 PAPER_SUPPLIES_V_A = ((3.0, 95e-6), (10.0, 65e-6))   # impulse generator, pulse former (Table II)
-PAPER_TOTAL_POWER_W = 0.9e-3                         # the text's rounded total
+PAPER_TOTAL_POWER_W = 0.9e-3                         # Section III's rounded total
 PAPER_EFFICIENCY_CLAIMED = 0.199
 
 
@@ -115,14 +118,16 @@ def vpp_to_dbm(vpp_v: float, r_ohm: float) -> float:
 
 
 def efficiency_formula_2(v_peak_v: float, r_ohm: float, t_eff_s: float, prf_hz: float, dc_power_w: float) -> float:
-    """The paper's (2): eta = (V_peak^2 / 2R) * t_eff * PRF / P_DC. Reported only, never gated."""
+    """The paper's formula (2) (Section II.B): eta = (V_peak^2 / 2R) * t_eff * PRF / P_DC. Reported only, never
+    gated."""
     if not dc_power_w > 0:
         raise PatapError(f"DC power must be positive, got {dc_power_w!r} W")
     return (v_peak_v ** 2 / (2.0 * r_ohm)) * t_eff_s * prf_hz / dc_power_w
 
 
 def paper_efficiency_report() -> dict:
-    """Formula (2) with the paper's own numbers, beside its claimed 19.9 %, and what t_eff 19.9 % would need."""
+    """Formula (2) with the paper's own numbers (Section III, Table II), beside its claimed 19.9 %, and what t_eff
+    19.9 % would need."""
     v_peak = 0.5 * PAPER_VPP_V
     table_ii_w = sum(v * i for v, i in PAPER_SUPPLIES_V_A)
     peak_power_w = v_peak ** 2 / (2.0 * PAPER_LOAD_OHM)

@@ -1,4 +1,6 @@
-"""Tap weights: the Gaussian solve, 5-bit quantisation, and the paper's coupling-capacitor relation (1).
+"""Tap weights: the Gaussian solve, 5-bit quantisation, and the coupling-capacitor relation (1) of the paper, "High
+Voltage High Efficiency UWB Pulse Generator for Precision Localization Wireless Sensor Network" (Section II.B,
+Pulse Former).
 
 A weight is a tap's peak current as a fraction of the largest tap's (0..1). The weight DAC sets it: code k of a
 5-bit DAC gives k/31 of full scale, so the quantised weights are codes / 31 with the largest tap at code 31.
@@ -101,7 +103,7 @@ def errors_from_inl(codes, inl_lsb) -> np.ndarray:
     return np.asarray(inl_lsb, dtype=float)[np.asarray(codes, dtype=int)]
 
 
-# ---- the paper's relation (1), alpha*l = 0 for the fixed-weight baseline ----
+# ---- the paper's relation (1) (Section II.B), alpha*l = 0 for the fixed-weight baseline ----
 
 def coupling_gain(cc_f, cpi_f: float) -> np.ndarray:
     """The capacitive divider Cc / (Cc + Cpi): the share of the impulse reaching the device's input."""

@@ -32,9 +32,14 @@ def parse_netgen(report: str, stdout: str = "") -> dict:
     empty_cells = re.search(r"has no elements and/or nodes\.\s+Not checked\.", report) is not None
     boxed = re.findall(r"Circuit [12] cell (\S+) and Circuit [12] cell (\S+) are black boxes", report)
     boxed += [(name,) for name in re.findall(r"cell (\S+) is a placeholder, treated as a black box", report)]
+    # An own cell empty in one netlist and full in the other (a subcircuit with only its pins) is not compared:
+    # netgen prints this line on stdout only and still ends in "Circuits match uniquely." (measured, netgen 1.5)
+    boxed += [(name,) for name in re.findall(r"Circuit (\S+) contains no devices\.", report)]
     black_boxes = sorted({name for names in boxed for name in names if not KIT_PRIMITIVE.match(name)})
     summary_lines = [line.strip() for line in final.strip().splitlines() if line.strip() not in ("", ".")]
     summary = " ".join(summary_lines)[:500] if summary_lines else "netgen wrote no final result"
+    if black_boxes:     # netgen's own words may still say "match": the miss line must say why it is none
+        summary += f" Own cells not compared (black box, or no devices on one side): {', '.join(black_boxes)}"
     passed = match and not property_errors and pins_ok and not empty_cells and not black_boxes
     return {"match": match, "property_errors": property_errors, "pins_ok": pins_ok, "empty_cells": empty_cells,
             "black_boxes": black_boxes, "passed": passed, "summary": summary}

@@ -87,7 +87,7 @@ def lib_sections(model_lib: Path) -> frozenset[str]:
 def section(name: str) -> str:
     lib = kit.model_lib()
     if name.lower() not in lib_sections(lib):
-        raise PatapError(f"nokit: {lib} has no `.lib {name}` section (it has {', '.join(sorted(lib_sections(lib)))})")
+        raise PatapError(f"{lib} has no `.lib {name}` section (it has {', '.join(sorted(lib_sections(lib)))})")
     return name
 
 

@@ -20,6 +20,16 @@ from ..errors import attempt
 from ..io import cores
 from . import dac as benches
 
+# The specification: "A numpy DAC model fed the extracted unit values must match ngspice INL within 0.1 LSB." Held
+# at every point and view of the sign-off (each block model fed that point's own sweep, and on the schematic each
+# unit's current) and in every Monte Carlo sample whose unit currents the bench reads (the schematic's probes): a
+# larger difference is a miss (the signed-off cs DAC: 0.004 LSB at worst, on the tap load).
+MODEL_INL_AGREEMENT_LSB = 0.1
+# The .op bench reads full scale again with other ammeters (a 0 V source at the pin, and KCL at vss) at the same
+# point: a sweep whose full scale the .op bench does not reproduce within this is a bench that cannot be trusted,
+# and a miss, as the V-to-I's second readings are (the signed-off cs DAC: 1e-6 of full scale at worst).
+FULL_SCALE_AGREEMENT_REL = benches.FULL_SCALE_CHECK_REL
+
 # what signoff.json keeps of a point (the full per-code vectors stay in the run folders' JSON)
 KEEP = ("full_scale_current", "supply_current", "vdd_current", "zero_code_current", "v_iref", "lsb", "inl",
         "dnl", "inl_abs_max", "dnl_abs_max", "monotonic", "dnl_carries", "output_compliance_v",
@@ -91,16 +101,57 @@ def per_corner(netlists: dict, figures, monte_carlo) -> tuple[dict, dict, dict]:
 
 
 def misses(result: dict) -> list[str]:
-    """A tap input under the output compliance at any point and view; a Monte Carlo missing on a view."""
+    """A tap input under the output compliance at any point and view; a full scale the .op bench does not
+    reproduce (FULL_SCALE_AGREEMENT_REL); a numpy model whose INL is off ngspice's by more than
+    MODEL_INL_AGREEMENT_LSB, at a point or in a Monte Carlo sample; a Monte Carlo missing on a view."""
     out = []
     for corner, views_ in result.get("figures", {}).items():
         for view, temps in views_.items():
             for temp, fig in temps.items():
-                if fig.get("tap_margin_v") is not None and fig["tap_margin_v"] <= 0:
-                    out.append(f"tap margin at {corner}/{temp}C/{view}: the tap's input sits at "
+                where = f"{corner}/{temp}C/{view}"
+                if fig.get("tap_margin_v") is not None and not fig["tap_margin_v"] > 0:     # a NaN misses too
+                    out.append(f"tap margin at {where}: the tap's input sits at "
                                f"{fig['tap_input_v']:.3f} V, below the output compliance (full scale 1 % low "
                                f"at {fig['tap_input_v'] - fig['tap_margin_v']:.3f} V)")
+                out += agreement_misses(fig, where)
+    for view, mc in (result.get("mc") or {}).items():
+        for key, diff in ((mc or {}).get("check") or {}).items():
+            if key.endswith("_inl_max_diff_lsb") and not diff <= MODEL_INL_AGREEMENT_LSB:   # NaN misses too
+                out.append(f"numpy model {key[:-len('_inl_max_diff_lsb')]} in the Monte Carlo on {view}: its INL is "
+                           f"{diff:.3f} LSB off ngspice's in a sample (the specification: within "
+                           f"{MODEL_INL_AGREEMENT_LSB:g} LSB)")
     out += mc_presence_misses(result)
+    return out
+
+
+def full_scale_rel_diff(fig: dict) -> float | None:
+    """How far the .op bench's two readings of full scale (the pin's ammeter, KCL at vss) are from the sweep's,
+    relative to it, the larger of the two; None where no .op bench ran (the tap load)."""
+    check = fig.get("check") or {}
+    readings = [check[k] for k in ("full_scale_current_op_meter", "full_scale_current_op_kcl") if k in check]
+    if not readings:
+        return None
+    fs = fig["full_scale_current"]
+    worst = max(abs(r - fs) for r in readings)
+    if fs == 0:        # a dead output: agreement only if the .op bench reads nothing either
+        return 0.0 if worst == 0 else float("inf")
+    return worst / abs(fs)
+
+
+def agreement_misses(fig: dict, where: str) -> list[str]:
+    """One point's second readings that disagree with its figures: the .op bench's full scale, each numpy model's
+    INL (signoff.json keeps both under the point's "check")."""
+    out = []
+    rel = full_scale_rel_diff(fig)
+    if rel is not None and not rel <= FULL_SCALE_AGREEMENT_REL:
+        out.append(f"full scale at {where}: the sweep's {fig['full_scale_current'] * 1e6:.3f} uA is "
+                   f"{100 * rel:.2f} % off the .op bench's (its own ammeters; within "
+                   f"{100 * FULL_SCALE_AGREEMENT_REL:g} % expected)")
+    for name, model in (fig.get("check") or {}).items():
+        if isinstance(model, dict) and "inl_max_diff_lsb" in model \
+                and not model["inl_max_diff_lsb"] <= MODEL_INL_AGREEMENT_LSB:
+            out.append(f"numpy model {name} at {where}: its INL is {model['inl_max_diff_lsb']:.3f} LSB off "
+                       f"ngspice's (the specification: within {MODEL_INL_AGREEMENT_LSB:g} LSB)")
     return out
 
 

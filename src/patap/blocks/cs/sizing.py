@@ -20,7 +20,7 @@ from patap import kit, spec
 from patap.errors import PatapError
 from patap.sizing import equations as eq
 
-SUPPORTED_BITS = range(2, 6)  # 2 (the spine) to 5; the 6-bit option of the next release needs a unit longer than
+SUPPORTED_BITS = range(2, 6)  # 2 (the first drawn) to 5; the 6-bit option of the next release needs a unit longer than
                               # the 10 um the unit's mismatch was characterised to
 OVERDRIVE_V = 0.25            # gm/Id = 8: matching per area vs. Vgs ~0.76 V, which leaves > 0.3 V at VDD/2 (ss)
 L_FLOOR_UM = 1.0              # below 1 um the composite's output resistance and Vth roll-off dominate
@@ -28,15 +28,15 @@ CASCODE_L_FRACTION = 0.25     # cascode takes 1/4 of the length: 3x stronger tha
                               # the lower device sits in triode and the cascode in saturation
 N_DUMMY = 2                   # one dummy unit at each end of the row
 REFERENCE_UNITS = 1           # the reference is one unit: a larger one would cost supply current (iref)
-# Design targets inside the |DNL| and |INL| rows (0.5, 1 LSB), from issue "cs 5-bit": the worst of a point's 40
-# samples at most 0.35 and 0.7 LSB. The INL target binds nothing (the largest INL sigma is half the major
-# carry's, against twice the limit).
+# Design targets inside the |DNL| and |INL| rows (0.5, 1 LSB), set when the cs DAC was resized at 5 bits: the
+# worst of a point's 40 samples at most 0.35 and 0.7 LSB. The INL target binds nothing (the largest INL sigma is
+# half the major carry's, against twice the limit).
 DNL_DESIGN_TARGET_LSB = 0.35
 INL_DESIGN_TARGET_LSB = 0.7
 DESIGN_CONFIDENCE = 0.99      # of the worst-case rule: one seed in a hundred may touch the target, none the row
 # Full-scale error over PVT from the mirror's systematic error (channel-length modulation between the diode
-# reference at Vgs and the outputs at VDD/2 through the switch, which the self-cascode holds down): the spine's
-# drawn 2-bit DAC measured 39.14..40.38 uA over the 9 PVT points (-2.2 %..+0.9 %); budgeted at 2.5 %.
+# reference at Vgs and the outputs at VDD/2 through the switch, which the self-cascode holds down): the first
+# drawn DAC, at 2 bits, measured 39.14..40.38 uA over the 9 PVT points (-2.2 %..+0.9 %); budgeted at 2.5 %.
 PVT_FULL_SCALE_ERROR_REL = 0.025
 
 THERMAL_VOLTAGE_V = 0.0259     # kT/q at 27 C

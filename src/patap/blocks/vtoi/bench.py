@@ -26,6 +26,7 @@ import numpy as np
 
 from patap import io, kit, spec, spice
 from patap.errors import CannotRun, PatapError
+from patap.figures import linearity
 from patap.netlist.render import SUBSTRATE_ALIASES, render, subckt_pins
 from patap.simulate import ngspice
 from patap.simulate.dac import (check_log_temperatures, check_temperature, compliance_settings, run_seed,
@@ -246,12 +247,11 @@ def _by_temp(path: Path, temps, per_temp: int, what: str) -> dict[str, list[dict
 
 
 def inl_lsb(iout: np.ndarray) -> float:
-    """|INL| of codes 1 .. 2^N-1 against the line through their end points, in that line's LSB (code 0 sits on
-    the V-to-I's zero-code floor, which the first step's DNL reports)."""
-    i = np.asarray(iout[1:], dtype=float)
-    k = np.arange(len(i))
-    line = i[0] + (i[-1] - i[0]) * k / (len(i) - 1)
-    return float(np.max(np.abs(i - line)) / ((i[-1] - i[0]) / (len(i) - 1)))
+    """|INL| over every code 0 .. 2^N-1 of the DAC the V-to-I serves, against the end-point line in the end-point
+    LSB (I(2^N-1) - I(0)) / (2^N-1): the DACs' own definition (patap.figures.linearity). Code 0 counts: the
+    OTA's systematic error lifts it off zero (the zero-code floor), and the DAC's INL sees that as it sees any
+    other code."""
+    return float(np.max(np.abs(linearity.inl(iout))))
 
 
 def dnl_0_to_1_lsb(iout: np.ndarray) -> float:

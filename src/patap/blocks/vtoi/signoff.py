@@ -63,15 +63,15 @@ def misses(result: dict) -> list[str]:
     Carlo sample whose offset makes a missing code; a Monte Carlo missing on a view."""
     out = []
     for where, fig in _points(result):
-        if abs(fig["gain_error"]) > bench.GAIN_TOLERANCE:
+        if not abs(fig["gain_error"]) <= bench.GAIN_TOLERANCE:     # "not <=": a NaN misses too
             out.append(f"gain at {where}: full scale {fig['full_scale_current'] * 1e6:.2f} uA is "
                        f"{100 * fig['gain_error']:+.1f} % off v_fs / R_vi ({fig['r_vi_design_ohm']:.0f} ohm at that "
                        f"point); the V-to-I must give 1/R_vi within {100 * bench.GAIN_TOLERANCE:.0f} %")
         for code, loop in fig["loop"].items():
-            if loop["unity_gain_hz"] <= 0:
+            if not loop["unity_gain_hz"] > 0:
                 out.append(f"loop at {where}, {code}: no unity-gain crossing between {bench.LOOP_F_HZ[0]:g} and "
                            f"{bench.LOOP_F_HZ[1]:g} Hz (loop gain {loop['loop_gain']:.3g} at DC)")
-            if abs(loop["phase_dc_deg"]) > bench.LOOP_DC_PHASE_MAX_DEG or loop["phase_margin_deg"] > 180.0:
+            if not (abs(loop["phase_dc_deg"]) <= bench.LOOP_DC_PHASE_MAX_DEG and loop["phase_margin_deg"] <= 180.0):
                 out.append(f"loop at {where}, {code}: phase {loop['phase_dc_deg']:.1f} deg at "
                            f"{bench.LOOP_F_HZ[0]:g} Hz, not a negative-feedback loop (0 expected; margin "
                            f"{loop['phase_margin_deg']:.1f} deg)")
@@ -81,10 +81,10 @@ def misses(result: dict) -> list[str]:
                 out.append(f"step at {where}, {code}: overshoot {100 * fig['step'][code]['overshoot']:.1f} % implies "
                            f"{fig['step'][code]['pm_from_overshoot_deg']:.1f} deg, the loop gain "
                            f"{fig['loop'][code]['phase_margin_deg']:.1f} deg: the two benches disagree")
-        if abs(check["full_scale_vs_compliance_sweep_rel"]) > bench.COMPLIANCE_SWEEP_AGREEMENT:
+        if not abs(check["full_scale_vs_compliance_sweep_rel"]) <= bench.COMPLIANCE_SWEEP_AGREEMENT:
             out.append(f"compliance sweep at {where}: its full scale at the bench voltage is "
                        f"{100 * check['full_scale_vs_compliance_sweep_rel']:+.2f} % off the transfer's")
-        if abs(check["r_vi_sim_vs_equations"]) > bench.R_VI_AGREEMENT:
+        if not abs(check["r_vi_sim_vs_equations"]) <= bench.R_VI_AGREEMENT:
             out.append(f"R_vi at {where}: {fig['r_vi_sim_ohm']:.0f} ohm as simulated is "
                        f"{100 * check['r_vi_sim_vs_equations']:+.1f} % off the kit's resistor equations at the drawn "
                        f"length")

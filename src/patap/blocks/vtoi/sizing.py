@@ -32,8 +32,11 @@ from __future__ import annotations
 
 import math
 
+import numpy as np
+
 from patap import kit, spec
 from patap.errors import PatapError
+from patap.figures import linearity
 from patap.sizing import mos, resistor
 from patap.sizing.area import RING_FRAME_TRANSISTORS_UM, WIRING_FRACTION, framed_area_um2
 from patap.sizing.equations import sigma_design_target
@@ -361,12 +364,12 @@ def predict(devices: dict, v_fs: float, bits: int, full_scale: float) -> dict:
     vds_min = mos.triode_vds_v(full_scale, mos.kp_a_per_v2(NFET), mos.slope_factor(NFET),
                                out["m"] * out["w"] / out["l"], vov_max)
 
-    # INL of iout against v(in): the systematic error moves with the gate voltage, i.e. with the output nfet's
-    # Vgs (logarithmic at low codes); |INL| against the line through codes 1 and 2^N - 1
-    err_lsb = [operating_point(devices, c * lsb)["vx_error_v"] / lsb for c in range(1, 2 ** bits)]
-    slope = (err_lsb[-1] - err_lsb[0]) / (len(err_lsb) - 1)
-    inl = max(abs(e - (err_lsb[0] + slope * i)) for i, e in enumerate(err_lsb))
+    # INL of iout against v(in) over every code 0..2^N-1, end-point LSB (as the benches read it): the systematic
+    # error moves with the gate voltage, i.e. with the output nfet's Vgs (logarithmic at low codes); at code 0 the
+    # loop leaves vx0 across R_vi
     vx0 = zero_code_vx(devices)
+    vx = [vx0] + [operating_point(devices, c * lsb)["vx_error_v"] for c in range(1, 2 ** bits)]
+    inl = float(np.max(np.abs(linearity.inl([c * lsb + e for c, e in enumerate(vx)]))))
 
     i_vdd = UNIT_CURRENT_A * (2 + TAIL_UNITS)          # iref, the pfet diode branch, the tail
     area = area_um2(devices)

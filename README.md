@@ -3,21 +3,40 @@
 patap picks the weight DAC of a four-tap CMOS UWB pulse former on SKY130 at 1.8 V from **drawn, signed-off
 area**. It sizes each rival with hand equations, writes ngspice decks per corner, draws the DAC with its own
 gdstk device primitives, signs it off (KLayout and Magic DRC, Magic R-C extraction, netgen LVS, benches rerun
-on the extracted netlist), and holds every figure against one spec table taken from the user's brief.
+on the extracted netlist), and holds every figure against one spec table: every row the user wrote, in the
+user's words, and the rows the hand analysis derived from them.
 
-Where it stands (issue 7, V-to-I): the three 5-bit rivals are sized on paper to one specification and share
-one interface and one set of benches (`docs/milestone-1.md` fixed the table). The default design, the **5-bit cs
-DAC**, is signed off at all nine PVT points, on the schematic and on each corner's R-C netlist, on two loads,
-and over mismatch at every point. The **V-to-I** that r2r and string both end in is a signed-off cell of its own
-(`patap signoff vtoi`: both DRC decks 0, LVS match, every row that applies to it met at the nine points,
-schematic and extracted, 40 Monte Carlo samples a point). r2r and string have no layout yet: their rows stand
-on the unmet list.
+Where it stands (the V-to-I drawn and signed off): the three 5-bit rivals are sized on paper to one
+specification and share one interface and one set of benches (`docs/milestone-1.md` fixed the table). The default
+design, the **5-bit cs DAC**, is signed off at all nine PVT points, on the schematic and on each corner's R-C
+netlist, on two loads, and over mismatch at every point. The **V-to-I** that r2r and string both end in is a
+signed-off cell of its own (`patap signoff vtoi`: both DRC decks 0, LVS match, every row that applies to it met
+at the nine points, schematic and extracted, 40 Monte Carlo samples a point). r2r and string have no layout yet:
+their rows stand on the unmet list.
+
+**The one unmet list** (`spec/unmet.toml`, printed by `patap check` and at the end of `make main` and `make test`)
+holds everything the specification asks for that is not yet met or built: the rows not met, per block; and the
+specification's items (`spec/spec.toml` `[[item]]`) not built: the user's commands (`patap pulse`, `patap
+compare`), planted faults (one 2R leg drawn at R, two string taps shorted), the stretch rows measured at transistor
+level, the efficiency report shown to a user, and the next release (a 6-bit option, four taps sharing one DAC
+through sample-and-hold, a LEF, a Verilog-A tap model, a datasheet), each with why. What does not apply to patap's
+blocks is listed apart with why (the memories' write-and-read pattern test: patap draws no memory; Liberty, SDC and
+derates: no block is timed). CI fails when an item is built and still listed, or not built and not listed
+(`tests/test_unmet_list.py`, each item decided from its `built_when`), and when a row misses off the list or passes
+on it (`patap check`). It is empty only when all of it is built and met.
 
 ## On a fresh machine
 
 Both commands install what they use into `.venv/` inside the checkout (pinned versions, `requirements.txt`),
 and need the machine's ngspice, Magic, netgen, KLayout and the sky130A kit in `$PDK_ROOT` (`$PDK`, default
 sky130A, names it; any other name is refused in one line).
+
+The venv is made from `python3` (the first on PATH; `make main PYTHON3=/usr/bin/python3` picks another), Python
+3.11 to 3.13 (pyproject's `requires-python`): 3.11 and 3.12 (pyenv) and Debian 13's own `/usr/bin/python3` (3.13.5)
+are tested, each installing every pin from a wheel (nothing is compiled) and setuptools, patap's build backend, from
+`requirements.txt` (a venv of 3.12 or later has none). Debian's python3 makes a venv only with the `python3-venv`
+package: `.ci/run` first makes one in a temporary folder and, when that fails, says so in a line, runs `apt-get
+update` and `apt-get install -y python3-venv`, and goes on; when the venv works it installs nothing.
 
 Run the main job on the default design (5-bit cs DAC: size, netlist, layout, sign-off, figures, Monte Carlo):
 
@@ -88,6 +107,9 @@ res_high_po_0p35 with its L, at 1 +/- 1.1 x the tolerance read from the kit's se
 check fails. The damage goes to a device netgen compares alone: it merges parallel devices (W adds) and, for
 resistors, series chains (L adds) before it compares, and a change to one member can pass diluted (measured: in a
 chain of three, 1.1 % on the second or third resistor passed); the kit's setup merges no MOS in series.
+An own cell that netgen does not compare is an LVS miss too: a black box, or a cell with no devices in one
+netlist. For the second, netgen still ends in "Circuits match uniquely." and says "Circuit <cell> contains no
+devices." only on stdout (measured, netgen 1.5; `tests/test_signoff_tools.py` runs it).
 
 The schematic benches and their Monte Carlo do not depend on the layout: a sign-off reads back a finished
 schematic part (`sim/schematic_part.json`) of its own folder or of the drawn design's (`build/<block>/sim/`) when
@@ -97,8 +119,12 @@ signed off beside the drawn design, or a layout edited and signed off again, sim
 
 A bad input (an unknown block or corner, bits out of range, a current such as `40q`, a `--gds` that is no GDS or
 lacks the top cell) gets one line on stderr and exit status 2, and leaves earlier results as they were (every
-result is written to a temporary file and renamed). A kit or corner patap does not have is named in the error
-(tests use the made-up name `nokit`).
+result is written to a temporary file and renamed). A kit patap does not have (tests use the made-up name
+`nokit`, `PDK=nokit`) is refused by every command that reads the kit or its numbers (`size`, `netlist`, `layout`,
+`signoff`, `dnl`, `milestone`, and `python -m patap.characterise`): one line naming it, before anything is read or
+written (`kit.require`, one check; `cli.KIT_NEEDS` says what each command reads). `check` reads neither: it judges
+build/*/signoff.json against the spec table, whatever `$PDK` says. An unknown corner is named with the corners
+the spec table has (`unknown corner 'xx': the spec table has tt, ss, ff`): a corner is not a kit.
 
 **Planted faults are tests, not features.** The product draws only the design. Each fault is a small edit that a
 test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like any user's layout,
@@ -108,7 +134,7 @@ test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like an
 
 | step | folder | what |
 |---|---|---|
-| spec | `spec/spec.toml`, `spec/unmet.toml` | every row of the brief and the derived rows, corners, temperatures, Monte Carlo count and seed, process-corner to RC-style pairs; the unmet list |
+| spec | `spec/spec.toml`, `spec/unmet.toml` | every row the user wrote (in the user's words) and the derived rows, corners, temperatures, Monte Carlo count and seed, process-corner to RC-style pairs; the unmet list |
 | kit | `src/patap/kit.py`, `src/patap/characterise/` | where the kit lives; patap's own Monte Carlo of the kit (cs unit, res_high_po, pair A_VT, the tap's input) in `measured.json` |
 | blocks | `src/patap/blocks/` | the registry (`__init__.py`: DACS, CELLS, the hooks) and one folder per block: `cs/`, `r2r/`, `string/`, `vtoi/` |
 | sizing | `src/patap/blocks/<block>/sizing.py`, `src/patap/sizing/` | each block's hand sizing; shared equations (`equations.py`: DAC statistics, `mos.py`, `resistor.py`) |
@@ -128,8 +154,8 @@ parent instances them by position; the sign-off's pin-order check holds each blo
 
 - `vdd`, `vss`: supply and ground; `vss` is also the substrate (the p+ guard ring). `vdd` only where a DAC draws
   from the supply: r2r and string bias their V-to-I from it; the cs DAC takes nothing from it and carries no vdd
-  pin (until issue 17 it carried one, a met2 island over its ring that reached nothing: m2.x, floating metal, on
-  the kit's full deck; dropping it cost no area, 1724.0 um2 before and after).
+  pin (it once carried one, a met2 island over its ring that reached nothing: m2.x, floating metal, on the kit's
+  full deck; dropping it cost no area, 1724.0 um2 before and after).
 - `iref`: a reference **current** into the DAC from the bench's ideal source. Each design chooses its value
   (cs 1.29 uA, r2r and string 2 uA at 5 bits); it counts in the supply current. No rival has an ideal voltage
   reference: r2r and string make theirs from `iref`, so full scale is a ratio of like resistors.
@@ -156,6 +182,15 @@ on **two loads**, switched by bench resistors (1 ohm / 1 Tohm) and metered by a 
   voltage is the tap's input voltage; `tap_margin_v` (input minus `compliance_1pct_v`) must be positive at every
   point, or the sign-off misses.
 
+Two second readings gate a DAC's sign-off too (`simulate/dac_signoff.py`, each tested just past and just inside its
+limit in `tests/test_signoff_gate_edges.py`). At every point and view, an .op bench reads full scale again with
+other ammeters (a 0 V source at the pin, and KCL at vss). If either reading is more than 0.5 % off the sweep's
+full scale, the sign-off misses. The specification also asks that "a numpy DAC model fed the extracted unit values
+must match ngspice INL within 0.1 LSB". Each block's numpy model is fed what the bench measured: each point's own
+sweep (its bit currents, and on the schematic each unit's current), and each Monte Carlo sample's unit currents.
+An INL more than 0.1 LSB off ngspice's is a miss. On the signed-off cs DAC the two readings agree to 1e-6 at worst,
+and the models to 0.004 LSB.
+
 **Monte Carlo** runs at every PVT point: one process per corner (its `_mm` section at its supply) draws a sample
 (`mc_source`), then sets the temperature again and sweeps every code at each temperature (one die's mismatch
 serves its three temperatures). Samples run 20 to a process, each process with its own seed derived from the
@@ -181,7 +216,7 @@ line, DNL[k] = (I[k+1] - I[k]) / LSB - 1.
 | full-scale sigma over mismatch | 1.61 % | 1.67 % | 1.66 % |
 | major-carry DNL sigma | 0.088 LSB | 0.088 LSB | 0.018 LSB |
 
-(cs was resized in issue 6, from 1595 um2 and 0.100 LSB: see below.)
+(cs was resized after milestone 1, from 1595 um2 and 0.100 LSB, to its design targets: see below.)
 
 The V-to-I (`vtoi`, shared by r2r and string): a one-stage pfet-input OTA holding R_vi (10 kOhm of
 res_high_po_0p35) at v(in) through an output nfet; full-scale input 0.4 V, phase margin 64 degrees or more over
@@ -206,7 +241,7 @@ unit at each end and a p+ guard ring around the array. At 5 bits: cs 1.35/4.89 u
 
 Why this size: the unit is sized for the smaller of two major-carry DNL sigmas (`blocks/cs/sizing.py`): 0.8 of
 the derived row (0.125 LSB), and the sigma at which the worst |DNL| of a Monte Carlo at one temperature (3
-corners x 40 independent samples) stays within issue 6's design target of 0.35 LSB with 99 % confidence
+corners x 40 independent samples) stays within the cs DAC's design target of 0.35 LSB with 99 % confidence
 (0.35 / 3.93 = 0.089 LSB). The second binds: at 0.100 LSB (the milestone-1 size, 1595 um2) 7 seeds of
 `patap dnl cs --mc 40` gave a worst |DNL| of 0.19 to 0.36 LSB, one over the target. The unit's mismatch at
 each geometry comes from patap's Monte Carlo of the unit (`characterise`), at the worst PVT point. The units
@@ -215,13 +250,13 @@ wiring, not by matching.
 
 ## Packages
 
-Python 3.11, numpy, scipy, jinja2, gdstk and pytest (and pytest-xdist), pinned in `requirements.txt` (the same
-pins stand in `pyproject.toml`); `wheel` is pinned as the build backend of the editable install. Every package
-the brief names is served, so none is replaced.
+Python 3.11 to 3.13, numpy, scipy, jinja2, gdstk and pytest (and pytest-xdist), pinned in `requirements.txt` (the
+same pins stand in `pyproject.toml`); setuptools is pinned as the build backend of the editable install. Every
+package the specification names is served, so none is replaced.
 
 ## What the default design measures (5-bit cs DAC, `make main`, 2026-12-16)
 
-| figure | tt 1.8 V | ss 1.62 V | ff 1.98 V | limit (brief) |
+| figure | tt 1.8 V | ss 1.62 V | ff 1.98 V | limit (spec table) |
 |---|---|---|---|---|
 | full scale, -40..125 C, schematic (uA) | 40.08..40.10 | 39.87..39.98 | 40.19..40.22 | 36..44 (40 +/-10 %) |
 | full scale, extracted R-C (uA) | 40.04..40.07 | 39.83..39.95 | 40.17..40.19 | 36..44 |
@@ -234,7 +269,7 @@ the brief names is served, so none is replaced.
 | tap margin over the 1 % point, least (V) | 0.55 | 0.40 | 0.73 | > 0 |
 
 - Drawn area 97.90 x 17.61 um = **1724.0 um2** (KLayout reads the same box; the hand model, 1723.0 um2, took its
-  frame height off the row drawn before issue 16: the shared diffusion between the stacked cs and cas gates was
+  frame height off an earlier drawing of the row: the shared diffusion between the stacked cs and cas gates was
   0.35 um, chosen so that a half-width cs of the old in-product fault could share the strip; it is now the 0.36 um
   the dummy's contact there needs, a contacted S/D stripe, and every figure below moved by under 0.01 uA); DRC 0
   (KLayout) and 0 (Magic); LVS a unique match with no property errors. R-C extraction: tt with `ngspice()`, ss
@@ -243,7 +278,7 @@ the brief names is served, so none is replaced.
   all 360 samples monotonic, major-carry sigma 0.049..0.088 LSB (hand 0.061..0.088), full scale 38.8..42.2 uA
   with sigma 0.98..1.56 %. Seeds 11 to 20 of the same command: worst |DNL| 0.19..0.25 LSB, |INL| at most
   0.16 LSB, worst point's major-carry sigma 0.080..0.107 LSB, full-scale sigma at most 1.82 %, full scale within
-  38.1..42.2 uA; every row and issue 6's targets (0.35, 0.7 LSB) pass at every seed.
+  38.1..42.2 uA; every row and the design targets (0.35, 0.7 LSB) pass at every seed.
 - The sign-off's short form (8 samples, seed 11): schematic at 9 points on both loads, |DNL| 0.14, |INL| 0.10 LSB,
   major-carry sigma pooled 0.060 LSB; R-C netlists at their corners' 3 points, |DNL| 0.29, |INL| 0.16 LSB,
   pooled 0.092 LSB; full scale 38.96..42.42 uA over every sample.
@@ -274,7 +309,7 @@ would); every step, for a fault the specification asks to see in a figure. Each 
 | cs | open | a 0.5 um gap cut into the first MSB unit's d4 gate track | LVS: no unique match (DRC 0 on both decks) | stop |
 | cs | no-ring | the guard ring's tap, licons, psdm, li and mcons removed; its met1 kept | patap's guard-ring check, before any tool runs | stop |
 | cs | missize | every unit of the MSB with its cs device at half width (0.675 um): a copy of the unit cell placed in the 16 MSB slots | LVS property error, AND the extracted netlist's DNL 8.4..9.8 LSB at all 9 points (limit 0.5) | every step |
-| cs | floating-met2 | the vdd pin the cs DAC carried before issue 17: a met2 island with its pin over the ring, touching no via | KLayout m2.x (the full deck's floating_met group) | stop |
+| cs | floating-met2 | the vdd pin the cs DAC once carried: a met2 island with its pin over the ring, touching no via | KLayout m2.x (the full deck's floating_met group) | stop |
 | vtoi | res-cut-spacing | a licon slot of R_vi's x head split 0.10 apart | KLayout licon.2 (Magic regenerates its own cuts) | stop |
 | vtoi | no-npc | the npc over R_vi's row removed | LVS: the resistors vanish (DRC 0) | stop |
 | vtoi | res-half-length | R_vi's row stretched to half its body length (19.13 -> 9.565 um) | LVS property error, AND the extracted gain error +88..+90 % at all 9 points | every step |
@@ -331,7 +366,7 @@ offset from the line of iout through codes 4 and 28 (and of v(x), the same OTA s
 | step overshoot, full scale / code 1 (%) | 1.6..3.0 / under 0.03 | 1.9..3.3 / under 0.02 | agrees with the margin (below) |
 | 1 % settling of the code-1 step (ns) | 416..806 | 414..864 | |
 | gain error: full scale against v_fs / R_vi(PVT) | -0.33..-0.55 % | -0.48..-1.02 % | within +/-3 % (sign-off gate) |
-| INL over codes 1..31 (LSB of the 5-bit DAC) | 0.026 | 0.026 | <= 0.1 (derived row) |
+| INL over every code 0..31, end-point LSB of the 5-bit DAC (worst point) | 0.077 (ff/125 C, code 5) | 0.076 (ff/125 C, code 5) | <= 0.1 (derived row) |
 | output compliance (V) | 0.398..0.416 | 0.399..0.419 | <= 0.6 (derived row) |
 | offset sigma, 40 samples a point (LSB) | 0.069..0.098 | 0.072..0.091 | <= 0.125 (derived row) |
 | worst offset of 360 samples (LSB); missing codes | -0.19; none | -0.19; none | a sample under -1 LSB is a miss |
@@ -354,7 +389,7 @@ offset from the line of iout through codes 4 and 28 (and of v(x), the same OTA s
   the row, where a point's 40 samples scatter +/-11 %.
 - The V-to-I is benched with its output held at VDD/2, not on the tap mirror's input: its loop closes at the
   output nfet's source, and its drain (iout) reaches the loop only through that nfet's drain conductance and
-  Cgd. The tap load is run where it belongs, on the whole r2r and string DACs (issues r2r, string), whose benches
+  Cgd. The tap load is run where it belongs, on the whole r2r and string DACs once they are drawn, whose benches
   run both loads with this cell inside.
 - R-C extraction gives vss and vdd their capacitance but no resistance (`Block.rc_lumped`): their ring and rail
   mesh was 5200 of the 5400 resistors of the full netlist and made each DC point of the benches 3x slower (the
@@ -365,7 +400,7 @@ offset from the line of iout through codes 4 and 28 (and of v(x), the same OTA s
   241 fF.
 - Its planted faults: the table above.
 - r2r's and string's predicted areas (milestone 1, the unmet list) still add the V-to-I's hand area, 180 um2
-  under the drawn cell: their own issues place the drawn cell and sign the whole DAC off.
+  under the drawn cell, until r2r and string are drawn with the drawn cell placed inside and signed off whole.
 - Step times on 8 cores: layout 2 s, layout checks 7 s, DRC + LVS + R-C extraction 6 s, schematic benches 6 s
   and Monte Carlo 6 s (beside the layout), extracted benches and Monte Carlo 15 s: 30 s wall for the sign-off;
   ngspice time 32 s schematic sweeps, 30 s schematic Monte Carlo, 50 s extracted sweeps, 39 s extracted Monte
