@@ -234,7 +234,8 @@ def test_the_dacs_that_end_in_the_v_to_i_declare_its_cells_through_the_registry(
     vtoi = blocks.get("vtoi")
     interfaces = block.interfaces(s)
     assert {cell: interfaces[cell] for cell in vtoi.interfaces(s["vtoi"])} == vtoi.interfaces(s["vtoi"])
-    assert len(interfaces) == 4                             # the top, its own subcell, the V-to-I and its OTA
+    # the top, its own subcells (the ladder; r2r also its rail buffer's OTA), the V-to-I and its OTA
+    assert len(interfaces) == {"r2r": 5, "string": 4}[name]
     assert pins.check(block.schematic(s), interfaces)["instances"] >= 3
 
 

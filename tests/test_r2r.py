@@ -2,9 +2,10 @@
 
 One module fixture runs every ngspice process (at most 3 at once): the ladder alone with an ideal rail at tt/27 C
 and at ss/1.62 V (-40 and 125 C), with its devices alone beside it; and the whole DAC's
-schematic on the common benches at tt (-40, 27, 125 C). The ladder bench's units are set to deliberately unequal
-lengths (3 %, fixed seed) by an edit of its netlist text, so that its INL is a few tenths of an LSB and the model has
-something to predict.
+schematic on the common benches at tt (-40, 27, 125 C). The ladder bench's resistors (each 2R leg and the
+termination one resistor of the 2R length, the series R units) are set to deliberately unequal lengths (3 %, fixed
+seed) by an edit of its netlist text, so that its INL is a few tenths of an LSB and the model has something to
+predict. The rail buffer's own OTA is held to its hand offset budget, gain and tail current.
 """
 import math
 
@@ -29,6 +30,7 @@ STANDIN_VTOI = {"block": "vtoi", "cell": "vtoi_b5", "ota_cell": "vtoi_ota_b5", "
                 "resistor": {"model": "sky130_fd_pr__res_high_po_0p35", "units": 2, "l": 19.13},
                 "reference_current": 2e-6,
                 "bias": {"unit_current": 2e-6, "device": {"model": "sky130_fd_pr__pfet_01v8", "w": 12.3, "l": 6.0}},
+                "devices": {"ota_in": {"model": "sky130_fd_pr__pfet_01v8", "w": 7.9, "l": 1.6, "m": 8}},
                 "predicted": {"area_um2": 1557.0, "supply_current_own": 6e-6, "ota_current": 2e-6, "ota_gm": 18.6e-6,
                               "ota_gain": 229.0, "offset_sigma_v": 0.97e-3, "bias_copy_sigma_rel": 0.0148,
                               "r_vi_sigma_rel": 0.0062, "input_capacitance": 455e-15, "phase_margin_deg": 64.0,
@@ -49,8 +51,8 @@ def sized():
 @pytest.fixture(scope="module")
 def lengths(sized):
     rng = np.random.default_rng(LENGTH_SEED)
-    unit = sized["devices"]["unit"]["l"]
-    return {name: round(unit * (1 + LENGTH_SPREAD * rng.standard_normal()), 2) for name, _, _ in r2r.resistors(sized)}
+    nominal = {name: sized["devices"][r2r.resistor_device(name)]["l"] for name, _, _ in r2r.resistors(sized)}
+    return {name: round(l * (1 + LENGTH_SPREAD * rng.standard_normal()), 2) for name, l in nominal.items()}
 
 
 @pytest.fixture(scope="module")
@@ -116,6 +118,10 @@ def test_resistor_against_ngspice(spice, sized, point):
     d = spice["ladder"][point]["devices"]
     process, temp = point
     assert d["r_unit"] == pytest.approx(resistor.r_ohm(sized["devices"]["unit"]["l"], temp, process), rel=0.005)
+    # the one-unit 2R: twice R at tt/27 C (heads once), and its own drift elsewhere
+    assert d["r_two_r"] == pytest.approx(resistor.r_ohm(sized["devices"]["two_r"]["l"], temp, process), rel=0.005)
+    if point == ("tt", 27.0):
+        assert d["r_two_r"] == pytest.approx(2 * d["r_unit"], rel=0.002)
     assert d["r_5um"] == pytest.approx(resistor.r_ohm(5.0, temp, process), rel=0.005)
 
 
@@ -143,8 +149,7 @@ def test_switch_on_resistance_against_ngspice(spice, sized, point):
     assert d["ron_gnd"] == pytest.approx(sizing.switch_ron_ohm(dev["sw_gnd"]["w"], 0.0, *point), rel=0.08)
     # the sizing's promise at its worst point, measured: Ron / 2R within the budget (and 10 % of slack)
     if point == ("ss", 125.0):
-        two_r = 2 * d["r_unit"]
-        assert max(d["ron_ref"], d["ron_gnd"]) / two_r <= 1.1 * sizing.RON_FRACTION_MAX
+        assert max(d["ron_ref"], d["ron_gnd"]) / d["r_two_r"] <= 1.1 * sizing.RON_FRACTION_MAX
 
 
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", 125.0), ("ss", -40.0)])
@@ -169,9 +174,9 @@ def hand_params(sized, lengths, process, temp, with_switches=True):
     """Ladder model parameters from the hand equations at one PVT point, each unit at its drawn length."""
     r = lambda name: resistor.r_ohm(lengths[name], temp, process)  # noqa: E731
     dev = sized["devices"]
-    return {"r_leg": np.array([[r(f"leg{i}a"), r(f"leg{i}b")] for i in range(BITS)]),
+    return {"r_leg": np.array([r(f"leg{i}") for i in range(BITS)]),
             "r_series": np.array([r(f"ser{i}") for i in range(BITS - 1)]),
-            "r_term": np.array([r("terma"), r("termb")]),
+            "r_term": np.array([r("term")]),
             "ron_ref": sizing.switch_ron_ohm(dev["sw_ref"]["w"], sized["v_ref"], process, temp) if with_switches else 0,
             "ron_gnd": sizing.switch_ron_ohm(dev["sw_gnd"]["w"], 0.0, process, temp) if with_switches else 0,
             "ron_term": 0.0, "v_ref": sized["v_ref"], "r_rail": 0.0}
@@ -184,6 +189,11 @@ def test_ideal_ladder_is_exactly_binary():
     assert rail[0] == pytest.approx(0, abs=1e-15)
     assert rail[-1] == pytest.approx(sizing.ladder_current_all_ones(0.5, 30e3, BITS), rel=1e-9)
     assert rail[16] == pytest.approx(0.5 / (4 * 30e3), rel=1e-9)   # the MSB leg alone: 2R into 2R
+    # each 2R as one resistor (the drawn ladder) is the same ladder as two units in series
+    one = dict(p, r_leg=np.full(BITS, 60e3), r_term=np.array([60e3]))
+    assert np.allclose(model.ladder_voltages(one), model.ladder_voltages(p), atol=1e-15)
+    with pytest.raises(PatapError, match="r_leg must be"):
+        model.ladder_voltages(dict(p, r_leg=np.zeros((BITS, 2, 1))))
 
 
 def test_where_a_dummy_switch_compensates():
@@ -202,11 +212,14 @@ def test_where_a_dummy_switch_compensates():
 
 
 def test_msb_leg_drawn_at_r_is_a_dnl_failure(sized):
-    """The fault "one 2R leg drawn at R": one unit of the MSB's 2R missing. The model puts the major carry far
-    outside the DNL row (the MSB weighs 2/3 instead of 1/2 of the rail), so the fault cannot pass unseen."""
+    """The fault "one 2R leg drawn at R": the MSB's one-unit 2R drawn at the unit's length. The model puts the major
+    carry far outside the DNL row (the MSB weighs 2/3 instead of 1/2 of the rail), so the fault cannot pass
+    unseen."""
     p = sizing.ideal_params(BITS, sized["r_unit_ohm"], sized["v_ref"], STANDIN_VTOI["r_vi_ohm"])
-    p["r_leg"] = p["r_leg"].copy()
-    p["r_leg"][BITS - 1, 1] = 1e-3
+    p["r_leg"] = np.full(BITS, sized["r_two_r_ohm"])
+    p["r_term"] = np.array([sized["r_two_r_ohm"]])
+    assert abs(lin.dnl(model.currents(p))[15]) < 0.01
+    p["r_leg"][BITS - 1] = sized["r_unit_ohm"]
     d = lin.dnl(model.currents(p))
     assert d[15] > 5.0
 
@@ -229,8 +242,11 @@ def test_ladder_current_against_ngspice(spice, sized, lengths):
     sim = spice["ladder"][("tt", 27.0)]["i_rail"]
     hand = model.rail_currents(hand_params(sized, lengths, "tt", 27.0))
     assert np.allclose(sim, hand, rtol=0.01, atol=1e-9)
-    assert sim[-1] == pytest.approx(sizing.ladder_current_all_ones(sized["v_ref"], sized["r_unit_ohm"], BITS),
-                                    rel=0.05)
+    # the closed form at nominal lengths (the bench's lengths are 3 % apart, and the full-scale current runs through
+    # the termination alone, one resistor since 2R is drawn as one: it is held through the model above)
+    nominal = {name: sized["devices"][r2r.resistor_device(name)]["l"] for name in lengths}
+    assert sizing.ladder_current_all_ones(sized["v_ref"], sized["r_unit_ohm"], BITS) == pytest.approx(
+        model.rail_currents(hand_params(sized, nominal, "tt", 27.0))[-1], rel=0.01)
 
 
 # ---- the sizing ----------------------------------------------------------------------------------------------
@@ -242,13 +258,22 @@ def test_sizing_meets_its_own_budgets(sized):
     assert p["sigma_dnl_lsb"]["15->16"] <= sizing.RESISTOR_SHARE_OF_SIGMA * d["sigma_rule_lsb"] * 1.001
     assert p["sigma_dnl_lsb"]["7->8"] < p["sigma_dnl_lsb"]["15->16"]
     assert p["sigma_inl_lsb"]["max"] < p["sigma_dnl_lsb"]["15->16"]
-    # full scale exact by construction: i_copy * n_ref * R_unit * 31/32 / R_vi
-    assert sized["i_copy"] * sized["n_ref_units"] * sized["r_unit_ohm"] * 31 / 32 / STANDIN_VTOI["r_vi_ohm"] == \
-        pytest.approx(40e-6, rel=1e-3)
-    assert p["full_scale"]["nominal"] == pytest.approx(40e-6, rel=0.005)
+    # full scale exact by construction: i_copy * n_ref * R_ref_unit * 31/32 / R_vi; the prediction adds the rail
+    # buffer's systematic offset (a few mV: a few tenths of a percent)
+    exact = sized["i_copy"] * sized["n_ref_units"] * sized["r_ref_unit_ohm"] * 31 / 32 / STANDIN_VTOI["r_vi_ohm"]
+    assert exact == pytest.approx(40e-6, rel=1e-3)
+    v_sys = p["rail_buffer"]["systematic_offset_v"]["tt/27"]
+    assert -0.01 < v_sys / sized["v_ref"] < 0
+    assert p["full_scale"]["nominal"] == pytest.approx(exact * (1 + v_sys / sized["v_ref"]), rel=2e-3)
     assert 1 <= sized["n_ref_units"] <= sizing.REF_UNITS_MAX
+    # the ladder's units at the matching length, each 2R one unit of twice R; R_ref's units no shorter
+    dev = sized["devices"]
+    assert dev["unit"]["l"] == d["l_for_matching_um"]
+    assert sized["r_two_r_ohm"] == pytest.approx(2 * sized["r_unit_ohm"], rel=1e-3)
+    assert dev["ref_unit"]["l"] >= dev["unit"]["l"]
+    assert p["sigma_two_r"] < p["sigma_unit"] / math.sqrt(2)          # one pair of heads instead of two
     assert max(p["switch_ron_ohm"]["ref_worst"], p["switch_ron_ohm"]["gnd_worst"]) <= \
-        sizing.RON_FRACTION_MAX * 2 * sized["r_unit_ohm"] * 1.001
+        sizing.RON_FRACTION_MAX * sized["r_two_r_ohm"] * 1.001
     for point in p["systematic_by_pvt"].values():
         assert abs(point["dnl_major_carry"]) < 0.03 and point["inl_abs_max"] < 0.05
     split = p["supply_split"]
@@ -268,15 +293,60 @@ def test_schematic_ladder_has_the_units_and_switches(sized):
     text = r2r.ladder_netlist(sized)
     lines = [ln for ln in text.splitlines() if ln.startswith("X")]
     units = [ln for ln in lines if "res_high_po_0p35" in ln]
-    assert len(units) == sized["ladder_units"] + sized["n_dummy_units"]
+    assert len(units) == sized["ladder_units"] + sized["n_dummy_units"] == 2 * BITS + 2
     assert sum("nfet_01v8" in ln for ln in lines) == 2 * BITS
-    # every ladder resistor is one unit; a test that wants another length edits a copy of the text
-    unit = sized["devices"]["unit"]["l"]
-    assert all(ln.endswith(f" l={unit}") for ln in units)
-    edited = with_lengths(text, {"leg4b": 1.0})
-    assert "Xleg4b m4 s4 vss sky130_fd_pr__res_high_po_0p35 l=1.0" in edited
+    # each 2R leg and the termination one resistor of the 2R length, the series R and the dummies units; a test
+    # that wants another length edits a copy of the text
+    unit, two_r = sized["devices"]["unit"]["l"], sized["devices"]["two_r"]["l"]
+    long = [ln.split()[0] for ln in units if ln.endswith(f" l={two_r}")]
+    assert long == [f"Xleg{i}" for i in range(BITS)] + ["Xterm"]
+    assert all(ln.endswith(f" l={unit}") for ln in units if ln.split()[0] not in long)
+    edited = with_lengths(text, {"leg4": unit})
+    assert f"Xleg4 vin s4 vss sky130_fd_pr__res_high_po_0p35 l={unit}" in edited
     assert [ln for ln in edited.splitlines() if ln not in text.splitlines()] == \
-        ["Xleg4b m4 s4 vss sky130_fd_pr__res_high_po_0p35 l=1.0"]
+        [f"Xleg4 vin s4 vss sky130_fd_pr__res_high_po_0p35 l={unit}"]
+
+
+def test_schematic_buffer_has_its_own_ota():
+    """The rail buffer instances r2r's own OTA cell (declared in subcell_pins, its `.subckt` line rendered from
+    that list), not the V-to-I's; R_ref's units keep their own length."""
+    sized = sizing.size(BITS, 40e-6)
+    text = r2r.schematic(sized)
+    cell = sized["buffer_ota_cell"]
+    assert r2r.subcell_pins(sized)[cell] == ["vdd", "vss", "vbp", "inp", "inn", "out"]
+    assert text.count(f".subckt {cell} vdd vss vbp inp inn out") == 1
+    assert "Xbuf vdd vss vbp vr rail gf " + cell in text
+    assert sized["vtoi"]["ota_cell"] != cell
+    dev = sized["devices"]
+    for key in ("buf_ota_in", "buf_ota_load", "buf_ota_tail"):
+        assert f"w={dev[key]['w']} l={dev[key]['l']}" in text
+    refs = [ln for ln in text.splitlines() if ln.startswith("Xref")]
+    assert len(refs) == sized["n_ref_units"] and all(ln.endswith(f" l={dev['ref_unit']['l']}") for ln in refs)
+
+
+def test_buffer_ota_sized_from_the_full_scale_budget(sized):
+    """Its offset scales v_ref (full scale only): the budget is what the full-scale sigma design target leaves
+    after every other contributor; the offset fits in it, and the whole full-scale sigma stays inside the target
+    and the specification's row."""
+    d, p = sized["design"]["buffer_ota"], sized["predicted"]
+    row = 0.025
+    assert d["full_scale_sigma_target_rel"] == pytest.approx(0.8 * row)
+    assert d["offset_budget_v"] == pytest.approx(
+        math.sqrt(d["full_scale_sigma_target_rel"] ** 2 - d["full_scale_sigma_others_rel"] ** 2) * sized["v_ref"])
+    assert d["offset_sigma_v"] <= d["offset_budget_v"]
+    assert p["full_scale"]["sigma_rel"] <= d["full_scale_sigma_target_rel"] * 1.001 < row
+    share = p["full_scale"]["budget"]["sigma_rel by parameter"]["v_os_buf"]
+    assert share == pytest.approx(d["offset_sigma_v"] / sized["v_ref"], rel=0.05)
+    # the pair at the V-to-I's W/L (same gm for the compensation) and its shortest length; a tighter budget
+    # lengthens it
+    from patap.blocks.vtoi.sizing import PAIR_IC, PAIR_L_MIN_UM
+    from patap.sizing import mos
+    pair = sized["devices"]["buf_ota_in"]
+    assert pair["l"] == PAIR_L_MIN_UM and pair["m"] == STANDIN_VTOI["devices"]["ota_in"]["m"]
+    assert pair["m"] * pair["w"] / pair["l"] == pytest.approx(mos.w_over_l_for(1e-6, PAIR_IC, mos.PFET), rel=0.01)
+    tight = sizing.size_buffer_ota(sized["vtoi"], 0.5e-3)
+    assert tight["in"]["l"] > pair["l"]
+    assert sizing.buffer_offset_sigma_v(tight, 2e-6)["total"] < d["offset_sigma_v"]
 
 
 # ---- the whole DAC on the common benches (patap.simulate.dac) ------------------------------------------------------------------------
@@ -300,3 +370,21 @@ def test_whole_dac_inl_against_the_model(spice):
     f = dac["figures"]["27"]
     hand = model.currents(sizing.corner_params(dac["sizing"], "tt", 27.0))
     assert np.max(np.abs(lin.inl(hand) - np.array(f["inl"]))) <= 0.1
+
+
+def test_whole_dac_rail_buffer_against_hand(spice):
+    """The rail buffer's own OTA in the whole DAC at full scale, against its hand equations: the tail's current
+    (a shorter copy of the vbp diode: more than the diode's), and the rail's offset from R_ref's top (the one-stage
+    OTA's systematic offset with the follower's gate at its full-scale current), each to a factor that catches a
+    factor of 2 and a swapped sign."""
+    dac = spice["dac"]
+    s = dac["sizing"]
+    for t, f in dac["figures"].items():
+        probes = f["check"]["probes"]
+        hand_tail = sizing.buffer_tail_current(s, "tt", float(t))
+        assert abs(probes["i_buf_tail"]) == pytest.approx(hand_tail, rel=0.2), t
+        assert abs(probes["i_buf_tail"]) > s["vtoi"]["bias"]["unit_current"], t
+        if t == "27":
+            measured = probes["v_rail"] - probes["v_ref_in"]
+            hand = s["design"]["buffer_ota"]["systematic_offset_full_scale_v"]
+            assert measured < 0 and 0.5 * hand > measured > 2 * hand

@@ -1,7 +1,10 @@
 """r2r: the R-2R rival, a voltage-mode ladder of res_high_po_0p35 switched by nfets between a buffered reference
 rail and vss, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy ladder model (model.py), the
-schematic (schematic.spice.j2: the ladder subcircuit, the V-to-I's subcircuits and the top; also the LVS
-reference) and the values its numpy model is fed from a sweep. Not drawn yet (cells=None).
+schematic (schematic.spice.j2: the ladder subcircuit, the rail buffer's own OTA, the V-to-I's subcircuits and the
+top; also the LVS reference) and the values its numpy model is fed from a sweep. Not drawn yet (cells=None).
+
+    .subckt <ladder_cell> rail vss vin d<i>.. db<i>..
+    .subckt <buffer_ota_cell> vdd vss vbp inp inn out
 """
 from __future__ import annotations
 
@@ -15,6 +18,7 @@ from . import sizing as _sizing
 
 RES_SUBCKT_BODY = "x0.rbody"           # inside the kit's res_high_po_0p35: x0 (res_high_po) holds rhead + rbody
 NFET_INSIDE = "msky130_fd_pr__nfet_01v8"
+PFET_INSIDE = "msky130_fd_pr__pfet_01v8"
 
 
 def ladder_cell(sizing: dict) -> str:
@@ -31,22 +35,35 @@ def ladder_pins(sizing: dict) -> list[str]:
     return ["rail", "vss", "vin"] + [f"d{i}" for i in range(bits)] + [f"db{i}" for i in range(bits)]
 
 
+BUFFER_OTA_PINS = ("vdd", "vss", "vbp", "inp", "inn", "out")
+
+
+def buffer_ota_cell(sizing: dict) -> str:
+    return sizing["buffer_ota_cell"]
+
+
 def subcell_pins(sizing: dict) -> dict[str, list[str]]:
-    """The ladder, and the V-to-I's cells (the top instances the V-to-I, the buffer its OTA), by position."""
-    return {ladder_cell(sizing): ladder_pins(sizing), **get("vtoi").interfaces(sizing["vtoi"])}
+    """The ladder, the rail buffer's own OTA (the top instances both), and the V-to-I's cells (the top instances
+    the V-to-I, the V-to-I its OTA), by position."""
+    return {ladder_cell(sizing): ladder_pins(sizing), buffer_ota_cell(sizing): list(BUFFER_OTA_PINS),
+            **get("vtoi").interfaces(sizing["vtoi"])}
+
+
+def _render(sizing: dict, with_top: bool, vtoi_netlist: str) -> str:
+    own = subcell_pins(sizing)
+    return render("r2r/schematic.spice.j2", s=sizing, with_top=with_top, ladder_cell=ladder_cell(sizing),
+                  ladder_pins=own[ladder_cell(sizing)], pins=pins(sizing), vtoi_netlist=vtoi_netlist,
+                  ota_cell=buffer_ota_cell(sizing), ota_pins=own[buffer_ota_cell(sizing)])
 
 
 def ladder_netlist(sizing: dict) -> str:
     """The ladder subcircuit alone (rail vss vin d<i> db<i>), for the ladder bench."""
-    return render("r2r/schematic.spice.j2", s=sizing, with_top=False, ladder_cell=ladder_cell(sizing),
-                  ladder_pins=ladder_pins(sizing), pins=pins(sizing), vtoi_netlist="")
+    return _render(sizing, False, "")
 
 
 def schematic(sizing: dict) -> str:
-    """The whole DAC: the V-to-I's subcircuits, the ladder and the top cell sizing["cell"]."""
-    vtoi_netlist = get("vtoi").schematic(sizing["vtoi"])
-    return render("r2r/schematic.spice.j2", s=sizing, with_top=True, ladder_cell=ladder_cell(sizing),
-                  ladder_pins=ladder_pins(sizing), pins=pins(sizing), vtoi_netlist=vtoi_netlist.rstrip())
+    """The whole DAC: the ladder, the rail buffer's OTA, the V-to-I's subcircuits and the top cell sizing["cell"]."""
+    return _render(sizing, True, get("vtoi").schematic(sizing["vtoi"]).rstrip())
 
 
 def ladder_bench(sizing: dict, corner: str, section: str, vdd: float, temps: list[float], model_lib: str) -> str:
@@ -56,25 +73,30 @@ def ladder_bench(sizing: dict, corner: str, section: str, vdd: float, temps: lis
                   temps=[f"{t:g}" for t in temps], model_lib=model_lib, bits=sizing["bits"],
                   v_ref=f"{sizing['v_ref']:.6f}", ladder_netlist=ladder_netlist(sizing),
                   ladder_cell=ladder_cell(sizing), res=d["unit"]["model"], unit_l=d["unit"]["l"],
-                  sw_ref=d["sw_ref"], sw_gnd=d["sw_gnd"], bleed=d["bleed"])
+                  two_r_l=d["two_r"]["l"], sw_ref=d["sw_ref"], sw_gnd=d["sw_gnd"], bleed=d["bleed"])
 
 
 # ---- the numpy model fed from ngspice ------------------------------------------------------------------------
 def resistors(sizing: dict) -> list[tuple[str, str, str]]:
-    """(instance, node r0, node r1) of every ladder resistor, as the schematic draws them."""
+    """(instance, node r0, node r1) of every ladder resistor, as the schematic draws them: each 2R leg and the
+    termination one resistor (devices "two_r"), the series R single units (device "unit")."""
     bits = sizing["bits"]
     node = [f"n{i}" for i in range(bits - 1)] + ["vin"]
-    out = []
-    for i in range(bits):
-        out += [(f"leg{i}a", node[i], f"m{i}"), (f"leg{i}b", f"m{i}", f"s{i}")]
+    out = [(f"leg{i}", node[i], f"s{i}") for i in range(bits)]
     out += [(f"ser{i}", node[i], node[i + 1]) for i in range(bits - 1)]
-    out += [("terma", "n0", "t0"), ("termb", "t0", "vss")]
+    out += [("term", "n0", "vss")]
     return out
+
+
+def resistor_device(name: str) -> str:
+    """The sizing's device key of ladder resistor `name`: the 2R length for legs and termination."""
+    return "unit" if name.startswith("ser") else "two_r"
 
 
 def probes(sizing: dict, view: str) -> list[Probe]:
     """At full scale (every leg on the rail): each ladder resistor's value (voltage across over the current in its
-    body), each rail switch's on-resistance, and the rail and vin voltages (schematic device names only)."""
+    body), each rail switch's on-resistance, the rail and vin voltages, the buffer's input and its OTA's tail
+    current (schematic device names only)."""
     if view != "schematic":
         return []
     lad = "{dac}.xlad"
@@ -89,6 +111,8 @@ def probes(sizing: dict, view: str) -> list[Probe]:
     for i in range(sizing["bits"]):
         out.append(Probe(f"ron_ref{i}", f"(v({{dac}}.rail) - v({lad}.s{i})) / @m.{lad}.xswr{i}.{NFET_INSIDE}[id]"))
     out += [Probe("v_rail", "v({dac}.rail)"), Probe("v_in", "v({dac}.vin)")]
+    # the rail buffer: its input (R_ref's top) and its OTA's tail current, for the hand offset and supply
+    out += [Probe("v_ref_in", "v({dac}.vr)"), Probe("i_buf_tail", f"@m.{{dac}}.xbuf.xtail.{PFET_INSIDE}[id]")]
     return out
 
 
@@ -101,9 +125,9 @@ def params_from_probes(sizing: dict, values: dict) -> dict:
     d = sizing["devices"]
     scale = float(np.mean(ron_ref)) / _sizing.switch_ron_ohm(d["sw_ref"]["w"], sizing["v_ref"])
     ron_gnd = scale * _sizing.switch_ron_ohm(d["sw_gnd"]["w"], 0.0)
-    return {"r_leg": np.array([[r[f"leg{i}a"], r[f"leg{i}b"]] for i in range(bits)]),
+    return {"r_leg": np.array([r[f"leg{i}"] for i in range(bits)]),
             "r_series": np.array([r[f"ser{i}"] for i in range(bits - 1)]),
-            "r_term": np.array([r["terma"], r["termb"]]), "ron_ref": ron_ref, "ron_gnd": ron_gnd,
+            "r_term": np.array([r["term"]]), "ron_ref": ron_ref, "ron_gnd": ron_gnd,
             "ron_term": 0.0, "v_ref": float(values["v_rail"]), "r_rail": 0.0}
 
 

@@ -1,6 +1,6 @@
 * r2r ladder alone, {{ corner }} (.lib section {{ section }}, vdd {{ vdd }} V): an ideal rail at {{ v_ref }} V,
 * the switches driven rail to rail; vin is open (the V-to-I's input is a gate). Also the ladder's devices alone:
-* a unit resistor, a 5 um one, each switch with 5 mV across it at its own source voltage, and the bleed.
+* a unit resistor, a one-unit 2R, a 5 um one, each switch with 5 mV across it at its own source voltage, and the bleed.
 * Run through the ng_script beside this deck (it sets ngbehavior=hsa before the netlist is parsed).
 .lib {{ model_lib }} {{ section }}
 {{ ladder_netlist }}
@@ -15,6 +15,8 @@ Xlad rail vss vin {% for i in range(bits) %}d{{ i }} {% endfor %}{% for i in ran
 * devices alone
 Vru ru 0 1
 Xru ru 0 0 {{ res }} l={{ unit_l }}
+Vr2 r2 0 1
+Xr2 r2 0 0 {{ res }} l={{ two_r_l }}
 Vr5 r5 0 1
 Xr5 r5 0 0 {{ res }} l=5
 Vsr_s sr_s 0 {{ v_ref }}
@@ -29,7 +31,7 @@ Xbl{{ j }} {{ "bl" if j == 0 else "bl%d" % j }} vdd {{ "0" if j == bleed.series 
 {% endfor %}
 
 .control
-* ladder.txt: temp_c code vin i_rail; devices.txt: temp_c r_unit r_5um ron_ref ron_gnd (ohm) i_bleed (A)
+* ladder.txt: temp_c code vin i_rail; devices.txt: temp_c r_unit r_two_r r_5um ron_ref ron_gnd (ohm) i_bleed (A)
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -38,11 +40,12 @@ set temp = $t
 op
 let temp_c = $t
 let r_unit = 1 / (-i(vru))
+let r_two_r = 1 / (-i(vr2))
 let r_5um = 1 / (-i(vr5))
 let ron_ref = 0.005 / (-i(vsr_d))
 let ron_gnd = 0.005 / (-i(vsg_d))
 let i_bleed = -i(vbl)
-wrdata devices.txt temp_c r_unit r_5um ron_ref ron_gnd i_bleed
+wrdata devices.txt temp_c r_unit r_two_r r_5um ron_ref ron_gnd i_bleed
 destroy all
 {% for code in range(2 ** bits) %}
 {% for i in range(bits) %}

@@ -1,9 +1,11 @@
 """numpy model of the voltage-mode R-2R DAC: nodal analysis of the ladder, then the V-to-I.
 
 Ladder (N bits): nodes n0 (LSB end) .. n<N-1> (MSB end, the output into the V-to-I's vin, which draws no current).
-Between n<i> and n<i+1> one unit R (r_series[i]); from each n<i> a 2R leg (two units, r_leg[i, 0..1]) to the leg's
-switch node, which bit i's switches tie to the reference rail (d<i> = 1, through ron_ref[i]) or to vss (through
-ron_gnd[i]); from n0 the 2R termination (r_term[0..1], through the always-on dummy switch ron_term) to vss.
+Between n<i> and n<i+1> one unit R (r_series[i]); from each n<i> a 2R leg to the leg's switch node, which bit i's
+switches tie to the reference rail (d<i> = 1, through ron_ref[i]) or to vss (through ron_gnd[i]); from n0 the 2R
+termination (r_term, through the always-on dummy switch ron_term) to vss. A leg is r_leg[i] (shape (N,): one
+resistor, as the drawn ladder has it) or the sum of r_leg[i, :] (shape (N, k): k units in series); r_term is the
+sum of its entries either way.
 The rail is the buffer's output: an ideal v_ref behind the buffer's output resistance r_rail, so the code-dependent
 current the ladder draws moves it. v_ref itself is the reference current copy times R_ref plus the buffer offset.
 
@@ -31,12 +33,10 @@ def code_bits(bits: int) -> np.ndarray:
 def node_voltages(p: dict) -> np.ndarray:
     """Voltages of ladder nodes n0..n<N-1> and of the rail (last column) at every code (V), shape (2^N, N+1).
 
-    p: r_leg (N, 2), r_series (N-1,), r_term (2,), ron_ref (N,), ron_gnd (N,), ron_term, v_ref, r_rail (ohm, V).
+    p: r_leg (N,) or (N, k), r_series (N-1,), r_term (any length, summed), ron_ref (N,), ron_gnd (N,), ron_term,
+    v_ref, r_rail (ohm, V).
     """
-    r_leg = np.asarray(p["r_leg"], dtype=float)
-    if r_leg.ndim != 2 or r_leg.shape[1] != 2:
-        raise PatapError(f"r2r model: r_leg must be (bits, 2) unit resistors, got shape {r_leg.shape}")
-    bits = r_leg.shape[0]
+    bits = len(leg_resistances(p))
     r_series = np.asarray(p["r_series"], dtype=float)
     if r_series.shape != (bits - 1,):
         raise PatapError(f"r2r model: r_series must hold {bits - 1} units for {bits} bits, got {r_series.shape}")
@@ -64,20 +64,29 @@ def node_voltages(p: dict) -> np.ndarray:
     return np.linalg.solve(g, rhs)[..., 0]
 
 
+def leg_resistances(p: dict) -> np.ndarray:
+    """(N,) resistance of each 2R leg: r_leg itself (one resistor a leg) or its rows summed (units in series)."""
+    r_leg = np.asarray(p["r_leg"], dtype=float)
+    if r_leg.ndim == 1 and r_leg.shape[0] >= 1:
+        return r_leg
+    if r_leg.ndim == 2 and r_leg.shape[0] >= 1 and r_leg.shape[1] >= 1:
+        return r_leg.sum(axis=1)
+    raise PatapError(f"r2r model: r_leg must be (bits,) legs or (bits, k) units in series, got shape {r_leg.shape}")
+
+
 def _leg_conductances(p: dict) -> tuple[np.ndarray, np.ndarray]:
     """(codes, N) conductance of each leg to the rail (bit 1) and to vss (bit 0); zero on the side that is off."""
-    r_leg = np.asarray(p["r_leg"], dtype=float)
-    bits = r_leg.shape[0]
+    leg = leg_resistances(p)
+    bits = leg.shape[0]
     ron_ref = np.broadcast_to(np.asarray(p["ron_ref"], dtype=float), (bits,))
     ron_gnd = np.broadcast_to(np.asarray(p["ron_gnd"], dtype=float), (bits,))
-    leg = r_leg.sum(axis=1)
     d = code_bits(bits).astype(float)
     return d / (leg + ron_ref), (1.0 - d) / (leg + ron_gnd)
 
 
 def ladder_voltages(p: dict) -> np.ndarray:
     """Output-node (MSB end) voltage at every code (V)."""
-    bits = np.asarray(p["r_leg"]).shape[0]
+    bits = len(leg_resistances(p))
     return node_voltages(p)[:, bits - 1]
 
 

@@ -40,15 +40,15 @@ would sit at 0.38 V at its lowest (ss/1.62 V/-40 C), which no rival can work und
 |---|---|---|---|
 | what | binary current-steering array of nfet_01v8 self-cascode units | voltage-mode R-2R ladder of res_high_po_0p35 into the shared V-to-I | 32-tap res_high_po_0p35 string and transmission-gate tree into the shared V-to-I | 
 | iref (chosen) | 1.29 uA | 2 uA | 2 uA | 
-| predicted drawn area | 1723 um2 | 4283 um2 | 3090 um2 | 
-| predicted supply current at full scale | 41.3 uA | 55.0 uA | 48.0 uA | 
-| full scale: PVT error budget | 2.5 % | 2.6 % | 2.5 % | 
-| full scale: mismatch sigma | 1.61 % | 1.67 % | 1.66 % | 
-| sigma of DNL 7->8 / 15->16 | 0.061 / 0.088 LSB | 0.043 / 0.088 LSB | 0.018 / 0.018 LSB | 
-| sigma of INL at 7 / 8 / 15 / 16, largest | 0.037 / 0.039 / 0.044 / 0.044, 0.044 LSB | 0.028 / 0.033 / 0.044 / 0.044, 0.044 LSB | 0.042 / 0.044 / 0.050 / 0.050, 0.050 LSB | 
+| predicted drawn area | 1723 um2 | 3654 um2 | 3090 um2 | 
+| predicted supply current at full scale | 41.3 uA | 55.8 uA | 48.0 uA | 
+| full scale: PVT error budget | 2.5 % | 3.1 % | 2.5 % | 
+| full scale: mismatch sigma | 1.61 % | 1.72 % | 1.66 % | 
+| sigma of DNL 7->8 / 15->16 | 0.061 / 0.088 LSB | 0.045 / 0.091 LSB | 0.018 / 0.018 LSB | 
+| sigma of INL at 7 / 8 / 15 / 16, largest | 0.037 / 0.039 / 0.044 / 0.044, 0.044 LSB | 0.030 / 0.034 / 0.046 / 0.046, 0.046 LSB | 0.042 / 0.044 / 0.050 / 0.050, 0.050 LSB | 
 
 - **cs**: 31 unit current sources of 1.29 uA, each a self-cascode of nfet_01v8 (1.35/4.89 under 1.35/1.63, Vov 0.25 V) and a switch pair 1.35/0.15, mirrored from 1 diode-connected unit fed with iref; a 1-D common-centroid row with a dummy at each end and a p+ guard ring. The unit's area is set by its own measured mismatch (1.59 % at the worst PVT point, patap.characterise) for a major-carry sigma of 0.088 LSB; no amplifier, no resistor, no vdd current: its area is the array and its buses.
-- **r2r**: R = 34.4 kOhm units of res_high_po_0p35 (L = 33.61 um, 2R as two units), long enough for the major-carry sigma (0.088 LSB) and to keep the ladder's current from the rail small; the rail (0.413 V) is a pfet copy of the V-to-I's bias through R_ref = 6 units, buffered by a second OTA and an nfet follower (W/L 18.41/1) because the ladder's input current changes with the code; a bleed keeps the follower on at code 0 and a MOS capacitor makes its gate the dominant pole. Switches 10.12/0.15 (to the rail) and 5.66/0.15 (to vss) keep Ron under 0.3 % of 2R at the worst PVT point; no dummy switch, since Ron_ref - Ron_gnd moves 1.4-2.7x over PVT. The second amplifier and the ladder's current are what r2r pays over string.
+- **r2r**: R = 30.7 kOhm units of res_high_po_0p35 (L = 29.85 um, each 2R one unit of L = 60.67 um), long enough for the major-carry sigma (0.091 LSB); the rail (0.413 V) is a pfet copy of the V-to-I's bias through R_ref = 6 units of L = 33.61 um, buffered by its own small OTA (pair 8 x 4.94/1 um, offset 2.01 mV of a 4.69 mV full-scale budget: its offset moves full scale only) and an nfet follower (W/L 20.27/1) because the ladder's input current changes with the code; a bleed keeps the follower on at code 0 and a MOS capacitor makes its gate the dominant pole. Switches 11.36/0.15 (to the rail) and 6.34/0.15 (to vss) keep Ron under 0.3 % of 2R at the worst PVT point; no dummy switch, since Ron_ref - Ron_gnd moves 1.4-2.7x over PVT. The second amplifier and the ladder's current are what r2r pays over string.
 - **string**: 32 segments of res_high_po_0p35 L = 5.52 um (6.46 kOhm) carry 2 uA from a pfet copy of the V-to-I's bias, so the top tap sits at the V-to-I's full-scale input 0.4 V; 62 transmission gates of 0.42/0.15 (nfet and pfet) select the tap. The tree carries no DC current: its on-resistance (7.8 kOhm worst) only sets settling (381 ns to half an LSB, against a 1 us budget) and turns off-gate leakage into 2.7e-04 LSB at 125 C. A string is monotonic by construction and matches easily; its area is the tree and the V-to-I.
 - **vtoi** (shared by r2r and string): one-stage OTA (pfet_01v8 pair 8 x 7.9/1.6 um, nfet load 3.6/8.0 um) holds R_vi (2 x res_high_po_0p35 L 19.13 um, 10.00 kohm) at v(in) through an nfet 8 x 9.47/1.0 um; v_fs 0.4 V; MOS capacitor 7.4 um square on the gate. Predicted: loop gain 63 to 166, phase margin >= 64 deg over PVT, offset sigma 1.12 mV (0.086 LSB), compliance 0.41 V, 6 uA from vdd, 1463 um2
 
@@ -62,13 +62,13 @@ A worst-of-40-samples figure is predicted as 2.43 sigma, the expected largest |z
 |---|---|---|---|---|---|---|---|
 | `resolution_bits` | binding | >= 5 bit (5 bits) | confirmed | 5 | 5 | 5 | n/a | 
 | `monotonic` | binding | == True (monotonic) | confirmed | yes | yes | yes | n/a | 
-| `dnl_abs_max` | binding | <= 0.5 LSB (|DNL| <= 0.5 LSB over 40 Monte Carlo samples) | confirmed | 0.215 | 0.213 | 0.0431 | n/a | 
-| `inl_abs_max` | binding | <= 1 LSB (|INL| <= 1 LSB over the same samples) | confirmed | 0.107 | 0.107 | 0.122 | n/a | 
-| `full_scale_current` | binding | >= 3.6e-05 and <= 4.4e-05 A (full-scale reference 40 uA within +/-10%) | confirmed | 37.06..42.94 uA | 36.93..43.03 uA | 37.03..43.03 uA | n/a | 
-| `supply_current` | binding | <= 6e-05 A (supply current <= 60 uA at full scale) | confirmed | 44.2 uA | 58 uA | 51 uA | n/a | 
-| `area_um2` | binding | <= 3000 um2 (drawn area <= 3000 um2) | confirmed | 1723 | 4283 (misses) | 3090 (misses) | n/a | 
-| `dnl_sigma_major_carry` | derived | <= 0.125 LSB | derived | 0.0884 | 0.0877 | 0.0177 | n/a | 
-| `full_scale_sigma_rel` | derived | <= 0.025 | derived | 0.0161 | 0.0167 | 0.0166 | n/a | 
+| `dnl_abs_max` | binding | <= 0.5 LSB (|DNL| <= 0.5 LSB over 40 Monte Carlo samples) | confirmed | 0.215 | 0.222 | 0.0431 | n/a | 
+| `inl_abs_max` | binding | <= 1 LSB (|INL| <= 1 LSB over the same samples) | confirmed | 0.107 | 0.111 | 0.122 | n/a | 
+| `full_scale_current` | binding | >= 3.6e-05 and <= 4.4e-05 A (full-scale reference 40 uA within +/-10%) | confirmed | 37.06..42.94 uA | 36.5..43.07 uA | 37.03..43.03 uA | n/a | 
+| `supply_current` | binding | <= 6e-05 A (supply current <= 60 uA at full scale) | confirmed | 44.2 uA | 59 uA | 51 uA | n/a | 
+| `area_um2` | binding | <= 3000 um2 (drawn area <= 3000 um2) | confirmed | 1723 | 3654 (misses) | 3090 (misses) | n/a | 
+| `dnl_sigma_major_carry` | derived | <= 0.125 LSB | derived | 0.0884 | 0.0914 | 0.0177 | n/a | 
+| `full_scale_sigma_rel` | derived | <= 0.025 | derived | 0.0161 | 0.0172 | 0.0166 | n/a | 
 | `output_compliance_v` | derived | <= 0.6 V | derived | 0.355 | 0.408 | 0.408 | 0.408 | 
 | `phase_margin_deg` | derived | >= 60 deg | derived | n/a | 64.2 | 64.2 | 64.2 | 
 | `offset_sigma_lsb` | derived | <= 0.125 LSB | derived | n/a | 0.0865 | 0.0865 | 0.0865 | 
@@ -128,7 +128,7 @@ node's capacitance decide them.
 
 - **cs**: predicted 1723 um2 and 41.3 uA;
 predicted to meet every binding and derived row.
-- **r2r**: predicted 4283 um2 and 55.0 uA;
+- **r2r**: predicted 3654 um2 and 55.8 uA;
 predicted to miss area_um2.
 - **string**: predicted 3090 um2 and 48.0 uA;
 predicted to miss area_um2.

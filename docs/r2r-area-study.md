@@ -323,3 +323,82 @@ What was not studied and could close the rest:
 Generated decks over 40 kB are not committed; their generators are. Run from the worktree:
 `PYTHONPATH=src taskset -c 2-7 /work/main/.venv/bin/python docs/r2r-area-study/<script>`. Run folders are in /tmp; each needs a
 `.spiceinit` with `set ngbehavior=hsa` and `set num_threads=1`.
+
+## The sized circuit
+
+The recommendation is now patap's own r2r sizing and schematic (`src/patap/blocks/r2r/`). The V-to-I is
+unchanged: it is signed off as it stands, so its OTA tail stays 12.3/6 and (c) is not taken here. The figures
+below come from `patap size r2r` (hand) and from `patap dnl r2r --mc 40 --seed 11` on the schematic
+(measured).
+
+What the sizing equations give:
+
+* **Ladder:** 4 series units at L = 29.85 um, the matching length the unit's sigma budget gives. Each of the 5
+  2R legs and the termination is one unit of L = 60.67 um (2R with the heads counted once). There are 2 dummies
+  at L = 29.85 um.
+  * The hand sigma is 0.674 % for a unit and 0.460 % for a one-unit 2R. The 2R figure uses the two-term law
+    fitted through the measured 20 and 40 um points.
+  * The hand sigma of DNL 15->16 is 0.091 LSB.
+* **R_ref:** 6 units at L = 33.61 um, tuned so that full scale is exact.
+* **Switches:** 11.36/0.15 to the rail and 6.34/0.15 to vss. They are scaled as 1/R by the unchanged rule,
+  Ron <= 0.3 % of the 2R leg at ss/125 C.
+* **The rail buffer's own OTA** (`r2r_bufota_b5`, declared in r2r's `subcell_pins`):
+  * pair 2 x 8 x 4.94/1.0, load 2 x 1.0/4, tail 4.1/2;
+  * its offset sigma is 2.01 mV (hand), inside the 4.69 mV budget. The budget is what the full-scale sigma
+    design target (0.8 x 2.5 %) leaves after every other contributor (1.65 % together);
+  * the pair is at the V-to-I's W/L and the shortest L allowed (1.0 um), so the budget does not bind it;
+  * hand gain 138, systematic offset -1.6..-2.0 mV over PVT, rail output resistance 63 Ohm;
+  * tail current 2.28 uA by hand: it is a shorter copy of the vbp diode.
+* **Follower, bleed and MOS capacitor:**
+  * follower 20.27/1. It is sized at the larger rail current of the shorter ladder, 9.0 uA at most.
+  * bleed 2 x 0.42/18.8;
+  * MOS capacitor 5.44 um square, because the OTA's gm rises with its tail current. The hand phase margin is
+    65.0 deg.
+
+The study took the follower at 18.41 and the capacitor at 4.88. The equations give larger values.
+
+Hand totals (`patap size r2r`):
+
+* **area 3,654 um2**: resistors 830, switches 142, buffer and copy 528 (its OTA 295), V-to-I 1,463, wiring
+  375, ring 317;
+* supply 55.8 uA at tt, 57.7 uA at the worst PVT point;
+* full-scale sigma 1.72 %.
+
+Measured: `patap dnl r2r --mc 40 --seed 11`, schematic, 9 PVT points x 40 samples, load at VDD/2. Every sample
+at every point was monotonic.
+
+| point | worst DNL (LSB) | worst INL (LSB) | sigma DNL 15->16 (LSB) | full scale min / max (uA) | full-scale sigma | worst supply of a sample (uA) |
+|---|---|---|---|---|---|---|
+| tt/-40 | 0.249 | 0.144 | 0.102 | 38.18 / 40.48 | 1.65 % | 56.87 |
+| tt/27 | 0.244 | 0.148 | 0.102 | 38.50 / 40.51 | 1.44 % | 56.60 |
+| tt/125 | 0.238 | 0.167 | 0.101 | 38.80 / 40.56 | 1.24 % | 56.40 |
+| ss/-40 | 0.189 | 0.190 | 0.090 | 37.76 / 40.52 | 1.50 % | 56.10 |
+| ss/27 | 0.192 | 0.178 | 0.090 | 38.20 / 40.58 | 1.33 % | 56.35 |
+| ss/125 | 0.192 | 0.178 | 0.089 | 38.59 / 40.60 | 1.16 % | 56.25 |
+| ff/-40 | 0.187 | 0.128 | 0.079 | 38.68 / 41.64 | 1.70 % | 58.94 |
+| ff/27 | 0.180 | 0.119 | 0.078 | 38.89 / 41.51 | 1.51 % | 58.28 |
+| ff/125 | 0.174 | 0.142 | 0.078 | 39.14 / 41.41 | 1.32 % | 57.76 |
+| limit | 0.5 | 1 | 0.125 | 36 / 44 | 2.5 % | 60 |
+
+Against the hand values:
+
+* **Major-carry sigma:** pooled over the 360 samples it is **0.090 LSB**; the hand value is 0.091. The worst
+  point is tt/-40 at 0.102 LSB, 18 % under the rule.
+* **Full-scale sigma:** pooled 1.44 %; hand 1.72 %.
+* **Model against ngspice:** the numpy ladder model, fed each sample's probes, matches ngspice's INL within
+  0.085 LSB (largest of 360 samples) and its DNL within 0.072 LSB.
+* **Supply:** the worst sample draws 58.94 uA (ff/-40), 1.06 uA under the row. It is the row with the least
+  margin.
+
+Against the study's (d) on the baseline ladder:
+
+* worst DNL 0.249 against 0.266 LSB;
+* sigma DNL15 0.078-0.102 against 0.083-0.117 LSB;
+* full-scale sigma up to 1.70 % against 2.11 %;
+* worst supply 58.94 against 58.5 uA.
+
+The rail buffer in the whole DAC at tt, full scale (the test's ngspice run, `tests/test_r2r.py`):
+
+* tail current 2.56 / 2.56 / 2.53 uA at -40 / 27 / 125 C, against 2.33 / 2.28 / 2.23 uA by hand;
+* rail minus R_ref's top -1.31 / -1.54 / -1.93 mV, against a hand systematic offset of -2.58 mV at full
+  scale.
