@@ -149,3 +149,12 @@ CHANNEL_SHIFT_STEP = 0.05        # the search for a column-collision-free offset
 CHANNEL_SHIFT_MAX = 6.0          # ... at most this far either way
 GUARD_STRIP_SPACE = RING_TO_DIFF # a p+ tap strip between a row of nfets and the channel: as far from their
                                  # diffusion as the ring (0.6), its psdm clear of their nsdm
+
+# --- the R-2R ladder core: a matched row of res_high_po_0p35 columns over a block of switch pairs ---
+RES_HPO_END_GAP = RES_HPO_SPACE  # poly end to poly end of two units stacked in one column (two series R units):
+                                 # the body-to-body spacing of a matched row (poly.9), above li.3 and licon.2 between
+                                 # the two heads' slots and straps
+GAP_TRACK_WIDTH = 0.20           # a met1 track in the 0.48 gap between two resistor columns: 0.185 from the
+                                 # neighbours' head landings (TRACK_WIDTH) on either side, above m1.2 (0.14)
+SWITCH_GAP = DIFF_SPACE          # diffusion to diffusion between a bit's rail switch and its vss switch, and
+                                 # between bits (diff/tap.3); their li straps are then 0.46 apart (li.3)

@@ -1,7 +1,8 @@
 """r2r: the R-2R rival, a voltage-mode ladder of res_high_po_0p35 switched by nfets between a buffered reference
 rail and vss, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy ladder model (model.py), the
 schematic (schematic.spice.j2: the ladder subcircuit, the V-to-I's subcircuits and the top; also the LVS
-reference) and the values its numpy model is fed from a sweep. Not drawn yet (cells=None).
+reference) and the values its numpy model is fed from a sweep. Not drawn as a DAC yet (cells=None): only its
+ladder core is drawn, as a cell of its own (cells/, docs/r2r-layout-status.md).
 """
 from __future__ import annotations
 
