@@ -1,11 +1,15 @@
-"""The R-2R ladder core drawn as a cell of its own (src/patap/blocks/r2r/cells/): the devices its primitives say it
-extracts to (the area study's circuit: units at 29.85 um, each 2R leg and the termination one unit of 60.67 um, a
-dummy at each end, two nfet switches a bit), then the cell drawn through make into a tmp folder and signed off with
-the real tools: the kit's full KLayout deck and Magic drc(full) at 0, patap's guard-ring check closed, Magic's LVS
-extraction and netgen matching the cell's own expected netlist (device count and sizes, pins in the schematic's
-order), and a reference with one 2R leg at R (the planted fault of the specification) caught as a property error.
-The drawn area and its split are printed (pytest -s)."""
+"""The R-2R resistor core drawn as a cell of its own (src/patap/blocks/r2r/cells/): the ladder subcircuit and R_ref in
+one matched row, every length and size the sizing's own key (units at devices["unit"]["l"], each 2R leg and the
+termination one resistor of devices["two_r"]["l"], R_ref's n_ref_units at devices["ref_unit"]["l"], a dummy at each
+end at the unit's length, two nfet switches a bit at devices["sw_ref"]/["sw_gnd"]). The devices its primitives say it
+extracts to, then the cell drawn through make into a tmp folder and signed off with the real tools: the kit's full
+KLayout deck and Magic drc(full) at 0, patap's guard-ring check closed, Magic's LVS extraction and netgen matching
+the cell's own expected netlist (device count and sizes, pins in order) AND the schematic's own ladder subcircuit
+with the schematic top's own R_ref lines (patap.blocks.r2r.ladder_netlist, top.schematic_netlist), and a reference
+with one 2R leg at R (the planted fault of the specification) and one with an R_ref unit at the ladder's unit length
+caught as property errors. The drawn area and its split are printed (pytest -s)."""
 import collections
+import copy
 import os
 import subprocess
 import sys
@@ -14,13 +18,12 @@ from pathlib import Path
 
 import pytest
 
-from patap import blocks
+from patap import blocks, spice
 from patap.io import write_json
 from patap.layout import checks
-from patap.blocks.r2r import ladder_cell, ladder_pins
+from patap.blocks.r2r import ladder_cell, ladder_pins, ladder_netlist
 from patap.blocks.r2r.cells import floorplan as fp, top as ladder_top
 from patap.signoff import extract_lvs, klayout_drc, lvs, magic_drc, new_run_dir
-from patap.sizing import resistor
 
 R2R = blocks.get("r2r")
 CELLS = Path(fp.__file__).resolve().parent
@@ -44,11 +47,13 @@ def _devices(lines) -> collections.Counter:
     return out
 
 
-def test_study_values_are_the_defaults(sizing):
-    p = fp.plan(sizing)
-    assert p.unit_l == sizing["design"][fp.STUDY_UNIT] == 29.85      # the sizing's matching length
-    # 2R as one unit: twice a unit's resistance with the heads counted once (the study's 60.67 um)
-    assert p.two_r_l == 60.67 == resistor.l_um_for(2 * resistor.r_ohm(29.85))
+def test_lengths_are_the_sizings_keys(sizing):
+    d = sizing["devices"]
+    ls = fp.plan(sizing).lengths
+    assert (ls.unit, ls.two_r, ls.ref, ls.n_ref) == (d["unit"]["l"], d["two_r"]["l"], d["ref_unit"]["l"],
+                                                     sizing["n_ref_units"])
+    assert (ls.unit, ls.two_r, ls.ref, ls.n_ref) == (29.85, 60.67, 33.61, 6)      # today's sizing
+    assert not hasattr(fp, "STUDY_UNIT") and not hasattr(fp, "two_r_length")   # no default from the study
     assert R2R.cells is None                       # the DAC's top is not drawn: CI does not sign r2r off
 
 
@@ -56,8 +61,9 @@ def test_expected_devices_are_the_circuit(sizing):
     d = sizing["devices"]
     lines = ladder_top.expected_devices(sizing)
     got = _devices(lines)
-    assert got == {(RES, None, 29.85): 4,                           # the series units
-                   (RES, None, 60.67): 5 + 1 + 2,                   # legs, termination, dummies
+    assert got == {(RES, None, 29.85): 4 + 2,                       # the series units, the dummies (as the schematic)
+                   (RES, None, 60.67): 5 + 1,                       # legs, termination
+                   (RES, None, 33.61): 6,                           # R_ref
                    (NFET, d["sw_ref"]["w"] / 2, d["sw_ref"]["l"]): 10,   # each rail switch in two fingers
                    (NFET, d["sw_gnd"]["w"], d["sw_gnd"]["l"]): 5}
     nets = {line.split()[0]: line.split()[1:4] for line in lines}
@@ -69,22 +75,48 @@ def test_expected_devices_are_the_circuit(sizing):
     assert [nets[f"Xser{i}"] for i in range(4)] == [["n1", "n0", "vss"], ["n2", "n1", "vss"],
                                                     ["n2", "n3", "vss"], ["n3", "vin", "vss"]]
     assert nets["Xterm"] == ["vss", "n0", "vss"]
+    # R_ref: a chain from vr to vss through the schematic's node names
+    chain = ["vr", "rr1", "rr2", "rr3", "rr4", "rr5", "vss"]
+    assert [sorted(nets[f"Xref{j}"][:2]) for j in range(6)] == [sorted(chain[j:j + 2]) for j in range(6)]
     head = ladder_top.expected_netlist(sizing).splitlines()[0].split()
-    assert head[1:] == [ladder_cell(sizing)] + ladder_pins(sizing)
+    assert head[1:] == [fp.core_cell(sizing)] + ladder_pins(sizing) + ["vr"]
 
 
-def test_lengths_are_parameters(sizing):
-    p = fp.plan(sizing, unit_l_um=33.61)
-    assert p.two_r_l == fp.two_r_length(33.61)
-    assert _devices(ladder_top.expected_devices(sizing, unit_l_um=33.61, two_r_l_um=70.0))[(RES, None, 70.0)] == 8
+def test_drawing_follows_the_sizing(sizing):
+    other = copy.deepcopy(sizing)
+    d = other["devices"]
+    d["unit"]["l"], d["two_r"]["l"], d["ref_unit"]["l"] = 33.0, 70.0, 40.0
+    d["sw_ref"]["w"], d["sw_gnd"]["w"] = 10.12, 5.66
+    got = _devices(ladder_top.expected_devices(other))
+    assert (got[(RES, None, 33.0)], got[(RES, None, 70.0)], got[(RES, None, 40.0)]) == (6, 6, 6)
+    assert got[(NFET, 5.06, 0.15)] == 10 and got[(NFET, 5.66, 0.15)] == 5
+    d["two_r"]["l"] = 20.0
     with pytest.raises(ValueError, match="longer"):
-        fp.plan(sizing, unit_l_um=30.0, two_r_l_um=20.0)
+        fp.plan(other)
 
 
-def test_other_bit_counts_are_refused(sizing):
+def test_other_bit_counts_and_counts_are_refused(sizing):
     for bits in (4, 6):
         with pytest.raises(ValueError, match="5 bits only"):
             fp.plan({**sizing, "bits": bits})
+    for n_ref in (4, 5):
+        with pytest.raises(ValueError, match="odd number"):
+            fp.plan({**sizing, "n_ref_units": n_ref})
+    with pytest.raises(ValueError, match="dummies"):
+        fp.plan({**sizing, "n_dummy_units": 4})
+
+
+def test_schematic_reference_is_the_schematics_own(sizing):
+    """The LVS reference from the schematic holds its ladder subcircuit verbatim and its top's R_ref lines."""
+    text = ladder_top.schematic_netlist(sizing)
+    assert text.startswith(ladder_netlist(sizing).rstrip())
+    top_lines = spice.subckts(R2R.schematic(sizing))[sizing["cell"]].body
+    core = spice.subckts(text)[fp.core_cell(sizing)]
+    assert core.pins == fp.core_pins(sizing)
+    assert [line for line in core.body if line.startswith("Xref")] == [
+        line for line in top_lines if line.startswith("Xref")]
+    lad = [line for line in top_lines if line.startswith("Xlad ")]
+    assert [line for line in core.body if line.startswith("Xlad ")] == lad
 
 
 def build(sizing: dict, out: Path) -> Path:
@@ -97,28 +129,33 @@ def build(sizing: dict, out: Path) -> Path:
     run = subprocess.run(["make", "-B", "-s", "-f", str(CELLS / "Makefile"), f"OUT={out / 'layout'}",
                           f"SIZING={path}", f"PYTHON={sys.executable}"], env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
-    gds = out / "layout" / f"{ladder_cell(sizing)}.gds"
+    gds = out / "layout" / f"{fp.core_cell(sizing)}.gds"
     assert gds.is_file()
     return gds
 
 
-def _leg_at_r(reference: str, unit_l: float) -> str:
-    """The reference with leg 2 at one unit's length: the planted fault "one 2R leg drawn at R"."""
-    return "\n".join(line.replace("l=60.67", f"l={unit_l:g}") if line.startswith("Xleg2 ") else line
-                     for line in reference.splitlines()) + "\n"
+def _with_l(reference: str, instance: str, l_um: float) -> str:
+    """The reference with `instance`'s resistor length set to l_um (a planted fault)."""
+    out = []
+    for line in reference.splitlines():
+        if line.startswith(instance + " "):
+            line = " ".join(f"l={l_um:g}" if w.startswith("l=") else w for w in line.split())
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
-def _sign(gds: Path, cell: str, work: Path, references: dict[str, str], interfaces: dict) -> dict:
-    """Both DRC decks, the ring check, one extraction and netgen against every reference, tools in parallel."""
+def _sign(gds: Path, cell: str, work: Path, references: dict[str, tuple[str, dict]]) -> dict:
+    """Both DRC decks, the ring check, one extraction and netgen against every reference (name -> (text, the
+    interfaces its pin-order check holds it to)), tools in parallel."""
     refs = {}
-    for name, text in references.items():
-        refs[name] = work / f"ref_{name}.spice"
-        refs[name].write_text(text)
+    for name, (text, interfaces) in references.items():
+        refs[name] = (work / f"ref_{name}.spice", interfaces)
+        refs[name][0].write_text(text)
 
     def lvs_all():
         netlist = extract_lvs(gds, cell, new_run_dir(work, "x"))
         return netlist.read_text(), {name: lvs(netlist, ref, cell, new_run_dir(work, f"lvs_{name}"), interfaces)
-                                     for name, ref in refs.items()}
+                                     for name, (ref, interfaces) in refs.items()}
 
     with ThreadPoolExecutor(max_workers=3) as pool:
         k = pool.submit(klayout_drc, gds, cell, new_run_dir(work, "klayout"))
@@ -132,37 +169,32 @@ def _sign(gds: Path, cell: str, work: Path, references: dict[str, str], interfac
 
 @pytest.fixture(scope="module")
 def signed(tmp_path_factory, sizing):
-    """The default drawing (the study's lengths), built through make."""
-    work = tmp_path_factory.mktemp("r2r_ladder")
+    """The drawing, built through make, against its own expected netlist and the schematic's, each with a fault."""
+    work = tmp_path_factory.mktemp("r2r_rcore")
     gds = build(sizing, work)
-    cell = ladder_cell(sizing)
-    reference = ladder_top.expected_netlist(sizing)
-    out = _sign(gds, cell, work, {"same": reference, "leg_at_r": _leg_at_r(reference, 29.85)},
-                {cell: ladder_pins(sizing)})
+    cell = fp.core_cell(sizing)
+    d = sizing["devices"]
+    own = {cell: fp.core_pins(sizing)}
+    with_ladder = {**own, ladder_cell(sizing): ladder_pins(sizing)}
+    expected = ladder_top.expected_netlist(sizing)
+    schematic = ladder_top.schematic_netlist(sizing)
+    out = _sign(gds, cell, work, {
+        "same": (expected, own),
+        "leg_at_r": (_with_l(expected, "Xleg2", d["unit"]["l"]), own),
+        "schematic": (schematic, with_ladder),
+        "schematic_leg_at_r": (_with_l(schematic, "Xleg2", d["unit"]["l"]), with_ladder),
+        "schematic_ref_at_unit": (_with_l(schematic, "Xref2", d["unit"]["l"]), with_ladder)})
     return {**out, "area": ladder_top.drawn_area_um2(sizing)}
-
-
-@pytest.fixture(scope="module")
-def signed_sizing_length(tmp_path_factory, sizing):
-    """The same cell at the sizing's own full-scale-tuned unit (33.61 um; 2R one unit of twice its resistance),
-    drawn in this process through the plan's parameters."""
-    work = tmp_path_factory.mktemp("r2r_ladder_sizing_l")
-    kw = {"unit_l_um": sizing["devices"]["unit"]["l"]}
-    cell = ladder_cell(sizing)
-    gds = work / f"{cell}.gds"
-    ladder_top.library(sizing, **kw).write_gds(str(gds))
-    out = _sign(gds, cell, work, {"same": ladder_top.expected_netlist(sizing, **kw)}, {cell: ladder_pins(sizing)})
-    return {**out, "area": ladder_top.drawn_area_um2(sizing, **kw)}
 
 
 def test_drawn_area_printed(signed):
     area = signed["area"]
-    print(f"\nr2r ladder core drawn: {area['width_um']} x {area['height_um']} um = {area['total_um2']} um2 "
-          f"(unit {area['unit_l_um']} um, 2R {area['two_r_l_um']} um)")
+    print(f"\nr2r resistor core drawn: {area['width_um']} x {area['height_um']} um = {area['total_um2']} um2 "
+          f"(unit {area['unit_l_um']} um, 2R {area['two_r_l_um']} um, R_ref {area['n_ref']} x {area['ref_l_um']} um)")
     for band, um2 in area["split_um2"].items():
-        print(f"  {band:52s} {um2:7.1f} um2")
+        print(f"  {band:56s} {um2:7.1f} um2")
     assert sum(area["split_um2"].values()) == pytest.approx(area["total_um2"], abs=0.5)
-    assert 0 < area["total_um2"] < 1200
+    assert 0 < area["total_um2"] < 1400
 
 
 def test_klayout_full_deck_is_clean(signed):
@@ -187,7 +219,7 @@ def test_extracted_devices_are_the_expected_ones(signed, sizing):
     lines = [line for c in cells.values() for line in c.body
              if line.startswith("X") and "sky130_fd_pr__" in line]
     assert _devices(lines) == _devices(ladder_top.expected_devices(sizing))
-    assert len(lines) == 12 + 15
+    assert len(lines) == 18 + 15
 
 
 def test_lvs_matches_the_cells_own_netlist(signed):
@@ -201,12 +233,14 @@ def test_a_2r_leg_at_r_is_a_property_error(signed):
     assert result["match"] and result["property_errors"] and not result["passed"]
 
 
-def test_the_sizings_unit_length_signs_off_too(signed_sizing_length, sizing):
-    out = signed_sizing_length
-    area = out["area"]
-    print(f"\nat the sizing's unit {area['unit_l_um']} um (2R {area['two_r_l_um']} um): {area['width_um']} x "
-          f"{area['height_um']} um = {area['total_um2']} um2")
-    assert area["unit_l_um"] == sizing["devices"]["unit"]["l"] and area["two_r_l_um"] == fp.two_r_length(
-        area["unit_l_um"])
-    assert out["klayout"]["errors"] == 0 and out["magic"]["errors"] == 0 and out["ring"][0]
-    assert out["lvs"]["same"]["passed"] and not out["lvs"]["same"]["property_errors"]
+def test_lvs_matches_the_schematics_ladder_and_r_ref(signed):
+    """The drawing against the schematic's own ladder subcircuit (flattened by netgen) and its top's R_ref lines."""
+    result = signed["lvs"]["schematic"]
+    assert result["match"] and not result["property_errors"] and result["pins_ok"] and not result["black_boxes"]
+    assert result["pin_order"]["passed"] and result["pin_order"]["instances"] == 1 and result["passed"]
+
+
+def test_schematic_faults_are_caught(signed):
+    for name in ("schematic_leg_at_r", "schematic_ref_at_unit"):
+        result = signed["lvs"][name]
+        assert result["match"] and result["property_errors"] and not result["passed"], name

@@ -2,7 +2,8 @@
 rail and vss, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy ladder model (model.py), the
 schematic (schematic.spice.j2: the ladder subcircuit, the rail buffer's own OTA, the V-to-I's subcircuits and the
 top; also the LVS reference) and the values its numpy model is fed from a sweep. Not drawn as a DAC yet
-(cells=None): only its ladder core is drawn, as a cell of its own (cells/, docs/r2r-layout-status.md).
+(cells=None): only its resistor core (the ladder subcircuit and R_ref in one matched row) is drawn, as a
+cell of its own (cells/, docs/r2r-layout-status.md).
 
     .subckt <ladder_cell> rail vss vin d<i>.. db<i>..
     .subckt <buffer_ota_cell> vdd vss vbp inp inn out

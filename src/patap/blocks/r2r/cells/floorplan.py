@@ -1,22 +1,26 @@
-"""Where everything of the R-2R ladder core sits, computed once from the r2r sizing; every cell file reads it here.
+"""Where everything of the R-2R resistor core sits, computed once from the r2r sizing; every cell file reads it here.
 
-The circuit is the area study's (docs/r2r-area-study.md, recommendation): res_high_po_0p35 units at L = 29.85 um,
-each 2R leg and the 2R termination ONE unit of the length whose resistance is twice a unit's (60.67 um: the heads'
-963 ohm counted once), a dummy at each end; per bit an nfet_01v8 to the rail (gate d<i>) and one to vss (gate
-db<i>). The sizing (patap.blocks.r2r.sizing) still draws 2R as two units in series at its full-scale-tuned length:
-the unit length and the 2R length are parameters here (`plan(sizing, unit_l_um=..., two_r_l_um=...)`) with the
-study's values as defaults (the study's unit is the sizing's matching length, sizing["design"]["l_for_matching_um"],
-29.85 um today). The unit's model and the switches' W and L come from the sizing.
+The resistor core is the schematic's ladder subcircuit (patap.blocks.r2r.ladder_netlist) and R_ref (the top's
+Xref lines: n_ref_units units in series from vr to vss) in ONE matched row: one rpm/psdm/npc and one dummy at each
+end for both, so that the ladder's units match each other and R_ref sits in the same implant and etch
+surroundings. Every length and size is the sizing's own key: the series units at devices["unit"]["l"], each 2R leg
+and the termination one resistor of devices["two_r"]["l"], R_ref's units at devices["ref_unit"]["l"], the
+n_dummy_units dummies at the unit's length (as the schematic draws them), the switches at devices["sw_ref"] and
+devices["sw_gnd"] W/L. The schematic keeps R_ref outside the ladder subcircuit, so the drawn cell is named
+`core_cell` (r2r_rcore_b5), not the ladder's, and has the ladder's pins and vr (`core_pins`).
 
-    top channel   one met2 bus a ladder node (n0 n1 n2 n3 vin, vin on top, its pin at the left end); a met1
-                  riser from every top head and every gap track to its bus, a via where they meet
-    the row       ten columns of vertical bodies, one rpm/psdm/npc over all, left to right:
-                      dum0 | term | A | leg0 leg1 leg2 leg3 leg4 | B | dum1
-                  dum0, dum1, term and the legs are one 2R unit each; A and B hold two series units end to end
-                  (A: ser1 under ser0, n2 - n1 - n0 bottom to top; B: ser2 under ser3, n2 - n3 - vin). Each leg has
-                  its node n<i> (vin for the MSB) on top and its switch node s<i> at the bottom. A's and B's middle
-                  and bottom nodes rise to the channel on met1 tracks in the gaps beside them. The dummies' heads
-                  run on met1 to the ring; term's bottom head (vss) is strapped to dum0's.
+    top channel   one met2 bus a net (n0 n1 n2 n3 vin vr, vr on top; the vin pin at the left end of its bus, the vr
+                  pin at the right end of its); a met1 riser from every top head and gap track on a bus net to its
+                  bus, a via where they meet
+    the row       thirteen columns of vertical bodies, one rpm/psdm/npc over all, left to right:
+                      dum0 | term | A | leg0 leg1 leg2 leg3 leg4 | B | R0 R1 R2 | dum1
+                  term and the legs are one 2R resistor each; A and B hold two series units end to end (A: ser1 under
+                  ser0, n2 - n1 - n0 bottom to top; B: ser2 under ser3, n2 - n3 - vin); R0 R1 R2 hold R_ref's six
+                  units two a column, a serpentine from vr (R0's top head) down R0, up R1, down R2 to vss (R2's
+                  bottom head, strapped to dum1's); the dummies are one unit each, bottom-aligned. Each leg has its
+                  node n<i> (vin for the MSB) on top and its switch node s<i> at the bottom. A's and B's middle and
+                  bottom nodes rise to the channel on met1 tracks in the gaps beside them. The dummies' heads run on
+                  met1 to the ring; term's bottom head (vss) is strapped to dum0's.
     switches      under the row, RES_ROW_GAP below its rpm, one bit a band, bit 0 on top. A band, bottom up: the
                   rail switch as two fingers (swr<i>b: s<i> stripe, gate, rail stripe; swr<i>a: gate, s<i> stripe,
                   sharing the rail stripe), SWITCH_GAP, the vss switch (swg<i>: s<i> stripe, gate, vss stripe). An
@@ -39,46 +43,93 @@ from patap.layout.primitives.nfet import Nets, gate_contact_offset, nfet
 from patap.layout.primitives.res_high_po import MODEL as RES_MODEL, implant_rects, poly_length, res_high_po
 from patap.layout.primitives.resistor_row import pitch as row_pitch, strap
 from patap.layout.primitives.via_stack import mcon, via
-from patap.sizing import resistor
+from .. import ladder_pins
 
-STUDY_UNIT = "l_for_matching_um"  # the area study's unit length (29.85 um): the sizing's own matching length, the
-                                  # shortest its resistor share of the major-carry sigma allows (sizing["design"])
 BITS = 5                         # the column order below is the 5-bit ladder's
-BUS_ORDER = ("n0", "n1", "n2", "n3", "vin")   # bottom to top above the row
+DUMMIES = 2                      # one dummy at each end of the row (the sizing's n_dummy_units)
+BUS_ORDER = ("n0", "n1", "n2", "n3", "vin", "vr")   # bottom to top above the row
+LEFT_PIN, RIGHT_PIN = "vin", "vr"                   # the buses whose pin is at their left / right end
+REF_PER_COLUMN = 2               # R_ref's units two a column, end to end
+REF_TOP, REF_BOTTOM = "vr", "vss"                   # R_ref's ends, as the schematic's Xref lines name them
 REF_FINGERS = 2                  # the rail switch in two fingers: the band fits under the row's width
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
-def two_r_length(unit_l_um: float) -> float:
-    """Body length of ONE unit whose resistance is twice a unit's at tt/27 C (the heads counted once)."""
-    return resistor.l_um_for(2 * resistor.r_ohm(unit_l_um))
+def core_cell(sizing: dict) -> str:
+    """The drawn cell: the ladder subcircuit and R_ref in one matched row (a "resistor core")."""
+    return f"r2r_rcore_b{sizing['bits']}"
 
 
-def columns(unit_l: float, two_r_l: float) -> list[list[tuple[str, str, str, float]]]:
+def core_pins(sizing: dict) -> list[str]:
+    """The resistor core's pins in order: the ladder subcircuit's (patap.blocks.r2r.ladder_pins), then vr (R_ref's
+    top; its bottom is vss)."""
+    return ladder_pins(sizing) + [REF_TOP]
+
+
+@dataclass(frozen=True)
+class Lengths:
+    unit: float                  # series units and dummies (devices["unit"]["l"])
+    two_r: float                 # each 2R leg and the termination (devices["two_r"]["l"])
+    ref: float                   # R_ref's units (devices["ref_unit"]["l"])
+    n_ref: int                   # R_ref's unit count (n_ref_units)
+
+
+def lengths(sizing: dict) -> Lengths:
+    d = sizing["devices"]
+    return Lengths(R.snap(d["unit"]["l"]), R.snap(d["two_r"]["l"]), R.snap(d["ref_unit"]["l"]),
+                   int(sizing["n_ref_units"]))
+
+
+def _ref_nodes(j: int, n: int) -> tuple[str, str]:
+    """R_ref unit j's two nodes as the schematic's Xref<j> line gives them (toward vr, toward vss)."""
+    return (REF_TOP if j == 0 else f"rr{j}"), (REF_BOTTOM if j == n - 1 else f"rr{j + 1}")
+
+
+def ref_columns(ls: Lengths) -> list[list[tuple[str, str, str, float]]]:
+    """R_ref's columns, left to right, each two units bottom to top: a serpentine from vr at the first column's top
+    head, down the even columns and up the odd ones, to vss at the last column's bottom head."""
+    out = []
+    for c in range(ls.n_ref // REF_PER_COLUMN):
+        upper, lower = 2 * c, 2 * c + 1
+        if c % 2 == 0:           # down: the upper unit (toward vr) on top
+            a_up, b_up = _ref_nodes(upper, ls.n_ref)
+            a_lo, b_lo = _ref_nodes(lower, ls.n_ref)
+            out.append([(f"ref{lower}", b_lo, a_lo, ls.ref), (f"ref{upper}", b_up, a_up, ls.ref)])
+        else:                    # up: the first unit at the bottom
+            a0, b0 = _ref_nodes(upper, ls.n_ref)
+            a1, b1 = _ref_nodes(lower, ls.n_ref)
+            out.append([(f"ref{upper}", a0, b0, ls.ref), (f"ref{lower}", a1, b1, ls.ref)])
+    return out
+
+
+def columns(ls: Lengths) -> list[list[tuple[str, str, str, float]]]:
     """The row's columns, left to right; each a list of units bottom to top as (name, r0 net (bottom head), r1 net
     (top head), body length)."""
-    legs = [[(f"leg{i}", f"s{i}", "vin" if i == BITS - 1 else f"n{i}", two_r_l)] for i in range(BITS)]
-    return ([[("dum0", "vss", "vss", two_r_l)], [("term", "vss", "n0", two_r_l)],
-             [("ser1", "n2", "n1", unit_l), ("ser0", "n1", "n0", unit_l)]]
+    legs = [[(f"leg{i}", f"s{i}", "vin" if i == BITS - 1 else f"n{i}", ls.two_r)] for i in range(BITS)]
+    return ([[("dum0", "vss", "vss", ls.unit)], [("term", "vss", "n0", ls.two_r)],
+             [("ser1", "n2", "n1", ls.unit), ("ser0", "n1", "n0", ls.unit)]]
             + legs
-            + [[("ser2", "n2", "n3", unit_l), ("ser3", "n3", "vin", unit_l)], [("dum1", "vss", "vss", two_r_l)]])
+            + [[("ser2", "n2", "n3", ls.unit), ("ser3", "n3", "vin", ls.unit)]]
+            + ref_columns(ls)
+            + [[("dum1", "vss", "vss", ls.unit)]])
 
 
 # (column of a stacked pair, which of its heads, net, side of the gap its track runs in: -1 left, +1 right)
 TRACKS = (("A", "bottom", "n2", -1), ("A", "mid", "n1", +1), ("B", "mid", "n3", -1), ("B", "bottom", "n2", +1))
 STACKED = {"A": 2, "B": 8}
+FIRST_REF_COLUMN = STACKED["B"] + 1
 
 
 @dataclass
 class Plan:
-    ladder: Primitive                # the resistors, their implants and the straps inside the row
+    ladder: Primitive                # the resistors (ladder and R_ref), their implants and the straps inside the row
     switches: Primitive              # the switch bands with their plates, contacts, rail trunk and gate landings
     routing: Primitive               # top cell: channel, tracks, drops, links to the ring (not the ring)
     ring: tuple                      # inner box of the p+ tap ring
     pins: dict = field(default_factory=dict)       # name -> (x0, y0, x1, y1, layer name)
-    unit_l: float = 0.0
-    two_r_l: float = 0.0
+    lengths: Lengths | None = None
     split: dict = field(default_factory=dict)      # um2 by horizontal band (they add up to the drawn area)
+    row_split: dict = field(default_factory=dict)  # the resistor row's band by what its columns hold
 
 
 def _moved(p: Primitive, dx: float, dy: float) -> Primitive:
@@ -90,26 +141,35 @@ def _moved(p: Primitive, dx: float, dy: float) -> Primitive:
     return out
 
 
-def _check(sizing: dict, unit_l: float, two_r_l: float) -> None:
+def _check(sizing: dict, ls: Lengths) -> None:
     if sizing.get("bits") != BITS:
         raise ValueError(f"r2r ladder layout: drawn for {BITS} bits only, the sizing has {sizing.get('bits')}")
     d = sizing["devices"]
-    if d["unit"]["model"] != RES_MODEL:
-        raise ValueError(f"r2r ladder layout: the unit must be {RES_MODEL}, not {d['unit']['model']}")
+    for key in ("unit", "two_r", "ref_unit"):
+        if d[key]["model"] != RES_MODEL:
+            raise ValueError(f"r2r ladder layout: {key} must be {RES_MODEL}, not {d[key]['model']}")
     for key in ("sw_ref", "sw_gnd"):
         if d[key]["model"] != NFET:
             raise ValueError(f"r2r ladder layout: {key} must be {NFET}, not {d[key]['model']}")
-    if not two_r_l > unit_l:
-        raise ValueError(f"r2r ladder layout: the 2R unit ({two_r_l} um) must be longer than the unit ({unit_l} um)")
+    if not ls.two_r > ls.unit:
+        raise ValueError(f"r2r ladder layout: the 2R unit ({ls.two_r} um) must be longer than the unit ({ls.unit} um)")
+    if sizing.get("n_dummy_units") != DUMMIES:
+        raise ValueError(f"r2r ladder layout: drawn with {DUMMIES} dummies (one an end), the sizing has "
+                         f"{sizing.get('n_dummy_units')}")
+    cols = ls.n_ref // REF_PER_COLUMN
+    if ls.n_ref % REF_PER_COLUMN or cols % 2 == 0:
+        raise ValueError(f"r2r ladder layout: R_ref is drawn as an odd number of {REF_PER_COLUMN}-unit columns "
+                         f"(vr on top, vss at the bottom: 2, 6, 10 .. units), the sizing has {ls.n_ref}")
 
 
-def row(unit_l: float, two_r_l: float) -> Primitive:
+def row(ls: Lengths) -> Primitive:
     """The resistor row with the bottom of every column's poly at y = 0, column 0's poly at x = 0. Ports: every
     unit's "<name>.r0"/".r1", "col<k>" (x of column k's centre), "gap<k>" (x of the gap right of column k),
-    "rpm_ll"/"rpm_ur", and the stacked pairs' "A.mid"/"B.mid" (their middle node) and "A.bottom"/"B.bottom"."""
+    "rpm_ll"/"rpm_ur", and the stacked ladder pairs' "A.mid"/"B.mid" (their middle node) and "A.bottom"/"B.bottom"."""
     step = row_pitch()
+    cols = columns(ls)
     out = Primitive()
-    for k, col in enumerate(columns(unit_l, two_r_l)):
+    for k, col in enumerate(cols):
         y = 0.0
         x = R.snap(k * step)
         for name, r0, r1, length in col:
@@ -128,12 +188,24 @@ def row(unit_l: float, two_r_l: float) -> Primitive:
     (rx0, ry0), (rx1, ry1) = implants.on(L.RPM)[0].bounding_box()
     out.ports["rpm_ll"] = Port("rpm_ll", R.snap(rx0), R.snap(ry0), L.RPM)
     out.ports["rpm_ur"] = Port("rpm_ur", R.snap(rx1), R.snap(ry1), L.RPM)
-    # the stacked pairs: their two middle heads joined; the pair's middle and bottom ports
+    # every stacked column: its two middle heads joined
+    for col in cols:
+        if len(col) == 2:
+            out.add(strap(out.ports[f"{col[0][0]}.r1"], out.ports[f"{col[1][0]}.r0"]))
+    # the ladder pairs' middle and bottom ports
     for pair, (low, high) in (("A", ("ser1", "ser0")), ("B", ("ser2", "ser3"))):
         a, b = out.ports[f"{low}.r1"], out.ports[f"{high}.r0"]
-        out.add(strap(a, b))
         out.ports[f"{pair}.mid"] = Port(f"{pair}.mid", a.x, R.snap((a.y + b.y) / 2), L.MET1)
         out.ports[f"{pair}.bottom"] = out.ports[f"{low}.r0"].moved(0, 0, f"{pair}.bottom")
+    # R_ref's serpentine: column to column at the bottom after a down column, at the top after an up one; the last
+    # column's bottom head (vss) onto dum1's
+    refs = ref_columns(ls)
+    for c, col in enumerate(refs):
+        nxt = refs[c + 1] if c + 1 < len(refs) else [("dum1",)]
+        if c % 2 == 0:
+            out.add(strap(out.ports[f"{col[0][0]}.r0"], out.ports[f"{nxt[0][0]}.r0"]))
+        else:
+            out.add(strap(out.ports[f"{col[-1][0]}.r1"], out.ports[f"{nxt[-1][0]}.r1"]))
     # term's bottom head (vss) onto dum0's, which runs on to the ring
     out.add(strap(out.ports["dum0.r0"], out.ports["term.r0"]))
     return out
@@ -192,14 +264,11 @@ def band(sizing: dict, bit: int, x_ref: float, x_gnd: float, y: float, drop_x: f
     return out
 
 
-def plan(sizing: dict, unit_l_um: float | None = None, two_r_l_um: float | None = None) -> Plan:
-    """The whole cell. unit_l_um: the units' length (default: the study's, the sizing's matching length, not the
-    full-scale-tuned sizing["devices"]["unit"]["l"]); two_r_l_um: the length of a 2R unit (default: twice a unit's
-    resistance, `two_r_length`)."""
-    unit_l = R.snap(sizing["design"][STUDY_UNIT] if unit_l_um is None else unit_l_um)
-    two_r_l = R.snap(two_r_length(unit_l) if two_r_l_um is None else two_r_l_um)
-    _check(sizing, unit_l, two_r_l)
-    ladder = row(unit_l, two_r_l)
+def plan(sizing: dict) -> Plan:
+    """The whole cell, every length and size from the sizing's own keys (`lengths`, devices["sw_ref"/"sw_gnd"])."""
+    ls = lengths(sizing)
+    _check(sizing, ls)
+    ladder = row(ls)
     p = ladder.ports
     half, gw = R.TRACK_WIDTH / 2, R.GAP_TRACK_WIDTH / 2
     via_end = R.VIA / 2 + R.MET1_VIA_ENC_END
@@ -240,9 +309,9 @@ def plan(sizing: dict, unit_l_um: float | None = None, two_r_l_um: float | None 
     bus_y = {net: R.snap(rpm_y1 + R.BUS_PITCH / 2 + i * R.BUS_PITCH) for i, net in enumerate(BUS_ORDER)}
     routing = Primitive()
     risers = []                                        # (net, x, y_from, width)
-    for k, col in enumerate(columns(unit_l, two_r_l)):
+    for k, col in enumerate(columns(ls)):
         name, _, net, _ = col[-1]
-        if net != "vss":
+        if net in BUS_ORDER:
             risers.append((net, p[f"{name}.r1"].x, p[f"{name}.r1"].y, R.TRACK_WIDTH))
     for pair, head, net, side in TRACKS:
         k = STACKED[pair]
@@ -260,12 +329,13 @@ def plan(sizing: dict, unit_l_um: float | None = None, two_r_l_um: float | None 
             R.snap(max(rpm_x1 + R.RES_HPO_RING_SPACE, sx1 + R.RING_TO_DIFF)),
             R.snap(max(rpm_y1 + R.RES_HPO_RING_SPACE, bus_y[BUS_ORDER[-1]] + R.BUS_WIDTH / 2 + R.ROUTE_CLEARANCE)))
     t = R.TAP_RING_WIDTH
-    bus_x0 = R.snap(ring[0] + R.ROUTE_CLEARANCE)
+    bus_x0, bus_x1 = R.snap(ring[0] + R.ROUTE_CLEARANCE), R.snap(ring[2] - R.ROUTE_CLEARANCE)
     m2 = R.VIA / 2 + R.MET2_VIA_ENC_END
     for net, y in bus_y.items():
         xs = [x for n, x, _, _ in risers if n == net]
-        x0 = bus_x0 if net == "vin" else min(xs) - m2
-        routing.polygons.append(rect(x0, y - R.BUS_WIDTH / 2, max(xs) + m2, y + R.BUS_WIDTH / 2, L.MET2))
+        x0 = bus_x0 if net == LEFT_PIN else min(xs) - m2
+        x1 = bus_x1 if net == RIGHT_PIN else max(xs) + m2
+        routing.polygons.append(rect(x0, y - R.BUS_WIDTH / 2, x1, y + R.BUS_WIDTH / 2, L.MET2))
     # the dummies' heads onto the ring's met1 (left and right sides)
     for name, x_ring in (("dum0", ring[0] - t), ("dum1", ring[2] + t)):
         for head in ("r0", "r1"):
@@ -283,8 +353,10 @@ def plan(sizing: dict, unit_l_um: float | None = None, two_r_l_um: float | None 
                                       L.LI))
 
     pins = {}
-    pins["vin"] = (bus_x0, bus_y["vin"] - R.BUS_WIDTH / 2, bus_x0 + R.PIN_LENGTH, bus_y["vin"] + R.BUS_WIDTH / 2,
-                   "met2")
+    pins[LEFT_PIN] = (bus_x0, bus_y[LEFT_PIN] - R.BUS_WIDTH / 2, bus_x0 + R.PIN_LENGTH,
+                      bus_y[LEFT_PIN] + R.BUS_WIDTH / 2, "met2")
+    pins[RIGHT_PIN] = (bus_x1 - R.PIN_LENGTH, bus_y[RIGHT_PIN] - R.BUS_WIDTH / 2, bus_x1,
+                       bus_y[RIGHT_PIN] + R.BUS_WIDTH / 2, "met2")
     y_rail = R.snap((min(ys) + max(ys)) / 2)           # the middle of the trunk
     pins["rail"] = (rail_x - half, y_rail - R.PIN_LENGTH / 2, rail_x + half, y_rail + R.PIN_LENGTH / 2, "met1")
     for bit in range(BITS):
@@ -298,11 +370,18 @@ def plan(sizing: dict, unit_l_um: float | None = None, two_r_l_um: float | None 
     iw = ring[2] - ring[0]
     grow = t + R.PSDM_ENC_TAP                          # the ring's psdm is the cell's outer edge
     outer = (iw + 2 * grow) * (ring[3] - ring[1] + 2 * grow)
-    split = {"channel (5 met2 buses above the row)": iw * (ring[3] - rpm_y1),
-             "resistor row (rpm, RES_HPO_RING_SPACE each side)": iw * (rpm_y1 - rpm_y0),
+    row_band = iw * (rpm_y1 - rpm_y0)
+    step = row_pitch()
+    n_ref_cols = len(ref_columns(ls))
+    groups = {"ladder columns (term, A, legs, B)": len(columns(ls)) - DUMMIES - n_ref_cols,
+              "R_ref columns": n_ref_cols, "dummy columns": DUMMIES}
+    row_split = {f"row: {name}": n * step * (rpm_y1 - rpm_y0) for name, n in groups.items()}
+    row_split["row: rpm edges and RES_HPO_RING_SPACE each side"] = row_band - sum(row_split.values())
+    split = {f"channel ({len(BUS_ORDER)} met2 buses above the row)": iw * (ring[3] - rpm_y1),
+             **row_split,
              "row to switches (RES_ROW_GAP)": iw * (rpm_y0 - sy1),
              "switches (their drawn extent)": iw * (sy1 - sy0),
              "switches to ring (RING_TO_DIFF)": iw * (sy0 - ring[1]),
              "tap ring with its psdm": outer - iw * (ring[3] - ring[1])}
-    return Plan(ladder=ladder, switches=switches, routing=routing, ring=ring, pins=pins, unit_l=unit_l,
-                two_r_l=two_r_l, split=split)
+    return Plan(ladder=ladder, switches=switches, routing=routing, ring=ring, pins=pins, lengths=ls, split=split,
+                row_split=row_split)

@@ -1,7 +1,7 @@
-"""What the ladder core's two part cells share: each draws one piece of floorplan.plan (in the top cell's
+"""What the resistor core's two part cells share: each draws one piece of floorplan.plan (in the top cell's
 coordinates; the top references each at the origin) as a cell of its own.
 
-    row        the res_high_po_0p35 row: legs, termination, series pairs, dummies, one rpm/psdm/npc, straps
+    row        the res_high_po_0p35 row: legs, termination, series pairs, R_ref, dummies, one rpm/psdm/npc, straps
     switches   the five bands of switch pairs with their li plates, contacts, rail trunk and gate landings
 """
 from functools import partial
@@ -9,14 +9,13 @@ from functools import partial
 import gdstk
 
 from patap.layout.cell_cli import run
-from .. import ladder_cell
-from .floorplan import plan
+from .floorplan import core_cell, plan
 
 PARTS = {"row": "ladder", "switches": "switches"}
 
 
 def cell_name(sizing: dict, part: str) -> str:
-    return f"{ladder_cell(sizing)}_{part}"
+    return f"{core_cell(sizing)}_{part}"
 
 
 def draw(sizing: dict, part: str) -> gdstk.Cell:
@@ -26,4 +25,4 @@ def draw(sizing: dict, part: str) -> gdstk.Cell:
 
 
 def main(part: str, argv: list[str] | None = None) -> int:
-    return run(f"Draw the R-2R ladder core's {part} cell.", partial(draw, part=part), None, argv)
+    return run(f"Draw the R-2R resistor core's {part} cell.", partial(draw, part=part), None, argv)

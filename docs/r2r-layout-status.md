@@ -1,108 +1,167 @@
-# R-2R ladder core layout: status
+# R-2R resistor core layout: status
 
-The ladder core of the r2r rival is drawn as a cell of its own, `r2r_ladder_b5` (pins in the schematic's order:
-rail vss vin d0..d4 db0..db4). The DAC around it (R_ref, the rail buffer, follower, bleed, MOS capacitor, the pfet
-copy, the V-to-I instance) is not drawn, and `Block.cells` for r2r stays `None`, so CI does not sign r2r off.
+The r2r rival's **resistor core** is drawn as a cell of its own, `r2r_rcore_b5`. It holds the schematic's ladder
+subcircuit and R_ref in one matched row.
+
+* Pins: the ladder subcircuit's, in the schematic's order (rail vss vin d0..d4 db0..db4), then vr.
+* Not drawn: the rest of the DAC (the rail buffer, follower, bleed, MOS capacitor, the pfet copy, the V-to-I
+  instance). `Block.cells` for r2r stays `None`, so CI does not sign r2r off.
+
+## R_ref in the ladder's row, and why the cell is a "resistor core"
+
+**R_ref is in the ladder's row.** Its 6 units at 33.61 um, in series from vr to vss as the schematic's Xref lines
+have them, share the row's one rpm/psdm/npc and its two end dummies with the ladder's units.
+
+* Full scale is a ratio of like resistors: R_ref against the V-to-I's R_vi.
+* The ladder's DNL and INL are ratios among its own units.
+* One implant set and one etch surrounding serve both.
+
+**The schematic is unchanged, so the drawn cell is not the ladder subcircuit.** The schematic keeps R_ref in the
+DAC's top (Xref0..5), outside the ladder subcircuit `r2r_ladder_b5`. Two reasons to leave it there:
+
+* **Measured results.** Moving R_ref into the subcircuit would change the order in which ngspice parses the
+  devices. That order decides each instance's Monte Carlo draw, so the measured Monte Carlo in
+  `docs/r2r-area-study.md` (seed 11) would no longer reproduce.
+* **The ladder bench.** It drives the ladder subcircuit alone from an ideal rail, and would have to carry R_ref
+  too.
+
+So the drawn cell is named `r2r_rcore_b5` (`floorplan.core_cell`), not `r2r_ladder_b5`, and its pins are
+`floorplan.core_pins`. It has two LVS references:
+
+* `top.expected_netlist`: the primitives' own device lines, which is what the drawing must extract to.
+* `top.schematic_netlist`: the schematic's own ladder subcircuit (`patap.blocks.r2r.ladder_netlist(sizing)`,
+  verbatim) instanced as the top instances it (`Xlad rail vss vin d.. db.. r2r_ladder_b5`), plus the top's own
+  Xref lines (taken from `schematic(sizing)`), under the core's name and pins.
+
+**How the DAC's top will wire it.** The drawn top will instance `r2r_rcore_b5` where the schematic has Xlad and
+Xref0..5:
+
+* rail, vss, vin and d/db go on the same nets as Xlad's;
+* vr goes on net vr: the pfet copy's drain and the buffer OTA's non-inverting input. The vr pin is at the right
+  end of its met2 bus.
+
+The layout's core has no counterpart in the schematic, and the schematic's `r2r_ladder_b5` has none in the layout.
+netgen flattens both and compares devices. That is the comparison the test runs at the core's level
+(`Flattening unmatched subcell r2r_ladder_b5`, then a unique match).
 
 ## What is drawn
 
-Files: `src/patap/blocks/r2r/cells/` (`floorplan.py` computes everything; `ladder.py` and `switches.py` are the
-two part cells through `part.py`; `top.py` draws the top cell, its expected netlist and its area; `Makefile` as
-the V-to-I's). Design rules added to `rules.py` by name: `RES_HPO_END_GAP`, `GAP_TRACK_WIDTH`, `SWITCH_GAP`. No
-new device primitive was needed: `res_high_po`, `nfet`, `strap`, `mcon`, `via`, `tap_ring` and `pin` are used.
+Files: `src/patap/blocks/r2r/cells/`.
 
-Circuit, as the area study recommends (`docs/r2r-area-study.md`):
+* `floorplan.py` computes everything.
+* `ladder.py` (the row) and `switches.py` are the two part cells, drawn through `part.py`.
+* `top.py` draws the top cell, its two reference netlists and its area.
+* `Makefile` works as the V-to-I's does.
 
-* res_high_po_0p35 units at **L = 29.85 um**. Each 2R leg and the 2R termination is **one unit of 60.67 um**:
-  twice a unit's resistance, with the heads counted once.
-* Dummies at both ends, at the 2R length.
-* Per bit, an nfet_01v8 from s<i> to the rail (gate d<i>, two fingers of W/2) and one to vss (gate db<i>).
+**Every length and size is a sizing key** (`floorplan.lengths`). Nothing is read from the study any more:
+`STUDY_UNIT`, `two_r_length` and the plan's length parameters are gone.
 
-**Parameters, and where they differ from today's sizing.** The sizing still draws 2R as two units in series at its
-full-scale-tuned 33.61 um. So the unit length and the 2R length are parameters of
-`floorplan.plan(sizing, unit_l_um=None, two_r_l_um=None)`:
+| what | sizing key | today |
+|---|---|---|
+| series units and the dummies | `devices["unit"]["l"]` | 29.85 um |
+| each 2R leg and the termination, one resistor | `devices["two_r"]["l"]` | 60.67 um |
+| R_ref's units | `devices["ref_unit"]["l"]`, `n_ref_units` | 6 x 33.61 um |
+| dummies | `n_dummy_units` (one an end, at the unit's length, as the schematic draws them) | 2 |
+| rail switch (two fingers of W/2) | `devices["sw_ref"]` | 11.36/0.15 |
+| vss switch | `devices["sw_gnd"]` | 6.34/0.15 |
 
-* `unit_l_um` defaults to the study's value. The default is read from the sizing's matching length,
-  `sizing["design"]["l_for_matching_um"]`, which is 29.85 um today.
-* `two_r_l_um` defaults to "one unit of twice the resistance" (`floorplan.two_r_length`, 60.67 um).
-* 2R as two units in series is not drawn.
-* The unit's model and the switches' W and L come from the sizing (today 10.12/0.15 and 5.66/0.15, not the study's
-  1/R-scaled 11.36/6.35).
+The models are checked against the sizing. Everything else is a named value in `floorplan.py` or `rules.py`.
+What the plan cannot draw is refused with a message: another bit count, another dummy count, or an R_ref that is
+not an odd number of two-unit columns (2, 6, 10 .. units).
 
 Floorplan (the `floorplan.py` docstring has the detail):
 
-* **Top:** a channel of five met2 buses (n0..n3, vin; the vin pin at the left end of its bus).
-* **Middle:** one matched row of ten vertical columns with one rpm/psdm/npc:
-  `dum0 | term | A | leg0..leg4 | B | dum1`. A and B each hold two series units end to end. Their middle and
-  bottom nodes rise to the channel on met1 tracks in the 0.48 um gaps between columns. No metal crosses a
-  resistor body.
-* **Bottom:** one band of switches per bit, under the row. s<i> drops from leg i's bottom head straight onto its
-  band. The rail stripes join one met1 trunk (the rail pin). The vss stripes run on li to the ring.
-* **Around it all:** a p+ tap ring (vss, with the vss pin on it).
+* **Top:** a channel of six met2 buses, n0..n3, vin and vr. The vin pin is at the left end of its bus, the vr pin
+  at the right end of its.
+* **Middle:** one matched row of thirteen vertical columns under one rpm/psdm/npc:
+  `dum0 | term | A | leg0..leg4 | B | R0 R1 R2 | dum1`.
+  * A and B each hold two series ladder units end to end. Their middle and bottom nodes rise to the channel on met1
+    tracks in the 0.48 um gaps.
+  * R0..R2 hold R_ref's units two a column, in a serpentine: vr on R0's top head, down R0, up R1, down R2. R2's
+    bottom head (vss) is strapped to dum1's, which runs to the ring.
+  * No metal crosses a resistor body.
+* **Bottom:** one band of switches per bit, under the row, as before.
+* **Around it all:** a p+ tap ring (vss).
 
 ## Drawn area
 
-**11.15 x 88.06 um = 981.9 um2**, split in horizontal bands of the ring's inner width:
+**13.64 x 96.08 um = 1,310.5 um2.** The split is in horizontal bands of the ring's inner width (12.71 um); the row's
+band is split by what its columns hold (pitch 0.83 um). The test prints it (`pytest -s`).
 
 | band | um2 |
 |---|---|
-| channel (5 met2 buses above the row, and the clearance to the ring) | 27.6 |
-| resistor row (rpm height, including RES_HPO_RING_SPACE to the ring each side) | 704.2 |
-| row to switches (RES_ROW_GAP) | 10.2 |
-| switches (their drawn extent) | 142.4 |
-| switches to the ring (RING_TO_DIFF) | 6.1 |
-| tap ring with its psdm | 91.4 |
+| channel (6 met2 buses above the row) | 40.7 |
+| row: ladder columns (term, A, legs, B; 8 columns) | 507.4 |
+| row: R_ref columns (3) | 190.3 |
+| row: dummy columns (2) | 126.9 |
+| row: rpm edges and RES_HPO_RING_SPACE each side | 146.7 |
+| row to switches (RES_ROW_GAP) | 12.7 |
+| switches (their drawn extent) | 177.1 |
+| switches to the ring (RING_TO_DIFF) | 7.6 |
+| tap ring with its psdm | 101.2 |
 
-How it compares with the hand figures:
+**The row's height is set by R_ref.** An R_ref column (two units of 33.61 um) is 76.02 um of poly. A stacked ladder
+column (two of 29.85 um) is 68.50 um, and a 2R column 64.83 um. So R_ref makes the whole row 7.52 um taller than the
+ladder needs, about 96 um2 across the ring's width, on top of its own three columns.
 
-* The study's hand figure for the same parts is 600 um2 of resistors plus 126 um2 of switches, without wiring or
-  ring.
-* The drawn row is 704 um2 because:
-  * it has 1.0 um to the ring on each side;
-  * the stacked series columns are 3.67 um taller than a 2R column (two pairs of heads against one), about
-    38 um2 across the row's width.
-* The switches fit under the row's width. With the study's scaled switches (11.36/6.35) the area is the same,
-  981.9 um2.
-* At the sizing's own unit (33.61 um, 2R 68.19 um) the cell is 1,065.7 um2.
+**Against the sizing's hand figures** (`predicted.area_split`, for the whole DAC):
 
-## What passes (tests/test_r2r_ladder_layout.py, 12 tests, about 30 s on 3 cores)
+* The hand figures for the same parts are 830 um2 of resistors (18 units, R_ref included) and 142 um2 of switches.
+* The drawn row band is 971 um2. The switch band is 177 um2: the switches are now 11.36 and 6.34 wide, and their
+  band is as wide as the ring.
+
+The previous drawing had no R_ref, switches of 10.12/5.66 and 2R-long dummies; it was 981.9 um2.
+
+## What passes (tests/test_r2r_ladder_layout.py, 14 tests, about 17 s on cores 2-4)
 
 The cell is drawn through make into a tmp folder, then checked with the real tools:
 
-* **KLayout**, the kit's full deck (every group; pin-over-drawing and zero-area decks): **0 errors**.
+* **KLayout**, the kit's full deck (every group; the pin-over-drawing and zero-area decks): **0 errors**.
 * **Magic** drc(full): **0**.
 * **Guard ring** (`patap.layout.checks.guard_ring_closed`): **closed**.
-* **Extraction and LVS:**
-  * Magic's LVS extraction gives 12 res_high_po_0p35 and 15 nfet_01v8. By model and size they are exactly the
-    primitives' lines: 4 at l=29.85, 8 at l=60.67, 10 fingers at w=5.06 and 5 at w=5.66, all l=0.15.
-  * netgen matches the cell's own expected netlist (`top.expected_netlist`) uniquely, with no property errors and
-    with its pins matched.
-  * patap's pin-order check passes.
-* **Planted fault:** a reference with one 2R leg at R (the specification's planted fault) is caught as a
-  property error.
-* **The sizing's unit length** (33.61 um), drawn through the plan's parameters, passes the same KLayout, Magic,
-  ring and LVS checks.
-* Also checked by hand, not in the test: the study's scaled switches (11.36/6.35) give 0 / 0 errors and an LVS
-  match.
+* **Extraction:** Magic's LVS extraction gives 18 res_high_po_0p35 and 15 nfet_01v8. By model and size they are
+  exactly the primitives' lines:
+  * 6 at l=29.85 (4 series units and 2 dummies), 6 at l=60.67, 6 at l=33.61;
+  * 10 fingers at w=5.68 and 5 at w=6.34, all l=0.15.
+* **LVS against the cell's own expected netlist:** netgen matches uniquely, with no property errors and its pins
+  matched. patap's pin-order check passes.
+* **LVS against the schematic** (new): the schematic's own ladder subcircuit and its top's R_ref lines
+  (`top.schematic_netlist`). netgen flattens `r2r_ladder_b5` and matches uniquely, with no property errors and no
+  black boxes. The pin-order check passes, with the Xlad instance held to the ladder's pins.
+  * netgen merges R_ref's six units in series, and the fingers and the two dummies in parallel, the same way on
+    both sides.
+* **Planted faults, all caught as property errors:**
+  * one 2R leg at R (the specification's planted fault), against the expected netlist;
+  * the same fault against the schematic reference;
+  * one R_ref unit at the ladder's unit length, against the schematic reference (the series sum is then 1.9 % off,
+    beyond netgen's 1 %).
+* **Unit tests:**
+  * the lengths are the sizing's keys;
+  * another sizing (other lengths and switch widths) is drawn at its own values;
+  * refusals: other bit counts, dummy counts and R_ref counts;
+  * the schematic reference holds the schematic's own ladder subcircuit, Xlad line and Xref lines verbatim.
 
-`tests/test_layout.py` also holds the new cell files to "no dimension outside rules.py" (they pass).
+`tests/test_layout.py` still holds the cell files to "no dimension outside rules.py" (they pass).
 
 ## What is left
 
-* **Bit counts:** only 5 bits are drawn. The column order and the pairing of series units are the 5-bit ladder's;
-  any other bit count is refused with a message.
+* **The dummies.** They are at the unit's length (34.01 um of poly) because the sizing and the schematic say so
+  (`N_DUMMY_UNITS`, "one dummy unit (the ladder's series length) at each end"). Their neighbours are 64.83 um
+  (term) and 76.02 um (R2) tall, so each dummy shields only the lower part of its neighbour.
+  * A dummy as tall as the row needs the sizing to give the dummy its own length (a sizing key, with the schematic
+    drawing it), not a change in the drawing.
+  * The dummies are the ladder subcircuit's last devices (and Xlad is the top's last instance). Whether their
+    length leaves every other instance's Monte Carlo draw as it is has not been checked.
+* **Bit counts:** only 5 bits are drawn; the column order and the pairing of series units are the 5-bit ladder's.
 * **Not run on the cell:**
   * R-C extraction;
-  * benches on the extracted ladder (the ladder bench with an ideal rail);
+  * benches on the extracted ladder;
   * Monte Carlo on the drawn ladder.
-* **The DAC's top is not drawn:**
-  * R_ref (6 units at 33.61 um, which could share the row);
-  * the rail buffer with its own small OTA;
-  * the follower, the bleed, the MOS capacitor and the pfet copy;
-  * the V-to-I instance.
-
-  Until it is, `Block.cells` stays `None` and r2r's rows stay on the unmet list.
-* **The sizing still has to move to the study's circuit:** one-unit 2R at 29.85 um, and the switches scaled as 1/R.
-  The layout follows the sizing dict, and its lengths are parameters until then.
-* **Area to win back:** the stacked series columns' extra 3.67 um of height, and the 1.0 um resistor-to-ring
-  clearance on both sides.
+* **The DAC's top is not drawn:** the rail buffer with its own small OTA, the follower, the bleed, the MOS capacitor,
+  the pfet copy and the V-to-I instance. Until it is, `Block.cells` stays `None` and r2r's rows stay on the unmet
+  list.
+* **Area to win back:**
+  * R_ref's 7.52 um of extra row height, for example by R_ref's unit length or by how its units are split into
+    columns (both sizing questions);
+  * the stacked series columns' 3.67 um over a 2R column;
+  * the 1.0 um resistor-to-ring clearance on both sides.
