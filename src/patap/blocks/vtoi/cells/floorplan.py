@@ -116,6 +116,13 @@ def pmos_row(sizing: dict) -> Primitive:
     groups = [("pfet", bias, ["vbp", "vdd", "tail"], ["pdio", "tail"], mirror)]
     for order in pair_fingers(pair["m"]):
         groups.append(("pfet", pair, stripes_for(order, inputs, "tail"), order, inputs))
+    return well_row(groups)
+
+
+def well_row(groups: list) -> Primitive:
+    """Finger stacks left to right (each group: kind, device size, stripes, fingers, devices), their columns
+    down, in one n-well with its n+ ring (body landing at the lower-left corner, to vdd); the row at x from 0, its
+    edge line (where every column ends) at y = 0. Ports "<stack>.sd:<net>", "<stack>.g:<net>" and "body"."""
     # the stacks' own edge line first sits at 0; the row's edge line is moved below the well afterwards
     stacks, x = [], 0.0
     for kind, dev, stripes, fingers, devices in groups:

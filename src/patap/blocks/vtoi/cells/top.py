@@ -21,10 +21,12 @@ from .floorplan import LABELS, Plan, plan
 VIA_HALF_ALONG = R.VIA / 2 + R.MET2_VIA_ENC_END        # a via's met2 beyond its centre along the bus
 
 
-def channel(p: Plan) -> Primitive:
+def channel(p: Plan, pins=PINS, labels=LABELS) -> Primitive:
     """Columns from every terminal to its bus, a via on each bus, and the buses over their columns. Columns of one
     net closer than a track pitch (a row P and a row N terminal of one net can meet so) share one via and are
-    bridged with met1 where their runs overlap: two vias or two met1 edges that close would break via.2/m1.2."""
+    bridged with met1 where their runs overlap: two vias or two met1 edges that close would break via.2/m1.2.
+    pins: the nets whose buses run on left to p.bus_x0 (where their pins go); labels: the nets named by a text
+    label on their bus (the V-to-I's by default; another cell drawn on the same plan gives its own)."""
     out = Primitive()
     end = R.VIA / 2 + R.MET1_VIA_ENC_END
     half = R.TRACK_WIDTH / 2
@@ -52,13 +54,13 @@ def channel(p: Plan) -> Primitive:
     for net, y in p.bus_y.items():
         x0 = min(xs.get(net, [])) - VIA_HALF_ALONG
         x1 = max(xs.get(net, [])) + VIA_HALF_ALONG
-        if net in PINS:
+        if net in pins:
             x0 = min(x0, p.bus_x0)
         if net == "vss":           # on to the ring's left side: one via onto its met1
             x0 = ring_left - VIA_HALF_ALONG
             out.add(via(ring_left, y))
         out.polygons.append(rect(x0, y - R.BUS_WIDTH / 2, x1, y + R.BUS_WIDTH / 2, L.MET2))
-        if net in LABELS:
+        if net in labels:
             out.labels.append(gdstk.Label(net, (R.snap(x0 + VIA_HALF_ALONG), y), layer=L.MET2_LABEL[0],
                                           texttype=L.MET2_LABEL[1]))
     return out

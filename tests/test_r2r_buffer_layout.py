@@ -1,0 +1,202 @@
+"""The r2r rail buffer drawn as a cell of its own (r2r_buffer_b5, src/patap/blocks/r2r/cells/buffer*.py): the bias
+copy, the buffer's own OTA (drawn flat), the follower, the bleed and the MOS capacitor. The devices its primitives
+draw are the r2r schematic's own lines for these devices (buffer.reference_devices takes them from
+patap.blocks.r2r.schematic, the OTA's instance flattened through its subcircuit); then the cell drawn through make
+into a tmp folder and signed off with the real tools: the kit's full KLayout deck and Magic drc(full) at 0, both of
+patap's ring checks (p+ guard ring, n+ ring round the pfets), Magic's LVS extraction and netgen matching the
+reference (pins in the reference's order), and two edited references caught (the follower 2 % wider:
+a property error; the capacitor's gate on vr: a mismatch). The drawn area is printed against the sizing's hand
+figure for these parts (pytest -s)."""
+import collections
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from patap import blocks, spice
+from patap.io import write_json
+from patap.layout import checks
+from patap.blocks.r2r import buffer_ota_cell, schematic
+from patap.blocks.r2r import sizing as r2r_sizing
+from patap.blocks.r2r.cells import buffer as buf
+from patap.blocks.r2r.cells import buffer_plan as bp
+from patap.blocks.vtoi.cells import floorplan as vtoi_fp
+from patap.signoff import extract_lvs, klayout_drc, lvs, magic_drc, new_run_dir
+from patap.sizing.area import framed_area_um2
+
+R2R = blocks.get("r2r")
+CELLS = Path(bp.__file__).resolve().parent
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return R2R.size(5, 40e-6)
+
+
+def _devices(lines) -> collections.Counter:
+    """(name, model, w, l, (d, s) sorted, g, b) -> total fingers, as netgen compares them (parallel fingers add)."""
+    out = collections.Counter()
+    for line in lines:
+        words = line.split()
+        at = next(i for i, w in enumerate(words) if w.startswith("sky130_fd_pr__"))
+        d, g, s, b = words[1:at]
+        params = dict(w.split("=") for w in words[at + 1:])
+        out[(words[0], words[at], float(params["w"]), float(params["l"]), tuple(sorted((d, s))), g, b)] += \
+            int(params.get("m", 1))
+    return out
+
+
+def test_drawn_devices_are_the_schematics(sizing):
+    """Every device the primitives draw, with its size, finger count and nets, is the schematic's, and nothing
+    else is drawn."""
+    assert _devices(buf.expected_devices(sizing)) == _devices(buf.reference_devices(sizing))
+
+
+def test_reference_is_taken_from_the_schematic(sizing):
+    """The reference's lines are the schematic top's lines for the copy, follower, bleed and capacitor verbatim,
+    and the buffer OTA's subcircuit lines with its pins replaced by the nets its instance gives them."""
+    cells = spice.subckts(schematic(sizing))
+    top, ota = cells[sizing["cell"]], cells[buffer_ota_cell(sizing)]
+    ref = buf.reference_devices(sizing)
+    own = [line for line in top.body if line.split()[0].startswith(("Xcopy", "Xfol", "Xbleed", "Xcc"))]
+    assert own and all(line in ref for line in own)
+    inst = next(line.split() for line in top.body if line.split()[-1] == buffer_ota_cell(sizing))
+    assert dict(zip(ota.pins, inst[1:-1])) == {"vdd": "vdd", "vss": "vss", "vbp": "vbp", "inp": "vr",
+                                                "inn": "rail", "out": "gf"}
+    assert len(ref) == len(own) + len(ota.body)
+    d = sizing["devices"]
+    assert len(own) == sizing["n_copy"] + 1 + d["bleed"]["series"] + 1
+    head = buf.reference_netlist(sizing).splitlines()[0].split()
+    assert head[1:] == [bp.cell(sizing), *bp.PINS]
+
+
+def test_block_cells_stay_unset():
+    assert R2R.cells is None            # the DAC's top is not drawn: the buffer is a cell of its own only
+
+
+def test_channel_columns_keep_apart(sizing):
+    p = bp.plan(sizing)
+    assert vtoi_fp.collisions(p.columns, p.bus_y) == []
+    assert {c.net for c in p.columns} == set(bp.BUS_ORDER)
+
+
+def build(sizing: dict, out: Path) -> Path:
+    """Draw the buffer's cells through its Makefile and merge them (r2r's Block.cells stays None)."""
+    path = write_json(out / "sizing.json", sizing)
+    env = dict(os.environ)
+    src = str(Path(__file__).resolve().parents[1] / "src")
+    env["PYTHONPATH"] = src + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
+    run = subprocess.run(["make", "-B", "-s", "-f", str(CELLS / "Makefile.buffer"), f"OUT={out / 'layout'}",
+                          f"SIZING={path}", f"PYTHON={sys.executable}"], env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    gds = out / "layout" / f"{bp.cell(sizing)}.gds"
+    assert gds.is_file()
+    return gds
+
+
+def _edited(reference: str, name: str, old: str, new: str) -> str:
+    lines = reference.splitlines()
+    hits = [i for i, line in enumerate(lines) if line.split() and line.split()[0] == name]
+    assert len(hits) == 1 and old in lines[hits[0]]
+    lines[hits[0]] = lines[hits[0]].replace(old, new)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def signed(tmp_path_factory, sizing):
+    work = tmp_path_factory.mktemp("r2r_buffer")
+    gds = build(sizing, work)
+    cell = bp.cell(sizing)
+    reference = buf.reference_netlist(sizing)
+    w = sizing["devices"]["follower"]["w"]
+    refs = {"same": reference,
+            # the follower 2 % wider in the reference: past netgen's 1 % tolerance
+            "follower_wide": _edited(reference, "Xfol", f"w={w}", f"w={round(w * 1.02, 3)}"),
+            "cap_gate_on_vr": _edited(reference, "Xcc", "Xcc vss gf", "Xcc vss vr")}
+    paths = {}
+    for name, text in refs.items():
+        paths[name] = work / f"ref_{name}.spice"
+        paths[name].write_text(text)
+    interfaces = {cell: list(bp.PINS)}
+
+    def lvs_all():
+        netlist = extract_lvs(gds, cell, new_run_dir(work, "x"))
+        return netlist.read_text(), {name: lvs(netlist, ref, cell, new_run_dir(work, f"lvs_{name}"), interfaces)
+                                     for name, ref in paths.items()}
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        k = pool.submit(klayout_drc, gds, cell, new_run_dir(work, "klayout"))
+        m = pool.submit(magic_drc, gds, cell, new_run_dir(work, "magic"))
+        x = pool.submit(lvs_all)
+        rings = checks.run_all(gds, cell)
+        netlist, verdicts = x.result()
+        return {"gds": gds, "klayout": k.result(), "magic": m.result(), "rings": rings, "netlist": netlist,
+                "lvs": verdicts}
+
+
+def hand_area(sizing: dict) -> dict:
+    """The sizing's hand figure for these parts (area_estimate's rail_buffer_and_copy) and its pieces; "framed":
+    the same devices with patap's wiring share and a ring round them, as a block alone."""
+    dev = sizing["devices"]
+    ota = r2r_sizing.buffer_ota_area_um2(sizing)
+    copy = sizing["n_copy"] * (dev["bias_copy"]["w"] + 1.0) * (dev["bias_copy"]["l"] + 1.0)
+    small = sum((dev[k]["w"] + 1.0) * (dev[k]["l"] + 1.0) * dev[k].get("series", 1)
+                for k in ("follower", "bleed", "comp_cap"))
+    total = ota + copy + small
+    assert total == pytest.approx(sizing["predicted"]["area_split"]["rail_buffer_and_copy"])
+    return {"ota": ota, "copy": copy, "follower_bleed_cap": small, "total": total,
+            "framed": framed_area_um2(total)["total"]}
+
+
+def test_drawn_area_against_hand(signed, sizing):
+    area = buf.drawn_area_um2(sizing)
+    hand = hand_area(sizing)
+    print(f"\nr2r rail buffer drawn: {area['width_um']} x {area['height_um']} um = {area['total_um2']} um2 "
+          f"(ring and channel included)")
+    for band, um2 in area["split_um2"].items():
+        print(f"  {band:48s} {um2:7.1f} um2")
+    print(f"hand (sizing, rail_buffer_and_copy): {hand['total']:.1f} um2 = OTA {hand['ota']:.1f} + copy "
+          f"{hand['copy']:.1f} + follower, bleed, cap {hand['follower_bleed_cap']:.1f}; framed alone (wiring share "
+          f"and ring) {hand['framed']:.1f} um2; drawn / hand {area['total_um2'] / hand['total']:.2f}, drawn / framed "
+          f"{area['total_um2'] / hand['framed']:.2f}")
+    assert sum(area["split_um2"].values()) == pytest.approx(area["total_um2"], abs=0.5)
+    assert hand["total"] < area["total_um2"] < 1200
+
+
+def test_klayout_full_deck_is_clean(signed):
+    k = signed["klayout"]
+    assert k["errors"] == 0 and k["rules"] == {}
+    assert {"feol", "beol", "offgrid", "floating_met"} <= set(k["groups"])
+
+
+def test_magic_drc_is_clean(signed):
+    assert signed["magic"]["errors"] == 0 and signed["magic"]["rules"] == {}
+
+
+def test_both_rings_are_closed(signed):
+    for name in ("guard_ring", "nwell_ring"):
+        assert signed["rings"][name]["ok"], signed["rings"][name]["message"]
+    assert "closed round every pfet" in signed["rings"]["nwell_ring"]["message"]
+
+
+def test_extracted_devices(signed, sizing):
+    cells = spice.subckts(signed["netlist"])
+    lines = [line for c in cells.values() for line in c.body if line.startswith("X") and "sky130_fd_pr__" in line]
+    d = sizing["devices"]
+    assert len(lines) == sizing["n_copy"] + 1 + 2 * d["buf_ota_in"]["m"] + 2 + 1 + d["bleed"]["series"] + 1
+
+
+def test_lvs_matches_the_schematics_lines(signed):
+    result = signed["lvs"]["same"]
+    assert result["match"] and not result["property_errors"] and result["pins_ok"]
+    assert result["pin_order"]["passed"] and result["passed"]
+
+
+def test_edited_references_fail(signed):
+    wide = signed["lvs"]["follower_wide"]
+    assert wide["match"] and wide["property_errors"] and not wide["passed"]
+    miswired = signed["lvs"]["cap_gate_on_vr"]
+    assert not miswired["match"] and not miswired["passed"]
