@@ -158,3 +158,8 @@ GAP_TRACK_WIDTH = 0.20           # a met1 track in the 0.48 gap between two resi
                                  # neighbours' head landings (TRACK_WIDTH) on either side, above m1.2 (0.14)
 SWITCH_GAP = DIFF_SPACE          # diffusion to diffusion between a bit's rail switch and its vss switch, and
                                  # between bits (diff/tap.3); their li straps are then 0.46 apart (li.3)
+
+# ---- the r2r rail buffer's nfet row (blocks/r2r/cells/buffer_plan.py) ----
+BLEED_UNDER_FOLLOWER = 1.2      # the follower's diffusion bottom to bleed0's diffusion top (bleed0's gate pad between)
+BLEED_ROW_GAP = 1.0             # bleed0's diffusion bottom to bleed1's top: bleed1's gate pad (0.59 above its
+                                # diffusion) keeps poly.2 to bleed0's end-cap and 0.49 licon to diffusion

@@ -39,9 +39,8 @@ BUS_ORDER = ("vbp", "vr", "tail", "vdd", "rail", "d1", "gf", "vss")
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 FOLLOWER_RAIL_COLUMN = 0.5      # the follower's rail column from its diffusion's left edge (bleed0's rail end under it)
-BLEED_UNDER_FOLLOWER = 1.2      # the follower's diffusion bottom to bleed0's diffusion top (bleed0's gate pad between)
-BLEED_ROW_GAP = 1.0             # bleed0's diffusion bottom to bleed1's top: bleed1's gate pad (0.59 above its
-                                # diffusion) keeps poly.2 to bleed0's end-cap and 0.49 licon to diffusion
+BLEED_UNDER_FOLLOWER = R.BLEED_UNDER_FOLLOWER
+BLEED_ROW_GAP = R.BLEED_ROW_GAP
 
 
 def cell(sizing: dict) -> str:
