@@ -73,8 +73,8 @@ def test_reference_is_taken_from_the_schematic(sizing):
     assert head[1:] == [bp.cell(sizing), *bp.PINS]
 
 
-def test_block_cells_stay_unset():
-    assert R2R.cells is None            # the DAC's top is not drawn: the buffer is a cell of its own only
+def test_block_cells_is_the_one_folder():
+    assert R2R.cells == CELLS           # the DAC's top (cells/dac.py) places the buffer as a cell
 
 
 def test_channel_columns_keep_apart(sizing):
@@ -84,13 +84,13 @@ def test_channel_columns_keep_apart(sizing):
 
 
 def build(sizing: dict, out: Path) -> Path:
-    """Draw the buffer's cells through its Makefile and merge them (r2r's Block.cells stays None)."""
+    """Draw the buffer's cells through r2r's one Makefile (its `buffer` target) and merge them."""
     path = write_json(out / "sizing.json", sizing)
     env = dict(os.environ)
     src = str(Path(__file__).resolve().parents[1] / "src")
     env["PYTHONPATH"] = src + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
-    run = subprocess.run(["make", "-B", "-s", "-f", str(CELLS / "Makefile.buffer"), f"OUT={out / 'layout'}",
-                          f"SIZING={path}", f"PYTHON={sys.executable}"], env=env, capture_output=True, text=True)
+    run = subprocess.run(["make", "-B", "-s", "-f", str(CELLS / "Makefile"), f"OUT={out / 'layout'}",
+                          f"SIZING={path}", f"PYTHON={sys.executable}", "buffer"], env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     gds = out / "layout" / f"{bp.cell(sizing)}.gds"
     assert gds.is_file()

@@ -54,7 +54,7 @@ def test_lengths_are_the_sizings_keys(sizing):
                                                      sizing["n_ref_units"])
     assert (ls.unit, ls.two_r, ls.ref, ls.n_ref) == (29.85, 60.67, 33.61, 6)      # today's sizing
     assert not hasattr(fp, "STUDY_UNIT") and not hasattr(fp, "two_r_length")   # no default from the study
-    assert R2R.cells is None                       # the DAC's top is not drawn: CI does not sign r2r off
+    assert R2R.cells == CELLS                      # the DAC's top is drawn: r2r signs off as a block
 
 
 def test_expected_devices_are_the_circuit(sizing):
@@ -120,14 +120,13 @@ def test_schematic_reference_is_the_schematics_own(sizing):
 
 
 def build(sizing: dict, out: Path) -> Path:
-    """Draw the ladder core's cells through its Makefile and merge them (what patap.layout.build does for a drawn
-    block; r2r's Block.cells stays None until its top is drawn)."""
+    """Draw the resistor core's cells through r2r's one Makefile (its `core` target) and merge them."""
     path = write_json(out / "sizing.json", sizing)
     env = dict(os.environ)
     src = str(Path(__file__).resolve().parents[1] / "src")
     env["PYTHONPATH"] = src + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
     run = subprocess.run(["make", "-B", "-s", "-f", str(CELLS / "Makefile"), f"OUT={out / 'layout'}",
-                          f"SIZING={path}", f"PYTHON={sys.executable}"], env=env, capture_output=True, text=True)
+                          f"SIZING={path}", f"PYTHON={sys.executable}", "core"], env=env, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     gds = out / "layout" / f"{fp.core_cell(sizing)}.gds"
     assert gds.is_file()

@@ -1,14 +1,16 @@
 """r2r: the R-2R rival, a voltage-mode ladder of res_high_po_0p35 switched by nfets between a buffered reference
 rail and vss, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy ladder model (model.py), the
 schematic (schematic.spice.j2: the ladder subcircuit, the rail buffer's own OTA, the V-to-I's subcircuits and the
-top; also the LVS reference) and the values its numpy model is fed from a sweep. Not drawn as a DAC yet
-(cells=None): only its resistor core (the ladder subcircuit and R_ref in one matched row) is drawn, as a
-cell of its own (cells/, docs/r2r-layout-status.md).
+top; also the LVS reference) and the values its numpy model is fed from a sweep. Drawn (cells/, one Makefile): the
+top cell (cells/dac.py) places the resistor core (the ladder subcircuit and R_ref in one matched row), the rail
+buffer and the V-to-I's own cell as references (docs/r2r-layout-status.md).
 
     .subckt <ladder_cell> rail vss vin d<i>.. db<i>..
     .subckt <buffer_ota_cell> vdd vss vbp inp inn out
 """
 from __future__ import annotations
+
+from pathlib import Path
 
 import numpy as np
 
@@ -148,5 +150,5 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 
 BLOCK = Block(
     name="r2r", kind="dac", what="voltage-mode R-2R ladder of res_high_po_0p35 into the shared V-to-I",
-    default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=None,
+    default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=Path(__file__).parent / "cells",
     probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins)

@@ -1,23 +1,57 @@
-# Build the R-2R resistor core's layout (the ladder and R_ref in one row): one GDS per cell, then merge into
-# $(OUT)/r2r_rcore_b<bits>.gds.
+# Build the r2r DAC's layout: every cell one GDS file, then merged.
 #   make -f src/patap/blocks/r2r/cells/Makefile OUT=build/r2r/layout SIZING=build/r2r/sizing.json PYTHON=.venv/bin/python
-# Not wired into the block (Block.cells stays None until the DAC's top is drawn); the tests run it through make.
+# Targets:
+#   all     the DAC's top (sizing "cell", r2r_dac_b<bits>): $(OUT)/<cell>.gds with the three cells below
+#   core    the resistor core alone (r2r_rcore_b<bits>: ladder row, switches, its top)
+#   buffer  the rail buffer alone (r2r_buffer_b<bits>: its two rows, its top)
+#   vtoi    the V-to-I alone (sizing "vtoi" part's cell, vtoi_b<bits>), drawn by the V-to-I's own generators from
+#           $(OUT)/vtoi/sizing.json, the r2r sizing's "vtoi" part
+# patap.layout.build runs make -B (the default target): a cell depends on the generators' code as well as on
+# $(SIZING), and is cheap to draw.
 OUT ?= build/r2r/layout
 SIZING ?= build/r2r/sizing.json
 PYTHON ?= python3
 PKG := patap.blocks.r2r.cells
-CELL := $(shell $(PYTHON) -c "import json,sys; from patap.blocks.r2r.cells.floorplan import core_cell; print(core_cell(json.load(open(sys.argv[1]))))" $(SIZING))
-CELLS := $(OUT)/cells/ladder.gds $(OUT)/cells/switches.gds $(OUT)/cells/top.gds
+VPKG := patap.blocks.vtoi.cells
+NAMES := $(shell $(PYTHON) -c "import json,sys; from patap.blocks.r2r.cells.floorplan import core_cell; from patap.blocks.r2r.cells.buffer_plan import cell; s=json.load(open(sys.argv[1])); print(s['cell'], core_cell(s), cell(s), s['vtoi']['cell'])" $(SIZING))
+CELL := $(word 1,$(NAMES))
+CORE := $(word 2,$(NAMES))
+BUFFER := $(word 3,$(NAMES))
+VTOI := $(word 4,$(NAMES))
+VSIZING := $(OUT)/vtoi/sizing.json
+CORE_CELLS := $(OUT)/cells/ladder.gds $(OUT)/cells/switches.gds $(OUT)/cells/top.gds
+BUFFER_CELLS := $(OUT)/cells/buffer_pmos.gds $(OUT)/cells/buffer_nmos.gds $(OUT)/cells/buffer.gds
+VTOI_CELLS := $(OUT)/vtoi/cells/pmos.gds $(OUT)/vtoi/cells/nmos.gds $(OUT)/vtoi/cells/rvi.gds $(OUT)/vtoi/cells/top.gds
+DAC_CELLS := $(CORE_CELLS) $(BUFFER_CELLS) $(VTOI_CELLS) $(OUT)/cells/dac.gds
 
-.PHONY: all cells clean
+.PHONY: all core buffer vtoi cells clean
 all: $(OUT)/$(CELL).gds
-cells: $(CELLS)
+core: $(OUT)/$(CORE).gds
+buffer: $(OUT)/$(BUFFER).gds
+vtoi: $(OUT)/$(VTOI).gds
+cells: $(DAC_CELLS)
+
+$(VSIZING): $(SIZING)
+	@mkdir -p $(dir $@)
+	$(PYTHON) -c "import json,sys; json.dump(json.load(open(sys.argv[1]))['vtoi'], open(sys.argv[2], 'w'), indent=1)" $(SIZING) $@
 
 $(OUT)/cells/%.gds: $(SIZING)
 	$(PYTHON) -m $(PKG).$* --sizing $(SIZING) --out $@
 
-$(OUT)/$(CELL).gds: $(CELLS)
-	$(PYTHON) -m patap.layout.merge --top $(CELL) --out $@ $(CELLS)
+$(OUT)/vtoi/cells/%.gds: $(VSIZING)
+	$(PYTHON) -m $(VPKG).$* --sizing $(VSIZING) --out $@
+
+$(OUT)/$(CORE).gds: $(CORE_CELLS)
+	$(PYTHON) -m patap.layout.merge --top $(CORE) --out $@ $^
+
+$(OUT)/$(BUFFER).gds: $(BUFFER_CELLS)
+	$(PYTHON) -m patap.layout.merge --top $(BUFFER) --out $@ $^
+
+$(OUT)/$(VTOI).gds: $(VTOI_CELLS)
+	$(PYTHON) -m patap.layout.merge --top $(VTOI) --out $@ $^
+
+$(OUT)/$(CELL).gds: $(DAC_CELLS)
+	$(PYTHON) -m patap.layout.merge --top $(CELL) --out $@ $^
 
 clean:
-	rm -rf $(OUT)/cells $(OUT)/$(CELL).gds
+	rm -rf $(OUT)/cells $(OUT)/vtoi $(OUT)/$(CELL).gds $(OUT)/$(CORE).gds $(OUT)/$(BUFFER).gds $(OUT)/$(VTOI).gds

@@ -1,7 +1,6 @@
 # r2r rail buffer layout: status
 
-The r2r rail buffer is drawn as a cell of its own, `r2r_buffer_b5`. It is not the DAC's top, and `Block.cells` for
-r2r stays `None`. The cell is proved by `tests/test_r2r_buffer_layout.py`, which runs the real tools. All 11 tests
+The r2r rail buffer is drawn as a cell of its own, `r2r_buffer_b5`. It is placed by the DAC's top (docs/r2r-layout-status.md). The cell is proved by `tests/test_r2r_buffer_layout.py`, which runs the real tools. All 11 tests
 pass (about 18 s on three cores).
 
 ## What is drawn
@@ -93,7 +92,8 @@ file is byte-identical (sha256):
 * `buffer_part.py`, `buffer_pmos.py`, `buffer_nmos.py`: the two part cells.
 * `buffer.py`: the top cell, with `reference_netlist`, `reference_devices`, `expected_devices`, `drawn_area_um2`
   and `library`.
-* `Makefile.buffer`: a second Makefile, `make -f src/patap/blocks/r2r/cells/Makefile.buffer OUT=... SIZING=...
+* r2r's one `Makefile` builds the cell alone with its `buffer` target (`Makefile.buffer` is gone; the DAC's top
+  places this cell, docs/r2r-layout-status.md). It was: `make -f src/patap/blocks/r2r/cells/Makefile.buffer OUT=... SIZING=...
   PYTHON=...`.
 
 The ladder's files in `cells/` are not edited.

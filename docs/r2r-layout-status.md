@@ -1,11 +1,70 @@
-# R-2R resistor core layout: status
+# R-2R DAC layout: status
+
+## The DAC's top cell (r2r_dac_b5) is drawn, and r2r's Block.cells is set
+
+`src/patap/blocks/r2r/cells/dac.py` draws the schematic's top cell (`sizing["cell"]`, r2r_dac_b5). It places
+three drawn cells as references:
+
+* the resistor core `r2r_rcore_b5` (Xlad and Xref0..5), on the left;
+* the V-to-I's own cell `vtoi_b5` (Xvi), drawn by the V-to-I's generators from the r2r sizing's "vtoi" part,
+  top right, level with the core's top;
+* the rail buffer `r2r_buffer_b5` (Xcopy, Xbuf, Xfol, Xbleed, Xcc), bottom right, level with the core's bottom.
+
+A channel between the core and the right column holds one met1 track a crossing net (vin, vr, rail, vbp, vdd);
+every cell pin of these nets reaches its track on a met2 stub at its bus's height. The core's rail pin (met1 on
+its rail trunk, where the core has no met2) takes a via and a met2 stub. gf does not cross (the buffer holds its
+OTA, follower and capacitor). Each cell's ring joins the one top p+ ring by a met1 bridge. Pins, created in the
+DAC interface's order (vdd vss iref iout d0..d4 db0..db4): vss on the top ring's met1; vdd, iref, iout over the
+V-to-I's own met2 pins; d/db over the core's own met1 pins (the switches' gate landings, inside the core).
+
+**One Makefile** (`cells/Makefile`) builds every cell and merges: `all` (the default, what `patap.layout.build`
+runs) gives the DAC's top; `core`, `buffer` and `vtoi` give each cell alone (the ladder and buffer tests use
+them). The V-to-I's cells are drawn into `$(OUT)/vtoi/` from `$(OUT)/vtoi/sizing.json`, the sizing's "vtoi" part.
+`Makefile.buffer` is gone.
+
+**What passes** (`tests/test_r2r_top_layout.py`, 9 tests, about 30 s on two cores, the real tools):
+
+* KLayout, the kit's full deck (feol, beol, offgrid, floating_met, pin-over-drawing, zero-area): **0**;
+* Magic drc(full): **0**;
+* p+ guard ring and n+ ring round every pfet: **closed**;
+* LVS, netgen, extracted hierarchy against `patap.blocks.r2r.schematic(sizing)` itself: vtoi_b5 matched as a
+  cell (its OTA flattened on the schematic side), the core and buffer flattened against r2r_ladder_b5 and
+  r2r_bufota_b5: **"Circuits match uniquely."**, no property errors, no black boxes, pin order passed with
+  `interfaces=BLOCK.interfaces(sizing)`; the extracted top's pins are vdd vss iref iout d0..d4 db0..db4;
+* a reference with Xvi's vin on vr fails.
+
+So `cells=HERE / "cells"` is set in r2r's Block: `patap layout r2r` and `patap signoff r2r` run, and the test
+suite's drawn-block tests (tests/test_lvs_damage.py through conftest's design sign-off) now include r2r.
+`tests/test_unmet_list.py` takes string as its undrawn example.
+
+**Drawn area: 55.63 x 98.21 um = 5,462.9 um2**, against the hand 3,654 um2 (1.49 x) and the 3,000 um2 row (missed):
+
+| part | drawn um2 | hand um2 |
+|---|---|---|
+| V-to-I (vtoi_b5, its own ring included) | 1,643.4 | 1,463 |
+| resistor core (its own ring included) | 1,310.5 | 830 resistors + 142 switches |
+| rail buffer (its own ring included) | 1,089.7 | 528 |
+| wiring: channel and the space between the cells | 1,096.2 | 375 |
+| top ring and its space to the cells | 323.1 | 317 |
+
+The "wiring" part is mostly white space: the core is 96.1 um tall, the V-to-I and the buffer one above the other
+74.7 um, so about 20 um x 37 um beside the core is empty; the channel itself is 5 tracks (about 2.9 um wide).
+
+**Next step:** the area. Each cell carries its own ring inside the top ring (four rings in all), and the right
+column is 21 um shorter than the core. Candidates: drop the cells' own rings for the top's (the cells then stop
+being signed off alone as they are today), turn the core on its side under the V-to-I and the buffer, and the
+core's and buffer's own wins listed below and in docs/r2r-buffer-status.md. Not run on the drawn top: R-C benches
+beyond what `patap signoff r2r` runs, and Monte Carlo on the drawn ladder.
+
+---
+
+# The resistor core (r2r_rcore_b5)
 
 The r2r rival's **resistor core** is drawn as a cell of its own, `r2r_rcore_b5`. It holds the schematic's ladder
 subcircuit and R_ref in one matched row.
 
 * Pins: the ladder subcircuit's, in the schematic's order (rail vss vin d0..d4 db0..db4), then vr.
-* Not drawn: the rest of the DAC (the rail buffer, follower, bleed, MOS capacitor, the pfet copy, the V-to-I
-  instance). `Block.cells` for r2r stays `None`, so CI does not sign r2r off.
+* The DAC's top (above) places it as a reference.
 
 ## R_ref in the ladder's row, and why the cell is a "resistor core"
 
@@ -51,7 +110,7 @@ Files: `src/patap/blocks/r2r/cells/`.
 * `floorplan.py` computes everything.
 * `ladder.py` (the row) and `switches.py` are the two part cells, drawn through `part.py`.
 * `top.py` draws the top cell, its two reference netlists and its area.
-* `Makefile` works as the V-to-I's does.
+* r2r's one `Makefile` builds it alone with its `core` target.
 
 **Every length and size is a sizing key** (`floorplan.lengths`). Nothing is read from the study any more:
 `STUDY_UNIT`, `two_r_length` and the plan's length parameters are gone.
@@ -157,9 +216,6 @@ The cell is drawn through make into a tmp folder, then checked with the real too
   * R-C extraction;
   * benches on the extracted ladder;
   * Monte Carlo on the drawn ladder.
-* **The DAC's top is not drawn:** the rail buffer with its own small OTA, the follower, the bleed, the MOS capacitor,
-  the pfet copy and the V-to-I instance. Until it is, `Block.cells` stays `None` and r2r's rows stay on the unmet
-  list.
 * **Area to win back:**
   * R_ref's 7.52 um of extra row height, for example by R_ref's unit length or by how its units are split into
     columns (both sizing questions);
