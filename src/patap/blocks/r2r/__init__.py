@@ -151,4 +151,7 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 BLOCK = Block(
     name="r2r", kind="dac", what="voltage-mode R-2R ladder of res_high_po_0p35 into the shared V-to-I",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=Path(__file__).parent / "cells",
-    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins)
+    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins,
+    # vss and vdd as the V-to-I lumps them: their rings and rails were 21,900 resistors of the R-C netlist and made
+    # the extracted sweeps run for minutes a code; they keep their capacitance (the rail, vr and vin keep their R)
+    rc_lumped=("vss", "vdd"))
