@@ -142,8 +142,8 @@ def test_check_command_prints_table_and_unmet_list(signed_off):
     run = run_patap(["check"], ROOT)
     assert run.returncode == 0, run.stdout
     assert "Binding and derived rows of cs not yet met: none" in run.stdout
-    # the whole list follows, every block's rows: r2r and string are not signed off yet
-    assert "The unmet list (spec/unmet.toml): " in run.stdout and "resolution_bits [r2r, string]" in run.stdout
+    # the whole list follows, every block's rows: string is not signed off yet
+    assert "The unmet list (spec/unmet.toml): " in run.stdout and "resolution_bits [string]" in run.stdout
     assert "full_scale_current" in run.stdout and "pass" in run.stdout
 
 
