@@ -51,9 +51,9 @@ Run the tests (this is what CI runs, `.ci/run`, with an empty HOME):
     make test
 
 Both end by printing every figure against the spec table and the one unmet list (rows not met, items not built).
-`make main` takes about 5 minutes on 2 cores; `make test` about 30 minutes on 2 cores (29.3 min on a fresh clone
-with an empty HOME, `taskset -c 0,1 bash .ci/run`, the venv install included; 1250 tests, most of them fast
-checks of gates on synthetic results): it signs off the 5-bit DAC twice in full (the design, and the MSB drawn at
+`make main` takes about 5 minutes on 2 cores; `make test` about 30 minutes on 2 cores (29.5 min on a fresh clone
+with an empty HOME, `taskset -c 0,1 bash .ci/run`, the venv install included; 1304 tests, most of them fast
+checks of gates on synthetic results; r2r's sign-off runs inside the LVS damage tests): it signs off the 5-bit DAC twice in full (the design, and the MSB drawn at
 half width, which must show in the extracted DNL) and five faulty copies to their first miss, and the V-to-I five
 times in full (the cell, a clean copy through `--gds`, three faulty copies) and three copies to their first miss,
 runs netgen on every drawn block's reference damaged just past and just inside its tolerance, and runs a 40-sample
