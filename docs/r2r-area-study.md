@@ -150,10 +150,10 @@ Which length:
 This saves about **-115 um2** with the framing. Shorter than 29.85 um buys 60-90 um2 per 5 um and spends the
 matching margin the ss Monte Carlo shows is not there.
 
-### Monte Carlo of one leg (the brief's 40 samples, and 400 for precision)
+### Monte Carlo of one leg (the specification's 40 samples, and 400 for precision)
 
 * `leg_mc_<corner>.cir`, made by `make_leg_mc.py`: 400 independent dies per configuration; the first 40 give the
-  brief's 40-sample figure.
+  specification's 40-sample figure.
 * Each resistor is fed 1 V and read as R = 1/I.
 * The hand value is patap's `resistor.sigma_rel(L)`, at the worst PVT point. For R+R it is that over √2. For the
   one-unit 2R beyond 40 um it is the two-term law.
