@@ -8,27 +8,19 @@ reference (pins in the reference's order), and two edited references caught (the
 a property error; the capacitor's gate on vr: a mismatch). The drawn area is printed against the sizing's hand
 figure for these parts (pytest -s)."""
 import collections
-import os
-import subprocess
-import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
 from patap import blocks, spice
-from patap.io import write_json
-from patap.layout import checks
 from patap.blocks.r2r import buffer_ota_cell, schematic
 from patap.blocks.r2r import sizing as r2r_sizing
 from patap.blocks.r2r.cells import buffer as buf
 from patap.blocks.r2r.cells import buffer_plan as bp
 from patap.blocks.vtoi.cells import floorplan as vtoi_fp
-from patap.signoff import extract_lvs, klayout_drc, lvs, magic_drc, new_run_dir
 from patap.sizing.area import framed_area_um2
+from r2r_cells import CELLS, make_target, sign_cell
 
 R2R = blocks.get("r2r")
-CELLS = Path(bp.__file__).resolve().parent
 
 
 @pytest.fixture(scope="module")
@@ -83,20 +75,6 @@ def test_channel_columns_keep_apart(sizing):
     assert {c.net for c in p.columns} == set(bp.BUS_ORDER)
 
 
-def build(sizing: dict, out: Path) -> Path:
-    """Draw the buffer's cells through r2r's one Makefile (its `buffer` target) and merge them."""
-    path = write_json(out / "sizing.json", sizing)
-    env = dict(os.environ)
-    src = str(Path(__file__).resolve().parents[1] / "src")
-    env["PYTHONPATH"] = src + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
-    run = subprocess.run(["make", "-B", "-s", "-f", str(CELLS / "Makefile"), f"OUT={out / 'layout'}",
-                          f"SIZING={path}", f"PYTHON={sys.executable}", "buffer"], env=env, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    gds = out / "layout" / f"{bp.cell(sizing)}.gds"
-    assert gds.is_file()
-    return gds
-
-
 def _edited(reference: str, name: str, old: str, new: str) -> str:
     lines = reference.splitlines()
     hits = [i for i, line in enumerate(lines) if line.split() and line.split()[0] == name]
@@ -108,33 +86,16 @@ def _edited(reference: str, name: str, old: str, new: str) -> str:
 @pytest.fixture(scope="module")
 def signed(tmp_path_factory, sizing):
     work = tmp_path_factory.mktemp("r2r_buffer")
-    gds = build(sizing, work)
     cell = bp.cell(sizing)
+    gds = make_target("buffer", sizing, work, cell)
     reference = buf.reference_netlist(sizing)
     w = sizing["devices"]["follower"]["w"]
     refs = {"same": reference,
             # the follower 2 % wider in the reference: past netgen's 1 % tolerance
             "follower_wide": _edited(reference, "Xfol", f"w={w}", f"w={round(w * 1.02, 3)}"),
             "cap_gate_on_vr": _edited(reference, "Xcc", "Xcc vss gf", "Xcc vss vr")}
-    paths = {}
-    for name, text in refs.items():
-        paths[name] = work / f"ref_{name}.spice"
-        paths[name].write_text(text)
     interfaces = {cell: list(bp.PINS)}
-
-    def lvs_all():
-        netlist = extract_lvs(gds, cell, new_run_dir(work, "x"))
-        return netlist.read_text(), {name: lvs(netlist, ref, cell, new_run_dir(work, f"lvs_{name}"), interfaces)
-                                     for name, ref in paths.items()}
-
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        k = pool.submit(klayout_drc, gds, cell, new_run_dir(work, "klayout"))
-        m = pool.submit(magic_drc, gds, cell, new_run_dir(work, "magic"))
-        x = pool.submit(lvs_all)
-        rings = checks.run_all(gds, cell)
-        netlist, verdicts = x.result()
-        return {"gds": gds, "klayout": k.result(), "magic": m.result(), "rings": rings, "netlist": netlist,
-                "lvs": verdicts}
+    return sign_cell(gds, cell, work, {name: (text, interfaces) for name, text in refs.items()})
 
 
 def hand_area(sizing: dict) -> dict:

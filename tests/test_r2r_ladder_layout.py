@@ -10,23 +10,15 @@ with one 2R leg at R (the planted fault of the specification) and one with an R_
 caught as property errors. The drawn area and its split are printed (pytest -s)."""
 import collections
 import copy
-import os
-import subprocess
-import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
 from patap import blocks, spice
-from patap.io import write_json
-from patap.layout import checks
 from patap.blocks.r2r import ladder_cell, ladder_pins, ladder_netlist
 from patap.blocks.r2r.cells import floorplan as fp, top as ladder_top
-from patap.signoff import extract_lvs, klayout_drc, lvs, magic_drc, new_run_dir
+from r2r_cells import CELLS, make_target, sign_cell
 
 R2R = blocks.get("r2r")
-CELLS = Path(fp.__file__).resolve().parent
 RES = "sky130_fd_pr__res_high_po_0p35"
 NFET = "sky130_fd_pr__nfet_01v8"
 
@@ -119,20 +111,6 @@ def test_schematic_reference_is_the_schematics_own(sizing):
     assert [line for line in core.body if line.startswith("Xlad ")] == lad
 
 
-def build(sizing: dict, out: Path) -> Path:
-    """Draw the resistor core's cells through r2r's one Makefile (its `core` target) and merge them."""
-    path = write_json(out / "sizing.json", sizing)
-    env = dict(os.environ)
-    src = str(Path(__file__).resolve().parents[1] / "src")
-    env["PYTHONPATH"] = src + (os.pathsep + env["PYTHONPATH"] if env.get("PYTHONPATH") else "")
-    run = subprocess.run(["make", "-B", "-s", "-f", str(CELLS / "Makefile"), f"OUT={out / 'layout'}",
-                          f"SIZING={path}", f"PYTHON={sys.executable}", "core"], env=env, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    gds = out / "layout" / f"{fp.core_cell(sizing)}.gds"
-    assert gds.is_file()
-    return gds
-
-
 def _with_l(reference: str, instance: str, l_um: float) -> str:
     """The reference with `instance`'s resistor length set to l_um (a planted fault)."""
     out = []
@@ -143,41 +121,18 @@ def _with_l(reference: str, instance: str, l_um: float) -> str:
     return "\n".join(out) + "\n"
 
 
-def _sign(gds: Path, cell: str, work: Path, references: dict[str, tuple[str, dict]]) -> dict:
-    """Both DRC decks, the ring check, one extraction and netgen against every reference (name -> (text, the
-    interfaces its pin-order check holds it to)), tools in parallel."""
-    refs = {}
-    for name, (text, interfaces) in references.items():
-        refs[name] = (work / f"ref_{name}.spice", interfaces)
-        refs[name][0].write_text(text)
-
-    def lvs_all():
-        netlist = extract_lvs(gds, cell, new_run_dir(work, "x"))
-        return netlist.read_text(), {name: lvs(netlist, ref, cell, new_run_dir(work, f"lvs_{name}"), interfaces)
-                                     for name, (ref, interfaces) in refs.items()}
-
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        k = pool.submit(klayout_drc, gds, cell, new_run_dir(work, "klayout"))
-        m = pool.submit(magic_drc, gds, cell, new_run_dir(work, "magic"))
-        x = pool.submit(lvs_all)
-        ring = checks.guard_ring_closed(gds, cell)
-        netlist, verdicts = x.result()
-        return {"gds": gds, "cell": cell, "klayout": k.result(), "magic": m.result(), "ring": ring,
-                "netlist": netlist, "lvs": verdicts}
-
-
 @pytest.fixture(scope="module")
 def signed(tmp_path_factory, sizing):
     """The drawing, built through make, against its own expected netlist and the schematic's, each with a fault."""
     work = tmp_path_factory.mktemp("r2r_rcore")
-    gds = build(sizing, work)
     cell = fp.core_cell(sizing)
+    gds = make_target("core", sizing, work, cell)
     d = sizing["devices"]
     own = {cell: fp.core_pins(sizing)}
     with_ladder = {**own, ladder_cell(sizing): ladder_pins(sizing)}
     expected = ladder_top.expected_netlist(sizing)
     schematic = ladder_top.schematic_netlist(sizing)
-    out = _sign(gds, cell, work, {
+    out = sign_cell(gds, cell, work, {
         "same": (expected, own),
         "leg_at_r": (_with_l(expected, "Xleg2", d["unit"]["l"]), own),
         "schematic": (schematic, with_ladder),
@@ -207,7 +162,7 @@ def test_magic_drc_is_clean(signed):
 
 
 def test_guard_ring_is_closed(signed):
-    ok, message = signed["ring"]
+    ok, message = signed["rings"]["guard_ring"]["ok"], signed["rings"]["guard_ring"]["message"]
     assert ok, message
 
 

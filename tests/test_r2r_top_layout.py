@@ -6,7 +6,6 @@ KLayout deck and Magic drc(full) at 0, both ring checks, Magic's LVS extraction 
 schematic itself (patap.blocks.r2r.schematic) with the pin-order check on the DAC interface
 (Block.interfaces). A reference with the top's vin on the buffer's vr instead (Xvi's vin pin moved) must fail. The
 drawn area and its split are printed against the hand 3,654 um2 and the 3,000 um2 row (pytest -s)."""
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
@@ -14,10 +13,10 @@ import pytest
 
 from patap import blocks, spice
 from patap.io import write_json
-from patap.layout import build, checks
+from patap.layout import build
 from patap.blocks.r2r import pins as dac_pins, schematic
 from patap.blocks.r2r.cells import buffer_plan, dac, floorplan
-from patap.signoff import extract_lvs, klayout_drc, lvs, magic_drc, new_run_dir
+from r2r_cells import sign_cell
 
 R2R = blocks.get("r2r")
 HAND_TOTAL_UM2 = 3654          # the sizing's hand total today (patap size r2r)
@@ -65,25 +64,8 @@ def signed(tmp_path_factory, sizing):
     words[4] = "vr"
     miswired = "\n".join(lines[:at] + [" ".join(words)] + lines[at + 1:]) + "\n"
     refs = {"same": reference, "vin_on_vr": miswired}
-    paths = {}
-    for name, text in refs.items():
-        paths[name] = work / f"ref_{name}.spice"
-        paths[name].write_text(text)
     interfaces = R2R.interfaces(sizing)
-
-    def lvs_all():
-        netlist = extract_lvs(gds, cell, new_run_dir(work, "x"))
-        return netlist.read_text(), {name: lvs(netlist, ref, cell, new_run_dir(work, f"lvs_{name}"), interfaces)
-                                     for name, ref in paths.items()}
-
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        k = pool.submit(klayout_drc, gds, cell, new_run_dir(work, "klayout"))
-        m = pool.submit(magic_drc, gds, cell, new_run_dir(work, "magic"))
-        x = pool.submit(lvs_all)
-        rings = checks.run_all(gds, cell)
-        netlist, verdicts = x.result()
-        return {"gds": gds, "klayout": k.result(), "magic": m.result(), "rings": rings, "netlist": netlist,
-                "lvs": verdicts}
+    return sign_cell(gds, cell, work, {name: (text, interfaces) for name, text in refs.items()})
 
 
 def test_the_top_places_the_three_cells(signed, sizing):
