@@ -414,6 +414,19 @@ def test_netlist_decks_for_one_corner(sizing, tmp_path):
     assert ".option klu" not in sweep and benches.solver("extracted_tt") == "klu"
 
 
+def test_every_klu_deck_raises_the_pivot_threshold(sizing, tmp_path):
+    """KLU at ngspice's pivrel 1e-3 returned a wrong point inside an extracted DC sweep (render.KLU_PIVREL):
+    every DAC bench that runs KLU sets pivrel right after it, and a schematic deck sets neither."""
+    files = benches.netlist_decks(CS, sizing, "tt", tmp_path)
+    b = render.bench_context(sizing, CS.pins(sizing), files["dac"], sizing["cell"], "tt", 1.8, 0.5,
+                             "extracted_tt", "tt", temps=[27.0], solver=benches.solver("extracted_tt"))
+    for deck in (render.sweep_bench(b), render.op_bench(b)):
+        assert f".option klu\n* KLU's relative pivot threshold" in deck
+        assert deck.count(f"\n.option pivrel={render.KLU_PIVREL:g}\n") == 1 and render.KLU_PIVREL == 0.1
+    schematic = files["sweep"].read_text()
+    assert ".option klu" not in schematic and "pivrel" not in schematic
+
+
 def test_unknown_corner_and_missing_kit_are_named(sizing, tmp_path, monkeypatch):
     with pytest.raises(PatapError, match="^unknown corner 'xx': the spec table has tt, ss, ff$"):
         benches.netlist_decks(CS, sizing, "xx", tmp_path)

@@ -17,6 +17,12 @@ _ENV = jinja2.Environment(loader=jinja2.ChoiceLoader([jinja2.FileSystemLoader(TE
                           undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
                           keep_trailing_newline=True)
 _ENV.globals["bit"] = lambda code, i: (int(code) >> int(i)) & 1   # Jinja has no shift or bitwise and
+# KLU's relative pivot threshold (ngspice .option pivrel) in the DAC and V-to-I benches that run KLU. At ngspice's
+# 1e-3, KLU returned a wrong point inside a DC code sweep of an r2r R-C netlist, at one code of 32 (0.6 uA off, DNL
+# 0.47 LSB; another code in another corner's deck), with no warning. The default solver, and KLU at 0.1, give the
+# right one in both decks, KLU at 0.1 as fast as at 1e-3 (67 s; the default solver 81 s).
+KLU_PIVREL = 0.1
+_ENV.globals["klu_pivrel"] = KLU_PIVREL
 
 
 def render(template: str, **values) -> str:

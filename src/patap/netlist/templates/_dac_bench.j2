@@ -8,6 +8,8 @@
 {% if b.solver == "klu" %}
 * KLU: measured 4x faster than the default sparse solver on the extracted R-C netlists, same currents
 .option klu
+* KLU's relative pivot threshold, raised from its 1e-3 (render.KLU_PIVREL says why)
+.option pivrel={{ klu_pivrel }}
 {% endif %}
 .include {{ b.dac_path }}
 {% endmacro %}

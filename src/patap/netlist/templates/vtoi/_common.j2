@@ -7,6 +7,8 @@
 {% if b.solver == "klu" %}
 * KLU: the solver the DAC benches measured fastest on R-C netlists
 .option klu
+* KLU's relative pivot threshold, raised from its 1e-3 (render.KLU_PIVREL says why)
+.option pivrel={{ klu_pivrel }}
 {% endif %}
 .include {{ b.netlist_path }}
 {% if b.loop_netlist %}
