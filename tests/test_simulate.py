@@ -419,7 +419,8 @@ def test_every_klu_deck_raises_the_pivot_threshold(sizing, tmp_path):
     every DAC bench that runs KLU sets pivrel right after it, and a schematic deck sets neither."""
     files = benches.netlist_decks(CS, sizing, "tt", tmp_path)
     b = render.bench_context(sizing, CS.pins(sizing), files["dac"], sizing["cell"], "tt", 1.8, 0.5,
-                             "extracted_tt", "tt", temps=[27.0], solver=benches.solver("extracted_tt"))
+                             "extracted_tt", "tt", temps=[27.0], solver=benches.solver("extracted_tt"),
+                             tap=dict(spec.bench()["tap_input"]))
     for deck in (render.sweep_bench(b), render.op_bench(b)):
         assert f".option klu\n* KLU's relative pivot threshold" in deck
         assert deck.count(f"\n.option pivrel={render.KLU_PIVREL:g}\n") == 1 and render.KLU_PIVREL == 0.1
