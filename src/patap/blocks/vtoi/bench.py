@@ -27,6 +27,9 @@ import numpy as np
 from patap import io, kit, spec, spice
 from patap.errors import CannotRun, PatapError
 from patap.figures import linearity
+# the loop gain's range, negative feedback, and the step's reading of the margin (every loop bench's)
+from patap.figures.loop import (LOOP_DC_PHASE_MAX_DEG, LOOP_F_HZ, LOOP_POINTS_PER_DECADE, PM_AGREEMENT_DEG,  # noqa: F401
+                                PM_NO_OVERSHOOT_DEG, step_agrees, step_figures)
 from patap.netlist.render import SUBSTRATE_ALIASES, render, subckt_pins
 from patap.simulate import ngspice
 from patap.simulate.dac import (check_log_temperatures, check_temperature, compliance_settings, run_seed,
@@ -34,7 +37,6 @@ from patap.simulate.dac import (check_log_temperatures, check_temperature, compl
 from patap.sizing import resistor
 
 from . import PINS, schematic
-from . import equations as eq
 from . import sizing as _sizing
 
 FILES = {"transfer": "transfer.txt", "internal": "internal.txt", "compliance": "compliance.txt",
@@ -44,8 +46,6 @@ PROBED = (("in", "xota.xinn", "pfet"), ("load", "xota.xlo", "nfet"), ("out", "xo
 # Internal nets the benches read, by view: the schematic's hierarchy, and the labels the layout puts on them
 NODES = {"schematic": {"x": "xvi.x", "gate": "xvi.gate", "tail": "xvi.xota.tail"},
          "extracted": {"x": "xvi.x", "gate": "xvi.gate"}}
-LOOP_POINTS_PER_DECADE = 20
-LOOP_F_HZ = (1.0, 1e9)
 MC_CODES = (4, 28)              # two inputs well inside the range: the line through them gives offset and gain
 # The step: small (a tenth of the 5-bit LSB), so that the loop answers as the small-signal loop that the AC bench
 # measures; a 1 ns edge, fast against the loop's 1-5 MHz crossover; 5 ns steps (40 a period at 5 MHz); 2.3 us
@@ -56,18 +56,12 @@ STEP = {"dv": 1e-3, "t0": 0.2e-6, "t1": 0.201e-6, "tstep": 5e-9, "tstop": 2.5e-6
 # room for the hand resistor model against the kit's and for wiring, and a resistor drawn at half or double its
 # length (100 % off) misses by far.
 GAIN_TOLERANCE = 0.03
-# The cross-check of a step against the loop gain: a loop whose phase margin is at least this much has no
-# overshoot to speak of in its second-order equivalent (zeta >= 1); below it, the margin read from the overshoot
-# must agree with the AC bench's within PM_AGREEMENT_DEG.
-PM_NO_OVERSHOOT_DEG = eq.phase_margin_from_damping_deg(1.0)      # 76.3 degrees
-PM_AGREEMENT_DEG = 10.0
 # The other second readings a sign-off holds: the compliance sweep's own full scale at the bench voltage against
 # the transfer's (two analyses of one operating point), R_vi as the bench sees it (v(x) / iout at full scale)
 # against the kit's resistor equations at the length drawn or extracted (wiring adds 0.1-0.6 %), and the loop's
 # phase at its lowest frequency (a negative-feedback loop starts at 0 degrees; a sign error starts near 180).
 COMPLIANCE_SWEEP_AGREEMENT = 0.005
 R_VI_AGREEMENT = 0.02
-LOOP_DC_PHASE_MAX_DEG = 10.0
 
 
 def view_kind(view: str) -> str:
@@ -79,14 +73,16 @@ def _params(words: list[str]) -> dict[str, str]:
     return {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
 
 
-def split_drive_copy(netlist_text: str, cell: str, expected: int, net: str = "gate") -> str:
+def split_drive_copy(netlist_text: str, cell: str, expected: int, net: str = "gate",
+                     copy_name: str | None = None) -> str:
     """The loop copy of an extracted cell, broken where the OTA drives its output net: `.subckt <cell>_loop <pins>
     <net>_split <load>`, the same body, with every MOS drain or source terminal on `net` (a node `net` or
     `net.<suffix>`: the OTA's output devices' drains, exactly `expected` of them) moved onto the new pin
     `<net>_split` (the driver's side), and the net's labelled node `net` (else its first remaining node) made a pin
     as well: the load's side, which keeps the net's whole interconnect, the output nfet's gates and the MOS
     capacitor. loop_copy maps the two onto the bench's gate_drive and gate, which the probe joins. The schematic's
-    copy breaks the loop at the same place (vtoi.schematic(loop_break=True))."""
+    copy breaks the loop at the same place (vtoi.schematic(loop_break=True)). copy_name: the copy's subcircuit
+    (<cell>_loop unless given; a host DAC breaks two loops of one netlist, vtoi.in_host)."""
     found = spice.subckts(netlist_text)
     sub = found.get(cell)
     if sub is None:
@@ -114,8 +110,9 @@ def split_drive_copy(netlist_text: str, cell: str, expected: int, net: str = "ga
         raise PatapError(f"the extracted {cell} keeps no node of {net} beside its drivers: nothing to load the loop")
     load = net if net in remaining else remaining[0]
     pins = sub.pins + [split, load]
+    name = copy_name or f"{cell}_loop"
     text = [f"* loop copy of {cell}: the OTA's output terminals ({moved}) on pin {split}, the rest of {net} on pin "
-            f"{load}", f".subckt {cell}_loop {' '.join(pins)}"] + body + [f".ends {cell}_loop"]
+            f"{load}", f".subckt {name} {' '.join(pins)}"] + body + [f".ends {name}"]
     return "\n".join(text) + "\n"
 
 
@@ -294,24 +291,6 @@ def r_vi_extracted_ohm(netlist_path: Path, sizing: dict, corner: str, temp_c: fl
     if not lengths or max(lengths) - min(lengths) > 1e-3:
         return None
     return resistor.r_ohm(lengths[0], temp_c, spec.corner(corner).process) / sizing["devices"]["r_vi"]["m"]
-
-
-def step_figures(row: dict) -> dict:
-    """Overshoot and settling of one step; the phase margin its overshoot implies in a second-order loop."""
-    rise = row["i_final"] - row["i_initial"]
-    overshoot = max((row["i_peak"] - row["i_final"]) / rise, 0.0) if rise != 0 else float("nan")
-    return {"i_initial": row["i_initial"], "i_final": row["i_final"], "overshoot": overshoot,
-            "undershoot": max((row["i_initial"] - row["i_trough"]) / rise, 0.0) if rise != 0 else float("nan"),
-            "t_settle_s": row["t_settle"],
-            "pm_from_overshoot_deg": eq.phase_margin_from_overshoot_deg(overshoot)}
-
-
-def step_agrees(pm_ac: float, step: dict) -> bool:
-    """The step response tells the same margin as the loop gain: no overshoot to speak of where the loop's margin
-    is above a second-order loop's zeta = 1 point, else the overshoot's margin within PM_AGREEMENT_DEG."""
-    if pm_ac >= PM_NO_OVERSHOOT_DEG:
-        return step["pm_from_overshoot_deg"] >= PM_NO_OVERSHOOT_DEG - PM_AGREEMENT_DEG
-    return abs(step["pm_from_overshoot_deg"] - pm_ac) <= PM_AGREEMENT_DEG
 
 
 def point_figures(sizing: dict, corner: str, temp: str, view: str, transfer: list[dict], compliance: dict,

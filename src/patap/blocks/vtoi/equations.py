@@ -15,6 +15,8 @@ import cmath
 import math
 
 from patap.errors import PatapError
+from patap.figures.loop import (damping_from_overshoot, phase_margin_from_damping_deg,  # noqa: F401
+                                phase_margin_from_overshoot_deg)
 
 TWO_PI = 2.0 * math.pi
 F_SEARCH_HZ = (1.0, 1e10)      # unity-gain search range
@@ -120,26 +122,7 @@ def phase_margin_deg(**loop) -> float:
     return 180.0 + math.degrees(cmath.phase(loop_response(f_u, **loop)))
 
 
-def damping_from_overshoot(overshoot: float) -> float:
-    """Damping ratio of a second-order system whose step overshoots by `overshoot` (a fraction); no overshoot is
-    zeta = 1 (critically damped: a larger zeta overshoots no more)."""
-    if overshoot <= 0.0:
-        return 1.0
-    if overshoot >= 1.0:
-        return 0.0
-    ln = math.log(overshoot)
-    return -ln / math.sqrt(math.pi ** 2 + ln ** 2)
-
-
-def phase_margin_from_damping_deg(zeta: float) -> float:
-    """Phase margin of the two-pole loop whose closed loop has damping zeta (unity feedback)."""
-    return math.degrees(math.atan(2.0 * zeta / math.sqrt(math.sqrt(1.0 + 4.0 * zeta ** 4) - 2.0 * zeta ** 2)))
-
-
-def phase_margin_from_overshoot_deg(overshoot: float) -> float:
-    """The phase margin a step's overshoot implies in a two-pole loop: 0 % overshoot gives 76.3 degrees (zeta 1),
-    a lower bound; 4.3 % gives 65 degrees, 9.5 % gives 59 degrees."""
-    return phase_margin_from_damping_deg(damping_from_overshoot(overshoot))
+# the step's overshoot against the phase margin: patap.figures.loop (every loop bench's)
 
 
 def pole_hz(conductance_s: float, capacitance_f: float) -> float:
