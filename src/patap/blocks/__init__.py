@@ -38,6 +38,35 @@ class Probe:
 
 
 @dataclass(frozen=True)
+class Loop:
+    """One feedback loop of a block, broken for the loop-gain bench (patap.simulate.dac_loops): `text` defines
+    `.subckt <cell> <the block's pins> <drive> <load>`, a bench copy of the block whose loop is split in two where
+    the loop's amplifier drives its output net: `drive` (the amplifier's side) and `load` (the rest of the net),
+    which the bench joins through its probe sources (0 V, 0 A at DC: the operating point is the block's own).
+    Measured at `codes`, (the smallest, the largest); `step_a`: the current step the second reading injects
+    there (small: the loop answers as the small-signal loop the AC bench measures)."""
+    name: str
+    what: str
+    cell: str
+    text: str
+    drive: str
+    load: str
+    codes: tuple
+    step_a: float
+
+
+@dataclass(frozen=True)
+class Offsets:
+    """What a DAC's offset Monte Carlo reads (patap.simulate.dac_loops): at each of `codes` (each sample at every
+    temperature), the output current and each of `probes` (`{dac}` for the instance); figures(samples) gives one
+    PVT point's figures from them (samples: {code: {"iout" and each probe's name: array over the samples}}), keyed
+    by the spec rows they measure (offset_sigma_lsb) beside figures no row gates."""
+    codes: tuple
+    probes: list
+    figures: Callable[[dict], dict]
+
+
+@dataclass(frozen=True)
 class Block:
     """The hooks every block fills. sizing dicts are plain JSON; every hook takes the sizing it returned.
 
@@ -57,6 +86,11 @@ class Block:
         mesh carries microamps: thousands of resistors that move no figure, each a node the benches solve).
     subcell_pins(sizing) -> {cell: pins in order} of the own subcells a parent instances by position (the
         schematic renders their `.subckt` lines from these lists); another block's cells come through get().
+    loops(sizing, view, netlist_path) -> [Loop]: the feedback loops inside a DAC (a V-to-I's, a reference
+        buffer's), broken in a bench copy of the view's netlist ("schematic", "extracted_<corner>"); none: the DAC
+        sign-off measures no loop.
+    offsets(sizing, view, netlist_path) -> Offsets: what the DAC's offset Monte Carlo reads (a V-to-I's input
+        offset, a buffer's); None: the DAC sign-off runs no offset Monte Carlo.
     """
     name: str
     kind: str                                   # "dac" or "cell"
@@ -72,6 +106,8 @@ class Block:
     signoff_module: str = "patap.simulate.dac_signoff"
     rc_lumped: tuple = ()
     subcell_pins: Callable[[dict], dict] = lambda sizing: {}
+    loops: Callable[[dict, str, Path], list] = lambda sizing, view, netlist: []
+    offsets: Callable[[dict, str, Path], object] = lambda sizing, view, netlist: None
 
     def interfaces(self, sizing: dict) -> dict[str, list[str]]:
         """Every cell of the schematic that a parent instances by position, with its pins in that order: the top

@@ -19,6 +19,9 @@ from pathlib import Path
 from ..errors import attempt
 from ..io import cores
 from . import dac as benches
+from . import dac_loops
+from .. import spec
+from ..figures import loop as loop_figs
 
 # The specification: "A numpy DAC model fed the extracted unit values must match ngspice INL within 0.1 LSB." Held
 # at every point and view of the sign-off (each block model fed that point's own sweep, and on the schematic each
@@ -57,7 +60,8 @@ def schematic(block, sizing: dict, netlist: Path, out: Path, timer):
         mc["schematic"], reasons["schematic Monte Carlo"] = attempt(lambda: benches.mc_figures(
             block, sizing, netlist, sizing["cell"], out_dir=out, workers=cores()))
     figures = {corner: views("schematic", temps) for corner, temps in (figs or {}).items()}
-    return figures, present(mc), present(reasons)
+    loop_figures, loop_mc, loop_reasons = schematic_loops(block, sizing, netlist, out, timer)
+    return merge_loops((figures, present(mc), present(reasons)), (loop_figures, loop_mc, loop_reasons))
 
 
 def extracted(block, sizing: dict, netlists: dict, out: Path):
@@ -76,7 +80,9 @@ def extracted(block, sizing: dict, netlists: dict, out: Path):
     def monte(name, path):
         return benches.mc_figures(block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
                                   rc_tag=f"extracted_{name}", workers=cores(), loads=("vdd2",))
-    return per_corner(netlists, figures, monte)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        loops = pool.submit(extracted_loops, block, sizing, netlists, out)
+        return merge_loops(per_corner(netlists, figures, monte), loops.result())
 
 
 def present(parts: dict) -> dict:
@@ -121,6 +127,7 @@ def misses(result: dict) -> list[str]:
                            f"{diff:.3f} LSB off ngspice's in a sample (the specification: within "
                            f"{MODEL_INL_AGREEMENT_LSB:g} LSB)")
     out += mc_presence_misses(result)
+    out += loop_misses(result)
     return out
 
 
@@ -184,7 +191,7 @@ def summary(result: dict) -> list[str]:
                          f"{max(f['inl_abs_max'] for f in figs):.3f}, |DNL| "
                          f"{max(f['dnl_abs_max'] for f in figs):.3f} LSB, {tail}")
     for view, mc in (result.get("mc") or {}).items():
-        for load in mc["loads"]:
+        for load in mc.get("loads", []):          # an offset Monte Carlo has no loads: loop_summary prints it
             stats = [p[load] for p in mc["points"].values()]
             pooled = mc["pooled"][load]
             lines.append(
@@ -194,4 +201,118 @@ def summary(result: dict) -> list[str]:
                 f"{1e6 * min(s['full_scale_min'] for s in stats):.2f}.."
                 f"{1e6 * max(s['full_scale_max'] for s in stats):.2f} uA (sigma "
                 f"{100 * pooled['full_scale_sigma_rel']:.2f} %), pooled")
+    return lines + loop_summary(result)
+
+
+# ---- the loops and offsets inside the DAC (Block.loops, Block.offsets; patap.simulate.dac_loops) ---------------
+# A loop's gates beside the spec row phase_margin_deg (which check.py reads from each point's "phase_margin_deg",
+# the worst loop and code there): the V-to-I's own (patap.figures.loop), held for every loop of a DAC. A loop must cross
+# unity gain inside the bench's range, be negative feedback (its phase within LOOP_DC_PHASE_MAX_DEG of 0 at the
+# lowest frequency), and its step at the break must tell the same margin (patap.figures.loop.step_agrees).
+LOOP_DC_PHASE_MAX_DEG = loop_figs.LOOP_DC_PHASE_MAX_DEG
+OFFSET_MC = "offset"      # the offset Monte Carlo of a view in signoff.json's "mc": "<view>_offset"
+
+
+def schematic_loops(block, sizing: dict, netlist: Path, out: Path, timer):
+    """The block's loops at every PVT point and its offset Monte Carlo at the spec's full count (each point's
+    sigma judged on its own, as the V-to-I's is), on the schematic; nothing for a block that names neither."""
+    reasons = {}
+    with timer("schematic_loops"):
+        figs, reasons["schematic loops"] = attempt(lambda: dac_loops.loops(
+            block, sizing, netlist, out, "schematic", workers=cores()))
+    with timer("schematic_offset_monte_carlo"):
+        mc, reasons["schematic offset Monte Carlo"] = attempt(lambda: dac_loops.offset_monte_carlo(
+            block, sizing, netlist, out, "schematic", workers=cores()))
+    figures = {corner: {"schematic": temps} for corner, temps in (figs or {}).items()}
+    return figures, present({f"schematic_{OFFSET_MC}": mc}), present(reasons)
+
+
+def extracted_loops(block, sizing: dict, netlists: dict, out: Path):
+    """The block's loops on each corner's R-C netlist at its temperatures, and its offset Monte Carlo there at the
+    spec's short count (check.py pools the row's sigma over the extracted view's 9 points, as it pools the DAC
+    benches' sigmas: the extracted netlist adds wiring, not mismatch, and the schematic holds each point at the
+    full count)."""
+    count = int(spec.monte_carlo()["count_short"])
+
+    def loops(name, path):
+        return {"extracted": dac_loops.loops(block, sizing, path, out, f"extracted_{name}", corners=[name],
+                                             workers=cores()).get(name)}
+
+    def offsets(name, path):
+        return dac_loops.offset_monte_carlo(block, sizing, path, out, f"extracted_{name}", count=count,
+                                            corners=[name], workers=cores())
+    figs, mcs, reasons = per_corner(netlists, loops, offsets)
+    figs = {corner: views_ for corner, views_ in figs.items() if views_["extracted"]}
+    return (figs, {f"{view}_{OFFSET_MC}": mc for view, mc in mcs.items() if mc},
+            {f"{k.replace('benches', 'loops').replace('Monte Carlo', 'offset Monte Carlo')}": v
+             for k, v in reasons.items()})
+
+
+def merge_loops(part: tuple, loops: tuple) -> tuple:
+    """A benches' part (figures, Monte Carlo, reasons) with the loops' beside it: each point's loop figures into
+    the point's figures of the same view (a point the benches gave nothing keeps the loops' alone)."""
+    figures, mc, reasons = part
+    loop_figures, loop_mc, loop_reasons = loops
+    for corner, views_ in loop_figures.items():
+        for view, temps in views_.items():
+            for temp, fig in (temps or {}).items():
+                figures.setdefault(corner, {}).setdefault(view, {}).setdefault(temp, {}).update(fig)
+    return figures, {**mc, **loop_mc}, {**reasons, **loop_reasons}
+
+
+def _loop_points(result: dict):
+    for corner, views_ in result.get("figures", {}).items():
+        for view, temps in views_.items():
+            for temp, fig in temps.items():
+                for name, codes in (fig.get("loops") or {}).items():
+                    for code, loop in codes.items():
+                        if isinstance(loop, dict):
+                            yield f"{corner}/{temp}C/{view}", name, code, loop
+
+
+def loop_misses(result: dict) -> list[str]:
+    """Every loop at every point, view and code: a unity-gain crossing inside the bench's range, negative feedback
+    at DC, and a step at the break that tells the same margin."""
+    out = []
+    for where, name, code, loop in _loop_points(result):
+        if not loop["unity_gain_hz"] > 0:
+            out.append(f"loop {name} at {where}, {code}: no unity-gain crossing between {dac_loops.LOOP_F_HZ[0]:g} "
+                       f"and {dac_loops.LOOP_F_HZ[1]:g} Hz (loop gain {loop['loop_gain']:.3g} at DC)")
+        if not (abs(loop["phase_dc_deg"]) <= LOOP_DC_PHASE_MAX_DEG and loop["phase_margin_deg"] <= 180.0):
+            out.append(f"loop {name} at {where}, {code}: phase {loop['phase_dc_deg']:.1f} deg at "
+                       f"{dac_loops.LOOP_F_HZ[0]:g} Hz, not a negative-feedback loop (0 expected; margin "
+                       f"{loop['phase_margin_deg']:.1f} deg)")
+        if not loop["step_agrees"]:
+            out.append(f"loop {name} at {where}, {code}: the step at its break overshoots "
+                       f"{100 * loop['step']['overshoot']:.1f} %, {loop['step']['pm_from_overshoot_deg']:.1f} deg, the "
+                       f"loop gain {loop['phase_margin_deg']:.1f} deg: the two readings disagree")
+    return out
+
+
+def loop_summary(result: dict) -> list[str]:
+    """Per view: each loop's worst margin and where, the step readings that agree; per offset Monte Carlo, the
+    row's sigma over its points and each other offset it records."""
+    lines = []
+    worst: dict[tuple, tuple] = {}
+    agree: dict[str, list] = {}
+    for where, name, code, loop in _loop_points(result):
+        view = where.rsplit("/", 1)[1]
+        key = (view, name)
+        if key not in worst or loop["phase_margin_deg"] < worst[key][0]:
+            worst[key] = (loop["phase_margin_deg"], f"{where.rsplit('/', 1)[0]}, {code}")
+        agree.setdefault(view, []).append(bool(loop["step_agrees"]))
+    for view in dict.fromkeys(v for v, _ in worst):
+        parts = [f"{name} >= {pm:.1f} deg ({at})" for (v, name), (pm, at) in worst.items() if v == view]
+        lines.append(f"  loops {view}: phase margin {', '.join(parts)}; step readings agree "
+                     f"{sum(agree[view])}/{len(agree[view])}")
+    for view, mc in (result.get("mc") or {}).items():
+        if not view.endswith(f"_{OFFSET_MC}"):
+            continue
+        pts = list(mc["points"].values())
+        text = (f"  MC {view} ({mc['count']} x {len(pts)} points, seed {mc['seed']}): offset sigma "
+                f"{min(p['offset_sigma_lsb'] for p in pts):.3f}..{max(p['offset_sigma_lsb'] for p in pts):.3f} LSB")
+        for name in (k for k, v in pts[0].items() if isinstance(v, dict) and "offset_sigma_v" in v):
+            sig = [1e3 * p[name]["offset_sigma_v"] for p in pts]
+            text += f", {name} {min(sig):.2f}..{max(sig):.2f} mV"
+        lines.append(text)
     return lines

@@ -17,6 +17,7 @@ import numpy as np
 from patap.blocks import Block, Probe, dac_pins, get
 from patap.netlist.render import render
 
+from . import loops as _loops
 from . import model as _model
 from . import sizing as _sizing
 
@@ -154,4 +155,6 @@ BLOCK = Block(
     probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins,
     # vss and vdd as the V-to-I lumps them: their rings and rails were 21,900 resistors of the R-C netlist and made
     # the extracted sweeps run for minutes a code; they keep their capacitance (the rail, vr and vin keep their R)
-    rc_lumped=("vss", "vdd"))
+    rc_lumped=("vss", "vdd"),
+    # its two loops (the V-to-I's, the rail buffer's) and offsets, measured on the whole DAC (loops.py)
+    loops=_loops.loops, offsets=_loops.offsets)
