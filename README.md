@@ -14,7 +14,8 @@ signed-off cell of its own (`patap signoff vtoi`: both DRC decks 0, LVS match, e
 at the nine points, schematic and extracted, 40 Monte Carlo samples a point). **r2r** is drawn (its resistor core,
 rail buffer and the V-to-I's own cell under one ring) and signed off: both DRC decks 0, LVS match with the pin
 order, every row its benches measure met at the nine points on both loads, schematic and extracted, and over its
-short Monte Carlo; its first draw is 5462.9 um2 against the 3000 um2 row (docs/r2r-area-study.md,
+short Monte Carlo, but the phase margin of its rail buffer (42 degrees at worst, measured on the whole DAC with
+its V-to-I's loop and offset); its first draw is 5462.9 um2 against the 3000 um2 row (docs/r2r-area-study.md,
 docs/r2r-layout-status.md), on the unmet list until its signed-off area attempts are made. string has no layout
 yet: its rows stand on the unmet list.
 
@@ -144,7 +145,7 @@ test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like an
 | kit | `src/patap/kit.py`, `src/patap/characterise/` | where the kit lives; patap's own Monte Carlo of the kit (cs unit, res_high_po, pair A_VT, the tap's input) in `measured.json` |
 | blocks | `src/patap/blocks/` | the registry (`__init__.py`: DACS, CELLS, the hooks) and one folder per block: `cs/`, `r2r/`, `string/`, `vtoi/` |
 | sizing | `src/patap/blocks/<block>/sizing.py`, `src/patap/sizing/` | each block's hand sizing; shared equations (`equations.py`: DAC statistics, `mos.py`, `resistor.py`) |
-| netlist | `src/patap/blocks/<block>/schematic.spice.j2`, `src/patap/netlist/templates/` | each block's schematic (also the LVS reference); the one set of DAC benches (`dac_sweep`, `dac_op`, `dac_mc`); the V-to-I's (`vtoi/corner`, `vtoi/loop`, `vtoi/mc`) |
+| netlist | `src/patap/blocks/<block>/schematic.spice.j2`, `src/patap/netlist/templates/` | each block's schematic (also the LVS reference); the one set of DAC benches (`dac_sweep`, `dac_op`, `dac_mc`; a DAC's loops and offset, `dac_loops`, `dac_offset`); the V-to-I's (`vtoi/corner`, `vtoi/loop`, `vtoi/mc`) |
 | simulation | `src/patap/simulate/`, `src/patap/blocks/vtoi/bench.py` | ngspice runner (one run folder per run, one thread per ngspice, runs spread over the cores), the DAC benches, the V-to-I's benches |
 | layout | `src/patap/layout/`, `src/patap/blocks/<block>/cells/` | `rules.py`, `layers.py`, `primitives/` (one device per file: `nfet`, `mos_stack` (multi-finger nfet/pfet), `pfet` (in its n-well with an n+ ring), `res_high_po`, `resistor_row`, `tap_ring`, contacts, pins), the make merge, `checks.py` (the p+ guard ring and n-well ring checks); each block's cells, one per file |
 | sign-off | `src/patap/signoff/`, `src/patap/simulate/dac_signoff.py`, `src/patap/blocks/vtoi/signoff.py` | Tcl for Magic and netgen in `scripts/`, the kit's KLayout deck; Python only runs them and parses; what each block's sign-off runs on its netlists and what it misses (`Block.signoff`) |
@@ -411,6 +412,43 @@ offset from the line of iout through codes 4 and 28 (and of v(x), the same OTA s
   and Monte Carlo 6 s (beside the layout), extracted benches and Monte Carlo 15 s: 30 s wall for the sign-off;
   ngspice time 32 s schematic sweeps, 30 s schematic Monte Carlo, 50 s extracted sweeps, 39 s extracted Monte
   Carlo (the loop copy runs in a process of its own, so the DC sweeps solve one cell, not two).
+
+## The loops and the offset inside r2r (`patap signoff r2r`, 2026-12-17)
+
+The derived rows phase_margin_deg and offset_sigma_lsb are measured on the whole r2r DAC, on its schematic and on
+each corner's R-C netlist, at the nine PVT points (`patap.simulate.dac_loops`, filled by the block's hooks
+`Block.loops` and `Block.offsets`; the V-to-I's part, `vtoi.in_host`, serves any DAC ending in the V-to-I, r2r
+adds its rail buffer's in `blocks/r2r/loops.py`).
+
+- Loops: each loop is broken in a bench copy of the DAC's netlist (the signed-off file is only read) where its
+  OTA drives its output net, as the V-to-I's own loop bench breaks it: the V-to-I at its OTA's output (the output
+  nfet's gate), the rail buffer at its OTA's output (the follower's gate and the MOS capacitor). On the schematic
+  the copy retargets one instance line; on the flat R-C netlist the net is found by what it connects (the nfet on
+  iout, the nfet from vdd) and its OTA's output drains are moved onto a new pin. Middlebrook's loop gain at the
+  smallest and largest code (V-to-I: code 1, its smallest code with a current, and 31; rail buffer: code 0, the
+  follower on the bleed alone, and 31). Second reading: a small current step injected at the break, whose share
+  taken by the drive side follows Ti / (1 + Ti); its overshoot's two-pole margin agrees with the AC margin at all
+  72 readings (within 1.1 degrees where the step overshoots).
+- Offset: the DAC as signed off, mismatch redrawn per sample, codes 4 and 28: the V-to-I's input-referred offset
+  through each sample's line of (v(vin), iout), v(vin) being the ladder's own output net (as the V-to-I's own
+  Monte Carlo reads it, and v(x) beside it); the rail buffer's offset v(rail) - v(vr) at code 28, which moves full
+  scale only (recorded, gated through full_scale_sigma_rel). 40 samples a point on the schematic (each point judged
+  alone), 8 a point on each R-C netlist (pooled over the view's 9 points, as the DAC benches' sigmas are).
+
+| figure | schematic | extracted (R-C) | limit |
+|---|---|---|---|
+| V-to-I loop, code 1 (deg) | 80.2..85.1 | 80.1..85.0 | |
+| V-to-I loop, full scale (deg) | 61.7..68.1 (worst ff/-40 C) | 62.4..68.5 (worst ff/-40 C) | >= 60 |
+| rail buffer loop, code 0 (deg) | 44.3..51.5 (worst ss/125 C) | **42.2**..53.4 (worst ss/125 C) | >= 60: missed |
+| rail buffer loop, full scale (deg) | 50.0..55.2 | 51.8..55.4 | >= 60: missed |
+| rail buffer crossover (MHz); step overshoot | 6.0..9.2; up to 24 % | 5.4..8.8; up to 25 % | |
+| V-to-I offset sigma (LSB) | 0.080..0.087 (40 a point) | 0.079..0.087 (8 a point) | <= 0.125 |
+| rail buffer offset sigma (mV; full-scale shift) | 1.80..2.30; 0.44..0.56 % | 1.64..2.46 | hand 2.0 mV |
+
+The rail buffer's margin is 20 degrees under its hand two-pole figure (65 degrees at code 0, ss/125 C): phase_margin_deg
+stays on the unmet list for r2r until the buffer is compensated again; offset_sigma_lsb is off it. Cost on two
+cores: 374 s of ngspice (schematic loops 63 s, R-C loops 137 s, schematic offsets 131 s, R-C offsets 44 s), about
+3 minutes of wall time added to `patap signoff r2r`.
 
 ## Monte Carlo speed (`benchmarks/mc_speed.py`, run by hand)
 
