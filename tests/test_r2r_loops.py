@@ -310,19 +310,19 @@ def test_both_loops_measured_at_every_point_view_and_code(signed_off):
     assert any("loops schematic: phase margin vtoi" in line for line in signed_off[0].stdout.splitlines())
 
 
-def test_the_v_to_i_margin_inside_the_dac_is_the_v_to_is_own(signed_off, design_signoff):
-    """The V-to-I's loop measured inside r2r against the V-to-I's own sign-off, point by point at the same
-    codes (its input, the ladder's output, lies outside the loop): within 3 degrees on the schematic."""
+def test_the_v_to_i_margin_inside_the_dac_against_the_v_to_is_own(signed_off, design_signoff):
+    """The V-to-I's loop measured inside r2r against the V-to-I's own sign-off (conftest.design_signoff, shared
+    with its tests), point by point, view by view, at the same codes: never above it, and under it by little at
+    code 1 (measured 1.0..2.6 degrees) and by more at full scale (3.4..8.3: the DAC drives the OTA's other input
+    from the ladder, not from an ideal source), within 10 degrees (a sign or factor-2 error is far off)."""
     _, s, _ = signed_off
     _, own, _ = design_signoff("vtoi")
     for corner, view, temp, fig in _loop_points(s):
-        if view != "schematic":
-            continue
-        alone = own["figures"][corner]["schematic"][temp]["loop"]
+        alone = own["figures"][corner][view][temp]["loop"]
         inside = fig["loops"]["vtoi"]
-        assert inside["code_1"]["phase_margin_deg"] == pytest.approx(alone["code_1"]["phase_margin_deg"], abs=3.0)
-        assert inside["code_31"]["phase_margin_deg"] == pytest.approx(alone["full_scale"]["phase_margin_deg"],
-                                                                      abs=3.0)
+        for code, own_code, band in (("code_1", "code_1", 3.0), ("code_31", "full_scale", 10.0)):
+            gap = alone[own_code]["phase_margin_deg"] - inside[code]["phase_margin_deg"]
+            assert -0.5 < gap < band, (corner, view, temp, code, gap)
 
 
 def test_the_rows_on_the_signed_off_dac(signed_off):

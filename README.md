@@ -445,7 +445,9 @@ adds its rail buffer's in `blocks/r2r/loops.py`).
 | V-to-I offset sigma (LSB) | 0.080..0.087 (40 a point) | 0.079..0.087 (8 a point) | <= 0.125 |
 | rail buffer offset sigma (mV; full-scale shift) | 1.80..2.30; 0.44..0.56 % | 1.64..2.46 | hand 2.0 mV |
 
-The rail buffer's margin is 20 degrees under its hand two-pole figure (65 degrees at code 0, ss/125 C): phase_margin_deg
+Inside the DAC the V-to-I's loop has less margin than alone (`patap signoff vtoi`, point by point): 1.0..2.6
+degrees less at code 1, 3.4..8.3 at full scale (its other input is driven by the ladder, not an ideal source);
+it still meets the row. The rail buffer's margin is 20 degrees under its hand two-pole figure (65 degrees at code 0, ss/125 C): phase_margin_deg
 stays on the unmet list for r2r until the buffer is compensated again; offset_sigma_lsb is off it. Cost on two
 cores: 374 s of ngspice (schematic loops 63 s, R-C loops 137 s, schematic offsets 131 s, R-C offsets 44 s), about
 3 minutes of wall time added to `patap signoff r2r`.
