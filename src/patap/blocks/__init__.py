@@ -49,6 +49,10 @@ class Block:
     cells: folder holding the block's layout Makefile and cell files, or None while the block is not drawn.
     probes(sizing, view) -> Probes the sweep measures at full scale for the numpy model ("schematic": device
         names are known; an extracted view may give none).
+    extracted_probes(sizing, netlist) -> the same Probes on an extracted R-C netlist (its text: the block finds its
+        devices there by what they connect); none where a block's model is fed from the sweep alone there.
+    probes_hold_on_every_load: the probed values do not depend on the DAC's output load (a ladder ahead of the
+        V-to-I's gate input), so the tap load's models are fed the probes the vdd2 bench read at the same point.
     models(sizing, measured) -> {model name: code -> current array}: the numpy model(s) fed what the sweep
         measured (measured: {"iout": array over codes, "probes": {name: value}}).
     signoff_module: the module of the benches its sign-off runs on the schematic and the R-C netlists (the DACs share
@@ -67,7 +71,9 @@ class Block:
     schematic: Callable[[dict], str]
     cells: Path | None = None
     probes: Callable[[dict, str], list] = lambda sizing, view: []
+    extracted_probes: Callable[[dict, str], list] = lambda sizing, netlist: []
     models: Callable[[dict, dict], dict] = lambda sizing, measured: {}
+    probes_hold_on_every_load: bool = False
     bits_range: range = field(default=range(2, 7))
     signoff_module: str = "patap.simulate.dac_signoff"
     rc_lumped: tuple = ()

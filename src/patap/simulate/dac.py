@@ -114,15 +114,18 @@ def _bench_voltage(corner_name: str) -> float:
     return spec.corner(corner_name).vdd * spec.bench()["output_voltage_fraction_of_vdd"]
 
 
-def _probes(block: Block, sizing: dict, rc_tag: str) -> list:
-    """Device names exist only in the schematic; an extracted netlist feeds its models from the sweep alone."""
-    return list(block.probes(sizing, "schematic")) if rc_tag == "schematic" else []
+def _probes(block: Block, sizing: dict, rc_tag: str, dac_path) -> list:
+    """The schematic's probes by device name; on an extracted netlist the block finds its devices in the netlist's
+    text (a block that gives none there feeds its models from the sweep alone)."""
+    if rc_tag == "schematic":
+        return list(block.probes(sizing, "schematic"))
+    return list(block.extracted_probes(sizing, Path(dac_path).read_text(errors="replace")))
 
 
 # ---- runs ----------------------------------------------------------------------------------------------------
 def sweep_run(block, sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic") -> ngspice.Run:
     c = spec.corner(corner_name)
-    probes = _probes(block, sizing, rc_tag)
+    probes = _probes(block, sizing, rc_tag, dac_path)
     b = _context(block, sizing, dac_path, cell, c, rc_tag, temps=spec.temperatures(), probes=probes,
                  compliance=compliance_settings())
     results = (b["results"], b["compliance_results"]) + ((b["probe_results"],) if probes else ())
@@ -142,7 +145,7 @@ def mc_run(block, sizing, dac_path, cell, count, seed, out_dir, rc_tag="schemati
     """`count` mismatch samples of one corner (its _mm section, at its supply), each at every temperature (the
     spec's unless `temps`), on each of `loads`."""
     c = spec.corner(corner_name)
-    probes = _probes(block, sizing, rc_tag)
+    probes = _probes(block, sizing, rc_tag, dac_path)
     b = _context(block, sizing, dac_path, cell, c, rc_tag, section_name=section(f"{c.process}_mm"), probes=probes,
                  count=int(count), temps=list(temps or spec.temperatures()), benches=tuple(loads))
     name = f"mc_{rc_tag}_{c.name}_seed{int(seed)}_n{int(count)}"
@@ -350,7 +353,7 @@ def figures(block: Block, sizing: dict, dac_netlist_path, cell: str, corners=Non
     names = [c.name for c in spec.corners()] if corners is None else list(corners)
     temps = spec.temperatures()
     bits = sizing["bits"]
-    probes = _probes(block, sizing, rc_tag)
+    probes = _probes(block, sizing, rc_tag, dac_netlist_path)
     runs = []
     for name in names:
         runs.append(sweep_run(block, sizing, dac_netlist_path, cell, name, out, rc_tag))
@@ -372,8 +375,9 @@ def figures(block: Block, sizing: dict, dac_netlist_path, cell: str, corners=Non
             if checks:
                 _add_checks(block, sizing, fig, op[k], measured_probes.get(k), sweep[k]["vdd2"])
             fig["tap"] = tap_figures(sweep[k]["tap"], fig["compliance_1pct_v"])
-            if checks:
-                _add_checks(block, sizing, fig["tap"], None, None, sweep[k]["tap"])
+            if checks:      # the vdd2 bench's probes where they hold on the tap load too (Block)
+                _add_checks(block, sizing, fig["tap"], None,
+                            measured_probes.get(k) if block.probes_hold_on_every_load else None, sweep[k]["tap"])
             result[name][k] = fig
     io.write_json(out / f"{rc_tag}_figures.json",
                   {"cell": cell, "netlist": str(Path(dac_netlist_path).resolve()), "rc_tag": rc_tag,
@@ -417,6 +421,12 @@ def unit_sigma_rel(probe_samples: list[dict]) -> float | None:
     return float(np.sqrt(np.mean(np.var(rel, axis=1, ddof=1))))
 
 
+def _worst_sample(diffs: dict[str, list]) -> dict:
+    """{<model>_inl_max_diff_lsb, <model>_dnl_max_diff_lsb: the worst sample} of each model's per-sample checks."""
+    return {f"{name}_{k}": max(x[k] for x in ds) for name, ds in diffs.items()
+            for k in ("inl_max_diff_lsb", "dnl_max_diff_lsb")}
+
+
 def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: int | None = None,
                seed: int | None = None, out_dir=None, rc_tag: str = "schematic", corners=None,
                workers: int | None = None, loads=BENCHES) -> dict:
@@ -425,8 +435,9 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
 
     count defaults to the spec's count_short, seed to its seed. Each corner's samples run in processes of
     MC_SAMPLES_PER_PROCESS (one after another in a process, each at every temperature; each process its own
-    run_seed, so every corner draws its own dies); all processes run in parallel. With the schematic, each
-    sample's probes also feed the block's numpy models (check: model vs ngspice) and give the unit-to-unit sigma.
+    run_seed, so every corner draws its own dies); all processes run in parallel. Where the view has probes (the
+    schematic; an extracted netlist where the block finds its devices), each sample's probes also feed the block's
+    numpy models (check: model vs ngspice, the worst sample) and give the unit-to-unit sigma.
     """
     mc = spec.monte_carlo()
     count = int(mc["count_short"] if count is None else count)
@@ -437,7 +448,7 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
     bits = sizing["bits"]
     temps = spec.temperatures()
     names = [c.name for c in spec.corners()] if corners is None else list(corners)
-    probes = _probes(block, sizing, rc_tag)
+    probes = _probes(block, sizing, rc_tag, dac_netlist_path)
     loads = tuple(loads)
     parts = {name: [(n, run_seed(seed, name, k)) for k, n in enumerate(sample_parts(count))] for name in names}
     runs = {name: [mc_run(block, sizing, dac_netlist_path, cell, n, s, out, rc_tag, name, loads) for n, s in part]
@@ -461,11 +472,16 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
                 point[bench] = mc_point_statistics(data[k][bench]["iout"], data[k][bench]["i_supply"])
             point["sigma_unit_rel"] = unit_sigma_rel(data[k]["probes"])
             point["predicted"] = per_point_predicted.get(point_name(name, t))
+            point_diffs: dict[str, list] = {}
             for s, probe_values in enumerate(data[k]["probes"]):
                 currents = data[k]["vdd2"]["iout"][s]
                 measured = {"iout": currents, "probes": probe_values}
                 for model, model_currents in block.models(sizing, measured).items():
-                    model_diffs.setdefault(model, []).append(model_check(linearity(currents), model_currents))
+                    point_diffs.setdefault(model, []).append(model_check(linearity(currents), model_currents))
+            for model, ds in point_diffs.items():
+                model_diffs.setdefault(model, []).extend(ds)
+            if point_diffs:     # the worst sample at this point; the run's check below is the worst of all points
+                point["check"] = _worst_sample(point_diffs)
             points[point_name(name, t)] = point
     result = {"block": block.name, "count": count, "seed": seed,
               "run_seeds": {name: [s for _, s in part] for name, part in parts.items()}, "rc_tag": rc_tag,
@@ -475,8 +491,7 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
               "predicted_full_scale_sigma_rel": predicted.get("full_scale", {}).get("sigma_rel"),
               "runs": {n: round(x.wall_s, 3) for n, x in done.items()}}
     if model_diffs:
-        result["check"] = {f"{name}_{k}": max(x[k] for x in ds) for name, ds in model_diffs.items()
-                           for k in ("inl_max_diff_lsb", "dnl_max_diff_lsb")}
+        result["check"] = _worst_sample(model_diffs)
     io.write_json(out / f"mc_{rc_tag}_seed{seed}_n{count}.json", result)
     return result
 
@@ -488,7 +503,7 @@ def netlist_decks(block: Block, sizing: dict, corner: str, out_dir) -> dict[str,
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     dac = io.write_text_atomic(out / f"{sizing['cell']}.spice", block.schematic(sizing))
-    probes = _probes(block, sizing, "schematic")
+    probes = _probes(block, sizing, "schematic", dac)
     mc = spec.monte_carlo()
     written = {"dac": dac}
     benches = {

@@ -17,6 +17,7 @@ import numpy as np
 from patap.blocks import Block, Probe, dac_pins, get
 from patap.netlist.render import render
 
+from . import extracted as _extracted
 from . import model as _model
 from . import sizing as _sizing
 
@@ -120,6 +121,35 @@ def probes(sizing: dict, view: str) -> list[Probe]:
     return out
 
 
+def extracted_probes(sizing: dict, netlist: str) -> list[Probe]:
+    """The same model inputs as `probes` gives on the schematic, read on an extracted R-C netlist (its text): each
+    ladder resistor from the hub of the net at one end to the hub at the other (extracted.py: so each value is the
+    res_high_po and the wire pieces in series with it) over the current in its body, each rail switch's
+    on-resistance from the rail's hub to its switch node's hub over the current of its fingers, the rail and vin at
+    their hubs."""
+    d = sizing["devices"]
+    lad = _extracted.find(_extracted.read(netlist, sizing["cell"]), sizing["bits"], d["unit"]["model"],
+                          d["sw_ref"]["model"])
+
+    def v(net: str) -> str:
+        return _extracted.GROUND if net == "vss" else f"v({{dac}}.{lad.hubs[net]})"
+
+    def across(dev) -> str:
+        return f"({v(dev.net('r0'))} - {v(dev.net('r1'))}) / @r.{{dac}}.{dev.name.lower()}.{RES_SUBCKT_BODY}[i]"
+
+    out = [Probe(f"r_leg{i}", across(leg)) for i, leg in enumerate(lad.legs)]
+    out += [Probe(f"r_ser{i}", across(ser)) for i, ser in enumerate(lad.series)]
+    out.append(Probe("r_term", across(lad.term)))
+    for i, fingers in enumerate(lad.rail_switches):
+        # every finger carries its share from the rail to the switch node; ngspice's id is the current in the
+        # direction the device conducts (measured: a finger drawn with its drain on the switch node reads the same
+        # positive id as one drawn with its drain on the rail), so the fingers add whichever way they are drawn
+        current = " + ".join(f"@m.{{dac}}.{dev.name.lower()}.{NFET_INSIDE}[id]" for dev in fingers)
+        out.append(Probe(f"ron_ref{i}", f"({v(lad.rail)} - {v(lad.switch_nets[i])}) / ({current})"))
+    out += [Probe("v_rail", v(lad.rail)), Probe("v_in", v(lad.ladder_nets[-1]))]
+    return out
+
+
 def params_from_probes(sizing: dict, values: dict) -> dict:
     """Model parameters from full-scale probe values. The vss switches are off at full scale: their on-resistance
     is the hand value at tt/27 C, scaled by what the rail switches measured against their own hand value."""
@@ -151,7 +181,9 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 BLOCK = Block(
     name="r2r", kind="dac", what="voltage-mode R-2R ladder of res_high_po_0p35 into the shared V-to-I",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=Path(__file__).parent / "cells",
-    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins,
+    probes=probes, extracted_probes=extracted_probes, models=models,
+    # the ladder sits ahead of the V-to-I's input gate: the tap load moves the output, not the ladder
+    probes_hold_on_every_load=True, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins,
     # vss and vdd as the V-to-I lumps them: their rings and rails were 21,900 resistors of the R-C netlist and made
     # the extracted sweeps run for minutes a code; they keep their capacitance (the rail, vr and vin keep their R)
     rc_lumped=("vss", "vdd"))

@@ -103,8 +103,8 @@ wrdata {{ results }} temp_c temp_circuit {{ "sample " if sample_expr is not none
 destroy all
 {% endmacro %}
 
-{#- What the block's numpy model is fed, at the code the circuit is at (schematic only: extracted devices have
-other names). -#}
+{#- What the block's numpy model is fed, at the code the circuit is at (on an extracted netlist, the devices and
+nodes the block found there). -#}
 {% macro measure_probes(b, results, temp_expr, sample_expr) %}
 {% if b.probes %}
 {{ use_bench(b, "vdd2") }}
