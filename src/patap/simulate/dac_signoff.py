@@ -21,9 +21,10 @@ from ..io import cores
 from . import dac as benches
 
 # The specification: "A numpy DAC model fed the extracted unit values must match ngspice INL within 0.1 LSB." Held
-# at every point and view of the sign-off (each block model fed that point's own sweep, and on the schematic each
-# unit's current) and in every Monte Carlo sample whose unit currents the bench reads (the schematic's probes): a
-# larger difference is a miss (the signed-off cs DAC: 0.004 LSB at worst, on the tap load).
+# at every point and view of the sign-off (each block model fed that point's own sweep, and where the bench reads
+# them each device's value: on the schematic, and on the extracted netlist where the block finds its devices there,
+# as r2r does) and in every Monte Carlo sample whose device values the bench reads: a larger difference is a miss
+# (the signed-off cs DAC: 0.004 LSB at worst, on the tap load).
 MODEL_INL_AGREEMENT_LSB = 0.1
 # The .op bench reads full scale again with other ammeters (a 0 V source at the pin, and KCL at vss) at the same
 # point: a sweep whose full scale the .op bench does not reproduce within this is a bench that cannot be trusted,
@@ -194,4 +195,37 @@ def summary(result: dict) -> list[str]:
                 f"{1e6 * min(s['full_scale_min'] for s in stats):.2f}.."
                 f"{1e6 * max(s['full_scale_max'] for s in stats):.2f} uA (sigma "
                 f"{100 * pooled['full_scale_sigma_rel']:.2f} %), pooled")
+    return lines + agreement_lines(result)
+
+
+def agreement_lines(result: dict) -> list[str]:
+    """The numpy models' worst INL distance from ngspice's per view (its points, both loads) and per Monte Carlo
+    (its worst sample), and the major carries' DNL on the extracted netlist: the specification's "fed the extracted
+    values" and "7->8 and 15->16 at transistor level", in one place."""
+    worst: dict[str, float] = {}
+    carries: dict[str, float] = {}
+    for views_ in result.get("figures", {}).values():
+        for view, temps in views_.items():
+            base = view.removesuffix("_tap")
+            for fig in temps.values():
+                for name, model in (fig.get("check") or {}).items():
+                    if isinstance(model, dict) and "inl_max_diff_lsb" in model:
+                        key = f"{name} on {base}"
+                        worst[key] = max(worst.get(key, 0.0), model["inl_max_diff_lsb"])
+                if base == "extracted":
+                    for c in ("7->8", "15->16"):
+                        if c in (fig.get("dnl_carries") or {}):
+                            carries[c] = max(carries.get(c, 0.0), abs(fig["dnl_carries"][c]))
+    for view, mc in (result.get("mc") or {}).items():
+        for key, diff in ((mc or {}).get("check") or {}).items():
+            if key.endswith("_inl_max_diff_lsb"):
+                name = f"{key[:-len('_inl_max_diff_lsb')]} in the Monte Carlo on {view}"
+                worst[name] = max(worst.get(name, 0.0), diff)
+    lines = []
+    if worst:
+        lines.append("  numpy model against ngspice, worst INL distance (LSB; the specification: within "
+                     f"{MODEL_INL_AGREEMENT_LSB:g}): " + ", ".join(f"{k} {v:.3f}" for k, v in worst.items()))
+    if carries:
+        lines.append("  major carries on the extracted netlist, every point and load: "
+                     + ", ".join(f"|DNL {c}| <= {v:.3f}" for c, v in carries.items()) + " LSB")
     return lines
