@@ -138,6 +138,10 @@ def _cs_mc(view: str, corners, loads, count: int) -> dict:
                 "sigma_unit_rel": 0.0131 + 0.0001 * i,
                 "predicted": {"sigma_unit": 0.0133, "sigma_dnl_lsb": dict(PREDICTED_SIGMA_DNL),
                               "full_scale_sigma_rel": 0.0135}}
+            if view == "schematic":     # the models fed each sample's unit currents: the worst sample here
+                points[f"{corner}/{temp}"]["check"] = {
+                    "model_from_bits_inl_max_diff_lsb": 1.1e-5, "model_from_bits_dnl_max_diff_lsb": 5.2e-6,
+                    "model_from_units_inl_max_diff_lsb": 8.1e-6, "model_from_units_dnl_max_diff_lsb": 1.0e-6}
     parts = max(1, -(-count // 20))
     run = {"block": "cs", "count": count, "seed": SEED,
            "run_seeds": {c: [SEED * 10000 + 1000 * CORNERS.index(c) + k for k in range(parts)] for c in corners},
