@@ -15,6 +15,17 @@ from typing import TYPE_CHECKING
 from ..errors import PatapError
 from ..io import read_json
 
+OWN_RING = "own_ring"      # sizing key of a drawn cell: True (the default) draws it inside its own p+ tap ring, as
+                           # it is signed off alone; False leaves the ring to the parent that places it
+
+
+def own_ring(sizing: dict) -> bool:
+    """Whether a cell is drawn inside its own p+ tap ring (sizing[OWN_RING], True when absent)."""
+    value = sizing.get(OWN_RING, True)
+    if not isinstance(value, bool):
+        raise ValueError(f"layout: sizing[{OWN_RING!r}] is {value!r}; it is true or false")
+    return value
+
 if TYPE_CHECKING:          # a type hint only: this layer takes a Block, it never imports the registry
     from ..blocks import Block
 

@@ -164,10 +164,8 @@ BLEED_UNDER_FOLLOWER = 1.2      # the follower's diffusion bottom to bleed0's di
 BLEED_ROW_GAP = 1.0             # bleed0's diffusion bottom to bleed1's top: bleed1's gate pad (0.59 above its
                                 # diffusion) keeps poly.2 to bleed0's end-cap and 0.49 licon to diffusion
 
-# ---- the r2r DAC's top cell (blocks/r2r/cells/dac.py): three drawn cells as references, one channel, one ring ----
-TOP_CELL_RING_SPACE = RING_TO_DIFF       # a placed cell's drawn extent (its own ring's psdm) to the top ring's inner
-                                         # edge: the top ring's tap then sits 0.725 from the cell ring's tap
+# ---- the r2r DAC's top cell (blocks/r2r/cells/dac.py): three drawn cells as references (without their own rings),
+# one channel, one ring ----
 TOP_CHANNEL_CLEARANCE = 2 * MET1_SPACE + TRACK_SPACE   # 0.42: a placed cell's drawn extent to the nearest met1
-                                         # track of the top's channel (its ring's met1 is 0.125 inside the extent)
-TOP_CELL_GAP = RES_ROW_GAP               # between two cells placed one above the other (their rings' psdm)
-VSS_BRIDGE_WIDTH = 2 * TRACK_WIDTH       # met1 from a placed cell's ring to the top ring
+                                         # track of the top's channel (above m1.2 to any met1 inside the extent)
+TOP_CELL_GAP = RES_ROW_GAP               # between two cells placed one above the other (their drawn extents)

@@ -2,7 +2,8 @@
 V-to-I's `channel`, with this cell's pins and labels), the p+ tap ring, bleed1's vss drop onto it, the pins.
 
 Pins, in the order of the reference's .subckt line (buffer_plan.PINS): vdd, vbp, vr, rail (met2, at the left end of
-their buses), vss (met1, on the ring). Labels without pin shapes name tail, d1 and gf on their buses.
+their buses), vss (met1, on the ring; without a ring of the cell's own, met2 at the right end of the vss bus, which
+runs to the ring box's edge). Labels without pin shapes name tail, d1 and gf on their buses.
 
 reference_netlist() takes the devices from the r2r schematic itself (patap.blocks.r2r.schematic): the top cell's
 lines of the bias copies, the follower, the bleed and the capacitor, and the buffer OTA's instance flattened
@@ -17,7 +18,7 @@ from patap.layout.geom import Primitive, bbox, rect
 from patap.layout.primitives.pin import pin
 from patap.layout.primitives.tap_ring import tap_ring
 from patap.layout import layers as L
-from patap.blocks.vtoi.cells.top import channel
+from patap.blocks.vtoi.cells.top import channel, vss_pin_on_bus
 from .. import buffer_ota_cell, schematic
 from . import buffer_part as part
 from .buffer_plan import LABELS, PINS, Plan, cell, plan
@@ -30,14 +31,17 @@ def top(sizing: dict) -> tuple[Primitive, Plan]:
     pin_nets = tuple(n for n in PINS if n != "vss")
     out = channel(p, pins=pin_nets, labels=LABELS)
     ring = tap_ring(*p.ring)
-    out.polygons += ring.polygons
+    if p.own_ring:
+        out.polygons += ring.polygons
     half = R.TRACK_WIDTH / 2
-    for x, y in p.vss_links:
+    for x, y in p.vss_links:                       # onto the ring's bottom side (the parent's, without its own)
         out.polygons.append(rect(x - half, p.ring[1] - R.TAP_RING_WIDTH / 2, x + half, y, L.MET1))
     r = ring.ports["ring"]
     t = R.TAP_RING_WIDTH
     for net in PINS:                               # created in the .subckt order
-        if net == "vss":
+        if net == "vss" and not p.own_ring:
+            out.add(vss_pin_on_bus(p))
+        elif net == "vss":
             out.add(pin("vss", r.x - R.PIN_LENGTH / 2, r.y - t / 2, r.x + R.PIN_LENGTH / 2, r.y + t / 2, "met1"))
         else:
             y = p.bus_y[net]

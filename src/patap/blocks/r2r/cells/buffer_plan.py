@@ -17,12 +17,18 @@ capacitor on gf. Two rows round one routing channel, inside a p+ tap ring (vss),
                     bleed1 (vss | gate | bl1), bl1 joined on li at the right; their gates reach the follower's vdd
                     stripe on li, bleed0's rail end the follower's rail column (run on down in met1), bleed1's vss
                     end drops on met1 to the ring.
+
+Without its own ring (sizing["own_ring"] false, as the DAC's top draws it) `ring` is the box the parent's ring
+keeps out of, the guard strip takes its vss from the vss columns that cross it (the V-to-I's), the vss bus runs
+right to the box's edge and bleed1's drop still ends where the ring's bottom side was: the parent puts its ring's
+bottom side there.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from patap.layout import layers as L
+from patap.layout import own_ring
 from patap.layout import rules as R
 from patap.layout.geom import Port, Primitive, bbox, rect
 from patap.layout.primitives.contact import diff_contact_li_span
@@ -30,7 +36,7 @@ from patap.layout.primitives.mos_stack import Device, mos_stack
 from patap.layout.primitives.nfet import Nets, nfet
 from patap.layout.primitives.via_stack import mcon
 from patap.blocks.vtoi.cells.floorplan import (Column, _right, _stack, collisions, guard_room, guard_strip,
-                                               pair_fingers, stripes_for, well_row)
+                                               pair_fingers, strip_ties, stripes_for, well_row)
 
 PINS = ("vdd", "vss", "vbp", "vr", "rail")      # the cell's pins, in the order of its .subckt line
 LABELS = ("tail", "d1", "gf")                   # internal nets named by a text label on their bus
@@ -59,6 +65,7 @@ class Plan:
     bus_x0: float
     shift: float
     vss_links: list = field(default_factory=list)     # (x, y_from) met1 drops onto the ring's bottom side
+    own_ring: bool = True                             # False: `ring` is the box a parent's ring keeps out of
 
 
 def _check(sizing: dict) -> None:
@@ -227,6 +234,8 @@ def plan(sizing: dict) -> Plan:
     x0, y0, x1, y1 = bbox(pmos_up.polygons + nfets.polygons)
     ring = tuple(R.snap(v) for v in (x0 - R.RING_TO_DIFF, y0 - R.RING_TO_DIFF, x1 + R.RING_TO_DIFF,
                                      y1 + R.RING_TO_DIFF))
-    nfets.polygons += guard_strip(ring[0], x_strip_end).polygons
+    ringed = own_ring(sizing)
+    ties = () if ringed else strip_ties(columns, ring[0], x_strip_end)
+    nfets.polygons += guard_strip(ring[0], x_strip_end, ties).polygons
     return Plan(pmos=pmos_up, nmos=nfets, columns=columns, bus_y=bus_y, y_top=y_top, y_bottom=0.0, ring=ring,
-                bus_x0=R.snap(ring[0] + R.ROUTE_CLEARANCE), shift=shift, vss_links=[vss_end])
+                bus_x0=R.snap(ring[0] + R.ROUTE_CLEARANCE), shift=shift, vss_links=[vss_end], own_ring=ringed)

@@ -30,12 +30,20 @@ devices["sw_gnd"] W/L. The schematic keeps R_ref outside the ladder subcircuit, 
                   on li left to the ring. d<i> is the rail switch's gate pad (left), db<i> the vss switch's (right),
                   each with its met1 pin.
     ring          a p+ tap ring round it all (vss, its met1 carries the vss pin).
+
+Without its own ring (sizing["own_ring"] false, as the DAC's top draws it; patap.layout.own_ring) `ring` is the
+box the parent's ring keeps out of: the parent's ring takes the place of this one's left, bottom and top sides,
+so that dum0's links and the vss stripes land on it as they land on the cell's own. dum1's two heads, which ran
+to the ring's right side, meet on a met1 strap in the RES_HPO_RING_SPACE right of the rpm, and a met2 strap
+along the row's bottom heads (a via on dum0's bottom head and one on dum1's) takes them to dum0's links. The vss
+pin is then on dum0's bottom link, inside the box.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from patap.layout import layers as L
+from patap.layout import own_ring
 from patap.layout import rules as R
 from patap.layout.geom import Port, Primitive, bbox, centred, rect
 from patap.layout.primitives.contact import poly_contact_size
@@ -130,6 +138,7 @@ class Plan:
     lengths: Lengths | None = None
     split: dict = field(default_factory=dict)      # um2 by horizontal band (they add up to the drawn area)
     row_split: dict = field(default_factory=dict)  # the resistor row's band by what its columns hold
+    own_ring: bool = True            # False: no ring of its own; `ring` is the box a parent's ring keeps out of
 
 
 def _moved(p: Primitive, dx: float, dy: float) -> Primitive:
@@ -336,11 +345,22 @@ def plan(sizing: dict) -> Plan:
         x0 = bus_x0 if net == LEFT_PIN else min(xs) - m2
         x1 = bus_x1 if net == RIGHT_PIN else max(xs) + m2
         routing.polygons.append(rect(x0, y - R.BUS_WIDTH / 2, x1, y + R.BUS_WIDTH / 2, L.MET2))
-    # the dummies' heads onto the ring's met1 (left and right sides)
-    for name, x_ring in (("dum0", ring[0] - t), ("dum1", ring[2] + t)):
+    # the dummies' heads onto the ring's met1 (left and right sides); without a ring of the cell's own, dum1's onto
+    # a met1 strap right of the rpm, and a met2 strap from dum1's bottom head to dum0's
+    ringed = own_ring(sizing)
+    x_dum1 = ring[2] + t if ringed else R.snap(rpm_x1 + R.RES_HPO_RING_SPACE / 2 + half)
+    for name, x_ring in (("dum0", ring[0] - t), ("dum1", x_dum1)):
         for head in ("r0", "r1"):
             q = p[f"{name}.{head}"]
             routing.polygons.append(rect(min(q.x, x_ring), q.y - half, max(q.x, x_ring), q.y + half, L.MET1))
+    if not ringed:
+        lo, hi = p["dum1.r0"], p["dum1.r1"]
+        routing.polygons.append(rect(x_dum1 - 2 * half, lo.y - half, x_dum1, hi.y + half, L.MET1))
+        a, b = p["dum0.r0"], p["dum1.r0"]
+        if abs(a.y - b.y) > 1e-9:
+            raise ValueError("r2r ladder layout: the dummies' bottom heads are not level (the met2 vss strap)")
+        routing.add(via(a.x, a.y)).add(via(b.x, b.y))
+        routing.polygons.append(rect(a.x - m2, a.y - R.BUS_WIDTH / 2, b.x + m2, a.y + R.BUS_WIDTH / 2, L.MET2))
     # s<i>: leg i's bottom head straight down to its band's lowest mcon
     for bit, x in drops.items():
         q = p[f"leg{bit}.r0"]
@@ -363,8 +383,12 @@ def plan(sizing: dict) -> Plan:
         for key in ("d", "db"):
             q = band_ports[bit][key]
             pins[f"{key}{bit}"] = (q.x - half, q.y - R.PIN_LENGTH / 2, q.x + half, q.y + R.PIN_LENGTH / 2, "met1")
-    xm = R.snap((ring[0] + ring[2]) / 2)
-    pins["vss"] = (xm - R.PIN_LENGTH / 2, ring[1] - t, xm + R.PIN_LENGTH / 2, ring[1], "met1")
+    if ringed:
+        xm = R.snap((ring[0] + ring[2]) / 2)
+        pins["vss"] = (xm - R.PIN_LENGTH / 2, ring[1] - t, xm + R.PIN_LENGTH / 2, ring[1], "met1")
+    else:                                              # on dum0's bottom link, inside the box
+        q = p["dum0.r0"]
+        pins["vss"] = (ring[0], q.y - half, ring[0] + R.PIN_LENGTH, q.y + half, "met1")
 
     # the drawn area in bands of the ring's inner width, top to bottom, and the ring itself
     iw = ring[2] - ring[0]
@@ -384,4 +408,4 @@ def plan(sizing: dict) -> Plan:
              "switches to ring (RING_TO_DIFF)": iw * (sy0 - ring[1]),
              "tap ring with its psdm": outer - iw * (ring[3] - ring[1])}
     return Plan(ladder=ladder, switches=switches, routing=routing, ring=ring, pins=pins, lengths=ls, split=split,
-                row_split=row_split)
+                row_split=row_split, own_ring=ringed)

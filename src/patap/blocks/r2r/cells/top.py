@@ -28,7 +28,8 @@ REF_INSTANCE = "Xref"            # ... and its R_ref units, Xref0..
 def top(sizing: dict) -> tuple[Primitive, Plan]:
     p = plan(sizing)
     out = Primitive(polygons=list(p.routing.polygons))
-    out.polygons += tap_ring(*p.ring).polygons
+    if p.own_ring:
+        out.polygons += tap_ring(*p.ring).polygons
     for name, (x0, y0, x1, y1, layer) in p.pins.items():
         out.add(pin(name, x0, y0, x1, y1, layer))
     return out, p

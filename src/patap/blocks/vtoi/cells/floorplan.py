@@ -16,12 +16,18 @@ Row N is shifted against row P by the smallest step that keeps every column clea
 (a column of row P runs from the top of the channel down to its bus, one of row N from the bottom up to its).
 The internal nets x, gate, tail and d1 carry text labels (no pin shapes) on their buses: the extracted netlists
 name them, and the benches read v(x) and v(gate) through them.
+
+Without its own ring (sizing["own_ring"] false: a parent's p+ ring encloses the cell, patap.layout.own_ring) the
+plan is the same and `ring` is the box the parent's ring (or a neighbour) keeps out of; the guard strip then ends
+in its own psdm and takes its vss from the vss columns that cross it (an mcon each), and vss leaves the cell
+rightwards (top.py).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from patap.layout import layers as L
+from patap.layout import own_ring
 from patap.layout import rules as R
 from patap.layout.geom import Port, Primitive, bbox, centred, cut_row, rect
 from patap.layout.primitives.mos_stack import Device, mos_stack
@@ -56,6 +62,7 @@ class Plan:
     bus_x0: float                    # where the pin buses start (left)
     shift: float                     # row N's x offset against row P
     vss_links: list = field(default_factory=list)   # (x, y_from) met1 drops from R_vi's bottom strap to the ring
+    own_ring: bool = True            # False: no ring of its own; `ring` is the box a parent's ring keeps out of
 
 
 def _devices(sizing: dict) -> dict:
@@ -216,19 +223,34 @@ def strip_y() -> tuple[float, float]:
     return (R.snap(-R.GUARD_STRIP_SPACE - R.TAP_RING_WIDTH), R.snap(-R.GUARD_STRIP_SPACE))
 
 
-def guard_strip(x0: float, x1: float) -> Primitive:
-    """A p+ tap strip (tap, psdm, licons under li; no met1, so the columns cross it) from x0 to x1, joined to the
-    ring's tap at x0 (the ring's inner edge): its substrate contact is the ring's vss."""
+def guard_strip(x0: float, x1: float, ties: tuple = ()) -> Primitive:
+    """A p+ tap strip (tap, psdm, licons under li; no met1, so the columns cross it) from x0 to x1.
+
+    Without ties it is joined to the ring's tap at x0 (the ring's inner edge): its substrate contact is the ring's
+    vss. With ties (the x of the vss columns that cross it; a cell without its own ring) it stands alone: its psdm
+    encloses both ends and an mcon under each of those columns puts it on vss."""
     y0, y1 = strip_y()
     out = Primitive()
     out.polygons.append(rect(x0, y0, x1, y1, L.TAP))
     out.polygons.append(rect(x0, y0, x1, y1, L.LI))
     e = R.PSDM_ENC_TAP
-    out.polygons.append(rect(x0, y0 - e, x1 + e, y1 + e, L.PSDM))
+    out.polygons.append(rect(x0 - (e if ties else 0.0), y0 - e, x1 + e, y1 + e, L.PSDM))
     yc = (y0 + y1) / 2
     for x in cut_row(x0, x1, R.LICON, R.LICON_SPACE, R.TAP_LICON_ENC_END):
         out.polygons.append(centred(x, yc, R.LICON, R.LICON, L.LICON))
+    for x in ties:
+        if not x0 + R.MCON / 2 <= x <= x1 - R.MCON / 2:
+            raise ValueError(f"guard strip: a vss column at x={x} does not cross the strip ({x0} .. {x1})")
+        out.polygons.append(centred(x, yc, R.MCON, R.MCON, L.MCON))
     return out
+
+
+def strip_ties(columns: list[Column], x0: float, x1: float) -> tuple[float, ...]:
+    """The x of row N's vss columns over a guard strip from x0 to x1 (they cross it on their way up)."""
+    ties = tuple(sorted({c.x for c in columns if c.row == "N" and c.net == "vss" and x0 < c.x < x1}))
+    if not ties:
+        raise ValueError("guard strip: no vss column crosses it; without a ring it would float")
+    return ties
 
 
 def rvi_row(sizing: dict, drop: tuple) -> Primitive:
@@ -326,9 +348,10 @@ def plan(sizing: dict) -> Plan:
     ring = [min(ring[0], rx0 - R.RES_HPO_RING_SPACE), min(ring[1], ry0 - R.RES_HPO_RING_SPACE),
             max(ring[2], rx1 + R.RES_HPO_RING_SPACE), max(ring[3], ry1 + R.RES_HPO_RING_SPACE)]
     ring = [R.snap(v) for v in ring]
-    strip = guard_strip(ring[0], x_strip_end)
+    ringed = own_ring(sizing)
+    strip = guard_strip(ring[0], x_strip_end, () if ringed else strip_ties(columns, ring[0], x_strip_end))
     bus_x0 = R.snap(ring[0] + R.ROUTE_CLEARANCE)
     vss_links = [(p.x, p.y) for k, p in rvi.ports.items() if k.startswith("bottom.")]
     nfets.polygons += strip.polygons
     return Plan(pmos=pmos_up, nmos=nfets, rvi=rvi, columns=columns, bus_y=bus_y, y_top=y_top, y_bottom=0.0,
-                ring=tuple(ring), bus_x0=bus_x0, shift=shift, vss_links=vss_links)
+                ring=tuple(ring), bus_x0=bus_x0, shift=shift, vss_links=vss_links, own_ring=ringed)
