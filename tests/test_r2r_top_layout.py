@@ -13,9 +13,12 @@ import pytest
 
 from patap import blocks, spice
 from patap.io import write_json
-from patap.layout import build
+from patap.layout import OWN_RING, build, checks, own_ring
 from patap.blocks.r2r import pins as dac_pins, schematic
 from patap.blocks.r2r.cells import buffer_plan, dac, floorplan
+from patap.layout import layers as L
+from patap.layout import rules as R
+from patap.signoff import magic_drc, new_run_dir
 from r2r_cells import sign_cell
 
 R2R = blocks.get("r2r")
@@ -78,6 +81,28 @@ def test_the_top_places_the_three_cells(signed, sizing):
     assert labels == dac_pins(sizing)                      # each pin once, created in the interface's order
 
 
+def test_the_cells_are_drawn_without_their_own_rings(sizing):
+    """The DAC draws its cells from cell_sizing: own_ring false at the r2r sizing's top (the core, the buffer) and in
+    its "vtoi" part; the sizing itself (what the cells' stand-alone versions are drawn from) is left as it is."""
+    cs = dac.cell_sizing(sizing)
+    assert own_ring(cs) is False and own_ring(cs["vtoi"]) is False
+    assert OWN_RING not in sizing and OWN_RING not in sizing["vtoi"]
+    assert own_ring(sizing) and own_ring(sizing["vtoi"])
+    assert dac.cell_sizing(cs) == cs
+    with pytest.raises(ValueError, match="true or false"):
+        own_ring({OWN_RING: "no"})
+
+
+def test_the_top_ring_is_the_only_ring(signed, sizing):
+    """Inside the DAC none of the three placed cells closes a p+ ring round its diffusion (the core has no p+ tap of
+    its own, the V-to-I and the buffer only their guard strips); the top's ring closes round everything."""
+    gds = signed["gds"]
+    for cell in (floorplan.core_cell(sizing), buffer_plan.cell(sizing), sizing["vtoi"]["cell"]):
+        closed, message = checks.guard_ring_closed(gds, cell)
+        assert not closed, message
+    assert checks.guard_ring_closed(gds, sizing["cell"])[0]
+
+
 def test_klayout_full_deck_is_clean(signed):
     k = signed["klayout"]
     assert k["errors"] == 0 and k["rules"] == {}
@@ -99,6 +124,38 @@ def test_lvs_matches_the_schematic(signed, sizing):
     assert result["pin_order"]["passed"] and result["passed"]
     assert [p.lower() for p in result["pin_order"]["layout_pins"] if p.lower() != "vsubs"] == \
         [p.lower() for p in dac_pins(sizing)]
+
+
+def test_the_vtoi_matches_as_a_cell(signed, sizing):
+    """Without its own ring the V-to-I's vss is still one net inside its cell (R_vi's bottom heads rise to the vss
+    bus): netgen matches vtoi_b5 against the schematic's own V-to-I cell, not only after flattening it."""
+    report = next(Path(signed["gds"]).parents[1].glob("lvs_same-*/lvs.out")).read_text()
+    cell = sizing["vtoi"]["cell"]
+    own = report[report.index(f"in circuit {cell} "):report.index(f"in circuit {sizing['cell']} ")]
+    assert "Netlists match uniquely." in own
+    assert f"Flattening non-matched subcircuits {cell}" not in report
+
+
+def test_without_the_bar_under_the_vtoi_magic_finds_latch_up(signed, sizing, tmp_path):
+    """The ring's p+ bar under the V-to-I is what keeps its nfets within LU.2's 15 um of a p+ tap: a copy of the
+    drawn DAC with the bar's shapes taken out of the top cell fails Magic on LU.2 and on nothing else."""
+    p = dac.plan(sizing)
+    x0, y_top = p.cells["vtoi"].ring[0] - R.PSDM_ENC_TAP, p.cells["vtoi"].ring[1]
+    lo, hi = y_top - R.TAP_RING_WIDTH - R.PSDM_ENC_TAP, y_top + R.PSDM_ENC_TAP
+    lib = gdstk.read_gds(str(signed["gds"]))
+    top = {c.name: c for c in lib.cells}[sizing["cell"]]
+
+    def in_bar(q) -> bool:
+        (a, b), (c, d) = q.bounding_box()
+        return x0 - 1e-6 <= a and c <= p.ring[2] + 1e-6 and lo - 1e-6 <= b and d <= hi + 1e-6
+
+    bar = [q for q in top.polygons if in_bar(q)]
+    assert {(q.layer, q.datatype) for q in bar} == {L.TAP, L.PSDM, L.LICON, L.LI}
+    top.remove(*bar)
+    copy = tmp_path / "no_bar.gds"
+    lib.write_gds(str(copy))
+    result = magic_drc(copy, sizing["cell"], new_run_dir(tmp_path, "magic"))
+    assert result["errors"] > 0 and set(result["rules"]) == {"LU.2"}
 
 
 def test_a_miswired_reference_fails(signed):
