@@ -12,10 +12,10 @@ design, the **5-bit cs DAC**, is signed off at all nine PVT points, on the schem
 netlist, on two loads, and over mismatch at every point. The **V-to-I** that r2r and string both end in is a
 signed-off cell of its own (`patap signoff vtoi`: both DRC decks 0, LVS match, every row that applies to it met
 at the nine points, schematic and extracted, 40 Monte Carlo samples a point). **r2r** is drawn (its resistor core,
-rail buffer and the V-to-I's own cell under one ring) and signed off: both DRC decks 0, LVS match with the pin
-order, every row its benches measure met at the nine points on both loads, schematic and extracted, and over its
-short Monte Carlo; its first draw is 5462.9 um2 against the 3000 um2 row (docs/r2r-area-study.md,
-docs/r2r-layout-status.md), on the unmet list until its signed-off area attempts are made. string has no layout
+rail buffer and the V-to-I's own cell, none in a ring of its own, under one ring) and signed off: both DRC decks 0,
+LVS match with the pin order, every row its benches measure met at the nine points on both loads, schematic and
+extracted, and over its short Monte Carlo; it is 5033.6 um2 (its first draw, with four rings, 5462.9 um2) against
+the 3000 um2 row (docs/r2r-area-study.md, docs/r2r-layout-status.md), on the unmet list. string has no layout
 yet: its rows stand on the unmet list.
 
 **The one unmet list** (`spec/unmet.toml`, printed by `patap check` and at the end of `make main` and `make test`)

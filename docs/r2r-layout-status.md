@@ -10,51 +10,120 @@ three drawn cells as references:
   top right, level with the core's top;
 * the rail buffer `r2r_buffer_b5` (Xcopy, Xbuf, Xfol, Xbleed, Xcc), bottom right, level with the core's bottom.
 
+The three cells are drawn **without their own p+ rings** (the "one ring" area attempt, below): the DAC's ring is
+the only p+ ring, and each cell's devices sit RING_TO_DIFF (rpm: RES_HPO_RING_SPACE) from it or from their cell's
+box. Every n-well keeps its n+ ring; the V-to-I and the buffer keep their p+ guard strips.
+
 A channel between the core and the right column holds one met1 track a crossing net (vin, vr, rail, vbp, vdd);
 every cell pin of these nets reaches its track on a met2 stub at its bus's height. The core's rail pin (met1 on
 its rail trunk, where the core has no met2) takes a via and a met2 stub. gf does not cross (the buffer holds its
-OTA, follower and capacitor). Each cell's ring joins the one top p+ ring by a met1 bridge. Pins, created in the
-DAC interface's order (vdd vss iref iout d0..d4 db0..db4): vss on the top ring's met1; vdd, iref, iout over the
-V-to-I's own met2 pins; d/db over the core's own met1 pins (the switches' gate landings, inside the core).
+OTA, follower and capacitor). Pins, created in the DAC interface's order (vdd vss iref iout d0..d4 db0..db4): vss
+on the ring's met1; vdd, iref, iout over the V-to-I's own met2 pins; d/db over the core's own met1 pins (the
+switches' gate landings, inside the core).
 
 **One Makefile** (`cells/Makefile`) builds every cell and merges: `all` (the default, what `patap.layout.build`
-runs) gives the DAC's top; `core`, `buffer` and `vtoi` give each cell alone (the ladder and buffer tests use
-them). The V-to-I's cells are drawn into `$(OUT)/vtoi/` from `$(OUT)/vtoi/sizing.json`, the sizing's "vtoi" part.
-`Makefile.buffer` is gone.
+runs) gives the DAC's top, its three cells drawn without their rings from `$(OUT)/dac/sizing.json`
+(`dac.cell_sizing`) into `$(OUT)/dac/`; `core`, `buffer` and `vtoi` give each cell alone, in its own ring (the
+ladder and buffer tests use them). The V-to-I's cells are drawn from the sizing's "vtoi" part
+(`$(OUT)/vtoi/sizing.json` alone, `$(OUT)/dac/vtoi/sizing.json` in the DAC).
 
-**What passes** (`tests/test_r2r_top_layout.py`, 9 tests, about 30 s on two cores, the real tools):
+**What passes** (`tests/test_r2r_top_layout.py`, 13 tests, about 2 min on two cores, the real tools):
 
 * KLayout, the kit's full deck (feol, beol, offgrid, floating_met, pin-over-drawing, zero-area): **0**;
 * Magic drc(full): **0**;
-* p+ guard ring and n+ ring round every pfet: **closed**;
+* p+ guard ring and n+ ring round every pfet: **closed**; none of the three placed cells closes a p+ ring of its
+  own (the ring check run on each of them fails, on the top it passes);
 * LVS, netgen, extracted hierarchy against `patap.blocks.r2r.schematic(sizing)` itself: vtoi_b5 matched as a
   cell (its OTA flattened on the schematic side), the core and buffer flattened against r2r_ladder_b5 and
   r2r_bufota_b5: **"Circuits match uniquely."**, no property errors, no black boxes, pin order passed with
   `interfaces=BLOCK.interfaces(sizing)`; the extracted top's pins are vdd vss iref iout d0..d4 db0..db4;
-* a reference with Xvi's vin on vr fails.
+* a reference with Xvi's vin on vr fails;
+* a copy of the drawn DAC without the ring's bar under the V-to-I fails Magic on LU.2, and on nothing else.
 
 So `cells=HERE / "cells"` is set in r2r's Block: `patap layout r2r` and `patap signoff r2r` run, and the test
 suite's drawn-block tests (tests/test_lvs_damage.py through conftest's design sign-off) now include r2r.
 `tests/test_unmet_list.py` takes string as its undrawn example.
 
-**Drawn area: 55.63 x 98.21 um = 5,462.9 um2**, against the hand 3,654 um2 (1.49 x) and the 3,000 um2 row (missed):
+**Drawn area: 52.39 x 96.08 um = 5,033.6 um2**, against the hand 3,654 um2 (1.38 x) and the 3,000 um2 row (missed).
 
-| part | drawn um2 | hand um2 |
-|---|---|---|
-| V-to-I (vtoi_b5, its own ring included) | 1,643.4 | 1,463 |
-| resistor core (its own ring included) | 1,310.5 | 830 resistors + 142 switches |
-| rail buffer (its own ring included) | 1,089.7 | 528 |
-| wiring: channel and the space between the cells | 1,096.2 | 375 |
-| top ring and its space to the cells | 323.1 | 317 |
+## Area attempt "one ring": the three cells without their own rings (signed off)
 
-The "wiring" part is mostly white space: the core is 96.1 um tall, the V-to-I and the buffer one above the other
-74.7 um, so about 20 um x 37 um beside the core is empty; the channel itself is 5 tracks (about 2.9 um wide).
+The first draw placed each cell inside its own p+ ring, 0.6 um inside the top's ring: four rings. This attempt
+draws the cells inside the DAC without their rings, so that the top's ring is the only one.
 
-**Next step:** the area. Each cell carries its own ring inside the top ring (four rings in all), and the right
-column is 21 um shorter than the core. Candidates: drop the cells' own rings for the top's (the cells then stop
-being signed off alone as they are today), turn the core on its side under the V-to-I and the buffer, and the
-core's and buffer's own wins listed below and in docs/r2r-buffer-status.md. Not run on the drawn top: R-C benches
-beyond what `patap signoff r2r` runs, and Monte Carlo on the drawn ladder.
+**How a cell is drawn without its ring.** One sizing key, `own_ring` (`patap.layout.own_ring`, true when absent),
+read by the core's, the buffer's and the V-to-I's plans; the DAC's top draws its cells from `dac.cell_sizing`,
+which sets it false at the r2r sizing's top (core, buffer) and in its "vtoi" part. No second copy of any cell's
+code: each plan computes the same box its ring enclosed (devices RING_TO_DIFF inside it, rpm RES_HPO_RING_SPACE)
+and leaves the ring out. What changes without the ring:
+
+* **resistor core**: the top ring runs where the core's own ring ran on its left, bottom and top, so dum0's links
+  and the switches' vss stripes land on it unchanged. dum1's two heads (which ran to the ring's right side, now
+  the channel) meet on a met1 strap in the rpm's RES_HPO_RING_SPACE, and a met2 strap along the row's bottom heads
+  (a via on dum0's and one on dum1's) takes them to dum0's links. The vss pin is on dum0's bottom link.
+* **V-to-I and buffer**: the guard strip's psdm encloses both its ends and an mcon under each vss column that
+  crosses it puts it on vss (it was joined to the ring's tap). The vss bus runs right to the box's edge (the vss
+  pin at its end) and the top takes it on to the ring's right side with a via. The V-to-I's R_vi bottom heads
+  run right (met1) to the box's edge, and a met1 riser right of R_vi's rpm joins them to the vss bus inside the
+  cell, so that vtoi_b5 still matches the schematic's V-to-I as a cell. The buffer's bleed drop still ends where
+  its ring's bottom side was: the top's ring runs there (the buffer's box is level with the core's bottom).
+* The cells' stand-alone versions (`core`, `buffer`, `vtoi` targets, `patap signoff vtoi`) are drawn as before,
+  in their own rings.
+
+**What the rule decks said.** KLayout's full deck: nothing. Magic drc(full): **LU.2** ("N-diff distance to P-tap
+must be < 15.0um"), two boxes, the lower 0.36 um of the V-to-I's two 17 um tall nfet stacks (the iref mirror and
+the OTA's load): their diffusion reaches about 18 um below the V-to-I's guard strip, and without its own ring the
+V-to-I's bottom faces the white space above the buffer, not a tap. **What was done:** the top draws a p+ bar
+(`dac.tap_bar`: tap, psdm, licons under li, as wide as the ring) where the V-to-I's own ring's bottom side was,
+from the V-to-I's box's left edge to the ring's right side, joined to the ring's tap there. It lies in the white
+space: no area. It is not a ring (it closes nothing on the channel's side); the test above removes it from a copy
+and Magic finds LU.2 again. No other rule objected; no rule value or spec limit was changed.
+
+**Area and split** (`dac.drawn_area_um2`; a cell's part is now its box, the drawing and its clearance to a ring,
+where before it was its drawn extent with its own ring):
+
+| part | first draw (four rings) um2 | one ring um2 | change |
+|---|---|---|---|
+| V-to-I (vtoi_b5): 37.16 x 44.23 with its ring, now its box 36.23 x 43.30 | 1,643.4 | 1,568.5 | -74.9 |
+| resistor core: 13.64 x 96.08 with its ring, now 12.71 x 95.15 | 1,310.5 | 1,209.4 | -101.1 |
+| rail buffer: 35.81 x 30.43 with its ring, now 34.88 x 29.50 | 1,089.7 | 1,029.0 | -60.7 |
+| wiring: channel and the space between the cells | 1,096.2 | 1,089.6 | -6.6 |
+| the top ring (before: with its 0.6 um space to the cells' rings) | 323.1 | 137.2 | -185.9 |
+| **total** | **5,462.9** (55.63 x 98.21) | **5,033.6** (52.39 x 96.08) | **-429.3 (-7.9 %)** |
+
+The three rings cost 236.7 um2 between them; the top ring's own 0.6 um space to them another 185.9 um2. The
+white space beside the core (about 20 x 37 um) is still there: the right column is still 21 um shorter than the
+core.
+
+**Sign-off** (`patap signoff r2r`, cores 0-1, 8 min 36 s wall, 15.5 min CPU; the first draw's took 14 min 8 s on
+the same two cores, but beside other runs): **PASSED**, nothing on the miss list
+but the area row as before. KLayout full deck 0, Magic 0, LVS match with the pin order, both ring checks ok,
+every row its benches measure met at the nine points, both loads, schematic and extracted, and over the short
+Monte Carlo. Against the first draw's sign-off:
+
+* **Nominal figures did not move.** Extracted, over the nine points and both loads: full scale 38.887..40.140 uA
+  (largest change 0.2 nA), supply current at most 56.71 uA (largest change 0.2 nA), |DNL| at most 0.056 LSB and
+  |INL| at most 0.075 LSB (changes under 0.0002 LSB), compliance 0.368..0.452 V (under 3 uV). The R-C netlists
+  lose 1.7 ohm and 2.6 fF of the 56.2 kohm and 0.42 pF in all (nominal extraction).
+* **The extracted Monte Carlo drew other dies.** The extracted netlist holds the same 92 device lines (model, W, L,
+  nf, mult) as before, in another order (the hierarchy changed), and the order decides which draw each instance
+  gets. With 8 samples a point the pooled sigma of the major carry went 0.067 -> 0.096 LSB (tt), 0.100 -> 0.073
+  (ss), 0.093 -> 0.113 (ff), the full-scale sigma 1.37 -> 1.83 %, 1.16 -> 1.31 %, 1.47 -> 1.88 %, the worst |DNL|
+  of a sample 0.275 LSB (ff): all within their limits (0.125 LSB, 2.5 %, 0.5 LSB). The schematic Monte Carlo is the
+  same to the last digit.
+
+**What it cost.** The cells inside the DAC are no longer the drawings that are signed off alone: the DAC's
+sign-off covers its own versions (no ring, their vss exits, the strip's ties, the core's dum1 straps), and each
+cell alone is still signed off in its ring. The substrate of each cell is tied only by the top's ring, the bar and
+the guard strips (the core's switches have no tap nearer than the ring's left and bottom sides, 0.6 um from them as
+before). The V-to-I's and the buffer's vss current reaches the ring through a met2 bus and a via instead of their
+own ring's met1 (R_vi's heads keep a met1 path straight to the ring). Drawing, checking and signing off take no
+longer: as many cells are drawn (now into `$(OUT)/dac/`), the same devices extracted.
+
+**Next step:** the white space. The right column is 21 um shorter than the core: turn the core on its side under
+the V-to-I and the buffer, or shorten its row (R_ref's 7.52 um of extra height, below), and the core's and
+buffer's own wins listed below and in docs/r2r-buffer-status.md. Not run on the drawn top: R-C benches beyond what
+`patap signoff r2r` runs, and Monte Carlo on the drawn ladder beyond its 8 samples a point.
 
 ---
 
