@@ -272,3 +272,27 @@ def test_hand_area_model_against_the_drawn_cell(built, sizing):
     drawn = drawn_area_um2(built, sizing["cell"])["area_um2"]
     assert sizing["predicted"]["area_um2"] == pytest.approx(drawn, rel=0.15)
     assert sizing["predicted"]["area_um2"] < drawn
+
+
+def test_a_strip_without_a_ring_takes_its_vss_from_the_columns_that_cross_it():
+    """Without its own ring (as the r2r DAC draws the V-to-I) the guard strip is tied to vss by an mcon under each
+    row N vss column over it, and its psdm encloses its left end too; with the ring it has neither (it is joined to
+    the ring's tap). A strip with no vss column over it is refused, and so is a tie off the strip: an mcon's half
+    inside its end passes, one grid step further fails."""
+    cols = [fp.Column("vss", 1.0, 0.0, "N"), fp.Column("x", 2.0, 0.0, "N"), fp.Column("vss", 3.0, 5.0, "P"),
+            fp.Column("vss", 9.0, 0.0, "N")]
+    assert fp.strip_ties(cols, 0.0, 5.0) == (1.0,)
+    with pytest.raises(ValueError, match="would float"):
+        fp.strip_ties(cols[1:3], 0.0, 5.0)
+
+    def layer(strip, name):
+        return [q.bounding_box() for q in strip.polygons if (q.layer, q.datatype) == name]
+
+    alone = fp.guard_strip(0.0, 5.0, (1.0,))
+    assert [round(float(b[0][0]), 4) for b in layer(alone, L.MCON)] == [round(1.0 - R.MCON / 2, 4)]
+    assert layer(alone, L.PSDM)[0][0][0] == pytest.approx(-R.PSDM_ENC_TAP)
+    ringed = fp.guard_strip(0.0, 5.0)
+    assert not layer(ringed, L.MCON) and layer(ringed, L.PSDM)[0][0][0] == pytest.approx(0.0)
+    fp.guard_strip(0.0, 5.0, (R.snap(5.0 - R.MCON / 2),))
+    with pytest.raises(ValueError, match="does not cross"):
+        fp.guard_strip(0.0, 5.0, (R.snap(5.0 - R.MCON / 2 + R.GRID),))
