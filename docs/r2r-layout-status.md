@@ -114,9 +114,10 @@ Monte Carlo. Against the first draw's sign-off:
 
 **What it cost.** The cells inside the DAC are no longer the drawings that are signed off alone: the DAC's
 sign-off covers its own versions (no ring, their vss exits, the strip's ties, the core's dum1 straps), and each
-cell alone is still signed off in its ring. The substrate of each cell is tied only by the top's ring, the bar and
-the guard strips (the core's switches have no tap nearer than the ring's left and bottom sides, 0.6 um from them as
-before). The V-to-I's and the buffer's vss current reaches the ring through a met2 bus and a via instead of their
+cell alone is still signed off in its ring (those drawings did not change: the stand-alone core, buffer and V-to-I
+flatten to the same shapes and labels, in the same order, as before this attempt). The substrate of each cell is tied only by the top's ring, the bar and
+the guard strips (the core's switches by the ring's left and bottom sides, where the core's own ring's sides
+were). The V-to-I's and the buffer's vss current reaches the ring through a met2 bus and a via instead of their
 own ring's met1 (R_vi's heads keep a met1 path straight to the ring). Drawing, checking and signing off take no
 longer: as many cells are drawn (now into `$(OUT)/dac/`), the same devices extracted.
 
