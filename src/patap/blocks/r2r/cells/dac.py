@@ -5,7 +5,7 @@ channel that wires them as the schematic's top does, one p+ tap ring (vss) round
     the V-to-I          the V-to-I's own cell (sizing["vtoi"]["cell"], vtoi_b5, drawn by patap.blocks.vtoi.cells
                         from the r2r sizing's "vtoi" part): the schematic's Xvi, top right, level with the core's top
     the rail buffer     buffer_plan.cell (r2r_buffer_b5): Xcopy, Xbuf, Xfol, Xbleed, Xcc; bottom right, level with
-                        the core's bottom
+                        the core's bottom, or right under the V-to-I where the core is shorter than the two
 
 The channel between the core and the right column holds one vertical met1 track a net that crosses between cells
 (CHANNEL_NETS: vin, vr, rail from the core, vbp and vdd between the V-to-I and the buffer). Every cell pin of these
@@ -86,11 +86,11 @@ def plan(sizing: dict) -> Plan:
     x_track0 = R.snap(core_box[2] + R.TOP_CHANNEL_CLEARANCE + R.TRACK_WIDTH / 2)
     tracks = {net: R.snap(x_track0 + i * R.TRACK_PITCH) for i, net in enumerate(CHANNEL_NETS)}
     x_col = R.snap(tracks[CHANNEL_NETS[-1]] + R.TRACK_WIDTH / 2 + R.TOP_CHANNEL_CLEARANCE)
-    # the right column: the V-to-I level with the core's top, the buffer level with its bottom
+    # the right column: the V-to-I level with the core's top, the buffer level with the core's bottom, or, where
+    # the core is the shorter, TOP_CELL_GAP under the V-to-I
     vdx, vdy = R.snap(x_col - vt_box[0]), R.snap(core_box[3] - vt_box[3])
-    bdx, bdy = R.snap(x_col - buf_box[0]), R.snap(core_box[1] - buf_box[1])
-    if buf_box[3] + bdy + R.TOP_CELL_GAP > vt_box[1] + vdy:
-        raise ValueError("r2r DAC layout: the V-to-I and the buffer do not fit one above the other beside the core")
+    bdx = R.snap(x_col - buf_box[0])
+    bdy = R.snap(min(core_box[1] - buf_box[1], vt_box[1] + vdy - R.TOP_CELL_GAP - buf_box[3]))
     cells = {
         "core": Cell(floorplan.core_cell(sizing), (0.0, 0.0), core_box, cp.ring),
         "vtoi": Cell(vs["cell"], (vdx, vdy), _moved(vt_box, vdx, vdy), _moved(vp.ring, vdx, vdy)),

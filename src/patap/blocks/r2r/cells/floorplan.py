@@ -15,9 +15,11 @@ devices["sw_gnd"] W/L. The schematic keeps R_ref outside the ladder subcircuit, 
     the row       thirteen columns of vertical bodies, one rpm/psdm/npc over all, left to right:
                       dum0 | term | A | leg0 leg1 leg2 leg3 leg4 | B | R0 R1 R2 | dum1
                   term and the legs are one 2R resistor each; A and B hold two series units end to end (A: ser1 under
-                  ser0, n2 - n1 - n0 bottom to top; B: ser2 under ser3, n2 - n3 - vin); R0 R1 R2 hold R_ref's six
-                  units two a column, a serpentine from vr (R0's top head) down R0, up R1, down R2 to vss (R2's
-                  bottom head, strapped to dum1's); the dummies are one unit each, bottom-aligned. Each leg has its
+                  ser0, n2 - n1 - n0 bottom to top; B: ser2 under ser3, n2 - n3 - vin); R0 R1 .. hold R_ref's units,
+                  as many a column as fit the height of a 2R leg (`ref_per_column`: one at today's lengths, so the
+                  2R legs, not R_ref, set the row's height), a serpentine from vr (R0's top head) down R0, up R1, ..
+                  to vss at the last column's bottom head (an odd column count) or its top head (even), strapped to
+                  dum1's head at that end; the dummies are one unit each, bottom-aligned. Each leg has its
                   node n<i> (vin for the MSB) on top and its switch node s<i> at the bottom. A's and B's middle and
                   bottom nodes rise to the channel on met1 tracks in the gaps beside them. The dummies' heads run on
                   met1 to the ring; term's bottom head (vss) is strapped to dum0's.
@@ -49,7 +51,6 @@ BITS = 5                         # the column order below is the 5-bit ladder's
 DUMMIES = 2                      # one dummy at each end of the row (the sizing's n_dummy_units)
 BUS_ORDER = ("n0", "n1", "n2", "n3", "vin", "vr")   # bottom to top above the row
 LEFT_PIN, RIGHT_PIN = "vin", "vr"                   # the buses whose pin is at their left / right end
-REF_PER_COLUMN = 2               # R_ref's units two a column, end to end
 REF_TOP, REF_BOTTOM = "vr", "vss"                   # R_ref's ends, as the schematic's Xref lines name them
 REF_FINGERS = 2                  # the rail switch in two fingers: the band fits under the row's width
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -85,20 +86,28 @@ def _ref_nodes(j: int, n: int) -> tuple[str, str]:
     return (REF_TOP if j == 0 else f"rr{j}"), (REF_BOTTOM if j == n - 1 else f"rr{j + 1}")
 
 
+def ref_per_column(ls: Lengths) -> int:
+    """R_ref's units end to end in a column: as many as fit the height of a 2R leg (at least one, and a divisor of
+    the unit count), so that R_ref never makes the row taller than the ladder needs."""
+    fit = int((ls.two_r + R.RES_HPO_END_GAP) // (poly_length(ls.ref) + R.RES_HPO_END_GAP))
+    per = max(1, min(fit, ls.n_ref))
+    while ls.n_ref % per:
+        per -= 1
+    return per
+
+
 def ref_columns(ls: Lengths) -> list[list[tuple[str, str, str, float]]]:
-    """R_ref's columns, left to right, each two units bottom to top: a serpentine from vr at the first column's top
-    head, down the even columns and up the odd ones, to vss at the last column's bottom head."""
+    """R_ref's columns, left to right, each `ref_per_column` units bottom to top: a serpentine from vr at the first
+    column's top head, down the even columns and up the odd ones, to vss at the last column's bottom head (an odd
+    number of columns) or top head (even)."""
+    per = ref_per_column(ls)
     out = []
-    for c in range(ls.n_ref // REF_PER_COLUMN):
-        upper, lower = 2 * c, 2 * c + 1
-        if c % 2 == 0:           # down: the upper unit (toward vr) on top
-            a_up, b_up = _ref_nodes(upper, ls.n_ref)
-            a_lo, b_lo = _ref_nodes(lower, ls.n_ref)
-            out.append([(f"ref{lower}", b_lo, a_lo, ls.ref), (f"ref{upper}", b_up, a_up, ls.ref)])
-        else:                    # up: the first unit at the bottom
-            a0, b0 = _ref_nodes(upper, ls.n_ref)
-            a1, b1 = _ref_nodes(lower, ls.n_ref)
-            out.append([(f"ref{upper}", a0, b0, ls.ref), (f"ref{lower}", a1, b1, ls.ref)])
+    for c in range(ls.n_ref // per):
+        units = [(f"ref{j}", *_ref_nodes(j, ls.n_ref), ls.ref) for j in range(c * per, (c + 1) * per)]
+        if c % 2 == 0:           # down: the first unit (toward vr) on top, each unit's vss side at its bottom
+            out.append([(name, b, a, length) for name, a, b, length in reversed(units)])
+        else:                    # up: the first unit at the bottom, its vr side at its bottom
+            out.append(units)
     return out
 
 
@@ -156,10 +165,8 @@ def _check(sizing: dict, ls: Lengths) -> None:
     if sizing.get("n_dummy_units") != DUMMIES:
         raise ValueError(f"r2r ladder layout: drawn with {DUMMIES} dummies (one an end), the sizing has "
                          f"{sizing.get('n_dummy_units')}")
-    cols = ls.n_ref // REF_PER_COLUMN
-    if ls.n_ref % REF_PER_COLUMN or cols % 2 == 0:
-        raise ValueError(f"r2r ladder layout: R_ref is drawn as an odd number of {REF_PER_COLUMN}-unit columns "
-                         f"(vr on top, vss at the bottom: 2, 6, 10 .. units), the sizing has {ls.n_ref}")
+    if ls.n_ref < 1:
+        raise ValueError(f"r2r ladder layout: R_ref needs at least one unit, the sizing has {ls.n_ref}")
 
 
 def row(ls: Lengths) -> Primitive:
@@ -198,9 +205,14 @@ def row(ls: Lengths) -> Primitive:
         out.ports[f"{pair}.mid"] = Port(f"{pair}.mid", a.x, R.snap((a.y + b.y) / 2), L.MET1)
         out.ports[f"{pair}.bottom"] = out.ports[f"{low}.r0"].moved(0, 0, f"{pair}.bottom")
     # R_ref's serpentine: column to column at the bottom after a down column, at the top after an up one; the last
-    # column's bottom head (vss) onto dum1's
+    # column's free head (vss) onto dum1's head at the same end (dum1 is one unit, bottom-aligned: its top head
+    # sits lower than a taller column's, and the strap takes the step)
     refs = ref_columns(ls)
     for c, col in enumerate(refs):
+        if c + 1 == len(refs) and c % 2 == 1:
+            # the last column ends on top, above dum1's top head: the plan runs this head to the ring on met1
+            out.ports["ref_vss"] = out.ports[f"{col[-1][0]}.r1"].moved(0, 0, "ref_vss")
+            continue
         nxt = refs[c + 1] if c + 1 < len(refs) else [("dum1",)]
         if c % 2 == 0:
             out.add(strap(out.ports[f"{col[0][0]}.r0"], out.ports[f"{nxt[0][0]}.r0"]))
@@ -336,11 +348,13 @@ def plan(sizing: dict) -> Plan:
         x0 = bus_x0 if net == LEFT_PIN else min(xs) - m2
         x1 = bus_x1 if net == RIGHT_PIN else max(xs) + m2
         routing.polygons.append(rect(x0, y - R.BUS_WIDTH / 2, x1, y + R.BUS_WIDTH / 2, L.MET2))
-    # the dummies' heads onto the ring's met1 (left and right sides)
-    for name, x_ring in (("dum0", ring[0] - t), ("dum1", ring[2] + t)):
-        for head in ("r0", "r1"):
-            q = p[f"{name}.{head}"]
-            routing.polygons.append(rect(min(q.x, x_ring), q.y - half, max(q.x, x_ring), q.y + half, L.MET1))
+    # the dummies' heads onto the ring's met1 (left and right sides), and R_ref's vss head when it is on top
+    ends = [(f"{name}.{head}", x_ring) for name, x_ring in (("dum0", ring[0] - t), ("dum1", ring[2] + t))
+            for head in ("r0", "r1")]
+    ends += [("ref_vss", ring[2] + t)] if "ref_vss" in p else []
+    for key, x_ring in ends:
+        q = p[key]
+        routing.polygons.append(rect(min(q.x, x_ring), q.y - half, max(q.x, x_ring), q.y + half, L.MET1))
     # s<i>: leg i's bottom head straight down to its band's lowest mcon
     for bit, x in drops.items():
         q = p[f"leg{bit}.r0"]
