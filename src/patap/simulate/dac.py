@@ -164,6 +164,24 @@ def check_temperature(rows, where) -> None:
                              f"(a redraw puts the temperature back to 27 C: set it again after every redraw)")
 
 
+def rows_by_temp(path: Path, temps, per_temp: int, what: str) -> dict[str, list[dict]]:
+    """A results file's lines by temperature, `per_temp` at each; lines that carry the circuit's own temperature
+    are held to the one asked for (compliance and loop lines have none: the log's sequence checks them)."""
+    rows = ngspice.read_wrdata(path)
+    check_temperature([r for r in rows if "temp_circuit" in r], path)
+    out: dict[str, list[dict]] = {temp_key(t): [] for t in temps}
+    for r in rows:
+        key = temp_key(r["temp_c"])
+        if key not in out:
+            raise PatapError(f"{path}: a {what} line at {key} C, only {list(out)} C were asked for")
+        out[key].append(r)
+    for key, group in out.items():
+        if len(group) != per_temp:
+            raise PatapError(f"{path}: {len(group)} {what} lines at {key} C, {per_temp} expected; the bench stopped "
+                             f"early")
+    return out
+
+
 def check_log_temperatures(log: Path, expected: list[float]) -> list[float]:
     """The temperatures of the log's `Doing analysis at TEMP` lines, runs of one value taken once, must be
     `expected` (with its own runs taken once); returns them."""

@@ -27,7 +27,7 @@ from patap.figures import loop as loop_figs
 from patap.errors import PatapError
 from patap.netlist import render
 from patap.simulate import ngspice
-from patap.simulate.dac import (_context, check_log_temperatures, check_temperature, run_seed, sample_parts, section,
+from patap.simulate.dac import (_context, check_log_temperatures, rows_by_temp, run_seed, sample_parts, section,
                                 temp_key)
 
 FILES = {"loop": "loop.txt", "step": "step.txt", "offset": "offset.txt"}
@@ -87,22 +87,6 @@ def loop_run(block: Block, sizing: dict, netlist: Path, corner: str, out_dir: Pa
                        (FILES["loop"], FILES["step"]))
 
 
-def _rows_by_temp(path: Path, temps, per_temp: int, what: str) -> dict[str, list[dict]]:
-    rows = ngspice.read_wrdata(path)
-    check_temperature([r for r in rows if "temp_circuit" in r], path)
-    out: dict[str, list[dict]] = {temp_key(t): [] for t in temps}
-    for r in rows:
-        key = temp_key(r["temp_c"])
-        if key not in out:
-            raise PatapError(f"{path}: a {what} line at {key} C, only {list(out)} C were asked for")
-        out[key].append(r)
-    for key, group in out.items():
-        if len(group) != per_temp:
-            raise PatapError(f"{path}: {len(group)} {what} lines at {key} C, {per_temp} expected; the bench stopped "
-                             f"early")
-    return out
-
-
 def step_figures(row: dict) -> dict:
     """One step's figures (patap.figures.loop.step_figures) from the share y the drive side takes: 0 before the
     step."""
@@ -145,8 +129,8 @@ def loops(block: Block, sizing: dict, netlist: Path, out_dir: Path, view: str, c
         d = done[run.name]
         check_log_temperatures(d.run_dir / ngspice.LOG, temps)
         per = 2 * len(loop_names)
-        loop_rows = _rows_by_temp(d.files[FILES["loop"]], temps, per, "loop-gain")
-        step_rows = _rows_by_temp(d.files[FILES["step"]], temps, per, "step")
+        loop_rows = rows_by_temp(d.files[FILES["loop"]], temps, per, "loop-gain")
+        step_rows = rows_by_temp(d.files[FILES["step"]], temps, per, "step")
         result[name] = {k: loop_figures(loop_names, loop_rows[k], step_rows[k]) for k in loop_rows}
     io.write_json(Path(out_dir) / f"loops_{view}_figures.json",
                   {"cell": sizing["cell"], "netlist": str(Path(netlist).resolve()), "view": view, "figures": result,
@@ -210,7 +194,7 @@ def offset_monte_carlo(block: Block, sizing: dict, netlist: Path, out_dir: Path,
             d = done[run.name]
             check_log_temperatures(d.run_dir / ngspice.LOG,
                                    [t for _ in range(n) for t in temps for _ in offsets.codes])
-            per_temp = _rows_by_temp(d.files[FILES["offset"]], temps, n * len(offsets.codes), "offset")
+            per_temp = rows_by_temp(d.files[FILES["offset"]], temps, n * len(offsets.codes), "offset")
             for key, rows in per_temp.items():
                 merged[key].append(offset_samples(rows, offsets.codes, probes, n, d.files[FILES["offset"]]))
         for t in temps:

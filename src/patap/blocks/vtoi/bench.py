@@ -32,8 +32,8 @@ from patap.figures.loop import (LOOP_DC_PHASE_MAX_DEG, LOOP_F_HZ, LOOP_POINTS_PE
                                 PM_NO_OVERSHOOT_DEG, step_agrees, step_figures)
 from patap.netlist.render import SUBSTRATE_ALIASES, render, subckt_pins
 from patap.simulate import ngspice
-from patap.simulate.dac import (check_log_temperatures, check_temperature, compliance_settings, run_seed,
-                                sample_parts, section, solver, temp_key)
+from patap.simulate.dac import (check_log_temperatures, compliance_settings, rows_by_temp,
+                                run_seed, sample_parts, section, solver, temp_key)
 from patap.sizing import resistor
 
 from . import PINS, schematic
@@ -225,24 +225,6 @@ def mc_run(sizing: dict, netlist_path: Path, corner: str, count: int, seed: int,
 
 
 # ---- figures ------------------------------------------------------------------------------------------------------
-def _by_temp(path: Path, temps, per_temp: int, what: str) -> dict[str, list[dict]]:
-    """A results file's lines by temperature, `per_temp` at each; lines that carry the circuit's own temperature
-    are held to the one asked for (the compliance and loop lines have none: the log's sequence checks them)."""
-    rows = ngspice.read_wrdata(path)
-    check_temperature([r for r in rows if "temp_circuit" in r], path)
-    out: dict[str, list[dict]] = {temp_key(t): [] for t in temps}
-    for r in rows:
-        k = temp_key(r["temp_c"])
-        if k not in out:
-            raise PatapError(f"{path}: a {what} line at {k} C, only {list(out)} C were asked for")
-        out[k].append(r)
-    for k, group in out.items():
-        if len(group) != per_temp:
-            raise PatapError(f"{path}: {len(group)} {what} lines at {k} C, {per_temp} expected; the bench stopped "
-                             f"early")
-    return out
-
-
 def inl_lsb(iout: np.ndarray) -> float:
     """|INL| over every code 0 .. 2^N-1 of the DAC the V-to-I serves, against the end-point line in the end-point
     LSB (I(2^N-1) - I(0)) / (2^N-1): the DACs' own definition (patap.figures.linearity). Code 0 counts: the
@@ -364,11 +346,11 @@ def corner_figures(sizing: dict, done: ngspice.Done, loop_done: ngspice.Done, co
     check_log_temperatures(done.run_dir / ngspice.LOG, temps)
     check_log_temperatures(loop_done.run_dir / ngspice.LOG, temps)
     n = 2 ** sizing["bits"]
-    transfer = _by_temp(done.files[FILES["transfer"]], temps, n, "transfer")
-    compliance = _by_temp(done.files[FILES["compliance"]], temps, 1, "compliance")
-    loop = _by_temp(loop_done.files[FILES["loop"]], temps, 2, "loop-gain")
-    step = _by_temp(done.files[FILES["step"]], temps, 2, "step")
-    internal = (_by_temp(done.files[FILES["internal"]], temps, 1, "internal") if FILES["internal"] in done.files
+    transfer = rows_by_temp(done.files[FILES["transfer"]], temps, n, "transfer")
+    compliance = rows_by_temp(done.files[FILES["compliance"]], temps, 1, "compliance")
+    loop = rows_by_temp(loop_done.files[FILES["loop"]], temps, 2, "loop-gain")
+    step = rows_by_temp(done.files[FILES["step"]], temps, 2, "step")
+    internal = (rows_by_temp(done.files[FILES["internal"]], temps, 1, "internal") if FILES["internal"] in done.files
                 else None)
     out = {}
     for t in temps:
@@ -456,7 +438,7 @@ def monte_carlo(sizing: dict, netlist_path: Path, out_dir: Path, view: str = "sc
         for run, (n, _) in zip(runs[name], parts[name]):
             d = done[run.name]
             check_log_temperatures(d.run_dir / ngspice.LOG, [t for _ in range(n) for t in temps])
-            per_temp = _by_temp(d.files[FILES["mc"]], temps, n * len(MC_CODES), "Monte Carlo")
+            per_temp = rows_by_temp(d.files[FILES["mc"]], temps, n * len(MC_CODES), "Monte Carlo")
             for k, rows in per_temp.items():
                 offsets = sample_offsets(rows, n, d.files[FILES["mc"]])
                 for key, values in offsets.items():
