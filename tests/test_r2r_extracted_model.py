@@ -210,7 +210,10 @@ def test_signed_off_r2r_model_fed_the_extracted_values(r2r_signoff):
             probes = fig["check"]["probes"]
             assert {f"r_leg{i}" for i in range(5)} | {"ron_ref0", "v_rail", "r_term"} <= set(probes)
             assert all(55e3 < probes[f"r_leg{i}"] < 80e3 for i in range(5)), (corner, temp)
-            assert all(100 < probes[f"ron_ref{i}"] < 2e3 for i in range(5)), (corner, temp)
+            # each rail switch's on-resistance with its wiring: at least the schematic's device alone at that point
+            # (the wiring only adds; 45.6 ohm at ff/-40 C), and under 2 kohm (3 % of a 2R leg)
+            sch = views["schematic"][temp]["check"]["probes"]
+            assert all(sch[f"ron_ref{i}"] < probes[f"ron_ref{i}"] < 2e3 for i in range(5)), (corner, temp)
         ext = mc[f"extracted_{corner}"]
         assert ext["check"]["ladder_from_devices_inl_max_diff_lsb"] <= M, (corner, ext["check"])
         assert ext["count"] >= 8 and len(ext["points"]) == 3
