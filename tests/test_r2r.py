@@ -163,10 +163,44 @@ def test_bleed_current_against_ngspice(spice, sized, point):
 
 
 def test_buffer_compensation_meets_its_phase_margin(sized):
+    """The MOS capacitor keeps the target at the worst PVT point of each code; 0.01 um smaller it does not."""
     pm = sized["design"]["phase_margin_deg"]
-    assert min(pm.values()) >= sizing.PHASE_MARGIN_TARGET_DEG - 0.5
-    c = sizing.compensation_cap_f(20e-6, 10e-6, 1e-6, 50e-15, 60.0)
-    assert sizing.phase_margin_deg(20e-6, c, 10e-6, 1e-6, 50e-15) == pytest.approx(60.0)
+    assert len(pm) == 2 and min(pm.values()) >= sizing.PHASE_MARGIN_TARGET_DEG
+    side = sized["devices"]["comp_cap"]["w"]
+    assert sized["devices"]["comp_cap"]["l"] == side
+    worst = lambda s: min(min(v.values()) for v in sizing.buffer_margins(sized, s).values())  # noqa: E731
+    assert worst(side) >= sizing.PHASE_MARGIN_TARGET_DEG > worst(round(side - 0.01, 2))
+    assert sizing.compensation_side_um(sized, sizing.PHASE_MARGIN_TARGET_DEG) == side
+
+
+def one_pole_loop(**kw) -> dict:
+    """A buffer loop with one pole (the gate) and every other lag moved far away: unity gain at 1 MHz."""
+    loop = {"gm_in": 2 * math.pi * 1e6 * 1e-12, "g_out": 1e-9, "c_gate": 1e-12, "gm_load": 1.0, "c_mirror": 1e-18,
+            "z_in_hz": 1e15, "z_mirror_hz": 1e15, "g_vr": 1.0, "c_gs_vr": 1e-18, "c_vr": 1e-18, "gm_f": 1.0,
+            "gmb_f": 0.0, "gds_f": 0.0, "g_rail": 0.0, "c_gs_f": 0.0, "c_rail": 1e-18, "a2_over_r_th": 0.0,
+            "tau_vin_s": 1e-9}
+    return dict(loop, **kw)
+
+
+def test_buffer_loop_model_limits():
+    """The pure loop model: one pole gives 90 degrees at 1 MHz; a rail pole takes atan(f_u / p); a pair whose
+    other input floats (c_vr = c_gs, R huge) keeps 2/3 of its gain at high frequency; the ladder's path to the
+    V-to-I's input loads the follower with a2 / R_th more at high frequency."""
+    one = one_pole_loop()
+    assert sizing.buffer_unity_gain_hz(one) == pytest.approx(1e6, rel=1e-3)
+    assert sizing.buffer_phase_margin_deg(one) == pytest.approx(90.0, abs=0.1)
+    # the rail's pole at 1 MHz (gm_f / C_rail = 2 pi 1 MHz), the crossover near it
+    rail = one_pole_loop(gm_f=2 * math.pi * 1e6 * 1e-12, c_rail=1e-12, gm_in=2 * math.pi * 1.554e6 * 1e-12)
+    assert sizing.buffer_phase_margin_deg(rail) == pytest.approx(
+        180 - 90 - math.degrees(math.atan(sizing.buffer_unity_gain_hz(rail) / 1e6)), abs=0.1)
+    # vr floating: at high frequency k -> c_gs / (c_gs + c_vr) = 1/2, and the pair sees 2 (1 - k) / (2 - k) = 2/3
+    half = one_pole_loop(g_vr=1e-12, c_gs_vr=1e-12, c_vr=1e-12)
+    assert abs(sizing.buffer_loop_gain(1e8, half)) == pytest.approx(abs(sizing.buffer_loop_gain(1e8, one)) * 2 / 3,
+                                                                    rel=1e-3)
+    # the ladder: at high frequency the rail sees a2 / R_th more (the V-to-I's input capacitance shorted)
+    ladder = one_pole_loop(gm_f=1e-4, a2_over_r_th=1e-4, tau_vin_s=1e-3)
+    assert abs(sizing.buffer_loop_gain(1e5, ladder)) == pytest.approx(abs(sizing.buffer_loop_gain(1e5, one)) / 2,
+                                                                      rel=1e-3)
 
 
 # ---- the ladder model ----------------------------------------------------------------------------------------

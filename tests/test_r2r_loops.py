@@ -22,6 +22,7 @@ DC_MAX = dac_signoff.LOOP_DC_PHASE_MAX_DEG
 AGREE = loop_figs.PM_AGREEMENT_DEG
 NAMES = ["vtoi", "rail_buffer"]
 CODES = {"vtoi": (1, 31), "rail_buffer": (0, 31)}
+HAND_PM_BAND_DEG = 4.0      # the rail buffer's hand margin against ngspice's
 POINTS = [(c.name, f"{t:g}") for c in spec.corners() for t in spec.temperatures()]
 
 
@@ -194,10 +195,10 @@ def test_offset_row_on_the_extracted_short_count_is_pooled(factor, status):
 
 
 def test_the_rows_leave_the_unmet_list_only_where_measured():
-    """offset_sigma_lsb is met by r2r's own measurement and off the list for it (string, not drawn, stays);
-    phase_margin_deg stays for r2r while its measured rail buffer misses it (the real figures below)."""
-    assert "offset_sigma_lsb" not in spec.unmet("r2r") and "offset_sigma_lsb" in spec.unmet("string")
-    assert "phase_margin_deg" in spec.unmet("string")
+    """offset_sigma_lsb and phase_margin_deg are met by r2r's own measurement and off the list for it (string, not
+    drawn, stays)."""
+    for rid in ("offset_sigma_lsb", "phase_margin_deg"):
+        assert rid not in spec.unmet("r2r") and rid in spec.unmet("string")
 
 
 # ---- what the hooks read ------------------------------------------------------------------------------------------
@@ -326,17 +327,35 @@ def test_the_v_to_i_margin_inside_the_dac_against_the_v_to_is_own(signed_off, de
 
 
 def test_the_rows_on_the_signed_off_dac(signed_off):
-    """The V-to-I's loop meets 60 degrees everywhere; the rail buffer's misses it (listed unmet for r2r); the
-    offset row passes at every point on the schematic's full count and pooled on the extracted view."""
+    """Both loops meet 60 degrees at every point, code and view, and the row passes; the offset row passes at every
+    point on the schematic's full count and pooled on the extracted view."""
     _, s, _ = signed_off
-    vtoi = min(fig["loops"]["vtoi"]["phase_margin_deg"] for *_, fig in _loop_points(s))
-    buffer = min(fig["loops"]["rail_buffer"]["phase_margin_deg"] for *_, fig in _loop_points(s))
-    assert vtoi >= PM_MIN and buffer < PM_MIN
-    assert "phase_margin_deg" in spec.unmet("r2r")
+    for name in NAMES:
+        assert min(fig["loops"][name]["phase_margin_deg"] for *_, fig in _loop_points(s)) >= PM_MIN, name
+    assert row(s, "phase_margin_deg").status == check.PASS
     r = row(s, "offset_sigma_lsb")
     assert r.status == check.PASS and len(r.values) == len(POINTS) + 1
     assert s["passed"], s["misses"]
     assert check.problems(check.evaluate(s), spec.unmet("r2r")) == []
+
+
+def test_the_rail_buffers_hand_margin_against_ngspice(signed_off):
+    """The hand loop model (sizing.buffer_loop_gain, at the sized capacitor) against the sign-off's margins at
+    every point, code and view: within HAND_PM_BAND_DEG at the worst point of each code, and never above the
+    measured margin by more than that anywhere (the model counts the drawn junctions, so it sits under the
+    schematic's margin, most at -40 C where the bleed conducts more than its nominal)."""
+    from patap.blocks.r2r import sizing as r2r_sizing
+    _, s, sizing = signed_off
+    hand = r2r_sizing.buffer_margins(sizing)
+    for view in ("schematic", "extracted"):
+        for code, by_point in hand.items():
+            measured = {f"{c}/{t}": fig["loops"]["rail_buffer"][f"code_{code}"]["phase_margin_deg"]
+                        for c, v, t, fig in _loop_points(s) if v == view}
+            for name, pm in by_point.items():
+                assert pm - measured[name] < HAND_PM_BAND_DEG, (view, code, name, pm, measured[name])
+            worst = min(measured, key=measured.get)
+            hand_worst = min(by_point, key=by_point.get)
+            assert abs(by_point[hand_worst] - measured[worst]) < HAND_PM_BAND_DEG, (view, code, worst, hand_worst)
 
 
 def test_offsets_against_the_hand_values(signed_off):

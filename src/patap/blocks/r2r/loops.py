@@ -4,7 +4,7 @@ rail buffer's is r2r's.
 
 The rail buffer's loop (its own OTA into the nfet follower, the rail fed back to the OTA's inverting input) is
 broken where the hand phase margin puts its dominant pole: the OTA's output, split from the follower's gate and
-the MOS capacitor (sizing.phase_margin_deg). It is measured at code 0 (the follower on the bleed alone, the
+the MOS capacitor (sizing.buffer_loop_gain). It is measured at code 0 (the follower on the bleed alone, the
 weakest follower: the hand margin's worst case) and at full scale (every leg on the rail).
 
 The rail buffer's offset (v(rail) - v(vr) per sample) moves full scale only: it is recorded beside the V-to-I's,

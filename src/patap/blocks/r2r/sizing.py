@@ -33,11 +33,13 @@ Sizing, in order:
      its load and tail are short (the gain only sets the rail's output resistance and the buffer's systematic
      offset, both predicted below), its tail at the vbp diode's W/L;
   6. the buffer's stability: a bleed nfet keeps the follower on at code 0, a MOS capacitor on its gate makes the
-     OTA's output the dominant pole; then supply (the buffer's short tail copies vbp with more current than the
+     OTA's output the dominant pole, sized by the loop model buffer_loop_gain at every PVT point of both codes the
+     sign-off measures; then supply (the buffer's short tail copies vbp with more current than the
      diode: the vgs match of two lengths), area, full-scale budget, DNL/INL sigmas.
 """
 from __future__ import annotations
 
+import cmath
 import math
 
 import numpy as np
@@ -90,11 +92,15 @@ RON_FRACTION_MAX = 0.003
 FOLLOWER_L_UM = 1.0
 FOLLOWER_IC = 0.7
 # Stability of the rail buffer (spec row phase_margin_deg, at the smallest and largest code). The OTA's output (the
-# follower's gate) is the dominant pole; the rail, loaded by the switches' junctions, is the second: (gm_f + G_L) /
-# C_rail. At code 0 no leg is on the rail, so the ladder draws nothing and gm_f would collapse: a bleed keeps the
-# follower on, and a MOS capacitor on the gate sets GBW = gm_ota / C_gate low enough under the rail's pole, at the
-# weakest bleed (ss/125 C), for PHASE_MARGIN_TARGET_DEG in a two-pole model: 5 degrees above the spec's row, as
-# the V-to-I is designed, since the schematic has no junction or wiring capacitance yet.
+# follower's gate) is the dominant pole. At code 0 no leg is on the rail, so the ladder draws nothing and gm_f would
+# collapse: a bleed keeps the follower on. The loop's lags near its crossover, found by ngspice on the whole DAC's
+# loop bench (ss/125 C code 0 and tt/27 C code 31) and modelled in buffer_loop_gain: the rail, (gm_f + gmb_f + G_L)
+# over the OTA's inverting input's gate (the largest share), the bleed's drain, the follower and the switches (at
+# code 0, gm_f on the bleed alone: a pole near 8 MHz); vr, R_ref's top, dragged by the pair's tail through the other
+# gate's Cgs (about 11 degrees at code 31: ngspice 52.7 -> 64.2 with vr held); the mirror's doublet and the pair's
+# drain-charge zero (about 6 degrees); at full scale, the V-to-I's input capacitance seen through the ladder. The MOS
+# capacitor on the gate is sized so that the worst PVT point of each code keeps PHASE_MARGIN_TARGET_DEG: 5 degrees
+# above the spec's row, as the V-to-I is designed.
 PHASE_MARGIN_TARGET_DEG = 65.0
 BLEED_CURRENT_A = 1.0e-6          # at tt/27 C: supply it costs against the compensation capacitor it saves
 BLEED_W_UM = 0.42
@@ -104,9 +110,13 @@ NFET_L_MAX_UM = 20.0              # the kit's nfet_01v8 bins end at L = 20.2 um:
 BLEED_LOW_FACTOR = 0.45
 BLEED_HIGH_FACTOR = 1.7
 NFET_COX_F_PER_UM2 = 8.3e-15      # tox 4.15 nm
-JUNCTION_F_PER_UM_W = 0.8e-15     # a switch's drain on the rail: junction (0.36 um stripe) and gate overlap per um
+JUNCTION_F_PER_UM_W = 0.8e-15      # a drain or source on the rail per um of width: junction (0.36 um stripe) and gate overlap as drawn
 RAIL_WIRING_F = 10e-15
 GATE_OTHER_F = 5e-15              # the OTA's own output node
+# The buffer OTA's pair (8 x 4.94/1.0 pfet, weakly inverted) has less gate capacitance than patap's shared fit
+# (mos.gate_capacitance_f, fitted on longer devices): ngspice's cgg 124 fF at ss/125 C against the fit's 154 fF.
+PAIR_CGG_SCALE = 0.8
+COMP_SIDE_MAX_UM = 20.0           # the MOS capacitor's side: 3.3 pF at most
 
 # ---- the rail buffer's own OTA ----------------------------------------------------------------------------------
 # A one-stage OTA like the V-to-I's (pfet_01v8 pair, nfet_01v8 mirror load, pfet tail at vbp), of its own size: its
@@ -216,15 +226,151 @@ def bleed_l_um(current: float, v_rail: float, w_um: float, vdd: float = 1.8) -> 
     return round(math.ceil(per_square * w_um / current / 0.01) * 0.01, 6)
 
 
-def phase_margin_deg(gm_ota: float, c_gate: float, gm_f: float, g_load: float, c_rail: float) -> float:
-    """Two-pole phase margin of the buffer loop: 90 deg minus atan(GBW / p2), GBW = gm_ota / C_gate,
-    p2 = (gm_f + G_L) / C_rail (the follower's gain gm_f / (gm_f + G_L) < 1 only lowers the crossover)."""
-    return 90.0 - math.degrees(math.atan((gm_ota / c_gate) / ((gm_f + g_load) / c_rail)))
+# ---- the rail buffer's loop ---------------------------------------------------------------------------------
+def buffer_loop_gain(f_hz: float, loop: dict) -> complex:
+    """Return ratio T(j 2 pi f) of the rail buffer's loop, broken at the OTA's output (a pure function of the
+    small-signal values in `loop`, all in S, F, ohm and Hz).
+
+    gate gf     the OTA's output: gm_in into g_out + jw c_gate (the MOS capacitor, the follower's gate share it
+                does not bootstrap, the OTA's drains): the dominant pole.
+    mirror      half the signal reaches gf directly, half through the load mirror: a doublet (pole
+                gm_load / c_mirror, zero at twice it), and each half's drain-charge right-half-plane zero (z_in,
+                z_mirror), as the V-to-I's loop model (vtoi.equations.loop_response).
+    vr          the OTA's non-inverting input is R_ref's top, not a source: the pair's tail follows the driven input
+                by half and drags vr through the other gate's Cgs (c_gs_vr) against vr's own capacitance c_vr and
+                g_vr = 1 / R_ref; vr then moves k = jw c_gs R / (1 + jw (c_gs + c_vr) R) of the tail, and the pair
+                sees 2 (1 - k) / (2 - k) of its input: a lag that grows above 1 / (2 pi R_ref (c_gs + c_vr)).
+    rail        the follower's source: (gm_f + jw c_gs_f) / (gm_f + gmb_f + gds_f + g_rail + y_vin(jw) +
+                jw (c_rail + c_gs_f)), its Cgs both a load and a path forward; c_rail carries the inverting input's
+                gate (its Cgs to a tail that moves by half), the follower's source junction, the bleed's drain
+                (half its channel: in triode) and the switches. y_vin: with legs on the rail, the ladder reaches the V-to-I's input capacitance c_vin at
+                the ladder's output: the rail sees a2_over_r_th jw tau / (1 + jw tau) more, tau = r_th c_vin
+                (a2_over_r_th = (k / 2^N)^2 / R_th by reciprocity: 0 at code 0).
+    """
+    w = 2.0 * math.pi * f_hz
+    jw = 1j * w
+    mirror = (1.0 - 1j * f_hz / loop["z_mirror_hz"]) / (1.0 + jw * loop["c_mirror"] / loop["gm_load"])
+    ota = loop["gm_in"] * (1.0 + mirror) / 2.0 * (1.0 - 1j * f_hz / loop["z_in_hz"])
+    r_vr = 1.0 / loop["g_vr"]
+    k = jw * loop["c_gs_vr"] * r_vr / (1.0 + jw * (loop["c_gs_vr"] + loop["c_vr"]) * r_vr)
+    ota *= 2.0 * (1.0 - k) / (2.0 - k)
+    gate = ota / (loop["g_out"] + jw * loop["c_gate"])
+    tau = loop["tau_vin_s"]
+    y_vin = loop["a2_over_r_th"] * jw * tau / (1.0 + jw * tau)
+    g_src = loop["gm_f"] + loop["gmb_f"] + loop["gds_f"] + loop["g_rail"]
+    return gate * (loop["gm_f"] + jw * loop["c_gs_f"]) / (g_src + y_vin + jw * (loop["c_rail"] + loop["c_gs_f"]))
 
 
-def compensation_cap_f(gm_ota: float, gm_f: float, g_load: float, c_rail: float, pm_deg: float) -> float:
-    """Gate capacitance that gives pm_deg: C_gate = gm_ota C_rail / ((gm_f + G_L) tan(90 - PM))."""
-    return gm_ota * c_rail / ((gm_f + g_load) * math.tan(math.radians(90.0 - pm_deg)))
+def buffer_loop(sizing: dict, code: int, process: str = "tt", temp_c: float = 27.0, vdd: float = 1.8,
+                i_bleed: float | None = None, comp_side_um: float | None = None) -> dict:
+    """The rail buffer's small-signal loop (buffer_loop_gain's values) at one PVT point and code, from the hand
+    equations: the follower at the ladder's current at that code plus the bleed's (i_bleed, default the nominal),
+    the OTA at its tail's current there, the MOS capacitor of side comp_side_um (default the sized one)."""
+    d = sizing["devices"]
+    ota = buffer_ota_devices(sizing)
+    pair, load, fol = ota["in"], ota["load"], d["follower"]
+    bits, v_ref = sizing["bits"], sizing["v_ref"]
+    i_bleed = sizing["design"]["bleed_current"] if i_bleed is None else i_bleed
+    r = resistor.r_ohm(d["unit"]["l"], temp_c, process)
+    r2 = resistor.r_ohm(d["two_r"]["l"], temp_c, process)
+    p = ideal_params(bits, r, v_ref, 1.0)
+    p["r_leg"], p["r_term"] = np.full(bits, r2), np.array([r2])
+    i_ladder = float(model.rail_currents(p)[code])
+    i_f = i_ladder + i_bleed
+    v_gate = follower_gate_v(i_f, fol["w"], v_ref, process, temp_c)
+    i_tail = buffer_tail_current(sizing, process, temp_c)
+    o = buffer_ota_point(ota, i_tail, v_ref, v_gate, process, vdd, temp_c)
+    i_half = i_tail / 2.0
+    gm_f = mos.gm_s(i_f, mos.NFET, fol["w"], fol["l"], 1, temp_c)
+    gmb_f = mos.gmb_s(gm_f, mos.NFET, v_ref)
+    gds_f = mos.gds_s(i_f, mos.NFET, fol["l"], vdd - v_ref)
+    g_rail = i_ladder / v_ref + i_bleed / v_ref
+    follower = gm_f / (gm_f + gmb_f + gds_f + g_rail)
+    c_gate_f = mos.gate_capacitance_f(mos.NFET, fol["w"], fol["l"], 1,
+                                      mos.inversion_coefficient(i_f, mos.NFET, fol["w"], fol["l"], 1, temp_c))
+    c_pair = PAIR_CGG_SCALE * mos.gate_capacitance_f(
+        mos.PFET, pair["w"], pair["l"], pair["m"],
+        mos.inversion_coefficient(i_half, mos.PFET, pair["w"], pair["l"], pair["m"], temp_c))
+    c_load = mos.gate_capacitance_f(mos.NFET, load["w"], load["l"], load["m"],
+                                    mos.inversion_coefficient(i_half, mos.NFET, load["w"], load["l"], load["m"],
+                                                              temp_c))
+    side = d["comp_cap"]["w"] if comp_side_um is None else comp_side_um
+    c_comp = mos.moscap_f(mos.NFET, side, side, v_gate - mos.vth_v(mos.NFET, side, process, temp_c))
+    c_gs_f = mos.CGS_SHARE * c_gate_f
+    c_gs_pair = mos.CGS_SHARE * c_pair
+    bleed = d["bleed"]
+    c_rail = (c_pair - c_gs_pair / 2.0
+              + 0.5 * NFET_COX_F_PER_UM2 * bleed["w"] * bleed["l"]
+              + (bits * d["sw_ref"]["w"] + fol["w"]) * JUNCTION_F_PER_UM_W + RAIL_WIRING_F)
+    r_th = r                                   # an R-2R ladder's output resistance, the rail grounded: R
+    a = code / 2 ** bits
+    c_vin = float(sizing["vtoi"]["predicted"]["input_capacitance"])
+    g_out = (mos.gds_s(i_half, mos.PFET, pair["l"], o["v_tail"] - v_gate)
+             + mos.gds_s(i_half, mos.NFET, load["l"], v_gate))
+    return {"gm_in": o["gm_in"], "g_out": g_out,
+            "c_gate": c_comp + c_gate_f - follower * c_gs_f + GATE_OTHER_F,
+            "gm_load": o["gm_load"], "c_mirror": 2.0 * c_load,
+            "z_in_hz": vtoi_eq.pole_hz(o["gm_in"], mos.DRAIN_CHARGE_SHARE * c_pair),
+            "z_mirror_hz": vtoi_eq.pole_hz(o["gm_load"], mos.DRAIN_CHARGE_SHARE * c_load),
+            "g_vr": 1.0 / (sizing["n_ref_units"] * resistor.r_ohm(d["ref_unit"]["l"], temp_c, process)),
+            "c_gs_vr": c_gs_pair, "c_vr": c_pair - c_gs_pair + d["bias_copy"]["w"] * JUNCTION_F_PER_UM_W,
+            "gm_f": gm_f, "gmb_f": gmb_f, "gds_f": gds_f, "g_rail": g_rail, "c_gs_f": c_gs_f, "c_rail": c_rail,
+            "a2_over_r_th": a * a / r_th, "tau_vin_s": r_th * c_vin,
+            "c_comp_f": c_comp, "follower_current": i_f, "follower_gain": follower}
+
+
+# The bleed's current over PVT (a long nfet in triode, measured: BLEED_LOW_FACTOR at ss/125 C, BLEED_HIGH_FACTOR at
+# ff/-40 C); the nominal elsewhere.
+def bleed_current_at(process: str, temp_c: float) -> float:
+    factor = {("ss", 125): BLEED_LOW_FACTOR, ("ff", -40): BLEED_HIGH_FACTOR}.get((process, int(round(temp_c))), 1.0)
+    return factor * BLEED_CURRENT_A
+
+
+def _point_args(process: str, temp_c: float) -> tuple:
+    vdd = {c.process: c.vdd for c in spec.corners()}.get(process, 1.8)
+    return process, temp_c, vdd, bleed_current_at(process, temp_c)
+
+
+def buffer_margins(sizing: dict, comp_side_um: float | None = None) -> dict:
+    """The hand phase margin of the rail buffer at the smallest and largest code (the codes its sign-off measures)
+    at every PVT point: {code: {"<corner>/<temp>": deg}}."""
+    full = 2 ** sizing["bits"] - 1
+    return {code: {f"{c.name}/{t:g}": buffer_phase_margin_deg(
+        buffer_loop(sizing, code, *_point_args(c.process, float(t)), comp_side_um=comp_side_um))
+        for c in spec.corners() for t in spec.temperatures()} for code in (0, full)}
+
+
+def compensation_side_um(sizing: dict, pm_deg: float) -> float:
+    """Side (0.01 um grid) of the square MOS capacitor on the follower's gate that gives at least pm_deg at the
+    worst PVT point of each code (bisection: a larger capacitor lowers the crossover under the rail's, the mirror's
+    and vr's lags)."""
+    def worst(side: float) -> float:
+        return min(min(v.values()) for v in buffer_margins(sizing, side).values())
+    lo, hi = 1.0, COMP_SIDE_MAX_UM
+    if worst(hi) < pm_deg:
+        raise PatapError(f"r2r: even a {hi} um square MOS capacitor leaves the rail buffer under {pm_deg} degrees")
+    if worst(lo) >= pm_deg:
+        return lo
+    for _ in range(30):
+        mid = (lo + hi) / 2.0
+        lo, hi = (mid, hi) if worst(mid) < pm_deg else (lo, mid)
+    return round(math.ceil(hi / 0.01 - 1e-9) * 0.01, 2)
+
+
+def buffer_unity_gain_hz(loop: dict) -> float:
+    """Frequency where |T| falls through 1 (bisection in log f over the V-to-I's search range)."""
+    lo, hi = vtoi_eq.F_SEARCH_HZ
+    if abs(buffer_loop_gain(lo, loop)) < 1.0 or abs(buffer_loop_gain(hi, loop)) > 1.0:
+        raise PatapError(f"rail buffer: its loop gain does not cross 1 between {lo:g} and {hi:g} Hz")
+    for _ in range(vtoi_eq.BISECTION_STEPS):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(buffer_loop_gain(mid, loop)) > 1.0 else (lo, mid)
+    return math.sqrt(lo * hi)
+
+
+def buffer_phase_margin_deg(loop: dict) -> float:
+    """180 degrees plus the phase of T at the unity-gain frequency."""
+    return 180.0 + math.degrees(cmath.phase(buffer_loop_gain(buffer_unity_gain_hz(loop), loop)))
 
 
 def vtoi_sizing(bits: int, full_scale: float) -> dict:
@@ -467,23 +613,14 @@ def size(bits: int = 5, full_scale: float = 40e-6, vtoi: dict | None = None) -> 
     n_bleed = math.ceil(l_bleed / NFET_L_MAX_UM)
     l_bleed_each = round(math.ceil(l_bleed / n_bleed / 0.01) * 0.01, 2)
     gm_ota = ota_fs["gm_in"]
-    c_rail = bits * w_ref * JUNCTION_F_PER_UM_W + RAIL_WIRING_F
-    i_bleed_low = BLEED_LOW_FACTOR * BLEED_CURRENT_A
-    gm_f_low = follower_gm(i_bleed_low, w_follower, 125.0)
-    g_bleed = i_bleed_low / v_ref
-    c_follower_gate = 0.0   # its Cgs is bootstrapped by the follower itself: counted as nothing, on the safe side
-    c_needed = compensation_cap_f(gm_ota, gm_f_low, g_bleed, c_rail, PHASE_MARGIN_TARGET_DEG)
-    c_comp = max(c_needed - c_follower_gate - GATE_OTHER_F, 0.0)
-    side = math.sqrt(c_comp / NFET_COX_F_PER_UM2) if c_comp > 0 else 0.0
-    w_cap = round(max(math.ceil(side / 0.01) * 0.01, 1.0), 2)
-    c_gate = NFET_COX_F_PER_UM2 * w_cap * w_cap + c_follower_gate + GATE_OTHER_F
-    pm = {
-        "code 0, bleed alone (ss/125 C)": phase_margin_deg(gm_ota, c_gate, gm_f_low, g_bleed, c_rail),
-        "full scale (tt/27 C)": phase_margin_deg(
-            gm_ota, c_gate, follower_gm(i_rail_fs + BLEED_CURRENT_A, w_follower),
-            1.0 / (3 * r_unit) + BLEED_CURRENT_A / v_ref, c_rail),
-    }
-    devices["bleed"] = {"model": NFET_MODEL, "w": BLEED_W_UM, "l": l_bleed_each, "series": n_bleed}
+    sizing["devices"]["bleed"] = {"model": NFET_MODEL, "w": BLEED_W_UM, "l": l_bleed_each, "series": n_bleed}
+    side = compensation_side_um(sizing, PHASE_MARGIN_TARGET_DEG)
+    w_cap = side
+    pm = buffer_margins(sizing, side)
+    at = {code: min(pm[code], key=pm[code].get) for code in pm}
+    pm_worst = {f"code {code}, worst ({at[code]})": pm[code][at[code]] for code in pm}
+    loop0 = buffer_loop(sizing, 0, *_point_args("ss", 125.0), comp_side_um=side)
+    c_rail, c_gate = loop0["c_rail"], loop0["c_gate"]
     devices["comp_cap"] = {"model": NFET_MODEL, "w": w_cap, "l": w_cap}
 
     sizing["design"] = {
@@ -508,7 +645,8 @@ def size(bits: int = 5, full_scale: float = 40e-6, vtoi: dict | None = None) -> 
         "ota_gm": gm_ota,
         "rail_cap_f": c_rail,
         "gate_cap_f": c_gate,
-        "phase_margin_deg": pm,
+        "phase_margin_deg": pm_worst,
+        "phase_margin_deg_by_point": {f"code {code}": v for code, v in pm.items()},
         "follower_gate_headroom_v": gate_headroom(ota, i_tail_buf, w_follower, i_follower_max, v_ref),
         "compensation": ("none: a dummy switch in the termination alone makes the major-carry error 7 % worse "
                          "(the series R then lack the same Ron/2); a double-width always-on switch in each "

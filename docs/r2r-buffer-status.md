@@ -14,7 +14,7 @@ The devices are those of the r2r schematic (`patap.blocks.r2r.schematic`):
   * tail 4.1/2;
 * the follower: nfet 20.27/1, one finger, drain vdd, gate gf, source rail;
 * the bleed: 2 x 0.42/18.8 in series from the rail to vss, gates on vdd;
-* the MOS capacitor: nfet 5.44/5.44 on gf.
+* the MOS capacitor: nfet 9.79/9.79 on gf (sized by the loop model sizing.buffer_loop_gain).
 
 The layout follows the V-to-I's plan:
 
