@@ -41,6 +41,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 FOLLOWER_RAIL_COLUMN = 0.5      # the follower's rail column from its diffusion's left edge (bleed0's rail end under it)
 BLEED_UNDER_FOLLOWER = R.BLEED_UNDER_FOLLOWER
 BLEED_ROW_GAP = R.BLEED_ROW_GAP
+PSDM_SPACE = 0.38               # psd.2
 
 
 def cell(sizing: dict) -> str:
@@ -227,6 +228,10 @@ def plan(sizing: dict) -> Plan:
     x0, y0, x1, y1 = bbox(pmos_up.polygons + nfets.polygons)
     ring = tuple(R.snap(v) for v in (x0 - R.RING_TO_DIFF, y0 - R.RING_TO_DIFF, x1 + R.RING_TO_DIFF,
                                      y1 + R.RING_TO_DIFF))
+    # the strip stops a stack gap short of the last nfet; where that leaves its psdm nearer the ring's than their
+    # spacing (row N the widest: a large MOS capacitor), it runs on into the ring's tap, as it starts from it
+    if ring[2] - x_strip_end < 2 * R.PSDM_ENC_TAP + PSDM_SPACE:
+        x_strip_end = ring[2]
     nfets.polygons += guard_strip(ring[0], x_strip_end).polygons
     return Plan(pmos=pmos_up, nmos=nfets, columns=columns, bus_y=bus_y, y_top=y_top, y_bottom=0.0, ring=ring,
                 bus_x0=R.snap(ring[0] + R.ROUTE_CLEARANCE), shift=shift, vss_links=[vss_end])
