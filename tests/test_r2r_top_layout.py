@@ -19,7 +19,7 @@ from patap.blocks.r2r.cells import buffer_plan, dac, floorplan
 from r2r_cells import sign_cell
 
 R2R = blocks.get("r2r")
-HAND_TOTAL_UM2 = 3654          # the sizing's hand total today (patap size r2r)
+HAND_TOTAL_UM2 = 3752          # the sizing's hand total today (patap size r2r)
 AREA_ROW_UM2 = 3000            # the spec's area row
 
 
