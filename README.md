@@ -13,10 +13,11 @@ netlist, on two loads, and over mismatch at every point. The **V-to-I** that r2r
 signed-off cell of its own (`patap signoff vtoi`: both DRC decks 0, LVS match, every row that applies to it met
 at the nine points, schematic and extracted, 40 Monte Carlo samples a point). **r2r** is drawn (its resistor core,
 rail buffer and the V-to-I's own cell, none in a ring of its own, under one ring) and signed off: both DRC decks 0,
-LVS match with the pin order, every row its benches measure met at the nine points on both loads, schematic and
-extracted, and over its short Monte Carlo, but the phase margin of its rail buffer (42 degrees at worst, measured
-on the whole DAC with its V-to-I's loop and offset); it is 5033.6 um2 (its first draw, with four rings, 5462.9
-um2) against the 3000 um2 row (docs/r2r-area-study.md, docs/r2r-layout-status.md), on the unmet list. string has no layout
+LVS match with the pin order, every row met at the nine points on both loads, schematic and extracted, over its
+Monte Carlo, with its two loops (the V-to-I's and the rail buffer's) and the V-to-I's offset measured on the whole
+DAC, and the numpy ladder model fed the extracted values; all but area: 4881.0 um2 against the 3000 um2 row, out of
+reach for this circuit after three drawn and signed-off attempts (docs/r2r-area-attempts.md: best 4567.1 um2;
+first draw 5462.9 um2), on the unmet list with that reason. string has no layout
 yet: its rows stand on the unmet list.
 
 **The one unmet list** (`spec/unmet.toml`, printed by `patap check` and at the end of `make main` and `make test`)
@@ -438,19 +439,21 @@ adds its rail buffer's in `blocks/r2r/loops.py`).
 | figure | schematic | extracted (R-C) | limit |
 |---|---|---|---|
 | V-to-I loop, code 1 (deg) | 80.2..85.1 | 80.1..85.0 | |
-| V-to-I loop, full scale (deg) | 61.7..68.1 (worst ff/-40 C) | 62.4..68.5 (worst ff/-40 C) | >= 60 |
-| rail buffer loop, code 0 (deg) | 44.3..51.5 (worst ss/125 C) | **42.2**..53.4 (worst ss/125 C) | >= 60: missed |
-| rail buffer loop, full scale (deg) | 50.0..55.2 | 51.8..55.4 | >= 60: missed |
-| rail buffer crossover (MHz); step overshoot | 6.0..9.2; up to 24 % | 5.4..8.8; up to 25 % | |
-| V-to-I offset sigma (LSB) | 0.080..0.087 (40 a point) | 0.079..0.087 (8 a point) | <= 0.125 |
-| rail buffer offset sigma (mV; full-scale shift) | 1.80..2.30; 0.44..0.56 % | 1.64..2.46 | hand 2.0 mV |
+| V-to-I loop, full scale (deg) | 61.1 worst (ff/-40 C) | 61.8 worst (ff/-40 C) | >= 60 |
+| rail buffer loop, code 0 (deg) | 65.9 worst (ss/125 C) | 63.4 worst (ss/125 C) | >= 60 |
+| rail buffer loop, full scale (deg) | 66.6 worst (ss/-40 C) | 66.2 worst (ss/-40 C) | >= 60 |
+| V-to-I offset sigma (LSB) | 0.080..0.087 (40 a point) | 0.073..0.081 (8 a point) | <= 0.125 |
+| rail buffer offset sigma (mV) | 1.80..2.30 | 1.43..2.02 | hand 2.0 mV |
 
 Inside the DAC the V-to-I's loop has less margin than alone (`patap signoff vtoi`, point by point): 1.0..2.6
 degrees less at code 1, 3.4..8.3 at full scale (its other input is driven by the ladder, not an ideal source);
-it still meets the row. The rail buffer's margin is 20 degrees under its hand two-pole figure (65 degrees at code 0, ss/125 C): phase_margin_deg
-stays on the unmet list for r2r until the buffer is compensated again; offset_sigma_lsb is off it. Cost on two
-cores: 374 s of ngspice (schematic loops 63 s, R-C loops 137 s, schematic offsets 131 s, R-C offsets 44 s), about
-3 minutes of wall time added to `patap signoff r2r`.
+it still meets the row. The rail buffer's first compensation (a 5.44 um square MOS capacitor, a two-pole hand model
+that gave 65 degrees) measured 42.2 degrees: the rail carries about 120 fF, not 55 (the OTA's inverting-input gate,
+the bleed's drain, the follower's source), R_ref's top (about 184 kOhm) is dragged by the pair's tail, the OTA's
+mirror adds its pole-zero pair, and at full scale the V-to-I's input loads the rail through the ladder. The hand
+loop gain (`r2r.sizing.buffer_loop_gain`) now holds all of them (43.0 degrees fed ngspice's own device values,
+against 44.3 measured) and sizes the capacitor at every PVT point of both codes: 9.79 um square. Cost on two
+cores: about 3 minutes of wall time added to `patap signoff r2r`.
 
 ## Monte Carlo speed (`benchmarks/mc_speed.py`, run by hand)
 

@@ -44,7 +44,9 @@ So `cells=HERE / "cells"` is set in r2r's Block: `patap layout r2r` and `patap s
 suite's drawn-block tests (tests/test_lvs_damage.py through conftest's design sign-off) now include r2r.
 `tests/test_unmet_list.py` takes string as its undrawn example.
 
-**Drawn area: 52.39 x 96.08 um = 5,033.6 um2**, against the hand 3,654 um2 (1.38 x) and the 3,000 um2 row (missed).
+**Drawn area: 55.12 x 88.56 um = 4,881.0 um2** (the one-ring attempt below with R_ref's units one a column and the
+rail buffer's larger MOS capacitor; every attempt, its split and its cost: docs/r2r-area-attempts.md), against the
+hand 3,752 um2 and the 3,000 um2 row (missed).
 
 ## Area attempt "one ring": the three cells without their own rings (signed off)
 
