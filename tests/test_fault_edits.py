@@ -1,9 +1,9 @@
-"""The fault edits of tests/faults/ (cs.py, vtoi.py over gds.py and shapes.py), fast: no DRC, LVS or ngspice.
+"""The fault edits of tests/faults/ (cs.py, vtoi.py, r2r.py over gds.py and shapes.py), fast: no DRC, LVS or ngspice.
 
 Each block is drawn by the product as it is (5 bits, 40 uA) into a tmp folder; each fault writes its edited copy,
 and the copy must differ from the original exactly where the fault says (the layers it names, in the place it
 names, nothing else), while the original file stays byte for byte as it was. What the sign-off makes of each copy
-is the slow tests' business (tests/test_flow.py, tests/test_vtoi_signoff.py).
+is the slow tests' business (tests/test_flow.py, tests/test_vtoi_signoff.py, tests/test_r2r_signoff.py).
 """
 import json
 
@@ -12,10 +12,13 @@ import pytest
 
 from faults import cs as cs_faults
 from faults import gds as G
+from faults import r2r as r2r_faults
 from faults import shapes as S
 from faults import vtoi as vtoi_faults
 from patap import blocks, layout
 from patap.blocks.cs.cells.floorplan import unit_frame, unit_names
+from patap.blocks.r2r.cells import floorplan as r2r_floorplan
+from patap.layout.geom import bbox
 from patap.layout import checks
 from patap.layout import layers as L
 from patap.layout import rules as R
@@ -23,9 +26,9 @@ from patap.layout import rules as R
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """{block: (the drawn GDS, its sizing)} for cs and vtoi, drawn by the product at 5 bits."""
+    """{block: (the drawn GDS, its sizing)} for cs, vtoi and r2r, drawn by the product at 5 bits."""
     out = {}
-    for name in ("cs", "vtoi"):
+    for name in ("cs", "vtoi", "r2r"):
         folder = tmp_path_factory.mktemp(f"drawn_{name}")
         block = blocks.get(name)
         sizing = block.size(5, 40e-6)
@@ -40,7 +43,7 @@ def copies(drawn, tmp_path_factory):
     """Every fault applied once: {(block, fault): (original top cell, copy top cell, description, sizing, copy
     path)}; the original's bytes are checked unchanged after every edit."""
     out = {}
-    for block, module in (("cs", cs_faults), ("vtoi", vtoi_faults)):
+    for block, module in (("cs", cs_faults), ("vtoi", vtoi_faults), ("r2r", r2r_faults)):
         src, sizing = drawn[block]
         before = src.read_bytes()
         folder = tmp_path_factory.mktemp(f"faults_{block}")
@@ -53,9 +56,14 @@ def copies(drawn, tmp_path_factory):
     return out
 
 
+_DIFFERENCES = {}     # (block, fault) -> its copy's differences, computed once (a whole DAC's xor takes seconds)
+
+
 def diff_of(copies, block, name):
     original, copy, what, sizing, _ = copies[block, name]
-    return G.differences(original, copy), original, copy, sizing
+    if (block, name) not in _DIFFERENCES:
+        _DIFFERENCES[block, name] = G.differences(original, copy)
+    return _DIFFERENCES[block, name], original, copy, sizing
 
 
 def area(polys) -> float:
@@ -67,19 +75,22 @@ def test_registries_name_the_faults_and_their_steps():
     assert list(cs_faults.FAULTS) == ["spacing", "short", "open", "no-ring", "missize", "floating-met2"]
     assert list(vtoi_faults.FAULTS) == ["res-cut-spacing", "no-npc", "res-half-length", "no-nring", "end-cap",
                                         "poly-short"]
-    for module in (cs_faults, vtoi_faults):
+    assert list(r2r_faults.FAULTS) == ["leg-at-r", "res-cut-spacing", "switch-half-width", "spacing", "short", "open",
+                                       "no-ring"]
+    for module in (cs_faults, vtoi_faults, r2r_faults):
         for name, (edit, step) in module.FAULTS.items():
             assert callable(edit) and isinstance(step, str) and step.strip(), name
 
 
-ALL = [("cs", n) for n in cs_faults.FAULTS] + [("vtoi", n) for n in vtoi_faults.FAULTS]
+ALL = ([("cs", n) for n in cs_faults.FAULTS] + [("vtoi", n) for n in vtoi_faults.FAULTS]
+       + [("r2r", n) for n in r2r_faults.FAULTS])
 
 
 @pytest.mark.parametrize("block, name", ALL)
 def test_each_fault_writes_a_changed_copy_and_says_what(copies, block, name):
     original, copy, what, sizing, dst = copies[block, name]
     assert isinstance(what, str) and what.strip() and "\n" not in what
-    assert G.differences(original, copy), f"{block} {name}: the copy draws what the original draws"
+    assert diff_of(copies, block, name)[0], f"{block} {name}: the copy draws what the original draws"
     # the copy is a whole, readable layout holding every cell the original has
     assert {c.name for c in G.children(original)} <= set(G.cells(G.read(dst)))
 
@@ -112,7 +123,8 @@ def test_an_edit_that_fails_writes_nothing(drawn, tmp_path):
 
 
 @pytest.mark.parametrize("block, name, ring_closed", [("cs", "no-ring", checks.guard_ring_closed),
-                                                       ("vtoi", "no-nring", checks.nwell_ring_closed)])
+                                                       ("vtoi", "no-nring", checks.nwell_ring_closed),
+                                                       ("r2r", "no-ring", checks.guard_ring_closed)])
 def test_the_ring_check_passes_the_drawn_ring_and_fails_the_stripped_copy(drawn, copies, block, name, ring_closed):
     src, sizing = drawn[block]
     assert ring_closed(src, sizing["cell"])[0] is True
@@ -347,3 +359,151 @@ def test_vtoi_poly_short_joins_the_gate_net_to_another_gate(copies, drawn):
         return bool(at(bars["gate"]) & at(bars["d1"]))
     assert not joined(drawn["vtoi"][0]) and joined(copies["vtoi", "poly-short"][4])
     assert not any(S.gap(S.box(p), bridge) < R.POLY_DIFF_SPACE for p in G.flat(copy, L.DIFF))
+
+
+# ---- r2r ------------------------------------------------------------------------------------------------------
+def _r2r(copies, name):
+    """(the differences, original, copy, sizing, the product's floorplan of the resistor core, a function that moves
+    a point of the core's coordinates into the DAC's)."""
+    d, original, copy, sizing = diff_of(copies, "r2r", name)
+    ref = S.one([r for r in original.references if r.cell.name == r2r_floorplan.core_cell(sizing)],
+                "the resistor core's placement")
+    ox, oy = ref.origin
+
+    def at(x, y):
+        return x + ox, y + oy
+    return d, original, copy, sizing, r2r_floorplan.plan(sizing), at
+
+
+def _msb_leg(plan, sizing, at):
+    """(x of the MSB leg's column, y of its bottom head, y of its top head), in the DAC's coordinates."""
+    msb = sizing["bits"] - 1
+    r0, r1 = plan.ladder.ports[f"leg{msb}.r0"], plan.ladder.ports[f"leg{msb}.r1"]
+    return at(r0.x, r0.y)[0], at(r0.x, r0.y)[1], at(r1.x, r1.y)[1]
+
+
+def _row_gap(plan, at):
+    """(bottom, top) of the band between the switches and the row, in the DAC's coordinates."""
+    return at(0, bbox(plan.switches.polygons)[3])[1], at(0, plan.ladder.ports["rpm_ll"].y)[1]
+
+
+def test_r2r_leg_at_r_draws_the_msb_leg_at_the_units_length(copies):
+    d, original, copy, sizing, plan, at = _r2r(copies, "leg-at-r")
+    assert L.POLY_RES_ID in d and set(d) <= {L.POLY, L.POLY_RES_ID, L.LICON, L.LI, L.MCON, L.MET1}
+    x, y_bottom, y_top = _msb_leg(plan, sizing, at)
+    unit, two_r = sizing["devices"]["unit"]["l"], sizing["devices"]["two_r"]["l"]
+    before = sorted(S.box(p) for p in G.flat(original, L.POLY_RES_ID))
+    after = sorted(S.box(p) for p in G.flat(copy, L.POLY_RES_ID))
+    changed = [(b, a) for b, a in zip(before, after) if b != a]
+    assert len(after) == len(before) and len(changed) == 1
+    (b, a), = changed
+    assert b[0] <= x <= b[2] and b[3] - b[1] == pytest.approx(two_r)            # the MSB leg, and only it
+    assert (a[0], a[1], a[2]) == (b[0], b[1], b[2]) and a[3] - a[1] == pytest.approx(unit)
+    # every change lies in its column, from its new top head up: the body below, the bottom head and the drop stay
+    for v in d.values():
+        for p in v:
+            q = S.box(p)
+            assert b[0] - 1e-6 <= q[0] and q[2] <= b[2] + 1e-6 and q[1] >= a[3] - R.RES_HPO_SLOT_ENC - 1e-6, q
+    # the moved top head: its slot abuts the new body, and one met1 runs from it to where the riser reached
+    slot = [S.box(p) for p in G.flat(copy, L.LICON) if S.inside(S.box(p), (b[0], a[3] - 1e-6, b[2], a[3] + 3))]
+    assert len(slot) == 1 and slot[0][1] == pytest.approx(a[3]) and slot[0][3] - slot[0][1] == pytest.approx(
+        R.RES_HPO_SLOT_L)
+    d_l = R.snap(two_r - unit)
+    riser = max((S.box(p) for p in G.flat(original, L.MET1) if S.contains_point(S.box(p), x, y_top)),
+                key=lambda q: q[3] - q[1])
+    reach = [S.box(p) for p in G.flat(copy, L.MET1) if S.contains_point(S.box(p), x, y_top - d_l)]
+    assert any(q[3] == pytest.approx(riser[3]) for q in reach)
+
+
+def test_r2r_res_cut_spacing_splits_the_msb_legs_top_head_slot(copies):
+    d, original, copy, sizing, plan, at = _r2r(copies, "res-cut-spacing")
+    assert set(d) == {L.LICON}
+    gap = S.box(S.one(d[L.LICON], "res-cut-spacing's difference"))
+    assert gap[3] - gap[1] == pytest.approx(r2r_faults.CUT_GAP)
+    x, _, y_top = _msb_leg(plan, sizing, at)
+    body = S.one([S.box(p) for p in G.flat(original, L.POLY_RES_ID) if S.box(p)[0] <= x <= S.box(p)[2]], "MSB body")
+    assert body[0] <= gap[0] and gap[2] <= body[2] and body[3] <= gap[1] and gap[3] <= body[3] + R.RES_HPO_HEAD
+    pieces = [S.box(q) for q in G.flat(copy, L.LICON) if S.touches(S.box(q), gap)]
+    assert len(pieces) == 2 and all(p[3] - p[1] < R.RES_HPO_SLOT_L for p in pieces)
+
+
+def test_r2r_switch_half_width_halves_the_msb_vss_switch(copies):
+    d, original, copy, sizing, plan, at = _r2r(copies, "switch-half-width")
+    assert set(d) == {L.DIFF, L.LICON}
+    msb = sizing["bits"] - 1
+    x0p, y0p, _, y1p, _ = plan.pins[f"db{msb}"]
+    xg, yg = at(x0p, (y0p + y1p) / 2)                     # the gate landing of the vss switch, right of its diffusion
+    w = sizing["devices"]["sw_gnd"]["w"]
+    half = R.snap(w / 2)
+    diff = S.one([S.box(p) for p in G.flat(original, L.DIFF) if S.box(p)[1] < yg < S.box(p)[3] and S.box(p)[2] < xg],
+                 "the vss switch's diffusion")
+    assert diff[2] - diff[0] == pytest.approx(w)
+    assert area(d[L.DIFF]) == pytest.approx((w - half) * (diff[3] - diff[1]), abs=1e-4)
+    assert all(S.inside(S.box(p), diff) for v in d.values() for p in v)
+    # the gate crosses half the width now; every licon left on it keeps its enclosure
+    left = S.one([S.box(p) for p in G.flat(copy, L.DIFF) if S.box(p)[1] < yg < S.box(p)[3] and S.box(p)[2] < xg],
+                 "the halved diffusion")
+    assert left[2] - left[0] == pytest.approx(half) and left[0] == pytest.approx(diff[0])
+    for c in [S.box(p) for p in G.flat(copy, L.LICON) if S.overlaps(S.box(p), diff)]:
+        assert S.inside(c, left) and left[2] - c[2] >= R.LICON_DIFF_ENC_END - 1e-6
+
+
+def _drop(original, plan, sizing, at):
+    x, _, _ = _msb_leg(plan, sizing, at)
+    lo, hi = _row_gap(plan, at)
+    return max((S.box(p) for p in G.flat(original, L.MET1) if S.contains_point(S.box(p), x, (lo + hi) / 2)),
+               key=lambda q: q[3] - q[1])
+
+
+def test_r2r_spacing_adds_one_met1_piece_half_m1_2_from_the_msb_drop(copies):
+    d, original, copy, sizing, plan, at = _r2r(copies, "spacing")
+    assert set(d) == {L.MET1}
+    piece = S.box(S.one(d[L.MET1], "spacing's difference"))
+    assert area(d[L.MET1]) == pytest.approx(R.TRACK_WIDTH * r2r_faults.SPACING_HEIGHT, abs=1e-6)
+    assert area(d[L.MET1]) > R.MET1_MIN_AREA                 # no m1.6 error besides the spacing meant
+    drop = _drop(original, plan, sizing, at)
+    lo, hi = _row_gap(plan, at)
+    assert drop[0] - piece[2] == pytest.approx(R.MET1_SPACE / 2, abs=1e-6) and lo < piece[1] < piece[3] < hi
+    near = [S.box(q) for q in G.flat(original, L.MET1) if S.gap(S.box(q), piece) < R.MET1_SPACE - 1e-6]
+    assert near and all(S.touches(q, drop) for q in near)
+
+
+def test_r2r_short_joins_the_msb_legs_riser_to_its_neighbours(copies):
+    d, original, copy, sizing, plan, at = _r2r(copies, "short")
+    assert set(d) == {L.MET1}
+    bar = S.box(S.one(d[L.MET1], "short's difference"))
+    msb = sizing["bits"] - 1
+    ends = [at(plan.ladder.ports[f"leg{i}.r1"].x, 0)[0] for i in (msb - 1, msb)]
+    assert (bar[0], bar[2]) == pytest.approx((ends[0] + R.TRACK_WIDTH / 2, ends[1] - R.TRACK_WIDTH / 2))
+    y = (bar[1] + bar[3]) / 2
+    for x in ends:      # each end of the bar sits on a riser of the original
+        assert any(S.contains_point(S.box(q), x, y) for q in G.flat(original, L.MET1))
+    assert not any(S.contains_point(S.box(q), (ends[0] + ends[1]) / 2, y) for q in G.flat(original, L.MET1))
+
+
+def test_r2r_open_cuts_the_msb_legs_drop(copies):
+    d, original, copy, sizing, plan, at = _r2r(copies, "open")
+    assert set(d) == {L.MET1}
+    gap = S.box(S.one(d[L.MET1], "open's difference"))
+    drop = _drop(original, plan, sizing, at)
+    assert (gap[0], gap[2]) == pytest.approx((drop[0], drop[2]))
+    assert gap[3] - gap[1] == pytest.approx(r2r_faults.OPEN_GAP)
+    lo, hi = _row_gap(plan, at)
+    assert lo < gap[1] < gap[3] < hi
+    mid = ((gap[0] + gap[2]) / 2, (gap[1] + gap[3]) / 2)
+    assert not any(S.contains_point(S.box(q), *mid) for q in G.flat(copy, L.MET1))
+
+
+def test_r2r_no_ring_keeps_only_the_rings_met1(copies):
+    d, original, copy, sizing, plan, at = _r2r(copies, "no-ring")
+    assert set(d) == {L.TAP, L.LICON, L.PSDM, L.LI, L.MCON}
+    assert L.MET1 not in d
+    # the p+ tap sides left of the core's switches (the top ring's, and the core's own while it draws one) are gone
+    sw = bbox(plan.switches.polygons)
+    x_sw, y0 = at(sw[0], sw[1])
+    _, y1 = at(sw[2], sw[3])
+
+    def left_sides(cell):
+        p_taps = gdstk.boolean(G.flat(cell, L.TAP), G.flat(cell, L.PSDM), "and")
+        return [S.box(p) for p in p_taps if S.box(p)[2] <= x_sw and S.box(p)[1] <= y0 and S.box(p)[3] >= y1]
+    assert left_sides(original) and not left_sides(copy)
