@@ -131,7 +131,8 @@ def test_an_item_that_does_not_apply_must_say_why():
 def test_probes_on_what_is_and_is_not_there():
     assert cli_built("size cs --bits 5 --ifs 40u") and not cli_built("pulse --dac r2r --weights gauss4")
     assert cli_built("signoff cs") and cli_built("signoff r2r") and not cli_built("signoff string")   # string is not drawn
-    assert fault_built("cs:missize") and not fault_built("cs:nothing") and not fault_built("r2r:leg-at-r")
+    assert fault_built("cs:missize") and fault_built("r2r:leg-at-r") and not fault_built("cs:nothing")
+    assert not fault_built("string:taps-shorted")                 # string is not drawn: no faults module
     assert file_built("spec/spec.toml") and not file_built("release/*.lef")
     assert function_built("patap.pulse.figures:vpp_to_dbm") and not function_built("patap.pulse.former:simulate")
     assert defined_test("tests/test_unmet_list.py::test_probes_on_what_is_and_is_not_there")

@@ -21,7 +21,7 @@ yet: its rows stand on the unmet list.
 **The one unmet list** (`spec/unmet.toml`, printed by `patap check` and at the end of `make main` and `make test`)
 holds everything the specification asks for that is not yet met or built: the rows not met, per block; and the
 specification's items (`spec/spec.toml` `[[item]]`) not built: the user's commands (`patap pulse`, `patap
-compare`), planted faults (one 2R leg drawn at R, two string taps shorted), the stretch rows measured at transistor
+compare`), planted faults (two string taps shorted), the stretch rows measured at transistor
 level, the efficiency report shown to a user, and the next release (a 6-bit option, four taps sharing one DAC
 through sample-and-hold, a LEF, a Verilog-A tap model, a datasheet), each with why. What does not apply to patap's
 blocks is listed apart with why (the memories' write-and-read pattern test: patap draws no memory; Liberty, SDC and
@@ -56,7 +56,8 @@ with an empty HOME, `taskset -c 0,1 bash .ci/run`, the venv install included; 13
 checks of gates on synthetic results; r2r's sign-off runs inside the LVS damage tests): it signs off the 5-bit DAC twice in full (the design, and the MSB drawn at
 half width, which must show in the extracted DNL) and five faulty copies to their first miss, and the V-to-I five
 times in full (the cell, a clean copy through `--gds`, three faulty copies) and three copies to their first miss,
-runs netgen on every drawn block's reference damaged just past and just inside its tolerance, and runs a 40-sample
+signs off r2r in full twice (the design, and its MSB leg drawn at R, which must show in the extracted DNL) and six
+faulty copies to their first miss, runs netgen on every drawn block's reference damaged just past and just inside its tolerance, and runs a 40-sample
 Monte Carlo. The copies are signed off beside the design
 (build/<block>/user_<fault>/) and read its schematic part back.
 
@@ -322,6 +323,13 @@ would); every step, for a fault the specification asks to see in a figure. Each 
 | vtoi | no-nring | the n-well's n+ ring: tap, licons, nsdm and mcons removed | patap's n-well ring check | stop |
 | vtoi | end-cap | one gate's end-cap cut to 0.05 um beyond its diffusion | Magic poly.8; every other step still runs (all 9 extracted points) | every step |
 | vtoi | poly-short | a poly sliver from the load's d1 finger to the output nfet's gate bar | KLayout and Magic poly.1a, LVS pin matching; the extracted benches "not run: net gate is missing from the layout" | every step |
+| r2r | leg-at-r | the MSB leg (vin to s4) at the series unit's length, 60.67 -> 29.85 um: its top head stretched down 30.82 um, its vin riser lengthened with it | LVS property error (l), DRC 0 on both decks, AND the extracted DNL at the major carry (15->16) +10.15..+10.20 LSB at all 9 points (limit 0.5) | every step |
+| r2r | res-cut-spacing | the licon slot of the MSB leg's top head split 0.10 apart | KLayout licon.2 (Magic regenerates its own cuts) | stop |
+| r2r | switch-half-width | the MSB's vss switch (gate db4) at half width, 6.34 -> 3.17 um: its diffusion cut back from the gate contact's side, the 18 licons left off it removed | LVS property error (w), DRC 0 on both decks | stop |
+| r2r | spacing | a met1 piece 0.07 um (half of m1.2) left of the MSB leg's drop to its switches, between the row and the switches | KLayout m1.2 (and m1.x: the piece floats) | stop |
+| r2r | short | a met1 bar joining the MSB leg's riser (vin) and the next leg's (n3) at the row's top edge | LVS: no match (DRC 0 on both decks) | stop |
+| r2r | open | a 0.5 um gap cut into the MSB leg's drop (s4) between the row and the switches | LVS: no match (DRC 0 on both decks) | stop |
+| r2r | no-ring | every p+ ring between the outside and the ladder's switches (the DAC's top ring and, while it draws one, the core's own) stripped to its met1 | patap's guard-ring check, before any tool runs | stop |
 
 The last two once ended the sign-off in exit 2 with no signoff.json (a stderr note of ngspice inside a stdout
 line read as TEMP = 1; a missing net raised). A net with no DC path (a floating metal piece, an opened track) makes

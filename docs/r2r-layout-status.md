@@ -56,6 +56,32 @@ being signed off alone as they are today), turn the core on its side under the V
 core's and buffer's own wins listed below and in docs/r2r-buffer-status.md. Not run on the drawn top: R-C benches
 beyond what `patap signoff r2r` runs, and Monte Carlo on the drawn ladder.
 
+## Planted faults of the drawn DAC (tests/faults/r2r.py, tests/test_r2r_signoff.py)
+
+Each fault is a test's edit of a copy of the signed-off GDS, then the real sign-off on the copy (`patap signoff
+r2r --gds COPY`). The edits work in the resistor core and its two part cells, in the core's coordinates. They find
+their place from the product's floorplan: the row's ports `leg4.r0`/`leg4.r1` (the MSB leg's heads) and
+`rpm_ll`/`rpm_ur`, the switches' drawn extent, the gate pin `db4`, and the rings' inner boxes (`floorplan.plan`,
+`dac.plan`). Each checks that it landed where it means to; none holds a coordinate of its own.
+`tests/test_fault_edits.py` holds each copy to differing from the original only where the fault says.
+
+Wall times: each copy signed off alone on 2 cores (taskset 2,3), the design's schematic part read back.
+
+| fault | the edit | caught by | run | wall |
+|---|---|---|---|---|
+| leg-at-r | the MSB leg (vin to s4) at the series unit's length, 60.67 -> 29.85 um: everything of its column above the body's middle stretched down 30.82 um, the vin riser lengthened with it | LVS property error (l); DRC 0 on both decks; the extracted DNL at 15->16 is +10.15..+10.20 LSB at all 9 points (limit 0.5; INL 5.1 LSB); every step ran, the Monte Carlo included | every step | 456 s |
+| res-cut-spacing | the licon slot of the MSB leg's top head split 0.10 apart | KLayout licon.2 (1 error) | stop | 59 s |
+| switch-half-width | bit 4's vss switch (gate db4) 6.34 -> 3.17 um: its diffusion cut back from the gate contact's side, 18 licons removed | LVS property error (w); DRC 0 on both decks | stop | 68 s |
+| spacing | a met1 piece 0.07 um left of the MSB leg's drop, between the row and the switches | KLayout m1.2, and m1.x (the piece floats) | stop | 57 s |
+| short | a met1 bar from the MSB leg's riser (vin) to leg 3's (n3) at the row's top edge | LVS: no match; DRC 0 on both decks | stop | 54 s |
+| open | a 0.5 um gap in the MSB leg's drop (s4), between the row and the switches | LVS: no match; DRC 0 on both decks | stop | 60 s |
+| no-ring | the top ring and the core's own ring stripped to their met1 (tap, licons, psdm, li, mcons) | patap's guard-ring check: bit 4's vss switch diffusion is reachable from outside | stop | 39 s |
+
+**no-ring and the cells' own rings.** Four p+ rings are drawn today. Stripping the top ring alone would leave the
+core's switches inside the core's own ring and pass. So the fault strips every ring between the outside and the
+ladder's switches: the top's, and the core's own while the core draws one. Once the cells' own rings go, it strips
+the top's alone.
+
 ---
 
 # The resistor core (r2r_rcore_b5)
