@@ -246,41 +246,42 @@ def open_(src_gds: Path, dst_gds: Path, sizing: dict) -> str:
 RING_LAYERS = {"tap": L.TAP, "licon": L.LICON, "psdm": L.PSDM, "li": L.LI, "mcon": L.MCON}   # a ring but its met1
 
 
-def _ring_band(inner: S.Box) -> tuple[S.Box, S.Box]:
-    """(outside, inside) of a p+ tap ring round the inner box: its shapes lie inside the first and off the second
-    (the psdm reaches PSDM_ENC_TAP into the inner box)."""
-    e = R.PSDM_ENC_TAP
-    return S.grown(inner, R.TAP_RING_WIDTH + e), S.grown(inner, -e)
+def _sides(inner: S.Box) -> list[S.Box]:
+    """The four sides of a tap ring round the inner box (patap.layout.primitives.tap_ring draws them so)."""
+    x0, y0, x1, y1 = inner
+    t = R.TAP_RING_WIDTH
+    return [(x0 - t, y0 - t, x1 + t, y0), (x0 - t, y1, x1 + t, y1 + t), (x0 - t, y0, x0, y1), (x1, y0, x1 + t, y1)]
 
 
 def _strip_ring(c: gdstk.Cell, inner: S.Box) -> dict[str, int]:
-    outside, inside = _ring_band(inner)
-
-    def on_ring(q):
-        return S.inside(S.box(q), outside) and not S.overlaps(S.box(q), inside)
-    stray = [S.box(q) for q in S.on(c.polygons, L.TAP) if not on_ring(q)]
-    if stray:
-        raise ValueError(f"no-ring: {c.name} draws tap {stray} off its ring round {inner}")
-    return {name: G.remove(c, [q for q in c.polygons if S.layer_of(q) == layer and on_ring(q)])
+    """The p+ ring of `c` round `inner` (and any tap bar it joins) stripped to its met1: every tap of c's own,
+    with the licons, li, mcons and psdm on it. Refused unless the four sides are there and every tap is one of
+    them or joins one."""
+    taps = [S.box(q) for q in S.on(c.polygons, L.TAP)]
+    sides = _sides(inner)
+    missing = [side for side in sides if not any(S.inside(side, b) for b in taps)]
+    loose = [b for b in taps if not any(S.touches(b, side) for side in sides)]
+    if missing or loose:
+        raise ValueError(f"no-ring: {c.name}'s ring round {inner} lacks the sides {missing}, or draws tap {loose} "
+                         f"apart from it")
+    covers = [S.grown(b, R.PSDM_ENC_TAP) for b in taps]
+    return {name: G.remove(c, [q for q in c.polygons if S.layer_of(q) == layer
+                               and any(S.inside(S.box(q), cover) for cover in covers)])
             for name, layer in RING_LAYERS.items()}
 
 
 def no_ring(src_gds: Path, dst_gds: Path, sizing: dict) -> str:
     """Every p+ guard ring between the outside and the ladder's switches stripped to its met1 (its tap, licons,
     psdm, li and mcons removed; the met1 stays, the vss routing and the vss pin still end on it): the DAC's top
-    ring, and the resistor core's own ring while the core draws one."""
+    ring (with any tap bar it joins), and the resistor core's own ring while the core draws one."""
     def edit(lib):
         k = core(lib, sizing)
         rings = [(k.top, dac_plan.plan(sizing).ring)]
         if S.on(k.core.polygons, L.TAP):
             rings.append((k.core, k.plan.ring))
-        if not S.on(k.top.polygons, L.TAP) or not S.on(k.top.polygons, L.MET1):
-            raise ValueError(f"no-ring: {k.top.name} draws no ring of tap and met1 of its own")
         done = []
         for c, inner in rings:
             gone = _strip_ring(c, inner)
-            if not gone["tap"]:
-                raise ValueError(f"no-ring: no tap of {c.name}'s ring round {inner}")
             done.append(f"{c.name} ({', '.join(f'{n} {name}' for name, n in gone.items())})")
         return "p+ guard rings stripped to their met1: " + "; ".join(done)
     return G.edited_copy(src_gds, dst_gds, edit)

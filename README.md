@@ -329,7 +329,7 @@ would); every step, for a fault the specification asks to see in a figure. Each 
 | r2r | spacing | a met1 piece 0.07 um (half of m1.2) left of the MSB leg's drop to its switches, between the row and the switches | KLayout m1.2 (and m1.x: the piece floats) | stop |
 | r2r | short | a met1 bar joining the MSB leg's riser (vin) and the next leg's (n3) at the row's top edge | LVS: no match (DRC 0 on both decks) | stop |
 | r2r | open | a 0.5 um gap cut into the MSB leg's drop (s4) between the row and the switches | LVS: no match (DRC 0 on both decks) | stop |
-| r2r | no-ring | every p+ ring between the outside and the ladder's switches (the DAC's top ring and, while it draws one, the core's own) stripped to its met1 | patap's guard-ring check, before any tool runs | stop |
+| r2r | no-ring | every p+ ring between the outside and the ladder's switches (the DAC's top ring with any tap bar it joins and, while it draws one, the core's own) stripped to its met1 | patap's guard-ring check, before any tool runs | stop |
 
 The last two once ended the sign-off in exit 2 with no signoff.json (a stderr note of ngspice inside a stdout
 line read as TEMP = 1; a missing net raised). A net with no DC path (a floating metal piece, an opened track) makes
