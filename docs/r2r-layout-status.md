@@ -80,9 +80,9 @@ Wall times: each copy signed off alone on 2 cores (taskset 2,3), the design's sc
 **no-ring and the cells' own rings.** Four p+ rings are drawn today. Stripping the top ring alone would leave the
 core's switches inside the core's own ring and pass. So the fault strips every ring between the outside and the
 ladder's switches: the top's, and the core's own while the core draws one. Once the cells' own rings go, it strips
-the top's alone, with any tap bar the top joins to it. On the one-ring layout of the branch that drops the cells'
-rings (drawn at its commit "Docs: the stand-alone cells are drawn as before"), every edit here lands and differs
-from the original as it does today, and the stripped copy's guard ring is open at the same switch.
+the top's alone, with any tap bar the top joins to it. On a draft of that one-ring layout every edit here lands and
+differs from the original as it does today, and the stripped copy's guard ring is open at the same switch (the
+edits only; its copies were not signed off).
 
 ---
 
