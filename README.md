@@ -51,9 +51,11 @@ Run the tests (this is what CI runs, `.ci/run`, with an empty HOME):
     make test
 
 Both end by printing every figure against the spec table and the one unmet list (rows not met, items not built).
-`make main` takes about 5 minutes on 2 cores; `make test` about 30 minutes on 2 cores (29.5 min on a fresh clone
-with an empty HOME, `taskset -c 0,1 bash .ci/run`, the venv install included; 1304 tests, most of them fast
-checks of gates on synthetic results; r2r's sign-off runs inside the LVS damage tests): it signs off the 5-bit DAC twice in full (the design, and the MSB drawn at
+`make main` takes about 5 minutes on 2 cores; `make test` took 29.5 min on 2 cores on a fresh clone with an empty
+HOME (`taskset -c 0,1 bash .ci/run`, the venv install included; 1304 tests) before r2r was signed off in it, and
+63 min on 2 cores since (pytest alone, `taskset -c 2,3`; 1327 tests, most of them fast checks of gates on
+synthetic results): r2r's sign-off runs inside the LVS damage tests (9.3 min) and its planted faults beside it
+(13.0 min). It signs off the 5-bit DAC twice in full (the design, and the MSB drawn at
 half width, which must show in the extracted DNL) and five faulty copies to their first miss, and the V-to-I five
 times in full (the cell, a clean copy through `--gds`, three faulty copies) and three copies to their first miss,
 signs off r2r in full twice (the design, and its MSB leg drawn at R, which must show in the extracted DNL) and six
