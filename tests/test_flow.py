@@ -347,3 +347,18 @@ def test_user_gds_bad_input(in_tmp, argv, message):
     run = run_patap(["signoff", "cs", "--bits", "5"] + argv, in_tmp)
     assert run.returncode == 2, run.stdout + run.stderr
     assert message in run.stderr and run.stderr.count("\n") == 1
+
+
+def test_mc_table_hand_column_takes_the_point_s_prediction_else_the_block_s():
+    """The "hand" column: a point's own hand sigma of the major carry (cs predicts per PVT point); a block that
+    predicts one figure for every point (r2r: ratios of like resistors) shows that one, never nan."""
+    stats = {"major_carry": "15->16", "sigma_dnl_carries_lsb": {"7->8": 0.04, "15->16": 0.1}, "inl_abs_max": 0.2,
+             "dnl_abs_max": 0.25, "monotonic_count": 40, "count": 40, "full_scale_mean": 40e-6,
+             "full_scale_sigma_rel": 0.015, "full_scale_min": 38e-6, "full_scale_max": 42e-6}
+    own = {"vdd2": stats, "predicted": {"sigma_dnl_lsb": {"15->16": 0.077}}}
+    mc = {"points": {"tt/27": own, "ss/27": {"vdd2": stats}}, "predicted_sigma_dnl_lsb": {"15->16": 0.091}}
+    rows = {line.split()[0]: line.split() for line in flow.mc_table(mc).splitlines()[1:]}
+    assert rows["tt/27"][5] == "0.077" and rows["ss/27"][5] == "0.091"
+    del mc["predicted_sigma_dnl_lsb"]
+    rows = {line.split()[0]: line.split() for line in flow.mc_table(mc).splitlines()[1:]}
+    assert rows["tt/27"][5] == "0.077" and rows["ss/27"][5] == "nan"

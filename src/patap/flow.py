@@ -130,7 +130,10 @@ def mc_table(mc: dict, load: str = "vdd2") -> str:
              f"{'min':>7} {'max':>7}  (LSB, uA, %)"]
     for point, p in mc["points"].items():
         s = p[load]
-        hand = (p.get("predicted") or {}).get("sigma_dnl_lsb", {}).get(s["major_carry"])
+        # the point's own hand prediction where the block makes one per PVT point (cs), else the block's one
+        # (r2r: resistor ratios, the same at every point)
+        hand = ((p.get("predicted") or {}).get("sigma_dnl_lsb")
+                or mc.get("predicted_sigma_dnl_lsb") or {}).get(s["major_carry"])
         sigmas = "".join(f"{s['sigma_dnl_carries_lsb'][c] or float('nan'):10.3f}" for c in carries)
         lines.append(f"  {point:8} {s['inl_abs_max']:6.3f} {s['dnl_abs_max']:6.3f}{sigmas} "
                      f"{hand if hand is not None else float('nan'):6.3f} "
