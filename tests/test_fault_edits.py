@@ -499,11 +499,14 @@ def test_r2r_no_ring_keeps_only_the_rings_met1(copies):
     assert set(d) == {L.TAP, L.LICON, L.PSDM, L.LI, L.MCON}
     assert L.MET1 not in d
     # the p+ tap sides left of the core's switches (the top ring's, and the core's own while it draws one) are gone
-    sw = bbox(plan.switches.polygons)
+    sw = bbox(plan.switches.on(L.DIFF))          # the switches' diffusion (their li vss stripes run onto the ring)
     x_sw, y0 = at(sw[0], sw[1])
     _, y1 = at(sw[2], sw[3])
 
     def left_sides(cell):
-        p_taps = gdstk.boolean(G.flat(cell, L.TAP), G.flat(cell, L.PSDM), "and")
+        # the tap shapes as drawn (a ring's four sides apart: merged, a closed ring is one shape round everything),
+        # those in p+ implant
+        psdm = G.flat(cell, L.PSDM)
+        p_taps = [t for t in G.flat(cell, L.TAP) if gdstk.boolean(t, psdm, "and")]
         return [S.box(p) for p in p_taps if S.box(p)[2] <= x_sw and S.box(p)[1] <= y0 and S.box(p)[3] >= y1]
     assert left_sides(original) and not left_sides(copy)
