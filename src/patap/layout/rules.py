@@ -15,6 +15,7 @@ DIFF_OVERHANG_GATE = 0.25        # poly.7: diffusion beyond a gate (Magic checks
 NSDM_ENC_DIFF = 0.125            # nsd.? enclosure of diff by nsdm (FLOW-NOTES: 0.125 passed)
 NSDM_SPACE = 0.38                # nsd.2
 PSDM_ENC_TAP = 0.125             # psd enclosure of tap (FLOW-NOTES: 0.125 passed)
+PSDM_SPACE = 0.38                # psd.2: psdm to psdm
 
 # --- nfet_01v8 -------------------------------------------------------------------------------------------
 NFET_W_MIN = 0.42                # diff/tap.2 (transistor width)

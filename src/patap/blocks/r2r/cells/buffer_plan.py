@@ -47,7 +47,6 @@ NFET = "sky130_fd_pr__nfet_01v8"
 FOLLOWER_RAIL_COLUMN = 0.5      # the follower's rail column from its diffusion's left edge (bleed0's rail end under it)
 BLEED_UNDER_FOLLOWER = R.BLEED_UNDER_FOLLOWER
 BLEED_ROW_GAP = R.BLEED_ROW_GAP
-PSDM_SPACE = 0.38               # psd.2
 
 
 def cell(sizing: dict) -> str:
@@ -238,7 +237,7 @@ def plan(sizing: dict) -> Plan:
     # the strip stops a stack gap short of the last nfet; where that leaves its psdm nearer the ring's than their
     # spacing (row N the widest: a large MOS capacitor), it runs on into the ring's tap (or, drawn without a ring
     # of its own, to the cell's box), as it starts from it
-    if ring[2] - x_strip_end < 2 * R.PSDM_ENC_TAP + PSDM_SPACE:
+    if ring[2] - x_strip_end < 2 * R.PSDM_ENC_TAP + R.PSDM_SPACE:
         x_strip_end = ring[2]
     ringed = own_ring(sizing)
     ties = () if ringed else strip_ties(columns, ring[0], x_strip_end)

@@ -40,7 +40,7 @@ would sit at 0.38 V at its lowest (ss/1.62 V/-40 C), which no rival can work und
 |---|---|---|---|
 | what | binary current-steering array of nfet_01v8 self-cascode units | voltage-mode R-2R ladder of res_high_po_0p35 into the shared V-to-I | 32-tap res_high_po_0p35 string and transmission-gate tree into the shared V-to-I | 
 | iref (chosen) | 1.29 uA | 2 uA | 2 uA | 
-| predicted drawn area | 1723 um2 | 3654 um2 | 3090 um2 | 
+| predicted drawn area | 1723 um2 | 3752 um2 | 3090 um2 | 
 | predicted supply current at full scale | 41.3 uA | 55.8 uA | 48.0 uA | 
 | full scale: PVT error budget | 2.5 % | 3.1 % | 2.5 % | 
 | full scale: mismatch sigma | 1.61 % | 1.72 % | 1.66 % | 
@@ -66,7 +66,7 @@ A worst-of-40-samples figure is predicted as 2.43 sigma, the expected largest |z
 | `inl_abs_max` | binding | <= 1 LSB (|INL| <= 1 LSB over the same samples) | confirmed | 0.107 | 0.111 | 0.122 | n/a | 
 | `full_scale_current` | binding | >= 3.6e-05 and <= 4.4e-05 A (full-scale reference 40 uA within +/-10%) | confirmed | 37.06..42.94 uA | 36.5..43.07 uA | 37.03..43.03 uA | n/a | 
 | `supply_current` | binding | <= 6e-05 A (supply current <= 60 uA at full scale) | confirmed | 44.2 uA | 59 uA | 51 uA | n/a | 
-| `area_um2` | binding | <= 3000 um2 (drawn area <= 3000 um2) | confirmed | 1723 | 3654 (misses) | 3090 (misses) | n/a | 
+| `area_um2` | binding | <= 3000 um2 (drawn area <= 3000 um2) | confirmed | 1723 | 3752 (misses) | 3090 (misses) | n/a | 
 | `dnl_sigma_major_carry` | derived | <= 0.125 LSB | derived | 0.0884 | 0.0914 | 0.0177 | n/a | 
 | `full_scale_sigma_rel` | derived | <= 0.025 | derived | 0.0161 | 0.0172 | 0.0166 | n/a | 
 | `output_compliance_v` | derived | <= 0.6 V | derived | 0.355 | 0.408 | 0.408 | 0.408 | 
@@ -128,7 +128,7 @@ node's capacitance decide them.
 
 - **cs**: predicted 1723 um2 and 41.3 uA;
 predicted to meet every binding and derived row.
-- **r2r**: predicted 3654 um2 and 55.8 uA;
+- **r2r**: predicted 3752 um2 and 55.8 uA;
 predicted to miss area_um2.
 - **string**: predicted 3090 um2 and 48.0 uA;
 predicted to miss area_um2.
