@@ -14,6 +14,8 @@ import copy
 import pytest
 
 from patap import blocks, spice
+from patap.layout import rules as R
+from patap.layout.primitives.res_high_po import poly_length
 from patap.blocks.r2r import ladder_cell, ladder_pins, ladder_netlist
 from patap.blocks.r2r.cells import floorplan as fp, top as ladder_top
 from r2r_cells import CELLS, make_target, sign_cell
@@ -91,11 +93,33 @@ def test_other_bit_counts_and_counts_are_refused(sizing):
     for bits in (4, 6):
         with pytest.raises(ValueError, match="5 bits only"):
             fp.plan({**sizing, "bits": bits})
-    for n_ref in (4, 5):
-        with pytest.raises(ValueError, match="odd number"):
-            fp.plan({**sizing, "n_ref_units": n_ref})
+    with pytest.raises(ValueError, match="at least one unit"):
+        fp.plan({**sizing, "n_ref_units": 0})
     with pytest.raises(ValueError, match="dummies"):
         fp.plan({**sizing, "n_dummy_units": 4})
+
+
+@pytest.mark.parametrize("two_r, ref, n_ref, per", [(60.67, 33.61, 6, 1), (50.69, 24.97, 8, 1), (62.0, 24.97, 6, 2),
+                                                    (62.0, 24.97, 7, 1), (95.0, 24.97, 6, 3), (120.0, 24.97, 6, 3),
+                                                    (200.0, 24.97, 6, 6)])
+def test_r_ref_units_stack_only_as_high_as_a_2r_leg(two_r, ref, n_ref, per):
+    """R_ref's units end to end in a column as long as the column stays within a 2R leg's height, a divisor of
+    the unit count; the serpentine starts at vr on the first column's top and each column's end meets the next
+    one's (at the bottom after a down column, at the top after an up one), ending on vss."""
+    ls = fp.Lengths(unit=29.85, two_r=two_r, ref=ref, n_ref=n_ref)
+    assert fp.ref_per_column(ls) == per
+    cols = fp.ref_columns(ls)
+    assert len(cols) == n_ref // per and all(len(c) == per for c in cols)
+    height = per * (poly_length(ref) + R.RES_HPO_END_GAP) - R.RES_HPO_END_GAP
+    assert height <= poly_length(two_r) + 1e-9 or per == 1
+    assert cols[0][-1][2] == "vr"                       # the first column's top head
+    for c, (col, nxt) in enumerate(zip(cols, cols[1:])):
+        if c % 2 == 0:                                  # down: joined at the bottom heads
+            assert col[0][1] == nxt[0][1]
+        else:                                           # up: joined at the top heads
+            assert col[-1][2] == nxt[-1][2]
+    last = cols[-1]
+    assert (last[0][1] if len(cols) % 2 else last[-1][2]) == "vss"
 
 
 def test_schematic_reference_is_the_schematics_own(sizing):
@@ -148,7 +172,7 @@ def test_drawn_area_printed(signed):
     for band, um2 in area["split_um2"].items():
         print(f"  {band:56s} {um2:7.1f} um2")
     assert sum(area["split_um2"].values()) == pytest.approx(area["total_um2"], abs=0.5)
-    assert 0 < area["total_um2"] < 1400
+    assert 0 < area["total_um2"] < 1500        # with its own ring, R_ref's units one a column: 1428.5 um2
 
 
 def test_klayout_full_deck_is_clean(signed):

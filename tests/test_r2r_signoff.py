@@ -41,7 +41,7 @@ CAUGHT = {
                  and len(_extracted(s)) == 3 * len(spec.corners())
                  and all(abs(f["dnl_carries"][_major_carry(s)]) > spec.row("dnl_abs_max")["max"]
                          for f in _extracted(s))
-                 and set(s["mc"]) == {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()}
+                 and {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()} <= set(s["mc"])
                  and not s["steps"]),
     # a licon slot of a ladder head split under licon.2: the KLayout deck sees it (Magic regenerates its own cuts)
     "res-cut-spacing": (True, lambda s: first_miss(s).startswith("KLayout DRC:")

@@ -97,7 +97,7 @@ def _ref_nodes(j: int, n: int) -> tuple[str, str]:
 def ref_per_column(ls: Lengths) -> int:
     """R_ref's units end to end in a column: as many as fit the height of a 2R leg (at least one, and a divisor of
     the unit count), so that R_ref never makes the row taller than the ladder needs."""
-    fit = int((ls.two_r + R.RES_HPO_END_GAP) // (poly_length(ls.ref) + R.RES_HPO_END_GAP))
+    fit = int((poly_length(ls.two_r) + R.RES_HPO_END_GAP) // (poly_length(ls.ref) + R.RES_HPO_END_GAP))
     per = max(1, min(fit, ls.n_ref))
     while ls.n_ref % per:
         per -= 1
