@@ -52,6 +52,10 @@ R_ref is not part of this cell: vr is a pin.
 
 ## Area
 
+These are the figures of the first drawing, with the 5.44 um square MOS capacitor. The capacitor has since grown to
+9.79 um square for the phase-margin row (docs/r2r-area-attempts.md, README "The loops and the offset inside r2r"):
+inside the DAC, drawn without its own ring, the buffer is now 36.46 x 30.93 um = 1127.7 um2.
+
 | | um2 |
 |---|---|
 | drawn (ring's psdm outside, channel included) | **1089.7** (35.81 x 30.43 um) |
