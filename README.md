@@ -53,11 +53,15 @@ Run the tests (this is what CI runs, `.ci/run`, with an empty HOME):
     make test
 
 Both end by printing every figure against the spec table and the one unmet list (rows not met, items not built).
-`make main` takes about 5 minutes on 2 cores; `make test` took 29.5 min on 2 cores on a fresh clone with an empty
-HOME (`taskset -c 0,1 bash .ci/run`, the venv install included; 1304 tests) before r2r was signed off in it, and
-63 min on 2 cores since (pytest alone, `taskset -c 2,3`; 1327 tests, most of them fast checks of gates on
-synthetic results): r2r's sign-off runs inside the LVS damage tests (9.3 min) and its planted faults beside it
-(13.0 min). It signs off the 5-bit DAC twice in full (the design, and the MSB drawn at
+`make main` takes about 5 minutes on 2 cores. `make test` took **65.1 min** on 2 cores on a fresh clone with an
+empty HOME (`taskset -c 0,1 bash .ci/run` on this machine, the venv install included; 1406 tests, pytest 64.6
+min): **over the 60 minutes CI is allowed, on this machine**. The state before r2r's loops, extracted model and
+planted faults took 29.5 min here and 19.9 min (1192 s) on the CI's own machine. What grew: r2r's sign-off (its
+loops and offsets on both views, about 3 minutes more) and its planted faults (the leg drawn at R signed off in
+full for its extracted DNL, six copies to their first miss); what dominates (6-core run, `--durations`): the
+design sign-offs of r2r, cs and the V-to-I, then the faulty copies of each. Cutting it (sharing the copies'
+extracted benches, or running the three blocks' sign-offs side by side) is the next thing to do before more blocks
+join the suite. It signs off the 5-bit DAC twice in full (the design, and the MSB drawn at
 half width, which must show in the extracted DNL) and five faulty copies to their first miss, and the V-to-I five
 times in full (the cell, a clean copy through `--gds`, three faulty copies) and three copies to their first miss,
 signs off r2r in full twice (the design, and its MSB leg drawn at R, which must show in the extracted DNL) and six
