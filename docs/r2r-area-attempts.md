@@ -16,7 +16,7 @@ and what it cost in other rows. Every attempt is a commit; the figures are each 
 | 2, one ring (32e4272) | the three cells drawn inside the DAC without their own p+ rings; the top ring the only one, a p+ bar under the V-to-I where Magic's LU.2 (n-diffusion within 15 um of a p-tap) asked for one | **5033.6** (52.39 x 96.08) | 1568.5 / 1209.4 / 1029.0 / 1089.6 / 137.2 | passed | none in the nominal figures (each under 0.2 nA or 0.0002 LSB; the R-C netlists lost 1.7 ohm and 2.6 fF); the cells inside the DAC are no longer the drawings signed off alone (the DAC's sign-off covers its own versions) |
 | 1 + 2 (4f62071) | both | **4860.2** (54.88 x 88.56) | 1568.5 / 1332.0 / 1029.0 / 798.2 / 132.5 | passed | as 1 and 2: full scale 38.89..40.14 uA, worst \|INL\| 0.075, \|DNL\| 0.056 LSB, supply 56.71 uA |
 | the design as kept (3bd4946) | 1 + 2, and the rail buffer's MOS capacitor grown from 5.44 to 9.79 um square for the phase-margin row (its loop 42.2 deg at worst before, 63.4 after) | **4881.0** (55.12 x 88.56) | 1568.5 / 1332.0 / 1127.7 / 720.0 / 132.8 | passed | the buffer is now the wider cell of the right column (36.46 um) |
-| 3, a shorter unit (454dc27, on 1 + 2; recorded, not kept) | the resistors' share of the major-carry sigma rule from 0.75 to 0.80: the unit from 29.85 to 26.56 um, each 2R from 60.67 to 54.09 um, R_ref 7 units of 28.67 um (one a column) | **4567.1** (55.71 x 81.98) | 1568.5 / 1299.2 / 1029.0 / 543.2 / 127.2 | passed | hand major-carry sigma 0.097 LSB against 0.091 (+7 %); `patap dnl r2r --mc 40`, worst point, seeds 11 / 12 / 13: 0.087 / 0.099 / 0.098 LSB (the kept design: 0.102 / 0.100 / 0.103, other dies); full-scale sigma up to 2.34 % (seed 13, ff/-40) of 2.5 %; supply +0.5 uA (57.25 uA nominal at worst, 59.2 uA the worst of 1080 samples, against 60) |
+| 3, a shorter unit (4f62071 with `RESISTOR_SHARE_OF_SIGMA = 0.80` in r2r's sizing.py; recorded, not kept) | the resistors' share of the major-carry sigma rule from 0.75 to 0.80: the unit from 29.85 to 26.56 um, each 2R from 60.67 to 54.09 um, R_ref 7 units of 28.67 um (one a column) | **4567.1** (55.71 x 81.98) | 1568.5 / 1299.2 / 1029.0 / 543.2 / 127.2 | passed | hand major-carry sigma 0.097 LSB against 0.091 (+7 %); `patap dnl r2r --mc 40`, worst point, seeds 11 / 12 / 13: 0.087 / 0.099 / 0.098 LSB (the kept design: 0.102 / 0.100 / 0.103, other dies); full-scale sigma up to 2.34 % (seed 13, ff/-40) of 2.5 %; supply +0.5 uA (57.25 uA nominal at worst, 59.2 uA the worst of 1080 samples, against 60) |
 
 The Monte Carlo on the extracted netlist (8 samples a point) draws other dies whenever the extracted netlist's device
 order changes, as it does with every redraw: its sigmas moved between attempts (major carry 0.049..0.119 LSB
