@@ -5,6 +5,8 @@
   patap layout cs                       gdstk layout, merged by make -> build/cs/layout/<cell>.gds
   patap signoff cs [--gds FILE]         DRC (KLayout, Magic), LVS, R-C extraction, benches -> build/cs/signoff.json
   patap signoff cs --stop-at-first-miss the same, one step after another, none after the first miss
+  patap signoff cs --short              the specification's short form (what CI runs): spec [short_form] points
+  patap signoff cs --points tt/27       the short form at these PVT points only
   patap signoff vtoi                    the same for the V-to-I cell (its own benches) -> build/vtoi/signoff.json
   patap dnl cs --mc 40 --seed 11        Monte Carlo INL/DNL -> build/cs/mc.json
   patap check                           every figure against the spec table, and the unmet list
@@ -59,6 +61,10 @@ def _parser() -> argparse.ArgumentParser:
     sp.add_argument("--gds", default=None, help="sign off this GDS (top cell: the sizing's) instead of drawing one")
     sp.add_argument("--stop-at-first-miss", action="store_true",
                     help="run the steps one after another and none after the first miss (a designer iterating)")
+    sp.add_argument("--short", action="store_true",
+                    help="the specification's short form: benches at the spec's short-form PVT points, short Monte Carlo")
+    sp.add_argument("--points", default=None,
+                    help="the short form at these PVT points only, comma-separated (e.g. tt/27,ss/-40)")
     sp = sub.add_parser("dnl", help="Monte Carlo INL/DNL over all codes")
     design(sp, dacs)
     sp.add_argument("--mc", default=None, help="number of samples (default: the spec table's count)")
@@ -95,8 +101,12 @@ def main(argv=None) -> int:
         elif args.command == "layout":
             flow.layout(**design)
         elif args.command == "signoff":
+            points = [p.strip() for p in args.points.split(",")] if args.points is not None else None
+            if points is not None:
+                spec.points(points)      # a malformed point is a one-line error before anything runs
             return flow.signoff(gds=Path(args.gds) if args.gds else None,
-                                stop_at_first_miss=args.stop_at_first_miss, **design)
+                                stop_at_first_miss=args.stop_at_first_miss, short=args.short, points=points,
+                                **design)
         elif args.command == "dnl":
             count = _whole(args.mc, "--mc") if args.mc is not None else None
             seed = _whole(args.seed, "--seed") if args.seed is not None else None

@@ -22,8 +22,11 @@ from .area import drawn_area_um2, klayout_area_um2
 from .errors import PatapError, attempt
 from .io import build_dir, quiet_c_stderr, read_json, write_json, write_text_atomic
 from .layout import checks as layout_checks
+from .layout.digest import geometry_sha256
+from .report import signoff_summary
 from .signoff.flow import signoff as tool_signoff
 from .simulate import dac as dac_benches
+from .simulate.plan import signoff_plan
 
 IFS_DEFAULT = 40e-6       # the specification's full-scale reference
 
@@ -153,13 +156,47 @@ def check() -> int:
         data = read_json(path)
         results = spec_check.evaluate(data)
         unmet = spec.unmet(data.get("block"))
-        print(f"== {path}")
+        print(f"== {path} ({data.get('form', 'full')} form at {', '.join(data.get('points') or ['?'])})")
         print(spec_check.report(results, unmet, data.get("block")))
         for problem in spec_check.problems(results, unmet):
             print(f"CI problem: {problem}")
             status = 1
+        problems = summary_problems(data)
+        for problem in problems[:SUMMARY_PROBLEMS_PRINTED]:
+            print(f"CI problem: {problem}")
+        if len(problems) > SUMMARY_PROBLEMS_PRINTED:
+            print(f"CI problem: ... and {len(problems) - SUMMARY_PROBLEMS_PRINTED} more against the full sign-off")
+        if problems:
+            status = 1
+        elif data.get("gds_source") == "drawn":
+            print(f"against docs/signoff/{data.get('block')}.json (the committed full sign-off): every figure at "
+                  f"the {len(data.get('points') or [])} points agrees, the key is current")
     print(unmet_list_text())
     return status
+
+
+SUMMARY_PROBLEMS_PRINTED = 20
+
+
+def summary_problems(data: dict) -> list[str]:
+    """A drawn design's sign-off (short or full) held against its committed full sign-off: the summary is there
+    and is patap's own (its digest), its key is that of the sources as they are, and every figure of the run
+    equals the full run's at the same point and sample. A user's layout (--gds) is not held to it."""
+    if data.get("gds_source") != "drawn":
+        return []
+    block = data.get("block")
+    try:
+        summary = signoff_summary.read(block)
+    except PatapError as err:
+        return [str(err)]
+    where = signoff_summary.summary_path(block)
+    out = [f"{where}: {p}" for p in signoff_summary.digest_problems(summary)]
+    changed = signoff_summary.stale(summary)
+    if changed:
+        out.append(f"{where}: the design changed since its full sign-off ({'; '.join(changed)}): run `patap "
+                   f"signoff {block}` and commit its summary")
+    out += [f"{where}: {d}" for d in signoff_summary.compare(summary, data)]
+    return out
 
 
 def unmet_list_text() -> str:
@@ -269,7 +306,7 @@ class Steps:
 
 
 def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: Path | None = None,
-            stop_at_first_miss: bool = False) -> int:
+            stop_at_first_miss: bool = False, short: bool = False, points: list[str] | None = None) -> int:
     """Build what is missing, sign the layout off and rerun the block's benches on its extracted R-C netlists.
 
     Any drawn block signs off the same way (a rival DAC or a cell such as the V-to-I): the layout checks, DRC on
@@ -279,12 +316,18 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
     written. Every step that can run runs after a miss; one that cannot says why. With `stop_at_first_miss`
     (a designer iterating), the steps run one after another and none runs after the first miss.
 
+    The full sign-off runs every PVT point and Monte Carlo of the spec (patap.simulate.plan); `short` runs the
+    specification's short form (spec [short_form]: its points, the short Monte Carlo at the spec's seed), and
+    `points` ("tt/27", ...) the short form at those points alone, each corner's R-C extraction only where a point
+    needs it. The full sign-off of the drawn design also writes its committed summary (patap.report.summary).
+
     Always writes <root>/signoff.json; returns 1 when anything misses: a DRC error on either deck, an LVS that is
     not a clean unique match, an open guard ring, a drawn area KLayout disagrees with, a step that failed or did
     not run, a miss of the block's benches, or a gating spec row missed that is not on the unmet list. Bad input
     (an unknown block, a --gds that is no GDS) raises PatapError before anything is written.
     """
     block = blocks.get(name)
+    plan = signoff_plan(short, points)
     timer = StepTimer()
     with timer("sizing"):
         sizing = ensure_sizing(name, bits, ifs)
@@ -296,10 +339,12 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
                          f"`patap signoff {name} --gds FILE`")
     user_hash = _sha256(user_gds) if user_gds else None
     root = _root(name, user_gds)
-    corners = spec.corners()
+    corners = [spec.corner(c) for c in plan.corner_names()]
     benches = block.signoff_benches()
     steps = Steps(stop_at_first_miss)
-    result = {"block": name, "cell": cell, "bits": sizing["bits"], "gds_source": "user" if user_gds else "drawn", "stop_at_first_miss": stop_at_first_miss,
+    result = {"block": name, "cell": cell, "bits": sizing["bits"], "gds_source": "user" if user_gds else "drawn",
+              "stop_at_first_miss": stop_at_first_miss, "form": plan.form, "points": plan.point_names(),
+              "seed": plan.seed,
               "rc_style": {c.name: c.rc_style for c in corners}, "rc_lumped": list(block.rc_lumped),
               "predicted": sizing.get("predicted", {}), "figures": {c.name: {} for c in corners}, "mc": {}}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -307,16 +352,18 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
         # run stops at its first miss (then they wait for the layout's steps to pass)
         # A schematic part finished for the same circuit, code and spec (this layout's earlier run, or the drawn
         # design's beside a user's layout) is read, not simulated again: it does not depend on the layout.
-        key = schematic_key(sizing, schematic)
+        key = schematic_key(sizing, schematic, plan)
         reused_from, schematic_part = reused_schematic(name, root, key)
         schematic_job = None if stop_at_first_miss or schematic_part else pool.submit(
-            benches.schematic, block, sizing, schematic, root / "sim", timer)
+            benches.schematic, block, sizing, schematic, root / "sim", timer, plan)
         with timer("layout"):
             layout_gds = user_gds or steps.run(
                 "layout", lambda: draw.build(block, sizing_path(name), root / "layout"))
         no_layout = None if layout_gds else "no layout (the layout step failed)"
         result["gds"] = str(layout_gds) if layout_gds else None
         result["gds_sha256"] = user_hash or (_sha256(layout_gds) if layout_gds else None)
+        result["geometry_sha256"] = steps.run("drawn geometry", lambda: geometry_sha256(layout_gds, cell),
+                                              no_layout)
         with timer("layout_checks"):
             result["layout_checks"] = steps.run(
                 "layout checks", lambda: layout_checks.run_all(layout_gds, cell), no_layout) or {}
@@ -335,9 +382,9 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
             netlists = {c.name: Path(tools["rc"][c.rc_style]["netlist"]) for c in corners
                         if tools["rc"].get(c.rc_style, {}).get("netlist")}
             if stop_at_first_miss and not steps.stopped() and not schematic_part:
-                schematic_job = pool.submit(benches.schematic, block, sizing, schematic, root / "sim", timer)
+                schematic_job = pool.submit(benches.schematic, block, sizing, schematic, root / "sim", timer, plan)
             extracted = steps.run("extracted benches",
-                                  lambda: benches.extracted(block, sizing, netlists, root / "sim"),
+                                  lambda: benches.extracted(block, sizing, netlists, root / "sim", plan),
                                   None if netlists else "no R-C netlist (see the R-C extraction misses)")
         if schematic_job:
             schematic_part = steps.run("schematic benches", schematic_job.result)
@@ -370,17 +417,25 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
     result["passed"] = not misses
     write_json(root / "signoff.json", result)
     _print_signoff(result, root / "signoff.json")
+    if plan.form == "full" and user_gds is None:
+        # the drawn design signed off in full: its committed summary, keyed by everything this run read
+        command = " ".join(["patap signoff", name] + ([f"--bits {bits}"] if bits is not None else [])
+                           + ([f"--ifs {ifs:g}"] if ifs is not None else []))
+        written = signoff_summary.write(signoff_summary.summarise(
+            result, sizing, signoff_summary.key(name, sizing), command, result.get("geometry_sha256")))
+        print(f"summary of the full sign-off -> {written[0]} and {written[1]} (commit them)")
     return 0 if result["passed"] else 1
 
 
 SCHEMATIC_PART = "schematic_part.json"     # a finished schematic part (figures, Monte Carlo) and its key
 
 
-def schematic_key(sizing: dict, schematic: Path) -> str:
+def schematic_key(sizing: dict, schematic: Path, plan) -> str:
     """What the schematic benches' figures depend on, hashed: patap's own code and templates, the spec table, the
-    sizing, the schematic netlist, and the kit's model library and the simulator (by path, size and time). The
-    same key is the same simulation, on any layout."""
+    sizing, the schematic netlist, the plan (form, points, Monte Carlo counts and seed), and the kit's model
+    library and the simulator (by path, size and time). The same key is the same simulation, on any layout."""
     h = hashlib.sha256()
+    h.update(repr(plan).encode())
     package = Path(__file__).resolve().parent
     for path in sorted(package.rglob("*")):
         if path.is_file() and "__pycache__" not in path.parts:
@@ -538,11 +593,31 @@ def signoff_misses(result: dict) -> list[str]:
             misses.append(f"{corner}: no benches on the extracted netlist")
         if "schematic" not in views:
             misses.append(f"{corner}: no benches on the schematic")
+    misses += point_presence_misses(result)
     misses += blocks.get(result["block"]).signoff_benches().misses(result)
     unmet = spec.unmet(result.get("block"))
     for r in spec_check.evaluate(result):
         if r.gates and r.status != spec_check.PASS and r.id not in unmet:
             misses.append(f"spec row {r.id}: {r.status}, {spec_check.fmt(r.worst)} at {r.where}")
+    return misses
+
+
+def point_presence_misses(result: dict) -> list[str]:
+    """Every PVT point the sign-off planned (result["points"]) has its figures on the schematic and on the
+    extracted netlist, and no view holds a point it did not plan; a sign-off without its plan cannot pass."""
+    planned = result.get("points")
+    if not planned:
+        return ["no PVT points planned in this sign-off (its plan is missing)"]
+    misses = []
+    figures = result.get("figures") or {}
+    for view in ("schematic", "extracted"):
+        have = {spec.point_name(corner, float(t)) for corner, views in figures.items()
+                for t in (views.get(view) or {})}
+        for name in planned:
+            if name not in have and (name.split("/")[0] in figures and view in figures[name.split("/")[0]]):
+                misses.append(f"{name}: no benches on the {view} at this point")
+        for name in sorted(have - set(planned)):
+            misses.append(f"{name}: figures on the {view} at a point the sign-off did not plan")
     return misses
 
 
@@ -554,7 +629,7 @@ def _print_signoff(result: dict, path: Path) -> None:
     def count(key):
         return "not run" if drc.get(key) is None else drc[key]
     area = f"{result['area_um2']:.1f} um2" if "area_um2" in result else "not read"
-    print(f"signoff {result['cell']}"
+    print(f"signoff {result['cell']} ({result['form']} form: {', '.join(result['points'])})"
           f"{' (user layout ' + result['gds'] + ')' if result['gds_source'] == 'user' else ''}: "
           f"DRC KLayout {count('klayout')}, Magic {count('magic')}; LVS "
           f"{lvs_word(lvs)}; {checks}; "

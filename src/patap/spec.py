@@ -46,6 +46,48 @@ def monte_carlo() -> dict:
     return dict(table()["monte_carlo"])
 
 
+def point_name(corner_name: str, temp: float) -> str:
+    """A PVT point's name: 'tt/27', 'ss/-40'."""
+    return f"{corner_name}/{float(temp):g}"
+
+
+def points(names=None) -> dict[str, list[float]]:
+    """{corner: [temperatures]} of the PVT points named 'corner/temperature' (every point of the table when None),
+    corners and temperatures in the table's order; an unknown corner, a temperature the table lacks or a name
+    given twice is a one-line error."""
+    temps = temperatures()
+    if names is None:
+        return {c.name: list(temps) for c in corners()}
+    chosen: dict[str, set[float]] = {}
+    for name in names:
+        corner_name, sep, temp = str(name).partition("/")
+        try:
+            t = float(temp)
+        except ValueError:
+            t = None
+        if not sep or t is None or t not in temps:
+            raise PatapError(f"PVT point {name!r}: write it corner/temperature, a temperature of the table "
+                             f"({', '.join(f'{x:g}' for x in temps)} C)")
+        corner(corner_name)
+        if t in chosen.get(corner_name, set()):
+            raise PatapError(f"PVT point {name!r} is named twice")
+        chosen.setdefault(corner_name, set()).add(t)
+    return {c.name: [t for t in temps if t in chosen[c.name]] for c in corners() if c.name in chosen}
+
+
+def point_names(plan: dict[str, list[float]]) -> list[str]:
+    """The names of a plan's points ({corner: [temperatures]}), in its order."""
+    return [point_name(c, t) for c, temps in plan.items() for t in temps]
+
+
+def short_form() -> dict:
+    """The specification's short form (spec [short_form]): the PVT points `patap signoff --short` runs its benches
+    at, and its Monte Carlo count and seed."""
+    form = dict(table()["short_form"])
+    mc = monte_carlo()
+    return {"points": list(form["points"]), "count": int(mc["count_short"]), "seed": int(mc["seed"])}
+
+
 def bench() -> dict:
     return dict(table()["bench"])
 

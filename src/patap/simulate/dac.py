@@ -63,6 +63,13 @@ def sample_parts(count: int) -> list[int]:
     return [MC_SAMPLES_PER_PROCESS] * full + ([rest] if rest else [])
 
 
+def mc_parts(seed: int, corner_name: str, count: int) -> list[tuple[int, int]]:
+    """Every Monte Carlo's plan for one corner, chosen here alone: its processes as (samples, ngspice seed), so
+    that the same seed and count draw the same dies in every bench that runs them, and a shorter run's samples are
+    the first samples of a longer one (a process draws its samples one after another, whatever the count)."""
+    return [(n, run_seed(seed, corner_name, k)) for k, n in enumerate(sample_parts(count))]
+
+
 def _merge_parts(parts: list[dict]) -> dict:
     """parse_mc results of one corner's processes, their samples one after another."""
     out = {}
@@ -71,11 +78,6 @@ def _merge_parts(parts: list[dict]) -> dict:
         for load in (x for x in parts[0][k] if x != "probes"):
             out[k][load] = {q: np.vstack([part[k][load][q] for part in parts]) for q in ("iout", "i_supply")}
     return out
-
-
-def point_name(corner: str, temp: float) -> str:
-    """A PVT point as patap.characterise names it: 'tt/27', 'ss/-40'."""
-    return f"{corner}/{temp_key(temp)}"
 
 
 @lru_cache(maxsize=None)
@@ -123,19 +125,20 @@ def _probes(block: Block, sizing: dict, rc_tag: str, dac_path) -> list:
 
 
 # ---- runs ----------------------------------------------------------------------------------------------------
-def sweep_run(block, sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic") -> ngspice.Run:
+def sweep_run(block, sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic", temps=None) -> ngspice.Run:
+    """The code sweep of one corner at `temps` (every temperature of the table when None), both loads."""
     c = spec.corner(corner_name)
     probes = _probes(block, sizing, rc_tag, dac_path)
-    b = _context(block, sizing, dac_path, cell, c, rc_tag, temps=spec.temperatures(), probes=probes,
+    b = _context(block, sizing, dac_path, cell, c, rc_tag, temps=list(temps or spec.temperatures()), probes=probes,
                  compliance=compliance_settings())
     results = (b["results"], b["compliance_results"]) + ((b["probe_results"],) if probes else ())
     return ngspice.Run(f"{rc_tag}_{c.name}_sweep", Path(out_dir) / f"{rc_tag}_{c.name}_sweep",
                        render.sweep_bench(b), results)
 
 
-def op_run(block, sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic") -> ngspice.Run:
+def op_run(block, sizing, dac_path, cell, corner_name, out_dir, rc_tag="schematic", temps=None) -> ngspice.Run:
     c = spec.corner(corner_name)
-    b = _context(block, sizing, dac_path, cell, c, rc_tag, temps=spec.temperatures())
+    b = _context(block, sizing, dac_path, cell, c, rc_tag, temps=list(temps or spec.temperatures()))
     return ngspice.Run(f"{rc_tag}_{c.name}_op", Path(out_dir) / f"{rc_tag}_{c.name}_op",
                        render.op_bench(b), (b["results"],))
 
@@ -149,7 +152,7 @@ def mc_run(block, sizing, dac_path, cell, count, seed, out_dir, rc_tag="schemati
     b = _context(block, sizing, dac_path, cell, c, rc_tag, section_name=section(f"{c.process}_mm"), probes=probes,
                  count=int(count), temps=list(temps or spec.temperatures()), benches=tuple(loads))
     name = f"mc_{rc_tag}_{c.name}_seed{int(seed)}_n{int(count)}"
-    if temps is not None:
+    if temps is not None and list(temps) != spec.temperatures():
         name += "_" + "_".join(f"{temp_key(t)}C" for t in temps)
     results = (b["results"],) + ((b["probe_results"],) if probes else ())
     return ngspice.Run(name, Path(out_dir) / name, render.mc_bench(b), results, seed=int(seed))
@@ -358,9 +361,10 @@ def _default_out(block: Block, out_dir) -> Path:
     return Path(out_dir) if out_dir is not None else io.build_dir(block.name) / "sim"
 
 
-def figures(block: Block, sizing: dict, dac_netlist_path, cell: str, corners=None, out_dir=None,
+def figures(block: Block, sizing: dict, dac_netlist_path, cell: str, points=None, out_dir=None,
             rc_tag: str = "schematic", checks: bool = True, workers: int | None = None) -> dict:
-    """{corner: {temp: figures}} of the DAC netlist at each corner (default: every corner of the spec).
+    """{corner: {temp: figures}} of the DAC netlist at the PVT points `points` ({corner: [temperatures]}, default:
+    every point of the spec, spec.points()).
 
     The figures of a point are those of the vdd2 bench; the tap bench's are under "tap". One sweep process per
     corner, in parallel; with `checks` also the .op bench (full scale measured with other ammeters) and the
@@ -368,18 +372,17 @@ def figures(block: Block, sizing: dict, dac_netlist_path, cell: str, corners=Non
     <out_dir>/<rc_tag>_figures.json with the figures and every run's wall time.
     """
     out = _default_out(block, out_dir)
-    names = [c.name for c in spec.corners()] if corners is None else list(corners)
-    temps = spec.temperatures()
+    plan = spec.points() if points is None else dict(points)
     bits = sizing["bits"]
     probes = _probes(block, sizing, rc_tag, dac_netlist_path)
     runs = []
-    for name in names:
-        runs.append(sweep_run(block, sizing, dac_netlist_path, cell, name, out, rc_tag))
+    for name, temps in plan.items():
+        runs.append(sweep_run(block, sizing, dac_netlist_path, cell, name, out, rc_tag, temps))
         if checks:
-            runs.append(op_run(block, sizing, dac_netlist_path, cell, name, out, rc_tag))
+            runs.append(op_run(block, sizing, dac_netlist_path, cell, name, out, rc_tag, temps))
     done = ngspice.run_many(runs, workers)
     result = {}
-    for name in names:
+    for name, temps in plan.items():
         run = done[f"{rc_tag}_{name}_sweep"]
         check_log_temperatures(run.run_dir / ngspice.LOG, temps)
         sweep = parse_sweep(run.files[render.RESULTS], bits, temps)
@@ -446,9 +449,10 @@ def _worst_sample(diffs: dict[str, list]) -> dict:
 
 
 def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: int | None = None,
-               seed: int | None = None, out_dir=None, rc_tag: str = "schematic", corners=None,
+               seed: int | None = None, out_dir=None, rc_tag: str = "schematic", points=None,
                workers: int | None = None, loads=BENCHES) -> dict:
-    """Mismatch Monte Carlo at every PVT point (corners x temperatures) on both loads: per point the worst INL and
+    """Mismatch Monte Carlo at the PVT points `points` ({corner: [temperatures]}, default every point of the spec)
+    on both loads: per point the worst INL and
     DNL, monotonic count, carry-DNL sigmas and the full-scale spread; the sigmas pooled over the points.
 
     count defaults to the spec's count_short, seed to its seed. Each corner's samples run in processes of
@@ -464,19 +468,20 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
         raise PatapError(f"Monte Carlo needs at least one sample, got {count}")
     out = _default_out(block, out_dir)
     bits = sizing["bits"]
-    temps = spec.temperatures()
-    names = [c.name for c in spec.corners()] if corners is None else list(corners)
+    plan = spec.points() if points is None else dict(points)
+    names = list(plan)
     probes = _probes(block, sizing, rc_tag, dac_netlist_path)
     loads = tuple(loads)
-    parts = {name: [(n, run_seed(seed, name, k)) for k, n in enumerate(sample_parts(count))] for name in names}
-    runs = {name: [mc_run(block, sizing, dac_netlist_path, cell, n, s, out, rc_tag, name, loads) for n, s in part]
-            for name, part in parts.items()}
+    parts = {name: mc_parts(seed, name, count) for name in names}
+    runs = {name: [mc_run(block, sizing, dac_netlist_path, cell, n, s, out, rc_tag, name, loads, plan[name])
+                   for n, s in part] for name, part in parts.items()}
     done = ngspice.run_many([r for rs in runs.values() for r in rs], workers)
     predicted = sizing.get("predicted", {})
     per_point_predicted = predicted.get("per_point", {})
     points = {}
     model_diffs: dict[str, list] = {}
     for name in names:
+        temps = plan[name]
         data_parts = []
         for run, (n, _) in zip(runs[name], parts[name]):
             d = done[run.name]
@@ -489,7 +494,7 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
             for bench in loads:
                 point[bench] = mc_point_statistics(data[k][bench]["iout"], data[k][bench]["i_supply"])
             point["sigma_unit_rel"] = unit_sigma_rel(data[k]["probes"])
-            point["predicted"] = per_point_predicted.get(point_name(name, t))
+            point["predicted"] = per_point_predicted.get(spec.point_name(name, t))
             point_diffs: dict[str, list] = {}
             for s, probe_values in enumerate(data[k]["probes"]):
                 currents = data[k]["vdd2"]["iout"][s]
@@ -500,7 +505,7 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
                 model_diffs.setdefault(model, []).extend(ds)
             if point_diffs:     # the worst sample at this point; the run's check below is the worst of all points
                 point["check"] = _worst_sample(point_diffs)
-            points[point_name(name, t)] = point
+            points[spec.point_name(name, t)] = point
     result = {"block": block.name, "count": count, "seed": seed,
               "run_seeds": {name: [s for _, s in part] for name, part in parts.items()}, "rc_tag": rc_tag,
               "loads": list(loads),

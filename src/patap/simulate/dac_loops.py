@@ -27,7 +27,7 @@ from patap.figures import loop as loop_figs
 from patap.errors import PatapError
 from patap.netlist import render
 from patap.simulate import ngspice
-from patap.simulate.dac import (_context, check_log_temperatures, rows_by_temp, run_seed, sample_parts, section,
+from patap.simulate.dac import (_context, check_log_temperatures, mc_parts, rows_by_temp, section,
                                 temp_key)
 
 FILES = {"loop": "loop.txt", "step": "step.txt", "offset": "offset.txt"}
@@ -72,13 +72,15 @@ def _copy_pins(loop) -> list[str]:
     return found.pins
 
 
-def loop_run(block: Block, sizing: dict, netlist: Path, corner: str, out_dir: Path, view: str) -> ngspice.Run | None:
-    """The loop deck of one corner and view; None when the block names no loop."""
+def loop_run(block: Block, sizing: dict, netlist: Path, corner: str, out_dir: Path, view: str,
+             temps=None) -> ngspice.Run | None:
+    """The loop deck of one corner and view at `temps` (the table's when None); None when the block names no
+    loop."""
     loops = block.loops(sizing, "schematic" if view == "schematic" else "extracted", Path(netlist))
     if not loops:
         return None
     c = spec.corner(corner)
-    b = _context(block, sizing, netlist, sizing["cell"], c, view, temps=spec.temperatures())
+    b = _context(block, sizing, netlist, sizing["cell"], c, view, temps=list(temps or spec.temperatures()))
     b.update(loops=[_bench_loop(block, sizing, lp, k) for k, lp in enumerate(loops)], files=FILES,
              points_per_decade=LOOP_POINTS_PER_DECADE, f_start=LOOP_F_HZ[0], f_stop=LOOP_F_HZ[1],
              step={k: f"{v:.9g}" for k, v in STEP.items()})
@@ -112,21 +114,22 @@ def loop_figures(names: list[str], loop_rows: list[dict], step_rows: list[dict])
     return {"loops": loops, "phase_margin_deg": min(v["phase_margin_deg"] for v in loops.values())}
 
 
-def loops(block: Block, sizing: dict, netlist: Path, out_dir: Path, view: str, corners=None,
+def loops(block: Block, sizing: dict, netlist: Path, out_dir: Path, view: str, points=None,
           workers: int | None = None) -> dict:
-    """{corner: {temp: loop figures}} of every loop the block names, on one view's netlist ({} when it names
-    none). Writes <out_dir>/loops_<view>_figures.json with the figures and each run's wall time."""
-    names = [c.name for c in spec.corners()] if corners is None else list(corners)
-    runs = {name: loop_run(block, sizing, netlist, name, out_dir, view) for name in names}
+    """{corner: {temp: loop figures}} of every loop the block names, on one view's netlist, at the PVT points
+    `points` ({corner: [temperatures]}, every point of the spec when None); {} when it names none. Writes
+    <out_dir>/loops_<view>_figures.json with the figures and each run's wall time."""
+    plan = spec.points() if points is None else dict(points)
+    runs = {name: loop_run(block, sizing, netlist, name, out_dir, view, temps) for name, temps in plan.items()}
     if not any(runs.values()):
         return {}
     done = ngspice.run_many(list(runs.values()), workers)
-    temps = spec.temperatures()
     loop_names = [lp.name for lp in block.loops(sizing, "schematic" if view == "schematic" else "extracted",
                                                 Path(netlist))]
     result = {}
     for name, run in runs.items():
         d = done[run.name]
+        temps = plan[name]
         check_log_temperatures(d.run_dir / ngspice.LOG, temps)
         per = 2 * len(loop_names)
         loop_rows = rows_by_temp(d.files[FILES["loop"]], temps, per, "loop-gain")
@@ -140,14 +143,16 @@ def loops(block: Block, sizing: dict, netlist: Path, out_dir: Path, view: str, c
 
 # ---- offsets ------------------------------------------------------------------------------------------------------
 def offset_run(block: Block, sizing: dict, netlist: Path, offsets, corner: str, count: int, seed: int,
-               out_dir: Path, view: str) -> ngspice.Run:
+               out_dir: Path, view: str, temps=None) -> ngspice.Run:
     if count < 1:
         raise PatapError(f"a Monte Carlo needs at least one sample, got {count}")
     c = spec.corner(corner)
     b = _context(block, sizing, netlist, sizing["cell"], c, view, section_name=section(f"{c.process}_mm"),
-                 temps=spec.temperatures(), probes=offsets.probes, count=int(count))
+                 temps=list(temps or spec.temperatures()), probes=offsets.probes, count=int(count))
     b.update(codes=[int(x) for x in offsets.codes], results=FILES["offset"])
     name = f"mc_offset_{view}_{c.name}_seed{seed}_n{count}"
+    if temps is not None and list(temps) != spec.temperatures():
+        name += "_" + "_".join(f"{temp_key(t)}C" for t in temps)
     return ngspice.Run(name, Path(out_dir) / name, render.render("dac_offset.cir.j2", b=b), (FILES["offset"],),
                        seed=int(seed))
 
@@ -170,25 +175,26 @@ def offset_samples(rows: list[dict], codes, probes: list[str], count: int, where
 
 
 def offset_monte_carlo(block: Block, sizing: dict, netlist: Path, out_dir: Path, view: str, count: int | None = None,
-                       seed: int | None = None, corners=None, workers: int | None = None) -> dict | None:
-    """The block's offset figures at every PVT point of one view (the spec's full count by default, so that each
-    point's sigma is judged on its own); None when the block names no offset. Writes
-    <out_dir>/mc_offset_<view>_seed<s>_n<n>.json."""
+                       seed: int | None = None, points=None, workers: int | None = None) -> dict | None:
+    """The block's offset figures at the PVT points `points` of one view ({corner: [temperatures]}, every point of
+    the spec when None; the spec's full count by default, so that each point's sigma is judged on its own); None
+    when the block names no offset. Writes <out_dir>/mc_offset_<view>_seed<s>_n<n>.json."""
     offsets = block.offsets(sizing, "schematic" if view == "schematic" else "extracted", Path(netlist))
     if offsets is None:
         return None
     mc = spec.monte_carlo()
     count = int(mc["count"] if count is None else count)
     seed = int(mc["seed"] if seed is None else seed)
-    names = [c.name for c in spec.corners()] if corners is None else list(corners)
-    temps = spec.temperatures()
+    plan = spec.points() if points is None else dict(points)
+    names = list(plan)
     probes = [p.name for p in offsets.probes]
-    parts = {name: [(n, run_seed(seed, name, k)) for k, n in enumerate(sample_parts(count))] for name in names}
-    runs = {name: [offset_run(block, sizing, netlist, offsets, name, n, s, out_dir, view) for n, s in part]
-            for name, part in parts.items()}
+    parts = {name: mc_parts(seed, name, count) for name in names}
+    runs = {name: [offset_run(block, sizing, netlist, offsets, name, n, s, out_dir, view, plan[name])
+                   for n, s in part] for name, part in parts.items()}
     done = ngspice.run_many([r for rs in runs.values() for r in rs], workers)
     points = {}
     for name in names:
+        temps = plan[name]
         merged: dict[str, list] = {temp_key(t): [] for t in temps}
         for run, (n, _) in zip(runs[name], parts[name]):
             d = done[run.name]

@@ -3,8 +3,11 @@ them in signoff.json, the misses only a DAC can have, and the lines it prints.
 
 Every block names the module of its sign-off benches (Block.signoff_module); a module gives the same four functions:
 
-    schematic(block, sizing, netlist, out, timer) -> (figures {corner: {view: {temp: fig}}}, mc {view}, reasons)
-    extracted(block, sizing, netlists {corner: path}, out) -> (figures, mc, reasons)
+    schematic(block, sizing, netlist, out, timer, plan) -> (figures {corner: {view: {temp: fig}}}, mc {view}, reasons)
+    extracted(block, sizing, netlists {corner: path}, out, plan) -> (figures, mc, reasons)
+
+`plan` (patap.simulate.plan.Plan) names the PVT points and each Monte Carlo's count and seed: the full sign-off's,
+or the specification's short form.
     misses(result) -> [str]          what the benches found that fails the sign-off, beside the spec rows
     summary(result) -> [str]         lines to print under the DRC/LVS verdict
 
@@ -20,7 +23,6 @@ from ..errors import attempt
 from ..io import cores
 from . import dac as benches
 from . import dac_loops
-from .. import spec
 from ..figures import loop as loop_figs
 
 # The specification: "A numpy DAC model fed the extracted unit values must match ngspice INL within 0.1 LSB." Held
@@ -51,23 +53,25 @@ def views(view: str, temps: dict) -> dict:
             f"{view}_tap": {t: _figure_view(f["tap"]) for t, f in temps.items()}}
 
 
-def schematic(block, sizing: dict, netlist: Path, out: Path, timer):
-    """The figures at every PVT point on both loads, then the short Monte Carlo, on the schematic."""
+def schematic(block, sizing: dict, netlist: Path, out: Path, timer, plan):
+    """The figures at the plan's PVT points on both loads, then the short Monte Carlo, on the schematic."""
     reasons, mc = {}, {}
     with timer("schematic_benches"):
         figs, reasons["schematic benches"] = attempt(lambda: benches.figures(
-            block, sizing, netlist, sizing["cell"], out_dir=out, rc_tag="schematic", workers=cores()))
+            block, sizing, netlist, sizing["cell"], plan.points, out_dir=out, rc_tag="schematic", workers=cores()))
     with timer("schematic_monte_carlo"):
         mc["schematic"], reasons["schematic Monte Carlo"] = attempt(lambda: benches.mc_figures(
-            block, sizing, netlist, sizing["cell"], out_dir=out, workers=cores()))
+            block, sizing, netlist, sizing["cell"], plan.mc_count("dac", "schematic"), plan.seed, out_dir=out,
+            points=plan.points, workers=cores()))
     figures = {corner: views("schematic", temps) for corner, temps in (figs or {}).items()}
-    loop_figures, loop_mc, loop_reasons = schematic_loops(block, sizing, netlist, out, timer)
+    loop_figures, loop_mc, loop_reasons = schematic_loops(block, sizing, netlist, out, timer, plan)
     return merge_loops((figures, present(mc), present(reasons)), (loop_figures, loop_mc, loop_reasons))
 
 
-def extracted(block, sizing: dict, netlists: dict, out: Path):
+def extracted(block, sizing: dict, netlists: dict, out: Path, plan):
     """Each corner runs on the R-C netlist of the extraction style the spec table pairs with it: the figures at
-    its temperatures on both loads, and the short Monte Carlo (its own _mm section) at the same points.
+    the plan's temperatures of the corner on both loads, and the short Monte Carlo (its own _mm section) at the
+    same points.
 
     The extracted Monte Carlo runs on the vdd2 load only. On the tap load every code of a sweep needs gmin
     stepping (measured: the free output node; 6 s a sweep of the R-C netlist against 1 s on vdd2), which would
@@ -75,14 +79,15 @@ def extracted(block, sizing: dict, netlists: dict, out: Path):
     measured on the extracted netlist at every PVT point, and its interplay with mismatch in the schematic's
     short Monte Carlo, which runs on both loads."""
     def figures(name, path):
-        return views("extracted", benches.figures(block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
+        return views("extracted", benches.figures(block, sizing, path, sizing["cell"], plan.at(name), out_dir=out,
                                                   rc_tag=f"extracted_{name}", workers=cores())[name])
 
     def monte(name, path):
-        return benches.mc_figures(block, sizing, path, sizing["cell"], corners=[name], out_dir=out,
-                                  rc_tag=f"extracted_{name}", workers=cores(), loads=("vdd2",))
+        return benches.mc_figures(block, sizing, path, sizing["cell"], plan.mc_count("dac", "extracted"),
+                                  plan.seed, points=plan.at(name), out_dir=out, rc_tag=f"extracted_{name}",
+                                  workers=cores(), loads=("vdd2",))
     with ThreadPoolExecutor(max_workers=1) as pool:
-        loops = pool.submit(extracted_loops, block, sizing, netlists, out)
+        loops = pool.submit(extracted_loops, block, sizing, netlists, out, plan)
         return merge_loops(per_corner(netlists, figures, monte), loops.result())
 
 
@@ -214,34 +219,36 @@ LOOP_DC_PHASE_MAX_DEG = loop_figs.LOOP_DC_PHASE_MAX_DEG
 OFFSET_MC = "offset"      # the offset Monte Carlo of a view in signoff.json's "mc": "<view>_offset"
 
 
-def schematic_loops(block, sizing: dict, netlist: Path, out: Path, timer):
-    """The block's loops at every PVT point and its offset Monte Carlo at the spec's full count (each point's
-    sigma judged on its own, as the V-to-I's is), on the schematic; nothing for a block that names neither."""
+def schematic_loops(block, sizing: dict, netlist: Path, out: Path, timer, plan):
+    """The block's loops at the plan's PVT points and its offset Monte Carlo (in the full form at the spec's full
+    count: each point's sigma judged on its own, as the V-to-I's is), on the schematic; nothing for a block that
+    names neither."""
     reasons = {}
     with timer("schematic_loops"):
         figs, reasons["schematic loops"] = attempt(lambda: dac_loops.loops(
-            block, sizing, netlist, out, "schematic", workers=cores()))
+            block, sizing, netlist, out, "schematic", plan.points, workers=cores()))
     with timer("schematic_offset_monte_carlo"):
         mc, reasons["schematic offset Monte Carlo"] = attempt(lambda: dac_loops.offset_monte_carlo(
-            block, sizing, netlist, out, "schematic", workers=cores()))
+            block, sizing, netlist, out, "schematic", plan.mc_count("offset", "schematic"), plan.seed,
+            plan.points, workers=cores()))
     figures = {corner: {"schematic": temps} for corner, temps in (figs or {}).items()}
     return figures, present({f"schematic_{OFFSET_MC}": mc}), present(reasons)
 
 
-def extracted_loops(block, sizing: dict, netlists: dict, out: Path):
-    """The block's loops on each corner's R-C netlist at its temperatures, and its offset Monte Carlo there at the
-    spec's short count (check.py pools the row's sigma over the extracted view's 9 points, as it pools the DAC
-    benches' sigmas: the extracted netlist adds wiring, not mismatch, and the schematic holds each point at the
-    full count)."""
-    count = int(spec.monte_carlo()["count_short"])
+def extracted_loops(block, sizing: dict, netlists: dict, out: Path, plan):
+    """The block's loops on each corner's R-C netlist at the plan's temperatures of the corner, and its offset
+    Monte Carlo there at the spec's short count (check.py pools the row's sigma over the extracted view's points,
+    as it pools the DAC benches' sigmas: the extracted netlist adds wiring, not mismatch, and the full sign-off's
+    schematic holds each point at the full count)."""
+    count = plan.mc_count("offset", "extracted")
 
     def loops(name, path):
-        return {"extracted": dac_loops.loops(block, sizing, path, out, f"extracted_{name}", corners=[name],
+        return {"extracted": dac_loops.loops(block, sizing, path, out, f"extracted_{name}", plan.at(name),
                                              workers=cores()).get(name)}
 
     def offsets(name, path):
-        return dac_loops.offset_monte_carlo(block, sizing, path, out, f"extracted_{name}", count=count,
-                                            corners=[name], workers=cores())
+        return dac_loops.offset_monte_carlo(block, sizing, path, out, f"extracted_{name}", count, plan.seed,
+                                            plan.at(name), workers=cores())
     figs, mcs, reasons = per_corner(netlists, loops, offsets)
     figs = {corner: views_ for corner, views_ in figs.items() if views_["extracted"]}
     return (figs, {f"{view}_{OFFSET_MC}": mc for view, mc in mcs.items() if mc},

@@ -92,7 +92,8 @@ def buffer_offset_figures(sizing: dict, samples: dict) -> dict:
     return {"code": code, "offset_sigma_v": sigma, "offset_mean_v": float(np.mean(vos)),
             "full_scale_sigma_rel": sigma / sizing["v_ref"],
             "full_scale_sigma_lsb": sigma / sizing["v_ref"] * full,
-            "hand_offset_sigma_v": float(sizing["design"]["buffer_ota"]["offset_sigma_v"])}
+            "hand_offset_sigma_v": float(sizing["design"]["buffer_ota"]["offset_sigma_v"]),
+            "offsets_v": vos.tolist()}
 
 
 def offsets(sizing: dict, view: str, netlist_path: Path) -> Offsets:

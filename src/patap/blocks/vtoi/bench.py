@@ -33,7 +33,7 @@ from patap.figures.loop import (LOOP_DC_PHASE_MAX_DEG, LOOP_F_HZ, LOOP_POINTS_PE
 from patap.netlist.render import SUBSTRATE_ALIASES, render, subckt_pins
 from patap.simulate import ngspice
 from patap.simulate.dac import (check_log_temperatures, compliance_settings, rows_by_temp,
-                                run_seed, sample_parts, section, solver, temp_key)
+                                mc_parts, section, solver, temp_key)
 from patap.sizing import resistor
 
 from . import PINS, schematic
@@ -170,8 +170,8 @@ def internal_nodes(view: str, netlist_path: Path, cell: str) -> dict:
 
 # ---- decks ------------------------------------------------------------------------------------------------------
 def context(sizing: dict, corner: str, view: str, netlist_path: Path, section_name: str | None = None,
-            loop: bool = True) -> dict:
-    """What every V-to-I bench template needs for one corner and view."""
+            loop: bool = True, temps=None) -> dict:
+    """What every V-to-I bench template needs for one corner and view, at `temps` (the table's when None)."""
     c = spec.corner(corner)
     bits, v_fs = sizing["bits"], sizing["v_fs"]
     lsb = v_fs / (2 ** bits - 1)
@@ -179,7 +179,7 @@ def context(sizing: dict, corner: str, view: str, netlist_path: Path, section_na
     pins = subckt_pins(netlist_path, sizing["cell"])
     b = {
         "cell": sizing["cell"], "view": view, "corner": c.name, "netlist_path": str(netlist_path),
-        "section": section_name or section(c.process), "vdd": c.vdd, "temps": [f"{t:g}" for t in spec.temperatures()],
+        "section": section_name or section(c.process), "vdd": c.vdd, "temps": [f"{t:g}" for t in (temps or spec.temperatures())],
         "model_lib": str(kit.model_lib()), "solver": solver(view_kind(view)),
         "iref": f"{sizing['reference_current']:.9e}",
         "vout": round(c.vdd * float(spec.bench()["output_voltage_fraction_of_vdd"]), 6),
@@ -201,26 +201,30 @@ def context(sizing: dict, corner: str, view: str, netlist_path: Path, section_na
     return b
 
 
-def corner_runs(sizing: dict, netlist_path: Path, corner: str, out_dir: Path, view: str = "schematic") -> list:
-    """The two processes of one corner: the cell alone (transfer, compliance, step; internals on the schematic)
-    and its loop copy alone (loop gain)."""
-    b = context(sizing, corner, view, netlist_path, loop=False)
+def corner_runs(sizing: dict, netlist_path: Path, corner: str, out_dir: Path, view: str = "schematic",
+                temps=None) -> list:
+    """The two processes of one corner at `temps` (the table's when None): the cell alone (transfer, compliance,
+    step; internals on the schematic) and its loop copy alone (loop gain)."""
+    b = context(sizing, corner, view, netlist_path, loop=False, temps=temps)
     files = [FILES[k] for k in ("transfer", "compliance", "step")] + ([FILES["internal"]] if b["internal"] else [])
     name = f"vtoi_{view}_{corner}"
-    loop = context(sizing, corner, view, netlist_path)
+    loop = context(sizing, corner, view, netlist_path, temps=temps)
     return [ngspice.Run(name, Path(out_dir) / name, render("vtoi/corner.cir.j2", b=b), tuple(files)),
             ngspice.Run(f"{name}_loop", Path(out_dir) / f"{name}_loop", render("vtoi/loop.cir.j2", b=loop),
                         (FILES["loop"],))]
 
 
 def mc_run(sizing: dict, netlist_path: Path, corner: str, count: int, seed: int, out_dir: Path,
-           view: str = "schematic", name: str | None = None) -> ngspice.Run:
+           view: str = "schematic", name: str | None = None, temps=None) -> ngspice.Run:
     if count < 1:
         raise PatapError(f"a Monte Carlo needs at least one sample, got {count}")
     c = spec.corner(corner)
-    b = dict(context(sizing, corner, view, netlist_path, section_name=section(f"{c.process}_mm"), loop=False),
-             count=int(count))
-    name = name or f"vtoi_mc_{view}_{corner}_seed{seed}_n{count}"
+    b = dict(context(sizing, corner, view, netlist_path, section_name=section(f"{c.process}_mm"), loop=False,
+                     temps=temps), count=int(count))
+    if name is None:
+        name = f"vtoi_mc_{view}_{corner}_seed{seed}_n{count}"
+        if temps is not None and list(temps) != spec.temperatures():
+            name += "_" + "_".join(f"{temp_key(t)}C" for t in temps)
     return ngspice.Run(name, Path(out_dir) / name, render("vtoi/mc.cir.j2", b=b), (FILES["mc"],), seed=int(seed))
 
 
@@ -340,9 +344,9 @@ def point_figures(sizing: dict, corner: str, temp: str, view: str, transfer: lis
 
 
 def corner_figures(sizing: dict, done: ngspice.Done, loop_done: ngspice.Done, corner: str, view: str,
-                   netlist_path: Path) -> dict:
-    """{temp: figures} of one corner's two runs."""
-    temps = spec.temperatures()
+                   netlist_path: Path, temps=None) -> dict:
+    """{temp: figures} of one corner's two runs, made at `temps` (the table's when None)."""
+    temps = list(temps or spec.temperatures())
     check_log_temperatures(done.run_dir / ngspice.LOG, temps)
     check_log_temperatures(loop_done.run_dir / ngspice.LOG, temps)
     n = 2 ** sizing["bits"]
@@ -362,15 +366,16 @@ def corner_figures(sizing: dict, done: ngspice.Done, loop_done: ngspice.Done, co
     return out
 
 
-def figures(sizing: dict, netlist_path: Path, out_dir: Path, view: str = "schematic", corners=None,
+def figures(sizing: dict, netlist_path: Path, out_dir: Path, view: str = "schematic", points=None,
             workers: int | None = None) -> dict:
-    """{corner: {temp: figures}} of a netlist of the V-to-I (one process per corner, in parallel). Writes
-    <out_dir>/vtoi_<view>_figures.json with the figures and every run's wall time."""
-    names = [c.name for c in spec.corners()] if corners is None else list(corners)
-    runs = [r for name in names for r in corner_runs(sizing, netlist_path, name, out_dir, view)]
+    """{corner: {temp: figures}} of a netlist of the V-to-I at the PVT points `points` ({corner: [temperatures]},
+    every point of the spec when None; one process per corner, in parallel). Writes <out_dir>/vtoi_<view>_figures.json
+    with the figures and every run's wall time."""
+    plan = spec.points() if points is None else dict(points)
+    runs = [r for name, temps in plan.items() for r in corner_runs(sizing, netlist_path, name, out_dir, view, temps)]
     done = ngspice.run_many(runs, workers)
     result = {name: corner_figures(sizing, done[f"vtoi_{view}_{name}"], done[f"vtoi_{view}_{name}_loop"], name,
-                                   view, netlist_path) for name in names}
+                                   view, netlist_path, temps) for name, temps in plan.items()}
     io.write_json(Path(out_dir) / f"vtoi_{view}_figures.json",
                   {"cell": sizing["cell"], "netlist": str(Path(netlist_path).resolve()), "view": view,
                    "figures": result, "runs": {n: round(d.wall_s, 3) for n, d in done.items()}})
@@ -420,20 +425,22 @@ def mc_point_figures(sizing: dict, data: dict) -> dict:
 
 
 def monte_carlo(sizing: dict, netlist_path: Path, out_dir: Path, view: str = "schematic", count: int | None = None,
-                seed: int | None = None, corners=None, workers: int | None = None) -> dict:
-    """Mismatch at every PVT point: each corner's samples in processes of simulate.dac's size, each process with
-    its own seed (run_seed), each sample at every temperature. Writes <out_dir>/mc_vtoi_<view>_seed<s>_n<n>.json."""
+                seed: int | None = None, points=None, workers: int | None = None) -> dict:
+    """Mismatch at the PVT points `points` ({corner: [temperatures]}, every point of the spec when None): each
+    corner's samples in processes of simulate.dac's size, each process with its own seed (simulate.dac.mc_parts),
+    each sample at every temperature of its corner. Writes <out_dir>/mc_vtoi_<view>_seed<s>_n<n>.json."""
     mc = spec.monte_carlo()
     count = int(mc["count"] if count is None else count)
     seed = int(mc["seed"] if seed is None else seed)
-    names = [c.name for c in spec.corners()] if corners is None else list(corners)
-    temps = spec.temperatures()
-    parts = {name: [(n, run_seed(seed, name, k)) for k, n in enumerate(sample_parts(count))] for name in names}
-    runs = {name: [mc_run(sizing, netlist_path, name, n, s, out_dir, view) for n, s in part]
+    plan = spec.points() if points is None else dict(points)
+    names = list(plan)
+    parts = {name: mc_parts(seed, name, count) for name in names}
+    runs = {name: [mc_run(sizing, netlist_path, name, n, s, out_dir, view, temps=plan[name]) for n, s in part]
             for name, part in parts.items()}
     done = ngspice.run_many([r for rs in runs.values() for r in rs], workers)
     points = {}
     for name in names:
+        temps = plan[name]
         merged: dict[str, dict] = {temp_key(t): {} for t in temps}
         for run, (n, _) in zip(runs[name], parts[name]):
             d = done[run.name]

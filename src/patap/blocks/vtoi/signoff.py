@@ -28,24 +28,27 @@ def _keep(temps: dict) -> dict:
     return {t: {k: f[k] for k in KEEP if k in f} for t, f in temps.items()}
 
 
-def schematic(block, sizing: dict, netlist: Path, out: Path, timer):
+def schematic(block, sizing: dict, netlist: Path, out: Path, timer, plan):
     reasons, mc = {}, {}
     with timer("schematic_benches"):
         figs, reasons["schematic benches"] = attempt(
-            lambda: bench.figures(sizing, netlist, out, "schematic", workers=cores()))
+            lambda: bench.figures(sizing, netlist, out, "schematic", plan.points, workers=cores()))
     with timer("schematic_monte_carlo"):
         mc["schematic"], reasons["schematic Monte Carlo"] = attempt(
-            lambda: bench.monte_carlo(sizing, netlist, out, "schematic", workers=cores()))
+            lambda: bench.monte_carlo(sizing, netlist, out, "schematic", plan.mc_count("cell", "schematic"),
+                                      plan.seed, plan.points, workers=cores()))
     figures = {corner: {"schematic": _keep(temps)} for corner, temps in (figs or {}).items()}
     return figures, present(mc), present(reasons)
 
 
-def extracted(block, sizing: dict, netlists: dict, out: Path):
+def extracted(block, sizing: dict, netlists: dict, out: Path, plan):
     def figures(name, path):
-        return {"extracted": _keep(bench.figures(sizing, path, out, f"extracted_{name}", [name], cores())[name])}
+        return {"extracted": _keep(bench.figures(sizing, path, out, f"extracted_{name}", plan.at(name),
+                                                 cores())[name])}
 
     def monte(name, path):
-        return bench.monte_carlo(sizing, path, out, f"extracted_{name}", corners=[name], workers=cores())
+        return bench.monte_carlo(sizing, path, out, f"extracted_{name}", plan.mc_count("cell", "extracted"),
+                                 plan.seed, plan.at(name), workers=cores())
     return per_corner(netlists, figures, monte)
 
 
