@@ -34,7 +34,7 @@ def whole_dac_beside(name: str, runs: list, root: Path, workers: int) -> tuple[d
     netlist = root / f"{whole['cell']}.spice"
     netlist.write_text(block.schematic(whole))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        job = pool.submit(benches.figures, block, whole, netlist, whole["cell"], corners=["tt"],
+        job = pool.submit(benches.figures, block, whole, netlist, whole["cell"], {"tt": spec.temperatures()},
                           out_dir=root / "dac", workers=2)
         done = run_many(runs, max(1, workers - 1))
         return {"sizing": whole, "figures": job.result()["tt"]}, done
@@ -47,30 +47,42 @@ def run_patap(args, cwd):
     return subprocess.run(PATAP + args, cwd=cwd, capture_output=True, text=True)
 
 
-# How each drawn block's design is signed off in the checkout: the default design as `make main` signs it off,
-# every other block as a user asks for it (`patap signoff <block>`).
+# How each drawn block's design is signed off in the checkout: the default design with the arguments `make main`
+# gives it, every other block as a user asks for it, each in the specification's short form (`--short`: its PVT
+# points and short Monte Carlo), which CI holds against the committed full sign-off (docs/signoff/<block>.json).
 SIGNOFF_ARGS = {"cs": ["--bits", "5", "--ifs", "40u"]}
 
 
 @pytest.fixture(scope="session")
 def design_signoff():
     """design_signoff(block) -> (the run, its signoff.json, its sizing.json): the block's design signed off in the
-    checkout's build/<block>/ (wiped first, so that nothing of an earlier session is read back), at most once a
-    session however many test modules ask, so that `patap check` reads it afterwards and every test of the design
-    reads the same sign-off."""
+    specification's short form in the checkout's build/<block>/ (wiped first, so that nothing of an earlier session
+    is read back), at most once a session however many test modules ask, so that `patap check` reads it afterwards
+    and every test of the design reads the same sign-off."""
     done: dict[str, tuple] = {}
 
     def signed_off(name: str) -> tuple:
         if name not in done:
             folder = ROOT / "build" / name
             shutil.rmtree(folder, ignore_errors=True)
-            run = run_patap(["signoff", name, *SIGNOFF_ARGS.get(name, [])], ROOT)
+            run = run_patap(["signoff", name, "--short", *SIGNOFF_ARGS.get(name, [])], ROOT)
             print(run.stdout[-3000:])
             data = json.loads((folder / "signoff.json").read_text())
             sizing = json.loads((folder / "sizing.json").read_text())
             done[name] = (run, data, sizing)
         return done[name]
     return signed_off
+
+
+def full_signoff(block: str) -> dict:
+    """The block's committed full sign-off (docs/signoff/<block>.json, written by `patap signoff <block>`): its
+    figures at every PVT point and its Monte Carlo at the full run's counts, for the tests that hold statistics or
+    every point against a hand model. CI holds it to the sources (its key) and to the session's short form (every
+    figure at the short form's points): tests/test_signoff_summary.py."""
+    from patap.report import signoff_summary
+    summary = signoff_summary.read(block, ROOT / "docs" / "signoff")
+    return dict(summary["result"], block=block, form=summary["form"], points=summary["points"],
+                seed=summary["seed"], misses=summary["misses"], passed=summary["passed"])
 
 
 def signoff_copies(block: str, source_gds: Path, sizing: dict, faults: dict, caught: dict, tmp_path_factory,

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from patap import check, flow, spec
-from conftest import ROOT, assert_fault_caught, first_miss, run_patap, signoff_copies
-
+from patap import blocks, check, flow, spec
+from patap.simulate.plan import signoff_plan
+from conftest import ROOT, assert_fault_caught, first_miss, full_signoff, run_patap, signoff_copies
 
 
 @pytest.fixture(scope="session")
@@ -26,16 +26,21 @@ def test_signoff_exits_zero_and_writes_the_keys(signed_off):
     assert s["lvs"]["match"] is True and s["lvs"]["property_errors"] is False and s["lvs"]["pins_ok"] is True
     assert s["layout_checks"]["guard_ring"]["ok"] is True
     assert 0 < s["area_um2"] <= spec.row("area_um2")["max"]
-    assert set(s["figures"]) == {c.name for c in spec.corners()}
+    # the specification's short form: its points on every view, the short Monte Carlo there (the schematic on both
+    # loads, each corner's R-C netlist at its point)
+    plan = spec.points(spec.short_form()["points"])
+    assert s["form"] == "short" and s["points"] == spec.point_names(plan) and set(s["figures"]) == set(plan)
     for corner, views in s["figures"].items():
         assert set(views) == {"schematic", "schematic_tap", "extracted", "extracted_tap"}
         for view in views.values():
-            assert set(view) == {f"{t:g}" for t in spec.temperatures()}
-    # the short Monte Carlo: the schematic at all 9 points on both loads, each corner's R-C netlist at its 3
-    assert set(s["mc"]) == {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()}
-    assert len(s["mc"]["schematic"]["points"]) == 9 and s["mc"]["schematic"]["loads"] == ["vdd2", "tap"]
-    for c in spec.corners():
-        assert sorted(s["mc"][f"extracted_{c.name}"]["points"]) == sorted(f"{c.name}/{t:g}" for t in spec.temperatures())
+            assert set(view) == {f"{t:g}" for t in plan[corner]}
+    assert set(s["mc"]) == {"schematic"} | {f"extracted_{c}" for c in plan}
+    assert sorted(s["mc"]["schematic"]["points"]) == sorted(s["points"])
+    assert s["mc"]["schematic"]["loads"] == ["vdd2", "tap"]
+    for c, temps in plan.items():
+        assert sorted(s["mc"][f"extracted_{c}"]["points"]) == spec.point_names({c: temps})
+    for mc in s["mc"].values():
+        assert mc["count"] == spec.short_form()["count"] and mc["seed"] == spec.short_form()["seed"]
     assert s["misses"] == [] and s["passed"] is True
 
 
@@ -107,18 +112,18 @@ def test_inl_dnl_against_the_numpy_model(signed_off):
     assert mc["check"]["model_from_units_dnl_max_diff_lsb"] <= 0.1
 
 
-def test_monte_carlo_sigma_against_the_hand_prediction(signed_off):
-    """The short form's carry sigmas, pooled (rms) over the 9 points of a view, against the hand equations pooled
-    the same way: the schematic's 9 points and the extracted view's 9 points over the three corners' R-C netlists,
-    each 3 corners x 8 independent samples (about +/-14 %; one corner's 8 alone scatter +/-27 %). A band of
-    0.6..1.5 still catches a factor of 2 either way. The unit's own spread (31 units x 8 samples a point, +/-5 %)
-    against the characterised unit at every point, within 20 %."""
-    _, s = signed_off
-    sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
-    hand = sizing["predicted"]["per_point"]
+def test_monte_carlo_sigma_against_the_hand_prediction():
+    """The full sign-off's carry sigmas (docs/signoff/cs.json), pooled (rms) over the 9 points of a view, against the
+    hand equations pooled the same way: the schematic's 9 points and the extracted view's 9 points over the three
+    corners' R-C netlists, each 3 corners x 8 independent samples (about +/-14 %; one corner's 8 alone scatter
+    +/-27 %). A band of 0.6..1.5 still catches a factor of 2 either way. The unit's own spread (31 units x the
+    samples of a point, +/-5 % at 8) against the characterised unit at every point, within 20 %."""
+    s = full_signoff("cs")
+    plan = signoff_plan()
+    hand = blocks.get("cs").size(5, 40e-6)["predicted"]["per_point"]
     views: dict[tuple, list] = {}
     for view, mc in s["mc"].items():
-        assert mc["count"] == spec.monte_carlo()["count_short"] and mc["seed"] == spec.monte_carlo()["seed"]
+        assert mc["count"] == plan.mc_count("dac", view) and mc["seed"] == spec.monte_carlo()["seed"]
         group = "extracted" if view.startswith("extracted") else view
         for load in mc["loads"]:
             views.setdefault((group, load), []).extend(mc["points"].items())
@@ -197,7 +202,8 @@ def _clean_result():
         "layout_checks": {"guard_ring": {"ok": True, "message": "closed"}},
         "area_um2": 1000.0, "area": {"area_um2": 1000.0, "klayout_area_um2": 1000.0},
         "rc": {"ngspice()": {"netlist": "a.spice"}, "ngspice(hrhc)": {"netlist": "b.spice"}},
-        "figures": {"ss": {"schematic": {}, "extracted": {},
+        "points": ["ss/27"],
+        "figures": {"ss": {"schematic": {"27": {}}, "extracted": {"27": {}},
                            "extracted_tap": {"27": {"full_scale_current": 40e-6, "supply_current": 41e-6,
                                                     "monotonic": True, "inl_abs_max": 0.01, "dnl_abs_max": 0.01,
                                                     "tap_input_v": 0.9, "tap_margin_v": 0.001}}}},
@@ -228,6 +234,12 @@ def _clean_result():
     (lambda s: s["steps"].update({"extracted benches at ss": "failed: ngspice run extracted_ss_sweep exited 1"}),
      "extracted benches at ss failed"),
     (lambda s: s["steps"].update({"layout": "not run: stopped at the first miss (x)"}), "layout not run"),
+    (lambda s: s["figures"]["ss"]["extracted"].pop("27"), "ss/27: no benches on the extracted at this point"),
+    (lambda s: s["figures"]["ss"]["schematic"].pop("27"), "ss/27: no benches on the schematic at this point"),
+    (lambda s: s["figures"]["ss"]["extracted"].update({"125": {}}),
+     "ss/125: figures on the extracted at a point the sign-off did not plan"),
+    (lambda s: s.pop("points"), "no PVT points planned"),
+    (lambda s: s.update(points=[]), "no PVT points planned"),
     (lambda s: s.pop("drc"), "drc: no result"),
     (lambda s: s.pop("lvs"), "lvs: no result"),
     (lambda s: s.pop("layout_checks"), "layout checks: no result"),
@@ -260,18 +272,24 @@ def test_one_corner_failing_leaves_the_others(failing):
 
 
 def test_schematic_key_follows_what_the_schematic_benches_depend_on(tmp_path):
-    """The same sizing and netlist give the same key; a changed device size or a changed netlist line another."""
+    """The same sizing, netlist and plan give the same key; a changed device size, a changed netlist line or
+    another plan (the short form, other points) another."""
+    from patap.simulate.plan import signoff_plan
     from patap import blocks
     sizing = blocks.get("vtoi").size(5, 40e-6)
     netlist = tmp_path / "a.spice"
     netlist.write_text(blocks.get("vtoi").schematic(sizing))
-    key = flow.schematic_key(sizing, netlist)
-    assert flow.schematic_key(json.loads(json.dumps(sizing)), netlist) == key
+    full, short = signoff_plan(), signoff_plan(short=True)
+    key = flow.schematic_key(sizing, netlist, full)
+    assert flow.schematic_key(json.loads(json.dumps(sizing)), netlist, signoff_plan()) == key
+    assert flow.schematic_key(sizing, netlist, short) != key                    # another plan: other points, counts
+    assert flow.schematic_key(sizing, netlist, signoff_plan(point_names=["tt/27"])) != flow.schematic_key(
+        sizing, netlist, short)
     other = json.loads(json.dumps(sizing))
     other["reference_current"] *= 1.01
-    assert flow.schematic_key(other, netlist) != key
+    assert flow.schematic_key(other, netlist, full) != key
     netlist.write_text(netlist.read_text().replace(" l=", " l=1", 1))
-    assert flow.schematic_key(sizing, netlist) != key
+    assert flow.schematic_key(sizing, netlist, full) != key
 
 
 def test_a_schematic_part_is_reused_only_under_its_own_key(in_tmp):

@@ -99,9 +99,14 @@ def test_the_synthetic_results_pass_everywhere(cs_clean, vtoi_clean):
 
 
 def _key_paths(node, prefix=()) -> set:
+    """Every key path of a result, a PVT point's temperature or name standing for any (a short-form sign-off holds
+    three points, the synthetic result all nine), and the runs' names (wall times no gate reads) left out."""
     out = set()
     if isinstance(node, dict):
         for key, value in node.items():
+            key = "<temp>" if key in S.TEMPS else "<point>" if key in S.POINTS else key
+            if key == "runs" and prefix[:1] == ("mc",):
+                continue
             out.add(prefix + (key,))
             out |= _key_paths(value, prefix + (key,))
     return out

@@ -13,6 +13,7 @@ from patap.blocks.r2r import extracted, params_from_probes
 from patap.errors import PatapError
 from patap.figures.linearity import linearity
 from patap.simulate import dac as benches, dac_signoff
+from conftest import full_signoff
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import r2r_extracted_ladder as case_mod  # noqa: E402  (generated-input writer in tests/cases)
@@ -186,12 +187,12 @@ def test_extracted_monte_carlo_gate_at_its_edges(diff, agrees):
         assert misses[0].startswith("numpy model ladder_from_devices in the Monte Carlo on extracted_tt:")
 
 
-# ---- the signed-off r2r (conftest.design_signoff: the session's one sign-off, shared with the other tests) -----
+# ---- the signed-off r2r at every PVT point: its committed full sign-off (conftest.full_signoff), which CI holds to
+# the sources and to the session's short form figure for figure -------------------------------------------------
 
 @pytest.fixture(scope="module")
-def r2r_signoff(design_signoff):
-    _, data, _ = design_signoff("r2r")
-    return data
+def r2r_signoff():
+    return full_signoff("r2r")
 
 
 def test_signed_off_r2r_model_fed_the_extracted_values(r2r_signoff):
@@ -216,7 +217,7 @@ def test_signed_off_r2r_model_fed_the_extracted_values(r2r_signoff):
             assert all(sch[f"ron_ref{i}"] < probes[f"ron_ref{i}"] < 2e3 for i in range(5)), (corner, temp)
         ext = mc[f"extracted_{corner}"]
         assert ext["check"]["ladder_from_devices_inl_max_diff_lsb"] <= M, (corner, ext["check"])
-        assert ext["count"] >= 8 and len(ext["points"]) == 3
+        assert ext["count"] >= 8 and len(ext["points"]) == 3 and r2r_signoff["form"] == "full"
     assert not [m for m in r2r_signoff["misses"] if m.startswith("numpy model")]
 
 

@@ -9,6 +9,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import full_signoff
 from patap import blocks, check, spec
 from patap.blocks.r2r import loops as r2r_loops
 from patap.blocks.vtoi import in_host
@@ -278,10 +279,17 @@ def test_the_schematic_loop_copies_break_each_loop_once_and_leave_the_netlist(si
     assert found["rail_buffer"].load == "gf"
 
 
-# ---- the real figures on the signed-off r2r --------------------------------------------------------------------
+# ---- the real figures on the signed-off r2r: at every PVT point its committed full sign-off (conftest.full_signoff,
+# which CI holds to the sources and to the session's short form), the printout and costs the session's run -------
 @pytest.fixture(scope="module")
 def signed_off(design_signoff):
     return design_signoff("r2r")
+
+
+@pytest.fixture(scope="module")
+def full(signed_off):
+    """(the committed full sign-off of r2r, the sizing it was signed off at)."""
+    return full_signoff("r2r"), signed_off[2]
 
 
 def _loop_points(s):
@@ -291,8 +299,8 @@ def _loop_points(s):
                 yield corner, view, temp, fig
 
 
-def test_both_loops_measured_at_every_point_view_and_code(signed_off):
-    _, s, _ = signed_off
+def test_both_loops_measured_at_every_point_view_and_code(full, signed_off):
+    s, _ = full
     seen = 0
     for corner, view, temp, fig in _loop_points(s):
         assert set(fig["loops"]) == set(NAMES), (corner, view, temp)
@@ -311,13 +319,13 @@ def test_both_loops_measured_at_every_point_view_and_code(signed_off):
     assert any("loops schematic: phase margin vtoi" in line for line in signed_off[0].stdout.splitlines())
 
 
-def test_the_v_to_i_margin_inside_the_dac_against_the_v_to_is_own(signed_off, design_signoff):
-    """The V-to-I's loop measured inside r2r against the V-to-I's own sign-off (conftest.design_signoff, shared
-    with its tests), point by point, view by view, at the same codes: never above it, and under it by little at
+def test_the_v_to_i_margin_inside_the_dac_against_the_v_to_is_own(full):
+    """The V-to-I's loop measured inside r2r against the V-to-I's own sign-off (both full sign-offs), point by
+    point, view by view, at the same codes: never above it, and under it by little at
     code 1 (measured 1.0..2.6 degrees) and by more at full scale (3.4..8.3: the DAC drives the OTA's other input
     from the ladder, not from an ideal source), within 10 degrees (a sign or factor-2 error is far off)."""
-    _, s, _ = signed_off
-    _, own, _ = design_signoff("vtoi")
+    s, _ = full
+    own = full_signoff("vtoi")
     for corner, view, temp, fig in _loop_points(s):
         alone = own["figures"][corner][view][temp]["loop"]
         inside = fig["loops"]["vtoi"]
@@ -326,10 +334,10 @@ def test_the_v_to_i_margin_inside_the_dac_against_the_v_to_is_own(signed_off, de
             assert -0.5 < gap < band, (corner, view, temp, code, gap)
 
 
-def test_the_rows_on_the_signed_off_dac(signed_off):
+def test_the_rows_on_the_signed_off_dac(full):
     """Both loops meet 60 degrees at every point, code and view, and the row passes; the offset row passes at every
     point on the schematic's full count and pooled on the extracted view."""
-    _, s, _ = signed_off
+    s, _ = full
     for name in NAMES:
         assert min(fig["loops"][name]["phase_margin_deg"] for *_, fig in _loop_points(s)) >= PM_MIN, name
     assert row(s, "phase_margin_deg").status == check.PASS
@@ -339,13 +347,13 @@ def test_the_rows_on_the_signed_off_dac(signed_off):
     assert check.problems(check.evaluate(s), spec.unmet("r2r")) == []
 
 
-def test_the_rail_buffers_hand_margin_against_ngspice(signed_off):
+def test_the_rail_buffers_hand_margin_against_ngspice(full):
     """The hand loop model (sizing.buffer_loop_gain, at the sized capacitor) against the sign-off's margins at
     every point, code and view: within HAND_PM_BAND_DEG at the worst point of each code, and never above the
     measured margin by more than that anywhere (the model counts the drawn junctions, so it sits under the
     schematic's margin, most at -40 C where the bleed conducts more than its nominal)."""
     from patap.blocks.r2r import sizing as r2r_sizing
-    _, s, sizing = signed_off
+    s, sizing = full
     hand = r2r_sizing.buffer_margins(sizing)
     for view in ("schematic", "extracted"):
         for code, by_point in hand.items():
@@ -358,11 +366,11 @@ def test_the_rail_buffers_hand_margin_against_ngspice(signed_off):
             assert abs(by_point[hand_worst] - measured[worst]) < HAND_PM_BAND_DEG, (view, code, worst, hand_worst)
 
 
-def test_offsets_against_the_hand_values(signed_off):
+def test_offsets_against_the_hand_values(full, signed_off):
     """Each schematic point's 40-sample sigma against the hand values (sampling scatter +/-11 %: a 0.6..1.6 band
     still refuses half or double): the V-to-I's offset (its own hand value), v(x)'s reading beside iout's, and the
     rail buffer's offset against its OTA's hand sigma."""
-    _, s, sizing = signed_off
+    s, sizing = full
     hand_vi = sizing["vtoi"]["predicted"]["offset_sigma_v"]
     hand_buf = sizing["design"]["buffer_ota"]["offset_sigma_v"]
     mc = s["mc"]["schematic_offset"]
@@ -375,4 +383,4 @@ def test_offsets_against_the_hand_values(signed_off):
         assert s["mc"][f"extracted_{corner}_offset"]["count"] == spec.monte_carlo()["count_short"]
     # the run record keeps the loops' and offsets' own cost
     assert {"schematic_loops", "extracted_loops", "schematic_offset_monte_carlo",
-            "extracted_offset_monte_carlo"} <= set(s["ngspice_seconds"])
+            "extracted_offset_monte_carlo"} <= set(signed_off[1]["ngspice_seconds"])

@@ -106,7 +106,7 @@ def _result(point: dict | None = None, mc_inl_diff: float = 0.0) -> dict:
     """A DAC sign-off at one corner, both views and loads, with its Monte Carlo on both views: the DAC benches'
     part of a signoff.json."""
     return json.loads(json.dumps({
-        "block": "cs",
+        "block": "cs", "points": ["tt/27"],
         "figures": {"tt": {"schematic": {"27": point or _point()}, "schematic_tap": {"27": _tap_point()},
                            "extracted": {"27": _point()}, "extracted_tap": {"27": _tap_point()}}},
         "mc": {"schematic": _mc(mc_inl_diff), "extracted_tt": _mc()}}))

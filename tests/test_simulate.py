@@ -52,17 +52,17 @@ def sims(sizing, tmp_path_factory):
     shuffled = cs_dac_shuffled.write(BITS)
     mc = spec.monte_carlo()
     n = mc["count_short"]
-    one = ["tt"]
+    one = {"tt": spec.temperatures()}
     jobs = {
-        "tt": lambda: benches.figures(CS, sizing, schematic, cell, corners=one, out_dir=root / "tt", workers=1),
-        "shuffled": lambda: benches.figures(CS, sizing, shuffled, cell, corners=one, out_dir=root / "shuffled",
+        "tt": lambda: benches.figures(CS, sizing, schematic, cell, one, out_dir=root / "tt", workers=1),
+        "shuffled": lambda: benches.figures(CS, sizing, shuffled, cell, one, out_dir=root / "shuffled",
                                             rc_tag="shuffled", checks=False, workers=1),
         "mc_a": lambda: benches.mc_figures(CS, sizing, schematic, cell, count=n, seed=mc["seed"],
-                                           out_dir=root / "mc_a", corners=one),
+                                           out_dir=root / "mc_a", points=one),
         "mc_b": lambda: benches.mc_figures(CS, sizing, schematic, cell, count=n, seed=mc["seed"],
-                                           out_dir=root / "mc_b", corners=one),
+                                           out_dir=root / "mc_b", points=one),
         "mc_c": lambda: benches.mc_figures(CS, sizing, schematic, cell, count=n, seed=mc["seed"] + 1,
-                                           out_dir=root / "mc_c", corners=one, loads=("vdd2",)),
+                                           out_dir=root / "mc_c", points=one, loads=("vdd2",)),
         "temp_fault": lambda: ngspice.run_many([_mc_deck_set_once(sizing, schematic, root / "temp_fault")]),
     }
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -5,6 +5,7 @@ ways. The rows' half of the list is held by check.problems on each sign-off (tes
 import ast
 import glob
 import importlib
+import json
 
 import pytest
 
@@ -59,8 +60,20 @@ def function_built(where: str) -> bool:
         return False
 
 
+def ci_run_built(path: str) -> bool:
+    """A recorded run of the tests on a fresh clone (benchmarks/ci_2cores.json) on the spec's CI cores that passed
+    within its minutes, naming the commit it ran."""
+    record = ROOT / path
+    if not record.is_file():
+        return False
+    run = json.loads(record.read_text())
+    limit = spec.ci()
+    return (run["cores"] == limit["cores"] and run["passed"] is True and run["minutes"] <= limit["minutes_max"]
+            and len(run["commit"]) == 40 and run["command"].startswith("HOME=$(mktemp -d)"))
+
+
 PROBES = {"cli": cli_built, "fault": fault_built, "test": defined_test, "file": file_built,
-          "function": function_built}
+          "function": function_built, "ci_run": ci_run_built}
 
 
 def built(item: dict) -> bool:
@@ -137,3 +150,31 @@ def test_probes_on_what_is_and_is_not_there():
     assert function_built("patap.pulse.figures:vpp_to_dbm") and not function_built("patap.pulse.former:simulate")
     assert defined_test("tests/test_unmet_list.py::test_probes_on_what_is_and_is_not_there")
     assert not defined_test("tests/test_unmet_list.py::no_such_test")
+
+
+GOOD_RUN = {"commit": "a" * 40, "command": "HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run", "cores": 2,
+            "minutes": 29.5, "passed": True}
+
+
+@pytest.mark.parametrize("edit, is_built", [
+    ({}, True),
+    ({"minutes": spec.ci()["minutes_max"]}, True),                    # just inside: at the limit
+    ({"minutes": spec.ci()["minutes_max"] + 0.01}, False),            # just past
+    ({"cores": 8}, False), ({"cores": 1}, False),                      # another machine than CI's
+    ({"passed": False}, False), ({"commit": "abc"}, False),
+    ({"command": "make test"}, False),                                 # not a fresh clone's run
+])
+def test_the_ci_time_item_is_built_only_by_a_passing_run_on_cis_cores_within_the_limit(tmp_path, edit, is_built):
+    record = tmp_path / "ci.json"
+    record.write_text(json.dumps({**GOOD_RUN, **edit}))
+    assert ci_run_built(str(record)) is is_built
+
+
+def test_the_ci_time_item_with_no_record_or_a_garbled_one_is_not_built(tmp_path):
+    assert ci_run_built(str(tmp_path / "none.json")) is False
+    (tmp_path / "bad.json").write_text("{ minutes: 29")
+    with pytest.raises(ValueError):
+        ci_run_built(str(tmp_path / "bad.json"))
+    (tmp_path / "short.json").write_text(json.dumps({k: v for k, v in GOOD_RUN.items() if k != "minutes"}))
+    with pytest.raises(KeyError):
+        ci_run_built(str(tmp_path / "short.json"))

@@ -14,7 +14,7 @@ import pytest
 from patap import check, spec
 from patap.blocks.vtoi import bench
 from patap.sizing import resistor
-from conftest import ROOT, assert_fault_caught, first_miss, run_patap, signoff_copies
+from conftest import ROOT, assert_fault_caught, first_miss, full_signoff, run_patap, signoff_copies
 
 VTOI_ROWS = ("output_compliance_v", "phase_margin_deg", "offset_sigma_lsb", "vtoi_inl_lsb")
 
@@ -38,10 +38,30 @@ def test_signoff_exits_zero_with_every_gate_met(signed_off):
     assert s["lvs"]["match"] and not s["lvs"]["property_errors"] and s["lvs"]["pins_ok"]
     assert s["layout_checks"]["guard_ring"]["ok"] and s["layout_checks"]["nwell_ring"]["ok"]
     assert s["area"]["klayout_area_um2"] == pytest.approx(s["area_um2"], rel=1e-6)
+    # the specification's short form: its points on both views, the short Monte Carlo there
+    plan = spec.points(spec.short_form()["points"])
+    assert s["form"] == "short" and set(s["figures"]) == set(plan)
     for corner, views in s["figures"].items():
         assert set(views) == {"schematic", "extracted"}
         for view in views.values():
-            assert set(view) == {f"{t:g}" for t in spec.temperatures()}
+            assert set(view) == {f"{t:g}" for t in plan[corner]}
+    assert set(s["mc"]) == {"schematic"} | {f"extracted_{c}" for c in plan}
+    assert sorted(s["mc"]["schematic"]["points"]) == sorted(spec.point_names(plan))
+    for mc in s["mc"].values():
+        assert mc["count"] == spec.short_form()["count"] and mc["seed"] == spec.short_form()["seed"]
+    results = {r.id: r for r in check.evaluate(s)}
+    for rid in VTOI_ROWS:
+        assert results[rid].status == check.PASS, (rid, results[rid].worst, results[rid].where)
+        # measured at each short-form point of both views (6); the offset's sigma pooled over each view's points
+        assert len(results[rid].values) == (2 if rid == "offset_sigma_lsb" else 2 * len(s["points"])), rid
+    assert results["full_scale_current"].status == check.NOT_APPLICABLE
+
+
+def test_the_full_sign_off_meets_every_row_at_every_point():
+    """The committed full sign-off (conftest.full_signoff): every row measured at all 9 points of both views (18),
+    the 40-sample Monte Carlo judged at each of its 18 points."""
+    s = full_signoff("vtoi")
+    assert s["passed"] and s["form"] == "full"
     assert set(s["mc"]) == {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()}
     assert len(s["mc"]["schematic"]["points"]) == 9
     for mc in s["mc"].values():
@@ -49,9 +69,7 @@ def test_signoff_exits_zero_with_every_gate_met(signed_off):
     results = {r.id: r for r in check.evaluate(s)}
     for rid in VTOI_ROWS:
         assert results[rid].status == check.PASS, (rid, results[rid].worst, results[rid].where)
-        # measured at every point of both views (18), the Monte Carlo at each of its 18 points
         assert len(results[rid].values) == 18, rid
-    assert results["full_scale_current"].status == check.NOT_APPLICABLE
 
 
 def test_each_corner_runs_on_its_rc_style_with_the_supplies_lumped(signed_off):
@@ -123,9 +141,11 @@ def test_phase_margin_against_the_step_response(signed_off):
 
 
 def test_offset_against_the_hand_prediction(signed_off):
-    """Each point's 40-sample offset sigma against the hand value (sampling scatter +/-11 %: a 0.6..1.6 band
-    still refuses half or double), the view's pooled sigma tighter, and the v(x) reading beside iout's."""
-    _, s, sizing = signed_off
+    """Each point's 40-sample offset sigma in the full sign-off against the hand value (sampling scatter +/-11 %: a
+    0.6..1.6 band still refuses half or double), the view's pooled sigma tighter, and the v(x) reading beside
+    iout's."""
+    sizing = signed_off[2]
+    s = full_signoff("vtoi")
     hand = sizing["predicted"]["offset_sigma_v"]
     for view, mc in s["mc"].items():
         sigmas = [p["offset_sigma_v"] for p in mc["points"].values()]
@@ -220,7 +240,7 @@ def user_copy(signed_off, tmp_path_factory):
     before = hashlib.sha256(copy.read_bytes()).hexdigest()
     result_dir = ROOT / "build" / "vtoi" / "user_my_edit"
     shutil.rmtree(result_dir, ignore_errors=True)
-    run = run_patap(["signoff", "vtoi", "--gds", str(copy)], ROOT)
+    run = run_patap(["signoff", "vtoi", "--gds", str(copy), "--short"], ROOT)
     path = result_dir / "signoff.json"
     result = json.loads(path.read_text()) if path.exists() else None
     return run, result, before, hashlib.sha256(copy.read_bytes()).hexdigest(), copy

@@ -344,7 +344,7 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
     steps = Steps(stop_at_first_miss)
     result = {"block": name, "cell": cell, "bits": sizing["bits"], "gds_source": "user" if user_gds else "drawn",
               "stop_at_first_miss": stop_at_first_miss, "form": plan.form, "points": plan.point_names(),
-              "seed": plan.seed,
+              "seed": plan.seed, "sizing_sha256": signoff_summary.sizing_sha256(sizing),
               "rc_style": {c.name: c.rc_style for c in corners}, "rc_lumped": list(block.rc_lumped),
               "predicted": sizing.get("predicted", {}), "figures": {c.name: {} for c in corners}, "mc": {}}
     with ThreadPoolExecutor(max_workers=2) as pool:

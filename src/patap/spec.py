@@ -116,7 +116,12 @@ def row(row_id: str) -> dict:
     raise PatapError(f"no row {row_id!r} in {SPEC_FILE.name}")
 
 
-ITEM_KINDS = ("command", "fault", "measurement", "release", "check")
+ITEM_KINDS = ("command", "fault", "measurement", "ci", "release", "check")
+
+
+def ci() -> dict:
+    """CI's own limit (spec [ci]): the minutes a run of the tests may take on the cores it runs on."""
+    return dict(table()["ci"])
 
 
 def items(kind: str | None = None) -> list[dict]:

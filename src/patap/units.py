@@ -1,9 +1,12 @@
 """Engineering notation, as SPICE writes it: 40u, 40e-6, 1.5meg, 2k."""
 import re
+from decimal import Decimal
 
 from .errors import PatapError
 
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+# each suffix as a power of ten: the value is read as one decimal number (40u is 40e-6, the float a 40e-6 gives),
+# never as a float times a float (40 * 1e-6 is 3.9999999999999996e-05, another sizing of the same design)
+_EXPONENT = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0, "k": 3, "meg": 6, "g": 9}
 _NUMBER = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkg]?)([a-zA-Z]*)\s*$")
 
 
@@ -13,7 +16,7 @@ def parse_eng(text: str, unit: str = "") -> float:
     if not match or (match.group(3) and match.group(3) != unit.lower()):
         raise PatapError(f"cannot read {text!r} as a value in {unit or 'SI units'}: "
                          f"write a number with an optional suffix f p n u m k meg g (e.g. 40u or 40e-6)")
-    return float(match.group(1)) * _SCALE[match.group(2)]
+    return float(Decimal(match.group(1)).scaleb(_EXPONENT[match.group(2)]))
 
 
 def parse_current(text: str) -> float:

@@ -161,7 +161,7 @@ def _tools(block: str, cell: str, area: float, nwell: str) -> dict:
     styles = list(RC_STYLE.values())
     folder = f"/synthetic/build/{block}"
     return {
-        "gds": f"{folder}/layout/{cell}.gds", "gds_sha256": "0" * 64,
+        "gds": f"{folder}/layout/{cell}.gds", "gds_sha256": "0" * 64, "geometry_sha256": "2" * 64,
         "layout_checks": {"guard_ring": {"ok": True, "message": f"guard ring: closed round every diffusion of {cell}"},
                           "nwell_ring": {"ok": True, "message": f"n-well ring: {nwell}"}},
         "area_um2": area,
@@ -189,6 +189,7 @@ def _tools(block: str, cell: str, area: float, nwell: str) -> dict:
 
 def _head(block: str, cell: str, lumped: list, predicted: dict) -> dict:
     return {"block": block, "cell": cell, "bits": BITS, "gds_source": "drawn", "stop_at_first_miss": False,
+            "form": "full", "points": list(POINTS), "seed": SEED, "sizing_sha256": "1" * 64,
             "rc_style": dict(RC_STYLE), "rc_lumped": lumped, "predicted": predicted}
 
 

@@ -90,6 +90,11 @@ def _files_sha(files: list[str]) -> str:
     return h.hexdigest()
 
 
+def sizing_sha256(sizing: dict) -> str:
+    """The sizing as the key hashes it (its JSON, keys sorted): every sign-off records it beside its figures."""
+    return _sha(json.dumps(sizing, sort_keys=True).encode())
+
+
 def kit_files() -> list[Path]:
     return [kit.model_lib(), kit.klayout_drc_deck(), kit.magicrc(), kit.netgen_setup()]
 
@@ -101,7 +106,7 @@ def key(block: str, sizing: dict, files: list[str] | None = None, versions: dict
     b = blocks.get(block)
     parts = {
         "sources": _files_sha(files),
-        "sizing": _sha(json.dumps(sizing, sort_keys=True).encode()),
+        "sizing": sizing_sha256(sizing),
         "schematic": _sha(b.schematic(sizing).encode()),
         "spec": _sha(spec.SPEC_FILE.read_bytes()),
         "kit": _sha(b"".join(p.name.encode() + b"\0" + p.read_bytes() for p in kit_files())),
@@ -111,9 +116,15 @@ def key(block: str, sizing: dict, files: list[str] | None = None, versions: dict
             "versions": versions if versions is not None else tool_versions()}
 
 
-def stale(summary: dict) -> list[str]:
+KEY_PARTS = {"sources": "the sources differ", "sizing": "the sizing differs",
+             "schematic": "the schematic netlist differs", "spec": "the spec table differs",
+             "kit": "the kit's files differ", "tools": "the tools' versions differ"}
+
+
+def stale(summary: dict, versions: dict | None = None) -> list[str]:
     """Why the sources as they are now differ from those `summary` was signed off from (nothing when they are the
-    same): each part of the key that differs, a source file gone, a wholesale source added since."""
+    same): each part of the key that differs, a source file gone, a wholesale source added since. `versions`: the
+    tools' versions to key with (default: those of the tools on PATH)."""
     recorded = summary["key"]
     block = blocks.get(summary["block"])
     sizing = json.loads(json.dumps(block.size(summary["bits"], summary["full_scale_current"])))
@@ -124,13 +135,13 @@ def stale(summary: dict) -> list[str]:
         problems.append(f"sources added since the full sign-off: {', '.join(added[:6])}"
                         + (" ..." if len(added) > 6 else ""))
     try:
-        now = key(summary["block"], sizing, files)
+        now = key(summary["block"], sizing, files, versions)
     except PatapError as err:
         return problems + [str(err)]
     for part, value in recorded["parts"].items():
         if now["parts"].get(part) != value:
-            problems.append(f"the {part} differ" + (f" ({recorded['versions']} signed off, {now['versions']} now)"
-                                                   if part == "tools" else ""))
+            problems.append(KEY_PARTS.get(part, f"the {part} differ")
+                            + (f" ({recorded['versions']} signed off, {now['versions']} now)" if part == "tools" else ""))
     return problems
 
 
@@ -254,7 +265,7 @@ def flat_numbers(value, prefix: str = "") -> dict[str, float]:
 def agrees(a, b) -> bool:
     """Two readings of one figure by the same deck: equal up to FIGURE_AGREEMENT (a NaN agrees with a NaN)."""
     if isinstance(a, bool) or isinstance(b, bool):
-        return a == b
+        return type(a) is type(b) and a == b
     if math.isnan(a) or math.isnan(b):
         return math.isnan(a) and math.isnan(b)
     return abs(a - b) <= FIGURE_AGREEMENT_REL * max(abs(a), abs(b)) + FIGURE_AGREEMENT_ABS
@@ -306,6 +317,8 @@ def compare(summary: dict, short: dict) -> list[str]:
             out.append(f"{k}: {short.get(k)!r} in the short run, {summary.get(k)!r} in the full sign-off")
     if out:
         return out
+    if short.get("sizing_sha256") != summary["key"]["parts"]["sizing"]:
+        out.append("the sizing differs from the one signed off in full")
     drc, lvs = short.get("drc") or {}, short.get("lvs") or {}
     for deck in ("klayout", "magic"):
         if drc.get(deck) != summary["drc"][deck]:
