@@ -44,7 +44,7 @@ def _clean_result() -> dict:
     """A signed-off V-to-I at one PVT point, on the schematic and on its R-C netlist, with its Monte Carlo on both;
     each figure in its own place (distinct values) so that a reading can be traced back to it."""
     return json.loads(json.dumps({
-        "block": "vtoi", "cell": "vtoi_b5", "bits": 5,
+        "block": "vtoi", "cell": "vtoi_b5", "bits": 5, "points": ["tt/27"],
         "drc": {"klayout": 0, "magic": 0, "klayout_rules": {}, "magic_rules": {}},
         "lvs": {"match": True, "summary": "Circuits match uniquely."},
         "layout_checks": {"guard_ring": {"ok": True, "message": "closed"},
