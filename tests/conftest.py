@@ -1,9 +1,11 @@
 """Shared test setup: the repo root, the fixtures and generated cases folders; patap's command line as a user
-runs it, and sign-offs of faulty copies side by side."""
+runs it, sign-offs of faulty copies side by side, and the guard of the `tools` marker (below)."""
 import json
+import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -11,6 +13,93 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"
 CASES = ROOT / "tests" / "cases"
+
+
+# ---- the `tools` marker, enforced --------------------------------------------------------------------------------
+# A test not marked `tools` runs with a folder of stubs first on PATH, one per tool (ngspice, magic, netgen,
+# klayout): a stub appends its name to a record file and exits 1. The stubs go on PATH in pytest_runtest_setup,
+# before any fixture of the test is set up (a session or module fixture first set up for this test runs under them
+# too), and come off after its teardown; a test whose setup, call or teardown left a name in the record fails with
+# "<test> runs <tool> but is not marked tools". When no selected test is marked `tools` (pytest -m "not tools"),
+# the stubs stand on PATH for the whole session, so that no fixture of any scope reaches a real tool in that run.
+# A test that sets PATH itself (monkeypatch) keeps working: its PATH stands until its own teardown.
+TOOLS = ("ngspice", "magic", "netgen", "klayout")
+_GUARD: dict = {}
+
+
+def _stub_folder() -> tuple[Path, Path]:
+    """(the folder of stubs, the record file they append to), made once a session (each xdist worker its own)."""
+    if "folder" not in _GUARD:
+        folder = Path(tempfile.mkdtemp(prefix="patap-tool-stubs-"))
+        record = folder / "record"
+        record.write_text("")
+        for tool in TOOLS:
+            stub = folder / tool
+            stub.write_text(f"#!/bin/sh\necho {tool} >> '{record}'\n"
+                            f"echo 'test guard: {tool} is a stub here (the test is not marked tools)' >&2\nexit 1\n")
+            stub.chmod(0o755)
+        _GUARD.update(folder=folder, record=record)
+    return _GUARD["folder"], _GUARD["record"]
+
+
+def _stubs_first_on_path(mp: pytest.MonkeyPatch) -> None:
+    folder, _ = _stub_folder()
+    mp.setenv("PATH", str(folder) + os.pathsep + os.environ.get("PATH", ""))
+
+
+def pytest_collection_finish(session):
+    """No selected test runs a tool: the stubs stand on PATH from here to the end of the session."""
+    if session.items and not any(item.get_closest_marker("tools") for item in session.items):
+        _GUARD["session"] = pytest.MonkeyPatch()
+        _stubs_first_on_path(_GUARD["session"])
+
+
+def pytest_unconfigure(config):
+    if "session" in _GUARD:
+        _GUARD.pop("session").undo()
+    if "folder" in _GUARD:
+        shutil.rmtree(_GUARD.pop("folder"), ignore_errors=True)
+
+
+def _guarded(item) -> bool:
+    return item.get_closest_marker("tools") is None
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_setup(item):
+    if _guarded(item):
+        _, record = _stub_folder()
+        record.write_text("")
+        item.stash[_PATH_KEY] = pytest.MonkeyPatch()
+        _stubs_first_on_path(item.stash[_PATH_KEY])
+    yield
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_teardown(item, nextitem):
+    yield
+    mp = item.stash.get(_PATH_KEY, None)
+    if mp is not None:
+        mp.undo()
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """After each phase of a test not marked `tools`: a name in the record fails it (once; the record is then
+    emptied)."""
+    outcome = yield
+    if not _guarded(item) or "record" not in _GUARD:
+        return
+    record = _GUARD["record"]
+    ran = list(dict.fromkeys(record.read_text().split()))
+    if ran:
+        record.write_text("")
+        report = outcome.get_result()
+        report.outcome = "failed"
+        report.longrepr = f"{item.nodeid} runs {', '.join(ran)} but is not marked tools"
+
+
+_PATH_KEY = pytest.StashKey[pytest.MonkeyPatch]()
 
 
 @pytest.fixture

@@ -245,6 +245,7 @@ def committed_point(committed, section: str, **match) -> dict:
     return found[0]
 
 
+@pytest.mark.tools
 def test_cs_unit_sigma_agrees_with_the_committed_run(remeasured, committed):
     fresh = remeasured["cs"]
     kept = committed_point(committed, "cs_unit", corner="tt", temp_c=27.0, w_um=CS_GEOMETRY[0],
@@ -259,6 +260,7 @@ def test_cs_unit_sigma_agrees_with_the_committed_run(remeasured, committed):
     assert kept["mean_over_iref"] == pytest.approx(1.0, abs=N_SIGMA * kept["sigma_rel"])
 
 
+@pytest.mark.tools
 def test_resistor_agrees_with_the_committed_run(remeasured, committed):
     fresh = remeasured["res"]
     kept = committed_point(committed, "res_high_po_0p35", corner="tt", temp_c=27.0, l_um=RES_LENGTH_UM)

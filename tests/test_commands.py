@@ -27,6 +27,7 @@ def test_netlist_command_one_lib_load_per_corner(in_tmp, corner):
     assert re.findall(r"^\.lib\s+\S+\s+(\S+)", mc, flags=re.M) == [f"{c.process}_mm"]
 
 
+@pytest.mark.tools
 def test_dnl_command_same_seed_same_numbers(in_tmp, capsys):
     first = second = None
     for _ in range(2):

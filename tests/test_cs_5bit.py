@@ -19,6 +19,8 @@ from patap import spec
 from patap.blocks.cs.sizing import DNL_DESIGN_TARGET_LSB as DNL_TARGET_LSB
 from patap.blocks.cs.sizing import INL_DESIGN_TARGET_LSB as INL_TARGET_LSB
 
+pytestmark = pytest.mark.tools      # every test here runs `patap dnl cs` (ngspice) or reads its run
+
 HAND_AGREEMENT = 0.2
 
 

@@ -19,6 +19,7 @@ def signed_off(design_signoff):
     return run, data
 
 
+@pytest.mark.tools
 def test_signoff_exits_zero_and_writes_the_keys(signed_off):
     run, s = signed_off
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
@@ -39,12 +40,14 @@ def test_signoff_exits_zero_and_writes_the_keys(signed_off):
     assert s["misses"] == [] and s["passed"] is True
 
 
+@pytest.mark.tools
 def test_area_against_klayout(signed_off):
     _, s = signed_off
     assert s["area"]["klayout_area_um2"] == pytest.approx(s["area_um2"], rel=1e-6)
     assert s["area"]["width_um"] * s["area"]["height_um"] == pytest.approx(s["area_um2"])
 
 
+@pytest.mark.tools
 def test_each_corner_runs_on_its_rc_style(signed_off):
     _, s = signed_off
     assert s["rc_style"] == {c.name: c.rc_style for c in spec.corners()}
@@ -58,6 +61,7 @@ def test_each_corner_runs_on_its_rc_style(signed_off):
     assert rc["ngspice(hrhc)"]["c_total_f"] > rc["ngspice()"]["c_total_f"] > rc["ngspice(lrlc)"]["c_total_f"]
 
 
+@pytest.mark.tools
 def test_extracted_figures_follow_the_schematic(signed_off):
     _, s = signed_off
     moved = []
@@ -74,6 +78,7 @@ def test_extracted_figures_follow_the_schematic(signed_off):
     assert all(moved), "an 'extracted' figure equals the schematic one to the last digit: was the R-C netlist run?"
 
 
+@pytest.mark.tools
 def test_full_scale_against_the_op_bench_and_hand_sizing(signed_off):
     _, s = signed_off
     sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
@@ -95,6 +100,7 @@ def test_full_scale_against_the_op_bench_and_hand_sizing(signed_off):
                 assert tap["full_scale_current"] == pytest.approx(f["full_scale_current"], rel=0.01)
 
 
+@pytest.mark.tools
 def test_inl_dnl_against_the_numpy_model(signed_off):
     _, s = signed_off
     for views in s["figures"].values():
@@ -107,6 +113,7 @@ def test_inl_dnl_against_the_numpy_model(signed_off):
     assert mc["check"]["model_from_units_dnl_max_diff_lsb"] <= 0.1
 
 
+@pytest.mark.tools
 def test_monte_carlo_sigma_against_the_hand_prediction(signed_off):
     """The short form's carry sigmas, pooled (rms) over the 9 points of a view, against the hand equations pooled
     the same way: the schematic's 9 points and the extracted view's 9 points over the three corners' R-C netlists,
@@ -133,11 +140,13 @@ def test_monte_carlo_sigma_against_the_hand_prediction(signed_off):
         assert p["sigma_unit_rel"] == pytest.approx(hand[point]["sigma_unit"], rel=0.2), point
 
 
+@pytest.mark.tools
 def test_unmet_list_is_true(signed_off):
     _, s = signed_off
     assert check.problems(check.evaluate(s), spec.unmet("cs")) == []
 
 
+@pytest.mark.tools
 def test_check_command_prints_table_and_unmet_list(signed_off):
     run = run_patap(["check"], ROOT)
     assert run.returncode == 0, run.stdout
@@ -184,6 +193,7 @@ def planted(signed_off, tmp_path_factory):
                           ("--bits", "5"))
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("name", list(CAUGHT))
 def test_planted_fault_fails_in_its_step(planted, name):
     assert assert_fault_caught(planted, name, CAUGHT)["bits"] == 5

@@ -107,6 +107,7 @@ def _key_paths(node, prefix=()) -> set:
     return out
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("block, make", [("cs", S.cs_result), ("vtoi", S.vtoi_result)])
 def test_the_synthetic_results_are_shaped_as_real_ones(block, make, design_signoff):
     """Every key a real signoff.json holds (but the sizing's predictions and the step times, which no gate reads)

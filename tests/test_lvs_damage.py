@@ -85,6 +85,7 @@ Xr4 a c vss {RESISTOR} l=7
 """
 
 
+@pytest.mark.tools
 def test_netgen_catches_a_damage_just_past_tolerance_exactly_on_the_lone_devices(tmp_path):
     """Each device, MOS by its W and resistors by their L, 1.1 x the tolerance off, compared by netgen with the
     undamaged text: a property error on every device lone_devices says netgen compares alone; in every merged
@@ -152,6 +153,7 @@ def test_every_drawn_block_is_checked():
     assert all(blocks.get(name).cells is not None for name in DRAWN)
 
 
+@pytest.mark.tools
 def test_the_design_is_clean_but_for_what_lvs_alone_reads(design, tmp_path):
     """Both DRC decks 0 and the layout checks passing on the signed-off layout: a failure below is LVS's alone.
     The reference is the schematic the flow writes, and the undamaged copy passes the same LVS."""
@@ -167,6 +169,7 @@ def test_the_design_is_clean_but_for_what_lvs_alone_reads(design, tmp_path):
 
 # W on the first lone MOS, L on the second: in cs the reference unit's cascode, whose L netgen does not add to its
 # current source's (the kit's setup adds no MOS in series, though they share a gate and a node nothing else touches)
+@pytest.mark.tools
 @pytest.mark.parametrize("prop, pick", [("w", 0), ("l", 1)])
 def test_a_lone_mos_just_past_tolerance_fails_lvs_and_just_inside_passes(design, tmp_path, prop, pick):
     """One lone MOS with its W, another with its L: x (1 +- 1.1 tol) is a property error (netgen still pairs every
@@ -187,6 +190,7 @@ def test_a_lone_mos_just_past_tolerance_fails_lvs_and_just_inside_passes(design,
     assert result["passed"] is True and result["property_errors"] is False, (device, factor, result)
 
 
+@pytest.mark.tools
 def test_a_resistor_length_just_past_tolerance_fails_lvs_and_just_inside_passes(resistor_design, tmp_path):
     """A res_high_po_0p35 compared alone, with its L; where the block has none alone (the V-to-I: R_vi's two units
     in parallel, the dummies in parallel), every member of the first merged group, which scales the one
@@ -208,6 +212,7 @@ def test_a_resistor_length_just_past_tolerance_fails_lvs_and_just_inside_passes(
     assert result["passed"] is True, (group, factor, result)
 
 
+@pytest.mark.tools
 def test_two_ports_swapped_pass_netgen_and_fail_the_pin_order(design, tmp_path):
     """iout and the port after it swapped in the top `.subckt` line: netgen pairs a top cell's pins by name and
     still says "match" (why the pin-order check exists); the pin-order check fails the LVS and names them."""

@@ -399,6 +399,7 @@ def runs(tmp_path_factory):
         return {name: f.result() for name, f in futures.items()}
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("case", ["nfets", "pair", "single", "out8"])
 def test_clean_on_both_decks_and_lvs(runs, case):
     k, m, v = runs[f"{case}/klayout"], runs[f"{case}/magic"], runs[f"{case}/lvs"]
@@ -407,6 +408,7 @@ def test_clean_on_both_decks_and_lvs(runs, case):
     assert v["passed"] and v["pins_ok"] and not v["property_errors"], v["summary"]
 
 
+@pytest.mark.tools
 def test_lvs_merges_fingers_into_the_m_line(runs):
     # Magic writes one device a finger; netgen adds them up against `w= m=N mult=N`
     netlist = runs["pair/lvs"]["netlist"]
@@ -416,6 +418,7 @@ def test_lvs_merges_fingers_into_the_m_line(runs):
     assert sum("w=9.47 l=1" in line for line in out8) == 8 and sum("w=2 l=2" in line for line in out8) == 4
 
 
+@pytest.mark.tools
 def test_no_n_ring_fault(runs):
     m, v = runs["noring/magic"], runs["noring/lvs"]
     print("no ring:", runs["noring/klayout"], m, v["summary"])
@@ -426,6 +429,7 @@ def test_no_n_ring_fault(runs):
     assert len(bodies) == 1 and bodies != {"vdd"}
 
 
+@pytest.mark.tools
 def test_half_w_is_a_property_error(runs):
     v = runs["halfw/lvs"]
     assert v["property_errors"] and not v["passed"]

@@ -113,6 +113,7 @@ def test_resistor_equation_errors():
         resistor.l_um_for(1000.0)
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", -40.0), ("ss", 125.0)])
 def test_resistor_against_ngspice(spice, sized, point):
     d = spice["ladder"][point]["devices"]
@@ -140,6 +141,7 @@ def test_switch_equation_is_monotonic_and_inverts():
         sizing.switch_ron_ohm(4, 1.0, "ss", 27)
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", -40.0), ("ss", 125.0)])
 def test_switch_on_resistance_against_ngspice(spice, sized, point):
     """Both switches at their own source voltage: the rail switch at v_ref, the vss switch at 0 V."""
@@ -152,6 +154,7 @@ def test_switch_on_resistance_against_ngspice(spice, sized, point):
         assert max(d["ron_ref"], d["ron_gnd"]) / d["r_two_r"] <= 1.1 * sizing.RON_FRACTION_MAX
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", 125.0), ("ss", -40.0)])
 def test_bleed_current_against_ngspice(spice, sized, point):
     """The bleed sinks about its hand current at tt/27 C and never less than the low factor the phase margin
@@ -258,6 +261,7 @@ def test_msb_leg_drawn_at_r_is_a_dnl_failure(sized):
     assert d[15] > 5.0
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", -40.0), ("ss", 125.0)])
 def test_ladder_model_against_ngspice(spice, sized, lengths, point):
     """INL of the ladder alone, model (hand values at the drawn lengths) against ngspice: the specification's 0.1 LSB,
@@ -272,6 +276,7 @@ def test_ladder_model_against_ngspice(spice, sized, lengths, point):
     assert sim[-1] == pytest.approx(model.ladder_voltages(hand_params(sized, lengths, *point))[-1], rel=1e-3)
 
 
+@pytest.mark.tools
 def test_ladder_current_against_ngspice(spice, sized, lengths):
     sim = spice["ladder"][("tt", 27.0)]["i_rail"]
     hand = model.rail_currents(hand_params(sized, lengths, "tt", 27.0))
@@ -384,6 +389,7 @@ def test_buffer_ota_sized_from_the_full_scale_budget(sized):
 
 
 # ---- the whole DAC on the common benches (patap.simulate.dac) ------------------------------------------------------------------------
+@pytest.mark.tools
 def test_whole_dac_full_scale_and_supply_against_hand(spice):
     dac = spice["dac"]
     p = dac["sizing"]["predicted"]
@@ -396,6 +402,7 @@ def test_whole_dac_full_scale_and_supply_against_hand(spice):
     assert f["output_compliance_v"] == pytest.approx(p["output_compliance_v"], abs=0.05)
 
 
+@pytest.mark.tools
 def test_whole_dac_inl_against_the_model(spice):
     dac = spice["dac"]
     for t, f in dac["figures"].items():
@@ -406,6 +413,7 @@ def test_whole_dac_inl_against_the_model(spice):
     assert np.max(np.abs(lin.inl(hand) - np.array(f["inl"]))) <= 0.1
 
 
+@pytest.mark.tools
 def test_whole_dac_rail_buffer_against_hand(spice):
     """The rail buffer's own OTA in the whole DAC at full scale, against its hand equations: the tail's current
     (a shorter copy of the vbp diode: more than the diode's), and the rail's offset from R_ref's top (the one-stage

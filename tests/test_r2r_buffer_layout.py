@@ -112,6 +112,7 @@ def hand_area(sizing: dict) -> dict:
             "framed": framed_area_um2(total)["total"]}
 
 
+@pytest.mark.tools
 def test_drawn_area_against_hand(signed, sizing):
     area = buf.drawn_area_um2(sizing)
     hand = hand_area(sizing)
@@ -127,22 +128,26 @@ def test_drawn_area_against_hand(signed, sizing):
     assert hand["total"] < area["total_um2"] < 1200
 
 
+@pytest.mark.tools
 def test_klayout_full_deck_is_clean(signed):
     k = signed["klayout"]
     assert k["errors"] == 0 and k["rules"] == {}
     assert {"feol", "beol", "offgrid", "floating_met"} <= set(k["groups"])
 
 
+@pytest.mark.tools
 def test_magic_drc_is_clean(signed):
     assert signed["magic"]["errors"] == 0 and signed["magic"]["rules"] == {}
 
 
+@pytest.mark.tools
 def test_both_rings_are_closed(signed):
     for name in ("guard_ring", "nwell_ring"):
         assert signed["rings"][name]["ok"], signed["rings"][name]["message"]
     assert "closed round every pfet" in signed["rings"]["nwell_ring"]["message"]
 
 
+@pytest.mark.tools
 def test_extracted_devices(signed, sizing):
     cells = spice.subckts(signed["netlist"])
     lines = [line for c in cells.values() for line in c.body if line.startswith("X") and "sky130_fd_pr__" in line]
@@ -150,12 +155,14 @@ def test_extracted_devices(signed, sizing):
     assert len(lines) == sizing["n_copy"] + 1 + 2 * d["buf_ota_in"]["m"] + 2 + 1 + d["bleed"]["series"] + 1
 
 
+@pytest.mark.tools
 def test_lvs_matches_the_schematics_lines(signed):
     result = signed["lvs"]["same"]
     assert result["match"] and not result["property_errors"] and result["pins_ok"]
     assert result["pin_order"]["passed"] and result["passed"]
 
 
+@pytest.mark.tools
 def test_edited_references_fail(signed):
     wide = signed["lvs"]["follower_wide"]
     assert wide["match"] and wide["property_errors"] and not wide["passed"]

@@ -194,6 +194,7 @@ def r2r_signoff(design_signoff):
     return data
 
 
+@pytest.mark.tools
 def test_signed_off_r2r_model_fed_the_extracted_values(r2r_signoff):
     """The specification: the numpy ladder model fed the extracted values matches ngspice's INL on the extracted
     netlist within 0.1 LSB at every PVT point (both loads, the ladder read once at each point), and in every sample
@@ -220,6 +221,7 @@ def test_signed_off_r2r_model_fed_the_extracted_values(r2r_signoff):
     assert not [m for m in r2r_signoff["misses"] if m.startswith("numpy model")]
 
 
+@pytest.mark.tools
 def test_signed_off_r2r_major_carries_on_the_extracted_netlist(r2r_signoff):
     """The major-carry codes 7->8 and 15->16 run at transistor level on the extracted netlist: every point of both
     loads records both carries' DNL, within the specification's 0.5 LSB, and the Monte Carlo their spread."""

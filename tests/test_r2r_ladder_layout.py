@@ -165,6 +165,7 @@ def signed(tmp_path_factory, sizing):
     return {**out, "area": ladder_top.drawn_area_um2(sizing)}
 
 
+@pytest.mark.tools
 def test_drawn_area_printed(signed):
     area = signed["area"]
     print(f"\nr2r resistor core drawn: {area['width_um']} x {area['height_um']} um = {area['total_um2']} um2 "
@@ -175,21 +176,25 @@ def test_drawn_area_printed(signed):
     assert 0 < area["total_um2"] < 1500        # with its own ring, R_ref's units one a column: 1428.5 um2
 
 
+@pytest.mark.tools
 def test_klayout_full_deck_is_clean(signed):
     k = signed["klayout"]
     assert k["errors"] == 0 and k["rules"] == {}
     assert {"feol", "beol", "offgrid", "floating_met"} <= set(k["groups"])
 
 
+@pytest.mark.tools
 def test_magic_drc_is_clean(signed):
     assert signed["magic"]["errors"] == 0 and signed["magic"]["rules"] == {}
 
 
+@pytest.mark.tools
 def test_guard_ring_is_closed(signed):
     ok, message = signed["rings"]["guard_ring"]["ok"], signed["rings"]["guard_ring"]["message"]
     assert ok, message
 
 
+@pytest.mark.tools
 def test_extracted_devices_are_the_expected_ones(signed, sizing):
     """Every device line Magic extracts (row and switches, through the top's hierarchy), by model and size."""
     from patap import spice
@@ -200,17 +205,20 @@ def test_extracted_devices_are_the_expected_ones(signed, sizing):
     assert len(lines) == 18 + 15
 
 
+@pytest.mark.tools
 def test_lvs_matches_the_cells_own_netlist(signed):
     result = signed["lvs"]["same"]
     assert result["match"] and not result["property_errors"] and result["pins_ok"]
     assert result["pin_order"]["passed"] and result["passed"]
 
 
+@pytest.mark.tools
 def test_a_2r_leg_at_r_is_a_property_error(signed):
     result = signed["lvs"]["leg_at_r"]
     assert result["match"] and result["property_errors"] and not result["passed"]
 
 
+@pytest.mark.tools
 def test_lvs_matches_the_schematics_ladder_and_r_ref(signed):
     """The drawing against the schematic's own ladder subcircuit (flattened by netgen) and its top's R_ref lines."""
     result = signed["lvs"]["schematic"]
@@ -218,6 +226,7 @@ def test_lvs_matches_the_schematics_ladder_and_r_ref(signed):
     assert result["pin_order"]["passed"] and result["pin_order"]["instances"] == 1 and result["passed"]
 
 
+@pytest.mark.tools
 def test_schematic_faults_are_caught(signed):
     for name in ("schematic_leg_at_r", "schematic_ref_at_unit"):
         result = signed["lvs"][name]

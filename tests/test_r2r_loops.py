@@ -291,6 +291,7 @@ def _loop_points(s):
                 yield corner, view, temp, fig
 
 
+@pytest.mark.tools
 def test_both_loops_measured_at_every_point_view_and_code(signed_off):
     _, s, _ = signed_off
     seen = 0
@@ -311,6 +312,7 @@ def test_both_loops_measured_at_every_point_view_and_code(signed_off):
     assert any("loops schematic: phase margin vtoi" in line for line in signed_off[0].stdout.splitlines())
 
 
+@pytest.mark.tools
 def test_the_v_to_i_margin_inside_the_dac_against_the_v_to_is_own(signed_off, design_signoff):
     """The V-to-I's loop measured inside r2r against the V-to-I's own sign-off (conftest.design_signoff, shared
     with its tests), point by point, view by view, at the same codes: never above it, and under it by little at
@@ -326,6 +328,7 @@ def test_the_v_to_i_margin_inside_the_dac_against_the_v_to_is_own(signed_off, de
             assert -0.5 < gap < band, (corner, view, temp, code, gap)
 
 
+@pytest.mark.tools
 def test_the_rows_on_the_signed_off_dac(signed_off):
     """Both loops meet 60 degrees at every point, code and view, and the row passes; the offset row passes at every
     point on the schematic's full count and pooled on the extracted view."""
@@ -339,6 +342,7 @@ def test_the_rows_on_the_signed_off_dac(signed_off):
     assert check.problems(check.evaluate(s), spec.unmet("r2r")) == []
 
 
+@pytest.mark.tools
 def test_the_rail_buffers_hand_margin_against_ngspice(signed_off):
     """The hand loop model (sizing.buffer_loop_gain, at the sized capacitor) against the sign-off's margins at
     every point, code and view: within HAND_PM_BAND_DEG at the worst point of each code, and never above the
@@ -358,6 +362,7 @@ def test_the_rail_buffers_hand_margin_against_ngspice(signed_off):
             assert abs(by_point[hand_worst] - measured[worst]) < HAND_PM_BAND_DEG, (view, code, worst, hand_worst)
 
 
+@pytest.mark.tools
 def test_offsets_against_the_hand_values(signed_off):
     """Each schematic point's 40-sample sigma against the hand values (sampling scatter +/-11 %: a 0.6..1.6 band
     still refuses half or double): the V-to-I's offset (its own hand value), v(x)'s reading beside iout's, and the

@@ -12,6 +12,8 @@ import pytest
 from conftest import assert_fault_caught, first_miss, signoff_copies
 from patap import spec
 
+pytestmark = pytest.mark.tools      # every test here reads a sign-off (conftest.design_signoff) or runs one
+
 
 @pytest.fixture(scope="session")
 def signed_off(design_signoff):

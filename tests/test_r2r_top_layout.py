@@ -71,6 +71,7 @@ def signed(tmp_path_factory, sizing):
     return sign_cell(gds, cell, work, {name: (text, interfaces) for name, text in refs.items()})
 
 
+@pytest.mark.tools
 def test_the_top_places_the_three_cells(signed, sizing):
     lib = gdstk.read_gds(str(signed["gds"]))
     assert [c.name for c in lib.top_level()] == [sizing["cell"]]
@@ -93,6 +94,7 @@ def test_the_cells_are_drawn_without_their_own_rings(sizing):
         own_ring({OWN_RING: "no"})
 
 
+@pytest.mark.tools
 def test_the_top_ring_is_the_only_ring(signed, sizing):
     """Inside the DAC none of the three placed cells closes a p+ ring round its diffusion (the core has no p+ tap of
     its own, the V-to-I and the buffer only their guard strips); the top's ring closes round everything."""
@@ -103,21 +105,25 @@ def test_the_top_ring_is_the_only_ring(signed, sizing):
     assert checks.guard_ring_closed(gds, sizing["cell"])[0]
 
 
+@pytest.mark.tools
 def test_klayout_full_deck_is_clean(signed):
     k = signed["klayout"]
     assert k["errors"] == 0 and k["rules"] == {}
     assert {"feol", "beol", "offgrid", "floating_met"} <= set(k["groups"])
 
 
+@pytest.mark.tools
 def test_magic_drc_is_clean(signed):
     assert signed["magic"]["errors"] == 0 and signed["magic"]["rules"] == {}
 
 
+@pytest.mark.tools
 def test_both_rings_are_closed(signed):
     for name in ("guard_ring", "nwell_ring"):
         assert signed["rings"][name]["ok"], signed["rings"][name]["message"]
 
 
+@pytest.mark.tools
 def test_lvs_matches_the_schematic(signed, sizing):
     result = signed["lvs"]["same"]
     assert result["match"] and not result["property_errors"] and result["pins_ok"] and not result["black_boxes"]
@@ -126,6 +132,7 @@ def test_lvs_matches_the_schematic(signed, sizing):
         [p.lower() for p in dac_pins(sizing)]
 
 
+@pytest.mark.tools
 def test_the_vtoi_matches_as_a_cell(signed, sizing):
     """Without its own ring the V-to-I's vss is still one net inside its cell (R_vi's bottom heads rise to the vss
     bus): netgen matches vtoi_b5 against the schematic's own V-to-I cell, not only after flattening it."""
@@ -136,6 +143,7 @@ def test_the_vtoi_matches_as_a_cell(signed, sizing):
     assert f"Flattening non-matched subcircuits {cell}" not in report
 
 
+@pytest.mark.tools
 def test_without_the_bar_under_the_vtoi_magic_finds_latch_up(signed, sizing, tmp_path):
     """The ring's p+ bar under the V-to-I is what keeps its nfets within LU.2's 15 um of a p+ tap: a copy of the
     drawn DAC with the bar's shapes taken out of the top cell fails Magic on LU.2 and on nothing else."""
@@ -158,10 +166,12 @@ def test_without_the_bar_under_the_vtoi_magic_finds_latch_up(signed, sizing, tmp
     assert result["errors"] > 0 and set(result["rules"]) == {"LU.2"}
 
 
+@pytest.mark.tools
 def test_a_miswired_reference_fails(signed):
     assert not signed["lvs"]["vin_on_vr"]["passed"]
 
 
+@pytest.mark.tools
 def test_drawn_area(signed, sizing):
     area = dac.drawn_area_um2(sizing)
     hand = sizing["predicted"]["area_split"]

@@ -290,11 +290,13 @@ def _devices(netlist_text: str, cell: str) -> list[list[str]]:
     return [line.split() for line in extract.subckt_body(netlist_text, cell) if line.startswith("X")]
 
 
+@pytest.mark.tools
 def test_lone_resistor_is_clean_on_both_decks(signed):
     assert signed["lone_drc"]["klayout"]["errors"] == 0 and signed["lone_drc"]["klayout"]["rules"] == {}
     assert signed["lone_drc"]["magic"]["errors"] == 0
 
 
+@pytest.mark.tools
 def test_lone_resistor_extracts_to_its_spice_line_and_passes_lvs(signed):
     result = signed["lone_lvs"]
     (device,) = _devices(result["netlist"], "rhp_lone")
@@ -303,11 +305,13 @@ def test_lone_resistor_extracts_to_its_spice_line_and_passes_lvs(signed):
     assert result["same"]["passed"] and result["same"]["pins_ok"] and not result["same"]["property_errors"]
 
 
+@pytest.mark.tools
 def test_reference_at_twice_the_length_is_a_property_error(signed):
     result = signed["lone_lvs"]["double"]
     assert result["match"] and result["property_errors"] and not result["passed"]
 
 
+@pytest.mark.tools
 def test_row_is_clean_and_passes_lvs(signed):
     assert signed["row_drc"]["klayout"]["errors"] == 0 and signed["row_drc"]["klayout"]["rules"] == {}
     assert signed["row_drc"]["magic"]["errors"] == 0
@@ -318,6 +322,7 @@ def test_row_is_clean_and_passes_lvs(signed):
     assert result["passed"] and not result["property_errors"]
 
 
+@pytest.mark.tools
 def test_split_slot_is_caught_by_klayout_licon_2_not_by_magic(signed):
     klayout, magic = signed["cut_drc"]["klayout"], signed["cut_drc"]["magic"]
     assert klayout["errors"] > 0 and set(klayout["rules"]) == {"licon.2"}
@@ -325,6 +330,7 @@ def test_split_slot_is_caught_by_klayout_licon_2_not_by_magic(signed):
     assert magic["errors"] == 0
 
 
+@pytest.mark.tools
 def test_missing_npc_makes_the_device_vanish_and_lvs_fail(signed):
     result = signed["nonpc"]
     assert result["refused"] is not None and "no devices" in result["refused"]
@@ -332,6 +338,7 @@ def test_missing_npc_makes_the_device_vanish_and_lvs_fail(signed):
     assert not result["lvs"]["passed"] and not result["lvs"]["match"]
 
 
+@pytest.mark.tools
 def test_rc_extraction_keeps_the_resistor_as_a_device(signed):
     text = signed["rc"].read_text()
     (device,) = _devices(text, "rhp_lone")
@@ -343,6 +350,7 @@ def test_rc_extraction_keeps_the_resistor_as_a_device(signed):
     assert any(line.startswith("R") and line.split()[1].split(".")[0] == "r0" for line in body)
 
 
+@pytest.mark.tools
 def test_drawn_footprints(signed):
     x0, y0, x1, y1 = rpm_outline(L_LONE)
     assert (round(x1 - x0, 4), round(y1 - y0, 4)) == (round(2 * R.RES_HPO_HEAD + L_LONE + 2 * R.RES_HPO_RPM_ENC, 4),

@@ -54,6 +54,7 @@ def flow(work, clean_gds):
     return out, signoff(clean_gds, TOP, cell.REFERENCE, out, rc_styles=("ngspice()",))
 
 
+@pytest.mark.tools
 def test_clean_cell_has_zero_errors_on_both_decks(flow):
     _, result = flow
     k = result["drc_klayout"]
@@ -62,6 +63,7 @@ def test_clean_cell_has_zero_errors_on_both_decks(flow):
     assert result["drc_magic"] == {"errors": 0, "count_total": 0, "boxes": 0, "rules": {}}
 
 
+@pytest.mark.tools
 def test_the_kit_deck_runs_every_group_and_says_what_waits_for_a_tile(flow):
     _, result = flow
     k = result["drc_klayout"]
@@ -75,6 +77,7 @@ def test_the_kit_deck_runs_every_group_and_says_what_waits_for_a_tile(flow):
     assert files == kit_files and not any("density" in f for f in files)
 
 
+@pytest.mark.tools
 def test_met1_spacing_fault_is_caught_by_both_decks(work, spaced_gds):
     # the fault is a real edit of the GDS: one extra met1 bar 0.10 um from the drain strap (floating, too)
     k = klayout_drc(spaced_gds, TOP, new_run_dir(work, "drc_k_bad"))
@@ -83,6 +86,7 @@ def test_met1_spacing_fault_is_caught_by_both_decks(work, spaced_gds):
     assert m["errors"] > 0 and m["boxes"] > 0 and set(m["rules"]) == {"met1.2"}
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("fault, caught", [("met1_space_one_step", True), ("met1_space_at_rule", False)])
 def test_met1_spacing_one_grid_step_past_the_rule(work, fault, caught):
     """A met1 bar held by its own mcon (no floating metal) 0.135 um from the drain strap, one 0.005 um grid step
@@ -108,6 +112,7 @@ ONE_DECK_FAULTS = {
 }
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("fault", sorted(ONE_DECK_FAULTS))
 def test_each_kit_deck_catches_its_own_fault_alone(work, fault):
     gds = cell.write(work / f"{fault}.gds", fault=fault)
@@ -147,18 +152,21 @@ def test_a_used_run_folder_is_refused(work, clean_gds):
 
 # --- extraction and LVS ----------------------------------------------------------------------------------------
 
+@pytest.mark.tools
 def test_extracted_netlist_holds_the_device(layout_netlist):
     body = extract.subckt_body(layout_netlist.read_text(), TOP)
     devices = [line for line in body if line.startswith("X")]
     assert len(devices) == 1 and "sky130_fd_pr__nfet_01v8" in devices[0] and "w=1 l=0.15" in devices[0]
 
 
+@pytest.mark.tools
 def test_lvs_matches_the_reference(work, layout_netlist):
     result = lvs(layout_netlist, cell.REFERENCE, TOP, new_run_dir(work, "lvs"))
     assert result["passed"] and result["match"] and result["pins_ok"]
     assert not result["property_errors"] and not result["empty_cells"] and result["black_boxes"] == []
 
 
+@pytest.mark.tools
 def test_mis_sized_w_in_the_reference_is_a_property_error(work, layout_netlist):
     reference = work / "w_mis_sized.spice"
     text = cell.REFERENCE.read_text()
@@ -168,11 +176,13 @@ def test_mis_sized_w_in_the_reference_is_a_property_error(work, layout_netlist):
     assert result["property_errors"] and not result["passed"]
 
 
+@pytest.mark.tools
 def test_lvs_refuses_a_missing_netlist(work, layout_netlist):
     with pytest.raises(PatapError, match="no schematic netlist"):
         lvs(layout_netlist, work / "nowhere.spice", TOP, new_run_dir(work, "lvs_none"))
 
 
+@pytest.mark.tools
 def test_rc_corners_switch_style_and_order_r_and_c(work, clean_gds):
     summary = {}
     for style in ("ngspice()", "ngspice(hrhc)", "ngspice(lrlc)"):
@@ -184,6 +194,7 @@ def test_rc_corners_switch_style_and_order_r_and_c(work, clean_gds):
     assert lo["c_total_f"] < nom["c_total_f"] < hi["c_total_f"]
 
 
+@pytest.mark.tools
 def test_rc_extraction_flattens_so_subcell_nets_get_resistors(work):
     # extresist only resists the nets of the cell it is given: the script flattens first, keeping top labels only
     gds = cell.write(work / "pair.gds", pair=True)
@@ -199,6 +210,7 @@ def test_rc_extraction_flattens_so_subcell_nets_get_resistors(work):
     assert devices[0][1].split(".")[0] != devices[1][1].split(".")[0]
 
 
+@pytest.mark.tools
 def test_extresist_crash_is_an_error_not_a_netlist(work):
     # two labelled ports on one net make Magic's extresist segfault (exit 139 / signal 11) with no R-C netlist
     gds = cell.write(work / "two_ports.gds", fault="two_ports_one_net")
@@ -310,6 +322,7 @@ def subcell_netlists(work):
     return module, module.write(work / "subcells")
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("reference, passed", [("same", True), ("differs", False), ("empty", False)])
 def test_lvs_of_own_subcells_whose_contents_differ(work, subcell_netlists, reference, passed):
     """Real netgen through the sign-off's LVS step: the same hierarchy passes (just inside); an own subcell that
@@ -323,6 +336,7 @@ def test_lvs_of_own_subcells_whose_contents_differ(work, subcell_netlists, refer
         assert result["black_boxes"] == swapped["black_boxes"] == [module.SUBCELL]
 
 
+@pytest.mark.tools
 def test_netgen_keeping_a_mismatched_subcell_says_subcells_failed(work, subcell_netlists):
     """netgen run by hand with -noflatten (the sign-off's run lets netgen flatten it): the subcell that differs is
     kept whole, the top ends in "Subcell(s) failed matching." and the cell is a black box; the parser fails it."""
@@ -374,6 +388,7 @@ def test_tools_see_the_kit_root_not_the_home(monkeypatch, tmp_path):
     assert "-rcfile" in _run.magic_cmd("magic_drc.tcl")
 
 
+@pytest.mark.tools
 def test_whole_flow_writes_one_verdict(flow):
     out, result = flow
     assert result["passed"] and result["rc"]["ngspice()"]["resistors"] > 0
@@ -382,6 +397,7 @@ def test_whole_flow_writes_one_verdict(flow):
     assert len([p for p in out.iterdir() if p.is_dir()]) == len(result["seconds"]) == 5
 
 
+@pytest.mark.tools
 def test_stop_at_the_first_miss_runs_nothing_after_it(work, spaced_gds):
     """stop(result so far) names a miss: the steps after it are recorded as not run, with that reason."""
     out = work / "flow_stop"
@@ -410,6 +426,7 @@ def test_nothing_runs_without_a_layout(work):
     assert result["seconds"] == {} and result["passed"] is False
 
 
+@pytest.mark.tools
 def test_a_tool_that_fails_is_recorded_and_the_rest_go_on(work, clean_gds, monkeypatch):
     """Magic's LVS extraction crashing leaves no layout netlist: LVS says it did not run and why, both DRC decks
     and the R-C extraction keep their verdicts; nothing is raised."""

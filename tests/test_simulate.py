@@ -84,6 +84,7 @@ def _op_at_compliance(sizing, schematic, figs: dict, out: Path) -> dict:
 
 
 # ---- ngspice -------------------------------------------------------------------------------------------------
+@pytest.mark.tools
 def test_sweep_bench_figures_at_tt(sims, sizing):
     tt = sims["tt"]["tt"]
     assert sorted(tt, key=float) == [benches.temp_key(t) for t in spec.temperatures()]
@@ -102,6 +103,7 @@ def test_sweep_bench_figures_at_tt(sims, sizing):
         assert np.all(np.diff(f["iout"]) > 0)
 
 
+@pytest.mark.tools
 def test_compliance_sweep(sims, sizing):
     """The compliance sweeps end where the sweep bench holds the output, and a unit array loses its current at
     0 V: the compliance point (found: the 5-bit units are current sources) lies between, and the current at the
@@ -118,6 +120,7 @@ def test_compliance_sweep(sims, sizing):
     assert len(lines) == 2 * len(spec.temperatures())       # a header and one line per temperature
 
 
+@pytest.mark.tools
 def test_op_bench_agrees_with_sweep_full_scale(sims):
     for t, f in sims["tt"]["tt"].items():
         c = f["check"]
@@ -128,6 +131,7 @@ def test_op_bench_agrees_with_sweep_full_scale(sims):
         assert c["full_scale_agrees"]
 
 
+@pytest.mark.tools
 def test_numpy_model_fed_unit_currents_matches_ngspice(sims, sizing):
     for t, f in sims["tt"]["tt"].items():
         c = f["check"]
@@ -143,6 +147,7 @@ def test_numpy_model_fed_unit_currents_matches_ngspice(sims, sizing):
         assert sum(units.values()) == pytest.approx(f["full_scale_current"], rel=0.01)
 
 
+@pytest.mark.tools
 def test_bench_connects_by_pin_name(sims, sizing):
     # the shuffled copy has another pin order, upper-case names and a VSUBS pin: same circuit, same numbers
     a, b = sims["tt"]["tt"], sims["shuffled"]["tt"]
@@ -159,6 +164,7 @@ def test_bench_connects_by_pin_name(sims, sizing):
     assert pins != CS.pins(sizing) and "VSUBS" in pins
 
 
+@pytest.mark.tools
 def test_tap_bench_at_tt(sims, sizing):
     """The DAC sinking its current from the tap mirror's diode-connected input: the output voltage falls as the
     code rises (more current through the diode), the input at full scale is the one patap.characterise measured
@@ -179,6 +185,7 @@ def test_tap_bench_at_tt(sims, sizing):
         assert tap["check"]["model_from_bits"]["inl_max_diff_lsb"] < 0.1
 
 
+@pytest.mark.tools
 def test_compliance_1pct_against_an_operating_point(sims):
     """Held at the compliance_1pct voltage by the op bench (other ammeters), the full scale is 1 % below its value
     at VDD/2 (to 0.05 %, the 5 mV sweep step's interpolation); above the window criterion's compliance."""
@@ -189,6 +196,7 @@ def test_compliance_1pct_against_an_operating_point(sims):
     assert f["output_compliance_v"] < f["compliance_1pct_v"] < spec.corner("tt").vdd / 2
 
 
+@pytest.mark.tools
 def test_monte_carlo_same_seed_same_numbers(sims):
     a, b = sims["mc_a"], sims["mc_b"]
     assert a["count"] == spec.monte_carlo()["count_short"] and a["seed"] == spec.monte_carlo()["seed"]
@@ -197,6 +205,7 @@ def test_monte_carlo_same_seed_same_numbers(sims):
             assert a["points"][point][load] == b["points"][point][load]
 
 
+@pytest.mark.tools
 def test_monte_carlo_samples_differ_and_seeds_differ(sims):
     a, c = sims["mc_a"], sims["mc_c"]
     fs = np.array(a["points"]["tt/27"]["vdd2"]["full_scale_current"])
@@ -206,6 +215,7 @@ def test_monte_carlo_samples_differ_and_seeds_differ(sims):
     assert c["loads"] == ["vdd2"] and "tap" not in c["points"]["tt/27"]
 
 
+@pytest.mark.tools
 def test_monte_carlo_one_draw_serves_every_temperature(sims):
     """A sample keeps its mismatch over temperature (one draw, three temperatures): the full scales of a sample
     at -40 and 125 C correlate almost perfectly, and differ (the temperature really changed)."""
@@ -216,6 +226,7 @@ def test_monte_carlo_one_draw_serves_every_temperature(sims):
     assert not np.allclose(cold, hot, rtol=1e-4)
 
 
+@pytest.mark.tools
 def test_monte_carlo_figures(sims, sizing):
     a = sims["mc_a"]
     assert sorted(a["points"]) == sorted(f"tt/{benches.temp_key(t)}" for t in spec.temperatures())
@@ -241,6 +252,7 @@ def test_monte_carlo_figures(sims, sizing):
     assert a["check"]["model_from_units_dnl_max_diff_lsb"] < 0.1
 
 
+@pytest.mark.tools
 def test_monte_carlo_unit_spread_against_the_characterised_unit(sims, sizing):
     """The 31 units of each sample, each against that sample's mean (the reference's draw cancels), pooled over
     the samples (248 values, about 5 % standard error): the unit mismatch the sizing took from patap.characterise
@@ -253,6 +265,7 @@ def test_monte_carlo_unit_spread_against_the_characterised_unit(sims, sizing):
         assert point["predicted"]["sigma_unit"] == pytest.approx(predicted)
 
 
+@pytest.mark.tools
 def test_monte_carlo_temperature_is_checked(sims):
     """Planted: the deck sets its temperature once, before the samples, so every redraw puts it back to 27 C.
     The circuit's own temperature written beside each result, and the log's analysis temperatures, both catch it."""
@@ -310,6 +323,7 @@ def test_log_temperature_check_reads_through_an_interleaved_stderr_note(tmp_path
         benches.check_log_temperatures(log, [-40, 1, 27])
 
 
+@pytest.mark.tools
 def test_ngspice_stdout_and_stderr_are_kept_apart(tmp_path):
     """The run's log holds ngspice's stdout only; what it writes to stderr goes to a file of its own."""
     deck = ("* writes to both streams\nV1 a 0 1\nR1 a 0 1k\n.control\nset temp = 125\nop\n"
@@ -321,6 +335,7 @@ def test_ngspice_stdout_and_stderr_are_kept_apart(tmp_path):
     assert benches.check_log_temperatures(done.run_dir / ngspice.LOG, [125]) == [125]
 
 
+@pytest.mark.tools
 def test_a_node_without_a_dc_path_fails_the_run(tmp_path):
     """A net joined to the circuit by capacitors only (floating metal in an R-C netlist) has no operating point:
     ngspice warns of a singular matrix and falls back to a transient; the run is refused, naming the node."""
@@ -333,6 +348,7 @@ def test_a_node_without_a_dc_path_fails_the_run(tmp_path):
     assert ngspice.run_many([ngspice.Run("tied", tmp_path / "tied", tied, ("out.txt",))])["tied"].files
 
 
+@pytest.mark.tools
 def test_run_without_results_fails_with_log_tail(tmp_path):
     deck = "* runs, writes nothing\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho patap-marker\n.endc\n.end\n"
     run = ngspice.Run("quiet", tmp_path / "quiet", deck, ("results.txt",))
@@ -340,6 +356,7 @@ def test_run_without_results_fails_with_log_tail(tmp_path):
         ngspice.run_many([run])
 
 
+@pytest.mark.tools
 def test_failed_ngspice_exit_is_reported(tmp_path):
     run = ngspice.Run("empty", tmp_path / "empty", "* no circuit\n.end\n", ("results.txt",))
     with pytest.raises(PatapError, match="(?s)exited 1.*empty netlist"):

@@ -77,6 +77,7 @@ def test_settling_and_leakage_equations():
     assert sizing.leak_error_v(5e3, BITS, 0.42) == pytest.approx(5 * 42e-12 * 0.42 * 5 * 5e3)
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", 125.0), ("ff", 125.0)])
 def test_gate_and_segment_against_ngspice(spice, sized, point):
     """The gate at the full-scale input voltage: its nfet's on-resistance (the pfet is off there)."""
@@ -87,6 +88,7 @@ def test_gate_and_segment_against_ngspice(spice, sized, point):
                                        rel=0.005)
 
 
+@pytest.mark.tools
 def test_leakage_at_125c_stays_inside_the_hand_bound(spice, sized):
     """ff/125 C, the leakiest point: vin differs from the selected tap by less than the hand bound, which is
     itself far below an LSB."""
@@ -104,6 +106,7 @@ def test_model_is_the_cumulative_string():
         model.tap_voltages({"r_seg": np.ones(31), "i_string": 1e-6})
 
 
+@pytest.mark.tools
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", 125.0), ("ff", 125.0)])
 def test_string_model_against_ngspice(spice, sized, lengths, point):
     sim = spice["string"][point]["vin"]
@@ -159,6 +162,7 @@ def test_unsupported_bits(bits):
 
 
 # ---- the whole DAC on the common benches (patap.simulate.dac) ------------------------------------------------------------------------
+@pytest.mark.tools
 def test_whole_dac_full_scale_and_supply_against_hand(spice):
     dac = spice["dac"]
     p = dac["sizing"]["predicted"]
@@ -170,6 +174,7 @@ def test_whole_dac_full_scale_and_supply_against_hand(spice):
     assert f["output_compliance_v"] == pytest.approx(p["output_compliance_v"], abs=0.05)
 
 
+@pytest.mark.tools
 def test_whole_dac_inl_against_the_model(spice):
     dac = spice["dac"]
     for t, f in dac["figures"].items():

@@ -433,6 +433,7 @@ def test_bench_nodes_and_labels_of_an_extracted_cell(sizing, tmp_path):
 
 
 # ---- the benches themselves ---------------------------------------------------------------------------------
+@pytest.mark.tools
 def test_every_point_ran_at_its_temperature(sims):
     assert set(sims["fig"]) == set(CORNERS)
     for c in CORNERS:
@@ -446,6 +447,7 @@ def test_every_point_ran_at_its_temperature(sims):
 
 
 # ---- hand equations against ngspice, tt/27 C ---------------------------------------------------------------
+@pytest.mark.tools
 def test_bias_currents_and_vbp(sims, sizing):
     tt, p = sims["fig"]["tt"]["27"], sizing["predicted"]
     unit = sizing["bias"]["unit_current"]
@@ -457,6 +459,7 @@ def test_bias_currents_and_vbp(sims, sizing):
     assert tt["supply_current"] == pytest.approx(tt["supply_current_own"] + tt["full_scale_current"], rel=1e-9)
 
 
+@pytest.mark.tools
 def test_transconductances_and_gate_capacitances(sims, sizing):
     """The EKV gm and the gate-capacitance fits, device by device, at full scale."""
     p, dev = sizing["predicted"], sims["fig"]["tt"]["27"]["internal"]
@@ -467,6 +470,7 @@ def test_transconductances_and_gate_capacitances(sims, sizing):
         assert within(dev[f"cgg_{name}"] / hand), (name, dev[f"cgg_{name}"], hand)
 
 
+@pytest.mark.tools
 def test_output_current_is_v_over_r(sims, sizing):
     tt, p = sims["fig"]["tt"]["27"], sizing["predicted"]
     v_in, iout, v_x = (np.array(tt[k]) for k in ("v_in", "iout", "v_x"))
@@ -523,6 +527,7 @@ def raw_transfers(sims, corner: str) -> dict[str, np.ndarray]:
     return out
 
 
+@pytest.mark.tools
 def test_inl_over_every_code_against_the_raw_transfer_and_the_hand_model(sims, sizing):
     """At every point: the figure is the INL of codes 0..31 in the end-point LSB, recomputed here from the deck's
     results file (tight: a code left out or a factor of 2 is far outside 1e-6), within the specification's limit,
@@ -547,6 +552,7 @@ def test_inl_over_every_code_against_the_raw_transfer_and_the_hand_model(sims, s
                                                                                            hand)
 
 
+@pytest.mark.tools
 def test_transconductance_is_one_over_r_vi_at_every_point(sims, sizing):
     """The slope of iout against v(in) against 1/R_vi by the kit's resistor equations at that PVT point (the
     loop's own error is under 1 %; 1.5 % catches a resistor off by a few percent, and a factor of 2 by far), and
@@ -568,6 +574,7 @@ def test_transconductance_is_one_over_r_vi_at_every_point(sims, sizing):
         assert within(f["gain_error"] / sizing["predicted"]["pvt"][where]["gain_error_full_scale"]), where
 
 
+@pytest.mark.tools
 def test_dc_loop_gain(sims, sizing):
     tt = sims["fig"]["tt"]["27"]
     for code in vtoi_sizing.CODES_CHECKED:
@@ -576,6 +583,7 @@ def test_dc_loop_gain(sims, sizing):
     assert tt["loop"]["full_scale"]["loop_gain"] > tt["loop"]["code_1"]["loop_gain"]
 
 
+@pytest.mark.tools
 def test_unity_gain_and_phase_margin(sims, sizing):
     p = sizing["predicted"]
     tt = sims["fig"]["tt"]["27"]
@@ -586,6 +594,7 @@ def test_unity_gain_and_phase_margin(sims, sizing):
         assert sim["phase_margin_deg"] >= spec.row("phase_margin_deg")["min"], code
 
 
+@pytest.mark.tools
 def test_loop_against_the_hand_model_at_every_point(sims, sizing):
     """Loop gain and crossover within 2x, margin within 10 degrees of the hand model at each PVT point run; the
     point's phase_margin_deg (the spec row) is the worse code's."""
@@ -603,6 +612,7 @@ def test_loop_against_the_hand_model_at_every_point(sims, sizing):
             "phase_margin_deg"], (c, t)
 
 
+@pytest.mark.tools
 def test_step_agrees_with_the_loop_gain_at_every_point(sims):
     """The small step's overshoot tells the AC bench's margin (bench.step_agrees), at each code and PVT point; the
     step is the transconductance times the 1 mV input step; full scale, with less margin, overshoots more."""
@@ -622,6 +632,7 @@ def test_step_agrees_with_the_loop_gain_at_every_point(sims):
                                                                     f["transconductance_s"], rel=1e-3)
 
 
+@pytest.mark.tools
 def test_output_compliance(sims, sizing):
     """The spec row's window definition (the lowest output voltage where full scale is within 1 % of its value
     0.2 V higher) against the hand's v_fs + vds_min (x at v_fs, the output nfet in triode with the gate at the
@@ -646,6 +657,7 @@ def test_output_compliance(sims, sizing):
 
 
 # ---- the offset Monte Carlo at tt: 40 samples, each at -40, 27 and 125 C ------------------------------------------
+@pytest.mark.tools
 def test_monte_carlo_ran_each_sample_at_every_temperature(sims):
     mc = sims["mc"]
     assert mc["count"] == MC_COUNT and mc["seed"] == MC_SEED and mc["view"] == "schematic"
@@ -663,6 +675,7 @@ def test_monte_carlo_ran_each_sample_at_every_temperature(sims):
     assert np.corrcoef(off["-40"], off["125"])[0, 1] > 0.9
 
 
+@pytest.mark.tools
 def test_offset_sigma_from_monte_carlo(sims, sizing):
     """Per point: 40 samples give sigma to about +-11 %; a window of 0.6..1.6 of the hand's sigma allows that and
     the hand's own ~10 % and still catches a factor of 2 either way. The mean offset is the OTA's systematic one at
@@ -694,6 +707,7 @@ def test_offset_sigma_from_monte_carlo(sims, sizing):
 
 
 # ---- the worst headroom: ss/1.62 V/-40 C -----------------------------------------------------------------
+@pytest.mark.tools
 def test_full_scale_headroom_at_ss_cold(sims, sizing):
     ss, hand = sims["fig"]["ss"]["-40"], sizing["predicted"]["pvt"]["ss/-40C"]
     # full scale still v(in)/R: the tail has left saturation a little, the pair's gain carries the loop

@@ -16,6 +16,8 @@ from patap.blocks.vtoi import bench
 from patap.sizing import resistor
 from conftest import ROOT, assert_fault_caught, first_miss, run_patap, signoff_copies
 
+pytestmark = pytest.mark.tools      # every test here reads a sign-off (conftest.design_signoff) or runs one
+
 VTOI_ROWS = ("output_compliance_v", "phase_margin_deg", "offset_sigma_lsb", "vtoi_inl_lsb")
 
 
