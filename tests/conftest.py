@@ -162,52 +162,65 @@ def design_signoff():
     return signed_off
 
 
-def signoff_copies(block: str, source_gds: Path, sizing: dict, faults: dict, caught: dict, tmp_path_factory,
-                   extra_args=()) -> dict:
-    """Each planted fault: its edit (faults: {name: (edit, step)}, tests/faults/<block>.py) writes a faulty COPY of
-    the signed-off layout, `edit(source_gds, copy, sizing)`, then the real sign-off runs on it as on any user's
-    layout, `patap signoff <block> --gds COPY`, with --stop-at-first-miss where caught[name][0] says so (a fault
-    that needs no figure), side by side. The copies lie in folders of their own; the sign-offs run in the checkout
-    beside the signed-off design (build/<block>/user_<fault>/), as a designer signs off a variant, so that they
-    read its schematic part instead of simulating the same circuit again. Returns {name: (the run, its
-    signoff.json or None, what the edit did)}."""
+# What a faulty copy of a block is signed off with besides --gds and the record's stop or points (the cs copies at the
+# design's 5 bits, as `make main` signs it off).
+COPY_ARGS = {"cs": ["--bits", "5"]}
+
+
+def signoff_copies(records: list, designs: dict, tmp_path_factory) -> dict:
+    """Each planted fault (records: tests/faults Fault): its edit writes a faulty COPY of its block's signed-off
+    layout (designs: {block: (its signoff.json, its sizing)}), `record.edit(source_gds, copy, sizing)`, then the
+    real sign-off runs on it as on any user's layout, `patap signoff <block> --gds COPY` with the record's
+    --stop-at-first-miss or --points, every copy side by side. The copies lie in folders of their own; the
+    sign-offs run in the checkout beside the signed-off design (build/<block>/user_<fault>/), as a designer signs
+    off a variant, so that a copy of the design's plan reads its schematic part instead of simulating the same
+    circuit again. Returns {record.id: (the run, its signoff.json or None, what the edit did)}."""
     from concurrent.futures import ThreadPoolExecutor
 
     from patap.io import cores
-    assert set(faults) == set(caught), "every fault tests/faults/ plants has its catching step, and no other"
+    assert len({r.id for r in records}) == len(records), "a planted fault is signed off once"
     # folders made here, before the threads start: tmp_path_factory is not thread-safe on its first call
-    folders = {name: tmp_path_factory.mktemp(f"fault_{block}_{name}") for name in faults}
+    folders = {r.id: tmp_path_factory.mktemp(f"fault_{r.block}_{r.name}") for r in records}
 
-    def one(name):
-        where = folders[name]
-        copy = where / f"{name}.gds"
-        what = faults[name][0](Path(source_gds), copy, sizing)
-        stop = ["--stop-at-first-miss"] if caught[name][0] else []
-        result_dir = ROOT / "build" / block / f"user_{copy.stem}"
+    def one(record):
+        data, sizing = designs[record.block]
+        copy = folders[record.id] / f"{record.name}.gds"
+        what = record.edit(Path(data["gds"]), copy, sizing)
+        result_dir = ROOT / "build" / record.block / f"user_{copy.stem}"
         shutil.rmtree(result_dir, ignore_errors=True)        # no earlier session's verdict is read back
-        run = run_patap(["signoff", block, *extra_args, "--gds", str(copy), *stop], ROOT)
+        run = run_patap(["signoff", record.block, *COPY_ARGS.get(record.block, []), "--gds", str(copy),
+                         *record.signoff_args()], ROOT)
         path = result_dir / "signoff.json"
-        return name, run, (json.loads(path.read_text()) if path.exists() else None), what
+        return record.id, run, (json.loads(path.read_text()) if path.exists() else None), what
 
-    with ThreadPoolExecutor(max_workers=max(1, min(len(faults), cores()))) as pool:
-        return {name: (run, data, what) for name, run, data, what in pool.map(one, faults)}
-
-
-def first_miss(signoff: dict) -> str:
-    return signoff["misses"][0] if signoff["misses"] else ""
+    with ThreadPoolExecutor(max_workers=max(1, min(len(records), cores()))) as pool:
+        return {key: (run, data, what) for key, run, data, what in pool.map(one, records)}
 
 
-def assert_fault_caught(planted: dict, name: str, caught: dict) -> dict:
-    """A faulty copy's sign-off: exit 1 (a miss, never a crash), a signoff.json that does not pass, run the way
-    caught[name][0] asks, the catching step's reading caught[name][1], and one MISS line printed a miss."""
-    run, data, what = planted[name]
-    assert run.returncode == 1, f"{name} ({what}): exit {run.returncode}\n{run.stdout[-2000:]}{run.stderr[-1000:]}"
-    assert data is not None, f"{name} wrote no signoff.json: {run.stderr[-1000:]}"
-    assert data["passed"] is False and data["gds_source"] == "user"
-    assert data["stop_at_first_miss"] is caught[name][0]
-    assert caught[name][1](data), (what, data["misses"][:8])
+def assert_fault_caught(planted: dict, record, design: dict) -> dict:
+    """A faulty copy's sign-off (planted[record.id]) against its record: exit 1 (a miss, never a crash), a
+    signoff.json that does not pass, run the way the record asks (to its first miss, or the short form at its
+    points), the catching step's reading (record.caught), one MISS line printed a miss, and every step that gave
+    no result saying why in one of them. design: the signed-off design's signoff.json, whose schematic part a copy
+    of the same plan reads back."""
+    run, data, what = planted[record.id]
+    assert run.returncode == 1, (f"{record.id} ({what}): exit {run.returncode}\n{run.stdout[-2000:]}"
+                                 f"{run.stderr[-1000:]}")
+    assert data is not None, f"{record.id} wrote no signoff.json: {run.stderr[-1000:]}"
+    assert "Traceback" not in run.stderr, run.stderr[-2000:]
+    assert data["passed"] is False and data["gds_source"] == "user" and data["block"] == record.block
+    assert data["stop_at_first_miss"] is record.stops
+    if not record.stops:
+        assert data["form"] == "short" and data["points"] == list(record.points), (data["form"], data["points"])
+    assert record.caught(data), (what, data["misses"][:8])
     printed = [line for line in run.stdout.splitlines() if line.startswith("  MISS: ")]
     assert len(printed) == len(data["misses"]) > 0
-    # the schematic part is the signed-off design's: a copy of its layout is the same circuit on the schematic
-    assert data["schematic_reused_from"] == str(ROOT / "build" / data["block"] / "sim" / "schematic_part.json")
+    for step, why in data["steps"].items():
+        assert why.startswith(("failed: ", "not run: ")), (step, why)
+        assert any(m.startswith(f"{step} {why}") for m in data["misses"]), (step, why)
+    # a copy of the layout is the same circuit on the schematic: under the design's plan its schematic part is the
+    # design's, read back; under another plan (a copy at its own points) the key differs and none is read
+    same_plan = (data.get("form"), data.get("points")) == (design.get("form"), design.get("points"))
+    part = str(ROOT / "build" / record.block / "sim" / "schematic_part.json")
+    assert data["schematic_reused_from"] == (part if same_plan else None), (data["schematic_reused_from"], same_plan)
     return data

@@ -10,6 +10,7 @@ import json
 import gdstk
 import pytest
 
+import faults
 from faults import cs as cs_faults
 from faults import gds as G
 from faults import r2r as r2r_faults
@@ -47,9 +48,10 @@ def copies(drawn, tmp_path_factory):
         src, sizing = drawn[block]
         before = src.read_bytes()
         folder = tmp_path_factory.mktemp(f"faults_{block}")
-        for name, (edit, _) in module.FAULTS.items():
+        for fault in module.FAULTS:
+            name = fault.name
             dst = folder / f"{name}.gds"
-            what = edit(src, dst, sizing)
+            what = fault.edit(src, dst, sizing)
             assert src.read_bytes() == before, f"{block} {name}: the original GDS changed"
             out[block, name] = (G.cell(G.read(src), sizing["cell"]), G.cell(G.read(dst), sizing["cell"]), what,
                                 sizing, dst)
@@ -70,20 +72,78 @@ def area(polys) -> float:
     return sum(p.area() for p in polys)
 
 
-# ---- the registries ------------------------------------------------------------------------------------------
-def test_registries_name_the_faults_and_their_steps():
-    assert list(cs_faults.FAULTS) == ["spacing", "short", "open", "no-ring", "missize", "floating-met2"]
-    assert list(vtoi_faults.FAULTS) == ["res-cut-spacing", "no-npc", "res-half-length", "no-nring", "end-cap",
-                                        "poly-short"]
-    assert list(r2r_faults.FAULTS) == ["leg-at-r", "res-cut-spacing", "switch-half-width", "spacing", "short", "open",
-                                       "no-ring"]
-    for module in (cs_faults, vtoi_faults, r2r_faults):
-        for name, (edit, step) in module.FAULTS.items():
-            assert callable(edit) and isinstance(step, str) and step.strip(), name
+# ---- the records -------------------------------------------------------------------------------------------------
+def test_the_records_name_their_steps_and_runs():
+    """One record per (block, fault), in a fixed order (faults.ALL gathers each block's FAULTS); a fault that
+    stops at its first miss names no point, one that must show in a figure runs at tt/27 alone."""
+    assert [f.id for f in faults.ALL] == [
+        "cs:spacing", "cs:short", "cs:open", "cs:no-ring", "cs:missize", "cs:floating-met2",
+        "vtoi:res-cut-spacing", "vtoi:no-npc", "vtoi:res-half-length", "vtoi:no-nring", "vtoi:end-cap",
+        "vtoi:poly-short",
+        "r2r:leg-at-r", "r2r:res-cut-spacing", "r2r:switch-half-width", "r2r:spacing", "r2r:short", "r2r:open",
+        "r2r:no-ring"]
+    assert faults.ALL == [*cs_faults.FAULTS, *vtoi_faults.FAULTS, *r2r_faults.FAULTS]
+    for module, block in ((cs_faults, "cs"), (vtoi_faults, "vtoi"), (r2r_faults, "r2r")):
+        assert {f.block for f in module.FAULTS} == {block}
+    assert {f.id for f in faults.ALL if not f.stops} == {"cs:missize", "vtoi:res-half-length", "r2r:leg-at-r"}
+    for f in faults.ALL:
+        assert callable(f.edit) and callable(f.caught) and f.step.strip(), f.id
+        assert f.points == (() if f.stops else ("tt/27",)), f.id
+        assert f.signoff_args() == (["--stop-at-first-miss"] if f.stops else ["--points", "tt/27"]), f.id
+        assert faults.BY_ID[f.id] is f
 
 
-ALL = ([("cs", n) for n in cs_faults.FAULTS] + [("vtoi", n) for n in vtoi_faults.FAULTS]
-       + [("r2r", n) for n in r2r_faults.FAULTS])
+@pytest.mark.parametrize("stops, points", [(True, ("tt/27",)), (False, ())])
+def test_a_record_stops_or_names_points_never_both_nor_neither(stops, points):
+    with pytest.raises(ValueError, match="stops at its first miss"):
+        faults.Fault("cs", "x", cs_faults.spacing, "a step", stops=stops, caught=bool, points=points)
+
+
+def _short_result(points=("tt/27",)) -> dict:
+    """The parts of a signoff.json that faults.only_at reads, for a short run at `points`."""
+    at: dict = {}
+    for p in points:
+        corner, temp = p.split("/")
+        at.setdefault(corner, []).append(temp)
+    styles = {c: f"ngspice({c})" for c in at}
+    return {"form": "short", "points": list(points), "rc_style": styles, "rc": {v: {} for v in styles.values()},
+            "figures": {c: {"schematic": {t: {} for t in ts}, "extracted": {t: {} for t in ts}} for c, ts in at.items()},
+            "mc": {"schematic": {"points": {p: {} for p in points}},
+                   **{f"extracted_{c}": {"points": {f"{c}/{t}": {} for t in ts}} for c, ts in at.items()}}}
+
+
+@pytest.mark.parametrize("edit", [
+    lambda s: s.update(form="full"),
+    lambda s: s.update(points=["tt/27", "ss/125"]),
+    lambda s: s["rc"].update({"ngspice(ss)": {}}),
+    lambda s: s["figures"].update(ss={"schematic": {"125": {}}, "extracted": {"125": {}}}),
+    lambda s: s["figures"]["tt"]["extracted"].update({"125": {}}),
+    lambda s: s["figures"]["tt"].pop("extracted"),
+    lambda s: s["mc"].pop("extracted_tt"),
+    lambda s: s["mc"].update(extracted_ss={"points": {"ss/27": {}}}),
+    lambda s: s["mc"]["schematic"]["points"].update({"ff/-40": {}}),
+    lambda s: s["mc"].update(extracted_tt_offset={"points": {"tt/27": {}, "tt/125": {}}}),
+], ids=["full form", "other points", "another corner's R-C", "another corner's figures", "another temperature",
+        "no extracted view", "no extracted Monte Carlo", "another corner's Monte Carlo",
+        "a Monte Carlo point besides", "an offset Monte Carlo point besides"])
+def test_only_at_refuses_a_run_beyond_its_points(edit):
+    """faults.only_at (the figure faults' copies ran at their points alone): a short run at tt/27 holds, a run that
+    reaches one step past it (another point, corner or view) does not."""
+    s = _short_result()
+    assert faults.only_at(s, ("tt/27",))
+    s["mc"]["extracted_tt_offset"] = {"points": {"tt/27": {}}}
+    s["figures"]["tt"]["schematic_tap"] = {"27": {}}
+    assert faults.only_at(s, ("tt/27",))          # the offset and tap views at the point belong to it
+    edit(s)
+    assert not faults.only_at(s, ("tt/27",))
+
+
+def test_only_at_holds_at_several_points():
+    assert faults.only_at(_short_result(("tt/27", "ff/-40", "ss/125")), ("tt/27", "ff/-40", "ss/125"))
+    assert not faults.only_at(_short_result(("tt/27", "ff/-40")), ("tt/27", "ff/-40", "ss/125"))
+
+
+ALL = [(f.block, f.name) for f in faults.ALL]
 
 
 @pytest.mark.parametrize("block, name", ALL)

@@ -1,5 +1,6 @@
 """The main job end to end: `patap signoff cs --bits 5` on the default design, through the real tools, and
-every figure it reports against an independent simulation or reading; the specification's faults planted at 5 bits."""
+every figure it reports against an independent simulation or reading (the specification's faults, planted on copies
+of this design, are tests/test_faults.py's)."""
 import json
 import math
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 
 from patap import check, flow, spec
-from conftest import ROOT, assert_fault_caught, first_miss, run_patap, signoff_copies
+from conftest import ROOT, run_patap
 
 
 
@@ -156,49 +157,6 @@ def test_check_command_prints_table_and_unmet_list(signed_off):
     assert "full_scale_current" in run.stdout and "pass" in run.stdout
 
 
-# ---- planted faults: each a test's edit of a COPY of the signed-off layout (tests/faults/cs.py), signed off through
-# `patap signoff cs --gds COPY` like any user's layout. A fault that needs no figure stops at its first miss (as a
-# designer iterating would); the MSB at half width must show in the extracted DNL, so it runs every step.
-CAUGHT = {
-    # (stop at the first miss, what the catching step must show)
-    "spacing": (True, lambda s: first_miss(s).startswith("KLayout DRC:") and "m1.2" in s["drc"]["klayout_rules"]
-                and s["drc"]["magic_error"].startswith("not run: stopped at the first miss")),
-    "short": (True, lambda s: first_miss(s).startswith("LVS:") and s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0
-              and not s["lvs"]["unique_match"]),
-    "open": (True, lambda s: first_miss(s).startswith("LVS:") and s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0
-             and not s["lvs"]["unique_match"]),
-    "no-ring": (True, lambda s: first_miss(s).startswith("guard ring:") and not s["layout_checks"]["guard_ring"]["ok"]
-                and s["drc"]["klayout_error"].startswith("not run: stopped at the first miss")),
-    # the vdd pin the cs DAC carried before: a met2 island that only the full deck's floating_met group sees
-    "floating-met2": (True, lambda s: first_miss(s).startswith("KLayout DRC:") and s["drc"]["klayout_rules"] == {"m2.x": 1}
-                      and s["drc"]["magic_error"].startswith("not run: stopped at the first miss")),
-    # every unit of the MSB with its cs device at half width: LVS sees the width, and the extracted netlist's DNL
-    # misses at every point; every other step ran (the Monte Carlo included)
-    "missize": (False, lambda s: s["lvs"]["property_errors"] and not s["lvs"]["match"]
-                and s["drc"]["klayout"] is not None and s["drc"]["magic"] is not None
-                and any(m.startswith("spec row dnl_abs_max: FAIL") for m in s["misses"])
-                and all(f["dnl_abs_max"] > spec.row("dnl_abs_max")["max"]
-                        for v in s["figures"].values() for f in v["extracted"].values())
-                and set(s["mc"]) == {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()}
-                and not s["steps"]),
-}
-
-
-@pytest.fixture(scope="session")
-def planted(signed_off, tmp_path_factory):
-    """Every fault of tests/faults/cs.py on a copy of the signed-off layout, signed off side by side."""
-    from faults import cs as cs_faults
-    sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
-    return signoff_copies("cs", Path(signed_off[1]["gds"]), sizing, cs_faults.FAULTS, CAUGHT, tmp_path_factory,
-                          ("--bits", "5"))
-
-
-@pytest.mark.tools
-@pytest.mark.parametrize("name", list(CAUGHT))
-def test_planted_fault_fails_in_its_step(planted, name):
-    assert assert_fault_caught(planted, name, CAUGHT)["bits"] == 5
-
-
 # ---- every sign-off gate just past its limit, on synthetic results ----
 def _clean_result():
     s = json.loads(json.dumps({
@@ -341,7 +299,7 @@ def test_steps_record_why_a_step_gave_nothing_and_go_on():
 
 
 # ---- a layout the user supplies: bad input is refused in one line (a clean copy signed off through --gds is
-# tests/test_vtoi_signoff.py's, every planted fault above is one) ----------------------------------------------
+# tests/test_vtoi_signoff.py's, each planted fault of tests/test_faults.py is one) --------------------------------
 @pytest.mark.parametrize("argv, message", [
     (["--gds", "nokit.gds"], "no such file"),
     (["--gds", "{notgds}"], "not a readable GDS"),

@@ -27,12 +27,14 @@ def cli_built(args: str) -> bool:
 
 
 def fault_built(where: str) -> bool:
-    """The block's tests/faults module plants the fault (its FAULTS registry; conftest.signoff_copies holds every
-    planted fault to a catching step of a sign-off test)."""
-    block, name = where.split(":")
-    if not (ROOT / "tests" / "faults" / f"{block}.py").is_file():
-        return False
-    return name in importlib.import_module(f"faults.{block}").FAULTS
+    """A record of the fault ("block:name", tests/faults: faults.ALL) exists, and the parametrized sign-off test of
+    tests/test_faults.py covers it (it signs the fault's copy off and holds it to its catching step)."""
+    import faults
+    import test_faults
+    record = faults.BY_ID.get(where)
+    marks = getattr(test_faults.test_planted_fault_fails_in_its_step, "pytestmark", [])
+    covered = {f.id for m in marks if m.name == "parametrize" and m.args[0] == "fault" for f in m.args[1]}
+    return record is not None and record.id in covered
 
 
 def defined_test(where: str) -> bool:

@@ -1,7 +1,6 @@
 """`patap signoff vtoi` end to end through the real tools (the V-to-I cell that r2r and string end in), every
-figure it reports against a second bench or model, a clean copy of its layout signed off through --gds, and its
-planted faults, each a test's edit of a copy of the signed-off layout (tests/faults/vtoi.py) that must make the
-sign-off exit 1 in the step that catches it, with its MISS lines and a signoff.json.
+figure it reports against a second bench or model, and a clean copy of its layout signed off through --gds (its
+planted faults, tests/faults/vtoi.py, are signed off on copies by tests/test_faults.py).
 
 Run in the checkout's build/ (as the cs sign-off of tests/test_flow.py), so that `patap check` prints its rows."""
 import json
@@ -14,7 +13,7 @@ import pytest
 from patap import check, spec
 from patap.blocks.vtoi import bench
 from patap.sizing import resistor
-from conftest import ROOT, assert_fault_caught, first_miss, run_patap, signoff_copies
+from conftest import ROOT, run_patap
 
 pytestmark = pytest.mark.tools      # every test here reads a sign-off (conftest.design_signoff) or runs one
 
@@ -152,61 +151,6 @@ def test_check_prints_the_vtoi_rows(signed_off):
     assert run.returncode == 0, run.stdout[-3000:]
     assert "== build/vtoi/signoff.json" in run.stdout
     assert "Binding and derived rows of vtoi not yet met: none" in run.stdout
-
-
-# ---- planted faults: each a test's edit of a COPY of the signed-off layout, through `patap signoff vtoi --gds` ----
-def _extracted(s):
-    return [f for v in s["figures"].values() for f in v.get("extracted", {}).values()]
-
-
-CAUGHT = {
-    # (stop at the first miss, what the catching step must show)
-    # a licon of R_vi's head split under licon.2: the KLayout deck sees it (Magic regenerates its own cuts)
-    "res-cut-spacing": (True, lambda s: first_miss(s).startswith("KLayout DRC:") and "licon.2" in s["drc"]["klayout_rules"]),
-    # npc removed over R_vi: the resistors vanish from extraction, LVS fails
-    "no-npc": (True, lambda s: first_miss(s).startswith("LVS:") and not s["lvs"]["unique_match"]
-               and s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0),
-    # R_vi at half length: an LVS property error, and the extracted gain nearly doubles at every point
-    "res-half-length": (False, lambda s: s["lvs"]["property_errors"] and len(_extracted(s)) == 9 and all(
-        0.8 < f["gain_error"] < 1.0 for f in _extracted(s))),
-    # the n-tap ring gone: patap's n-well ring check, before any tool runs
-    "no-nring": (True, lambda s: first_miss(s).startswith("nwell ring:") and not s["layout_checks"]["nwell_ring"]["ok"]),
-    # a gate's end-cap cut short: Magic's poly.8; every other step still runs and reports
-    "end-cap": (False, lambda s: "poly.8" in s["drc"]["magic_rules"] and s["drc"]["klayout"] is not None
-                and len(_extracted(s)) == 9),
-    # a poly short: DRC and LVS fail, the benches that need the lost net say why instead of crashing
-    "poly-short": (False, lambda s: (s["drc"]["klayout"] or s["drc"]["magic"]) and not s["lvs"]["match"]
-                   and s["drc"]["klayout"] is not None and s["drc"]["magic"] is not None),
-}
-
-
-@pytest.fixture(scope="session")
-def planted(signed_off, tmp_path_factory):
-    from faults import vtoi as vtoi_faults
-    _, data, sizing = signed_off
-    return signoff_copies("vtoi", Path(data["gds"]), sizing, vtoi_faults.FAULTS, CAUGHT, tmp_path_factory)
-
-
-@pytest.mark.parametrize("name", list(CAUGHT))
-def test_planted_fault_fails_in_its_step(planted, name):
-    assert_fault_caught(planted, name, CAUGHT)
-
-
-def test_a_crashing_copy_reports_every_step_it_could_not_run(planted):
-    """The two copies that once ended in exit 2 with no signoff.json (an end-cap cut, a poly short): every step ran
-    that could, and a step that could not says why in a MISS line."""
-    for name in ("end-cap", "poly-short"):
-        run, data, _ = planted[name]
-        assert run.returncode == 1 and data is not None
-        assert "Traceback" not in run.stderr and "error:" not in run.stderr, run.stderr[-2000:]
-        for step, why in data["steps"].items():
-            assert why.startswith(("failed: ", "not run: ")), (step, why)
-            assert any(m.startswith(f"{step} {why}") for m in data["misses"])
-    # the end-cap copy lost no step; the poly short lost the net `gate`, and the benches that read it say so
-    assert planted["end-cap"][1]["steps"] == {}
-    reasons = planted["poly-short"][1]["steps"]
-    for corner in ("tt", "ss", "ff"):
-        assert reasons[f"extracted benches at {corner}"].startswith("not run: net gate is missing from the layout")
 
 
 # ---- a clean copy of the layout, signed off through --gds as a user's file: read, never written ---------------

@@ -8,7 +8,8 @@ the strips and track columns inside a slot, unit_names for which slot serves whi
 (the array cell's slot references, the shapes there are). Each fault checks that it lands where it means to: the
 met1 faults that they touch, or keep clear of, exactly the shapes they must.
 
-FAULTS maps each fault's name to (its edit, the step of the sign-off that must catch it).
+FAULTS lists each fault's record (faults.Fault): its edit, the step of the sign-off that catches it, how its copy is
+signed off (to its first miss, or at one PVT point for a figure) and what that step must show.
 """
 from __future__ import annotations
 
@@ -17,11 +18,13 @@ from pathlib import Path
 
 import gdstk
 
+from patap import spec
 from patap.blocks.cs.cells.floorplan import UnitFrame, unit_frame, unit_names
 from patap.layout import layers as L
 from patap.layout import rules as R
 from patap.layout.geom import rect
 
+from . import Fault, clean_drc, extracted, first_miss, only_at, stopped
 from . import gds as G
 from . import shapes as S
 
@@ -236,11 +239,36 @@ def floating_met2(src_gds: Path, dst_gds: Path, sizing: dict) -> str:
     return G.edited_copy(src_gds, dst_gds, edit)
 
 
-FAULTS = {
-    "spacing": (spacing, "DRC: KLayout m1.2 and Magic met1.2"),
-    "short": (short, "LVS: iout and ioutn are one net"),
-    "open": (open_, "LVS: the MSB unit's swp gate floats"),
-    "no-ring": (no_ring, "patap's guard-ring layout check"),
-    "missize": (missize, "LVS property error (cs w), and the extracted netlist's DNL misses at every point"),
-    "floating-met2": (floating_met2, "DRC: the kit's full deck, floating_met group (m2.x)"),
-}
+def _msb_at_half_width(s: dict, points: tuple[str, ...]) -> bool:
+    """LVS sees the width (a property error), both DRC decks are clean, and the extracted netlist's DNL misses the
+    dnl_abs_max row at every point the copy ran; every step gave its result."""
+    limit = spec.row("dnl_abs_max")["max"]
+    return (s["lvs"]["property_errors"] and not s["lvs"]["match"] and clean_drc(s)
+            and any(m.startswith("spec row dnl_abs_max: FAIL") for m in s["misses"])
+            and only_at(s, points) and len(extracted(s)) == len(points)
+            and all(f["dnl_abs_max"] > limit for f in extracted(s))
+            and not s["steps"])
+
+
+MISSIZE_POINTS = ("tt/27",)
+
+FAULTS = [
+    Fault("cs", "spacing", spacing, "DRC: KLayout m1.2 (the first miss; Magic's met1.2 would follow)", stops=True,
+          caught=lambda s: first_miss(s).startswith("KLayout DRC:") and "m1.2" in s["drc"]["klayout_rules"]
+          and stopped(s["drc"]["magic_error"])),
+    Fault("cs", "short", short, "LVS: iout and ioutn are one net", stops=True,
+          caught=lambda s: first_miss(s).startswith("LVS:") and clean_drc(s) and not s["lvs"]["unique_match"]),
+    Fault("cs", "open", open_, "LVS: the MSB unit's swp gate floats", stops=True,
+          caught=lambda s: first_miss(s).startswith("LVS:") and clean_drc(s) and not s["lvs"]["unique_match"]),
+    Fault("cs", "no-ring", no_ring, "patap's guard-ring layout check, before any tool runs", stops=True,
+          caught=lambda s: first_miss(s).startswith("guard ring:") and not s["layout_checks"]["guard_ring"]["ok"]
+          and stopped(s["drc"]["klayout_error"])),
+    # every unit of the MSB with its cs device at half width: the specification's "MSB unit drawn at half width
+    # (DNL)", so it must show in the extracted figures
+    Fault("cs", "missize", missize, "LVS property error (cs w), and the extracted netlist's DNL misses at tt/27",
+          stops=False, points=MISSIZE_POINTS, caught=lambda s: _msb_at_half_width(s, MISSIZE_POINTS)),
+    # the vdd pin the cs DAC carried before: a met2 island that only the full deck's floating_met group sees
+    Fault("cs", "floating-met2", floating_met2, "DRC: the kit's full deck, floating_met group (m2.x)", stops=True,
+          caught=lambda s: first_miss(s).startswith("KLayout DRC:") and s["drc"]["klayout_rules"] == {"m2.x": 1}
+          and stopped(s["drc"]["magic_error"])),
+]

@@ -12,7 +12,8 @@ ring's inner box; patap.blocks.r2r.cells.dac.plan for the DAC's top ring) and fr
 there are). The MSB is bit bits - 1: its leg is the one whose top head is vin. Each fault checks that it lands
 where it means to.
 
-FAULTS maps each fault's name to (its edit, the step of the sign-off that must catch it).
+FAULTS lists each fault's record (faults.Fault): its edit, the step of the sign-off that catches it, how its copy is
+signed off (to its first miss, or at one PVT point for a figure) and what that step must show.
 """
 from __future__ import annotations
 
@@ -21,6 +22,7 @@ from pathlib import Path
 
 import gdstk
 
+from patap import spec
 from patap.blocks.r2r.cells import dac as dac_plan
 from patap.blocks.r2r.cells import floorplan as fp
 from patap.blocks.r2r.cells import part
@@ -28,6 +30,7 @@ from patap.layout import layers as L
 from patap.layout import rules as R
 from patap.layout.geom import bbox, rect
 
+from . import Fault, clean_drc, extracted, first_miss, only_at, stopped
 from . import gds as G
 from . import shapes as S
 
@@ -287,13 +290,47 @@ def no_ring(src_gds: Path, dst_gds: Path, sizing: dict) -> str:
     return G.edited_copy(src_gds, dst_gds, edit)
 
 
-FAULTS = {
-    "leg-at-r": (leg_at_r, "LVS property error (the MSB leg's l), and the extracted netlist's DNL at the major carry "
-                           "misses at every point"),
-    "res-cut-spacing": (res_cut_spacing, "DRC: KLayout licon.2"),
-    "switch-half-width": (switch_half_width, "LVS property error (the MSB vss switch's w)"),
-    "spacing": (spacing, "DRC: KLayout m1.2"),
-    "short": (short, "LVS: vin and the next leg's node are one net"),
-    "open": (open_, "LVS: the MSB leg's bottom head is off its switches' node"),
-    "no-ring": (no_ring, "patap's guard-ring layout check"),
-}
+def _major_carry(s: dict) -> str:
+    """The carry into the MSB: 15->16 at 5 bits."""
+    half = 2 ** (s["bits"] - 1)
+    return f"{half - 1}->{half}"
+
+
+def _leg_at_r(s: dict, points: tuple[str, ...]) -> bool:
+    """LVS sees the leg's length (a property error), both DRC decks are clean, and the extracted netlist's DNL at the
+    major carry misses the dnl_abs_max row at every point the copy ran; every step gave its result."""
+    limit = spec.row("dnl_abs_max")["max"]
+    return (s["lvs"]["property_errors"] and not s["lvs"]["match"] and clean_drc(s)
+            and any(m.startswith("spec row dnl_abs_max: FAIL") for m in s["misses"])
+            and only_at(s, points) and len(extracted(s)) == len(points)
+            and all(abs(f["dnl_carries"][_major_carry(s)]) > limit for f in extracted(s))
+            and not s["steps"])
+
+
+LEG_AT_R_POINTS = ("tt/27",)
+
+FAULTS = [
+    # the MSB leg at the unit's length: the specification's "one 2R leg drawn at R", which must show in the
+    # extracted DNL at the major carry
+    Fault("r2r", "leg-at-r", leg_at_r,
+          "LVS property error (the MSB leg's l), and the extracted netlist's DNL at the major carry misses at tt/27",
+          stops=False, points=LEG_AT_R_POINTS, caught=lambda s: _leg_at_r(s, LEG_AT_R_POINTS)),
+    # a licon slot of a ladder head split under licon.2: the KLayout deck sees it (Magic regenerates its own cuts)
+    Fault("r2r", "res-cut-spacing", res_cut_spacing, "DRC: KLayout licon.2", stops=True,
+          caught=lambda s: first_miss(s).startswith("KLayout DRC:") and "licon.2" in s["drc"]["klayout_rules"]
+          and stopped(s["drc"]["magic_error"])),
+    # the MSB's vss switch at half width: LVS property error, the layout clean
+    Fault("r2r", "switch-half-width", switch_half_width, "LVS property error (the MSB vss switch's w)", stops=True,
+          caught=lambda s: first_miss(s).startswith("LVS:") and s["lvs"]["property_errors"]
+          and not s["lvs"]["match"] and clean_drc(s)),
+    Fault("r2r", "spacing", spacing, "DRC: KLayout m1.2", stops=True,
+          caught=lambda s: first_miss(s).startswith("KLayout DRC:") and "m1.2" in s["drc"]["klayout_rules"]
+          and stopped(s["drc"]["magic_error"])),
+    Fault("r2r", "short", short, "LVS: vin and the next leg's node are one net", stops=True,
+          caught=lambda s: first_miss(s).startswith("LVS:") and clean_drc(s) and not s["lvs"]["unique_match"]),
+    Fault("r2r", "open", open_, "LVS: the MSB leg's bottom head is off its switches' node", stops=True,
+          caught=lambda s: first_miss(s).startswith("LVS:") and clean_drc(s) and not s["lvs"]["unique_match"]),
+    Fault("r2r", "no-ring", no_ring, "patap's guard-ring layout check, before any tool runs", stops=True,
+          caught=lambda s: first_miss(s).startswith("guard ring:") and not s["layout_checks"]["guard_ring"]["ok"]
+          and stopped(s["drc"]["klayout_error"])),
+]

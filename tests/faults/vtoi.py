@@ -10,7 +10,8 @@ Which R_vi unit is active, and how long R_vi is, come from the sizing; which gat
 from the product's floorplan (patap.blocks.vtoi.cells.floorplan.plan). Each fault checks that it lands where it
 means to.
 
-FAULTS maps each fault's name to (its edit, the step of the sign-off that must catch it).
+FAULTS lists each fault's record (faults.Fault): its edit, the step of the sign-off that catches it, how its copy is
+signed off (to its first miss, or at one PVT point for a figure) and what that step must show.
 """
 from __future__ import annotations
 
@@ -23,6 +24,7 @@ from patap.layout import layers as L
 from patap.layout import rules as R
 from patap.layout.geom import rect
 
+from . import Fault, clean_drc, extracted, first_miss, only_at, stopped
 from . import gds as G
 from . import shapes as S
 
@@ -254,11 +256,40 @@ def poly_short(src_gds: Path, dst_gds: Path, sizing: dict, net: str = "gate") ->
     return G.edited_copy(src_gds, dst_gds, edit)
 
 
-FAULTS = {
-    "res-cut-spacing": (res_cut_spacing, "DRC: KLayout licon.2"),
-    "no-npc": (no_npc, "LVS: R_vi's resistors vanish from extraction"),
-    "res-half-length": (res_half_length, "LVS property error (R_vi l), and the extracted gain about +89 %"),
-    "no-nring": (no_nring, "patap's n-well ring check (and Magic nwell.4)"),
-    "end-cap": (end_cap, "DRC: Magic poly.8"),
-    "poly-short": (poly_short, "LVS: the nets gate and d1 are one"),
-}
+def _half_length(s: dict, points: tuple[str, ...]) -> bool:
+    """LVS sees R_vi's length (a property error), both DRC decks are clean, and the extracted gain error is near
+    +100 % (R_vi halved doubles the current; the finite loop gain keeps it under) at every point the copy ran."""
+    return (s["lvs"]["property_errors"] and not s["lvs"]["match"] and clean_drc(s)
+            and only_at(s, points) and len(extracted(s)) == len(points)
+            and all(0.8 < f["gain_error"] < 1.0 for f in extracted(s)))
+
+
+HALF_LENGTH_POINTS = ("tt/27",)
+
+FAULTS = [
+    # a licon of R_vi's head split under licon.2: the KLayout deck sees it (Magic regenerates its own cuts)
+    Fault("vtoi", "res-cut-spacing", res_cut_spacing, "DRC: KLayout licon.2", stops=True,
+          caught=lambda s: first_miss(s).startswith("KLayout DRC:") and "licon.2" in s["drc"]["klayout_rules"]
+          and stopped(s["drc"]["magic_error"])),
+    # npc removed over R_vi: the resistors vanish from extraction, LVS fails
+    Fault("vtoi", "no-npc", no_npc, "LVS: R_vi's resistors vanish from extraction", stops=True,
+          caught=lambda s: first_miss(s).startswith("LVS:") and not s["lvs"]["unique_match"] and clean_drc(s)),
+    # R_vi at half length: an LVS property error, and the extracted gain nearly doubles
+    Fault("vtoi", "res-half-length", res_half_length,
+          "LVS property error (R_vi l), and the extracted gain error about +89 % at tt/27", stops=False,
+          points=HALF_LENGTH_POINTS, caught=lambda s: _half_length(s, HALF_LENGTH_POINTS)),
+    # the n-tap ring gone: patap's n-well ring check, before any tool runs
+    Fault("vtoi", "no-nring", no_nring, "patap's n-well ring check, before any tool runs", stops=True,
+          caught=lambda s: first_miss(s).startswith("nwell ring:") and not s["layout_checks"]["nwell_ring"]["ok"]
+          and stopped(s["drc"]["klayout_error"])),
+    # a gate's end-cap cut short: KLayout's deck passes it, Magic's poly.8 is the first miss
+    Fault("vtoi", "end-cap", end_cap, "DRC: Magic poly.8 (the first miss; KLayout clean)", stops=True,
+          caught=lambda s: first_miss(s).startswith("Magic DRC:") and "poly.8" in s["drc"]["magic_rules"]
+          and s["drc"]["klayout"] == 0 and stopped(s["lvs"].get("error"))),
+    # a poly sliver joining the nets gate and d1: KLayout's poly.1a is the first miss (LVS, after it, would find
+    # the two nets one)
+    Fault("vtoi", "poly-short", poly_short, "DRC: KLayout poly.1a (the first miss; the sliver joins gate and d1)",
+          stops=True,
+          caught=lambda s: first_miss(s).startswith("KLayout DRC:") and "poly.1a" in s["drc"]["klayout_rules"]
+          and stopped(s["drc"]["magic_error"])),
+]
