@@ -13,9 +13,7 @@ import pytest
 from patap import check, spec
 from patap.blocks.vtoi import bench
 from patap.sizing import resistor
-from conftest import ROOT, run_patap
-
-pytestmark = pytest.mark.tools      # every test here reads a sign-off (conftest.design_signoff) or runs one
+from conftest import ROOT, full_signoff, run_patap
 
 VTOI_ROWS = ("output_compliance_v", "phase_margin_deg", "offset_sigma_lsb", "vtoi_inl_lsb")
 
@@ -31,6 +29,7 @@ def _points(s, view):
             yield corner, float(temp), fig
 
 
+@pytest.mark.tools
 def test_signoff_exits_zero_with_every_gate_met(signed_off):
     run, s, _ = signed_off
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
@@ -39,10 +38,30 @@ def test_signoff_exits_zero_with_every_gate_met(signed_off):
     assert s["lvs"]["match"] and not s["lvs"]["property_errors"] and s["lvs"]["pins_ok"]
     assert s["layout_checks"]["guard_ring"]["ok"] and s["layout_checks"]["nwell_ring"]["ok"]
     assert s["area"]["klayout_area_um2"] == pytest.approx(s["area_um2"], rel=1e-6)
+    # the specification's short form: its points on both views, the short Monte Carlo there
+    plan = spec.points(spec.short_form()["points"])
+    assert s["form"] == "short" and set(s["figures"]) == set(plan)
     for corner, views in s["figures"].items():
         assert set(views) == {"schematic", "extracted"}
         for view in views.values():
-            assert set(view) == {f"{t:g}" for t in spec.temperatures()}
+            assert set(view) == {f"{t:g}" for t in plan[corner]}
+    assert set(s["mc"]) == {"schematic"} | {f"extracted_{c}" for c in plan}
+    assert sorted(s["mc"]["schematic"]["points"]) == sorted(spec.point_names(plan))
+    for mc in s["mc"].values():
+        assert mc["count"] == spec.short_form()["count"] and mc["seed"] == spec.short_form()["seed"]
+    results = {r.id: r for r in check.evaluate(s)}
+    for rid in VTOI_ROWS:
+        assert results[rid].status == check.PASS, (rid, results[rid].worst, results[rid].where)
+        # measured at each short-form point of both views (6); the offset's sigma pooled over each view's points
+        assert len(results[rid].values) == (2 if rid == "offset_sigma_lsb" else 2 * len(s["points"])), rid
+    assert results["full_scale_current"].status == check.NOT_APPLICABLE
+
+
+def test_the_full_sign_off_meets_every_row_at_every_point():
+    """The committed full sign-off (conftest.full_signoff): every row measured at all 9 points of both views (18),
+    the 40-sample Monte Carlo judged at each of its 18 points."""
+    s = full_signoff("vtoi")
+    assert s["passed"] and s["form"] == "full"
     assert set(s["mc"]) == {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()}
     assert len(s["mc"]["schematic"]["points"]) == 9
     for mc in s["mc"].values():
@@ -50,11 +69,10 @@ def test_signoff_exits_zero_with_every_gate_met(signed_off):
     results = {r.id: r for r in check.evaluate(s)}
     for rid in VTOI_ROWS:
         assert results[rid].status == check.PASS, (rid, results[rid].worst, results[rid].where)
-        # measured at every point of both views (18), the Monte Carlo at each of its 18 points
         assert len(results[rid].values) == 18, rid
-    assert results["full_scale_current"].status == check.NOT_APPLICABLE
 
 
+@pytest.mark.tools
 def test_each_corner_runs_on_its_rc_style_with_the_supplies_lumped(signed_off):
     _, s, _ = signed_off
     assert s["rc_style"] == {c.name: c.rc_style for c in spec.corners()} and s["rc_lumped"] == ["vss", "vdd"]
@@ -69,6 +87,7 @@ def test_each_corner_runs_on_its_rc_style_with_the_supplies_lumped(signed_off):
                     and w[2].split(".")[0] in ("vss", "vdd")], style     # the lumped ones none
 
 
+@pytest.mark.tools
 def test_extracted_figures_follow_the_schematic(signed_off):
     """The R-C netlist moves each figure a little and not by nothing (it ran)."""
     _, s, _ = signed_off
@@ -84,6 +103,7 @@ def test_extracted_figures_follow_the_schematic(signed_off):
     assert all(moved)
 
 
+@pytest.mark.tools
 def test_gain_against_one_over_r(signed_off):
     """Full scale against v_fs / R_vi at each point: R_vi by the kit's resistor equations at the drawn length, and
     on the extracted netlist at the length Magic extracted (a second reading of what was drawn)."""
@@ -108,6 +128,7 @@ def test_gain_against_one_over_r(signed_off):
                 assert f["r_vi_sim_ohm"] > sch["r_vi_sim_ohm"]
 
 
+@pytest.mark.tools
 def test_phase_margin_against_the_step_response(signed_off):
     """The AC loop gain's margin and the step's overshoot tell the same loop at every point, code and view; the
     full-scale code (the higher crossover) rings more than code 1."""
@@ -123,10 +144,13 @@ def test_phase_margin_against_the_step_response(signed_off):
             assert f["phase_margin_deg"] == min(v["phase_margin_deg"] for v in f["loop"].values())
 
 
+@pytest.mark.tools
 def test_offset_against_the_hand_prediction(signed_off):
-    """Each point's 40-sample offset sigma against the hand value (sampling scatter +/-11 %: a 0.6..1.6 band
-    still refuses half or double), the view's pooled sigma tighter, and the v(x) reading beside iout's."""
-    _, s, sizing = signed_off
+    """Each point's 40-sample offset sigma in the full sign-off against the hand value (sampling scatter +/-11 %: a
+    0.6..1.6 band still refuses half or double), the view's pooled sigma tighter, and the v(x) reading beside
+    iout's."""
+    sizing = signed_off[2]
+    s = full_signoff("vtoi")
     hand = sizing["predicted"]["offset_sigma_v"]
     for view, mc in s["mc"].items():
         sigmas = [p["offset_sigma_v"] for p in mc["points"].values()]
@@ -137,6 +161,7 @@ def test_offset_against_the_hand_prediction(signed_off):
         assert 0.7 < math.sqrt(np.mean(np.square(sigmas))) / hand < 1.3, view
 
 
+@pytest.mark.tools
 def test_supply_current_against_the_hand_value(signed_off):
     _, s, sizing = signed_off
     own = sizing["predicted"]["supply_current_own"]
@@ -146,6 +171,7 @@ def test_supply_current_against_the_hand_value(signed_off):
             assert f["supply_current"] == pytest.approx(f["supply_current_own"] + f["full_scale_current"])
 
 
+@pytest.mark.tools
 def test_check_prints_the_vtoi_rows(signed_off):
     run = run_patap(["check"], ROOT)
     assert run.returncode == 0, run.stdout[-3000:]
@@ -166,12 +192,13 @@ def user_copy(signed_off, tmp_path_factory):
     before = hashlib.sha256(copy.read_bytes()).hexdigest()
     result_dir = ROOT / "build" / "vtoi" / "user_my_edit"
     shutil.rmtree(result_dir, ignore_errors=True)
-    run = run_patap(["signoff", "vtoi", "--gds", str(copy)], ROOT)
+    run = run_patap(["signoff", "vtoi", "--gds", str(copy), "--short"], ROOT)
     path = result_dir / "signoff.json"
     result = json.loads(path.read_text()) if path.exists() else None
     return run, result, before, hashlib.sha256(copy.read_bytes()).hexdigest(), copy
 
 
+@pytest.mark.tools
 def test_user_gds_is_signed_off_as_it_is(user_copy, signed_off):
     run, data, before, after, copy = user_copy
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-1000:]
