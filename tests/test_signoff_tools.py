@@ -214,7 +214,7 @@ def test_rc_extraction_flattens_so_subcell_nets_get_resistors(work):
 def test_extresist_crash_is_an_error_not_a_netlist(work):
     # two labelled ports on one net make Magic's extresist segfault (exit 139 / signal 11) with no R-C netlist
     gds = cell.write(work / "two_ports.gds", fault="two_ports_one_net")
-    with pytest.raises(PatapError, match="crash"):
+    with pytest.raises(PatapError, match=r"status (139|-11) \(a crash"):   # the segfault, not the run folder's name
         extract_rc(gds, TOP, "ngspice()", new_run_dir(work, "ext_rc_crash"))
 
 
