@@ -1,9 +1,10 @@
-"""The fault edits of tests/faults/ (cs.py, vtoi.py, r2r.py over gds.py and shapes.py), fast: no DRC, LVS or ngspice.
+"""The fault edits of tests/faults/ (cs.py, vtoi.py, r2r.py over gds.py and shapes.py) and their records
+(faults.Fault, faults.ALL; faults.only_at, which the figure faults' predicates read), fast: no DRC, LVS or ngspice.
 
 Each block is drawn by the product as it is (5 bits, 40 uA) into a tmp folder; each fault writes its edited copy,
 and the copy must differ from the original exactly where the fault says (the layers it names, in the place it
 names, nothing else), while the original file stays byte for byte as it was. What the sign-off makes of each copy
-is the slow tests' business (tests/test_flow.py, tests/test_vtoi_signoff.py, tests/test_r2r_signoff.py).
+is the slow test's business (tests/test_faults.py).
 """
 import json
 

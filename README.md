@@ -61,13 +61,19 @@ loops and offsets on both views, about 3 minutes more) and its planted faults (t
 full for its extracted DNL, six copies to their first miss); what dominates (6-core run, `--durations`): the
 design sign-offs of r2r, cs and the V-to-I, then the faulty copies of each. Cutting it (sharing the copies'
 extracted benches, or running the three blocks' sign-offs side by side) is the next thing to do before more blocks
-join the suite. It signs off the 5-bit DAC twice in full (the design, and the MSB drawn at
-half width, which must show in the extracted DNL) and five faulty copies to their first miss, and the V-to-I five
-times in full (the cell, a clean copy through `--gds`, three faulty copies) and three copies to their first miss,
-signs off r2r in full twice (the design, and its MSB leg drawn at R, which must show in the extracted DNL) and six
-faulty copies to their first miss, runs netgen on every drawn block's reference damaged just past and just inside its tolerance, and runs a 40-sample
-Monte Carlo. The copies are signed off beside the design
-(build/<block>/user_<fault>/) and read its schematic part back.
+join the suite. The planted faults (`tests/test_faults.py`, below) now cost a fraction of that: 16 copies
+run to their first miss, and the three that must show in a figure (the MSB at half width, the 2R leg at R, R_vi at
+half length) run LVS and the extracted benches at tt/27 alone (`--points tt/27`). The copies are signed off beside
+the design (build/<block>/user_<fault>/).
+
+`pytest -m "not tools"` is the fast check of every gate that needs no tool: 1314 of the 1508 tests, 2 min 24 s on
+2 cores (`taskset -c 6,7 .venv/bin/python -m pytest -m "not tools" -q -p no:cacheprovider`, this machine). The
+marker `tools` (registered in pyproject.toml, `--strict-markers`) stands on every test that runs ngspice, Magic,
+netgen or KLayout, itself, through `patap`, or through a fixture such as `conftest.design_signoff`. It is
+enforced, not trusted (`tests/conftest.py`, tested in `tests/test_tools_marker.py`): a test not marked `tools` runs
+with stubs of the four tools first on PATH, put there before any of its fixtures is set up; a stub records its
+name and exits 1, and a test that called one fails with "<test> runs <tool> but is not marked tools". Under
+`-m "not tools"` the stubs stand for the whole session, so that no fixture of any scope reaches a real tool.
 
 ## The commands
 
@@ -314,24 +320,34 @@ is a function in `tests/faults/<block>.py`, `edit(signed-off GDS, COPY, sizing)`
 helpers in `tests/faults/shapes.py`, file and cell work in `tests/faults/gds.py`); it finds its place from the
 product's own floorplan, checks that it lands there, and never touches the original (checked by hash). The test
 then runs the real sign-off on the copy, `patap signoff <block> --gds COPY`, and asserts the step that catches it:
-the first miss, for a fault that needs no figure (signed off with `--stop-at-first-miss`, as a designer iterating
-would); every step, for a fault the specification asks to see in a figure. Each exits 1 with a signoff.json.
+the first miss, for a fault DRC, LVS or a layout check catches (signed off with `--stop-at-first-miss`, as a
+designer iterating would: nothing runs after its catching step); LVS and the extracted figure at one PVT point, for
+a fault the specification asks to see in a figure (`--points tt/27`: one R-C extraction, the benches and Monte
+Carlo at tt/27 alone, not stopping, since LVS misses first). Each exits 1 with a signoff.json.
+
+Each fault is one record (`tests/faults/__init__.py` `Fault`: block, name, edit, the catching step in words,
+whether it stops, the predicate on the copy's signoff.json, its points), listed at the end of its block's module
+(`FAULTS`) and gathered in `faults.ALL` (cs, vtoi, r2r, each in its module's order). One test,
+`tests/test_faults.py::test_planted_fault_fails_in_its_step[<block>:<fault>]`, signs off the copies of the
+selected faults side by side and holds each to its record; `tests/test_unmet_list.py` counts a `fault` item built
+when its record exists and that test covers it. On 2 cores (`taskset -c 6,7`) the 19 copies took 6.0 min after
+the three design sign-offs (short form, 8.1 min).
 
 | block | fault | the edit | caught by (the first miss, or the figure) | run |
 |---|---|---|---|---|
-| cs | spacing | a met1 piece 0.07 um (half of m1.2) right of the first MSB unit's iout track | KLayout m1.2 (Magic met1.2 too when every step runs) | stop |
+| cs | spacing | a met1 piece 0.07 um (half of m1.2) right of the first MSB unit's iout track | KLayout m1.2 (Magic's met1.2 is not reached) | stop |
 | cs | short | a met1 bar joining the first MSB unit's iout and ioutn tracks | LVS: no unique match (DRC 0 on both decks) | stop |
 | cs | open | a 0.5 um gap cut into the first MSB unit's d4 gate track | LVS: no unique match (DRC 0 on both decks) | stop |
 | cs | no-ring | the guard ring's tap, licons, psdm, li and mcons removed; its met1 kept | patap's guard-ring check, before any tool runs | stop |
-| cs | missize | every unit of the MSB with its cs device at half width (0.675 um): a copy of the unit cell placed in the 16 MSB slots | LVS property error, AND the extracted netlist's DNL 8.4..9.8 LSB at all 9 points (limit 0.5) | every step |
+| cs | missize | every unit of the MSB with its cs device at half width (0.675 um): a copy of the unit cell placed in the 16 MSB slots | LVS property error (DRC 0 on both decks), AND the extracted netlist's DNL 9.1 LSB at tt/27 (limit 0.5; 8.4..9.8 at the 9 points when it ran every point) | tt/27 |
 | cs | floating-met2 | the vdd pin the cs DAC once carried: a met2 island with its pin over the ring, touching no via | KLayout m2.x (the full deck's floating_met group) | stop |
 | vtoi | res-cut-spacing | a licon slot of R_vi's x head split 0.10 apart | KLayout licon.2 (Magic regenerates its own cuts) | stop |
 | vtoi | no-npc | the npc over R_vi's row removed | LVS: the resistors vanish (DRC 0) | stop |
-| vtoi | res-half-length | R_vi's row stretched to half its body length (19.13 -> 9.565 um) | LVS property error, AND the extracted gain error +88..+90 % at all 9 points | every step |
+| vtoi | res-half-length | R_vi's row stretched to half its body length (19.13 -> 9.565 um) | LVS property error (DRC 0 on both decks), AND the extracted gain error +89.2 % at tt/27 (+88..+90 % at the 9 points when it ran every point) | tt/27 |
 | vtoi | no-nring | the n-well's n+ ring: tap, licons, nsdm and mcons removed | patap's n-well ring check | stop |
-| vtoi | end-cap | one gate's end-cap cut to 0.05 um beyond its diffusion | Magic poly.8; every other step still runs (all 9 extracted points) | every step |
-| vtoi | poly-short | a poly sliver from the load's d1 finger to the output nfet's gate bar | KLayout and Magic poly.1a, LVS pin matching; the extracted benches "not run: net gate is missing from the layout" | every step |
-| r2r | leg-at-r | the MSB leg (vin to s4) at the series unit's length, 60.67 -> 29.85 um: its top head stretched down 30.82 um, its vin riser lengthened with it | LVS property error (l), DRC 0 on both decks, AND the extracted DNL at the major carry (15->16) +10.15..+10.20 LSB at all 9 points (limit 0.5) | every step |
+| vtoi | end-cap | one gate's end-cap cut to 0.05 um beyond its diffusion | Magic poly.8, the first miss (KLayout 0) | stop |
+| vtoi | poly-short | a poly sliver from the load's d1 finger to the output nfet's gate bar | KLayout poly.1a, the first miss (Magic's poly.1a and LVS, which finds gate and d1 one net, are not reached) | stop |
+| r2r | leg-at-r | the MSB leg (vin to s4) at the series unit's length, 60.67 -> 29.85 um: its top head stretched down 30.82 um, its vin riser lengthened with it | LVS property error (l), DRC 0 on both decks, AND the extracted DNL at the major carry (15->16) +10.17 LSB at tt/27 (limit 0.5; +10.15..+10.20 at the 9 points when it ran every point) | tt/27 |
 | r2r | res-cut-spacing | the licon slot of the MSB leg's top head split 0.10 apart | KLayout licon.2 (Magic regenerates its own cuts) | stop |
 | r2r | switch-half-width | the MSB's vss switch (gate db4) at half width, 6.34 -> 3.17 um: its diffusion cut back from the gate contact's side, the 18 licons left off it removed | LVS property error (w), DRC 0 on both decks | stop |
 | r2r | spacing | a met1 piece 0.07 um (half of m1.2) left of the MSB leg's drop to its switches, between the row and the switches | KLayout m1.2 (and m1.x: the piece floats) | stop |
@@ -339,11 +355,12 @@ would); every step, for a fault the specification asks to see in a figure. Each 
 | r2r | open | a 0.5 um gap cut into the MSB leg's drop (s4) between the row and the switches | LVS: no match (DRC 0 on both decks) | stop |
 | r2r | no-ring | every p+ ring between the outside and the ladder's switches (the DAC's top ring with any tap bar it joins and, while it draws one, the core's own) stripped to its met1 | patap's guard-ring check, before any tool runs | stop |
 
-The last two once ended the sign-off in exit 2 with no signoff.json (a stderr note of ngspice inside a stdout
-line read as TEMP = 1; a missing net raised). A net with no DC path (a floating metal piece, an opened track) makes
-ngspice warn of a singular matrix and fall back to a transient's end point, which gave DNL 1.35..2.3 LSB at -40 C
-on the spacing copy: such a run is now refused, naming the node, and its bench is a miss ("failed: ... singular
-matrix at node ...") instead of a figure.
+The V-to-I's end-cap and poly-short copies once ended the sign-off in exit 2 with no signoff.json (a stderr note of
+ngspice inside a stdout line read as TEMP = 1; a missing net raised); they now stop at their DRC miss, and the
+missing net's reason is held by tests/test_vtoi.py on a netlist without it. A net with no DC path (a floating
+metal piece, an opened track) makes ngspice warn of a singular matrix and fall back to a transient's end point,
+which gave DNL 1.35..2.3 LSB at -40 C on the spacing copy: such a run is now refused, naming the node, and its
+bench is a miss ("failed: ... singular matrix at node ...") instead of a figure.
 
 ## The V-to-I cell (`patap signoff vtoi`, 2026-12-17)
 

@@ -128,7 +128,7 @@ the V-to-I and the buffer, or shorten its row (R_ref's 7.52 um of extra height, 
 buffer's own wins listed below and in docs/r2r-buffer-status.md. Not run on the drawn top: R-C benches beyond what
 `patap signoff r2r` runs, and Monte Carlo on the drawn ladder beyond its 8 samples a point.
 
-## Planted faults of the drawn DAC (tests/faults/r2r.py, tests/test_r2r_signoff.py)
+## Planted faults of the drawn DAC (tests/faults/r2r.py, signed off by tests/test_faults.py)
 
 Each fault is a test's edit of a copy of the signed-off GDS, then the real sign-off on the copy (`patap signoff
 r2r --gds COPY`). The edits work in the resistor core and its two part cells, in the core's coordinates. They find
@@ -137,7 +137,9 @@ their place from the product's floorplan: the row's ports `leg4.r0`/`leg4.r1` (t
 `dac.plan`). Each checks that it landed where it means to; none holds a coordinate of its own.
 `tests/test_fault_edits.py` holds each copy to differing from the original only where the fault says.
 
-Wall times: each copy signed off alone on 2 cores (taskset 2,3), the design's schematic part read back.
+Wall times: each copy signed off alone on 2 cores (taskset 2,3), the design's schematic part read back. Since
+then leg-at-r runs LVS and the extracted benches at tt/27 alone (`--points tt/27`; +10.17 LSB at 15->16 there),
+not every step at every point.
 
 | fault | the edit | caught by | run | wall |
 |---|---|---|---|---|
