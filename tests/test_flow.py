@@ -1,5 +1,6 @@
 """The main job end to end: `patap signoff cs --bits 5` on the default design, through the real tools, and
-every figure it reports against an independent simulation or reading; the specification's faults planted at 5 bits."""
+every figure it reports against an independent simulation or reading (the specification's faults, planted on copies
+of this design, are tests/test_faults.py's)."""
 import json
 import math
 from pathlib import Path
@@ -9,7 +10,7 @@ import pytest
 
 from patap import blocks, check, flow, spec
 from patap.simulate.plan import signoff_plan
-from conftest import ROOT, assert_fault_caught, first_miss, full_signoff, run_patap, signoff_copies
+from conftest import ROOT, full_signoff, run_patap
 
 
 @pytest.fixture(scope="session")
@@ -19,6 +20,7 @@ def signed_off(design_signoff):
     return run, data
 
 
+@pytest.mark.tools
 def test_signoff_exits_zero_and_writes_the_keys(signed_off):
     run, s = signed_off
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
@@ -44,12 +46,14 @@ def test_signoff_exits_zero_and_writes_the_keys(signed_off):
     assert s["misses"] == [] and s["passed"] is True
 
 
+@pytest.mark.tools
 def test_area_against_klayout(signed_off):
     _, s = signed_off
     assert s["area"]["klayout_area_um2"] == pytest.approx(s["area_um2"], rel=1e-6)
     assert s["area"]["width_um"] * s["area"]["height_um"] == pytest.approx(s["area_um2"])
 
 
+@pytest.mark.tools
 def test_each_corner_runs_on_its_rc_style(signed_off):
     _, s = signed_off
     assert s["rc_style"] == {c.name: c.rc_style for c in spec.corners()}
@@ -63,6 +67,7 @@ def test_each_corner_runs_on_its_rc_style(signed_off):
     assert rc["ngspice(hrhc)"]["c_total_f"] > rc["ngspice()"]["c_total_f"] > rc["ngspice(lrlc)"]["c_total_f"]
 
 
+@pytest.mark.tools
 def test_extracted_figures_follow_the_schematic(signed_off):
     _, s = signed_off
     moved = []
@@ -79,6 +84,7 @@ def test_extracted_figures_follow_the_schematic(signed_off):
     assert all(moved), "an 'extracted' figure equals the schematic one to the last digit: was the R-C netlist run?"
 
 
+@pytest.mark.tools
 def test_full_scale_against_the_op_bench_and_hand_sizing(signed_off):
     _, s = signed_off
     sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
@@ -100,6 +106,7 @@ def test_full_scale_against_the_op_bench_and_hand_sizing(signed_off):
                 assert tap["full_scale_current"] == pytest.approx(f["full_scale_current"], rel=0.01)
 
 
+@pytest.mark.tools
 def test_inl_dnl_against_the_numpy_model(signed_off):
     _, s = signed_off
     for views in s["figures"].values():
@@ -138,11 +145,13 @@ def test_monte_carlo_sigma_against_the_hand_prediction():
         assert p["sigma_unit_rel"] == pytest.approx(hand[point]["sigma_unit"], rel=0.2), point
 
 
+@pytest.mark.tools
 def test_unmet_list_is_true(signed_off):
     _, s = signed_off
     assert check.problems(check.evaluate(s), spec.unmet("cs")) == []
 
 
+@pytest.mark.tools
 def test_check_command_prints_table_and_unmet_list(signed_off):
     run = run_patap(["check"], ROOT)
     assert run.returncode == 0, run.stdout
@@ -150,48 +159,6 @@ def test_check_command_prints_table_and_unmet_list(signed_off):
     # the whole list follows, every block's rows: string is not signed off yet
     assert "The unmet list (spec/unmet.toml): " in run.stdout and "resolution_bits [string]" in run.stdout
     assert "full_scale_current" in run.stdout and "pass" in run.stdout
-
-
-# ---- planted faults: each a test's edit of a COPY of the signed-off layout (tests/faults/cs.py), signed off through
-# `patap signoff cs --gds COPY` like any user's layout. A fault that needs no figure stops at its first miss (as a
-# designer iterating would); the MSB at half width must show in the extracted DNL, so it runs every step.
-CAUGHT = {
-    # (stop at the first miss, what the catching step must show)
-    "spacing": (True, lambda s: first_miss(s).startswith("KLayout DRC:") and "m1.2" in s["drc"]["klayout_rules"]
-                and s["drc"]["magic_error"].startswith("not run: stopped at the first miss")),
-    "short": (True, lambda s: first_miss(s).startswith("LVS:") and s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0
-              and not s["lvs"]["unique_match"]),
-    "open": (True, lambda s: first_miss(s).startswith("LVS:") and s["drc"]["klayout"] == 0 and s["drc"]["magic"] == 0
-             and not s["lvs"]["unique_match"]),
-    "no-ring": (True, lambda s: first_miss(s).startswith("guard ring:") and not s["layout_checks"]["guard_ring"]["ok"]
-                and s["drc"]["klayout_error"].startswith("not run: stopped at the first miss")),
-    # the vdd pin the cs DAC carried before: a met2 island that only the full deck's floating_met group sees
-    "floating-met2": (True, lambda s: first_miss(s).startswith("KLayout DRC:") and s["drc"]["klayout_rules"] == {"m2.x": 1}
-                      and s["drc"]["magic_error"].startswith("not run: stopped at the first miss")),
-    # every unit of the MSB with its cs device at half width: LVS sees the width, and the extracted netlist's DNL
-    # misses at every point; every other step ran (the Monte Carlo included)
-    "missize": (False, lambda s: s["lvs"]["property_errors"] and not s["lvs"]["match"]
-                and s["drc"]["klayout"] is not None and s["drc"]["magic"] is not None
-                and any(m.startswith("spec row dnl_abs_max: FAIL") for m in s["misses"])
-                and all(f["dnl_abs_max"] > spec.row("dnl_abs_max")["max"]
-                        for v in s["figures"].values() for f in v["extracted"].values())
-                and set(s["mc"]) == {"schematic"} | {f"extracted_{c.name}" for c in spec.corners()}
-                and not s["steps"]),
-}
-
-
-@pytest.fixture(scope="session")
-def planted(signed_off, tmp_path_factory):
-    """Every fault of tests/faults/cs.py on a copy of the signed-off layout, signed off side by side."""
-    from faults import cs as cs_faults
-    sizing = json.loads((ROOT / "build/cs/sizing.json").read_text())
-    return signoff_copies("cs", Path(signed_off[1]["gds"]), sizing, cs_faults.FAULTS, CAUGHT, tmp_path_factory,
-                          ("--bits", "5"))
-
-
-@pytest.mark.parametrize("name", list(CAUGHT))
-def test_planted_fault_fails_in_its_step(planted, name):
-    assert assert_fault_caught(planted, name, CAUGHT)["bits"] == 5
 
 
 # ---- every sign-off gate just past its limit, on synthetic results ----
@@ -349,7 +316,7 @@ def test_steps_record_why_a_step_gave_nothing_and_go_on():
 
 
 # ---- a layout the user supplies: bad input is refused in one line (a clean copy signed off through --gds is
-# tests/test_vtoi_signoff.py's, every planted fault above is one) ----------------------------------------------
+# tests/test_vtoi_signoff.py's, each planted fault of tests/test_faults.py is one) --------------------------------
 @pytest.mark.parametrize("argv, message", [
     (["--gds", "nokit.gds"], "no such file"),
     (["--gds", "{notgds}"], "not a readable GDS"),
