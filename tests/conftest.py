@@ -48,13 +48,20 @@ def _stubs_first_on_path(mp: pytest.MonkeyPatch) -> None:
 
 
 def pytest_collection_finish(session):
-    """No selected test runs a tool: the stubs stand on PATH from here to the end of the session."""
+    """No selected test runs a tool: the stubs stand on PATH from here to the end of the session. Some selected
+    test reads a design's sign-off: every drawn design's starts now, beside the tests (start_design_signoffs)."""
     if session.items and not any(item.get_closest_marker("tools") for item in session.items):
         _GUARD["session"] = pytest.MonkeyPatch()
         _stubs_first_on_path(_GUARD["session"])
+    if any("design_signoff" in item.fixturenames for item in session.items):
+        start_design_signoffs()
 
 
 def pytest_unconfigure(config):
+    for proc, _, _ in _DESIGN_RUNS.values():      # a session cut short leaves no sign-off running
+        if proc.poll() is None:
+            proc.terminate()
+            proc.wait()
     if "session" in _GUARD:
         _GUARD.pop("session").undo()
     if "folder" in _GUARD:
@@ -115,7 +122,7 @@ def whole_dac_beside(name: str, runs: list, root: Path, workers: int) -> tuple[d
     at tt}, the parts' finished runs)."""
     from concurrent.futures import ThreadPoolExecutor
 
-    from patap import blocks
+    from patap import blocks, spec
     from patap.simulate import dac as benches
     from patap.simulate.ngspice import run_many
     block = blocks.get(name)
@@ -142,20 +149,45 @@ def run_patap(args, cwd):
 SIGNOFF_ARGS = {"cs": ["--bits", "5", "--ifs", "40u"]}
 
 
+_DESIGN_RUNS: dict = {}     # block -> (its running `patap signoff`, its stdout file, its stderr file)
+
+
+def start_design_signoffs() -> None:
+    """Every drawn block's design signed off in the short form in the checkout's build/<block>/ (each folder wiped
+    first, so that nothing of an earlier session is read back), all at once as the session starts: they share the
+    cores with each other and with the tests that need no tool, where one after another, each in its turn, would
+    leave a core idle through its single-threaded steps (layout checks, DRC). Started once a session."""
+    from patap import blocks
+    if _DESIGN_RUNS:
+        return
+    logs = Path(tempfile.mkdtemp(prefix="patap-design-signoffs-"))
+    for name in blocks.BLOCKS:
+        if blocks.get(name).cells is None:
+            continue
+        shutil.rmtree(ROOT / "build" / name, ignore_errors=True)
+        out, err = logs / f"{name}.stdout", logs / f"{name}.stderr"
+        with open(out, "w") as o, open(err, "w") as e:
+            proc = subprocess.Popen(PATAP + ["signoff", name, "--short", *SIGNOFF_ARGS.get(name, [])], cwd=ROOT,
+                                    stdout=o, stderr=e, stdin=subprocess.DEVNULL)
+        _DESIGN_RUNS[name] = (proc, out, err)
+
+
 @pytest.fixture(scope="session")
 def design_signoff():
     """design_signoff(block) -> (the run, its signoff.json, its sizing.json): the block's design signed off in the
-    specification's short form in the checkout's build/<block>/ (wiped first, so that nothing of an earlier session
-    is read back), at most once a session however many test modules ask, so that `patap check` reads it afterwards
-    and every test of the design reads the same sign-off."""
+    specification's short form in the checkout's build/<block>/, once a session however many test modules ask (all
+    drawn blocks started together, start_design_signoffs), so that `patap check` reads it afterwards and every test
+    of the design reads the same sign-off."""
     done: dict[str, tuple] = {}
 
     def signed_off(name: str) -> tuple:
         if name not in done:
-            folder = ROOT / "build" / name
-            shutil.rmtree(folder, ignore_errors=True)
-            run = run_patap(["signoff", name, "--short", *SIGNOFF_ARGS.get(name, [])], ROOT)
+            start_design_signoffs()
+            proc, out, err = _DESIGN_RUNS[name]
+            proc.wait()
+            run = subprocess.CompletedProcess(proc.args, proc.returncode, out.read_text(), err.read_text())
             print(run.stdout[-3000:])
+            folder = ROOT / "build" / name
             data = json.loads((folder / "signoff.json").read_text())
             sizing = json.loads((folder / "sizing.json").read_text())
             done[name] = (run, data, sizing)

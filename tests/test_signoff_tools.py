@@ -447,3 +447,19 @@ def test_lumped_net_names_must_be_plain_words(work, clean_gds, bad):
     """The nets an R-C extraction lumps reach Magic's Tcl: anything but a plain word is refused before it runs."""
     with pytest.raises(PatapError, match="plain words"):
         extract_rc(clean_gds, TOP, "ngspice()", new_run_dir(work, "rc_bad_lumped"), bad)
+
+
+def test_the_capacitor_runs_of_an_rc_netlist_come_in_one_order():
+    """Magic writes the coupling capacitors between named nets in another order and under other names from one
+    extraction to the next: extract.canonical_capacitor_order sorts each run of capacitor lines by what they
+    connect and their value and gives the run's names back in their places, so that two extractions of one layout
+    are one text; nothing else moves."""
+    from patap.signoff.extract import canonical_capacitor_order
+    first = "* top\n.subckt top a b c\nR0 a b 1\nC0 db2 db3 0.01f\nC1 db2 d2 0.003f\nC2 a c 1f\nR1 b c 2\nC3 c b 2f\n.ends\n"
+    second = "* top\n.subckt top a b c\nR0 a b 1\nC0 a c 1f\nC1 db2 db3 0.01f\nC2 db2 d2 0.003f\nR1 b c 2\nC3 c b 2f\n.ends\n"
+    assert canonical_capacitor_order(first) == canonical_capacitor_order(second)
+    canonical = canonical_capacitor_order(first).splitlines()
+    assert canonical[3:6] == ["C0 a c 1f", "C1 db2 d2 0.003f", "C2 db2 db3 0.01f"]
+    assert canonical[:3] == first.splitlines()[:3] and canonical[6:] == first.splitlines()[6:]
+    assert sorted(canonical) == sorted(canonical_capacitor_order(canonical_capacitor_order(first)).splitlines())
+    assert canonical_capacitor_order("") == "" and canonical_capacitor_order("R0 a b 1\n") == "R0 a b 1\n"

@@ -72,7 +72,35 @@ def extract_rc(gds: Path, top: str, style: str, run_dir: Path, lumped: tuple = (
     # extresist writes <top>.res.ext; without it ext2spice gives a netlist with no resistors at all
     if not is_fresh(run_dir / f"{top}.res.ext", started):
         raise PatapError(f"R-C extraction {style}: extresist wrote no {top}.res.ext; log in {run_dir}")
+    magic_text = netlist.read_text(errors="replace")
+    (run_dir / f"{top}_rc.magic.spice").write_text(magic_text)
+    netlist.write_text(canonical_capacitor_order(magic_text))
     return netlist
+
+
+def canonical_capacitor_order(text: str) -> str:
+    """The netlist with each run of consecutive capacitor lines in one order: sorted by what they connect and their
+    value, the run's names given back in their places. Magic writes the coupling capacitors between named nets in
+    another order, under other names, from one extraction of the same layout to the next (measured on r2r: the 20
+    between its data pins); the benches solve the same circuit either way, but a matrix built in another order
+    rounds differently (loop step figures moved 3e-5), and the short form must reproduce the full sign-off's
+    figures exactly. Nothing but the order changes: the same elements, the same values, the same names used."""
+    lines = text.splitlines(keepends=True)
+    out, run = [], []
+
+    def flush():
+        names = [line.split(maxsplit=1)[0] for line in run]
+        bodies = sorted(line.split(maxsplit=1)[1] for line in run)
+        out.extend(f"{name} {body}" for name, body in zip(names, bodies))
+        run.clear()
+    for line in lines:
+        if line[:1] in "Cc" and len(line.split()) >= 4:
+            run.append(line)
+            continue
+        flush()
+        out.append(line)
+    flush()
+    return "".join(out)
 
 
 def _instance_of(line: str, known: dict) -> str | None:
