@@ -285,6 +285,61 @@ def test_monte_carlo_processes_and_their_seeds():
     assert [p["x"] for p in merged["27"]["probes"]] == [1, 2, 3]
 
 
+OFFSET_PROBES = ["v_in", "v_rail"]
+
+
+def _offset_lines(path: Path, lines: list[dict]) -> Path:
+    """An offsets file as the Monte Carlo deck appends it: a header before each line (wrdata with appendwrite)."""
+    cols = ["temp_c", "temp_circuit", "sample", "code", "iout"] + OFFSET_PROBES
+    path.write_text("".join(" " + " ".join(cols) + "\n " + " ".join(f"{r[c]:.9e}" for c in cols) + "\n"
+                            for r in lines))
+    return path
+
+
+def _offset_line(t: float, s: int, code: int, **kw) -> dict:
+    # values that name their place: iout = code + sample/10 + temperature/1000
+    return {"temp_c": t, "temp_circuit": t, "sample": s, "code": code, "iout": code + s / 10 + t / 1000,
+            "v_in": 0.1 * code + s, "v_rail": 0.4 + s, **kw}
+
+
+def test_offset_lines_are_read_sample_by_sample(tmp_path):
+    """The offset probes' lines of a Monte Carlo run (dac.OFFSETS), in any order: per temperature and code, each
+    quantity as an array over the samples, sample k at index k."""
+    temps, codes, count = [-40.0, 27.0], (4, 28), 3
+    lines = [_offset_line(t, s, c) for s in range(count) for t in temps for c in codes]
+    got = benches.parse_offsets(_offset_lines(tmp_path / "o.txt", lines[::-1]), temps, codes, OFFSET_PROBES, count)
+    assert sorted(got) == ["-40", "27"] and sorted(got["27"]) == [4, 28]
+    for k, t in (("-40", -40.0), ("27", 27.0)):
+        for c in codes:
+            assert got[k][c]["iout"].tolist() == pytest.approx([c + s / 10 + t / 1000 for s in range(count)])
+            assert got[k][c]["v_in"].tolist() == pytest.approx([0.1 * c + s for s in range(count)])
+            assert got[k][c]["v_rail"].tolist() == pytest.approx([0.4 + s for s in range(count)])
+
+
+def test_offset_lines_missing_repeated_or_foreign_are_refused(tmp_path):
+    """Every sample at every code once per temperature: a missing line (the bench stopped early), a line twice in
+    place of another, a code or a sample not asked for, and a line whose circuit ran at another temperature are
+    each refused by name."""
+    temps, codes, count = [27.0], (4, 28), 2
+    good = [_offset_line(27.0, s, c) for s in range(count) for c in codes]
+    cases = {
+        "missing": (good[:-1], "3 offset lines at 27 C, 4 expected; the bench stopped early"),
+        "twice": (good[:-1] + [good[0]], r"a line of sample 0 at code 4; 2 samples at codes \[4, 28\] expected, "
+                                         r"each once"),
+        "code": (good[:-1] + [_offset_line(27.0, 1, 5)], "at code 5"),
+        "sample": (good[:-1] + [_offset_line(27.0, 2, 28)], "a line of sample 2"),
+        "temperature": (good[:-1] + [_offset_line(27.0, 1, 28, temp_circuit=-40.0)], "ran at -40 C"),
+    }
+    for name, (lines, message) in cases.items():
+        with pytest.raises(PatapError, match=message):
+            benches.parse_offsets(_offset_lines(tmp_path / f"{name}.txt", lines), temps, codes, OFFSET_PROBES, count)
+    # one temperature's lines read alone: a line short is the bench stopping early
+    with pytest.raises(PatapError, match="3 lines, 4 expected; the bench stopped early"):
+        benches.offset_samples(good[:-1], codes, OFFSET_PROBES, count, "o.txt")
+    assert benches.offset_samples(good, codes, OFFSET_PROBES, count, "o.txt")[28]["iout"].tolist() == \
+        pytest.approx([28.027, 28.127])
+
+
 def test_log_temperature_check(tmp_path):
     log = tmp_path / "ngspice.log"
     line = "Doing analysis at TEMP = {} and TNOM = 27.000000\n"
@@ -412,6 +467,30 @@ def test_netlist_decks_for_one_corner(sizing, tmp_path):
     assert files["spiceinit"].read_text().count("ngbehavior=hsa") == 1
     # KLU only for extracted netlists
     assert ".option klu" not in sweep and benches.solver("extracted_tt") == "klu"
+
+
+def test_the_offset_probes_ride_on_the_monte_carlo_deck(sizing, tmp_path):
+    """A block that names offsets (r2r: Block.offsets) has its offset probes read in the Monte Carlo deck itself: at
+    each offset code, on the vdd2 load, after the sweeps of every temperature and before the redraw, into a file of
+    their own; a block that names none (cs) gets no such lines, and a Monte Carlo without the vdd2 load cannot
+    carry them."""
+    r2r = blocks.get("r2r")
+    r2r_sizing = r2r.size(BITS, 40e-6)
+    files = benches.netlist_decks(r2r, r2r_sizing, "tt", tmp_path / "r2r")
+    deck = files["mc"].read_text()
+    offsets = r2r.offsets(r2r_sizing, "schematic", files["dac"])
+    for code in offsets.codes:
+        at = deck.index(f"\nalter vcode dc = {code}\nop\n")
+        assert deck.index("set temp = $t") < deck.rindex("dc vcode 0 31 1") < at < deck.index("\nmc_source\n")
+    assert deck.count("wrdata mc_offsets.txt temp_c temp_circuit sample code iout "
+                      + " ".join(p.name for p in offsets.probes)) == len(offsets.codes)
+    block = deck[deck.rindex("alter rhold"):]
+    assert block.startswith("alter rhold = 1\nalter rtap = 1e+12")        # the vdd2 load is on
+    assert "let v_x = v(xdac.xvi.x)" in deck and "let v_rail = v(xdac.rail)" in deck
+    assert "offsets" not in benches.netlist_decks(CS, sizing, "tt", tmp_path / "cs")["mc"].read_text()
+    with pytest.raises(PatapError, match="vdd2 load"):
+        benches.mc_run(r2r, r2r_sizing, files["dac"], r2r_sizing["cell"], 2, 11, tmp_path / "run", loads=("tap",),
+                       offsets=offsets)
 
 
 def test_every_klu_deck_raises_the_pivot_threshold(sizing, tmp_path):

@@ -5,7 +5,10 @@ the same code, on two loads: "vdd2" (the outputs held at VDD/2) and "tap" (the t
 input, so that the output voltage moves with the code). One ngspice process per corner holds all temperatures,
 both loads and every code (one DC sweep of the code); the corners run in parallel. Monte Carlo runs at every PVT
 point: processes of 20 samples, each drawing its samples one after another and running each at every
-temperature of its corner. Python only parses the numbers the decks write; what a block adds (the probes its numpy model is fed, the model itself) comes through its hooks (patap.blocks).
+temperature of its corner; where a block names offsets (Block.offsets), the same samples also read its offset
+probes at their codes, so that the offsets cost no process of their own. Python only parses the numbers the decks
+write; what a block adds (the probes its numpy model is fed, the model itself) comes through its hooks
+(patap.blocks).
 """
 from __future__ import annotations
 
@@ -29,6 +32,7 @@ if TYPE_CHECKING:          # a type hint only: this layer takes a Block, it neve
 FULL_SCALE_CHECK_REL = 0.005
 SWEEP_QUANTITIES = ("iout", "ioutn", "i_supply", "i_vdd", "v_iref", "v_out")
 BENCHES = tuple(render.BENCH_IDS)                 # ("vdd2", "tap")
+OFFSETS = "offsets.txt"    # a Monte Carlo run's offset probes (Block.offsets), beside its render.RESULTS
 TEMP_CHECK_C = 1e-6                                # the circuit's temperature must be the one asked for
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
 # ngspice's notes and warnings go to stderr; in a log where both streams were merged one can land inside a
@@ -143,18 +147,37 @@ def op_run(block, sizing, dac_path, cell, corner_name, out_dir, rc_tag="schemati
                        render.op_bench(b), (b["results"],))
 
 
+def offsets_of(block: Block, sizing: dict, rc_tag: str, dac_path):
+    """What the block's offset Monte Carlo reads on this view (Block.offsets: "schematic", or "extracted" for an
+    R-C netlist), None where it names none."""
+    return block.offsets(sizing, "schematic" if rc_tag == "schematic" else "extracted", Path(dac_path))
+
+
+def _offset_context(offsets, results: str = OFFSETS) -> dict:
+    """The Monte Carlo deck's part for the offset probes: none when `offsets` is None."""
+    if offsets is None:
+        return {"offset_codes": []}
+    return {"offset_codes": [int(c) for c in offsets.codes], "offset_results": results,
+            "offset_probes": [{"name": p.name, "vector": p.vector.format(dac="xdac").lower()}
+                              for p in offsets.probes]}
+
+
 def mc_run(block, sizing, dac_path, cell, count, seed, out_dir, rc_tag="schematic", corner_name="tt",
-           loads=BENCHES, temps=None) -> ngspice.Run:
+           loads=BENCHES, temps=None, offsets=None) -> ngspice.Run:
     """`count` mismatch samples of one corner (its _mm section, at its supply), each at every temperature (the
-    spec's unless `temps`), on each of `loads`."""
+    spec's unless `temps`), on each of `loads`; with `offsets` (a Block.offsets), each sample's offset probes at
+    their codes on the vdd2 load too, into OFFSETS."""
     c = spec.corner(corner_name)
+    if offsets is not None and "vdd2" not in loads:
+        raise PatapError(f"the offset probes are read on the vdd2 load, and this Monte Carlo runs {list(loads)}")
     probes = _probes(block, sizing, rc_tag, dac_path)
     b = _context(block, sizing, dac_path, cell, c, rc_tag, section_name=section(f"{c.process}_mm"), probes=probes,
                  count=int(count), temps=list(temps or spec.temperatures()), benches=tuple(loads))
+    b.update(_offset_context(offsets))
     name = f"mc_{rc_tag}_{c.name}_seed{int(seed)}_n{int(count)}"
     if temps is not None and list(temps) != spec.temperatures():
         name += "_" + "_".join(f"{temp_key(t)}C" for t in temps)
-    results = (b["results"],) + ((b["probe_results"],) if probes else ())
+    results = (b["results"],) + ((b["probe_results"],) if probes else ()) + ((OFFSETS,) if offsets else ())
     return ngspice.Run(name, Path(out_dir) / name, render.mc_bench(b), results, seed=int(seed))
 
 
@@ -286,6 +309,30 @@ def parse_mc(files: dict, bits: int, count: int, temps, probes: list, loads=BENC
         for k in keys:
             out[k]["probes"] = [{p.name: per[(k, s)][p.name.lower()] for p in probes} for s in range(count)]
     return out
+
+
+def offset_samples(rows: list[dict], codes, probes: list[str], count: int, where) -> dict:
+    """{code: {"iout" and each probe: array over the samples}} of one temperature's offset lines: every sample at
+    every code exactly once."""
+    out = {int(c): {k: np.full(count, np.nan) for k in ["iout"] + probes} for c in codes}
+    seen = set()
+    for r in rows:
+        s, code = int(round(r["sample"])), int(round(r["code"]))
+        if code not in out or not 0 <= s < count or (s, code) in seen:
+            raise PatapError(f"{where}: a line of sample {s} at code {code}; {count} samples at codes "
+                             f"{list(codes)} expected, each once")
+        seen.add((s, code))
+        for k in out[code]:
+            out[code][k][s] = r[k.lower()]
+    if len(seen) != count * len(out):
+        raise PatapError(f"{where}: {len(seen)} lines, {count * len(out)} expected; the bench stopped early")
+    return out
+
+
+def parse_offsets(path: Path, temps, codes, probes: list[str], count: int) -> dict:
+    """{temp: {code: {"iout" and each probe: array over the samples}}} of a Monte Carlo run's OFFSETS file."""
+    per_temp = rows_by_temp(path, temps, count * len(codes), "offset")
+    return {k: offset_samples(rows, codes, probes, count, path) for k, rows in per_temp.items()}
 
 
 # ---- figures -------------------------------------------------------------------------------------------------
@@ -451,15 +498,30 @@ def _worst_sample(diffs: dict[str, list]) -> dict:
 def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: int | None = None,
                seed: int | None = None, out_dir=None, rc_tag: str = "schematic", points=None,
                workers: int | None = None, loads=BENCHES) -> dict:
+    """The DAC benches' Monte Carlo alone (mc_with_offsets without the offset probes)."""
+    return mc_with_offsets(block, sizing, dac_netlist_path, cell, count, seed, out_dir, rc_tag, points, workers,
+                           loads, offsets=False)[0]
+
+
+def mc_with_offsets(block: Block, sizing: dict, dac_netlist_path, cell: str, count: int | None = None,
+                    seed: int | None = None, out_dir=None, rc_tag: str = "schematic", points=None,
+                    workers: int | None = None, loads=BENCHES, offsets: bool = True) -> tuple[dict, dict | None]:
     """Mismatch Monte Carlo at the PVT points `points` ({corner: [temperatures]}, default every point of the spec)
-    on both loads: per point the worst INL and
-    DNL, monotonic count, carry-DNL sigmas and the full-scale spread; the sigmas pooled over the points.
+    on `loads`: per point the worst INL and DNL, monotonic count, carry-DNL sigmas and the full-scale spread; the
+    sigmas pooled over the points. Returns (that, the offset figures or None).
 
     count defaults to the spec's count_short, seed to its seed. Each corner's samples run in processes of
     MC_SAMPLES_PER_PROCESS (one after another in a process, each at every temperature; each process its own
     run_seed, so every corner draws its own dies); all processes run in parallel. Where the view has probes (the
     schematic; an extracted netlist where the block finds its devices), each sample's probes also feed the block's
     numpy models (check: model vs ngspice, the worst sample) and give the unit-to-unit sigma.
+
+    With `offsets`, where the block names an offset on this view (Block.offsets), the same processes read its
+    probes at its codes on the vdd2 load for every sample and temperature, and the offset figures come back as
+    {"count", "seed", "view", "codes", "probes", "run_seeds", "points": {point: {"corner", "temp", "count",
+    **Offsets.figures}}, "runs"} ("runs": the processes they rode on, whose cost is the DAC Monte Carlo's); None
+    where the block names none. Writes <out_dir>/mc_<rc_tag>_seed<s>_n<n>.json: the Monte Carlo, the offset figures
+    under "offsets", and every run's wall time.
     """
     mc = spec.monte_carlo()
     count = int(mc["count_short"] if count is None else count)
@@ -471,22 +533,27 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
     plan = spec.points() if points is None else dict(points)
     names = list(plan)
     probes = _probes(block, sizing, rc_tag, dac_netlist_path)
+    off = offsets_of(block, sizing, rc_tag, dac_netlist_path) if offsets else None
+    off_probes = [p.name for p in off.probes] if off else []
     loads = tuple(loads)
     parts = {name: mc_parts(seed, name, count) for name in names}
-    runs = {name: [mc_run(block, sizing, dac_netlist_path, cell, n, s, out, rc_tag, name, loads, plan[name])
+    runs = {name: [mc_run(block, sizing, dac_netlist_path, cell, n, s, out, rc_tag, name, loads, plan[name], off)
                    for n, s in part] for name, part in parts.items()}
     done = ngspice.run_many([r for rs in runs.values() for r in rs], workers)
     predicted = sizing.get("predicted", {})
     per_point_predicted = predicted.get("per_point", {})
     points = {}
+    offset_points = {}
     model_diffs: dict[str, list] = {}
     for name in names:
         temps = plan[name]
-        data_parts = []
+        data_parts, offset_parts = [], []
         for run, (n, _) in zip(runs[name], parts[name]):
             d = done[run.name]
             check_log_temperatures(d.run_dir / ngspice.LOG, [t for _ in range(n) for t in temps])
             data_parts.append(parse_mc(d.files, bits, n, temps, probes, loads))
+            if off:
+                offset_parts.append(parse_offsets(d.files[OFFSETS], temps, off.codes, off_probes, n))
         data = _merge_parts(data_parts)
         for t in temps:
             k = temp_key(t)
@@ -506,22 +573,36 @@ def mc_figures(block: Block, sizing: dict, dac_netlist_path, cell: str, count: i
             if point_diffs:     # the worst sample at this point; the run's check below is the worst of all points
                 point["check"] = _worst_sample(point_diffs)
             points[spec.point_name(name, t)] = point
-    result = {"block": block.name, "count": count, "seed": seed,
-              "run_seeds": {name: [s for _, s in part] for name, part in parts.items()}, "rc_tag": rc_tag,
+            if off:             # the parts' samples one after another, as the sweeps' (_merge_parts)
+                samples = {int(c): {q: np.concatenate([part[k][int(c)][q] for part in offset_parts])
+                                    for q in ["iout"] + off_probes} for c in off.codes}
+                offset_points[spec.point_name(name, t)] = {"corner": name, "temp": k, "count": count,
+                                                           **off.figures(samples)}
+    run_seeds = {name: [s for _, s in part] for name, part in parts.items()}
+    wall = {n: round(x.wall_s, 3) for n, x in done.items()}
+    result = {"block": block.name, "count": count, "seed": seed, "run_seeds": run_seeds, "rc_tag": rc_tag,
               "loads": list(loads),
               "points": points, "pooled": {b: pooled_sigmas([p[b] for p in points.values()]) for b in loads},
               "predicted_sigma_dnl_lsb": predicted.get("sigma_dnl_lsb"),
               "predicted_full_scale_sigma_rel": predicted.get("full_scale", {}).get("sigma_rel"),
-              "runs": {n: round(x.wall_s, 3) for n, x in done.items()}}
+              "runs": wall}
     if model_diffs:
         result["check"] = _worst_sample(model_diffs)
-    io.write_json(out / f"mc_{rc_tag}_seed{seed}_n{count}.json", result)
-    return result
+    offset_result = None
+    if off:
+        offset_result = {"count": count, "seed": seed, "view": rc_tag, "codes": [int(c) for c in off.codes],
+                         "probes": {p.name: p.vector for p in off.probes}, "run_seeds": run_seeds,
+                         "points": offset_points, "runs": wall}
+    # one record of the run: its processes' times once (the sign-off's ngspice_seconds sums every record's "runs")
+    io.write_json(out / f"mc_{rc_tag}_seed{seed}_n{count}.json",
+                  {**result, **({"offsets": offset_result} if offset_result else {})})
+    return result, offset_result
 
 
 def netlist_decks(block: Block, sizing: dict, corner: str, out_dir) -> dict[str, Path]:
     """The schematic netlist and every bench deck for one corner, ready to run by hand in out_dir:
-    `cd out_dir && ngspice -b <bench>.sp`. The Monte Carlo deck uses the corner's _mm section."""
+    `cd out_dir && ngspice -b <bench>.sp`. The Monte Carlo deck uses the corner's _mm section and reads the block's
+    offset probes where it names them (Block.offsets)."""
     c = spec.corner(corner)
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
@@ -540,6 +621,8 @@ def netlist_decks(block: Block, sizing: dict, corner: str, out_dir) -> dict[str,
         b = _context(block, sizing, dac, sizing["cell"], c, "schematic", section_name=section_name, **kw)
         b["results"] = f"{name}_results.txt"
         b["probe_results"], b["compliance_results"] = f"{name}_probes.txt", f"{name}_compliance.txt"
+        if fn is render.mc_bench:       # the offset probes ride on the Monte Carlo as in the sign-off
+            b.update(_offset_context(offsets_of(block, sizing, "schematic", dac), f"{name}_offsets.txt"))
         deck = f"{block.name}_{c.name}_{name}.cir"
         written[name] = io.write_text_atomic(out / deck, fn(b))
         written[f"{name}_script"] = io.write_text_atomic(out / f"{block.name}_{c.name}_{name}.sp",
