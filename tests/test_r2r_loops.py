@@ -1,8 +1,8 @@
-"""The loops and the offset measured inside the r2r DAC (patap.simulate.dac_loops, filled by r2r's hooks and the
-V-to-I's part, vtoi.in_host): the sign-off's gates just past and just inside their limits on synthetic results (no
-tool runs), one loop failing while the other passes, one point failing while the rest pass; how the loop copies and
-the nets of an extracted netlist are found; and the real figures of the signed-off r2r (conftest.design_signoff,
-once a session)."""
+"""The loops and the offset measured inside the r2r DAC (patap.simulate.dac_loops and the DAC Monte Carlo, filled by
+r2r's hooks and the V-to-I's part, vtoi.in_host): the sign-off's gates just past and just inside their limits on
+synthetic results (no tool runs), one loop failing while the other passes, one point failing while the rest pass;
+how the loop copies and the nets of an extracted netlist are found; and the real figures of the signed-off r2r
+(conftest.design_signoff, once a session)."""
 import json
 import math
 
@@ -227,6 +227,17 @@ def test_the_offset_is_read_through_each_samples_line():
     assert b["full_scale_sigma_rel"] == pytest.approx(b["offset_sigma_v"] / 0.41)
 
 
+def test_a_views_monte_carlo_and_its_offsets_are_two_entries():
+    """signoff.json's "mc" of a view from the Monte Carlo that carried the offset probes: `<view>` and
+    `<view>_offset` (patap.check and the summary read them apart); the offset entry only where the block names
+    one, and nothing from a Monte Carlo that gave no result."""
+    dac_mc, offsets = {"count": 8, "loads": ["vdd2"]}, {"count": 8, "view": "extracted_ss"}
+    assert dac_signoff.with_offsets("extracted_ss", (dac_mc, offsets)) == {"extracted_ss": dac_mc,
+                                                                           "extracted_ss_offset": offsets}
+    assert dac_signoff.with_offsets("schematic", (dac_mc, None)) == {"schematic": dac_mc}
+    assert dac_signoff.with_offsets("schematic", None) == {}
+
+
 FLAT = """.subckt dac vdd vss iref iout d0 db0
 X1 a_g.t1 a_x.t2 tl.t1 vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 X2 a_g.t2 a_x.t1 tl.t2 vdd sky130_fd_pr__pfet_01v8 w=1 l=1
@@ -381,6 +392,15 @@ def test_offsets_against_the_hand_values(full, signed_off):
         assert 0.6 < p["rail_buffer"]["offset_sigma_v"] / hand_buf < 1.6, name
     for corner in (c.name for c in spec.corners()):
         assert s["mc"][f"extracted_{corner}_offset"]["count"] == spec.monte_carlo()["count_short"]
-    # the run record keeps the loops' and offsets' own cost
-    assert {"schematic_loops", "extracted_loops", "schematic_offset_monte_carlo",
-            "extracted_offset_monte_carlo"} <= set(signed_off[1]["ngspice_seconds"])
+    # the offsets rode on each view's Monte Carlo: its samples (count, seeds) and, in the session's short run, its
+    # processes, none of their own
+    short = signed_off[1]
+    for run in (s, short):
+        for view in ["schematic"] + [f"extracted_{c}" for c in run["figures"]]:
+            dac_mc, offset_mc = run["mc"][view], run["mc"][f"{view}_offset"]
+            assert offset_mc["count"] == dac_mc["count"] and offset_mc["run_seeds"] == dac_mc["run_seeds"], view
+            assert offset_mc["view"] == view and offset_mc.get("runs") == dac_mc.get("runs"), view
+    # the run record keeps the loops' own cost, and the offsets' is the Monte Carlo's
+    assert {"schematic_loops", "extracted_loops", "schematic_monte_carlo",
+            "extracted_monte_carlo"} <= set(short["ngspice_seconds"])
+    assert not any("offset" in kind for kind in short["ngspice_seconds"])

@@ -195,7 +195,8 @@ def _head(block: str, cell: str, lumped: list, predicted: dict) -> dict:
 
 def cs_result(mc_count: int | None = None) -> dict:
     """A passing sign-off of the 5-bit cs DAC. mc_count: samples per point of every Monte Carlo run (default the
-    spec's short form, as `patap signoff` runs it; the spec's full count judges each point's own sigma)."""
+    spec's short count, as `patap signoff --short` runs it everywhere and the full sign-off on each R-C netlist; the
+    spec's full count, the full sign-off's on the schematic, judges each point's own sigma)."""
     count = spec.monte_carlo()["count_short"] if mc_count is None else mc_count
     predicted = {"sigma_unit": 0.0159, "sigma_dnl_lsb": dict(PREDICTED_SIGMA_DNL),
                  "sigma_inl_lsb": {"1": 0.0156, "2": 0.0217, "3": 0.0262, "4": 0.0297, "7": 0.0370, "8": 0.0387,

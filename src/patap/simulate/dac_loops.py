@@ -1,15 +1,12 @@
-"""The loops and the offset inside a DAC, measured on the DAC's own netlist (schematic or extracted R-C): what a
-block's hooks name (Block.loops, Block.offsets) run here, for any DAC; none of this names a block.
+"""The loops inside a DAC, measured on the DAC's own netlist (schematic or extracted R-C): what a block's hook names
+(Block.loops) runs here, for any DAC; none of this names a block. (The offsets a block names, Block.offsets, are
+read by the DAC benches' Monte Carlo on its own samples: simulate.dac.mc_with_offsets.)
 
     loop deck    one process per corner and view: each loop's bench copy of the DAC (the block's netlist with the
                  loop broken where its amplifier drives its output net, both sides made pins) beside the others,
                  at the loop's smallest and largest code and every temperature of the corner: the loop gain by
                  Middlebrook's method (the V-to-I's own loop bench's), and a small current step injected at the
                  break, whose overshoot is the second reading of the margin
-    offset deck  the DAC as signed off (no copy), the spec's full Monte Carlo count at every PVT point (each
-                 corner's *_mm section, processes of simulate.dac's size, each its own seed): at each of the block's
-                 offset codes, the output current and the block's offset probes; the block computes the point's
-                 offset figures from them (its Offsets.figures)
 
 The second reading of a margin: the step's share that the drive side takes follows Ti / (1 + Ti), the closed loop
 of the current-injection loop gain, in the time domain; its overshoot implies a margin in a two-pole loop
@@ -19,18 +16,15 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import numpy as np
-
 from patap import io, spec, spice
 from patap.blocks import Block
 from patap.figures import loop as loop_figs
 from patap.errors import PatapError
 from patap.netlist import render
 from patap.simulate import ngspice
-from patap.simulate.dac import (_context, check_log_temperatures, mc_parts, rows_by_temp, section,
-                                temp_key)
+from patap.simulate.dac import _context, check_log_temperatures, rows_by_temp
 
-FILES = {"loop": "loop.txt", "step": "step.txt", "offset": "offset.txt"}
+FILES = {"loop": "loop.txt", "step": "step.txt"}
 # The frequency range and density of every loop bench (patap.figures.loop).
 LOOP_POINTS_PER_DECADE = loop_figs.LOOP_POINTS_PER_DECADE
 LOOP_F_HZ = loop_figs.LOOP_F_HZ
@@ -138,79 +132,4 @@ def loops(block: Block, sizing: dict, netlist: Path, out_dir: Path, view: str, p
     io.write_json(Path(out_dir) / f"loops_{view}_figures.json",
                   {"cell": sizing["cell"], "netlist": str(Path(netlist).resolve()), "view": view, "figures": result,
                    "runs": {n: round(x.wall_s, 3) for n, x in done.items()}})
-    return result
-
-
-# ---- offsets ------------------------------------------------------------------------------------------------------
-def offset_run(block: Block, sizing: dict, netlist: Path, offsets, corner: str, count: int, seed: int,
-               out_dir: Path, view: str, temps=None) -> ngspice.Run:
-    if count < 1:
-        raise PatapError(f"a Monte Carlo needs at least one sample, got {count}")
-    c = spec.corner(corner)
-    b = _context(block, sizing, netlist, sizing["cell"], c, view, section_name=section(f"{c.process}_mm"),
-                 temps=list(temps or spec.temperatures()), probes=offsets.probes, count=int(count))
-    b.update(codes=[int(x) for x in offsets.codes], results=FILES["offset"])
-    name = f"mc_offset_{view}_{c.name}_seed{seed}_n{count}"
-    if temps is not None and list(temps) != spec.temperatures():
-        name += "_" + "_".join(f"{temp_key(t)}C" for t in temps)
-    return ngspice.Run(name, Path(out_dir) / name, render.render("dac_offset.cir.j2", b=b), (FILES["offset"],),
-                       seed=int(seed))
-
-
-def offset_samples(rows: list[dict], codes, probes: list[str], count: int, where) -> dict:
-    """{code: {"iout" and each probe: array over the samples}} of one temperature's lines."""
-    out = {int(c): {k: np.full(count, np.nan) for k in ["iout"] + probes} for c in codes}
-    seen = set()
-    for r in rows:
-        s, code = int(round(r["sample"])), int(round(r["code"]))
-        if code not in out or not 0 <= s < count or (s, code) in seen:
-            raise PatapError(f"{where}: a line of sample {s} at code {code}; {count} samples at codes "
-                             f"{list(codes)} expected, each once")
-        seen.add((s, code))
-        for k in out[code]:
-            out[code][k][s] = r[k]
-    if len(seen) != count * len(out):
-        raise PatapError(f"{where}: {len(seen)} lines, {count * len(out)} expected; the bench stopped early")
-    return out
-
-
-def offset_monte_carlo(block: Block, sizing: dict, netlist: Path, out_dir: Path, view: str, count: int | None = None,
-                       seed: int | None = None, points=None, workers: int | None = None) -> dict | None:
-    """The block's offset figures at the PVT points `points` of one view ({corner: [temperatures]}, every point of
-    the spec when None; the spec's full count by default, so that each point's sigma is judged on its own); None
-    when the block names no offset. Writes <out_dir>/mc_offset_<view>_seed<s>_n<n>.json."""
-    offsets = block.offsets(sizing, "schematic" if view == "schematic" else "extracted", Path(netlist))
-    if offsets is None:
-        return None
-    mc = spec.monte_carlo()
-    count = int(mc["count"] if count is None else count)
-    seed = int(mc["seed"] if seed is None else seed)
-    plan = spec.points() if points is None else dict(points)
-    names = list(plan)
-    probes = [p.name for p in offsets.probes]
-    parts = {name: mc_parts(seed, name, count) for name in names}
-    runs = {name: [offset_run(block, sizing, netlist, offsets, name, n, s, out_dir, view, plan[name])
-                   for n, s in part] for name, part in parts.items()}
-    done = ngspice.run_many([r for rs in runs.values() for r in rs], workers)
-    points = {}
-    for name in names:
-        temps = plan[name]
-        merged: dict[str, list] = {temp_key(t): [] for t in temps}
-        for run, (n, _) in zip(runs[name], parts[name]):
-            d = done[run.name]
-            check_log_temperatures(d.run_dir / ngspice.LOG,
-                                   [t for _ in range(n) for t in temps for _ in offsets.codes])
-            per_temp = rows_by_temp(d.files[FILES["offset"]], temps, n * len(offsets.codes), "offset")
-            for key, rows in per_temp.items():
-                merged[key].append(offset_samples(rows, offsets.codes, probes, n, d.files[FILES["offset"]]))
-        for t in temps:
-            key = temp_key(t)
-            samples = {int(c): {k: np.concatenate([part[int(c)][k] for part in merged[key]])
-                                for k in ["iout"] + probes} for c in offsets.codes}
-            points[f"{name}/{key}"] = {"corner": name, "temp": key, "count": count, **offsets.figures(samples)}
-    result = {"count": count, "seed": seed, "view": view, "codes": [int(c) for c in offsets.codes],
-              "probes": {p.name: p.vector for p in offsets.probes},
-              "run_seeds": {name: [s for _, s in part] for name, part in parts.items()}, "points": points,
-              "runs": {n: round(x.wall_s, 3) for n, x in done.items()}}
-    io.write_json(Path(out_dir) / f"mc_offset_{view}_seed{seed}_n{count}.json", result)
     return result

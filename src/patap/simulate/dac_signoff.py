@@ -54,15 +54,17 @@ def views(view: str, temps: dict) -> dict:
 
 
 def schematic(block, sizing: dict, netlist: Path, out: Path, timer, plan):
-    """The figures at the plan's PVT points on both loads, then the short Monte Carlo, on the schematic."""
-    reasons, mc = {}, {}
+    """The figures at the plan's PVT points on both loads, then the Monte Carlo at the plan's count (with the
+    block's offset probes on the same samples, "schematic_offset"), on the schematic."""
+    reasons = {}
     with timer("schematic_benches"):
         figs, reasons["schematic benches"] = attempt(lambda: benches.figures(
             block, sizing, netlist, sizing["cell"], plan.points, out_dir=out, rc_tag="schematic", workers=cores()))
     with timer("schematic_monte_carlo"):
-        mc["schematic"], reasons["schematic Monte Carlo"] = attempt(lambda: benches.mc_figures(
+        both, reasons["schematic Monte Carlo"] = attempt(lambda: benches.mc_with_offsets(
             block, sizing, netlist, sizing["cell"], plan.mc_count("dac", "schematic"), plan.seed, out_dir=out,
             points=plan.points, workers=cores()))
+    mc = with_offsets("schematic", both)
     figures = {corner: views("schematic", temps) for corner, temps in (figs or {}).items()}
     loop_figures, loop_mc, loop_reasons = schematic_loops(block, sizing, netlist, out, timer, plan)
     return merge_loops((figures, present(mc), present(reasons)), (loop_figures, loop_mc, loop_reasons))
@@ -70,8 +72,8 @@ def schematic(block, sizing: dict, netlist: Path, out: Path, timer, plan):
 
 def extracted(block, sizing: dict, netlists: dict, out: Path, plan):
     """Each corner runs on the R-C netlist of the extraction style the spec table pairs with it: the figures at
-    the plan's temperatures of the corner on both loads, and the short Monte Carlo (its own _mm section) at the
-    same points.
+    the plan's temperatures of the corner on both loads, and the Monte Carlo at the plan's count (its own _mm
+    section; the block's offset probes on the same samples, "extracted_<corner>_offset") at the same points.
 
     The extracted Monte Carlo runs on the vdd2 load only. On the tap load every code of a sweep needs gmin
     stepping (measured: the free output node; 6 s a sweep of the R-C netlist against 1 s on vdd2), which would
@@ -83,12 +85,21 @@ def extracted(block, sizing: dict, netlists: dict, out: Path, plan):
                                                   rc_tag=f"extracted_{name}", workers=cores())[name])
 
     def monte(name, path):
-        return benches.mc_figures(block, sizing, path, sizing["cell"], plan.mc_count("dac", "extracted"),
-                                  plan.seed, points=plan.at(name), out_dir=out, rc_tag=f"extracted_{name}",
-                                  workers=cores(), loads=("vdd2",))
+        return benches.mc_with_offsets(block, sizing, path, sizing["cell"], plan.mc_count("dac", "extracted"),
+                                       plan.seed, points=plan.at(name), out_dir=out, rc_tag=f"extracted_{name}",
+                                       workers=cores(), loads=("vdd2",))
     with ThreadPoolExecutor(max_workers=1) as pool:
         loops = pool.submit(extracted_loops, block, sizing, netlists, out, plan)
-        return merge_loops(per_corner(netlists, figures, monte), loops.result())
+        figs, both, reasons = per_corner(netlists, figures, monte)
+        mc = {k: v for view, pair in both.items() for k, v in with_offsets(view, pair).items()}
+        return merge_loops((figs, mc, reasons), loops.result())
+
+
+def with_offsets(view: str, both: tuple | None) -> dict:
+    """signoff.json's "mc" entries of one view from mc_with_offsets' (Monte Carlo, offset figures): `view`, and
+    `view`_offset where the block names an offset; nothing from a Monte Carlo that gave no result."""
+    mc, offsets = both or (None, None)
+    return present({view: mc, f"{view}_{OFFSET_MC}": offsets})
 
 
 def present(parts: dict) -> dict:
@@ -96,18 +107,20 @@ def present(parts: dict) -> dict:
     return {k: v for k, v in parts.items() if v is not None}
 
 
-def per_corner(netlists: dict, figures, monte_carlo) -> tuple[dict, dict, dict]:
+def per_corner(netlists: dict, figures, monte_carlo=None) -> tuple[dict, dict, dict]:
     """Each corner's R-C netlist through a block's benches, all at once: figures(name, path) -> that corner's
-    views, monte_carlo(name, path) -> its Monte Carlo. Returns ({corner: views}, {"extracted_<corner>": Monte
-    Carlo}, {bench: why it gave nothing}); one corner's failure leaves the others' results."""
+    views, monte_carlo(name, path) -> its Monte Carlo (none when None). Returns ({corner: views},
+    {"extracted_<corner>": Monte Carlo}, {bench: why it gave nothing}); one corner's failure leaves the others'
+    results."""
     with ThreadPoolExecutor(max_workers=max(1, 2 * len(netlists))) as pool:
         figs = {name: pool.submit(attempt, lambda n=name, p=path: figures(n, p)) for name, path in netlists.items()}
         mcs = {name: pool.submit(attempt, lambda n=name, p=path: monte_carlo(n, p))
-               for name, path in netlists.items()}
+               for name, path in netlists.items()} if monte_carlo else {}
         reasons = {}
         for name in netlists:
             reasons[f"extracted benches at {name}"] = figs[name].result()[1]
-            reasons[f"extracted Monte Carlo at {name}"] = mcs[name].result()[1]
+            if monte_carlo:
+                reasons[f"extracted Monte Carlo at {name}"] = mcs[name].result()[1]
         return (present({name: job.result()[0] for name, job in figs.items()}),
                 present({f"extracted_{name}": job.result()[0] for name, job in mcs.items()}), present(reasons))
 
@@ -210,50 +223,35 @@ def summary(result: dict) -> list[str]:
     return lines + agreement_lines(result) + loop_summary(result)
 
 
-# ---- the loops and offsets inside the DAC (Block.loops, Block.offsets; patap.simulate.dac_loops) ---------------
+# ---- the loops inside the DAC (Block.loops, patap.simulate.dac_loops) and its offsets (Block.offsets) ----------
 # A loop's gates beside the spec row phase_margin_deg (which check.py reads from each point's "phase_margin_deg",
 # the worst loop and code there): the V-to-I's own (patap.figures.loop), held for every loop of a DAC. A loop must cross
 # unity gain inside the bench's range, be negative feedback (its phase within LOOP_DC_PHASE_MAX_DEG of 0 at the
 # lowest frequency), and its step at the break must tell the same margin (patap.figures.loop.step_agrees).
 LOOP_DC_PHASE_MAX_DEG = loop_figs.LOOP_DC_PHASE_MAX_DEG
-OFFSET_MC = "offset"      # the offset Monte Carlo of a view in signoff.json's "mc": "<view>_offset"
+OFFSET_MC = "offset"      # a view's offset figures in signoff.json's "mc": "<view>_offset"
 
 
 def schematic_loops(block, sizing: dict, netlist: Path, out: Path, timer, plan):
-    """The block's loops at the plan's PVT points and its offset Monte Carlo (in the full form at the spec's full
-    count: each point's sigma judged on its own, as the V-to-I's is), on the schematic; nothing for a block that
-    names neither."""
+    """The block's loops at the plan's PVT points on the schematic; nothing for a block that names none (its offset
+    rides on the schematic's Monte Carlo, schematic())."""
     reasons = {}
     with timer("schematic_loops"):
         figs, reasons["schematic loops"] = attempt(lambda: dac_loops.loops(
             block, sizing, netlist, out, "schematic", plan.points, workers=cores()))
-    with timer("schematic_offset_monte_carlo"):
-        mc, reasons["schematic offset Monte Carlo"] = attempt(lambda: dac_loops.offset_monte_carlo(
-            block, sizing, netlist, out, "schematic", plan.mc_count("offset", "schematic"), plan.seed,
-            plan.points, workers=cores()))
     figures = {corner: {"schematic": temps} for corner, temps in (figs or {}).items()}
-    return figures, present({f"schematic_{OFFSET_MC}": mc}), present(reasons)
+    return figures, {}, present(reasons)
 
 
 def extracted_loops(block, sizing: dict, netlists: dict, out: Path, plan):
-    """The block's loops on each corner's R-C netlist at the plan's temperatures of the corner, and its offset
-    Monte Carlo there at the spec's short count (check.py pools the row's sigma over the extracted view's points,
-    as it pools the DAC benches' sigmas: the extracted netlist adds wiring, not mismatch, and the full sign-off's
-    schematic holds each point at the full count)."""
-    count = plan.mc_count("offset", "extracted")
-
+    """The block's loops on each corner's R-C netlist at the plan's temperatures of the corner (its offset rides on
+    that netlist's Monte Carlo, extracted())."""
     def loops(name, path):
         return {"extracted": dac_loops.loops(block, sizing, path, out, f"extracted_{name}", plan.at(name),
                                              workers=cores()).get(name)}
-
-    def offsets(name, path):
-        return dac_loops.offset_monte_carlo(block, sizing, path, out, f"extracted_{name}", count, plan.seed,
-                                            plan.at(name), workers=cores())
-    figs, mcs, reasons = per_corner(netlists, loops, offsets)
+    figs, _, reasons = per_corner(netlists, loops)
     figs = {corner: views_ for corner, views_ in figs.items() if views_["extracted"]}
-    return (figs, {f"{view}_{OFFSET_MC}": mc for view, mc in mcs.items() if mc},
-            {f"{k.replace('benches', 'loops').replace('Monte Carlo', 'offset Monte Carlo')}": v
-             for k, v in reasons.items()})
+    return figs, {}, {k.replace("benches", "loops"): v for k, v in reasons.items()}
 
 
 def merge_loops(part: tuple, loops: tuple) -> tuple:

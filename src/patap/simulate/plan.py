@@ -2,9 +2,10 @@
 alone so that every bench of every block draws the same dies for the same plan.
 
     full   `patap signoff <block>`: every PVT point of the spec table (3 corners x 3 temperatures); the DAC
-           benches' Monte Carlo at the short count on every view (its sigma rows pooled over a view's points, spec
-           [monte_carlo]); a DAC's offset Monte Carlo and a cell's at the full count on the schematic (each point's
-           sigma judged alone), the offset's at the short count on each R-C netlist, a cell's at the full count
+           benches' Monte Carlo at the full count on the schematic (each point's sigma judged alone) and at the
+           short count on each R-C netlist (its sigma rows pooled over the extracted view's points, spec
+           [monte_carlo]); a DAC's offset probes ride on its DAC Monte Carlo (same samples, same count); a cell's
+           Monte Carlo at the full count on every view
     short  `patap signoff <block> --short`: the specification's short form (spec [short_form]): its PVT points
            only, every Monte Carlo at the short count and the spec's seed. `--points` names other points.
 
@@ -18,7 +19,8 @@ from dataclasses import dataclass
 from .. import spec
 
 FORMS = ("full", "short")
-MC_KINDS = ("dac", "offset", "cell")   # a DAC's benches, a DAC's offset probes, a cell's own Monte Carlo
+# a DAC's benches (with its offset probes, Block.offsets, on the same samples), a cell's own Monte Carlo
+MC_KINDS = ("dac", "cell")
 
 
 @dataclass(frozen=True)
@@ -40,12 +42,12 @@ class Plan:
         return {corner_name: list(self.points[corner_name])}
 
     def mc_count(self, kind: str, view: str) -> int:
-        """The samples of a Monte Carlo of `kind` (MC_KINDS) on `view` ("schematic" or an extracted view)."""
+        """The samples of a Monte Carlo of `kind` (MC_KINDS) on `view` ("schematic" or an extracted view): the
+        short count in the short form; in the full form the full count but for a DAC's on an R-C netlist (its
+        sigma rows pooled over the extracted view's points). A DAC's offset probes share its DAC Monte Carlo's."""
         if kind not in MC_KINDS:
             raise ValueError(f"Monte Carlo kind {kind!r}: one of {MC_KINDS}")
-        if self.form == "short" or kind == "dac":
-            return self.count_short
-        if kind == "offset" and view != "schematic":
+        if self.form == "short" or (kind == "dac" and view != "schematic"):
             return self.count_short
         return self.count_full
 

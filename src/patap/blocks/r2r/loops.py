@@ -1,6 +1,7 @@
-"""r2r's loops and offsets, as its sign-off measures them on the whole DAC (patap.simulate.dac_loops runs them):
-the V-to-I's part is the V-to-I's own (vtoi.in_host, which any DAC ending in the V-to-I fills its hooks with); the
-rail buffer's is r2r's.
+"""r2r's loops and offsets, as its sign-off measures them on the whole DAC (patap.simulate.dac_loops runs the loops;
+the DAC benches' Monte Carlo reads the offset probes on its own samples, patap.simulate.dac.mc_with_offsets): the
+V-to-I's part is the V-to-I's own (vtoi.in_host, which any DAC ending in the V-to-I fills its hooks with); the rail
+buffer's is r2r's.
 
 The rail buffer's loop (its own OTA into the nfet follower, the rail fed back to the OTA's inverting input) is
 broken where the hand phase margin puts its dominant pole: the OTA's output, split from the follower's gate and

@@ -1,6 +1,7 @@
 """The V-to-I's loop and offset as a DAC that ends in it sees them: what any host DAC fills its Block.loops and
-Block.offsets with for the V-to-I's part (patap.simulate.dac_loops runs them), on its
-schematic and on its extracted R-C netlist alike.
+Block.offsets with for the V-to-I's part (patap.simulate.dac_loops runs the loops; the DAC benches' Monte Carlo,
+patap.simulate.dac.mc_with_offsets, reads the offset probes on its own samples), on its schematic and on its
+extracted R-C netlist alike.
 
 The loop is broken where the V-to-I's own loop bench breaks it (bench.py): the OTA's output split from the net it
 drives (the output nfet's gates and the MOS capacitor). On the schematic, the host's top is copied with its
@@ -170,7 +171,8 @@ def offset_figures(host: dict, samples: dict) -> dict:
 
 
 def offsets(host: dict, view: str, netlist_path: Path, instance: str = "xvi") -> Offsets:
-    """The V-to-I's part of a host's offset Monte Carlo: a host with nothing else to read fills Block.offsets with
-    it; one with more (r2r's rail buffer) adds its own codes, probes and figures beside."""
+    """The V-to-I's part of what a host's Monte Carlo reads for its offsets: a host with nothing else to read fills
+    Block.offsets with it; one with more (r2r's rail buffer) adds its own probes and figures beside, at the same
+    codes."""
     return Offsets(OFFSET_CODES, offset_probes(host, view, netlist_path, instance),
                    lambda samples: offset_figures(host, samples))
