@@ -303,6 +303,18 @@ def test_each_monte_carlo_count_is_the_plans():
         full.mc_count("offset", "schematic")
 
 
+@pytest.mark.parametrize("shorter, longer", [(8, 40), (20, 40), (21, 45), (1, 8)])
+def test_a_shorter_monte_carlo_draws_the_first_samples_of_a_longer_one(shorter, longer):
+    """Part k of a corner has the same ngspice seed whatever the count, and a shorter run's parts are the longer
+    one's, each as long or (the last) shorter: the same dies, first to last."""
+    for c in spec.corners():
+        a, b = plan.mc_parts(11, c.name, shorter), plan.mc_parts(11, c.name, longer)
+        assert sum(n for n, _ in a) == shorter and sum(n for n, _ in b) == longer
+        assert [s for _, s in a] == [s for _, s in b][:len(a)]
+        assert all(n == m for (n, _), (m, _) in zip(a[:-1], b)) and a[-1][0] <= b[len(a) - 1][0]
+    assert benches.mc_parts is plan.mc_parts and benches.run_seed is plan.run_seed
+
+
 OFFSET_PROBES = ["v_in", "v_rail"]
 
 

@@ -25,6 +25,9 @@ from ..figures.linearity import linearity
 from ..figures.monte_carlo import mc_statistics, pooled_sigmas
 from ..netlist import render
 from . import ngspice
+# each Monte Carlo's processes and seeds are the plan's (simulate.plan); named here too for the benches that import
+# them from this module
+from .plan import MC_SAMPLES_PER_PROCESS, mc_parts, run_seed, sample_parts  # noqa: F401
 
 if TYPE_CHECKING:          # a type hint only: this layer takes a Block, it never imports the registry
     from ..blocks import Block
@@ -43,35 +46,6 @@ STDERR_NOTE = re.compile(r"(?:Note|Warning): [^\n]*\n")
 def temp_key(t: float) -> str:
     """Temperatures key the figure dicts as JSON would: '-40', '27', '125'."""
     return f"{float(t):g}"
-
-
-# Monte Carlo samples per ngspice process: fixed, never taken from the core count, so that a seed gives the same
-# samples on every machine. Measured on 6 cores, 9 points x 40 samples: 10 a process (12 processes) 29.7 s wall,
-# 174 CPU-s; 14 (9 processes, two waves) 36.1 s; 20 (6 processes, one wave) 24.6 s, 135 CPU-s.
-MC_SAMPLES_PER_PROCESS = 20
-
-
-def run_seed(seed: int, corner_name: str, part: int) -> int:
-    """The ngspice seed of part `part` (0, 1, ...) of one corner's samples: seed * 10000 + corner * 1000 + part,
-    distinct for every (seed, corner, part), so that each corner and each part draws its own dies (the
-    temperatures of a corner share them)."""
-    names = [c.name for c in spec.corners()]
-    if not 0 <= part < 1000:
-        raise PatapError(f"Monte Carlo part {part}: at most 1000 parts of {MC_SAMPLES_PER_PROCESS} samples")
-    return int(seed) * 10000 + 1000 * names.index(spec.corner(corner_name).name) + int(part)
-
-
-def sample_parts(count: int) -> list[int]:
-    """How many samples each process of a corner draws: MC_SAMPLES_PER_PROCESS each, the rest in the last."""
-    full, rest = divmod(int(count), MC_SAMPLES_PER_PROCESS)
-    return [MC_SAMPLES_PER_PROCESS] * full + ([rest] if rest else [])
-
-
-def mc_parts(seed: int, corner_name: str, count: int) -> list[tuple[int, int]]:
-    """Every Monte Carlo's plan for one corner, chosen here alone: its processes as (samples, ngspice seed), so
-    that the same seed and count draw the same dies in every bench that runs them, and a shorter run's samples are
-    the first samples of a longer one (a process draws its samples one after another, whatever the count)."""
-    return [(n, run_seed(seed, corner_name, k)) for k, n in enumerate(sample_parts(count))]
 
 
 def _merge_parts(parts: list[dict]) -> dict:
