@@ -26,8 +26,7 @@ import synthetic_signoff as syn  # noqa: E402
 from patap import blocks, spec
 from patap.errors import PatapError
 from patap.report import signoff_summary as S
-from patap.simulate.dac import mc_parts
-from patap.simulate.plan import signoff_plan
+from patap.simulate.plan import mc_parts, signoff_plan
 
 DRAWN = [name for name in blocks.BLOCKS if blocks.get(name).cells is not None]
 KEY = {"sha256": "k" * 64, "parts": {"sizing": "1" * 64}, "files": [], "versions": {"ngspice": "ngspice-45"}}
@@ -64,14 +63,16 @@ def test_each_monte_carlo_count_comes_from_the_plan():
     assert (full.form, short.form, one.form) == ("full", "short", "short")
     assert full.points == spec.points() and one.points == {"tt": [27]}
     assert short.points == spec.points(spec.short_form()["points"])
-    for kind in ("dac", "offset", "cell"):
+    for kind in ("dac", "cell"):
         for view in ("schematic", "extracted_tt"):
             assert short.mc_count(kind, view) == one.mc_count(kind, view) == mc["count_short"]
     assert full.mc_count("cell", "schematic") == full.mc_count("cell", "extracted_ss") == mc["count"]
-    assert full.mc_count("offset", "schematic") == mc["count"]
-    assert full.mc_count("offset", "extracted_ss") == mc["count_short"]
-    with pytest.raises(ValueError):
-        full.mc_count("ladder", "schematic")
+    # a DAC's Monte Carlo (its offset probes on the same samples): the full count on the schematic, short on R-C
+    assert full.mc_count("dac", "schematic") == mc["count"]
+    assert full.mc_count("dac", "extracted_ss") == full.mc_count("dac", "extracted_ff") == mc["count_short"]
+    for kind in ("ladder", "offset"):       # the offset has no Monte Carlo of its own
+        with pytest.raises(ValueError):
+            full.mc_count(kind, "schematic")
 
 
 def test_a_shorter_monte_carlo_draws_the_first_dies_of_a_longer_one():
@@ -80,6 +81,17 @@ def test_a_shorter_monte_carlo_draws_the_first_dies_of_a_longer_one():
         short, full = mc_parts(11, corner, 8), mc_parts(11, corner, 40)
         assert short[0][1] == full[0][1] and short[0][0] <= full[0][0]
         assert mc_parts(12, corner, 8)[0][1] != short[0][1]
+
+
+@pytest.mark.parametrize("shorter, longer", [(8, 40), (20, 40), (21, 45), (1, 8)])
+def test_a_shorter_monte_carlo_runs_the_first_processes_of_a_longer_one(shorter, longer):
+    """Part k of a corner has the same ngspice seed whatever the count, and a shorter run's parts are the longer
+    one's, each as long or (the last) shorter: the same dies, first to last, over more than one process too."""
+    for c in spec.corners():
+        a, b = mc_parts(11, c.name, shorter), mc_parts(11, c.name, longer)
+        assert sum(n for n, _ in a) == shorter and sum(n for n, _ in b) == longer
+        assert [s for _, s in a] == [s for _, s in b][:len(a)]
+        assert all(n == m for (n, _), (m, _) in zip(a[:-1], b)) and a[-1][0] <= b[len(a) - 1][0]
 
 
 # ---- comparing a short run with the summary ---------------------------------------------------------------------------

@@ -12,7 +12,7 @@ import pytest
 from patap import blocks, spec
 from patap.errors import PatapError
 from patap.netlist import render
-from patap.simulate import dac as benches, ngspice, plan
+from patap.simulate import dac as benches, ngspice
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import cs_dac_shuffled  # noqa: E402  (generated-input writer beside its output in tests/cases)
@@ -283,36 +283,6 @@ def test_monte_carlo_processes_and_their_seeds():
     merged = benches._merge_parts([a, b])
     assert merged["27"]["vdd2"]["iout"][:, 0].tolist() == [1, 1, 2]
     assert [p["x"] for p in merged["27"]["probes"]] == [1, 2, 3]
-
-
-def test_each_monte_carlo_count_is_the_plans():
-    """simulate.plan chooses every count: the full sign-off's DAC Monte Carlo (its offset probes on the same samples)
-    at the spec's count on the schematic and the short count on each R-C netlist, a cell's at the spec's count on
-    every view; the short form the short count everywhere. A kind it does not know (the offset has none of its
-    own) is refused."""
-    mc = spec.monte_carlo()
-    full, short = plan.signoff_plan(), plan.signoff_plan(short=True)
-    assert (full.form, short.form) == ("full", "short") and full.seed == short.seed == mc["seed"]
-    assert full.mc_count("dac", "schematic") == mc["count"]
-    assert full.mc_count("dac", "extracted_tt") == full.mc_count("dac", "extracted_ff") == mc["count_short"]
-    assert full.mc_count("cell", "schematic") == full.mc_count("cell", "extracted_ss") == mc["count"]
-    for kind in plan.MC_KINDS:
-        for view in ("schematic", "extracted_tt"):
-            assert short.mc_count(kind, view) == mc["count_short"], (kind, view)
-    with pytest.raises(ValueError, match="offset"):
-        full.mc_count("offset", "schematic")
-
-
-@pytest.mark.parametrize("shorter, longer", [(8, 40), (20, 40), (21, 45), (1, 8)])
-def test_a_shorter_monte_carlo_draws_the_first_samples_of_a_longer_one(shorter, longer):
-    """Part k of a corner has the same ngspice seed whatever the count, and a shorter run's parts are the longer
-    one's, each as long or (the last) shorter: the same dies, first to last."""
-    for c in spec.corners():
-        a, b = plan.mc_parts(11, c.name, shorter), plan.mc_parts(11, c.name, longer)
-        assert sum(n for n, _ in a) == shorter and sum(n for n, _ in b) == longer
-        assert [s for _, s in a] == [s for _, s in b][:len(a)]
-        assert all(n == m for (n, _), (m, _) in zip(a[:-1], b)) and a[-1][0] <= b[len(a) - 1][0]
-    assert benches.mc_parts is plan.mc_parts and benches.run_seed is plan.run_seed
 
 
 OFFSET_PROBES = ["v_in", "v_rail"]
