@@ -410,7 +410,7 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
     result["ngspice_seconds"] = ngspice_seconds(root / "sim")
     result["schematic_reused_from"] = str(reused_from) if reused_from else None
     if reused_from:   # the schematic's run records in the folder are an earlier run's, not this one's cost
-        for kind in ("schematic_sweeps", "schematic_monte_carlo", "schematic_loops", "schematic_offset_monte_carlo"):
+        for kind in ("schematic_sweeps", "schematic_monte_carlo", "schematic_loops"):
             result["ngspice_seconds"].pop(kind, None)
     misses = signoff_misses(result)
     result["misses"] = misses
@@ -502,13 +502,13 @@ def _tool_view(tools: dict) -> dict:
 
 def ngspice_seconds(sim: Path) -> dict:
     """Seconds of ngspice processes per kind of bench of one sign-off, summed from the run records the benches
-    write (<view>_figures.json, mc_<view>_*.json; a DAC's loops and offsets, loops_<view>_figures.json and
-    mc_offset_<view>_*.json)."""
+    write (<view>_figures.json, mc_<view>_*.json, whose processes also read a DAC's offsets; a DAC's loops,
+    loops_<view>_figures.json)."""
     out: dict[str, float] = {}
     for path in sorted(Path(sim).glob("*.json")):
         runs = read_json(path).get("runs", {})
-        kind = ("offset_monte_carlo" if path.name.startswith("mc_offset_") else "monte_carlo"
-                if path.name.startswith("mc_") else "loops" if path.name.startswith("loops_") else "sweeps")
+        kind = ("monte_carlo" if path.name.startswith("mc_") else "loops" if path.name.startswith("loops_")
+                else "sweeps")
         view = "schematic" if "schematic" in path.name else "extracted"
         key = f"{view}_{kind}"
         out[key] = round(out.get(key, 0.0) + sum(runs.values()), 2)

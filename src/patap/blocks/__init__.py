@@ -57,7 +57,8 @@ class Loop:
 
 @dataclass(frozen=True)
 class Offsets:
-    """What a DAC's offset Monte Carlo reads (patap.simulate.dac_loops): at each of `codes` (each sample at every
+    """What a DAC's offset reads, riding on the samples of its DAC Monte Carlo (patap.simulate.dac.mc_with_offsets,
+    one deck): at each of `codes` (each sample at every
     temperature), the output current and each of `probes` (`{dac}` for the instance); figures(samples) gives one
     PVT point's figures from them (samples: {code: {"iout" and each probe's name: array over the samples}}), keyed
     by the spec rows they measure (offset_sigma_lsb) beside figures no row gates."""
@@ -94,7 +95,7 @@ class Block:
         buffer's), broken in a bench copy of the view's netlist ("schematic", "extracted_<corner>"); none: the DAC
         sign-off measures no loop.
     offsets(sizing, view, netlist_path) -> Offsets: what the DAC's offset Monte Carlo reads (a V-to-I's input
-        offset, a buffer's); None: the DAC sign-off runs no offset Monte Carlo.
+        offset, a buffer's) on the samples of the DAC Monte Carlo; None: the DAC sign-off reads no offset.
     """
     name: str
     kind: str                                   # "dac" or "cell"
