@@ -51,11 +51,20 @@ def summary_path(block: str, folder: Path | None = None) -> Path:
 
 
 # ---- the key ------------------------------------------------------------------------------------------------------
-def _wholesale(path: Path) -> bool:
-    """A package file that is a source of every sign-off whether it was imported or not: data files (templates,
-    tool scripts, Makefiles, measured values) and the cell generators, which make runs in processes of their own."""
+def _wholesale(path: Path, blocks_read: set[str]) -> bool:
+    """A package file that is a source of a sign-off whether it was imported or not: data files (templates, tool
+    scripts, Makefiles, measured values) and the cell generators, which make runs in processes of their own; of a
+    block's folder only those of the blocks the sign-off read (`blocks_read`: the block and the blocks it places,
+    such as the V-to-I inside r2r)."""
     rel = path.relative_to(PACKAGE).parts
+    if rel[0] == "blocks" and len(rel) > 2 and rel[1] not in blocks_read:
+        return False
     return path.suffix != ".py" or "cells" in rel or rel[0] == "layout"
+
+
+def _blocks_of(files) -> set[str]:
+    """The blocks whose folders a list of package files reaches into."""
+    return {Path(f).parts[1] for f in files if Path(f).parts[0] == "blocks" and len(Path(f).parts) > 2}
 
 
 def _package_files() -> list[Path]:
@@ -71,9 +80,10 @@ def source_files() -> list[str]:
         if (name == "patap" or name.startswith("patap.")) and getattr(module, "__file__", None):
             path = Path(module.__file__).resolve()
             if path.is_relative_to(PACKAGE) and path.relative_to(PACKAGE).parts[0] not in NOT_A_SOURCE:
-                imported.add(path)
-    return sorted({p.relative_to(PACKAGE).as_posix() for p in _package_files() if _wholesale(p)}
-                  | {p.relative_to(PACKAGE).as_posix() for p in imported})
+                imported.add(path.relative_to(PACKAGE).as_posix())
+    blocks_read = _blocks_of(imported)
+    return sorted({p.relative_to(PACKAGE).as_posix() for p in _package_files() if _wholesale(p, blocks_read)}
+                  | imported)
 
 
 def _sha(data: bytes) -> str:
@@ -130,7 +140,8 @@ def stale(summary: dict, versions: dict | None = None) -> list[str]:
     sizing = json.loads(json.dumps(block.size(summary["bits"], summary["full_scale_current"])))
     files = list(recorded["files"])
     problems = []
-    added = sorted({p.relative_to(PACKAGE).as_posix() for p in _package_files() if _wholesale(p)} - set(files))
+    added = sorted({p.relative_to(PACKAGE).as_posix() for p in _package_files() if _wholesale(p, _blocks_of(files))}
+                   - set(files))
     if added:
         problems.append(f"sources added since the full sign-off: {', '.join(added[:6])}"
                         + (" ..." if len(added) > 6 else ""))
@@ -240,10 +251,13 @@ def markdown(summary: dict) -> str:
              f"- drawn area: {s['area_um2']:.1f} um2" if s["area_um2"] is not None else "- drawn area: not read",
              "- tools: " + ", ".join(f"{k} {v}" for k, v in s["key"]["versions"].items()), "",
              "| row | kind | limit | worst | margin | status | where |", "|---|---|---|---|---|---|---|"]
+    unmet = spec.unmet(s["block"])
     for rid, r in s["rows"].items():
         margin = f"{100 * r['margin']:+.1f} %" if isinstance(r["margin"], (int, float)) else "-"
+        status = r["status"] + (" (on the unmet list: spec/unmet.toml says why)"
+                                if rid in unmet and r["status"] != spec_check.PASS else "")
         lines.append(f"| {rid} | {r['kind']} | {r['limit']} | {spec_check.fmt(r['worst'])} | {margin} | "
-                     f"{r['status']} | {r['where']} |")
+                     f"{status} | {r['where']} |")
     return "\n".join(lines) + "\n"
 
 

@@ -80,7 +80,10 @@ name and exits 1, and a test that called one fails with "<test> runs <tool> but 
     patap size cs|r2r|string|vtoi        hand sizing (5 bits unless --bits) -> build/<block>/sizing.json
     patap netlist r2r --corner ss        schematic and bench decks for one corner -> build/r2r/netlist_ss/
     patap layout cs                      gdstk cells, merged by make -> build/cs/layout/cs_dac_b5.gds
-    patap signoff cs                     DRC, LVS, R-C extraction, benches, short Monte Carlo -> build/cs/signoff.json
+    patap signoff cs                     the full sign-off: DRC, LVS, R-C extraction, benches at the 9 PVT points,
+                                         Monte Carlo -> build/cs/signoff.json and docs/signoff/cs.json, .md (commit)
+    patap signoff cs --short             the specification's short form (what CI runs): 3 PVT points, 8 samples
+    patap signoff cs --points tt/27      the short form at these points only (one corner's R-C extraction each)
     patap signoff cs --gds FILE          the same on a layout you supply (top cell: the sizing's; only read)
     patap signoff cs --stop-at-first-miss   the same, one step after another, none after the first miss
     patap signoff vtoi                   the V-to-I cell: its own benches (below) -> build/vtoi/signoff.json
@@ -89,10 +92,32 @@ name and exits 1, and a test that called one fails with "<test> runs <tool> but 
     patap milestone                      docs/milestone-1.md from the sizings and the table
     python -m patap.characterise         re-measure the kit's mismatch -> src/patap/characterise/measured.json
 
-`signoff` builds whatever is missing or stale. cs and the V-to-I cell are drawn so far: `layout`/`signoff` of r2r
-or string say so, and `signoff <block> --gds FILE` signs off a layout of your own (it is read, never written; its
+`signoff` builds whatever is missing or stale. cs, r2r and the V-to-I cell are drawn so far: `layout`/`signoff` of
+string say so, and `signoff <block> --gds FILE` signs off a layout of your own (it is read, never written; its
 results go to build/<block>/user_<name>/). Exit status: 0 when every step passed; **1 when anything missed**; 2 for
 bad input only.
+
+**The full sign-off and the short form.** `patap signoff <block>` is the product's sign-off: every PVT point of the
+spec table (3 corners x 3 temperatures), schematic and each corner's R-C netlist, both loads, the loops and the
+offsets, the Monte Carlo at 40 samples a point on the schematic (a DAC's offsets ride on its samples) and 8 on each
+R-C netlist (`patap.simulate.plan`, where every count and seed is chosen). On the drawn design it also writes its
+summary, `docs/signoff/<block>.json` and `.md`, which is committed: every row's worst value, point, view and
+margin, the verdict and its misses, both DRC counts, LVS and the pin order, the layout checks, the area and the
+drawn geometry's hash, the figures without their per-code vectors, the date, the command and the commit it ran on,
+a digest of all of it, and a key of everything the result depends on (each part hashed: the package sources the
+sign-off read, every template, tool script and cell generator, the sizing, the schematic netlist, the spec table,
+the kit's model library, DRC deck, magicrc and netgen setup, and the versions of ngspice, Magic, netgen and
+KLayout). `patap signoff <block> --short` is the specification's short form, what CI runs: layout checks, both DRC
+decks, LVS with the pin order and every corner's R-C extraction in full; the benches, loops and offsets at the
+spec's short-form points (spec `[short_form]`: tt/27 C, and the two extremes where the full sign-offs found the
+least margin, ff/-40 C and ss/125 C) on the schematic and on the R-C netlist, and every Monte Carlo at 8 samples
+at seed 11, the first 8 dies the full run draws there. `patap check` (and `tests/test_signoff_summary.py`) holds a
+drawn design's sign-off against its summary: the digest (a hand edit fails), the key against the sources as they
+are ("the design changed since its full sign-off: run `patap signoff <block>` and commit its summary"), and every
+figure of the run against the full run's at the same point, view and sample (same deck, same netlist, same seed:
+equal to 1e-9). Magic writes the coupling capacitors between named nets in another order from one extraction to
+the next; the R-C step puts each run of capacitor lines in one order (`extract.canonical_capacitor_order`, Magic's
+own file kept beside), so that the extracted figures repeat exactly.
 
 **A sign-off reports, it never crashes.** After a miss every step that can still run runs: a DRC error does not
 stop LVS, an LVS mismatch does not stop R-C extraction, one corner's failed bench does not stop the others. A step
@@ -159,7 +184,7 @@ test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like an
 | kit | `src/patap/kit.py`, `src/patap/characterise/` | where the kit lives; patap's own Monte Carlo of the kit (cs unit, res_high_po, pair A_VT, the tap's input) in `measured.json` |
 | blocks | `src/patap/blocks/` | the registry (`__init__.py`: DACS, CELLS, the hooks) and one folder per block: `cs/`, `r2r/`, `string/`, `vtoi/` |
 | sizing | `src/patap/blocks/<block>/sizing.py`, `src/patap/sizing/` | each block's hand sizing; shared equations (`equations.py`: DAC statistics, `mos.py`, `resistor.py`) |
-| netlist | `src/patap/blocks/<block>/schematic.spice.j2`, `src/patap/netlist/templates/` | each block's schematic (also the LVS reference); the one set of DAC benches (`dac_sweep`, `dac_op`, `dac_mc`; a DAC's loops and offset, `dac_loops`, `dac_offset`); the V-to-I's (`vtoi/corner`, `vtoi/loop`, `vtoi/mc`) |
+| netlist | `src/patap/blocks/<block>/schematic.spice.j2`, `src/patap/netlist/templates/` | each block's schematic (also the LVS reference); the one set of DAC benches (`dac_sweep`, `dac_op`, `dac_mc`, whose samples also read a DAC's offsets; a DAC's loops, `dac_loops`); the V-to-I's (`vtoi/corner`, `vtoi/loop`, `vtoi/mc`) |
 | simulation | `src/patap/simulate/`, `src/patap/blocks/vtoi/bench.py` | ngspice runner (one run folder per run, one thread per ngspice, runs spread over the cores), the DAC benches, the V-to-I's benches |
 | layout | `src/patap/layout/`, `src/patap/blocks/<block>/cells/` | `rules.py`, `layers.py`, `primitives/` (one device per file: `nfet`, `mos_stack` (multi-finger nfet/pfet), `pfet` (in its n-well with an n+ ring), `res_high_po`, `resistor_row`, `tap_ring`, contacts, pins), the make merge, `checks.py` (the p+ guard ring and n-well ring checks); each block's cells, one per file |
 | sign-off | `src/patap/signoff/`, `src/patap/simulate/dac_signoff.py`, `src/patap/blocks/vtoi/signoff.py` | Tcl for Magic and netgen in `scripts/`, the kit's KLayout deck; Python only runs them and parses; what each block's sign-off runs on its netlists and what it misses (`Block.signoff`) |
@@ -461,7 +486,10 @@ adds its rail buffer's in `blocks/r2r/loops.py`).
   follower on the bleed alone, and 31). Second reading: a small current step injected at the break, whose share
   taken by the drive side follows Ti / (1 + Ti); its overshoot's two-pole margin agrees with the AC margin at all
   72 readings (within 1.1 degrees where the step overshoots).
-- Offset: the DAC as signed off, mismatch redrawn per sample, codes 4 and 28: the V-to-I's input-referred offset
+- Offset: the DAC as signed off, read on the samples of its own Monte Carlo (the same processes, model loads and
+  dies: at each sample and temperature one operating point at each offset code beside the code sweep; the
+  separate offset deck that drew the same dies again is gone, sample by sample within 4.2e-5 LSB of it), codes
+  4 and 28: the V-to-I's input-referred offset
   through each sample's line of (v(vin), iout), v(vin) being the ladder's own output net (as the V-to-I's own
   Monte Carlo reads it, and v(x) beside it); the rail buffer's offset v(rail) - v(vr) at code 28, which moves full
   scale only (recorded, gated through full_scale_sigma_rel). 40 samples a point on the schematic (each point judged
