@@ -1,0 +1,27 @@
+# cs: full sign-off (cs_dac_b5, 5 bits)
+
+Written by `patap signoff cs --bits 5 --ifs 4e-05` on 2026-12-18 at commit f6cfa2a55849adc4b20e29bcb6404cb700244990 (full form: 9 PVT points, seed 11); key 31d583dac19ce8c3. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+
+- verdict: **PASSED**
+- DRC: KLayout (the kit's full deck) 0, Magic 0
+- LVS: match, pin order ok
+- layout checks: guard ring ok, nwell ring ok
+- drawn area: 1724.0 um2
+- tools: ngspice ngspice-45, magic 8.3.629, netgen Netgen 1.5.321, klayout KLayout 0.30.8
+
+| row | kind | limit | worst | margin | status | where |
+|---|---|---|---|---|---|---|
+| resolution_bits | binding | >= 5 bit | 5 | +0.0 % | pass | design |
+| monotonic | binding | == True | True | - | pass | tt/-40C/schematic |
+| dnl_abs_max | binding | <= 0.5 LSB | 0.2303 | +53.9 % | pass | ss/-40/schematic MC 40 samples seed 11 |
+| inl_abs_max | binding | <= 1 LSB | 0.1311 | +86.9 % | pass | ff/-40/schematic_tap MC 40 samples seed 11 |
+| full_scale_current | binding | >= 3.6e-05 and <= 4.4e-05 A | 4.242e-05 | +3.6 % | pass | ff/-40/schematic_tap MC 40 samples seed 11, sample 6 |
+| supply_current | binding | <= 6e-05 A | 4.371e-05 | +27.2 % | pass | ff/-40/schematic_tap MC 40 samples seed 11, sample 6 |
+| area_um2 | binding | <= 3000 um2 | 1724 | +42.5 % | pass | drawn bbox |
+| dnl_sigma_major_carry | derived | <= 0.125 LSB | 0.08827 | +29.4 % | pass | ss/-40/schematic MC 40 samples seed 11 |
+| full_scale_sigma_rel | derived | <= 0.025 | 0.0156 | +37.6 % | pass | ff/-40/schematic MC 40 samples seed 11 |
+| output_compliance_v | derived | <= 0.6 V | 0.4587 | +23.6 % | pass | ff/125C/extracted |
+| envelope_fwhm_ns | stretch | <= 1.2 ns | None | - | not measured |  |
+| gaussian_correlation | stretch | >= 0.9 | None | - | not measured |  |
+| average_psd_dbm_per_mhz | stretch | <= -41.3 dBm/MHz | None | - | not measured |  |
+| diff_vpp | stretch | >= 0.4 V | None | - | not measured |  |

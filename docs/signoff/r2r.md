@@ -1,0 +1,29 @@
+# r2r: full sign-off (r2r_dac_b5, 5 bits)
+
+Written by `patap signoff r2r` on 2026-12-18 at commit f6cfa2a55849adc4b20e29bcb6404cb700244990 (full form: 9 PVT points, seed 11); key 3360a1e82179a60d. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+
+- verdict: **PASSED**
+- DRC: KLayout (the kit's full deck) 0, Magic 0
+- LVS: match, pin order ok
+- layout checks: guard ring ok, nwell ring ok
+- drawn area: 4881.0 um2
+- tools: ngspice ngspice-45, magic 8.3.629, netgen Netgen 1.5.321, klayout KLayout 0.30.8
+
+| row | kind | limit | worst | margin | status | where |
+|---|---|---|---|---|---|---|
+| resolution_bits | binding | >= 5 bit | 5 | +0.0 % | pass | design |
+| monotonic | binding | == True | True | - | pass | tt/-40C/schematic |
+| dnl_abs_max | binding | <= 0.5 LSB | 0.2492 | +50.2 % | pass | tt/-40/schematic_tap MC 40 samples seed 11 |
+| inl_abs_max | binding | <= 1 LSB | 0.1898 | +81.0 % | pass | ss/-40/schematic MC 40 samples seed 11 |
+| full_scale_current | binding | >= 3.6e-05 and <= 4.4e-05 A | 3.767e-05 | +4.6 % | pass | ss/-40/extracted_ss MC 8 samples seed 11, sample 5 |
+| supply_current | binding | <= 6e-05 A | 5.894e-05 | +1.8 % | pass | ff/-40/schematic_tap MC 40 samples seed 11, sample 29 |
+| area_um2 | binding | <= 3000 um2 | 4881 | -62.7 % | FAIL (on the unmet list: spec/unmet.toml says why) | drawn bbox |
+| dnl_sigma_major_carry | derived | <= 0.125 LSB | 0.1018 | +18.5 % | pass | tt/-40/schematic_tap MC 40 samples seed 11 |
+| full_scale_sigma_rel | derived | <= 0.025 | 0.01934 | +22.6 % | pass | extracted MC seed 11 x8, pooled over 9 points |
+| output_compliance_v | derived | <= 0.6 V | 0.4517 | +24.7 % | pass | ff/125C/extracted |
+| phase_margin_deg | derived | >= 60 deg | 61.05 | +1.8 % | pass | ff/-40C/schematic |
+| offset_sigma_lsb | derived | <= 0.125 LSB | 0.08747 | +30.0 % | pass | ss/27/schematic_offset MC 40 samples seed 11 |
+| envelope_fwhm_ns | stretch | <= 1.2 ns | None | - | not measured |  |
+| gaussian_correlation | stretch | >= 0.9 | None | - | not measured |  |
+| average_psd_dbm_per_mhz | stretch | <= -41.3 dBm/MHz | None | - | not measured |  |
+| diff_vpp | stretch | >= 0.4 V | None | - | not measured |  |
