@@ -195,7 +195,6 @@ def r2r_signoff():
     return full_signoff("r2r")
 
 
-@pytest.mark.tools
 def test_signed_off_r2r_model_fed_the_extracted_values(r2r_signoff):
     """The specification: the numpy ladder model fed the extracted values matches ngspice's INL on the extracted
     netlist within 0.1 LSB at every PVT point (both loads, the ladder read once at each point), and in every sample
@@ -223,17 +222,24 @@ def test_signed_off_r2r_model_fed_the_extracted_values(r2r_signoff):
 
 
 @pytest.mark.tools
-def test_signed_off_r2r_major_carries_on_the_extracted_netlist(r2r_signoff):
+def test_signed_off_r2r_major_carries_on_the_extracted_netlist(r2r_signoff, design_signoff):
     """The major-carry codes 7->8 and 15->16 run at transistor level on the extracted netlist: every point of both
-    loads records both carries' DNL, within the specification's 0.5 LSB, and the Monte Carlo their spread."""
+    loads records both carries' DNL (the full sign-off), within the specification's 0.5 LSB, and the Monte Carlo
+    their spread; each carry is the DNL vector's own step at that code (the session's short form, which keeps the
+    per-code vectors the committed summary leaves out)."""
     for corner, views in r2r_signoff["figures"].items():
         for view in ("extracted", "extracted_tap"):
+            assert set(views[view]) == {"-40", "27", "125"}, (corner, view)
             for temp, fig in views[view].items():
                 carries = fig["dnl_carries"]
                 assert {"7->8", "15->16"} <= set(carries), (corner, view, temp)
                 assert all(abs(carries[c]) <= 0.5 for c in ("7->8", "15->16")), (corner, view, temp, carries)
-                assert carries["15->16"] == pytest.approx(fig["dnl"][15], abs=1e-12)
-                assert carries["7->8"] == pytest.approx(fig["dnl"][7], abs=1e-12)
+    _, short, _ = design_signoff("r2r")
+    for corner, views in short["figures"].items():
+        for view in ("extracted", "extracted_tap"):
+            for temp, fig in views[view].items():
+                assert fig["dnl_carries"]["15->16"] == pytest.approx(fig["dnl"][15], abs=1e-12)
+                assert fig["dnl_carries"]["7->8"] == pytest.approx(fig["dnl"][7], abs=1e-12)
     for corner in r2r_signoff["figures"]:
         for point in r2r_signoff["mc"][f"extracted_{corner}"]["points"].values():
             assert point["vdd2"]["major_carry"] == "15->16"

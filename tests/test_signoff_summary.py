@@ -138,15 +138,25 @@ def _one_figure(result, point, view, key, factor):
 @pytest.mark.parametrize("view", syn.CS_VIEWS)
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_one_figure_just_past_the_agreement_at_one_point_and_view_differs(cs_full, point, view, sign):
+    """Exactly (rounding) on the schematic views, within EXTRACTED_AGREEMENT_REL on the views a short run extracts
+    again."""
+    rel = S.EXTRACTED_AGREEMENT_REL if view.startswith("extracted") else S.FIGURE_AGREEMENT_REL
+    assert S.view_agreement(view) == rel
     summary = _summary(cs_full)
-    past = _one_figure(_short_of(cs_full), point, view, "full_scale_current", 1 + sign * 2 * S.FIGURE_AGREEMENT_REL)
+    past = _one_figure(_short_of(cs_full), point, view, "full_scale_current", 1 + sign * 2 * rel)
     found = S.compare(summary, past)
     assert len(found) == 1 and found[0].startswith(f"{point}/{view}: full_scale_current"), found
-    inside = _one_figure(_short_of(cs_full), point, view, "full_scale_current", 1 + sign * 0.5 * S.FIGURE_AGREEMENT_REL)
+    inside = _one_figure(_short_of(cs_full), point, view, "full_scale_current", 1 + sign * 0.5 * rel)
     assert S.compare(summary, inside) == []
 
 
 def test_figure_agreement_edges():
+    for r in (S.FIGURE_AGREEMENT_REL, S.EXTRACTED_AGREEMENT_REL):
+        assert S.agrees(1.0, 1.0 + 0.5 * r, r) and not S.agrees(1.0, 1.0 + 2 * r, r)
+        assert S.agrees(1.0 + 0.5 * r, 1.0, r) and not S.agrees(1.0 + 2 * r, 1.0, r)
+    assert S.EXTRACTED_AGREEMENT_REL > S.FIGURE_AGREEMENT_REL
+    assert S.view_agreement("schematic_tap") == S.FIGURE_AGREEMENT_REL
+    assert S.view_agreement("extracted_ss") == S.view_agreement("extracted_tap") == S.EXTRACTED_AGREEMENT_REL
     r = S.FIGURE_AGREEMENT_REL
     assert S.agrees(1.0, 1.0 + 0.5 * r) and S.agrees(1.0 + 0.5 * r, 1.0)
     assert not S.agrees(1.0, 1.0 + 2 * r) and not S.agrees(1.0 + 2 * r, 1.0)
@@ -156,12 +166,18 @@ def test_figure_agreement_edges():
     assert S.agrees(True, True) and not S.agrees(True, False) and not S.agrees(1.0, True)
 
 
-def test_one_monte_carlo_sample_differs_alone(cs_full):
+@pytest.mark.parametrize("view, point, load", [("schematic", "ss/125", "tap"), ("extracted_ff", "ff/-40", "vdd2")])
+def test_one_monte_carlo_sample_differs_alone(cs_full, view, point, load):
     summary = _summary(cs_full)
+    rel = S.view_agreement(view)
     short = _short_of(cs_full)
-    short["mc"]["schematic"]["points"]["ss/125"]["tap"]["full_scale_current"][3] *= 1.001
+    short["mc"][view]["points"][point][load]["full_scale_current"][3] *= 1 + 2 * rel
     found = S.compare(summary, short)
-    assert len(found) == 1 and "Monte Carlo schematic at ss/125" in found[0] and "tap.full_scale_current.3" in found[0]
+    assert len(found) == 1 and f"Monte Carlo {view} at {point}" in found[0], found
+    assert f"{load}.full_scale_current.3" in found[0]
+    short = _short_of(cs_full)
+    short["mc"][view]["points"][point][load]["full_scale_current"][3] *= 1 + 0.5 * rel
+    assert S.compare(summary, short) == []
 
 
 def test_a_shorter_monte_carlo_is_held_sample_by_sample_to_the_full_runs_first_samples():

@@ -47,9 +47,10 @@ def sims(sizing, tmp_path_factory):
     netlist = root / f"{sizing['cell']}.spice"
     netlist.write_text(schematic(sizing))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        figs = pool.submit(bench.figures, sizing, netlist, root / "pvt", "schematic", list(CORNERS), WORKERS)
-        mc = pool.submit(bench.monte_carlo, sizing, netlist, root / "mc", "schematic", MC_COUNT, MC_SEED, ["tt"],
-                         WORKERS)
+        figs = pool.submit(bench.figures, sizing, netlist, root / "pvt", "schematic",
+                           {c: spec.temperatures() for c in CORNERS}, WORKERS)
+        mc = pool.submit(bench.monte_carlo, sizing, netlist, root / "mc", "schematic", MC_COUNT, MC_SEED,
+                         {"tt": spec.temperatures()}, WORKERS)
         figs, mc = figs.result(), mc.result()
     return {"fig": figs, "mc": mc, "root": root,
             "corner_logs": {c: (root / "pvt" / f"vtoi_schematic_{c}" / ngspice.LOG).read_text() for c in CORNERS},

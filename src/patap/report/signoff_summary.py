@@ -41,9 +41,15 @@ PACKAGE = Path(__file__).resolve().parents[1]
 NOT_A_SOURCE = ("report",)                 # package folders no sign-off figure depends on
 PER_CODE = ("inl", "dnl", "iout", "v_out", "v_in", "v_x")   # per-code vectors: the run folders keep them
 # A figure of the short form against the full run's at the same point: the same deck on the same netlist gives the
-# same numbers (measured: equal to the last digit on the V-to-I, the cs and the r2r DACs); this much is rounding.
+# same numbers (measured: equal to the last digit on the schematics of the V-to-I, the cs and the r2r DACs); this
+# much is rounding.
 FIGURE_AGREEMENT_REL = 1e-9
 FIGURE_AGREEMENT_ABS = 1e-18
+# On an R-C netlist the netlist itself is extracted again by the short run, and Magic rounds a value differently in
+# its sixth digit from one extraction of the same layout to the next (measured on r2r: one capacitor of 1,900,
+# 4.59514f against 4.59513f), which moved the step figures read off a transient (the loops' second reading) by up
+# to 1.2e-5 of their value; DC figures did not move. A figure of an extracted view agrees within this.
+EXTRACTED_AGREEMENT_REL = 1e-4
 
 
 def summary_path(block: str, folder: Path | None = None) -> Path:
@@ -276,33 +282,41 @@ def flat_numbers(value, prefix: str = "") -> dict[str, float]:
     return out
 
 
-def agrees(a, b) -> bool:
-    """Two readings of one figure by the same deck: equal up to FIGURE_AGREEMENT (a NaN agrees with a NaN)."""
+def agrees(a, b, rel: float = FIGURE_AGREEMENT_REL) -> bool:
+    """Two readings of one figure by the same deck: equal up to `rel` of the larger and FIGURE_AGREEMENT_ABS (a NaN
+    agrees with a NaN, a truth value only with itself)."""
     if isinstance(a, bool) or isinstance(b, bool):
         return type(a) is type(b) and a == b
     if math.isnan(a) or math.isnan(b):
         return math.isnan(a) and math.isnan(b)
-    return abs(a - b) <= FIGURE_AGREEMENT_REL * max(abs(a), abs(b)) + FIGURE_AGREEMENT_ABS
+    return abs(a - b) <= rel * max(abs(a), abs(b)) + FIGURE_AGREEMENT_ABS
 
 
-def _differences(full: dict, short: dict, where: str) -> list[str]:
-    """The numbers of `short` that `full` has and that differ, and those it lacks or has beside them."""
+def view_agreement(view: str) -> float:
+    """How closely a view's figures must repeat: exactly (rounding) on the schematic, within
+    EXTRACTED_AGREEMENT_REL on a netlist the run extracts again."""
+    return EXTRACTED_AGREEMENT_REL if view.startswith("extracted") else FIGURE_AGREEMENT_REL
+
+
+def _differences(full: dict, short: dict, where: str, rel: float) -> list[str]:
+    """The numbers of `short` that `full` has and that differ (beyond `rel`), and those it lacks or has beside
+    them."""
     a, b = flat_numbers(full), flat_numbers(short)
     out = [f"{where}: {k} is {b[k]!r} in the short run, {a[k]!r} in the full sign-off"
-           for k in sorted(set(a) & set(b)) if not agrees(a[k], b[k])]
+           for k in sorted(set(a) & set(b)) if not agrees(a[k], b[k], rel)]
     for k in sorted(set(a) ^ set(b)):
         out.append(f"{where}: {k} is only in the {'full sign-off' if k in a else 'short run'}")
     return out
 
 
-def _mc_point_differences(full_mc: dict, short_mc: dict, point: str, where: str) -> list[str]:
+def _mc_point_differences(full_mc: dict, short_mc: dict, point: str, where: str, rel: float) -> list[str]:
     """One Monte Carlo point: every figure when both ran the same count, else each per-sample figure of the short
-    run's samples against the full run's first samples (the same dies)."""
+    run's samples against the full run's first samples (the same dies), each within `rel`."""
     full_point, short_point = full_mc["points"].get(point), short_mc["points"].get(point)
     if full_point is None:
         return [f"{where}: the full sign-off has no Monte Carlo point {point}"]
     if full_mc["count"] == short_mc["count"]:
-        return _differences(full_point, short_point, where)
+        return _differences(full_point, short_point, where, rel)
     n = short_mc["count"]
     a, b = flat_numbers(full_point), flat_numbers(short_point)
     out = []
@@ -315,7 +329,7 @@ def _mc_point_differences(full_mc: dict, short_mc: dict, point: str, where: str)
             continue
         if k not in a:
             out.append(f"{where}: {k} is only in the short run")
-        elif not agrees(a[k], b[k]):
+        elif not agrees(a[k], b[k], rel):
             out.append(f"{where}: {k} is {b[k]!r} in the short run, {a[k]!r} in the full sign-off (the same sample)")
     return out
 
@@ -355,7 +369,7 @@ def compare(summary: dict, short: dict) -> list[str]:
                 if full is None:
                     out.append(f"{where}: the full sign-off has no figures here")
                     continue
-                out += _differences(full, compact(fig), where)
+                out += _differences(full, compact(fig), where, view_agreement(view))
     full_mc = summary["result"]["mc"]
     for view, mc in (short.get("mc") or {}).items():
         if view not in full_mc:
@@ -370,7 +384,8 @@ def compare(summary: dict, short: dict) -> list[str]:
                        f"{full_mc[view]['count']}")
             continue
         for point in mc["points"]:
-            out += _mc_point_differences(full_mc[view], compact(mc), point, f"Monte Carlo {view} at {point}")
+            out += _mc_point_differences(full_mc[view], compact(mc), point, f"Monte Carlo {view} at {point}",
+                                         view_agreement(view))
     return out
 
 

@@ -243,9 +243,11 @@ serves its three temperatures). Samples run 20 to a process, each process with i
 user's seed, the corner and the part (3 independent sets of dies, one a corner; the same on every machine). Every result line carries the circuit's own temperature (a `temper` B-source) beside the one asked
 for, and the log's `Doing analysis at TEMP` lines are checked against the expected sequence: a redraw that put
 the temperature back to 27 C fails the run. `patap dnl --mc 40` runs the vdd2 load and gates each point's own
-sigma; the sign-off's short form (8 samples) runs the schematic on both loads and each corner's R-C netlist on
-vdd2, and gates the sigma pooled over the 9 points of a view (8 samples of one point scatter +/-27 %; a view's 9
-points hold 3 x 8 independent samples, +/-14 %). The tap load is left out of the R-C netlists' Monte Carlo: on it
+sigma. The full sign-off runs the schematic at 40 samples a point on both loads (each point's sigma gated alone;
+a DAC's offsets read on the same samples) and each corner's R-C netlist at 8 on vdd2, whose sigma is gated pooled
+over the extracted view's 9 points (8 samples of one point scatter +/-27 %; a view's 9 points hold 3 x 8
+independent samples, +/-14 %); the short form runs 8 samples at its three points on every view, pooled the same
+way, the first 8 dies of the full run's. The tap load is left out of the R-C netlists' Monte Carlo: on it
 every code of a sweep needs gmin stepping (measured: 6 s a sweep of the R-C netlist against 1 s on vdd2), which
 would make it 90 % of the sign-off; the R-C netlists run the tap load at every PVT point without mismatch.
 
@@ -325,9 +327,11 @@ package the specification names is served, so none is replaced.
   with sigma 0.98..1.56 %. Seeds 11 to 20 of the same command: worst |DNL| 0.19..0.25 LSB, |INL| at most
   0.16 LSB, worst point's major-carry sigma 0.080..0.107 LSB, full-scale sigma at most 1.82 %, full scale within
   38.1..42.2 uA; every row and the design targets (0.35, 0.7 LSB) pass at every seed.
-- The sign-off's short form (8 samples, seed 11): schematic at 9 points on both loads, |DNL| 0.14, |INL| 0.10 LSB,
-  major-carry sigma pooled 0.060 LSB; R-C netlists at their corners' 3 points, |DNL| 0.29, |INL| 0.16 LSB,
-  pooled 0.092 LSB; full scale 38.96..42.42 uA over every sample.
+- The full sign-off's Monte Carlo (docs/signoff/cs.json, `patap signoff cs --bits 5 --ifs 40u` at f6cfa2a, seed
+  11): the schematic at 9 points x 40 samples on both loads, |DNL| 0.23, |INL| 0.13 LSB, all 720 samples
+  monotonic, major-carry sigma 0.049..0.088 LSB a point, full scale 38.80..42.42 uA over every sample; the R-C
+  netlists at their corners' 3 points x 8 samples, |DNL| 0.15, |INL| 0.11 LSB, major-carry sigma pooled over
+  each corner's points 0.044..0.080 LSB.
 - Hand against Monte Carlo (40 samples a point): the unit's sigma (31 units x 40 samples) is 0.93..0.95 of the
   hand value at every point (the three-term fit of `characterise` runs 4 to 7 % high here, as its residuals at
   the neighbouring measured units 1/8 and 2/4 um do); each carry and full-scale sigma pooled over the three
