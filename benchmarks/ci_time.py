@@ -38,7 +38,8 @@ def split_by_file(junit: Path) -> tuple[int, dict[str, float]]:
     tests = 0
     for case in root.iter("testcase"):
         tests += 1
-        name = case.get("classname", "").split(".")[0] or "?"
+        parts = case.get("classname", "").split(".")      # tests.test_flow (a test module's tests)
+        name = parts[1] if len(parts) > 1 and parts[0] == "tests" else parts[0] or "?"
         seconds[f"tests/{name}.py"] = seconds.get(f"tests/{name}.py", 0.0) + float(case.get("time", 0.0))
     return tests, dict(sorted(((k, round(v, 1)) for k, v in seconds.items()), key=lambda kv: -kv[1]))
 

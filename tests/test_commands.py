@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import PATAP
+from conftest import PATAP, full_signoff
 from patap import cli, kit, spec
 
 
@@ -38,6 +38,12 @@ def test_dnl_command_same_seed_same_numbers(in_tmp, capsys):
     assert len(first["points"]) == len(spec.corners()) * len(spec.temperatures())
     assert first["points"] == second["points"]
     assert first["run_seeds"] == {"tt": [110000], "ss": [111000], "ff": [112000]}   # each corner its own dies
+    # the same dies as the full sign-off's schematic Monte Carlo (docs/signoff/cs.json, 40 a point at seed 11): each
+    # of these 3 samples is one of its first 3, figure for figure, at every point
+    full = full_signoff("cs")["mc"]["schematic"]
+    for name, p in first["points"].items():
+        for key in ("full_scale_current", "supply_current", "sample_inl_abs_max", "sample_dnl_abs_max"):
+            assert p["vdd2"][key] == pytest.approx(full["points"][name]["vdd2"][key][:3], rel=1e-9), (name, key)
     assert cli.main(["dnl", "cs", "--mc", "3", "--seed", "12"]) == 0
     other = json.loads((in_tmp / "build/cs/mc.json").read_text())
     assert other["points"] != second["points"]

@@ -1,5 +1,8 @@
-"""The 5-bit cs DAC over mismatch at every PVT point: `patap dnl cs --mc 40 --seed 11` as a user types it, its
-figures against the spec table and against the hand equations of milestone 1 at each point.
+"""The 5-bit cs DAC over mismatch at every PVT point: the full sign-off's schematic Monte Carlo (docs/signoff/cs.json,
+`patap signoff cs`: 40 samples a point at seed 11, the dies `patap dnl cs --mc 40 --seed 11` draws, through the same
+function and seeds), its figures on the outputs at VDD/2 against the spec table and against the hand equations of
+milestone 1 at each point. CI holds that summary to the sources and to the session's short form; `patap dnl` itself
+is run at a short count in tests/test_commands.py, whose samples are held to this run's first samples.
 
 The cs DAC's design targets at 5 bits sit inside the table's rows, so that the rows hold on margin for seeds
 nobody has run: worst |DNL| over a point's 40 samples 0.35 LSB (the row: 0.5) and worst |INL| 0.7 LSB (the row:
@@ -7,43 +10,33 @@ nobody has run: worst |DNL| over a point's 40 samples 0.35 LSB (the row: 0.5) an
 patap.characterise at that point, propagated to each carry step and to full scale) must predict each Monte Carlo
 sigma within 20 %.
 """
-import json
 import math
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
+from conftest import full_signoff
 from patap import spec
 from patap.blocks.cs.sizing import DNL_DESIGN_TARGET_LSB as DNL_TARGET_LSB
 from patap.blocks.cs.sizing import INL_DESIGN_TARGET_LSB as INL_TARGET_LSB
-
-pytestmark = pytest.mark.tools      # every test here runs `patap dnl cs` (ngspice) or reads its run
 
 HAND_AGREEMENT = 0.2
 
 
 @pytest.fixture(scope="module")
-def mc(tmp_path_factory):
-    where = tmp_path_factory.mktemp("dnl40")
-    m = spec.monte_carlo()
-    run = subprocess.run([sys.executable, "-m", "patap.cli", "dnl", "cs", "--mc", str(m["count"]), "--seed",
-                          str(m["seed"])], cwd=where, capture_output=True, text=True)
-    print(run.stdout)
-    assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-2000:]
-    return json.loads((where / "build/cs/mc.json").read_text()), run.stdout
+def mc():
+    """(the full sign-off's schematic Monte Carlo, the printout: none, the run is the committed one)."""
+    return full_signoff("cs")["mc"]["schematic"], ""
 
 
 def test_every_pvt_point_runs_its_40_samples(mc):
-    data, out = mc
+    data, _ = mc
     m = spec.monte_carlo()
     assert data["count"] == m["count"] and data["seed"] == m["seed"]
     assert sorted(data["points"]) == sorted(f"{c.name}/{t:g}" for c in spec.corners() for t in spec.temperatures())
     for name, p in data["points"].items():
         assert p["corner"] == name.split("/")[0] and p["temp"] == name.split("/")[1]
         assert p["vdd2"]["count"] == m["count"] and len(p["vdd2"]["full_scale_current"]) == m["count"]
-        assert name in out
 
 
 def test_each_point_meets_the_rows_and_the_design_targets(mc):
