@@ -18,12 +18,15 @@ Monte Carlo, with its two loops (the V-to-I's and the rail buffer's) and the V-t
 DAC, and the numpy ladder model fed the extracted values; all but area: 4881.0 um2 against the 3000 um2 row, out of
 reach for this circuit after three drawn and signed-off attempts (docs/r2r-area-attempts.md: best 4567.1 um2;
 first draw 5462.9 um2), on the unmet list with that reason. string has no layout
-yet: its rows stand on the unmet list.
+yet: its rows stand on the unmet list. Each drawn block's full sign-off is committed as a summary
+(`docs/signoff/<block>.json` and `.md`, written by `patap signoff <block>`); CI signs each off in the
+specification's short form and holds it to that summary (below).
 
 **The one unmet list** (`spec/unmet.toml`, printed by `patap check` and at the end of `make main` and `make test`)
 holds everything the specification asks for that is not yet met or built: the rows not met, per block; and the
 specification's items (`spec/spec.toml` `[[item]]`) not built: the user's commands (`patap pulse`, `patap
-compare`), planted faults (two string taps shorted), the stretch rows measured at transistor
+compare`), planted faults (two string taps shorted), CI's 60 minutes on 2 cores until a recorded run holds them
+(`benchmarks/ci_2cores.json`, spec `[ci]`), the stretch rows measured at transistor
 level, the efficiency report shown to a user, and the next release (a 6-bit option, four taps sharing one DAC
 through sample-and-hold, a LEF, a Verilog-A tap model, a datasheet), each with why. What does not apply to patap's
 blocks is listed apart with why (the memories' write-and-read pattern test: patap draws no memory; Liberty, SDC and
@@ -53,21 +56,61 @@ Run the tests (this is what CI runs, `.ci/run`, with an empty HOME):
     make test
 
 Both end by printing every figure against the spec table and the one unmet list (rows not met, items not built).
-`make main` takes about 5 minutes on 2 cores. `make test` took **65.1 min** on 2 cores on a fresh clone with an
-empty HOME (`taskset -c 0,1 bash .ci/run` on this machine, the venv install included; 1406 tests, pytest 64.6
-min): **over the 60 minutes CI is allowed, on this machine**. The state before r2r's loops, extracted model and
-planted faults took 29.5 min here and 19.9 min (1192 s) on the CI's own machine. What grew: r2r's sign-off (its
-loops and offsets on both views, about 3 minutes more) and its planted faults (the leg drawn at R signed off in
-full for its extracted DNL, six copies to their first miss); what dominates (6-core run, `--durations`): the
-design sign-offs of r2r, cs and the V-to-I, then the faulty copies of each. Cutting it (sharing the copies'
-extracted benches, or running the three blocks' sign-offs side by side) is the next thing to do before more blocks
-join the suite. The planted faults (`tests/test_faults.py`, below) now cost a fraction of that: 16 copies
-run to their first miss, and the three that must show in a figure (the MSB at half width, the 2R leg at R, R_vi at
-half length) run LVS and the extracted benches at tt/27 alone (`--points tt/27`). The copies are signed off beside
-the design (build/<block>/user_<fault>/).
+`make main` is the full sign-off of the cs DAC (`patap signoff cs --bits 5 --ifs 40u`: every PVT point, 40 samples
+a point on the schematic): 7.7 min on 2 cores on a fresh clone, the venv install included (462 s, `taskset -c 2,3
+make main` at f86acf5). It rewrites `docs/signoff/cs.json` and `.md`; that run reproduced the committed summary
+figure for figure (only the commit it names, and so its digest, differed).
 
-`pytest -m "not tools"` is the fast check of every gate that needs no tool: 1314 of the 1508 tests, 2 min 24 s on
-2 cores (`taskset -c 6,7 .venv/bin/python -m pytest -m "not tools" -q -p no:cacheprovider`, this machine). The
+**What CI runs** (`make test`, the specification's form): each drawn block (cs, r2r, the V-to-I) is signed off
+once in the short form (`patap signoff <block> --short`, above), the three started together as the session starts
+so that they share the cores with the tests that need no tool; `patap check` and `tests/test_signoff_summary.py`
+hold each against the spec table and against its committed full sign-off; the 19 planted faults run only as far
+as the step that catches them (below); no design is signed off in full. The statistics over 9 points and 40
+samples that the hand models are held to (`tests/test_cs_5bit.py`, the loop, offset and ladder-model tests) are read
+from the committed full sign-offs, which CI holds to the sources (the key) and to the short form (every figure).
+
+**CI's time.** `make test` on a fresh clone with an empty HOME on 2 cores: **18.0 min**, 1518 tests passed (pytest
+17.6 min; `python3 benchmarks/ci_time.py --cores 0,1`, which runs `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
+in a fresh clone of dd9b5da with `../shared` beside it and records the run in `benchmarks/ci_2cores.json`). Before
+this form it took 63.0 to 65.1 min on the same machine (fbe5c8d): every design signed off in full, the V-to-I five
+times and the cs and r2r DACs twice, and the figure faults signed off in full. The specification's 60 minutes is
+the item `ci_within_limit` (spec `[ci]`), built by that record. On all 8 cores of this machine: {ALLCORES}.
+
+The split per test file of that run (seconds, from pytest's JUnit report; the three design sign-offs run beside the
+tests from the session's start, so a file's seconds include its share of the cores while they run: test_commands
+and test_fault_edits, early in the order, pay most of it, and test_faults waits for the designs it copies):
+
+| test file | s |
+|---|---|
+| tests/test_faults.py | 291 |
+| tests/test_commands.py | 210 |
+| tests/test_fault_edits.py | 109 |
+| tests/test_signoff_tools.py | 74 |
+| tests/test_simulate.py | 48 |
+| tests/test_characterise.py | 43 |
+| tests/test_vtoi_signoff.py | 42 |
+| tests/test_string.py | 33 |
+| tests/test_r2r_top_layout.py | 24 |
+| tests/test_r2r.py | 23 |
+| tests/test_mos_stack.py | 22 |
+| tests/test_signoff_summary.py | 18 |
+| tests/test_vtoi.py | 14 |
+| tests/test_res_high_po.py | 11 |
+| the other 28 files | 84 |
+
+**The budget left: 42 min of the 60 on 2 cores.** The tool-free tests take 1.8 min; the three drawn blocks' tool
+work (short sign-off, planted faults, their own tests) the other 16 min, r2r the most (its short sign-off alone 3.8
+min on 2 cores and the cs DAC's 2.5, the V-to-I's 0.9 with its schematic part read back; each measured alone,
+`taskset -c 2,3 patap signoff <block> --short` at 15a4b4c). Each block still to come
+is budgeted at r2r's cost, a short sign-off of about 4 min, its copies of the fixed list of faults about 2 min
+(every stopping copy under a minute, a figure copy about 2 on 2 cores), its own tests about 1 min: string 7 min
+(a ladder of the same size and the same V-to-I), the release's 6-bit DAC 8 min (64 codes: its sweeps twice as
+long), the sample-and-hold that shares it 7 min and the pulse former 8 min (transients at the 3 short-form
+points): 30 min, 48 of the 60 in all, 12 to spare. These are estimates from the blocks measured here, not runs;
+each block, as it lands, is held to its line by a new `benchmarks/ci_time.py` run recorded with its commit.
+
+`pytest -m "not tools"` is the fast check of every gate that needs no tool: 1328 of the 1518 tests, 1 min 49 s on
+2 cores (`taskset -c 2,3 .venv/bin/python -m pytest -m "not tools" -q -p no:cacheprovider` at dd9b5da). The
 marker `tools` (registered in pyproject.toml, `--strict-markers`) stands on every test that runs ngspice, Magic,
 netgen or KLayout, itself, through `patap`, or through a fixture such as `conftest.design_signoff`. It is
 enforced, not trusted (`tests/conftest.py`, tested in `tests/test_tools_marker.py`): a test not marked `tools` runs
@@ -359,8 +402,9 @@ whether it stops, the predicate on the copy's signoff.json, its points), listed 
 (`FAULTS`) and gathered in `faults.ALL` (cs, vtoi, r2r, each in its module's order). One test,
 `tests/test_faults.py::test_planted_fault_fails_in_its_step[<block>:<fault>]`, signs off the copies of the
 selected faults side by side and holds each to its record; `tests/test_unmet_list.py` counts a `fault` item built
-when its record exists and that test covers it. On 2 cores (`taskset -c 6,7`) the 19 copies took 6.0 min after
-the three design sign-offs (short form, 8.1 min).
+when its record exists and that test covers it. What the copies cost in CI is test_faults.py's line of the split
+above. A one-point copy simulates its schematic at its point again (about 30 CPU-s each): the design's schematic
+part is of the short form's three points, another plan, and is not cut down to one.
 
 | block | fault | the edit | caught by (the first miss, or the figure) | run |
 |---|---|---|---|---|
