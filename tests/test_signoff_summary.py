@@ -29,6 +29,7 @@ from patap.report import signoff_summary as S
 from patap.simulate.plan import mc_parts, signoff_plan
 
 DRAWN = [name for name in blocks.BLOCKS if blocks.get(name).cells is not None]
+SUMMARIES = ROOT / "docs" / "signoff"
 KEY = {"sha256": "k" * 64, "parts": {"sizing": "1" * 64}, "files": [], "versions": {"ngspice": "ngspice-45"}}
 
 
@@ -321,7 +322,7 @@ def _replace(path, old, new):
 def test_every_drawn_block_has_a_current_summary_of_its_own(block):
     """Written by patap (its digest), keyed to the sources, kit and tools as they are, of a passing full sign-off
     at every point of the table."""
-    summary = S.read(block)
+    summary = S.read(block, SUMMARIES)
     assert S.digest_problems(summary) == []
     assert S.stale(summary) == [], (f"the design changed since its full sign-off: run `patap signoff {block}` and "
                                     f"commit its summary")
@@ -334,7 +335,7 @@ def test_every_drawn_block_has_a_current_summary_of_its_own(block):
 def test_the_short_form_agrees_with_the_full_sign_off_at_every_point(design_signoff, block):
     run, short, _ = design_signoff(block)
     assert short["form"] == "short" and short["points"] == spec.point_names(spec.points(spec.short_form()["points"]))
-    assert S.compare(S.read(block), short) == []
+    assert S.compare(S.read(block, SUMMARIES), short) == []
 
 
 @pytest.mark.tools
@@ -356,3 +357,32 @@ def test_check_fails_in_a_copy_whose_cell_generator_moved_a_shape(tmp_path, desi
     assert moved.returncode == 1
     assert "CI problem: docs/signoff/cs.json: the design changed since its full sign-off (the sources differ)" \
         in moved.stdout, moved.stdout[-3000:]
+
+
+# ---- a summary that is not there, not JSON, not whole or not the block's: a one-line error, never a pass -------------
+def _cs_summary(**changes) -> str:
+    """The committed cs summary as JSON, with keys replaced (changes) or left out (a change to None)."""
+    summary = dict(S.read("cs", SUMMARIES), **changes)
+    return json.dumps({k: v for k, v in summary.items() if v is not None})
+
+
+@pytest.mark.parametrize("write, word", [
+    (None, "no committed full sign-off of cs"),
+    (lambda p: p.write_text('{"block": "cs", '), "not a readable summary"),
+    (lambda p: p.write_text("[]"), "not a summary patap writes"),
+    (lambda p: p.write_text(_cs_summary(key=None)), "no key"),
+    (lambda p: p.write_text(_cs_summary(digest=None)), "no digest"),
+    (lambda p: p.write_text(_cs_summary(key={"parts": {}, "files": []})), "no key.versions"),
+    (lambda p: p.write_text(_cs_summary(result={"figures": {}})), "no result.mc"),
+    (lambda p: p.write_text(_cs_summary(block="r2r")), "the summary of 'r2r', not of 'cs'"),
+])
+def test_a_missing_garbled_or_partial_summary_is_a_one_line_error(tmp_path, write, word):
+    if write is not None:
+        write(tmp_path / "cs.json")
+    with pytest.raises(PatapError, match=word):
+        S.read("cs", tmp_path)
+
+
+def test_the_committed_summaries_read_whole():
+    for block in DRAWN:
+        assert S.read(block, SUMMARIES)["block"] == block

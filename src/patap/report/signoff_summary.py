@@ -226,16 +226,36 @@ def write(summary: dict, folder: Path | None = None) -> tuple[Path, Path]:
     return path, page
 
 
+# what every reader of a summary reads: a summary without one of them is not patap's, whatever else it holds
+SUMMARY_KEYS = ("block", "bits", "full_scale_current", "form", "points", "seed", "key", "passed", "misses", "drc",
+                "lvs", "layout_checks", "area_um2", "geometry_sha256", "rows", "result", "digest")
+
+
 def read(block: str, folder: Path | None = None) -> dict:
-    """A committed summary; a missing or unreadable one is a one-line PatapError."""
+    """A committed summary; a missing or unreadable one, one that lacks a key its readers read, or one of another
+    block is a one-line PatapError."""
     path = summary_path(block, folder)
     try:
-        return read_json(path)
+        summary = read_json(path)
     except FileNotFoundError:
         raise PatapError(f"{path}: no committed full sign-off of {block}; run `patap signoff {block}` and commit "
                          f"its summary") from None
     except ValueError as err:
         raise PatapError(f"{path}: not a readable summary ({err})") from None
+    if not isinstance(summary, dict):
+        missing = list(SUMMARY_KEYS)
+    else:
+        missing = [k for k in SUMMARY_KEYS if k not in summary]
+        key = summary["key"] if isinstance(summary.get("key"), dict) else {}
+        result = summary["result"] if isinstance(summary.get("result"), dict) else {}
+        missing += [f"key.{k}" for k in ("parts", "files", "versions") if "key" in summary and k not in key]
+        missing += [f"result.{k}" for k in ("figures", "mc") if "result" in summary and k not in result]
+    if missing:
+        raise PatapError(f"{path}: not a summary patap writes (no {', '.join(missing)}); run `patap signoff "
+                         f"{block}` and commit its summary")
+    if summary["block"] != block:
+        raise PatapError(f"{path}: the summary of {summary['block']!r}, not of {block!r}")
+    return summary
 
 
 def markdown(summary: dict) -> str:

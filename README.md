@@ -74,7 +74,8 @@ from the committed full sign-offs, which CI holds to the sources (the key) and t
 in a fresh clone of dd9b5da with `../shared` beside it and records the run in `benchmarks/ci_2cores.json`). Before
 this form it took 63.0 to 65.1 min on the same machine (fbe5c8d): every design signed off in full, the V-to-I five
 times and the cs and r2r DACs twice, and the figure faults signed off in full. The specification's 60 minutes is
-the item `ci_within_limit` (spec `[ci]`), built by that record. On all 8 cores of this machine: {ALLCORES}.
+the item `ci_within_limit` (spec `[ci]`), built by that record. On all 8 cores of this machine: **9.4 min**, 1518 passed (pytest 9.0 min;
+`python3 benchmarks/ci_time.py --cores 0-7 --out benchmarks/ci_8cores.json`, a fresh clone of 37f76bd).
 
 The split per test file of that run (seconds, from pytest's JUnit report; the three design sign-offs run beside the
 tests from the session's start, so a file's seconds include its share of the cores while they run: test_commands
