@@ -23,7 +23,7 @@ from pathlib import Path
 
 from patap import blocks, spec
 from patap.simulate import dac as benches
-from patap.simulate import ngspice
+from patap.simulate import ngspice, plan
 
 
 def cace_runs(block, sizing, netlist: Path, count: int, seed: int, out: Path) -> list[ngspice.Run]:
@@ -34,7 +34,7 @@ def cace_runs(block, sizing, netlist: Path, count: int, seed: int, out: Path) ->
             for sample in range(count):
                 # the same deck as patap's, one sample at one temperature, its own seed
                 runs.append(benches.mc_run(block, sizing, netlist, sizing["cell"], 1,
-                                           benches.run_seed(seed, corner.name, sample), out, "schematic",
+                                           plan.run_seed(seed, corner.name, sample), out, "schematic",
                                            corner.name, loads=("vdd2",), temps=[temp]))
     return runs
 

@@ -12,7 +12,7 @@ import pytest
 from patap import blocks, spec
 from patap.errors import PatapError
 from patap.netlist import render
-from patap.simulate import dac as benches, ngspice
+from patap.simulate import dac as benches, ngspice, plan
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import cs_dac_shuffled  # noqa: E402  (generated-input writer beside its output in tests/cases)
@@ -276,21 +276,21 @@ def test_monte_carlo_temperature_is_checked(sims):
     with pytest.raises(PatapError, match="analyses ran at"):
         benches.check_log_temperatures(run.run_dir / ngspice.LOG, spec.temperatures() * 3)
     # the good decks pass the same log check
-    good = sims["root"] / "mc_a" / f"mc_schematic_tt_seed{benches.run_seed(11, 'tt', 0)}_n8" / ngspice.LOG
+    good = sims["root"] / "mc_a" / f"mc_schematic_tt_seed{plan.run_seed(11, 'tt', 0)}_n8" / ngspice.LOG
     assert benches.check_log_temperatures(good, spec.temperatures() * 8) == spec.temperatures() * 8
 
 
 def test_monte_carlo_processes_and_their_seeds():
     """Samples go 20 to a process whatever the machine, each process with its own seed, distinct over seeds,
     corners and parts; the parts' results are stacked in order."""
-    assert benches.MC_SAMPLES_PER_PROCESS == 20
-    assert benches.sample_parts(40) == [20, 20] and benches.sample_parts(8) == [8]
-    assert benches.sample_parts(45) == [20, 20, 5] and sum(benches.sample_parts(1234)) == 1234
-    seeds = {benches.run_seed(s, c.name, k) for s in (11, 12, 21) for c in spec.corners() for k in range(200)}
+    assert plan.MC_SAMPLES_PER_PROCESS == 20
+    assert plan.sample_parts(40) == [20, 20] and plan.sample_parts(8) == [8]
+    assert plan.sample_parts(45) == [20, 20, 5] and sum(plan.sample_parts(1234)) == 1234
+    seeds = {plan.run_seed(s, c.name, k) for s in (11, 12, 21) for c in spec.corners() for k in range(200)}
     assert len(seeds) == 3 * 3 * 200
-    assert benches.run_seed(11, "ss", 2) == 111002
+    assert plan.run_seed(11, "ss", 2) == 111002
     with pytest.raises(PatapError):
-        benches.run_seed(11, "tt", 1000)
+        plan.run_seed(11, "tt", 1000)
     a = {"27": {"vdd2": {"iout": np.ones((2, 4)), "i_supply": np.ones((2, 4))}, "probes": [{"x": 1}, {"x": 2}]}}
     b = {"27": {"vdd2": {"iout": 2 * np.ones((1, 4)), "i_supply": np.ones((1, 4))}, "probes": [{"x": 3}]}}
     merged = benches._merge_parts([a, b])

@@ -25,9 +25,7 @@ from ..figures.linearity import linearity
 from ..figures.monte_carlo import mc_statistics, pooled_sigmas
 from ..netlist import render
 from . import ngspice
-# each Monte Carlo's processes and seeds are the plan's (simulate.plan); named here too for the benches that import
-# them from this module
-from .plan import MC_SAMPLES_PER_PROCESS, mc_parts, run_seed, sample_parts  # noqa: F401
+from .plan import mc_parts
 
 if TYPE_CHECKING:          # a type hint only: this layer takes a Block, it never imports the registry
     from ..blocks import Block
@@ -484,9 +482,9 @@ def mc_with_offsets(block: Block, sizing: dict, dac_netlist_path, cell: str, cou
     on `loads`: per point the worst INL and DNL, monotonic count, carry-DNL sigmas and the full-scale spread; the
     sigmas pooled over the points. Returns (that, the offset figures or None).
 
-    count defaults to the spec's count_short, seed to its seed. Each corner's samples run in processes of
-    MC_SAMPLES_PER_PROCESS (one after another in a process, each at every temperature; each process its own
-    run_seed, so every corner draws its own dies); all processes run in parallel. Where the view has probes (the
+    count defaults to the spec's count_short, seed to its seed. Each corner's samples run in the processes
+    simulate.plan.mc_parts gives (one after another in a process, each at every temperature; each process its own
+    seed, so every corner draws its own dies); all processes run in parallel. Where the view has probes (the
     schematic; an extracted netlist where the block finds its devices), each sample's probes also feed the block's
     numpy models (check: model vs ngspice, the worst sample) and give the unit-to-unit sigma.
 

@@ -20,7 +20,6 @@ from dataclasses import dataclass
 from .. import spec
 from ..errors import PatapError
 
-FORMS = ("full", "short")
 # a DAC's benches (with its offset probes, Block.offsets, on the same samples), a cell's own Monte Carlo
 MC_KINDS = ("dac", "cell")
 

@@ -32,8 +32,9 @@ from patap.figures.loop import (LOOP_DC_PHASE_MAX_DEG, LOOP_F_HZ, LOOP_POINTS_PE
                                 PM_NO_OVERSHOOT_DEG, step_agrees, step_figures)
 from patap.netlist.render import SUBSTRATE_ALIASES, render, subckt_pins
 from patap.simulate import ngspice
-from patap.simulate.dac import (check_log_temperatures, compliance_settings, rows_by_temp,
-                                mc_parts, section, solver, temp_key)
+from patap.simulate.dac import (check_log_temperatures, compliance_settings, rows_by_temp, section, solver,
+                                temp_key)
+from patap.simulate.plan import mc_parts
 from patap.sizing import resistor
 
 from . import PINS, schematic
