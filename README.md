@@ -371,11 +371,15 @@ package the specification names is served, so none is replaced.
   with sigma 0.98..1.56 %. Seeds 11 to 20 of the same command: worst |DNL| 0.19..0.25 LSB, |INL| at most
   0.16 LSB, worst point's major-carry sigma 0.080..0.107 LSB, full-scale sigma at most 1.82 %, full scale within
   38.1..42.2 uA; every row and the design targets (0.35, 0.7 LSB) pass at every seed.
-- The full sign-off's Monte Carlo (docs/signoff/cs.json, `patap signoff cs --bits 5 --ifs 40u` at f6cfa2a, seed
+- The full sign-off's Monte Carlo (docs/signoff/cs.json, `patap signoff cs --bits 5 --ifs 40u` at f91e29a, seed
   11): the schematic at 9 points x 40 samples on both loads, |DNL| 0.23, |INL| 0.13 LSB, all 720 samples
   monotonic, major-carry sigma 0.049..0.088 LSB a point, full scale 38.80..42.42 uA over every sample; the R-C
   netlists at their corners' 3 points x 8 samples, |DNL| 0.15, |INL| 0.11 LSB, major-carry sigma pooled over
   each corner's points 0.044..0.080 LSB.
+- Another seed on the same code (`patap dnl cs --mc 40 --seed 12` and `patap dnl r2r --mc 40 --seed 12` at 31afdbd,
+  9 points x 40 samples, vdd2 load): cs worst |DNL| 0.19, |INL| 0.11 LSB, worst point's major-carry sigma 0.083 LSB,
+  full-scale sigma at most 1.64 %; r2r worst |DNL| 0.25, |INL| 0.19 LSB, major-carry sigma 0.100 LSB (ss/-40),
+  full-scale sigma at most 1.85 %; every sample monotonic, every row met.
 - Hand against Monte Carlo (40 samples a point): the unit's sigma (31 units x 40 samples) is 0.93..0.95 of the
   hand value at every point (the three-term fit of `characterise` runs 4 to 7 % high here, as its residuals at
   the neighbouring measured units 1/8 and 2/4 um do); each carry and full-scale sigma pooled over the three
