@@ -170,3 +170,11 @@ BLEED_ROW_GAP = 1.0             # bleed0's diffusion bottom to bleed1's top: ble
 TOP_CHANNEL_CLEARANCE = 2 * MET1_SPACE + TRACK_SPACE   # 0.42: a placed cell's drawn extent to the nearest met1
                                          # track of the top's channel (above m1.2 to any met1 inside the extent)
 TOP_CELL_GAP = RES_ROW_GAP               # between two cells placed one above the other (their drawn extents)
+
+# ---- the resistor string's transmission-gate tree (blocks/string/cells/floorplan.py): rows of pass pairs, channel
+# along x, each row's two gate nets on horizontal poly buses above and below it ----
+RES_HPO_TAP_SPACE = 0.48        # poly.9: resistor poly (its heads too, Magic's xpc) to diffusion or tap
+BUS_REACH = GATE_BAR_GAP        # 0.36: diffusion to the edge of a gate bus; the other gate's end-cap keeps poly.2
+BUS_PAD_SPACE = LICON + 2 * POLY_LICON_ENC + POLY_SPACE   # 0.54: bus centre to the next row's bus centre: two
+                                # contact pads side by side (poly.2 between them, li.3 and m1.2 kept too)
+LICON_GATE_PAD_SPACE = POLY_LICON_DIFF_SPACE  # a bus's contact to the row's diffusion (licon.14 asks 0.19)

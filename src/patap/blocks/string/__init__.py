@@ -6,6 +6,8 @@ and the top; also the LVS reference) and the values its numpy model is fed from 
 """
 from __future__ import annotations
 
+from pathlib import Path
+
 import numpy as np
 
 from patap.blocks import Block, Probe, dac_pins, get
@@ -102,5 +104,5 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 
 BLOCK = Block(
     name="string", kind="dac", what="32-tap res_high_po_0p35 string and transmission-gate tree into the shared V-to-I",
-    default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=None,
+    default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=Path(__file__).parent / "cells",
     probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins)
