@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from patap.blocks import Block, Probe, dac_pins, get
+from patap.blocks.vtoi import in_host
 from patap.netlist.render import render
 
 from . import model as _model
@@ -105,4 +106,9 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 BLOCK = Block(
     name="string", kind="dac", what="32-tap res_high_po_0p35 string and transmission-gate tree into the shared V-to-I",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=Path(__file__).parent / "cells",
-    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins)
+    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins,
+    # vss and vdd as the V-to-I and r2r lump them: their rings and the tree's n-well ring carry no DC current that
+    # moves a figure, and as R-C meshes they make the extracted sweeps crawl; they keep their capacitance
+    rc_lumped=("vss", "vdd"),
+    # the V-to-I's loop and offset, measured on the whole DAC as any host of the V-to-I measures them
+    loops=lambda sizing, view, netlist: [in_host.loop(sizing, view, netlist)], offsets=in_host.offsets)
