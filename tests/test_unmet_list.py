@@ -3,6 +3,7 @@ table ([[item]]: commands, planted faults, measurements, release items) is decid
 `built_when`, here, against what the checkout holds; check.item_problems holds that against spec/unmet.toml both
 ways. The rows' half of the list is held by check.problems on each sign-off (tests/test_check.py, patap check)."""
 import ast
+import dataclasses
 import glob
 import importlib
 import json
@@ -143,11 +144,17 @@ def test_an_item_that_does_not_apply_must_say_why():
     assert len(found) == 1 and "says no why" in found[0]
 
 
-def test_probes_on_what_is_and_is_not_there():
+def test_probes_on_what_is_and_is_not_there(monkeypatch):
     assert cli_built("size cs --bits 5 --ifs 40u") and not cli_built("pulse --dac r2r --weights gauss4")
-    assert cli_built("signoff cs") and cli_built("signoff r2r") and not cli_built("signoff string")   # string is not drawn
+    assert cli_built("signoff cs") and cli_built("signoff r2r") and cli_built("signoff string")
     assert fault_built("cs:missize") and fault_built("r2r:leg-at-r") and not fault_built("cs:nothing")
-    assert not fault_built("string:taps-shorted")                 # string is not drawn: no faults module
+    assert not fault_built("string:nothing")
+    # a block with no layout generator: its drawing commands are not built (every rival is drawn now, so one is
+    # made undrawn for the test)
+    drawn = blocks.get
+    monkeypatch.setattr(blocks, "get", lambda name: dataclasses.replace(drawn(name), cells=None)
+                        if name == "string" else drawn(name))
+    assert not cli_built("signoff string") and not cli_built("layout string") and cli_built("size string")
     assert file_built("spec/spec.toml") and not file_built("release/*.lef")
     assert function_built("patap.pulse.figures:vpp_to_dbm") and not function_built("patap.pulse.former:simulate")
     assert defined_test("tests/test_unmet_list.py::test_probes_on_what_is_and_is_not_there")

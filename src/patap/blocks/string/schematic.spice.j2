@@ -35,12 +35,14 @@ Xtp{{ level }}_{{ 2 * j + 1 }} {{ tnode(level, j) }} db{{ level }} {{ lower(leve
 {{ vtoi_netlist }}
 * {{ s.cell }}: {{ s.bits }}-bit resistor-string DAC into the V-to-I {{ s.vtoi.cell }} (patap schematic, LVS reference)
 * {{ s.n_copy }} pfet copies of the V-to-I's bias (gate vbp) feed the string's top with {{ "%.3g" % s.i_string }} A.
+* Xcvin: a pfet MOS capacitor from vin to vdd that holds the V-to-I's input at AC (sizing: VIN_DECOUPLING_F).
 * pins: vdd vss, iref (reference current in), iout (output current in), d<i>/db<i> (bit i and its complement).
 .subckt {{ s.cell }} {{ pins | join(" ") }}
 Xvi vdd vss iref vin iout vbp {{ s.vtoi.cell }}
 {% for j in range(s.n_copy) %}
 Xcopy{{ j }} top vbp vdd vdd {{ dev.bias_copy.model }} w={{ dev.bias_copy.w }} l={{ dev.bias_copy.l }}
 {% endfor %}
+Xcvin vdd vin vdd vdd {{ dev.vin_cap.model }} w={{ dev.vin_cap.w }} l={{ dev.vin_cap.l }}
 Xcore vdd vss top vin {% for i in range(s.bits) %}d{{ i }} {% endfor %}{% for i in range(s.bits) %}db{{ i }} {% endfor %}{{ core_cell }}
 .ends {{ s.cell }}
 {% endif %}

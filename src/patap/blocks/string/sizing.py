@@ -27,7 +27,7 @@ from patap import kit, spec
 from patap.blocks import get
 from patap.errors import PatapError
 from patap.figures import sensitivity
-from patap.sizing import resistor
+from patap.sizing import mos, resistor
 from patap.sizing.area import framed_area_um2
 
 from ..vtoi import host
@@ -48,6 +48,13 @@ TG_L_UM = 0.15
 # ~0.45 pF, and the top tap sees 31 segments, v_fs / i_string ~ 200 kohm: the string is slow, ~0.5 us; more string
 # current would buy speed with supply.)
 SETTLE_MAX_S = 1.0e-6
+# The V-to-I's loop inside the string DAC: its input vin hangs on the string (31 segments, about 200 kOhm, at the
+# top tap) where the V-to-I alone is driven by an ideal source; the OTA's tail moves vin through the input pair's
+# gate capacitance and the loop loses margin. Measured on the schematic at code 31 with nothing at vin: 54.9 deg at
+# ff/-40 C and 58.6 at tt/27 C, against the 60-degree row; an ideal capacitor from vin gave 58.3 / 60.9 / 64.3 /
+# 67.8 deg at ff/-40 C for 50 / 100 / 200 / 500 fF. A pfet MOS capacitor from vin to vdd (in the tree's n-well,
+# inverted: vin is at most 0.4 V) of VIN_DECOUPLING_F holds vin; the settling below counts it.
+VIN_DECOUPLING_F = 200e-15
 # Capacitance of one tree node: three gates' source/drain junctions (two below, one above), nfet and pfet at
 # 0.42 um (about 0.5 fF each with its overlap); the V-to-I's input is added at vin.
 TG_NODE_CAP_F = 3.0e-15
@@ -115,6 +122,15 @@ def leak_error_v(ron_tg: float, bits: int, w_um: float) -> float:
     return i_leak * bits * ron_tg
 
 
+def vin_cap_side_um(cap_f: float = VIN_DECOUPLING_F) -> float:
+    """Side (0.01 um grid, rounded up) of the square pfet MOS capacitor of cap_f, inverted (vin <= 0.4 V, its
+    body at vdd)."""
+    side = 1.0
+    while mos.moscap_f(PFET_MODEL, side, side, mos.MOSCAP_INVERTED_VOV_V) < cap_f:
+        side = round(side + 0.01, 2)
+    return side
+
+
 def size(bits: int = 5, full_scale: float = 40e-6, vtoi: dict | None = None) -> dict:
     """Hand sizing of the string DAC; vtoi is the V-to-I's sizing (default: the vtoi block's own)."""
     if bits not in SUPPORTED_BITS:
@@ -138,7 +154,7 @@ def size(bits: int = 5, full_scale: float = 40e-6, vtoi: dict | None = None) -> 
             continue
         l_trial = max((r_seg - resistor.HEAD_OHM) / resistor.OHM_PER_UM, resistor.L_MIN_UM)
         r_slowest = resistor.r_ohm(l_trial, 125.0, "ff")     # the highest segment resistance over PVT
-        tau = settling_tau_s(r_slowest, ron_worst, bits, vi["input_cap_f"])
+        tau = settling_tau_s(r_slowest, ron_worst, bits, vi["input_cap_f"] + VIN_DECOUPLING_F)
         if tau * math.log(2 * taps) <= SETTLE_MAX_S:
             break
         if n_copy >= MAX_COPY_UNITS:
@@ -153,6 +169,7 @@ def size(bits: int = 5, full_scale: float = 40e-6, vtoi: dict | None = None) -> 
         "tg_n": {"model": NFET_MODEL, "w": TG_W_UM, "l": TG_L_UM},
         "tg_p": {"model": PFET_MODEL, "w": TG_W_UM, "l": TG_L_UM},
         "bias_copy": dict(vi["bias_device"]),
+        "vin_cap": {"model": PFET_MODEL, "w": vin_cap_side_um(), "l": vin_cap_side_um()},
     }
     sizing = {
         "block": "string",

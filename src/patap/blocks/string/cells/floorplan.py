@@ -283,7 +283,17 @@ def plan(sizing: dict) -> Plan:
     tree.add(copies)
     cports = copies.ports
     c_diff_bottom = R.snap(bbox(copies.on(L.DIFF))[1])
-
+    # the MOS capacitor on vin (vin to vdd), left of the copy, level with its diffusion's bottom, its gate bar at
+    # the n-well's left
+    vc = d["vin_cap"]
+    x_cap = R.snap(g[2])
+    cap = mos_stack("pfet", R.snap(vc["w"]), R.snap(vc["l"]), ["vdd", "vdd"], ["cvin"],
+                    {"cvin": Device("cvin", d="vdd", g="vin", s="vdd", b="vdd")}, x_um=x_cap, y_um=c_diff_bottom,
+                    toward="up")
+    if bbox(cap.polygons)[2] + R.STACK_GAP > bbox(copies.polygons)[0] - 1e-9:
+        raise ValueError("string layout: the vin capacitor and the copy overlap")
+    tree.add(cap, "cvin.")
+    cports.update({k: v for k, v in tree.ports.items() if k.startswith("cvin.")})
     # the n-well and its n+ ring round the pfet rows and the copy
     pbox = bbox([q for q in tree.polygons if bbox([q])[3] < ring_in_top])
     inner = (R.snap(pbox[0] - R.WELL_RING_CLEARANCE), R.snap(pbox[1] - R.WELL_RING_CLEARANCE),
@@ -340,13 +350,19 @@ def plan(sizing: dict) -> Plan:
         tree.add(via(x, y))
         tree.polygons.append(rect(x - m2_end, y - R.BUS_WIDTH / 2, x_end, y + R.BUS_WIDTH / 2, L.MET2))
         exits[net] = (x_end, y)
-    # the copy's source li down onto the n+ ring's bottom side
-    src = [q for q in copies.on(L.LI) if abs(bbox([q])[1] - (c_diff_bottom + R.SD_STRIPE / 2 - R.LICON / 2)) < 0.2]
-    if not src:
-        raise ValueError("string layout: no li strap on the copy's source stripe")
-    sx0, sy0, sx1, sy1 = bbox(src)
-    tree.polygons.append(rect(sx0, inner[1] - R.TAP_RING_WIDTH / 2, sx1, sy1, L.LI))
-
+    # the copy's source and the capacitor's bottom stripe (vdd) on li down onto the n+ ring's bottom side
+    for key in ("copy0.stripe0", "cvin.stripe0"):
+        q = cports[key]
+        tree.polygons.append(rect(q.x_span[0], inner[1] - R.TAP_RING_WIDTH / 2, q.x_span[1], q.y, L.LI))
+    # vin on to the capacitor: its track down to the jog's line, a met2 run left to the capacitor's gate column,
+    # which rises to it
+    gate = cports["cvin.g:vin"]
+    x_vin = g[(1 << bits) - 1]
+    tree.polygons.append(rect(x_vin - ht, y_jog, x_vin + ht, y_exit["vin"], L.MET1))
+    tree.add(via(x_vin, y_jog)).add(via(gate.x, y_jog))
+    tree.polygons.append(rect(gate.x - m2_end, y_jog - R.BUS_WIDTH / 2, x_vin + m2_end, y_jog + R.BUS_WIDTH / 2,
+                              L.MET2))
+    tree.polygons.append(rect(gate.x - R.TRACK_WIDTH / 2, gate.y, gate.x + R.TRACK_WIDTH / 2, y_jog, L.MET1))
     # the p+ strip
     x_strip1 = R.snap(max(rpm[2], nw[2]) - R.ROUTE_CLEARANCE)
     box_left = R.snap(min(rpm[0] - (R.RES_HPO_TAP_SPACE - R.RES_HPO_RPM_ENC), nw[0] - R.PTAP_NWELL_SPACE,
