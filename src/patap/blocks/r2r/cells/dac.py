@@ -39,6 +39,7 @@ from patap.layout import OWN_RING
 from patap.layout import layers as L
 from patap.layout import rules as R
 from patap.layout.cell_cli import run
+from patap.layout.channel import VIA_HALF_ALONG, bus_onto_ring, channel, tracks as channel_tracks
 from patap.layout.geom import Primitive, bbox, centred, cut_row, rect
 from patap.layout.primitives.pin import pin
 from patap.layout.primitives.tap_ring import tap_ring
@@ -51,8 +52,6 @@ from . import top as core_top
 
 CHANNEL_NETS = ("vin", "vr", "rail", "vbp", "vdd")   # left to right: the core's nets first (their stubs come from
                                                      # the left), the right column's own last
-VIA_HALF_ALONG = R.VIA / 2 + R.MET2_VIA_ENC_END
-TRACK_END = R.VIA / 2 + R.MET1_VIA_ENC_END
 
 
 @dataclass
@@ -106,7 +105,7 @@ def plan(sizing: dict) -> Plan:
 
     # the channel: one track a net, right of the core
     x_track0 = R.snap(core_box[2] + R.TOP_CHANNEL_CLEARANCE + R.TRACK_WIDTH / 2)
-    tracks = {net: R.snap(x_track0 + i * R.TRACK_PITCH) for i, net in enumerate(CHANNEL_NETS)}
+    tracks = channel_tracks(x_track0, CHANNEL_NETS)
     x_col = R.snap(tracks[CHANNEL_NETS[-1]] + R.TRACK_WIDTH / 2 + R.TOP_CHANNEL_CLEARANCE)
     # the right column: the V-to-I's ring box level with the core's top, the buffer's with its bottom
     vdx, vdy = R.snap(x_col - vt_box[0]), R.snap(cp.ring[3] - vp.ring[3])
@@ -145,18 +144,7 @@ def plan(sizing: dict) -> Plan:
 
     out = Primitive()
     out.add(via(*rail_at))                                  # the core's rail trunk up to met2
-    for net, ends in stubs.items():
-        x = tracks[net]
-        ys = [y for _, y in ends]
-        out.polygons.append(rect(x - R.TRACK_WIDTH / 2, min(ys) - TRACK_END, x + R.TRACK_WIDTH / 2,
-                                 max(ys) + TRACK_END, L.MET1))
-        for x_end, y in ends:
-            if x_end < x:          # the core's metal, left of its track
-                out.polygons.append(rect(x_end, y - R.BUS_WIDTH / 2, x + VIA_HALF_ALONG, y + R.BUS_WIDTH / 2, L.MET2))
-            else:                  # a right-column pin: the stub overlaps the pin's length of its bus
-                out.polygons.append(rect(x - VIA_HALF_ALONG, y - R.BUS_WIDTH / 2, x_end + R.PIN_LENGTH,
-                                         y + R.BUS_WIDTH / 2, L.MET2))
-            out.add(via(x, y))
+    out.add(channel(tracks, stubs))
 
     # vss: the right column's vss buses (met2) and R_vi's bottom heads (met1) on from their boxes' right edges onto
     # the ring's right side
@@ -164,10 +152,7 @@ def plan(sizing: dict) -> Plan:
     half = R.TRACK_WIDTH / 2
     x_side = ring[2] + t / 2
     for key, bus_y in (("vtoi", vp.bus_y["vss"] + vdy), ("buffer", bp.bus_y["vss"] + bdy)):
-        x_edge = cells[key].ring[2]
-        out.polygons.append(rect(x_edge - R.PIN_LENGTH, bus_y - R.BUS_WIDTH / 2, x_side + VIA_HALF_ALONG,
-                                 bus_y + R.BUS_WIDTH / 2, L.MET2))
-        out.add(via(x_side, bus_y))
+        out.add(bus_onto_ring(cells[key].ring[2], bus_y, x_side))
     for _, y in vp.vss_links:
         y = y + vdy
         out.polygons.append(rect(cells["vtoi"].ring[2] - R.PIN_LENGTH, y - half, ring[2] + t, y + half, L.MET1))

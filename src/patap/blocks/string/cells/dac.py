@@ -26,17 +26,15 @@ from patap.layout import OWN_RING
 from patap.layout import layers as L
 from patap.layout import rules as R
 from patap.layout.cell_cli import run
+from patap.layout.channel import bus_onto_ring, channel, tracks as channel_tracks
 from patap.layout.geom import Primitive, bbox, rect
 from patap.layout.primitives.pin import pin
 from patap.layout.primitives.tap_ring import tap_ring
-from patap.layout.primitives.via_stack import via
 from patap.blocks.vtoi.cells import top as vtoi_top
 from .. import pins as dac_pins
 from . import floorplan, part
 
 CHANNEL_NETS = ("vin", "vdd", "vbp")       # left to right
-VIA_HALF_ALONG = R.VIA / 2 + R.MET2_VIA_ENC_END
-TRACK_END = R.VIA / 2 + R.MET1_VIA_ENC_END
 
 
 @dataclass
@@ -67,39 +65,21 @@ def plan(sizing: dict) -> Plan:
     # the channel: the first track on the core box's edge (nothing of the core's met1 comes within m1.2 of it)
     core_met1 = bbox(core.tree.on(L.MET1) + core.row.on(L.MET1))
     x_track0 = R.snap(max(core.box[2], core_met1[2] + R.MET1_SPACE) + R.TRACK_WIDTH / 2)
-    tracks = {net: R.snap(x_track0 + i * R.TRACK_PITCH) for i, net in enumerate(CHANNEL_NETS)}
+    tracks = channel_tracks(x_track0, CHANNEL_NETS)
     x_col = R.snap(tracks[CHANNEL_NETS[-1]] + R.TRACK_WIDTH / 2 + R.TOP_CHANNEL_CLEARANCE)
     vdx, vdy = R.snap(x_col - vt_box[0]), R.snap(core.box[3] - vp.ring[3])
     vbox = _moved(vp.ring, vdx, vdy)
     ring = (core.box[0], R.snap(min(core.box[1], vbox[1])), vbox[2], core.box[3])
 
-    out = Primitive()
-    stubs: dict[str, list[tuple[float, float]]] = {net: [] for net in CHANNEL_NETS}
-    for net in CHANNEL_NETS:
-        stubs[net].append(core.exits[net])
-        stubs[net].append((vp.bus_x0 + vdx, vp.bus_y[net] + vdy))
-    for net, ends in stubs.items():
-        x = tracks[net]
-        ys = [y for _, y in ends]
-        out.polygons.append(rect(x - R.TRACK_WIDTH / 2, min(ys) - TRACK_END, x + R.TRACK_WIDTH / 2,
-                                 max(ys) + TRACK_END, L.MET1))
-        for x_end, y in ends:
-            if x_end < x:          # the core's exit, left of its track
-                out.polygons.append(rect(x_end - VIA_HALF_ALONG, y - R.BUS_WIDTH / 2, x + VIA_HALF_ALONG,
-                                         y + R.BUS_WIDTH / 2, L.MET2))
-            else:                  # the V-to-I's pin: the stub overlaps the pin's length of its bus
-                out.polygons.append(rect(x - VIA_HALF_ALONG, y - R.BUS_WIDTH / 2, x_end + R.PIN_LENGTH,
-                                         y + R.BUS_WIDTH / 2, L.MET2))
-            out.add(via(x, y))
+    stubs = {net: [core.exits[net], (vp.bus_x0 + vdx, vp.bus_y[net] + vdy)] for net in CHANNEL_NETS}
+    out = channel(tracks, stubs)
 
     # vss of the V-to-I: its vss bus (met2) and R_vi's bottom heads (met1) on right onto the ring's right side
     t = R.TAP_RING_WIDTH
     half = R.TRACK_WIDTH / 2
     x_side = ring[2] + t / 2
     bus_y = vp.bus_y["vss"] + vdy
-    out.polygons.append(rect(vbox[2] - R.PIN_LENGTH, bus_y - R.BUS_WIDTH / 2, x_side + VIA_HALF_ALONG,
-                             bus_y + R.BUS_WIDTH / 2, L.MET2))
-    out.add(via(x_side, bus_y))
+    out.add(bus_onto_ring(vbox[2], bus_y, x_side))
     for _, y in vp.vss_links:
         y = y + vdy
         out.polygons.append(rect(vbox[2] - R.PIN_LENGTH, y - half, ring[2] + t, y + half, L.MET1))
