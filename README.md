@@ -6,7 +6,7 @@ gdstk device primitives, signs it off (KLayout and Magic DRC, Magic R-C extracti
 on the extracted netlist), and holds every figure against one spec table: every row the user wrote, in the
 user's words, and the rows the hand analysis derived from them.
 
-Where it stands (the V-to-I drawn and signed off): the three 5-bit rivals are sized on paper to one
+Where it stands (all three rivals drawn and signed off): the three 5-bit rivals are sized on paper to one
 specification and share one interface and one set of benches (`docs/milestone-1.md` fixed the table). The default
 design, the **5-bit cs DAC**, is signed off at all nine PVT points, on the schematic and on each corner's R-C
 netlist, on two loads, and over mismatch at every point. The **V-to-I** that r2r and string both end in is a
@@ -17,8 +17,12 @@ LVS match with the pin order, every row met at the nine points on both loads, sc
 Monte Carlo, with its two loops (the V-to-I's and the rail buffer's) and the V-to-I's offset measured on the whole
 DAC, and the numpy ladder model fed the extracted values; all but area: 4881.0 um2 against the 3000 um2 row, out of
 reach for this circuit after three drawn and signed-off attempts (docs/r2r-area-attempts.md: best 4567.1 um2;
-first draw 5462.9 um2), on the unmet list with that reason. string has no layout
-yet: its rows stand on the unmet list. Each drawn block's full sign-off is committed as a summary
+first draw 5462.9 um2), on the unmet list with that reason. **string** is drawn (its resistor row, its
+transmission-gate tree with the pfet copy and a MOS capacitor on the V-to-I's input, and the V-to-I's own cell,
+under one ring) and signed off: both DRC decks 0, LVS match with the pin order, every row met at the nine points on
+both loads, schematic and extracted, over its Monte Carlo, area included (2991.3 um2 on the first draw), with its
+own benches (the tree's leakage at 125 C, settling after a code change) and the numpy string model fed the
+extracted segments (docs/string-layout.md, and the section on string below). Each drawn block's full sign-off is committed as a summary
 (`docs/signoff/<block>.json` and `.md`, written by `patap signoff <block>`); CI signs each off in the
 specification's short form and holds it to that summary (below).
 
@@ -303,7 +307,7 @@ line, DNL[k] = (I[k+1] - I[k]) / LSB - 1.
 | | cs | r2r | string |
 |---|---|---|---|
 | circuit | 31 nfet_01v8 self-cascode units, common-centroid row, guard ring | voltage-mode R-2R of res_high_po_0p35, reference rail from iref through a buffer, into the V-to-I | 32 res_high_po_0p35 segments from iref, 62 transmission gates, into the V-to-I |
-| predicted area | 1723 um2 (drawn: 1724.0) | 4283 um2 (misses 3000) | 3090 um2 (misses 3000 by 3 %) |
+| predicted area | 1723 um2 (drawn: 1724.0) | 4283 um2 (misses 3000; drawn 4881.0) | 3090 um2 (misses 3000 by 3 %; drawn 2991.3) |
 | predicted supply at full scale | 41.3 uA | 55.0 uA | 48.0 uA |
 | full-scale sigma over mismatch | 1.61 % | 1.67 % | 1.66 % |
 | major-carry DNL sigma | 0.088 LSB | 0.088 LSB | 0.018 LSB |
@@ -404,7 +408,7 @@ Carlo at tt/27 alone, not stopping, since LVS misses first). Each exits 1 with a
 
 Each fault is one record (`tests/faults/__init__.py` `Fault`: block, name, edit, the catching step in words,
 whether it stops, the predicate on the copy's signoff.json, its points), listed at the end of its block's module
-(`FAULTS`) and gathered in `faults.ALL` (cs, vtoi, r2r, each in its module's order). One test,
+(`FAULTS`) and gathered in `faults.ALL` (cs, vtoi, r2r, string, each in its module's order). One test,
 `tests/test_faults.py::test_planted_fault_fails_in_its_step[<block>:<fault>]`, signs off the copies of the
 selected faults side by side and holds each to its record; `tests/test_unmet_list.py` counts a `fault` item built
 when its record exists and that test covers it. What the copies cost in CI is test_faults.py's line of the split
