@@ -1,4 +1,4 @@
-"""The fault edits of tests/faults/ (cs.py, vtoi.py, r2r.py over gds.py and shapes.py) and their records
+"""The fault edits of tests/faults/ (cs.py, vtoi.py, r2r.py, string.py over gds.py and shapes.py) and their records
 (faults.Fault, faults.ALL; faults.only_at, which the figure faults' predicates read), fast: no DRC, LVS or ngspice.
 
 Each block is drawn by the product as it is (5 bits, 40 uA) into a tmp folder; each fault writes its edited copy,
@@ -16,10 +16,13 @@ from faults import cs as cs_faults
 from faults import gds as G
 from faults import r2r as r2r_faults
 from faults import shapes as S
+from faults import string as string_faults
 from faults import vtoi as vtoi_faults
 from patap import blocks, layout
 from patap.blocks.cs.cells.floorplan import unit_frame, unit_names
 from patap.blocks.r2r.cells import floorplan as r2r_floorplan
+from patap.blocks.string.cells import dac as string_dac
+from patap.blocks.string.cells import floorplan as string_floorplan
 from patap.layout.geom import bbox
 from patap.layout import checks
 from patap.layout import layers as L
@@ -28,9 +31,9 @@ from patap.layout import rules as R
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """{block: (the drawn GDS, its sizing)} for cs, vtoi and r2r, drawn by the product at 5 bits."""
+    """{block: (the drawn GDS, its sizing)} for cs, vtoi, r2r and string, drawn by the product at 5 bits."""
     out = {}
-    for name in ("cs", "vtoi", "r2r"):
+    for name in ("cs", "vtoi", "r2r", "string"):
         folder = tmp_path_factory.mktemp(f"drawn_{name}")
         block = blocks.get(name)
         sizing = block.size(5, 40e-6)
@@ -45,7 +48,7 @@ def copies(drawn, tmp_path_factory):
     """Every fault applied once: {(block, fault): (original top cell, copy top cell, description, sizing, copy
     path)}; the original's bytes are checked unchanged after every edit."""
     out = {}
-    for block, module in (("cs", cs_faults), ("vtoi", vtoi_faults), ("r2r", r2r_faults)):
+    for block, module in (("cs", cs_faults), ("vtoi", vtoi_faults), ("r2r", r2r_faults), ("string", string_faults)):
         src, sizing = drawn[block]
         before = src.read_bytes()
         folder = tmp_path_factory.mktemp(f"faults_{block}")
@@ -82,11 +85,14 @@ def test_the_records_name_their_steps_and_runs():
         "vtoi:res-cut-spacing", "vtoi:no-npc", "vtoi:res-half-length", "vtoi:no-nring", "vtoi:end-cap",
         "vtoi:poly-short",
         "r2r:leg-at-r", "r2r:res-cut-spacing", "r2r:switch-half-width", "r2r:spacing", "r2r:short", "r2r:open",
-        "r2r:no-ring"]
-    assert faults.ALL == [*cs_faults.FAULTS, *vtoi_faults.FAULTS, *r2r_faults.FAULTS]
-    for module, block in ((cs_faults, "cs"), (vtoi_faults, "vtoi"), (r2r_faults, "r2r")):
+        "r2r:no-ring",
+        "string:taps-shorted", "string:res-cut-spacing", "string:tg-pfet-missing", "string:spacing", "string:short",
+        "string:open", "string:no-ring"]
+    assert faults.ALL == [*cs_faults.FAULTS, *vtoi_faults.FAULTS, *r2r_faults.FAULTS, *string_faults.FAULTS]
+    for module, block in ((cs_faults, "cs"), (vtoi_faults, "vtoi"), (r2r_faults, "r2r"), (string_faults, "string")):
         assert {f.block for f in module.FAULTS} == {block}
-    assert {f.id for f in faults.ALL if not f.stops} == {"cs:missize", "vtoi:res-half-length", "r2r:leg-at-r"}
+    assert {f.id for f in faults.ALL if not f.stops} == {"cs:missize", "vtoi:res-half-length", "r2r:leg-at-r",
+                                                      "string:tg-pfet-missing"}
     for f in faults.ALL:
         assert callable(f.edit) and callable(f.caught) and f.step.strip(), f.id
         assert f.points == (() if f.stops else ("tt/27",)), f.id
@@ -185,7 +191,8 @@ def test_an_edit_that_fails_writes_nothing(drawn, tmp_path):
 
 @pytest.mark.parametrize("block, name, ring_closed", [("cs", "no-ring", checks.guard_ring_closed),
                                                        ("vtoi", "no-nring", checks.nwell_ring_closed),
-                                                       ("r2r", "no-ring", checks.guard_ring_closed)])
+                                                       ("r2r", "no-ring", checks.guard_ring_closed),
+                                                       ("string", "no-ring", checks.guard_ring_closed)])
 def test_the_ring_check_passes_the_drawn_ring_and_fails_the_stripped_copy(drawn, copies, block, name, ring_closed):
     src, sizing = drawn[block]
     assert ring_closed(src, sizing["cell"])[0] is True
@@ -571,3 +578,147 @@ def test_r2r_no_ring_keeps_only_the_rings_met1(copies):
         p_taps = [t for t in G.flat(cell, L.TAP) if gdstk.boolean(t, psdm, "and")]
         return [S.box(p) for p in p_taps if S.box(p)[2] <= x_sw and S.box(p)[1] <= y0 and S.box(p)[3] >= y1]
     assert left_sides(original) and not left_sides(copy)
+
+
+# ---- string ---------------------------------------------------------------------------------------------------
+def _string(copies, name):
+    """(the differences, original, copy, sizing, the product's floorplan of the core): the core's parts are placed at
+    the DAC top's origin, so the floorplan's coordinates are the DAC's."""
+    d, original, copy, sizing = diff_of(copies, "string", name)
+    for ref in original.references:
+        if ref.cell.name.startswith(string_floorplan.core_cell(sizing)):
+            assert tuple(ref.origin) == (0, 0), ref.cell.name
+    return d, original, copy, sizing, string_floorplan.plan(sizing)
+
+
+def _string_row_gap(plan):
+    """(bottom, top) of the band between the tree's rows (its highest poly) and the row's rpm."""
+    return max(S.box(q)[3] for q in plan.tree.on(L.POLY)), plan.row.ports["rpm_ll"].y
+
+
+def _tap_track(cell, plan, k):
+    """Tap k's met1 track on g(2k) where it crosses the row gap (the tallest met1 there)."""
+    lo, hi = _string_row_gap(plan)
+    x = plan.grid[2 * k]
+    return max((S.box(p) for p in G.flat(cell, L.MET1) if S.contains_point(S.box(p), x, (lo + hi) / 2)),
+               key=lambda q: q[3] - q[1])
+
+
+def test_string_taps_shorted_joins_two_neighbouring_tap_tracks_in_the_row_gap(copies):
+    d, original, copy, sizing, plan = _string(copies, "taps-shorted")
+    assert set(d) == {L.MET1}
+    bar = S.box(S.one(d[L.MET1], "taps-shorted's difference"))
+    k = string_faults.TAP
+    xs = plan.grid[2 * (k - 1)], plan.grid[2 * k]              # taps 15 and 16, neighbours on the grid
+    assert (bar[0], bar[2]) == pytest.approx((xs[0] + string_floorplan.TRACK / 2, xs[1] - string_floorplan.TRACK / 2))
+    assert bar[3] - bar[1] == pytest.approx(R.TRACK_WIDTH)
+    lo, hi = _string_row_gap(plan)
+    assert lo < bar[1] < bar[3] < hi
+    y = (bar[1] + bar[3]) / 2
+    for i, x in ((k - 1, xs[0]), (k, xs[1])):      # each end on a tap's track, which runs from the row into the tree
+        track = _tap_track(original, plan, i)
+        assert S.contains_point(track, x, y) and track[1] < lo and track[3] > hi
+    # nothing of the original between the two tracks at the bar, nor within m1.2 of it but the two tracks
+    assert not any(S.contains_point(S.box(q), (xs[0] + xs[1]) / 2, y) for q in G.flat(original, L.MET1))
+    near = [S.box(q) for q in G.flat(original, L.MET1) if S.gap(S.box(q), bar) < R.MET1_SPACE - 1e-6]
+    assert sorted(near) == sorted(_tap_track(original, plan, i) for i in (k - 1, k))
+
+
+def test_string_res_cut_spacing_splits_one_segments_top_head_slot(copies):
+    d, original, copy, sizing, plan = _string(copies, "res-cut-spacing")
+    assert set(d) == {L.LICON}
+    gap = S.box(S.one(d[L.LICON], "res-cut-spacing's difference"))
+    assert gap[3] - gap[1] == pytest.approx(string_faults.CUT_GAP)
+    head = plan.row.ports[f"seg{string_faults.SEGMENT}.r1"]
+    body = S.one([S.box(p) for p in G.flat(original, L.POLY_RES_ID) if S.box(p)[0] <= head.x <= S.box(p)[2]],
+                 "the segment's body")
+    assert body[0] <= gap[0] and gap[2] <= body[2] and body[3] <= gap[1] and gap[3] <= body[3] + R.RES_HPO_HEAD
+    pieces = [S.box(q) for q in G.flat(copy, L.LICON) if S.touches(S.box(q), gap)]
+    assert len(pieces) == 2 and all(p[3] - p[1] < R.RES_HPO_SLOT_L for p in pieces)
+
+
+def _pfet_gates(cell):
+    """(poly box, diffusion box) of every gate over a p+ diffusion in the n-well (a pfet finger)."""
+    wells = [S.box(p) for p in G.flat(cell, L.NWELL)]
+    psdm = [S.box(p) for p in G.flat(cell, L.PSDM)]
+    pdiff = [S.box(p) for p in G.flat(cell, L.DIFF)
+             if any(S.inside(S.box(p), w) for w in wells) and any(S.inside(S.box(p), i) for i in psdm)]
+    return [(S.box(q), b) for q in G.flat(cell, L.POLY) for b in pdiff if S.overlaps(S.box(q), b)]
+
+
+def test_string_tg_pfet_missing_removes_one_level0_pfets_gate_finger(copies):
+    d, original, copy, sizing, plan = _string(copies, "tg-pfet-missing")
+    assert set(d) == {L.POLY}
+    finger = S.box(S.one(d[L.POLY], "tg-pfet-missing's difference"))
+    j, k = string_faults.PFET_PAIR, string_faults.PFET_TAP
+    x_out, x_tap = plan.grid[4 * j + 1], plan.grid[2 * k]          # level 0's pair j: its output and tap k's column
+    assert k in (2 * j, 2 * j + 1) and x_out < finger[0] < finger[2] < x_tap
+    assert finger[2] - finger[0] == pytest.approx(sizing["devices"]["tg_p"]["l"])
+    before, after = _pfet_gates(original), _pfet_gates(copy)
+    gone = [(g, b) for g, b in before if g == finger]
+    assert len(gone) == 1 and len(after) == len(before) - 1
+    _, diff = gone[0]
+    assert finger[1] < diff[1] and diff[3] < finger[3]              # the whole finger across its diffusion
+    # the diffusion is P0's (the lowest pfet row of the tree, where tap k's track ends) and holds both stripes
+    assert diff[1] < _tap_track(original, plan, k)[1] < diff[3] and diff[0] < x_out < x_tap < diff[2]
+    rows = sorted({b[1] for _, b in before if b[2] - b[0] < 5})     # the pass pairs' rows (the copy is wider)
+    assert diff[1] == rows[0]
+    # nothing gates that diffusion between the output and the tap any more: the two stripes are one p+ conductor
+    assert not [g for g, b in after if b == diff and x_out < g[0] and g[2] < x_tap]
+    assert [g for g, b in after if b == diff]                       # the pair's other pfet keeps its gate
+
+
+def test_string_spacing_adds_one_met1_piece_half_m1_2_from_a_tap_track(copies):
+    d, original, copy, sizing, plan = _string(copies, "spacing")
+    assert set(d) == {L.MET1}
+    piece = S.box(S.one(d[L.MET1], "spacing's difference"))
+    assert area(d[L.MET1]) == pytest.approx(R.TRACK_WIDTH * string_faults.SPACING_HEIGHT, abs=1e-6)
+    assert area(d[L.MET1]) > R.MET1_MIN_AREA                 # no m1.6 error besides the spacing meant
+    track = _tap_track(original, plan, string_faults.TAP)
+    lo, hi = _string_row_gap(plan)
+    assert track[0] - piece[2] == pytest.approx(R.MET1_SPACE / 2, abs=1e-6) and lo < piece[1] < piece[3] < hi
+    near = [S.box(q) for q in G.flat(original, L.MET1) if S.gap(S.box(q), piece) < R.MET1_SPACE - 1e-6]
+    assert near == [track]
+
+
+def test_string_short_joins_the_d0_and_db0_met2_columns(copies):
+    d, original, copy, sizing, plan = _string(copies, "short")
+    assert set(d) == {L.MET2}
+    bar = S.box(S.one(d[L.MET2], "short's difference"))
+    xs = [(plan.pins[n][0] + plan.pins[n][2]) / 2 for n in ("d0", "db0")]
+    assert (bar[0], bar[2]) == pytest.approx((xs[0] + R.TRACK_WIDTH / 2, xs[1] - R.TRACK_WIDTH / 2))
+    y = (bar[1] + bar[3]) / 2
+    for x in xs:        # each end sits on its net's column in the original, away from the pins
+        assert any(S.contains_point(S.box(q), x, y) and S.box(q)[3] - S.box(q)[1] > 5 for q in G.flat(original, L.MET2))
+    assert all(not S.overlaps(bar, plan.pins[n][:4]) for n in ("d0", "db0"))
+    assert not any(S.contains_point(S.box(q), sum(xs) / 2, y) for q in G.flat(original, L.MET2))
+
+
+def test_string_open_cuts_one_tap_track_in_the_row_gap(copies):
+    d, original, copy, sizing, plan = _string(copies, "open")
+    assert set(d) == {L.MET1}
+    gap = S.box(S.one(d[L.MET1], "open's difference"))
+    track = _tap_track(original, plan, string_faults.TAP)
+    assert (gap[0], gap[2]) == pytest.approx((track[0], track[2]))
+    assert gap[3] - gap[1] == pytest.approx(string_faults.OPEN_GAP)
+    lo, hi = _string_row_gap(plan)
+    assert lo < gap[1] < gap[3] < hi
+    mid = ((gap[0] + gap[2]) / 2, (gap[1] + gap[3]) / 2)
+    assert not any(S.contains_point(S.box(q), *mid) for q in G.flat(copy, L.MET1))
+
+
+def test_string_no_ring_keeps_only_the_rings_met1(copies):
+    d, original, copy, sizing, plan = _string(copies, "no-ring")
+    assert set(d) == {L.TAP, L.LICON, L.PSDM, L.LI, L.MCON}
+    assert L.MET1 not in d
+    x0, y0, x1, y1 = string_dac.plan(sizing).ring          # the ring's inner box
+    t = R.TAP_RING_WIDTH
+    # the tap removed is the ring's four sides, no more; the tap left (the tree's p+ strip, which ends on the ring's
+    # left side, the n+ rings of the tree's and the V-to-I's n-wells) lies inside the ring
+    sides = {(x0 - t, y0 - t, x1 + t, y0), (x0 - t, y1, x1 + t, y1 + t), (x0 - t, y0, x0, y1), (x1, y0, x1 + t, y1)}
+    assert area(d[L.TAP]) == pytest.approx(sum((b[2] - b[0]) * (b[3] - b[1]) for b in sides), abs=1e-4)
+    before, after = ([S.box(p) for p in G.flat(cell, L.TAP)] for cell in (original, copy))
+    assert {tuple(round(v, 4) for v in b) for b in before if b not in after} == {
+        tuple(round(v, 4) for v in b) for b in sides}
+    assert after and all(S.inside(b, (x0, y0, x1, y1)) for b in after)
+    assert {S.box(p) for p in plan.tree.on(L.TAP)} <= set(after)

@@ -3,7 +3,7 @@ patap itself carries no fault switch; every faulty copy is made here, by the tes
 
 The planted faults of the drawn blocks are records (Fault), one per fault: each block's module
 (tests/faults/<block>.py) ends with its list FAULTS, and ALL below holds every block's, in a fixed order (cs, vtoi,
-r2r, each in its module's order). tests/test_faults.py signs off one copy per record; tests/test_unmet_list.py
+r2r, string, each in its module's order). tests/test_faults.py signs off one copy per record; tests/test_unmet_list.py
 decides a `fault` item built from the records.
 
 A record says how its copy is signed off (what CI pays for it): a fault that DRC, LVS or a layout check catches
@@ -24,7 +24,7 @@ STOPPED = "not run: stopped at the first miss"    # how a step that the first mi
 class Fault:
     """One planted fault of a drawn block.
 
-    block, name   the block ("cs", "vtoi", "r2r") and the fault's name; the test id is "block:name"
+    block, name   the block ("cs", "vtoi", "r2r", "string") and the fault's name; the test id is "block:name"
     edit          (src_gds, dst_gds, sizing) -> str: writes the faulty copy, returns what it changed (one line)
     step          the sign-off step that catches it, in words
     stops         its copy is signed off with --stop-at-first-miss (DRC, LVS or a layout check catches it)
@@ -105,9 +105,9 @@ def only_at(s: dict, points: tuple[str, ...]) -> bool:
 
 
 # ---- every block's records, in a fixed order --------------------------------------------------------------------
-from . import cs, r2r, vtoi  # noqa: E402  (each module's records use Fault and the readers above)
+from . import cs, r2r, string, vtoi  # noqa: E402  (each module's records use Fault and the readers above)
 
-ALL: list[Fault] = [*cs.FAULTS, *vtoi.FAULTS, *r2r.FAULTS]
+ALL: list[Fault] = [*cs.FAULTS, *vtoi.FAULTS, *r2r.FAULTS, *string.FAULTS]
 BY_ID: dict[str, Fault] = {f.id: f for f in ALL}
 if len(BY_ID) != len(ALL):
     raise ValueError("two planted faults share a block and a name")
