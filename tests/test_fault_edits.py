@@ -661,7 +661,8 @@ def test_string_tg_pfet_missing_removes_one_level0_pfets_gate_finger(copies):
     assert finger[1] < diff[1] and diff[3] < finger[3]              # the whole finger across its diffusion
     # the diffusion is P0's (the lowest pfet row of the tree, where tap k's track ends) and holds both stripes
     assert diff[1] < _tap_track(original, plan, k)[1] < diff[3] and diff[0] < x_out < x_tap < diff[2]
-    rows = sorted({b[1] for _, b in before if b[2] - b[0] < 5})     # the pass pairs' rows (the copy is wider)
+    w = sizing["devices"]["tg_p"]["w"]                               # the pass pairs' rows (not the copy, the cap)
+    rows = sorted({b[1] for _, b in before if abs(b[3] - b[1] - w) < 1e-6})
     assert diff[1] == rows[0]
     # nothing gates that diffusion between the output and the tap any more: the two stripes are one p+ conductor
     assert not [g for g, b in after if b == diff and x_out < g[0] and g[2] < x_tap]

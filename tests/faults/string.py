@@ -229,14 +229,14 @@ def tg_pfet_missing(src_gds: Path, dst_gds: Path, sizing: dict) -> str:
     tap-15 stripe to the output stripe: t15 and l0_7 are one net. The pair's nfets and its other pfet stay.
 
     What the sign-off shows (measured at tt/27, `--points tt/27`): LVS misses first (62 pfets against the
-    schematic's 63; t15 and l0_7 one net); both DRC decks are clean. On the extracted netlist (outputs at VDD/2) the
-    code this pfet serves, 15, is right (INL -0.03 LSB): l0_7 is tied to t15 itself. What fails are its neighbours:
-    for every even code the pair's other gate (tap 14's, on when d0 = 0) joins t14 to t15 through its on-resistance,
-    so seg14 is shunted; code 14 reads l0_7 = t15 (INL +0.28 LSB) and every even code from 16 to 30 lies 0.67 to
-    0.69 LSB low. DNL alternates -0.66/+0.67 LSB from code 15 up (|DNL| 0.668 LSB, DNL 15->16 -0.665 LSB), above the
-    dnl_abs_max row's 0.5; |INL| 0.694 LSB stays inside the inl_abs_max row's 1.0 and the output stays monotonic.
-    The clean layout at tt/27: |DNL| 0.030, |INL| 0.039 LSB. While the string's rows stand on the unmet list, the
-    DNL miss prints no MISS line: the record reads the extracted figures themselves."""
+    schematic's 63; t15 and l0_7 one net); both DRC decks are clean. On the extracted netlist (both loads, at VDD/2
+    and on the tap's input) the code this pfet serves, 15, is right (INL -0.03 LSB): l0_7 is tied to t15 itself.
+    What fails are its neighbours: for every even code the pair's other gate (tap 14's, on when d0 = 0) joins t14 to
+    t15 through its on-resistance, so seg14 is shunted; code 14 reads l0_7 = t15 (INL +0.28 LSB) and every even
+    code from 16 to 30 lies 0.67 to 0.69 LSB low. DNL alternates -0.66/+0.67 LSB from code 15 up (|DNL| 0.668 LSB,
+    DNL 15->16 -0.665 LSB), above the dnl_abs_max row's 0.5; |INL| 0.694 LSB stays inside the inl_abs_max row's 1.0
+    and the output stays monotonic. The spec row's miss is read on the extracted Monte Carlo there (|DNL| 0.736 LSB
+    over its 8 samples). The clean layout at tt/27: |DNL| 0.030, |INL| 0.039 LSB (Monte Carlo 0.069)."""
     def edit(lib):
         d = dac(lib, sizing)
         x_tap, x_out = d.g(2 * PFET_TAP), d.g(4 * PFET_PAIR + 1)
@@ -289,12 +289,14 @@ def _major_carry(s: dict) -> str:
 
 
 def _tg_pfet_missing(s: dict, points: tuple[str, ...]) -> bool:
-    """LVS misses first (not a unique match: a pfet vanished, two nets one), both DRC decks are clean, and at every
-    point the copy ran (and only there) the extracted netlist's |DNL| and its DNL at the major carry (15->16, which
-    the fault's shunt of seg14 moves) exceed the dnl_abs_max row; every step gave its result."""
+    """LVS misses first (not a unique match: a pfet vanished, two nets one), both DRC decks are clean, the
+    dnl_abs_max row misses, and at every point the copy ran (and only there) the extracted netlist's |DNL| and its
+    DNL at the major carry (15->16, which the fault's shunt of seg14 moves) exceed that row; every step gave its
+    result."""
     limit = spec.row("dnl_abs_max")["max"]
     return (first_miss(s).startswith("LVS:") and not s["lvs"]["unique_match"] and not s["lvs"]["match"]
-            and clean_drc(s) and only_at(s, points) and len(extracted(s)) == len(points)
+            and clean_drc(s) and any(m.startswith("spec row dnl_abs_max: FAIL") for m in s["misses"])
+            and only_at(s, points) and len(extracted(s)) == len(points)
             and all(f["dnl_abs_max"] > limit and abs(f["dnl_carries"][_major_carry(s)]) > limit
                     for f in extracted(s))
             and not s["steps"])
