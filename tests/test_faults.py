@@ -4,7 +4,7 @@ caught in the step its record names.
 
 How far each copy runs is its record's: a fault that DRC, LVS or a layout check catches stops at its first miss
 (--stop-at-first-miss); a fault the specification asks to see in a figure (the MSB unit at half width, a 2R leg
-drawn at R, R_vi at half length) runs LVS and the extracted benches at its one PVT point (--points tt/27), since
+drawn at R, R_vi at half length, a tree's pfet without its gate) runs LVS and the extracted benches at its one PVT point (--points tt/27), since
 LVS misses first. The designs are the checkout's, signed off once a session (conftest.design_signoff) and shared
 with the blocks' own sign-off tests; the copies of the faults selected in this run are signed off side by side.
 """

@@ -196,10 +196,12 @@ def test_offset_row_on_the_extracted_short_count_is_pooled(factor, status):
 
 
 def test_the_rows_leave_the_unmet_list_only_where_measured():
-    """offset_sigma_lsb and phase_margin_deg are met by r2r's own measurement and off the list for it (string, not
-    drawn, stays)."""
+    """offset_sigma_lsb and phase_margin_deg are met by each DAC's own measurement on the whole DAC (r2r's loops
+    and offsets; string's, the V-to-I's hooks alone) and off the list for both."""
     for rid in ("offset_sigma_lsb", "phase_margin_deg"):
-        assert rid not in spec.unmet("r2r") and rid in spec.unmet("string")
+        assert rid not in spec.unmet("r2r") and rid not in spec.unmet("string")
+    assert blocks.get("string").loops is not blocks.get("cs").loops
+    assert blocks.get("string").offsets is not blocks.get("cs").offsets
 
 
 # ---- what the hooks read ------------------------------------------------------------------------------------------

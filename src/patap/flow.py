@@ -523,8 +523,9 @@ def layout_misses(result: dict) -> list[str]:
     """An open ring (or another layout check), the drawn area read twice and not agreeing."""
     misses = []
     for name, check in (result.get("layout_checks") or {}).items():
-        if not check["ok"]:
-            misses.append(f"{name.replace('_', ' ')}: {check['message']}")
+        if not check["ok"]:      # a check's message names it already ("guard ring: open; ...")
+            label, message = name.replace("_", " "), check["message"]
+            misses.append(message if message.startswith(f"{label}:") else f"{label}: {message}")
     if "area" in result:
         a, k = result["area"]["area_um2"], result["area"]["klayout_area_um2"]
         if abs(a - k) > AREA_AGREEMENT * max(a, k):

@@ -49,7 +49,7 @@ would sit at 0.38 V at its lowest (ss/1.62 V/-40 C), which no rival can work und
 
 - **cs**: 31 unit current sources of 1.29 uA, each a self-cascode of nfet_01v8 (1.35/4.89 under 1.35/1.63, Vov 0.25 V) and a switch pair 1.35/0.15, mirrored from 1 diode-connected unit fed with iref; a 1-D common-centroid row with a dummy at each end and a p+ guard ring. The unit's area is set by its own measured mismatch (1.59 % at the worst PVT point, patap.characterise) for a major-carry sigma of 0.088 LSB; no amplifier, no resistor, no vdd current: its area is the array and its buses.
 - **r2r**: R = 30.7 kOhm units of res_high_po_0p35 (L = 29.85 um, each 2R one unit of L = 60.67 um), long enough for the major-carry sigma (0.091 LSB); the rail (0.413 V) is a pfet copy of the V-to-I's bias through R_ref = 6 units of L = 33.61 um, buffered by its own small OTA (pair 8 x 4.94/1 um, offset 2.01 mV of a 4.69 mV full-scale budget: its offset moves full scale only) and an nfet follower (W/L 20.27/1) because the ladder's input current changes with the code; a bleed keeps the follower on at code 0 and a MOS capacitor makes its gate the dominant pole. Switches 11.36/0.15 (to the rail) and 6.34/0.15 (to vss) keep Ron under 0.3 % of 2R at the worst PVT point; no dummy switch, since Ron_ref - Ron_gnd moves 1.4-2.7x over PVT. The second amplifier and the ladder's current are what r2r pays over string.
-- **string**: 32 segments of res_high_po_0p35 L = 5.52 um (6.46 kOhm) carry 2 uA from a pfet copy of the V-to-I's bias, so the top tap sits at the V-to-I's full-scale input 0.4 V; 62 transmission gates of 0.42/0.15 (nfet and pfet) select the tap. The tree carries no DC current: its on-resistance (7.8 kOhm worst) only sets settling (381 ns to half an LSB, against a 1 us budget) and turns off-gate leakage into 2.7e-04 LSB at 125 C. A string is monotonic by construction and matches easily; its area is the tree and the V-to-I.
+- **string**: 32 segments of res_high_po_0p35 L = 5.52 um (6.46 kOhm) carry 2 uA from a pfet copy of the V-to-I's bias, so the top tap sits at the V-to-I's full-scale input 0.4 V; 62 transmission gates of 0.42/0.15 (nfet and pfet) select the tap. The tree carries no DC current: its on-resistance (7.8 kOhm worst) only sets settling (594 ns to half an LSB, against a 1 us budget) and turns off-gate leakage into 2.7e-04 LSB at 125 C. A string is monotonic by construction and matches easily; its area is the tree and the V-to-I.
 - **vtoi** (shared by r2r and string): one-stage OTA (pfet_01v8 pair 8 x 7.9/1.6 um, nfet load 3.6/8.0 um) holds R_vi (2 x res_high_po_0p35 L 19.13 um, 10.00 kohm) at v(in) through an nfet 8 x 9.47/1.0 um; v_fs 0.4 V; MOS capacitor 7.4 um square on the gate. Predicted: loop gain 63 to 166, phase margin >= 64 deg over PVT, offset sigma 1.12 mV (0.086 LSB), compliance 0.41 V, 6 uA from vdd, 1463 um2
 
 ## Every row, every rival
