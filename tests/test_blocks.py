@@ -1,5 +1,6 @@
 """One test walks the block registry: every block fills the same hooks, and no shared step imports a rival."""
 import ast
+import importlib
 import math
 from pathlib import Path
 
@@ -72,7 +73,8 @@ def test_schematic_defines_the_cell_with_its_pins(sized):
 def test_probes_and_models(sized):
     """Only the DAC benches (patap.simulate.dac) read a block's probes and feed its numpy models. A DAC's probes
     name the bench's instance of it ({dac}), once each, and its schematic has some (the numpy model is fed the
-    unit values ngspice measures); each model gives one current per code. A cell runs its own benches: it has no
+    unit values ngspice measures); each model gives one current per code. A DAC's sign-off module is the DACs' or
+    one that runs them and adds its own benches (the string's tree leakage). A cell runs its own benches: it has no
     probes on any view and no model, whatever it is fed, and its sign-off module is not the DACs'."""
     block, s = sized
     ideal = np.arange(2 ** s["bits"]) * s["full_scale_current"] / (2 ** s["bits"] - 1)
@@ -84,7 +86,11 @@ def test_probes_and_models(sized):
         assert block.signoff_module != dac_benches
         assert {"schematic", "extracted", "misses", "summary"} <= set(dir(block.signoff_benches()))
         return
-    assert block.kind == "dac" and block.signoff_module == dac_benches
+    assert block.kind == "dac"
+    if block.signoff_module != dac_benches:
+        own = block.signoff_benches()
+        assert importlib.import_module(dac_benches) in vars(own).values(), block.signoff_module
+        assert {"schematic", "extracted", "misses", "summary"} <= set(dir(own))
     schematic_probes = block.probes(s, "schematic")
     assert schematic_probes, block.name
     for view in ("schematic", "extracted"):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from patap import rc_netlist
 from patap.blocks import get
 from patap.blocks.r2r import extracted, params_from_probes
 from patap.errors import PatapError
@@ -36,7 +37,7 @@ def _measured(case, probes, code=None):
 
 def test_the_ladder_is_found_by_what_it_connects():
     case = case_mod.Case(bits=3)
-    lad = extracted.find(extracted.read(case.text(), case_mod.CELL), 3, case_mod.RES, case_mod.NFET)
+    lad = extracted.find(rc_netlist.read(case.text(), case_mod.CELL), 3, case_mod.RES, case_mod.NFET)
     assert [d.name for d in lad.legs] == case.roles["legs"]
     assert [d.name for d in lad.series] == case.roles["series"]
     assert lad.term.name == case.roles["term"]

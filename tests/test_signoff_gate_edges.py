@@ -114,8 +114,14 @@ def _result(point: dict | None = None, mc_inl_diff: float = 0.0) -> dict:
 
 def test_the_clean_dac_result_has_no_miss():
     assert dac_signoff.misses(_result()) == []
-    # every DAC's sign-off module is this one: flow.signoff_misses reads these misses
-    assert all(blocks.get(name).signoff_benches() is dac_signoff for name in blocks.DACS)
+    # every DAC's sign-off module is this one, or one that adds its own benches' misses to these (the string's tree
+    # leakage): flow.signoff_misses reads these misses either way
+    missing_mc = _result()
+    del missing_mc["mc"]["schematic"]
+    assert dac_signoff.misses(missing_mc) == ["no Monte Carlo on the schematic"]
+    for name in blocks.DACS:
+        module = blocks.get(name).signoff_benches()
+        assert module is dac_signoff or dac_signoff.misses(missing_mc) == module.misses(missing_mc)[:1], name
 
 
 def test_the_second_readings_are_sign_off_misses():

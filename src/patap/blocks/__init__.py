@@ -86,7 +86,8 @@ class Block:
     models(sizing, measured) -> {model name: code -> current array}: the numpy model(s) fed what the sweep
         measured (measured: {"iout": array over codes, "probes": {name: value}}).
     signoff_module: the module of the benches its sign-off runs on the schematic and the R-C netlists (the DACs share
-        patap.simulate.dac_signoff; a cell brings its own); see that module for the four functions it gives.
+        patap.simulate.dac_signoff, or a module of their own that runs it and adds their own benches, as the string's
+        tree leakage; a cell brings its own); see that module for the four functions it gives.
     rc_lumped: nets its R-C extraction gives their capacitance but no resistance (supplies whose ring and rail
         mesh carries microamps: thousands of resistors that move no figure, each a node the benches solve).
     subcell_pins(sizing) -> {cell: pins in order} of the own subcells a parent instances by position (the

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from patap import rc_netlist
 from patap.blocks import Block, Probe, dac_pins, get
 from patap.netlist.render import render
 
@@ -129,11 +130,11 @@ def extracted_probes(sizing: dict, netlist: str) -> list[Probe]:
     on-resistance from the rail's hub to its switch node's hub over the current of its fingers, the rail and vin at
     their hubs."""
     d = sizing["devices"]
-    lad = _extracted.find(_extracted.read(netlist, sizing["cell"]), sizing["bits"], d["unit"]["model"],
+    lad = _extracted.find(rc_netlist.read(netlist, sizing["cell"]), sizing["bits"], d["unit"]["model"],
                           d["sw_ref"]["model"])
 
     def v(net: str) -> str:
-        return _extracted.GROUND if net == "vss" else f"v({{dac}}.{lad.hubs[net]})"
+        return rc_netlist.GROUND if net == "vss" else f"v({{dac}}.{lad.hubs[net]})"
 
     def across(dev) -> str:
         return f"({v(dev.net('r0'))} - {v(dev.net('r1'))}) / @r.{{dac}}.{dev.name.lower()}.{RES_SUBCKT_BODY}[i]"

@@ -1,8 +1,6 @@
 """Where the ladder's devices are in an extracted R-C netlist, for the probes its numpy model is fed there.
 
-Magic's R-C extraction names the devices X0, X1, ... in no useful order and the internal nets after a corner of
-their geometry (a_166_12534); each net is split into pieces (R lines between <net>.t<k>, the device terminals, and
-<net>.n<k>, the inner nodes), and a resistor's heads and wide straps make the pieces a mesh, not a tree. The ladder
+Magic names the devices and internal nets in no useful order (patap.rc_netlist reads the netlist), so the ladder
 is found by what it connects, as the schematic draws it (schematic.spice.j2):
 
   rail switch i   nfet_01v8 fingers whose gate net is the pin d<i>; between the rail and the leg's switch node s<i>
@@ -11,114 +9,16 @@ is found by what it connects, as the schematic draws it (schematic.spice.j2):
   series i        the res_high_po between n<i> and n<i+1>
   termination     the res_high_po between n0 and vss
 
-The model has one node where the schematic has one net; the extracted net is a mesh of pieces. Each net is read at
-one node, its hub: the node whose summed piece resistance to the net's devices is least, each device counted once
-(at its nearest terminal). On a tree of pieces joining three devices this is the node where the three branches
-meet, so a leg's value read from the hub at its switch node to the hub at its ladder node is its res_high_po plus
-the pieces in series with it, and the next resistor's pieces are its own. On a mesh the hub is still a node on
-the current paths; what a mesh adds beyond that is what the model-against-ngspice agreement measures.
+Each net is read at its hub (patap.rc_netlist.hub, the reader two blocks share): so a leg's value read from the
+hub at its switch node to the hub at its ladder node is its res_high_po plus the pieces in series with it, and the
+next resistor's pieces are its own.
 """
 from __future__ import annotations
 
-import heapq
-import re
 from dataclasses import dataclass
 
 from ...errors import PatapError
-from ... import spice
-
-PIECE_SUFFIX = re.compile(r"\.[tn]\d+$")     # Magic's names of a net's pieces: <net>.t<k> (terminals), .n<k>
-MOS_TERMINALS = ("d", "g", "s", "b")
-RES_TERMINALS = ("r0", "r1", "sub")
-GROUND = "0"
-
-
-def net_of(node: str) -> str:
-    """The net a piece belongs to: 'a_166_12534.t1' -> 'a_166_12534', 'd4.n0' -> 'd4', 'vss' -> 'vss'."""
-    return PIECE_SUFFIX.sub("", node)
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str                  # as the netlist has it: X13
-    model: str
-    nodes: dict                # terminal -> piece node: {"r0": "a_166_12534.t1", ...}
-
-    def net(self, terminal: str) -> str:
-        return net_of(self.nodes[terminal])
-
-
-@dataclass
-class Netlist:
-    """The devices of the extracted top cell and its wire pieces, by net: {net: {node: {neighbour: ohm}}}."""
-    pins: list
-    devices: list
-    pieces: dict
-
-    def nodes(self, net: str) -> set:
-        found = set(self.pieces.get(net, {}))
-        found.update(n for d in self.devices for n in d.nodes.values() if net_of(n) == net)
-        return found or {net}
-
-
-def read(text: str, top: str) -> Netlist:
-    """The devices (X lines: MOS d g s b, res_high_po r0 r1 sub) and wire pieces (R lines) of `top`."""
-    cells = spice.subckts(text)
-    if top not in cells:
-        raise PatapError(f"extracted netlist has no `.subckt {top}` (it has {', '.join(sorted(cells)) or 'none'})")
-    devices, pieces = [], {}
-    for line in cells[top].body:
-        words = line.split()
-        kind = words[0][:1].upper()
-        if kind == "X":
-            positional = [w for w in words[1:] if "=" not in w]
-            model, nodes = positional[-1], positional[:-1]
-            names = MOS_TERMINALS if len(nodes) == 4 else RES_TERMINALS if len(nodes) == 3 else None
-            if names is not None:
-                devices.append(Device(words[0], model.lower(), dict(zip(names, nodes))))
-        elif kind == "R" and len(words) >= 4:
-            a, b = words[1], words[2]
-            if net_of(a) != net_of(b):
-                raise PatapError(f"extracted netlist: wire piece {words[0]} joins two nets ({a}, {b})")
-            ohm = float(words[3])
-            net = pieces.setdefault(net_of(a), {})
-            net.setdefault(a, {})[b] = min(ohm, net.get(a, {}).get(b, ohm))
-            net.setdefault(b, {})[a] = net[a][b]
-    return Netlist(cells[top].pins, devices, pieces)
-
-
-def _distances(net: dict, sources: set) -> dict:
-    """Least piece resistance from any of `sources` to every node of the net (Dijkstra)."""
-    dist = {s: 0.0 for s in sources}
-    heap = [(0.0, s) for s in sorted(sources)]
-    while heap:
-        d, node = heapq.heappop(heap)
-        if d > dist.get(node, float("inf")):
-            continue
-        for other, ohm in net.get(node, {}).items():
-            nd = d + ohm
-            if nd < dist.get(other, float("inf")):
-                dist[other] = nd
-                heapq.heappush(heap, (nd, other))
-    return dist
-
-
-def hub(netlist: Netlist, net: str, groups: list) -> str:
-    """The node of `net` whose summed piece resistance to the groups (each a set of terminal nodes: one device's
-    fingers, one device's terminal) is least; ties go to the first name. A net without pieces is its own node."""
-    nodes = netlist.nodes(net)
-    if len(nodes) == 1:
-        return next(iter(nodes))
-    pieces = netlist.pieces.get(net, {})
-    total = dict.fromkeys(nodes, 0.0)
-    for group in groups:
-        dist = _distances(pieces, set(group))
-        for node in total:
-            total[node] += dist.get(node, float("inf"))
-    best = min(sorted(total), key=lambda n: total[n])
-    if total[best] == float("inf"):
-        raise PatapError(f"extracted netlist: the pieces of net {net} do not join its devices")
-    return best
+from ...rc_netlist import Device, Netlist, hub, net_of, terminals_on
 
 
 @dataclass
@@ -176,21 +76,16 @@ def find(netlist: Netlist, bits: int, res_model: str, switch_model: str) -> Ladd
     term = _one([r for r in resistors if {r.net("r0"), r.net("r1")} == {ladder_nets[0], "vss"}],
                 f"termination resistors between {ladder_nets[0]} and vss")
 
-    def terminals(net: str, devices: list) -> list:
-        """One group per device: its terminals on `net`."""
-        groups = [{n for n in d.nodes.values() if net_of(n) == net} for d in devices]
-        return [g for g in groups if g]
-
     # the rail at the middle of the switches (one group a bit, its fingers together): the model's one rail node
     hubs = {rail: hub(netlist, rail, [{n for d in sw for n in d.nodes.values() if net_of(n) == rail}
                                       for sw in on_rail])}
     for i, s in enumerate(switch_nets):
         hubs[s] = hub(netlist, s, [{n for d in on_rail[i] for n in d.nodes.values() if net_of(n) == s},
                                    {n for d in to_vss[i] for n in d.nodes.values() if net_of(n) == s},
-                                   *terminals(s, [legs[i]])])
+                                   *terminals_on(s, [legs[i]])])
     for i, n in enumerate(ladder_nets):
         touching = [legs[i]] + [r for r in series + [term] if n in (r.net("r0"), r.net("r1"))]
-        groups = terminals(n, touching)
+        groups = terminals_on(n, touching)
         if i == bits - 1:      # vin: the V-to-I's input gates, one group (they carry no current)
             gates = {d.nodes["g"] for d in netlist.devices if "g" in d.nodes and d.net("g") == n}
             if gates:

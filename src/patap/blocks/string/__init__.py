@@ -1,8 +1,9 @@
 """string: the resistor-string rival, 2^N res_high_po_0p35 segments fed by a pfet copy of the V-to-I's bias, a
 binary tree of transmission gates, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy string
 model (model.py), the schematic (schematic.spice.j2: the string-and-tree subcircuit, the V-to-I's subcircuits
-and the top; also the LVS reference) and the values its numpy model is fed from a sweep. Not drawn yet
-(cells=None).
+and the top; also the LVS reference) and the values its numpy model is fed from a sweep: on the schematic by
+device name, on an extracted R-C netlist found by what the devices connect (extracted.py). Drawn (cells/); its
+sign-off adds its own benches to the DAC benches (signoff.py: the tree's leakage at 125 C, leakage.py).
 """
 from __future__ import annotations
 
@@ -10,10 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
+from patap import rc_netlist
 from patap.blocks import Block, Probe, dac_pins, get
 from patap.blocks.vtoi import in_host
 from patap.netlist.render import render
 
+from . import extracted as _extracted
 from . import model as _model
 from . import sizing as _sizing
 
@@ -90,6 +93,48 @@ def probes(sizing: dict, view: str) -> list[Probe]:
     return out
 
 
+def find(sizing: dict, netlist: str) -> _extracted.String:
+    """The string and tree in an extracted R-C netlist (its text), found by what they connect (extracted.py)."""
+    d = sizing["devices"]
+    return _extracted.find(rc_netlist.read(netlist, sizing["cell"]), sizing["bits"], d["segment"]["model"],
+                           d["bias_copy"]["model"], (d["tg_n"]["model"], d["tg_p"]["model"]))
+
+
+def extracted_probes(sizing: dict, netlist: str) -> list[Probe]:
+    """The same model inputs as `probes` gives on the schematic, read on an extracted R-C netlist (its text): each
+    segment from the hub of the net at one end to the hub at the other (extracted.py: its res_high_po and the
+    pieces in series with it) over the current in its body, named after the schematic's instance (r_seg<k>, segment
+    k from vss up); the string current in the last segment's body, from the top toward vss whichever way that
+    segment is drawn; vin at its hub."""
+    found = find(sizing, netlist)
+
+    def v(net: str) -> str:
+        return rc_netlist.GROUND if net == _extracted.VSS else f"v({{dac}}.{found.hubs[net]})"
+
+    def body(seg) -> str:
+        return f"@r.{{dac}}.{seg.name.lower()}.{RES_SUBCKT_BODY}[i]"
+
+    out = [Probe(f"r_{name}", f"({v(seg.net('r0'))} - {v(seg.net('r1'))}) / {body(seg)}")
+           for (name, _, _), seg in zip(segments(sizing), found.segments)]
+    last = found.segments[-1]
+    # ngspice's current in a resistor's body runs from r0 to r1: a last segment drawn with r0 below reads minus
+    current = body(last) if last.net("r0") == found.top else f"(0 - {body(last)})"
+    out.append(Probe("i_string", current))
+    out.append(Probe("v_in", v(found.vin)))
+    return out
+
+
+def tree_nodes(sizing: dict, view: str, netlist: str) -> tuple[str, list[str]]:
+    """(vin, [the node of tap k]) as a bench reads them, `{dac}` for its instance of the DAC; tap 0 is vss, the
+    bench's own node. On the schematic by name; on an extracted netlist (view "extracted", its text) at the hubs
+    the finder gives (extracted.py), where the model is fed."""
+    if view == "schematic":
+        return "{dac}.vin", [lower if lower == "vss" else f"{{dac}}.xcore.{lower}" for _, _, lower in segments(sizing)]
+    found = find(sizing, netlist)
+    taps = [f"{{dac}}.{found.hubs[net]}" for net in found.tap_nets[1:]]
+    return f"{{dac}}.{found.hubs[found.vin]}", [_extracted.VSS] + taps
+
+
 def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
     """The string model fed each segment and the string current ngspice measured at full scale, through the
     V-to-I's transfer fitted to the sweep (least squares over codes above 0; code 0 clipped at 0 as the V-to-I
@@ -106,7 +151,10 @@ def models(sizing: dict, measured: dict) -> dict[str, np.ndarray]:
 BLOCK = Block(
     name="string", kind="dac", what="32-tap res_high_po_0p35 string and transmission-gate tree into the shared V-to-I",
     default_bits=5, size=_sizing.size, pins=pins, schematic=schematic, cells=Path(__file__).parent / "cells",
-    probes=probes, models=models, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins,
+    probes=probes, extracted_probes=extracted_probes, models=models,
+    # the string sits ahead of the V-to-I's input gate: the tap load moves the output, not the string
+    probes_hold_on_every_load=True, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins,
+    signoff_module="patap.blocks.string.signoff",
     # vss and vdd as the V-to-I and r2r lump them: their rings and the tree's n-well ring carry no DC current that
     # moves a figure, and as R-C meshes they make the extracted sweeps crawl; they keep their capacitance
     rc_lumped=("vss", "vdd"),

@@ -231,7 +231,7 @@ test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like an
 | netlist | `src/patap/blocks/<block>/schematic.spice.j2`, `src/patap/netlist/templates/` | each block's schematic (also the LVS reference); the one set of DAC benches (`dac_sweep`, `dac_op`, `dac_mc`, whose samples also read a DAC's offsets; a DAC's loops, `dac_loops`); the V-to-I's (`vtoi/corner`, `vtoi/loop`, `vtoi/mc`) |
 | simulation | `src/patap/simulate/`, `src/patap/blocks/vtoi/bench.py` | ngspice runner (one run folder per run, one thread per ngspice, runs spread over the cores), the DAC benches, the V-to-I's benches |
 | layout | `src/patap/layout/`, `src/patap/blocks/<block>/cells/` | `rules.py`, `layers.py`, `primitives/` (one device per file: `nfet`, `mos_stack` (multi-finger nfet/pfet), `pfet` (in its n-well with an n+ ring), `res_high_po`, `resistor_row`, `tap_ring`, contacts, pins), the make merge, `checks.py` (the p+ guard ring and n-well ring checks); each block's cells, one per file |
-| sign-off | `src/patap/signoff/`, `src/patap/simulate/dac_signoff.py`, `src/patap/blocks/vtoi/signoff.py` | Tcl for Magic and netgen in `scripts/`, the kit's KLayout deck; Python only runs them and parses; what each block's sign-off runs on its netlists and what it misses (`Block.signoff`) |
+| sign-off | `src/patap/signoff/`, `src/patap/simulate/dac_signoff.py`, `src/patap/blocks/vtoi/signoff.py`, `src/patap/blocks/string/signoff.py`, `src/patap/rc_netlist.py` | Tcl for Magic and netgen in `scripts/`, the kit's KLayout deck; Python only runs them and parses; what each block's sign-off runs on its netlists and what it misses (`Block.signoff`; the string adds its own benches, the tree's leakage at 125 C); Magic's flat R-C netlist read once (`rc_netlist.py`: devices by node, a net's hub) for every block that finds its devices there (r2r's ladder, the string's chain) |
 | figures | `src/patap/figures/`, `src/patap/blocks/<block>/model.py` | INL/DNL, Monte Carlo statistics, sensitivities; each block's numpy model |
 | check | `src/patap/check.py` | each figure against its row, with its margin; the unmet list held both ways |
 | reports | `src/patap/report/`, `src/patap/pulse/`, `docs/` | the milestone report; the pulse former's hand model (stretch rows) |
