@@ -203,10 +203,12 @@ def test_leakage_on_the_schematic_against_the_string_alone(tmp_path):
     fig = got["ff"]["125"]
     assert len(fig["diff_v"]) == 32 and fig["worst_abs_lsb"] <= B
     assert fig["worst_abs_lsb"] <= sizing["design"]["leak_error_lsb_125c"]
-    assert fig["lsb_v"] == pytest.approx(sizing["vtoi"]["v_fs"] / 31, rel=0.05)
-    rows = read_wrdata(done.files["string.txt"])
-    ref = np.array([r["vin"] - r["v_tap"] for r in rows if r["temp_c"] == 125.0])
+    rows = [r for r in read_wrdata(done.files["string.txt"]) if r["temp_c"] == 125.0]
+    ref = np.array([r["vin"] - r["v_tap"] for r in rows])
     assert len(ref) == 32 and np.all(ref > 0)
+    # the LSB: the top tap over 31 steps, as the string alone gives it with the ideal current the copy makes (1.1 %
+    # apart measured; a tap read one off would be 3 % off)
+    assert fig["lsb_v"] == pytest.approx(rows[-1]["v_tap"] / 31, rel=0.02)
     assert np.array(fig["diff_v"]) == pytest.approx(ref, rel=0.1)
     assert leakage.misses(case.result(["ff/125"], {("ff", v, "125"): fig for v in leakage.VIEWS})) == []
 

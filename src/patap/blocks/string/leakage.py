@@ -1,8 +1,9 @@
 """The string DAC's own bench: the transmission-gate tree's leakage at 125 C, on the whole DAC (one of the string's
 OWN benches, signoff.py; its interface is described there).
 
-vin is the V-to-I's input gate: no DC current flows in the tree but the leakage of its off gates, which flows
-through the selected path's on gates into the selected tap. So v(vin) - v(selected tap) is that leakage's drop,
+vin is the V-to-I's input gate: no DC current flows in the tree but leakage (the off gates' channels, and the
+junctions of every drain and source on the path), which flows through the selected path's on gates into the
+selected tap. So v(vin) - v(selected tap) is that leakage's drop,
 and it lands on the V-to-I's input as an error of the code's output: an INL (and, from code to code, DNL) the
 string model does not have. At every planned PVT point at 125 C (where junction and subthreshold leakage are
 largest), on the schematic and on each extracted netlist, one operating point a code (the common DAC bench's
@@ -11,7 +12,10 @@ volts and in the string's LSB at that point, v(top tap) / (2^N - 1). On an extra
 read at their hubs, the nodes the string's finder gives (extracted.py) and its model is fed at.
 
 The gate: the worst |v(vin) - v(tap)| over the codes, at each point and view, within BUDGET_LSB. The hand bound
-(sizing.leak_error_v: every off gate's leakage at ff/125 C through all N on gates) is recorded beside it.
+(sizing.leak_error_v: every off gate's channel leakage at ff/125 C through all N on gates) is recorded beside it.
+Measured at ss/125 C: 2.3e-5 LSB on the schematic, 5.5e-4 LSB on the R-C netlist, twice the hand bound (the drawn
+drains and sources carry their junction areas, ad/as, which the schematic's devices and the hand bound lack), 180
+times inside the budget.
 """
 from __future__ import annotations
 
@@ -34,7 +38,7 @@ VIEWS = ("schematic", "extracted")
 # The budget: a tenth of the specification's 1-LSB |INL| row, the share spec.toml's derived row vtoi_inl_lsb gives
 # the V-to-I's nonlinearity, which is the other systematic error every code of the string carries; the rest (0.8
 # LSB) stays with the segments' mismatch (about 0.12 LSB worst of 40 samples by hand). From code to code it can add
-# at most twice this, 0.2 LSB, to a step, inside the 0.5-LSB |DNL| row. The hand bound is 1e-3 of it.
+# at most twice this, 0.2 LSB, to a step, inside the 0.5-LSB |DNL| row. The hand bound is 0.3 % of it.
 BUDGET_LSB = 0.1
 RESULTS = "leakage.txt"
 # what a line holds, after the operating point's scale vector that wrdata writes first (wr_singlescale)
