@@ -197,7 +197,9 @@ def summary(result: dict) -> list[str]:
     lines = []
     for corner, views_ in result["figures"].items():
         for view, temps in views_.items():
-            figs = list(temps.values())
+            # a point whose sweep failed may still hold a loop's or a block's own bench's figures (its miss says
+            # why the sweep's are missing)
+            figs = [f for f in temps.values() if "full_scale_current" in f]
             if not figs:
                 continue
             fs = [f["full_scale_current"] * 1e6 for f in figs]
