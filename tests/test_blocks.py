@@ -84,7 +84,10 @@ def test_probes_and_models(sized):
         assert block.signoff_module != dac_benches
         assert {"schematic", "extracted", "misses", "summary"} <= set(dir(block.signoff_benches()))
         return
-    assert block.kind == "dac" and block.signoff_module == dac_benches
+    # a DAC signs off on the DAC benches, or on a module of its own that runs them and adds its own (the string's)
+    assert block.kind == "dac"
+    assert block.signoff_module == dac_benches or (
+        {"schematic", "extracted", "misses", "summary", "OWN"} <= set(dir(block.signoff_benches())))
     schematic_probes = block.probes(s, "schematic")
     assert schematic_probes, block.name
     for view in ("schematic", "extracted"):

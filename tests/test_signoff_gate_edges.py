@@ -114,8 +114,14 @@ def _result(point: dict | None = None, mc_inl_diff: float = 0.0) -> dict:
 
 def test_the_clean_dac_result_has_no_miss():
     assert dac_signoff.misses(_result()) == []
-    # every DAC's sign-off module is this one: flow.signoff_misses reads these misses
-    assert all(blocks.get(name).signoff_benches() is dac_signoff for name in blocks.DACS)
+    # every DAC's sign-off module is this one, or one that runs it and keeps its misses (the string's, beside its own
+    # benches): flow.signoff_misses reads these misses
+    missing_mc = _result()
+    missing_mc["mc"] = {}
+    for name in blocks.DACS:
+        module = blocks.get(name).signoff_benches()
+        assert module is dac_signoff or set(dac_signoff.misses(missing_mc)) <= set(module.misses(missing_mc)), name
+    assert dac_signoff.misses(missing_mc)
 
 
 def test_the_second_readings_are_sign_off_misses():

@@ -432,6 +432,12 @@ def test_read_wrdata_by_name(tmp_path):
     p.write_text(" vdd a b\n 1.8 1.0\n")
     with pytest.raises(PatapError, match="damaged"):
         ngspice.read_wrdata(p)
+    # a line of words with no numbers under it (garbled, or a row cut to its header) is damage, not a header to skip:
+    # at the end, and before another header
+    for text in (" vdd a b\n 1.8 1.0 2.0\n garbled line\n", " vdd a b\n vdd a b\n 1.8 1.0 2.0\n"):
+        p.write_text(text)
+        with pytest.raises(PatapError, match="no numbers under it"):
+            ngspice.read_wrdata(p)
 
 
 def test_subckt_pins_read_over_continuation_lines(tmp_path):

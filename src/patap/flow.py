@@ -410,8 +410,8 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
     result["ngspice_seconds"] = ngspice_seconds(root / "sim")
     result["schematic_reused_from"] = str(reused_from) if reused_from else None
     if reused_from:   # the schematic's run records in the folder are an earlier run's, not this one's cost
-        for kind in ("schematic_sweeps", "schematic_monte_carlo", "schematic_loops"):
-            result["ngspice_seconds"].pop(kind, None)
+        for kind in [k for k in result["ngspice_seconds"] if k.startswith("schematic_")]:
+            result["ngspice_seconds"].pop(kind)
     misses = signoff_misses(result)
     result["misses"] = misses
     result["passed"] = not misses
@@ -503,12 +503,14 @@ def _tool_view(tools: dict) -> dict:
 def ngspice_seconds(sim: Path) -> dict:
     """Seconds of ngspice processes per kind of bench of one sign-off, summed from the run records the benches
     write (<view>_figures.json, mc_<view>_*.json, whose processes also read a DAC's offsets; a DAC's loops,
-    loops_<view>_figures.json)."""
+    loops_<view>_figures.json; a block's own bench, under the kind its record names)."""
     out: dict[str, float] = {}
     for path in sorted(Path(sim).glob("*.json")):
-        runs = read_json(path).get("runs", {})
-        kind = ("monte_carlo" if path.name.startswith("mc_") else "loops" if path.name.startswith("loops_")
-                else "sweeps")
+        record = read_json(path)
+        runs = record.get("runs", {})
+        # a block's own bench names its kind in its record (the string's settling: "settling")
+        kind = record.get("kind") or ("monte_carlo" if path.name.startswith("mc_") else
+                                      "loops" if path.name.startswith("loops_") else "sweeps")
         view = "schematic" if "schematic" in path.name else "extracted"
         key = f"{view}_{kind}"
         out[key] = round(out.get(key, 0.0) + sum(runs.values()), 2)

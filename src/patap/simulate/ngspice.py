@@ -141,10 +141,13 @@ def run_many(runs: list[Run], workers: int | None = None) -> dict[str, Done]:
 def read_wrdata(path: Path) -> list[dict[str, float]]:
     """Rows of a file that wrdata appended to with wr_vecnames and wr_singlescale: a header line, then values.
 
-    Each append writes its own header, so rows are read by name, never by column position.
+    Each append writes its own header, so rows are read by name, never by column position. Every header has numbers
+    under it: a line that is not numbers followed by another such line or by the end of the file (a garbled or cut
+    line) is damage, never a header to skip.
     """
     rows = []
     header: list[str] | None = None
+    header_line, rows_under = 0, 0
     for n, line in enumerate(Path(path).read_text().splitlines(), start=1):
         words = line.split()
         if not words:
@@ -152,10 +155,17 @@ def read_wrdata(path: Path) -> list[dict[str, float]]:
         try:
             values = [float(w) for w in words]
         except ValueError:
-            header = words
+            if header is not None and rows_under == 0:
+                raise PatapError(f"{path}:{header_line}: a line with no numbers under it; the bench output is "
+                                 f"damaged")
+            header, header_line, rows_under = words, n, 0
             continue
+        rows_under += 1
         if header is None or len(header) != len(values):
             raise PatapError(f"{path}:{n}: {len(values)} numbers under a header of "
                              f"{0 if header is None else len(header)} names; the bench output is damaged")
         rows.append(dict(zip(header, values)))
+    if header is not None and rows_under == 0:
+        raise PatapError(f"{path}:{header_line}: a line with no numbers under it at the end; the bench output is "
+                         f"damaged")
     return rows

@@ -1,8 +1,8 @@
 """string: the resistor-string rival, 2^N res_high_po_0p35 segments fed by a pfet copy of the V-to-I's bias, a
 binary tree of transmission gates, into the shared V-to-I. Its hooks: hand sizing (sizing.py), the numpy string
 model (model.py), the schematic (schematic.spice.j2: the string-and-tree subcircuit, the V-to-I's subcircuits
-and the top; also the LVS reference) and the values its numpy model is fed from a sweep. Not drawn yet
-(cells=None).
+and the top; also the LVS reference), the values its numpy model is fed from a sweep, the layout (cells/) and its
+sign-off benches (signoff.py: the DAC benches and the string's own, settling.py).
 """
 from __future__ import annotations
 
@@ -110,5 +110,7 @@ BLOCK = Block(
     # vss and vdd as the V-to-I and r2r lump them: their rings and the tree's n-well ring carry no DC current that
     # moves a figure, and as R-C meshes they make the extracted sweeps crawl; they keep their capacitance
     rc_lumped=("vss", "vdd"),
+    # the DAC benches every rival runs, and the string's own (its settling after a code change)
+    signoff_module="patap.blocks.string.signoff",
     # the V-to-I's loop and offset, measured on the whole DAC as any host of the V-to-I measures them
     loops=lambda sizing, view, netlist: [in_host.loop(sizing, view, netlist)], offsets=in_host.offsets)

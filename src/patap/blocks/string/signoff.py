@@ -18,9 +18,9 @@ from pathlib import Path
 from patap.errors import attempt
 from patap.simulate import dac_signoff as dac
 
-from . import leakage, settling
+from . import settling
 
-OWN = (leakage, settling)
+OWN = (settling,)
 
 
 def _attach(figures: dict, view: str, name: str, got: dict | None) -> None:

@@ -315,6 +315,16 @@ res_high_po_0p35) at v(in) through an output nfet; full-scale input 0.4 V, phase
 PVT by hand (70 simulated at tt), offset sigma 0.087 LSB, compliance 0.41 V, 6 uA, 1463 um2 by hand with its two
 dummy resistors (1643 um2 drawn, below). r2r's and string's predicted areas add the hand figure.
 
+The string's own sign-off bench (`src/patap/blocks/string/settling.py`, beside the DAC benches): its settling after a
+code change (0->31, 31->0, 15->16, 16->15, every bit switched at once by ideal sources) on the whole DAC biased as
+the DC benches bias it, at every plan point of the schematic and of each corner's R-C netlist, to half an LSB within
+1 us: half the 2 us between pulses at the specification's 0.5 MHz PRF, when the pulse former writes its weights.
+ngspice's `.meas` finds the times, Python judges them; vin's time constant and the settling are held against the
+sizing's hand Elmore estimate. Short form (patap signoff string --short, 3 points): worst iout 651 ns (31->0,
+schematic, ss/125 C) and 537 ns (0->31, R-C netlist, ss/125 C); the full points put the schematic's 31->0 at 926 ns
+at tt/125 C. What binds it is the V-to-I leaving and entering cut-off at code 0, not the string's RC (the module's
+docstring).
+
 Every hand equation is a small pure function with a test against ngspice or a numpy Monte Carlo; the mismatch
 numbers are patap's own Monte Carlo of the kit (`python -m patap.characterise`, 141 s on 3 workers): the cs
 unit at its own geometry (vth0 and voff vary; one Pelgrom constant misses by up to 35 %, so a three-term fit with
