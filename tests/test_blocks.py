@@ -88,9 +88,10 @@ def test_probes_and_models(sized):
         return
     assert block.kind == "dac"
     if block.signoff_module != dac_benches:
+        # a module of its own that runs the DAC benches and adds its own (the string's)
         own = block.signoff_benches()
         assert importlib.import_module(dac_benches) in vars(own).values(), block.signoff_module
-        assert {"schematic", "extracted", "misses", "summary"} <= set(dir(own))
+        assert {"schematic", "extracted", "misses", "summary", "OWN"} <= set(dir(own))
     schematic_probes = block.probes(s, "schematic")
     assert schematic_probes, block.name
     for view in ("schematic", "extracted"):

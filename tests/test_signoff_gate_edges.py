@@ -115,7 +115,7 @@ def _result(point: dict | None = None, mc_inl_diff: float = 0.0) -> dict:
 def test_the_clean_dac_result_has_no_miss():
     assert dac_signoff.misses(_result()) == []
     # every DAC's sign-off module is this one, or one that adds its own benches' misses to these (the string's tree
-    # leakage): flow.signoff_misses reads these misses either way
+    # leakage and settling): flow.signoff_misses reads these misses either way
     missing_mc = _result()
     del missing_mc["mc"]["schematic"]
     assert dac_signoff.misses(missing_mc) == ["no Monte Carlo on the schematic"]

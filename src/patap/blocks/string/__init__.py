@@ -3,7 +3,8 @@ binary tree of transmission gates, into the shared V-to-I. Its hooks: hand sizin
 model (model.py), the schematic (schematic.spice.j2: the string-and-tree subcircuit, the V-to-I's subcircuits
 and the top; also the LVS reference) and the values its numpy model is fed from a sweep: on the schematic by
 device name, on an extracted R-C netlist found by what the devices connect (extracted.py). Drawn (cells/); its
-sign-off adds its own benches to the DAC benches (signoff.py: the tree's leakage at 125 C, leakage.py).
+sign-off adds its own benches to the DAC benches (signoff.py: the tree's leakage at 125 C, leakage.py, and its
+settling after a code change, settling.py).
 """
 from __future__ import annotations
 
@@ -158,5 +159,7 @@ BLOCK = Block(
     # vss and vdd as the V-to-I and r2r lump them: their rings and the tree's n-well ring carry no DC current that
     # moves a figure, and as R-C meshes they make the extracted sweeps crawl; they keep their capacitance
     rc_lumped=("vss", "vdd"),
+    # the DAC benches every rival runs, and the string's own (its settling after a code change)
+    signoff_module="patap.blocks.string.signoff",
     # the V-to-I's loop and offset, measured on the whole DAC as any host of the V-to-I measures them
     loops=lambda sizing, view, netlist: [in_host.loop(sizing, view, netlist)], offsets=in_host.offsets)
