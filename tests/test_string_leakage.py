@@ -44,7 +44,7 @@ def test_a_whole_file_gives_the_figure_in_volts_and_lsb(tmp_path):
 @pytest.mark.parametrize("kind, message", [
     ("short", r"codes .* \(31 lines\) came back, 0..31 once each expected"),
     ("doubled", r"\(33 lines\) came back"),
-    ("garbled", r"\(31 lines\) came back"),             # the line is read as a header: code 5 is missing
+    ("garbled", r"a line with no numbers under it"),     # a line of words inside the data is damage
     ("cut", r"numbers under a header of 8 names"),
     ("nan", r"code 12 has a value that is not a number"),
     ("column", r"a line with columns .*vin_minus_tap"),
@@ -174,7 +174,7 @@ def test_the_string_signoff_runs_the_leakage_bench_beside_the_dac_benches():
     """The string's sign-off module: the DAC benches' misses and the leakage's, its OWN benches the leakage
     alone (settling joins on merge)."""
     assert get("string").signoff_module == "patap.blocks.string.signoff"
-    assert signoff.OWN == (leakage,) and leakage.NAME == "tree_leakage"
+    assert leakage in signoff.OWN and leakage.NAME == "tree_leakage"
     misses = signoff.misses({"block": "string", "bits": 5, "points": ["tt/27"], "figures": {}, "mc": {}})
     assert "no Monte Carlo on the schematic" in misses
     assert any(m.startswith("tree leakage: the sign-off plans no point at 125 C") for m in misses)

@@ -250,9 +250,9 @@ def test_the_hand_settling_window_both_sides(signal, column, side):
 
 def test_the_hand_windows_catch_a_factor_of_two_at_the_measured_ratios():
     """The ratios the sign-off measured (settling.HAND_TAU_RATIO's comment), halved and doubled, fall outside."""
-    measured = [(settling.HAND_TAU_RATIO, (0.43, 0.66)),
-                (settling.HAND_SETTLING_RATIO["vin"], (1.13, 1.35)),
-                (settling.HAND_SETTLING_RATIO["iout"], (1.29, 1.53))]
+    measured = [(settling.HAND_TAU_RATIO, (0.67, 0.76)),
+                (settling.HAND_SETTLING_RATIO["vin"], (0.56, 0.84)),
+                (settling.HAND_SETTLING_RATIO["iout"], (0.83, 0.94))]
     for window, (low, high) in measured:
         assert window[0] <= low and high <= window[1]
         assert low / 2 < window[0] and high * 2 > window[1]
@@ -260,11 +260,12 @@ def test_the_hand_windows_catch_a_factor_of_two_at_the_measured_ratios():
 
 def test_the_hand_estimate_is_the_sizings_elmore_at_the_point():
     """Written out by hand: 31 segments below the top tap and N gates charge each tree node and the V-to-I's
-    input, each at the point's value; ln(31 / 0.5) time constants to half an LSB."""
+    input with the vin capacitor beside it, each at the point's value; ln(31 / 0.5) time constants to half an
+    LSB."""
     for process, temp in (("tt", 27.0), ("ss", 125.0), ("ff", -40.0)):
         r = resistor.r_ohm(SIZED["devices"]["segment"]["l"], temp, process)
         ron = sizing.tg_ron_ohm(0.42, SIZED["vtoi"]["v_fs"], process, temp)
-        c_in = SIZED["vtoi"]["predicted"]["input_capacitance"]
+        c_in = SIZED["vtoi"]["predicted"]["input_capacitance"] + sizing.VIN_DECOUPLING_F
         tau = sum((31 * r + k * ron) * (3e-15 + (c_in if k == 5 else 0.0)) for k in range(1, 6))
         assert settling.hand_tau_s(SIZED, process, temp) == pytest.approx(tau, rel=1e-12)
         assert settling.hand_settling_s(SIZED, process, temp) == pytest.approx(tau * math.log(62), rel=1e-12)
@@ -332,7 +333,7 @@ def test_one_point_of_one_view_over_the_budget_misses_alone(view):
 def test_the_string_signs_off_with_the_dac_benches_and_its_settling():
     block = get("string")
     assert block.signoff_module == "patap.blocks.string.signoff"
-    assert block.signoff_benches() is string_signoff and string_signoff.OWN == (settling,)
+    assert block.signoff_benches() is string_signoff and settling in string_signoff.OWN
     assert settling.NAME == "settling"
     # the DAC benches' misses ride along: a result missing the DAC Monte Carlo misses through the string's module
     res = C.result(both_views(figure()), ["tt/27"])
@@ -360,7 +361,7 @@ def on_schematic(tmp_path_factory):
     clean = root / "clean.spice"
     clean.write_text(text)
     cell = SIZED["cell"]
-    c_extra = SIZED["vtoi"]["predicted"]["input_capacitance"] * 1.25
+    c_extra = (SIZED["vtoi"]["predicted"]["input_capacitance"] + sizing.VIN_DECOUPLING_F) * 1.25
     slow = root / "slow.spice"
     slow.write_text(text.replace(f".ends {cell}", f"Cslow vin vss {c_extra:.4e}\n.ends {cell}"))
     assert slow.read_text().count("Cslow") == 1
@@ -381,17 +382,19 @@ def test_the_schematic_settles_inside_the_budget_and_agrees_with_the_hand(on_sch
     top = fig["transitions"]["0->31"]
     assert top["vin_half_s"] < top["vin_s"] < top["iout_s"]
     assert fig["transitions"]["15->16"]["iout_s"] < 0.5 * top["iout_s"]
-    assert 0.5 <= fig["hand"]["tau_ratio"] <= 0.75
-    assert 1.0 <= fig["hand"]["settling_ratio"]["vin"] <= 1.4
+    assert 0.6 <= fig["hand"]["tau_ratio"] <= 0.85
+    assert 0.7 <= fig["hand"]["settling_ratio"]["vin"] <= 1.0
     assert fig["full_scale_a"] == pytest.approx(40e-6, rel=0.02)
 
 
 @pytest.mark.tools
 def test_twice_the_input_capacitance_is_caught_by_the_hand_estimate(on_schematic):
-    """The added capacitance slows vin's RC phase by more than 2x; the hand's window misses it (the settling to
-    half an LSB barely moves: the V-to-I's recovery from cut-off sets it, see settling's docstring)."""
+    """1.25 x the hand's capacitance at vin (the V-to-I's input and the vin capacitor) added: vin's RC phase slows
+    by more than 2x and the hand's time-constant window misses it; with the capacitor in the design the string's RC
+    now shows in the settling too, whose windows may miss beside it, each against the hand."""
     clean, slow = on_schematic["clean"], on_schematic["slow"]
     ratio = slow["hand"]["vin_tau_s"] / clean["hand"]["vin_tau_s"]
     assert 1.8 <= ratio <= 3.5
     got = fig_misses(slow, SIZED["predicted"]["full_scale"]["nominal"])
-    assert len(got) == 1 and "vin's time constant" in got[0] and "hand Elmore constant" in got[0], got
+    assert any("vin's time constant" in g and "hand Elmore constant" in g for g in got), got
+    assert all("hand" in g for g in got), got

@@ -155,11 +155,10 @@ BLOCK = Block(
     probes=probes, extracted_probes=extracted_probes, models=models,
     # the string sits ahead of the V-to-I's input gate: the tap load moves the output, not the string
     probes_hold_on_every_load=True, bits_range=_sizing.SUPPORTED_BITS, subcell_pins=subcell_pins,
-    signoff_module="patap.blocks.string.signoff",
     # vss and vdd as the V-to-I and r2r lump them: their rings and the tree's n-well ring carry no DC current that
     # moves a figure, and as R-C meshes they make the extracted sweeps crawl; they keep their capacitance
     rc_lumped=("vss", "vdd"),
-    # the DAC benches every rival runs, and the string's own (its settling after a code change)
+    # the DAC benches every rival runs, and the string's own (its tree's leakage at 125 C, its settling)
     signoff_module="patap.blocks.string.signoff",
     # the V-to-I's loop and offset, measured on the whole DAC as any host of the V-to-I measures them
     loops=lambda sizing, view, netlist: [in_host.loop(sizing, view, netlist)], offsets=in_host.offsets)

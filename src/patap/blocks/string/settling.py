@@ -90,10 +90,13 @@ STEP_AGREEMENT_LSB = 1.0
 #    schematic, 0.43..0.57 on the R-C netlists (9 PVT points each, patap.blocks.string.settling on the signed-off
 #    layout). 1.25 x the hand's input capacitance added at vin (tests/test_string_settling.py) reads 1.75: a miss.
 #  - HAND_SETTLING_RATIO: the settling to BAND_LSB over the hand's single pole (tau * ln(31 / 0.5)). Not the same
-#    mechanism (below), so it holds the bench's time scale rather than the circuit: vin 1.13..1.20 on the schematic,
-#    1.25..1.35 on the R-C netlists; iout 1.29..1.39 and 1.40..1.53.
+#    mechanism (below), so it holds the bench's time scale rather than the circuit. Measured with the vin capacitor
+#    (the short sign-off, tt/27, ss/125 and ff/-40): vin 0.82..0.84 on the schematic, 0.56..0.72 on the R-C netlists
+#    (the capacitor takes the input pair's kick, so vin comes in sooner than the string's single pole); iout
+#    0.90..0.94 and 0.83..0.88. Without the capacitor (an earlier draw) vin read 1.13..1.35 and iout 1.29..1.53.
 HAND_TAU_RATIO = (0.35, 0.85)
-HAND_SETTLING_RATIO = {"vin": (0.8, 1.7), "iout": (0.8, 2.0)}
+HAND_SETTLING_RATIO = {"vin": (0.4, 1.6), "iout": (0.6, 1.75)}     # iout's top: 1.75 x the hand stays inside the
+                                                                    # budget at every point (a ratio alone misses)
 LN2 = math.log(2.0)
 T_STOP_AGREEMENT_S = 1e-12
 
@@ -123,7 +126,7 @@ def check_run_length(tstop_s: float, budget_s: float = BUDGET_S) -> None:
 # ---- hand -----------------------------------------------------------------------------------------------------
 def hand_tau_s(sizing: dict, process: str, temp_c: float) -> float:
     """The sizing's Elmore constant of the top tap (sizing.settling_tau_s) at one PVT point: the segments and the
-    gate's on-resistance at the point's values, the V-to-I's input capacitance."""
+    gate's on-resistance at the point's values, the V-to-I's input capacitance and the vin capacitor beside it."""
     try:
         cap = float(sizing["vtoi"]["predicted"]["input_capacitance"])
         v_fs = float(sizing["vtoi"]["v_fs"])
@@ -133,7 +136,7 @@ def hand_tau_s(sizing: dict, process: str, temp_c: float) -> float:
         raise PatapError(f"settling hand estimate: the sizing lacks {err}") from err
     r_seg = resistor.r_ohm(l_seg, temp_c, process)
     ron = _sizing.tg_ron_ohm(w_tg, v_fs, process, temp_c)
-    return _sizing.settling_tau_s(r_seg, ron, sizing["bits"], cap)
+    return _sizing.settling_tau_s(r_seg, ron, sizing["bits"], cap + _sizing.VIN_DECOUPLING_F)
 
 
 def hand_settling_s(sizing: dict, process: str, temp_c: float) -> float:

@@ -13,9 +13,13 @@ The string is monotonic by construction and its DNL is one segment's mismatch, s
   1. i_string: whole bias units, as few as the segment length allows (each unit costs supply);
   2. R_seg = v_fs / ((2^N - 1) i_string), whole 0.01 um of length: full scale exact;
   3. gates at minimum size: the worst (top) tap settles through 31 segments of the string (a current source
-     feeds its top) more than through N gates; if it does not settle to half an LSB within SETTLE_MAX_S, more
-     string current (a lower R_seg) is the remedy, not wider gates. The off gates' leakage at 125 C across the
-     on-path is checked, not sized for.
+     feeds its top) more than through N gates; the string's own RC (its Elmore constant) must settle to half an
+     LSB within SETTLE_MAX_S, else more string current (a lower R_seg), not wider gates. The off gates' leakage at
+     125 C across the on-path is checked, not sized for.
+The whole DAC's settling is measured (settling.py), and it is not the string's RC that sets it: vin's RC phase
+measured a time constant of 36..51 ns, and the settling to half an LSB (up to 926 ns, 31 -> 0 at tt/125 C on the
+schematic) is the V-to-I's: its output slewing out of cut-off at code 0, and its loop gain collapsing near zero
+current on the way back. More string current would not buy that time.
 """
 from __future__ import annotations
 
@@ -45,8 +49,8 @@ TG_L_UM = 0.15
 
 # Settling of the worst tap to half an LSB: the weights are written between pulses (2 us apart at 0.5 MHz PRF) and
 # must settle before the next one; half a period is the limit. (The V-to-I's input pair is large for its offset,
-# ~0.45 pF, and the top tap sees 31 segments, v_fs / i_string ~ 200 kohm: the string is slow, ~0.5 us; more string
-# current would buy speed with supply.)
+# ~0.45 pF, and the top tap sees 31 segments, v_fs / i_string ~ 200 kohm: by hand the string's RC takes ~0.6 us;
+# measured, the V-to-I's own slewing and loop set the DAC's settling, see the module's docstring.)
 SETTLE_MAX_S = 1.0e-6
 # The V-to-I's loop inside the string DAC: its input vin hangs on the string (31 segments, about 200 kOhm, at the
 # top tap) where the V-to-I alone is driven by an ideal source; the OTA's tail moves vin through the input pair's
@@ -116,8 +120,10 @@ def settling_tau_s(r_seg: float, ron_tg: float, bits: int, input_cap_f: float) -
 
 
 def leak_error_v(ron_tg: float, bits: int, w_um: float) -> float:
-    """Upper bound of the vin error from the off gates' leakage at 125 C: one off gate leaks into each node of the
-    selected path, and all of it is taken to flow through all N on gates."""
+    """The vin error from the off gates' leakage at 125 C, by hand: one off gate leaks into each node of the
+    selected path, and all of it is taken to flow through all N on gates. It bounds the schematic's (measured 2.3e-5
+    to 3.3e-5 LSB at the 125 C points, leakage.py) but not the drawn tree's: the drawn junctions of the long output
+    stripes leak more (3.1e-4 to 5.5e-4 LSB on the R-C netlists, up to 2x this figure)."""
     i_leak = bits * TG_LEAK_A_PER_UM_125C * w_um
     return i_leak * bits * ron_tg
 
