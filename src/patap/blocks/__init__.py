@@ -97,6 +97,8 @@ class Block:
         sign-off measures no loop.
     offsets(sizing, view, netlist_path) -> Offsets: what the DAC's offset Monte Carlo reads (a V-to-I's input
         offset, a buffer's) on the samples of the DAC Monte Carlo; None: the DAC sign-off reads no offset.
+    extracted_solver: ngspice's solver for the DAC benches on its R-C netlists ("klu", or None for the default
+        sparse solver); the schematic always runs the default (patap.simulate.dac.solver).
     """
     name: str
     kind: str                                   # "dac" or "cell"
@@ -116,6 +118,7 @@ class Block:
     subcell_pins: Callable[[dict], dict] = lambda sizing: {}
     loops: Callable[[dict, str, Path], list] = lambda sizing, view, netlist: []
     offsets: Callable[[dict, str, Path], object] = lambda sizing, view, netlist: None
+    extracted_solver: str | None = "klu"
 
     def interfaces(self, sizing: dict) -> dict[str, list[str]]:
         """Every cell of the schematic that a parent instances by position, with its pins in that order: the top

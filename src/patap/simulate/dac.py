@@ -75,17 +75,19 @@ def compliance_settings() -> dict:
     return {"tolerance": b["compliance_tolerance"], "window": b["compliance_window_v"], "step": b["compliance_step_v"]}
 
 
-def solver(rc_tag: str) -> str | None:
-    """KLU for an extracted R-C netlist (measured: a 32-code sweep 0.8 s against 3.0 s with the default solver,
-    same currents); the default for the schematic, where KLU needed gmin stepping at every code (measured)."""
-    return None if rc_tag == "schematic" else "klu"
+def solver(rc_tag: str, extracted: str | None = "klu") -> str | None:
+    """The default for the schematic, where KLU needed gmin stepping at every code (measured); on an extracted R-C
+    netlist the block's choice (Block.extracted_solver): KLU by default (measured on the cs DAC: a 32-code sweep
+    0.8 s against 3.0 s with the default solver, same currents)."""
+    return None if rc_tag == "schematic" else extracted
 
 
 def _context(block: Block, sizing, dac_path, cell, corner: spec.Corner, rc_tag, section_name=None, probes=None,
              **kw) -> dict:
     return render.bench_context(sizing, block.pins(sizing), dac_path, cell, section_name or section(corner.process),
                                 corner.vdd, spec.bench()["output_voltage_fraction_of_vdd"], rc_tag, corner.name,
-                                probes=probes, tap=dict(spec.bench()["tap_input"]), solver=solver(rc_tag), **kw)
+                                probes=probes, tap=dict(spec.bench()["tap_input"]),
+                                solver=solver(rc_tag, block.extracted_solver), **kw)
 
 
 def _bench_voltage(corner_name: str) -> float:

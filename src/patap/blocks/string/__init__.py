@@ -160,5 +160,10 @@ BLOCK = Block(
     rc_lumped=("vss", "vdd"),
     # the DAC benches every rival runs, and the string's own (its tree's leakage at 125 C, its settling)
     signoff_module="patap.blocks.string.signoff",
+    # the default sparse solver on the R-C netlists: KLU (even at pivrel 0.1, render.KLU_PIVREL) returned a wrong
+    # point at one code of a Monte Carlo sweep of the string's ff netlist (27 C, sample 5, code 6: 0.11 LSB low, its
+    # neighbours within 0.01 LSB of the model), where the default solver reads it right and ran that deck faster
+    # (98 s against 122 s)
+    extracted_solver=None,
     # the V-to-I's loop and offset, measured on the whole DAC as any host of the V-to-I measures them
     loops=lambda sizing, view, netlist: [in_host.loop(sizing, view, netlist)], offsets=in_host.offsets)

@@ -25,6 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from patap import io, spec
+from patap.blocks import get
 from patap.errors import PatapError
 from patap.netlist import render
 from patap.simulate import dac as benches
@@ -53,7 +54,7 @@ def deck(sizing: dict, netlist: Path, view: str, corner_name: str) -> str:
     vin, taps = tree_nodes(sizing, tag, Path(netlist).read_text(errors="replace"))
     b = render.bench_context(sizing, pins(sizing), netlist, sizing["cell"], benches.section(corner.process),
                              corner.vdd, spec.bench()["output_voltage_fraction_of_vdd"], view, corner.name,
-                             temps=[TEMP_C], tap=dict(spec.bench()["tap_input"]), solver=benches.solver(tag))
+                             temps=[TEMP_C], tap=dict(spec.bench()["tap_input"]), solver=benches.solver(tag, get("string").extracted_solver))
     return render.render("string/leakage.cir.j2", b=b, vin=vin.format(dac=INSTANCE).lower(),
                          taps=[t.format(dac=INSTANCE).lower() for t in taps], results=RESULTS)
 

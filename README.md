@@ -65,10 +65,10 @@ a point on the schematic): 7.7 min on 2 cores on a fresh clone, the venv install
 make main` at f86acf5). It rewrites `docs/signoff/cs.json` and `.md`; that run reproduced the committed summary
 figure for figure (only the commit it names, and so its digest, differed).
 
-**What CI runs** (`make test`, the specification's form): each drawn block (cs, r2r, the V-to-I) is signed off
-once in the short form (`patap signoff <block> --short`, above), the three started together as the session starts
+**What CI runs** (`make test`, the specification's form): each drawn block (cs, r2r, string, the V-to-I) is signed
+off once in the short form (`patap signoff <block> --short`, above), the four started together as the session starts
 so that they share the cores with the tests that need no tool; `patap check` and `tests/test_signoff_summary.py`
-hold each against the spec table and against its committed full sign-off; the 19 planted faults run only as far
+hold each against the spec table and against its committed full sign-off; the 26 planted faults run only as far
 as the step that catches them (below); no design is signed off in full. The statistics over 9 points and 40
 samples that the hand models are held to (`tests/test_cs_5bit.py`, the loop, offset and ladder-model tests) are read
 from the committed full sign-offs, which CI holds to the sources (the key) and to the short form (every figure).
@@ -446,6 +446,13 @@ part is of the short form's three points, another plan, and is not cut down to o
 | r2r | short | a met1 bar joining the MSB leg's riser (vin) and the next leg's (n3) at the row's top edge | LVS: no match (DRC 0 on both decks) | stop |
 | r2r | open | a 0.5 um gap cut into the MSB leg's drop (s4) between the row and the switches | LVS: no match (DRC 0 on both decks) | stop |
 | r2r | no-ring | every p+ ring between the outside and the ladder's switches (the DAC's top ring with any tap bar it joins and, while it draws one, the core's own) stripped to its met1 | patap's guard-ring check, before any tool runs | stop |
+| string | taps-shorted | a met1 bar joining the tracks of taps 15 and 16 between the row and the tree (the specification's "two string taps shorted in layout") | LVS: no match, t15 and t16 one net (DRC 0 on both decks) | stop |
+| string | res-cut-spacing | the licon slot of seg15's top head split 0.10 apart (the specification's "a cut spacing at res_high_po") | KLayout licon.2, its one error | stop |
+| string | tg-pfet-missing | the gate finger of the P0 pfet that passes tap 15 to l0_7 removed: the device vanishes and its ungated p+ diffusion joins t15 and l0_7 | LVS (62 pfets against 63), DRC 0 on both decks, AND the extracted worst DNL 0.668 LSB at tt/27 (15->16 -0.665; 0.736 over the Monte Carlo, limit 0.5). The code the pfet serves, 15, reads right (INL -0.03 LSB: l0_7 is tied to t15); its neighbours fail: every even code's other gate shunts seg14 | tt/27 |
+| string | spacing | a met1 piece 0.07 um (half of m1.2) beside tap 16's track | KLayout m1.2 (and m1.x: the piece floats) | stop |
+| string | short | a met2 bar joining the d0 and db0 columns | LVS: no match, pin matching fails (DRC 0 on both decks) | stop |
+| string | open | a 0.5 um gap cut into tap 16's track between the row and the tree | LVS: no match (DRC 0 on both decks) | stop |
+| string | no-ring | the DAC's p+ ring stripped to its met1 | patap's guard-ring check, before any tool runs | stop |
 
 The V-to-I's end-cap and poly-short copies once ended the sign-off in exit 2 with no signoff.json (a stderr note of
 ngspice inside a stdout line read as TEMP = 1; a missing net raised); they now stop at their DRC miss, and the

@@ -1,6 +1,6 @@
 # cs: full sign-off (cs_dac_b5, 5 bits)
 
-Written by `patap signoff cs --bits 5 --ifs 4e-05` on 2026-12-18 at commit f91e29a405169b42999726b4c920759e97a78d5a (full form: 9 PVT points, seed 11); key 73a17758cf7ee36b. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+Written by `patap signoff cs --bits 5 --ifs 4e-05` on 2026-12-18 at commit bab6e89902a33c08026f2d98c8ee688143ec629c (full form: 9 PVT points, seed 11); key 136f0af7afb369ab. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
 
 - verdict: **PASSED**
 - DRC: KLayout (the kit's full deck) 0, Magic 0
