@@ -20,6 +20,8 @@ from patap.blocks import get
 from patap.blocks.string import settling, signoff as string_signoff
 from patap.blocks.string import sizing
 from patap.errors import PatapError
+
+from conftest import full_signoff
 from patap.simulate import dac_signoff
 from patap.sizing import resistor
 
@@ -248,14 +250,31 @@ def test_the_hand_settling_window_both_sides(signal, column, side):
             assert len(got) == 1 and f"{signal} settles in" in got[0] and "hand's single pole" in got[0]
 
 
+def _committed_ratios() -> dict[str, list[float]]:
+    """Every hand ratio of 0 -> full code in the committed full sign-off (docs/signoff/string.json): all nine
+    points, schematic and R-C."""
+    out = {"tau": [], "vin": [], "iout": []}
+    for views in full_signoff("string")["figures"].values():
+        for view in ("schematic", "extracted"):
+            for fig in views[view].values():
+                hand = fig["settling"]["hand"]
+                out["tau"].append(hand["tau_ratio"])
+                out["vin"].append(hand["settling_ratio"]["vin"])
+                out["iout"].append(fig["settling"]["transitions"][hand["transition"]]["iout_s"] / hand["settling_s"])
+    return out
+
+
 def test_the_hand_windows_catch_a_factor_of_two_at_the_measured_ratios():
-    """The ratios the sign-off measured (settling.HAND_TAU_RATIO's comment), halved and doubled, fall outside."""
-    measured = [(settling.HAND_TAU_RATIO, (0.67, 0.76)),
-                (settling.HAND_SETTLING_RATIO["vin"], (0.56, 0.84)),
-                (settling.HAND_SETTLING_RATIO["iout"], (0.83, 0.94))]
-    for window, (low, high) in measured:
-        assert window[0] <= low and high <= window[1]
-        assert low / 2 < window[0] and high * 2 > window[1]
+    """The ratios the full sign-off measured at every point of both views lie inside their windows, and each one
+    halved or doubled falls outside."""
+    ratios = _committed_ratios()
+    assert all(len(v) == 18 for v in ratios.values()), {k: len(v) for k, v in ratios.items()}
+    for window, got in ((settling.HAND_TAU_RATIO, ratios["tau"]),
+                        (settling.HAND_SETTLING_RATIO["vin"], ratios["vin"]),
+                        (settling.HAND_SETTLING_RATIO["iout"], ratios["iout"])):
+        low, high = min(got), max(got)
+        assert window[0] <= low and high <= window[1], (window, low, high)
+        assert low / 2 < window[0] and high * 2 > window[1], (window, low, high)
 
 
 def test_the_hand_estimate_is_the_sizings_elmore_at_the_point():

@@ -593,33 +593,53 @@ cores: about 3 minutes of wall time added to `patap signoff r2r`.
 32 res_high_po_0p35 segments (5.52 um, 6.46 kOhm) fed 2 uA by a pfet copy of the V-to-I's bias, a 5-level tree of
 62 transmission gates (nfet_01v8 and pfet_01v8 at 0.42/0.15 um), a 200 fF pfet MOS capacitor on vin, into the shared
 V-to-I. Drawn on the first attempt at **2991.3 um2** (67.63 x 44.23 um) against the 3000 um2 row: the only rival
-under it (cs 1724.0 um2, r2r 4881.0 um2); its split and how the layout stays under the row: docs/string-layout.md.
-The V-to-I's own cell is 1568.5 um2 of it.
+under it beside cs (cs 1724.0 um2, r2r 4881.0 um2); its split and how the layout stays under the row:
+docs/string-layout.md. The V-to-I's own cell is 1568.5 um2 of it.
+
+The full sign-off (`patap signoff string` at 1f6f0e3, docs/signoff/string.json and .md, 10.0 min on 3 cores): both
+DRC decks 0, LVS match with the pin order, both rings closed, every row met at the nine points, schematic and R-C,
+both loads, 40 Monte Carlo samples a point on the schematic and 8 on each R-C netlist:
+
+| figure | worst | limit |
+|---|---|---|
+| |DNL| / |INL| over 360 schematic samples | 0.195 / 0.248 LSB (ss/-40 C) | 0.5 / 1 |
+| major-carry DNL sigma | 0.019 LSB (tt/-40 C) | 0.125 |
+| full scale over mismatch | 37.39..41.60 uA, sigma 1.87 % (tt/-40 C) | 36..44 uA, 2.5 % |
+| supply current at full scale | 49.7 uA (ff/-40 C; cs 43.7, r2r 58.9) | 60 uA |
+| V-to-I loop, inside the DAC | 64.2 deg schematic, 66.8 deg R-C (ff/-40 C, code 31) | 60 deg |
+| V-to-I offset sigma | 0.091 LSB (ss/27 C, 40 samples) | 0.125 |
+| output compliance | 0.452 V (ff/125 C, R-C) | 0.6 V |
+| major carries on the R-C netlists, every point and load | 7->8 0.002, 15->16 0.003 LSB | 0.5 |
+| numpy model against ngspice's INL | 0.072 schematic, 0.071 R-C; Monte Carlo 0.085 schematic, 0.080 / 0.072 / 0.084 R-C (tt, ss, ff) | 0.1 |
+| tree leakage at 125 C | 3.3e-5 LSB schematic, 5.5e-4 LSB R-C (ss/125 C, code 0) | 0.1 LSB |
+| settling to 0.5 LSB | iout 651 ns (31->0, tt/125 C, schematic), 522 ns R-C | 1 us |
 
 - **The vin capacitor.** Inside the DAC the V-to-I's input hangs on the string (about 200 kOhm at the top tap); its
   loop measured 54.9 deg at ff/-40 C and 58.6 at tt/27 C on the schematic at code 31 without it (the row asks 60).
   An ideal capacitor from vin gave 58.3 / 60.9 / 64.3 / 67.8 deg for 50 / 100 / 200 / 500 fF at ff/-40 C; the drawn
-  200 fF brought the short sign-off to 64.2 deg (schematic) and 66.8 deg (R-C), worst.
-- **The tree's leakage at 125 C** (`blocks/string/leakage.py`, a bench of the string's own, at every 125 C point of
-  the plan on the schematic and each R-C netlist): v(vin) - v(selected tap) per code on the whole DAC, vin being a
-  gate. Budget 0.1 LSB (a tenth of the 1-LSB INL row, the V-to-I's nonlinearity's share too). Measured worst
-  2.3e-5..3.3e-5 LSB on the schematic, 3.1e-4..5.5e-4 LSB on the R-C netlists (the drawn junctions of the long output
-  stripes), at code 0; the hand figure 2.7e-4 LSB bounds the schematic, not the drawn tree.
+  200 fF pfet MOS capacitor sits in the tree's n-well and cost no area.
+- **The tree's leakage at 125 C** (`blocks/string/leakage.py`, a bench of the string's own, at every 125 C point on
+  the schematic and each R-C netlist): v(vin) - v(selected tap) per code on the whole DAC, vin being a gate. Budget
+  0.1 LSB (a tenth of the 1-LSB INL row, the V-to-I's nonlinearity's share too). The hand figure, 2.7e-4 LSB, bounds
+  the schematic, not the drawn tree: the junctions of the long output stripes leak 2x more.
 - **Settling after a code change** (`blocks/string/settling.py`): transients of the whole DAC through 0->31, 31->0,
-  15->16 and 16->15 at every plan point, iout (and vin) to within 0.5 LSB of its final value. Budget **1 us**: the
-  pulse former writes a tap's weight between pulses, 2 us apart at the specification's 0.5 MHz PRF (the PSD row),
-  and half the period is the DAC's. What sets it is the V-to-I, not the string's RC (vin's time constant 36..51 ns):
-  its output slewing out of cut-off at code 0 (0->31) and its loop gain collapsing near zero current (31->0).
+  15->16 and 16->15 at every point, iout (and vin) to within 0.5 LSB of its final value. Budget **1 us**: the pulse
+  former writes a tap's weight between pulses, 2 us apart at the specification's 0.5 MHz PRF (its PSD row), and half
+  the period is the DAC's. What sets it is the V-to-I, not the string's RC (vin's time constant 0.66..0.76 of the
+  hand Elmore constant): its output slewing out of cut-off at code 0 (0->31) and its loop gain collapsing near zero
+  current (31->0). Not run over mismatch: a die whose offset holds the output near zero current could be slower.
 - **The numpy string model fed the extracted segments** (`blocks/string/extracted.py` finds the string in Magic's
-  flat R-C netlist by what it connects; the shared reader of that format is `patap/rc_netlist.py`, r2r's too):
-  within 0.037 / 0.063 / 0.034 LSB of ngspice's INL at tt/27, ss/125, ff/-40 on the R-C netlists (0.1 asked), and
-  0.072 at worst over the Monte Carlo samples; nearly all of it the V-to-I's own nonlinearity, which the model's
-  straight line leaves out (the string alone against ngspice's vin: 1.4e-4 LSB).
-- **Major carries on the extracted netlist**: |DNL 7->8| <= 0.002, |DNL 15->16| <= 0.003 LSB at every point and load.
-- **`patap dnl string --mc 40`** (vdd2 load, 9 points x 40 samples, 3.3 to 3.8 min on 2 cores): seed 11 worst
+  flat R-C netlist by what it connects; the shared reader of that format is `patap/rc_netlist.py`, r2r's too). Nearly
+  all of its distance from ngspice is the V-to-I's own nonlinearity, which the model's straight line leaves out (the
+  string alone against ngspice's vin: 1.4e-4 LSB). The R-C benches of string run ngspice's default sparse solver
+  (`Block.extracted_solver`): KLU returned a wrong point at one code of one Monte Carlo sample of the ff netlist
+  (0.11 LSB low, its neighbours within 0.01 LSB), which read 0.151 LSB on the model check; the default solver reads
+  0.037 there and ran that deck faster (98 s against 122 s). cs, r2r and the V-to-I keep KLU.
+- **`patap dnl string --mc 40`** (vdd2 load, 9 points x 40 samples, 3.2 to 3.8 min on 2 cores): seed 11 worst
   |DNL| 0.195, |INL| 0.248 LSB, major-carry sigma at most 0.019 LSB, full-scale sigma at most 1.87 %, full scale
-  37.39..41.60 uA; seed 12: 0.156 / 0.194 LSB, 0.020 LSB, 1.88 %; seed 13: 0.163 / 0.224 LSB, 0.019 LSB, 2.28 %
-  (tt/-40 C, against 2.5 %); every sample monotonic, every row met at every seed.
+  37.39..41.60 uA (the full sign-off's schematic samples, the same dies); seed 12: 0.156 / 0.194 LSB, 0.020 LSB,
+  1.88 %; seed 13: 0.163 / 0.224 LSB, 0.019 LSB, 2.28 % (tt/-40 C, against 2.5 %); every sample monotonic, every row
+  met at every seed.
 
 ## Monte Carlo speed (`benchmarks/mc_speed.py`, run by hand)
 

@@ -1,8 +1,8 @@
 # string: full sign-off (string_dac_b5, 5 bits)
 
-Written by `patap signoff string` on 2026-12-18 at commit bab6e89902a33c08026f2d98c8ee688143ec629c (full form: 9 PVT points, seed 11); key d07dbfe4b158ff3f. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+Written by `patap signoff string` on 2026-12-18 at commit 1f6f0e3e17bf4e8e0c7c5421d6df65d272c7071c (full form: 9 PVT points, seed 11); key 9f0fdbdff31dc70d. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
 
-- verdict: **FAILED** (2 misses: numpy model string_from_devices in the Monte Carlo on extracted_tt: its INL is 0.106 LSB off ngspice's in a sample (the specification: within 0.1 LSB); numpy model string_from_devices in the Monte Carlo on extracted_ff: its INL is 0.151 LSB off ngspice's in a sample (the specification: within 0.1 LSB))
+- verdict: **PASSED**
 - DRC: KLayout (the kit's full deck) 0, Magic 0
 - LVS: match, pin order ok
 - layout checks: guard ring ok, nwell ring ok
