@@ -602,7 +602,7 @@ both loads, 40 Monte Carlo samples a point on the schematic and 8 on each R-C ne
 
 | figure | worst | limit |
 |---|---|---|
-| |DNL| / |INL| over 360 schematic samples | 0.195 / 0.248 LSB (ss/-40 C) | 0.5 / 1 |
+| worst DNL / INL over 360 schematic samples | 0.195 / 0.248 LSB (ss/-40 C) | 0.5 / 1 |
 | major-carry DNL sigma | 0.019 LSB (tt/-40 C) | 0.125 |
 | full scale over mismatch | 37.39..41.60 uA, sigma 1.87 % (tt/-40 C) | 36..44 uA, 2.5 % |
 | supply current at full scale | 49.7 uA (ff/-40 C; cs 43.7, r2r 58.9) | 60 uA |
