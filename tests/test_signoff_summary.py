@@ -167,6 +167,21 @@ def test_figure_agreement_edges():
     assert S.agrees(True, True) and not S.agrees(True, False) and not S.agrees(1.0, True)
 
 
+@pytest.mark.parametrize("key, a, b, agrees", [
+    ("settling.transitions.0->31.vin_err_end_lsb", 6.780665e-06, 6.782333e-06, True),           # measured
+    ("settling.transitions.0->31.vin_err_end_lsb", 1e-6, 1e-6 + 0.99 * S.RESIDUAL_AGREEMENT_LSB, True),
+    ("settling.transitions.0->31.vin_err_end_lsb", 1e-6 + 1.01 * S.RESIDUAL_AGREEMENT_LSB, 1e-6, False),
+    ("settling.transitions.0->31.err_end_lsb", 0.0, -1.01 * S.RESIDUAL_AGREEMENT_LSB, False),
+    ("inl_abs_max", 6.780665e-06, 6.782333e-06, False),       # not a residual: the relative rule holds
+])
+def test_a_transients_end_residual_agrees_within_its_floor_on_extracted_views_only(key, a, b, agrees):
+    assert S.residual_agrees(key, a, b) is agrees
+    found = S._differences({"x": {key: a}}, {"x": {key: b}}, "tt/27/extracted", S.EXTRACTED_AGREEMENT_REL)
+    assert (found == []) is agrees, found
+    # on the schematic the same deck gives the same numbers: no floor there
+    assert S._differences({"x": {key: a}}, {"x": {key: b}}, "tt/27/schematic", S.FIGURE_AGREEMENT_REL) != []
+
+
 @pytest.mark.parametrize("view, point, load", [("schematic", "ss/125", "tap"), ("extracted_ff", "ff/-40", "vdd2")])
 def test_one_monte_carlo_sample_differs_alone(cs_full, view, point, load):
     summary = _summary(cs_full)

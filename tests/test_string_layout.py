@@ -145,7 +145,8 @@ def test_drawn_area_meets_the_row_and_its_split_adds_up(sizing):
 def test_the_design_signs_off_clean(design_signoff, sizing):
     run, data, signed = design_signoff("string")
     assert data["drc"]["klayout"] == 0 and data["drc"]["magic"] == 0
-    assert data["lvs"]["passed"] and data["lvs"]["pin_order"]["passed"]
+    assert data["lvs"]["netgen_passed"] and data["lvs"]["unique_match"] and not data["lvs"]["property_errors"]
+    assert data["lvs"]["pin_order"]["passed"]
     assert all(c["ok"] for c in data["layout_checks"].values())
     assert data["area_um2"] == pytest.approx(dac.drawn_area_um2(signed)["total_um2"], abs=0.05)
     assert data["area_um2"] <= AREA_ROW_UM2

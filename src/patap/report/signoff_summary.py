@@ -50,6 +50,13 @@ FIGURE_AGREEMENT_ABS = 1e-18
 # 4.59514f against 4.59513f), which moved the step figures read off a transient (the loops' second reading) by up
 # to 1.2e-5 of their value; DC figures did not move. A figure of an extracted view agrees within this.
 EXTRACTED_AGREEMENT_REL = 1e-4
+# A residual a transient leaves at the end of its run (a figure named *err_end_lsb: how far a signal still is from
+# its final value, judged against half an LSB) is noise around zero, and on a netlist extracted again it moves by
+# more than EXTRACTED_AGREEMENT_REL of itself while staying a millionth of an LSB (measured on the string's settling
+# at ss/125 C: 6.780665e-06 against 6.782333e-06 LSB, 8.412504e-07 against 8.419691e-07): on an extracted view it
+# agrees within this much, absolute.
+RESIDUAL_SUFFIX = "err_end_lsb"
+RESIDUAL_AGREEMENT_LSB = 1e-6
 
 
 def summary_path(block: str, folder: Path | None = None) -> Path:
@@ -312,6 +319,12 @@ def agrees(a, b, rel: float = FIGURE_AGREEMENT_REL) -> bool:
     return abs(a - b) <= rel * max(abs(a), abs(b)) + FIGURE_AGREEMENT_ABS
 
 
+def residual_agrees(key: str, a, b) -> bool:
+    """A transient's end residual (RESIDUAL_SUFFIX) within RESIDUAL_AGREEMENT_LSB of its other reading."""
+    return (key.endswith(RESIDUAL_SUFFIX) and not isinstance(a, bool) and not isinstance(b, bool)
+            and abs(a - b) <= RESIDUAL_AGREEMENT_LSB)
+
+
 def view_agreement(view: str) -> float:
     """How closely a view's figures must repeat: exactly (rounding) on the schematic, within
     EXTRACTED_AGREEMENT_REL on a netlist the run extracts again."""
@@ -323,7 +336,8 @@ def _differences(full: dict, short: dict, where: str, rel: float) -> list[str]:
     them."""
     a, b = flat_numbers(full), flat_numbers(short)
     out = [f"{where}: {k} is {b[k]!r} in the short run, {a[k]!r} in the full sign-off"
-           for k in sorted(set(a) & set(b)) if not agrees(a[k], b[k], rel)]
+           for k in sorted(set(a) & set(b)) if not agrees(a[k], b[k], rel)
+           and not (rel == EXTRACTED_AGREEMENT_REL and residual_agrees(k, a[k], b[k]))]
     for k in sorted(set(a) ^ set(b)):
         out.append(f"{where}: {k} is only in the {'full sign-off' if k in a else 'short run'}")
     return out
