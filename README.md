@@ -140,8 +140,8 @@ name and exits 1, and a test that called one fails with "<test> runs <tool> but 
     patap milestone                      docs/milestone-1.md from the sizings and the table
     python -m patap.characterise         re-measure the kit's mismatch -> src/patap/characterise/measured.json
 
-`signoff` builds whatever is missing or stale. cs, r2r and the V-to-I cell are drawn so far: `layout`/`signoff` of
-string say so, and `signoff <block> --gds FILE` signs off a layout of your own (it is read, never written; its
+`signoff` builds whatever is missing or stale. Every block is drawn (cs, r2r, string and the V-to-I cell), and
+`signoff <block> --gds FILE` signs off a layout of your own (it is read, never written; its
 results go to build/<block>/user_<name>/). Exit status: 0 when every step passed; **1 when anything missed**; 2 for
 bad input only.
 
@@ -194,7 +194,7 @@ the extracted top carries every declared pin (in any order: Magic orders them by
 substrate pin. Any problem is an LVS miss that names it. lvs.json records netgen's property tolerance for each
 kit device of the reference (1 % on MOS W and L and on res_high_po L), read from the kit's netgen setup.
 `tests/test_lvs_damage.py` damages a COPY of every drawn block's reference netlist (the registry's blocks with a
-layout: cs and vtoi today, r2r and string when drawn) and runs the sign-off's LVS step on it against the signed-off
+layout: cs, r2r, string and vtoi) and runs the sign-off's LVS step on it against the signed-off
 layout (both DRC decks 0, the layout checks passing): one MOS with its W and another with its L, and a
 res_high_po_0p35 with its L, at 1 +/- 1.1 x the tolerance read from the kit's setup, each a property error, and at
 1 + 0.9 x passing; two ports of the top `.subckt` line swapped, which netgen still calls a match and the pin-order
@@ -527,8 +527,8 @@ offset from the line of iout through codes 4 and 28 (and of v(x), the same OTA s
   the row, where a point's 40 samples scatter +/-11 %.
 - The V-to-I is benched with its output held at VDD/2, not on the tap mirror's input: its loop closes at the
   output nfet's source, and its drain (iout) reaches the loop only through that nfet's drain conductance and
-  Cgd. The tap load is run where it belongs, on the whole r2r and string DACs once they are drawn, whose benches
-  run both loads with this cell inside.
+  Cgd. The tap load is run where it belongs, on the whole r2r and string DACs, whose benches run both loads with
+  this cell inside.
 - R-C extraction gives vss and vdd their capacitance but no resistance (`Block.rc_lumped`): their ring and rail
   mesh was 5200 of the 5400 resistors of the full netlist and made each DC point of the benches 3x slower (the
   extracted benches took 466 s wall on 8 cores, now 15 s), for a drop under 1 mV (the full netlist's gain error
@@ -537,8 +537,8 @@ offset from the line of iout through codes 4 and 28 (and of v(x), the same OTA s
   signal nets keep their R: 185 resistors, 17.8 / 22.6 / 14.0 kOhm in all at nominal / hrhc / lrlc, 274 / 325 /
   241 fF.
 - Its planted faults: the table above.
-- r2r's and string's predicted areas (milestone 1, the unmet list) still add the V-to-I's hand area, 180 um2
-  under the drawn cell, until r2r and string are drawn with the drawn cell placed inside and signed off whole.
+- r2r's and string's predicted areas (milestone 1) add the V-to-I's hand area, 180 um2 under the drawn cell;
+  their drawn areas (r2r 4881.0, string 2991.3 um2) hold the drawn cell itself, signed off whole.
 - Step times on 8 cores: layout 2 s, layout checks 7 s, DRC + LVS + R-C extraction 6 s, schematic benches 6 s
   and Monte Carlo 6 s (beside the layout), extracted benches and Monte Carlo 15 s: 30 s wall for the sign-off;
   ngspice time 32 s schematic sweeps, 30 s schematic Monte Carlo, 50 s extracted sweeps, 39 s extracted Monte

@@ -45,7 +45,7 @@ ff/-40 C for 50, 100, 200 and 500 fF (schematic, code 31). The drawn 200 fF pfet
 n-well left of the copy and cost no area (the core column is shorter than the V-to-I). The hand settling of the
 top tap counts it (594 ns to half an LSB against the 1 us budget).
 
-## Area (`patap layout string`; `patap.blocks.string.cells.dac.drawn_area_um2`)
+## Area (`patap layout string` at 1f6f0e3; `patap.blocks.string.cells.dac.drawn_area_um2`)
 
 **67.63 x 44.23 um = 2991.3 um2**, against the 3000 um2 row (met on the first draw; hand 3,090 um2):
 
@@ -66,8 +66,9 @@ under the row: the ring 0.48 um from the row's poly (poly.9) instead of the 1.0 
 channel's first track on the core's box edge (no met1 of the core within m1.2 of it); level 0's bus contacts on the
 right and the others' on the left, so that the n-well's ring clears the row's width on both sides.
 
-## What passes (the design's short sign-off, `patap signoff string --short`)
+## What passes (`patap signoff string` at 1f6f0e3: docs/signoff/string.json and .md)
 
 KLayout with the kit's full deck 0, Magic drc(full) 0, both ring checks closed, LVS "Circuits match uniquely." with
 no property errors and the pin order held on the DAC interface (vdd vss iref iout d0..d4 db0..db4), the core
-flattened against the schematic's string_core_b5 and the V-to-I matched as its own cell.
+flattened against the schematic's string_core_b5 and the V-to-I matched as its own cell; every row at the nine
+points (README, "The string DAC").
