@@ -156,8 +156,9 @@ def test_check_command_prints_table_and_unmet_list(signed_off):
     run = run_patap(["check"], ROOT)
     assert run.returncode == 0, run.stdout
     assert "Binding and derived rows of cs not yet met: none" in run.stdout
-    # the whole list follows, every block's rows: string is not signed off yet
-    assert "The unmet list (spec/unmet.toml): " in run.stdout and "resolution_bits [string]" in run.stdout
+    # the whole list follows, every block's rows: r2r's area is the one row on it, no string row is
+    assert "The unmet list (spec/unmet.toml): " in run.stdout and "row area_um2 [r2r]" in run.stdout
+    assert "[string]" not in run.stdout.split("The unmet list (spec/unmet.toml): ", 1)[1]
     assert "full_scale_current" in run.stdout and "pass" in run.stdout
 
 
