@@ -73,49 +73,45 @@ as the step that catches them (below); no design is signed off in full. The stat
 samples that the hand models are held to (`tests/test_cs_5bit.py`, the loop, offset and ladder-model tests) are read
 from the committed full sign-offs, which CI holds to the sources (the key) and to the short form (every figure).
 
-**CI's time.** `make test` on a fresh clone with an empty HOME on 2 cores: **18.0 min**, 1518 tests passed (pytest
-17.6 min; `python3 benchmarks/ci_time.py --cores 0,1`, which runs `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
-in a fresh clone of dd9b5da with `../shared` beside it and records the run in `benchmarks/ci_2cores.json`). Before
-this form it took 63.0 to 65.1 min on the same machine (fbe5c8d): every design signed off in full, the V-to-I five
-times and the cs and r2r DACs twice, and the figure faults signed off in full. The specification's 60 minutes is
-the item `ci_within_limit` (spec `[ci]`), built by that record. On all 8 cores of this machine: **9.4 min**, 1518 passed (pytest 9.0 min;
-`python3 benchmarks/ci_time.py --cores 0-7 --out benchmarks/ci_8cores.json`, a fresh clone of 37f76bd).
+**CI's time.** `make test` on a fresh clone with an empty HOME on 2 cores: **26.0 min**, 1747 tests passed
+(`python3 benchmarks/ci_time.py --cores 0,1`, which runs `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a fresh
+clone of 05b9f52 with `../shared` beside it and records the run in `benchmarks/ci_2cores.json`). Before string was
+drawn it took 18.0 min (dd9b5da, 1518 tests), and before the short form 63.0 to 65.1 min (fbe5c8d: every design
+signed off in full). The specification's 60 minutes is the item `ci_within_limit` (spec `[ci]`), built by that
+record. On all 8 cores of this machine, before string: 9.4 min (`benchmarks/ci_8cores.json`, 37f76bd).
 
-The split per test file of that run (seconds, from pytest's JUnit report; the three design sign-offs run beside the
-tests from the session's start, so a file's seconds include its share of the cores while they run: test_commands
-and test_fault_edits, early in the order, pay most of it, and test_faults waits for the designs it copies):
+The split per test file of the 2-core run (seconds, from pytest's JUnit report; the four design sign-offs run beside
+the tests from the session's start, so a file's seconds include its share of the cores while they run:
+test_commands and test_fault_edits, early in the order, pay most of it, and test_faults waits for the designs it
+copies):
 
 | test file | s |
 |---|---|
-| tests/test_faults.py | 291 |
-| tests/test_commands.py | 210 |
-| tests/test_fault_edits.py | 109 |
-| tests/test_signoff_tools.py | 74 |
-| tests/test_simulate.py | 48 |
-| tests/test_characterise.py | 43 |
-| tests/test_vtoi_signoff.py | 42 |
-| tests/test_string.py | 33 |
-| tests/test_r2r_top_layout.py | 24 |
-| tests/test_r2r.py | 23 |
+| tests/test_faults.py | 586 |
+| tests/test_commands.py | 246 |
+| tests/test_fault_edits.py | 168 |
+| tests/test_signoff_tools.py | 83 |
+| tests/test_characterise.py | 57 |
+| tests/test_vtoi_signoff.py | 52 |
+| tests/test_simulate.py | 51 |
+| tests/test_string.py | 44 |
+| tests/test_r2r_top_layout.py | 28 |
+| tests/test_signoff_summary.py | 25 |
+| tests/test_r2r.py | 24 |
 | tests/test_mos_stack.py | 22 |
-| tests/test_signoff_summary.py | 18 |
-| tests/test_vtoi.py | 14 |
-| tests/test_res_high_po.py | 11 |
-| the other 28 files | 84 |
+| tests/test_vtoi.py | 18 |
+| tests/test_res_high_po.py | 16 |
+| the other 32 files | 109 |
 
-**The budget left: 42 min of the 60 on 2 cores.** The tool-free tests take 1.8 min; the three drawn blocks' tool
-work (short sign-off, planted faults, their own tests) the other 16 min, r2r the most (its short sign-off alone 3.8
-min on 2 cores and the cs DAC's 2.5, the V-to-I's 0.9 with its schematic part read back; each measured alone,
-`taskset -c 2,3 patap signoff <block> --short` at 15a4b4c). Each block still to come
-is budgeted at r2r's cost, a short sign-off of about 4 min, its copies of the fixed list of faults about 2 min
-(every stopping copy under a minute, a figure copy about 2 on 2 cores), its own tests about 1 min: string 7 min
-(a ladder of the same size and the same V-to-I), the release's 6-bit DAC 8 min (64 codes: its sweeps twice as
-long), the sample-and-hold that shares it 7 min and the pulse former 8 min (transients at the 3 short-form
-points): 30 min, 48 of the 60 in all, 12 to spare. These are estimates from the blocks measured here, not runs;
-each block, as it lands, is held to its line by a new `benchmarks/ci_time.py` run recorded with its commit.
+**The budget left: 34 min of the 60 on 2 cores.** string, budgeted at 7 min, cost 8.0 (26.0 against 18.0 min):
+its short sign-off (the DAC benches, its leakage and settling benches; about 8 min alone on 2 cores, its R-C
+sweeps the most), its seven faults (one a figure copy at tt/27, about 2.5 min) and its own tests. Still to come, each
+estimated from the measured blocks (estimates, not runs): the release's 6-bit DAC 8 min, the sample-and-hold that shares it 7 min
+and the pulse former 8 min: 23 min, 49 of the 60 in all, 11 to spare. Each block, as it lands, is held to its line
+by a new `benchmarks/ci_time.py` run recorded with its commit.
 
-`pytest -m "not tools"` is the fast check of every gate that needs no tool: 1328 of the 1518 tests, 1 min 49 s on
-2 cores (`taskset -c 2,3 .venv/bin/python -m pytest -m "not tools" -q -p no:cacheprovider` at dd9b5da). The
+`pytest -m "not tools"` is the fast check of every gate that needs no tool: 1537 of the 1747 tests, 2 min 25 s on
+8 cores (`taskset -c 0-7 .venv/bin/python -m pytest -m "not tools" -q -p no:cacheprovider` at 2af06db). The
 marker `tools` (registered in pyproject.toml, `--strict-markers`) stands on every test that runs ngspice, Magic,
 netgen or KLayout, itself, through `patap`, or through a fixture such as `conftest.design_signoff`. It is
 enforced, not trusted (`tests/conftest.py`, tested in `tests/test_tools_marker.py`): a test not marked `tools` runs
