@@ -11,7 +11,7 @@ poly starts at x = 0 (dum0's left edge) and y = 0 (every column's bottom), the t
                  heads, the odd ones of bottom heads. Every tap leaves the row at the middle of its gap (tap k between
                  the columns of seg k-1 and seg k), the even ones down a gap track from their strap: the taps stand on
                  a grid g(i) = g0 + i * pitch / 2, tap k at g(2k), the top at g(64).
-    the tree     ten rows of pass pairs (patap.layout.primitives.pass_pair), channel along x, pitch ROW_PITCH:
+    the tree     ten rows of pass pairs (patap.layout.primitives.pass_pair), channel along x, pitch row_pitch_um:
                  the nfet rows N0..N4 under the row, a p+ tap strip, then in ONE n-well inside its n+ ring the pfet
                  rows P4..P1, P0 and the copy. Level l's pair j has its inputs and output on the grid: the output
                  at g(2^(l+2) j + 2^(l+1) - 1), the inputs at the outputs of level l-1 (level 0: beside taps 2j and
@@ -35,7 +35,7 @@ from dataclasses import dataclass, field
 
 from patap.layout import layers as L
 from patap.layout import rules as R
-from patap.layout.geom import Port, Primitive, bbox, rect
+from patap.layout.geom import Primitive, bbox, centred, cut_row, rect
 from patap.layout.primitives.contact import poly_contact, poly_contact_size
 from patap.layout.primitives.mos_stack import Device, mos_stack
 from patap.layout.primitives.pass_pair import implant_layer, pass_pair, stripe_pitch
@@ -47,7 +47,6 @@ from patap.layout.primitives.via_stack import mcon, via
 BITS = 5                          # the grid and the bus order below are the 5-bit tree's
 EXITS = ("vin", "vdd", "vbp")     # top to bottom under P0, each a met2 track to the core's right edge
 TRACK = R.GAP_TRACK_WIDTH         # every vertical met1 track of the tree: it runs down the resistors' gaps
-ROW_PITCH = None                  # set from the gate length in `row_pitch_um`
 
 
 def core_cell(sizing: dict) -> str:
@@ -261,23 +260,15 @@ def plan(sizing: dict) -> Plan:
     x_top_col = R.snap(x_top - R.TRACK_PITCH)
     x_copy1 = R.snap(x_top_col + R.TRACK_PITCH)                # the copy's diffusion right edge
     x_vdd_col = R.snap(x_top_col - R.TRACK_PITCH)
-    copies = Primitive()
-    x_c1 = x_copy1
-    gate_cols = []
-    for j in range(n_copy):
-        x_c0 = R.snap(x_c1 - cw)
-        name = f"copy{j}"
-        st = mos_stack("pfet", cw, cl, ["vdd", "top"], [name],
-                       {name: Device(name, d="top", g="vbp", s="vdd", b="vdd")},
-                       x_um=x_c0, y_um=0.0, toward="up",
-                       column_x={"vdd": R.snap(x_vdd_col - x_c0 - (j * 0)), "top": R.snap(x_top_col - x_c0)})
-        copies.add(st, f"{name}.")
-        gate_cols.append(st.ports["g:vbp"].x)
-        x_c1 = R.snap(x_c0 - R.STACK_GAP - 2 * R.GATE_BAR_GAP - R.GATE_BAR_WIDTH)
     if n_copy != 1:
         raise ValueError(f"string layout: drawn for one copy device, not {n_copy}")
+    x_c0 = R.snap(x_copy1 - cw)
+    copies = Primitive()
+    copies.add(mos_stack("pfet", cw, cl, ["vdd", "top"], ["copy0"],
+                         {"copy0": Device("copy0", d="top", g="vbp", s="vdd", b="vdd")}, x_um=x_c0, y_um=0.0,
+                         toward="up", column_x={"vdd": R.snap(x_vdd_col - x_c0), "top": R.snap(x_top_col - x_c0)}),
+               "copy0.")
     edge = copies.ports["copy0.sd:top"].y
-    cx0, cy0, cx1, cy1 = bbox(copies.polygons)
     dy = R.snap(y_jog - R.TRACK_WIDTH - R.ROUTE_CLEARANCE - edge)
     copies = _moved(copies, 0.0, dy)
     tree.add(copies)
@@ -393,7 +384,6 @@ def plan(sizing: dict) -> Plan:
 
 def _strip(x0: float, y0: float, x1: float, y1: float) -> Primitive:
     """A p+ tap strip (tap, psdm, licons under li) from the ring's left side (x0) to x1."""
-    from patap.layout.geom import centred, cut_row
     out = Primitive()
     e = R.PSDM_ENC_TAP
     out.polygons.append(rect(x0, y0, x1, y1, L.TAP))
