@@ -10,6 +10,8 @@
   patap signoff vtoi                    the same for the V-to-I cell (its own benches) -> build/vtoi/signoff.json
   patap dnl cs --mc 40 --seed 11        Monte Carlo INL/DNL -> build/cs/mc.json
   patap check                           every figure against the spec table, and the unmet list
+  patap compare [--no-build]            the three rivals side by side from their full sign-offs, and the winner on
+                                        drawn, signed-off area -> docs/compare.md, build/compare.json
   patap milestone                       docs/milestone-1.md: hand prediction, limit and verdict of every row
 """
 import argparse
@@ -25,7 +27,7 @@ from .units import parse_current
 # files (the model library in every deck, the DRC and LVS decks). `check` reads neither: it judges the figures
 # of build/*/signoff.json against the spec table and prints the unmet list.
 KIT_NEEDS = {"size": "numbers", "layout": "numbers", "milestone": "numbers",
-             "netlist": "files", "dnl": "files", "signoff": "files", "check": None}
+             "netlist": "files", "dnl": "files", "signoff": "files", "check": None, "compare": "files"}
 
 
 class _Parser(argparse.ArgumentParser):
@@ -70,6 +72,9 @@ def _parser() -> argparse.ArgumentParser:
     sp.add_argument("--mc", default=None, help="number of samples (default: the spec table's count)")
     sp.add_argument("--seed", default=None, help="seed (default: the spec table's)")
     sub.add_parser("check", help="figures of build/*/signoff.json against the spec table; the unmet list")
+    sp = sub.add_parser("compare", help="the rivals side by side from their full sign-offs; the winner on area")
+    sp.add_argument("--no-build", action="store_true",
+                    help="sign nothing off: a rival without a current full sign-off is shown as not signed off")
     sp = sub.add_parser("milestone", help="write docs/milestone-1.md from the hand sizings and the spec table")
     sp.add_argument("--out", default=None, help="where to write it (default docs/milestone-1.md)")
     return p
@@ -89,6 +94,8 @@ def main(argv=None) -> int:
             kit.require(files=KIT_NEEDS[args.command] == "files")
         if args.command == "check":
             return flow.check()
+        if args.command == "compare":
+            return flow.compare(build=not args.no_build)
         if args.command == "milestone":
             from .report import milestone
             milestone.write(Path(args.out) if args.out else None)

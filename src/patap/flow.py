@@ -17,8 +17,8 @@ import gdstk
 from . import blocks, kit
 from . import check as spec_check
 from . import layout as draw
-from . import spec
-from .area import drawn_area_um2, klayout_area_um2
+from . import spec, spice
+from .area import drawn_area_um2, drawn_split_um2, klayout_area_um2
 from .errors import PatapError, attempt
 from .io import build_dir, quiet_c_stderr, read_json, write_json, write_text_atomic
 from .layout import checks as layout_checks
@@ -346,7 +346,9 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
               "stop_at_first_miss": stop_at_first_miss, "form": plan.form, "points": plan.point_names(),
               "seed": plan.seed, "sizing_sha256": signoff_summary.sizing_sha256(sizing),
               "rc_style": {c.name: c.rc_style for c in corners}, "rc_lumped": list(block.rc_lumped),
-              "predicted": sizing.get("predicted", {}), "figures": {c.name: {} for c in corners}, "mc": {}}
+              "predicted": sizing.get("predicted", {}), "figures": {c.name: {} for c in corners}, "mc": {},
+              # what LVS holds the layout to: the schematic's devices, every own subcell expanded
+              "devices": spice.device_counts(Path(schematic).read_text(), cell)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         # the schematic benches need no layout: they run while the layout is drawn and signed off, unless the
         # run stops at its first miss (then they wait for the layout's steps to pass)
@@ -368,7 +370,8 @@ def signoff(name: str, bits: int | None = None, ifs: float | None = None, gds: P
             result["layout_checks"] = steps.run(
                 "layout checks", lambda: layout_checks.run_all(layout_gds, cell), no_layout) or {}
             area = steps.run("drawn area", lambda: {**drawn_area_um2(layout_gds, cell),
-                                                    "klayout_area_um2": klayout_area_um2(layout_gds, cell)},
+                                                    "klayout_area_um2": klayout_area_um2(layout_gds, cell),
+                                                    "split": drawn_split_um2(layout_gds, cell)},
                              no_layout)
             if area:
                 result["area_um2"], result["area"] = area["area_um2"], area
@@ -653,3 +656,48 @@ def _print_signoff(result: dict, path: Path) -> None:
         line = " | ".join(part.strip() for part in miss.splitlines() if part.strip())
         print(f"  MISS: {line[:MISS_LINE_MAX] + ' ...' if len(line) > MISS_LINE_MAX else line}")
     print(f"{'PASSED' if result['passed'] else 'FAILED'} -> {path}")
+
+
+def summary_state(name: str) -> tuple[dict | None, str | None]:
+    """(summary, None) when docs/signoff/<name>.json is a current full sign-off of the drawn design: patap's own
+    (its digest), keyed by the sources, sizing, kit and tools as they are; else (None, why not)."""
+    try:
+        summary = signoff_summary.read(name)
+    except PatapError as err:
+        return None, str(err)
+    problems = signoff_summary.digest_problems(summary)
+    if problems:
+        return None, f"{signoff_summary.summary_path(name)}: {problems[0]}"
+    if summary.get("form") != "full":
+        return None, f"{signoff_summary.summary_path(name)}: a {summary.get('form')} sign-off, not the full one"
+    changed = signoff_summary.stale(summary)
+    if changed:
+        return None, f"the design changed since its full sign-off ({'; '.join(changed)})"
+    return summary, None
+
+
+COMPARE_PAGE = Path("docs") / "compare.md"
+COMPARE_JSON = Path("build") / "compare.json"
+
+
+def compare(build: bool = True) -> int:
+    """The rivals side by side from their full sign-offs, and the winner on drawn, signed-off area
+    (patap.report.compare): prints it, writes docs/compare.md and build/compare.json. A rival whose summary is
+    missing or stale is signed off in full first (`build`), else shown as not signed off. 0 when a winner is named
+    or every rival's stopping rows are; the comparison itself never fails on a rival's figures."""
+    from .report import compare as rivals
+    columns = []
+    for name in blocks.DACS:
+        summary, why = summary_state(name)
+        if summary is None and build:
+            print(f"== {name}: {why}; signing it off in full", flush=True)
+            signoff(name)
+            summary, why = summary_state(name)
+        columns.append(rivals.column(name, summary) if summary else rivals.unsigned(name, why))
+    data = rivals.report(columns)
+    write_json(COMPARE_JSON, data)
+    text = rivals.page(data)
+    write_text_atomic(COMPARE_PAGE, text)
+    print(text)
+    print(f"-> {COMPARE_PAGE} and {COMPARE_JSON}")
+    return 0

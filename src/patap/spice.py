@@ -42,3 +42,36 @@ def subckts(text: str) -> dict[str, Subckt]:
         elif current is not None:
             current.body.append(line)
     return found
+
+
+def device_counts(text: str, top: str) -> dict[str, int]:
+    """The devices of `top`, every own subcircuit expanded: {kit device (an X line's subcircuit that the netlist
+    does not define, or an M/R/C line's model or letter): how many}, each instance counted `m`/`mult` times."""
+    cells = subckts(text)
+    if top not in cells:
+        raise ValueError(f"no .subckt {top} in the netlist")
+    counts: dict[str, int] = {}
+
+    def expand(name: str, times: int, path: tuple) -> None:
+        if name in path:
+            raise ValueError(f"subcircuit {name} instances itself (through {' -> '.join(path)})")
+        for line in cells[name].body:
+            words = line.split()
+            if words[0].startswith("."):
+                continue
+            plain = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            many = times * int(float(params.get("m", 1)) * float(params.get("mult", 1)))
+            letter = words[0][0].upper()
+            if letter == "X":
+                cell = plain[-1]
+                if cell in cells:
+                    expand(cell, many, path + (name,))
+                else:
+                    counts[cell] = counts.get(cell, 0) + many
+            elif letter == "M":
+                counts[plain[4]] = counts.get(plain[4], 0) + many
+            elif letter in "RC":
+                counts[letter] = counts.get(letter, 0) + many
+    expand(top, 1, ())
+    return counts

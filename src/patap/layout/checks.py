@@ -69,7 +69,7 @@ def rasterise(polygons: list[np.ndarray], x0: float, y0: float, nx: int, ny: int
     return mask
 
 
-def _masks(gds_path, top_cell: str, step_um: float, names: tuple) -> tuple[dict, tuple] | str:
+def masks(gds_path, top_cell: str, step_um: float, names: tuple) -> tuple[dict, tuple] | str:
     """Raster masks of the named layers (layers.py names) of the flattened top cell, all on one grid, or an error
     message when the layout cannot be read."""
     try:
@@ -88,7 +88,7 @@ def _masks(gds_path, top_cell: str, step_um: float, names: tuple) -> tuple[dict,
     return {name: rasterise(polys, x0, y0, nx, ny, step_um) for name, polys in layers.items()}, (x0, y0)
 
 
-def _reachable_from_outside(ring: np.ndarray) -> np.ndarray:
+def reachable_from_outside(ring: np.ndarray) -> np.ndarray:
     """Pixels of the field outside `ring` connected (8-connected: a ring closed only through a corner point counts
     as open) to the border of the picture."""
     labels, _ = ndimage.label(~ring, structure=np.ones((3, 3), dtype=bool))
@@ -98,7 +98,7 @@ def _reachable_from_outside(ring: np.ndarray) -> np.ndarray:
 
 
 def _leak(inside: np.ndarray, ring: np.ndarray, origin: tuple, step_um: float) -> tuple[float, float] | None:
-    leak = _reachable_from_outside(ring) & inside
+    leak = reachable_from_outside(ring) & inside
     if not leak.any():
         return None
     iy, ix = np.argwhere(leak)[0]
@@ -108,7 +108,7 @@ def _leak(inside: np.ndarray, ring: np.ndarray, origin: tuple, step_um: float) -
 def guard_ring_closed(gds_path, top_cell: str, step_um: float = RASTER_UM) -> tuple[bool, str]:
     """(ok, message): the p+ tap shapes (tap under psdm) of the flattened top cell form a closed ring round every
     diffusion."""
-    got = _masks(gds_path, top_cell, step_um, ("TAP", "PSDM", "DIFF"))
+    got = masks(gds_path, top_cell, step_um, ("TAP", "PSDM", "DIFF"))
     if isinstance(got, str):
         return False, f"guard ring: {got}"
     m, origin = got
@@ -127,7 +127,7 @@ def guard_ring_closed(gds_path, top_cell: str, step_um: float = RASTER_UM) -> tu
 def nwell_ring_closed(gds_path, top_cell: str, step_um: float = RASTER_UM) -> tuple[bool, str]:
     """(ok, message): every p+ diffusion in an n-well (a pfet) sits inside a closed n+ tap ring (tap under nsdm)
     that lies in the well. A layout without p+ diffusion in an n-well passes with a message saying so."""
-    got = _masks(gds_path, top_cell, step_um, ("TAP", "NSDM", "PSDM", "DIFF", "NWELL"))
+    got = masks(gds_path, top_cell, step_um, ("TAP", "NSDM", "PSDM", "DIFF", "NWELL"))
     if isinstance(got, str):
         return False, f"n-well ring: {got}"
     m, origin = got

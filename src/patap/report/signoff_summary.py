@@ -216,7 +216,8 @@ def summarise(result: dict, sizing: dict, signoff_key: dict, command: str, geome
                 "property_errors": lvs.get("property_errors"),
                 "pin_order_problems": (lvs.get("pin_order") or {}).get("problems")},
         "layout_checks": {name: c["ok"] for name, c in (result.get("layout_checks") or {}).items()},
-        "area_um2": result.get("area_um2"), "geometry_sha256": geometry,
+        "area_um2": result.get("area_um2"), "area": result.get("area"), "geometry_sha256": geometry,
+        "devices": result.get("devices"),
         "rows": rows,
         "result": {"block": result["block"], "bits": result["bits"], "area_um2": result.get("area_um2"),
                    "figures": compact(result.get("figures") or {}), "mc": compact(result.get("mc") or {})},
@@ -281,7 +282,8 @@ def markdown(summary: dict) -> str:
              f"{'ok' if not s['lvs']['pin_order_problems'] else s['lvs']['pin_order_problems']}",
              "- layout checks: " + ", ".join(f"{k.replace('_', ' ')} {'ok' if ok else 'FAILED'}"
                                              for k, ok in s["layout_checks"].items()),
-             f"- drawn area: {s['area_um2']:.1f} um2" if s["area_um2"] is not None else "- drawn area: not read",
+             (f"- drawn area: {s['area_um2']:.1f} um2" + _split_text(s)) if s["area_um2"] is not None
+             else "- drawn area: not read",
              "- tools: " + ", ".join(f"{k} {v}" for k, v in s["key"]["versions"].items()), "",
              "| row | kind | limit | worst | margin | status | where |", "|---|---|---|---|---|---|---|"]
     unmet = spec.unmet(s["block"])
@@ -292,6 +294,13 @@ def markdown(summary: dict) -> str:
         lines.append(f"| {rid} | {r['kind']} | {r['limit']} | {spec_check.fmt(r['worst'])} | {margin} | "
                      f"{status} | {r['where']} |")
     return "\n".join(lines) + "\n"
+
+
+def _split_text(summary: dict) -> str:
+    parts = ((summary.get("area") or {}).get("split") or {}).get("parts_um2")
+    if not parts:
+        return ""
+    return " (" + ", ".join(f"{name} {value:.1f}" for name, value in parts.items()) + ")"
 
 
 # ---- holding a later run against it --------------------------------------------------------------------------------
@@ -394,6 +403,12 @@ def compare(summary: dict, short: dict) -> list[str]:
         out.append(f"area: {short.get('area_um2')} um2 in the short run, {summary['area_um2']} in the full sign-off")
     if short.get("geometry_sha256") != summary["geometry_sha256"]:
         out.append("the drawn geometry differs from the one signed off in full")
+    full_split = ((summary.get("area") or {}).get("split") or {}).get("parts_um2") or {}
+    short_split = ((short.get("area") or {}).get("split") or {}).get("parts_um2") or {}
+    for part in sorted(set(full_split) | set(short_split)):
+        if part not in short_split or part not in full_split or not agrees(short_split[part], full_split[part]):
+            out.append(f"area split, {part}: {short_split.get(part)} um2 in the short run, {full_split.get(part)} "
+                       f"in the full sign-off")
     full_figures = summary["result"]["figures"]
     for corner, views in (short.get("figures") or {}).items():
         for view, temps in views.items():
