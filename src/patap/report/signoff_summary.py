@@ -11,8 +11,10 @@ in it is typed by hand. It keeps:
     verdicts   passed and its misses, the DRC counts on both decks, LVS and the pin order, the layout checks, the
                area and the drawn geometry's hash
     rows       every spec row's worst value, where, margin and status (patap.check)
-    result     the sign-off's figures and Monte Carlo without the per-code vectors: what the rows are judged on, and
-               what the short form is compared with point by point
+    result     the sign-off's figures and Monte Carlo: what the rows are judged on, what the short form is compared
+               with point by point, and the per-code vectors the datasheets plot (a DAC's INL and DNL at each point
+               and view and their Monte Carlo envelope, the V-to-I's transfer and loop gain); the other per-code
+               vectors stay in the run folders
     digest     the hash of all of the above: an edit by hand that does not come from patap breaks it
 
 CI runs the specification's short form (`patap signoff <block> --short`) and holds it against the summary:
@@ -33,13 +35,22 @@ from pathlib import Path
 from .. import blocks, kit, spec
 from .. import check as spec_check
 from ..errors import PatapError
-from ..io import read_json, write_json, write_text_atomic
+from ..io import read_json, write_text_atomic
 from ..signoff.versions import tool_versions
 
 SUMMARY_DIR = Path("docs") / "signoff"     # under the checkout, as build/ is: the folder patap runs in
 PACKAGE = Path(__file__).resolve().parents[1]
 NOT_A_SOURCE = ("report",)                 # package folders no sign-off figure depends on
-PER_CODE = ("inl", "dnl", "iout", "v_out", "v_in", "v_x")   # per-code vectors: the run folders keep them
+PER_CODE = ("v_out", "v_x")    # per-code vectors no datasheet plots: the run folders keep them
+# A DAC's Monte Carlo envelope per code at each point and load (patap.simulate.dac.ENVELOPE, the same name): its
+# lists are statistics over the samples, held between runs of the same count only.
+ENVELOPE = "envelope"
+# Per-code vectors in LSB the summary keeps (the datasheets plot them: a DAC's INL and DNL, its envelope's lists),
+# each value rounded to LSB_DECIMALS: the currents they come from are read to 9 significant digits (ngspice's
+# wrdata), 1e-13 A of a 40 uA full scale, so an INL finer than about 1e-7 LSB is not measured; the rounding keeps
+# 1e-9 LSB and halves what the vectors cost (a value's 18 digits to 9). compare() rounds a later run's the same way.
+LSB_VECTORS = ("inl", "dnl")
+LSB_DECIMALS = 9
 # A figure of the short form against the full run's at the same point: the same deck on the same netlist gives the
 # same numbers (measured: equal to the last digit on the schematics of the V-to-I, the cs and the r2r DACs); this
 # much is rounding.
@@ -171,12 +182,22 @@ def stale(summary: dict, versions: dict | None = None) -> list[str]:
 
 # ---- the summary --------------------------------------------------------------------------------------------------
 def compact(value):
-    """A sign-off's figures and Monte Carlo without the per-code vectors (PER_CODE) and the runs' wall times."""
+    """A sign-off's figures and Monte Carlo without the per-code vectors no datasheet plots (PER_CODE) and the runs'
+    wall times, the vectors in LSB it keeps (LSB_VECTORS) rounded to LSB_DECIMALS."""
     if isinstance(value, dict):
-        return {k: compact(v) for k, v in value.items() if k not in PER_CODE and k != "runs"}
+        return {k: (_rounded(v) if k in LSB_VECTORS else
+                    {name: _rounded(vector) for name, vector in v.items()} if k == ENVELOPE else compact(v))
+                for k, v in value.items() if k not in PER_CODE and k != "runs"}
     if isinstance(value, list):
         return [compact(v) for v in value]
     return value
+
+
+def _rounded(values):
+    """A per-code vector in LSB to LSB_DECIMALS (None, a sigma under two samples, stays None)."""
+    if values is None:
+        return None
+    return [round(float(v), LSB_DECIMALS) for v in values]
 
 
 def digest(summary: dict) -> str:
@@ -228,9 +249,23 @@ def summarise(result: dict, sizing: dict, signoff_key: dict, command: str, geome
 def write(summary: dict, folder: Path | None = None) -> tuple[Path, Path]:
     """docs/signoff/<block>.json and its page, each written whole or not at all."""
     path = summary_path(summary["block"], folder)
-    write_json(path, summary, indent=1)
+    write_text_atomic(path, dumps(summary))
     page = write_text_atomic(path.with_suffix(".md"), markdown(summary))
     return path, page
+
+
+def dumps(summary: dict) -> str:
+    """A summary as its file holds it: JSON, one key a line, a list of numbers on one line (its per-code and
+    per-sample vectors: thousands of values that one a line would double the file)."""
+    def text(value, depth: int) -> str:
+        pad = " " * (depth + 1)
+        if isinstance(value, dict) and value:
+            items = [f"{pad}{json.dumps(k)}: {text(v, depth + 1)}" for k, v in value.items()]
+            return "{\n" + ",\n".join(items) + "\n" + " " * depth + "}"
+        if isinstance(value, list) and any(isinstance(v, (dict, list)) for v in value):
+            return "[\n" + ",\n".join(pad + text(v, depth + 1) for v in value) + "\n" + " " * depth + "]"
+        return json.dumps(value)
+    return text(summary, 0) + "\n"
 
 
 # what every reader of a summary reads: a summary without one of them is not patap's, whatever else it holds
@@ -354,7 +389,8 @@ def _mc_point_differences(full_mc: dict, short_mc: dict, point: str, where: str,
     n = short_mc["count"]
     a, b = flat_numbers(full_point), flat_numbers(short_point)
     out = []
-    samples = [k for k in b if k.rsplit(".", 1)[-1].isdigit()]
+    # a list's entries are per-sample figures, but for the envelope's (per code, over the samples)
+    samples = [k for k in b if k.rsplit(".", 1)[-1].isdigit() and ENVELOPE not in k.split(".")]
     if not samples:
         return [f"{where}: no per-sample figure to compare ({short_mc['count']} samples against "
                 f"{full_mc['count']})"]

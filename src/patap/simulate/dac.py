@@ -427,12 +427,34 @@ def figures(block: Block, sizing: dict, dac_netlist_path, cell: str, points=None
     return result
 
 
+# The Monte Carlo envelope of a point and load, under this key: per code (INL) and per step (DNL), the least and
+# greatest value over the samples and the sample sigma (None under two samples). Statistics over the samples, not
+# per-sample figures: a shorter run of the same dies gives other values, so patap.report.signoff_summary, which
+# keys on this name, holds them only between runs of the same count; the datasheets plot them.
+ENVELOPE = "envelope"
+
+
+def envelope(inl: np.ndarray, dnl: np.ndarray) -> dict:
+    """{inl_min, inl_max, inl_sigma, dnl_min, dnl_max, dnl_sigma: one value a code or step} of the (samples, codes)
+    INL and (samples, steps) DNL arrays of one point and load."""
+    out = {}
+    for name, values in (("inl", inl), ("dnl", dnl)):
+        a = np.asarray(values, dtype=float)
+        out[f"{name}_min"] = np.min(a, axis=0).tolist()
+        out[f"{name}_max"] = np.max(a, axis=0).tolist()
+        out[f"{name}_sigma"] = np.std(a, axis=0, ddof=1).tolist() if a.shape[0] >= 2 else None
+    return out
+
+
 def mc_point_statistics(iout: np.ndarray, i_supply: np.ndarray) -> dict:
     """One PVT point's Monte Carlo on one load: worst INL/DNL, monotonic count, carry sigmas, full-scale spread,
-    and each sample's full scale and supply current (for the rows that hold per sample)."""
+    each sample's full scale and supply current (for the rows that hold per sample), and under ENVELOPE the envelope
+    of INL per code and DNL per step over the samples."""
     stats = mc_statistics(iout)
     fs = iout[:, -1]
     n = iout.shape[0]
+    inl = np.array([s["inl"] for s in stats["samples"]])
+    dnl = np.array([s["dnl"] for s in stats["samples"]])
     return {
         "count": n,
         "inl_abs_max": stats["inl_abs_max"], "dnl_abs_max": stats["dnl_abs_max"],
@@ -448,6 +470,7 @@ def mc_point_statistics(iout: np.ndarray, i_supply: np.ndarray) -> dict:
         "supply_current": i_supply[:, -1].tolist(),
         "sample_inl_abs_max": [s["inl_abs_max"] for s in stats["samples"]],
         "sample_dnl_abs_max": [s["dnl_abs_max"] for s in stats["samples"]],
+        ENVELOPE: envelope(inl, dnl),
     }
 
 
