@@ -41,7 +41,28 @@ from . import PINS, schematic
 from . import sizing as _sizing
 
 FILES = {"transfer": "transfer.txt", "internal": "internal.txt", "compliance": "compliance.txt",
-         "loop": "loop.txt", "step": "step.txt", "mc": "mc.txt"}
+         "loop": "loop.txt", "bode": "bode.txt", "step": "step.txt", "mc": "mc.txt"}
+# The loop gain's Bode curve the sign-off keeps (the datasheet plots it): |T| and its phase at 5 frequencies a decade
+# over the AC sweep's range, every 4th point of its 20 a decade, so each is a point the sweep computed. Kept as
+# |T|, not in dB: a figure of an R-C netlist is held to its next extraction's within a relative 1e-4
+# (report.signoff_summary), and a dB value near 0 dB (the crossover) would move more than that relative to itself.
+BODE_POINTS_PER_DECADE = 5
+
+
+def bode_points() -> list[int]:
+    """The indices of the AC sweep's points (LOOP_POINTS_PER_DECADE a decade over LOOP_F_HZ) that the Bode curve
+    keeps: every LOOP_POINTS_PER_DECADE / BODE_POINTS_PER_DECADE-th, from the first to the last."""
+    stride, rest = divmod(LOOP_POINTS_PER_DECADE, BODE_POINTS_PER_DECADE)
+    if rest:
+        raise ValueError(f"{BODE_POINTS_PER_DECADE} Bode points a decade do not fall on the sweep's "
+                         f"{LOOP_POINTS_PER_DECADE}")
+    last = int(round(np.log10(LOOP_F_HZ[1] / LOOP_F_HZ[0]) * LOOP_POINTS_PER_DECADE))
+    return list(range(0, last + 1, stride))
+
+
+def bode_frequencies() -> list[float]:
+    """The Bode curve's frequencies (Hz): those of bode_points()."""
+    return [float(LOOP_F_HZ[0] * 10 ** (i / LOOP_POINTS_PER_DECADE)) for i in bode_points()]
 # Devices whose gm and gate capacitance the schematic's corner deck reads at full scale: (name, path, model)
 PROBED = (("in", "xota.xinn", "pfet"), ("load", "xota.xlo", "nfet"), ("out", "xout", "nfet"), ("cc", "xcc", "nfet"))
 # Internal nets the benches read, by view: the schematic's hierarchy, and the labels the layout puts on them
@@ -191,6 +212,7 @@ def context(sizing: dict, corner: str, view: str, netlist_path: Path, section_na
         "devices": [(n, path, {"pfet": _sizing.PFET, "nfet": _sizing.NFET}[kind]) for n, path, kind in PROBED],
         "compliance": compliance_settings(),
         "points_per_decade": LOOP_POINTS_PER_DECADE, "f_start": LOOP_F_HZ[0], "f_stop": LOOP_F_HZ[1],
+        "bode_points": bode_points(),
         "step": {k: f"{v:.9g}" for k, v in STEP.items()}, "files": FILES,
         "mc_inputs": [f"{k * lsb:.9g}" for k in MC_CODES], "count": 0, "loop_netlist": "",
         "loop_cell": sizing["cell"] + "_loop", "loop_nodes": [],
@@ -212,7 +234,7 @@ def corner_runs(sizing: dict, netlist_path: Path, corner: str, out_dir: Path, vi
     loop = context(sizing, corner, view, netlist_path, temps=temps)
     return [ngspice.Run(name, Path(out_dir) / name, render("vtoi/corner.cir.j2", b=b), tuple(files)),
             ngspice.Run(f"{name}_loop", Path(out_dir) / f"{name}_loop", render("vtoi/loop.cir.j2", b=loop),
-                        (FILES["loop"],))]
+                        (FILES["loop"], FILES["bode"]))]
 
 
 def mc_run(sizing: dict, netlist_path: Path, corner: str, count: int, seed: int, out_dir: Path,
@@ -280,9 +302,27 @@ def r_vi_extracted_ohm(netlist_path: Path, sizing: dict, corner: str, temp_c: fl
     return resistor.r_ohm(lengths[0], temp_c, spec.corner(corner).process) / sizing["devices"]["r_vi"]["m"]
 
 
+def bode_curves(rows: list[dict], where) -> dict[str, dict]:
+    """{"code_1" | "full_scale": {"f_hz", "gain", "phase_deg": lists by rising frequency}} of one temperature's Bode
+    lines (bench file FILES["bode"]): every frequency of bode_frequencies() once for each code."""
+    want = bode_frequencies()
+    out = {}
+    for code in sorted({int(r["code"]) for r in rows}):
+        lines = sorted((r for r in rows if int(r["code"]) == code), key=lambda r: r["f_hz"])
+        f = [r["f_hz"] for r in lines]
+        if len(f) != len(want) or not np.allclose(f, want, rtol=1e-6):
+            raise PatapError(f"{where}: code {code} has the Bode curve at {len(f)} frequencies, {len(want)} expected "
+                             f"({want[0]:g} to {want[-1]:g} Hz)")
+        out["code_1" if code == 1 else "full_scale"] = {"f_hz": f, "gain": [r["gain"] for r in lines],
+                                                        "phase_deg": [r["phase_deg"] for r in lines]}
+    return out
+
+
 def point_figures(sizing: dict, corner: str, temp: str, view: str, transfer: list[dict], compliance: dict,
-                  loop: list[dict], step: list[dict], internal: dict | None, r_extracted: float | None) -> dict:
-    """Every figure of the V-to-I at one PVT point, keyed by the spec rows where one applies."""
+                  loop: list[dict], step: list[dict], internal: dict | None, r_extracted: float | None,
+                  bode: dict | None = None) -> dict:
+    """Every figure of the V-to-I at one PVT point, keyed by the spec rows where one applies; with `bode`
+    (bode_curves), each loop's Bode curve under its code."""
     n = 2 ** sizing["bits"]
     full = n - 1
     col = {k: np.array([r[k] for r in sorted(transfer, key=lambda r: r["v_in"])]) for k in transfer[0]}
@@ -298,6 +338,8 @@ def point_figures(sizing: dict, corner: str, temp: str, view: str, transfer: lis
         "loop_gain": r["loop_gain_dc"], "unity_gain_hz": r["unity_gain_hz"], "phase_dc_deg": r["phase_dc_deg"],
         # no unity-gain crossing in the bench's range: no margin can be claimed
         "phase_margin_deg": r["phase_margin_deg"] if r["unity_gain_hz"] > 0 else 0.0} for r in loop}
+    for code, curve in (bode or {}).items():
+        loops[code]["bode"] = curve
     steps = {("code_1" if int(r["code"]) == 1 else "full_scale"): step_figures(r) for r in step}
     g = slope_s(col["v_in"], col["iout"])
     r_sim = float(col["v_x"][full] / col["iout"][full])
@@ -354,6 +396,7 @@ def corner_figures(sizing: dict, done: ngspice.Done, loop_done: ngspice.Done, co
     transfer = rows_by_temp(done.files[FILES["transfer"]], temps, n, "transfer")
     compliance = rows_by_temp(done.files[FILES["compliance"]], temps, 1, "compliance")
     loop = rows_by_temp(loop_done.files[FILES["loop"]], temps, 2, "loop-gain")
+    bode = rows_by_temp(loop_done.files[FILES["bode"]], temps, 2 * len(bode_frequencies()), "Bode")
     step = rows_by_temp(done.files[FILES["step"]], temps, 2, "step")
     internal = (rows_by_temp(done.files[FILES["internal"]], temps, 1, "internal") if FILES["internal"] in done.files
                 else None)
@@ -363,7 +406,8 @@ def corner_figures(sizing: dict, done: ngspice.Done, loop_done: ngspice.Done, co
         r_ext = (r_vi_extracted_ohm(netlist_path, sizing, corner, float(t)) if view_kind(view) == "extracted"
                  else None)
         out[k] = point_figures(sizing, corner, k, view, transfer[k], compliance[k][0], loop[k], step[k],
-                               internal[k][0] if internal else None, r_ext)
+                               internal[k][0] if internal else None, r_ext,
+                               bode_curves(bode[k], loop_done.files[FILES["bode"]]))
     return out
 
 

@@ -15,6 +15,7 @@ Iprobe 0 gate_drive dc 0 ac 0
 .control
 * {{ b.files.loop }}: temp_c code loop_gain_dc phase_dc_deg unity_gain_hz phase_margin_deg (unity_gain_hz -1: no
 * crossing; phase_dc_deg: the loop's phase at f_start, 0 for negative feedback)
+* {{ b.files.bode }}: temp_c code f_hz gain phase_deg, one line a frequency of the Bode curve
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -48,6 +49,14 @@ let phase_dc_deg = {$plot_i}.t_deg[0]
 let unity_gain_hz = {$plot_i}.f_unity
 let phase_margin_deg = 180 + {$plot_i}.deg_unity
 wrdata {{ b.files.loop }} temp_c code loop_gain_dc phase_dc_deg unity_gain_hz phase_margin_deg
+* the Bode curve the datasheet plots: |T| and its phase at the sweep's own points b.bode_points (its indices at
+* fixed log-spaced frequencies: the values the sweep computed, not interpolated; meas would keep 7 digits)
+{% for i in b.bode_points %}
+let f_hz = real({$plot_i}.frequency[{{ i }}])
+let gain = {$plot_i}.t_mag[{{ i }}]
+let phase_deg = {$plot_i}.t_deg[{{ i }}]
+wrdata {{ b.files.bode }} temp_c code f_hz gain phase_deg
+{% endfor %}
 destroy all
 alter vprobe acmag = 0
 alter iprobe acmag = 0
