@@ -11,6 +11,8 @@
   patap dnl cs --mc 40 --seed 11        Monte Carlo INL/DNL -> build/cs/mc.json
   patap check                           every figure against the spec table, and the unmet list
   patap milestone                       docs/milestone-1.md: hand prediction, limit and verdict of every row
+  patap datasheet [block ...]           docs/datasheet/<block>.md and its plots and layout picture, from
+                                        docs/signoff/<block>.json and the spec table (default: every drawn block)
 """
 import argparse
 import sys
@@ -25,7 +27,10 @@ from .units import parse_current
 # files (the model library in every deck, the DRC and LVS decks). `check` reads neither: it judges the figures
 # of build/*/signoff.json against the spec table and prints the unmet list.
 KIT_NEEDS = {"size": "numbers", "layout": "numbers", "milestone": "numbers",
-             "netlist": "files", "dnl": "files", "signoff": "files", "check": None}
+             "netlist": "files", "dnl": "files", "signoff": "files", "check": None,
+             # the pins quote the sizing (its numbers); the layout picture draws the block when it is missing and
+             # colours it with the kit's layer properties where the kit is installed, patap's own colours elsewhere
+             "datasheet": "numbers"}
 
 
 class _Parser(argparse.ArgumentParser):
@@ -72,6 +77,12 @@ def _parser() -> argparse.ArgumentParser:
     sub.add_parser("check", help="figures of build/*/signoff.json against the spec table; the unmet list")
     sp = sub.add_parser("milestone", help="write docs/milestone-1.md from the hand sizings and the spec table")
     sp.add_argument("--out", default=None, help="where to write it (default docs/milestone-1.md)")
+    sp = sub.add_parser("datasheet", help="docs/datasheet/<block>.md with its plots and layout picture, from the "
+                                          "committed full sign-off (docs/signoff/<block>.json) and the spec table")
+    sp.add_argument("blocks", nargs="*", help=f"{' | '.join(blocks.BLOCKS)} (default: every drawn block)")
+    sp.add_argument("--from", dest="summaries", default=None,
+                    help="the folder of the summaries (default docs/signoff)")
+    sp.add_argument("--out", default=None, help="the folder to write to (default docs/datasheet)")
     return p
 
 
@@ -89,6 +100,13 @@ def main(argv=None) -> int:
             kit.require(files=KIT_NEEDS[args.command] == "files")
         if args.command == "check":
             return flow.check()
+        if args.command == "datasheet":
+            from .report import datasheet
+            for name in args.blocks:
+                blocks.get(name)      # an unknown name fails here, before anything is read or written
+            datasheet.write(args.blocks, Path(args.summaries) if args.summaries else None,
+                            Path(args.out) if args.out else None)
+            return 0
         if args.command == "milestone":
             from .report import milestone
             milestone.write(Path(args.out) if args.out else None)

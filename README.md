@@ -40,8 +40,9 @@ on it (`patap check`). It is empty only when all of it is built and met.
 
 ## On a fresh machine
 
-Both commands install what they use into `.venv/` inside the checkout (pinned versions, `requirements.txt`),
-and need the machine's ngspice, Magic, netgen, KLayout and the sky130A kit in `$PDK_ROOT` (`$PDK`, default
+Both commands install what they use into `.venv/` inside the checkout (pinned versions, `requirements.txt`:
+numpy, scipy, jinja2, gdstk, pytest and, for the datasheets' plots, matplotlib 3.11.2 with every package it pulls
+in), and need the machine's ngspice, Magic, netgen, KLayout and the sky130A kit in `$PDK_ROOT` (`$PDK`, default
 sky130A, names it; any other name is refused in one line).
 
 The venv is made from `python3` (the first on PATH; `make main PYTHON3=/usr/bin/python3` picks another), Python
@@ -134,6 +135,8 @@ name and exits 1, and a test that called one fails with "<test> runs <tool> but 
     patap dnl cs --mc 40 --seed 11       Monte Carlo INL/DNL, all codes, all 9 PVT points -> build/cs/mc.json
     patap check                          figures against the spec table; the unmet list
     patap milestone                      docs/milestone-1.md from the sizings and the table
+    patap datasheet [block ...]          docs/datasheet/<block>.md, its plots and layout picture, from the committed
+                                         full sign-off docs/signoff/<block>.json and the spec table (below)
     python -m patap.characterise         re-measure the kit's mismatch -> src/patap/characterise/measured.json
 
 `signoff` builds whatever is missing or stale. Every block is drawn (cs, r2r, string and the V-to-I cell), and
@@ -147,7 +150,8 @@ offsets, the Monte Carlo at 40 samples a point on the schematic (a DAC's offsets
 R-C netlist (`patap.simulate.plan`, where every count and seed is chosen). On the drawn design it also writes its
 summary, `docs/signoff/<block>.json` and `.md`, which is committed: every row's worst value, point, view and
 margin, the verdict and its misses, both DRC counts, LVS and the pin order, the layout checks, the area and the
-drawn geometry's hash, the figures without their per-code vectors, the date, the command and the commit it ran on,
+drawn geometry's hash, the figures with the per-code vectors the datasheets plot (each point's INL and DNL rounded to 1e-9 LSB, the
+Monte Carlo's envelope per code, the V-to-I's transfer and loop gain curve; the others stay in the run folders), the date, the command and the commit it ran on,
 a digest of all of it, and a key of everything the result depends on (each part hashed: the package sources the
 sign-off read, every template, tool script and cell generator, the sizing, the schematic netlist, the spec table,
 the kit's model library, DRC deck, magicrc and netgen setup, and the versions of ngspice, Magic, netgen and
@@ -219,6 +223,44 @@ the spec table has (`unknown corner 'xx': the spec table has tt, ss, ff`): a cor
 **Planted faults are tests, not features.** The product draws only the design. Each fault is a small edit that a
 test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like any user's layout,
 `patap signoff <block> --gds COPY`; the test asserts the step that catches it (below).
+
+## Datasheets
+
+    patap datasheet                      every drawn block (cs, r2r, string, vtoi)
+    patap datasheet cs vtoi              these blocks
+    patap datasheet cs --from DIR --out DIR    summaries from DIR (default docs/signoff), pages to DIR (docs/datasheet)
+
+One page a block, `docs/datasheet/<block>.md`, with its PNGs beside it (`<block>-<plot>.png`, `<block>-layout.png`),
+generated from the block's committed full sign-off (`docs/signoff/<block>.json`) and the spec table; nothing in it
+is typed by hand (`src/patap/report/datasheet.py`, the page's text in `datasheet.md.j2`):
+
+- the sign-off's verdicts (DRC on both decks, LVS and pin order, layout checks, area);
+- the parameter table: every spec row that applies to the block (binding, derived, stretch: a stretch row not yet
+  measured says so), with its conditions (PVT points, views, loads, Monte Carlo count and seed), min, typ and max over
+  every reading the row is judged on (typ: the nominal schematic at tt/27 C), where the min and max were read, the
+  limit, the status, and the brief's words (a row the first milestone revised shows the brief's figure beside the
+  table's);
+- the pins in the order a parent instances the cell, each with its meaning (written once, `datasheet.pin_meaning`);
+- the bench conditions (corners, supplies, temperatures, views, loads, compliance, LSB, each Monte Carlo run);
+- plots drawn with **matplotlib 3.11.2** (Agg backend, pinned in `requirements.txt` and `pyproject.toml`;
+  `src/patap/report/plots.py`), 720 px wide at 100 dpi and reduced to a 128-colour palette (10-30 KB each): for a
+  DAC the transfer curve, INL per code and DNL per step at the 9 PVT points with the Monte Carlo envelope (least and
+  greatest over every sample of every point) and each point's sigma per code, and the full-scale histogram over
+  every sample; for the V-to-I its transfer, INL per code, loop gain (magnitude and phase, full scale and code 1, at
+  the 9 points) and its offset histogram. Each names at its foot, and in its caption, the summary, command and commit
+  its numbers come from, and the caption the summary's paths;
+- a picture of the signed-off layout drawn by **KLayout** in batch (`src/patap/report/scripts/layout_picture.py`,
+  `pya.LayoutView` and `save_image`, 800 px wide, the kit's layer colours from its `.lyp`, patap's own where the
+  kit has none) from `build/<block>/layout/<cell>.gds`, drawn when missing; a drawn layout whose geometry is not the
+  summary's is refused.
+
+A summary missing, garbled, of another block or whose digest is not its content's, and an unknown block, are a
+one-line error with exit status 2; every summary asked for is read before anything is drawn, and each file is written
+whole (a temporary file renamed). `tests/test_datasheet.py` holds every number of each committed page's table to the
+summary's value at the path it came from (the same readings `patap check` judges the rows on, held equal to
+`check.measured_values`), regenerates each page and its plots into another folder and compares them byte for byte
+with `docs/datasheet/` (the layout picture too, with the tools), and holds the error cases. A page made from a
+summary written before the sign-off kept the per-code vectors says which plot it cannot draw and why.
 
 ## Where each step lives (the signal chain)
 
@@ -353,7 +395,10 @@ wiring, not by matching.
 ## Packages
 
 Python 3.11 to 3.13, numpy, scipy, jinja2, gdstk and pytest (and pytest-xdist), pinned in `requirements.txt` (the
-same pins stand in `pyproject.toml`); setuptools is pinned as the build backend of the editable install. Every
+same pins stand in `pyproject.toml`); setuptools is pinned as the build backend of the editable install. The
+datasheets' plots use matplotlib 3.11.2 (Agg), pinned with every package it pulls in (contourpy 1.3.3, cycler
+0.12.1, fonttools 4.69.1, kiwisolver 1.5.1, packaging 26.4, pillow 13.0.0, pyparsing 3.3.4, python-dateutil 4.0.0,
+tzdata 2026.6), all from wheels on 3.11, 3.12 and 3.13. Every
 package the specification names is served, so none is replaced.
 
 ## What the default design measures (5-bit cs DAC, `make main`, 2026-12-16)
