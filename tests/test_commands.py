@@ -86,7 +86,7 @@ def _patap(argv, cwd, **env):
 # test's folder, so that a failure to refuse could not touch docs/.
 KIT_COMMANDS = {"size": ["size", "cs"], "netlist": ["netlist", "r2r", "--corner", "ss"], "layout": ["layout", "cs"],
                 "signoff": ["signoff", "cs"], "dnl": ["dnl", "cs", "--mc", "3"],
-                "milestone": ["milestone", "--out", "milestone-1.md"]}
+                "milestone": ["milestone", "--out", "milestone-1.md"], "datasheet": ["datasheet", "cs"]}
 
 
 def test_every_command_that_reads_the_kit_is_listed():

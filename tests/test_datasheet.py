@@ -419,13 +419,14 @@ def test_a_sizing_patap_gives_otherwise_now_is_refused(synthetic):
 @pytest.mark.tools
 @pytest.mark.parametrize("block", DRAWN)
 def test_the_layout_picture_is_klayouts_of_the_signed_off_layout(block, design_signoff, monkeypatch):
-    """The drawn design (the session's sign-off drew it) pictured by KLayout: a PNG as wide as asked, the same bytes
-    as the committed picture."""
+    """The drawn design (the session's sign-off drew it) pictured by KLayout: a PNG whose longer side is as long as
+    asked, the same bytes as the committed picture."""
     design_signoff(block)
     monkeypatch.chdir(ROOT)
     summary = _committed(block)
     data = D.layout_picture(summary, D.signed_off_sizing(summary))
-    assert data[:8] == b"\x89PNG\r\n\x1a\n" and int.from_bytes(data[16:20], "big") == D.PICTURE_WIDTH_PX
+    width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and max(width, height) == D.PICTURE_SIZE_PX
     assert len(data) <= PICTURE_MAX_BYTES
     assert data == (PAGES / f"{block}-layout.png").read_bytes()
 

@@ -47,7 +47,7 @@ from . import signoff_summary
 OUT_DIR = Path("docs") / "datasheet"       # under the checkout, beside docs/signoff/ (the folder patap runs in)
 TEMPLATE = "datasheet.md.j2"
 PICTURE_SCRIPT = Path(__file__).parent / "scripts" / "layout_picture.py"
-PICTURE_WIDTH_PX = 800
+PICTURE_SIZE_PX = 800        # the layout picture's longer side
 # The brief: "typ = tt/27 C nominal schematic"; the spec table's typical process at room temperature.
 TYPICAL = "tt/27"
 TYPICAL_VIEW = "schematic"
@@ -324,8 +324,9 @@ def parameters(summary: dict) -> list[dict]:
         cells = {}
         for key, pick in (("min", least), ("typ", typical), ("max", greatest)):
             r = pick(rs) if rs else None
-            cells[key] = Number(number(row, r.value) if r is not None else "-", r,
-                                where(r) if r is not None and key != "typ" and len(rs) > 1 else "")
+            # where a min or max was read; a truth that holds everywhere ("yes") has no one place to name
+            placed = r is not None and key != "typ" and len(rs) > 1 and r.value is not True
+            cells[key] = Number(number(row, r.value) if r is not None else "-", r, where(r) if placed else "")
         status = recorded["status"] + (" (on the unmet list)" if rid in unmet and recorded["status"] !=
                                        spec_check.PASS else "")
         out.append({"id": rid, "name": NAMES.get(rid, row["what"]), "unit": display_unit(row)[1],
@@ -565,7 +566,8 @@ def drawn_layout(summary: dict, sizing: dict) -> Path:
 
 
 def layout_picture(summary: dict, sizing: dict) -> bytes:
-    """A PNG of the signed-off layout, PICTURE_WIDTH_PX wide, drawn by KLayout (scripts/layout_picture.py)."""
+    """A PNG of the signed-off layout, PICTURE_SIZE_PX on its longer side, drawn by KLayout
+    (scripts/layout_picture.py)."""
     gds = drawn_layout(summary, sizing).resolve()
     run_dir = (build_dir(summary["block"]) / "datasheet").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -573,7 +575,7 @@ def layout_picture(summary: dict, sizing: dict) -> bytes:
     png.unlink(missing_ok=True)
     lyp = layer_properties()
     cmd = ["klayout", "-b", "-r", str(PICTURE_SCRIPT), "-rd", f"input={gds}", "-rd", f"top_cell={summary['cell']}",
-           "-rd", f"output={png}", "-rd", f"width={PICTURE_WIDTH_PX}", "-rd", f"lyp={lyp or ''}"]
+           "-rd", f"output={png}", "-rd", f"size={PICTURE_SIZE_PX}", "-rd", f"lyp={lyp or ''}"]
     # KLAYOUT_HOME in the run folder: nothing from the user's ~/.klayout reaches the picture
     env = dict(os.environ, KLAYOUT_HOME=str(run_dir / "klayout_home"))
     try:
@@ -647,7 +649,7 @@ def page(summary: dict, picture: bytes | None = None, picture_note: str = "") ->
         s=summary, block=b, sizing=sizing, parameters=parameters(summary), pins=pins(summary, sizing),
         plots=plot_list, picture_file=picture_file, picture_note=picture_note, footer=footer, spec=spec,
         corners=spec.corners(), temps=spec.temperatures(), bench=spec.bench(), mc_runs=monte_carlo_runs(summary),
-        loop_f=LOOP_F_HZ, loop_ppd=LOOP_POINTS_PER_DECADE, picture_width=PICTURE_WIDTH_PX,
+        loop_f=LOOP_F_HZ, loop_ppd=LOOP_POINTS_PER_DECADE, picture_size=PICTURE_SIZE_PX,
         picture_colours="the kit's layer colours" if layer_properties() else "patap's own layer colours",
         typical=TYPICAL, hertz=hertz)
     return Page(block, text, pngs)

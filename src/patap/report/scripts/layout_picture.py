@@ -1,9 +1,9 @@
 # KLayout (klayout -b -r): a picture of a drawn cell for its datasheet (patap.report.datasheet).
-# Variables (-rd): input=<gds> top_cell=<name> output=<png> width=<pixels> lyp=<layer properties file, or empty>
+# Variables (-rd): input=<gds> top_cell=<name> output=<png> size=<pixels of the longer side> lyp=<.lyp file, or empty>
 # Prints "PICTURE <width> <height>" on success, "PICTURE_ERROR <why>" otherwise (klayout -b exits 0 either way).
 import pya
 
-WIDTH = int(width)  # noqa: F821  (set by -rd)
+SIZE = int(size)  # noqa: F821  (set by -rd)
 # Own colours where the kit's layer properties are not found: the layers patap draws (FLOW-NOTES' table),
 # (layer, datatype, colour, dither pattern index: 0 solid, 1 hollow, 2.. hatches); pins and labels left out.
 OWN = [(64, 20, 0x8ca0ff, 9), (65, 20, 0x00cc66, 5), (65, 44, 0x996633, 5), (93, 44, 0xffff66, 1),
@@ -36,6 +36,10 @@ else:
     box = cell.dbbox()
     box = box.enlarged(0.02 * max(box.width(), box.height()))   # a thin white margin round the cell
     view.zoom_box(box)
-    height = max(1, round(WIDTH * box.height() / box.width()))
-    view.save_image(output, WIDTH, height)  # noqa: F821
-    print(f"PICTURE {WIDTH} {height}")
+    # the longer side SIZE pixels: a tall cell (r2r) as small a file as a wide one
+    if box.width() >= box.height():
+        width, height = SIZE, max(1, round(SIZE * box.height() / box.width()))
+    else:
+        width, height = max(1, round(SIZE * box.width() / box.height())), SIZE
+    view.save_image(output, width, height)  # noqa: F821
+    print(f"PICTURE {width} {height}")

@@ -250,7 +250,7 @@ is typed by hand (`src/patap/report/datasheet.py`, the page's text in `datasheet
   the 9 points) and its offset histogram. Each names at its foot, and in its caption, the summary, command and commit
   its numbers come from, and the caption the summary's paths;
 - a picture of the signed-off layout drawn by **KLayout** in batch (`src/patap/report/scripts/layout_picture.py`,
-  `pya.LayoutView` and `save_image`, 800 px wide, the kit's layer colours from its `.lyp`, patap's own where the
+  `pya.LayoutView` and `save_image`, 800 px on its longer side, the kit's layer colours from its `.lyp`, patap's own where the
   kit has none) from `build/<block>/layout/<cell>.gds`, drawn when missing; a drawn layout whose geometry is not the
   summary's is refused.
 
