@@ -91,6 +91,17 @@ def test_no_winner_names_what_stops_each():
     assert "No winner." in compare.page(compare.report(_cols(a, b)))
 
 
+def test_the_area_picture_draws_the_signed_off_rivals_only():
+    none = compare.report([compare.unsigned(n, "no sign-off") for n in ("cs", "r2r")])
+    assert compare.area_picture(none) is None
+    assert "nothing to draw" in compare.page(none)
+    some = compare.report([compare.unsigned("cs", "no sign-off"), *_cols(cases.summary("string", area=2500.0))])
+    png = compare.area_picture(some)
+    assert png[:8] == b"\x89PNG\r\n\x1a\n" and len(png) < 60_000
+    page = compare.page(some)
+    assert "datasheet/string-layout.png" in page and "datasheet/cs-layout.png" not in page
+
+
 # ---- the figures ---------------------------------------------------------------------------------------------------
 def test_full_scale_least_and_greatest_in_either_place():
     s = cases.summary("cs")
@@ -161,6 +172,10 @@ def test_compare_writes_the_committed_page_from_the_committed_sign_offs(tmp_path
     assert cli.main(["compare", "--no-build"]) == 0
     written = (tmp_path / "docs" / "compare.md").read_text()
     assert written == (ROOT / "docs" / "compare.md").read_text()
+    assert (tmp_path / "docs" / compare.AREA_PICTURE).read_bytes() == (ROOT / "docs" / compare.AREA_PICTURE).read_bytes()
+    for name in blocks.DACS:     # the page shows each rival's layout picture, which its datasheet holds
+        assert compare.LAYOUT_PICTURE.format(name=name) in written
+        assert (ROOT / "docs" / compare.LAYOUT_PICTURE.format(name=name)).is_file()
     data = json.loads((tmp_path / "build" / "compare.json").read_text())
     assert data["rivals"] == list(blocks.DACS)
     assert all(c["signed_off"] for c in data["columns"])

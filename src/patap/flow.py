@@ -20,7 +20,7 @@ from . import layout as draw
 from . import spec, spice
 from .area import drawn_area_um2, drawn_split_um2, klayout_area_um2
 from .errors import PatapError, attempt
-from .io import build_dir, quiet_c_stderr, read_json, write_json, write_text_atomic
+from .io import build_dir, quiet_c_stderr, read_json, write_bytes_atomic, write_json, write_text_atomic
 from .layout import checks as layout_checks
 from .layout.digest import geometry_sha256
 from .report import signoff_summary
@@ -696,6 +696,9 @@ def compare(build: bool = True) -> int:
         columns.append(rivals.column(name, summary) if summary else rivals.unsigned(name, why))
     data = rivals.report(columns)
     write_json(COMPARE_JSON, data)
+    picture = rivals.area_picture(data)
+    if picture is not None:
+        write_bytes_atomic(COMPARE_PAGE.parent / rivals.AREA_PICTURE, picture)
     text = rivals.page(data)
     write_text_atomic(COMPARE_PAGE, text)
     print(text)

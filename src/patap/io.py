@@ -17,12 +17,17 @@ def build_dir(dac: str) -> Path:
 def write_text_atomic(path: Path, text: str) -> Path:
     """A temporary file in the target's folder, then a rename: a reader never sees half a file, and a failure
     leaves the last good one."""
+    return write_bytes_atomic(path, text.encode())
+
+
+def write_bytes_atomic(path: Path, data: bytes) -> Path:
+    """As write_text_atomic, for bytes (a picture)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     try:
-        with os.fdopen(fd, "w") as handle:
-            handle.write(text)
+        with os.fdopen(fd, "wb") as handle:
+            handle.write(data)
         umask = os.umask(0)
         os.umask(umask)
         os.chmod(tmp, 0o666 & ~umask)   # mkstemp makes the file 0600; a result is readable like any other file

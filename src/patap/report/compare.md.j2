@@ -63,6 +63,24 @@ short Monte Carlo on the VDD/2 load beside the nominal sweeps on both loads.
 | LVS | {% for c in cols %}{{ cell(c, ("unique match" if c.lvs.unique_match else "NO UNIQUE MATCH") ~ (", pin order wrong" if c.lvs.pin_order_problems else "") if c.signed_off else "") }} | {% endfor %}
 
 
+## Pictures
+
+{% if cols | selectattr("signed_off") | list %}
+![the drawn area of each rival, split into its parts]({{ area_picture }})
+
+Each part as the sign-off measured it on the drawn layout: devices (diffusion inside the ring), resistors (resistor
+poly), wiring (the rest inside the ring: routing, straps, spacing), ring (the guard ring and all outside it).
+
+{% for c in cols if c.signed_off %}
+- {{ c.name }}, {{ c.area_um2 | um2 }} um2 (from its datasheet, `patap datasheet {{ c.name }}`):
+
+  ![the layout of {{ c.name }}]({{ layout_picture.format(name=c.name) }})
+
+{% endfor %}
+{% else %}
+No rival is signed off: nothing to draw.
+
+{% endif %}
 ## Where each worst value is
 
 {% for c in cols %}

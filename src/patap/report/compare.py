@@ -23,6 +23,8 @@ from .. import check as spec_check
 
 GATING_KINDS = ("binding", "derived")
 TEMPLATE = "compare.md.j2"
+AREA_PICTURE = "compare-area.png"         # beside docs/compare.md
+LAYOUT_PICTURE = "datasheet/{name}-layout.png"   # each rival's datasheet's (patap datasheet), beside it too
 SPLIT_PARTS = ("devices", "resistors", "wiring", "ring")
 
 
@@ -167,6 +169,19 @@ def report(columns: list[dict]) -> dict:
     return {"rivals": [c["name"] for c in columns], "columns": columns, "rows": rows, "choice": choose(columns)}
 
 
+def area_picture(data: dict) -> bytes | None:
+    """The signed-off rivals' drawn areas as bars split into their parts, with the area row's limit; None when no
+    rival is signed off."""
+    from . import plots        # matplotlib: only when a picture is drawn
+    split = {c["name"]: c["area_split_um2"] for c in data["columns"] if c["signed_off"]}
+    if not split:
+        return None
+    limit = spec.row("area_um2")["max"]
+    commits = sorted({(c["commit"] or "unknown")[:7] for c in data["columns"] if c["signed_off"]})
+    return plots.area_split(split, limit, "drawn area of each rival, split", f"patap compare: docs/signoff/*.json at "
+                            f"{', '.join(commits)}")
+
+
 def _environment() -> jinja2.Environment:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(Path(__file__).parent)), undefined=jinja2.StrictUndefined,
                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -180,5 +195,6 @@ def _environment() -> jinja2.Environment:
 
 def page(data: dict) -> str:
     """docs/compare.md (each line without trailing blanks: the table's last cell ends in one)."""
-    text = _environment().get_template(TEMPLATE).render(r=data)
+    text = _environment().get_template(TEMPLATE).render(r=data, area_picture=AREA_PICTURE,
+                                                        layout_picture=LAYOUT_PICTURE)
     return "\n".join(line.rstrip() for line in text.splitlines()) + "\n"

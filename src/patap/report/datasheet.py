@@ -27,7 +27,6 @@ import math
 import os
 import re
 import subprocess
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,7 +38,7 @@ from .. import check as spec_check
 from ..errors import PatapError
 from ..figures import linearity
 from ..figures.loop import LOOP_F_HZ, LOOP_POINTS_PER_DECADE
-from ..io import build_dir, read_json, write_json, write_text_atomic
+from ..io import build_dir, read_json, write_bytes_atomic, write_json, write_text_atomic
 from ..layout.digest import geometry_sha256
 from . import plots
 from . import signoff_summary
@@ -655,28 +654,11 @@ def page(summary: dict, picture: bytes | None = None, picture_note: str = "") ->
     return Page(block, text, pngs)
 
 
-def _write_bytes_atomic(path: Path, data: bytes) -> Path:
-    """As patap.io.write_text_atomic, for a PNG: a temporary file in the target's folder, then a rename."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "wb") as handle:
-            handle.write(data)
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(tmp, 0o666 & ~umask)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return path
-
-
 def write_page(pg: Page, out_dir: Path | None = None) -> list[Path]:
     """The page's PNGs, then the page, each whole; a PNG of the block's that the page no longer names is removed
     (the layout picture is kept when the page was made without it)."""
     out = Path(out_dir or OUT_DIR)
-    written = [_write_bytes_atomic(out / name, data) for name, data in sorted(pg.pngs.items())]
+    written = [write_bytes_atomic(out / name, data) for name, data in sorted(pg.pngs.items())]
     written.append(write_text_atomic(out / f"{pg.block}.md", pg.text))
     for old in out.glob(f"{pg.block}-*.png"):
         if old.name not in pg.pngs and old.name != f"{pg.block}-layout.png" and f"]({old.name})" not in pg.text:

@@ -182,3 +182,26 @@ def bode(curves: dict[str, dict], secondary: dict[str, dict], secondary_label: s
     mag.set_title(title, fontsize=10)
     _legend(mag, loc="lower left", ncol=3)
     return _png(fig, footer)
+
+
+PART_COLOURS = {"devices": "#1f77b4", "resistors": "#d62728", "wiring": "#bcbd22", "ring": "#7f7f7f"}
+
+
+def area_split(rivals: dict[str, dict], limit: float, title: str, footer: str) -> bytes:
+    """One horizontal bar a rival ({name: {part: um2}}, top to bottom in the order given), its parts stacked in
+    PART_COLOURS' order, and the area row's limit as a vertical line."""
+    fig, (ax,) = _figure((7.2, 1.5 + 0.55 * len(rivals)))
+    names = list(rivals)
+    rows = np.arange(len(names))[::-1]
+    left = np.zeros(len(names))
+    for part, shade in PART_COLOURS.items():
+        widths = np.array([rivals[n].get(part) or 0.0 for n in names])
+        ax.barh(rows, widths, left=left, color=shade, label=part, height=0.6)
+        left += widths
+    ax.axvline(limit, **LIMIT_STYLE, label=f"limit {limit:g} um2")
+    ax.set_yticks(rows, names, fontsize=9)
+    ax.set_xlabel("drawn area (um2)", fontsize=9)
+    ax.set_xlim(0, max(limit, float(left.max())) * 1.05)
+    ax.set_title(title, fontsize=10, pad=22)        # room for the legend between
+    _legend(ax, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=5)   # above the bars, under the title
+    return _png(fig, footer)
