@@ -8,6 +8,8 @@ absolute (an offset voltage: volts), the same for every element of an array, eac
                                      differences, times its sigma, summed in quadrature
     monte_carlo(f, nominal, spreads, count, seed)   the same figures from numpy random draws of the same model,
                                      the check that first order holds (and a tool where it would not)
+    propagate_curves(nominal, moved) the same first-order sum when the model is a simulator: each element's curve
+                                     with the element alone at +1 sigma (patap.simulate.mismatch)
 
 DNL and INL use the end-point LSB of patap.figures.linearity, so a common gain or offset error is no DNL/INL;
 full scale is the current at the last code, reported relative to its nominal value.
@@ -76,15 +78,12 @@ def propagate(model: Callable[[dict], np.ndarray], nominal: dict, spreads: dict[
              "by_parameter": {name: {"dnl", "inl", "full_scale_rel"}}} (sigmas; arrays over steps / codes)."""
     values = _check(nominal, spreads)
     base_currents = np.asarray(model(nominal), dtype=float)
-    codes = base_currents.size
-    base = _figures(base_currents)
-    total = np.zeros_like(base)
-    shares = {}
+    per_sigma: dict[str, list[np.ndarray]] = {}
     for name, spread in spreads.items():
         value = values[name]
         sigma = spread.absolute(value)
-        var = np.zeros_like(base)
         flat = value.reshape(-1)
+        per_sigma[name] = []
         for j in range(flat.size):
             step = STEP_IN_SIGMAS * sigma.reshape(-1)[j]
             if step == 0:
@@ -94,7 +93,21 @@ def propagate(model: Callable[[dict], np.ndarray], nominal: dict, spreads: dict[
             down[j] -= step
             f_up = _figures(model(_with(nominal, name, up.reshape(value.shape))))
             f_down = _figures(model(_with(nominal, name, down.reshape(value.shape))))
-            var += ((f_up - f_down) / (2 * STEP_IN_SIGMAS)) ** 2
+            per_sigma[name].append((f_up - f_down) / (2 * STEP_IN_SIGMAS))
+    return _sum_in_quadrature(base_currents, per_sigma)
+
+
+def _sum_in_quadrature(base_currents: np.ndarray, per_sigma: dict[str, list[np.ndarray]]) -> dict:
+    """propagate's result from each element's change of every figure (_figures) per sigma of its own, the
+    elements grouped by the name their share is reported under."""
+    codes = base_currents.size
+    base = _figures(base_currents)
+    total = np.zeros_like(base)
+    shares = {}
+    for name, changes in per_sigma.items():
+        var = np.zeros_like(base)
+        for change in changes:
+            var += change ** 2
         total += var
         d, n, fs = _split(np.sqrt(var), codes)
         shares[name] = {"dnl": d, "inl": n, "full_scale_rel": float(fs / base_currents[-1])}
@@ -102,6 +115,25 @@ def propagate(model: Callable[[dict], np.ndarray], nominal: dict, spreads: dict[
     bd, bn, _ = _split(base, codes)
     return {"dnl": d, "inl": n, "full_scale_rel": float(fs / base_currents[-1]),
             "nominal": {"dnl": bd, "inl": bn, "currents": base_currents}, "by_parameter": shares}
+
+
+def propagate_curves(nominal_currents, moved: dict[str, np.ndarray]) -> dict:
+    """propagate()'s first-order sum when the model is a simulation: `moved` gives, for each independent element,
+    the code -> current curve with that element alone at +1 sigma (its other elements nominal). Each element's
+    change of every figure per sigma is f(+1) - f(0), the one-sided difference, whose error is the element's
+    curvature (measured on the three rivals' schematics at their nine PVT points: within 0.5 % of the central
+    difference (f(+1) - f(-1)) / 2 at the major carries, for half the sweeps).
+
+    Returns propagate()'s dict, "by_parameter" holding each element alone."""
+    base = np.asarray(nominal_currents, dtype=float)
+    f0 = _figures(base)
+    per_sigma = {}
+    for name, up in moved.items():
+        up = np.asarray(up, dtype=float)
+        if up.shape != base.shape:
+            raise PatapError(f"element {name}: a curve of {up.shape} codes against the nominal {base.shape}")
+        per_sigma[name] = [_figures(up) - f0]
+    return _sum_in_quadrature(base, per_sigma)
 
 
 def monte_carlo(model: Callable[[dict], np.ndarray], nominal: dict, spreads: dict[str, Spread], count: int,

@@ -131,6 +131,14 @@ def mc_bench(b: dict) -> str:
     return render("dac_mc.cir.j2", b=b)
 
 
+def mismatch_bench(b: dict) -> str:
+    """Each mismatch element's nominal and +1 sigma value, then every code with each element alone at +/-1 sigma
+    (patap.simulate.mismatch); b["elements"]: [{"vector"}], b["values_results"]: where the values go."""
+    if not b["elements"]:
+        raise PatapError("a mismatch prediction needs at least one element")
+    return render("dac_mismatch.cir.j2", b=b)
+
+
 def ng_script(deck: str, seed: int) -> str:
     return render("ng_script.sp.j2", deck=deck, seed=int(seed))
 

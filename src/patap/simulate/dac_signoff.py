@@ -19,10 +19,11 @@ every other bench still runs.
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import spec
 from ..errors import attempt
 from ..io import cores
 from . import dac as benches
-from . import dac_loops
+from . import dac_loops, mismatch
 from ..figures import loop as loop_figs
 
 # The specification: "A numpy DAC model fed the extracted unit values must match ngspice INL within 0.1 LSB." Held
@@ -35,6 +36,15 @@ MODEL_INL_AGREEMENT_LSB = 0.1
 # point: a sweep whose full scale the .op bench does not reproduce within this is a bench that cannot be trusted,
 # and a miss, as the V-to-I's second readings are (the signed-off cs DAC: 1e-6 of full scale at worst).
 FULL_SCALE_AGREEMENT_REL = benches.FULL_SCALE_CHECK_REL
+
+# The Monte-Carlo-free prediction of the DNL sigma (patap.simulate.mismatch) against the schematic's Monte Carlo at
+# the same point and load (vdd2), at the two top carries (7->8, 15->16): |predicted / Monte Carlo - 1| within this
+# (issue 10), judged where the Monte Carlo has spec [monte_carlo] sigma_per_point_min_count samples. Recorded and
+# printed, not yet a miss: a point's 40-sample sigma scatters +/-11 %, and a corner's three temperatures share its
+# dies, so a right prediction falls outside 15 % at some corner and carry of a rival about 7 times in 10
+# (docs/mismatch-prediction.md, with the measured figures); whether this gates is the project's decision.
+PREDICTION_AGREEMENT_REL = 0.15
+PREDICTION = "mismatch"    # a point's prediction in the schematic figures; its comparison in the Monte Carlo's point
 
 # what signoff.json keeps of a point (the full per-code vectors stay in the run folders' JSON)
 KEEP = ("full_scale_current", "supply_current", "vdd_current", "zero_code_current", "v_iref", "lsb", "inl",
@@ -66,6 +76,10 @@ def schematic(block, sizing: dict, netlist: Path, out: Path, timer, plan):
             points=plan.points, workers=cores()))
     mc = with_offsets("schematic", both)
     figures = {corner: views("schematic", temps) for corner, temps in (figs or {}).items()}
+    with timer("schematic_mismatch_prediction"):
+        predicted, reasons["schematic mismatch prediction"] = attempt(lambda: mismatch.predict(
+            block, sizing, netlist, sizing["cell"], plan.points, out_dir=out, workers=cores()))
+    attach_prediction(figures, mc.get("schematic"), predicted or {}, sizing["bits"])
     loop_figures, loop_mc, loop_reasons = schematic_loops(block, sizing, netlist, out, timer, plan)
     return merge_loops((figures, present(mc), present(reasons)), (loop_figures, loop_mc, loop_reasons))
 
@@ -93,6 +107,76 @@ def extracted(block, sizing: dict, netlists: dict, out: Path, plan):
         figs, both, reasons = per_corner(netlists, figures, monte)
         mc = {k: v for view, pair in both.items() for k, v in with_offsets(view, pair).items()}
         return merge_loops((figs, mc, reasons), loops.result())
+
+
+def attach_prediction(figures: dict, mc: dict | None, predicted: dict, bits: int) -> None:
+    """Each point's prediction into its schematic figures (PREDICTION), and where the schematic's Monte Carlo has
+    the point, the two held against each other into the Monte Carlo's point (mismatch.compare_with_mc) and, over
+    its points, into the Monte Carlo's PREDICTION: the worst and the rms of |predicted / Monte Carlo - 1|, and the
+    sigmas pooled (rms) over the points, whose Monte Carlo holds 3 corners x its count of independent dies."""
+    comparisons = {}
+    for corner, temps in predicted.items():
+        for temp, fig in temps.items():
+            figures.setdefault(corner, {}).setdefault("schematic", {}).setdefault(temp, {})[PREDICTION] = fig
+            point = (mc or {}).get("points", {}).get(f"{corner}/{temp}")
+            if point is not None and "vdd2" in point:
+                point[PREDICTION] = comparisons[f"{corner}/{temp}"] = mismatch.compare_with_mc(fig, point["vdd2"],
+                                                                                               bits)
+    if comparisons:
+        mc[PREDICTION] = {"limit_rel": PREDICTION_AGREEMENT_REL, "worst": mismatch.worst_error(comparisons),
+                          "rms_error": mismatch.rms_error(comparisons), "pooled": mismatch.pooled(comparisons)}
+
+
+def prediction_disagreements(result: dict) -> list[str]:
+    """At every point of the schematic's Monte Carlo with spec [monte_carlo] sigma_per_point_min_count samples or
+    more: the prediction there, within PREDICTION_AGREEMENT_REL of the Monte Carlo's sigma at each top carry (a
+    point with no prediction, or a Monte Carlo sigma of 0 or NaN, disagrees). Printed by summary(); not in misses()
+    (PREDICTION_AGREEMENT_REL says why)."""
+    least = int(spec.monte_carlo()["sigma_per_point_min_count"])
+    out = []
+    for name, point in ((result.get("mc") or {}).get("schematic") or {}).get("points", {}).items():
+        if point.get("vdd2", {}).get("count", 0) < least:
+            continue
+        comparison = point.get(PREDICTION)
+        if comparison is None:
+            out.append(f"mismatch prediction at {name}: none to hold the Monte Carlo's {point['vdd2']['count']} "
+                       f"samples against")
+            continue
+        for carry, c in comparison["carries"].items():
+            if not c["error_rel"] <= PREDICTION_AGREEMENT_REL:       # a NaN misses too
+                out.append(f"mismatch prediction at {name}, DNL {carry}: sigma {c['predicted']:.4f} LSB predicted, "
+                           f"{c['monte_carlo']} LSB over {comparison['count']} Monte Carlo samples (ratio "
+                           f"{c['ratio']:.3f}; within {100 * PREDICTION_AGREEMENT_REL:g} % expected)")
+    return out
+
+
+def prediction_summary(result: dict) -> list[str]:
+    """The prediction's sigma at the top carries over the points, held against the schematic's Monte Carlo (the
+    worst and the rms of predicted / Monte Carlo - 1), and the ngspice seconds of each."""
+    preds = [fig[PREDICTION] for views_ in result.get("figures", {}).values()
+             for fig in views_.get("schematic", {}).values() if PREDICTION in fig]
+    if not preds:
+        return []
+    carries = list(preds[0]["sigma"]["carries"])[-2:]
+    text = (f"  mismatch prediction ({preds[0]['elements']} elements, {len(preds)} points): sigma "
+            + ", ".join(f"DNL {c} {min(p['sigma']['carries'][c] for p in preds):.4f}.."
+                        f"{max(p['sigma']['carries'][c] for p in preds):.4f}" for c in carries)
+            + f" LSB, full scale {100 * max(p['sigma']['full_scale_rel'] for p in preds):.2f} % at most")
+    lines = [text]
+    held = ((result.get("mc") or {}).get("schematic") or {}).get(PREDICTION)
+    if held and held["worst"]:
+        worst = held["worst"]
+        lines.append(f"  mismatch prediction against the Monte Carlo (vdd2): worst |pred/mc - 1| "
+                     f"{worst['error_rel']:.3f} ({worst['point']}, {worst['carry']}), rms over the points "
+                     + ", ".join(f"{c} {v:.3f}" for c, v in held["rms_error"].items()) + "; pooled over the points "
+                     + ", ".join(f"{c} {p['ratio']:.3f}" for c, p in held["pooled"].items()))
+    lines += [f"  not gated: {line}" for line in prediction_disagreements(result)]
+    seconds = result.get("ngspice_seconds") or {}
+    if "schematic_mismatch_prediction" in seconds:
+        lines.append(f"  ngspice time: mismatch prediction {seconds['schematic_mismatch_prediction']:.1f} s, "
+                     f"schematic Monte Carlo {seconds.get('schematic_monte_carlo', float('nan')):.1f} s (both "
+                     f"loads and the offsets)")
+    return lines
 
 
 def with_offsets(view: str, both: tuple | None) -> dict:
@@ -222,7 +306,7 @@ def summary(result: dict) -> list[str]:
                 f"{1e6 * min(s['full_scale_min'] for s in stats):.2f}.."
                 f"{1e6 * max(s['full_scale_max'] for s in stats):.2f} uA (sigma "
                 f"{100 * pooled['full_scale_sigma_rel']:.2f} %), pooled")
-    return lines + agreement_lines(result) + loop_summary(result)
+    return lines + agreement_lines(result) + loop_summary(result) + prediction_summary(result)
 
 
 # ---- the loops inside the DAC (Block.loops, patap.simulate.dac_loops) and its offsets (Block.offsets) ----------
