@@ -109,10 +109,10 @@ def values_text(count: int) -> str:
 HEADER = "v-sweep temp_c temp_circuit element code iout"      # wrdata puts a DC sweep's scale first
 
 
-def sweeps_text(count: int, temps=(27,), codes: int = 4, skip=None, circuit_temp=None) -> str:
+def sweeps_text(count: int, temps=(27,), codes: int = 4, skip=None, circuit_temp=None, group=False) -> str:
     lines = []
     for t in temps:
-        for e in range(-1, count):
+        for e in list(range(-1, count)) + ([-2, -3] if group else []):
             lines.append(HEADER)
             for c in range(codes):
                 if skip == (t, e, c):
@@ -127,9 +127,15 @@ def test_the_parsers_read_a_whole_file(tmp_path):
     nominal, up = mismatch.parse_values(tmp_path / "v.txt", 3)
     assert list(up - nominal) == [10.0, 10.0, 10.0]
     (tmp_path / "s.txt").write_text(sweeps_text(2, temps=(27, 125)))
-    got = mismatch.parse_sweeps(tmp_path / "s.txt", 2, [27, 125], 2)
-    assert got["125"]["up"][1, 3] == pytest.approx(3e-6 + 2e-9)
+    got = mismatch.parse_sweeps(tmp_path / "s.txt", [0, 1], [27, 125], 2)
+    assert got["125"]["up"][1][3] == pytest.approx(3e-6 + 2e-9)
     assert got["27"]["nominal"][3] == pytest.approx(3e-6)
+    assert got["27"]["group"] is None
+    (tmp_path / "g.txt").write_text(sweeps_text(2, temps=(27,), group=True))
+    got = mismatch.parse_sweeps(tmp_path / "g.txt", [0, 1], [27], 2, group=True)
+    assert got["27"]["group"][1][2] == pytest.approx(2e-6 - 2e-9)
+    with pytest.raises(PatapError, match="missing"):       # the group's two sweeps asked for, not there
+        mismatch.parse_sweeps(tmp_path / "s.txt", [0, 1], [27, 125], 2, group=True)
 
 
 @pytest.mark.parametrize("damage", ["short", "garbled", "missing", "empty", "repeated", "unknown"])
@@ -172,7 +178,57 @@ def test_a_damaged_sweeps_file_fails(tmp_path, damage):
     if damage != "missing":
         path.write_text(text)
     with pytest.raises(PatapError):
-        mismatch.parse_sweeps(path, 2, [27, 125] if damage != "temperature" else [125], 2)
+        mismatch.parse_sweeps(path, [0, 1], [27, 125] if damage != "temperature" else [125], 2)
+
+
+# ---- the quiet group (Block.quiet_mismatch) ------------------------------------------------------------------------
+def quiet_sweeps(group_effect: float) -> tuple[dict, list, list]:
+    """Four elements on a 32-code line: two swept alone (each moving code 16 by 0.1 LSB and code 8 by 0.05), two
+    in the quiet group, whose two sweeps move code 16 by `group_effect` LSB (all up) and half that (in turn)."""
+    base = 1e-6 * np.arange(CODES)
+    ups = []
+    for _ in range(2):
+        up = base.copy()
+        up[16] += 1e-7
+        up[8] += 5e-8
+        ups.append(up)
+    all_up, turn = base.copy(), base.copy()
+    all_up[16] += 1e-6 * group_effect
+    turn[16] += 0.5e-6 * group_effect
+    found = [mismatch.Element(f"x{k}:vth", "sky130_fd_pr__nfet_01v8", f"@m.{{dac}}.x{k}") for k in range(4)]
+    sweeps = {"nominal": base, "up": {0: ups[0], 1: ups[1]}, "group": (all_up, turn)}
+    return sweeps, found, [False, False, True, True]
+
+
+def test_a_quiet_group_enters_the_sum_as_its_larger_sweep():
+    sweeps, found, quiet = quiet_sweeps(0.01)
+    fig = mismatch.point_figures(sweeps, found, np.full(4, 1e-3), 5, quiet)
+    assert fig["sigma"]["dnl"][15] == pytest.approx(np.sqrt(2 * 0.1 ** 2 + 0.01 ** 2))
+    assert fig["quiet"] == {"elements": 2, "sigma_dnl_max_lsb": pytest.approx(0.01),
+                            "full_scale_sigma_rel": 0.0}
+    assert [s["element"] for s in fig["shares"]["15->16"]] == ["x1:vth", "x0:vth", mismatch.QUIET]
+
+
+@pytest.mark.parametrize("effect, fails", [(0.0141, False), (0.0143, True)])
+def test_a_quiet_group_that_moves_a_figure_fails(effect, fails):
+    """At DNL 15->16 (and 16->17, and INL at code 16) the swept elements give 0.1 x sqrt(2) LSB: the group may hold
+    1 % of the variance, a change of 0.01421 LSB; its larger sweep moves code 16 by `effect` LSB, just inside and
+    just past."""
+    sweeps, found, quiet = quiet_sweeps(effect)
+    limit = np.sqrt(mismatch.QUIET_SHARE_MAX / (1 - mismatch.QUIET_SHARE_MAX)) * 0.1 * np.sqrt(2)
+    assert (effect > limit) == fails
+    if fails:
+        with pytest.raises(PatapError, match="not quiet"):
+            mismatch.point_figures(sweeps, found, np.full(4, 1e-3), 5, quiet)
+    else:
+        mismatch.point_figures(sweeps, found, np.full(4, 1e-3), 5, quiet)
+
+
+def test_a_quiet_prefix_that_names_no_element_is_an_error():
+    found, _ = mismatch.elements(TINY.read_text(), "tiny_dac")
+    assert sum(mismatch.quiet_mask(found, ("xu1.xa.xs",))) == 2
+    with pytest.raises(PatapError, match="xtree"):
+        mismatch.quiet_mask(found, ("xu1.xa.xs", "xtree"))
 
 
 # ---- the 15 % agreement with the Monte Carlo ----------------------------------------------------------------------
@@ -294,6 +350,12 @@ def test_the_prediction_of_a_tiny_dac_matches_the_kits_monte_carlo_of_it(tmp_pat
         assert fig["sigma"]["full_scale_rel"] == pytest.approx(sampled["full_scale_sigma_rel"], rel=TINY_AGREEMENT)
         # the shares at the top carry: the units' mirror devices and resistors, never the inert dummy
         assert all(not s["element"].startswith("xdum") for s in fig["shares"]["3->4"])
+    # a block that calls its units' mirror devices quiet is wrong, and its prediction fails rather than drop them
+    loud = Block(name="tiny", kind="dac", what="a test's 3-bit DAC", default_bits=3, size=lambda *a: {},
+                 pins=lambda s: pins, schematic=lambda s: TINY.read_text(),
+                 quiet_mismatch=lambda s: ("xu1.xa.xm", "xu1.xb.xm"))
+    with pytest.raises(PatapError, match="not quiet"):
+        mismatch.predict(loud, sizing, netlist, "tiny_dac", {"tt": [27.0]}, out_dir=tmp_path / "loud")
 
 
 def test_the_disagreements_are_recorded_and_printed_but_do_not_fail_the_signoff_yet():

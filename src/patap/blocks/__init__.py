@@ -99,6 +99,9 @@ class Block:
         offset, a buffer's) on the samples of the DAC Monte Carlo; None: the DAC sign-off reads no offset.
     extracted_solver: ngspice's solver for the DAC benches on its R-C netlists ("klu", or None for the default
         sparse solver); the schematic always runs the default (patap.simulate.dac.solver).
+    quiet_mismatch(sizing) -> instance paths below the DAC (prefixes, e.g. "xcore.xtn") of devices that carry no DC
+        current reaching the output: the mismatch prediction (patap.simulate.mismatch) sweeps them as one group and
+        fails where the group moves a figure after all; none: every element is swept alone.
     """
     name: str
     kind: str                                   # "dac" or "cell"
@@ -119,6 +122,7 @@ class Block:
     loops: Callable[[dict, str, Path], list] = lambda sizing, view, netlist: []
     offsets: Callable[[dict, str, Path], object] = lambda sizing, view, netlist: None
     extracted_solver: str | None = "klu"
+    quiet_mismatch: Callable[[dict], tuple] = lambda sizing: ()
 
     def interfaces(self, sizing: dict) -> dict[str, list[str]]:
         """Every cell of the schematic that a parent instances by position, with its pins in that order: the top

@@ -17,7 +17,12 @@ sigmas within 0.5 % of the one-sided one, its even part (the curvature) 0.2..0.9
 What the sign-off keeps per PVT point ("mismatch" in the schematic figures): the predicted sigma of DNL per step and
 of INL per code (end-point LSB, as patap.figures.linearity), of full scale relative, at each carry, each element's
 sigma, and the largest shares at the two top carries. An element whose every terminal sits on one
-net (a dummy) carries no current whatever its value: it is listed as inert, never swept.
+net (a dummy) carries no current whatever its value: it is listed as inert, never swept. A block may name devices
+that carry no DC current reaching the output (Block.quiet_mismatch: the string's tree, 124 of its 204 elements):
+they are swept as one group, twice, and the prediction fails where the group moves a figure (QUIET_SHARE_MAX).
+
+Cost: one sweep of every code per swept element and PVT point, against one per sample and point for the Monte
+Carlo (benchmarks/mc_speed.py times both on the three rivals; docs/mismatch-prediction.md has the figures).
 """
 from __future__ import annotations
 
@@ -40,6 +45,14 @@ if TYPE_CHECKING:          # a type hint only: this layer takes a Block, it neve
 KIND = "mismatch_prediction"       # the run record's kind (flow.ngspice_seconds: "<view>_mismatch_prediction")
 VALUES = "values.txt"              # each element's nominal and +1 sigma value, beside render.RESULTS
 SHARES_TOP = 5                     # the largest shares kept per carry
+# A block's quiet elements (Block.quiet_mismatch: devices it says carry no DC current that reaches the output, such
+# as the string's tree, which feeds the V-to-I's gate) are swept as one group, twice: all at +1 sigma, and at +1 and
+# -1 sigma in turn; the larger change of each figure stands for the group in the sum. Where it is more than this
+# share of any figure's variance, the declaration is wrong and the prediction fails (sweep them one by one).
+# Measured on the string: its 124 tree elements swept one by one held 0.35 % of the variance at most (mostly the
+# solver's tolerance: 1e-4 LSB a sweep).
+QUIET_SHARE_MAX = 0.01
+SWEPT_NOMINAL, GROUP_ALL_UP, GROUP_ALTERNATING = -1, -2, -3     # the sweeps' element column besides the elements'
 
 
 @dataclass(frozen=True)
@@ -130,13 +143,25 @@ def _walk(subs: dict, cell: str, prefix: str, nets: dict, found: list, inert: li
 
 
 # ---- the runs ------------------------------------------------------------------------------------------------
+def quiet_mask(found: list[Element], prefixes) -> list[bool]:
+    """Which elements belong to the block's quiet group (instance paths starting with one of `prefixes`); a prefix
+    that names no element is an error (a declaration left behind by a changed netlist)."""
+    prefixes = tuple(p.lower() for p in prefixes)
+    idle = [p for p in prefixes if not any(e.name.startswith(p) for e in found)]
+    if idle:
+        raise PatapError(f"the block's quiet mismatch group names {', '.join(idle)}, which no element's instance path "
+                         f"starts with")
+    return [e.name.startswith(prefixes) if prefixes else False for e in found]
+
+
 def prediction_run(block: Block, sizing: dict, dac_path, cell: str, corner_name: str, temps, found: list[Element],
-                   out_dir, rc_tag: str = "schematic") -> ngspice.Run:
+                   quiet: list[bool], out_dir, rc_tag: str = "schematic") -> ngspice.Run:
     """One corner's process: the elements' values, then every temperature's sweeps (the deck: dac_mismatch)."""
     c = spec.corner(corner_name)
     b = dac._context(block, sizing, dac_path, cell, c, rc_tag, section_name=dac.section(f"{c.process}_mm"),
                      temps=list(temps))
-    b["elements"] = [{"vector": e.vector.format(dac="xdac").lower()} for e in found]
+    b["elements"] = [{"vector": e.vector.format(dac="xdac").lower(), "index": j, "quiet": q}
+                     for j, (e, q) in enumerate(zip(found, quiet))]
     b["values_results"] = VALUES
     name = f"mismatch_{rc_tag}_{c.name}"
     return ngspice.Run(name, Path(out_dir) / name, render.mismatch_bench(b), (b["results"], VALUES))
@@ -175,33 +200,28 @@ def parse_values(path: Path, count: int) -> tuple[np.ndarray, np.ndarray]:
     return nominal, up
 
 
-def parse_sweeps(path: Path, count: int, temps, bits: int) -> dict[str, dict]:
-    """{temp: {"nominal": currents, "up": (elements, codes) array}} of one corner's run; every (temperature,
-    element) must hold every code once, at the temperature asked for (element -1: the nominal sweep)."""
+def parse_sweeps(path: Path, swept: list[int], temps, bits: int, group: bool = False) -> dict[str, dict]:
+    """{temp: {"nominal": currents, "up": {element: currents}, "group": (all up, alternating) or None}} of one
+    corner's run; every (temperature, sweep) must hold every code once, at the temperature asked for."""
     n = 1 << bits
     rows = _rows(path, ("temp_c", "temp_circuit", "element", "code", "iout"))
     dac.check_temperature(rows, path)
     keys = [dac.temp_key(t) for t in temps]
-    out = {k: {"nominal": np.full(n, np.nan), "up": np.full((count, n), np.nan)} for k in keys}
-    seen: set = set()
+    sweeps = [SWEPT_NOMINAL] + list(swept) + ([GROUP_ALL_UP, GROUP_ALTERNATING] if group else [])
+    got = {(k, e): np.full(n, np.nan) for k in keys for e in sweeps}
     for r in rows:
         k, e, c = dac.temp_key(r["temp_c"]), int(round(r["element"])), int(round(r["code"]))
-        if k not in out or not 0 <= c < n or not -1 <= e < count:
-            raise PatapError(f"{path}: a line at {k} C, element {e}, code {c}: outside {keys} C x {count} elements "
-                             f"x {n} codes")
-        if (k, e, c) in seen:
+        if (k, e) not in got or not 0 <= c < n:
+            raise PatapError(f"{path}: a line at {k} C, element {e}, code {c}: outside {keys} C x the {len(sweeps)} "
+                             f"sweeps x {n} codes")
+        if not np.isnan(got[(k, e)][c]):
             raise PatapError(f"{path}: {k} C element {e} code {c} twice")
-        seen.add((k, e, c))
-        if e == -1:
-            out[k]["nominal"][c] = r["iout"]
-        else:
-            out[k]["up"][e, c] = r["iout"]
-    for k in keys:
-        missing = int(np.isnan(out[k]["nominal"]).sum() + np.isnan(out[k]["up"]).sum())
-        if missing:
-            raise PatapError(f"{path}: {missing} of {(count + 1) * n} code currents missing at {k} C; the bench "
-                             f"stopped early")
-    return out
+        got[(k, e)][c] = r["iout"]
+    missing = sum(int(np.isnan(v).sum()) for v in got.values())
+    if missing:
+        raise PatapError(f"{path}: {missing} of {len(got) * n} code currents missing; the bench stopped early")
+    return {k: {"nominal": got[(k, SWEPT_NOMINAL)], "up": {e: got[(k, e)] for e in swept},
+                "group": (got[(k, GROUP_ALL_UP)], got[(k, GROUP_ALTERNATING)]) if group else None} for k in keys}
 
 
 # ---- the figures ---------------------------------------------------------------------------------------------
@@ -210,20 +230,44 @@ def top_carries(bits: int) -> list[str]:
     return list(carry_steps(bits))[-2:]
 
 
-def point_figures(sweeps: dict, found: list[Element], sigma: np.ndarray, bits: int) -> dict:
-    """One PVT point's prediction from its sweeps (parse_sweeps at one temperature) and each element's sigma."""
+QUIET = "quiet group"     # the quiet group's entry among the shares
+
+
+def point_figures(sweeps: dict, found: list[Element], sigma: np.ndarray, bits: int,
+                  quiet: list[bool] | None = None) -> dict:
+    """One PVT point's prediction from its sweeps (parse_sweeps at one temperature) and each element's sigma; the
+    quiet group (`quiet`, by element) enters the sum as the larger change of each figure of its two sweeps."""
+    quiet = quiet or [False] * len(found)
     names = [e.name for e in found]
-    got = propagate_curves(sweeps["nominal"], {name: sweeps["up"][j] for j, name in enumerate(names)})
+    got = propagate_curves(sweeps["nominal"], {e.name: sweeps["up"][j] for j, (e, q) in enumerate(zip(found, quiet))
+                                               if not q})
+    group = {}
+    if any(quiet):
+        one = [propagate_curves(sweeps["nominal"], {QUIET: curve}) for curve in sweeps["group"]]
+        group = {k: np.maximum(one[0][k], one[1][k]) for k in ("dnl", "inl", "full_scale_rel")}
+        for k in group:
+            total = np.atleast_1d(np.square(got[k]) + np.square(group[k]))
+            share = np.divide(np.atleast_1d(np.square(group[k])), total, out=np.zeros_like(total), where=total > 0)
+            worst = float(np.max(share))
+            if worst > QUIET_SHARE_MAX:
+                raise PatapError(f"the block's quiet mismatch group ({sum(quiet)} elements) moves {k} by "
+                                 f"{100 * worst:.1f} % of its variance ({100 * QUIET_SHARE_MAX:g} % at most): it is not "
+                                 f"quiet; name fewer devices in Block.quiet_mismatch")
+            got[k] = np.sqrt(np.square(got[k]) + np.square(group[k]))
+        got["by_parameter"][QUIET] = group
     carries = carry_steps(bits)
     shares = {}
     for label in top_carries(bits):
         index = carries[label]
         total = float(got["dnl"][index])
-        each = sorted(((float(got["by_parameter"][nm]["dnl"][index]), nm) for nm in names), reverse=True)
+        each = sorted(((float(s["dnl"][index]), nm) for nm, s in got["by_parameter"].items()), reverse=True)
         shares[label] = [{"element": nm, "sigma_lsb": s, "fraction": (s / total) ** 2 if total > 0 else float("nan")}
                          for s, nm in each[:SHARES_TOP]]
     return {
         "elements": len(found),
+        "quiet": {"elements": sum(quiet),
+                  **({"sigma_dnl_max_lsb": float(np.max(group["dnl"])),
+                      "full_scale_sigma_rel": float(group["full_scale_rel"])} if group else {})},
         "sigma": {"dnl": got["dnl"].tolist(), "inl": got["inl"].tolist(),
                   "full_scale_rel": got["full_scale_rel"],
                   "carries": {label: float(got["dnl"][i]) for label, i in carries.items()},
@@ -244,8 +288,11 @@ def predict(block: Block, sizing: dict, dac_netlist_path, cell: str, points=None
     found, inert = elements(Path(dac_netlist_path).read_text(errors="replace"), cell)
     if not found:
         raise PatapError(f"{cell}: no mismatch element found in {dac_netlist_path}")
+    quiet = quiet_mask(found, block.quiet_mismatch(sizing))
+    swept = [j for j, q in enumerate(quiet) if not q]
+    group = any(quiet)
     bits = sizing["bits"]
-    runs = {name: prediction_run(block, sizing, dac_netlist_path, cell, name, temps, found, out, rc_tag)
+    runs = {name: prediction_run(block, sizing, dac_netlist_path, cell, name, temps, found, quiet, out, rc_tag)
             for name, temps in plan.items()}
     done = ngspice.run_many(list(runs.values()), workers)
     result: dict = {}
@@ -253,7 +300,7 @@ def predict(block: Block, sizing: dict, dac_netlist_path, cell: str, points=None
     for name, temps in plan.items():
         d = done[runs[name].name]
         dac.check_log_temperatures(d.run_dir / ngspice.LOG,
-                                   [27.0, 27.0] + [t for t in temps for _ in range(len(found) + 1)])
+                                   [27.0, 27.0] + [t for t in temps for _ in range(len(swept) + 1 + 2 * group)])
         nominal, up = parse_values(d.files[VALUES], len(found))
         sigma = up - nominal
         still = [e.name for e, s in zip(found, sigma) if not s != 0]
@@ -262,16 +309,17 @@ def predict(block: Block, sizing: dict, dac_netlist_path, cell: str, points=None
                              f"({', '.join(still[:4])}{' ...' if len(still) > 4 else ''}): the kit varies another "
                              f"parameter than KIT_ELEMENTS names")
         sigmas[name] = sigma.tolist()
-        sweeps = parse_sweeps(d.files[render.RESULTS], len(found), temps, bits)
+        sweeps = parse_sweeps(d.files[render.RESULTS], swept, temps, bits, group)
         result[name] = {}
         for t in temps:
-            fig = point_figures(sweeps[dac.temp_key(t)], found, sigma, bits)
+            fig = point_figures(sweeps[dac.temp_key(t)], found, sigma, bits, quiet)
             fig["runs"] = {runs[name].name: round(d.wall_s, 3)}
             result[name][dac.temp_key(t)] = fig
     io.write_json(out / f"mismatch_{rc_tag}.json",
                   {"kind": KIND, "cell": cell, "netlist": str(Path(dac_netlist_path).resolve()), "rc_tag": rc_tag,
-                   "elements": [{"name": e.name, "device": e.device, "vector": e.vector,
-                                 "sigma": {c: s[j] for c, s in sigmas.items()}} for j, e in enumerate(found)],
+                   "elements": [{"name": e.name, "device": e.device, "vector": e.vector, "quiet": q,
+                                 "sigma": {c: s[j] for c, s in sigmas.items()}}
+                                for j, (e, q) in enumerate(zip(found, quiet))],
                    "inert": inert, "figures": result,
                    "runs": {n: round(x.wall_s, 3) for n, x in done.items()}})
     return result

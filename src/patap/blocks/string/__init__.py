@@ -166,4 +166,9 @@ BLOCK = Block(
     # (98 s against 122 s)
     extracted_solver=None,
     # the V-to-I's loop and offset, measured on the whole DAC as any host of the V-to-I measures them
-    loops=lambda sizing, view, netlist: [in_host.loop(sizing, view, netlist)], offsets=in_host.offsets)
+    loops=lambda sizing, view, netlist: [in_host.loop(sizing, view, netlist)], offsets=in_host.offsets,
+    # the tree's transmission gates pass the selected tap to the V-to-I's input, a gate: no DC current flows through
+    # them, so their threshold mismatch moves no code (swept one by one at the nine PVT points: 0.35 % of any
+    # figure's variance at most, the solver's tolerance), and the mismatch prediction sweeps their 124 elements as
+    # one group instead of 124 times (simulate.mismatch.QUIET_SHARE_MAX holds it to that)
+    quiet_mismatch=lambda sizing: ("xcore.xtn", "xcore.xtp"))
