@@ -144,8 +144,9 @@ def prediction_disagreements(result: dict) -> list[str]:
             continue
         for carry, c in comparison["carries"].items():
             if not c["error_rel"] <= PREDICTION_AGREEMENT_REL:       # a NaN misses too
+                sampled = "no" if c["monte_carlo"] is None else f"{c['monte_carlo']:.4f}"
                 out.append(f"mismatch prediction at {name}, DNL {carry}: sigma {c['predicted']:.4f} LSB predicted, "
-                           f"{c['monte_carlo']} LSB over {comparison['count']} Monte Carlo samples (ratio "
+                           f"{sampled} LSB over {comparison['count']} Monte Carlo samples (ratio "
                            f"{c['ratio']:.3f}; within {100 * PREDICTION_AGREEMENT_REL:g} % expected)")
     return out
 
