@@ -75,8 +75,22 @@ def ci_run_built(path: str) -> bool:
             and len(run["commit"]) == 40 and run["command"].startswith("HOME=$(mktemp -d)"))
 
 
+def prediction_held(names: str) -> bool:
+    """Every named rival's committed full sign-off holds its Monte-Carlo-free prediction within the agreement at
+    every point of its schematic Monte Carlo (simulate.dac_signoff.prediction_disagreements), and has a prediction to
+    hold: a summary without one is not met."""
+    from patap.report import signoff_summary
+    from patap.simulate import dac_signoff
+    for name in names.split():
+        result = signoff_summary.read(name)["result"]
+        points = ((result.get("mc") or {}).get("schematic") or {}).get("points") or {}
+        if not points or dac_signoff.prediction_disagreements(result):
+            return False
+    return True
+
+
 PROBES = {"cli": cli_built, "fault": fault_built, "test": defined_test, "file": file_built,
-          "function": function_built, "ci_run": ci_run_built}
+          "function": function_built, "ci_run": ci_run_built, "prediction_held": prediction_held}
 
 
 def built(item: dict) -> bool:
