@@ -85,8 +85,34 @@ def _cs_figure(corner: str, temp: str, view: str) -> dict:
         check["model_from_units"] = {"inl_abs_max": 5e-15, "dnl_abs_max": 6e-15, "monotonic": True,
                                      "inl_max_diff_lsb": 6.6e-6, "dnl_max_diff_lsb": 8.3e-7}
         check["probes"] = {f"iu_b{b}u{u}": lsb for b in range(BITS) for u in range(1 << b)}
+        fig["mismatch"] = _cs_prediction(i)
     fig["check"] = check
     return fig
+
+
+def _cs_prediction(i: int) -> dict:
+    """One point's Monte-Carlo-free prediction (simulate.mismatch.point_figures) as the schematic figures keep it."""
+    carries = {c: 0.021 + 0.016 * b + 0.0004 * i for b, c in enumerate(CARRIES)}
+    dnl = [0.02 + 0.0005 * k for k in range(CODES - 1)]
+    inl = [0.0] + [0.03 + 0.0004 * k for k in range(1, CODES - 1)] + [0.0]
+    names = [f"xb{b}u{u}_{d}:vth" for b in range(BITS) for u in range(1 << b) for d in ("cs", "cas")]
+    return {"elements": 126, "quiet": {"elements": 0},
+            "sigma": {"dnl": dnl, "inl": inl, "full_scale_rel": 0.0127 + 0.0001 * i, "carries": carries,
+                      "inl_max": max(inl)},
+            "shares": {c: [{"element": names[-1 - k], "sigma_lsb": 0.0163 - 0.0001 * k, "fraction": 0.054}
+                           for k in range(5)] for c in CARRIES[-2:]},
+            "element_sigmas": [{"element": n, "sigma": 0.0015 if n.endswith("cs:vth") else 0.0028} for n in names],
+            "runs": {f"mismatch_schematic_{CORNERS[i // len(TEMPS)]}": 60.0}}
+
+
+def _cs_held(prediction: dict, mc: dict) -> dict:
+    """A point's prediction held against its Monte Carlo (simulate.mismatch.compare_with_mc), by hand."""
+    def against(p, m):
+        return {"predicted": p, "monte_carlo": m, "ratio": p / m, "error_rel": abs(p / m - 1)}
+    return {"count": mc["count"],
+            "carries": {c: against(prediction["sigma"]["carries"][c], mc["sigma_dnl_carries_lsb"][c])
+                        for c in CARRIES[-2:]},
+            "full_scale_sigma_rel": against(prediction["sigma"]["full_scale_rel"], mc["full_scale_sigma_rel"])}
 
 
 def _mc_load(i: int, count: int, load: str) -> dict:
@@ -142,6 +168,9 @@ def _cs_mc(view: str, corners, loads, count: int) -> dict:
                 points[f"{corner}/{temp}"]["check"] = {
                     "model_from_bits_inl_max_diff_lsb": 1.1e-5, "model_from_bits_dnl_max_diff_lsb": 5.2e-6,
                     "model_from_units_inl_max_diff_lsb": 8.1e-6, "model_from_units_dnl_max_diff_lsb": 1.0e-6}
+                # the prediction held against this point's Monte Carlo (dac_signoff.attach_prediction)
+                points[f"{corner}/{temp}"]["mismatch"] = _cs_held(_cs_prediction(i),
+                                                                  points[f"{corner}/{temp}"]["vdd2"])
     parts = max(1, -(-count // 20))
     run = {"block": "cs", "count": count, "seed": SEED,
            "run_seeds": {c: [SEED * 10000 + 1000 * CORNERS.index(c) + k for k in range(parts)] for c in corners},
@@ -153,6 +182,14 @@ def _cs_mc(view: str, corners, loads, count: int) -> dict:
     if view == "schematic":
         run["check"] = {"model_from_bits_inl_max_diff_lsb": 1.2e-5, "model_from_bits_dnl_max_diff_lsb": 5.8e-6,
                         "model_from_units_inl_max_diff_lsb": 8.7e-6, "model_from_units_dnl_max_diff_lsb": 1.1e-6}
+        held = [p["mismatch"] for p in points.values()]
+        run["mismatch"] = {
+            "limit_rel": 0.15,
+            "worst": {"error_rel": max(h["carries"]["15->16"]["error_rel"] for h in held), "point": POINTS[0],
+                      "carry": "15->16", "ratio": held[0]["carries"]["15->16"]["ratio"]},
+            "rms_error": {c: _rms([h["carries"][c]["ratio"] - 1 for h in held]) for c in CARRIES[-2:]},
+            "pooled": {c: {"predicted": 0.05, "monte_carlo": 0.05, "ratio": 1.0, "error_rel": 0.0}
+                       for c in CARRIES[-2:]}}
     return run
 
 
@@ -182,7 +219,7 @@ def _tools(block: str, cell: str, area: float, nwell: str) -> dict:
         "steps": {},
         "seconds": {"sizing": 0.9, "layout": 4.2, "layout_checks": 8.3, "drc_lvs_rcx": 21.0},
         "ngspice_seconds": {"schematic_sweeps": 89.5, "schematic_monte_carlo": 91.5, "extracted_sweeps": 193.1,
-                            "extracted_monte_carlo": 91.8},
+                            "extracted_monte_carlo": 91.8, "schematic_mismatch_prediction": 180.0},
         "schematic_reused_from": None, "misses": [], "passed": True,
     }
 

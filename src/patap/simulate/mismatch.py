@@ -273,7 +273,7 @@ def point_figures(sweeps: dict, found: list[Element], sigma: np.ndarray, bits: i
                   "carries": {label: float(got["dnl"][i]) for label, i in carries.items()},
                   "inl_max": float(np.max(got["inl"]))},
         "shares": shares,
-        "element_sigmas": {nm: float(s) for nm, s in zip(names, sigma)},
+        "element_sigmas": [{"element": nm, "sigma": float(s)} for nm, s in zip(names, sigma)],
     }
 
 
