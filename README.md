@@ -135,6 +135,11 @@ name and exits 1, and a test that called one fails with "<test> runs <tool> but 
     patap dnl cs --mc 40 --seed 11       Monte Carlo INL/DNL, all codes, all 9 PVT points -> build/cs/mc.json
     patap check                          figures against the spec table; the unmet list
     patap milestone                      docs/milestone-1.md from the sizings and the table
+    patap compare                        the three rivals side by side from their full sign-offs (each one missing or
+                                         stale is signed off first) and the winner on drawn, signed-off area
+                                         -> docs/compare.md, docs/compare-area.png, build/compare.json (below)
+    patap compare --no-build             the same, signing nothing off: a rival without a current full sign-off is
+                                         shown as not signed off, never left out
     patap datasheet [block ...]          docs/datasheet/<block>.md, its plots and layout picture, from the committed
                                          full sign-off docs/signoff/<block>.json and the spec table (below)
     python -m patap.characterise         re-measure the kit's mismatch -> src/patap/characterise/measured.json
@@ -215,7 +220,7 @@ A bad input (an unknown block or corner, bits out of range, a current such as `4
 lacks the top cell) gets one line on stderr and exit status 2, and leaves earlier results as they were (every
 result is written to a temporary file and renamed). A kit patap does not have (tests use the made-up name
 `nokit`, `PDK=nokit`) is refused by every command that reads the kit or its numbers (`size`, `netlist`, `layout`,
-`signoff`, `dnl`, `milestone`, and `python -m patap.characterise`): one line naming it, before anything is read or
+`signoff`, `dnl`, `milestone`, `compare`, `datasheet`, and `python -m patap.characterise`): one line naming it, before anything is read or
 written (`kit.require`, one check; `cli.KIT_NEEDS` says what each command reads). `check` reads neither: it judges
 build/*/signoff.json against the spec table, whatever `$PDK` says. An unknown corner is named with the corners
 the spec table has (`unknown corner 'xx': the spec table has tt, ss, ff`): a corner is not a kit.
