@@ -1,12 +1,12 @@
 # cs: full sign-off (cs_dac_b5, 5 bits)
 
-Written by `patap signoff cs --bits 5 --ifs 4e-05` on 2026-12-18 at commit 1f6f0e3e17bf4e8e0c7c5421d6df65d272c7071c (full form: 9 PVT points, seed 11); key e6db12d39d361a83. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+Written by `patap signoff cs --bits 5 --ifs 4e-05` on 2026-12-18 at commit e9b6a806de17350d5fd501203f444fa4189fc039 (full form: 9 PVT points, seed 11); key e72ee629f8255205. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
 
 - verdict: **PASSED**
 - DRC: KLayout (the kit's full deck) 0, Magic 0
 - LVS: match, pin order ok
 - layout checks: guard ring ok, nwell ring ok
-- drawn area: 1724.0 um2
+- drawn area: 1724.0 um2 (ring 105.6, devices 411.7, resistors 0.0, wiring 1206.8)
 - tools: ngspice ngspice-45, magic 8.3.629, netgen Netgen 1.5.321, klayout KLayout 0.30.8
 
 | row | kind | limit | worst | margin | status | where |

@@ -1,12 +1,12 @@
 # string: full sign-off (string_dac_b5, 5 bits)
 
-Written by `patap signoff string` on 2026-12-18 at commit 8e6cd378a740c0a0a8413a29554e22b9434bbf37 (full form: 9 PVT points, seed 11); key 98acdc6604bf7010. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+Written by `patap signoff string` on 2026-12-18 at commit e9b6a806de17350d5fd501203f444fa4189fc039 (full form: 9 PVT points, seed 11); key e9ec4cb51c385a08. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
 
 - verdict: **PASSED**
 - DRC: KLayout (the kit's full deck) 0, Magic 0
 - LVS: match, pin order ok
 - layout checks: guard ring ok, nwell ring ok
-- drawn area: 2991.3 um2
+- drawn area: 2991.3 um2 (ring 122.6, devices 860.4, resistors 147.4, wiring 1860.8)
 - tools: ngspice ngspice-45, magic 8.3.629, netgen Netgen 1.5.321, klayout KLayout 0.30.8
 
 | row | kind | limit | worst | margin | status | where |

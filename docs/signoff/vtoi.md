@@ -1,12 +1,12 @@
 # vtoi: full sign-off (vtoi_b5, 5 bits)
 
-Written by `patap signoff vtoi` on 2026-12-18 at commit 1f6f0e3e17bf4e8e0c7c5421d6df65d272c7071c (full form: 9 PVT points, seed 11); key 683adbf82ffb1eaf. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+Written by `patap signoff vtoi` on 2026-12-18 at commit e9b6a806de17350d5fd501203f444fa4189fc039 (full form: 9 PVT points, seed 11); key c0dac6233d848d33. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
 
 - verdict: **PASSED**
 - DRC: KLayout (the kit's full deck) 0, Magic 0
 - LVS: match, pin order ok
 - layout checks: guard ring ok, nwell ring ok
-- drawn area: 1643.4 um2
+- drawn area: 1643.4 um2 (ring 84.2, devices 680.0, resistors 32.6, wiring 846.6)
 - tools: ngspice ngspice-45, magic 8.3.629, netgen Netgen 1.5.321, klayout KLayout 0.30.8
 
 | row | kind | limit | worst | margin | status | where |
