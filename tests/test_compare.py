@@ -180,3 +180,31 @@ def test_compare_writes_the_committed_page_from_the_committed_sign_offs(tmp_path
     assert data["rivals"] == list(blocks.DACS)
     assert all(c["signed_off"] for c in data["columns"])
     assert data["choice"]["winner"] in blocks.DACS
+
+
+def _with_prediction(s, carries_at: dict, worst=None):
+    out = s
+    for (corner, temp), carries in carries_at.items():
+        out = cases.set_path(out, ("result", "figures", corner, "schematic", temp, "mismatch"),
+                             {"sigma": {"carries": carries}})
+    if worst:
+        out = cases.set_path(out, ("result", "mc", "schematic", "mismatch"),
+                             {"worst": worst, "pooled": {"7->8": {"ratio": 0.98}, "15->16": {"ratio": 1.05}}})
+    return out
+
+
+def test_the_predicted_sigma_is_the_greatest_major_carry_in_either_order():
+    s = cases.summary("cs")
+    a = _with_prediction(s, {("tt", "27"): {"7->8": 0.05, "15->16": 0.07, "3->4": 0.5},
+                             ("ff", "125"): {"7->8": 0.09, "15->16": 0.06}},
+                         worst={"ratio": 1.19, "point": "tt/125", "carry": "15->16", "error_rel": 0.19})
+    got = compare.predicted_sigma(a["result"])
+    assert got["value"] == 0.09 and got["where"] == "ff/125 7->8"      # 3->4 is no major carry
+    assert got["worst_error"]["ratio"] == 1.19 and got["pooled_ratio"] == {"7->8": 0.98, "15->16": 1.05}
+    b = _with_prediction(s, {("tt", "27"): {"7->8": 0.09, "15->16": 0.07}, ("ff", "125"): {"7->8": 0.05,
+                                                                                          "15->16": 0.06}})
+    got = compare.predicted_sigma(b["result"])
+    assert got["value"] == 0.09 and got["where"] == "tt/27 7->8" and got["worst_error"] is None
+    assert "not measured" in compare.page(compare.report(_cols(b)))
+    none = compare.predicted_sigma(s["result"])
+    assert none["value"] is None and none["where"] == "not measured"

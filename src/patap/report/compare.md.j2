@@ -54,6 +54,11 @@ short Monte Carlo on the VDD/2 load beside the nominal sweeps on both loads.
 
 | major-carry DNL sigma, worst (LSB) | {% for c in cols %}{{ cell(c, c.sigma_major_carry.value | lsb if c.signed_off else "") }} | {% endfor %}
 
+| the same, predicted without Monte Carlo, worst (LSB) | {% for c in cols %}{{ cell(c, c.sigma_major_carry_predicted.value | lsb if c.signed_off else "") }} | {% endfor %}
+
+{% macro held(p) %}{% if p.worst_error %}{{ p.worst_error.ratio | ratio }} ({{ p.worst_error.point }} {{ p.worst_error.carry }}); {{ p.pooled_ratio.values() | map("ratio") | join(", ") }}{% else %}not measured{% endif %}{% endmacro %}
+| prediction / 40-sample Monte Carlo: worst, and pooled over the 9 points at 7->8, 15->16 | {% for c in cols %}{{ cell(c, held(c.sigma_major_carry_predicted) if c.signed_off else "") }} | {% endfor %}
+
 | output compliance, worst (V) | {% for c in cols %}{{ cell(c, c.output_compliance.value | fmt if c.signed_off else "") }} | {% endfor %}
 
 | devices (schematic, own cells expanded) | {% for c in cols %}{{ cell(c, ((c.device_count | string) ~ " (" ~ (c.devices.items() | map("join", ": ") | join(", ")) ~ ")" if c.device_count is not none else "not recorded") if c.signed_off else "") }} | {% endfor %}

@@ -83,6 +83,25 @@ def worst_linearity(result: dict, figure: str, extracted: bool) -> dict:
     return out
 
 
+MAJOR_CARRIES = ("7->8", "15->16")
+
+
+def predicted_sigma(result: dict) -> dict:
+    """The Monte-Carlo-free prediction of the major-carry DNL sigma (patap.simulate.mismatch, in each schematic
+    point's figures): its greatest over the points and carries, where, and how it held against the schematic's Monte
+    Carlo (the worst |predicted / Monte Carlo - 1| and the ratio pooled over the points, per carry)."""
+    found = []
+    for corner, views in (result.get("figures") or {}).items():
+        for temp, fig in (views.get("schematic") or {}).items():
+            carries = ((fig.get("mismatch") or {}).get("sigma") or {}).get("carries") or {}
+            found += [(carries[c], f"{corner}/{temp} {c}") for c in MAJOR_CARRIES if isinstance(carries.get(c), float)]
+    out = _extreme(found, max)
+    held = ((result.get("mc") or {}).get("schematic") or {}).get("mismatch") or {}
+    out["worst_error"] = held.get("worst")
+    out["pooled_ratio"] = {c: (held.get("pooled") or {}).get(c, {}).get("ratio") for c in MAJOR_CARRIES}
+    return out
+
+
 def column(name: str, summary: dict) -> dict:
     """One signed-off rival's figures, each beside where its summary has it."""
     rows = summary["rows"]
@@ -105,6 +124,7 @@ def column(name: str, summary: dict) -> dict:
         "dnl_schematic": worst_linearity(result, "dnl_abs_max", False),
         "dnl_extracted": worst_linearity(result, "dnl_abs_max", True),
         "sigma_major_carry": _row(rows, "dnl_sigma_major_carry"),
+        "sigma_major_carry_predicted": predicted_sigma(result),
         "output_compliance": _row(rows, "output_compliance_v"),
         "devices": dict(devices), "device_count": sum(devices.values()) if devices else None,
         "drc": {"klayout": drc.get("klayout"), "magic": drc.get("magic")},
@@ -189,6 +209,7 @@ def _environment() -> jinja2.Environment:
     env.filters["um2"] = lambda v: "-" if v is None else f"{v:.1f}"
     env.filters["ua"] = lambda v: "-" if v is None else f"{v * 1e6:.2f}"
     env.filters["lsb"] = lambda v: "-" if v is None else f"{v:.3f}"
+    env.filters["ratio"] = lambda v: "-" if v is None else f"{v:.3f}"
     env.filters["margin"] = lambda v: f"{100 * v:+.1f} %" if isinstance(v, (int, float)) else "-"
     return env
 
