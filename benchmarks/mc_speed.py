@@ -74,6 +74,9 @@ def one_rival(name: str, count: int, cores: int, out: Path) -> dict:
     record = json.loads((out / "prediction" / "mismatch_schematic.json").read_text())
     pred_cpu = sum(record["runs"].values())
     elements = len(record["elements"])
+    quiet = sum(1 for e in record["elements"] if e["quiet"])
+    # per point: the nominal sweep, one per swept element, and the quiet group's two (Block.quiet_mismatch)
+    sweeps = points * (elements - quiet + 1 + (2 if quiet else 0))
 
     # what bounds patap's way: its processes' model loads (about one CACE process each: a load and one sweep)
     # against the per-(point, sample) part
@@ -83,15 +86,14 @@ def one_rival(name: str, count: int, cores: int, out: Path) -> dict:
     carries = mismatch.top_carries(sizing["bits"])
     return {
         "work": f"{points} PVT points x {count} samples x {1 << sizing['bits']} codes, {name} {sizing['bits']}-bit "
-                f"schematic; the prediction: {elements} mismatch elements, {len(record['inert'])} inert",
+                f"schematic; the prediction: {elements} mismatch elements ({quiet} of them swept as one quiet group), "
+                f"{len(record['inert'])} inert",
         "patap": {"processes": len(mc["runs"]), "wall_s": round(patap_wall, 2), "cpu_s": round(patap_cpu, 2)},
         "cace": {"processes": len(done), "wall_s": round(cace_wall, 2), "cpu_s": round(cace_cpu, 2),
                  "fastest_process_s": round(one, 3)},
-        "prediction": {"processes": len(record["runs"]), "elements": elements, "wall_s": round(pred_wall, 2),
-                       "cpu_s": round(pred_cpu, 2),
-                       "sweeps": points * (elements + 1),
-                       "cpu_per_sweep_s": round((pred_cpu - len(record["runs"]) * one) / (points * (elements + 1)),
-                                                4)},
+        "prediction": {"processes": len(record["runs"]), "elements": elements, "quiet": quiet,
+                       "wall_s": round(pred_wall, 2), "cpu_s": round(pred_cpu, 2), "sweeps": sweeps,
+                       "cpu_per_sweep_s": round((pred_cpu - len(record["runs"]) * one) / sweeps, 4)},
         "ratio_wall": round(cace_wall / patap_wall, 2),
         "ratio_cpu": round(cace_cpu / patap_cpu, 2),
         "prediction_over_patap_cpu": round(pred_cpu / patap_cpu, 2),
@@ -104,7 +106,7 @@ def one_rival(name: str, count: int, cores: int, out: Path) -> dict:
                  f"{100 * loads / patap_cpu:.0f} % the model loads it keeps (one a process of 20 samples). "
                  f"CACE's way pays a model load per (point, sample): "
                  f"{100 * (one - per_sample_patap) * len(done) / cace_cpu:.0f} % of its CPU. The prediction sweeps "
-                 f"all codes once per element and point ({elements} elements against {count} samples).",
+                 f"all codes {sweeps // points} times a point against the Monte Carlo's {count}.",
     }
 
 
