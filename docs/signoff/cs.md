@@ -1,6 +1,6 @@
 # cs: full sign-off (cs_dac_b5, 5 bits)
 
-Written by `patap signoff cs --bits 5 --ifs 4e-05` on 2026-12-18 at commit 1f6f0e3e17bf4e8e0c7c5421d6df65d272c7071c (full form: 9 PVT points, seed 11); key e6db12d39d361a83. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+Written by `patap signoff cs` on 2026-12-18 at commit a845f3db2b1ff491be441c83e89892d73c7e421c (full form: 9 PVT points, seed 11); key 7a787f313a873261. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
 
 - verdict: **PASSED**
 - DRC: KLayout (the kit's full deck) 0, Magic 0

@@ -1,6 +1,6 @@
 # r2r: full sign-off (r2r_dac_b5, 5 bits)
 
-Written by `patap signoff r2r` on 2026-12-18 at commit 1f6f0e3e17bf4e8e0c7c5421d6df65d272c7071c (full form: 9 PVT points, seed 11); key 327cd0b075552179. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+Written by `patap signoff r2r` on 2026-12-18 at commit a845f3db2b1ff491be441c83e89892d73c7e421c (full form: 9 PVT points, seed 11); key 489a959a570b4b2e. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
 
 - verdict: **PASSED**
 - DRC: KLayout (the kit's full deck) 0, Magic 0

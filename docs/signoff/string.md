@@ -1,6 +1,6 @@
 # string: full sign-off (string_dac_b5, 5 bits)
 
-Written by `patap signoff string` on 2026-12-18 at commit 8e6cd378a740c0a0a8413a29554e22b9434bbf37 (full form: 9 PVT points, seed 11); key 98acdc6604bf7010. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
+Written by `patap signoff string` on 2026-12-18 at commit a845f3db2b1ff491be441c83e89892d73c7e421c (full form: 9 PVT points, seed 11); key 63ee1f4729ba9cb0. Generated: do not edit (CI holds the short form against this file and fails when the digest, the key or a figure differs).
 
 - verdict: **PASSED**
 - DRC: KLayout (the kit's full deck) 0, Magic 0
