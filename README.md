@@ -229,7 +229,7 @@ test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like an
 | blocks | `src/patap/blocks/` | the registry (`__init__.py`: DACS, CELLS, the hooks) and one folder per block: `cs/`, `r2r/`, `string/`, `vtoi/` |
 | sizing | `src/patap/blocks/<block>/sizing.py`, `src/patap/sizing/` | each block's hand sizing; shared equations (`equations.py`: DAC statistics, `mos.py`, `resistor.py`) |
 | netlist | `src/patap/blocks/<block>/schematic.spice.j2`, `src/patap/netlist/templates/` | each block's schematic (also the LVS reference); the one set of DAC benches (`dac_sweep`, `dac_op`, `dac_mc`, whose samples also read a DAC's offsets; a DAC's loops, `dac_loops`); the V-to-I's (`vtoi/corner`, `vtoi/loop`, `vtoi/mc`) |
-| simulation | `src/patap/simulate/`, `src/patap/blocks/vtoi/bench.py` | ngspice runner (one run folder per run, one thread per ngspice, runs spread over the cores), the DAC benches, the V-to-I's benches |
+| simulation | `src/patap/simulate/`, `src/patap/blocks/vtoi/bench.py` | ngspice runner (one run folder per run, one thread per ngspice, runs spread over the cores), the DAC benches, the mismatch prediction without Monte Carlo (`mismatch.py`), the V-to-I's benches |
 | layout | `src/patap/layout/`, `src/patap/blocks/<block>/cells/` | `rules.py`, `layers.py`, `primitives/` (one device per file: `nfet`, `mos_stack` (multi-finger nfet/pfet), `pfet` (in its n-well with an n+ ring), `res_high_po`, `resistor_row`, `tap_ring`, contacts, pins), the make merge, `checks.py` (the p+ guard ring and n-well ring checks); each block's cells, one per file |
 | sign-off | `src/patap/signoff/`, `src/patap/simulate/dac_signoff.py`, `src/patap/blocks/vtoi/signoff.py`, `src/patap/blocks/string/signoff.py`, `src/patap/rc_netlist.py` | Tcl for Magic and netgen in `scripts/`, the kit's KLayout deck; Python only runs them and parses; what each block's sign-off runs on its netlists and what it misses (`Block.signoff`; the string adds its own benches, the tree's leakage at 125 C); Magic's flat R-C netlist read once (`rc_netlist.py`: devices by node, a net's hub) for every block that finds its devices there (r2r's ladder, the string's chain) |
 | figures | `src/patap/figures/`, `src/patap/blocks/<block>/model.py` | INL/DNL, Monte Carlo statistics, sensitivities; each block's numpy model |
@@ -636,6 +636,36 @@ both loads, 40 Monte Carlo samples a point on the schematic and 8 on each R-C ne
   37.39..41.60 uA (the full sign-off's schematic samples, the same dies); seed 12: 0.156 / 0.194 LSB, 0.020 LSB,
   1.88 %; seed 13: 0.163 / 0.224 LSB, 0.019 LSB, 2.28 % (tt/-40 C, against 2.5 %); every sample monotonic, every row
   met at every seed.
+
+## DNL and INL sigma without Monte Carlo (`patap.simulate.mismatch`, issue 10)
+
+Every DAC sign-off also predicts, at each PVT point of the schematic, the sigma of DNL per step, of INL per code and
+of full scale from the kit's mismatch without sampling it: each mismatch element's sigma times the sensitivity of
+each code's output to it, summed in quadrature (the idea of *Analysis and Design of DLL-Based Frequency Synthesizers
+for Ultra-Wideband Communication*, Chapter 6 "Monte Carlo-Free Prediction of Spurious Performance"). The elements
+are the kit's own AGAUSS draws, found by flattening the schematic: a MOS's `delvto`, a res_high_po's head and body
+(cs 126, r2r 66, string 204). One process per corner reads each one's +1 sigma value from the corner's `_mm` section
+with AGAUSS made deterministic, then sweeps every code once as it is and once per element at +1 sigma, at each
+temperature; the string's 124 tree elements, which feed the V-to-I's gate, are swept as one group
+(`Block.quiet_mismatch`, held to 1 % of any figure's variance). signoff.json keeps the prediction under each point's
+schematic figures (`mismatch`: sigmas, the five largest shares at 7->8 and 15->16, every element's sigma) and its
+comparison with the 40-sample Monte Carlo under the Monte Carlo's point; `ngspice_seconds` has
+`schematic_mismatch_prediction` beside `schematic_monte_carlo`. docs/mismatch-prediction.md has the method, the
+checks and every figure.
+
+- **Checked against independent figures**: a 3-bit test DAC against 200 samples of the kit's Monte Carlo (every carry
+  and full scale within 1 to 3 %, tests/test_mismatch_prediction.py); the cs unit's sigma at tt/27, 1.2561 %, against
+  1.2560 % from 31 units x 400 Monte Carlo samples; 400-sample Monte Carlos at the worst-agreeing point of each
+  rival: cs tt/27 0.90 / 0.99 (7->8 / 15->16), r2r ff/27 0.95 / 1.00, string tt/27 1.03 / 0.96, full scale
+  1.00 / 1.00 / 1.03.
+- **Against the sign-off's own 40-sample Monte Carlo** at the 9 points: worst |pred/mc - 1| cs 0.19 (15->16, tt),
+  r2r 0.16 (15->16, ff), string 0.28 (7->8, tt); rms over the points 0.05..0.17; pooled over the points (rms against
+  rms) 0.94..1.08. Nine of 54 readings are beyond 15 %: three (corner, carry) pairs, each a corner's three
+  temperatures, which share its 40 dies. A 40-sample sigma scatters +/-11 %: a right prediction misses 15 % at one of
+  a rival's six (corner, carry) readings with probability 0.72 (3.4 misses expected over the three rivals, 3
+  measured). So the 15 % check is recorded and printed (`not gated:`), not a miss: gating it per point needs about
+  300 samples a point (0.4 % false failures a rival); the pooled form fails a right prediction 5 % of the time.
+- **Cost**: one sweep of every code per element, against one per sample for the Monte Carlo (below).
 
 ## Monte Carlo speed (`benchmarks/mc_speed.py`, run by hand)
 
