@@ -22,14 +22,16 @@ transmission-gate tree with the pfet copy and a MOS capacitor on the V-to-I's in
 under one ring) and signed off: both DRC decks 0, LVS match with the pin order, every row met at the nine points on
 both loads, schematic and extracted, over its Monte Carlo, area included (2991.3 um2 on the first draw), with its
 own benches (the tree's leakage at 125 C, settling after a code change) and the numpy string model fed the
-extracted segments (docs/string-layout.md, and the section on string below). Each drawn block's full sign-off is committed as a summary
+extracted segments (docs/string-layout.md, and the section on string below). `patap compare` puts the three side by
+side and names the winner on drawn, signed-off area: **cs, 1724.0 um2** (docs/compare.md); each block has a datasheet
+(`patap datasheet`, docs/datasheet/). Each drawn block's full sign-off is committed as a summary
 (`docs/signoff/<block>.json` and `.md`, written by `patap signoff <block>`); CI signs each off in the
 specification's short form and holds it to that summary (below).
 
 **The one unmet list** (`spec/unmet.toml`, printed by `patap check` and at the end of `make main` and `make test`)
 holds everything the specification asks for that is not yet met or built: the rows not met, per block; and the
-specification's items (`spec/spec.toml` `[[item]]`) not built: the user's commands (`patap pulse`, `patap
-compare`), planted faults (two string taps shorted), CI's 60 minutes on 2 cores until a recorded run holds them
+specification's items (`spec/spec.toml` `[[item]]`) not built: the user's command `patap pulse`, the
+Monte-Carlo-free prediction's 15 % agreement with the 40-sample Monte Carlo (measured, not met: sampling), planted faults (two string taps shorted), CI's 60 minutes on 2 cores until a recorded run holds them
 (`benchmarks/ci_2cores.json`, spec `[ci]`), the stretch rows measured at transistor
 level, the efficiency report shown to a user, and the next release (a 6-bit option, four taps sharing one DAC
 through sample-and-hold, a LEF, a Verilog-A tap model, a datasheet), each with why. What does not apply to patap's
@@ -228,6 +230,28 @@ the spec table has (`unknown corner 'xx': the spec table has tt, ss, ff`): a cor
 **Planted faults are tests, not features.** The product draws only the design. Each fault is a small edit that a
 test makes to a COPY of the signed-off GDS (`tests/faults/`), signed off like any user's layout,
 `patap signoff <block> --gds COPY`; the test asserts the step that catches it (below).
+
+## Comparing the rivals (`patap compare`)
+
+`patap compare` reads each rival's committed full sign-off (`docs/signoff/<rival>.json`; one that is missing, edited
+or stale is signed off in full first, or with `--no-build` shown as not signed off, never left out) and prints, and
+writes to `docs/compare.md` and `build/compare.json`, one table (`src/patap/report/compare.py`, the page's text in
+`compare.md.j2`): the drawn area and its split as the sign-off measured it on the drawn layout (`patap.area`:
+devices, the diffusion inside the ring; resistors, the resistor poly; wiring, the rest inside the ring; ring, the
+guard ring and all outside it), the worst supply current, the least and greatest full scale over every PVT point,
+view, load and Monte Carlo sample, the worst |INL| and |DNL| on the schematic (9 points x 40 samples, both loads)
+and on the R-C netlists (9 points x 8 samples, and the nominal sweeps), the major-carry DNL sigma and the same
+predicted without Monte Carlo (below) with how it held, the output compliance, the schematic's device count, DRC on
+both decks and LVS, every row's worst value and margin, and where each worst value was read; then the choice: **the
+least drawn area among the rivals signed off clean (DRC 0 on both decks, LVS a unique match with the pin order, the
+layout checks closed) that meet every binding and derived row**, a tie going to the lower supply current; when none
+does, what stops each. A stretch row gates nothing; a row on the unmet list still stops a rival. Its pictures: the
+three areas as bars split into their parts, with the area row's limit (`docs/compare-area.png`, matplotlib), and each
+rival's layout picture from its datasheet.
+
+From the full sign-offs at e9b6a80 (`patap compare`, docs/compare.md): **the winner is cs, 1724.0 um2** (string
+2991.3 um2 also meets every row; r2r, 4881.0 um2, is stopped by the area row). Split (devices / resistors / wiring /
+ring, um2): cs 411.7 / 0 / 1206.8 / 105.6, r2r 1114.8 / 317.9 / 3280.5 / 167.7, string 860.4 / 147.4 / 1860.8 / 122.6.
 
 ## Datasheets
 
