@@ -29,11 +29,10 @@ side and names the winner on drawn, signed-off area: **cs, 1724.0 um2** (docs/co
 specification's short form and holds it to that summary (below).
 
 **The one unmet list** (`spec/unmet.toml`, printed by `patap check` and at the end of `make main` and `make test`)
-holds everything the specification asks for that is not yet met or built: the rows not met, per block; and the
-specification's items (`spec/spec.toml` `[[item]]`) not built: the user's command `patap pulse`, the
-Monte-Carlo-free prediction's 15 % agreement with the 40-sample Monte Carlo (measured, not met: sampling), planted faults (two string taps shorted), CI's 60 minutes on 2 cores until a recorded run holds them
-(`benchmarks/ci_2cores.json`, spec `[ci]`), the stretch rows measured at transistor
-level, the efficiency report shown to a user, and the next release (a 6-bit option, four taps sharing one DAC
+holds everything the specification asks for that is not yet met or built: the rows not met, per block (r2r's area);
+and the specification's items (`spec/spec.toml` `[[item]]`) not built or not met: the user's command `patap pulse`,
+the Monte-Carlo-free prediction's 15 % agreement with the 40-sample Monte Carlo (measured, not met: the sample's own
+scatter), the stretch rows measured at transistor level, the efficiency report shown to a user, and the next release (a 6-bit option, four taps sharing one DAC
 through sample-and-hold, a LEF, a Verilog-A tap model, a datasheet), each with why. What does not apply to patap's
 blocks is listed apart with why (the memories' write-and-read pattern test: patap draws no memory; Liberty, SDC and
 derates: no block is timed). CI fails when an item is built and still listed, or not built and not listed
