@@ -56,7 +56,7 @@ def test_a_summarys_file_writes_a_list_of_numbers_on_one_line_and_reads_back_the
     S.write(summary, tmp_path)
     text = (tmp_path / "cs.json").read_text()
     assert json.loads(text) == summary and S.read("cs", tmp_path)["digest"] == S.digest(summary)
-    line = next(x for x in text.splitlines() if x.strip().startswith('"inl_max"'))
+    line = next(x for x in text.splitlines() if x.strip().startswith('"inl_max": ['))   # the envelope's list
     assert line.rstrip(",").endswith("]") and line.rstrip(",").count(",") == 31
 
 

@@ -115,6 +115,14 @@ def _cs_held(prediction: dict, mc: dict) -> dict:
             "full_scale_sigma_rel": against(prediction["sigma"]["full_scale_rel"], mc["full_scale_sigma_rel"])}
 
 
+def _bode(gain: float, unity_hz: float) -> dict:
+    """A loop gain curve at 5 points a decade from 1 Hz to 1 GHz, one pole at unity_hz / gain (hand-made)."""
+    f = [10 ** (k / 5) for k in range(46)]
+    pole = unity_hz / gain
+    return {"f_hz": f, "gain": [gain / math.sqrt(1 + (x / pole) ** 2) for x in f],
+            "phase_deg": [-math.degrees(math.atan(x / pole)) for x in f]}
+
+
 def _mc_load(i: int, count: int, load: str) -> dict:
     """One PVT point's Monte Carlo on one load (simulate.dac.mc_point_statistics)."""
     shift = 0.001 * i + (0.0003 if load == "tap" else 0.0)
@@ -130,7 +138,14 @@ def _mc_load(i: int, count: int, load: str) -> dict:
             "full_scale_sigma_rel": sigma / mean if sigma is not None else None,
             "full_scale_min": min(fs), "full_scale_max": max(fs), "full_scale_current": fs,
             "supply_current": [x + 1.29e-6 for x in fs], "sample_inl_abs_max": sample_inl,
-            "sample_dnl_abs_max": sample_dnl}
+            "sample_dnl_abs_max": sample_dnl,
+            # the envelope per code (INL) and per step (DNL) over the samples, hand-made: a wave within the worst
+            "envelope": {"inl_min": [-x for x in _wave(32, 0.8 * max(sample_inl), i)],
+                         "inl_max": _wave(32, 0.8 * max(sample_inl), i + 1),
+                         "inl_sigma": _wave(32, 0.3 * max(sample_inl), i + 2),
+                         "dnl_min": [-x for x in _wave(31, 0.8 * max(sample_dnl), i)],
+                         "dnl_max": _wave(31, 0.8 * max(sample_dnl), i + 1),
+                         "dnl_sigma": _wave(31, 0.3 * max(sample_dnl), i + 2)}}
 
 
 def _rms(values: list) -> float | None:
@@ -202,7 +217,9 @@ def _tools(block: str, cell: str, area: float, nwell: str) -> dict:
         "layout_checks": {"guard_ring": {"ok": True, "message": f"guard ring: closed round every diffusion of {cell}"},
                           "nwell_ring": {"ok": True, "message": f"n-well ring: {nwell}"}},
         "area_um2": area,
-        "area": {"area_um2": area, "width_um": round(area / 17.61, 3), "height_um": 17.61, "klayout_area_um2": area},
+        "area": {"area_um2": area, "width_um": round(area / 17.61, 3), "height_um": 17.61, "klayout_area_um2": area,
+                 "split": {"parts_um2": {"ring": 0.06 * area, "devices": 0.24 * area, "resistors": 0.02 * area,
+                                         "wiring": 0.68 * area}, "step_um": 0.01, "raster_box_um2": area}},
         "drc": {"klayout": 0, "klayout_rules": {}, "klayout_error": None,
                 "klayout_decks": {"main": 0, "pin_over_drawing": 0, "zero_area": 0},
                 "klayout_groups": ["feol", "beol", "offgrid", "seal", "floating_met"],
@@ -227,7 +244,9 @@ def _tools(block: str, cell: str, area: float, nwell: str) -> dict:
 def _head(block: str, cell: str, lumped: list, predicted: dict) -> dict:
     return {"block": block, "cell": cell, "bits": BITS, "gds_source": "drawn", "stop_at_first_miss": False,
             "form": "full", "points": list(POINTS), "seed": SEED, "sizing_sha256": "1" * 64,
-            "rc_style": dict(RC_STYLE), "rc_lumped": lumped, "predicted": predicted}
+            "rc_style": dict(RC_STYLE), "rc_lumped": lumped, "predicted": predicted,
+            "devices": {"sky130_fd_pr__nfet_01v8": 136} if block == "cs" else
+            {"sky130_fd_pr__nfet_01v8": 69, "sky130_fd_pr__pfet_01v8": 130, "sky130_fd_pr__res_high_po_0p35": 4}}
 
 
 def cs_result(mc_count: int | None = None) -> dict:
@@ -273,9 +292,9 @@ def _vtoi_figure(corner: str, temp: str, view: str) -> dict:
            "output_compliance_v": 0.398 + 0.002 * i + 0.0005 * v, "compliance_1pct_v": 0.398 + 0.002 * i,
            "compliance_check": {"found": True, "iout_at_bench_voltage": iout[-1], "iout_at_zero_volt": 1.4e-18},
            "loop": {"code_1": {"loop_gain": 64.0, "unity_gain_hz": 1.11e6, "phase_dc_deg": -0.003,
-                               "phase_margin_deg": pm_fs + 15.0},
+                               "phase_margin_deg": pm_fs + 15.0, "bode": _bode(64.0, 1.11e6)},
                     "full_scale": {"loop_gain": 165.0, "unity_gain_hz": 3.34e6, "phase_dc_deg": -0.003,
-                                   "phase_margin_deg": pm_fs}},
+                                   "phase_margin_deg": pm_fs, "bode": _bode(165.0, 3.34e6)}},
            "phase_margin_deg": pm_fs,
            "step": {"code_1": {"i_initial": iout[1], "i_final": iout[1] * 1.07, "overshoot": 0.0, "undershoot": 0.08,
                                "t_settle_s": 6.1e-7, "pm_from_overshoot_deg": 76.3},
