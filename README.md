@@ -266,8 +266,8 @@ is typed by hand (`src/patap/report/datasheet.py`, the page's text in `datasheet
 - the parameter table: every spec row that applies to the block (binding, derived, stretch: a stretch row not yet
   measured says so), with its conditions (PVT points, views, loads, Monte Carlo count and seed), min, typ and max over
   every reading the row is judged on (typ: the nominal schematic at tt/27 C), where the min and max were read, the
-  limit, the status, and the brief's words (a row the first milestone revised shows the brief's figure beside the
-  table's);
+  specification's limit, the status, and the user's words for the row (where the first milestone revised a limit, the
+  figure the user first wrote stands beside the specification's);
 - the pins in the order a parent instances the cell, each with its meaning (written once, `datasheet.pin_meaning`);
 - the bench conditions (corners, supplies, temperatures, views, loads, compliance, LSB, each Monte Carlo run);
 - plots drawn with **matplotlib 3.11.2** (Agg backend, pinned in `requirements.txt` and `pyproject.toml`;
